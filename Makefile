@@ -1,0 +1,26 @@
+# dacite-lo build and checks
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/dacite_lo.toml
+BUILD := build
+
+.PHONY: all build test signoff loop check clean
+all: build
+
+include $(wildcard mk/*.mk)
+
+build: $(BUILD_TARGETS)
+
+test: build $(TEST_TARGETS)
+	$(PYTHON) -m pytest -q tests
+
+loop: build
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+check: test signoff
+
+clean:
+	rm -rf $(BUILD) spec

@@ -1,0 +1,1 @@
+"""Measurement, model and run scripts of the dacite-lo synthesizer."""
