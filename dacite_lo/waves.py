@@ -81,7 +81,8 @@ def run_ngspice(deck, folder, log_name=None, timeout_s=3600):
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
-           or "timestep too small" in line.lower()]
+           or "timestep too small" in line.lower() or "failed to load" in line.lower()
+           or "could not find a valid modelname" in line.lower()]
     if result.returncode != 0 or bad:
         raise MeasureError(f"ngspice failed on {deck} (exit {result.returncode}): "
                            + ("; ".join(bad[:3]) or f"see {log}"))

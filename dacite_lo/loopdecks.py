@@ -1,0 +1,252 @@
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+F_REF = 32e6
+T_REF = 1 / F_REF
+EDGE = 200e-12
+CHANNEL = 5
+LEAVES = ["pfd", "cp", "lpf", "bias", "vwin", "vco_core", "vco_bank", "vco_varactor", "lobuf",
+          "divbuf", "prescaler", "pcounter"]
+
+# Bridged p and s leave the modulator this long after div_out rises. It stands for a slow-corner
+# clock-to-output with routing until the flow gives routed delays.
+DSM_OUTPUT_DELAY = 2.5e-9
+ICP_CODE = 16
+
+
+def channel_hz(channel):
+    return (402.15e6 + 0.3e6 * channel)
+
+
+def reference_pwl(vdd, t_first, cycles, step_at=None, step=0.0):
+    """A reference clock with 200 ps edges; edges from step_at on are delayed by step."""
+    points = [(0.0, 0.0)]
+    for index in range(cycles):
+        rise = t_first + index * T_REF
+        if step_at is not None and rise >= step_at:
+            rise += step
+        fall = rise + T_REF / 2
+        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    body = " ".join(f"{time:.6e} {value:g}" for time, value in points)
+    return f"pwl({body})"
+
+
+def digital_word(value, bits):
+    return [(value >> index) & 1 for index in range(bits)]
+
+
+def logic_sources(vdd, nets):
+    """Static control levels for the transistor blocks, each from a bench source through 1 kOhm."""
+    lines = []
+    for net, level in nets.items():
+        lines.append(f"v{net} {net}_src 0 {vdd * level:g}")
+        lines.append(f"r{net} {net}_src {net} 1k")
+    return "\n".join(lines)
+
+
+# BEHAVIOURAL BLOCKS
+def pfd_behavioural(vdd):
+    return f"""
+* PFD, XSPICE
+.model pfd_adc adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p
+.model pfd_dac dac_bridge out_low=0 out_high={vdd:g} t_rise=100p t_fall=100p
+.model pfd_dff d_dff clk_delay=50p set_delay=50p reset_delay=50p rise_delay=50p fall_delay=50p
+.model pfd_and d_and rise_delay=400p fall_delay=50p
+vpfd_high pfd_high 0 {vdd:g}
+apfd_in [ref fb pfd_high] [ref_d fb_d one_d] pfd_adc
+apfd_zero zero_d pfd_zero
+.model pfd_zero d_pulldown
+apfd_up one_d ref_d zero_d pfd_rst up_d upb_d pfd_dff
+apfd_dn one_d fb_d zero_d pfd_rst dn_d dnb_d pfd_dff
+apfd_rst [up_d dn_d] pfd_rst pfd_and
+apfd_out [up_d upb_d dn_d dnb_d] [up upb dn dnb] pfd_dac
+"""
+
+
+def cp_behavioural(vdd, icp):
+    return f"""
+* PUMP, BEHAVIOURAL
+bcp 0 vctrl i={icp:g}*(v(up)-v(dn))/{vdd:g}
+"""
+
+
+def lpf_behavioural(r1, c1, c2):
+    return f"""
+* FILTER, IDEAL R AND C
+rlpf1 vctrl lpf_c1 {r1:g}
+clpf1 lpf_c1 0 {c1:g}
+clpf2 vctrl 0 {c2:g}
+"""
+
+
+def divider_behavioural(vdd, vcm, delay, channel=CHANNEL):
+    """Bit-true divider and modulator in d_cosim, clocked by the oscillator's outp crossing vcm."""
+    library = ROOT / "build" / "cosim" / "lo_divider_cosim.so"
+    channel_bits = digital_word(channel, 4)
+    sources = {f"div_ch{index}": bit for index, bit in enumerate(channel_bits)}
+    sources["div_dither"] = 1
+    return f"""
+* DIVIDER AND MODULATOR, D_COSIM
+{logic_sources(vdd, sources)}
+* rst_n starts high and falls at 1 ns, because a two-state model needs a falling edge to reset.
+vdiv_rst div_rst_src 0 pwl(0 {vdd:g} 1n {vdd:g} 1.2n 0 10n 0 10.2n {vdd:g})
+rdiv_rst div_rst_src div_rst 1k
+.model div_adc adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p
+.model vco_adc adc_bridge in_low={vcm:g} in_high={vcm:g} rise_delay=1p fall_delay=1p
+adiv_in [div_ch3 div_ch2 div_ch1 div_ch0 div_dither div_rst] [d_ch3 d_ch2 d_ch1 d_ch0 d_dither d_rst] div_adc
+adiv_clk [outp] [d_vco] vco_adc
+adiv [d_ch3 d_ch2 d_ch1 d_ch0 d_dither d_rst d_vco] [d_ovl d_s d_p3 d_p2 d_p1 d_p0 d_div] div_model
+.model div_model d_cosim simulation="{library}" delay={max(delay, 1e-12):.4e}
+adiv_out [d_div d_p3 d_p2 d_p1 d_p0 d_s d_ovl] [fb p3 p2 p1 p0 s overload] div_dac
+.model div_dac dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} input_load=1f t_rise=100p t_fall=100p
+"""
+
+
+def oscillator_behavioural(fit):
+    return f"""
+* OSCILLATOR, VERILOG-A FITTED AT THE CORNER
+.model lo_vco_fit lo_vco f0={fit['f0']:.6e} v0={fit['v0']:.6g} kvco={fit['kvco']:.6e} k2={fit['k2']:.6e}
++ phase0={fit.get('phase0', 0.25):.4g} amp={fit['amp']:.4g} vcm={fit['vcm']:.4g} rvar={fit['rvar']:.4e} cvar={fit['cvar']:.4e}
+nvco outp outn vctrl lo_vco_fit
+cvco_p outp 0 10f
+cvco_n outn 0 10f
+"""
+
+
+# TRANSISTOR BLOCKS
+def analog_front(vdd, icp_code=ICP_CODE, supplies=True):
+    """Bias, PFD, pump and filter as transistors, each block on a supply source of its own."""
+    code_bits = digital_word(icp_code, 5)
+    nets = {f"icp{index}": bit for index, bit in enumerate(code_bits)}
+    nets.update(en=1, cal=0, force_lo=0, force_mid=0, force_hi=0, c1_hold=0, c1_pre=0)
+    supply = "\n".join(f"vdd_{block} vdd_{block} 0 {vdd:g}" for block in ("bias", "pfd", "cp", "lpf"))
+    return f"""
+* SUPPLIES
+{supply}
+* CONTROLS
+{logic_sources(vdd, nets)}
+* BIAS, PFD, PUMP, FILTER
+xbias en cal iref vtail vvar vlo vmid vhi vdd_bias 0 bias
+xpfd ref fb up upb dn dnb vdd_pfd 0 pfd
+xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 iref vctrl vdd_cp 0 cp
+xlpf vctrl vlo vmid vhi force_lo force_mid force_hi c1_hold c1_pre vdd_lpf 0 lpf
+"""
+
+
+# SETTLING RUN
+def settle_deck(header, netlist, vdd, fit, divider_delay, transistors, reference, vlock, tstop,
+                table, c1_node, filter_values, max_step=100e-12):
+    """One phase-step run: fitted oscillator and divider, and the PFD, pump and filter as chosen."""
+    parts = [f"dacite-lo settling run ({', '.join(sorted(transistors)) or 'behavioural'})"]
+    if header:
+        parts += [f".include {header}", f".include {netlist}"]
+    else:
+        parts.append(f".param vdd={vdd:g}")
+    parts.append(f"vref ref_src 0 {reference}\nrref ref_src ref 1k\ncref ref 0 5f")
+    if {"cp", "lpf"} & transistors or "pfd" in transistors:
+        parts.append(analog_front(vdd))
+        if "pfd" not in transistors:
+            parts = [part.replace("xpfd ", "* xpfd ") for part in parts]
+        if "lpf" not in transistors:
+            parts = [part.replace("xlpf ", "* xlpf ") for part in parts]
+        if "cp" not in transistors:
+            parts = [part.replace("xcp ", "* xcp ") for part in parts]
+    if "pfd" not in transistors:
+        parts.append(pfd_behavioural(vdd))
+    if "cp" not in transistors:
+        parts.append(cp_behavioural(vdd, filter_values["icp"]))
+    if "lpf" not in transistors:
+        parts.append(lpf_behavioural(filter_values["r1"], filter_values["c1"], filter_values["c2"]))
+    parts.append(oscillator_behavioural(fit))
+    parts.append(divider_behavioural(vdd, fit["vcm"], divider_delay))
+    parts.append(f".ic v(vctrl)={vlock:.5g} v({c1_node})={vlock:.5g}")
+    osdi = "" if header else f"pre_osdi {ROOT / 'build' / 'va' / 'lo_vco.osdi'}\n"
+    parts.append(f""".options method=trap
+.control
+{osdi}set num_threads=1
+tran 20p {tstop:.4e} 0 {max_step:.3e}
+set wr_singlescale
+set wr_vecnames
+wrdata {table} v(ref) v(fb) v(vctrl)
+.endc
+.end
+""")
+    return "\n".join(parts)
+
+
+# TEN-CYCLE TRANSISTOR RUN
+SUPPLIES = ["bias", "pfd", "cp", "lpf", "vwin", "vco", "lobuf", "divbuf", "pre", "pcnt"]
+
+
+def transistor_deck(header, netlist, vdd, band, vlock, c1_node, amplitude, reference, tstop, table,
+                    channel=CHANNEL, icp_code=ICP_CODE, max_step=10e-12):
+    """The whole loop on transistors, with lo_dsm in d_cosim, started in lock."""
+    library = ROOT / "build" / "cosim" / "lo_dsm_cosim.so"
+    nets = {f"icp{index}": bit for index, bit in enumerate(digital_word(icp_code, 5))}
+    nets.update({f"band{index}": bit for index, bit in enumerate(digital_word(band, 4))})
+    nets.update(en=1, cal=0, force_lo=0, force_mid=0, force_hi=0, c1_hold=0, c1_pre=0, vwin_en=1)
+    digital = {f"dsm_ch{index}": bit for index, bit in enumerate(digital_word(channel, 4))}
+    digital["dsm_dither"] = 1
+    supplies = "\n".join(f"vdd_{name} vdd_{name} 0 {vdd:g}" for name in SUPPLIES)
+    ports = " ".join(f"vdd_{name}" for name in SUPPLIES)
+    probes = " ".join(f"i(vdd_{name})" for name in SUPPLIES)
+    half = amplitude / 2
+    return f"""dacite-lo whole loop on transistors, band {band}, channel {channel}
+.include {header}
+.include {netlist}
+.include {ROOT / 'spice' / 'vco.sp'}
+.include {ROOT / 'spice' / 'top.sp'}
+.include {ROOT / 'tb' / 'coil.sp'}
+
+* SUPPLIES AND CONTROLS
+{supplies}
+{logic_sources(vdd, nets)}
+vref ref_src 0 {reference}
+rref ref_src ref 1k
+cref ref 0 5f
+
+* SYNTHESIZER AND COIL
+xtop ref en cal icp0 icp1 icp2 icp3 icp4 band0 band1 band2 band3 p0 p1 p2 p3 s
++ force_lo force_mid force_hi c1_hold c1_pre vwin_en outp outn lo_p lo_n clk div_out vctrl vlow vhigh
++ {ports} 0 lo_top
+xcoil outp outn coil
+clo_p lo_p 0 200f
+clo_n lo_n 0 200f
+
+* MODULATOR, D_COSIM
+{logic_sources(vdd, digital)}
+* rst_n starts high and falls at 1 ns, because a two-state model needs a falling edge to reset.
+vdsm_rst dsm_rst_src 0 pwl(0 {vdd:g} 1n {vdd:g} 1.2n 0 8n 0 8.2n {vdd:g})
+rdsm_rst dsm_rst_src dsm_rst 1k
+.model dsm_adc adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p
+adsm_in [dsm_ch3 dsm_ch2 dsm_ch1 dsm_ch0 dsm_dither dsm_rst div_out] [d_ch3 d_ch2 d_ch1 d_ch0 d_dither d_rst d_div] dsm_adc
+adsm [d_ch3 d_ch2 d_ch1 d_ch0 d_dither d_rst d_div] [d_ovl d_s d_p3 d_p2 d_p1 d_p0] dsm_model
+.model dsm_model d_cosim simulation="{library}" delay={DSM_OUTPUT_DELAY:.3e}
+adsm_out [d_p3 d_p2 d_p1 d_p0 d_s d_ovl] [p3_drv p2_drv p1_drv p0_drv s_drv overload] dsm_dac
+.model dsm_dac dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} input_load=1f t_rise=100p t_fall=100p
+* logic cell drive and route into the counter
+rp0 p0_drv p0 2k
+rp1 p1_drv p1 2k
+rp2 p2_drv p2 2k
+rp3 p3_drv p3 2k
+rs s_drv s 2k
+cp0 p0 0 5f
+cp1 p1 0 5f
+cp2 p2 0 5f
+cp3 p3 0 5f
+cs s 0 5f
+
+* START IN LOCK
+.ic v(vctrl)={vlock:.5g} v({c1_node})={vlock:.5g} v(outp)={vdd / 2 + half:.4g} v(outn)={vdd / 2 - half:.4g}
+
+.options method=trap
+.control
+set num_threads=1
+tran 5p {tstop:.4e} 0 {max_step:.3e}
+set wr_singlescale
+set wr_vecnames
+wrdata {table} v(ref) v(div_out) v(outp) v(outn) v(vctrl) v(p0) v(p1) v(p2) v(p3) v(s) v(overload) {probes}
+.endc
+.end
+"""

@@ -1,0 +1,36 @@
+# MODULATOR BENCH AND COSIMULATION LIBRARIES
+VERILATOR ?= verilator
+NGSPICE ?= ngspice
+
+DSM_RTL := rtl/lo_channel_pkg.sv rtl/lo_dsm.sv
+DSM_BENCH := $(BUILD)/dsm/lo_dsm_bench
+DSM_COSIM := $(BUILD)/cosim/lo_dsm_cosim.so $(BUILD)/cosim/lo_divider_cosim.so
+
+BUILD_TARGETS += $(DSM_BENCH) $(DSM_COSIM)
+TEST_TARGETS += dsm-bench
+
+.PHONY: dsm-bench
+dsm-bench: $(DSM_BENCH)
+	$(DSM_BENCH) $(BUILD)/dsm/y_ch5.txt
+
+$(DSM_BENCH): $(DSM_RTL) tests/dsm/lo_dsm_bench.sv tests/dsm/dsm_bench.cpp
+	rm -rf $(BUILD)/dsm/obj
+	mkdir -p $(BUILD)/dsm/obj
+	$(VERILATOR) -Wall --cc --exe --build -j 2 --Mdir $(BUILD)/dsm/obj --top-module lo_dsm_bench \
+	  -o ../lo_dsm_bench $^
+
+# vlnggen names its library after the first argument that ends in .v, so the wrapper goes in through
+# a .v link in a folder of its own (Verilator reads every file as SystemVerilog).
+# Its objects are linked again with only Cosim_setup exported. Every vlnggen library defines the same
+# Vlng classes, and d_cosim opens them RTLD_GLOBAL, so without this a second library in one deck
+# runs the first one's model code.
+$(BUILD)/cosim/%.so: rtl/%.sv $(DSM_RTL)
+	rm -rf $(BUILD)/cosim/$*
+	mkdir -p $(BUILD)/cosim/$*
+	ln -s $(abspath $<) $(BUILD)/cosim/$*/$*.v
+	cd $(BUILD)/cosim/$* && $(NGSPICE) vlnggen -- -Wall --no-timing --top-module $* \
+	  $(abspath $(DSM_RTL)) $*.v </dev/null
+	test -f $(BUILD)/cosim/$*/$*.so
+	echo '{ global: Cosim_setup; local: *; };' > $(BUILD)/cosim/$*/exports.map
+	cd $(BUILD)/cosim/$*/$*_obj_dir && $(CXX) --shared -Wl,--version-script=../exports.map \
+	  verilator_shim.o verilated.o verilated_threads.o Vlng__ALL.a -pthread -o ../../$*.so
