@@ -35,7 +35,7 @@ def settle_response(base, stepped, vdd, t_step=T_STEP, step=PHASE_STEP):
 
 
 def settling_run(folder, header, netlist, vdd, fit, divider_delay, transistors, c1_node,
-                 filter_values=PLAN_FILTER, jobs=2):
+                 filter_values=PLAN_FILTER, icp_code=decks.ICP_CODE, jobs=2):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     t_first = fit.get("t_first", 40e-9)
@@ -45,7 +45,8 @@ def settling_run(folder, header, netlist, vdd, fit, divider_delay, transistors, 
     for name, step in (("base", 0.0), ("step", PHASE_STEP)):
         reference = decks.reference_pwl(vdd, t_first, cycles, T_STEP, step)
         text = decks.settle_deck(header, netlist, vdd, fit, divider_delay, transistors, reference,
-                                 fit["vlock"], tstop, f"settle_{name}.txt", c1_node, filter_values)
+                                 fit["vlock"], tstop, f"settle_{name}.txt", c1_node, filter_values,
+                                 icp_code)
         deck = folder / f"settle_{name}.sp"
         deck.write_text(text)
         runs[name] = deck
@@ -85,7 +86,8 @@ def ten_cycle_result(table, vdd):
             "vctrl_end": float(np.mean(table["v(vctrl)"][last])), "div_edges": div}
 
 
-def ten_cycle_runs(folder, header, netlist, vdd, band, vlock, amplitude, c1_node, jobs=2):
+def ten_cycle_runs(folder, header, netlist, vdd, band, vlock, amplitude, c1_node,
+                   icp_code=decks.ICP_CODE, jobs=2):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     names = ["time", "v(ref)", "v(div_out)", "v(outp)", "v(outn)", "v(vctrl)", "v(p0)", "v(p1)",
@@ -94,7 +96,7 @@ def ten_cycle_runs(folder, header, netlist, vdd, band, vlock, amplitude, c1_node
     # probe for the first divider edge, with no reference edge yet
     probe = folder / "probe.sp"
     probe.write_text(decks.transistor_deck(header, netlist, vdd, band, vlock, c1_node, amplitude,
-                                           f"dc 0", 80e-9, "probe.txt"))
+                                           "dc 0", 80e-9, "probe.txt", icp_code=icp_code))
     run_ngspice(probe, folder)
     t_div = first_divider_edge(read_table(folder / "probe.txt", names), vdd)
 
@@ -104,7 +106,8 @@ def ten_cycle_runs(folder, header, netlist, vdd, band, vlock, amplitude, c1_node
     for name, t_first in runs.items():
         reference = decks.reference_pwl(vdd, t_first, TEN_CYCLES + 1)
         (folder / f"{name}.sp").write_text(decks.transistor_deck(
-            header, netlist, vdd, band, vlock, c1_node, amplitude, reference, tstop, f"{name}.txt"))
+            header, netlist, vdd, band, vlock, c1_node, amplitude, reference, tstop, f"{name}.txt",
+            icp_code=icp_code))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         list(pool.map(lambda name: run_ngspice(folder / f"{name}.sp", folder), runs))
 
@@ -117,6 +120,64 @@ def ten_cycle_runs(folder, header, netlist, vdd, band, vlock, amplitude, c1_node
                                                      start, table["time"][-1])
                                   for supply in decks.SUPPLIES}
     return t_div, results
+
+
+# FITS AT THE CORNER
+NOMINAL_KVCO = 12e6
+NOMINAL_CODE = 16
+
+
+def select_band(header, netlist, vdd, target, folder):
+    """Binary search from band 8 at vmid, then the nearer of the two bands across the target.
+
+    A set bank bit adds capacitance, so a bit is kept while the band still runs above the target.
+    """
+    from . import vco_fit
+    vmid = 0.47 * vdd
+    measured = {}
+
+    def frequency(band):
+        if band not in measured:
+            result = vco_fit.measure(header, netlist, band, [vmid], Path(folder) / f"band{band}")
+            measured[band] = result["frequency_hz"][0]
+        return measured[band]
+
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if frequency(band | bit) >= target:
+            band |= bit
+    candidates = [band] + ([band + 1] if band < 15 else [])
+    return min(candidates, key=lambda item: abs(frequency(item) - target)), measured
+
+
+def fit_oscillator(header, netlist, vdd, band, target, folder):
+    """Quadratic fit of frequency against vctrl around vmid, and the vctrl load."""
+    from . import vco_fit
+    vmid = 0.47 * vdd
+    points = [vmid + delta for delta in (-0.2, -0.1, 0.0, 0.1, 0.2)]
+    result = vco_fit.measure(header, netlist, band, points, Path(folder) / "fit")
+    volts = np.array(points)
+    hertz = np.array(result["frequency_hz"])
+    k2, k1, k0 = np.polyfit(volts - vmid, hertz, 2)
+    if k1 <= 0:
+        raise MeasureError(f"the oscillator gain at vmid is not positive ({k1:.3g} Hz/V)")
+    roots = np.roots([k2, k1, k0 - target]) if abs(k2) > 0 else np.array([(target - k0) / k1])
+    roots = roots[np.isreal(roots)].real
+    if len(roots) == 0:
+        raise MeasureError("the fitted band never reaches the channel")
+    vlock = vmid + roots[np.argmin(np.abs(roots))]
+    dv = vlock - vmid
+    load = vco_fit.measure_load(header, netlist, band, vlock, Path(folder) / "load")
+    amplitude = float(np.mean(result["amplitude_v"]))
+    return {"f0": target, "v0": vlock, "kvco": k1 + 2 * k2 * dv, "k2": k2, "amp": amplitude / 2,
+            "amp_diff": amplitude, "vcm": vdd / 2, "rvar": max(load["resistance_ohm"], 1.0),
+            "cvar": load["capacitance_f"], "vlock": vlock, "band": band,
+            "fit_points": list(zip(points, result["frequency_hz"]))}
+
+
+def trim_code(kvco):
+    """The pump code that the gain trim sets: nominal loop gain for the measured oscillator gain."""
+    return int(min(31, max(1, round(NOMINAL_CODE * NOMINAL_KVCO / kvco))))
 
 
 # SWAP LADDER
@@ -142,6 +203,46 @@ def ladder(folder, vdd=1.8):
         print(f"{name}: settle {result['settle_s'] * 1e6:.2f} us", flush=True)
 
 
+# CORNER RUN
+C1_NODE = "xlpf.c1top"
+
+
+def corner_run(folder, header, netlist, vdd):
+    from . import divider_fit
+    folder = Path(folder)
+    target = decks.channel_hz(decks.CHANNEL)
+
+    # fits
+    band, bands = select_band(header, netlist, vdd, target, folder / "bands")
+    fit = fit_oscillator(header, netlist, vdd, band, target, folder / "oscillator")
+    code = trim_code(fit["kvco"])
+    divider = divider_fit.measure(header, netlist, target, folder / "divider")
+    delay = divider["clk_to_div_s"]
+
+    # settling run and ten-cycle runs
+    settle = settling_run(folder / "settle", header, netlist, vdd, fit, delay, {"pfd", "cp", "lpf"},
+                          C1_NODE, icp_code=code)
+    t_div, ten = ten_cycle_runs(folder / "ten", header, netlist, vdd, band, fit["vlock"],
+                                fit["amp_diff"], f"xtop.{C1_NODE}", icp_code=code)
+
+    # figures
+    emit("band", band)
+    emit("icp_code", code)
+    emit("vlock_v", fit["vlock"])
+    emit("kvco_mhz_v", fit["kvco"] / 1e6)
+    emit("cvar_pf", fit["cvar"] * 1e12)
+    emit("divider_delay_ns", delay * 1e9)
+    emit("settle_us", settle["settle_s"] * 1e6)
+    emit("count_errors", sum(run["errors"] for run in ten.values()))
+    emit("periods_checked", min(run["periods"] for run in ten.values()))
+    emit("correction_mv", (ten["late"]["vctrl_end"] - ten["early"]["vctrl_end"]) * 1e3)
+    powers = {supply: np.mean([run["power"][supply] for run in ten.values()]) for supply in decks.SUPPLIES}
+    for supply, watts in powers.items():
+        emit(f"power_{supply}_mw", watts * 1e3)
+    emit("power_mw", sum(powers.values()) * 1e3)
+    return {"fit": fit, "settle": settle, "ten": ten, "bands": bands, "code": code, "delay": delay}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="dacite-lo loop runs at one corner")
     parser.add_argument("--ladder", action="store_true", help="behavioural loop and block swaps")
@@ -152,7 +253,12 @@ def main(argv=None):
         if args.ladder:
             ladder(args.folder, vdd)
             return 0
-        raise MeasureError("the corner run is not written yet")
+        header = os.environ.get("SIGNOFF_HEADER")
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if not header or not netlist:
+            raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's files")
+        corner_run(args.folder, header, netlist, vdd)
+        return 0
     except (MeasureError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

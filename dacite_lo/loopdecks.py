@@ -115,28 +115,36 @@ cvco_n outn 0 10f
 
 
 # TRANSISTOR BLOCKS
-def analog_front(vdd, icp_code=ICP_CODE, supplies=True):
-    """Bias, PFD, pump and filter as transistors, each block on a supply source of its own."""
-    code_bits = digital_word(icp_code, 5)
-    nets = {f"icp{index}": bit for index, bit in enumerate(code_bits)}
-    nets.update(en=1, cal=0, force_lo=0, force_mid=0, force_hi=0, c1_hold=0, c1_pre=0)
-    supply = "\n".join(f"vdd_{block} vdd_{block} 0 {vdd:g}" for block in ("bias", "pfd", "cp", "lpf"))
+def analog_front(vdd, transistors, icp_code=ICP_CODE):
+    """The chosen blocks of bias, PFD, pump and filter as transistors, each on its own supply."""
+    blocks = {"pfd": "xpfd ref fb up upb dn dnb vdd_pfd 0 pfd",
+              "cp": "xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 iref vctrl vdd_cp 0 cp",
+              "lpf": "xlpf vctrl vlo vmid vhi force_lo force_mid force_hi c1_hold c1_pre vdd_lpf 0 lpf"}
+    chosen = [name for name in ("pfd", "cp", "lpf") if name in transistors]
+    if {"cp", "lpf"} & transistors:
+        chosen.insert(0, "bias")
+        blocks["bias"] = "xbias en cal iref vtail vvar vlo vmid vhi vdd_bias 0 bias"
+    nets = {}
+    if "cp" in transistors:
+        nets.update({f"icp{index}": bit for index, bit in enumerate(digital_word(icp_code, 5))})
+    if "bias" in chosen:
+        nets.update(en=1, cal=0)
+    if "lpf" in transistors:
+        nets.update(force_lo=0, force_mid=0, force_hi=0, c1_hold=0, c1_pre=0)
+    supply = "\n".join(f"vdd_{block} vdd_{block} 0 {vdd:g}" for block in chosen)
+    instances = "\n".join(blocks[block] for block in chosen)
     return f"""
-* SUPPLIES
+* SUPPLIES AND CONTROLS
 {supply}
-* CONTROLS
 {logic_sources(vdd, nets)}
-* BIAS, PFD, PUMP, FILTER
-xbias en cal iref vtail vvar vlo vmid vhi vdd_bias 0 bias
-xpfd ref fb up upb dn dnb vdd_pfd 0 pfd
-xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 iref vctrl vdd_cp 0 cp
-xlpf vctrl vlo vmid vhi force_lo force_mid force_hi c1_hold c1_pre vdd_lpf 0 lpf
+* TRANSISTOR BLOCKS
+{instances}
 """
 
 
 # SETTLING RUN
 def settle_deck(header, netlist, vdd, fit, divider_delay, transistors, reference, vlock, tstop,
-                table, c1_node, filter_values, max_step=100e-12):
+                table, c1_node, filter_values, icp_code=ICP_CODE, max_step=100e-12):
     """One phase-step run: fitted oscillator and divider, and the PFD, pump and filter as chosen."""
     parts = [f"dacite-lo settling run ({', '.join(sorted(transistors)) or 'behavioural'})"]
     if header:
@@ -144,18 +152,12 @@ def settle_deck(header, netlist, vdd, fit, divider_delay, transistors, reference
     else:
         parts.append(f".param vdd={vdd:g}")
     parts.append(f"vref ref_src 0 {reference}\nrref ref_src ref 1k\ncref ref 0 5f")
-    if {"cp", "lpf"} & transistors or "pfd" in transistors:
-        parts.append(analog_front(vdd))
-        if "pfd" not in transistors:
-            parts = [part.replace("xpfd ", "* xpfd ") for part in parts]
-        if "lpf" not in transistors:
-            parts = [part.replace("xlpf ", "* xlpf ") for part in parts]
-        if "cp" not in transistors:
-            parts = [part.replace("xcp ", "* xcp ") for part in parts]
+    if transistors:
+        parts.append(analog_front(vdd, transistors, icp_code))
     if "pfd" not in transistors:
         parts.append(pfd_behavioural(vdd))
     if "cp" not in transistors:
-        parts.append(cp_behavioural(vdd, filter_values["icp"]))
+        parts.append(cp_behavioural(vdd, filter_values["icp"] * icp_code / ICP_CODE))
     if "lpf" not in transistors:
         parts.append(lpf_behavioural(filter_values["r1"], filter_values["c1"], filter_values["c2"]))
     parts.append(oscillator_behavioural(fit))
