@@ -86,7 +86,7 @@ def ten_cycle_result(table, vdd):
             "vctrl_end": float(np.mean(table["v(vctrl)"][last])), "div_edges": div}
 
 
-def ten_cycle_runs(folder, header, netlist, vdd, band, vlock, amplitude, c1_node,
+def ten_cycle_runs(folder, header, netlist, vdd, band, vlock, amplitude, common_mode, c1_node,
                    icp_code=decks.ICP_CODE, jobs=2):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -96,7 +96,7 @@ def ten_cycle_runs(folder, header, netlist, vdd, band, vlock, amplitude, c1_node
     # probe for the first divider edge, with no reference edge yet
     probe = folder / "probe.sp"
     probe.write_text(decks.transistor_deck(header, netlist, vdd, band, vlock, c1_node, amplitude,
-                                           "dc 0", 80e-9, "probe.txt", icp_code=icp_code))
+                                           common_mode, "dc 0", 80e-9, "probe.txt", icp_code=icp_code))
     run_ngspice(probe, folder)
     t_div = first_divider_edge(read_table(folder / "probe.txt", names), vdd)
 
@@ -106,7 +106,8 @@ def ten_cycle_runs(folder, header, netlist, vdd, band, vlock, amplitude, c1_node
     for name, t_first in runs.items():
         reference = decks.reference_pwl(vdd, t_first, TEN_CYCLES + 1)
         (folder / f"{name}.sp").write_text(decks.transistor_deck(
-            header, netlist, vdd, band, vlock, c1_node, amplitude, reference, tstop, f"{name}.txt",
+            header, netlist, vdd, band, vlock, c1_node, amplitude, common_mode, reference, tstop,
+            f"{name}.txt",
             icp_code=icp_code))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         list(pool.map(lambda name: run_ngspice(folder / f"{name}.sp", folder), runs))
@@ -170,7 +171,7 @@ def fit_oscillator(header, netlist, vdd, band, target, folder):
     load = vco_fit.measure_load(header, netlist, band, vlock, Path(folder) / "load")
     amplitude = float(np.mean(result["amplitude_v"]))
     return {"f0": target, "v0": vlock, "kvco": k1 + 2 * k2 * dv, "k2": k2, "amp": amplitude / 2,
-            "amp_diff": amplitude, "vcm": vdd / 2, "rvar": max(load["resistance_ohm"], 1.0),
+            "amp_diff": amplitude, "vcm": float(np.mean(result["common_mode_v"])), "rvar": max(load["resistance_ohm"], 1.0),
             "cvar": load["capacitance_f"], "vlock": vlock, "band": band,
             "fit_points": list(zip(points, result["frequency_hz"]))}
 
@@ -223,7 +224,7 @@ def corner_run(folder, header, netlist, vdd):
     settle = settling_run(folder / "settle", header, netlist, vdd, fit, delay, {"pfd", "cp", "lpf"},
                           C1_NODE, icp_code=code)
     t_div, ten = ten_cycle_runs(folder / "ten", header, netlist, vdd, band, fit["vlock"],
-                                fit["amp_diff"], f"xtop.{C1_NODE}", icp_code=code)
+                                fit["amp_diff"], fit["vcm"], f"xtop.{C1_NODE}", icp_code=code)
 
     # figures
     emit("band", band)

@@ -181,8 +181,8 @@ wrdata {table} v(ref) v(fb) v(vctrl)
 SUPPLIES = ["bias", "pfd", "cp", "lpf", "vwin", "vco", "lobuf", "divbuf", "pre", "pcnt"]
 
 
-def transistor_deck(header, netlist, vdd, band, vlock, c1_node, amplitude, reference, tstop, table,
-                    channel=CHANNEL, icp_code=ICP_CODE, max_step=10e-12):
+def transistor_deck(header, netlist, vdd, band, vlock, c1_node, amplitude, common_mode, reference,
+                    tstop, table, channel=CHANNEL, icp_code=ICP_CODE, max_step=10e-12):
     """The whole loop on transistors, with lo_dsm in d_cosim, started in lock."""
     library = ROOT / "build" / "cosim" / "lo_dsm_cosim.so"
     nets = {f"icp{index}": bit for index, bit in enumerate(digital_word(icp_code, 5))}
@@ -240,7 +240,7 @@ cp3 p3 0 5f
 cs s 0 5f
 
 * START IN LOCK
-.ic v(vctrl)={vlock:.5g} v({c1_node})={vlock:.5g} v(outp)={vdd / 2 + half:.4g} v(outn)={vdd / 2 - half:.4g}
+.ic v(vctrl)={vlock:.5g} v({c1_node})={vlock:.5g} v(outp)={common_mode + half:.4g} v(outn)={common_mode - half:.4g}
 
 .options method=trap
 .control

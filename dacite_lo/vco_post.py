@@ -1,0 +1,250 @@
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from dacite_lo.waves import MeasureError, crossings, emit, frequency, read_table
+
+# BENCH TIMING, AS IN tb/vco.sp
+KICK_TIME = 1.0e-9
+KICK_END = 1.1e-9
+STARTUP_WINDOW = 40e-9
+RUN_WINDOW = 40e-9
+STEP_TIME = 200e-9
+STEP_EDGE = 0.2e-9
+STEP_VOLTS = 0.1
+VCTRL_POINTS = (0, 1, 2)                    # 0.45 V, vmid, 1.25 V
+BANDS = range(16)
+CHANNEL5_HZ = 403.65e6
+LOAD_FREQUENCY_HZ = 100e3
+
+DECAY_TOLERANCE = 0.01
+SETTLE_TOLERANCE = 0.02
+
+
+# ENVELOPE
+def envelope(time, value):
+    """Peak amplitude of each cycle between rising zero crossings, at the cycle's middle."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    edges = crossings(time, value, 0.0)
+    if len(edges) < 2:
+        return np.array([]), np.array([])
+    index = np.searchsorted(time, edges)
+    middles, amplitudes = [], []
+    for start, stop, t0, t1 in zip(index[:-1], index[1:], edges[:-1], edges[1:]):
+        cycle = value[start:stop]
+        if cycle.size < 4:
+            continue
+        middles.append(0.5 * (t0 + t1))
+        amplitudes.append(0.5 * (cycle.max() - cycle.min()))
+    return np.array(middles), np.array(amplitudes)
+
+
+def window_amplitude(middles, amplitudes, start, stop):
+    chosen = amplitudes[(middles >= start) & (middles < stop)]
+    if chosen.size < 4:
+        raise MeasureError(f"fewer than 4 cycles between {start * 1e9:.0f} and {stop * 1e9:.0f} ns")
+    return float(chosen.mean())
+
+
+def check_growing(time, value, window, label):
+    """Amplitude over the last window against the one before; a decay of over 1 % is an error."""
+    end = float(time[-1])
+    middles, amplitudes = envelope(time, value)
+    if middles.size == 0:
+        raise MeasureError(f"{label}: no oscillation")
+    earlier = window_amplitude(middles, amplitudes, end - 2 * window, end - window)
+    last = window_amplitude(middles, amplitudes, end - window, end)
+    if last < (1 - DECAY_TOLERANCE) * earlier:
+        raise MeasureError(f"{label}: decaying envelope ({earlier * 1e3:.1f} mV then {last * 1e3:.1f} mV)")
+    return earlier, last
+
+
+# RUNS
+def frequency_run(path, window=RUN_WINDOW):
+    """Frequency and amplitude over the last window of one run, after the envelope check."""
+    table = read_table(path, ["time", "vd"])
+    time, value = table["time"], table["vd"]
+    _, amplitude = check_growing(time, value, window, Path(path).name)
+    hertz = frequency(time, value, 0.0, start=float(time[-1]) - window)
+    return hertz, amplitude
+
+
+def run_power(path, vdd, window=RUN_WINDOW):
+    """Mean supply power of core, lobuf and divbuf over the last window, in watts."""
+    names = ["i(vcore)", "i(vlobuf)", "i(vdivbuf)"]
+    table = read_table(path, ["time"] + names)
+    time = table["time"]
+    chosen = time >= time[-1] - window
+    if chosen.sum() < 10:
+        raise MeasureError(f"{path}: too few points for power")
+    power = {}
+    for name, key in zip(names, ["core", "lobuf", "divbuf"]):
+        current = table[name]
+        charge = np.trapezoid(current[chosen], time[chosen])
+        power[key] = -vdd * charge / (time[chosen][-1] - time[chosen][0])
+    return power
+
+
+def clock_swing(path, vdd, window=RUN_WINDOW):
+    table = read_table(path, ["time", "v(clk)"])
+    chosen = table["time"] >= table["time"][-1] - window
+    clock = table["v(clk)"][chosen]
+    return (clock.max() - clock.min()) / vdd
+
+
+def startup(path):
+    """Start-up time to 90 % of the steady amplitude, steady amplitude and kick size."""
+    table = read_table(path, ["time", "vd", "v(vdd_vco)"])
+    time, value = table["time"], table["vd"]
+    kicked = (time > KICK_END) & (time < KICK_END + 1.5e-9)
+    if not kicked.any():
+        raise MeasureError(f"{path}: no samples after the kick")
+    kick = float(np.abs(value[kicked]).max())
+    middles, amplitudes = envelope(time, value)
+    if middles.size == 0:
+        raise MeasureError(f"{path}: no oscillation after the kick")
+    earlier, steady = check_growing(time, value, STARTUP_WINDOW, "start-up")
+    if steady < 20 * kick:
+        raise MeasureError(f"start-up: amplitude {steady * 1e3:.2f} mV never grew from the "
+                           f"{kick * 1e3:.2f} mV kick")
+    if steady > (1 + SETTLE_TOLERANCE) * earlier:
+        raise MeasureError(f"start-up: still growing at the end ({earlier * 1e3:.1f} mV then "
+                           f"{steady * 1e3:.1f} mV)")
+    level = 0.9 * steady
+    index = int(np.argmax(amplitudes >= level))
+    if index == 0:
+        raise MeasureError("start-up: the first cycle is already at 90 % of the steady amplitude")
+    a0, a1 = amplitudes[index - 1], amplitudes[index]
+    reached = middles[index - 1] + (middles[index] - middles[index - 1]) * (level - a0) / (a1 - a0)
+    return float(reached - KICK_TIME), steady, kick, float(np.median(table["v(vdd_vco)"]))
+
+
+def step_response(path):
+    """Gain from the vctrl step and the time to 63 % of the frequency change."""
+    table = read_table(path, ["time", "vd"])
+    time, value = table["time"], table["vd"]
+    check_growing(time, value, RUN_WINDOW, Path(path).name)
+    edges = crossings(time, value, 0.0)
+    if len(edges) < 20:
+        raise MeasureError(f"{path}: too few cycles")
+    middles = 0.5 * (edges[:-1] + edges[1:])
+    cycle = 1.0 / np.diff(edges)
+    smooth = np.convolve(cycle, np.ones(3) / 3, mode="same")
+    before = (middles > STEP_TIME - 50e-9) & (middles < STEP_TIME)
+    after = middles > time[-1] - 50e-9
+    if before.sum() < 8 or after.sum() < 8:
+        raise MeasureError(f"{path}: run too short around the step")
+    f_before, f_after = cycle[before].mean(), cycle[after].mean()
+    if f_after <= f_before:
+        raise MeasureError(f"{path}: frequency did not rise with vctrl "
+                           f"({f_before / 1e6:.3f} then {f_after / 1e6:.3f} MHz)")
+    target = f_before + (1 - math.exp(-1)) * (f_after - f_before)
+    late = (middles > STEP_TIME + STEP_EDGE) & (smooth >= target)
+    late[[0, -1]] = False
+    if not late.any():
+        raise MeasureError(f"{path}: frequency never reached 63 % of its step")
+    tau = float(middles[late][0] - STEP_TIME - STEP_EDGE / 2)
+    return (f_after - f_before) / STEP_VOLTS, tau
+
+
+def vctrl_load(path):
+    """Equivalent capacitance and series resistance of the vctrl input at 100 kHz."""
+    table = read_table(path, ["frequency", "yr", "yi"])
+    hertz = table["frequency"]
+    index = int(np.argmin(np.abs(np.log(hertz / LOAD_FREQUENCY_HZ))))
+    if abs(hertz[index] / LOAD_FREQUENCY_HZ - 1) > 0.01:
+        raise MeasureError(f"{path}: no point at 100 kHz")
+    admittance = complex(table["yr"][index], table["yi"][index])
+    if admittance.imag <= 0 or admittance.real < 0:
+        raise MeasureError(f"{path}: vctrl input is not a lossy capacitance ({admittance:.3e} S)")
+    capacitance = admittance.imag / (2 * math.pi * hertz[index])
+    resistance = (1 / admittance).real
+    return capacitance, resistance
+
+
+# BAND TABLE
+def band_overlap(table):
+    """Smallest overlap of adjacent bands, in percent of their step.
+
+    table maps a band to its frequencies at 0.45 V, vmid and 1.25 V. Bands are ordered by their
+    vmid frequency. For each neighbouring pair, lower and higher, the overlap is the highest
+    frequency of the lower band less the lowest frequency of the higher band, over the step
+    between their vmid frequencies. Returns the smallest share and its pair.
+    """
+    if len(table) < 2:
+        raise MeasureError("overlap needs two bands or more")
+    order = sorted(table, key=lambda band: table[band][1])
+    worst = None
+    for lower, higher in zip(order[:-1], order[1:]):
+        step = table[higher][1] - table[lower][1]
+        if step <= 0:
+            raise MeasureError(f"bands {lower} and {higher} share a vmid frequency")
+        share = 100 * (max(table[lower]) - min(table[higher])) / step
+        if worst is None or share < worst[0]:
+            worst = (share, lower, higher)
+    return worst
+
+
+def nearest_band(table, target=CHANNEL5_HZ):
+    return min(table, key=lambda band: abs(table[band][1] - target))
+
+
+# BENCH
+def main(folder):
+    folder = Path(folder)
+    startup_s, amplitude, kick, vdd = startup(folder / "startup.txt")
+
+    table, runs = {}, {}
+    for band in BANDS:
+        row = []
+        for point in VCTRL_POINTS:
+            path = folder / f"freq{band}_{point}.txt"
+            hertz, _ = frequency_run(path)
+            row.append(hertz)
+            runs[band, point] = path
+        table[band] = row
+    share, lower, higher = band_overlap(table)
+    chosen = nearest_band(table)
+
+    steps = sorted(folder.glob("step*.txt"))
+    if len(steps) != 1:
+        raise MeasureError(f"{folder}: expected one step run, found {len(steps)}")
+    stepped = int(re.fullmatch(r"step(-?\d+)\.txt", steps[0].name).group(1))
+    if stepped != chosen:
+        raise MeasureError(f"step run on band {stepped}, but band {chosen} is nearest channel 5")
+    gain, tau = step_response(steps[0])
+    capacitance, resistance = vctrl_load(folder / "vctrl_ac.txt")
+    power = run_power(runs[chosen, 1], vdd)
+    swing = min(clock_swing(path, vdd) for path in runs.values())
+
+    emit("startup_ns", startup_s * 1e9)
+    emit("amplitude_mv", amplitude * 1e3)
+    emit("kick_mv", kick * 1e3)
+    emit("f_low_mhz", min(min(row) for row in table.values()) / 1e6)
+    emit("f_high_mhz", max(max(row) for row in table.values()) / 1e6)
+    emit("overlap_min_pct", share)
+    emit("overlap_min_band", lower)
+    emit("band_ch5", chosen)
+    emit("kvco_mhz_v", gain / 1e6)
+    emit("tau_var_ns", tau * 1e9)
+    emit("cvar_pf", capacitance * 1e12)
+    emit("rvar_kohm", resistance / 1e3)
+    for band in BANDS:
+        emit(f"f_band{band:02d}_mhz", table[band][1] / 1e6)
+    emit("p_core_mw", power["core"] * 1e3)
+    emit("p_lobuf_mw", power["lobuf"] * 1e3)
+    emit("p_divbuf_mw", power["divbuf"] * 1e3)
+    emit("clk_swing_pct", 100 * swing)
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."))
+    except MeasureError as error:
+        print(f"vco_post: {error}", file=sys.stderr)
+        sys.exit(1)
