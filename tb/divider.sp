@@ -1,0 +1,116 @@
+divider testbench, cycle count of every divider period at 434 and 460 MHz
+.include spice/prescaler.sp
+.include spice/pcounter.sp
+.include spice/divider.sp
+
+.param fslow=434e6 ffast=460e6 tedge=100p
+
+* SUPPLIES
+* The 434 MHz divider is built from its two leaves so that each has its own supply.
+vpre vdd_pre 0 {vdd}
+vcnt vdd_cnt 0 {vdd}
+vdiv vdd_div 0 {vdd}
+vbench vdd_bench 0 {vdd}
+
+* CLOCK DRIVERS
+* A pulse through 1 kOhm into an inverter sized like the last stage of divbuf.
+vclka clka_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fslow-tedge} {1/fslow})
+rclka clka_src clka_in 1k
+xdrvpa clka clka_in vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xdrvna clka clka_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+vclkb clkb_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/ffast-tedge} {1/ffast})
+rclkb clkb_src clkb_in 1k
+xdrvpb clkb clkb_in vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xdrvnb clkb clkb_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* DIVIDERS
+xprea clka mca prea vdd_pre 0 prescaler
+xcnta prea pa0 pa1 pa2 pa3 sa mca diva vdd_cnt 0 pcounter
+cprea prea 0 3f $ wire estimates of the divider assembly
+cmca mca 0 1f $ wire estimates of the divider assembly
+xdivb clkb pb0 pb1 pb2 pb3 sb divb vdd_div 0 divider
+
+* LOADS
+* PFD fb input and the modulator clock pin on div_out, and the band-search counter on pre_out.
+cdiva diva 0 10f
+cdivb divb 0 10f
+clogica prea 0 5f
+
+* MODULATOR STAND-IN
+* A 4-bit period index, clocked by div_out, selects N from a 16-entry table. The table value is
+* registered on the next rising edge of div_out with a 1.5 ns clock-to-output delay, like the
+* modulator's output registers, and reaches the pins through 1 kOhm with 200 ps edges.
+* The registers start at N = 12, then N = 9 10 11 12 13 14 15 16 9 16 9 16 14 16 15 16.
+.model sense adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
+.model drive dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=200p t_fall=200p)
+.model high d_pullup(load=1f)
+.model toggle d_tff(clk_delay=100p rise_delay=1p fall_delay=1p)
+.model gate d_and(rise_delay=1p fall_delay=1p)
+.model modreg0 d_dff(clk_delay=1.499n rise_delay=1p fall_delay=1p ic=0)
+.model modreg1 d_dff(clk_delay=1.499n rise_delay=1p fall_delay=1p ic=1)
+.model table_p0 d_lut(table_values="0110011000001010" rise_delay=1p fall_delay=1p)
+.model table_p1 d_lut(table_values="0001111000001010" rise_delay=1p fall_delay=1p)
+.model table_p2 d_lut(table_values="1111111010101010" rise_delay=1p fall_delay=1p)
+.model table_p3 d_lut(table_values="0000000101010101" rise_delay=1p fall_delay=1p)
+.model table_s d_lut(table_values="1010101010100010" rise_delay=1p fall_delay=1p)
+ahigh one high
+
+asensea [diva] [da] sense
+atoga0 one da null null ia0 null toggle
+atoga1 ia0 da null null ia1 null toggle
+aanda2 [ia0 ia1] ta2 gate
+atoga2 ta2 da null null ia2 null toggle
+aanda3 [ia0 ia1 ia2] ta3 gate
+atoga3 ta3 da null null ia3 null toggle
+alutap0 [ia0 ia1 ia2 ia3] na0 table_p0
+alutap1 [ia0 ia1 ia2 ia3] na1 table_p1
+alutap2 [ia0 ia1 ia2 ia3] na2 table_p2
+alutap3 [ia0 ia1 ia2 ia3] na3 table_p3
+alutas [ia0 ia1 ia2 ia3] nas table_s
+arega0 na0 da null null qa0 null modreg0
+arega1 na1 da null null qa1 null modreg1
+arega2 na2 da null null qa2 null modreg1
+arega3 na3 da null null qa3 null modreg0
+aregas nas da null null qas null modreg0
+adrivea [qa0 qa1 qa2 qa3 qas] [pa0_src pa1_src pa2_src pa3_src sa_src] drive
+rpa0 pa0_src pa0 1k
+rpa1 pa1_src pa1 1k
+rpa2 pa2_src pa2 1k
+rpa3 pa3_src pa3 1k
+rsa sa_src sa 1k
+
+asenseb [divb] [db] sense
+atogb0 one db null null ib0 null toggle
+atogb1 ib0 db null null ib1 null toggle
+aandb2 [ib0 ib1] tb2 gate
+atogb2 tb2 db null null ib2 null toggle
+aandb3 [ib0 ib1 ib2] tb3 gate
+atogb3 tb3 db null null ib3 null toggle
+alutbp0 [ib0 ib1 ib2 ib3] nb0 table_p0
+alutbp1 [ib0 ib1 ib2 ib3] nb1 table_p1
+alutbp2 [ib0 ib1 ib2 ib3] nb2 table_p2
+alutbp3 [ib0 ib1 ib2 ib3] nb3 table_p3
+alutbs [ib0 ib1 ib2 ib3] nbs table_s
+aregb0 nb0 db null null qb0 null modreg0
+aregb1 nb1 db null null qb1 null modreg1
+aregb2 nb2 db null null qb2 null modreg1
+aregb3 nb3 db null null qb3 null modreg0
+aregbs nbs db null null qbs null modreg0
+adriveb [qb0 qb1 qb2 qb3 qbs] [pb0_src pb1_src pb2_src pb3_src sb_src] drive
+rpb0 pb0_src pb0 1k
+rpb1 pb1_src pb1 1k
+rpb2 pb2_src pb2 1k
+rpb3 pb3_src pb3 1k
+rsb sb_src sb 1k
+
+* RUN
+* 50 steps per cycle of the faster clock, 600 ns for the table once at each frequency.
+.options method=trap
+.control
+set num_threads=1
+tran 43p 600n 0 43p
+set wr_singlescale
+set wr_vecnames
+wrdata divider.txt v(clka) v(diva) v(pa0) v(pa1) v(pa2) v(pa3) v(sa) v(clkb) v(divb) v(pb0) v(pb1) v(pb2) v(pb3) v(sb) v(vdd_pre) v(vdd_cnt) i(vpre) i(vcnt)
+.endc
+.end

@@ -1,0 +1,214 @@
+import numpy as np
+import pytest
+
+from dacite_lo import divider_fit, divider_post
+from dacite_lo.waves import MeasureError
+
+VDD = 1.8
+EDGE = 200e-12
+TABLE = [12, 9, 10, 11, 12, 13, 14, 15, 16, 9, 16, 9, 16, 14, 16, 15, 16, 12]
+
+
+# SYNTHETIC WAVES
+def square(time, rises, width):
+    """Rail-to-rail pulses whose 50 % crossings are at rises and rises + width."""
+    knots, levels = [time[0]], [0.0]
+    for rise in rises:
+        knots += [rise - EDGE / 2, rise + EDGE / 2, rise + width - EDGE / 2, rise + width + EDGE / 2]
+        levels += [0.0, VDD, VDD, 0.0]
+    return np.interp(time, knots + [time[-1]], levels + [0.0])
+
+
+def divider_side(freq, programmed, actual, delay):
+    """Clock, div_out and p/s levels; period k counts actual[k] and shows programmed[k]."""
+    period = 1 / freq
+    cycles = sum(actual) + 6
+    time = np.arange(0, (cycles + 2) * period, period / 50)
+    clk_rises = (np.arange(cycles + 1) + 0.5) * period
+    clk = square(time, clk_rises, period / 2)
+    index = 2 + np.concatenate([[0], np.cumsum(actual)])
+    div_rises = clk_rises[index] + delay
+    div = square(time, div_rises, 2 * period)
+
+    # p and s move 1.5 ns after each div_out edge, to the ratio of the period it opens
+    steps = np.concatenate([[0.0], div_rises + 1.5e-9])
+    shown = list(programmed) + [programmed[-1]] * 2
+    ratio = np.array(shown)[np.searchsorted(steps, time, side="right") - 1]
+    p_bits = [VDD * ((ratio >> 1) >> bit & 1) for bit in range(4)]
+    return time, clk, div, p_bits, VDD * (ratio & 1)
+
+
+def write_table(path, columns):
+    names = list(columns)
+    np.savetxt(path, np.column_stack([columns[name] for name in names]), header=" ".join(names),
+               comments="")
+
+
+def bench_table(path, delay=0.5e-9, break_at=None, break_side="b", table=TABLE):
+    time = np.arange(0, 600e-9, 1 / 460e6 / 50)
+    columns = {"time": time}
+    for side, freq in (("a", 434e6), ("b", 460e6)):
+        actual = list(table)
+        if break_at is not None and side == break_side:
+            actual[break_at] += 1
+        t, clk, div, p_bits, s = divider_side(freq, table, actual, delay)
+        columns[f"v(clk{side})"] = np.interp(time, t, clk)
+        columns[f"v(div{side})"] = np.interp(time, t, div)
+        columns[f"v(s{side})"] = np.interp(time, t, s)
+        for bit in range(4):
+            columns[f"v(p{side}{bit})"] = np.interp(time, t, p_bits[bit])
+    columns["v(vdd_pre)"] = np.full_like(time, VDD)
+    columns["v(vdd_cnt)"] = np.full_like(time, VDD)
+    columns["i(vpre)"] = np.full_like(time, -25e-6)
+    columns["i(vcnt)"] = np.full_like(time, -10e-6)
+    write_table(path, columns)
+
+
+# PERIOD COUNT
+def test_counts_match_a_right_divider():
+    time, clk, div, p_bits, s = divider_side(460e6, TABLE, TABLE, 0.5e-9)
+    result = divider_post.check_periods(time, clk, div, p_bits, s, VDD / 2)
+    assert result["errors"] == 0
+    assert result["expected"].tolist() == TABLE[1:]
+    assert result["counts"].tolist() == TABLE[1:]
+
+
+def test_one_long_period_is_one_error():
+    actual = list(TABLE)
+    actual[5] += 1
+    time, clk, div, p_bits, s = divider_side(460e6, TABLE, actual, 0.5e-9)
+    result = divider_post.check_periods(time, clk, div, p_bits, s, VDD / 2)
+    assert result["errors"] == 1
+    assert result["counts"][4] == TABLE[5] + 1
+
+
+def test_swapped_p_bits_are_errors():
+    time, clk, div, p_bits, s = divider_side(460e6, TABLE, TABLE, 0.5e-9)
+    result = divider_post.check_periods(time, clk, div, p_bits[::-1], s, VDD / 2)
+    assert result["errors"] > 0
+
+
+def test_delay_from_the_rising_clock_edge():
+    time, clk, div, p_bits, s = divider_side(434e6, TABLE, TABLE, 0.7e-9)
+    delays = divider_post.check_periods(time, clk, div, p_bits, s, VDD / 2)["delays"]
+    assert np.allclose(delays, 0.7e-9, atol=2e-12)
+
+
+def test_dead_divider_fails():
+    time, clk, div, p_bits, s = divider_side(460e6, TABLE, TABLE, 0.5e-9)
+    with pytest.raises(MeasureError):
+        divider_post.check_periods(time, clk, np.zeros_like(div), p_bits, s, VDD / 2)
+
+
+# WORST AND POWER
+@pytest.mark.parametrize("results, best", [
+    ([(434.0, 0), (460.0, 3)], 434.0),
+    ([(460.0, 3), (434.0, 0)], 434.0),
+    ([(434.0, 0), (460.0, 0)], 460.0),
+    ([(460.0, 0), (434.0, 0)], 460.0),
+])
+def test_highest_passing_frequency(results, best):
+    assert divider_post.highest_passing(results) == best
+
+
+def test_no_passing_frequency_fails():
+    with pytest.raises(MeasureError):
+        divider_post.highest_passing([(434.0, 1), (460.0, 2)])
+
+
+def test_power_is_positive_when_supplying():
+    time = np.linspace(0, 10e-9, 101)
+    amps = np.where(time < 5e-9, -10e-6, -30e-6)
+    power = divider_post.average_power(time, np.full_like(time, VDD), amps, 0, 10e-9)
+    assert power == pytest.approx(VDD * 20e-6, rel=0.02)
+
+
+# WHOLE BENCH TABLE
+def test_analyse_known_bench(tmp_path):
+    bench_table(tmp_path / "divider.txt", delay=0.55e-9)
+    figures = divider_post.analyse(tmp_path / "divider.txt")
+    assert figures["count_errors"] == 0
+    assert figures["periods_checked"] >= 2 * (len(TABLE) - 3)
+    assert figures["clk_to_div_ns"] == pytest.approx(0.55, abs=0.005)
+    assert figures["p_prescaler_mw"] == pytest.approx(0.045, rel=1e-3)
+    assert figures["p_pcounter_mw"] == pytest.approx(0.018, rel=1e-3)
+    assert divider_post.highest_passing(figures["f_max_ok_mhz"]) == pytest.approx(460, abs=0.5)
+
+
+@pytest.mark.parametrize("side, best", [("a", 460), ("b", 434)])
+def test_analyse_counts_a_broken_period(tmp_path, side, best):
+    bench_table(tmp_path / "divider.txt", break_at=6, break_side=side)
+    figures = divider_post.analyse(tmp_path / "divider.txt")
+    assert figures["count_errors"] == 1
+    assert divider_post.highest_passing(figures["f_max_ok_mhz"]) == pytest.approx(best, abs=0.5)
+
+
+def test_analyse_needs_every_ratio(tmp_path):
+    bench_table(tmp_path / "divider.txt", table=[12] + [13, 14] * 10)
+    with pytest.raises(MeasureError, match="never reached"):
+        divider_post.analyse(tmp_path / "divider.txt")
+
+
+def test_garbled_bench_table_fails(tmp_path):
+    path = tmp_path / "divider.txt"
+    bench_table(path)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:200] + ["1e-9 nan-ish"] + lines[201:]))
+    with pytest.raises(MeasureError):
+        divider_post.analyse(path)
+
+
+def test_missing_bench_table_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        divider_post.main()
+
+
+# FIT MEASUREMENT
+def fit_table(path, ratio=13, pre_delay=0.3e-9, div_delay=0.5e-9):
+    freq = 403e6
+    period = 1 / freq
+    actual = [ratio] * 6
+    time, clk, div, _, _ = divider_side(freq, actual, actual, div_delay)
+    clk_rises = (np.arange(sum(actual) + 7) + 0.5) * period
+    pre = square(time, clk_rises[2::2] + pre_delay, period)
+    write_table(path, {"time": time, "v(clk)": clk, "v(xdiv.pre_out)": pre, "v(div)": div,
+                       "v(vdd_div)": np.full_like(time, VDD), "i(vdiv)": np.full_like(time, -30e-6)})
+
+
+def test_fit_delays_and_power(tmp_path):
+    fit_table(tmp_path / "fit.txt")
+    result = divider_fit.analyse(tmp_path / "fit.txt")
+    assert result["clk_to_pre_s"] == pytest.approx(0.3e-9, abs=3e-12)
+    assert result["clk_to_div_s"] == pytest.approx(0.5e-9, abs=3e-12)
+    assert result["power_w"] == pytest.approx(54e-6, rel=1e-3)
+    assert result["freq_hz"] == pytest.approx(403e6, abs=1e5)
+
+
+def test_fit_wrong_ratio_fails(tmp_path):
+    fit_table(tmp_path / "fit.txt", ratio=12)
+    with pytest.raises(MeasureError, match="not 13"):
+        divider_fit.analyse(tmp_path / "fit.txt")
+
+
+def test_fit_missing_column_fails(tmp_path):
+    path = tmp_path / "fit.txt"
+    fit_table(path)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([lines[0].replace("v(div)", "v(divx)")] + lines[1:]))
+    with pytest.raises(MeasureError):
+        divider_fit.analyse(path)
+
+
+@pytest.mark.slow
+def test_fit_runs_the_divider_at_typical(tmp_path):
+    root = divider_fit.ROOT
+    header = tmp_path / "header.sp"
+    header.write_text(".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+                      ".param vdd=1.8\n.temp 27\n")
+    netlist = tmp_path / "leaves.sp"
+    netlist.write_text((root / "spice" / "prescaler.sp").read_text()
+                       + (root / "spice" / "pcounter.sp").read_text())
+    result = divider_fit.measure(header, netlist, 403e6, tmp_path / "run")
+    assert 0.1e-9 < result["clk_to_pre_s"] < result["clk_to_div_s"] < 1.5e-9
+    assert 10e-6 < result["power_w"] < 250e-6
