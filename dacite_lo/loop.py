@@ -86,7 +86,7 @@ def ten_cycle_result(table, vdd):
             "vctrl_end": float(np.mean(table["v(vctrl)"][last])), "div_edges": div}
 
 
-def ten_cycle_runs(folder, header, netlist, vdd, band, vlock, amplitude, common_mode, c1_node,
+def ten_cycle_runs(folder, header, netlist, vdd, band, vlock, amplitude, c1_node,
                    icp_code=decks.ICP_CODE, jobs=2):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -96,7 +96,7 @@ def ten_cycle_runs(folder, header, netlist, vdd, band, vlock, amplitude, common_
     # probe for the first divider edge, with no reference edge yet
     probe = folder / "probe.sp"
     probe.write_text(decks.transistor_deck(header, netlist, vdd, band, vlock, c1_node, amplitude,
-                                           common_mode, "dc 0", 80e-9, "probe.txt", icp_code=icp_code))
+                                           "dc 0", 80e-9, "probe.txt", icp_code=icp_code))
     run_ngspice(probe, folder)
     t_div = first_divider_edge(read_table(folder / "probe.txt", names), vdd)
 
@@ -106,7 +106,7 @@ def ten_cycle_runs(folder, header, netlist, vdd, band, vlock, amplitude, common_
     for name, t_first in runs.items():
         reference = decks.reference_pwl(vdd, t_first, TEN_CYCLES + 1)
         (folder / f"{name}.sp").write_text(decks.transistor_deck(
-            header, netlist, vdd, band, vlock, c1_node, amplitude, common_mode, reference, tstop,
+            header, netlist, vdd, band, vlock, c1_node, amplitude, reference, tstop,
             f"{name}.txt",
             icp_code=icp_code))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -171,7 +171,8 @@ def fit_oscillator(header, netlist, vdd, band, target, folder):
     load = vco_fit.measure_load(header, netlist, band, vlock, Path(folder) / "load")
     amplitude = float(np.mean(result["amplitude_v"]))
     return {"f0": target, "v0": vlock, "kvco": k1 + 2 * k2 * dv, "k2": k2, "amp": amplitude / 2,
-            "amp_diff": amplitude, "vcm": float(np.mean(result["common_mode_v"])), "rvar": max(load["resistance_ohm"], 1.0),
+            "amp_diff": amplitude, "vcm": float(np.mean(result["common_mode_v"])),
+            "rvar": max(load["resistance_ohm"], 1.0),
             "cvar": load["capacitance_f"], "vlock": vlock, "band": band,
             "fit_points": list(zip(points, result["frequency_hz"]))}
 
@@ -199,13 +200,13 @@ def ladder(folder, vdd=1.8):
         if transistors and not header:
             raise MeasureError("transistor steps need SIGNOFF_HEADER and SIGNOFF_NETLIST")
         name = "_".join(sorted(transistors)) or "behavioural"
-        c1_node = "xlpf.c1top" if "lpf" in transistors else "lpf_c1"
+        c1_node = "xlpf.c1t" if "lpf" in transistors else "lpf_c1"
         result = settling_run(Path(folder) / name, header, netlist, vdd, fit, 0.5e-9, transistors, c1_node)
         print(f"{name}: settle {result['settle_s'] * 1e6:.2f} us", flush=True)
 
 
 # CORNER RUN
-C1_NODE = "xlpf.c1top"
+C1_NODE = "xlpf.c1t"
 
 
 def corner_run(folder, header, netlist, vdd):
@@ -224,7 +225,7 @@ def corner_run(folder, header, netlist, vdd):
     settle = settling_run(folder / "settle", header, netlist, vdd, fit, delay, {"pfd", "cp", "lpf"},
                           C1_NODE, icp_code=code)
     t_div, ten = ten_cycle_runs(folder / "ten", header, netlist, vdd, band, fit["vlock"],
-                                fit["amp_diff"], fit["vcm"], f"xtop.{C1_NODE}", icp_code=code)
+                                fit["amp_diff"], f"xtop.{C1_NODE}", icp_code=code)
 
     # figures
     emit("band", band)

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,6 +14,7 @@ LEAVES = ["pfd", "cp", "lpf", "bias", "vwin", "vco_core", "vco_bank", "vco_varac
 # clock-to-output with routing until the flow gives routed delays.
 DSM_OUTPUT_DELAY = 2.5e-9
 ICP_CODE = 16
+COIL_HENRY = 16e-9
 
 
 def channel_hz(channel):
@@ -181,8 +183,8 @@ wrdata {table} v(ref) v(fb) v(vctrl)
 SUPPLIES = ["bias", "pfd", "cp", "lpf", "vwin", "vco", "lobuf", "divbuf", "pre", "pcnt"]
 
 
-def transistor_deck(header, netlist, vdd, band, vlock, c1_node, amplitude, common_mode, reference,
-                    tstop, table, channel=CHANNEL, icp_code=ICP_CODE, max_step=10e-12):
+def transistor_deck(header, netlist, vdd, band, vlock, c1_node, amplitude, reference, tstop,
+                    table, channel=CHANNEL, icp_code=ICP_CODE, max_step=10e-12):
     """The whole loop on transistors, with lo_dsm in d_cosim, started in lock."""
     library = ROOT / "build" / "cosim" / "lo_dsm_cosim.so"
     nets = {f"icp{index}": bit for index, bit in enumerate(digital_word(icp_code, 5))}
@@ -193,7 +195,8 @@ def transistor_deck(header, netlist, vdd, band, vlock, c1_node, amplitude, commo
     supplies = "\n".join(f"vdd_{name} vdd_{name} 0 {vdd:g}" for name in SUPPLIES)
     ports = " ".join(f"vdd_{name}" for name in SUPPLIES)
     probes = " ".join(f"i(vdd_{name})" for name in SUPPLIES)
-    half = amplitude / 2
+    tank_farads = 1 / ((2 * math.pi * channel_hz(channel)) ** 2 * COIL_HENRY)
+    kick = amplitude * tank_farads / 220e-12
     return f"""dacite-lo whole loop on transistors, band {band}, channel {channel}
 .include {header}
 .include {netlist}
@@ -240,9 +243,13 @@ cp3 p3 0 5f
 cs s 0 5f
 
 * START IN LOCK
-.ic v(vctrl)={vlock:.5g} v({c1_node})={vlock:.5g} v(outp)={common_mode + half:.4g} v(outn)={common_mode - half:.4g}
+* The tank starts balanced and one short bench pulse charges it to its running amplitude, because
+* an initial differential voltage across the coil would start it with a large DC coil current.
+ikick outp outn pulse(0 {kick:.4g} 0.5n 20p 20p 200p 1)
+.ic v(vctrl)={vlock:.5g} v({c1_node})={vlock:.5g}
 
-.options method=trap
+* A tighter charge tolerance keeps trap from stalling where a reference edge meets a bridge event.
+.options method=trap chgtol=1e-15
 .control
 set num_threads=1
 tran 5p {tstop:.4e} 0 {max_step:.3e}
