@@ -11,9 +11,9 @@ from .lockcheck import count_errors, mean_power, phase_errors, ratio_sampler, se
 from .waves import MeasureError, crossings, emit, read_table, run_ngspice
 
 PLAN_FILTER = {"icp": 20e-6, "r1": 45.5e3, "c1": 102e-12, "c2": 7.9e-12}
-T_STEP = 3e-6
+T_STEP = 6e-6
 PHASE_STEP = 3e-9
-SETTLE_SPAN = 24e-6
+SETTLE_SPAN = 22e-6
 
 
 # SETTLING RUN
@@ -38,7 +38,18 @@ def settling_run(folder, header, netlist, vdd, fit, divider_delay, transistors, 
                  filter_values=PLAN_FILTER, icp_code=decks.ICP_CODE, jobs=2):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    t_first = fit.get("t_first", 40e-9)
+
+    # probe for the first divider edge, with no reference edge yet
+    probe = folder / "settle_probe.sp"
+    probe.write_text(decks.settle_deck(header, netlist, vdd, fit, divider_delay, transistors, "dc 0",
+                                       fit["vlock"], 80e-9, "settle_probe.txt", c1_node, filter_values,
+                                       icp_code))
+    run_ngspice(probe, folder)
+    table = read_table(folder / "settle_probe.txt", ["time", "v(fb)"])
+    edges = crossings(table["time"], table["v(fb)"], vdd / 2)
+    if len(edges) == 0:
+        raise MeasureError("the divider made no edge in the settling probe run")
+    t_first = edges[0]
     cycles = int((T_STEP + SETTLE_SPAN) / decks.T_REF)
     tstop = t_first + cycles * decks.T_REF
     runs = {}
