@@ -31,3 +31,74 @@ Event-driven alternation at the operating point
    The first behavioural loop stopped at time zero with "Too many analog/event-driven solution
    alternations". The fitted oscillator started at sin(0), exactly on the bridge threshold. The
    oscillator now starts a quarter cycle in, at its positive peak.
+
+Block swaps in the settling run
+   The loop was first closed at tt with the Verilog-A oscillator, the d_cosim divider and an XSPICE
+   PFD, a behavioural pump and an ideal filter. It settled from a 3 ns phase step in 9.2 us. The
+   transistor PFD (9.2 us), then the transistor pump with the bias cell (9.7 us), then the
+   transistor filter (9.8 us) were swapped in one at a time, and none of the swaps lost lock.
+
+The settling run started away from lock
+   vctrl fell by 30 mV in the first microsecond and took several microseconds to come back. The
+   reference started 40 ns in, at a fixed time unrelated to the first divider edge, and the
+   modulator's first periods after reset add their own phase error. A short probe run now finds
+   the first divider edge, the reference is aligned to it, and the step comes at 6 us.
+
+Whole transistor loop stalled on trap at a reference edge
+   The ten-cycle run stopped with "Timestep too small" at 79 ns, exactly on a reference edge, where
+   a bridge event from the modulator also fell. A charge tolerance of 1e-15 C removes the stall
+   and keeps trap integration.
+
+The tank started with a large coil current
+   Starting the ten-cycle run from an initial differential voltage on outp and outn gave a swing
+   of 5 V. The operating point holds that voltage across the coil, so the run starts with a coil
+   current of V/R. The tank now starts balanced, and a 220 ps bench current pulse charges it to
+   its running amplitude.
+
+Oscillator
+----------
+
+Coil loss
+   With a series loss of 40.5 Ohm the tank had a Q of 1 and did not oscillate. That value is the
+   coil's reactance. Q 10 at 403 MHz needs 4.05 Ohm.
+
+Standard-threshold core starved its tail
+   The stacked cross-coupled pairs took 1.55 to 1.71 V, which left the tail in triode at 0.34 to
+   0.75 mA. The core now uses low-threshold devices, made wide.
+
+Start-up margin at slow
+   The small-signal loop gain at the lowest-Q band was only 1.28 at slow. Wider core devices and
+   16 um bank switches raised it to 1.5.
+
+Standard pfet varactor did not tune monotonically
+   Its C-V step sat at or below 0.9 V with the drains at or below vdd, and with the well tied to
+   the drains it went into accumulation. The varactor now uses the low-threshold pfet with its
+   well at vdd and its drains at vvar plus and minus 0.2 V.
+
+Helper subcircuits in leaf files
+   signoff left a second copy of a helper subcircuit in the deck and ngspice stopped with "Too few
+   parameters for subcircuit type vco". Every leaf file now holds one flat subcircuit.
+
+Frequency drift in short runs
+   The tank common mode falls about 70 mV as the swing builds, which pushed charge into the
+   varactor drains through 20 kOhm and gave about 1 MHz of drift in a 120 ns run. The drain
+   resistors are now 11 kOhm on a 25 uA ladder, and each fit run lasts 150 ns and is read over its
+   last 40 ns.
+
+Ladder taps off by 23 mV
+   Short res_high_po resistors carry about 1 kOhm of head resistance, so vvar sourced 3.9 uA and
+   the low tap sat 23 mV low. The resistor lengths were corrected for the heads.
+
+Divider
+-------
+
+Counter outputs dipped at each clock edge
+   With minimum devices, counter bits that stay high dipped by 0.47 V at slow and 0.56 V at fast
+   on each pre_out edge, because the TSPC output stage briefly pulls down while its precharged
+   node is still high. A stronger evaluation stage and longer output devices cut the dip to
+   0.35 V. No count was wrong before or after.
+
+First divider period after power-up
+   At slow with 500 ps clock edges the first period counted 8 instead of 12. The divider has no
+   reset and its first edge came during power-up. Every later period is right from any of the 16
+   counter states, so the benches skip the first period.

@@ -1,0 +1,281 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from dacite_lo.waves import MeasureError, crossings, emit, frequency, read_table
+
+# BENCH, AS IN tb/pfdcp.sp
+REF_HZ = 32e6
+POINTS = {1: "vlo", 2: "vmid", 3: "vhi", 4: "vwin_low", 5: "vwin_high"}
+HELD = {1: (0.30, 0.0), 2: (0.47, 0.0), 3: (0.64, 0.0), 4: (0.30, -0.05), 5: (0.64, 0.05)}  # share of vdd, shift
+VMID_POINT = 2
+OFFSETS_PER_POINT = {1: 5, 2: 7, 3: 5, 4: 5, 5: 5}
+NEAR_S = 0.5e-9                 # charge gain near lock, from -0.5 to +0.5 ns
+WIDE_S = 5e-9                   # pump current, from -5 to +5 ns
+SAME_OFFSET_S = 1e-12           # a cycle is steady when the one before had the same offset
+LEAD_S = 10e-9                  # a cycle is read from 10 ns before its reference edge
+RIPPLE_CYCLES = 4               # the last four cycles of the ripple run
+LOCK_TOLERANCE_S = 5e-12        # deck and post must agree on the lock offset
+OSC_WINDOW = 30e-9
+OSC_STEP_V = 0.1
+OSC_MIN_SWING = 0.05
+
+
+# EDGES AND WINDOWS
+def window_integral(time, value, start, stop):
+    """Trapezoidal integral of value from start to stop, end points interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, value)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)))
+
+
+def rising_edges(time, value, vdd):
+    return crossings(time, value, 0.5 * vdd, rising=True)
+
+
+def cycle_charges(time, current, ref, fb, vdd):
+    """Charge of every steady reference cycle against its phase offset.
+
+    A cycle is read for one period from 10 ns before its reference edge, so its limits miss both
+    the pulses (within 6 ns of the edge) and the falling clock edges, which kick vctrl too. It counts
+    only if the cycle before it had the same offset, and cycles sharing an offset are averaged.
+    Returns offsets and charges, offsets rising.
+    """
+    ref_edges = rising_edges(time, ref, vdd)
+    fb_edges = rising_edges(time, fb, vdd)
+    if len(ref_edges) < 3 or len(fb_edges) < 3:
+        raise MeasureError(f"only {len(ref_edges)} reference and {len(fb_edges)} feedback edges")
+    half = 0.5 / REF_HZ
+    offsets = np.array([fb_edges[np.argmin(np.abs(fb_edges - edge))] - edge for edge in ref_edges])
+    if np.any(np.abs(offsets) > half):
+        raise MeasureError("a feedback edge is more than half a period from its reference edge")
+    read = {}
+    for index in range(1, len(ref_edges)):
+        start = ref_edges[index] - LEAD_S
+        stop = start + 1 / REF_HZ
+        if stop > time[-1]:
+            break
+        if abs(offsets[index] - offsets[index - 1]) > SAME_OFFSET_S:
+            continue
+        key = round(offsets[index] / SAME_OFFSET_S)
+        read.setdefault(key, []).append((offsets[index], window_integral(time, current, start, stop)))
+    if not read:
+        raise MeasureError("no steady cycle to read")
+    rows = sorted((np.mean([o for o, _ in group]), np.mean([q for _, q in group])) for group in read.values())
+    return np.array([row[0] for row in rows]), np.array([row[1] for row in rows])
+
+
+# LOCK POINT AND GAIN
+def zero_crossing(offsets, charges):
+    """Offset of zero charge, interpolated between the two neighbours that bracket it.
+
+    Charge must rise with offset (fb later gives up pulses). A falling bracket means swapped up and
+    down, and no bracket means the lock point lies outside the offsets run; both are errors.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    for index in range(len(offsets) - 1):
+        q0, q1 = charges[index], charges[index + 1]
+        if q0 <= 0 <= q1 and q1 > q0:
+            d0, d1 = offsets[index], offsets[index + 1]
+            return float(d0 - q0 * (d1 - d0) / (q1 - q0))
+        if q0 >= 0 >= q1 and q0 > q1:
+            raise MeasureError("charge falls with phase offset: up and down are swapped")
+    raise MeasureError(f"no zero charge between {offsets[0] * 1e9:g} and {offsets[-1] * 1e9:g} ns")
+
+
+def charge_at(offsets, charges, offset):
+    match = np.nonzero(np.abs(np.asarray(offsets) - offset) < 2 * SAME_OFFSET_S)[0]
+    if match.size != 1:
+        raise MeasureError(f"no single cycle read at {offset * 1e9:g} ns")
+    return float(np.asarray(charges)[match[0]])
+
+
+def slope(offsets, charges, span):
+    """Charge gain between -span and +span, in coulombs a second (amperes)."""
+    return (charge_at(offsets, charges, span) - charge_at(offsets, charges, -span)) / (2 * span)
+
+
+def worst_offset(offsets):
+    """The offset of largest magnitude, sign kept."""
+    offsets = list(offsets)
+    if not offsets:
+        raise MeasureError("no lock offset to judge")
+    return max(offsets, key=abs)
+
+
+# RIPPLE AND SPUR
+def fundamental(time, value, start, stop, hertz, points=4096):
+    """Amplitude of the component at hertz over whole cycles from start to stop.
+
+    A drift is removed as the straight line through the two end values. Over whole cycles the
+    periodic part takes the same value at both ends, so the line is the drift alone; a fitted
+    line would also take part of the tone.
+    """
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("ripple window lies outside the run")
+    grid = np.linspace(start, stop, points, endpoint=False)
+    sampled = np.interp(grid, time, value)
+    ends = np.interp([start, stop], time, value)
+    sampled = sampled - (ends[0] + (ends[1] - ends[0]) * (grid - start) / (stop - start))
+    return float(2 * abs(np.mean(sampled * np.exp(-2j * np.pi * hertz * grid))))
+
+
+def spur_dbc(kvco_hz_v, ripple_v, ref_hz=REF_HZ):
+    """Narrowband FM sideband of a sinusoidal control ripple, in dBc."""
+    if kvco_hz_v <= 0 or ripple_v <= 0:
+        raise MeasureError(f"spur needs a positive gain and ripple ({kvco_hz_v:g} Hz/V, {ripple_v:g} V)")
+    return 20 * math.log10(kvco_hz_v * ripple_v / (2 * ref_hz))
+
+
+def pulse_width(time, value, vdd, start, stop):
+    """Width of the first high pulse that starts within [start, stop]."""
+    rises = crossings(time, value, 0.5 * vdd, rising=True)
+    falls = crossings(time, value, 0.5 * vdd, rising=False)
+    rises = rises[(rises >= start) & (rises < stop)]
+    if rises.size == 0:
+        raise MeasureError("no pulse in the window")
+    later = falls[falls > rises[0]]
+    if later.size == 0:
+        raise MeasureError("pulse never ends")
+    return float(later[0] - rises[0])
+
+
+# RUN FILES
+def bias_point(folder):
+    names = ["vdd_v", "v(vlo)", "v(vmid)", "v(vhi)", "v(vvar)", "v(vtail)", "iref_a"]
+    table = read_table(folder / "bias_op.txt", names)
+    return {name: float(table[name][0]) for name in names}
+
+
+def point_charges(path, vdd):
+    table = read_table(path, ["time", "ipump", "held", "v(rs)", "v(fs)"])
+    offsets, charges = cycle_charges(table["time"], table["ipump"], table["v(rs)"], table["v(fs)"], vdd)
+    return offsets, charges, float(np.mean(table["held"]))
+
+
+def oscillator_run(path):
+    table = read_table(path, ["time", "vd", "dv", "band_used"])
+    time, value = table["time"], table["vd"]
+    start = float(time[-1]) - OSC_WINDOW
+    late = value[time >= start]
+    if late.size == 0 or 0.5 * (late.max() - late.min()) < OSC_MIN_SWING:
+        raise MeasureError(f"{path.name}: no oscillation in the last {OSC_WINDOW * 1e9:g} ns")
+    return frequency(time, value, 0.0, start=start), float(table["dv"][0]), int(round(table["band_used"][0]))
+
+
+def main(folder):
+    folder = Path(folder)
+    bias = bias_point(folder)
+    vdd = bias["vdd_v"]
+    if not 1.5 < vdd < 2.1:
+        raise MeasureError(f"supply of {vdd:g} V read from bias_op.txt")
+
+    # charge against offset at each point
+    lock = {}
+    curves = {}
+    for point, name in POINTS.items():
+        offsets, charges, held = point_charges(folder / f"charge_{point}.txt", vdd)
+        share, shift = HELD[point]
+        if abs(held - (share * vdd + shift)) > 1e-3:
+            raise MeasureError(f"{name}: vctrl held at {held:.4f} V, not {share * vdd + shift:.4f} V")
+        if len(offsets) != OFFSETS_PER_POINT[point]:
+            raise MeasureError(f"{name}: {len(offsets)} offsets read, {OFFSETS_PER_POINT[point]} expected")
+        curves[point] = (offsets, charges)
+        lock[point] = zero_crossing(offsets, charges)
+    offsets, charges = curves[VMID_POINT]
+    gain_near = slope(offsets, charges, NEAR_S)
+    gain_wide = slope(offsets, charges, WIDE_S)
+    q_zero = charge_at(offsets, charges, 0.0)
+    i_up = (charge_at(offsets, charges, WIDE_S) - q_zero) / WIDE_S
+    i_down = (q_zero - charge_at(offsets, charges, -WIDE_S)) / WIDE_S
+
+    # pump codes 1 and 31
+    code_current = {}
+    for code in (1, 31):
+        table = read_table(folder / f"code_{code}.txt", ["time", "ipump", "v(rs)", "v(fs)", "code_now"])
+        if int(round(table["code_now"][0])) != code:
+            raise MeasureError(f"code_{code}.txt holds code {table['code_now'][0]:g}")
+        code_offsets, code_charges = cycle_charges(table["time"], table["ipump"], table["v(rs)"],
+                                                   table["v(fs)"], vdd)
+        code_current[code] = slope(code_offsets, code_charges, WIDE_S)
+
+    # reset pulse and power in the read cycle at zero offset
+    names = ["time", "v(rs)", "v(fs)", "i_pfd", "i_cp", "i_lpf", "i_bias", "i_vwin", "v(upb)", "v(dn)",
+             "v(vlow)", "v(vhigh)"]
+    table = read_table(folder / f"charge_{VMID_POINT}.txt", names)
+    time = table["time"]
+    edges = rising_edges(time, table["v(rs)"], vdd)
+    fb_edges = rising_edges(time, table["v(fs)"], vdd)
+    at_zero = [edge for index, edge in enumerate(edges[1:], start=1)
+               if np.min(np.abs(fb_edges - edge)) < SAME_OFFSET_S
+               and np.min(np.abs(fb_edges - edges[index - 1])) < SAME_OFFSET_S]
+    if not at_zero:
+        raise MeasureError("no steady cycle at zero offset in the vmid run")
+    edge = at_zero[0]
+    half = 0.5 / REF_HZ
+    up_width = pulse_width(time, vdd - table["v(upb)"], vdd, edge - half, edge + half)
+    down_width = pulse_width(time, table["v(dn)"], vdd, edge - half, edge + half)
+    start = edge - LEAD_S
+    power = {block: -vdd * window_integral(time, table[f"i_{block}"], start, start + 1 / REF_HZ) * REF_HZ
+             for block in ("pfd", "cp", "lpf", "bias", "vwin")}
+    window = (time >= start) & (time <= start + 1 / REF_HZ)
+    flags = int(np.any(table["v(vlow)"][window] > 0.5 * vdd)) + int(np.any(table["v(vhigh)"][window] > 0.5 * vdd))
+
+    # ripple in lock and oscillator gain
+    table = read_table(folder / "ripple.txt", ["time", "v(vctrl)", "v(rs)", "v(fs)"])
+    edges = rising_edges(table["time"], table["v(rs)"], vdd)
+    fb_edges = rising_edges(table["time"], table["v(fs)"], vdd)
+    if len(edges) < RIPPLE_CYCLES + 2:
+        raise MeasureError(f"ripple run has {len(edges)} reference edges")
+    ripple_offset = float(np.median([fb_edges[np.argmin(np.abs(fb_edges - e))] - e for e in edges]))
+    if abs(ripple_offset - lock[VMID_POINT]) > LOCK_TOLERANCE_S:
+        raise MeasureError(f"ripple run at {ripple_offset * 1e12:.1f} ps, lock at {lock[VMID_POINT] * 1e12:.1f} ps")
+    stop = edges[-1]
+    ripple = fundamental(table["time"], table["v(vctrl)"], stop - RIPPLE_CYCLES / REF_HZ, stop, REF_HZ)
+    runs = [oscillator_run(folder / "osc_lo.txt"), oscillator_run(folder / "osc_hi.txt")]
+    (f_low, dv_low, band_low), (f_high, dv_high, band_high) = sorted(runs, key=lambda run: run[1])
+    if band_low != band_high or not math.isclose(dv_high - dv_low, OSC_STEP_V, rel_tol=1e-6):
+        raise MeasureError("oscillator runs differ in band or are not 100 mV apart")
+    kvco = (f_high - f_low) / (dv_high - dv_low)
+
+    emit("phase_error_ps", abs(worst_offset(lock.values())) * 1e12)
+    for point, name in POINTS.items():
+        emit(f"offset_{name}_ps", lock[point] * 1e12)
+    emit("charge_gain_fc_ns", gain_near * 1e6)
+    emit("charge_gain_wide_fc_ns", gain_wide * 1e6)
+    emit("icp_code16_ua", gain_wide * 1e6)
+    emit("icp_code1_ua", code_current[1] * 1e6)
+    emit("icp_code31_ua", code_current[31] * 1e6)
+    emit("updown_mismatch_pct", 200 * (i_up - i_down) / (i_up + i_down))
+    emit("reset_pulse_ps", 0.5 * (up_width + down_width) * 1e12)
+    emit("ripple_uv", ripple * 1e6)
+    emit("kvco_mhz_v", kvco / 1e6)
+    emit("vco_band", band_low)
+    emit("vco_vmid_mhz", 0.5 * (f_low + f_high) / 1e6)
+    emit("ref_spur_dbc", spur_dbc(kvco, ripple))
+    for block, watts in power.items():
+        emit(f"power_{block}_uw", watts * 1e6)
+    emit("vwin_flags_vmid", flags)
+    for name in ("vlo", "vmid", "vhi", "vvar"):
+        emit(f"{name}_frac", bias[f"v({name})"] / vdd)
+    emit("iref_ua", bias["iref_a"] * 1e6)
+    emit("vtail_v", bias["v(vtail)"])
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."))
+    except MeasureError as error:
+        print(f"pfdcp_post: {error}", file=sys.stderr)
+        sys.exit(1)
