@@ -24,3 +24,13 @@ check: test signoff
 
 clean:
 	rm -rf $(BUILD) spec
+
+# DESIGN RUNS
+.PHONY: ladder plots
+ladder: build
+	$(SIGNOFF) sim $(CONFIG) ladder --corner tt --out $(BUILD)/ladder
+
+plots: build
+	$(SIGNOFF) sim $(CONFIG) vco --corner tt --out $(BUILD)/plots_vco
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(BUILD)/plots_loop
+	$(PYTHON) -m dacite_lo.plots --vco $(BUILD)/plots_vco/spec/vco/tt --loop $(BUILD)/plots_loop/spec/loop/tt --out doc/img

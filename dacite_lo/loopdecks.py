@@ -249,7 +249,9 @@ ikick outp outn pulse(0 {kick:.4g} 0.5n 20p 20p 200p 1)
 .ic v(vctrl)={vlock:.5g} v({c1_node})={vlock:.5g}
 
 * A tighter charge tolerance keeps trap from stalling where a reference edge meets a bridge event.
-.options method=trap chgtol=1e-15
+* The 1 TOhm shunts give the dynamic nodes of the TSPC logic a DC path, without which the
+* operating point fails at the fast corner.
+.options method=trap chgtol=1e-15 rshunt=1e12
 .control
 set num_threads=1
 tran 5p {tstop:.4e} 0 {max_step:.3e}

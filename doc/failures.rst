@@ -49,6 +49,13 @@ Whole transistor loop stalled on trap at a reference edge
    a bridge event from the modulator also fell. A charge tolerance of 1e-15 C removes the stall
    and keeps trap integration.
 
+Operating point of the whole loop failed at fast
+   At the fast corner the ten-cycle run's operating point failed in gmin and source stepping, and
+   the transient operating point that ngspice tried next never finished, so the bench ran out of
+   time. Dynamic TSPC nodes between two off transistors have no DC path. A 1 TOhm shunt on every
+   node (rshunt) gives them one and the operating point converges by source stepping. The shunt
+   leaks 1 pA at 1 V, against the 20 uA of the pump.
+
 The tank started with a large coil current
    Starting the ten-cycle run from an initial differential voltage on outp and outn gave a swing
    of 5 V. The operating point holds that voltage across the coil, so the run starts with a coil
