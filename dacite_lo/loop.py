@@ -213,7 +213,7 @@ def ladder(folder, vdd=1.8):
         name = "_".join(sorted(transistors)) or "behavioural"
         c1_node = "xlpf.c1t" if "lpf" in transistors else "lpf_c1"
         result = settling_run(Path(folder) / name, header, netlist, vdd, fit, 0.5e-9, transistors, c1_node)
-        print(f"{name}: settle {result['settle_s'] * 1e6:.2f} us", flush=True)
+        emit(f"settle_{name}_us", result["settle_s"] * 1e6)
 
 
 # CORNER RUN

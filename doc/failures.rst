@@ -34,9 +34,12 @@ Event-driven alternation at the operating point
 
 Block swaps in the settling run
    The loop was first closed at tt with the Verilog-A oscillator, the d_cosim divider and an XSPICE
-   PFD, a behavioural pump and an ideal filter. It settled from a 3 ns phase step in 9.2 us. The
-   transistor PFD (9.2 us), then the transistor pump with the bias cell (9.7 us), then the
-   transistor filter (9.8 us) were swapped in one at a time, and none of the swaps lost lock.
+   PFD, a behavioural pump and an ideal filter, then the transistor PFD, the transistor pump with
+   the bias cell and the transistor filter were swapped in one at a time. None of the swaps lost
+   lock. ``make ladder`` repeats the sequence with the plan's oscillator gain, and its last run
+   settled from the 3 ns step in 9.45, 9.64, 10.08 and 9.79 us for the four steps (model of the
+   oscillator and divider, schematic for the rest). The whole transistor loop then counted every
+   divider period right at the first try.
 
 The settling run started away from lock
    vctrl fell by 30 mV in the first microsecond and took several microseconds to come back. The
