@@ -38,8 +38,8 @@ Block swaps in the settling run
    the bias cell and the transistor filter were swapped in one at a time. None of the swaps lost
    lock. ``make ladder`` repeats the sequence with the plan's oscillator gain, and its last run
    settled from the 3 ns step in 9.45, 9.64, 10.08 and 9.79 us for the four steps (model of the
-   oscillator and divider, schematic for the rest). The whole transistor loop then counted every
-   divider period right at the first try.
+   oscillator and divider, schematic for the rest). The whole transistor loop counted every
+   divider period right once its runs completed.
 
 The settling run started away from lock
    vctrl fell by 30 mV in the first microsecond and took several microseconds to come back. The
