@@ -48,8 +48,8 @@ nothing covers it yet. Items that are not covered stand in ``signoff/pending``.
      - Serious
      - C1 parked by its own gate during TRIM and precharged to vmid, ladder at 100 uA or more
        while calibrating.
-     - The lpf gates and the ladder current are built. The timing bench through BIAS, SEARCH,
-       TRIM and CLOSE is not built yet.
+     - The lpf gates are built, and the ladder draws 113 uA with cal high (pfdcp designer's run at
+       tt). The timing bench through BIAS, SEARCH, TRIM and CLOSE is not built yet.
    * - 6
      - No bench started the oscillator from rest, so a core with a loop gain of 0.95 passed.
      - Serious
@@ -101,7 +101,10 @@ nothing covers it yet. Items that are not covered stand in ``signoff/pending``.
      - Serious
      - The vco bench measures the vctrl load and the bias-path lag. The Verilog-A oscillator
        carries both, and the load counts as part of C2.
-     - vco bench (cvar_pf, tau_var_ns) and the settling run, whose oscillator is fitted with them.
+     - vco bench (cvar_pf, rvar_kohm, tau_var_ns). The loop bench measures the load again at the
+       lock point and the settling run's oscillator carries it. C2 is drawn at 6.3 pF, so the total
+       stays near 7.9 pF with the 1.4 to 2.2 pF that the varactor adds. The loop model is not built
+       yet.
    * - R3
      - No timing was agreed between p and s and the counter's reload, so a reload during a change
        of P can load 0 or 15.
@@ -116,4 +119,6 @@ nothing covers it yet. Items that are not covered stand in ``signoff/pending``.
      - Serious
      - The prescaler and divbuf must run to 460 MHz with slow transistors at 1.71 V at both
        temperature extremes.
-     - Divider bench at 460 MHz at the slow crossings (make crossings).
+     - divider_speed, a row of the project's own: the divider bench at 434 and 460 MHz at every
+       corner, each at -20 and 85 C, so slow transistors at 1.71 V are run at both temperature
+       extremes. The divbuf at 460 MHz at slow was run once outside CI and is not a bench yet.

@@ -3,6 +3,7 @@ import pytest
 
 from dacite_lo import divider_fit, divider_post
 from dacite_lo.waves import MeasureError
+from helpers import write_table
 
 VDD = 1.8
 EDGE = 200e-12
@@ -36,12 +37,6 @@ def divider_side(freq, programmed, actual, delay):
     ratio = np.array(shown)[np.searchsorted(steps, time, side="right") - 1]
     p_bits = [VDD * ((ratio >> 1) >> bit & 1) for bit in range(4)]
     return time, clk, div, p_bits, VDD * (ratio & 1)
-
-
-def write_table(path, columns):
-    names = list(columns)
-    np.savetxt(path, np.column_stack([columns[name] for name in names]), header=" ".join(names),
-               comments="")
 
 
 def bench_table(path, delay=0.5e-9, break_at=None, break_side="b", table=TABLE):

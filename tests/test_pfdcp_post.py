@@ -5,21 +5,13 @@ import pytest
 
 from dacite_lo import pfdcp_post
 from dacite_lo.waves import MeasureError
+from helpers import write_table
 
 VDD = 1.8
 PERIOD = 1 / pfdcp_post.REF_HZ
 
 
 # SIGNALS
-def write_table(path, columns):
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        np.savetxt(handle, data, fmt="%.12e")
-    return path
-
-
 def clock(time, edges, high=15.625e-9, rise=0.2e-9):
     """Square wave from 0 to VDD with a rising ramp at each edge."""
     value = np.zeros_like(time)

@@ -7,20 +7,12 @@ import pytest
 
 from dacite_lo import vco_fit, vco_post
 from dacite_lo.waves import MeasureError
+from helpers import write_table
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
 # SIGNALS
-def write_table(path, columns):
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        np.savetxt(handle, data, fmt="%.12e")
-    return path
-
-
 def tone(hertz, amplitude, stop=150e-9, points=60):
     time = np.arange(0, stop, 1 / (hertz * points))
     return time, amplitude(time) * np.sin(2 * np.pi * hertz * time)
