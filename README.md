@@ -24,10 +24,11 @@ inversion-mode varactor, tuned over 372 to 435 MHz at the typical corner.
 
 Every figure below is from the transistor schematics with estimated wire loads (no layout is
 drawn yet), except settle_us, whose run has transistor PFD, pump and filter around a Verilog-A
-oscillator and a d_cosim divider fitted to the transistors at the same corner. Each comes from
-`signoff sim signoff/dacite_lo.toml BENCH --corner CORNER` on the schematic, and `signoff run`
-repeats the same benches in CI. Static phase error is the worst of the 8 mismatch samples of each
-corner.
+oscillator and a d_cosim divider fitted to the transistors at the same corner. The figures are
+from one whole `signoff run signoff/dacite_lo.toml` on a clean clone (SIGNOFF OPEN, 1819 s for
+`.ci/run` on 8 cores), whose benches `signoff sim` also runs one corner at a time. Static phase
+error is the worst of the 8 mismatch samples of each corner. The reference spur is the run without
+mismatch, whose worst sample was −113.1 dBc at fast.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -35,7 +36,7 @@ corner.
 | Highest frequency (MHz) | at least 407 | 435.4 | 411.5 | 460.9 | vco |
 | Band overlap (% of a step) | at least 25 | 129.6 | 110.0 | 138.6 | vco |
 | Static phase error (ps) | at most 200 | 109.0 | 134.6 | 92.2 | pfdcp |
-| Reference spur (dBc) | at most −40 | −122.4 | −118.3 | −122.7 | pfdcp |
+| Reference spur (dBc) | at most −40 | −119.5 | −116.6 | −120.9 | pfdcp |
 | Divider periods miscounted | 0 | 0 | 0 | 0 | divider |
 | Divider clock, every count right (MHz) | at least 460 | 460 | 460 | 460 | divider, at −20 and 85 °C |
 | Divider periods miscounted, whole loop | 0 | 0 | 0 | 0 | loop, ten-cycle runs |
@@ -84,15 +85,20 @@ that everything that failed is listed in `signoff/pending`.
 
 ## Use
 
-On a fresh machine, `bash .ci/run` installs the Python packages and runs the whole check. After that:
+On a fresh machine with the tools above, these two commands set everything up and run:
 
-| command | what it does |
+```
+python3 -m pip install numpy scipy matplotlib pytest && make loop    # the loop bench at tt, about 16 minutes
+python3 -m pip install numpy scipy matplotlib pytest && make check   # the tests, then signoff run, about 30 minutes on 8 cores
+```
+
+| target | what it does |
 |---|---|
-| `make loop` | the loop bench at the typical corner (band search, fits, settling run, ten-cycle transistor runs) |
-| `make test` | unit tests, the lo_dsm bench and the short ngspice tests |
-| `make check` | `make test`, then `signoff run signoff/dacite_lo.toml` |
-
-The test command is `make check`. CI runs it through `.ci/run`.
+| `make loop` | the loop bench at tt: band search, oscillator and divider fits, settling run, ten-cycle transistor runs |
+| `make test` | the lo_dsm Verilator bench and the unit tests, some of which run ngspice |
+| `make check` | `make test`, then `signoff run signoff/dacite_lo.toml`; this is the test command that CI runs through `.ci/run` |
+| `make ladder` | the settling run with the blocks swapped from behavioural to transistors one at a time |
+| `make plots` | the tuning and settling plots in `doc/img` |
 
 ## Layout of the repository
 
