@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had no part in it,
 specification and the plan alone. Each finding below was shown with a concrete failing case, and the
 plan was changed before circuits were drawn. A second reading of the plan later added four cases
 (R1 to R4). The last column names the test or run that covers each finding, or says plainly why
-nothing covers it yet. Items that are not covered stand in ``signoff/pending``.
+nothing covers it yet. Items that are not covered stand in ``signoff/pending``. The figures in the
+failing cases are the reviewers' arithmetic on the plan, not results of this design.
 
 .. list-table::
    :header-rows: 1

@@ -2,6 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while building the design, with its cause and the fix that was taken.
+The figures in these notes come from scratch runs of the schematic at the corner named, made
+outside CI while the block was designed, unless a make target is named.
 
 Modulator and co-simulation
 ---------------------------
