@@ -3,7 +3,7 @@ import pytest
 
 from dacite_lo import divider_fit, divider_post
 from dacite_lo.waves import MeasureError
-from helpers import write_table
+from tables import write_table
 
 VDD = 1.8
 EDGE = 200e-12

@@ -5,7 +5,7 @@ import pytest
 
 from dacite_lo import pfdcp_post
 from dacite_lo.waves import MeasureError
-from helpers import write_table
+from tables import write_table
 
 VDD = 1.8
 PERIOD = 1 / pfdcp_post.REF_HZ

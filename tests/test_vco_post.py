@@ -7,7 +7,7 @@ import pytest
 
 from dacite_lo import vco_fit, vco_post
 from dacite_lo.waves import MeasureError
-from helpers import write_table
+from tables import write_table
 
 ROOT = Path(__file__).resolve().parents[1]
 
