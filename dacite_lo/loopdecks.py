@@ -7,8 +7,6 @@ F_REF = 32e6
 T_REF = 1 / F_REF
 EDGE = 200e-12
 CHANNEL = 5
-LEAVES = ["pfd", "cp", "lpf", "bias", "vwin", "vco_core", "vco_bank", "vco_varactor", "lobuf",
-          "divbuf", "prescaler", "pcounter"]
 
 # Bridged p and s leave the modulator this long after div_out rises. It stands for a slow-corner
 # clock-to-output with routing until the flow gives routed delays.
