@@ -1,0 +1,248 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from dacite_lo.waves import MeasureError, emit
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "build/model/lo_logic_bench"
+PLAN = ROOT / "tests/cases/model_plan.params"
+
+CHANNEL0_HZ = 402.15e6
+CHANNEL_STEP_HZ = 0.3e6
+LOW_GAIN_HZ_PER_V = 4.0e6      # trim code about 48, so it clamps at 31
+NEAR_BAND_HZ = 3.0e6           # target this far from the vmid frequency of one band
+CLIP_BELOW_HZ = 150e3          # top of the cut band below channel 9
+CLOSE_SHIFTS_NS = (0.0, 4.0, 8.0, 12.0, 16.0, 20.0, 24.0, 28.0)   # reference steps at closing, over one period
+
+CHECK_LINE = re.compile(r"^check (\w+) = (pass|FAIL) \((.*)\)$")
+SUMMARY_LINE = re.compile(r"^case (\w+) (checks|failures) = (\d+)$")
+REPORT_LINE = re.compile(r"^- ")    # the simulator's own closing report
+RESET_LINE = re.compile(r"^reset_unknown_outputs = (\d+)$")
+
+
+# PARAMETER FILES
+def read_params(path):
+    """Entries of a model parameter file as (key, values) in file order; comments are dropped."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    entries = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        key, values = fields[0], fields[1:]
+        if key != "corner":
+            try:
+                values = [float(value) for value in values]
+            except ValueError:
+                raise MeasureError(f"{path} line {number}: '{line}' holds a value that is not a number") from None
+        entries.append((key, values))
+    keys = {key for key, _ in entries}
+    for key in ("vmid", "vlo", "vhi", "vco_v", "vco_f"):
+        if key not in keys:
+            raise MeasureError(f"{path}: no {key} entry")
+    return entries
+
+
+def write_params(entries, path, origin):
+    lines = [f"# {origin}"]
+    for key, values in entries:
+        text = " ".join(value if isinstance(value, str) else repr(value) for value in values)
+        if key in ("vco_v", "vco_f", "icp_up", "icp_dn"):
+            text = " ".join([str(int(values[0]))] + [repr(value) for value in values[1:]])
+        lines.append(f"{key} {text}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def single(entries, key):
+    return next(values[0] for name, values in entries if name == key)
+
+
+def grid(entries):
+    values = next(values for name, values in entries if name == "vco_v")
+    return values[1:]
+
+
+def bands(entries):
+    return {int(values[0]): values[1:] for name, values in entries if name == "vco_f"}
+
+
+def vco_frequency(entries, band, vctrl):
+    """Linear in vctrl between grid points and flat beyond, as the oscillator model reads it."""
+    points, table = grid(entries), bands(entries)[band]
+    if vctrl <= points[0]:
+        return table[0]
+    for index in range(1, len(points)):
+        if vctrl <= points[index]:
+            share = (vctrl - points[index - 1]) / (points[index] - points[index - 1])
+            return table[index - 1] + (table[index] - table[index - 1]) * share
+    return table[-1]
+
+
+def channel_hz(channel):
+    return CHANNEL0_HZ + CHANNEL_STEP_HZ * channel
+
+
+def nearest_band(entries, frequency):
+    vmid = single(entries, "vmid")
+    return min(bands(entries), key=lambda band: abs(vco_frequency(entries, band, vmid) - frequency))
+
+
+def replace_bands(entries, table):
+    result = []
+    for key, values in entries:
+        if key == "vco_f" and int(values[0]) in table:
+            values = [values[0]] + list(table[int(values[0])])
+        result.append((key, values))
+    return result
+
+
+def low_gain(entries, gain):
+    """Every band keeps its vmid frequency and gets the given gain."""
+    vmid = single(entries, "vmid")
+    table = {band: [vco_frequency(entries, band, vmid) + gain * (v - vmid) for v in grid(entries)]
+             for band in bands(entries)}
+    return replace_bands(entries, table)
+
+
+def shifted(entries, shift):
+    return replace_bands(entries, {band: [f + shift for f in table] for band, table in bands(entries).items()})
+
+
+def clipped(entries, band, top):
+    return replace_bands(entries, {band: [min(f, top) for f in bands(entries)[band]]})
+
+
+# CASES
+def cases(plan):
+    """Each case: name, parameter entries, bench arguments."""
+    vmid = single(plan, "vmid")
+    target4 = channel_hz(4)
+    band4 = nearest_band(plan, target4)
+    vmid4 = vco_frequency(plan, band4, vmid)
+    above = shifted(plan, target4 + NEAR_BAND_HZ - vmid4)
+    below = shifted(plan, target4 - NEAR_BAND_HZ - vmid4)
+    band9 = nearest_band(plan, channel_hz(9))
+    cut = clipped(plan, band9, channel_hz(9) - CLIP_BELOW_HZ)
+
+    runs = [
+        ("cold_ch0", plan, {"case": "coldstart", "channel": 0, "expect_band": nearest_band(plan, channel_hz(0))}),
+        ("cold_ch9", plan, {"case": "coldstart", "channel": 9, "expect_band": band9}),
+        ("cal_fail", low_gain(plan, LOW_GAIN_HZ_PER_V),
+         {"case": "coldstart", "channel": 4, "expect_band": band4, "expect_cal_fail": 1}),
+        ("near_band_above", above,
+         {"case": "coldstart", "channel": 4, "dither": 0, "expect_band": nearest_band(above, target4)}),
+        ("near_band_below", below,
+         {"case": "coldstart", "channel": 4, "dither": 0, "expect_band": nearest_band(below, target4)}),
+        ("dither_search", above,
+         {"case": "coldstart", "channel": 4, "dither": 1, "expect_band": nearest_band(above, target4)}),
+        ("clipped_ch9", cut,
+         {"case": "coldstart", "channel": 9, "expect_band": band9 - 1, "expect_band_steps": 1}),
+        ("hop_0_9", plan, {"case": "hop"}),
+        ("bad_writes", plan, {"case": "badwrites"}),
+    ]
+    for shift in CLOSE_SHIFTS_NS:
+        runs.append((f"close_shift_{shift:g}ns", plan,
+                     {"case": "coldstart", "channel": 9, "close_shift_ns": shift, "expect_band": band9}))
+    return runs
+
+
+# OUTPUT PARSING
+def parse_run(text):
+    """Checks and failed checks of one bench run; an unknown line or a count that disagrees fails."""
+    checks, failed, summary = 0, 0, {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or REPORT_LINE.match(line):
+            continue
+        match = CHECK_LINE.match(line)
+        if match:
+            checks += 1
+            failed += match.group(2) == "FAIL"
+            continue
+        match = SUMMARY_LINE.match(line)
+        if match:
+            summary[match.group(2)] = int(match.group(3))
+            continue
+        raise MeasureError(f"unparsed bench line: {line}")
+    for key in ("checks", "failures"):
+        if key not in summary:
+            raise MeasureError(f"bench output has no {key} summary")
+    if summary["checks"] != checks or summary["failures"] != failed:
+        raise MeasureError(f"bench summary {summary} disagrees with {checks} checks, {failed} failed")
+    if checks == 0:
+        raise MeasureError("bench run made no check")
+    return checks, failed
+
+
+def parse_reset(text):
+    """The reset test's count of unknown outputs; exactly one such line must be present."""
+    counts = [int(match.group(1)) for match in map(RESET_LINE.match, text.splitlines()) if match]
+    if len(counts) != 1:
+        raise MeasureError(f"{len(counts)} reset_unknown_outputs lines in the reset test output")
+    return counts[0]
+
+
+# RUNS
+def run_case(name, entries, arguments, folder):
+    params = folder / f"{name}.params"
+    write_params(entries, params, f"Derived by dacite_lo.logic_bench from {PLAN.relative_to(ROOT)} for case {name}")
+    command = [str(BENCH), f"+params={params}"] + [f"+{key}={value}" for key, value in arguments.items()]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"case {name} exited with {result.returncode}: {result.stderr.strip()[-300:]}")
+    return parse_run(result.stdout)
+
+
+def run_reset_test(folder):
+    result = subprocess.run(["make", "--no-print-directory", "reset-test"], cwd=ROOT, capture_output=True, text=True)
+    (folder / "reset_test.log").write_text(result.stdout + result.stderr)
+    count = None
+    try:
+        count = parse_reset(result.stdout)
+    except MeasureError as error:
+        print(f"reset test: {error}", file=sys.stderr)
+    if result.returncode != 0:
+        print(f"reset test: make reset-test exited with {result.returncode}", file=sys.stderr)
+    return count, result.returncode == 0 and count is not None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Logic bench around the real-number loop model")
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build/model/logic_bench")))
+    options = parser.parse_args(argv)
+    folder = Path(options.out).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if not BENCH.is_file():
+        print(f"logic bench: {BENCH} is not built (make build)", file=sys.stderr)
+        return 1
+
+    print(f"logic bench: lo_ctrl around the real-number loop model, parameters from {PLAN.relative_to(ROOT)}")
+    failures, completed = 0, 0
+    for name, entries, arguments in cases(read_params(PLAN)):
+        try:
+            checks, failed = run_case(name, entries, arguments, folder)
+        except MeasureError as error:
+            print(f"case {name}: did not complete, {error}")
+            failures += 1
+            continue
+        completed += 1
+        failures += failed
+        print(f"case {name}: {checks} checks, {failed} failed")
+
+    count, reset_ok = run_reset_test(folder)
+    emit("failures", failures)
+    emit("cases", completed)
+    if count is not None:
+        emit("reset_unknown_outputs", count)
+    return 0 if reset_ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,300 @@
+// Calibration and control logic of the synthesizer, with its clock-domain crossings.
+module lo_ctrl #(
+  parameter int TRIM_K = 1880
+) (
+  input  logic        ref_clk,
+  input  logic        rst_n,
+  input  logic        pre_clk,
+  input  logic        div_clk,
+  input  logic        reg_write,
+  input  logic [2:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  output logic [15:0] reg_rdata,
+  input  logic        vlow,
+  input  logic        vhigh,
+  output logic        en,
+  output logic        cal,
+  output logic [3:0]  band,
+  output logic [4:0]  icp,
+  output logic        force_lo,
+  output logic        force_mid,
+  output logic        force_hi,
+  output logic        c1_hold,
+  output logic        c1_pre,
+  output logic        vwin_en,
+  output logic [3:0]  p,
+  output logic        s,
+  output logic        locked,
+  output logic        cal_fail
+);
+
+  localparam int PAYLOAD_BITS = 22;   // dither_en, hold, frac
+
+  logic [1:0]  ref_reset_sync;
+  logic [1:0]  pre_reset_sync;
+  logic [1:0]  div_reset_sync;
+  logic        ref_rst_n;
+  logic        pre_rst_n;
+  logic        div_rst_n;
+
+  logic [1:0]  vlow_sync;
+  logic [1:0]  vhigh_sync;
+  logic        vlow_s;
+  logic        vhigh_s;
+  logic [1:0]  overload_sync;
+
+  logic        enable;
+  logic        dither_en;
+  logic        restart;
+  logic [3:0]  channel;
+  logic        band_override;
+  logic [3:0]  band_value;
+  logic        code_override;
+  logic [4:0]  code_value;
+  logic [19:0] frac;
+
+  logic        search_start;
+  logic        searching;
+  logic        search_done;
+  logic        search_fail;
+  logic [3:0]  search_band;
+  logic        search_count_start;
+  logic        trim_start;
+  logic        trimming;
+  logic        trim_done;
+  logic        trim_fail;
+  logic [4:0]  trim_code;
+  logic        trim_count_start;
+  logic        count_valid;
+  logic [13:0] count;
+  logic        lock_enable;
+  logic        lock_seen;
+  logic        dsm_hold;
+  logic        lost_event;
+  logic [4:0]  code;
+
+  logic [PAYLOAD_BITS-1:0] payload_want;
+  logic [PAYLOAD_BITS-1:0] payload_sent;
+  logic                    request;
+  logic [1:0]              acknowledge_sync;
+  logic [1:0]              request_sync;
+  logic                    request_seen;
+  logic [PAYLOAD_BITS-1:0] payload_div;
+  logic [2:0]              div_gray;
+  logic [2:0]              div_count;
+  logic [2:0]              div_count_next;
+  logic [5:0]              div_gray_sync;         // second stage in 5:3
+  logic [2:0]              div_gray_s;
+  logic                    overload;
+
+  // RESET SYNCHRONISERS
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) ref_reset_sync <= '0;
+    else        ref_reset_sync <= {ref_reset_sync[0], 1'b1};
+
+  always_ff @(posedge pre_clk or negedge rst_n)
+    if (!rst_n) pre_reset_sync <= '0;
+    else        pre_reset_sync <= {pre_reset_sync[0], 1'b1};
+
+  always_ff @(posedge div_clk or negedge rst_n)
+    if (!rst_n) div_reset_sync <= '0;
+    else        div_reset_sync <= {div_reset_sync[0], 1'b1};
+
+  assign ref_rst_n = ref_reset_sync[1];
+  assign pre_rst_n = pre_reset_sync[1];
+  assign div_rst_n = div_reset_sync[1];
+
+  // FLAG SYNCHRONISERS
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      vlow_sync     <= '0;
+      vhigh_sync    <= '0;
+      overload_sync <= '0;
+      div_gray_sync <= '0;
+    end else begin
+      vlow_sync     <= {vlow_sync[0], vlow};
+      vhigh_sync    <= {vhigh_sync[0], vhigh};
+      overload_sync <= {overload_sync[0], overload};
+      div_gray_sync <= {div_gray_sync[2:0], div_gray};
+    end
+  end
+
+  assign vlow_s     = vlow_sync[1];
+  assign vhigh_s    = vhigh_sync[1];
+  assign div_gray_s = div_gray_sync[5:3];
+
+  // REGISTERS
+  lo_regs regs (
+    .clk           (ref_clk),
+    .rst_n         (ref_rst_n),
+    .reg_write     (reg_write),
+    .reg_addr      (reg_addr),
+    .reg_wdata     (reg_wdata),
+    .reg_rdata     (reg_rdata),
+    .enable        (enable),
+    .dither_en     (dither_en),
+    .restart       (restart),
+    .channel       (channel),
+    .band_override (band_override),
+    .band_value    (band_value),
+    .code_override (code_override),
+    .code_value    (code_value),
+    .locked        (locked),
+    .lost_event    (lost_event),
+    .cal_fail      (cal_fail),
+    .overload      (overload_sync[1]),
+    .vlow          (vlow_s),
+    .vhigh         (vhigh_s),
+    .band          (band),
+    .code          (code)
+  );
+
+  assign frac = lo_channel_pkg::channel_frac(channel);
+
+  // SEQUENCE
+  lo_sequencer sequencer (
+    .clk           (ref_clk),
+    .rst_n         (ref_rst_n),
+    .enable        (enable),
+    .restart       (restart),
+    .vlow          (vlow_s),
+    .vhigh         (vhigh_s),
+    .search_start  (search_start),
+    .searching     (searching),
+    .search_done   (search_done),
+    .search_fail   (search_fail),
+    .search_band   (search_band),
+    .trim_start    (trim_start),
+    .trimming      (trimming),
+    .trim_done     (trim_done),
+    .trim_fail     (trim_fail),
+    .lock_enable   (lock_enable),
+    .lock_seen     (lock_seen),
+    .band_override (band_override),
+    .band_value    (band_value),
+    .code          (code),
+    .band          (band),
+    .icp           (icp),
+    .en            (en),
+    .cal           (cal),
+    .force_mid     (force_mid),
+    .c1_hold       (c1_hold),
+    .c1_pre        (c1_pre),
+    .vwin_en       (vwin_en),
+    .dsm_hold      (dsm_hold),
+    .locked        (locked),
+    .lost          (lost_event),
+    .cal_fail      (cal_fail)
+  );
+
+  lo_band_search band_search (
+    .clk         (ref_clk),
+    .rst_n       (ref_rst_n),
+    .start       (search_start),
+    .cancel      (!searching),
+    .frac        (frac),
+    .count_start (search_count_start),
+    .count_valid (count_valid),
+    .count       (count),
+    .band        (search_band),
+    .done        (search_done),
+    .fail        (search_fail)
+  );
+
+  lo_gain_trim #(.TRIM_K(TRIM_K)) gain_trim (
+    .clk         (ref_clk),
+    .rst_n       (ref_rst_n),
+    .start       (trim_start),
+    .cancel      (!trimming),
+    .force_lo    (force_lo),
+    .force_hi    (force_hi),
+    .count_start (trim_count_start),
+    .count_valid (count_valid),
+    .count       (count),
+    .code        (trim_code),
+    .done        (trim_done),
+    .fail        (trim_fail)
+  );
+
+  lo_freq_counter freq_counter (
+    .ref_clk   (ref_clk),
+    .ref_rst_n (ref_rst_n),
+    .pre_clk   (pre_clk),
+    .pre_rst_n (pre_rst_n),
+    .start     (search_count_start | trim_count_start),
+    .cancel    (!(searching || trimming)),
+    .long_gate (trimming),
+    .valid     (count_valid),
+    .count     (count)
+  );
+
+  lo_lock_detect lock_detect (
+    .clk       (ref_clk),
+    .rst_n     (ref_rst_n),
+    .enable    (lock_enable),
+    .div_gray  (div_gray_s),
+    .vwin_flag (vlow_s | vhigh_s),
+    .locked    (lock_seen)
+  );
+
+  assign code = code_override ? code_value : trim_code;
+
+  // MODULATOR SETTINGS INTO DIV_CLK
+  // A new setting waits until the previous one is acknowledged, and payload_sent does not
+  // change until then.
+  assign payload_want = {dither_en, dsm_hold, frac};
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      payload_sent     <= {1'b1, 1'b1, lo_channel_pkg::channel_frac(4'd0)};
+      request          <= 1'b0;
+      acknowledge_sync <= '0;
+    end else begin
+      acknowledge_sync <= {acknowledge_sync[0], request_seen};
+      if (request == acknowledge_sync[1] && payload_want != payload_sent) begin
+        payload_sent <= payload_want;
+        request      <= ~request;
+      end
+    end
+  end
+
+  always_ff @(posedge div_clk or negedge div_rst_n) begin
+    if (!div_rst_n) begin
+      request_sync <= '0;
+      request_seen <= 1'b0;
+      payload_div  <= {1'b1, 1'b1, lo_channel_pkg::channel_frac(4'd0)};
+    end else begin
+      request_sync <= {request_sync[0], request};
+      request_seen <= request_sync[1];
+      if (request_sync[1] != request_seen)
+        payload_div <= payload_sent;
+    end
+  end
+
+  // DIVIDER EDGE COUNT
+  // Each divider edge advances a Gray count, so a synchroniser sampling mid-change still
+  // reads one of two neighbouring counts.
+  assign div_count_next = div_count + 3'd1;
+
+  always_ff @(posedge div_clk or negedge div_rst_n) begin
+    if (!div_rst_n) begin
+      div_count <= '0;
+      div_gray  <= '0;
+    end else begin
+      div_count <= div_count_next;
+      div_gray  <= div_count_next ^ (div_count_next >> 1);
+    end
+  end
+
+  lo_dsm dsm (
+    .clk       (div_clk),
+    .rst_n     (div_rst_n),
+    .frac      (payload_div[19:0]),
+    .dither_en (payload_div[21]),
+    .hold      (payload_div[20]),
+    .p         (p),
+    .s         (s),
+    .overload  (overload)
+  );
+
+endmodule

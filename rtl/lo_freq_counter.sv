@@ -1,0 +1,94 @@
+// Counts pre_clk cycles over a gate of 256 or 1024 reference cycles.
+module lo_freq_counter (
+  input  logic        ref_clk,
+  input  logic        ref_rst_n,
+  input  logic        pre_clk,
+  input  logic        pre_rst_n,
+  input  logic        start,        // ignored while counting
+  input  logic        cancel,
+  input  logic        long_gate,    // 1024 cycles, else 256
+  output logic        valid,        // one cycle, with count
+  output logic [13:0] count
+);
+
+  // A dead oscillator never answers, so the reference side gives up after this many cycles
+  // and reports a count of 0.
+  localparam logic [4:0] ANSWER_TIMEOUT = 5'd24;
+
+  logic        gate;                // request level into pre_clk
+  logic [9:0]  gate_timer;
+  logic        waiting;
+  logic [4:0]  wait_timer;
+  logic [2:0]  done_sync;
+  logic        done_seen;
+
+  logic [1:0]  gate_sync;
+  logic        gate_last;
+  logic [13:0] pre_count;
+  logic        done_toggle;
+
+  // REFERENCE SIDE
+  assign done_seen = done_sync[2] ^ done_sync[1];
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      gate       <= 1'b0;
+      gate_timer <= '0;
+      waiting    <= 1'b0;
+      wait_timer <= '0;
+      done_sync  <= '0;
+      valid      <= 1'b0;
+      count      <= '0;
+    end else begin
+      done_sync <= {done_sync[1:0], done_toggle};
+      valid     <= 1'b0;
+
+      if (cancel) begin
+        gate    <= 1'b0;
+        waiting <= 1'b0;
+      end else if (gate) begin
+        if (gate_timer == '0) begin
+          gate       <= 1'b0;
+          waiting    <= 1'b1;
+          wait_timer <= ANSWER_TIMEOUT;
+        end else begin
+          gate_timer <= gate_timer - 10'd1;
+        end
+      end else if (waiting) begin
+        // The pre_clk side froze pre_count before it toggled done, so the count is stable here.
+        if (done_seen) begin
+          waiting <= 1'b0;
+          valid   <= 1'b1;
+          count   <= pre_count;
+        end else if (wait_timer == '0) begin
+          waiting <= 1'b0;
+          valid   <= 1'b1;
+          count   <= '0;
+        end else begin
+          wait_timer <= wait_timer - 5'd1;
+        end
+      end else if (start) begin
+        gate       <= 1'b1;
+        gate_timer <= long_gate ? 10'd1023 : 10'd255;
+      end
+    end
+  end
+
+  // PRESCALER SIDE
+  always_ff @(posedge pre_clk or negedge pre_rst_n) begin
+    if (!pre_rst_n) begin
+      gate_sync   <= '0;
+      gate_last   <= 1'b0;
+      pre_count   <= '0;
+      done_toggle <= 1'b0;
+    end else begin
+      gate_sync <= {gate_sync[0], gate};
+      gate_last <= gate_sync[1];
+      if (gate_sync[1])
+        pre_count <= gate_last ? pre_count + 14'd1 : 14'd1;
+      if (gate_last && !gate_sync[1])
+        done_toggle <= ~done_toggle;
+    end
+  end
+
+endmodule

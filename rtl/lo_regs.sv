@@ -1,0 +1,115 @@
+// Register port for control, channel, overrides and status.
+module lo_regs (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        reg_write,
+  input  logic [2:0]  reg_addr,
+  /* verilator lint_off UNUSEDSIGNAL */
+  input  logic [15:0] reg_wdata,      // bits 15:6 are never stored
+  /* verilator lint_on UNUSEDSIGNAL */
+  output logic [15:0] reg_rdata,
+  output logic        enable,
+  output logic        dither_en,
+  output logic        restart,        // one cycle
+  output logic [3:0]  channel,
+  output logic        band_override,
+  output logic [3:0]  band_value,
+  output logic        code_override,
+  output logic [4:0]  code_value,
+  input  logic        locked,
+  input  logic        lost_event,
+  input  logic        cal_fail,
+  input  logic        overload,
+  input  logic        vlow,
+  input  logic        vhigh,
+  input  logic [3:0]  band,
+  input  logic [4:0]  code
+);
+
+  localparam logic [2:0] CTRL    = 3'd0;
+  localparam logic [2:0] CHANNEL = 3'd1;
+  localparam logic [2:0] BAND    = 3'd2;
+  localparam logic [2:0] ICP     = 3'd3;
+  localparam logic [2:0] STATUS  = 3'd4;
+
+  logic lost;
+  logic err;
+  logic bad_channel;
+  logic bad_code;
+  logic refused;
+
+  // WRITE CHECKS
+  assign bad_channel = reg_wdata[3:0] > 4'd9;
+  assign bad_code    = reg_wdata[4:0] == 5'd0;
+
+  always_comb begin
+    case (reg_addr)
+      CTRL, BAND, STATUS: refused = 1'b0;
+      CHANNEL:            refused = bad_channel;
+      ICP:                refused = bad_code;
+      default:            refused = 1'b1;
+    endcase
+  end
+
+  // REGISTERS
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      enable        <= 1'b0;
+      dither_en     <= 1'b1;
+      restart       <= 1'b0;
+      channel       <= 4'd0;
+      band_override <= 1'b0;
+      band_value    <= 4'd8;
+      code_override <= 1'b0;
+      code_value    <= 5'd16;
+      lost          <= 1'b0;
+      err           <= 1'b0;
+    end else begin
+      restart <= 1'b0;
+
+      if (reg_write && !refused) begin
+        case (reg_addr)
+          CTRL: begin
+            enable    <= reg_wdata[0];
+            dither_en <= reg_wdata[1];
+            restart   <= reg_wdata[2];
+          end
+          CHANNEL: channel <= reg_wdata[3:0];
+          BAND: begin
+            band_override <= reg_wdata[4];
+            band_value    <= reg_wdata[3:0];
+          end
+          ICP: begin
+            code_override <= reg_wdata[5];
+            code_value    <= reg_wdata[4:0];
+          end
+          default: ;
+        endcase
+      end
+
+      // A new loss wins over a clear in the same cycle.
+      if (lost_event)
+        lost <= 1'b1;
+      else if (reg_write && reg_addr == STATUS && reg_wdata[1])
+        lost <= 1'b0;
+
+      if (reg_write && refused)
+        err <= 1'b1;
+      else if (reg_write && reg_addr == STATUS && reg_wdata[3])
+        err <= 1'b0;
+    end
+  end
+
+  // READ
+  always_comb begin
+    case (reg_addr)
+      CTRL:    reg_rdata = {14'd0, dither_en, enable};
+      CHANNEL: reg_rdata = {12'd0, channel};
+      BAND:    reg_rdata = {11'd0, band_override, band_value};
+      ICP:     reg_rdata = {10'd0, code_override, code_value};
+      STATUS:  reg_rdata = {code, band, vhigh, vlow, overload, err, cal_fail, lost, locked};
+      default: reg_rdata = 16'd0;
+    endcase
+  end
+
+endmodule

@@ -1,0 +1,201 @@
+// Start-up sequence, band steps on vwin and recovery from loss of lock.
+module lo_sequencer (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       enable,
+  input  logic       restart,
+  input  logic       vlow,          // synchronised
+  input  logic       vhigh,         // synchronised
+  output logic       search_start,
+  output logic       searching,
+  input  logic       search_done,
+  input  logic       search_fail,
+  input  logic [3:0] search_band,
+  output logic       trim_start,
+  output logic       trimming,
+  input  logic       trim_done,
+  input  logic       trim_fail,
+  output logic       lock_enable,
+  input  logic       lock_seen,
+  input  logic       band_override,
+  input  logic [3:0] band_value,
+  input  logic [4:0] code,          // trimmed or override
+  output logic [3:0] band,
+  output logic [4:0] icp,
+  output logic       en,
+  output logic       cal,
+  output logic       force_mid,
+  output logic       c1_hold,
+  output logic       c1_pre,
+  output logic       vwin_en,
+  output logic       dsm_hold,
+  output logic       locked,
+  output logic       lost,          // one cycle when lock drops
+  output logic       cal_fail
+);
+
+  typedef enum logic [2:0] {RESET, BIAS, SEARCH, TRIM, CLOSE, ACQUIRE, LOCKED} state_t;
+
+  // Times in reference cycles at 32 MHz
+  localparam logic [7:0] BIAS_CYCLES    = 8'd255;    // 8 us
+  localparam logic [7:0] CLOSE_CYCLES   = 8'd31;     // 1 us
+  localparam logic [8:0] HOLDOFF_CYCLES = 9'd319;    // 10 us
+  localparam logic [5:0] PERSIST_CYCLES = 6'd63;     // 2 us
+
+  state_t     state;
+  state_t     state_next;
+  logic [7:0] timer;
+  logic [8:0] holdoff;
+  logic [5:0] persist;
+  logic [1:0] vwin_last;
+  logic       watching;
+  logic       vwin_persists;
+  logic       step;
+  logic       step_spent;
+  logic [3:0] loop_band;
+  logic       pump_next;
+
+  // VWIN PERSISTENCE
+  // vctrl swings through the window after the loop closes or the band moves, so the flags
+  // are ignored during the hold-off and acted on only once one has stayed set for 2 us.
+  assign watching      = (state == ACQUIRE || state == LOCKED) && holdoff == '0;
+  assign vwin_persists = watching && (vlow ^ vhigh) && {vhigh, vlow} == vwin_last
+                         && persist == PERSIST_CYCLES;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      vwin_last <= '0;
+      persist   <= '0;
+    end else begin
+      vwin_last <= {vhigh, vlow};
+      if (!watching || !(vlow ^ vhigh) || {vhigh, vlow} != vwin_last || step)
+        persist <= '0;
+      else if (persist != PERSIST_CYCLES)
+        persist <= persist + 6'd1;
+    end
+  end
+
+  // NEXT STATE
+  always_comb begin
+    state_next = state;
+    step       = 1'b0;
+    case (state)
+      RESET:   if (enable) state_next = BIAS;
+      BIAS:    if (timer == '0) state_next = SEARCH;
+      SEARCH:  if (search_done) state_next = TRIM;
+      TRIM:    if (trim_done) state_next = CLOSE;
+      CLOSE:   if (timer == '0) state_next = ACQUIRE;
+      ACQUIRE: begin
+        if (vwin_persists) begin
+          if (step_spent)
+            state_next = SEARCH;
+          else
+            step = 1'b1;
+        end else if (lock_seen) begin
+          state_next = LOCKED;
+        end
+      end
+      LOCKED: begin
+        if (!lock_seen && step_spent)
+          state_next = SEARCH;
+        else if (!lock_seen)
+          state_next = ACQUIRE;
+      end
+      default: state_next = RESET;
+    endcase
+    if (!enable || restart) begin
+      state_next = RESET;
+      step       = 1'b0;
+    end
+  end
+
+  // STATE AND TIMERS
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state        <= RESET;
+      timer        <= '0;
+      holdoff      <= '0;
+      step_spent   <= 1'b0;
+      loop_band    <= 4'd8;
+      lost         <= 1'b0;
+      cal_fail     <= 1'b0;
+    end else begin
+      state        <= state_next;
+      lost         <= state == LOCKED && state_next != LOCKED && enable && !restart;
+
+      if (state_next == BIAS && state != BIAS)
+        timer <= BIAS_CYCLES;
+      else if (state_next == CLOSE && state != CLOSE)
+        timer <= CLOSE_CYCLES;
+      else if (timer != '0)
+        timer <= timer - 8'd1;
+
+      if ((state_next == ACQUIRE && state == CLOSE) || step)
+        holdoff <= HOLDOFF_CYCLES;
+      else if (holdoff != '0)
+        holdoff <= holdoff - 9'd1;
+
+      if (state_next == RESET || state_next == SEARCH)
+        step_spent <= 1'b0;
+      else if (step)
+        step_spent <= 1'b1;
+
+      // vhigh means vctrl is high and the oscillator slow, so the band with less capacitance
+      // (one lower) is taken
+      if (state == SEARCH)
+        loop_band <= search_band;
+      else if (step && vhigh && loop_band != 4'd0)
+        loop_band <= loop_band - 4'd1;
+      else if (step && vlow && loop_band != 4'd15)
+        loop_band <= loop_band + 4'd1;
+
+      if (state_next == RESET)
+        cal_fail <= 1'b0;
+      else if ((state == SEARCH && search_done && search_fail)
+               || (state == TRIM && trim_done && trim_fail))
+        cal_fail <= 1'b1;
+    end
+  end
+
+  // CONTROL OUTPUTS
+  // The pump is off while vctrl is forced, and comes on at the same edge as the forces are
+  // released.
+  assign pump_next = state_next == CLOSE || state_next == ACQUIRE || state_next == LOCKED;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      en          <= 1'b0;
+      cal         <= 1'b0;
+      force_mid   <= 1'b0;
+      c1_hold     <= 1'b0;
+      c1_pre      <= 1'b0;
+      vwin_en     <= 1'b0;
+      band        <= 4'd8;
+      icp         <= 5'd0;
+      dsm_hold    <= 1'b1;
+      locked      <= 1'b0;
+      lock_enable <= 1'b0;
+    end else begin
+      en          <= state_next != RESET;
+      cal         <= state_next == BIAS || state_next == SEARCH || state_next == TRIM;
+      force_mid   <= state_next == BIAS || state_next == SEARCH;
+      c1_hold     <= state_next == TRIM;
+      c1_pre      <= state_next == BIAS || state_next == SEARCH;
+      vwin_en     <= state_next != RESET;
+      band        <= band_override ? band_value : (state == SEARCH ? search_band : loop_band);
+      icp         <= pump_next ? code : 5'd0;
+      dsm_hold    <= !pump_next;
+      locked      <= state_next == LOCKED;
+      lock_enable <= (state_next == ACQUIRE || state_next == LOCKED) && !step;
+    end
+  end
+
+  // SEARCH AND TRIM
+  // The starts come from the next state, so the trim forces vlo at the same edge as force_mid
+  // is released and vctrl never floats.
+  assign search_start = state_next == SEARCH && state != SEARCH;
+  assign trim_start   = state_next == TRIM && state != TRIM;
+  assign searching    = state == SEARCH;
+  assign trimming     = state == TRIM;
+
+endmodule

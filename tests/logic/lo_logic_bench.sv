@@ -1,0 +1,433 @@
+// Self-checking bench of lo_ctrl closed around the real-number loop model.
+`timescale 1ns/1fs
+module lo_logic_bench;
+
+  localparam real T_REF_NS       = 31.25;
+  localparam real SETTLED_HZ     = 10.0e3;
+  localparam real COLD_START_US  = 200.0;
+  localparam real HOP_SETTLE_US  = 60.0;
+  localparam int  WINDOW_EDGES   = 64;    // 2 us of reference edges
+  localparam int  TRIM_K         = 1880;
+
+  localparam logic [2:0] CTRL = 3'd0, CHANNEL = 3'd1, ICP = 3'd3, STATUS = 3'd4;
+
+  // ARGUMENTS
+  string params_path, case_name;
+  int    channel, expect_band, expect_steps, expect_cal_fail, dither;
+  real   phase_ns, stop_us;
+  real   close_shift_ns;          // reference phase step when the loop closes
+  real   shift_ns = 0.0;
+
+  // LOOP SIGNALS
+  logic        ref_clk = 1'b0;
+  logic        rst_n = 1'b1;   // falls at once, so that every asynchronous reset sees an edge
+  logic        reg_write = 1'b0;
+  logic [2:0]  reg_addr = '0;
+  logic [15:0] reg_wdata = '0;
+  logic [15:0] reg_rdata;
+  logic        pre_clk, div_clk, vlow, vhigh;
+  real         vctrl, freq, cycles, edge_time;
+  logic        en, cal, force_lo, force_mid, force_hi, c1_hold, c1_pre, vwin_en, locked, cal_fail;
+  logic [3:0]  band, p;
+  logic [4:0]  icp;
+  logic        s;
+
+  lo_ctrl #(.TRIM_K(TRIM_K)) ctrl (
+    .ref_clk   (ref_clk),
+    .rst_n     (rst_n),
+    .pre_clk   (pre_clk),
+    .div_clk   (div_clk),
+    .reg_write (reg_write),
+    .reg_addr  (reg_addr),
+    .reg_wdata (reg_wdata),
+    .reg_rdata (reg_rdata),
+    .vlow      (vlow),
+    .vhigh     (vhigh),
+    .en        (en),
+    .cal       (cal),
+    .band      (band),
+    .icp       (icp),
+    .force_lo  (force_lo),
+    .force_mid (force_mid),
+    .force_hi  (force_hi),
+    .c1_hold   (c1_hold),
+    .c1_pre    (c1_pre),
+    .vwin_en   (vwin_en),
+    .p         (p),
+    .s         (s),
+    .locked    (locked),
+    .cal_fail  (cal_fail)
+  );
+
+  lo_loop loop (
+    .ref_clk   (ref_clk),
+    .rst_n     (rst_n),
+    .band      (band),
+    .icp       (icp),
+    .force_lo  (force_lo),
+    .force_mid (force_mid),
+    .force_hi  (force_hi),
+    .c1_hold   (c1_hold),
+    .c1_pre    (c1_pre),
+    .vwin_en   (vwin_en),
+    .p         (p),
+    .s         (s),
+    .preset    (1'b0),
+    .preset_v  (0.0),
+    .vco_clk   (),
+    .pre_clk   (pre_clk),
+    .div_clk   (div_clk),
+    .vlow      (vlow),
+    .vhigh     (vhigh),
+    .vctrl     (vctrl),
+    .v_c1      (),
+    .freq      (freq),
+    .cycles    (cycles),
+    .edge_time (edge_time)
+  );
+
+  // $realtime goes through a variable, because Verilator 5.046 truncates it to whole time units
+  // inside an expression.
+  function automatic real now_ns();
+    real t;
+    t = $realtime;
+    return t;
+  endfunction
+
+  function automatic real now_us();
+    return now_ns() / 1.0e3;
+  endfunction
+
+  // CHECKS
+  int failures = 0;
+  int checks = 0;
+
+  function automatic void check(string name, bit pass, string detail);
+    checks++;
+    if (!pass)
+      failures++;
+    $display("check %s = %s (%s)", name, pass ? "pass" : "FAIL", detail);
+  endfunction
+
+  // ARGUMENT READING
+  function automatic int int_arg(string name, int fallback);
+    int value;
+    return $value$plusargs({name, "=%d"}, value) ? value : fallback;
+  endfunction
+
+  function automatic real real_arg(string name, real fallback);
+    string text;
+    real   value;
+    if (!$value$plusargs({name, "=%s"}, text))
+      return fallback;
+    if ($sscanf(text, "%g", value) != 1)
+      $fatal(1, "lo_logic_bench: +%s=%s is not a number", name, text);
+    return value;
+  endfunction
+
+  function automatic real channel_hz(logic [3:0] k);
+    return lo_params::f_ref * (12.0 + real'(lo_channel_pkg::channel_frac(k)) / 1048576.0);
+  endfunction
+
+  // Trim code that lo_gain_trim should find in a band, from the counts over 1024 reference cycles
+  function automatic int expected_code(logic [3:0] b);
+    real count_lo = lo_params::vco_frequency(b, lo_params::vlo) / 2.0 * 1024.0 / lo_params::f_ref;
+    real count_hi = lo_params::vco_frequency(b, lo_params::vhi) / 2.0 * 1024.0 / lo_params::f_ref;
+    return int'(real'(TRIM_K) / (count_hi - count_lo));
+  endfunction
+
+  initial begin
+    if (!$value$plusargs("params=%s", params_path))
+      $fatal(1, "lo_logic_bench: +params= is missing");
+    if (!$value$plusargs("case=%s", case_name))
+      $fatal(1, "lo_logic_bench: +case= is missing");
+    lo_params::load(params_path);
+    if ((lo_params::f_ref * T_REF_NS * 1.0e-9 - 1.0) ** 2 > 1.0e-12)
+      $fatal(1, "lo_logic_bench: f_ref %g Hz is not the 32 MHz reference", lo_params::f_ref);
+    channel         = int_arg("channel", 4);
+    expect_steps    = int_arg("expect_band_steps", 0);
+    expect_cal_fail = int_arg("expect_cal_fail", 0);
+    dither          = int_arg("dither", 1);
+    phase_ns        = real_arg("phase_ns", 7.8);
+    stop_us         = real_arg("stop_us", 300.0);
+    close_shift_ns  = real_arg("close_shift_ns", 0.0);
+    expect_band     = int_arg("expect_band", lo_params::nearest_band(channel_hz(4'(channel))));
+  end
+
+  // REFERENCE
+  // The whole start-up is timed from the reference, so the divider meets the reference at closing
+  // with nearly the same phase whatever the start phase. A phase step of the reference at closing
+  // sets that phase instead.
+  initial begin
+    real t_ns;
+    #0.001;
+    for (int k = 0; ; k++) begin
+      t_ns = 1.0 + phase_ns + shift_ns + real'(k) * T_REF_NS;
+      #(t_ns - now_ns());
+      ref_clk = 1'b1;
+      #(T_REF_NS / 2.0);
+      ref_clk = 1'b0;
+    end
+  end
+
+  // REGISTER PORT
+  task automatic write_register(logic [2:0] address, logic [15:0] data);
+    @(negedge ref_clk);
+    reg_write = 1'b1;
+    reg_addr  = address;
+    reg_wdata = data;
+    @(negedge ref_clk);
+    reg_write = 1'b0;
+  endtask
+
+  task automatic read_register(logic [2:0] address, output logic [15:0] data);
+    @(negedge ref_clk);
+    reg_addr = address;
+    #1;
+    data = reg_rdata;
+  endtask
+
+  // MONITORS
+  // Closing time and band, band steps after closing, searches started again, lock and settling.
+  real    t_enable_us = -1.0;
+  real    t_close_us = -1.0;
+  int     band_at_close = -1;
+  int     band_steps = 0;
+  int     searches = 0;
+  logic [3:0] target_channel;
+  real    t_lock_us = -1.0;
+  real    t_settled_us = -1.0;
+  real    ring_phase [WINDOW_EDGES];
+  real    ring_time [WINDOW_EDGES];
+  int     edges = 0;
+  real    worst_window_us = 0.0;    // vctrl outside the window while locked
+
+  always @(negedge cal)
+    if (t_enable_us >= 0.0) begin
+      t_close_us    = now_us();
+      band_at_close = int'(band);
+      close_pending = 2;
+      shift_ns      = close_shift_ns;
+    end
+
+  // Divider edge against the second reference edge after closing, wrapped into half a period
+  real t_divider_ns = 0.0;
+  real close_phase_ns = 0.0;
+  int  close_pending = 0;
+
+  always @(posedge div_clk) begin
+    t_divider_ns = now_ns();
+    if (locked)
+      divider_edges++;
+  end
+
+  // Edge counts and divider phase while locked, so that a slip shows even when lock is kept. A
+  // phase of half a reference period or more is a slip.
+  int  reference_edges = 0;
+  int  divider_edges = 0;
+  int  worst_count_gap = 0;
+  real worst_phase_ns = 0.0;
+
+  always @(posedge ref_clk) begin
+    real phase;
+    if (!locked) begin
+      reference_edges = 0;
+      divider_edges   = 0;
+    end else begin
+      reference_edges++;
+      if (reference_edges - divider_edges > worst_count_gap)
+        worst_count_gap = reference_edges - divider_edges;
+      if (divider_edges - reference_edges > worst_count_gap)
+        worst_count_gap = divider_edges - reference_edges;
+      phase = t_divider_ns - now_ns();
+      while (phase < -T_REF_NS / 2.0)
+        phase += T_REF_NS;
+      if (phase ** 2 > worst_phase_ns ** 2)
+        worst_phase_ns = phase;
+    end
+  end
+
+  always @(posedge ref_clk)
+    if (close_pending > 0) begin
+      close_pending--;
+      if (close_pending == 0) begin
+        close_phase_ns = t_divider_ns - now_ns();
+        while (close_phase_ns < -T_REF_NS / 2.0)
+          close_phase_ns += T_REF_NS;
+      end
+    end
+
+  always @(posedge cal)
+    if (t_enable_us >= 0.0)
+      searches++;
+
+  always @(band)
+    if (t_close_us >= 0.0 && !cal)
+      band_steps++;
+
+  always @(locked)
+    t_lock_us = locked ? now_us() : -1.0;
+
+  real outside_since_us = -1.0;
+  always @(posedge ref_clk) begin
+    real t_now;
+    real phase;
+    real f_mean;
+    logic [5:0] oldest;
+    t_now = now_ns();
+
+    phase = cycles + freq * (t_now * 1.0e-9 - edge_time);
+    ring_phase[6'(edges % WINDOW_EDGES)] = phase;
+    ring_time[6'(edges % WINDOW_EDGES)]  = t_now;
+    edges++;
+    oldest = 6'(edges % WINDOW_EDGES);
+    if (t_enable_us >= 0.0 && edges > WINDOW_EDGES && ring_time[oldest] >= t_enable_us * 1.0e3) begin
+      f_mean = (phase - ring_phase[oldest]) / ((t_now - ring_time[oldest]) * 1.0e-9);
+      if (f_mean - channel_hz(target_channel) > SETTLED_HZ || channel_hz(target_channel) - f_mean > SETTLED_HZ)
+        t_settled_us = -1.0;
+      else if (t_settled_us < 0.0)
+        t_settled_us = t_now / 1.0e3;
+    end
+
+    if (locked && (vctrl < lo_params::vwin_low || vctrl > lo_params::vwin_high)) begin
+      if (outside_since_us < 0.0)
+        outside_since_us = t_now / 1.0e3;
+      if (t_now / 1.0e3 - outside_since_us > worst_window_us)
+        worst_window_us = t_now / 1.0e3 - outside_since_us;
+    end else begin
+      outside_since_us = -1.0;
+    end
+  end
+
+  // SEQUENCES
+  task automatic start(logic [3:0] k);
+    #0.0005;
+    rst_n = 1'b0;
+    repeat (4) @(posedge ref_clk);
+    @(negedge ref_clk);
+    rst_n = 1'b1;
+    repeat (4) @(posedge ref_clk);
+    target_channel = k;
+    write_register(CHANNEL, 16'(k));
+    write_register(CTRL, dither != 0 ? 16'h0003 : 16'h0001);
+    t_enable_us = now_us() - T_REF_NS / 1.0e3;
+  endtask
+
+  task automatic wait_until_us(real t_us);
+    while (now_us() < t_us)
+      @(posedge ref_clk);
+  endtask
+
+  task automatic check_cold_start(string prefix);
+    int code_want;
+    check({prefix, "_locked"}, locked && t_lock_us >= 0.0,
+          $sformatf("locked %0d since %0.1f us", locked, t_lock_us));
+    check({prefix, "_lock_time"}, t_lock_us >= 0.0 && t_lock_us - t_enable_us <= COLD_START_US,
+          $sformatf("%0.1f us after enable, limit %0.0f", t_lock_us - t_enable_us, COLD_START_US));
+    check({prefix, "_settled"}, t_settled_us >= 0.0 && t_settled_us - t_enable_us <= COLD_START_US,
+          $sformatf("within 10 kHz %0.1f us after enable", t_settled_us - t_enable_us));
+    check({prefix, "_band"}, int'(band) == expect_band,
+          $sformatf("band %0d, expected %0d", band, expect_band));
+    check({prefix, "_band_steps"}, band_steps == expect_steps,
+          $sformatf("%0d band steps after closing, expected %0d (band %0d and divider %0.1f ns from the reference at closing)",
+                    band_steps, expect_steps, band_at_close, close_phase_ns));
+    check({prefix, "_one_search"}, searches == 1, $sformatf("%0d searches", searches));
+    check({prefix, "_cal_fail"}, int'(cal_fail) == expect_cal_fail,
+          $sformatf("cal_fail %0d, expected %0d", cal_fail, expect_cal_fail));
+    code_want = expect_cal_fail != 0 ? 16 : expected_code(4'(band_at_close));
+    check({prefix, "_code"}, expect_cal_fail != 0 ? icp == 5'd16 : (int'(icp) - code_want) ** 2 <= 1,
+          $sformatf("code %0d, expected %0d", icp, code_want));
+    check({prefix, "_closed"}, en && !force_lo && !force_mid && !force_hi && !c1_hold && !c1_pre && !cal && icp != 0,
+          "bias on, forces and hold released, pump on");
+    check({prefix, "_phase_bounded"}, worst_count_gap <= 1 && worst_phase_ns ** 2 < (T_REF_NS / 2.0) ** 2,
+          $sformatf("while locked, edge counts apart by at most %0d and divider %0.2f ns from the reference at worst",
+                    worst_count_gap, worst_phase_ns));
+    check({prefix, "_window"}, worst_window_us < 5.0,
+          $sformatf("vctrl %0.3f V, longest time locked outside the window %0.2f us", vctrl, worst_window_us));
+  endtask
+
+  logic [15:0] value, previous;
+
+  initial begin
+    #0.002;
+    case (case_name)
+
+      // cold start to stop_us, with the expectations given as arguments
+      "coldstart": begin
+        start(4'(channel));
+        wait_until_us(stop_us);
+        check_cold_start($sformatf("ch%0d", channel));
+      end
+
+      // locked at channel 0, then a write of channel 9
+      "hop": begin
+        real t_hop_us;
+        int  steps_before;
+        start(0);
+        wait_until_us(200.0);
+        check_cold_start("ch0");
+        steps_before = band_steps;
+        t_hop_us = now_us();
+        target_channel = 4'd9;
+        t_settled_us   = -1.0;
+        write_register(CHANNEL, 16'd9);
+        wait_until_us(t_hop_us + 100.0);
+        check("hop_locked", locked, $sformatf("locked %0d since %0.1f us", locked, t_lock_us));
+        check("hop_settled", t_settled_us >= 0.0 && t_settled_us - t_hop_us <= HOP_SETTLE_US,
+              $sformatf("within 10 kHz of channel 9 %0.1f us after the write", t_settled_us - t_hop_us));
+        check("hop_phase_bounded", worst_count_gap <= 1 && worst_phase_ns ** 2 < (T_REF_NS / 2.0) ** 2,
+              $sformatf("while locked, edge counts apart by at most %0d and divider %0.2f ns from the reference at worst",
+                        worst_count_gap, worst_phase_ns));
+        check("hop_band", band_steps == steps_before && searches == 1,
+              $sformatf("%0d band steps and %0d searches after the hop", band_steps - steps_before,
+                        searches - 1));
+      end
+
+      // refused writes while locked at channel 3
+      "badwrites": begin
+        start(3);
+        wait_until_us(200.0);
+        check_cold_start("ch3");
+        for (int k = 10; k <= 15; k++) begin
+          write_register(CHANNEL, 16'(k));
+          read_register(CHANNEL, value);
+          check($sformatf("channel%0d_kept", k), value[3:0] == 4'd3, $sformatf("CHANNEL reads %0d", value[3:0]));
+          read_register(STATUS, value);
+          check($sformatf("channel%0d_err", k), value[3], $sformatf("STATUS 0x%04h", value));
+          write_register(STATUS, 16'h0008);
+          read_register(STATUS, value);
+          check($sformatf("channel%0d_err_cleared", k), !value[3], $sformatf("STATUS 0x%04h", value));
+        end
+
+        read_register(ICP, previous);
+        write_register(ICP, 16'h0020);          // override with code 0
+        read_register(ICP, value);
+        check("code0_kept", value == previous, $sformatf("ICP 0x%04h, previous 0x%04h", value, previous));
+        read_register(STATUS, value);
+        check("code0_err", value[3], $sformatf("STATUS 0x%04h", value));
+        check("code0_pump_on", icp != 5'd0, $sformatf("icp %0d", icp));
+        write_register(STATUS, 16'h0008);
+
+        for (int address = 5; address <= 7; address++) begin
+          write_register(3'(address), 16'hffff);
+          read_register(3'(address), value);
+          check($sformatf("address%0d_reads_0", address), value == 16'd0, $sformatf("reads 0x%04h", value));
+          read_register(STATUS, value);
+          check($sformatf("address%0d_err", address), value[3], $sformatf("STATUS 0x%04h", value));
+          write_register(STATUS, 16'h0008);
+        end
+
+        wait_until_us(now_us() + 20.0);
+        check("badwrites_still_locked", locked && t_settled_us >= 0.0,
+              $sformatf("locked %0d, within 10 kHz of channel 3 since %0.1f us", locked, t_settled_us));
+      end
+
+      default: $fatal(1, "lo_logic_bench: no case %s", case_name);
+    endcase
+
+    $display("case %s checks = %0d", case_name, checks);
+    $display("case %s failures = %0d", case_name, failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,375 @@
+`timescale 1ns / 1fs
+
+module lo_ctrl_tb;
+
+  // The oscillator follows the plan (403.2 MHz in band 7 at vmid, 3.6 MHz a band, 12 MHz/V).
+  // Closed, vctrl moves toward the voltage that puts the oscillator on the channel with a 3 us
+  // time constant and stays between the pump's rails. This is a check of the sequence, not of
+  // loop dynamics.
+  localparam real VLO       = 0.540;
+  localparam real VMID      = 0.846;
+  localparam real VHI       = 1.152;
+  localparam real VWIN_LOW  = 0.490;
+  localparam real VWIN_HIGH = 1.200;
+  localparam real RAIL_LOW  = 0.45;
+  localparam real RAIL_HIGH = 1.25;
+  localparam real F_REF     = 32.0e6;
+
+  logic        ref_clk;
+  logic        rst_n;
+  logic        pre_clk;
+  logic        div_clk;
+  logic        reg_write;
+  logic [2:0]  reg_addr;
+  logic [15:0] reg_wdata;
+  logic [15:0] reg_rdata;
+  logic        vlow;
+  logic        vhigh;
+  logic        en, cal, force_lo, force_mid, force_hi, c1_hold, c1_pre, vwin_en, s, locked, cal_fail;
+  logic [3:0]  band, p;
+  logic [4:0]  icp;
+
+  real         gain;                   // Hz/V
+  real         vctrl;
+  real         f_osc;
+  real         f_target;
+  real         div_scale;
+  logic        div_running;
+  logic        inject_low;
+  logic        inject_high;
+  int          failures;
+  int          checks;
+
+  lo_ctrl dut (.*);
+
+  // OSCILLATOR, DIVIDER AND FILTER
+  function automatic real oscillator(input logic [3:0] b, input real v);
+    return 403.2e6 + (7.0 - real'(b)) * 3.6e6 + gain * (v - VMID);
+  endfunction
+
+  always #15.625 ref_clk = ~ref_clk;
+
+  initial begin
+    pre_clk = 1'b0;
+    f_osc   = 400.0e6;
+    #0.37;
+    forever begin
+      #(1.0e9 / f_osc);                // pre_clk is the oscillator over 2
+      pre_clk = ~pre_clk;
+    end
+  end
+
+  // div_scale stretches the divider period, as a loop that is not phase locked would.
+  initial begin
+    div_clk = 1'b0;
+    #5.1;
+    forever begin
+      // p is 0 in a two-state simulator until the divider domain has seen its reset
+      automatic int  ratio  = (2 * int'(p) + int'(s) < 9) ? 12 : 2 * int'(p) + int'(s);
+      automatic real period = 1.0e9 * real'(ratio) * div_scale / f_osc;
+      div_clk = div_running;
+      #(period / 2.0);
+      div_clk = 1'b0;
+      #(period / 2.0);
+    end
+  end
+
+  always @(posedge ref_clk) begin
+    real v_lock;
+    f_target = F_REF * (12.0 + real'(dut.frac) / 1048576.0);
+    if (force_lo)
+      vctrl = VLO;
+    else if (force_mid)
+      vctrl = VMID;
+    else if (force_hi)
+      vctrl = VHI;
+    else if (icp != 5'd0) begin
+      v_lock = gain == 0.0 ? RAIL_HIGH : VMID + (f_target - oscillator(band, VMID)) / gain;
+      v_lock = v_lock < RAIL_LOW ? RAIL_LOW : v_lock > RAIL_HIGH ? RAIL_HIGH : v_lock;
+      vctrl += (v_lock - vctrl) * (31.25 / 3000.0);
+      if ((vctrl - v_lock) ** 2 < 1.0e-8)
+        vctrl = v_lock;
+    end
+    f_osc = oscillator(band, vctrl);
+  end
+
+  assign vlow  = (vwin_en && vctrl < VWIN_LOW) || inject_low;
+  assign vhigh = (vwin_en && vctrl > VWIN_HIGH) || inject_high;
+
+  // BENCH TASKS
+  task automatic check(input string name, input logic ok, input string detail);
+    checks++;
+    if (ok) begin
+      $display("pass %s: %s", name, detail);
+    end else begin
+      failures++;
+      $display("FAIL %s: %s", name, detail);
+    end
+  endtask
+
+  task automatic write_register(input logic [2:0] address, input logic [15:0] data);
+    @(negedge ref_clk);
+    reg_addr  = address;
+    reg_wdata = data;
+    reg_write = 1'b1;
+    @(negedge ref_clk);
+    reg_write = 1'b0;
+  endtask
+
+  logic [15:0] rd [8];                 // every address, as last read
+
+  task automatic read_all;
+    for (int address = 0; address < 8; address++) begin
+      reg_addr = 3'(address);
+      #0.1;
+      rd[address] = reg_rdata;
+    end
+  endtask
+
+  task automatic wait_us(input real time_us);
+    #(time_us * 1000.0);
+    @(negedge ref_clk);
+  endtask
+
+  // Returns the time in us until the condition holds, or -1 after limit_us.
+  task automatic wait_lock(input real limit_us, output real taken_us);
+    realtime start = $realtime;
+    while (!locked && $realtime - start < limit_us * 1000.0)
+      @(negedge ref_clk);
+    taken_us = locked ? ($realtime - start) / 1000.0 : -1.0;
+  endtask
+
+  // PHASE TIMES
+  realtime bias_start, search_start, trim_start, close_start;
+  logic    searching_last, trimming_last, cal_last, pump_last;
+
+  always @(posedge ref_clk) begin
+    if (cal && !cal_last)
+      bias_start = $realtime;
+    if (dut.searching && !searching_last)
+      search_start = $realtime;
+    if (dut.trimming && !trimming_last)
+      trim_start = $realtime;
+    if (icp != 5'd0 && !pump_last)
+      close_start = $realtime;
+    cal_last       <= cal;
+    searching_last <= dut.searching;
+    trimming_last  <= dut.trimming;
+    pump_last      <= icp != 5'd0;
+  end
+
+  // FORCES NEVER OVERLAP
+  always @(negedge ref_clk) begin
+    if (en && (int'(force_lo) + int'(force_mid) + int'(force_hi) > 1 || (icp != 5'd0 && (force_lo || force_mid || force_hi || c1_hold || cal)))) begin
+      failures++;
+      $display("FAIL outputs at %0.3f us: forces %0b%0b%0b c1_hold %0b cal %0b icp %0d", $realtime / 1000.0,
+               force_lo, force_mid, force_hi, c1_hold, cal, icp);
+    end
+    if (en && !force_lo && !force_mid && !force_hi && icp == 5'd0) begin
+      failures++;
+      $display("FAIL vctrl neither forced nor pumped at %0.3f us", $realtime / 1000.0);
+    end
+  end
+
+  initial begin
+    real     taken_us;
+    logic [15:0] status;
+    logic [3:0]  band_locked;
+
+    failures    = 0;
+    checks      = 0;
+    ref_clk     = 1'b0;
+    rst_n       = 1'b0;
+    reg_write   = 1'b0;
+    reg_addr    = '0;
+    reg_wdata   = '0;
+    inject_low  = 1'b0;
+    inject_high = 1'b0;
+    gain        = 12.0e6;
+    div_scale   = 1.0;
+    div_running = 1'b1;
+    vctrl       = VMID;
+    #100;
+    rst_n = 1'b1;
+    repeat (4) @(negedge ref_clk);
+
+    // REGISTERS AFTER RESET
+    read_all();
+    check("reset values", rd[0] == 16'h0002 && rd[1] == 16'h0000
+          && rd[2] == 16'h0008 && rd[3] == 16'h0010
+          && rd[4] == 16'h8400 && rd[5] == 16'h0000,
+          $sformatf("CTRL %h CHANNEL %h BAND %h ICP %h STATUS %h", rd[0],
+                    rd[1], rd[2], rd[3], rd[4]));
+    check("idle outputs", !en && !cal && icp == 5'd0 && !force_lo && !force_mid && !force_hi
+          && !c1_hold && !c1_pre && !vwin_en && p == 4'd6 && !s && !locked && !cal_fail,
+          "everything off, p 6, s 0");
+
+    // REFUSED WRITES
+    write_register(3'd1, 16'd10);
+    read_all();
+    status = rd[4];
+    check("channel 10 refused", rd[1] == 16'd0 && status[3], $sformatf("STATUS %h", status));
+    write_register(3'd4, 16'h0008);
+    read_all();
+    check("err cleared", !rd[4][3], "");
+    write_register(3'd3, 16'h0020);
+    read_all();
+    check("code 0 refused", rd[3] == 16'h0010 && rd[4][3], "");
+    write_register(3'd4, 16'h0002);
+    read_all();
+    check("lost write leaves err", rd[4][3], "");
+    write_register(3'd4, 16'h0008);
+    write_register(3'd6, 16'h0001);
+    read_all();
+    check("address 6 refused", rd[4][3] && rd[6] == 16'd0
+          && rd[0] == 16'h0002, "");
+    write_register(3'd4, 16'hfff7);
+    read_all();
+    check("status write changes nothing else", rd[4][3] && rd[0] == 16'h0002, "");
+    write_register(3'd4, 16'h0008);
+    write_register(3'd1, 16'd9);
+    read_all();
+    check("channel 9 taken", rd[1] == 16'd9 && !rd[4][3], "");
+
+    // COLD START ON CHANNEL 4
+    write_register(3'd1, 16'd4);
+    write_register(3'd0, 16'h0003);
+    wait_lock(300.0, taken_us);
+    check("cold start locks", taken_us > 0.0, $sformatf("locked %.1f us after enable", taken_us));
+    check("bias 8 us", search_start - bias_start > 7900.0 && search_start - bias_start < 8100.0,
+          $sformatf("%.2f us", (search_start - bias_start) / 1000.0));
+    check("search about 45 us", trim_start - search_start > 44000.0 && trim_start - search_start < 47000.0,
+          $sformatf("%.2f us", (trim_start - search_start) / 1000.0));
+    check("trim about 66 us", close_start - trim_start > 65000.0 && close_start - trim_start < 68000.0,
+          $sformatf("%.2f us", (close_start - trim_start) / 1000.0));
+    read_all();
+    status = rd[4];
+    check("band 7 and code 16", band == 4'd7 && icp == 5'd16 && !cal_fail && status[10:7] == 4'd7
+          && status[15:11] == 5'd16 && status[0],
+          $sformatf("band %0d icp %0d cal_fail %0b STATUS %h", band, icp, cal_fail, status));
+    check("modulator running", !dut.payload_div[20] && dut.payload_div[19:0] == 20'd634061 && dut.payload_div[21],
+          $sformatf("payload %h", dut.payload_div));
+
+    // CHANNEL HOP WHILE LOCKED
+    write_register(3'd1, 16'd5);
+    repeat (40) @(negedge ref_clk);
+    check("hop reaches lo_dsm", dut.payload_div[19:0] == 20'd643891, "");
+    wait_us(30.0);
+    read_all();
+    check("hop keeps lock", locked && !rd[4][1], $sformatf("f_osc %.0f", f_osc));
+
+    // A SHORT FLAG DROPS LOCK WITHOUT A STEP
+    band_locked = band;
+    inject_high = 1'b1;
+    wait_us(1.0);
+    inject_high = 1'b0;
+    wait_lock(60.0, taken_us);
+    read_all();
+    status = rd[4];
+    check("short vhigh", band == band_locked && status[1] && taken_us > 0.0,
+          $sformatf("band %0d, lost %0b, relocked after %.1f us", band, status[1], taken_us));
+    write_register(3'd4, 16'h0002);
+    read_all();
+    check("lost cleared", !rd[4][1], "");
+
+    // EDGE COUNTS
+    // A divider 0.25 % off slips an edge every 12.5 us, and one 10 ppm off an edge every 3 ms.
+    // Lock may start with the difference at -1 or +1, so a loss can take three slips.
+    div_scale = 1.0 + 2.5e-3;
+    wait_us(45.0);
+    read_all();
+    check("0.25 % slow loses lock", !locked && rd[4][1] && band == band_locked,
+          $sformatf("locked %0b lost %0b band %0d", locked, rd[4][1], band));
+    wait_lock(60.0, taken_us);
+    check("0.25 % slow stays unlocked", taken_us < 0.0, "");
+    div_scale = 1.0;
+    wait_lock(60.0, taken_us);
+    write_register(3'd4, 16'h0002);
+    div_scale = 1.0 - 2.5e-3;
+    wait_us(45.0);
+    check("0.25 % fast loses lock", !locked && band == band_locked, "");
+    div_scale = 1.0;
+    wait_lock(60.0, taken_us);
+    write_register(3'd4, 16'h0002);
+    div_scale = 1.0 + 1.0e-5;
+    wait_us(15.0);
+    read_all();
+    check("10 ppm keeps lock for 15 us", locked && !rd[4][1], "");
+    div_scale = 1.0;
+    div_running = 1'b0;
+    wait_us(0.5);
+    check("stopped divider loses lock", !locked, "");
+    div_running = 1'b1;
+    wait_lock(60.0, taken_us);
+    write_register(3'd4, 16'h0002);
+    check("relock after divider restarts", taken_us > 0.0 && band == band_locked,
+          $sformatf("%.1f us", taken_us));
+
+    // A PERSISTING FLAG STEPS THE BAND ONCE
+    inject_high = 1'b1;
+    wait_us(3.0);
+    inject_high = 1'b0;
+    wait_lock(80.0, taken_us);
+    check("vhigh steps down", band == band_locked - 4'd1 && taken_us > 0.0,
+          $sformatf("band %0d, relocked after %.1f us", band, taken_us));
+
+    // THEN A LOSS RESTARTS THE SEARCH
+    inject_low = 1'b1;
+    wait_us(3.0);
+    inject_low = 1'b0;
+    wait_us(2.0);
+    check("second flag searches", cal && c1_pre && !locked, "");
+    wait_lock(200.0, taken_us);
+    check("search again", band == 4'd7 && taken_us > 0.0, $sformatf("band %0d relocked after %.1f us", band, taken_us));
+
+    // FLAGS DURING THE HOLD-OFF ARE IGNORED
+    write_register(3'd0, 16'h0007);
+    while (!cal)
+      @(negedge ref_clk);
+    while (icp == 5'd0)
+      @(negedge ref_clk);
+    wait_us(2.0);
+    inject_high = 1'b1;
+    wait_us(6.0);
+    inject_high = 1'b0;
+    wait_lock(60.0, taken_us);
+    read_all();
+    check("restart and hold-off", band == 4'd7 && taken_us > 0.0 && rd[0] == 16'h0003,
+          $sformatf("band %0d relocked after %.1f us", band, taken_us));
+
+    // OVERRIDES
+    write_register(3'd2, 16'h0013);
+    write_register(3'd3, 16'h0034);
+    repeat (3) @(negedge ref_clk);
+    read_all();
+    check("overrides", band == 4'd3 && icp == 5'd20 && rd[4][10:7] == 4'd3
+          && rd[4][15:11] == 5'd20, $sformatf("band %0d icp %0d", band, icp));
+    write_register(3'd2, 16'h0003);
+    write_register(3'd3, 16'h0014);
+    repeat (3) @(negedge ref_clk);
+    check("overrides off", band == 4'd7 && icp == 5'd16, $sformatf("band %0d icp %0d", band, icp));
+
+    // A CALIBRATION THAT CANNOT SUCCEED STILL CLOSES THE LOOP
+    gain = 0.0;
+    write_register(3'd0, 16'h0007);
+    while (!cal)
+      @(negedge ref_clk);
+    while (icp == 5'd0)
+      @(negedge ref_clk);
+    read_all();
+    check("zero gain", cal_fail && icp == 5'd16 && rd[4][2],
+          $sformatf("cal_fail %0b icp %0d", cal_fail, icp));
+
+    // DISABLE
+    write_register(3'd0, 16'h0000);
+    repeat (3) @(negedge ref_clk);
+    check("disable", !en && !cal && icp == 5'd0 && !locked && !cal_fail && !force_lo && !force_mid
+          && !force_hi && !c1_hold && !c1_pre, "");
+
+    $display("lo_ctrl: %0d checks, %0d failures", checks, failures);
+    if (failures != 0)
+      $fatal(1, "lo_ctrl bench failed");
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,159 @@
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from dacite_lo import logic_bench
+from dacite_lo.waves import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ROOT / "build/model/lo_loop_model"
+PLAN = ROOT / "tests/cases/model_plan.params"
+
+RUN_OUTPUT = """check ch0_locked = pass (locked 1 since 154.8 us)
+check ch0_band = FAIL (band 6, expected 7)
+check ch0_code = pass (code 16, expected 16)
+case coldstart checks = 3
+case coldstart failures = 1
+- tests/logic/lo_logic_bench.sv:420: Verilog $finish
+- S i m u l a t i o n   R e p o r t: Verilator 5.046 2026-02-28
+"""
+
+
+# BENCH OUTPUT
+def test_run_output_known_answer():
+    assert logic_bench.parse_run(RUN_OUTPUT) == (3, 1)
+
+
+def test_run_output_garbled_line_fails():
+    with pytest.raises(MeasureError):
+        logic_bench.parse_run(RUN_OUTPUT.replace("check ch0_code = pass", "check ch0_code pass"))
+
+
+def test_run_output_missing_summary_fails():
+    text = "\n".join(line for line in RUN_OUTPUT.splitlines() if "failures =" not in line)
+    with pytest.raises(MeasureError):
+        logic_bench.parse_run(text)
+
+
+def test_run_output_summary_must_agree():
+    with pytest.raises(MeasureError):
+        logic_bench.parse_run(RUN_OUTPUT.replace("failures = 1", "failures = 0"))
+
+
+def test_run_output_without_checks_fails():
+    with pytest.raises(MeasureError):
+        logic_bench.parse_run("case coldstart checks = 0\ncase coldstart failures = 0\n")
+
+
+def test_reset_count_known_answer():
+    text = "iverilog -g2012 -o x.vvp\nreset_unknown_outputs = 3\n"
+    assert logic_bench.parse_reset(text) == 3
+
+
+def test_reset_count_missing_or_repeated_fails():
+    with pytest.raises(MeasureError):
+        logic_bench.parse_reset("iverilog -g2012 -o x.vvp\n")
+    with pytest.raises(MeasureError):
+        logic_bench.parse_reset("reset_unknown_outputs = 0\nreset_unknown_outputs = 0\n")
+    with pytest.raises(MeasureError):
+        logic_bench.parse_reset("reset_unknown_outputs = none\n")
+
+
+# PARAMETER FILES AND DERIVED OSCILLATORS
+def test_plan_oscillator_known_answer():
+    plan = logic_bench.read_params(PLAN)
+    vmid = logic_bench.single(plan, "vmid")
+    assert logic_bench.vco_frequency(plan, 7, vmid) == pytest.approx(403.2e6, abs=1e3)
+    assert logic_bench.vco_frequency(plan, 8, vmid) == pytest.approx(399.6e6, abs=1e3)
+    gain = (logic_bench.vco_frequency(plan, 7, 1.05) - logic_bench.vco_frequency(plan, 7, 0.85)) / 0.2
+    assert gain == pytest.approx(12e6, rel=1e-6)
+    assert logic_bench.vco_frequency(plan, 7, 2.0) == logic_bench.vco_frequency(plan, 7, 1.25)
+
+
+def test_nearest_band_in_both_orders():
+    plan = logic_bench.read_params(PLAN)
+    vmid = logic_bench.single(plan, "vmid")
+    f7 = logic_bench.vco_frequency(plan, 7, vmid)
+    f8 = logic_bench.vco_frequency(plan, 8, vmid)
+    assert logic_bench.nearest_band(plan, f8 + 0.4 * (f7 - f8)) == 8
+    assert logic_bench.nearest_band(plan, f8 + 0.6 * (f7 - f8)) == 7
+
+
+def test_derived_oscillators():
+    plan = logic_bench.read_params(PLAN)
+    vmid = logic_bench.single(plan, "vmid")
+    slow = logic_bench.low_gain(plan, 4e6)
+    assert logic_bench.vco_frequency(slow, 3, vmid) == pytest.approx(logic_bench.vco_frequency(plan, 3, vmid))
+    assert (logic_bench.vco_frequency(slow, 3, 1.05) - logic_bench.vco_frequency(slow, 3, 0.85)) / 0.2 \
+        == pytest.approx(4e6, rel=1e-6)
+    up = logic_bench.shifted(plan, 1e6)
+    assert logic_bench.vco_frequency(up, 0, vmid) - logic_bench.vco_frequency(plan, 0, vmid) == pytest.approx(1e6)
+    cut = logic_bench.clipped(plan, 7, 404.7e6)
+    assert logic_bench.vco_frequency(cut, 7, 1.25) == pytest.approx(404.7e6)
+    assert logic_bench.vco_frequency(cut, 6, 1.25) == logic_bench.vco_frequency(plan, 6, 1.25)
+
+
+def test_params_round_trip(tmp_path):
+    plan = logic_bench.read_params(PLAN)
+    path = tmp_path / "copy.params"
+    logic_bench.write_params(plan, path, "copy for a test")
+    assert logic_bench.read_params(path) == plan
+
+
+def test_params_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        logic_bench.read_params(tmp_path / "none.params")
+    garbled = tmp_path / "garbled.params"
+    garbled.write_text(PLAN.read_text().replace("vmid 0.846", "vmid 0.8x6"))
+    with pytest.raises(MeasureError):
+        logic_bench.read_params(garbled)
+    short = tmp_path / "short.params"
+    short.write_text("".join(line for line in PLAN.read_text().splitlines(True) if not line.startswith("vco_v")))
+    with pytest.raises(MeasureError):
+        logic_bench.read_params(short)
+
+
+# THE MODEL'S OWN PARAMETER READER
+def _run_model(params, tmp_path):
+    assert MODEL.is_file(), f"{MODEL} is not built"
+    return subprocess.run([str(MODEL), f"+params={params}", "+mode=step", "+band=7", "+code=16", "+vctrl=0.85",
+                           "+step_ns=3", "+step_us=1", "+stop_us=2", f"+out={tmp_path / 'trace.txt'}"],
+                          capture_output=True, text=True, cwd=tmp_path)
+
+
+def test_model_reads_plan(tmp_path):
+    result = _run_model(PLAN, tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    rows = (tmp_path / "trace.txt").read_text().splitlines()
+    assert rows[0].split() == ["time", "ref_edge", "div_edge", "vctrl", "freq"]
+    assert len(rows) > 50
+
+
+@pytest.mark.parametrize("change", [
+    ("vmid 0.846", "vmid 0.8x6"),               # garbled number
+    ("r1 45.5e3", "r1"),                        # value missing
+    ("vco_f 15 ", "vco_f 16 "),                 # band out of range, so band 15 missing
+    ("icp_dn 31 ", "icp_up 31 "),               # code given twice
+    ("div_delay 1.2e-9", "div_dly 1.2e-9"),     # unknown entry, so div_delay missing
+])
+def test_model_refuses_bad_params(tmp_path, change):
+    bad = tmp_path / "bad.params"
+    text = PLAN.read_text()
+    assert change[0] in text
+    bad.write_text(text.replace(change[0], change[1], 1))
+    assert _run_model(bad, tmp_path).returncode != 0
+
+
+def test_model_refuses_missing_params(tmp_path):
+    assert _run_model(tmp_path / "none.params", tmp_path).returncode != 0
+
+
+# BLOCK MODELS
+def test_block_models_known_answers():
+    checks = ROOT / "build/model/lo_model_checks"
+    assert checks.is_file(), f"{checks} is not built"
+    result = subprocess.run([str(checks), f"+params={PLAN}"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    count, failed = logic_bench.parse_run(result.stdout)
+    assert count >= 20 and failed == 0, result.stdout
