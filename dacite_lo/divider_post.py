@@ -81,7 +81,10 @@ def analyse(path):
         missing = sorted(set(RATIOS) - set(result["expected"].tolist()))
         if missing:
             raise MeasureError(f"ratios {missing} never reached at clock {side}")
-        result["freq_mhz"] = float(frequency(time, data[f"v(clk{side})"], level)) / 1e6
+        # divbuf biases itself at start-up and stretches its first cycles, so the clock is timed
+        # over the checked periods only
+        result["freq_mhz"] = float(frequency(time, data[f"v(clk{side})"], level,
+                                             start=result["edges"][0])) / 1e6
         sides[side] = result
 
     # the 434 MHz divider has one supply per leaf

@@ -1,64 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 
 from .waves import MeasureError
 
 
-# DIVIDER COUNT
-def count_errors(clk_edges, div_edges, ratio_before):
-    """Compare the oscillator cycles in each divider period with the ratio loaded at its start.
-
-    ratio_before(t) gives 2P + S as presented to the counter just before the divider edge at t.
-    Returns (errors, periods, counts).
-    """
-    clk_edges = np.asarray(clk_edges, dtype=float)
-    div_edges = np.asarray(div_edges, dtype=float)
-    if len(div_edges) < 2:
-        raise MeasureError(f"only {len(div_edges)} divider edges")
-    errors = 0
-    counts = []
-    for start, stop in zip(div_edges[:-1], div_edges[1:]):
-        if stop <= start:
-            raise MeasureError("divider edges are not increasing")
-        counted = int(np.count_nonzero((clk_edges > start) & (clk_edges < stop)))
-        expected = ratio_before(start)
-        counts.append((counted, expected))
-        if counted != expected:
-            errors += 1
-    return errors, len(counts), counts
-
-
-def ratio_sampler(time, p_bits, s_bit, threshold, before=20e-12):
-    """Return ratio_before(t) = 2P + S from bridged bit waveforms sampled just before t."""
-    time = np.asarray(time, dtype=float)
-    if len(p_bits) != 4:
-        raise MeasureError("P needs four bits")
-
-    def level(wave, at):
-        return int(np.interp(at, time, wave) > threshold)
-
-    def ratio_before(at):
-        at = at - before
-        if at < time[0]:
-            raise MeasureError("a divider edge precedes the record")
-        p_value = sum(level(bit, at) << index for index, bit in enumerate(p_bits))
-        return 2 * p_value + level(s_bit, at)
-
-    return ratio_before
-
-
 # PHASE-STEP SETTLING
-def phase_errors(ref_edges, div_edges):
-    """Phase error of each reference edge against the nearest divider edge."""
-    ref_edges = np.asarray(ref_edges, dtype=float)
-    div_edges = np.asarray(div_edges, dtype=float)
-    if len(ref_edges) == 0 or len(div_edges) == 0:
-        raise MeasureError("no edges to compare")
-    index = np.clip(np.searchsorted(div_edges, ref_edges), 1, len(div_edges) - 1)
-    nearer = np.where(np.abs(div_edges[index - 1] - ref_edges) < np.abs(div_edges[index] - ref_edges),
-                      index - 1, index)
-    return div_edges[nearer] - ref_edges
-
-
 def settle_time(ref_times, response, t_step, window=16, tolerance=0.05, tail_min=64):
     """Time from the step until the response, averaged over window cycles, stays within tolerance.
 
@@ -94,3 +41,106 @@ def mean_power(time, current, volts, start, stop):
         raise MeasureError("too few points in the power window")
     charge = np.trapezoid(current[keep], time[keep])
     return -volts * charge / (time[keep][-1] - time[keep][0])
+
+
+# MODULATOR SEQUENCE
+def read_sequence(path, count):
+    """The first count ratios N of a lo_dsm sequence file, one integer a line, line 0 from reset."""
+    try:
+        lines = Path(path).read_text().split()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    try:
+        ratios = [int(line) for line in lines]
+    except ValueError:
+        raise MeasureError(f"{path}: a line is not an integer") from None
+    if len(ratios) < count:
+        raise MeasureError(f"{path}: {len(ratios)} ratios, {count} needed")
+    if any(not 9 <= ratio <= 16 for ratio in ratios[:count]):
+        raise MeasureError(f"{path}: a ratio outside 9..16")
+    return ratios[:count]
+
+
+def counted_ratios(clk_edges, div_edges):
+    """Oscillator cycles in each divider period."""
+    clk_edges = np.asarray(clk_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    if len(div_edges) < 2:
+        raise MeasureError(f"only {len(div_edges)} divider edges")
+    if np.any(np.diff(div_edges) <= 0):
+        raise MeasureError("divider edges are not increasing")
+    if len(clk_edges) == 0 or clk_edges[0] > div_edges[0]:
+        raise MeasureError("no oscillator edge before the first divider edge")
+    return np.diff(np.searchsorted(clk_edges, div_edges))
+
+
+def sequence_errors(counts, sequence):
+    """Periods whose count differs from the modulator's ratio; period k follows divider edge k.
+
+    The k-th divider edge after reset opens a period of sequence[k] cycles, because the counter
+    loads P and S as they stand before the modulator's own update on that edge.
+    """
+    counts = np.asarray(counts, dtype=int)
+    if len(counts) == 0:
+        raise MeasureError("no divider period to check")
+    if len(sequence) < len(counts):
+        raise MeasureError(f"{len(counts)} periods but only {len(sequence)} ratios")
+    expected = np.asarray(sequence[:len(counts)], dtype=int)
+    return int(np.count_nonzero(counts != expected)), len(counts), len(set(counts.tolist()))
+
+
+def paired_phase_errors(ref_edges, div_edges, count=None):
+    """Divider minus reference, edge k against edge k, from the first edge of each.
+
+    Pairing by index rather than by the nearest edge keeps a slipping divider visible as a growing
+    error instead of wrapping at half a reference period.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    available = min(len(ref_edges), len(div_edges))
+    count = available if count is None else count
+    if count < 2 or count > available:
+        raise MeasureError(f"{len(ref_edges)} reference and {len(div_edges)} divider edges, "
+                           f"{count} pairs needed")
+    return div_edges[:count] - ref_edges[:count]
+
+
+def modulator_excursion(sequence, mean_ratio):
+    """Largest divider phase excursion, in oscillator cycles, that the ratio sequence makes alone."""
+    if len(sequence) == 0:
+        raise MeasureError("empty ratio sequence")
+    drift = np.cumsum(np.asarray(sequence, dtype=float) - mean_ratio)
+    return float(np.max(np.abs(np.concatenate([[0.0], drift]))))
+
+
+def phase_bound(sequence, mean_ratio, t_vco, offset):
+    """Bound on the phase error of a loop in lock: the start offset plus the modulator's excursion."""
+    if t_vco <= 0:
+        raise MeasureError("oscillator period is not positive")
+    return abs(offset) + modulator_excursion(sequence, mean_ratio) * t_vco
+
+
+# MODEL AGREEMENT
+def model_error_pct(times_a, response_a, times_b, response_b, window=16):
+    """Largest difference of two window-averaged normalised step responses, in % of the step.
+
+    Response b is taken at the times of response a by linear interpolation, over the span that both
+    cover.
+    """
+    times_a, response_a = np.asarray(times_a, float), np.asarray(response_a, float)
+    times_b, response_b = np.asarray(times_b, float), np.asarray(response_b, float)
+    for times, response in ((times_a, response_a), (times_b, response_b)):
+        if times.shape != response.shape or times.ndim != 1:
+            raise MeasureError("times and response differ in shape")
+        if not (np.all(np.isfinite(times)) and np.all(np.isfinite(response))):
+            raise MeasureError("a response is not finite")
+        if len(times) < 2 or np.any(np.diff(times) <= 0):
+            raise MeasureError("response times are not increasing")
+    keep = (times_a >= times_b[0]) & (times_a <= times_b[-1])
+    if np.count_nonzero(keep) < 2 * window:
+        raise MeasureError(f"the responses share only {np.count_nonzero(keep)} points")
+    a = response_a[keep]
+    b = np.interp(times_a[keep], times_b, response_b)
+    kernel = np.ones(window) / window
+    difference = np.convolve(a, kernel, mode="valid") - np.convolve(b, kernel, mode="valid")
+    return float(np.max(np.abs(difference)) * 100)

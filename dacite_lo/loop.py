@@ -1,5 +1,8 @@
 import argparse
+import json
+import math
 import os
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -7,31 +10,119 @@ from pathlib import Path
 import numpy as np
 
 from . import loopdecks as decks
-from .lockcheck import count_errors, mean_power, phase_errors, ratio_sampler, settle_time
+from . import model
+from .lockcheck import (counted_ratios, mean_power, model_error_pct, paired_phase_errors, phase_bound,
+                        read_sequence, sequence_errors, settle_time)
 from .waves import MeasureError, crossings, emit, read_table, run_ngspice
 
 PLAN_FILTER = {"icp": 20e-6, "r1": 45.5e3, "c1": 102e-12, "c2": 7.9e-12}
-T_STEP = 6e-6
+C2_DRAWN = 6.3e-12                  # the transistor filter's C2, before the varactor's load
 PHASE_STEP = 3e-9
-SETTLE_SPAN = 22e-6
+STEP_CYCLES = 32                    # reference cycles from the start in lock to the step
+MODEL_STEP_AT = 1e-6                # the real-number loop's step, 32 cycles after its start in lock
+SETTLE_WINDOW = 16
+SETTLE_TAIL = 64
+SPAN_MARGIN = 1.25
+
+# d_osc places every oscillator edge from its integrated phase, and its rectangle rule loses
+# (df/dt) h^2 / 2 of a cycle a step. Between pump pulses df/dt stays below about 3e11 Hz/s (a
+# 3 ns pulse's 7.6 mV on C2 shared into C1 over R1 C2 = 330 ns), which at 1 ns is under 1 fs a
+# step, far below the 150 ps that 5 % of the step allows. Pulses and edges get short steps from
+# the breakpoints of the reference, the bridges and the queued edges.
+SETTLE_MAX_STEP = 1e-9
+
+
+# MODULATOR SEQUENCE
+def dsm_sequence(folder, cycles, channel=decks.CHANNEL, dither=1):
+    """lo_dsm's ratios from reset, from the Verilator build of the RTL, as a list."""
+    program = decks.ROOT / "build" / "dsm" / "lo_dsm_sequence"
+    if not program.is_file():
+        raise MeasureError(f"{program} is not built (make build)")
+    path = Path(folder) / f"sequence_ch{channel}.txt"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    result = subprocess.run([str(program), str(channel), str(dither), str(cycles), str(path)],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasureError(f"lo_dsm_sequence failed: {result.stderr.strip()}")
+    return read_sequence(path, cycles + 1)
+
+
+def mean_ratio(channel=decks.CHANNEL):
+    return decks.channel_hz(channel) / decks.F_REF
 
 
 # SETTLING RUN
-def settle_response(base, stepped, vdd, t_step=T_STEP, step=PHASE_STEP):
-    """Phase error caused by the step, normalised to 1 at the step, from two runs' tables."""
-    errors = []
+def loop_response(icp, r1, c1, c2, kvco, f_vco, cycles, substeps=16):
+    """Normalised phase error after a unit step, at each reference edge, of the averaged linear loop."""
+    t_ref = decks.T_REF
+    dt = t_ref / substeps
+
+    def slope(state):
+        v1, v2, error = state
+        current = icp * error / t_ref
+        through_r1 = (v2 - v1) / r1
+        return np.array([through_r1 / c1, (current - through_r1) / c2, -kvco * v2 / f_vco])
+
+    state = np.array([0.0, 0.0, 1.0])
+    response = np.empty(cycles)
+    for cycle in range(cycles):
+        response[cycle] = state[2]
+        for _ in range(substeps):
+            k1 = slope(state)
+            k2 = slope(state + dt / 2 * k1)
+            k3 = slope(state + dt / 2 * k2)
+            k4 = slope(state + dt * k3)
+            state = state + dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+    return response
+
+
+def settle_cycles(icp, r1, c1, c2, kvco, f_vco, margin=SPAN_MARGIN, longest=2000):
+    """Reference cycles to run after the step: the linear loop's settling time with margin, and the tail."""
+    response = loop_response(icp, r1, c1, c2, kvco, f_vco, longest)
+    times = np.arange(longest) * decks.T_REF
+    predicted = settle_time(times, response, 0.0, SETTLE_WINDOW, tail_min=SETTLE_TAIL)
+    return int(math.ceil(margin * predicted / decks.T_REF)) + SETTLE_WINDOW + SETTLE_TAIL, predicted
+
+
+def settle_response(base, stepped, vdd, step_at, step, bound):
+    """Phase error caused by the step, normalised to 1 at the step, from the two runs' tables.
+
+    A run pair is refused when its reference edges do not move by the step within 1 %, when the
+    response at the first stepped edge is outside 0.9 to 1.1, or when the unstepped run's phase
+    error leaves bound before the step.
+    """
+    if step == 0:
+        raise MeasureError("the settling run has no phase step")
+    edges = []
     for table in (base, stepped):
         ref = crossings(table["time"], table["v(ref)"], vdd / 2)
         div = crossings(table["time"], table["v(fb)"], vdd / 2)
-        errors.append((ref, phase_errors(ref, div)))
-    (ref_base, error_base), (ref_step, error_step) = errors
-    count = min(len(ref_base), len(ref_step))
-    if count < 100:
-        raise MeasureError(f"only {count} reference edges in the settling runs")
-    if np.max(np.abs(ref_step[:count] - ref_base[:count])) > step * 1.01:
-        raise MeasureError("the two settling runs do not share their reference edges")
-    response = (error_step[:count] - error_base[:count]) / (-step)
-    return ref_base[:count], response, error_base[:count]
+        edges.append((ref, div))
+    (ref_base, div_base), (ref_step, div_step) = edges
+    count = min(len(ref_base), len(ref_step), len(div_base), len(div_step))
+    before = ref_base[:count] < step_at
+    if np.count_nonzero(before) < 2 or np.count_nonzero(~before) < SETTLE_WINDOW + SETTLE_TAIL:
+        raise MeasureError(f"{np.count_nonzero(before)} reference edges before the step and "
+                           f"{np.count_nonzero(~before)} after it")
+
+    moved = ref_step[:count] - ref_base[:count]
+    if np.max(np.abs(moved[before])) > 0.01 * abs(step):
+        raise MeasureError("the runs' reference edges differ before the step")
+    if np.max(np.abs(moved[~before] - step)) > 0.01 * abs(step):
+        raise MeasureError(f"the reference edges after the step moved by {np.min(moved[~before]):.3g} "
+                           f"to {np.max(moved[~before]):.3g} s, not {step:.3g} s")
+
+    error_base = paired_phase_errors(ref_base, div_base, count)
+    error_step = paired_phase_errors(ref_step, div_step, count)
+    worst = float(np.max(np.abs(error_base[before])))
+    if worst > bound:
+        raise MeasureError(f"the unstepped run's phase error reaches {worst * 1e9:.3g} ns before the "
+                           f"step, beyond {bound * 1e9:.3g} ns")
+    response = (error_step - error_base) / (-step)
+    first = response[np.argmax(~before)]
+    if not 0.9 <= first <= 1.1:
+        raise MeasureError(f"normalised response {first:.3g} at the first stepped edge, not 0.9 to 1.1")
+    return ref_base[:count], response, error_base
 
 
 def settling_run(folder, header, netlist, vdd, fit, divider_delay, transistors, c1_node,
@@ -43,21 +134,32 @@ def settling_run(folder, header, netlist, vdd, fit, divider_delay, transistors, 
     probe = folder / "settle_probe.sp"
     probe.write_text(decks.settle_deck(header, netlist, vdd, fit, divider_delay, transistors, "dc 0",
                                        fit["vlock"], 80e-9, "settle_probe.txt", c1_node, filter_values,
-                                       icp_code))
+                                       icp_code, max_step=SETTLE_MAX_STEP))
     run_ngspice(probe, folder)
     table = read_table(folder / "settle_probe.txt", ["time", "v(fb)"])
     edges = crossings(table["time"], table["v(fb)"], vdd / 2)
     if len(edges) == 0:
         raise MeasureError("the divider made no edge in the settling probe run")
     t_first = edges[0]
-    cycles = int((T_STEP + SETTLE_SPAN) / decks.T_REF)
-    tstop = t_first + cycles * decks.T_REF
+
+    # span from the linear loop with the fitted gain
+    c2 = filter_values["c2"] if "lpf" not in transistors else C2_DRAWN
+    after, predicted = settle_cycles(filter_values["icp"] * icp_code / decks.ICP_CODE,
+                                     filter_values["r1"], filter_values["c1"], c2 + fit["cvar"],
+                                     fit["kvco"], fit["f0"])
+    cycles = STEP_CYCLES + after
+    step_at = t_first + (STEP_CYCLES - 0.5) * decks.T_REF
+    tstop = t_first + (cycles - 0.5) * decks.T_REF
+    sequence = dsm_sequence(folder, cycles)
+    bound = phase_bound(sequence[:STEP_CYCLES], mean_ratio(), 1 / fit["f0"], OFFSET)
+
+    # base and stepped runs, the reference crossing vdd/2 at the first divider edge
     runs = {}
     for name, step in (("base", 0.0), ("step", PHASE_STEP)):
-        reference = decks.reference_pwl(vdd, t_first, cycles, T_STEP, step)
+        reference = decks.reference_pwl(vdd, t_first - decks.EDGE / 2, cycles, step_at, step)
         text = decks.settle_deck(header, netlist, vdd, fit, divider_delay, transistors, reference,
                                  fit["vlock"], tstop, f"settle_{name}.txt", c1_node, filter_values,
-                                 icp_code)
+                                 icp_code, max_step=SETTLE_MAX_STEP)
         deck = folder / f"settle_{name}.sp"
         deck.write_text(text)
         runs[name] = deck
@@ -65,68 +167,131 @@ def settling_run(folder, header, netlist, vdd, fit, divider_delay, transistors, 
         list(pool.map(lambda deck: run_ngspice(deck, folder), runs.values()))
     tables = {name: read_table(folder / f"settle_{name}.txt", ["time", "v(ref)", "v(fb)", "v(vctrl)"])
               for name in runs}
-    times, response, base_error = settle_response(tables["base"], tables["step"], vdd)
-    settle = settle_time(times, response, T_STEP)
-    return {"settle_s": settle, "times": times, "response": response, "base_error": base_error,
+    times, response, base_error = settle_response(tables["base"], tables["step"], vdd, step_at,
+                                                  PHASE_STEP, bound)
+    settle = settle_time(times, response, step_at, SETTLE_WINDOW, tail_min=SETTLE_TAIL)
+    (folder / "settle.json").write_text(json.dumps(
+        {"step_at": step_at, "step": PHASE_STEP, "bound": bound, "stop": tstop, "settle_s": settle,
+         "transistors": sorted(transistors)}, indent=1))
+    return {"settle_s": settle, "predicted_s": predicted, "times": times, "response": response,
+            "base_error": base_error, "step_at": step_at, "stop": tstop, "bound": bound,
             "vctrl": tables["base"]["v(vctrl)"], "time": tables["base"]["time"]}
 
 
 # TEN-CYCLE TRANSISTOR RUN
-TEN_CYCLES = 12
+TEN_CYCLES = 11
 OFFSET = 2e-9
+RESET_RELEASE = 8.2e-9
+PROBE_STOP = 50e-9                  # the first divider edge after reset comes within 16 cycles
+
+# Trap reads the tank 0.034 % slow at 25 ps, 99 steps a cycle, against 0.005 % in the oscillator
+# fit's 10 ps steps. The 120 kHz between them moves the divider by under 0.1 ns in the run, and
+# the larger step saves over half of the run's CPU.
+TEN_MAX_STEP = 25e-12
 
 
 def first_divider_edge(table, vdd):
     edges = crossings(table["time"], table["v(div_out)"], vdd / 2)
+    edges = edges[edges > RESET_RELEASE]
     if len(edges) == 0:
-        raise MeasureError("the divider made no edge in the probe run")
+        raise MeasureError("the divider made no edge after reset in the probe run")
     return edges[0]
 
 
-def ten_cycle_result(table, vdd):
-    """Divider counts against the modulator's ratio, and the end value of vctrl."""
+def start_frequency(table, t_div):
+    """Oscillator frequency from the probe's edges before the first divider edge, less the first."""
+    edges = crossings(table["time"], table["v(outp)"] - table["v(outn)"], 0.0)
+    edges = edges[edges < t_div][1:]
+    if len(edges) < 4:
+        raise MeasureError(f"only {len(edges)} oscillator edges before the first divider edge")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def ten_cycle_result(table, vdd, sequence, offset, f_start=None):
+    """Divider counts against the modulator's sequence, phase error, and vctrl's move.
+
+    The phase bound is the start offset and the modulator's own excursion, widened by the drift of
+    the oscillator's measured start frequency from the channel, which the loop has barely begun to
+    correct in so few cycles. A divider that slips counts the wrong ratio and leaves it all the same.
+    """
     time = table["time"]
-    cycles = crossings(time, table["v(outp)"] - table["v(outn)"], 0.0)
-    div = crossings(time, table["v(div_out)"], vdd / 2)
-    ratio = ratio_sampler(time, [table[f"v(p{index})"] for index in range(4)], table["v(s)"], vdd / 2)
-    errors, periods, counts = count_errors(cycles, div, ratio)
     if np.max(table["v(overload)"]) > vdd / 2:
         raise MeasureError("the modulator flagged overload")
+    cycles = crossings(time, table["v(outp)"] - table["v(outn)"], 0.0)
+    div = crossings(time, table["v(div_out)"], vdd / 2)
+    div = div[div > RESET_RELEASE]
+    ref = crossings(time, table["v(ref)"], vdd / 2)
+    counts = counted_ratios(cycles, div)
+    errors, periods, distinct = sequence_errors(counts, sequence)
+    phase = paired_phase_errors(ref, div)
+    f_channel = decks.channel_hz(decks.CHANNEL)
+    bound = phase_bound(sequence[:len(phase) - 1], mean_ratio(), 1 / f_channel, offset)
+    if f_start is not None:
+        bound += abs(f_start - f_channel) / f_channel * (ref[len(phase) - 1] - ref[0])
     last = time >= time[-1] - decks.T_REF
-    return {"errors": errors, "periods": periods, "counts": counts,
-            "vctrl_end": float(np.mean(table["v(vctrl)"][last])), "div_edges": div}
+    start = float(table["v(vctrl)"][0])
+    end = float(np.mean(table["v(vctrl)"][last]))
+    return {"errors": errors, "periods": periods, "distinct": distinct, "counts": counts.tolist(),
+            "phase": phase, "bound": bound, "vctrl_start": start, "vctrl_end": end,
+            "vctrl_move": end - start, "div_edges": div, "ref_edges": ref}
+
+
+def lock_problems(name, result, direction):
+    """Reasons a ten-cycle run does not show lock; direction is -1 for early, +1 for late."""
+    problems = []
+    worst = float(np.max(np.abs(result["phase"])))
+    if worst > result["bound"]:
+        problems.append(f"{name}: phase error {worst * 1e9:.3g} ns beyond {result['bound'] * 1e9:.3g} ns")
+    if np.sign(result["vctrl_move"]) != direction:
+        problems.append(f"{name}: vctrl moved {result['vctrl_move'] * 1e3:+.3g} mV from its start")
+    return problems
+
+
+TEN_NAMES = ["time", "v(ref)", "v(div_out)", "v(outp)", "v(outn)", "v(vctrl)", "v(p0)", "v(p1)",
+             "v(p2)", "v(p3)", "v(s)", "v(overload)"] + [f"i(vdd_{name})" for name in decks.SUPPLIES]
+
+
+def ten_cycle_probe(folder, header, netlist, vdd, band, vlock, amplitude, c1_node,
+                    icp_code=decks.ICP_CODE):
+    """First divider edge after reset, from a run with no reference edge yet."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    probe = folder / "probe.sp"
+    probe.write_text(decks.transistor_deck(header, netlist, vdd, band, vlock, c1_node, amplitude,
+                                           "dc 0", PROBE_STOP, "probe.txt", icp_code=icp_code,
+                                           max_step=TEN_MAX_STEP))
+    run_ngspice(probe, folder)
+    table = read_table(folder / "probe.txt", TEN_NAMES)
+    t_div = first_divider_edge(table, vdd)
+    return t_div, start_frequency(table, t_div)
 
 
 def ten_cycle_runs(folder, header, netlist, vdd, band, vlock, amplitude, c1_node,
-                   icp_code=decks.ICP_CODE, jobs=2):
+                   icp_code=decks.ICP_CODE, jobs=2, probe=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    names = ["time", "v(ref)", "v(div_out)", "v(outp)", "v(outn)", "v(vctrl)", "v(p0)", "v(p1)",
-             "v(p2)", "v(p3)", "v(s)", "v(overload)"] + [f"i(vdd_{name})" for name in decks.SUPPLIES]
+    names = TEN_NAMES
+    if probe is None:
+        probe = ten_cycle_probe(folder, header, netlist, vdd, band, vlock, amplitude, c1_node, icp_code)
+    t_div, f_start = probe
+    sequence = dsm_sequence(folder, TEN_CYCLES + 2)
 
-    # probe for the first divider edge, with no reference edge yet
-    probe = folder / "probe.sp"
-    probe.write_text(decks.transistor_deck(header, netlist, vdd, band, vlock, c1_node, amplitude,
-                                           "dc 0", 80e-9, "probe.txt", icp_code=icp_code))
-    run_ngspice(probe, folder)
-    t_div = first_divider_edge(read_table(folder / "probe.txt", names), vdd)
-
-    # divider 2 ns early, then 2 ns late
-    runs = {"early": t_div + OFFSET, "late": t_div - OFFSET}
+    # divider 2 ns early, then 2 ns late, at the crossings of vdd/2
+    runs = {"early": (t_div + OFFSET, -OFFSET), "late": (t_div - OFFSET, OFFSET)}
     tstop = t_div + (TEN_CYCLES + 0.5) * decks.T_REF
-    for name, t_first in runs.items():
-        reference = decks.reference_pwl(vdd, t_first, TEN_CYCLES + 1)
+    for name, (t_first, _) in runs.items():
+        reference = decks.reference_pwl(vdd, t_first - decks.EDGE / 2, TEN_CYCLES + 1)
         (folder / f"{name}.sp").write_text(decks.transistor_deck(
             header, netlist, vdd, band, vlock, c1_node, amplitude, reference, tstop,
-            f"{name}.txt",
-            icp_code=icp_code))
+            f"{name}.txt", icp_code=icp_code, max_step=TEN_MAX_STEP))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         list(pool.map(lambda name: run_ngspice(folder / f"{name}.sp", folder), runs))
 
     results = {}
-    for name in runs:
+    for name, (_, offset) in runs.items():
         table = read_table(folder / f"{name}.txt", names)
-        results[name] = ten_cycle_result(table, vdd)
+        results[name] = ten_cycle_result(table, vdd, sequence, offset, f_start)
+        results[name]["f_start"] = f_start
         start = t_div + 2 * decks.T_REF
         results[name]["power"] = {supply: mean_power(table["time"], table[f"i(vdd_{supply})"], vdd,
                                                      start, table["time"][-1])
@@ -139,11 +304,37 @@ NOMINAL_KVCO = 12e6
 NOMINAL_CODE = 16
 
 
-def select_band(header, netlist, vdd, target, folder):
-    """Binary search from band 8 at vmid, then the nearer of the two bands across the target.
+def search_band(frequency, target):
+    """Binary search from band 8, then the nearer of the two bands across the target.
 
     A set bank bit adds capacitance, so a bit is kept while the band still runs above the target.
+    The chosen pair must bracket the target, which a bank of the other polarity never does.
     """
+    measured = {}
+
+    def hertz(band):
+        if band not in measured:
+            measured[band] = frequency(band)
+        return measured[band]
+
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if hertz(band | bit) >= target:
+            band |= bit
+    candidates = [band] + ([band + 1] if band < 15 else [])
+    chosen = min(candidates, key=lambda item: abs(hertz(item) - target))
+
+    bands = sorted(measured)
+    if any(measured[high] >= measured[low] for low, high in zip(bands, bands[1:])):
+        raise MeasureError("the bank does not lower the frequency as its code rises: "
+                           + ", ".join(f"{band} {measured[band] / 1e6:.2f} MHz" for band in bands))
+    if hertz(band) < target or (band < 15 and hertz(band + 1) > target):
+        raise MeasureError(f"no pair of bands brackets {target / 1e6:.2f} MHz")
+    return chosen
+
+
+def select_band(header, netlist, vdd, target, folder):
+    """The band for the target, each band measured once at vmid."""
     from . import vco_fit
     vmid = 0.47 * vdd
     measured = {}
@@ -154,22 +345,15 @@ def select_band(header, netlist, vdd, target, folder):
             measured[band] = result["frequency_hz"][0]
         return measured[band]
 
-    band = 0
-    for bit in (8, 4, 2, 1):
-        if frequency(band | bit) >= target:
-            band |= bit
-    candidates = [band] + ([band + 1] if band < 15 else [])
-    return min(candidates, key=lambda item: abs(frequency(item) - target)), measured
+    return search_band(frequency, target), measured
 
 
-def fit_oscillator(header, netlist, vdd, band, target, folder):
-    """Quadratic fit of frequency against vctrl around vmid, and the vctrl load."""
-    from . import vco_fit
-    vmid = 0.47 * vdd
-    points = [vmid + delta for delta in (-0.2, -0.1, 0.0, 0.1, 0.2)]
-    result = vco_fit.measure(header, netlist, band, points, Path(folder) / "fit")
-    volts = np.array(points)
-    hertz = np.array(result["frequency_hz"])
+def fit_curve(volts, hertz, vmid, target):
+    """Quadratic fit of frequency against vctrl around vmid, solved for the target."""
+    volts = np.asarray(volts, dtype=float)
+    hertz = np.asarray(hertz, dtype=float)
+    if len(volts) < 3 or len(volts) != len(hertz):
+        raise MeasureError(f"{len(volts)} voltages and {len(hertz)} frequencies for the fit")
     k2, k1, k0 = np.polyfit(volts - vmid, hertz, 2)
     if k1 <= 0:
         raise MeasureError(f"the oscillator gain at vmid is not positive ({k1:.3g} Hz/V)")
@@ -177,11 +361,23 @@ def fit_oscillator(header, netlist, vdd, band, target, folder):
     roots = roots[np.isreal(roots)].real
     if len(roots) == 0:
         raise MeasureError("the fitted band never reaches the channel")
-    vlock = vmid + roots[np.argmin(np.abs(roots))]
-    dv = vlock - vmid
+    dv = roots[np.argmin(np.abs(roots))]
+    if not volts.min() <= vmid + dv <= volts.max():
+        raise MeasureError(f"the channel lies {dv:+.3g} V from vmid, outside the fitted points")
+    return {"vlock": vmid + dv, "kvco": k1 + 2 * k2 * dv, "k2": k2}
+
+
+def fit_oscillator(header, netlist, vdd, band, target, folder):
+    """Oscillator fit at the lock point, and the vctrl load."""
+    from . import vco_fit
+    vmid = 0.47 * vdd
+    points = [vmid + delta for delta in (-0.2, -0.1, 0.0, 0.1, 0.2)]
+    result = vco_fit.measure(header, netlist, band, points, Path(folder) / "fit")
+    curve = fit_curve(points, result["frequency_hz"], vmid, target)
+    vlock = curve["vlock"]
     load = vco_fit.measure_load(header, netlist, band, vlock, Path(folder) / "load")
     amplitude = float(np.mean(result["amplitude_v"]))
-    return {"f0": target, "v0": vlock, "kvco": k1 + 2 * k2 * dv, "k2": k2, "amp": amplitude / 2,
+    return {"f0": target, "v0": vlock, "kvco": curve["kvco"], "k2": curve["k2"], "amp": amplitude / 2,
             "amp_diff": amplitude, "vcm": float(np.mean(result["common_mode_v"])),
             "rvar": max(load["resistance_ohm"], 1.0),
             "cvar": load["capacitance_f"], "vlock": vlock, "band": band,
@@ -229,16 +425,42 @@ def corner_run(folder, header, netlist, vdd):
     band, bands = select_band(header, netlist, vdd, target, folder / "bands")
     fit = fit_oscillator(header, netlist, vdd, band, target, folder / "oscillator")
     code = trim_code(fit["kvco"])
-    divider = divider_fit.measure(header, netlist, target, folder / "divider")
-    delay = divider["clk_to_div_s"]
 
-    # settling run and ten-cycle runs
-    settle = settling_run(folder / "settle", header, netlist, vdd, fit, delay, {"pfd", "cp", "lpf"},
-                          C1_NODE, icp_code=code)
+    # divider fit beside the ten-cycle probe
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        divider_job = pool.submit(divider_fit.measure, header, netlist, target, fit["amp_diff"],
+                                  fit["vcm"], folder / "divider")
+        probe_job = pool.submit(ten_cycle_probe, folder / "ten", header, netlist, vdd, band,
+                                fit["vlock"], fit["amp_diff"], f"xtop.{C1_NODE}", code)
+        delay = divider_job.result()["osc_to_div_s"]
+        probe = probe_job.result()
+
+    # settling run, with the model's block fits beside it
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        params_job = pool.submit(model.measure_params, header, netlist, vdd, folder / "model",
+                                 os.environ.get("SIGNOFF_CORNER", "tt"))
+        settle = settling_run(folder / "settle", header, netlist, vdd, fit, delay, {"pfd", "cp", "lpf"},
+                              C1_NODE, icp_code=code)
+        params_path = params_job.result()[0]
+
+    # the real-number loop on the same step, started at the same band, code and vctrl
+    # A failed comparison leaves model_error_pct unprinted, so only its own row fails.
+    span = settle["stop"] - settle["step_at"]
+    model_error = None
+    try:
+        times_model, response_model = model.step_response(
+            params_path, band, code, fit["vlock"], PHASE_STEP * 1e9, MODEL_STEP_AT * 1e6,
+            (MODEL_STEP_AT + span) * 1e6, folder / "model")
+        model_error = model_error_pct(settle["times"] - settle["step_at"], settle["response"],
+                                      np.asarray(times_model) - MODEL_STEP_AT, response_model)
+    except MeasureError as error:
+        print(f"loop: model comparison: {error}", file=sys.stderr)
+
+    # ten-cycle runs
     t_div, ten = ten_cycle_runs(folder / "ten", header, netlist, vdd, band, fit["vlock"],
-                                fit["amp_diff"], f"xtop.{C1_NODE}", icp_code=code)
+                                fit["amp_diff"], f"xtop.{C1_NODE}", icp_code=code, probe=probe)
 
-    # figures
+    # fits and settling run
     emit("band", band)
     emit("icp_code", code)
     emit("vlock_v", fit["vlock"])
@@ -246,14 +468,33 @@ def corner_run(folder, header, netlist, vdd):
     emit("cvar_pf", fit["cvar"] * 1e12)
     emit("divider_delay_ns", delay * 1e9)
     emit("settle_us", settle["settle_s"] * 1e6)
+    emit("settle_linear_us", settle["predicted_s"] * 1e6)
+    emit("settle_span_us", (settle["stop"] - settle["step_at"]) * 1e6)
+    if model_error is not None:
+        emit("model_error_pct", model_error)
+
+    # ten-cycle runs
     emit("count_errors", sum(run["errors"] for run in ten.values()))
     emit("periods_checked", min(run["periods"] for run in ten.values()))
+    emit("distinct_ratios", min(run["distinct"] for run in ten.values()))
+    emit("phase_error_ns", max(float(np.max(np.abs(run["phase"]))) for run in ten.values()) * 1e9)
+    emit("phase_bound_ns", min(run["bound"] for run in ten.values()) * 1e9)
+    emit("start_offset_khz", (ten["early"]["f_start"] - target) / 1e3)
+    emit("vctrl_early_mv", ten["early"]["vctrl_move"] * 1e3)
+    emit("vctrl_late_mv", ten["late"]["vctrl_move"] * 1e3)
     emit("correction_mv", (ten["late"]["vctrl_end"] - ten["early"]["vctrl_end"]) * 1e3)
     powers = {supply: np.mean([run["power"][supply] for run in ten.values()]) for supply in decks.SUPPLIES}
     for supply, watts in powers.items():
         emit(f"power_{supply}_mw", watts * 1e3)
     emit("power_mw", sum(powers.values()) * 1e3)
-    return {"fit": fit, "settle": settle, "ten": ten, "bands": bands, "code": code, "delay": delay}
+
+    # A run that leaves its phase bound or corrects the wrong way has not shown lock, whatever its
+    # counts, so the bench fails after printing what it measured.
+    problems = lock_problems("early", ten["early"], -1) + lock_problems("late", ten["late"], 1)
+    if problems:
+        raise MeasureError("; ".join(problems))
+    return {"fit": fit, "settle": settle, "ten": ten, "bands": bands, "code": code, "delay": delay,
+            "t_div": t_div}
 
 
 def main(argv=None):

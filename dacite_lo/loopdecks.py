@@ -12,6 +12,7 @@ CHANNEL = 5
 # clock-to-output with routing until the flow gives routed delays.
 DSM_OUTPUT_DELAY = 2.5e-9
 ICP_CODE = 16
+DAC_RISE = 100e-12
 COIL_HENRY = 16e-9
 
 
@@ -80,8 +81,11 @@ clpf2 vctrl 0 {c2:g}
 """
 
 
-def divider_behavioural(vdd, vcm, delay, channel=CHANNEL):
-    """Bit-true divider and modulator in d_cosim, clocked by the oscillator's outp crossing vcm."""
+def divider_behavioural(vdd, delay, channel=CHANNEL):
+    """Bit-true divider and modulator in d_cosim, clocked by the oscillator's edges on d_vco.
+
+    delay runs from an oscillator edge to fb crossing vdd/2, so the bridge's half edge comes off it.
+    """
     library = ROOT / "build" / "cosim" / "lo_divider_cosim.so"
     channel_bits = digital_word(channel, 4)
     sources = {f"div_ch{index}": bit for index, bit in enumerate(channel_bits)}
@@ -93,24 +97,32 @@ def divider_behavioural(vdd, vcm, delay, channel=CHANNEL):
 vdiv_rst div_rst_src 0 pwl(0 {vdd:g} 1n {vdd:g} 1.2n 0 10n 0 10.2n {vdd:g})
 rdiv_rst div_rst_src div_rst 1k
 .model div_adc adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p
-.model vco_adc adc_bridge in_low={vcm:g} in_high={vcm:g} rise_delay=1p fall_delay=1p
 adiv_in [div_ch3 div_ch2 div_ch1 div_ch0 div_dither div_rst] [d_ch3 d_ch2 d_ch1 d_ch0 d_dither d_rst] div_adc
-adiv_clk [outp] [d_vco] vco_adc
 adiv [d_ch3 d_ch2 d_ch1 d_ch0 d_dither d_rst d_vco] [d_ovl d_s d_p3 d_p2 d_p1 d_p0 d_div] div_model
-.model div_model d_cosim simulation="{library}" delay={max(delay, 1e-12):.4e}
+.model div_model d_cosim simulation="{library}" delay={max(delay - DAC_RISE / 2, 1e-12):.4e}
 adiv_out [d_div d_p3 d_p2 d_p1 d_p0 d_s d_ovl] [fb p3 p2 p1 p0 s overload] div_dac
-.model div_dac dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} input_load=1f t_rise=100p t_fall=100p
+.model div_dac dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} input_load=1f t_rise={DAC_RISE:g} t_fall={DAC_RISE:g}
 """
 
 
+FREQUENCY_BASE = 200e6
+FREQUENCY_SCALE = 1e9
+
+
 def oscillator_behavioural(fit):
+    """Verilog-A frequency and varactor load fitted at the corner, and a d_osc for its edges."""
     return f"""
 * OSCILLATOR, VERILOG-A FITTED AT THE CORNER
 .model lo_vco_fit lo_vco f0={fit['f0']:.6e} v0={fit['v0']:.6g} kvco={fit['kvco']:.6e} k2={fit['k2']:.6e}
-+ phase0={fit.get('phase0', 0.25):.4g} amp={fit['amp']:.4g} vcm={fit['vcm']:.4g} rvar={fit['rvar']:.4e} cvar={fit['cvar']:.4e}
-nvco outp outn vctrl lo_vco_fit
-cvco_p outp 0 10f
-cvco_n outn 0 10f
++ rvar={fit['rvar']:.4e} cvar={fit['cvar']:.4e} fbase={FREQUENCY_BASE:g} fscale={FREQUENCY_SCALE:g}
+nvco fout vctrl lo_vco_fit
+* d_osc integrates the phase and queues each edge at its own time, so the step is free of the
+* oscillator's cycle. fout is offset by fbase, so its 0 V before the operating point is still a
+* positive frequency.
+.model vco_edges d_osc cntl_array=[0 1] freq_array=[{FREQUENCY_BASE:g} {FREQUENCY_BASE + FREQUENCY_SCALE:g}]
++ duty_cycle=0.5 init_phase=0
++ rise_delay=1e-12 fall_delay=1e-12
+avco fout d_vco vco_edges
 """
 
 
@@ -142,7 +154,20 @@ def analog_front(vdd, transistors, icp_code=ICP_CODE):
 """
 
 
+def pfd_idle(instance, vdd):
+    """.ic that starts the TSPC PFD with neither UP nor DN, whatever the level of fb.
+
+    qr and qf are dynamic while their inputs rest, and the operating point leaves them wherever
+    the solver lands. With div_out high there the fb flop starts with DN asserted, so pf is held
+    low as after a reset and both outputs high.
+    """
+    return f".ic v({instance}.qr)={vdd:g} v({instance}.qf)={vdd:g} v({instance}.pf)=0"
+
+
 # SETTLING RUN
+# ngspice cuts trtol from 7 to 1 for the whole circuit once an XSPICE device is present, and the
+# loop decks keep that. With xtrtol=7 a settling run at tt left the PFD's dynamic pf node at 0.85 V
+# after a reset, so DN stayed asserted for a whole reference cycle.
 def settle_deck(header, netlist, vdd, fit, divider_delay, transistors, reference, vlock, tstop,
                 table, c1_node, filter_values, icp_code=ICP_CODE, max_step=100e-12):
     """One phase-step run: fitted oscillator and divider, and the PFD, pump and filter as chosen."""
@@ -161,8 +186,10 @@ def settle_deck(header, netlist, vdd, fit, divider_delay, transistors, reference
     if "lpf" not in transistors:
         parts.append(lpf_behavioural(filter_values["r1"], filter_values["c1"], filter_values["c2"]))
     parts.append(oscillator_behavioural(fit))
-    parts.append(divider_behavioural(vdd, fit["vcm"], divider_delay))
+    parts.append(divider_behavioural(vdd, divider_delay))
     parts.append(f".ic v(vctrl)={vlock:.5g} v({c1_node})={vlock:.5g}")
+    if "pfd" in transistors:
+        parts.append(pfd_idle("xpfd", vdd))
     osdi = "" if header else f"pre_osdi {ROOT / 'build' / 'va' / 'lo_vco.osdi'}\n"
     parts.append(f""".options method=trap
 .control
@@ -211,7 +238,7 @@ cref ref 0 5f
 
 * SYNTHESIZER AND COIL
 xtop ref en cal icp0 icp1 icp2 icp3 icp4 band0 band1 band2 band3 p0 p1 p2 p3 s
-+ force_lo force_mid force_hi c1_hold c1_pre vwin_en outp outn lo_p lo_n clk div_out vctrl vlow vhigh
++ force_lo force_mid force_hi c1_hold c1_pre vwin_en outp outn lo_p lo_n clk pre_out div_out vctrl vlow vhigh
 + {ports} 0 lo_top
 xcoil outp outn coil
 clo_p lo_p 0 200f
@@ -245,6 +272,7 @@ cs s 0 5f
 * an initial differential voltage across the coil would start it with a large DC coil current.
 ikick outp outn pulse(0 {kick:.4g} 0.5n 20p 20p 200p 1)
 .ic v(vctrl)={vlock:.5g} v({c1_node})={vlock:.5g}
+{pfd_idle("xtop.xpfd", vdd)}
 
 * A tighter charge tolerance keeps trap from stalling where a reference edge meets a bridge event.
 * The 1 TOhm shunts give the dynamic nodes of the TSPC logic a DC path, without which the

@@ -13,16 +13,18 @@ KICK_TIME = 1.0e-9
 KICK_END = 1.1e-9
 STARTUP_WINDOW = 40e-9
 RUN_WINDOW = 40e-9
-STEP_TIME = 200e-9
+STEP_TIME = 250e-9
 STEP_EDGE = 0.2e-9
 STEP_VOLTS = 0.1
-VCTRL_POINTS = (0, 1, 2)                    # 0.45 V, vmid, 1.25 V
+VCTRL_POINTS = (0, 1, 2)                    # low vwin threshold, vmid, high vwin threshold
 BANDS = range(16)
 CHANNEL5_HZ = 403.65e6
 LOAD_FREQUENCY_HZ = 100e3
 
 DECAY_TOLERANCE = 0.01
+SETTLE_SPAN = 160e-9
 SETTLE_TOLERANCE = 0.02
+VCTRL_TOLERANCE = 2e-3
 
 
 # ENVELOPE
@@ -64,6 +66,42 @@ def check_growing(time, value, window, label):
     return earlier, last
 
 
+# WINDOW
+def window_thresholds(path):
+    """vwin thresholds and bias levels from the DC sweep of vctrl.
+
+    The low threshold is where vlow falls through half the supply as vctrl rises, the high one
+    where vhigh rises through it. Each flag must cross exactly once, and the thresholds must lie
+    outside vlo and vhi.
+    """
+    names = ["v(vctrl)", "v(vlow)", "v(vhigh)", "v(vlo)", "v(vmid)", "v(vhi)", "v(vvar)", "v(vtail)",
+             "v(vdd_vco)"]
+    table = read_table(path, names)
+    vctrl = table["v(vctrl)"]
+    if vctrl.size < 3 or np.any(np.diff(vctrl) <= 0):
+        raise MeasureError(f"{path}: vctrl is not a rising sweep")
+    half = 0.5 * float(np.median(table["v(vdd_vco)"]))
+    found = {}
+    for flag, falling in (("v(vlow)", True), ("v(vhigh)", False)):
+        wanted = crossings(vctrl, table[flag], half, rising=not falling)
+        other = crossings(vctrl, table[flag], half, rising=falling)
+        if len(wanted) != 1 or len(other):
+            raise MeasureError(f"{path}: {flag} crosses half the supply {len(wanted)} times "
+                               f"the expected way and {len(other)} times the other")
+        found[flag] = float(wanted[0])
+    levels = {name: float(np.median(table[f"v({name})"]))
+              for name in ("vlo", "vmid", "vhi", "vvar", "vtail")}
+    result = {"low": found["v(vlow)"], "high": found["v(vhigh)"], **levels}
+    if not result["low"] < levels["vlo"] < levels["vmid"] < levels["vhi"] < result["high"]:
+        raise MeasureError(f"{path}: thresholds {result['low']:.3f} and {result['high']:.3f} V do "
+                           f"not enclose vlo {levels['vlo']:.3f} and vhi {levels['vhi']:.3f} V")
+    return result
+
+
+def run_vctrl(path):
+    return float(np.median(read_table(path, ["v(vctrl)"])["v(vctrl)"]))
+
+
 # RUNS
 def frequency_run(path, window=RUN_WINDOW):
     """Frequency and amplitude over the last window of one run, after the envelope check."""
@@ -75,19 +113,27 @@ def frequency_run(path, window=RUN_WINDOW):
 
 
 def run_power(path, vdd, window=RUN_WINDOW):
-    """Mean supply power of core, lobuf and divbuf over the last window, in watts."""
-    names = ["i(vcore)", "i(vlobuf)", "i(vdivbuf)"]
+    """Mean supply power of each block over the last window, in watts."""
+    keys = ["core", "lobuf", "divbuf", "bias", "vwin"]
+    names = ["i(vcore)", "i(vlobuf)", "i(vdivbuf)", "i(vbias)", "i(vvwin)"]
     table = read_table(path, ["time"] + names)
     time = table["time"]
     chosen = time >= time[-1] - window
     if chosen.sum() < 10:
         raise MeasureError(f"{path}: too few points for power")
     power = {}
-    for name, key in zip(names, ["core", "lobuf", "divbuf"]):
+    for name, key in zip(names, keys):
         current = table[name]
         charge = np.trapezoid(current[chosen], time[chosen])
         power[key] = -vdd * charge / (time[chosen][-1] - time[chosen][0])
     return power
+
+
+def drain_over_supply(path, window=RUN_WINDOW):
+    """Highest excursion of the top varactor section's drains above the n-well (vdd), in volts."""
+    table = read_table(path, ["time", "v(vdd_vco)", "v(xvco.xvaractor.xp_high)"])
+    chosen = table["time"] >= table["time"][-1] - window
+    return float(np.max(table["v(xvco.xvaractor.xp_high)"][chosen] - table["v(vdd_vco)"][chosen]))
 
 
 def clock_swing(path, vdd, window=RUN_WINDOW):
@@ -95,6 +141,21 @@ def clock_swing(path, vdd, window=RUN_WINDOW):
     chosen = table["time"] >= table["time"][-1] - window
     clock = table["v(clk)"][chosen]
     return (clock.max() - clock.min()) / vdd
+
+
+def check_settled(middles, amplitudes, stop, span=SETTLE_SPAN):
+    """Envelope over the last span of the run; its spread must stay within the tolerance.
+
+    Returns the mean amplitude there. An envelope that still grows, or dies, over the span fails.
+    """
+    chosen = amplitudes[(middles >= stop - span) & (middles <= stop)]
+    if chosen.size < 8:
+        raise MeasureError(f"start-up: fewer than 8 cycles in the last {span * 1e9:.0f} ns")
+    mean = float(chosen.mean())
+    if mean <= 0 or (chosen.max() - chosen.min()) > SETTLE_TOLERANCE * mean:
+        raise MeasureError(f"start-up: envelope not settled over the last {span * 1e9:.0f} ns "
+                           f"({chosen[0] * 1e3:.1f} mV to {chosen[-1] * 1e3:.1f} mV)")
+    return mean
 
 
 def startup(path):
@@ -108,13 +169,11 @@ def startup(path):
     middles, amplitudes = envelope(time, value)
     if middles.size == 0:
         raise MeasureError(f"{path}: no oscillation after the kick")
-    earlier, steady = check_growing(time, value, STARTUP_WINDOW, "start-up")
+    check_growing(time, value, STARTUP_WINDOW, "start-up")
+    steady = check_settled(middles, amplitudes, float(time[-1]))
     if steady < 20 * kick:
         raise MeasureError(f"start-up: amplitude {steady * 1e3:.2f} mV never grew from the "
                            f"{kick * 1e3:.2f} mV kick")
-    if steady > (1 + SETTLE_TOLERANCE) * earlier:
-        raise MeasureError(f"start-up: still growing at the end ({earlier * 1e3:.1f} mV then "
-                           f"{steady * 1e3:.1f} mV)")
     level = 0.9 * steady
     index = int(np.argmax(amplitudes >= level))
     if index == 0:
@@ -171,10 +230,10 @@ def vctrl_load(path):
 def band_overlap(table):
     """Smallest overlap of adjacent bands, in percent of their step.
 
-    table maps a band to its frequencies at 0.45 V, vmid and 1.25 V. Bands are ordered by their
-    vmid frequency. For each neighbouring pair, lower and higher, the overlap is the highest
-    frequency of the lower band less the lowest frequency of the higher band, over the step
-    between their vmid frequencies. Returns the smallest share and its pair.
+    table maps a band to its frequencies at the low vwin threshold, vmid and the high threshold.
+    Bands are ordered by their vmid frequency. For each neighbouring pair, lower and higher, the
+    overlap is the highest frequency of the lower band less the lowest frequency of the higher
+    band, over the step between their vmid frequencies. Returns the smallest share and its pair.
     """
     if len(table) < 2:
         raise MeasureError("overlap needs two bands or more")
@@ -197,14 +256,22 @@ def nearest_band(table, target=CHANNEL5_HZ):
 # BENCH
 def main(folder):
     folder = Path(folder)
+    window = window_thresholds(folder / "window.txt")
+    levels = {0: window["low"], 1: window["vmid"], 2: window["high"]}
     startup_s, amplitude, kick, vdd = startup(folder / "startup.txt")
+    if abs(run_vctrl(folder / "startup.txt") - window["low"]) > VCTRL_TOLERANCE:
+        raise MeasureError("start-up run is not at the low threshold")
 
-    table, runs = {}, {}
+    table, runs, amplitudes = {}, {}, []
     for band in BANDS:
         row = []
         for point in VCTRL_POINTS:
             path = folder / f"freq{band}_{point}.txt"
-            hertz, _ = frequency_run(path)
+            used = run_vctrl(path)
+            if abs(used - levels[point]) > VCTRL_TOLERANCE:
+                raise MeasureError(f"{path.name}: vctrl {used:.4f} V, not {levels[point]:.4f} V")
+            hertz, amplitude_run = frequency_run(path)
+            amplitudes.append(amplitude_run)
             row.append(hertz)
             runs[band, point] = path
         table[band] = row
@@ -221,7 +288,15 @@ def main(folder):
     capacitance, resistance = vctrl_load(folder / "vctrl_ac.txt")
     power = run_power(runs[chosen, 1], vdd)
     swing = min(clock_swing(path, vdd) for path in runs.values())
+    drain = max(drain_over_supply(path) for path in runs.values())
 
+    emit("vwin_low_v", window["low"])
+    emit("vwin_high_v", window["high"])
+    emit("vlo_v", window["vlo"])
+    emit("vmid_v", window["vmid"])
+    emit("vhi_v", window["vhi"])
+    emit("vvar_v", window["vvar"])
+    emit("vtail_v", window["vtail"])
     emit("startup_ns", startup_s * 1e9)
     emit("amplitude_mv", amplitude * 1e3)
     emit("kick_mv", kick * 1e3)
@@ -239,7 +314,13 @@ def main(folder):
     emit("p_core_mw", power["core"] * 1e3)
     emit("p_lobuf_mw", power["lobuf"] * 1e3)
     emit("p_divbuf_mw", power["divbuf"] * 1e3)
+    emit("p_bias_mw", power["bias"] * 1e3)
+    emit("p_vwin_mw", power["vwin"] * 1e3)
+    emit("i_core_ma", power["core"] / vdd * 1e3)
     emit("clk_swing_pct", 100 * swing)
+    emit("amplitude_min_mv", min(amplitudes) * 1e3)
+    emit("amplitude_max_mv", max(amplitudes) * 1e3)
+    emit("drain_over_vdd_mv", drain * 1e3)
 
 
 if __name__ == "__main__":

@@ -114,3 +114,77 @@ First divider period after power-up
    At slow with 500 ps clock edges the first period counted 8 instead of 12. The divider has no
    reset and its first edge came during power-up. Every later period is right from any of the 16
    counter states, so the benches skip the first period.
+
+Calibration and control logic
+-----------------------------
+
+The pump code was 0 for one cycle with the loop closed
+   The real-number loop's assertion fired at 121.071 us. ``icp`` was registered one cycle after
+   the forces were released. ``band`` and ``icp`` are now registered inside ``lo_sequencer`` from
+   the next state, so the pump comes on at the same edge as the forces go.
+
+vctrl floated between the calibration steps
+   It floated for one cycle from SEARCH to TRIM and for up to 35 cycles while the trim divided.
+   The search and trim now start from the next state, a start wins over a cancel, and
+   ``force_hi`` is held until the division is done. ``lo_ctrl_tb`` checks every cycle that vctrl
+   is either forced or pumped.
+
+A dead oscillator gave band 1
+   With equal distances, or both counts 0, the search kept the last trial band. A tie now goes to
+   the faster band, so a dead oscillator ends on band 0.
+
+Icarus 13 rejected enum ternaries
+   It asked for an explicit cast. The affected selects are written as if and else.
+
+Real-number loop model
+----------------------
+
+Oscillator edges landed on whole nanoseconds
+   Verilator 5.046 truncates ``$realtime`` to the time unit inside an expression. Every model
+   reads it into a real variable first.
+
+The runs never stopped
+   A variable declared with an initial value inside an ``always`` block is static, so the stop
+   time was computed once. It is now declared and then assigned.
+
+The divider stalled at the start
+   In a two-state simulator a reset that starts low has no edge, so the divider and ``lo_dsm``
+   were never reset and P read 0. ``rst_n`` starts high and falls after 0.5 ps, and the divider
+   model counts down in 4 bits as the counter does, so P = 0 would give 16.
+
+Cold start never counted as settled
+   The oscillator phase read at reference edges moved in half cycles, 0.25 MHz of error over the
+   2 us averaging window. The phase since the last oscillator edge is now added.
+
+The parameter reader rejected good numbers
+   ``$sscanf`` with ``%g%s`` did not return the expected count on a bare number. A marker is
+   appended after the token and checked.
+
+A hand-picked phase bound failed on the channel hop
+   The logic bench first bounded the phase error while locked at 10 ns. The 0 to 9 hop peaked at
+   10.66 ns with no cycle slip, past the PFD's linear range of 5 ns. The bound is now half a
+   reference period, which is a cycle slip, as the model bench uses.
+
+Noise budget
+------------
+
+Impulse sensitivity over its CPU budget
+   32 kicks at 200 steps a cycle took 172 CPU-s at slow. 20 kicks, 8 cycles apart, at 100 steps a
+   cycle after 150 ns of settling take 42 s.
+
+Kick phases biased by frequency drift
+   The start-up frequency drifts about 130 kHz over 150 ns, and local line fits turned that into
+   an offset on every kick. One global fit of a smooth drift plus one step a kick removes it.
+
+The ISF's DC term from kicks was too low
+   Kicks gave 0.080, while a constant 20 uA into outp, each sign, gave 0.122. The varactor drains
+   and the tank common mode settle over tens of ns, which short kicks do not see. The DC term,
+   which sets the flicker contribution, comes from the two constant-current runs.
+
+The modulator spectrum leaked
+   The count's spectrum rises as f^4, beyond the window's sidelobes. The sequence is integrated
+   twice more before the estimate and the integrators are divided out, which matches the closed
+   form within 0.2 dB from 10 kHz up.
+
+The coil shorted the held tank nodes in .noise
+   The coil is left out of the .noise run and its loss is added from its model.

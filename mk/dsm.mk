@@ -4,9 +4,10 @@ NGSPICE ?= ngspice
 
 DSM_RTL := rtl/lo_channel_pkg.sv rtl/lo_dsm.sv
 DSM_BENCH := $(BUILD)/dsm/lo_dsm_bench
+DSM_SEQUENCE := $(BUILD)/dsm/lo_dsm_sequence
 DSM_COSIM := $(BUILD)/cosim/lo_dsm_cosim.so $(BUILD)/cosim/lo_divider_cosim.so
 
-BUILD_TARGETS += $(DSM_BENCH) $(DSM_COSIM)
+BUILD_TARGETS += $(DSM_BENCH) $(DSM_SEQUENCE) $(DSM_COSIM)
 TEST_TARGETS += dsm-bench
 
 .PHONY: dsm-bench
@@ -18,6 +19,13 @@ $(DSM_BENCH): $(DSM_RTL) tests/dsm/lo_dsm_bench.sv tests/dsm/dsm_bench.cpp
 	mkdir -p $(BUILD)/dsm/obj
 	$(VERILATOR) -Wall --cc --exe --build -j 2 --Mdir $(BUILD)/dsm/obj --top-module lo_dsm_bench \
 	  -o ../lo_dsm_bench $^
+
+# N = 2P + S from reset, for the loop runs' count check
+$(DSM_SEQUENCE): $(DSM_RTL) tests/dsm/lo_dsm_bench.sv tests/dsm/dsm_sequence.cpp
+	rm -rf $(BUILD)/dsm/sequence_obj
+	mkdir -p $(BUILD)/dsm/sequence_obj
+	$(VERILATOR) -Wall --cc --exe --build -j 2 --Mdir $(BUILD)/dsm/sequence_obj --top-module lo_dsm_bench \
+	  -o ../lo_dsm_sequence $^
 
 # vlnggen names its library after the first argument that ends in .v, so the wrapper goes in through
 # a .v link in a folder of its own (Verilator reads every file as SystemVerilog).

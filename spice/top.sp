@@ -4,7 +4,7 @@
 
 .subckt lo_top ref en cal icp0 icp1 icp2 icp3 icp4 band0 band1 band2 band3
 + p0 p1 p2 p3 s force_lo force_mid force_hi c1_hold c1_pre vwin_en
-+ outp outn lo_p lo_n clk div_out vctrl vlow vhigh
++ outp outn lo_p lo_n clk pre_out div_out vctrl vlow vhigh
 + vdd_bias vdd_pfd vdd_cp vdd_lpf vdd_vwin vdd_vco vdd_lobuf vdd_divbuf vdd_pre vdd_pcnt vss
 
 * BIAS AND WINDOW

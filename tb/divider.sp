@@ -2,26 +2,22 @@ divider testbench, cycle count of every divider period at 434 and 460 MHz
 .include spice/prescaler.sp
 .include spice/pcounter.sp
 .include spice/divider.sp
+.include spice/divbuf.sp
+.include tb/divider_fixture.sp
 
-.param fslow=434e6 ffast=460e6 tedge=100p
+.param fslow=434e6 ffast=460e6 vtank=0.5
 
 * SUPPLIES
 * The 434 MHz divider is built from its two leaves so that each has its own supply.
 vpre vdd_pre 0 {vdd}
 vcnt vdd_cnt 0 {vdd}
 vdiv vdd_div 0 {vdd}
-vbench vdd_bench 0 {vdd}
+vdivbuf vdd_divbuf 0 {vdd}
 
-* CLOCK DRIVERS
-* A pulse through 1 kOhm into an inverter sized like the last stage of divbuf.
-vclka clka_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fslow-tedge} {1/fslow})
-rclka clka_src clka_in 1k
-xdrvpa clka clka_in vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xdrvna clka clka_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-vclkb clkb_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/ffast-tedge} {1/ffast})
-rclkb clkb_src clkb_in 1k
-xdrvpb clkb clkb_in vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xdrvnb clkb clkb_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* CLOCKS THROUGH DIVBUF
+* vtank is the oscillator's differential peak amplitude in the typical corner's fit.
+xdrivea outpa outna clka vdd_divbuf 0 divider_drive freq={fslow} vtank={vtank} vcm={0.5*vdd}
+xdriveb outpb outnb clkb vdd_divbuf 0 divider_drive freq={ffast} vtank={vtank} vcm={0.5*vdd}
 
 * DIVIDERS
 xprea clka mca prea vdd_pre 0 prescaler
@@ -104,11 +100,12 @@ rpb3 pb3_src pb3 1k
 rsb sb_src sb 1k
 
 * RUN
-* 50 steps per cycle of the faster clock, 600 ns for the table once at each frequency.
+* 50 steps per cycle of the faster clock. 390 ns runs the table up to its second 16 to 9 step,
+* so every ratio and both extreme steps are counted.
 .options method=trap
 .control
 set num_threads=1
-tran 43p 600n 0 43p
+tran 43p 390n 0 43p
 set wr_singlescale
 set wr_vecnames
 wrdata divider.txt v(clka) v(diva) v(pa0) v(pa1) v(pa2) v(pa3) v(sa) v(clkb) v(divb) v(pb0) v(pb1) v(pb2) v(pb3) v(sb) v(vdd_pre) v(vdd_cnt) i(vpre) i(vcnt)

@@ -64,11 +64,67 @@ def test_missing_and_garbled_runs_fail(tmp_path):
         vco_post.frequency_run(flat)
 
 
+# WINDOW THRESHOLDS
+def window_table(folder, low=0.49, high=1.20, vdd=1.8, vlow_falls=True, levels=(0.54, 0.846, 1.152)):
+    vctrl = np.arange(0.25, 1.45 + 1e-9, 2e-3)
+    sign = 1 if vlow_falls else -1
+    ones = np.ones_like(vctrl)
+    columns = {"v-sweep": vctrl, "v(vctrl)": vctrl,
+               "v(vlow)": vdd / (1 + np.exp(sign * (vctrl - low) / 3e-3)),
+               "v(vhigh)": vdd / (1 + np.exp(-(vctrl - high) / 3e-3)),
+               "v(vlo)": levels[0] * ones, "v(vmid)": levels[1] * ones, "v(vhi)": levels[2] * ones,
+               "v(vvar)": 1.5 * ones, "v(vtail)": 0.53 * ones, "v(vdd_vco)": vdd * ones}
+    return write_table(folder / "window.txt", columns)
+
+
+def test_window_thresholds_known_answer(tmp_path):
+    window = vco_post.window_thresholds(window_table(tmp_path, low=0.487, high=1.203))
+    assert window["low"] == pytest.approx(0.487, abs=0.5e-3)
+    assert window["high"] == pytest.approx(1.203, abs=0.5e-3)
+    assert window["vmid"] == pytest.approx(0.846)
+    assert window["vvar"] == pytest.approx(1.5)
+
+
+def test_window_thresholds_follow_the_supply(tmp_path):
+    # At 1.71 V the half-supply crossing of the same logistic flags is unchanged.
+    window = vco_post.window_thresholds(window_table(tmp_path, low=0.455, high=1.151, vdd=1.71,
+                                                     levels=(0.513, 0.804, 1.095)))
+    assert (window["low"], window["high"]) == pytest.approx((0.455, 1.151), abs=0.5e-3)
+
+
+def test_window_flag_of_the_wrong_sense_fails(tmp_path):
+    with pytest.raises(MeasureError, match="vlow"):
+        vco_post.window_thresholds(window_table(tmp_path, vlow_falls=False))
+
+
+def test_window_thresholds_inside_the_levels_fail(tmp_path):
+    with pytest.raises(MeasureError, match="enclose"):
+        vco_post.window_thresholds(window_table(tmp_path, low=0.60, high=1.20))
+    with pytest.raises(MeasureError, match="enclose"):
+        vco_post.window_thresholds(window_table(tmp_path, low=0.49, high=1.10))
+
+
+def test_window_without_a_crossing_fails(tmp_path):
+    with pytest.raises(MeasureError, match="0 times"):
+        vco_post.window_thresholds(window_table(tmp_path, high=1.60))
+    with pytest.raises(MeasureError):
+        vco_post.window_thresholds(tmp_path / "none.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(window_table(tmp_path).read_text().replace("e-01", "e-0x", 1))
+    with pytest.raises(MeasureError):
+        vco_post.window_thresholds(garbled)
+
+
 # START-UP
+def startup_table(folder, amplitude, stop=400e-9, vctrl=0.49):
+    time, value = tone(372e6, amplitude, stop=stop)
+    return write_table(folder / "startup.txt", {"time": time, "vd": value,
+                                                 "v(vctrl)": np.full_like(time, vctrl),
+                                                 "v(vdd_vco)": np.full_like(time, 1.8)})
+
+
 def test_startup_time_of_a_logistic_envelope(tmp_path):
-    time, value = tone(372e6, logistic(1e-3, 0.4, 5e-9), stop=250e-9)
-    path = write_table(tmp_path / "s.txt", {"time": time, "vd": value,
-                                            "v(vdd_vco)": np.full_like(time, 1.8)})
+    path = startup_table(tmp_path, logistic(1e-3, 0.4, 5e-9))
     startup_s, steady, kick, vdd = vco_post.startup(path)
     expected = 5e-9 * math.log(9 * (0.4 / 1e-3 - 1))
     assert startup_s == pytest.approx(expected, abs=1.5e-9)
@@ -78,16 +134,40 @@ def test_startup_time_of_a_logistic_envelope(tmp_path):
 
 
 def test_startup_that_dies_fails(tmp_path):
-    time, value = tone(372e6, lambda t: np.where(t < 1e-9, 0, 1e-3 * np.exp(-t / 100e-9)),
-                       stop=250e-9)
-    path = write_table(tmp_path / "s.txt", {"time": time, "vd": value,
-                                            "v(vdd_vco)": np.full_like(time, 1.8)})
+    path = startup_table(tmp_path, lambda t: np.where(t < 1e-9, 0, 1e-3 * np.exp(-t / 100e-9)))
     with pytest.raises(MeasureError):
         vco_post.startup(path)
 
 
+def test_startup_still_growing_fails(tmp_path):
+    # Settles at 0.4 V only near 330 ns: the last 160 ns still climb by about 7 %.
+    path = startup_table(tmp_path, logistic(1e-3, 0.4, 30e-9))
+    with pytest.raises(MeasureError, match="not settled"):
+        vco_post.startup(path)
+
+
+def test_startup_of_slow_linear_growth_fails(tmp_path):
+    # 5 % a 160 ns on top of a settled envelope, which the last two 40 ns windows alone would pass.
+    path = startup_table(tmp_path, lambda t: np.where(t < 1e-9, 0,
+                                                      0.4 * (1 + 0.05 * t / 160e-9)
+                                                      * (1 - np.exp(-(t - 1e-9) / 5e-9))))
+    with pytest.raises(MeasureError, match="not settled"):
+        vco_post.startup(path)
+
+
+def test_settle_check_known_answer():
+    middles = np.arange(0, 400e-9, 2.7e-9)
+    flat = np.full_like(middles, 0.3)
+    assert vco_post.check_settled(middles, flat, 400e-9) == pytest.approx(0.3)
+    rising = 0.3 * (1 + 0.03 * middles / 400e-9)
+    with pytest.raises(MeasureError, match="not settled"):
+        vco_post.check_settled(middles, rising + 0.01 * (middles > 300e-9), 400e-9)
+    with pytest.raises(MeasureError, match="fewer than 8"):
+        vco_post.check_settled(middles[:10], flat[:10], 400e-9)
+
+
 # STEP RESPONSE
-def stepped_tone(step_hz, tau, base=403e6, amplitude=0.4, stop=400e-9, points=80):
+def stepped_tone(step_hz, tau, base=403e6, amplitude=0.4, stop=450e-9, points=80):
     time = np.arange(0, stop, 1 / (base * points))
     start = vco_post.STEP_TIME + vco_post.STEP_EDGE / 2
     late = np.clip(time - start, 0, None)
@@ -133,6 +213,21 @@ def test_vctrl_load_needs_100khz_and_a_capacitance(tmp_path):
         vco_post.vctrl_load(path)
 
 
+# VARACTOR DRAINS
+def test_drain_over_supply_known_answer(tmp_path):
+    time = np.linspace(0, 150e-9, 6001)
+    ones = np.ones_like(time)
+    drain = 1.70 + 0.25 * np.sin(2 * np.pi * 400e6 * time)
+    path = write_table(tmp_path / "f.txt", {"time": time, "v(vdd_vco)": 1.89 * ones,
+                                            "v(xvco.xvaractor.xp_high)": drain})
+    assert vco_post.drain_over_supply(path) == pytest.approx(0.06, abs=1e-3)
+    below = write_table(tmp_path / "g.txt", {"time": time, "v(vdd_vco)": 1.89 * ones,
+                                             "v(xvco.xvaractor.xp_high)": drain - 0.2})
+    assert vco_post.drain_over_supply(below) == pytest.approx(-0.14, abs=1e-3)
+    with pytest.raises(MeasureError):
+        vco_post.drain_over_supply(tmp_path / "none.txt")
+
+
 # BAND TABLE
 def test_overlap_picks_the_smallest_pair_in_either_order():
     # Pair (a, b): (408 - 403) / (407 - 404) = 166.7 %. Pair (b, c): (411 - 409) / (412 - 407) = 40 %.
@@ -161,19 +256,23 @@ def test_nearest_band_to_channel_5():
 
 
 # WHOLE BENCH
-def bench_folder(folder, step_band):
+def bench_folder(folder, step_band, levels=(0.49, 0.846, 1.20)):
+    window_table(folder, low=0.49, high=1.20)
     for band in range(16):
         for point in range(3):
             hertz = 430e6 - 3.7e6 * band + 4e6 * (point - 1)
-            time, value = tone(hertz, constant(0.4), points=50)
+            amplitude = 0.3 + 0.01 * band
+            time, value = tone(hertz, constant(amplitude), points=50)
             ones = np.ones_like(time)
+            drain = 1.55 + 0.02 * point + 0.4 * amplitude * np.sin(2 * np.pi * hertz * time)
             write_table(folder / f"freq{band}_{point}.txt",
                         {"time": time, "vd": value, "v(clk)": 0.9 + 0.9 * np.sign(value),
+                         "v(vctrl)": levels[point] * ones, "v(vdd_vco)": 1.8 * ones,
+                         "v(xvco.xvaractor.xp_high)": drain,
                          "i(vcore)": -0.85e-3 * ones, "i(vlobuf)": -0.4e-3 * ones,
-                         "i(vdivbuf)": -0.02e-3 * ones})
-    time, value = tone(372e6, logistic(1e-3, 0.4, 5e-9), stop=250e-9)
-    write_table(folder / "startup.txt", {"time": time, "vd": value,
-                                          "v(vdd_vco)": np.full_like(time, 1.8)})
+                         "i(vdivbuf)": -0.02e-3 * ones, "i(vbias)": -0.06e-3 * ones,
+                         "i(vvwin)": -0.003e-3 * ones})
+    startup_table(folder, logistic(1e-3, 0.4, 5e-9))
     time, value = stepped_tone(1.3e6, 25e-9)
     write_table(folder / f"step{step_band}.txt", {"time": time, "vd": value})
     hertz = 10 ** np.arange(4, 7.001, 0.05)
@@ -194,6 +293,22 @@ def test_bench_figures(tmp_path, capsys):
     assert float(figures["p_core_mw"]) == pytest.approx(0.85 * 1.8, rel=1e-3)
     assert float(figures["p_lobuf_mw"]) == pytest.approx(0.4 * 1.8, rel=1e-3)
     assert float(figures["f_band15_mhz"]) == pytest.approx(430 - 3.7 * 15, rel=1e-4)
+    assert float(figures["p_bias_mw"]) == pytest.approx(0.06 * 1.8, rel=1e-3)
+    assert float(figures["i_core_ma"]) == pytest.approx(0.85, rel=1e-3)
+    assert float(figures["vwin_low_v"]) == pytest.approx(0.49, abs=0.5e-3)
+    assert float(figures["vwin_high_v"]) == pytest.approx(1.20, abs=0.5e-3)
+    assert float(figures["vmid_v"]) == pytest.approx(0.846)
+    assert float(figures["amplitude_min_mv"]) == pytest.approx(300, rel=0.01)
+    assert float(figures["amplitude_max_mv"]) == pytest.approx(450, rel=0.01)
+    # Band 15 at the high threshold: 1.59 V plus 0.4 of 0.45 V, 30 mV above 1.8 V.
+    assert float(figures["drain_over_vdd_mv"]) == pytest.approx(-30, abs=1)
+
+
+def test_bench_fails_on_runs_outside_the_window(tmp_path):
+    # Runs at the old fixed 0.45 and 1.25 V, not at the measured thresholds.
+    bench_folder(tmp_path, 7, levels=(0.45, 0.846, 1.25))
+    with pytest.raises(MeasureError, match="freq0_0"):
+        vco_post.main(tmp_path)
 
 
 def test_bench_fails_on_a_step_run_of_the_wrong_band(tmp_path):
@@ -214,11 +329,25 @@ def test_fit_deck_sets_band_bits_and_one_run_a_point():
     text = vco_fit.fit_deck("/x/header.sp", "/x/cells.sp", 6, [0.45, 0.846, 1.25])
     assert ".include /x/header.sp" in text and ".include /x/cells.sp" in text
     assert f".include {ROOT / 'spice' / 'vco.sp'}" in text
-    assert "vb0 bs0 0 0\n" in text and "vb1 bs1 0 {vdd}" in text
-    assert "vb2 bs2 0 {vdd}" in text and "vb3 bs3 0 0\n" in text
+    assert f".include {ROOT / 'tb' / 'vco_fixture.sp'}" in text
+    assert ".param band=6 vc=0.45 " in text
     assert text.count("tran 1e-11 1.5e-07 0 1e-11") == 3
     assert "alterparam vc=0.846" in text and "wrdata fit_2.txt vd" in text
     assert "spice/vco_core.sp" not in text
+
+
+def test_fixture_is_shared_by_bench_and_fit():
+    bench = (ROOT / "tb" / "vco.sp").read_text()
+    assert ".include tb/vco_fixture.sp" in bench
+    fixture = (ROOT / "tb" / "vco_fixture.sp").read_text()
+    assert "xbias en cal iref vtail vvar vlo vmid vhi vdd_bias 0 bias" in fixture
+    assert "ibias" not in fixture and "\nvvar " not in fixture
+
+
+def test_load_deck_reads_the_oscillator_pin():
+    text = vco_fit.load_deck("/x/header.sp", "/x/cells.sp", 9, 0.846)
+    assert ".param band=9 vc=0.846 ikick=0 " in text
+    assert "real(i(vosc))" in text and "ac dec 20 10k 10meg" in text
 
 
 def test_fit_deck_refuses_bad_input():
@@ -257,7 +386,8 @@ def test_fit_runs_ngspice_on_band_8(tmp_path):
                       + ".temp 27\n.param vdd=1.8\n")
     netlist = tmp_path / "cells.sp"
     netlist.write_text("".join((ROOT / "spice" / f"{leaf}.sp").read_text() for leaf in
-                               ["vco_core", "vco_bank", "vco_varactor", "lobuf", "divbuf"]))
+                               ["bias", "vwin", "lpf", "vco_core", "vco_bank", "vco_varactor",
+                                "lobuf", "divbuf"]))
     result = vco_fit.measure(header, netlist, 8, [0.846], tmp_path / "run")
     assert 390e6 < result["frequency_hz"][0] < 410e6
     assert 0.2 < result["amplitude_v"][0] < 0.8

@@ -1,24 +1,22 @@
-// Phase-domain LC oscillator fitted to the transistor oscillator at one corner and band.
+// Frequency of the LC oscillator fitted at one corner and band, with its varactor load on vctrl.
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module lo_vco(outp, outn, vctrl);
-    inout outp, outn, vctrl;
-    electrical outp, outn, vctrl, vgate;
+module lo_vco(fout, vctrl);
+    inout fout, vctrl;
+    electrical fout, vctrl, vgate;
 
     parameter real f0 = 403.65e6;       // frequency at v0
     parameter real v0 = 0.846;
     parameter real kvco = 12e6 from (0:inf);   // Hz/V at v0
     parameter real k2 = 0;              // Hz/V^2
-    parameter real amp = 0.45 from (0:inf);    // peak of each output
-    parameter real vcm = 0.9;
-    parameter real phase0 = 0;          // start phase in cycles
     parameter real rvar = 1e3 from (0:inf);    // varactor bias path
     parameter real cvar = 1e-15 from (0:inf);  // varactor load on vctrl
-    parameter real rout = 50 from (0:inf);
+    parameter real fbase = 0 from [0:inf);     // frequency at 0 V on fout
+    parameter real fscale = 1e9 from (0:inf);  // Hz per volt on fout
 
-    real dv, freq, cycles;
+    real dv;
 
     analog begin
         // VARACTOR LOAD
@@ -26,13 +24,10 @@ module lo_vco(outp, outn, vctrl);
         I(vctrl, vgate) <+ V(vctrl, vgate) / rvar;
         I(vgate) <+ cvar * ddt(V(vgate));
 
-        // PHASE
+        // FREQUENCY
+        // The phase is integrated by the d_osc that reads fout, which places every edge exactly
+        // instead of on the next time point of a sampled sine.
         dv = V(vgate) - v0;
-        freq = f0 + kvco * dv + k2 * dv * dv;
-        cycles = idt(freq, phase0);
-
-        // OUTPUTS
-        I(outp) <+ (V(outp) - vcm - amp * sin(`M_TWO_PI * cycles)) / rout;
-        I(outn) <+ (V(outn) - vcm + amp * sin(`M_TWO_PI * cycles)) / rout;
+        V(fout) <+ (f0 + kvco * dv + k2 * dv * dv - fbase) / fscale;
     end
 endmodule

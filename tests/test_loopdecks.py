@@ -1,0 +1,109 @@
+import re
+
+import numpy as np
+import pytest
+
+from dacite_lo import loopdecks as decks
+from dacite_lo.waves import crossings
+
+VDD = 1.8
+
+
+def pwl_points(text):
+    body = re.fullmatch(r"pwl\((.*)\)", text).group(1).split()
+    values = np.array([float(item) for item in body])
+    return values[0::2], values[1::2]
+
+
+def rises(text):
+    knots, levels = pwl_points(text)
+    time = np.linspace(0, knots[-1], 200001)
+    return crossings(time, np.interp(time, knots, levels), VDD / 2)
+
+
+# REFERENCE
+def test_reference_edges_and_period():
+    edges = rises(decks.reference_pwl(VDD, 40e-9, 5))
+    assert len(edges) == 5
+    assert np.allclose(edges, 40e-9 + decks.EDGE / 2 + np.arange(5) * decks.T_REF, atol=2e-12)
+    _, levels = pwl_points(decks.reference_pwl(VDD, 40e-9, 5))
+    assert levels.max() == pytest.approx(VDD)
+
+
+@pytest.mark.parametrize("step", [3e-9, -3e-9, 6e-9])
+def test_reference_step_moves_later_edges_only(step):
+    base = rises(decks.reference_pwl(VDD, 40e-9, 8))
+    moved = rises(decks.reference_pwl(VDD, 40e-9, 8, step_at=40e-9 + 4.5 * decks.T_REF, step=step))
+    assert np.allclose(moved[:5] - base[:5], 0, atol=2e-12)
+    assert np.allclose(moved[5:] - base[5:], step, atol=2e-12)
+
+
+# CODES
+def test_digital_word_is_lsb_first():
+    assert decks.digital_word(6, 4) == [0, 1, 1, 0]
+    assert decks.digital_word(1, 5) == [1, 0, 0, 0, 0]
+    assert decks.digital_word(16, 5) == [0, 0, 0, 0, 1]
+
+
+def source_level(deck, net):
+    match = re.search(rf"^v{net} {net}_src 0 (\S+)$", deck, re.M)
+    assert match, f"no source for {net}"
+    return float(match.group(1))
+
+
+@pytest.mark.parametrize("band, code", [(6, 16), (9, 3)])
+def test_transistor_deck_band_and_pump_bits(band, code):
+    deck = decks.transistor_deck("h.sp", "n.sp", VDD, band, 0.9, "xtop.xlpf.c1t", 0.5, "dc 0",
+                                 100e-9, "run.txt", icp_code=code)
+    for bit in range(4):
+        assert source_level(deck, f"band{bit}") == pytest.approx(VDD * ((band >> bit) & 1))
+    for bit in range(5):
+        assert source_level(deck, f"icp{bit}") == pytest.approx(VDD * ((code >> bit) & 1))
+
+
+# START IN LOCK
+def test_transistor_deck_starts_the_pfd_idle():
+    deck = decks.transistor_deck("h.sp", "n.sp", VDD, 6, 0.95, "xtop.xlpf.c1t", 0.5, "dc 0",
+                                 100e-9, "run.txt")
+    assert "v(xtop.xpfd.qr)=1.8" in deck and "v(xtop.xpfd.qf)=1.8" in deck
+    assert "v(xtop.xpfd.pf)=0" in deck
+    assert ".ic v(vctrl)=0.95 v(xtop.xlpf.c1t)=0.95" in deck
+    assert "set num_threads=1" in deck
+
+
+FIT = {"f0": 403.65e6, "v0": 0.95, "kvco": 12e6, "k2": 1e5, "amp": 0.25, "vcm": 0.49, "rvar": 1e3,
+       "cvar": 1.6e-12, "vlock": 0.95}
+
+
+@pytest.mark.parametrize("transistors, idle", [({"pfd", "cp", "lpf"}, True), ({"cp"}, False), (set(), False)])
+def test_settle_deck_pfd_start(transistors, idle):
+    deck = decks.settle_deck("h.sp" if transistors else None, "n.sp", VDD, FIT, 1.2e-9, transistors,
+                             "dc 0", 0.95, 1e-6, "run.txt", "xlpf.c1t", {"icp": 20e-6, "r1": 45.5e3,
+                             "c1": 102e-12, "c2": 7.9e-12}, max_step=1e-9)
+    assert ("v(xpfd.qf)=1.8" in deck) == idle
+    assert "tran 20p 1.0000e-06 0 1.000e-09" in deck
+    assert "set num_threads=1" in deck
+
+
+def test_divider_delay_leaves_out_the_bridge_edge():
+    text = decks.divider_behavioural(VDD, 1.25e-9)
+    assert re.search(r"delay=1\.2000e-09", text)
+    assert "t_rise=1e-10" in text
+    assert "d_vco] [d_ovl" in text
+
+
+def test_oscillator_edges_come_from_its_frequency():
+    text = decks.oscillator_behavioural(FIT)
+    assert "nvco fout vctrl lo_vco_fit" in text
+    assert "f0=4.036500e+08 v0=0.95 kvco=1.200000e+07" in text
+    assert "fbase=2e+08 fscale=1e+09" in text and "freq_array=[2e+08 1.2e+09]" in text
+    assert "avco fout d_vco vco_edges" in text
+
+
+def test_decks_keep_the_xspice_trtol():
+    settle = decks.settle_deck("h.sp", "n.sp", VDD, FIT, 1.2e-9, {"pfd", "cp", "lpf"}, "dc 0", 0.95,
+                               1e-6, "run.txt", "xlpf.c1t", {"icp": 20e-6, "r1": 45.5e3,
+                               "c1": 102e-12, "c2": 7.9e-12})
+    whole = decks.transistor_deck("h.sp", "n.sp", VDD, 6, 0.95, "xtop.xlpf.c1t", 0.5, "dc 0",
+                                  100e-9, "run.txt")
+    assert "trtol" not in settle and "trtol" not in whole

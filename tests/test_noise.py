@@ -1,0 +1,410 @@
+import json
+import math
+
+import numpy as np
+import pytest
+from scipy import optimize, signal
+
+from dacite_lo import noise, noise_plot
+from dacite_lo.waves import MeasureError
+
+F_REF = 32e6
+CARRIER = 403e6
+LOOP = {"kvco_hz_per_v": 13e6, "icp_a": 20e-6, "r1": 45.5e3, "c1": 102e-12, "c2": 6.3e-12,
+        "cvar": 1.6e-12, "rvar": 5e3, "n_div": 12.6140625, "f_ref": F_REF}
+
+PARAMS = """corner tt
+vdd 1.8
+f_ref 32e6
+vlo 0.540
+vmid 0.846   # centre
+vhi 1.152
+vco_v 3 0.45 0.846 1.25
+vco_f 0 4.00e8 4.05e8 4.10e8
+vco_f 1 3.96e8 4.01e8 4.06e8
+cvar 1.6e-12
+rvar 5e3
+icp_up 16 20.1e-6
+icp_dn 16 19.9e-6
+icp_up 15 18.8e-6
+icp_dn 15 18.7e-6
+r1 45.5e3
+c1 102e-12
+c2 6.3e-12
+pfd_reset 4e-10
+"""
+
+
+# MODULATOR AFTER THE LOOP
+def ntf_with_gain(out_of_band):
+    """Third-order NTF (1 - z^-1)^3 / A(z) with maximally flat poles and the given gain at z = -1."""
+    def gain(cutoff):
+        _, denominator = signal.butter(3, cutoff, "highpass")
+        return 8 / abs(np.polyval(denominator, -1)) - out_of_band
+    cutoff = optimize.brentq(gain, 1e-3, 0.9)
+    _, denominator = signal.butter(3, cutoff, "highpass")
+    return np.array([1.0, -3.0, 3.0, -1.0]), denominator / denominator[0]
+
+
+def shaped_excess(numerator, denominator, count=1 << 17):
+    error = np.random.default_rng(7).uniform(-0.5, 0.5, count)
+    return signal.lfilter(numerator, denominator, error)
+
+
+def modulator_at(excess, offset):
+    transfer = noise.loop_transfer(LOOP, [offset])
+    return noise.modulator_phase_noise(excess, F_REF, np.array([offset]), transfer)[0]
+
+
+def test_out_of_band_gain_of_two_costs_fifteen_db_at_one_megahertz():
+    pure = modulator_at(shaped_excess([1, -3, 3, -1], [1]), 1e6)
+    numerator, denominator = ntf_with_gain(2.0)
+    assert abs(abs(np.polyval(numerator, -1) / np.polyval(denominator, -1)) - 2) < 1e-6
+    wide = modulator_at(shaped_excess(numerator, denominator), 1e6)
+    difference = 10 * math.log10(wide / pure)
+    assert 13 < difference < 17
+
+
+def test_modulator_noise_matches_the_closed_form():
+    offsets = np.array([1e4, 5e4, 2e5, 1e6, 3e6])
+    transfer = noise.loop_transfer(LOOP, offsets)
+    measured = noise.modulator_phase_noise(shaped_excess([1, -3, 3, -1], [1]), F_REF, offsets,
+                                           transfer)
+    # (2 pi)^2 / (12 f_ref) |2 sin(pi f / f_ref)|^4 |H|^2 for uniform error of one step
+    expected = ((2 * np.pi) ** 2 / (12 * F_REF) * (2 * np.sin(np.pi * offsets / F_REF)) ** 4
+                * np.abs(transfer["closed"]) ** 2)
+    assert np.all(np.abs(10 * np.log10(measured / expected)) < 1.0)
+
+
+def test_modulator_rejects_a_short_sequence():
+    transfer = noise.loop_transfer(LOOP, [1e6])
+    with pytest.raises(MeasureError):
+        noise.modulator_phase_noise(np.zeros(100), F_REF, np.array([1e6]), transfer)
+
+
+# JITTER
+def test_flat_floor_gives_known_jitter():
+    offsets = np.logspace(3, 7, 161)
+    jitter = noise.integrated_jitter(offsets, np.full_like(offsets, 1e-10), CARRIER)
+    # 2 x 1e-10 x (1e7 - 1e4) rad^2 at 403 MHz
+    assert jitter * 1e12 == pytest.approx(17.65, abs=0.05)
+
+
+def test_jitter_needs_the_whole_band():
+    offsets = np.logspace(5, 7, 81)
+    with pytest.raises(MeasureError):
+        noise.integrated_jitter(offsets, np.full_like(offsets, 1e-10), CARRIER)
+
+
+def test_jitter_rejects_a_garbled_spectrum():
+    offsets = np.logspace(3, 7, 161)
+    level = np.full_like(offsets, 1e-10)
+    level[40] = np.nan
+    with pytest.raises(MeasureError):
+        noise.integrated_jitter(offsets, level, CARRIER)
+    with pytest.raises(MeasureError):
+        noise.integrated_jitter(offsets[::-1], np.full_like(offsets, 1e-10), CARRIER)
+
+
+def test_spot_reads_one_megahertz():
+    offsets = np.logspace(3, 7, 161)
+    level = 1e-6 / offsets ** 2
+    assert 10 * math.log10(noise.spot(offsets, level)) == pytest.approx(-180.0, abs=0.01)
+
+
+# ISF COMBINATION
+PHASES = 2 * np.pi * np.arange(32) / 32
+MADE_UP_ISF = 0.6 * np.cos(PHASES) + 0.3 * np.sin(2 * PHASES) + 0.1   # rms^2 = 0.18 + 0.045 + 0.01
+
+
+def test_white_noise_goes_with_the_isf_rms():
+    offsets = np.array([1e5, 1e6])
+    white = np.full(32, 1e-22)
+    result = noise.combine_isf(offsets, MADE_UP_ISF, 1e-12, white, np.zeros((0, 32, 2)))
+    expected = 0.235 * 1e-22 / (2 * 1e-24 * (2 * np.pi * offsets) ** 2)
+    assert result == pytest.approx(expected, rel=1e-9)
+
+
+def test_flicker_goes_with_the_isf_dc_term():
+    offsets = np.array([1e5, 1e6])
+    flicker = np.broadcast_to(1e-18 / offsets, (1, 32, 2))
+    result = noise.combine_isf(offsets, MADE_UP_ISF, 1e-12, np.zeros(32), flicker)
+    expected = 0.01 * 1e-18 / offsets / (2 * 1e-24 * (2 * np.pi * offsets) ** 2)
+    assert result == pytest.approx(expected, rel=1e-9)
+
+
+def test_isf_combination_rejects_bad_shapes():
+    with pytest.raises(MeasureError):
+        noise.combine_isf([1e6], MADE_UP_ISF, 1e-12, np.ones(31), np.zeros((0, 32, 1)))
+    with pytest.raises(MeasureError):
+        noise.combine_isf([1e6], MADE_UP_ISF, 1e-12, -np.ones(32), np.zeros((0, 32, 1)))
+
+
+def test_kicks_give_the_phase_shift_and_its_sign():
+    period = 2.5e-9
+    time = np.arange(0, 200 * period, period / 100)
+    kicks = np.array([40.3, 80.55, 120.8]) * period
+    shifts = np.array([0.01, -0.004, 0.002])                 # rad, an advance is positive
+    phase = 2 * np.pi * time / period
+    for when, shift in zip(kicks, shifts):
+        phase = phase + shift * (time > when)
+    found_phases, found_shifts, found_period = noise.isf_from_kicks(time, np.sin(phase), kicks, 1e-13)
+    assert found_shifts * 1e-13 == pytest.approx(shifts, abs=2e-5)
+    assert found_phases / (2 * np.pi) == pytest.approx([0.3, 0.55, 0.8], abs=0.01)
+    assert found_period == pytest.approx(period, rel=1e-3)
+
+
+def test_kicks_are_read_through_a_drifting_frequency():
+    period = 2.5e-9
+    time = np.arange(0, 120 * period, period / 100)
+    kicks = (20.25 + 8.125 * np.arange(10)) * period
+    shifts = 0.004 * np.cos(2 * np.pi * np.arange(10) / 10)
+    # frequency settling by 100 ppm over the run, about 0.1 rad of phase
+    phase = 2 * np.pi * time / period + 1.6e-4 * np.pi * (time / time[-1]) ** 2 * 120
+    for when, shift in zip(kicks, shifts):
+        phase = phase + shift * (time > when)
+    _, found, _ = noise.isf_from_kicks(time, np.sin(phase), kicks, 1e-13)
+    assert found * 1e-13 == pytest.approx(shifts, abs=1e-4)
+
+
+def test_kicks_too_close_to_read_fail():
+    period = 2.5e-9
+    time = np.arange(0, 60 * period, period / 100)
+    with pytest.raises(MeasureError):
+        noise.isf_from_kicks(time, np.sin(2 * np.pi * time / period), np.array([20.3, 23.3]) * period,
+                             1e-13)
+
+
+def test_fourier_fit_returns_the_made_up_isf():
+    fitted = noise.fourier_fit(PHASES, MADE_UP_ISF, 3, PHASES[::2])
+    assert fitted == pytest.approx(MADE_UP_ISF[::2], abs=1e-9)
+
+
+# SPUR SEARCH
+def tone(level_dbc, frequency, count=1 << 15):
+    beta = 2 * 10 ** (level_dbc / 20)
+    return beta * np.sin(2 * np.pi * frequency * np.arange(count) / F_REF + 0.3)
+
+
+def test_spur_search_finds_a_tone_at_its_level_and_offset():
+    level, offset = noise.spur_search(tone(-50.0, 1.2345e6), F_REF)
+    assert level == pytest.approx(-50.0, abs=0.1)
+    assert offset == pytest.approx(1.2345e6, abs=2e3)
+
+
+@pytest.mark.parametrize("first, second", [(-55.0, -62.0), (-62.0, -55.0)])
+def test_spur_search_keeps_the_larger_tone_in_both_orders(first, second):
+    phase = tone(first, 150e3) + tone(second, 3.1e6)
+    level, offset = noise.spur_search(phase, F_REF)
+    assert level == pytest.approx(max(first, second), abs=0.1)
+    assert offset == pytest.approx(150e3 if first > second else 3.1e6, abs=2e3)
+
+
+def test_spur_search_rejects_a_garbled_sequence():
+    phase = tone(-50.0, 1e6)
+    phase[10] = np.inf
+    with pytest.raises(MeasureError):
+        noise.spur_search(phase, F_REF)
+    with pytest.raises(MeasureError):
+        noise.spur_search(phase[:100], F_REF)
+
+
+def test_pump_mismatch_raises_the_fractional_spur():
+    frac = 0.6140625
+    excess = shaped_excess([1, -3, 3, -1], [1], noise.SPUR_WARMUP + noise.SPUR_CYCLES)
+    ratios = 12 + frac + excess
+    loop = dict(LOOP, n_div=12 + frac)
+    matched = noise.spur_search(noise.spur_run(ratios, frac, loop, 20e-6, 20e-6, 4e-10), F_REF)
+    mismatched = noise.spur_search(noise.spur_run(ratios, frac, loop, 22e-6, 18e-6, 4e-10), F_REF)
+    assert mismatched[0] > matched[0] + 6
+
+
+# LOOP
+def test_loop_error_and_closed_loop_add_to_one():
+    transfer = noise.loop_transfer(LOOP, np.logspace(3, 7, 9))
+    assert np.allclose(transfer["error"] + transfer["closed"], 1)
+    assert abs(transfer["closed"][0]) == pytest.approx(1, abs=0.02)
+    assert abs(transfer["error"][-1]) == pytest.approx(1, abs=0.02)
+
+
+def test_vctrl_current_noise_reaches_the_phase_through_the_gain():
+    transfer = {"impedance": np.array([1e3]), "error": np.array([1.0])}
+    # 1e-24 A^2/Hz into 1 kOhm is 1e-18 V^2/Hz, 10 MHz/V makes 1e-4 Hz^2/Hz, at 1 MHz 1e-16 rad^2/Hz
+    level = noise.current_to_phase(np.array([1e6]), 1e-24, transfer, 10e6)
+    assert level[0] == pytest.approx(5e-17, rel=1e-9)
+
+
+def test_spur_run_with_a_reversed_gain_fails():
+    frac = 0.6140625
+    excess = shaped_excess([1, -3, 3, -1], [1], noise.SPUR_WARMUP + noise.SPUR_CYCLES)
+    loop = dict(LOOP, n_div=12 + frac, kvco_hz_per_v=-LOOP["kvco_hz_per_v"])
+    with pytest.raises(MeasureError):
+        noise.spur_run(12 + frac + excess, frac, loop, 20e-6, 20e-6, 4e-10)
+
+
+# PARAMETER FILE
+def test_parameter_file_is_read(tmp_path):
+    path = tmp_path / "noise_params.txt"
+    path.write_text(PARAMS)
+    params = noise.read_params(path)
+    assert params["vmid"] == 0.846
+    assert params["icp_up"][16] == 20.1e-6 and params["icp_dn"][16] == 19.9e-6
+    assert noise.pump_code(params, 18.8e-6) == 15
+    assert noise.lock_point(params, 4.025e8) == (1, pytest.approx(0.9672, abs=1e-3))
+    assert noise.lock_point(params, 4.07e8)[0] == 0
+
+
+@pytest.mark.parametrize("change", [
+    ("vmid 0.846   # centre\n", ""),
+    ("vmid 0.846", "vmid 0.8x6"),
+    ("vco_f 1 3.96e8 4.01e8 4.06e8\n", "vco_f 1 3.96e8 4.01e8\n"),
+    ("vco_v 3 0.45 0.846 1.25", "vco_v 3 0.45 1.25 0.846"),
+    ("icp_dn 16 19.9e-6", "icp_dn 16"),
+])
+def test_garbled_parameter_file_fails(tmp_path, change):
+    path = tmp_path / "noise_params.txt"
+    path.write_text(PARAMS.replace(*change))
+    with pytest.raises(MeasureError):
+        noise.read_params(path)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        noise.read_params(tmp_path / "absent.txt")
+
+
+def test_out_of_range_frequency_finds_no_band(tmp_path):
+    path = tmp_path / "noise_params.txt"
+    path.write_text(PARAMS)
+    with pytest.raises(MeasureError):
+        noise.lock_point(noise.read_params(path), 4.2e8)
+
+
+def test_budget_refuses_an_incomplete_loop(tmp_path):
+    with pytest.raises(MeasureError):
+        noise.budget(tmp_path, tmp_path / "h", tmp_path / "n", 1.8, dict(LOOP))
+
+
+# NGSPICE OUTPUT
+RAW = """Title: made-up noise run
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 6
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tonoise.m.xcp.xa.msky130_fd_pr__nfet_01v8\tvoltage^2-density
+\t2\tonoise.m.xcp.xa.msky130_fd_pr__nfet_01v8.1overf\tvoltage^2-density
+\t3\tonoise.m.xcp.xa.msky130_fd_pr__nfet_01v8.id\tvoltage^2-density
+\t4\tonoise_r.xlpf.xr1.x0.rbody\tvoltage^2-density
+\t5\tonoise_spectrum\tvoltage^2-density
+Values:
+ 0\t1e3
+\t3e-20
+\t2e-20
+\t1e-20
+\t4e-22
+\t3.04e-20
+ 1\t1e6
+\t1.1e-20
+\t1e-21
+\t1e-20
+\t4e-22
+\t1.14e-20
+"""
+
+
+def test_device_noise_groups_and_splits_flicker(tmp_path):
+    path = tmp_path / "noise_case.raw"
+    path.write_text(RAW)
+    devices = noise.device_noise(noise.read_raw(path), {"xcp": "pump", "xlpf": "r1"})
+    assert len(devices) == 2
+    pump = devices["onoise.m.xcp.xa.msky130_fd_pr__nfet_01v8"]
+    assert pump["group"] == "pump"
+    assert pump["flicker"] == pytest.approx([2e-20, 1e-21])
+    assert devices["onoise_r.xlpf.xr1.x0.rbody"]["group"] == "r1"
+
+
+def test_device_noise_that_does_not_add_up_fails(tmp_path):
+    path = tmp_path / "noise_case.raw"
+    path.write_text(RAW.replace("3.04e-20", "6e-20"))
+    with pytest.raises(MeasureError):
+        noise.device_noise(noise.read_raw(path), {"xcp": "pump"})
+
+
+def test_truncated_raw_file_fails(tmp_path):
+    path = tmp_path / "noise_case.raw"
+    path.write_text(RAW[:-40])
+    with pytest.raises(MeasureError):
+        noise.read_raw(path)
+
+
+def test_loop_from_params_reads_the_gain_off_the_band(tmp_path):
+    path = tmp_path / "noise_params.txt"
+    path.write_text(PARAMS)
+    loop = noise.loop_from_params(noise.read_params(path), 5, 16)
+    assert loop["n_div"] == pytest.approx(12.6140625)
+    assert loop["kvco_hz_per_v"] == pytest.approx(5e6 / 0.396, rel=1e-6)
+    assert loop["icp_a"] == pytest.approx(20e-6)
+    with pytest.raises(MeasureError):
+        noise.loop_from_params(noise.read_params(path), 5, 17)
+
+
+def test_coil_noise_is_its_parallel_loss():
+    omega_l = 2 * np.pi * 403e6 * 16e-9
+    parallel = omega_l ** 2 / 4.05
+    expected = 2 * 4 * 1.380649e-23 * 300.15 / parallel
+    assert noise.coil_current_noise(27.0, 403e6) == pytest.approx(expected, rel=0.01)
+
+
+def test_header_gives_temperature_and_supply(tmp_path):
+    header = tmp_path / "noise_header.spice"
+    header.write_text("* corner\n.option seed=1\n.temp 85\n.param vdd=1.71\n")
+    assert noise.header_temperature(header) == 85.0
+    assert noise.header_supply(header) == 1.71
+    header.write_text("* corner\n.param vdd=1.71\n")
+    with pytest.raises(MeasureError):
+        noise.header_temperature(header)
+
+
+# PLOT
+def budget_record(offsets):
+    level = list(-100 - 20 * np.log10(offsets / 1e4))
+    return {"offsets_hz": list(offsets), "total_dbc_hz": level,
+            "sources_dbc_hz": {name: level for name in noise_plot.SOURCES},
+            "pn_1mhz_dbc_hz": -140.0, "jitter_ps": 1.0, "corner": "slow", "channel": 5,
+            "params_path": "params.txt", "reference_floor_dbc_hz": -150.0}
+
+
+def test_plot_is_written(tmp_path):
+    (tmp_path / "noise_budget.json").write_text(json.dumps(budget_record(np.logspace(3.5, 7, 141))))
+    noise_plot.plot(tmp_path, tmp_path / "phase_noise.png")
+    assert (tmp_path / "phase_noise.png").stat().st_size > 10000
+
+
+def test_missing_budget_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        noise_plot.read_budget(tmp_path)
+
+
+def test_budget_without_a_source_fails(tmp_path):
+    record = budget_record(np.logspace(3.5, 7, 141))
+    del record["sources_dbc_hz"]["pump"]
+    (tmp_path / "noise_budget.json").write_text(json.dumps(record))
+    with pytest.raises(MeasureError):
+        noise_plot.read_budget(tmp_path)
+
+
+def test_budget_without_its_jitter_fails(tmp_path):
+    record = budget_record(np.logspace(3.5, 7, 141))
+    del record["jitter_ps"]
+    (tmp_path / "noise_budget.json").write_text(json.dumps(record))
+    with pytest.raises(MeasureError):
+        noise_plot.read_budget(tmp_path)
+
+
+def test_garbled_budget_fails(tmp_path):
+    (tmp_path / "noise_budget.json").write_text('{"offsets_hz": [1, 2')
+    with pytest.raises(MeasureError):
+        noise_plot.read_budget(tmp_path)
