@@ -2,11 +2,14 @@ import sys
 from pathlib import Path
 
 
-# A run folder holds the command line that signoff wrote for it. Its wall time runs from its
+# A run folder holds the command line that signoff wrote for it, run.log.cmd for a deck and
+# command.log.cmd for a command. Its wall time runs from its
 # oldest file to its newest, so it leaves out the time that the run waited for a core.
 def run_times(root):
     rows = []
-    for command in sorted(Path(root).glob("**/spec/*/*/run.log.cmd")):
+    for command in sorted(Path(root).glob("**/spec/*/*/*.log.cmd")):
+        if command.name not in ("run.log.cmd", "command.log.cmd"):
+            continue
         folder = command.parent
         stamps = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
         rows.append((folder.parent.name, folder.name, max(stamps) - min(stamps)))

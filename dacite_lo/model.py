@@ -392,15 +392,9 @@ def run_plain(deck, folder):
     init = Path(folder) / "init"
     init.mkdir(parents=True, exist_ok=True)
     (init / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
-    saved = os.environ.get("SPICE_USERINIT_DIR")
-    os.environ["SPICE_USERINIT_DIR"] = str(init.resolve())
-    try:
-        return run_ngspice(deck, folder)
-    finally:
-        if saved is None:
-            del os.environ["SPICE_USERINIT_DIR"]
-        else:
-            os.environ["SPICE_USERINIT_DIR"] = saved
+    # The init folder goes to this run alone, because other runs of the same process may be
+    # running beside it.
+    return run_ngspice(deck, folder, extra_env={"SPICE_USERINIT_DIR": str(init.resolve())})
 
 
 def measure_blocks(header, netlist, vdd, folder):

@@ -68,13 +68,13 @@ def emit(name, value, digits=6):
 
 
 # NGSPICE
-def run_ngspice(deck, folder, log_name=None, timeout_s=3600):
+def run_ngspice(deck, folder, log_name=None, timeout_s=3600, extra_env=None):
     """Run one batch ngspice job in its own folder; a failed run is an error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = Path(deck)
     log = folder / (log_name or deck.with_suffix(".log").name)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
+    env = dict(os.environ, OMP_NUM_THREADS="1", **(extra_env or {}))
     with log.open("w") as handle:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, timeout=timeout_s, env=env)
