@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it, working from the
 specification and the plan alone. Each finding below was shown with a concrete failing case, and the
 plan was changed before circuits were drawn. A second reading of the plan later added four cases
-(R1 to R4). The last column names the test or run that covers each finding, or says plainly why
+(R1 to R4), and a review of the first loop added rows 13 to 23 below. The last column names the test or run that covers each finding, or says plainly why
 nothing covers it yet. Items that are not covered stand in ``signoff/pending``. The figures in the
 failing cases are the reviewers' arithmetic on the plan, not results of this design.
 
@@ -23,7 +23,9 @@ failing cases are the reviewers' arithmetic on the plan, not results of this des
      - Serious
      - Bandwidth is the closed-loop -3 dB frequency. Unity gain 128 kHz, zero 34 kHz, pole
        479 kHz, Icp 20 uA, R1 45.5 kOhm, C1 102 pF, C2 7.9 pF.
-     - Not covered yet. The loop model and its bandwidth measurement are not built.
+     - Model bench, bandwidth_low, bandwidth_high and phase_margin at every corner.
+       tests/test_loopmodel.py: a loop with 200 kHz of unity gain and 60 degrees of margin must
+       give 312 kHz.
    * - 2
      - A modulator NTF with an out-of-band gain of 2 gives -100 to -103 dBc/Hz at 1 MHz and 9 to
        13 ps of jitter.
@@ -31,7 +33,8 @@ failing cases are the reviewers' arithmetic on the plan, not results of this des
      - NTF = (1 - z^-1)^3 from a feedforward loop with delaying integrators and coefficients
        3, 3, 1.
      - The lo_dsm bench checks y - x = (1 - z^-1)^3 e exactly on every cycle and the shaped
-       spectrum within 1.5 dB. The noise budget is not built yet.
+       spectrum within 1.5 dB. The noise budget takes the bit-true sequence, and
+       tests/test_noise.py tells the two NTFs apart by their 15 dB. phase_noise at slow.
    * - 3
      - A typical range of 382 to 428 MHz starts at 402.6 MHz at fast, because the MIM density
        moves -11 % and +12 %.
@@ -43,14 +46,15 @@ failing cases are the reviewers' arithmetic on the plan, not results of this des
        1.30 V with the gain at 0.56 of its trimmed value.
      - Serious
      - Count the neighbour band across the target and keep the nearer one.
-     - Not covered yet. lo_band_search is not built.
+     - Logic bench cases with the target 3 MHz above and below a band's vmid frequency, and
+       tests/logic_unit/lo_band_search_tb.sv.
    * - 5
      - vctrl does not settle within the 1 us waits, so the trim reads 4 to 12 % low.
      - Serious
      - C1 parked by its own gate during TRIM and precharged to vmid, ladder at 100 uA or more
        while calibrating.
-     - The lpf gates are built, and the ladder draws 113 uA with cal high (pfdcp designer's run at
-       tt). The timing bench through BIAS, SEARCH, TRIM and CLOSE is not built yet.
+     - lpf_timing bench at every corner (forcing_error, at most 3 mV), and the c1_hold_inverted
+       fault that it must catch.
    * - 6
      - No bench started the oscillator from rest, so a core with a loop gain of 0.95 passed.
      - Serious
@@ -60,12 +64,13 @@ failing cases are the reviewers' arithmetic on the plan, not results of this des
      - The lock detector passes a loop railed 150 kHz short of channel 9.
      - Serious
      - vwin comparators on vctrl, lock needs vwin quiet, one band step on a flag.
-     - vwin is built. lo_lock_detect and its bench cases are not built yet.
+     - Logic bench case with channel 9 clipped 150 kHz short (one band step, lock within 200 us),
+       and the edge-count checks of tests/logic_unit/lo_ctrl_tb.sv.
    * - 8
      - SEARCH and TRIM counted while the modulator dithered, 4.5 % low.
      - Minor
      - lo_dsm held at P = 6, S = 0 while counting.
-     - lo_dsm has the hold input. The logic bench case is not built yet.
+     - Logic bench case with dither left on during the search.
    * - 9
      - Nothing timed the modulator's update against the counter's reload.
      - Minor
@@ -76,12 +81,13 @@ failing cases are the reviewers' arithmetic on the plan, not results of this des
      - The trim clamped at code 31 before it flagged a failure.
      - Minor
      - A clamped code sets cal_fail.
-     - Not covered yet. lo_gain_trim is not built.
+     - Logic bench case with an oscillator gain too low to trim (cal_fail, code 16, loop closed),
+       and tests/logic_unit/lo_gain_trim_tb.sv at count differences of 117, 40 and 16.
    * - 11
      - A pump code of 0 was accepted and stops the loop.
      - Minor
      - Code 0 is refused like channels 10 to 15.
-     - Not covered yet. lo_regs is not built.
+     - Logic bench case of bad writes, and tests/logic_unit/lo_ctrl_tb.sv.
    * - 12
      - The power table summed to 3.02 mW, not 2.9, and the two 200 fF loads alone take 0.52 mW.
      - Minor
@@ -94,8 +100,8 @@ failing cases are the reviewers' arithmetic on the plan, not results of this des
      - lo_sequencer ignores vwin for about 10 us after CLOSE and after each band step, and acts
        only on a flag that persists. Cold start is run from several initial phases and the worst
        is reported.
-     - Not covered yet. lo_sequencer and the model are not built. The rule stands with them in
-       the pending list.
+     - Logic bench cases that step the reference phase at CLOSE from -12 to +15 ns, the model
+       bench's cold start over eight phases, and the logic_holdoff fault.
    * - R2
      - The varactor hangs several pF on vctrl beside C2, which no run that judges margin or
        settling includes.
@@ -104,8 +110,8 @@ failing cases are the reviewers' arithmetic on the plan, not results of this des
        carries both, and the load counts as part of C2.
      - vco bench (cvar_pf, rvar_kohm, tau_var_ns). The loop bench measures the load again at the
        lock point and the settling run's oscillator carries it. C2 is drawn at 6.3 pF, so the total
-       stays near 7.9 pF with the 1.4 to 2.2 pF that the varactor adds. The loop model is not built
-       yet.
+       stays near 7.9 pF with the 1.4 to 2.2 pF that the varactor adds. The model bench measures
+       the load at each corner and the real-number loop carries it.
    * - R3
      - No timing was agreed between p and s and the counter's reload, so a reload during a change
        of P can load 0 or 15.
@@ -123,3 +129,106 @@ failing cases are the reviewers' arithmetic on the plan, not results of this des
      - divider_speed, a row of the project's own: the divider bench at 434 and 460 MHz at every
        corner, each at -20 and 85 C, so slow transistors at 1.71 V are run at both temperature
        extremes. The divbuf at 460 MHz at slow was run once outside CI and is not a bench yet.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read as at a design review, and short single-corner runs checked
+each suspicion. The rows below are numbered as that review numbered them. The figures in the
+failing cases come from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - With the modulator frozen at N = 12 and the oscillator at 403.65 MHz the divider slips a
+       whole reference cycle in ten cycles, and the ten-cycle rows still pass.
+     - Serious
+     - Every counted ratio is compared with the bit-true ``lo_dsm`` sequence from Verilator, the
+       phase error is bounded by the modulator's own excursion plus the offset, the early run's
+       vctrl must fall and the late run's rise, and the distinct ratios are printed.
+     - Loop bench at every corner (count_errors, phase_error_ns against phase_bound_ns,
+       vctrl_early_mv, vctrl_late_mv, distinct_ratios). tests/test_lockcheck.py holds a case with N
+       frozen at 12 and a drifting phase that must fail.
+   * - 14
+     - An ideal 50 uA source and an ideal vvar source stood in for the bias cell in the
+       oscillator bench and fit. With the bias cell the tail carries 678 uA at slow and start-up
+       from 1 mV is still growing after 250 ns.
+     - Serious
+     - The bias cell drives vtail and vvar in one fixture (tb/vco_fixture.sp) that the bench and
+       the fits include. The tail sink has 12 units (0.81 mA at slow), and the varactor's offset
+       ladder carries 100 uA so that vvar holds against the tank's common-mode step.
+     - vco bench at every corner: start-up from 1 mV must settle within its 400 ns run (107 ns at
+       slow, 297 mV at the lowest-Q band).
+   * - 15
+     - Two identical settling runs print 0.5 us, so a missing step passes.
+     - Serious
+     - A run is refused when its reference edges do not move by the step within 1 %, when the
+       normalised response at the first stepped edge is outside 0.9 to 1.1, or when the
+       unstepped run's phase error is unbounded.
+     - tests/test_loop.py: a pair without a step and a doubled step must fail.
+   * - 16
+     - settle_us, correction_mv, count_errors, power and the fits come from code that no test
+       reaches.
+     - Serious
+     - Known-answer tests of the loop scripts.
+     - tests/test_loop.py, tests/test_loopdecks.py, tests/test_lockcheck.py.
+   * - 17
+     - The pump current is not proportional to its code (1.07 uA at code 1 and 35.7 uA at code 31
+       at tt), while the trim assumes it is.
+     - Serious
+     - Not fixed. Per-bit steering met 3 % but moved the static phase error, and switched
+       cascode gates did not converge at fast (doc/failures.rst). The pump is unchanged.
+     - pump_proportion in signoff/pending.
+   * - 18
+     - Tuning and overlap were read at 0.45 and 1.25 V, outside the window that vwin lets the loop
+       use.
+     - Minor
+     - The vco bench measures the window's trip points with a DC sweep of vwin and reads every
+       band at them.
+     - vco bench, tuning_low, tuning_high and band_overlap at every corner.
+   * - 19
+     - The settling run's divider delay leaves out divbuf, and two fit fixtures are hand copies of
+       the benches.
+     - Minor
+     - The divider delay runs from the oscillator crossing through divbuf, prescaler and counter
+       (1.99 ns at tt, 0.53 ns before). tb/vco_fixture.sp and tb/divider_fixture.sp are the only
+       fixtures, and the benches and the fits include them.
+     - Loop bench (divider_delay_ns), tests/test_loopdecks.py.
+   * - 20
+     - The divider bench's clock is stronger than divbuf, and the pfdcp bench's feedback pulse is
+       15.6 ns wide against about 5 ns from the counter.
+     - Minor
+     - The divider bench drives divbuf itself from a differential sine of 0.5 V peak through
+       202 Ohm a side. The pfdcp bench's feedback pulse is not repaired yet.
+     - Divider bench at every corner. pfdcp_drive in signoff/pending.
+   * - 21
+     - The README's block diagram disagrees with the top level, a Verilog-A run is labelled
+       schematic, the top level's pins are listed nowhere, and two quoted figures come from runs
+       that no target repeats.
+     - Minor
+     - The diagram is drawn from spice/top.sp, each plot names its run, doc/design.rst lists the
+       pins, and the two figures are dropped.
+     - Reading of the README and the plots.
+   * - 22
+     - CI passed only on an idle machine: the loop bench at tt ran past its 30-minute time-out on
+       a loaded 8-core machine.
+     - Serious
+     - The settling run starts in lock with the PFD idle, steps after 32 cycles, stops after a
+       span set by the linear loop with margin, and takes its oscillator edges from a d_osc. The
+       loop bench needs about 30 CPU-minutes a corner (52 before), short of the 12 aimed at, so
+       loop_bench_time stands in signoff/pending. Its time-out is 45 minutes.
+     - .ci/run prints the CPU minutes of the whole run and the wall time of every bench run.
+   * - 23
+     - The whole-transistor runs did not start in lock. The PFD powers up with DN asserted and
+       both runs lose about 72 mV of vctrl before the first reference edge.
+     - Serious
+     - The PFD starts idle through initial conditions on its internal nodes, so vctrl holds until
+       the first divider edge.
+     - Loop bench, vctrl_early_mv and vctrl_late_mv from the start value.

@@ -188,3 +188,111 @@ The modulator spectrum leaked
 
 The coil shorted the held tank nodes in .noise
    The coil is left out of the .noise run and its loss is added from its model.
+
+Oscillator with the bias cell
+-----------------------------
+
+The tail starved at slow
+   With the bias cell in place of the bench's ideal 50 uA, the ten-unit tail sink gave 0.69 mA at
+   slow and the lowest-Q band settled at only 213 mV. The V/R reference runs 17 % low at slow. The
+   sink now has 12 units, so the tail carries 0.81, 0.98 and 1.20 mA at slow, tt and fast.
+
+vvar could not hold against the tank's common-mode step
+   After the kick vvar dipped 47 mV and the frequency was still 0.45 MHz from its steady value at
+   150 ns (slow, band 0), drifting for over 400 ns. vvar is a tap of a 360 kOhm ladder and cannot
+   take the charge that the common-mode step pushes through the coupling capacitors. Adding 10 pF
+   to each tap only slowed the recovery. The varactor's offset ladder now carries 100 uA, which
+   brings the error at 150 ns to 0.13 MHz and costs about 0.135 mW at tt. This is the likely cause
+   of most of the 0.75 MHz lock-point offset that the first loop showed.
+
+The oscillator gain read 3 % low
+   The vctrl step at 200 ns came while the kick's drift still ran, so kvco read 12.97 against
+   13.39 MHz/V at slow. The step now comes at 250 ns.
+
+Oscillator readings for the model settle slowly
+   After the kick the varactor's bias network settles with a time constant of about 80 ns, so a
+   reading at 150 ns is about 250 kHz off. The model bench reads its first plateau at 300 ns and
+   its vctrl steps after 220 ns each. The loop bench's fits keep their 150 ns runs, which carry
+   this error.
+
+Pump code proportion
+--------------------
+
+The pump current was not proportional to its code
+   Code 31 read about 8 % low at tt, because one steering pair and one cascode a side carried the
+   whole coded current. Their drops grow with the code, so the units' drain nodes moved (su from
+   1.22 to 1.59 V and sd from 0.36 to 0.16 V between codes 1 and 31). Two attempts were made and
+   neither is in the design. The pump is unchanged, and the row stands as pump_proportion in
+   ``signoff/pending``.
+
+   - Attempt 1, a steering pair and cascodes for each code bit at the reference replica's
+     density. Codes 4 to 31 came within 1.4 % at every corner without mismatch. The static phase
+     error at slow rose from 61 to 142 ps, because an off bit's source nodes float while its
+     switches still toggle, so it spills charge into vctrl every cycle. With 8 mismatch samples at
+     slow it reached 240 ps, against 200.
+   - Attempt 2, the same with each bit's cascode gates switched to the rail while the bit is off.
+     The static phase error at slow came back to 64 ps and the code error to 0.56 %. At fast the
+     pfdcp bench's operating point did not converge, and no mismatch sample was run.
+
+Filter timing bench
+-------------------
+
+The taps were still moving before TRIM
+   The first version measured the forcing error against the taps' levels before TRIM, which read a
+   false 1.5 mV at slow. The error is now taken against each tap's settled level over the last
+   microsecond of its own force.
+
+Model bench
+-----------
+
+Bias and pump operating points took 0.6 s each
+   Each operating point of the bias cell and pump went through gmin stepping. The pump codes are
+   stepped in one transient instead of one operating point a code.
+
+DC sweeps reran gmin stepping at every point
+   With ``ngbehavior=hsa`` one sweep of vctrl took 83 s against 4 s. The blocks deck runs with a
+   plain init file, and its operating points agree with the other mode to six digits at tt.
+
+Trap integration rang in the pump current
+   At 10 ns steps the measured pump current rang and the PFD deck stopped on a step too small. The
+   blocks deck uses gear integration, and the PFD deck has 1 TOhm shunts on its dynamic nodes.
+
+Loop bench
+----------
+
+The settling run cost 16.5 CPU-minutes
+   The adc_bridge sampled a 403 MHz sine, which held the time step near 0.1 ns for 28 us. The
+   oscillator edges now come from a d_osc driven by the Verilog-A model's frequency, the run starts
+   in lock and steps after 1 us, and its span comes from the linear loop. A run now takes about
+   5 CPU-minutes.
+
+A looser time-step tolerance broke the PFD
+   With ``xtrtol=7`` the PFD's dynamic node was left at 0.85 V after a reset in a tt settling run,
+   DN stayed on for a whole reference cycle and the run never settled. The tolerance stays at its
+   default, and a test keeps it there.
+
+The ten-cycle phase bound was too tight at tt
+   The measured phase tracked the modulator's prediction within 0.1 ns, but the transistor
+   oscillator starts about 1 MHz from the channel, which took the early run 60 ps past a bound of
+   the offset plus the modulator's excursion. The bound now adds the drift that the measured start
+   frequency implies, and the bench prints start_offset_khz.
+
+Too few oscillator edges before the first divider edge at fast
+   The first divider edge came at 15.4 ns, three oscillator edges after the start. The start
+   frequency is now taken over every edge before that divider edge but the first.
+
+The divider bench's clock timing included divbuf's start-up
+   Timing the clock over the whole run read 459.9 MHz at a 460 MHz drive and failed the row. The
+   clock is now timed over the checked periods only.
+
+The settling run lost its Verilog-A model on a clean machine
+   The first whole CI run of the model comparison failed every loop row with "Unknown model type
+   lo_vco". The loop bench runs the model's block fits beside the settling run, and the fits
+   pointed the process's environment at a plain ngspice init folder while they ran, so the
+   settling run started without the init file that loads the compiled oscillator. The plain init
+   folder is now passed to the fits' own ngspice runs only.
+
+The forcing error read as a missing unit prefix
+   The filter timing bench prints microvolts of error in mV when the filter is right, which signoff
+   took for a figure without its prefix, and the C1 hold fault then could not show a change. The
+   bench's row figure is declared as printed.
