@@ -26,7 +26,7 @@ def tuning(folder, vdd, out, corner):
     axes.axhspan(402.15, 404.85, color="0.85", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title(f"Tuning curves, 16 bands (vco bench, transistors, {corner})", fontsize=9)
+    axes.set_title(f"Tuning curves, 16 bands (vco bench, schematic, {corner})", fontsize=9)
     axes.legend(title="band", fontsize=7, title_fontsize=7)
     axes.grid(alpha=0.3)
     figure.tight_layout()

@@ -5,110 +5,141 @@ an implantable device. It makes the ten 300 kHz channels from 402.15 to 404.85 M
 reference, from 1.8 V ±5 % between −20 and 85 °C. A third-order feedforward delta-sigma modulator
 with a 3-bit quantizer dithers a pulse-swallow divider between 9 and 16, so the average ratio is
 12.567 to 12.652. The oscillator is a complementary LC core with a 4-bit MIM bank and a pfet
-inversion-mode varactor, tuned over 372 to 435 MHz at the typical corner.
+inversion-mode varactor, tuned over 372 to 435 MHz at the typical corner. At start-up the logic
+picks the band by a binary search, trims the pump current from the measured oscillator gain and
+closes the loop.
 
 ```
- ref ──►┌─────┐ up,dn ┌────┐      ┌─────┐ vctrl ┌───────────────────────┐ outp,outn ┌───────┐
-        │ pfd ├──────►│ cp ├─────►│ lpf ├──────►│ vco_core+bank+varactor├──────────►│ lobuf ├─► lo_p, lo_n
- fb ───►│     │       └─▲──┘      └─────┘   │   └───────────┬───────────┘  (coil    └───────┘  200 fF each
-        └─────┘      icp[4:0]               └─► vwin ─► vlow, vhigh        outside)
-           ▲                                            ▼ divbuf
-           │ div_out ┌──────────┐ p[3:0], s ┌────────┐  clk ┌───────────┐
-           └─────────┤ pcounter │◄──────────┤ lo_dsm │      │ prescaler │ 2/3 TSPC, mc retimed
-                     │          │◄──────────────────────────┤           │
-                     └──────────┘  pre_out  └────────┘      └───────────┘
- bias: iref, vtail, vvar, vlo, vmid, vhi
+ ref ─►┌─────┐ up,upb,dn,dnb ┌────┐ vctrl ┌─────┐ vctrl ┌─────────────────────┐ outp,outn ┌───────┐
+       │ pfd ├──────────────►│ cp ├──────►│ lpf ├──────►│ vco_core, vco_bank, ├─────┬────►│ lobuf ├─► lo_p, lo_n
+   ┌──►│     │               └────┘       └─────┘   │   │ vco_varactor        │     │     └───────┘  200 fF each
+   │   └─────┘                                      │   └─────────────────────┘     │  coil outside the block
+   │                                                └─► vwin ─► vlow, vhigh         │
+   │   ┌──────────┐ pre_out ┌───────────┐  clk  ┌────────┐                          │
+   └───┤ pcounter │◄────────┤ prescaler │◄──────┤ divbuf │◄─────────────────────────┘
+div_out│          ├── mc ──►│           │       └────────┘
+       └────▲─────┘         └───────────┘
+            └─ p[3:0], s from lo_dsm, clocked by div_out
+ bias (en, cal): iref to cp, vtail and vvar to the oscillator, vlo, vmid and vhi to lpf and vwin
 ```
+
+The analog top level is `lo_top` (spice/top.sp). The logic top level is `lo_ctrl` (rtl/lo_ctrl.sv),
+which contains `lo_dsm`. It takes `ref`, `pre_out`, `div_out`, `vlow` and `vhigh`, and drives `en`,
+`cal`, the band and pump codes, the filter's forces and gates, `vwin_en`, `p` and `s`. The pins,
+the registers and the start-up sequence are in doc/design.rst.
 
 ## Results
 
-Every figure below is from the transistor schematics with estimated wire loads (no layout is
-drawn yet), except settle_us, whose run has transistor PFD, pump and filter around a Verilog-A
-oscillator and a d_cosim divider fitted to the transistors at the same corner. The figures are
-from one whole `signoff run signoff/dacite_lo.toml` on a clean clone (SIGNOFF OPEN, 1819 s for
-`.ci/run` on 8 cores), whose benches `signoff sim` also runs one corner at a time. Static phase
-error is the worst of the 8 mismatch samples of each corner. The reference spur is the run without
-mismatch, whose worst sample was −113.1 dBc at fast.
+Every figure below comes from one `.ci/run` on a clean clone of commit 18a76b4 with an empty HOME
+(`signoff run signoff/dacite_lo.toml`, SIGNOFF OPEN, 46 minutes and 261 CPU-minutes on 8 cores). No layout is drawn yet, so every
+transistor figure is from the schematic with junction areas and estimated wire loads. The model
+rows come from the real-number loop and the noise budget, whose parameters the model bench
+measures on the schematic at the same corner. settle_us comes from the settling run, with
+transistor PFD, pump, filter and bias cell around a Verilog-A oscillator and a d_cosim divider
+fitted at the corner. Static phase error is the worst of 8 mismatch samples at each corner.
 
-| Row | Limit | tt | slow | fast | Bench |
+| Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| Lowest frequency (MHz) | at most 400 | 371.7 | 350.6 | 394.8 | vco |
-| Highest frequency (MHz) | at least 407 | 435.4 | 411.5 | 460.9 | vco |
-| Band overlap (% of a step) | at least 25 | 129.6 | 110.0 | 138.6 | vco |
-| Static phase error (ps) | at most 200 | 109.0 | 134.6 | 92.2 | pfdcp |
-| Reference spur (dBc) | at most −40 | −119.5 | −116.6 | −120.9 | pfdcp |
-| Divider periods miscounted | 0 | 0 | 0 | 0 | divider |
-| Divider clock, every count right (MHz) | at least 460 | 460 | 460 | 460 | divider, at −20 and 85 °C |
-| Divider periods miscounted, whole loop | 0 | 0 | 0 | 0 | loop, ten-cycle runs |
-| Divider periods checked | at least 10 | 12 | 12 | 12 | loop, ten-cycle runs |
-| Correction, late minus early (mV) | at least 1 | 43.8 | 34.1 | 86.8 | loop, ten-cycle runs |
-| Phase-step settling (us) | at most 20 | 9.76 | 10.67 | 8.51 | loop, settling run |
-| Power (mW) | at most 4 (tt) | 2.55 | 2.10 | 3.17 | loop, ten-cycle runs |
-| Power, stretch (mW) | at most 2.5 (tt) | 2.55 | | | loop, ten-cycle runs |
+| Lowest frequency in the vwin window (MHz) | at most 400 | 372.4 | 350.5 | 395.2 | vco bench, schematic |
+| Highest frequency in the vwin window (MHz) | at least 407 | 434.7 | 410.7 | 457.1 | vco bench, schematic |
+| Band overlap (% of a step) | at least 25 | 110.2 | 91.7 | 123.1 | vco bench, schematic |
+| Cold start to within 10 kHz, channel 4, worst of 8 phases (us) | at most 200 | 140.8 | 138.7 | 136.2 | model bench, model |
+| Closed-loop bandwidth after trim (kHz) | 140 to 260 | 229.6 | 216.3 | 235.6 | model bench, model |
+| Phase margin after trim (deg) | at least 50 | 59.9 | 59.4 | 57.2 | model bench, model |
+| Phase noise at 1 MHz, estimate (dBc/Hz) | at most −108 at slow | −119.7 | −119.3 | −118.3 | model bench, model |
+| Jitter 10 kHz to 10 MHz, estimate (ps rms) | at most 10 at tt | 3.14 | 4.77 | 3.82 | model bench, model |
+| Worst fractional spur, stretch (dBc) | at most −50 | −76.0 | −77.4 | −73.2 | model bench, model |
+| Reference spur (dBc) | at most −40 | −119.6 | −116.7 | −121.0 | pfdcp bench, schematic |
+| Static phase error, worst of 8 samples (ps) | at most 200 | 109.0 | 134.5 | 92.1 | pfdcp bench, schematic |
+| Forcing error over the trim windows (mV) | at most 3 | 0.0001 | 0.0004 | 0.0001 | lpf_timing bench, schematic |
+| Divider periods miscounted | 0 | 0 | 0 | 0 | divider bench, schematic, at −20, 27 or 85 °C |
+| Divider clock, every count right (MHz) | at least 460 | 460 | 460 | 460 | divider bench, schematic, at −20 and 85 °C |
+| Whole-loop periods miscounted against lo_dsm | 0 | 0 | 0 | 0 | loop bench, ten-cycle runs, schematic |
+| Periods checked | at least 10 | 11 | 11 | 11 | loop bench, ten-cycle runs, schematic |
+| Correction, late minus early (mV) | at least 1 | 65.9 | 51.6 | 93.2 | loop bench, ten-cycle runs, schematic |
+| Phase-step settling (us) | at most 20 | 9.64 | 10.98 | 8.55 | loop bench, settling run |
+| Model against the settling run (% of the step) | at most 20 | 3.0 | 3.8 | 5.9 | loop bench, model and settling run |
+| Power (mW) | at most 4 at tt | 3.00 | 2.45 | 3.75 | loop bench, ten-cycle runs, schematic |
+| Power, stretch (mW) | at most 2.5 at tt | 3.00 | | | loop bench, ten-cycle runs, schematic |
+| Logic bench failures, cases | 0, at least 6 | 0, 17 | | | logic bench, model |
+| Outputs unknown after reset | 0 | 0 | | | logic bench, Icarus |
 
-The divider bench tests 434 and 460 MHz only, so 460 is the highest frequency it can print. A
-sweep outside CI counted right to 1800 MHz at slow and −20 °C.
+The ten-cycle runs also show lock directly. Each run compares the count of every divider period
+with the bit-true `lo_dsm` sequence and holds the divider-minus-reference phase error within the
+modulator's own excursion plus the 2 ns offset and the start frequency's drift:
 
-The rows of the loop model (cold start, bandwidth, phase margin, phase noise, jitter, model
-agreement, fractional spur) and of the logic (bench, reset test, flow) are not built yet. They
-stand in `signoff/pending` with the parts that they wait for.
+| Corner | Distinct ratios | Phase error / bound (ns) | vctrl, early run / late run (mV) |
+|---|---|---|---|
+| tt | 5 | 6.62 / 7.60 | −55.6 / +10.4 |
+| slow | 5 | 6.62 / 7.48 | −43.0 / +8.6 |
+| fast | 5 | 6.61 / 7.12 | −78.2 / +15.1 |
 
-Other figures at tt, from the same runs:
+The flow rows (route violations, setup and hold slack) are not built yet and stand in
+`signoff/pending`, with the other open items.
 
-| Figure | tt | Bench |
-|---|---|---|
-| Oscillator gain at vmid, band nearest channel 5 | 13.3 MHz/V | vco |
-| Start-up from a 1 mV kick, lowest-Q band | 60.8 ns | vco |
-| Differential amplitude | 400 mV | vco |
-| Varactor load on vctrl at 100 kHz | 1.77 pF at vmid, 1.37 pF at the lock point | vco, loop |
-| Band, pump code, vctrl at lock, channel 5 | 7, 14, 0.987 V | loop |
+Other figures from the same run:
 
-Power at tt by block, from one supply source a block in the ten-cycle runs (mW): oscillator core
-1.527, LO buffer 0.736, bias 0.124, divider buffer 0.048, pump 0.046, prescaler 0.037, counter
-0.018, PFD 0.010, window comparator 0.006, filter 0.000, 2.552 in all. The modulator runs in
-d_cosim and has no power figure here.
+| Figure | tt | slow | fast | Source |
+|---|---|---|---|---|
+| vwin window (V) | 0.485 to 1.203 | 0.455 to 1.151 | 0.521 to 1.255 | vco bench |
+| Oscillator gain at vmid, band nearest channel 5 (MHz/V) | 12.82 | 13.39 | 11.74 | vco bench |
+| Start-up from a 1 mV kick, lowest-Q band (ns) | 51 | 107 | 32 | vco bench |
+| Differential amplitude, lowest-Q band (mV) | 476 | 297 | 678 | vco bench |
+| Varactor load on vctrl at vmid | 1.77 pF, 13.5 kOhm | 1.71 pF, 15.3 kOhm | 1.89 pF, 11.8 kOhm | vco bench |
+| Band, pump code chosen by the logic, channel 4 | 7, 17 | 1, 16 | 14, 18 | model bench |
+
+Power at tt by block, from one supply source a block in the ten-cycle runs (mW): oscillator core 1.958, LO buffer 0.737, bias 0.141, pump 0.049, divbuf 0.048, prescaler 0.036, counter 0.018, PFD 0.010, window comparator 0.006, filter 0.000, 3.003 in all.
+The modulator and the rest of `lo_ctrl` run as logic models and have no power figure here.
 
 ![Tuning curves](doc/img/tuning.png)
 
 ![Phase-step settling](doc/img/lock.png)
 
-The plots are generated by `make plots` (`dacite_lo/plots.py`) from the vco and loop benches at tt
-on the schematic.
+![Phase noise by source](doc/img/phase_noise.png)
 
+`make plots` makes the tuning and settling plots (`dacite_lo/plots.py`) from the vco and loop
+benches at tt, and `make noise-plot` makes the phase-noise plot (`dacite_lo/noise_plot.py`) from a
+noise run at slow. Each plot names its run.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, OpenVAF, Verilator, Python 3 with numpy,
-scipy, matplotlib and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command
-of this workplace. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
-that everything that failed is listed in `signoff/pending`.
+The project needs ngspice 45 with XSPICE and d_cosim, OpenVAF, Verilator, Icarus Verilog, Yosys
+with read_slang, Python 3 with numpy, scipy, matplotlib and pytest, the SKY130 PDK under
+`$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`.
 
 ## Use
 
-On a fresh machine with the tools above, these two commands set everything up and run:
+On a fresh machine with the tools above, these commands set everything up and run:
 
 ```
-python3 -m pip install numpy scipy matplotlib pytest && make loop    # the loop bench at tt, about 16 minutes
-python3 -m pip install numpy scipy matplotlib pytest && make check   # the tests, then signoff run, about 30 minutes on 8 cores
+python3 -m pip install numpy scipy matplotlib pytest && make loop    # the loop bench at tt, about 20 minutes
+python3 -m pip install numpy scipy matplotlib pytest && make check   # the tests, then signoff run, about 46 minutes on 8 cores
 ```
 
 | target | what it does |
 |---|---|
-| `make loop` | the loop bench at tt: band search, oscillator and divider fits, settling run, ten-cycle transistor runs |
-| `make test` | the lo_dsm Verilator bench and the unit tests, some of which run ngspice |
+| `make loop` | the loop bench at tt: band search, oscillator and divider fits, settling run, model comparison, ten-cycle transistor runs |
+| `make test` | the lo_dsm bench, lint, synthesis, reset test and unit benches of the logic, and the Python unit tests, some of which run ngspice |
 | `make check` | `make test`, then `signoff run signoff/dacite_lo.toml`; this is the test command that CI runs through `.ci/run` |
+| `make logic-bench` | the logic bench around the real-number loop |
 | `make ladder` | the settling run with the blocks swapped from behavioural to transistors one at a time |
 | `make plots` | the tuning and settling plots in `doc/img` |
+| `make noise-run`, `make noise-plot` | a noise budget at a corner and its plot |
+
+`.ci/run` prints the whole run's CPU minutes and each bench run's wall time.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `spice/` | one subcircuit a block, and the assemblies `vco.sp` and `top.sp` |
-| `rtl/` | lo_dsm, its channel table and the d_cosim wrappers |
+| `spice/` | one subcircuit a block, and the assemblies `vco.sp`, `divider.sp` and `top.sp` |
+| `rtl/` | lo_ctrl and its modules, lo_dsm, the channel table and the d_cosim wrappers |
+| `model/` | real-number models of the analog blocks and the loop top |
 | `va/` | the Verilog-A oscillator of the settling run |
-| `tb/` | ngspice testbenches (vco, pfdcp, divider, d_cosim smoke test) and the coil |
-| `dacite_lo/` | measurement code and the loop script |
-| `tests/` | unit tests and the lo_dsm Verilator bench |
+| `tb/` | ngspice testbenches and fixtures (vco, pfdcp, divider, lpf_timing) and the coil |
+| `dacite_lo/` | measurement code, the loop and model benches, the noise budget and the logic bench |
+| `tests/` | unit tests, logic benches, the reset test, test cases and the planted faults |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design notes, the design review and the failure log |
