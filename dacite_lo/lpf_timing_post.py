@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dacite_lo.waves import MeasureError, crossings, emit, read_table
+from dacite_lo.waves import MeasureError, crossings, emit, read_table, window_integral
 
 # SEQUENCE, AS IN tb/lpf_timing.sp
 REF_PERIOD_S = 31.25e-9
@@ -16,15 +16,8 @@ QUIET_TANK_V = 0.01
 
 
 def window_mean(time, value, start, stop):
-    """Time average of value from start to stop by the trapezoidal rule, end points interpolated."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(points, time, value)
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)) / (stop - start))
+    """Time average of value from start to stop."""
+    return window_integral(time, value, start, stop) / (stop - start)
 
 
 def count_window(time, force, vdd):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dacite_lo.waves import MeasureError, crossings, emit, frequency, read_table
+from dacite_lo.waves import MeasureError, crossings, emit, frequency, read_table, window_integral
 
 # BENCH, AS IN tb/pfdcp.sp
 REF_HZ = 32e6
@@ -25,18 +25,6 @@ OSC_MIN_SWING = 0.05
 
 
 # EDGES AND WINDOWS
-def window_integral(time, value, start, stop):
-    """Trapezoidal integral of value from start to stop, end points interpolated."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(points, time, value)
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)))
-
-
 def rising_edges(time, value, vdd):
     return crossings(time, value, 0.5 * vdd, rising=True)
 

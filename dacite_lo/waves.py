@@ -59,6 +59,19 @@ def frequency(time, value, level, start=0.0, cycles_min=8):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
+# WINDOWS
+def window_integral(time, value, start, stop):
+    """Trapezoidal integral of value from start to stop, end points interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, value)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)))
+
+
 # FIGURES
 def emit(name, value, digits=6):
     """Print one figure as signoff reads it; a figure that is not finite is an error."""

@@ -153,7 +153,7 @@ vwin is ignored for 320 cycles (10 us) after CLOSE and after each band step, and
 only once it has lasted 64 cycles (2 us). A persisting vhigh in ACQUIRE or LOCKED steps the band
 down by one (a faster band), and vlow steps it up, once. A later loss of lock restarts SEARCH.
 The code trimmed on the first band is kept after such a step, so the loop gain can then be off
-its nominal value (1.4 times in the model's clipped channel 9 case).
+its nominal value (1.4 times in the logic bench's clipped channel 9 case, on the model).
 
 Divider edges cross into the ``ref_clk`` domain as a 3-bit Gray count, because in lock two divider
 edges can fall within one reference cycle. ``vlow`` and ``vhigh`` pass two-flop synchronisers, and

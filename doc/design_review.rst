@@ -162,10 +162,11 @@ failing cases come from those runs.
        from 1 mV is still growing after 250 ns.
      - Serious
      - The bias cell drives vtail and vvar in one fixture (tb/vco_fixture.sp) that the bench and
-       the fits include. The tail sink has 12 units (0.81 mA at slow), and the varactor's offset
+       the fits include. The tail sink has 12 units (0.81 mA at slow, from an operating-point run of
+       the schematic outside CI), and the varactor's offset
        ladder carries 100 uA so that vvar holds against the tank's common-mode step.
      - vco bench at every corner: start-up from 1 mV must settle within its 400 ns run (107 ns at
-       slow, 297 mV at the lowest-Q band).
+       slow, 297 mV at the lowest-Q band, schematic, in the CI run of 18a76b4).
    * - 15
      - Two identical settling runs print 0.5 us, so a missing step passes.
      - Serious
@@ -198,7 +199,8 @@ failing cases come from those runs.
        the benches.
      - Minor
      - The divider delay runs from the oscillator crossing through divbuf, prescaler and counter
-       (1.99 ns at tt, 0.53 ns before). tb/vco_fixture.sp and tb/divider_fixture.sp are the only
+       (1.99 ns at tt in the CI run of 18a76b4, 0.53 ns in the first loop's CI run, both
+       schematic). tb/vco_fixture.sp and tb/divider_fixture.sp are the only
        fixtures, and the benches and the fits include them.
      - Loop bench (divider_delay_ns), tests/test_loopdecks.py.
    * - 20
