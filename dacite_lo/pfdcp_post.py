@@ -22,6 +22,14 @@ LOCK_TOLERANCE_S = 5e-12        # deck and post must agree on the lock offset
 OSC_WINDOW = 30e-9
 OSC_STEP_V = 0.1
 OSC_MIN_SWING = 0.05
+FLAG_TOLERANCE = 1e-6
+QUIET_TANK_V = 0.01             # the spoiled tank must not start in a pump run
+CODE_REFERENCE = 16
+CODES_JUDGED = range(4, 32)
+CODES_RUN = (1,) + tuple(range(4, 32))
+SEGMENT_MIN_S = 5e-9            # a code held with one line asserted for at least this long is read
+READ_S = 3e-9                   # current read over the last 3 ns of a pulse
+READ_GUARD_S = 0.5e-9           # ending 0.5 ns before its line crosses half supply
 
 
 # EDGES AND WINDOWS
@@ -140,16 +148,130 @@ def pulse_width(time, value, vdd, start, stop):
 
 
 # RUN FILES
-def bias_point(folder):
-    names = ["vdd_v", "v(vlo)", "v(vmid)", "v(vhi)", "v(vvar)", "v(vtail)", "iref_a"]
-    table = read_table(folder / "bias_op.txt", names)
+def bias_point(path):
+    names = ["vdd_v", "v(vlo)", "v(vmid)", "v(vhi)", "v(vvar)", "v(vtail)", "iref_a", "sample_flag"]
+    table = read_table(path, names)
     return {name: float(table[name][0]) for name in names}
 
 
+def is_sample(flag):
+    """The deck's mismatch switch, 1 in a mismatch sample and 0 in the nominal run."""
+    for value, sample in ((0.0, False), (1.0, True)):
+        if abs(flag - value) < FLAG_TOLERANCE:
+            return sample
+    raise MeasureError(f"mismatch flag reads {flag:g}, neither 0 nor 1")
+
+
+def quiet_tank(path, table):
+    swing = float(np.max(np.abs(table["vd"])))
+    if swing > QUIET_TANK_V:
+        raise MeasureError(f"{path.name}: the oscillator started ({swing * 1e3:.1f} mV across the tank)")
+
+
 def point_charges(path, vdd):
-    table = read_table(path, ["time", "ipump", "held", "v(rs)", "v(fs)"])
-    offsets, charges = cycle_charges(table["time"], table["ipump"], table["v(rs)"], table["v(fs)"], vdd)
+    """fb's offset is read at the falling edge of fs, the input of the counter's output inverter."""
+    table = read_table(path, ["time", "ipump", "held", "v(rs)", "v(fs)", "vd"])
+    quiet_tank(path, table)
+    offsets, charges = cycle_charges(table["time"], table["ipump"], table["v(rs)"], vdd - table["v(fs)"], vdd)
     return offsets, charges, float(np.mean(table["held"]))
+
+
+# CODE SWEEP
+def code_segments(time, up_line, dn_line, code_lines, vdd):
+    """Spans of constant code with exactly one of up and dn asserted, as (direction, code, start, stop).
+
+    up_line is upb, low while up is asserted; code_lines are the five code pins, LSB first.
+    """
+    half = 0.5 * vdd
+    code = sum((np.asarray(line) > half).astype(int) << bit for bit, line in enumerate(code_lines))
+    up = np.asarray(up_line) < half
+    down = np.asarray(dn_line) > half
+    direction = np.where(up & ~down, 1, np.where(down & ~up, -1, 0))
+    state = direction * 64 + code
+    edges = np.nonzero(np.diff(state))[0] + 1
+    bounds = np.concatenate(([0], edges, [len(state)]))
+    segments = []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        start, stop = float(time[first]), float(time[last - 1])
+        if direction[first] != 0 and stop - start >= SEGMENT_MIN_S:
+            segments.append(("up" if direction[first] > 0 else "down", int(code[first]), start, stop))
+    return segments
+
+
+def sample_mean(time, value, start, stop):
+    """Mean of value between the first and last time points within [start, stop].
+
+    Trap integration rings on a current from step to step, but its trapezoidal sum between time
+    points is the charge that it moved, so the window ends on time points.
+    """
+    time = np.asarray(time, dtype=float)
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
+    if inside.size < 3:
+        raise MeasureError(f"fewer than three time points from {start:.4g} to {stop:.4g} s")
+    first, last = inside[0], inside[-1]
+    return window_integral(time, value, time[first], time[last]) / (time[last] - time[first])
+
+
+def code_currents(time, current, up_line, dn_line, code_lines, vdd):
+    """Pump current at each code and direction, read at the end of each pulse.
+
+    A code read twice in one direction keeps its later reading.
+    """
+    readings = {}
+    for direction, code, start, stop in code_segments(time, up_line, dn_line, code_lines, vdd):
+        end = stop - READ_GUARD_S
+        readings[(direction, code)] = sample_mean(time, current, end - READ_S, end)
+    if not readings:
+        raise MeasureError("no code held with up or dn asserted")
+    return readings
+
+
+def code_error_pct(currents):
+    """Worst deviation from proportion over codes 4 to 31, up and down, in % of code * I16 / 16."""
+    worst = 0.0
+    for direction, sign in (("up", 1), ("down", -1)):
+        reference = currents.get((direction, CODE_REFERENCE))
+        if reference is None:
+            raise MeasureError(f"no {direction} current at code {CODE_REFERENCE}")
+        if sign * reference <= 0:
+            raise MeasureError(f"the {direction} current at code {CODE_REFERENCE} has the wrong sign: "
+                               "up and down are swapped")
+        for code in CODES_JUDGED:
+            if (direction, code) not in currents:
+                raise MeasureError(f"no {direction} current at code {code}")
+            error = 100 * abs(currents[(direction, code)] / (reference * code / CODE_REFERENCE) - 1)
+            worst = max(worst, error)
+    return worst
+
+
+def code_run(path, code, vdd):
+    """Up and down current of one code run, which must hold that code on its pins."""
+    names = ["time", "ipump", "vd", "code_run", "v(upb)", "v(dn)"] + [f"v(icp{bit})" for bit in range(5)]
+    table = read_table(path, names)
+    quiet_tank(path, table)
+    if int(round(table["code_run"][0])) != code:
+        raise MeasureError(f"{path.name} holds the run of code {table['code_run'][0]:g}")
+    readings = code_currents(table["time"], table["ipump"], table["v(upb)"], table["v(dn)"],
+                             [table[f"v(icp{bit})"] for bit in range(5)], vdd)
+    if sorted(readings) != [("down", code), ("up", code)]:
+        raise MeasureError(f"{path.name}: read {sorted(readings)}, not code {code} up and down")
+    return readings
+
+
+def driver_skew(time, ref_source, fb_source, ref_pin, fb_pin, vdd):
+    """Mean delay from the fb source to the PFD's fb pin less that of ref, so pin offset = source offset + skew."""
+    half = 0.5 * vdd
+    delays = []
+    for source, pin, falling in ((ref_source, ref_pin, False), (fb_source, fb_pin, True)):
+        starts = crossings(time, source, half, rising=not falling)
+        arrivals = crossings(time, pin, half, rising=True)
+        if len(starts) == 0 or len(arrivals) < len(starts):
+            raise MeasureError("a clock edge does not reach its PFD pin")
+        lags = np.array([arrivals[arrivals >= edge][0] - edge for edge in starts if np.any(arrivals >= edge)])
+        if lags.size != len(starts) or np.any(lags > 1e-9):
+            raise MeasureError("a PFD pin lags its source by more than 1 ns")
+        delays.append(float(np.mean(lags)))
+    return delays[1] - delays[0]
 
 
 def oscillator_run(path):
@@ -162,14 +284,8 @@ def oscillator_run(path):
     return frequency(time, value, 0.0, start=start), float(table["dv"][0]), int(round(table["band_used"][0]))
 
 
-def main(folder):
-    folder = Path(folder)
-    bias = bias_point(folder)
-    vdd = bias["vdd_v"]
-    if not 1.5 < vdd < 2.1:
-        raise MeasureError(f"supply of {vdd:g} V read from bias_op.txt")
-
-    # charge against offset at each point
+def lock_offsets(folder, vdd):
+    """Lock offset at each point and the charge curves, offsets at the bench's sources."""
     lock = {}
     curves = {}
     for point, name in POINTS.items():
@@ -181,6 +297,34 @@ def main(folder):
             raise MeasureError(f"{name}: {len(offsets)} offsets read, {OFFSETS_PER_POINT[point]} expected")
         curves[point] = (offsets, charges)
         lock[point] = zero_crossing(offsets, charges)
+    return lock, curves
+
+
+def main(folder):
+    folder = Path(folder)
+    bias = bias_point(folder / "bias_op.txt")
+    vdd = bias["vdd_v"]
+    if not 1.5 < vdd < 2.1:
+        raise MeasureError(f"supply of {vdd:g} V read from bias_op.txt")
+    sample = is_sample(bias["sample_flag"])
+
+    # static phase error at the PFD pins
+    lock, curves = lock_offsets(folder, vdd)
+    names = ["time", "v(rs)", "v(fs)", "v(ref)", "v(fb)", "i_pfd", "i_cp", "i_lpf", "i_bias", "i_vwin", "v(upb)",
+             "v(dn)", "v(vlow)", "v(vhigh)"]
+    table = read_table(folder / f"charge_{VMID_POINT}.txt", names)
+    time = table["time"]
+    skew = driver_skew(time, table["v(rs)"], table["v(fs)"], table["v(ref)"], table["v(fb)"], vdd)
+    phase = {"phase_error_ps": abs(worst_offset([offset + skew for offset in lock.values()])) * 1e12}
+    for point, name in POINTS.items():
+        phase[f"offset_{name}_ps"] = (lock[point] + skew) * 1e12
+    phase["fb_skew_ps"] = skew * 1e12
+    if sample:
+        for name, value in phase.items():
+            emit(name, value)
+        return
+
+    # charge gain and current at vmid
     offsets, charges = curves[VMID_POINT]
     gain_near = slope(offsets, charges, NEAR_S)
     gain_wide = slope(offsets, charges, WIDE_S)
@@ -188,23 +332,15 @@ def main(folder):
     i_up = (charge_at(offsets, charges, WIDE_S) - q_zero) / WIDE_S
     i_down = (q_zero - charge_at(offsets, charges, -WIDE_S)) / WIDE_S
 
-    # pump codes 1 and 31
-    code_current = {}
-    for code in (1, 31):
-        table = read_table(folder / f"code_{code}.txt", ["time", "ipump", "v(rs)", "v(fs)", "code_now"])
-        if int(round(table["code_now"][0])) != code:
-            raise MeasureError(f"code_{code}.txt holds code {table['code_now'][0]:g}")
-        code_offsets, code_charges = cycle_charges(table["time"], table["ipump"], table["v(rs)"],
-                                                   table["v(fs)"], vdd)
-        code_current[code] = slope(code_offsets, code_charges, WIDE_S)
+    # pump codes
+    currents = {}
+    for code in CODES_RUN:
+        currents.update(code_run(folder / f"code_{code}.txt", code, vdd))
+    code_error = code_error_pct(currents)
 
     # reset pulse and power in the read cycle at zero offset
-    names = ["time", "v(rs)", "v(fs)", "i_pfd", "i_cp", "i_lpf", "i_bias", "i_vwin", "v(upb)", "v(dn)",
-             "v(vlow)", "v(vhigh)"]
-    table = read_table(folder / f"charge_{VMID_POINT}.txt", names)
-    time = table["time"]
     edges = rising_edges(time, table["v(rs)"], vdd)
-    fb_edges = rising_edges(time, table["v(fs)"], vdd)
+    fb_edges = rising_edges(time, vdd - table["v(fs)"], vdd)
     at_zero = [edge for index, edge in enumerate(edges[1:], start=1)
                if np.min(np.abs(fb_edges - edge)) < SAME_OFFSET_S
                and np.min(np.abs(fb_edges - edges[index - 1])) < SAME_OFFSET_S]
@@ -214,6 +350,7 @@ def main(folder):
     half = 0.5 / REF_HZ
     up_width = pulse_width(time, vdd - table["v(upb)"], vdd, edge - half, edge + half)
     down_width = pulse_width(time, table["v(dn)"], vdd, edge - half, edge + half)
+    fb_width = pulse_width(time, table["v(fb)"], vdd, edge - half, edge + half)
     start = edge - LEAD_S
     power = {block: -vdd * window_integral(time, table[f"i_{block}"], start, start + 1 / REF_HZ) * REF_HZ
              for block in ("pfd", "cp", "lpf", "bias", "vwin")}
@@ -221,9 +358,11 @@ def main(folder):
     flags = int(np.any(table["v(vlow)"][window] > 0.5 * vdd)) + int(np.any(table["v(vhigh)"][window] > 0.5 * vdd))
 
     # ripple in lock and oscillator gain
-    table = read_table(folder / "ripple.txt", ["time", "v(vctrl)", "v(rs)", "v(fs)"])
+    path = folder / "ripple.txt"
+    table = read_table(path, ["time", "v(vctrl)", "v(rs)", "v(fs)", "vd"])
+    quiet_tank(path, table)
     edges = rising_edges(table["time"], table["v(rs)"], vdd)
-    fb_edges = rising_edges(table["time"], table["v(fs)"], vdd)
+    fb_edges = rising_edges(table["time"], vdd - table["v(fs)"], vdd)
     if len(edges) < RIPPLE_CYCLES + 2:
         raise MeasureError(f"ripple run has {len(edges)} reference edges")
     ripple_offset = float(np.median([fb_edges[np.argmin(np.abs(fb_edges - e))] - e for e in edges]))
@@ -236,22 +375,24 @@ def main(folder):
     if band_low != band_high or not math.isclose(dv_high - dv_low, OSC_STEP_V, rel_tol=1e-6):
         raise MeasureError("oscillator runs differ in band or are not 100 mV apart")
     kvco = (f_high - f_low) / (dv_high - dv_low)
+    spur = spur_dbc(kvco, ripple)
 
-    emit("phase_error_ps", abs(worst_offset(lock.values())) * 1e12)
-    for point, name in POINTS.items():
-        emit(f"offset_{name}_ps", lock[point] * 1e12)
+    for name, value in phase.items():
+        emit(name, value)
+    emit("fb_width_ns", fb_width * 1e9)
     emit("charge_gain_fc_ns", gain_near * 1e6)
     emit("charge_gain_wide_fc_ns", gain_wide * 1e6)
     emit("icp_code16_ua", gain_wide * 1e6)
-    emit("icp_code1_ua", code_current[1] * 1e6)
-    emit("icp_code31_ua", code_current[31] * 1e6)
+    for code in (1, 31):
+        emit(f"icp_code{code}_ua", 0.5 * (currents[("up", code)] - currents[("down", code)]) * 1e6)
+    emit("code_error_pct", code_error)
     emit("updown_mismatch_pct", 200 * (i_up - i_down) / (i_up + i_down))
     emit("reset_pulse_ps", 0.5 * (up_width + down_width) * 1e12)
     emit("ripple_uv", ripple * 1e6)
     emit("kvco_mhz_v", kvco / 1e6)
     emit("vco_band", band_low)
     emit("vco_vmid_mhz", 0.5 * (f_low + f_high) / 1e6)
-    emit("ref_spur_dbc", spur_dbc(kvco, ripple))
+    emit("ref_spur_dbc", spur)
     for block, watts in power.items():
         emit(f"power_{block}_uw", watts * 1e6)
     emit("vwin_flags_vmid", flags)

@@ -184,9 +184,10 @@ failing cases come from those runs.
      - The pump current is not proportional to its code (1.07 uA at code 1 and 35.7 uA at code 31
        at tt), while the trim assumes it is.
      - Serious
-     - Not fixed. Per-bit steering met 3 % but moved the static phase error, and switched
-       cascode gates did not converge at fast (doc/failures.rst). The pump is unchanged.
-     - pump_proportion in signoff/pending.
+     - Each code bit has its own steering pair and cascodes at the reference replica's density.
+       An off bit's cascode gates go to the rail and its source and steering nodes are clamped,
+       so it neither spills charge nor floats. Two earlier attempts are in doc/failures.rst.
+     - pfdcp bench at every corner, row pump_proportion (code_error_pct, at most 3 %).
    * - 18
      - Tuning and overlap were read at 0.45 and 1.25 V, outside the window that vwin lets the loop
        use.
@@ -208,8 +209,9 @@ failing cases come from those runs.
        15.6 ns wide against about 5 ns from the counter.
      - Minor
      - The divider bench drives divbuf itself from a differential sine of 0.5 V peak through
-       202 Ohm a side. The pfdcp bench's feedback pulse is not repaired yet.
-     - Divider bench at every corner. pfdcp_drive in signoff/pending.
+       202 Ohm a side. The pfdcp bench drives fb from an inverter of the counter's output size,
+       high for one prescaler cycle (4.96 ns), and its oscillator takes vtail in every run.
+     - Divider bench and pfdcp bench at every corner (fb_skew_ps).
    * - 21
      - The README's block diagram disagrees with the top level, a Verilog-A run is labelled
        schematic, the top level's pins are listed nowhere, and two quoted figures come from runs

@@ -221,9 +221,8 @@ Pump code proportion
 The pump current was not proportional to its code
    Code 31 read about 8 % low at tt, because one steering pair and one cascode a side carried the
    whole coded current. Their drops grow with the code, so the units' drain nodes moved (su from
-   1.22 to 1.59 V and sd from 0.36 to 0.16 V between codes 1 and 31). Two attempts were made and
-   neither is in the design. The pump is unchanged, and the row stands as pump_proportion in
-   ``signoff/pending``.
+   1.22 to 1.59 V and sd from 0.36 to 0.16 V between codes 1 and 31). The third attempt is in the
+   design.
 
    - Attempt 1, a steering pair and cascodes for each code bit at the reference replica's
      density. Codes 4 to 31 came within 1.4 % at every corner without mismatch. The static phase
@@ -233,6 +232,25 @@ The pump current was not proportional to its code
    - Attempt 2, the same with each bit's cascode gates switched to the rail while the bit is off.
      The static phase error at slow came back to 64 ps and the code error to 0.56 %. At fast the
      pfdcp bench's operating point did not converge, and no mismatch sample was run.
+   - Attempt 3, attempt 2 with four minimum clamps a bit that tie an off bit's source and
+     output-side steering nodes (su, au to vdd and sd, ad to vss). Clamping su and sd alone was
+     not enough: au and ad of an off bit still floated whenever up and dn were low, and the first
+     operating point at fast needed source stepping. With all four, the pfdcp bench gives a code
+     error of 0.90, 0.44 and 1.34 % at tt, slow and fast, and a static phase error of at most
+     121, 141 and 101 ps over 8 mismatch samples (schematic, ``signoff sim`` runs of the pfdcp
+     bench outside CI).
+
+The per-bit pump moved the static phase error
+   The lock offset at vmid moved from -19 to -53 ps at tt. Five steering pairs load up, upb, dn
+   and dnb about three times as much as the one shared pair did, so upb rises about 32 ps late
+   against dn at the end of a pulse. Denser pairs for bits 3 and 4 and minimum pairs for bits 0
+   and 1 halved that skew, but read code 4 1.3 % high (2.36 % worst at tt), so that variant was
+   dropped. The error stays within its 200 ps limit at every corner.
+
+The pfdcp bench lost its sample flag
+   The deck read the mismatch flag after the first transient, when ngspice had already changed
+   the current plot. The flag is now copied into a control variable right after the operating
+   point.
 
 Filter timing bench
 -------------------

@@ -1,4 +1,4 @@
-dacite-lo PFD, pump and filter bench: charge against phase offset, lock ripple and oscillator gain
+dacite-lo PFD, pump and filter bench: charge against phase offset, code sweep, lock ripple and oscillator gain
 .include spice/pfd.sp
 .include spice/cp.sp
 .include spice/lpf.sp
@@ -13,10 +13,11 @@ dacite-lo PFD, pump and filter bench: charge against phase offset, lock ripple a
 .include tb/coil.sp
 
 * fb runs against ref in pairs of cycles. Pair j (cycles 2j-2 and 2j-1) has fb delayed by oj, and
-* its second cycle is the one read. The held control voltage is frac * vdd + shift through rhold.
+* its second cycle is the one read. skip moves the second fb pulse alone, for the code runs. The
+* held control voltage is frac * vdd + shift through rhold.
 .param o1=0 o2=0 o3=0 o4=0 o5=0 o6=0 o7=0 o8=0
-.param frac=0.47 shift=0 rhold=1k
-.param code=16 osc_on=0 band=8 dvc=0 ikick=0
+.param frac=0.47 shift=0 rhold=1k ref_td=10n ref_period=31.25n skip=0 fb_width=4.958n
+.param code=16 band=8 dvc=0 ikick=0 rspoil=10
 
 * SUPPLIES, ONE A BLOCK
 vpfd vdd_pfd 0 {vdd}
@@ -25,28 +26,40 @@ vlpf vdd_lpf 0 {vdd}
 vbias vdd_bias 0 {vdd}
 vvwin vdd_vwin 0 {vdd}
 vosc vdd_osc 0 {vdd}
+vdiv vdd_div 0 {vdd}
 
-* REFERENCE AND FEEDBACK, 32 MHZ THROUGH 1 KOHM WITH 200 PS EDGES
-vref rs 0 pulse(0 {vdd} 10n 200p 200p 15.425n 31.25n)
-vfb fs 0 pwl(0 0
-+ {10n+o1} 0 {10n+o1+0.2n} {vdd} {10n+o1+15.625n} {vdd} {10n+o1+15.825n} 0
-+ {41.25n+o1} 0 {41.25n+o1+0.2n} {vdd} {41.25n+o1+15.625n} {vdd} {41.25n+o1+15.825n} 0
-+ {72.5n+o2} 0 {72.5n+o2+0.2n} {vdd} {72.5n+o2+15.625n} {vdd} {72.5n+o2+15.825n} 0
-+ {103.75n+o2} 0 {103.75n+o2+0.2n} {vdd} {103.75n+o2+15.625n} {vdd} {103.75n+o2+15.825n} 0
-+ {135n+o3} 0 {135n+o3+0.2n} {vdd} {135n+o3+15.625n} {vdd} {135n+o3+15.825n} 0
-+ {166.25n+o3} 0 {166.25n+o3+0.2n} {vdd} {166.25n+o3+15.625n} {vdd} {166.25n+o3+15.825n} 0
-+ {197.5n+o4} 0 {197.5n+o4+0.2n} {vdd} {197.5n+o4+15.625n} {vdd} {197.5n+o4+15.825n} 0
-+ {228.75n+o4} 0 {228.75n+o4+0.2n} {vdd} {228.75n+o4+15.625n} {vdd} {228.75n+o4+15.825n} 0
-+ {260n+o5} 0 {260n+o5+0.2n} {vdd} {260n+o5+15.625n} {vdd} {260n+o5+15.825n} 0
-+ {291.25n+o5} 0 {291.25n+o5+0.2n} {vdd} {291.25n+o5+15.625n} {vdd} {291.25n+o5+15.825n} 0
-+ {322.5n+o6} 0 {322.5n+o6+0.2n} {vdd} {322.5n+o6+15.625n} {vdd} {322.5n+o6+15.825n} 0
-+ {353.75n+o6} 0 {353.75n+o6+0.2n} {vdd} {353.75n+o6+15.625n} {vdd} {353.75n+o6+15.825n} 0
-+ {385n+o7} 0 {385n+o7+0.2n} {vdd} {385n+o7+15.625n} {vdd} {385n+o7+15.825n} 0
-+ {416.25n+o7} 0 {416.25n+o7+0.2n} {vdd} {416.25n+o7+15.625n} {vdd} {416.25n+o7+15.825n} 0
-+ {447.5n+o8} 0 {447.5n+o8+0.2n} {vdd} {447.5n+o8+15.625n} {vdd} {447.5n+o8+15.825n} 0
-+ {478.75n+o8} 0 {478.75n+o8+0.2n} {vdd} {478.75n+o8+15.625n} {vdd} {478.75n+o8+15.825n} 0)
+* MISMATCH FLAG
+* The control section cannot read a parameter, so the run's mismatch switch is brought out on a node.
+vmm mm_flag 0 {MC_MM_SWITCH}
+
+* REFERENCE AND FEEDBACK
+* ref is a 32 MHz clock through 1 kOhm with 200 ps edges. fb comes from an inverter of the counter's
+* own output size, as div_out does, and is high for one pre_out cycle (4.96 ns at 403.35 MHz). Its
+* input fs is the counter's inner node dqb, low for that cycle and driven through 1 kOhm with
+* 200 ps edges, so an offset is read at the falling edge of fs.
+vref rs 0 pulse(0 {vdd} {ref_td} 200p 200p {ref_period/2-0.2n} {ref_period})
+vfb fs 0 pwl(0 {vdd}
++ {10n+o1} {vdd} {10n+o1+0.2n} 0 {10n+o1+fb_width} 0 {10n+o1+fb_width+0.2n} {vdd}
++ {41.25n+o1+skip} {vdd} {41.25n+o1+skip+0.2n} 0 {41.25n+o1+skip+fb_width} 0 {41.25n+o1+skip+fb_width+0.2n} {vdd}
++ {72.5n+o2} {vdd} {72.5n+o2+0.2n} 0 {72.5n+o2+fb_width} 0 {72.5n+o2+fb_width+0.2n} {vdd}
++ {103.75n+o2} {vdd} {103.75n+o2+0.2n} 0 {103.75n+o2+fb_width} 0 {103.75n+o2+fb_width+0.2n} {vdd}
++ {135n+o3} {vdd} {135n+o3+0.2n} 0 {135n+o3+fb_width} 0 {135n+o3+fb_width+0.2n} {vdd}
++ {166.25n+o3} {vdd} {166.25n+o3+0.2n} 0 {166.25n+o3+fb_width} 0 {166.25n+o3+fb_width+0.2n} {vdd}
++ {197.5n+o4} {vdd} {197.5n+o4+0.2n} 0 {197.5n+o4+fb_width} 0 {197.5n+o4+fb_width+0.2n} {vdd}
++ {228.75n+o4} {vdd} {228.75n+o4+0.2n} 0 {228.75n+o4+fb_width} 0 {228.75n+o4+fb_width+0.2n} {vdd}
++ {260n+o5} {vdd} {260n+o5+0.2n} 0 {260n+o5+fb_width} 0 {260n+o5+fb_width+0.2n} {vdd}
++ {291.25n+o5} {vdd} {291.25n+o5+0.2n} 0 {291.25n+o5+fb_width} 0 {291.25n+o5+fb_width+0.2n} {vdd}
++ {322.5n+o6} {vdd} {322.5n+o6+0.2n} 0 {322.5n+o6+fb_width} 0 {322.5n+o6+fb_width+0.2n} {vdd}
++ {353.75n+o6} {vdd} {353.75n+o6+0.2n} 0 {353.75n+o6+fb_width} 0 {353.75n+o6+fb_width+0.2n} {vdd}
++ {385n+o7} {vdd} {385n+o7+0.2n} 0 {385n+o7+fb_width} 0 {385n+o7+fb_width+0.2n} {vdd}
++ {416.25n+o7} {vdd} {416.25n+o7+0.2n} 0 {416.25n+o7+fb_width} 0 {416.25n+o7+fb_width+0.2n} {vdd}
++ {447.5n+o8} {vdd} {447.5n+o8+0.2n} 0 {447.5n+o8+fb_width} 0 {447.5n+o8+fb_width+0.2n} {vdd}
++ {478.75n+o8} {vdd} {478.75n+o8+0.2n} 0 {478.75n+o8+fb_width} 0 {478.75n+o8+fb_width+0.2n} {vdd})
 rref rs ref 1k
-rfb fs fb 1k
+rfb fs dqb 1k
+xfbp fb dqb vdd_div vdd_div sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xfbn fb dqb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+cfb fb 0 17f $ modulator clock pin and route; the PFD's own input is in xpfd
 
 * STATIC CONTROLS THROUGH 1 KOHM
 ven ens 0 {vdd}
@@ -87,11 +100,14 @@ vhold vh 0 {frac*vdd+shift}
 rhold vctrl vh {rhold}
 
 * OSCILLATOR FOR THE GAIN
-* The oscillator stays powered, so its varactor ladder loads vvar as on chip, but its tail gate is
-* held at vdd in the pump runs (osc_on = 0) and takes vtail only in the gain runs. Its control pin
-* has its own source, so the varactor does not load the filter twice; C2 already stands for that.
-rtail_on vtail vtail_osc {osc_on > 0.5 ? 1 : 1e12}
-rtail_off vdd_osc vtail_osc {osc_on > 0.5 ? 1e12 : 1}
+* The oscillator is powered and takes vtail in every run, as on chip, so its tail and varactor
+* ladder load the bias cell. Unkicked, it still starts from numerical noise within a few hundred ns,
+* and a running tank costs twenty times the steps. The pump runs therefore spoil the coil with
+* 10 Ohm across it, which outweighs the core's negative resistance, so the tank rests at its
+* balanced bias point. The coil already ties outp to outn through 4 Ohm at DC, so no bias moves.
+* Each pump run saves the tank voltage, and the post checks that it stayed quiet. The gain runs
+* raise the spoiler to 1 GOhm, far above the tank's 400 Ohm. The control pin has its own source,
+* so the varactor does not load the filter twice; C2 already stands for that.
 vvc vcosc 0 {0.47*vdd+dvc}
 vb0 bs0 0 {vdd*(band%2)}
 vb1 bs1 0 {vdd*(floor(band/2)%2)}
@@ -101,8 +117,9 @@ rb0 bs0 band0 1k
 rb1 bs1 band1 1k
 rb2 bs2 band2 1k
 rb3 bs3 band3 1k
-xvco outp outn vcosc vvar vtail_osc band0 band1 band2 band3 vdd_osc 0 vco
+xvco outp outn vcosc vvar vtail band0 band1 band2 band3 vdd_osc 0 vco
 xcoil outp outn coil
+rspoil outp outn {rspoil}
 xlobuf outp outn lo_p lo_n vdd_osc 0 lobuf
 xdivbuf outp outn clk vdd_osc 0 divbuf
 clo_p lo_p 0 200f
@@ -122,7 +139,10 @@ set wr_vecnames
 op
 let iref_a = i(vmi)
 let vdd_v = v(vdd_bias)
-wrdata bias_op.txt vdd_v v(vlo) v(vmid) v(vhi) v(vvar) v(vtail) iref_a
+let sample_flag = v(mm_flag)
+set vdd_now = "$&vdd_v"
+set sample_run = "$&sample_flag"
+wrdata bias_op.txt vdd_v v(vlo) v(vmid) v(vhi) v(vvar) v(vtail) iref_a sample_flag
 
 * CHARGE AGAINST PHASE OFFSET
 * Points 1 to 5: vlo, vmid, vhi, and the comparator edges vlo - 50 mV and vhi + 50 mV. vmid takes
@@ -145,7 +165,8 @@ foreach p 1 3 4 5
   tran 0.5n 322.5n
   let ipump = i(vmeas)
   let held = v(vh)
-  wrdata charge_{$p}.txt ipump held v(rs) v(fs)
+  let vd = v(outp) - v(outn)
+  wrdata charge_{$p}.txt ipump held v(rs) v(fs) vd
 end
 
 * The vmid run also finds the lock point. Its offsets rise, so the two read cycles that bracket
@@ -172,7 +193,8 @@ let i_cp = i(vcp)
 let i_lpf = i(vlpf)
 let i_bias = i(vbias)
 let i_vwin = i(vvwin)
-wrdata charge_2.txt ipump held v(rs) v(fs) i_pfd i_cp i_lpf i_bias i_vwin v(up) v(upb) v(dn) v(dnb) v(vlow) v(vhigh)
+let vd = v(outp) - v(outn)
+wrdata charge_2.txt ipump held v(rs) v(fs) vd v(ref) v(fb) i_pfd i_cp i_lpf i_bias i_vwin v(up) v(upb) v(dn) v(dnb) v(vlow) v(vhigh)
 set lock_found = 0
 set have_prev = 0
 set offsets = ( -5n -2n -0.5n 0 0.5n 2n 5n )
@@ -200,25 +222,42 @@ foreach j 1 2 3 4 5 6 7
   set have_prev = 1
 end
 
-* PUMP CODES 1 AND 31
-* Offsets of -5 and +5 ns at vmid give the current from the charge.
-foreach c 1 31
-  alterparam code = $c
-  alterparam o1 = -5n
-  alterparam o2 = 5n
-  alterparam o3 = 5n
-  alterparam o4 = 5n
-  alterparam o5 = 5n
-  alterparam o6 = 5n
-  alterparam o7 = 5n
-  alterparam o8 = 5n
-  reset
-  tran 0.5n 135n
+* NOMINAL RUN ONLY
+* A mismatch sample needs the static phase error alone, so it stops here.
+if $sample_run < 0.5
+
+* PUMP CODES
+* Each code starts from its own operating point, because a code changed within a run leaves the
+* mirror gates settling for over 100 ns. With ref every 18 ns from 2 ns, fb at 8 and 14 ns holds up
+* for 6 ns and then dn for 6 ns, and the post reads the current over the last 3 ns of each. The
+* 0.5 ns step makes trap ring on the current, so the post reads its charge between time points.
+alterparam ref_td = 2n
+alterparam ref_period = 18n
+alterparam o1 = -2n
+alterparam skip = -25.25n
+alterparam rhold = 100
+reset
+foreach c 1 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let bit0 = $c % 2
+  let bit1 = floor($c / 2) % 2
+  let bit2 = floor($c / 4) % 2
+  let bit3 = floor($c / 8) % 2
+  let bit4 = floor($c / 16) % 2
+  alter vc0 dc = $&bit0 * $vdd_now
+  alter vc1 dc = $&bit1 * $vdd_now
+  alter vc2 dc = $&bit2 * $vdd_now
+  alter vc3 dc = $&bit3 * $vdd_now
+  alter vc4 dc = $&bit4 * $vdd_now
+  tran 0.5n 21n
   let ipump = i(vmeas)
-  let code_now = time*0 + $c
-  wrdata code_{$c}.txt ipump v(rs) v(fs) code_now
+  let vd = v(outp) - v(outn)
+  let code_run = time*0 + $c
+  wrdata code_{$c}.txt ipump vd code_run v(upb) v(dn) v(icp0) v(icp1) v(icp2) v(icp3) v(icp4)
 end
-alterparam code = 16
+alterparam ref_td = 10n
+alterparam ref_period = 31.25n
+alterparam skip = 0
+alterparam rhold = 1k
 
 * RIPPLE IN LOCK
 * Eight cycles at the lock offset with the filter free, read over the last four.
@@ -234,7 +273,8 @@ if $lock_found = 1
   alterparam rhold = 1g
   reset
   tran 0.5n 260n
-  wrdata ripple.txt v(vctrl) v(rs) v(fs)
+  let vd = v(outp) - v(outn)
+  wrdata ripple.txt v(vctrl) v(rs) v(fs) vd
 end
 alterparam rhold = 1k
 
@@ -244,8 +284,8 @@ alterparam rhold = 1k
 * and gives the final band, which then runs at vmid - 50 mV (reused when it is the guess) and at
 * vmid + 50 mV. Each run starts from a kick near the working amplitude and is read over its last
 * 30 ns; 50 ps steps give 50 a cycle.
-alterparam osc_on = 1
 alterparam ikick = 37.5m
+alterparam rspoil = 1g
 alterparam band = 8
 alterparam dvc = -0.05
 reset
@@ -305,6 +345,7 @@ let vd = v(outp) - v(outn)
 let band_used = time*0 + $band_run
 let dv = time*0 + 0.05
 wrdata osc_hi.txt vd dv band_used
+end
 .endc
 
 .end

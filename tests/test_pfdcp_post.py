@@ -1,4 +1,6 @@
 import math
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -146,3 +148,256 @@ def test_oscillator_run_needs_oscillation(tmp_path):
     hertz, step, band = pfdcp_post.oscillator_run(path)
     assert hertz == pytest.approx(402e6, rel=1e-4)
     assert (step, band) == (0.05, 7)
+
+
+# CODE SWEEP
+def proportional(scale=1.25e-6, errors=None):
+    """Up and down currents at codes 1 to 31, with errors {(direction, code): fraction}."""
+    errors = errors or {}
+    currents = {}
+    for direction, sign in (("up", 1), ("down", -1)):
+        for code in range(1, 32):
+            currents[(direction, code)] = sign * scale * code * (1 + errors.get((direction, code), 0))
+    return currents
+
+
+def test_code_error_known_answer():
+    assert pfdcp_post.code_error_pct(proportional()) == pytest.approx(0, abs=1e-9)
+    assert pfdcp_post.code_error_pct(proportional(errors={("up", 31): 0.02})) == pytest.approx(2.0)
+    # codes 1 to 3 are not judged, and code 16 sets the scale
+    assert pfdcp_post.code_error_pct(proportional(errors={("down", 2): 0.2})) == pytest.approx(0, abs=1e-9)
+    assert pfdcp_post.code_error_pct(proportional(errors={("down", 16): 0.05})) == pytest.approx(100 * (1 - 1 / 1.05))
+
+
+def test_code_error_either_order():
+    errors = {("up", 5): 0.015, ("down", 30): -0.025}
+    forward = proportional(errors=errors)
+    backward = dict(reversed(list(forward.items())))
+    assert pfdcp_post.code_error_pct(forward) == pytest.approx(2.5)
+    assert pfdcp_post.code_error_pct(backward) == pytest.approx(2.5)
+    errors = {("up", 5): 0.035, ("down", 30): -0.025}
+    assert pfdcp_post.code_error_pct(dict(reversed(list(proportional(errors=errors).items())))) == pytest.approx(3.5)
+
+
+def test_code_error_swapped_fails():
+    swapped = {(("down" if direction == "up" else "up"), code): value
+               for (direction, code), value in proportional().items()}
+    with pytest.raises(MeasureError, match="swapped"):
+        pfdcp_post.code_error_pct(swapped)
+
+
+def test_code_error_missing_code_fails():
+    currents = proportional()
+    del currents[("down", 17)]
+    with pytest.raises(MeasureError, match="code 17"):
+        pfdcp_post.code_error_pct(currents)
+
+
+def sweep(codes, directions, slot=16e-9, step=0.05e-9, settle=None):
+    """Pins and current for one code a slot; current is 1.25 uA a code with the direction's sign.
+
+    settle maps a slot index to an extra current that the slot carries, to mimic an unsettled reading.
+    """
+    time = step * np.arange(int(round(len(codes) * slot / step)) + 1)
+    index = np.minimum((time / slot).astype(int), len(codes) - 1)
+    code = np.array(codes)[index]
+    sign = np.array([{"up": 1, "down": -1}[d] for d in directions])[index]
+    current = sign * 1.25e-6 * code
+    for slot_index, extra in (settle or {}).items():
+        current[index == slot_index] += extra
+    pins = [VDD * ((code >> bit) & 1) for bit in range(5)]
+    upb = np.where(sign > 0, 0.0, VDD)
+    dn = np.where(sign < 0, VDD, 0.0)
+    return time, current, upb, dn, pins
+
+
+def test_code_currents_known_answer():
+    codes = [16, 4, 31, 16, 4, 31]
+    directions = ["down"] * 3 + ["up"] * 3
+    time, current, upb, dn, pins = sweep(codes, directions)
+    currents = pfdcp_post.code_currents(time, current, upb, dn, pins, VDD)
+    assert currents[("up", 31)] == pytest.approx(31 * 1.25e-6, rel=1e-6)
+    assert currents[("down", 4)] == pytest.approx(-4 * 1.25e-6, rel=1e-6)
+    assert len(currents) == 6
+
+
+def test_code_currents_keep_the_later_reading():
+    codes = [5, 6, 5]
+    time, current, upb, dn, pins = sweep(codes, ["up"] * 3, settle={0: -0.5e-6})
+    currents = pfdcp_post.code_currents(time, current, upb, dn, pins, VDD)
+    assert currents[("up", 5)] == pytest.approx(5 * 1.25e-6, rel=1e-6)
+    time, current, upb, dn, pins = sweep(codes, ["up"] * 3, settle={2: -0.5e-6})
+    currents = pfdcp_post.code_currents(time, current, upb, dn, pins, VDD)
+    assert currents[("up", 5)] == pytest.approx(5 * 1.25e-6 - 0.5e-6, rel=1e-6)
+
+
+def test_code_currents_need_an_asserted_line():
+    time, current, upb, dn, pins = sweep([4, 5], ["up", "up"])
+    with pytest.raises(MeasureError, match="no code held"):
+        pfdcp_post.code_currents(time, current, np.full_like(time, VDD), np.zeros_like(time), pins, VDD)
+
+
+def code_file(tmp_path, code, run_code=None, directions=("up", "down")):
+    time, current, upb, dn, pins = sweep([code, code], list(directions))
+    columns = {"time": time, "ipump": current, "vd": np.zeros_like(time),
+               "code_run": np.full_like(time, code if run_code is None else run_code), "v(upb)": upb, "v(dn)": dn}
+    columns.update({f"v(icp{bit})": pin for bit, pin in enumerate(pins)})
+    return write_table(tmp_path / f"code_{code}.txt", columns)
+
+
+def test_code_run_known_answer(tmp_path):
+    readings = pfdcp_post.code_run(code_file(tmp_path, 12), 12, VDD)
+    assert readings[("up", 12)] == pytest.approx(15e-6, rel=1e-6)
+    assert readings[("down", 12)] == pytest.approx(-15e-6, rel=1e-6)
+
+
+def test_code_run_wrong_or_one_sided_fails(tmp_path):
+    with pytest.raises(MeasureError, match="holds the run of code 13"):
+        pfdcp_post.code_run(code_file(tmp_path, 12, run_code=13), 12, VDD)
+    with pytest.raises(MeasureError, match="not code 12 up and down"):
+        pfdcp_post.code_run(code_file(tmp_path, 12, directions=("up", "up")), 12, VDD)
+
+
+def test_code_run_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        pfdcp_post.code_run(tmp_path / "code_4.txt", 4, VDD)
+
+
+def test_sample_mean_ignores_trap_ringing():
+    time = np.arange(0, 40) * 0.5e-9
+    current = 20e-6 + 2e-6 * (-1) ** np.arange(40)
+    # the trapezoidal sum between time points cancels the ringing exactly
+    assert pfdcp_post.sample_mean(time, current, 2.2e-9, 9.3e-9) == pytest.approx(20e-6, rel=1e-9)
+    with pytest.raises(MeasureError):
+        pfdcp_post.sample_mean(time, current, 2.2e-9, 2.4e-9)
+
+
+def test_started_tank_fails(tmp_path):
+    offsets = [-0.5e-9, 0.0, 0.5e-9]
+    time, current, ref, fb = pump_run(offsets)
+    columns = {"time": time, "ipump": current, "held": np.full_like(time, 0.846), "v(rs)": ref,
+               "v(fs)": VDD - fb, "vd": np.zeros_like(time)}
+    path = write_table(tmp_path / "charge_2.txt", columns)
+    read, charges, held = pfdcp_post.point_charges(path, VDD)
+    assert read == pytest.approx(offsets, abs=2e-12)
+    columns["vd"] = 0.3 * np.sin(2 * np.pi * 400e6 * time)
+    path = write_table(tmp_path / "charge_2.txt", columns)
+    with pytest.raises(MeasureError, match="oscillator started"):
+        pfdcp_post.point_charges(path, VDD)
+
+
+# DRIVERS
+def test_driver_skew_known_answer():
+    time = np.linspace(0, 100e-9, 100001)
+    edges = np.array([10e-9, 41.25e-9, 72.5e-9])
+    ref_source = clock(time, edges)
+    ref_pin = clock(time, edges + 30e-12)
+    fb_source = VDD - clock(time, edges + 1e-9, high=4.96e-9)
+    fb_pin = clock(time, edges + 1e-9 + 110e-12, high=4.96e-9)
+    skew = pfdcp_post.driver_skew(time, ref_source, fb_source, ref_pin, fb_pin, VDD)
+    assert skew == pytest.approx(80e-12, abs=2e-12)
+    with pytest.raises(MeasureError):
+        pfdcp_post.driver_skew(time, ref_source, fb_source, ref_pin, np.zeros_like(time), VDD)
+
+
+def test_code_error_catches_a_factor_of_two():
+    assert pfdcp_post.code_error_pct(proportional(errors={("up", 8): 1.0})) == pytest.approx(100.0)
+    assert pfdcp_post.code_error_pct(proportional(errors={("down", 24): -0.5})) == pytest.approx(50.0)
+
+
+# MISMATCH FLAG
+CASES = Path(__file__).parent / "cases"
+
+
+def test_sample_flag_read_from_the_bias_point():
+    assert pfdcp_post.is_sample(pfdcp_post.bias_point(CASES / "pfdcp_bias_sample.txt")["sample_flag"])
+    assert not pfdcp_post.is_sample(pfdcp_post.bias_point(CASES / "pfdcp_bias_nominal.txt")["sample_flag"])
+
+
+def test_sample_flag_missing_or_garbled_fails():
+    with pytest.raises(MeasureError, match="no column sample_flag"):
+        pfdcp_post.bias_point(CASES / "pfdcp_bias_noflag.txt")
+    flag = pfdcp_post.bias_point(CASES / "pfdcp_bias_garbled.txt")["sample_flag"]
+    with pytest.raises(MeasureError, match="neither 0 nor 1"):
+        pfdcp_post.is_sample(flag)
+    with pytest.raises(MeasureError, match="neither 0 nor 1"):
+        pfdcp_post.is_sample(2.0)
+
+
+# WHOLE RUN FOLDERS
+DECK_OFFSETS = {point: [-2e-9, -0.5e-9, 0.0, 0.5e-9, 2e-9] for point in (1, 3, 4, 5)}
+DECK_OFFSETS[2] = [-5e-9, -2e-9, -0.5e-9, 0.0, 0.5e-9, 2e-9, 5e-9]
+
+
+def charge_files(folder, charge_zero=0.4e-15, ref_lag=30e-12, fb_lag=100e-12):
+    """Charge files of every point, locked at -charge_zero / 20 uA, with the PFD pins lagging their sources."""
+    for point in pfdcp_post.POINTS:
+        offsets = np.array(DECK_OFFSETS[point])
+        count = len(offsets)
+        time, current, ref, fb = pump_run(offsets, charge_zero=charge_zero)
+        share, shift = pfdcp_post.HELD[point]
+        ref_edges = 10e-9 + PERIOD * np.arange(2 * count)
+        fb_edges = ref_edges + np.repeat(offsets, 2)
+        columns = {"time": time, "ipump": current, "held": np.full_like(time, share * VDD + shift), "v(rs)": ref,
+                   "v(fs)": VDD - fb, "vd": np.zeros_like(time), "v(ref)": clock(time, ref_edges + ref_lag),
+                   "v(fb)": clock(time, fb_edges + fb_lag, high=4.96e-9)}
+        for name in ("i_pfd", "i_cp", "i_lpf", "i_bias", "i_vwin", "v(upb)", "v(dn)", "v(vlow)", "v(vhigh)"):
+            columns[name] = np.zeros_like(time)
+        write_table(folder / f"charge_{point}.txt", columns)
+
+
+def test_sample_run_prints_phase_figures_only(tmp_path, capsys):
+    shutil.copy(CASES / "pfdcp_bias_sample.txt", tmp_path / "bias_op.txt")
+    charge_files(tmp_path)
+    pfdcp_post.main(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    # lock at -20 ps at the sources, and fb reaches its pin 70 ps later than ref
+    assert float(figures["phase_error_ps"]) == pytest.approx(50, abs=1)
+    assert float(figures["fb_skew_ps"]) == pytest.approx(70, abs=1)
+    assert float(figures["offset_vmid_ps"]) == pytest.approx(50, abs=1)
+    assert "code_error_pct" not in figures and "ref_spur_dbc" not in figures
+
+
+def test_sample_run_sign_of_the_lock_offset(tmp_path, capsys):
+    shutil.copy(CASES / "pfdcp_bias_sample.txt", tmp_path / "bias_op.txt")
+    charge_files(tmp_path, charge_zero=-2e-15, ref_lag=100e-12, fb_lag=30e-12)
+    pfdcp_post.main(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    # lock at +100 ps at the sources, less 70 ps of skew
+    assert float(figures["offset_vmid_ps"]) == pytest.approx(30, abs=1)
+
+
+def test_nominal_run_needs_every_file(tmp_path, capsys):
+    shutil.copy(CASES / "pfdcp_bias_nominal.txt", tmp_path / "bias_op.txt")
+    charge_files(tmp_path)
+    with pytest.raises(MeasureError, match="code_1.txt: no such file"):
+        pfdcp_post.main(tmp_path)
+    assert capsys.readouterr().out == ""
+
+
+def test_nominal_run_missing_one_code_fails(tmp_path, capsys):
+    shutil.copy(CASES / "pfdcp_bias_nominal.txt", tmp_path / "bias_op.txt")
+    charge_files(tmp_path)
+    for code in pfdcp_post.CODES_RUN:
+        if code != 23:
+            code_file(tmp_path, code)
+    with pytest.raises(MeasureError, match="code_23.txt: no such file"):
+        pfdcp_post.main(tmp_path)
+    assert capsys.readouterr().out == ""
+
+
+def test_run_without_flag_fails(tmp_path):
+    shutil.copy(CASES / "pfdcp_bias_noflag.txt", tmp_path / "bias_op.txt")
+    charge_files(tmp_path)
+    with pytest.raises(MeasureError, match="sample_flag"):
+        pfdcp_post.main(tmp_path)
+
+
+def test_code_sweep_from_files_known_answer(tmp_path):
+    for code in pfdcp_post.CODES_RUN:
+        code_file(tmp_path, code)
+    currents = {}
+    for code in pfdcp_post.CODES_RUN:
+        currents.update(pfdcp_post.code_run(tmp_path / f"code_{code}.txt", code, VDD))
+    assert pfdcp_post.code_error_pct(currents) == pytest.approx(0, abs=1e-6)
+    assert currents[("up", 1)] == pytest.approx(1.25e-6, rel=1e-6)
