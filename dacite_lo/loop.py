@@ -26,10 +26,11 @@ SPAN_MARGIN = 1.25
 
 # d_osc places every oscillator edge from its integrated phase, and its rectangle rule loses
 # (df/dt) h^2 / 2 of a cycle a step. Between pump pulses df/dt stays below about 3e11 Hz/s (a
-# 3 ns pulse's 7.6 mV on C2 shared into C1 over R1 C2 = 330 ns), which at 1 ns is under 1 fs a
-# step, far below the 150 ps that 5 % of the step allows. Pulses and edges get short steps from
-# the breakpoints of the reference, the bridges and the queued edges.
-SETTLE_MAX_STEP = 1e-9
+# 3 ns pulse's 7.6 mV on C2 shared into C1 over R1 C2 = 330 ns), which at 4 ns is 2.4e-6 of a
+# cycle or 6 fs a step, far below the 150 ps that 5 % of the step allows. Pulses and edges get
+# short steps from the breakpoints of the reference and the bridges, and from the PFD and pump
+# themselves. At 1 ns a fifth of the run's points were spent at the limit between edges.
+SETTLE_MAX_STEP = 4e-9
 
 
 # MODULATOR SEQUENCE
@@ -185,9 +186,15 @@ RESET_RELEASE = 8.2e-9
 PROBE_STOP = 50e-9                  # the first divider edge after reset comes within 16 cycles
 
 # Trap reads the tank 0.034 % slow at 25 ps, 99 steps a cycle, against 0.005 % in the oscillator
-# fit's 10 ps steps. The 120 kHz between them moves the divider by under 0.1 ns in the run, and
-# the larger step saves over half of the run's CPU.
+# fit's 10 ps steps. The 120 kHz between them moves the divider by under 0.1 ns in the run. At
+# 40 ps the run took a fifth fewer points but rejected more, and its Newton iterations and CPU
+# time stayed within 2 %, so the step stays at 25 ps.
 TEN_MAX_STEP = 25e-12
+
+# The runs use ngspice's own charge tolerance. With 1e-15 C they took 45 % more points and three
+# times the rejected steps. A run that stops on a time step too small is repeated with it,
+# because 1e-15 C once cleared a stall where a reference edge met a bridge event.
+STALL_CHARGE_TOLERANCE = 1e-15
 
 
 def first_divider_edge(table, vdd):
@@ -251,16 +258,32 @@ TEN_NAMES = ["time", "v(ref)", "v(div_out)", "v(outp)", "v(outn)", "v(vctrl)", "
              "v(p2)", "v(p3)", "v(s)", "v(overload)"] + [f"i(vdd_{name})" for name in decks.SUPPLIES]
 
 
+def run_whole_loop(folder, name, write_deck, runner=None):
+    """Write and run one whole-loop deck; write_deck(charge_tolerance) returns its text.
+
+    Only a stall on the time step brings the second try with the tighter charge tolerance.
+    """
+    runner = runner or run_ngspice
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(write_deck(None))
+    try:
+        return runner(deck, folder)
+    except MeasureError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"loop: {name} stalled, run again with chgtol={STALL_CHARGE_TOLERANCE:g}", file=sys.stderr)
+    deck.write_text(write_deck(STALL_CHARGE_TOLERANCE))
+    return runner(deck, folder)
+
+
 def ten_cycle_probe(folder, header, netlist, vdd, band, vlock, amplitude, c1_node,
                     icp_code=decks.ICP_CODE):
     """First divider edge after reset, from a run with no reference edge yet."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    probe = folder / "probe.sp"
-    probe.write_text(decks.transistor_deck(header, netlist, vdd, band, vlock, c1_node, amplitude,
-                                           "dc 0", PROBE_STOP, "probe.txt", icp_code=icp_code,
-                                           max_step=TEN_MAX_STEP))
-    run_ngspice(probe, folder)
+    run_whole_loop(folder, "probe", lambda tolerance: decks.transistor_deck(
+        header, netlist, vdd, band, vlock, c1_node, amplitude, "dc 0", PROBE_STOP, "probe.txt",
+        icp_code=icp_code, max_step=TEN_MAX_STEP, charge_tolerance=tolerance))
     table = read_table(folder / "probe.txt", TEN_NAMES)
     t_div = first_divider_edge(table, vdd)
     return t_div, start_frequency(table, t_div)
@@ -279,13 +302,15 @@ def ten_cycle_runs(folder, header, netlist, vdd, band, vlock, amplitude, c1_node
     # divider 2 ns early, then 2 ns late, at the crossings of vdd/2
     runs = {"early": (t_div + OFFSET, -OFFSET), "late": (t_div - OFFSET, OFFSET)}
     tstop = t_div + (TEN_CYCLES + 0.5) * decks.T_REF
-    for name, (t_first, _) in runs.items():
-        reference = decks.reference_pwl(vdd, t_first - decks.EDGE / 2, TEN_CYCLES + 1)
-        (folder / f"{name}.sp").write_text(decks.transistor_deck(
-            header, netlist, vdd, band, vlock, c1_node, amplitude, reference, tstop,
-            f"{name}.txt", icp_code=icp_code, max_step=TEN_MAX_STEP))
+
+    def run(name):
+        reference = decks.reference_pwl(vdd, runs[name][0] - decks.EDGE / 2, TEN_CYCLES + 1)
+        run_whole_loop(folder, name, lambda tolerance: decks.transistor_deck(
+            header, netlist, vdd, band, vlock, c1_node, amplitude, reference, tstop, f"{name}.txt",
+            icp_code=icp_code, max_step=TEN_MAX_STEP, charge_tolerance=tolerance))
+
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        list(pool.map(lambda name: run_ngspice(folder / f"{name}.sp", folder), runs))
+        list(pool.map(run, runs))
 
     results = {}
     for name, (_, offset) in runs.items():
@@ -334,18 +359,17 @@ def search_band(frequency, target):
 
 
 def select_band(header, netlist, vdd, target, folder):
-    """The band for the target, each band measured once at vmid."""
+    """The band for the target, each band measured once at vmid, and every band's reading."""
     from . import vco_fit
     vmid = 0.47 * vdd
-    measured = {}
+    readings = {}
 
     def frequency(band):
-        if band not in measured:
-            result = vco_fit.measure(header, netlist, band, [vmid], Path(folder) / f"band{band}")
-            measured[band] = result["frequency_hz"][0]
-        return measured[band]
+        if band not in readings:
+            readings[band] = vco_fit.measure(header, netlist, band, [vmid], Path(folder) / f"band{band}")
+        return readings[band]["frequency_hz"][0]
 
-    return search_band(frequency, target), measured
+    return search_band(frequency, target), readings
 
 
 def fit_curve(volts, hertz, vmid, target):
@@ -367,21 +391,56 @@ def fit_curve(volts, hertz, vmid, target):
     return {"vlock": vmid + dv, "kvco": k1 + 2 * k2 * dv, "k2": k2}
 
 
-def fit_oscillator(header, netlist, vdd, band, target, folder):
-    """Oscillator fit at the lock point, and the vctrl load."""
+FIT_SPAN = 0.2
+
+
+def fit_points(readings, vmid):
+    """Control voltages and readings of the fit, in order, from the runs at vmid and either side.
+
+    readings maps each offset from vmid to one vco_fit.measure result of a single point.
+    """
+    volts, hertz, amplitude, common = [], [], [], []
+    for offset in sorted(readings):
+        reading = readings[offset]
+        try:
+            values = [reading[key][0] for key in ("frequency_hz", "amplitude_v", "common_mode_v")]
+        except (KeyError, IndexError, TypeError):
+            raise MeasureError(f"no oscillator reading at vmid {offset:+g} V") from None
+        if not all(np.isfinite(values)):
+            raise MeasureError(f"the oscillator reading at vmid {offset:+g} V is not finite")
+        volts.append(vmid + offset)
+        hertz.append(values[0])
+        amplitude.append(values[1])
+        common.append(values[2])
+    return volts, hertz, amplitude, common
+
+
+def fit_oscillator(header, netlist, vdd, band, target, folder, at_vmid, jobs=2):
+    """Oscillator fit at the lock point, and the vctrl load.
+
+    at_vmid is the band search's reading of the chosen band, whose deck is the fit's middle point.
+    A quadratic through vmid and 0.2 V either side reads kvco within 0.8 % of a five-point fit
+    at 0.1 V spacing (12.92 against 13.01 MHz/V from the same schematic runs at tt).
+    """
     from . import vco_fit
     vmid = 0.47 * vdd
-    points = [vmid + delta for delta in (-0.2, -0.1, 0.0, 0.1, 0.2)]
-    result = vco_fit.measure(header, netlist, band, points, Path(folder) / "fit")
-    curve = fit_curve(points, result["frequency_hz"], vmid, target)
+    sides = (-FIT_SPAN, FIT_SPAN)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        jobs_by_side = {offset: pool.submit(vco_fit.measure, header, netlist, band, [vmid + offset],
+                                            Path(folder) / f"fit_{'low' if offset < 0 else 'high'}")
+                        for offset in sides}
+        readings = {offset: job.result() for offset, job in jobs_by_side.items()}
+    readings[0.0] = at_vmid
+    points, hertz, amplitudes, common = fit_points(readings, vmid)
+    curve = fit_curve(points, hertz, vmid, target)
     vlock = curve["vlock"]
     load = vco_fit.measure_load(header, netlist, band, vlock, Path(folder) / "load")
-    amplitude = float(np.mean(result["amplitude_v"]))
+    amplitude = float(np.mean(amplitudes))
     return {"f0": target, "v0": vlock, "kvco": curve["kvco"], "k2": curve["k2"], "amp": amplitude / 2,
-            "amp_diff": amplitude, "vcm": float(np.mean(result["common_mode_v"])),
+            "amp_diff": amplitude, "vcm": float(np.mean(common)),
             "rvar": max(load["resistance_ohm"], 1.0),
             "cvar": load["capacitance_f"], "vlock": vlock, "band": band,
-            "fit_points": list(zip(points, result["frequency_hz"]))}
+            "fit_points": list(zip(points, hertz))}
 
 
 def trim_code(kvco):
@@ -423,7 +482,7 @@ def corner_run(folder, header, netlist, vdd):
 
     # fits
     band, bands = select_band(header, netlist, vdd, target, folder / "bands")
-    fit = fit_oscillator(header, netlist, vdd, band, target, folder / "oscillator")
+    fit = fit_oscillator(header, netlist, vdd, band, target, folder / "oscillator", bands[band])
     code = trim_code(fit["kvco"])
 
     # divider fit beside the ten-cycle probe

@@ -209,7 +209,7 @@ SUPPLIES = ["bias", "pfd", "cp", "lpf", "vwin", "vco", "lobuf", "divbuf", "pre",
 
 
 def transistor_deck(header, netlist, vdd, band, vlock, c1_node, amplitude, reference, tstop,
-                    table, channel=CHANNEL, icp_code=ICP_CODE, max_step=10e-12):
+                    table, channel=CHANNEL, icp_code=ICP_CODE, max_step=10e-12, charge_tolerance=None):
     """The whole loop on transistors, with lo_dsm in d_cosim, started in lock."""
     library = ROOT / "build" / "cosim" / "lo_dsm_cosim.so"
     nets = {f"icp{index}": bit for index, bit in enumerate(digital_word(icp_code, 5))}
@@ -222,6 +222,7 @@ def transistor_deck(header, netlist, vdd, band, vlock, c1_node, amplitude, refer
     probes = " ".join(f"i(vdd_{name})" for name in SUPPLIES)
     tank_farads = 1 / ((2 * math.pi * channel_hz(channel)) ** 2 * COIL_HENRY)
     kick = amplitude * tank_farads / 220e-12
+    options = "method=trap" + (f" chgtol={charge_tolerance:.0e}" if charge_tolerance else "") + " rshunt=1e12"
     return f"""dacite-lo whole loop on transistors, band {band}, channel {channel}
 .include {header}
 .include {netlist}
@@ -274,10 +275,9 @@ ikick outp outn pulse(0 {kick:.4g} 0.5n 20p 20p 200p 1)
 .ic v(vctrl)={vlock:.5g} v({c1_node})={vlock:.5g}
 {pfd_idle("xtop.xpfd", vdd)}
 
-* A tighter charge tolerance keeps trap from stalling where a reference edge meets a bridge event.
 * The 1 TOhm shunts give the dynamic nodes of the TSPC logic a DC path, without which the
 * operating point fails at the fast corner.
-.options method=trap chgtol=1e-15 rshunt=1e12
+.options {options}
 .control
 set num_threads=1
 tran 5p {tstop:.4e} 0 {max_step:.3e}

@@ -289,6 +289,26 @@ A looser time-step tolerance broke the PFD
    DN stayed on for a whole reference cycle and the run never settled. The tolerance stays at its
    default, and a test keeps it there.
 
+The ten-cycle runs were held to short steps by their charge tolerance
+   ``chgtol=1e-15`` had been set to clear a stall where a reference edge met a bridge event. It
+   gave the runs 45 % more time points and three times the rejected steps of the default. The runs
+   now use the default, and a run that stops on a time step too small is repeated once with the
+   tight tolerance. A 40 ps maximum step in place of 25 ps took fewer points but rejected more,
+   so its CPU time stayed within 2 % and the step stays at 25 ps.
+
+The settling runs spent a fifth of their points at the maximum step
+   Between edges the 1 ns limit set the step. At 4 ns the d_osc phase error is about 6 fs a step,
+   and settle_us did not move at tt and moved by one reference cycle at slow.
+
+The oscillator fit repeated the band search's run
+   The fit ran five points, one of them the band search's own deck at vmid. It now reuses that
+   run and adds one run 0.2 V either side in parallel, and a quadratic through the three reads
+   kvco within 0.8 % of the five-point fit on the same schematic runs.
+
+The per-bit pump costs the whole-loop runs
+   The pump grew from 57 to 129 devices, and the settling circuit from 924 to 1318 equations.
+   A settling run at slow costs about 1.8 times the CPU a time point.
+
 The ten-cycle phase bound was too tight at tt
    The measured phase tracked the modulator's prediction within 0.1 ns, but the transistor
    oscillator starts about 1 MHz from the channel, which took the early run 60 ps past a bound of

@@ -224,6 +224,124 @@ def test_oscillator_fit_out_of_reach_fails():
         loop.fit_curve(volts[:2], 390e6 + 12e6 * volts[:2], 0.8, 400e6)
 
 
+def test_oscillator_fit_three_points_is_exact():
+    vmid = 0.846
+    volts = vmid + np.array([-0.2, 0.0, 0.2])
+    hertz = 401.8e6 + 12.5e6 * (volts - vmid) + 3e6 * (volts - vmid) ** 2
+    curve = loop.fit_curve(volts, hertz, vmid, 403.65e6)
+    dv = (-12.5e6 + np.sqrt(12.5e6 ** 2 + 4 * 3e6 * 1.85e6)) / (2 * 3e6)
+    assert curve["vlock"] == pytest.approx(vmid + dv, abs=1e-9)
+    assert curve["kvco"] == pytest.approx(12.5e6 + 6e6 * dv, rel=1e-9)
+
+
+def reading(hertz, amplitude=0.58, common=0.477):
+    return {"frequency_hz": [hertz], "amplitude_v": [amplitude], "common_mode_v": [common]}
+
+
+@pytest.mark.parametrize("offsets", [(-0.2, 0.0, 0.2), (0.2, -0.2, 0.0)])
+def test_fit_points_in_voltage_order(offsets):
+    values = {-0.2: reading(399.8e6, 0.57, 0.478), 0.0: reading(402.2e6, 0.58, 0.477),
+              0.2: reading(404.7e6, 0.59, 0.476)}
+    volts, hertz, amplitude, common = loop.fit_points({offset: values[offset] for offset in offsets}, 0.846)
+    assert volts == pytest.approx([0.646, 0.846, 1.046])
+    assert hertz == [399.8e6, 402.2e6, 404.7e6]
+    assert amplitude == [0.57, 0.58, 0.59]
+    assert common == [0.478, 0.477, 0.476]
+
+
+@pytest.mark.parametrize("bad", [{}, {"frequency_hz": [], "amplitude_v": [0.58], "common_mode_v": [0.47]},
+                                 reading(float("nan")), None])
+def test_fit_points_missing_or_garbled_reading_fails(bad):
+    with pytest.raises(MeasureError, match="reading"):
+        loop.fit_points({-0.2: reading(399.8e6), 0.0: bad, 0.2: reading(404.7e6)}, 0.846)
+
+
+def bank_hertz(band, vctrl, vmid=0.846):
+    return 430e6 - 3.6e6 * band + 12.5e6 * (vctrl - vmid) + 3e6 * (vctrl - vmid) ** 2
+
+
+class FakeOscillator:
+    """vco_fit stand-in with a falling bank and a quadratic tuning curve; it logs every run."""
+
+    def __init__(self):
+        self.runs = []
+
+    def measure(self, header, netlist, band, vctrl_list, folder):
+        self.runs.append((band, tuple(round(vctrl, 6) for vctrl in vctrl_list)))
+        return {"frequency_hz": [bank_hertz(band, vctrl) for vctrl in vctrl_list],
+                "amplitude_v": [0.5 + vctrl / 10 for vctrl in vctrl_list],
+                "common_mode_v": [0.47] * len(vctrl_list)}
+
+    def measure_load(self, header, netlist, band, vctrl, folder):
+        return {"capacitance_f": 1.4e-12, "resistance_ohm": 2e3}
+
+
+def test_band_and_fit_reuse_the_vmid_reading(tmp_path, monkeypatch):
+    from dacite_lo import vco_fit
+    fake = FakeOscillator()
+    monkeypatch.setattr(vco_fit, "measure", fake.measure)
+    monkeypatch.setattr(vco_fit, "measure_load", fake.measure_load)
+    target = bank_hertz(7, 0.846) + 1.5e6
+    band, readings = loop.select_band("h.sp", "n.sp", 1.8, target, tmp_path / "bands")
+    assert band == 7 and sorted(readings) == [4, 6, 7, 8]
+    assert readings[7]["frequency_hz"][0] == pytest.approx(bank_hertz(7, 0.846))
+    searched = len(fake.runs)
+
+    fit = loop.fit_oscillator("h.sp", "n.sp", 1.8, band, target, tmp_path / "oscillator", readings[band])
+    assert sorted(fake.runs[searched:]) == [(7, (0.646,)), (7, (1.046,))]
+    dv = (-12.5e6 + np.sqrt(12.5e6 ** 2 + 4 * 3e6 * 1.5e6)) / (2 * 3e6)
+    assert fit["vlock"] == pytest.approx(0.846 + dv, abs=1e-6)
+    assert fit["kvco"] == pytest.approx(12.5e6 + 6e6 * dv, rel=1e-6)
+    assert fit["amp_diff"] == pytest.approx(0.5846, abs=1e-6)
+    assert [volts for volts, _ in fit["fit_points"]] == pytest.approx([0.646, 0.846, 1.046])
+
+
+# WHOLE-LOOP RUNS
+class Runner:
+    def __init__(self, errors):
+        self.errors = list(errors)
+        self.decks = []
+
+    def __call__(self, deck, folder):
+        self.decks.append(deck.read_text())
+        error = self.errors.pop(0)
+        if error:
+            raise MeasureError(error)
+        return "ok"
+
+
+def deck_text(tolerance):
+    return f"run chgtol={tolerance}"
+
+
+def test_whole_loop_runs_once_without_the_charge_tolerance(tmp_path):
+    runner = Runner([None])
+    assert loop.run_whole_loop(tmp_path, "early", deck_text, runner) == "ok"
+    assert runner.decks == ["run chgtol=None"]
+
+
+def test_whole_loop_stall_runs_again_with_the_charge_tolerance(tmp_path):
+    runner = Runner(["ngspice failed on early.sp (exit 1): doAnalyses: TRAN:  Timestep too small", None])
+    assert loop.run_whole_loop(tmp_path, "early", deck_text, runner) == "ok"
+    assert runner.decks == ["run chgtol=None", "run chgtol=1e-15"]
+    assert (tmp_path / "early.sp").read_text() == "run chgtol=1e-15"
+
+
+def test_whole_loop_other_failure_is_not_repeated(tmp_path):
+    runner = Runner(["ngspice failed on late.sp (exit 1): Error: unknown model", None])
+    with pytest.raises(MeasureError, match="unknown model"):
+        loop.run_whole_loop(tmp_path, "late", deck_text, runner)
+    assert len(runner.decks) == 1
+
+
+def test_whole_loop_second_stall_fails(tmp_path):
+    stall = "ngspice failed on late.sp (exit 1): Timestep too small"
+    runner = Runner([stall, stall])
+    with pytest.raises(MeasureError, match="too small"):
+        loop.run_whole_loop(tmp_path, "late", deck_text, runner)
+    assert len(runner.decks) == 2
+
+
 @pytest.mark.parametrize("kvco, code", [(12e6, 16), (24e6, 8), (15e6, 13), (6.2e6, 31), (3e6, 31),
                                         (400e6, 1)])
 def test_trim_code(kvco, code):

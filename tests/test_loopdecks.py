@@ -107,3 +107,12 @@ def test_decks_keep_the_xspice_trtol():
     whole = decks.transistor_deck("h.sp", "n.sp", VDD, 6, 0.95, "xtop.xlpf.c1t", 0.5, "dc 0",
                                   100e-9, "run.txt")
     assert "trtol" not in settle and "trtol" not in whole
+
+
+@pytest.mark.parametrize("tolerance, text", [(None, ".options method=trap rshunt=1e12"),
+                                             (1e-15, ".options method=trap chgtol=1e-15 rshunt=1e12")])
+def test_whole_loop_charge_tolerance(tolerance, text):
+    deck = decks.transistor_deck("h.sp", "n.sp", VDD, 6, 0.95, "xtop.xlpf.c1t", 0.5, "dc 0",
+                                 100e-9, "run.txt", charge_tolerance=tolerance)
+    assert text in deck
+    assert deck.count("chgtol") == (0 if tolerance is None else 1)
