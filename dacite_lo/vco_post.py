@@ -13,6 +13,7 @@ KICK_TIME = 1.0e-9
 KICK_END = 1.1e-9
 STARTUP_WINDOW = 40e-9
 RUN_WINDOW = 40e-9
+BENCH_WINDOW = 30e-9                        # band runs of tb/vco.sp, 120 ns long
 STEP_TIME = 250e-9
 STEP_EDGE = 0.2e-9
 STEP_VOLTS = 0.1
@@ -67,28 +68,52 @@ def check_growing(time, value, window, label):
 
 
 # WINDOW
-def window_thresholds(path):
-    """vwin thresholds and bias levels from the DC sweep of vctrl.
-
-    The low threshold is where vlow falls through half the supply as vctrl rises, the high one
-    where vhigh rises through it. Each flag must cross exactly once, and the thresholds must lie
-    outside vlo and vhi.
-    """
-    names = ["v(vctrl)", "v(vlow)", "v(vhigh)", "v(vlo)", "v(vmid)", "v(vhi)", "v(vvar)", "v(vtail)",
-             "v(vdd_vco)"]
+def _rising_sweep(path, names):
     table = read_table(path, names)
     vctrl = table["v(vctrl)"]
     if vctrl.size < 3 or np.any(np.diff(vctrl) <= 0):
         raise MeasureError(f"{path}: vctrl is not a rising sweep")
+    return table
+
+
+def _single_crossing(path, vctrl, flag, values, half, falling):
+    wanted = crossings(vctrl, values, half, rising=not falling)
+    other = crossings(vctrl, values, half, rising=falling)
+    if len(wanted) != 1 or len(other):
+        raise MeasureError(f"{path}: {flag} crosses half the supply {len(wanted)} times "
+                           f"the expected way and {len(other)} times the other")
+    return float(wanted[0])
+
+
+def window_thresholds(path, fine=None):
+    """vwin thresholds and bias levels from the DC sweep of vctrl.
+
+    The low threshold is where vlow falls through half the supply as vctrl rises, the high one
+    where vhigh rises through it. Each flag must cross exactly once, and the thresholds must lie
+    outside vlo and vhi. fine maps a flag to a finer sweep around its crossing, which then gives
+    that threshold; its crossing must lie within one step of the coarse one.
+    """
+    names = ["v(vctrl)", "v(vlow)", "v(vhigh)", "v(vlo)", "v(vmid)", "v(vhi)", "v(vvar)", "v(vtail)",
+             "v(vdd_vco)"]
+    table = _rising_sweep(path, names)
+    vctrl = table["v(vctrl)"]
     half = 0.5 * float(np.median(table["v(vdd_vco)"]))
+    step = float(np.max(np.diff(vctrl)))
     found = {}
     for flag, falling in (("v(vlow)", True), ("v(vhigh)", False)):
-        wanted = crossings(vctrl, table[flag], half, rising=not falling)
-        other = crossings(vctrl, table[flag], half, rising=falling)
-        if len(wanted) != 1 or len(other):
-            raise MeasureError(f"{path}: {flag} crosses half the supply {len(wanted)} times "
-                               f"the expected way and {len(other)} times the other")
-        found[flag] = float(wanted[0])
+        found[flag] = _single_crossing(path, vctrl, flag, table[flag], half, falling)
+        if fine is None:
+            continue
+        if flag not in fine:
+            raise MeasureError(f"no fine sweep of {flag}")
+        sweep = _rising_sweep(fine[flag], ["v(vctrl)", flag, "v(vdd_vco)"])
+        fine_half = 0.5 * float(np.median(sweep["v(vdd_vco)"]))
+        crossing = _single_crossing(fine[flag], sweep["v(vctrl)"], flag, sweep[flag], fine_half,
+                                    falling)
+        if abs(crossing - found[flag]) > step:
+            raise MeasureError(f"{fine[flag]}: {flag} crosses at {crossing:.4f} V, over one step "
+                               f"from {found[flag]:.4f} V in the whole sweep")
+        found[flag] = crossing
     levels = {name: float(np.median(table[f"v({name})"]))
               for name in ("vlo", "vmid", "vhi", "vvar", "vtail")}
     result = {"low": found["v(vlow)"], "high": found["v(vhigh)"], **levels}
@@ -256,7 +281,8 @@ def nearest_band(table, target=CHANNEL5_HZ):
 # BENCH
 def main(folder):
     folder = Path(folder)
-    window = window_thresholds(folder / "window.txt")
+    window = window_thresholds(folder / "window.txt", {"v(vlow)": folder / "window_low.txt",
+                                                       "v(vhigh)": folder / "window_high.txt"})
     levels = {0: window["low"], 1: window["vmid"], 2: window["high"]}
     startup_s, amplitude, kick, vdd = startup(folder / "startup.txt")
     if abs(run_vctrl(folder / "startup.txt") - window["low"]) > VCTRL_TOLERANCE:
@@ -270,7 +296,7 @@ def main(folder):
             used = run_vctrl(path)
             if abs(used - levels[point]) > VCTRL_TOLERANCE:
                 raise MeasureError(f"{path.name}: vctrl {used:.4f} V, not {levels[point]:.4f} V")
-            hertz, amplitude_run = frequency_run(path)
+            hertz, amplitude_run = frequency_run(path, BENCH_WINDOW)
             amplitudes.append(amplitude_run)
             row.append(hertz)
             runs[band, point] = path
@@ -286,9 +312,9 @@ def main(folder):
         raise MeasureError(f"step run on band {stepped}, but band {chosen} is nearest channel 5")
     gain, tau = step_response(steps[0])
     capacitance, resistance = vctrl_load(folder / "vctrl_ac.txt")
-    power = run_power(runs[chosen, 1], vdd)
-    swing = min(clock_swing(path, vdd) for path in runs.values())
-    drain = max(drain_over_supply(path) for path in runs.values())
+    power = run_power(runs[chosen, 1], vdd, BENCH_WINDOW)
+    swing = min(clock_swing(path, vdd, BENCH_WINDOW) for path in runs.values())
+    drain = max(drain_over_supply(path, BENCH_WINDOW) for path in runs.values())
 
     emit("vwin_low_v", window["low"])
     emit("vwin_high_v", window["high"])

@@ -102,9 +102,13 @@ rsb sb_src sb 1k
 * RUN
 * 50 steps per cycle of the faster clock. 390 ns runs the table up to its second 16 to 9 step,
 * so every ratio and both extreme steps are counted.
+* The A devices make ngspice cut trtol to 1, which rejects a quarter of the time points at the
+* divider's edges and needs 1.45 times the Newton iterations of trtol = 3 for the same counts. At
+* trtol = 3 the mean clock to div_out delay reads 4 ps (slow) to 11 ps (fast) later.
 .options method=trap
 .control
 set num_threads=1
+set xtrtol=3
 tran 43p 390n 0 43p
 set wr_singlescale
 set wr_vecnames

@@ -25,17 +25,34 @@ set wr_singlescale
 set wr_vecnames
 
 * VWIN THRESHOLDS
-* vctrl is swept across both comparators in 2 mV steps. vlow falls as vctrl rises past vlo - 50 mV
-* and vhigh rises past vhi + 50 mV, so the loop can use vctrl only between the two crossings.
-dc vvc 0.25 1.45 2m
+* vctrl is swept across both comparators. vlow falls as vctrl rises past vlo - 50 mV and vhigh
+* rises past vhi + 50 mV, so the loop can use vctrl only between the two crossings. Most points
+* need gmin stepping, so the whole range is swept in 10 mV steps and only 44 mV around each
+* coarse crossing in 2 mV steps, on the same 2 mV grid from 0.25 V as a single fine sweep.
+dc vvc 0.25 1.45 10m
 let half = v(vdd_vco)[0] / 2
-meas dc vwin_low when v(vlow)=$&half fall=1 > /dev/null
-meas dc vwin_high when v(vhigh)=$&half rise=1 > /dev/null
+meas dc coarse_low when v(vlow)=$&half fall=1 > /dev/null
+meas dc coarse_high when v(vhigh)=$&half rise=1 > /dev/null
 meas dc vmid_level find v(vmid) at=0.8 > /dev/null
 wrdata window.txt v(vctrl) v(vlow) v(vhigh) v(vlo) v(vmid) v(vhi) v(vvar) v(vtail) v(vdd_vco)
-set threshold_low = $&vwin_low
-set threshold_high = $&vwin_high
+let low_start = 0.25 + 2m * floor((coarse_low - 0.27) / 2m)
+let low_stop = low_start + 44m
+let high_start = 0.25 + 2m * floor((coarse_high - 0.27) / 2m)
+let high_stop = high_start + 44m
+set half_supply = $&half
+set low_from = $&low_start
+set low_to = $&low_stop
+set high_from = $&high_start
+set high_to = $&high_stop
 set level_mid = $&vmid_level
+dc vvc $low_from $low_to 2m
+meas dc vwin_low when v(vlow)=$half_supply fall=1 > /dev/null
+wrdata window_low.txt v(vctrl) v(vlow) v(vhigh) v(vdd_vco)
+set threshold_low = $&vwin_low
+dc vvc $high_from $high_to 2m
+meas dc vwin_high when v(vhigh)=$half_supply rise=1 > /dev/null
+wrdata window_high.txt v(vctrl) v(vlow) v(vhigh) v(vdd_vco)
+set threshold_high = $&vwin_high
 destroy all
 alterparam vc_low = $threshold_low
 alterparam vc_high = $threshold_high
@@ -45,7 +62,8 @@ alterparam vc_mid = $level_mid
 * Band 15 closes every switch, so the bank's loss is highest, and the low threshold gives the
 * lowest frequency, where the coil's parallel resistance (omega L Q) is lowest. That is the
 * lowest-Q setting, and it starts from a kick of 142.5 uA for 80 ps, about 1 mV. The run lasts
-* 400 ns, so the envelope is seen flat over its last 160 ns.
+* 400 ns, so the envelope is seen flat over its last 160 ns. Band 15 at the low threshold is
+* thus settled here for longer than in any run below, so this run is also written as its band run.
 alterparam band=15
 alterparam vc_mode=0
 alterparam ikick=142.5u
@@ -53,33 +71,44 @@ reset
 tran 43p 400n 0 43p
 let vd = v(outp) - v(outn)
 wrdata startup.txt vd v(clk) v(vctrl) v(vdd_vco) i(vcore) i(vlobuf) i(vdivbuf)
+wrdata freq15_0.txt vd v(clk) v(vctrl) v(vdd_vco) v(xvco.xvaractor.xp_high) i(vcore) i(vlobuf) i(vdivbuf) i(vbias) i(vvwin)
 destroy all
 
 * EVERY BAND AT BOTH THRESHOLDS AND VMID
 * Each run starts from a 37.5 mA kick, about 0.3 V, with 50 steps a cycle up to 465 MHz. The
 * tank's common mode drops by about 70 mV as the swing builds, and the varactor drains take
-* about 40 ns to recover, so each run lasts 150 ns and is read over its last 40 ns.
+* about 40 ns to recover, so each run lasts 120 ns and is read over its last 30 ns. That window
+* reads up to 0.03 % above the last 40 ns of a 150 ns run (tt), against the 0.12 % that trap
+* integration reads low at this step. Band 15 at the low threshold comes from the start-up run.
 * The vmid runs also find the band nearest channel 5 (403.65 MHz) for the step run.
 let best_error = 1e12
 let best_band = -1
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach k 0 1 2
-    alterparam band=$b
-    alterparam vc_mode=$k
-    alterparam ikick=37.5m
-    reset
-    tran 43p 150n 0 43p
-    let vd = v(outp) - v(outn)
-    wrdata freq{$b}_{$k}.txt vd v(clk) v(vctrl) v(vdd_vco) v(xvco.xvaractor.xp_high) i(vcore) i(vlobuf) i(vdivbuf) i(vbias) i(vvwin)
-    if $k = 1
-      meas tran period12 trig vd val=0 rise=1 td=110n targ vd val=0 rise=13 td=110n > /dev/null
-      let error = abs(12/period12 - 403.65e6)
-      if error < best_error
-        let best_error = error
-        let best_band = $b
+    let fresh = 1
+    if $b = 15
+      if $k = 0
+        let fresh = 0
       end
     end
-    destroy all
+    if fresh = 1
+      alterparam band=$b
+      alterparam vc_mode=$k
+      alterparam ikick=37.5m
+      reset
+      tran 43p 120n 0 43p
+      let vd = v(outp) - v(outn)
+      wrdata freq{$b}_{$k}.txt vd v(clk) v(vctrl) v(vdd_vco) v(xvco.xvaractor.xp_high) i(vcore) i(vlobuf) i(vdivbuf) i(vbias) i(vvwin)
+      if $k = 1
+        meas tran period8 trig vd val=0 rise=1 td=90n targ vd val=0 rise=9 td=90n > /dev/null
+        let error = abs(8/period8 - 403.65e6)
+        if error < best_error
+          let best_error = error
+          let best_band = $b
+        end
+      end
+      destroy all
+    end
   end
 end
 

@@ -51,6 +51,15 @@ def test_growing_envelope_passes(tmp_path):
     assert vco_post.frequency_run(path)[1] == pytest.approx(0.4, rel=0.01)
 
 
+def test_bench_window_reads_the_last_30_ns(tmp_path):
+    # 400 MHz up to 90 ns and 404 MHz after, with the phase kept: only the last 30 ns are at 404.
+    time = np.arange(0, 120e-9, 1 / (404e6 * 60))
+    phase = 2 * np.pi * (400e6 * time + 4e6 * np.clip(time - 90e-9, 0, None))
+    path = write_table(tmp_path / "f.txt", {"time": time, "vd": 0.4 * np.sin(phase)})
+    assert vco_post.frequency_run(path, vco_post.BENCH_WINDOW)[0] == pytest.approx(404e6, rel=2e-4)
+    assert vco_post.frequency_run(path, 40e-9)[0] < 403.2e6
+
+
 def test_missing_and_garbled_runs_fail(tmp_path):
     with pytest.raises(MeasureError):
         vco_post.frequency_run(tmp_path / "none.txt")
@@ -65,16 +74,35 @@ def test_missing_and_garbled_runs_fail(tmp_path):
 
 
 # WINDOW THRESHOLDS
-def window_table(folder, low=0.49, high=1.20, vdd=1.8, vlow_falls=True, levels=(0.54, 0.846, 1.152)):
-    vctrl = np.arange(0.25, 1.45 + 1e-9, 2e-3)
+def flags(vctrl, low, high, vdd, vlow_falls=True):
     sign = 1 if vlow_falls else -1
+    return (vdd / (1 + np.exp(sign * (vctrl - low) / 3e-3)),
+            vdd / (1 + np.exp(-(vctrl - high) / 3e-3)))
+
+
+def window_table(folder, low=0.49, high=1.20, vdd=1.8, vlow_falls=True, levels=(0.54, 0.846, 1.152),
+                 step=2e-3):
+    vctrl = np.arange(0.25, 1.45 + 1e-9, step)
+    vlow, vhigh = flags(vctrl, low, high, vdd, vlow_falls)
     ones = np.ones_like(vctrl)
-    columns = {"v-sweep": vctrl, "v(vctrl)": vctrl,
-               "v(vlow)": vdd / (1 + np.exp(sign * (vctrl - low) / 3e-3)),
-               "v(vhigh)": vdd / (1 + np.exp(-(vctrl - high) / 3e-3)),
+    columns = {"v-sweep": vctrl, "v(vctrl)": vctrl, "v(vlow)": vlow, "v(vhigh)": vhigh,
                "v(vlo)": levels[0] * ones, "v(vmid)": levels[1] * ones, "v(vhi)": levels[2] * ones,
                "v(vvar)": 1.5 * ones, "v(vtail)": 0.53 * ones, "v(vdd_vco)": vdd * ones}
     return write_table(folder / "window.txt", columns)
+
+
+def fine_tables(folder, low=0.49, high=1.20, vdd=1.8, vlow_falls=True, centres=None):
+    """Sweeps of 2 mV steps over 44 mV around each threshold, as tb/vco.sp writes them."""
+    paths = {}
+    for flag, threshold, centre in (("v(vlow)", low, (centres or {}).get("v(vlow)", low)),
+                                    ("v(vhigh)", high, (centres or {}).get("v(vhigh)", high))):
+        vctrl = 0.25 + 2e-3 * np.floor((centre - 0.27) / 2e-3) + np.arange(0, 44.001e-3, 2e-3)
+        vlow, vhigh = flags(vctrl, low, high, vdd, vlow_falls)
+        name = "window_low.txt" if flag == "v(vlow)" else "window_high.txt"
+        paths[flag] = write_table(folder / name, {"v-sweep": vctrl, "v(vctrl)": vctrl,
+                                                  "v(vlow)": vlow, "v(vhigh)": vhigh,
+                                                  "v(vdd_vco)": np.full_like(vctrl, vdd)})
+    return paths
 
 
 def test_window_thresholds_known_answer(tmp_path):
@@ -113,6 +141,52 @@ def test_window_without_a_crossing_fails(tmp_path):
     garbled.write_text(window_table(tmp_path).read_text().replace("e-01", "e-0x", 1))
     with pytest.raises(MeasureError):
         vco_post.window_thresholds(garbled)
+
+
+def test_fine_sweeps_give_the_thresholds(tmp_path):
+    # A 10 mV sweep of flags 3 mV wide reads these crossings 0.4 and 0.6 mV off; 2 mV sweeps do not.
+    coarse = window_table(tmp_path, low=0.4837, high=1.2071, step=10e-3)
+    fine = fine_tables(tmp_path, low=0.4837, high=1.2071)
+    window = vco_post.window_thresholds(coarse, fine)
+    assert window["low"] == pytest.approx(0.4837, abs=0.15e-3)
+    assert window["high"] == pytest.approx(1.2071, abs=0.15e-3)
+    assert window["vlo"] == pytest.approx(0.54)
+
+
+def test_fine_sweep_of_the_wrong_sense_fails(tmp_path):
+    coarse = window_table(tmp_path, step=10e-3)
+    fine = fine_tables(tmp_path, vlow_falls=False)
+    with pytest.raises(MeasureError, match="window_low.*vlow"):
+        vco_post.window_thresholds(coarse, fine)
+
+
+def test_fine_sweep_away_from_the_coarse_crossing_fails(tmp_path):
+    # Fine sweeps around 30 mV below each coarse crossing miss it, so they hold no crossing.
+    coarse = window_table(tmp_path, step=10e-3)
+    fine = fine_tables(tmp_path, centres={"v(vlow)": 0.46, "v(vhigh)": 1.17})
+    with pytest.raises(MeasureError, match="0 times"):
+        vco_post.window_thresholds(coarse, fine)
+
+
+def test_fine_crossing_over_a_step_from_the_coarse_one_fails(tmp_path):
+    coarse = window_table(tmp_path, low=0.49, step=10e-3)
+    fine = fine_tables(tmp_path, low=0.515)
+    with pytest.raises(MeasureError, match="over one step"):
+        vco_post.window_thresholds(coarse, fine)
+
+
+def test_missing_or_garbled_fine_sweep_fails(tmp_path):
+    coarse = window_table(tmp_path, step=10e-3)
+    fine = fine_tables(tmp_path)
+    with pytest.raises(MeasureError, match="no fine sweep"):
+        vco_post.window_thresholds(coarse, {"v(vlow)": fine["v(vlow)"]})
+    fine["v(vhigh)"].unlink()
+    with pytest.raises(MeasureError, match="no such file"):
+        vco_post.window_thresholds(coarse, fine)
+    fine = fine_tables(tmp_path)
+    fine["v(vlow)"].write_text(fine["v(vlow)"].read_text().replace("e-01", "e-0x", 1))
+    with pytest.raises(MeasureError):
+        vco_post.window_thresholds(coarse, fine)
 
 
 # START-UP
@@ -257,12 +331,13 @@ def test_nearest_band_to_channel_5():
 
 # WHOLE BENCH
 def bench_folder(folder, step_band, levels=(0.49, 0.846, 1.20)):
-    window_table(folder, low=0.49, high=1.20)
+    window_table(folder, low=0.49, high=1.20, step=10e-3)
+    fine_tables(folder, low=0.49, high=1.20)
     for band in range(16):
         for point in range(3):
             hertz = 430e6 - 3.7e6 * band + 4e6 * (point - 1)
             amplitude = 0.3 + 0.01 * band
-            time, value = tone(hertz, constant(amplitude), points=50)
+            time, value = tone(hertz, constant(amplitude), stop=120e-9, points=50)
             ones = np.ones_like(time)
             drain = 1.55 + 0.02 * point + 0.4 * amplitude * np.sin(2 * np.pi * hertz * time)
             write_table(folder / f"freq{band}_{point}.txt",
