@@ -226,8 +226,12 @@ failing cases come from those runs.
      - Serious
      - The settling run starts in lock with the PFD idle, steps after 32 cycles, stops after a
        span set by the linear loop with margin, and takes its oscillator edges from a d_osc. The
-       loop bench needs about 30 CPU-minutes a corner (52 before), short of the 12 aimed at, so
-       loop_bench_time stands in signoff/pending. Its time-out is 45 minutes.
+       whole-loop runs keep the default charge tolerance, the settling runs a 4 ns maximum step,
+       and the oscillator fit reuses the band search's run. Mismatch samples of the pfdcp bench
+       run only the charge readings, and the vco and divider benches take fewer points. The
+       per-bit pump (row 17) costs the whole-loop runs about 1.8 times a time point. The loop
+       bench's time-out is 45 minutes, and loop_bench_time and ci_time stand in signoff/pending
+       with their figures.
      - .ci/run prints the CPU minutes of the whole run and the wall time of every bench run.
    * - 23
      - The whole-transistor runs did not start in lock. The PFD powers up with DN asserted and

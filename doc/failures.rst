@@ -215,6 +215,25 @@ Oscillator readings for the model settle slowly
    its vctrl steps after 220 ns each. The loop bench's fits keep their 150 ns runs, which carry
    this error.
 
+The vco bench's window sweep fell back to gmin stepping
+   About two thirds of the 601 points of the DC sweep of vctrl needed gmin stepping, 87 s at tt.
+   Raising itl2, KLU, rshunt, gmin, the absolute tolerances and gear integration did not help, and
+   the cause is not found. The sweep now runs at 10 mV steps and then at 2 mV over 44 mV around
+   each coarse crossing, on the old grid, so the thresholds do not move.
+
+``continue`` in a nested block dropped a band's points
+   Inside nested ``if`` blocks in a ``foreach``, ngspice's ``continue`` also skipped band 15's
+   remaining points. A flag variable replaces it.
+
+``bypass`` moved the oscillator
+   ``.options bypass=1`` moved the oscillator frequency by -0.64 %, so it is not used.
+
+The divider bench rejected a quarter of its time points
+   XSPICE devices set trtol to 1, and 3,545 of 15,179 time points were rejected at tt. With
+   ``xtrtol=3`` a run takes 87 s in place of 118 s. Every count is still right at every corner
+   and temperature, and the clock-to-output delay moved later by 4 to 11 ps (0.430 against
+   0.419 ns at fast).
+
 Pump code proportion
 --------------------
 
