@@ -308,6 +308,26 @@ A looser time-step tolerance broke the PFD
    DN stayed on for a whole reference cycle and the run never settled. The tolerance stays at its
    default, and a test keeps it there.
 
+CI needed more than 180 CPU-minutes
+   A 2-core machine must land CI within 120 minutes, so the whole run must stay under 180
+   CPU-minutes. Three attempts are recorded, and the goal is not met.
+
+   - Attempt 1, the settling run started in lock with d_osc oscillator edges and a span from the
+     linear loop. The loop bench went from 52 to about 30 CPU-minutes a corner, and CI took 261
+     CPU-minutes and 46 minutes (clean clone of 18a76b4).
+   - Attempt 2, the whole-loop runs at the default charge tolerance, a 4 ns maximum step in the
+     settling runs and a three-point oscillator fit. Each saved CPU at tt on its own, but the
+     per-bit pump (see Pump code proportion) raised the cost of a time point by about 1.8, so a
+     loop bench run at fast still needed 32.5 CPU-minutes.
+   - Attempt 3, the pfdcp bench's mismatch samples read only the charge against phase offset,
+     the vco bench sweeps its window coarse then fine, and the divider bench runs at
+     ``xtrtol=3``. CI took 229 CPU-minutes and 40 minutes (clean clone of 92158ca).
+
+   What remains is mostly the whole-loop transistor runs (about 90 CPU-minutes over three
+   corners), the 24 mismatch samples of the static phase error that the specification asks for
+   (about 50), and the fault runs, which repeat the model bench at every corner. The row stands as
+   ci_time in ``signoff/pending`` with its figure.
+
 The ten-cycle runs were held to short steps by their charge tolerance
    ``chgtol=1e-15`` had been set to clear a stall where a reference edge met a bridge event. It
    gave the runs 45 % more time points and three times the rejected steps of the default. The runs

@@ -30,8 +30,8 @@ the registers and the start-up sequence are in doc/design.rst.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 18a76b4 with an empty HOME
-(`signoff run signoff/dacite_lo.toml`, SIGNOFF OPEN, 46 minutes and 261 CPU-minutes on 8 cores). No layout is drawn yet, so every
+Every figure below comes from one `.ci/run` on a clean clone of commit 92158ca with an empty HOME
+(`signoff run signoff/dacite_lo.toml`, SIGNOFF OPEN, 40 minutes and 229 CPU-minutes on 8 cores). No layout is drawn yet, so every
 transistor figure is from the schematic with junction areas and estimated wire loads. The model
 rows come from the real-number loop and the noise budget, whose parameters the model bench
 measures on the schematic at the same corner. settle_us comes from the settling run, with
@@ -40,25 +40,26 @@ fitted at the corner. Static phase error is the worst of 8 mismatch samples at e
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| Lowest frequency in the vwin window (MHz) | at most 400 | 372.4 | 350.5 | 395.2 | vco bench, schematic |
-| Highest frequency in the vwin window (MHz) | at least 407 | 434.7 | 410.7 | 457.1 | vco bench, schematic |
-| Band overlap (% of a step) | at least 25 | 110.2 | 91.7 | 123.1 | vco bench, schematic |
+| Lowest frequency in the vwin window (MHz) | at most 400 | 372.3 | 350.5 | 395.1 | vco bench, schematic |
+| Highest frequency in the vwin window (MHz) | at least 407 | 434.7 | 410.8 | 457.1 | vco bench, schematic |
+| Band overlap (% of a step) | at least 25 | 109.6 | 91.2 | 122.7 | vco bench, schematic |
 | Cold start to within 10 kHz, channel 4, worst of 8 phases (us) | at most 200 | 140.8 | 138.7 | 136.2 | model bench, model |
-| Closed-loop bandwidth after trim (kHz) | 140 to 260 | 229.6 | 216.3 | 235.6 | model bench, model |
-| Phase margin after trim (deg) | at least 50 | 59.9 | 59.4 | 57.2 | model bench, model |
+| Closed-loop bandwidth after trim (kHz) | 140 to 260 | 230.5 | 216.3 | 237.4 | model bench, model |
+| Phase margin after trim (deg) | at least 50 | 59.9 | 59.4 | 57.3 | model bench, model |
 | Phase noise at 1 MHz, estimate (dBc/Hz) | at most −108 at slow | −119.7 | −119.3 | −118.3 | model bench, model |
-| Jitter 10 kHz to 10 MHz, estimate (ps rms) | at most 10 at tt | 3.14 | 4.77 | 3.82 | model bench, model |
-| Worst fractional spur, stretch (dBc) | at most −50 | −76.0 | −77.4 | −73.2 | model bench, model |
-| Reference spur (dBc) | at most −40 | −119.6 | −116.7 | −121.0 | pfdcp bench, schematic |
-| Static phase error, worst of 8 samples (ps) | at most 200 | 109.0 | 134.5 | 92.1 | pfdcp bench, schematic |
-| Forcing error over the trim windows (mV) | at most 3 | 0.0001 | 0.0004 | 0.0001 | lpf_timing bench, schematic |
+| Jitter 10 kHz to 10 MHz, estimate (ps rms) | at most 10 at tt | 3.15 | 4.76 | 3.82 | model bench, model |
+| Worst fractional spur, stretch (dBc) | at most −50 | −70.6 | −77.3 | −65.4 | model bench, model |
+| Reference spur (dBc) | at most −40 | −122.6 | −117.4 | −115.5 | pfdcp bench, schematic |
+| Static phase error, worst of 8 samples (ps) | at most 200 | 121.0 | 140.6 | 101.0 |
+| Pump current against proportion, codes 4 to 31 (%) | at most 3 | 0.90 | 0.44 | 1.34 | pfdcp bench, schematic | pfdcp bench, schematic |
+| Forcing error over the trim windows (mV) | at most 3 | 0.0000 | 0.0002 | 0.0000 | lpf_timing bench, schematic |
 | Divider periods miscounted | 0 | 0 | 0 | 0 | divider bench, schematic, at −20, 27 or 85 °C |
 | Divider clock, every count right (MHz) | at least 460 | 460 | 460 | 460 | divider bench, schematic, at −20 and 85 °C |
 | Whole-loop periods miscounted against lo_dsm | 0 | 0 | 0 | 0 | loop bench, ten-cycle runs, schematic |
 | Periods checked | at least 10 | 11 | 11 | 11 | loop bench, ten-cycle runs, schematic |
-| Correction, late minus early (mV) | at least 1 | 65.9 | 51.6 | 93.2 | loop bench, ten-cycle runs, schematic |
-| Phase-step settling (us) | at most 20 | 9.64 | 10.98 | 8.55 | loop bench, settling run |
-| Model against the settling run (% of the step) | at most 20 | 3.0 | 3.8 | 5.9 | loop bench, model and settling run |
+| Correction, late minus early (mV) | at least 1 | 65.5 | 51.3 | 94.4 | loop bench, ten-cycle runs, schematic |
+| Phase-step settling (us) | at most 20 | 9.70 | 11.02 | 8.52 | loop bench, settling run |
+| Model against the settling run (% of the step) | at most 20 | 3.6 | 4.2 | 5.5 | loop bench, model and settling run |
 | Power (mW) | at most 4 at tt | 3.00 | 2.45 | 3.75 | loop bench, ten-cycle runs, schematic |
 | Power, stretch (mW) | at most 2.5 at tt | 3.00 | | | loop bench, ten-cycle runs, schematic |
 | Logic bench failures, cases | 0, at least 6 | 0, 17 | | | logic bench, model |
@@ -70,9 +71,9 @@ modulator's own excursion plus the 2 ns offset and the start frequency's drift:
 
 | Corner | Distinct ratios | Phase error / bound (ns) | vctrl, early run / late run (mV) |
 |---|---|---|---|
-| tt | 5 | 6.62 / 7.60 | −55.6 / +10.4 |
-| slow | 5 | 6.62 / 7.48 | −43.0 / +8.6 |
-| fast | 5 | 6.61 / 7.12 | −78.2 / +15.1 |
+| tt | 5 | 6.61 / 7.57 | −54.7 / +10.7 |
+| slow | 5 | 6.61 / 7.46 | −42.4 / +8.9 |
+| fast | 5 | 6.60 / 7.09 | −78.4 / +16.1 |
 
 The flow rows (route violations, setup and hold slack) are not built yet and stand in
 `signoff/pending`, with the other open items.
@@ -88,7 +89,7 @@ Other figures from the same run:
 | Varactor load on vctrl at vmid | 1.77 pF, 13.5 kOhm | 1.71 pF, 15.3 kOhm | 1.89 pF, 11.8 kOhm | vco bench |
 | Band, pump code chosen by the logic, channel 4 | 7, 17 | 1, 16 | 14, 18 | model bench |
 
-Power at tt by block, from one supply source a block in the ten-cycle runs (mW): oscillator core 1.958, LO buffer 0.737, bias 0.141, pump 0.049, divbuf 0.048, prescaler 0.036, counter 0.018, PFD 0.010, window comparator 0.006, filter 0.000, 3.003 in all.
+Power at tt by block, from one supply source a block in the ten-cycle runs (mW): oscillator core 1.958, LO buffer 0.737, bias 0.141, pump 0.049, divbuf 0.048, prescaler 0.036, counter 0.018, PFD 0.012, window comparator 0.006, filter 0.000, 3.005 in all.
 The modulator and the rest of `lo_ctrl` run as logic models and have no power figure here.
 
 ![Tuning curves](doc/img/tuning.png)
@@ -115,7 +116,7 @@ On a fresh machine with the tools above, these commands set everything up and ru
 
 ```
 python3 -m pip install numpy scipy matplotlib pytest && make loop    # the loop bench at tt, about 20 minutes
-python3 -m pip install numpy scipy matplotlib pytest && make check   # the tests, then signoff run, about 46 minutes on 8 cores
+python3 -m pip install numpy scipy matplotlib pytest && make check   # the tests, then signoff run, about 40 minutes on 8 cores
 ```
 
 | target | what it does |
