@@ -225,6 +225,11 @@ The vco bench's window sweep fell back to gmin stepping
    Inside nested ``if`` blocks in a ``foreach``, ngspice's ``continue`` also skipped band 15's
    remaining points. A flag variable replaces it.
 
+Values of one DC sweep were lost at the next
+   A ``$&`` vector of one DC plot can't be read once the next ``dc`` has started, so the coarse
+   sweep's crossings were gone when the fine sweeps were set up. They are passed on through
+   ``set`` variables.
+
 ``bypass`` moved the oscillator
    ``.options bypass=1`` moved the oscillator frequency by -0.64 %, so it is not used.
 
