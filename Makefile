@@ -2,6 +2,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/dacite_lo.toml
+PRESCALER_CONFIG := signoff/prescaler.toml
 BUILD := build
 
 .PHONY: all build test signoff loop check clean
@@ -17,8 +18,12 @@ test: build $(TEST_TARGETS)
 loop: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
+# Both configurations run even when the first fails, so that each verdict is printed.
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	status=0; \
+	$(SIGNOFF) run $(PRESCALER_CONFIG) || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 check: test signoff
 

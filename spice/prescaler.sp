@@ -59,11 +59,4 @@ XM35 rc yr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=
 XM36 m mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, static copy for FF1
 XM37 m mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, static copy for FF1
 
-* WIRE LOADS
-C1 clk vss 2f $ wire estimate
-C2 q1 vss 1f $ wire estimate
-C3 q2 vss 0.5f $ wire estimate
-C4 q1b vss 0.5f $ wire estimate
-C5 pre_out vss 3f $ wire estimate
-C6 m vss 0.5f $ wire estimate
 .ends prescaler

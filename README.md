@@ -50,8 +50,8 @@ fitted at the corner. Static phase error is the worst of 8 mismatch samples at e
 | Jitter 10 kHz to 10 MHz, estimate (ps rms) | at most 10 at tt | 3.15 | 4.76 | 3.82 | model bench, model |
 | Worst fractional spur, stretch (dBc) | at most −50 | −70.6 | −77.3 | −65.4 | model bench, model |
 | Reference spur (dBc) | at most −40 | −122.6 | −117.4 | −115.5 | pfdcp bench, schematic |
-| Static phase error, worst of 8 samples (ps) | at most 200 | 121.0 | 140.6 | 101.0 |
-| Pump current against proportion, codes 4 to 31 (%) | at most 3 | 0.90 | 0.44 | 1.34 | pfdcp bench, schematic | pfdcp bench, schematic |
+| Static phase error, worst of 8 samples (ps) | at most 200 | 121.0 | 140.6 | 101.0 | pfdcp bench, schematic |
+| Pump current against proportion, codes 4 to 31 (%) | at most 3 | 0.90 | 0.44 | 1.34 | pfdcp bench, schematic |
 | Forcing error over the trim windows (mV) | at most 3 | 0.0000 | 0.0002 | 0.0000 | lpf_timing bench, schematic |
 | Divider periods miscounted | 0 | 0 | 0 | 0 | divider bench, schematic, at −20, 27 or 85 °C |
 | Divider clock, every count right (MHz) | at least 460 | 460 | 460 | 460 | divider bench, schematic, at −20 and 85 °C |
