@@ -378,3 +378,33 @@ The forcing error read as a missing unit prefix
    The filter timing bench prints microvolts of error in mV when the filter is right, which signoff
    took for a figure without its prefix, and the C1 hold fault then could not show a change. The
    bench's row figure is declared as printed.
+
+Prescaler layout
+----------------
+
+The drawn wiring exceeded every wire estimate of the schematic
+   The extraction of the drawn prescaler (``signoff extract signoff/prescaler.toml prescaler``)
+   gives 4.84 fF on clk against the 2 fF estimate, 5.20 fF on pre_out against 3 fF, 3.73 fF on q1
+   against 1 fF, 4.10 fF on q2 and 2.83 fF on q1b against 0.5 fF, and 1.67 fF on m against
+   0.5 fF, each the sum of the capacitance to the rails and the coupling to other nets. A single
+   gate column already costs about 0.75 fF (mc, one gate pair and no track), and clk has four.
+   q2 and pre_out run the length of the cell because the second flop and the output inverters sit
+   at the far end from their loads. A first floorplan with three channels joined by metal3 risers
+   was worse (clk 5.1 fF, q2 5.8 fF), and so were wider track spacing and a sixth track. The
+   single-channel floorplan stays. The extracted divider still counts right at 460 MHz, with the
+   clock to div_out delay at slow 1.01 ns against the bare schematic's 0.73 ns (divider bench,
+   ``signoff sim signoff/dacite_lo.toml divider --corner slow``, with and without ``--schematic``).
+
+A generated device went missing in batch mode
+   LVS found 16 pfets against 17. With no display, Magic has no box until one is set, and the first
+   device that gencell placed went astray. The script sets a box before it places anything.
+
+The layout was drawn over the previous run's cell
+   load read the prescaler.mag of the previous run and the new layout was painted on top of it,
+   which shorted pre_out to vdd. This would also have hidden the layout fault, because the fault's
+   copy carries build/. The script deletes the old cells before it loads.
+
+Metal1 too close to the pfet gate contacts and diffusion
+   Magic's full rules found 48 metal1 spacing errors at the via pads beside the pfet gate contacts
+   and 18 where a bar's stub ran 0.09 um from the pfet diffusion. The pfet row was moved up and the
+   bars were drawn at the height of the jogs.
