@@ -128,7 +128,9 @@ failing cases are the reviewers' arithmetic on the plan, not results of this des
        temperature extremes.
      - divider_speed, a row of the project's own: the divider bench at 434 and 460 MHz at every
        corner, each at -20 and 85 C, so slow transistors at 1.71 V are run at both temperature
-       extremes. The divbuf at 460 MHz at slow was run once outside CI and is not a bench yet.
+       extremes. prescaler_speed, a row of the drawn prescaler's own configuration, drives the
+       extracted prescaler through divbuf from 460 MHz up in 20 % steps to the first failure
+       (1145 MHz at slow and -20 C, ``signoff sim signoff/prescaler.toml speed --corner slow``).
 
 Review of the first loop
 ------------------------

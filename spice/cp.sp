@@ -48,25 +48,30 @@ xni4 icpb4 icp4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps
 * An off bit's cascodes are held hard off (gate at vdd or vss), so the charge that its steering
 * switches still kick at every pulse cannot spill into vctrl. With the gates left on the shared
 * bias, that charge moved the static phase error at slow and vhi + 50 mV from 19 to 142 ps.
+* Each dn edge swings the nmos cascode sources by about 0.3 V and kicks gn through their gate
+* capacitance. The pmos pass gates have only vcn (about 1 V) of gate drive, and at minimum width at
+* ss and -20 C gn took over 1 ns to recover, so the down current was still 40 % low at the end of
+* the reset pulse and the lock offset at vmid sat at -129 ps. Ten times the width recovers gn within
+* about 300 ps.
 xgp0 gp0 icp0 vcp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ passes vcp near 0.25 V, carries no dc
 xgpu0 gp0 icp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ holds an off bit's pmos cascodes off
-xgn0 gn0 icpb0 vcn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ passes vcn near 1 V, carries no dc
+xgn0 gn0 icpb0 vcn vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 as=1.22 ad=1.22 ps=8.98 pd=8.98 $ passes vcn near 1 V with little drive, so wide
 xgnd0 gn0 icpb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ holds an off bit's nmos cascodes off
 xgp1 gp1 icp1 vcp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ passes vcp near 0.25 V, carries no dc
 xgpu1 gp1 icp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ holds an off bit's pmos cascodes off
-xgn1 gn1 icpb1 vcn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ passes vcn near 1 V, carries no dc
+xgn1 gn1 icpb1 vcn vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 as=1.22 ad=1.22 ps=8.98 pd=8.98 $ passes vcn near 1 V with little drive, so wide
 xgnd1 gn1 icpb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ holds an off bit's nmos cascodes off
 xgp2 gp2 icp2 vcp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ passes vcp near 0.25 V, carries no dc
 xgpu2 gp2 icp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ holds an off bit's pmos cascodes off
-xgn2 gn2 icpb2 vcn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ passes vcn near 1 V, carries no dc
+xgn2 gn2 icpb2 vcn vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 as=1.22 ad=1.22 ps=8.98 pd=8.98 $ passes vcn near 1 V with little drive, so wide
 xgnd2 gn2 icpb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ holds an off bit's nmos cascodes off
 xgp3 gp3 icp3 vcp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ passes vcp near 0.25 V, carries no dc
 xgpu3 gp3 icp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ holds an off bit's pmos cascodes off
-xgn3 gn3 icpb3 vcn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ passes vcn near 1 V, carries no dc
+xgn3 gn3 icpb3 vcn vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 as=1.22 ad=1.22 ps=8.98 pd=8.98 $ passes vcn near 1 V with little drive, so wide
 xgnd3 gn3 icpb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ holds an off bit's nmos cascodes off
 xgp4 gp4 icp4 vcp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ passes vcp near 0.25 V, carries no dc
 xgpu4 gp4 icp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ holds an off bit's pmos cascodes off
-xgn4 gn4 icpb4 vcn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ passes vcn near 1 V, carries no dc
+xgn4 gn4 icpb4 vcn vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 as=1.22 ad=1.22 ps=8.98 pd=8.98 $ passes vcn near 1 V with little drive, so wide
 xgnd4 gn4 icpb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ holds an off bit's nmos cascodes off
 
 * OFF-BIT CLAMPS
@@ -130,10 +135,9 @@ xns4 sd4 icp4 nl4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1
 * the replica does. Bits 1 and 0 use longer devices to keep that density. The narrow and long nmos
 * cascodes of bits 1 and 0 hold their sources about 40 mV higher than bit 2 does (DC, fast), so
 * those bits sink 1 to 3 % more, and code 7 down reads 1.4 % high at fast.
-* Five pairs load up, upb, dn and dnb about three times as much as one shared pair did. upb then
-* rises about 30 ps later against dn at the end of a pulse, which moves the lock offset at vmid
-* from -19 to -53 ps (tt). Pairs at twice the density for bits 3 and 4 halve that skew but read
-* code 4 1.3 % high, so the density stays equal.
+* Five pairs load up, upb, dn and dnb about three times as much as one shared pair did, and upb then
+* rises later against dn at the end of a pulse. Pairs at twice the density for bits 3 and 4 halve
+* that skew but read code 4 1.3 % high, so the density stays equal.
 xpo4 au4 upb su4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 mult=4 m=4 $ 5 uA a device, 50 mV drop
 xpd4 du4 up su4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 mult=4 m=4 $ equal to xpo4 so su4 does not move
 xpco4 vctrl gp4 au4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.24 ad=0.24 ps=2.26 pd=2.26 mult=4 m=4 $ 5 uA a device, as the replica

@@ -32,14 +32,16 @@ xmn12 rst d2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.
 
 * UP DRIVERS
 * The pump steers with pmos switches, so both lines fall fast and rise slowly. The dump switch then
-* closes before the output switch opens, and the source node never floats.
+* closes before the output switch opens, and the source node never floats. Pull-ups of minimum width
+* left upb rising 64 ps after dn fell at ss and -20 C, which held the up switch on too long and moved
+* the lock offset at vmid by about -20 ps.
 xmp5r br ar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ balanced inverter
 xmn5r br ar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum width
-xmp6r up br vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ weak pull-up, make before break
+xmp6r up br vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ pull-up as wide as the pull-down, pmos mobility keeps make before break
 xmn6r up br vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ strong pull-down, make before break
 xmn7r ar vdd tr vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58 $ pass gate matches one inverter delay, so upb aligns with up
 xmp7r ar vss tr vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58 $ pass gate matches one inverter delay, so upb aligns with up
-xmp8r upb tr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ weak pull-up, make before break
+xmp8r upb tr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ pull-up as wide as the pull-down, pmos mobility keeps make before break
 xmn8r upb tr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ strong pull-down, make before break
 
 * DOWN DRIVERS
