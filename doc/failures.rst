@@ -271,6 +271,22 @@ The per-bit pump moved the static phase error
    and 1 halved that skew, but read code 4 1.3 % high (2.36 % worst at tt), so that variant was
    dropped. The error stays within its 200 ps limit at every corner.
 
+The static phase error missed its limit with slow transistors cold
+   At the crossing of slow transistors with -20 C and 1.71 V (ss_cold, doc/crossings.rst) the
+   worst of 8 mismatch samples was 249.2 ps against 200, with three samples over, and the lock
+   offset at vmid was -129 ps without mismatch (-54 ps at slow). The pump's nmos cascode gates
+   (gn) are passed from vcn by minimum pmos pass gates that see only about 1 V of gate drive. Each
+   dn edge swings the cascode sources by about 0.3 V and kicks gn through their gate capacitance,
+   and at ss and -20 C gn took over 1 ns to recover, so the down current was still 40 % low at the
+   end of the reset pulse. The minimum pull-ups of the up drivers also left upb rising 64 ps after
+   dn fell, which held the up switch on longer and moved the offset by about -20 ps.
+
+   - Attempt 1, pass gates ten times wider (4.2 um), which recover gn within about 300 ps, and the
+     up drivers' pull-ups as wide as their pull-downs. The worst of 8 samples became 140.5 ps at
+     ss_cold, and 101.9, 172.3 and 67.0 ps at tt, slow and fast (121.0, 140.6 and 101.0 before),
+     with the reference spur and the code error still met (``signoff sim`` runs of the pfdcp
+     bench outside CI, schematic). Slow moved closer to its limit, so it is the corner to watch.
+
 The pfdcp bench lost its sample flag
    The deck read the mismatch flag after the first transient, when ngspice had already changed
    the current plot. The flag is now copied into a control variable right after the operating
@@ -408,3 +424,15 @@ Metal1 too close to the pfet gate contacts and diffusion
    Magic's full rules found 48 metal1 spacing errors at the via pads beside the pfet gate contacts
    and 18 where a bar's stub ran 0.09 um from the pfet diffusion. The pfet row was moved up and the
    bars were drawn at the height of the jogs.
+
+Corner crossings
+----------------
+
+The reference spur run drifted at fast transistors hot
+   At the crossing of fast transistors with 85 C and 1.71 V the pfdcp bench read a reference spur
+   of -85.6 dBc against about -118 dBc at the other crossings. The ripple run takes its operating
+   point with vctrl held through 1 GOhm, and at ff and 85 C the leakage of about 0.6 nA puts vctrl
+   at 1.41 V instead of the 0.80 V it should hold. The run then measures vctrl drifting by about
+   1 mV a cycle at 1.4 V rather than the ripple at lock. The row is still met by 45 dB. The run
+   should start at the held level, and until it does this stands in signoff/pending
+   (pfdcp_ripple_start).
