@@ -48,6 +48,18 @@ BENCHES = {
     },
 }
 
+# Earlier crossing runs, kept in the note because the runs above replace them.
+EARLIER_FAILURES = """\
+- pfdcp at ss_cold, before the pump's nmos cascode pass gates were widened and the up drivers'
+  pull-ups doubled: static_phase_error missed, 249.2 ps in the worst of 8 mismatch samples against
+  200 ps, with three samples over and 155 ps without mismatch. This case is now the row
+  static_phase_error_cold of signoff/dacite_lo.toml (the slow corner at -20 C), and
+  doc/failures.rst gives its cause.
+- pfdcp at ff_hot_low: the reference spur reads about -86 dBc against about -120 dBc elsewhere,
+  because the ripple run starts from vctrl held through 1 GOhm, which leakage pulls to 1.41 V at
+  fast transistors and 85 C. The row is met, and the bench's start stands in signoff/pending
+  (pfdcp_ripple_start)."""
+
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 STATUS = re.compile(r"^(met|missed|not measured)( on the [a-z ]+)?( \(stretch\))?$")
@@ -340,6 +352,9 @@ def document(runs, corners):
         summary.append([bench] + [by_pair[(bench, crossing)].verdict if (bench, crossing) in by_pair
                                   else "not run" for crossing in crossings])
     lines += list_table(["Testbench"] + crossings, summary, [20] + [20] * len(crossings))
+
+    lines += section("Failures met at the crossings", "-")
+    lines += [line for line in EARLIER_FAILURES.splitlines()] + [""]
 
     lines += section("Netlists", "-")
     drawn = {}

@@ -285,7 +285,9 @@ The static phase error missed its limit with slow transistors cold
      up drivers' pull-ups as wide as their pull-downs. The worst of 8 samples became 140.5 ps at
      ss_cold, and 101.9, 172.3 and 67.0 ps at tt, slow and fast (121.0, 140.6 and 101.0 before),
      with the reference spur and the code error still met (``signoff sim`` runs of the pfdcp
-     bench outside CI, schematic). Slow moved closer to its limit, so it is the corner to watch.
+     bench outside CI, schematic, and the clean-clone CI run of e4b3a3a for the three corners).
+     Slow moved closer to its limit, so it is the corner to watch. The case is kept as the row
+     static_phase_error_cold, the slow corner at -20 C with 8 samples.
 
 The pfdcp bench lost its sample flag
    The deck read the mismatch flag after the first transient, when ngspice had already changed
@@ -433,6 +435,7 @@ The reference spur run drifted at fast transistors hot
    of -85.6 dBc against about -118 dBc at the other crossings. The ripple run takes its operating
    point with vctrl held through 1 GOhm, and at ff and 85 C the leakage of about 0.6 nA puts vctrl
    at 1.41 V instead of the 0.80 V it should hold. The run then measures vctrl drifting by about
-   1 mV a cycle at 1.4 V rather than the ripple at lock. The row is still met by 45 dB. The run
+   1 mV a cycle at 1.4 V rather than the ripple at lock. The row is still met by 46 dB (-86.3 dBc
+   after the pump change above). The run
    should start at the held level, and until it does this stands in signoff/pending
    (pfdcp_ripple_start).

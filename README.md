@@ -157,7 +157,7 @@ python3 -m pip install numpy scipy matplotlib pytest && make check   # the tests
 | `make check` | `make test`, then `signoff run signoff/prescaler.toml` and `signoff run signoff/dacite_lo.toml`; this is the test command that CI runs through `.ci/run` |
 | `make layout` | the prescaler's layout from `layout/prescaler.tcl` (Magic), in `build/layout` |
 | `make layout-plot` | the layout plot in `doc/img` (`layout/plot.py`, KLayout's Python module) |
-| `make crossings` | each block's shortest bench at the four corner crossings, and `doc/crossings.rst`; outside CI, about 30 minutes on 4 cores |
+| `make crossings` | each block's shortest bench at the four corner crossings, and `doc/crossings.rst`; outside CI, about 45 minutes on 4 cores with the pfdcp mismatch samples |
 | `make logic-bench` | the logic bench around the real-number loop |
 | `make ladder` | the settling run with the blocks swapped from behavioural to transistors one at a time |
 | `make plots` | the tuning and settling plots in `doc/img` |
