@@ -351,6 +351,11 @@ CI needed more than 180 CPU-minutes
    (about 50), and the fault runs, which repeat the model bench at every corner. The row stands as
    ci_time in ``signoff/pending`` with its figure.
 
+   The drawn prescaler added its own sign-off (about 4 minutes of wall time) and the row at slow
+   and -20 C added 8 more mismatch samples. CI took 209 CPU-minutes and 40 minutes for e4b3a3a,
+   and 277 CPU-minutes and 48 minutes for 7ed5101, in which every bench ran about a third slower
+   than in the run before it with the same netlists.
+
 The ten-cycle runs were held to short steps by their charge tolerance
    ``chgtol=1e-15`` had been set to clear a stall where a reference edge met a bridge event. It
    gave the runs 45 % more time points and three times the rejected steps of the default. The runs

@@ -30,9 +30,10 @@ the registers and the start-up sequence are in doc/design.rst.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit e4b3a3a with an empty HOME
+Every figure below comes from one `.ci/run` on a clean clone of commit 7ed5101 with an empty HOME
 (`signoff run signoff/prescaler.toml`, SIGNOFF PASS, then `signoff run signoff/dacite_lo.toml`,
-SIGNOFF OPEN, 40 minutes and 209 CPU-minutes on 8 cores). The prescaler is drawn, and every bench
+SIGNOFF OPEN, 48 minutes and 277 CPU-minutes on 8 cores). The run of e4b3a3a, which lacked only
+the row at slow and -20 C, gave the same figures in 40 minutes and 209 CPU-minutes. The prescaler is drawn, and every bench
 that holds it (divider, loop, model) simulates its extraction by Magic, capacitance only. The other
 blocks are schematics with junction areas and estimated wire loads. The model rows come from the
 real-number loop and the noise budget, whose parameters the model bench measures on those
@@ -53,6 +54,7 @@ Static phase error is the worst of 8 mismatch samples at each corner.
 | Worst fractional spur, stretch (dBc) | at most −50 | −70.7 | −77.3 | −65.6 | model bench, model |
 | Reference spur (dBc) | at most −40 | −122.4 | −122.9 | −117.2 | pfdcp bench, schematic |
 | Static phase error, worst of 8 samples (ps) | at most 200 | 101.9 | 172.3 | 67.0 | pfdcp bench, schematic |
+| Static phase error at slow and −20 °C, worst of 8 samples (ps) | at most 200 | | 140.5 | | pfdcp bench, schematic, a crossing kept as a row |
 | Pump current against proportion, codes 4 to 31 (%) | at most 3 | 0.95 | 0.40 | 1.40 | pfdcp bench, schematic |
 | Forcing error over the trim windows (mV) | at most 3 | 0.0000 | 0.0002 | 0.0000 | lpf_timing bench, schematic |
 | Divider periods miscounted | 0 | 0 | 0 | 0 | divider bench, prescaler extracted, at −20, 27 or 85 °C |
@@ -147,7 +149,7 @@ On a fresh machine with the tools above, these commands set everything up and ru
 
 ```
 python3 -m pip install numpy scipy matplotlib pytest && make loop    # the loop bench at tt, about 20 minutes
-python3 -m pip install numpy scipy matplotlib pytest && make check   # the tests, then both sign-off runs, about 45 minutes on 8 cores
+python3 -m pip install numpy scipy matplotlib pytest && make check   # the tests, then both sign-off runs, about 50 minutes on 8 cores
 ```
 
 | target | what it does |
