@@ -432,6 +432,11 @@ Metal1 too close to the pfet gate contacts and diffusion
    and 18 where a bar's stub ran 0.09 um from the pfet diffusion. The pfet row was moved up and the
    bars were drawn at the height of the jogs.
 
+The speed bench wrote every clock to one file
+   ngspice read ``speed_$mhz.txt`` as the variable ``mhz.txt``, so the runs did not land in their
+   own files. The deck builds the name with ``set name = speed_{$mhz}.txt``, and the post fails on
+   a file missing from the sweep.
+
 Corner crossings
 ----------------
 

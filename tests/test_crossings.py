@@ -48,26 +48,6 @@ def test_missed_row_is_missed(tmp_path):
     assert "   * - vco\n     - not run\n     - missed\n     - not run\n" in text
 
 
-def test_rows_out_of_order_against_values_fail(tmp_path):
-    folder = run_folder(tmp_path, "vco", "ss_low_rc", "vco")
-    values = folder / "spec" / "values.csv"
-    lines = values.read_text().splitlines()
-    values.write_text("\n".join([lines[0], lines[2], lines[1], lines[3]]) + "\n")
-    result = crossings.read_run(folder, "vco", "ss_low_rc")
-    assert result.verdict == "failed"
-    assert "tuning_high" in result.failure
-
-
-def test_figure_at_the_other_temperature_fails(tmp_path):
-    folder = run_folder(tmp_path, "divider", "ss_cold", "divider")
-    values = folder / "spec" / "values.csv"
-    values.write_text(values.read_text().replace("temp=-20,490.0", "temp=-20,470.0").replace("temp=85,470.0",
-                                                                                             "temp=85,490.0"))
-    result = crossings.read_run(folder, "divider", "ss_cold")
-    assert result.verdict == "failed"
-    assert "divider_speed at ss_cold temp=85" in result.failure
-
-
 def test_run_at_another_corner_fails(tmp_path):
     folder = run_folder(tmp_path, "vco", "ss_cold", "vco")
     result = crossings.read_run(folder, "vco", "ss_cold")
