@@ -22,10 +22,19 @@ module lo_freq_counter (
   logic [2:0]  done_sync;
   logic        done_seen;
 
-  logic [1:0]  gate_sync;
-  logic        gate_last;
-  logic [13:0] pre_count;
-  logic        done_toggle;
+  // The count is split to shorten its carry chain for 230 MHz at the slow corner. The high part
+  // takes each carry of the low part through a register, one cycle late, so done waits one
+  // pre_clk cycle more.
+  localparam int LOW_BITS = 6;
+
+  logic [1:0]           gate_sync;
+  logic                 gate_last;
+  logic                 stopping;
+  logic [LOW_BITS-1:0]  count_low;
+  logic [13-LOW_BITS:0] count_high;
+  logic                 carry;          // count_low wrapped at the last edge
+  logic [13:0]          pre_count;
+  logic                 done_toggle;
 
   // REFERENCE SIDE
   assign done_seen = done_sync[2] ^ done_sync[1];
@@ -75,18 +84,35 @@ module lo_freq_counter (
   end
 
   // PRESCALER SIDE
+  assign pre_count = {count_high, count_low};
+
   always_ff @(posedge pre_clk or negedge pre_rst_n) begin
     if (!pre_rst_n) begin
       gate_sync   <= '0;
       gate_last   <= 1'b0;
-      pre_count   <= '0;
+      stopping    <= 1'b0;
+      count_low   <= '0;
+      count_high  <= '0;
+      carry       <= 1'b0;
       done_toggle <= 1'b0;
     end else begin
       gate_sync <= {gate_sync[0], gate};
       gate_last <= gate_sync[1];
-      if (gate_sync[1])
-        pre_count <= gate_last ? pre_count + 14'd1 : 14'd1;
-      if (gate_last && !gate_sync[1])
+      stopping  <= gate_last && !gate_sync[1];
+
+      if (gate_sync[1] && !gate_last) begin
+        count_low  <= LOW_BITS'(1);
+        count_high <= '0;
+        carry      <= 1'b0;
+      end else begin
+        if (gate_sync[1])
+          count_low <= count_low + LOW_BITS'(1);
+        carry <= gate_sync[1] && count_low == '1;
+        if (carry)
+          count_high <= count_high + (14 - LOW_BITS)'(1);
+      end
+
+      if (stopping)
         done_toggle <= ~done_toggle;
     end
   end

@@ -84,6 +84,13 @@ module lo_freq_counter_tb;
     check_count("186 MHz over 1024", 1'b1, 5.376, 1024.0 * 31.25 / 5.376);
     check_count("30 MHz over 256", 1'b0, 33.333, 256.0 * 31.25 / 33.333);
 
+    // COUNTS THAT END ON A WRAP OF THE LOW PART
+    // 1600 and 6400 are multiples of 64, so the high part's last carry comes after the gate.
+    for (int k = 0; k < 4; k++) begin
+      check_count($sformatf("200 MHz over 256, run %0d", k), 1'b0, 5.0, 1600.0);
+      check_count($sformatf("200 MHz over 1024, run %0d", k), 1'b1, 5.0, 6400.0);
+    end
+
     // A START WHILE COUNTING IS IGNORED
     pre_half = 4.975 / 2.0;
     @(negedge ref_clk);
