@@ -52,6 +52,10 @@ module lo_sequencer (
   logic       vwin_persists;
   logic       step;
   logic       step_spent;
+  logic       step_blocked;
+  logic       may_search;
+  logic       retry;         // the search follows a step
+  logic       holding;       // a search after a step failed
   logic [3:0] loop_band;
   logic       pump_next;
 
@@ -75,28 +79,33 @@ module lo_sequencer (
     end
   end
 
+  // BAND MOVES
+  // A step that cannot move the band is never taken, so a band at either end of the range, a
+  // band override or a hold after a failed search leaves the loop where it is.
+  assign step_blocked = band_override || holding || (vhigh && loop_band == 4'd0)
+                        || (vlow && loop_band == 4'd15);
+  assign may_search   = !band_override && !holding;
+
   // NEXT STATE
   always_comb begin
     state_next = state;
     step       = 1'b0;
     case (state)
       RESET:   if (enable) state_next = BIAS;
-      BIAS:    if (timer == '0) state_next = SEARCH;
-      SEARCH:  if (search_done) state_next = TRIM;
+      BIAS:    if (timer == '0) state_next = band_override ? TRIM : SEARCH;
+      SEARCH:  if (search_done || band_override) state_next = TRIM;
       TRIM:    if (trim_done) state_next = CLOSE;
       CLOSE:   if (timer == '0) state_next = ACQUIRE;
       ACQUIRE: begin
-        if (vwin_persists) begin
-          if (step_spent)
-            state_next = SEARCH;
-          else
-            step = 1'b1;
-        end else if (lock_seen) begin
+        if (vwin_persists && step_spent && may_search)
+          state_next = SEARCH;
+        else if (vwin_persists && !step_spent && !step_blocked)
+          step = 1'b1;
+        else if (lock_seen)
           state_next = LOCKED;
-        end
       end
       LOCKED: begin
-        if (!lock_seen && step_spent)
+        if (!lock_seen && step_spent && may_search)
           state_next = SEARCH;
         else if (!lock_seen)
           state_next = ACQUIRE;
@@ -116,6 +125,8 @@ module lo_sequencer (
       timer        <= '0;
       holdoff      <= '0;
       step_spent   <= 1'b0;
+      retry        <= 1'b0;
+      holding      <= 1'b0;
       loop_band    <= 4'd8;
       lost         <= 1'b0;
       cal_fail     <= 1'b0;
@@ -140,9 +151,22 @@ module lo_sequencer (
       else if (step)
         step_spent <= 1'b1;
 
-      // vhigh means vctrl is high and the oscillator slow, so the band with less capacitance
-      // (one lower) is taken
-      if (state == SEARCH)
+      if (state_next == RESET)
+        retry <= 1'b0;
+      else if (state_next == SEARCH && state != SEARCH)
+        retry <= step_spent;
+
+      if (state_next == RESET)
+        holding <= 1'b0;
+      else if (state == SEARCH && search_done && search_fail && retry)
+        holding <= 1'b1;
+
+      // The band follows an override, so clearing the override keeps the band in use. vhigh
+      // means vctrl is high and the oscillator slow, so the band with less capacitance (one
+      // lower) is taken.
+      if (band_override)
+        loop_band <= band_value;
+      else if (state == SEARCH && search_done)
         loop_band <= search_band;
       else if (step && vhigh && loop_band != 4'd0)
         loop_band <= loop_band - 4'd1;
@@ -151,7 +175,7 @@ module lo_sequencer (
 
       if (state_next == RESET)
         cal_fail <= 1'b0;
-      else if ((state == SEARCH && search_done && search_fail)
+      else if ((state == SEARCH && search_done && search_fail && !band_override)
                || (state == TRIM && trim_done && trim_fail))
         cal_fail <= 1'b1;
     end

@@ -30,6 +30,7 @@ module lo_ctrl_tb;
   logic [4:0]  icp;
 
   real         gain;                   // Hz/V
+  real         offset;                 // Hz, every band
   real         vctrl;
   real         f_osc;
   real         f_target;
@@ -44,7 +45,7 @@ module lo_ctrl_tb;
 
   // OSCILLATOR, DIVIDER AND FILTER
   function automatic real oscillator(input logic [3:0] b, input real v);
-    return 403.2e6 + (7.0 - real'(b)) * 3.6e6 + gain * (v - VMID);
+    return 403.2e6 + offset + (7.0 - real'(b)) * 3.6e6 + gain * (v - VMID);
   endfunction
 
   always #15.625 ref_clk = ~ref_clk;
@@ -142,12 +143,15 @@ module lo_ctrl_tb;
   // PHASE TIMES
   realtime bias_start, search_start, trim_start, close_start;
   logic    searching_last, trimming_last, cal_last, pump_last;
+  int      searches;
 
   always @(posedge ref_clk) begin
     if (cal && !cal_last)
       bias_start = $realtime;
-    if (dut.searching && !searching_last)
+    if (dut.searching && !searching_last) begin
       search_start = $realtime;
+      searches++;
+    end
     if (dut.trimming && !trimming_last)
       trim_start = $realtime;
     if (icp != 5'd0 && !pump_last)
@@ -186,6 +190,8 @@ module lo_ctrl_tb;
     inject_low  = 1'b0;
     inject_high = 1'b0;
     gain        = 12.0e6;
+    offset      = 0.0;
+    searches    = 0;
     div_scale   = 1.0;
     div_running = 1'b1;
     vctrl       = VMID;
@@ -242,10 +248,11 @@ module lo_ctrl_tb;
           $sformatf("%.2f us", (trim_start - search_start) / 1000.0));
     check("trim about 66 us", close_start - trim_start > 65000.0 && close_start - trim_start < 68000.0,
           $sformatf("%.2f us", (close_start - trim_start) / 1000.0));
+    // 12 MHz/V over vlo to vhi reads 117.5 counts, and K = 1654 gives code 14.
     read_all();
     status = rd[4];
-    check("band 7 and code 16", band == 4'd7 && icp == 5'd16 && !cal_fail && status[10:7] == 4'd7
-          && status[15:11] == 5'd16 && status[0],
+    check("band 7 and code 14", band == 4'd7 && icp == 5'd14 && !cal_fail && status[10:7] == 4'd7
+          && status[15:11] == 5'd14 && status[0],
           $sformatf("band %0d icp %0d cal_fail %0b STATUS %h", band, icp, cal_fail, status));
     check("modulator running", !dut.payload_div[20] && dut.payload_div[19:0] == 20'd634061 && dut.payload_div[21],
           $sformatf("payload %h", dut.payload_div));
@@ -338,16 +345,17 @@ module lo_ctrl_tb;
           $sformatf("band %0d relocked after %.1f us", band, taken_us));
 
     // OVERRIDES
+    // Clearing the band override keeps the band that it set, whatever band value is written.
     write_register(3'd2, 16'h0013);
     write_register(3'd3, 16'h0034);
     repeat (3) @(negedge ref_clk);
     read_all();
     check("overrides", band == 4'd3 && icp == 5'd20 && rd[4][10:7] == 4'd3
           && rd[4][15:11] == 5'd20, $sformatf("band %0d icp %0d", band, icp));
-    write_register(3'd2, 16'h0003);
+    write_register(3'd2, 16'h0000);
     write_register(3'd3, 16'h0014);
     repeat (3) @(negedge ref_clk);
-    check("overrides off", band == 4'd7 && icp == 5'd16, $sformatf("band %0d icp %0d", band, icp));
+    check("overrides off", band == 4'd3 && icp == 5'd14, $sformatf("band %0d icp %0d", band, icp));
 
     // A CALIBRATION THAT CANNOT SUCCEED STILL CLOSES THE LOOP
     gain = 0.0;
@@ -359,6 +367,36 @@ module lo_ctrl_tb;
     read_all();
     check("zero gain", cal_fail && icp == 5'd16 && rd[4][2],
           $sformatf("cal_fail %0b icp %0d", cal_fail, icp));
+
+    // A BAND OVERRIDE SKIPS THE SEARCH
+    gain = 12.0e6;
+    write_register(3'd3, 16'h0010);
+    write_register(3'd2, 16'h0017);
+    searches = 0;
+    write_register(3'd0, 16'h0007);
+    wait_lock(200.0, taken_us);
+    check("override without search", taken_us > 0.0 && searches == 0 && band == 4'd7 && !cal_fail,
+          $sformatf("%0d searches, band %0d, cal_fail %0b, locked after %.1f us", searches, band,
+                    cal_fail, taken_us));
+    write_register(3'd4, 16'h0002);
+    write_register(3'd2, 16'h0000);
+    wait_us(30.0);
+    read_all();
+    check("override cleared in lock", locked && !rd[4][1] && band == 4'd7 && searches == 0,
+          $sformatf("locked %0b, lost %0b, band %0d", locked, rd[4][1], band));
+
+    // NO BAND FITS
+    // 60 MHz low, band 0 rails vctrl high. The step cannot move band 0, so the loop stays on it
+    // with cal_fail set and never searches again.
+    offset   = -60.0e6;
+    searches = 0;
+    write_register(3'd0, 16'h0007);
+    wait_us(600.0);
+    read_all();
+    check("no band fits", searches == 1 && band == 4'd0 && cal_fail && rd[4][2] && !locked
+          && rd[4][6] && icp != 5'd0,
+          $sformatf("%0d searches, band %0d, cal_fail %0b, STATUS %h", searches, band, cal_fail, rd[4]));
+    offset = 0.0;
 
     // DISABLE
     write_register(3'd0, 16'h0000);
