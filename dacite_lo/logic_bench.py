@@ -13,9 +13,18 @@ PLAN = ROOT / "tests/cases/model_plan.params"
 
 CHANNEL0_HZ = 402.15e6
 CHANNEL_STEP_HZ = 0.3e6
-LOW_GAIN_HZ_PER_V = 4.0e6      # trim code about 48, so it clamps at 31
+LOW_GAIN_HZ_PER_V = 4.0e6      # trim code about 42, so it clamps at 31
 NEAR_BAND_HZ = 3.0e6           # target this far from the vmid frequency of one band
 CLIP_BELOW_HZ = 150e3          # top of the cut band below channel 9
+NO_FIT_HZ = -60e6              # every band this far off, so none reaches the channels
+NO_FIT_STOP_US = 700.0         # five of the old 137.6 us search cycles
+
+# The loop is designed for code 16 (20 uA) at 12 MHz/V. The curved oscillator has the vco
+# bench's gain at vmid and chord-to-vmid ratio at tt.
+LOOP_CODE_GAIN = 16 * 12.0e6
+CURVE_GAIN_HZ_PER_V = 12.82e6
+CURVE_CHORD_RATIO = 0.88
+CURVE_POINTS_PER_SIDE = 6      # grid steps between vmid and each of vlo and vhi
 CLOSE_SHIFTS_NS = (0.0, 4.0, 8.0, 12.0, 16.0, 20.0, 24.0, 28.0)   # reference steps at closing, over one period
 
 CHECK_LINE = re.compile(r"^check (\w+) = (pass|FAIL) \((.*)\)$")
@@ -118,6 +127,44 @@ def clipped(entries, band, top):
     return replace_bands(entries, {band: [min(f, top) for f in bands(entries)[band]]})
 
 
+def curved(entries, gain, chord_ratio):
+    """Every band keeps its vmid frequency and gets f = f(vmid) + a x - c x^3 with x = v - vmid, a the
+    gain at vmid and c set so that the vlo-to-vhi chord is chord_ratio times a. The grid is rebuilt
+    with vlo, vmid and vhi on it, two steps beyond each of vlo and vhi."""
+    vlo, vmid, vhi = (single(entries, key) for key in ("vlo", "vmid", "vhi"))
+    if not 0.0 < chord_ratio <= 1.0 or not vlo < vmid < vhi:
+        raise MeasureError(f"curved oscillator: chord ratio {chord_ratio} or vlo, vmid, vhi out of order")
+    low, high = vlo - vmid, vhi - vmid
+    cubic = gain * (1.0 - chord_ratio) / (high * high + high * low + low * low)
+    steps = CURVE_POINTS_PER_SIDE
+    offsets = [low * k / steps for k in range(steps + 2, 0, -1)] + [0.0] + \
+              [high * k / steps for k in range(1, steps + 3)]
+    points = [vmid + x for x in offsets]
+    table = {band: [vco_frequency(entries, band, vmid) + gain * x - cubic * x ** 3 for x in offsets]
+             for band in bands(entries)}
+    result = []
+    for key, values in entries:
+        if key == "vco_v":
+            values = [float(len(points))] + points
+        elif key == "vco_f":
+            values = [values[0]] + table[int(values[0])]
+        result.append((key, values))
+    return result
+
+
+def gain_at(entries, band, vctrl, step=1e-3):
+    """Oscillator gain (Hz/V) at vctrl as the model reads its table, by a centred difference."""
+    return (vco_frequency(entries, band, vctrl + step) - vco_frequency(entries, band, vctrl - step)) / (2 * step)
+
+
+def loop_code(entries, band):
+    """Pump code that puts the loop at its design gain with the oscillator's gain at vmid."""
+    gain = gain_at(entries, band, single(entries, "vmid"))
+    if gain <= 0.0:
+        raise MeasureError(f"band {band}: oscillator gain {gain} Hz/V at vmid is not positive")
+    return round(LOOP_CODE_GAIN / gain)
+
+
 # CASES
 def cases(plan):
     """Each case: name, parameter entries, bench arguments."""
@@ -129,6 +176,10 @@ def cases(plan):
     below = shifted(plan, target4 - NEAR_BAND_HZ - vmid4)
     band9 = nearest_band(plan, channel_hz(9))
     cut = clipped(plan, band9, channel_hz(9) - CLIP_BELOW_HZ)
+    # channel 4 exactly at the vmid frequency of its band, so the loop locks at vmid
+    curve = curved(plan, CURVE_GAIN_HZ_PER_V, CURVE_CHORD_RATIO)
+    curve = shifted(curve, target4 - vco_frequency(curve, band4, vmid))
+    low = shifted(plan, NO_FIT_HZ)
 
     runs = [
         ("cold_ch0", plan, {"case": "coldstart", "channel": 0, "expect_band": nearest_band(plan, channel_hz(0))}),
@@ -143,6 +194,11 @@ def cases(plan):
          {"case": "coldstart", "channel": 4, "dither": 1, "expect_band": nearest_band(above, target4)}),
         ("clipped_ch9", cut,
          {"case": "coldstart", "channel": 9, "expect_band": band9 - 1, "expect_band_steps": 1}),
+        ("curved_trim", curve,
+         {"case": "coldstart", "channel": 4, "expect_band": band4, "expect_code": loop_code(curve, band4)}),
+        ("override", plan, {"case": "override", "channel": 4, "expect_band": band4}),
+        ("no_fit", low, {"case": "nofit", "channel": 4, "expect_band": nearest_band(low, target4),
+                         "stop_us": NO_FIT_STOP_US}),
         ("hop_0_9", plan, {"case": "hop"}),
         ("bad_writes", plan, {"case": "badwrites"}),
     ]

@@ -92,7 +92,12 @@ module lo_sequencer (
     step       = 1'b0;
     case (state)
       RESET:   if (enable) state_next = BIAS;
-      BIAS:    if (timer == '0) state_next = band_override ? TRIM : SEARCH;
+      BIAS: begin
+        if (timer == '0 && band_override)
+          state_next = TRIM;
+        else if (timer == '0)
+          state_next = SEARCH;
+      end
       SEARCH:  if (search_done || band_override) state_next = TRIM;
       TRIM:    if (trim_done) state_next = CLOSE;
       CLOSE:   if (timer == '0) state_next = ACQUIRE;

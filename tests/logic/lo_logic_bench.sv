@@ -7,13 +7,12 @@ module lo_logic_bench;
   localparam real COLD_START_US  = 200.0;
   localparam real HOP_SETTLE_US  = 60.0;
   localparam int  WINDOW_EDGES   = 64;    // 2 us of reference edges
-  localparam int  TRIM_K         = 1880;
 
-  localparam logic [2:0] CTRL = 3'd0, CHANNEL = 3'd1, ICP = 3'd3, STATUS = 3'd4;
+  localparam logic [2:0] CTRL = 3'd0, CHANNEL = 3'd1, BAND = 3'd2, ICP = 3'd3, STATUS = 3'd4;
 
   // ARGUMENTS
   string params_path, case_name;
-  int    channel, expect_band, expect_steps, expect_cal_fail, dither;
+  int    channel, expect_band, expect_steps, expect_cal_fail, expect_code, dither;
   real   phase_ns, stop_us;
   real   close_shift_ns;          // reference phase step when the loop closes
   real   shift_ns = 0.0;
@@ -32,7 +31,7 @@ module lo_logic_bench;
   logic [4:0]  icp;
   logic        s;
 
-  lo_ctrl #(.TRIM_K(TRIM_K)) ctrl (
+  lo_ctrl ctrl (
     .ref_clk   (ref_clk),
     .rst_n     (rst_n),
     .pre_clk   (pre_clk),
@@ -130,10 +129,13 @@ module lo_logic_bench;
   endfunction
 
   // Trim code that lo_gain_trim should find in a band, from the counts over 1024 reference cycles
+  // and the design's own constant. A case on a curved oscillator gives its code from the curve.
   function automatic int expected_code(logic [3:0] b);
     real count_lo = lo_params::vco_frequency(b, lo_params::vlo) / 2.0 * 1024.0 / lo_params::f_ref;
     real count_hi = lo_params::vco_frequency(b, lo_params::vhi) / 2.0 * 1024.0 / lo_params::f_ref;
-    return int'(real'(TRIM_K) / (count_hi - count_lo));
+    if (expect_code > 0)
+      return expect_code;
+    return int'(real'(ctrl.TRIM_K) / (count_hi - count_lo));
   endfunction
 
   initial begin
@@ -147,6 +149,7 @@ module lo_logic_bench;
     channel         = int_arg("channel", 4);
     expect_steps    = int_arg("expect_band_steps", 0);
     expect_cal_fail = int_arg("expect_cal_fail", 0);
+    expect_code     = int_arg("expect_code", 0);
     dither          = int_arg("dither", 1);
     phase_ns        = real_arg("phase_ns", 7.8);
     stop_us         = real_arg("stop_us", 300.0);
@@ -261,6 +264,23 @@ module lo_logic_bench;
     if (t_enable_us >= 0.0)
       searches++;
 
+  // Band searches proper, lock drops and falls of cal_fail since enable
+  int search_states = 0;
+  int lock_drops = 0;
+  int cal_fail_drops = 0;
+
+  always @(posedge ctrl.searching)
+    if (t_enable_us >= 0.0)
+      search_states++;
+
+  always @(negedge locked)
+    if (t_enable_us >= 0.0)
+      lock_drops++;
+
+  always @(negedge cal_fail)
+    if (t_enable_us >= 0.0)
+      cal_fail_drops++;
+
   always @(band)
     if (t_close_us >= 0.0 && !cal)
       band_steps++;
@@ -300,7 +320,8 @@ module lo_logic_bench;
   end
 
   // SEQUENCES
-  task automatic start(logic [3:0] k);
+  // A band override, when given, is written before enable.
+  task automatic start(logic [3:0] k, int override_band = -1);
     #0.0005;
     rst_n = 1'b0;
     repeat (4) @(posedge ref_clk);
@@ -309,6 +330,8 @@ module lo_logic_bench;
     repeat (4) @(posedge ref_clk);
     target_channel = k;
     write_register(CHANNEL, 16'(k));
+    if (override_band >= 0)
+      write_register(BAND, 16'h0010 | 16'(override_band));
     write_register(CTRL, dither != 0 ? 16'h0003 : 16'h0001);
     t_enable_us = now_us() - T_REF_NS / 1.0e3;
   endtask
@@ -381,6 +404,53 @@ module lo_logic_bench;
         check("hop_band", band_steps == steps_before && searches == 1,
               $sformatf("%0d band steps and %0d searches after the hop", band_steps - steps_before,
                         searches - 1));
+      end
+
+      // band override from enable, so no search, then cleared in lock with a band value of 0
+      "override": begin
+        real t_clear_us;
+        int  drops_before;
+        start(4'(channel), expect_band);
+        wait_until_us(stop_us);
+        check_cold_start("override");
+        check("override_no_search", search_states == 0,
+              $sformatf("%0d band searches with the override set", search_states));
+        drops_before = lock_drops;
+        t_clear_us   = now_us();
+        write_register(BAND, 16'h0000);
+        wait_until_us(t_clear_us + 50.0);
+        read_register(STATUS, value);
+        check("override_cleared_band", int'(band) == expect_band && band_steps == 0 && search_states == 0,
+              $sformatf("band %0d, %0d band steps and %0d searches after the override was cleared",
+                        band, band_steps, search_states));
+        check("override_cleared_locked", locked && lock_drops == drops_before && !value[1],
+              $sformatf("locked %0d, %0d lock drops, STATUS 0x%04h, 50 us after the override was cleared",
+                        locked, lock_drops - drops_before, value));
+        check("override_cleared_phase_bounded", worst_count_gap <= 1 && worst_phase_ns ** 2 < (T_REF_NS / 2.0) ** 2,
+              $sformatf("while locked, edge counts apart by at most %0d and divider %0.2f ns from the reference at worst",
+                        worst_count_gap, worst_phase_ns));
+      end
+
+      // no band reaches the channel, so calibration fails once and the loop stays on its band
+      "nofit": begin
+        start(4'(channel));
+        wait_until_us(stop_us);
+        read_register(STATUS, value);
+        check("nofit_cal_fail", cal_fail && value[2] && cal_fail_drops == 0,
+              $sformatf("cal_fail %0d, STATUS 0x%04h, %0d falls of cal_fail", cal_fail, value, cal_fail_drops));
+        check("nofit_one_search", searches == 1 && search_states == 1,
+              $sformatf("%0d calibrations and %0d band searches in %0.0f us", searches, search_states,
+                        now_us() - t_enable_us));
+        check("nofit_band_held", int'(band) == expect_band && band_steps == 0,
+              $sformatf("band %0d, expected %0d, %0d band steps after closing", band, expect_band, band_steps));
+        check("nofit_status", !locked && value[1:0] == 2'b00 && value[6:5] == 2'b10 && value[10:7] == 4'(expect_band),
+              $sformatf("STATUS 0x%04h, expected unlocked, never lost, vhigh and the band", value));
+        check("nofit_loop_closed", en && !force_lo && !force_mid && !force_hi && !c1_hold && !c1_pre && !cal && icp != 0,
+              "bias on, forces and hold released, pump on");
+        write_register(CTRL, dither != 0 ? 16'h0007 : 16'h0005);
+        wait_until_us(now_us() + 20.0);
+        check("nofit_restart", !cal_fail && cal && search_states == 2,
+              $sformatf("20 us after a restart, cal_fail %0d, cal %0d, %0d band searches", cal_fail, cal, search_states));
       end
 
       // refused writes while locked at channel 3
