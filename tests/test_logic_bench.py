@@ -94,6 +94,43 @@ def test_derived_oscillators():
     assert logic_bench.vco_frequency(cut, 6, 1.25) == logic_bench.vco_frequency(plan, 6, 1.25)
 
 
+def test_curved_oscillator_known_answer():
+    plan = logic_bench.read_params(PLAN)
+    vlo, vmid, vhi = (logic_bench.single(plan, key) for key in ("vlo", "vmid", "vhi"))
+    curve = logic_bench.curved(plan, 12.82e6, 0.88)
+    points = logic_bench.grid(curve)
+    assert [vlo, vmid, vhi] == [point for point in points if point in (vlo, vmid, vhi)]
+    for band in (0, 7, 15):
+        assert logic_bench.vco_frequency(curve, band, vmid) == pytest.approx(logic_bench.vco_frequency(plan, band, vmid))
+    chord = (logic_bench.vco_frequency(curve, 7, vhi) - logic_bench.vco_frequency(curve, 7, vlo)) / (vhi - vlo)
+    assert chord == pytest.approx(0.88 * 12.82e6, rel=1e-6)
+    # one grid step of 51 mV either side of vmid reads a - c x^2, 0.3 % below the tangent
+    assert logic_bench.gain_at(curve, 7, vmid) == pytest.approx(12.82e6, rel=5e-3)
+    assert logic_bench.vco_frequency(curve, 7, vlo) < logic_bench.vco_frequency(curve, 7, vhi)
+
+
+def test_curved_oscillator_refuses_bad_ratio():
+    plan = logic_bench.read_params(PLAN)
+    for ratio in (0.0, 1.2):
+        with pytest.raises(MeasureError):
+            logic_bench.curved(plan, 12.82e6, ratio)
+
+
+def test_loop_code_known_answers():
+    plan = logic_bench.read_params(PLAN)
+    assert logic_bench.gain_at(plan, 7, logic_bench.single(plan, "vmid")) == pytest.approx(12e6, rel=1e-6)
+    assert logic_bench.loop_code(plan, 7) == 16
+    assert logic_bench.loop_code(logic_bench.low_gain(plan, 24e6), 7) == 8
+    assert logic_bench.loop_code(logic_bench.low_gain(plan, 6e6), 7) == 32
+    assert logic_bench.loop_code(logic_bench.curved(plan, 12.82e6, 0.88), 7) == 15
+
+
+def test_loop_code_refuses_reversed_gain():
+    plan = logic_bench.read_params(PLAN)
+    with pytest.raises(MeasureError):
+        logic_bench.loop_code(logic_bench.low_gain(plan, -12e6), 7)
+
+
 def test_params_round_trip(tmp_path):
     plan = logic_bench.read_params(PLAN)
     path = tmp_path / "copy.params"
@@ -128,6 +165,15 @@ def test_model_reads_plan(tmp_path):
     rows = (tmp_path / "trace.txt").read_text().splitlines()
     assert rows[0].split() == ["time", "ref_edge", "div_edge", "vctrl", "freq"]
     assert len(rows) > 50
+
+
+def test_model_reads_curved_grid(tmp_path):
+    plan = logic_bench.read_params(PLAN)
+    path = tmp_path / "curved.params"
+    logic_bench.write_params(logic_bench.curved(plan, 12.82e6, 0.88), path, "curved oscillator for a test")
+    assert logic_bench.read_params(path) == logic_bench.curved(plan, 12.82e6, 0.88)
+    result = _run_model(path, tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
 
 
 @pytest.mark.parametrize("change", [
