@@ -118,7 +118,9 @@ Start-up sequence
 -----------------
 
 ``lo_ctrl`` runs the sequence on ``ref_clk`` once CTRL.enable is set, and again on CTRL.restart or
-after a loss of lock that follows a band step. Times are counted in reference cycles.
+after a loss of lock that follows a band step. Times are counted in reference cycles. With the band
+override set, BIAS goes straight to TRIM on the override's band, and setting the override during
+SEARCH ends the search there.
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +141,7 @@ after a loss of lock that follows a band step. Times are counted in reference cy
    * - TRIM
      - 2120 to 2153 cycles, about 66 us
      - C1 held apart from R1, vctrl forced to vlo and then vhi, 32 cycles of wait and 1024 of count
-       at each. The code is round(1880 / count difference). A code that rounds to 1 or 31, or a
+       at each. The code is round(1654 / count difference). A code that rounds to 1 or 31, or a
        difference of 0 or less, sets cal_fail and keeps code 16.
    * - CLOSE
      - 32 cycles, 1 us
@@ -149,11 +151,32 @@ after a loss of lock that follows a band step. Times are counted in reference cy
      - Locked after 1024 cycles in which the reference and divider edge counts stay within 1 and
        vwin is quiet. Lock is lost when they differ by 2 or vwin flags.
 
+The trim constant is 1880, which gives code 16 (20 uA) on a linear 12 MHz/V oscillator, times
+0.88. The trim reads the oscillator's gain over the vlo-to-vhi chord, while the loop locks near
+vmid, where the LC oscillator's gain is higher. At tt the chord is 0.88 of the gain at vmid (vco
+bench, schematic), so without the factor the loop would trim about 14 % hot. The logic bench's
+curved_trim case runs an oscillator with that ratio (12.82 MHz/V at vmid) on the model and expects
+the code from the curve (code 15), not from the constant.
+
 vwin is ignored for 320 cycles (10 us) after CLOSE and after each band step, and a flag counts
 only once it has lasted 64 cycles (2 us). A persisting vhigh in ACQUIRE or LOCKED steps the band
 down by one (a faster band), and vlow steps it up, once. A later loss of lock restarts SEARCH.
 The code trimmed on the first band is kept after such a step, so the loop gain can then be off
 its nominal value (1.4 times in the logic bench's clipped channel 9 case, on the model).
+
+A step is taken only when it can move the band. Band 0 on vhigh, band 15 on vlow and any band
+under the override stay where they are, and the flag neither counts as a step nor starts a search.
+When no band reaches the channel, the search fails and sets cal_fail, and the loop stays closed on
+the end band with vhigh or vlow set and ``locked`` low until restart or disable. A search that
+follows a step and fails also holds the band and cal_fail, with no further steps or searches,
+until restart or disable.
+
+``lo_freq_counter`` counts ``pre_out`` in a 6-bit low part and an 8-bit high part. The high part
+takes each carry of the low part one ``pre_out`` cycle late through a register, which keeps the
+carry chain short enough for 230 MHz at the slow corner, so the count is handed over one
+``pre_out`` cycle later than with a single counter. At 186 to 230 MHz a 256-cycle count is still
+read 260 reference cycles after its start (``lo_freq_counter`` unit testbench), so SEARCH and TRIM
+keep their lengths.
 
 Divider edges cross into the ``ref_clk`` domain as a 3-bit Gray count, because in lock two divider
 edges can fall within one reference cycle. ``vlow`` and ``vhigh`` pass two-flop synchronisers, and
@@ -185,7 +208,7 @@ A refused write keeps the old value and sets err.
      - 0x0000
    * - 2
      - BAND
-     - 4 override, 3:0 band
+     - 4 override, 3:0 band. Clearing the override keeps the band in use, whatever band is written
      - as written
      - 0x0008
    * - 3
@@ -216,7 +239,8 @@ A refused write keeps the old value and sets err.
      - Sticky. Set when lock drops, not on disable or restart.
    * - 2 cal_fail
      - Set by a failed search (the target is not between the last two bands, or band 15 is still
-       above it) or a failed trim. Cleared by disable or restart.
+       above it) or a failed trim. Never set by the search under the band override, which skips
+       it. Cleared by disable or restart.
    * - 3 err
      - Sticky. Set by a refused write.
    * - 4 overload
