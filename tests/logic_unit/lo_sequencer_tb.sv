@@ -1,0 +1,251 @@
+`timescale 1ns / 1fs
+
+module lo_sequencer_tb;
+
+  logic       clk;
+  logic       rst_n;
+  logic       enable;
+  logic       restart;
+  logic       vlow;
+  logic       vhigh;
+  logic       search_start;
+  logic       searching;
+  logic       search_done;
+  logic       search_fail;
+  logic [3:0] search_band;
+  logic       trim_start;
+  logic       trimming;
+  logic       trim_done;
+  logic       trim_fail;
+  logic       lock_enable;
+  logic       lock_seen;
+  logic       band_override;
+  logic [3:0] band_value;
+  logic [4:0] code;
+  logic [3:0] band;
+  logic [4:0] icp;
+  logic       en, cal, force_mid, c1_hold, c1_pre, vwin_en, dsm_hold, locked, lost, cal_fail;
+
+  logic [3:0] result_band;             // what the next search returns
+  logic       result_fail;
+  int         searches;
+  int         trims;
+  int         failures;
+  int         checks;
+
+  lo_sequencer dut (.*);
+
+  always #15.625 clk = ~clk;
+
+  // SEARCH AND TRIM STAND-INS
+  // Each answers 40 cycles after its state is entered, and the search gives up when it is
+  // cancelled. They change on the falling edge, where the starts from the next state have already
+  // passed, so the states are watched instead. The lock detector sees lock whenever the loop is
+  // closed and vwin is quiet.
+  logic searching_last;
+  logic trimming_last;
+  int   states_entered;
+  int   starts_seen;
+  int search_timer;
+  int trim_timer;
+  int losses;
+
+  always @(negedge clk) begin
+    search_done = 1'b0;
+    trim_done   = 1'b0;
+    if (searching && !searching_last) begin
+      searches++;
+      states_entered++;
+      search_timer = 40;
+    end else if (!searching) begin
+      search_timer = -1;
+    end else if (search_timer == 0) begin
+      search_band  = result_band;
+      search_fail  = result_fail;
+      search_done  = 1'b1;
+      search_timer = -1;
+    end else if (search_timer > 0) begin
+      search_timer--;
+    end
+
+    if (trimming && !trimming_last) begin
+      trims++;
+      states_entered++;
+      trim_timer = 40;
+    end else if (trimming && trim_timer == 0) begin
+      trim_done  = 1'b1;
+      trim_timer = -1;
+    end else if (trim_timer > 0) begin
+      trim_timer--;
+    end
+
+    lock_seen      = lock_enable && !vlow && !vhigh;
+    searching_last = searching;
+    trimming_last  = trimming;
+    if (lost)
+      losses++;
+  end
+
+  always @(posedge clk)
+    if (search_start || trim_start)
+      starts_seen++;
+
+  // BENCH TASKS
+  task automatic check(input string name, input logic ok, input string detail);
+    checks++;
+    if (ok) begin
+      $display("pass %s: %s", name, detail);
+    end else begin
+      failures++;
+      $display("FAIL %s: %s", name, detail);
+    end
+  endtask
+
+  task automatic cycles(input int count);
+    repeat (count) @(negedge clk);
+  endtask
+
+  task automatic restart_sequence;
+    @(negedge clk);
+    restart = 1'b1;
+    @(negedge clk);
+    restart  = 1'b0;
+    searches = 0;
+    trims    = 0;
+  endtask
+
+  function automatic string summary();
+    return $sformatf("band %0d, %0d searches, %0d trims, cal_fail %0b, locked %0b, state %s", band,
+                     searches, trims, cal_fail, locked, dut.state.name());
+  endfunction
+
+  initial begin
+    clk           = 1'b0;
+    search_timer  = -1;
+    states_entered = 0;
+    starts_seen    = 0;
+    searching_last = 1'b0;
+    trimming_last  = 1'b0;
+    trim_timer    = -1;
+    losses        = 0;
+    search_done   = 1'b0;
+    search_fail   = 1'b0;
+    search_band   = 4'd8;
+    trim_done     = 1'b0;
+    trim_fail     = 1'b0;
+    lock_seen     = 1'b0;
+    rst_n         = 1'b0;
+    enable        = 1'b0;
+    restart       = 1'b0;
+    vlow          = 1'b0;
+    vhigh         = 1'b0;
+    band_override = 1'b0;
+    band_value    = 4'd8;
+    code          = 5'd16;
+    result_band   = 4'd5;
+    result_fail   = 1'b0;
+    searches      = 0;
+    trims         = 0;
+    failures      = 0;
+    checks        = 0;
+    #100;
+    rst_n = 1'b1;
+    cycles(4);
+
+    // NORMAL START
+    enable = 1'b1;
+    cycles(600);
+    check("start locks on the searched band", band == 4'd5 && locked && searches == 1 && trims == 1
+          && !cal_fail, summary());
+    check("closed outputs", en && !cal && !force_mid && !c1_hold && !c1_pre && vwin_en && !dsm_hold
+          && icp == code, "");
+
+    // A FAILED SEARCH AFTER A STEP HOLDS
+    // vhigh persists, so the band steps once and then searches again. That search fails on band 6,
+    // and the loop stays there while vhigh persists.
+    vhigh       = 1'b1;
+    result_band = 4'd6;
+    result_fail = 1'b1;
+    cycles(300);
+    check("persisting vhigh steps down", band == 4'd4 && searches == 1 && !cal_fail, summary());
+    cycles(4000);
+    check("failed search after a step holds", band == 4'd6 && searches == 2 && trims == 2 && cal_fail
+          && icp == code && !locked && losses == 1, $sformatf("%s, %0d losses", summary(), losses));
+    vhigh = 1'b0;
+    cycles(1200);
+    vlow = 1'b1;
+    cycles(3000);
+    check("held through later flags", band == 4'd6 && searches == 2 && cal_fail, summary());
+    vlow = 1'b0;
+    result_fail = 1'b0;
+    restart_sequence();
+    cycles(600);
+    check("restart ends the hold", band == 4'd6 && searches == 1 && !cal_fail && locked, summary());
+
+    // END BANDS
+    // A step that cannot move the band is not taken and starts no search.
+    result_band = 4'd0;
+    restart_sequence();
+    cycles(600);
+    vhigh = 1'b1;
+    cycles(5000);
+    check("vhigh on band 0", band == 4'd0 && searches == 1 && !dut.step_spent && !cal_fail, summary());
+    vhigh = 1'b0;
+    result_band = 4'd15;
+    restart_sequence();
+    cycles(600);
+    vlow = 1'b1;
+    cycles(5000);
+    check("vlow on band 15", band == 4'd15 && searches == 1 && !dut.step_spent && !cal_fail, summary());
+    vlow = 1'b0;
+    vhigh = 1'b1;
+    cycles(300);
+    check("vhigh on band 15 still steps", band == 4'd14 && searches == 1, summary());
+    vhigh = 1'b0;
+
+    // BAND OVERRIDE
+    result_band   = 4'd2;
+    result_fail   = 1'b1;
+    band_override = 1'b1;
+    band_value    = 4'd9;
+    restart_sequence();
+    cycles(600);
+    check("override skips the search", band == 4'd9 && searches == 0 && trims == 1 && !cal_fail
+          && locked, summary());
+    vhigh = 1'b1;
+    cycles(5000);
+    check("no step under the override", band == 4'd9 && searches == 0 && !dut.step_spent, summary());
+    vhigh = 1'b0;
+    cycles(1200);
+    @(negedge clk);
+    band_override = 1'b0;
+    band_value    = 4'd0;
+    for (int k = 0; k < 20; k++) begin
+      @(negedge clk);
+      if (band != 4'd9)
+        break;
+    end
+    check("clearing the override keeps the band", band == 4'd9 && locked, summary());
+
+    // OVERRIDE SET DURING SEARCH
+    restart_sequence();
+    while (!searching)
+      @(negedge clk);
+    cycles(10);
+    band_override = 1'b1;
+    band_value    = 4'd11;
+    cycles(600);
+    check("override during search", band == 4'd11 && !searching && searches == 1 && trims == 1
+          && !cal_fail && locked, summary());
+    band_override = 1'b0;
+
+    check("a start for every search and trim", starts_seen == states_entered && states_entered > 0,
+          $sformatf("%0d starts, %0d searches and trims", starts_seen, states_entered));
+
+    $display("lo_sequencer: %0d checks, %0d failures", checks, failures);
+    if (failures != 0)
+      $fatal(1, "lo_sequencer bench failed");
+    $finish;
+  end
+
+endmodule
