@@ -17,7 +17,7 @@ LOW_GAIN_HZ_PER_V = 4.0e6      # trim code about 42, so it clamps at 31
 NEAR_BAND_HZ = 3.0e6           # target this far from the vmid frequency of one band
 CLIP_BELOW_HZ = 150e3          # top of the cut band below channel 9
 NO_FIT_HZ = -60e6              # every band this far off, so none reaches the channels
-NO_FIT_STOP_US = 700.0         # five of the old 137.6 us search cycles
+NO_FIT_STOP_US = 700.0         # room for five searches 137.6 us apart, so a repeating search shows
 
 # The loop is designed for code 16 (20 uA) at 12 MHz/V. The curved oscillator has the vco
 # bench's gain at vmid and chord-to-vmid ratio at tt.
