@@ -219,13 +219,15 @@ module lo_ctrl #(
     .fail        (trim_fail)
   );
 
+  // A band override can end SEARCH in the middle of a count, so the count is cancelled as TRIM
+  // begins rather than handed to the trim.
   lo_freq_counter freq_counter (
     .ref_clk   (ref_clk),
     .ref_rst_n (ref_rst_n),
     .pre_clk   (pre_clk),
     .pre_rst_n (pre_rst_n),
     .start     (search_count_start | trim_count_start),
-    .cancel    (!(searching || trimming)),
+    .cancel    (trim_start || !(searching || trimming)),
     .long_gate (trimming),
     .valid     (count_valid),
     .count     (count)

@@ -385,6 +385,20 @@ module lo_ctrl_tb;
     check("override cleared in lock", locked && !rd[4][1] && band == 4'd7 && searches == 0,
           $sformatf("locked %0b, lost %0b, band %0d", locked, rd[4][1], band));
 
+    // AN OVERRIDE DURING SEARCH ENDS IT
+    // Set during the first count, which must not reach the trim.
+    write_register(3'd2, 16'h0000);
+    write_register(3'd0, 16'h0007);
+    while (!dut.searching)
+      @(negedge ref_clk);
+    repeat (100) @(negedge ref_clk);
+    searches = 0;
+    write_register(3'd2, 16'h0017);
+    wait_lock(200.0, taken_us);
+    check("override during search", taken_us > 0.0 && band == 4'd7 && icp == 5'd14 && !cal_fail,
+          $sformatf("band %0d, icp %0d, cal_fail %0b, locked after %.1f us", band, icp, cal_fail, taken_us));
+    write_register(3'd2, 16'h0000);
+
     // NO BAND FITS
     // 60 MHz low, band 0 rails vctrl high. The step cannot move band 0, so the loop stays on it
     // with cal_fail set and never searches again.
