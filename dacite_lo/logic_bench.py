@@ -13,7 +13,7 @@ PLAN = ROOT / "tests/cases/model_plan.params"
 
 CHANNEL0_HZ = 402.15e6
 CHANNEL_STEP_HZ = 0.3e6
-LOW_GAIN_HZ_PER_V = 4.0e6      # trim code about 42, so it clamps at 31
+LOW_GAIN_HZ_PER_V = 4.0e6      # trim code about 43, so it clamps at 31
 NEAR_BAND_HZ = 3.0e6           # target this far from the vmid frequency of one band
 CLIP_BELOW_HZ = 150e3          # top of the cut band below channel 9
 NO_FIT_HZ = -60e6              # every band this far off, so none reaches the channels
@@ -22,8 +22,8 @@ NO_FIT_STOP_US = 700.0         # room for five searches 137.6 us apart, so a rep
 # The loop is designed for code 16 (20 uA) at 12 MHz/V. The curved oscillator has the vco
 # bench's gain at vmid and chord-to-vmid ratio at tt.
 LOOP_CODE_GAIN = 16 * 12.0e6
-CURVE_GAIN_HZ_PER_V = 12.82e6
-CURVE_CHORD_RATIO = 0.88
+CURVE_GAIN_HZ_PER_V = 12.825e6
+CURVE_CHORD_RATIO = 0.888
 CURVE_POINTS_PER_SIDE = 6      # grid steps between vmid and each of vlo and vhi
 CLOSE_SHIFTS_NS = (0.0, 4.0, 8.0, 12.0, 16.0, 20.0, 24.0, 28.0)   # reference steps at closing, over one period
 
