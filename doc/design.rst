@@ -158,6 +158,13 @@ bench, schematic), so without the factor the loop would trim about 13 % hot. The
 curved_trim case runs an oscillator with that ratio (12.825 MHz/V at vmid) on the model and expects
 the code from the curve (code 15), not from the constant.
 
+With this constant the model bench (model around the schematic's block fits, one run a corner)
+trims to code 15 and reads 204.7 kHz at tt and 203.9 kHz at slow. At fast the channel falls near
+the middle of bands 13 and 14, and the loop locks 0.14 V either side of vmid, where the gain is
+9.8 or 12.2 MHz/V. The bench then reads 164.3 kHz on band 13, its worst cold start, while band 14
+comes to about 212 kHz. The chord taken at vlo and vhi cannot tell where on the curve the loop
+will lock.
+
 vwin is ignored for 320 cycles (10 us) after CLOSE and after each band step, and a flag counts
 only once it has lasted 64 cycles (2 us). A persisting vhigh in ACQUIRE or LOCKED steps the band
 down by one (a faster band), and vlow steps it up, once. A later loss of lock restarts SEARCH.
