@@ -162,7 +162,7 @@ With this constant the model bench (model around the schematic's block fits, one
 trims to code 15 and reads 204.7 kHz at tt and 203.9 kHz at slow. At fast the channel falls near
 the middle of bands 13 and 14, and the loop locks 0.14 V either side of vmid, where the gain is
 9.8 or 12.2 MHz/V. The bench then reads 164.3 kHz on band 13, its worst cold start, while band 14
-comes to about 212 kHz. The chord taken at vlo and vhi cannot tell where on the curve the loop
+comes to about 212 kHz by the loop equations on the same fits. The chord taken at vlo and vhi cannot tell where on the curve the loop
 will lock.
 
 vwin is ignored for 320 cycles (10 us) after CLOSE and after each band step, and a flag counts
