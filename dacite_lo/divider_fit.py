@@ -2,14 +2,15 @@ from pathlib import Path
 
 import numpy as np
 
-from dacite_lo.divider_post import average_power, clk_to_edge
+from dacite_lo.divider_post import average_power
 from dacite_lo.waves import MeasureError, crossings, frequency, read_table, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 RATIO = 13                     # P = 6, S = 1, so the divide-by-3 path is in every period
+PRESCALER_CYCLES = 6
 PERIODS = 4
 STEPS_PER_CYCLE = 100
-COLUMNS = ["time", "v(outp)", "v(outn)", "v(clk)", "v(div)", "v(vdd_div)", "i(vdiv)"]
+COLUMNS = ["time", "v(outp)", "v(outn)", "v(clk)", "v(xdiv.pre_out)", "v(div)", "v(vdd_div)", "i(vdiv)"]
 
 DECK = """divider delay from the oscillator crossing to div_out, for the behavioural fit
 .include {header}
@@ -58,8 +59,35 @@ def write_deck(header, netlist, freq_hz, vtank, vcm, folder):
     return deck
 
 
+def last_before(edges, times, label):
+    """Index of the last edge before each time."""
+    index = np.searchsorted(edges, times, side="left") - 1
+    if np.any(index < 0):
+        raise MeasureError(f"a {label} edge is missing before the first one it clocks")
+    return index
+
+
+def clocking_edges(osc_edges, clk_edges, pre_edges, div_edges):
+    """The oscillator crossing that clocked each div_out edge, traced back stage by stage.
+
+    div_out rises on the pre_out edge that reloads the counter, pre_out on a clk edge and clk on
+    an oscillator crossing. Each stage is faster than its own clock, so each step back takes the
+    last edge before. Tracing the whole path keeps a delay longer than an oscillator period from
+    wrapping onto a later crossing.
+    """
+    pre = last_before(pre_edges, div_edges, "pre_out")
+    clk = last_before(clk_edges, pre_edges[pre], "clk")
+    osc = last_before(osc_edges, clk_edges[clk], "oscillator")
+    for name, index, cycles in (("clk", clk, RATIO), ("pre_out", pre, PRESCALER_CYCLES),
+                                ("oscillator", osc, RATIO)):
+        counts = np.diff(index)
+        if np.any(counts != cycles):
+            raise MeasureError(f"divider periods of {counts.tolist()} {name} cycles, not {cycles}")
+    return osc_edges[osc]
+
+
 def analyse(path):
-    """Delay from the oscillator's differential crossing to div_out, and the divider's own power.
+    """Delay from the oscillator crossing that clocked each div_out edge, and the divider's power.
 
     The crossing is the one the behavioural divider is clocked by, so the delay covers divbuf,
     the prescaler and the counter.
@@ -69,18 +97,15 @@ def analyse(path):
     level = 0.5 * float(np.median(data["v(vdd_div)"]))
     osc_edges = crossings(time, data["v(outp)"] - data["v(outn)"], 0.0)
     clk_edges = crossings(time, data["v(clk)"], level)
+    pre_edges = crossings(time, data["v(xdiv.pre_out)"], level)
     div_edges = crossings(time, data["v(div)"], level)[1:]
     if len(div_edges) < 3:
         raise MeasureError(f"{path}: only {len(div_edges)} div_out edges after the first")
 
-    counts = np.diff(np.searchsorted(osc_edges, div_edges))
-    if np.any(counts != RATIO):
-        raise MeasureError(f"{path}: divider periods of {counts.tolist()} oscillator cycles, not {RATIO}")
-    clk_counts = np.diff(np.searchsorted(clk_edges, div_edges))
-    if np.any(clk_counts != RATIO):
-        raise MeasureError(f"{path}: divider periods of {clk_counts.tolist()} clk cycles, not {RATIO}")
-
-    delays = clk_to_edge(osc_edges, div_edges)
+    try:
+        delays = div_edges - clocking_edges(osc_edges, clk_edges, pre_edges, div_edges)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
     period = 1 / float(frequency(time, data["v(outp)"] - data["v(outn)"], 0.0))
     if np.ptp(delays) > 0.1 * period:
         raise MeasureError(f"{path}: oscillator to div_out delay spreads by {np.ptp(delays) * 1e12:.0f} ps")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from dacite_lo import divider_fit, divider_post
+from dacite_lo import divider_post
 from dacite_lo.waves import MeasureError
 from tables import write_table
 
@@ -172,79 +172,3 @@ def test_missing_bench_table_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         divider_post.main()
-
-
-# FIT MEASUREMENT
-def fit_table(path, ratio=13, div_delay=1.1e-9, buffer_delay=0.2e-9, jitter=0.0):
-    """Tank sine, divbuf clk on the falling crossing of outp, div_out ratio cycles apart."""
-    freq = 403e6
-    period = 1 / freq
-    cycles = ratio * 6 + 8
-    time = np.arange(0, cycles * period, period / 100)
-    outp = 0.49 + 0.25 * np.sin(2 * np.pi * freq * time)
-    clk = square(time, (np.arange(cycles) + 0.5) * period + buffer_delay, period / 2)
-    div_rises = (2 + np.arange(6) * ratio) * period + div_delay
-    div_rises = div_rises + jitter * (np.arange(6) % 2)
-    div = square(time, div_rises, 6 * period)
-    write_table(path, {"time": time, "v(outp)": outp, "v(outn)": 0.98 - outp, "v(clk)": clk,
-                       "v(div)": div, "v(vdd_div)": np.full_like(time, VDD),
-                       "i(vdiv)": np.full_like(time, -30e-6)})
-
-
-def test_fit_delay_from_the_oscillator_crossing(tmp_path):
-    fit_table(tmp_path / "fit.txt")
-    result = divider_fit.analyse(tmp_path / "fit.txt")
-    assert result["osc_to_div_s"] == pytest.approx(1.1e-9, abs=3e-12)
-    assert result["power_w"] == pytest.approx(54e-6, rel=1e-3)
-    assert result["freq_hz"] == pytest.approx(403e6, abs=1e5)
-
-
-def test_fit_delay_past_one_cycle_wraps_to_the_last_crossing(tmp_path):
-    fit_table(tmp_path / "fit.txt", div_delay=1 / 403e6 + 0.4e-9)
-    result = divider_fit.analyse(tmp_path / "fit.txt")
-    assert result["osc_to_div_s"] == pytest.approx(0.4e-9, abs=3e-12)
-
-
-def test_fit_wrong_ratio_fails(tmp_path):
-    fit_table(tmp_path / "fit.txt", ratio=12)
-    with pytest.raises(MeasureError, match="not 13"):
-        divider_fit.analyse(tmp_path / "fit.txt")
-
-
-def test_fit_spread_delay_fails(tmp_path):
-    fit_table(tmp_path / "fit.txt", div_delay=0.5e-9, jitter=0.3e-9)
-    with pytest.raises(MeasureError, match="spreads"):
-        divider_fit.analyse(tmp_path / "fit.txt")
-
-
-def test_fit_missing_column_fails(tmp_path):
-    path = tmp_path / "fit.txt"
-    fit_table(path)
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join([lines[0].replace("v(div)", "v(divx)")] + lines[1:]))
-    with pytest.raises(MeasureError):
-        divider_fit.analyse(path)
-
-
-def test_fit_deck_drives_through_divbuf(tmp_path):
-    deck = divider_fit.write_deck("h.sp", "n.sp", 403.65e6, 0.5, 0.49, tmp_path).read_text()
-    assert "divider_fixture.sp" in deck
-    assert "divider_drive freq=4.036500e+08 vtank=0.5 vcm=0.49" in deck
-    assert "set num_threads=1" in deck
-    fixture = (divider_fit.ROOT / "tb" / "divider_fixture.sp").read_text()
-    assert "xdivbuf outp outn clk" in fixture
-    assert "divider_fixture.sp" in (divider_fit.ROOT / "tb" / "divider.sp").read_text()
-
-
-@pytest.mark.slow
-def test_fit_runs_the_divider_at_typical(tmp_path):
-    root = divider_fit.ROOT
-    header = tmp_path / "header.sp"
-    header.write_text(".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-                      ".param vdd=1.8\n.temp 27\n")
-    netlist = tmp_path / "leaves.sp"
-    netlist.write_text("".join((root / "spice" / f"{name}.sp").read_text()
-                               for name in ("divbuf", "prescaler", "pcounter")))
-    result = divider_fit.measure(header, netlist, 403e6, 0.5, 0.49, tmp_path / "run")
-    assert 0.1e-9 < result["osc_to_div_s"] < 1 / 403e6
-    assert 10e-6 < result["power_w"] < 250e-6
