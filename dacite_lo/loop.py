@@ -126,8 +126,23 @@ def settle_response(base, stepped, vdd, step_at, step, bound):
     return ref_base[:count], response, error_base
 
 
+def inverter_delay(table, vdd):
+    """Mean delay from fb_b falling to fb rising, the counter's output inverter in the settling run."""
+    falls = crossings(table["time"], table["v(fb_b)"], vdd / 2, rising=False)
+    rises = crossings(table["time"], table["v(fb)"], vdd / 2)
+    if len(rises) == 0:
+        raise MeasureError("the output inverter made no rising edge")
+    index = np.searchsorted(falls, rises) - 1
+    if np.any(index < 0):
+        raise MeasureError("fb rose with no fall of fb_b before it")
+    delays = rises - falls[index]
+    if np.any(delays > 1e-9):
+        raise MeasureError(f"the output inverter takes {np.max(delays) * 1e9:.3g} ns, beyond 1 ns")
+    return float(np.mean(delays))
+
+
 def settling_run(folder, header, netlist, vdd, fit, divider_delay, transistors, c1_node,
-                 filter_values=PLAN_FILTER, icp_code=decks.ICP_CODE, jobs=2):
+                 filter_values=PLAN_FILTER, icp_code=decks.ICP_CODE, jobs=2, reltol=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -135,13 +150,18 @@ def settling_run(folder, header, netlist, vdd, fit, divider_delay, transistors, 
     probe = folder / "settle_probe.sp"
     probe.write_text(decks.settle_deck(header, netlist, vdd, fit, divider_delay, transistors, "dc 0",
                                        fit["vlock"], 80e-9, "settle_probe.txt", c1_node, filter_values,
-                                       icp_code, max_step=SETTLE_MAX_STEP))
+                                       icp_code, max_step=SETTLE_MAX_STEP, reltol=reltol))
     run_ngspice(probe, folder)
-    table = read_table(folder / "settle_probe.txt", ["time", "v(fb)"])
+    names = ["time", "v(fb)"] + (["v(fb_b)"] if header else [])
+    table = read_table(folder / "settle_probe.txt", names)
     edges = crossings(table["time"], table["v(fb)"], vdd / 2)
     if len(edges) == 0:
         raise MeasureError("the divider made no edge in the settling probe run")
-    t_first = edges[0]
+
+    # The runs take the inverter's own delay off the behavioural divider's, so the first edge
+    # comes earlier by as much.
+    inverter = inverter_delay(table, vdd) if header else 0.0
+    t_first = edges[0] - inverter
 
     # span from the linear loop with the fitted gain
     c2 = filter_values["c2"] if "lpf" not in transistors else C2_DRAWN
@@ -160,7 +180,8 @@ def settling_run(folder, header, netlist, vdd, fit, divider_delay, transistors, 
         reference = decks.reference_pwl(vdd, t_first - decks.EDGE / 2, cycles, step_at, step)
         text = decks.settle_deck(header, netlist, vdd, fit, divider_delay, transistors, reference,
                                  fit["vlock"], tstop, f"settle_{name}.txt", c1_node, filter_values,
-                                 icp_code, max_step=SETTLE_MAX_STEP)
+                                 icp_code, max_step=SETTLE_MAX_STEP, inverter_delay=inverter,
+                                 reltol=reltol)
         deck = folder / f"settle_{name}.sp"
         deck.write_text(text)
         runs[name] = deck
@@ -173,8 +194,9 @@ def settling_run(folder, header, netlist, vdd, fit, divider_delay, transistors, 
     settle = settle_time(times, response, step_at, SETTLE_WINDOW, tail_min=SETTLE_TAIL)
     (folder / "settle.json").write_text(json.dumps(
         {"step_at": step_at, "step": PHASE_STEP, "bound": bound, "stop": tstop, "settle_s": settle,
-         "transistors": sorted(transistors)}, indent=1))
+         "inverter_s": inverter, "transistors": sorted(transistors)}, indent=1))
     return {"settle_s": settle, "predicted_s": predicted, "times": times, "response": response,
+            "inverter_s": inverter,
             "base_error": base_error, "step_at": step_at, "stop": tstop, "bound": bound,
             "vctrl": tables["base"]["v(vctrl)"], "time": tables["base"]["time"]}
 
@@ -325,127 +347,44 @@ def ten_cycle_runs(folder, header, netlist, vdd, band, vlock, amplitude, c1_node
 
 
 # FITS AT THE CORNER
-NOMINAL_KVCO = 12e6
-NOMINAL_CODE = 16
+def cold_start_choice(params_path, folder):
+    """Band and pump code that the logic sets in the model's cold start from the measured params."""
+    run = model.cold_start(params_path, 0.0, folder)
+    try:
+        band, code = float(run["band"]), float(run["code"])
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError("the cold start gave no band or code") from None
+    if band != int(band) or not 0 <= band <= 15 or code != int(code) or not 1 <= code <= 31:
+        raise MeasureError(f"the cold start ended at band {band:g} and code {code:g}")
+    return int(band), int(code), run
 
 
-def search_band(frequency, target):
-    """Binary search from band 8, then the nearer of the two bands across the target.
+CURVE_STEP = 0.01
 
-    A set bank bit adds capacitance, so a bit is kept while the band still runs above the target.
-    The chosen pair must bracket the target, which a bank of the other polarity never does.
+
+def table_fit(oscillator, band, target, window):
+    """Oscillator values of the settling run at one band, from the model's band table.
+
+    oscillator is measure_params' oscillator fit: its band table, and the staircase band's amplitude,
+    common mode and varactor load. The lock point must lie within the window comparator's trip
+    points, where the loop holds it.
     """
-    measured = {}
-
-    def hertz(band):
-        if band not in measured:
-            measured[band] = frequency(band)
-        return measured[band]
-
-    band = 0
-    for bit in (8, 4, 2, 1):
-        if hertz(band | bit) >= target:
-            band |= bit
-    candidates = [band] + ([band + 1] if band < 15 else [])
-    chosen = min(candidates, key=lambda item: abs(hertz(item) - target))
-
-    bands = sorted(measured)
-    if any(measured[high] >= measured[low] for low, high in zip(bands, bands[1:])):
-        raise MeasureError("the bank does not lower the frequency as its code rises: "
-                           + ", ".join(f"{band} {measured[band] / 1e6:.2f} MHz" for band in bands))
-    if hertz(band) < target or (band < 15 and hertz(band + 1) > target):
-        raise MeasureError(f"no pair of bands brackets {target / 1e6:.2f} MHz")
-    return chosen
-
-
-def select_band(header, netlist, vdd, target, folder):
-    """The band for the target, each band measured once at vmid, and every band's reading."""
-    from . import vco_fit
-    vmid = 0.47 * vdd
-    readings = {}
-
-    def frequency(band):
-        if band not in readings:
-            readings[band] = vco_fit.measure(header, netlist, band, [vmid], Path(folder) / f"band{band}")
-        return readings[band]["frequency_hz"][0]
-
-    return search_band(frequency, target), readings
-
-
-def fit_curve(volts, hertz, vmid, target):
-    """Quadratic fit of frequency against vctrl around vmid, solved for the target."""
-    volts = np.asarray(volts, dtype=float)
-    hertz = np.asarray(hertz, dtype=float)
-    if len(volts) < 3 or len(volts) != len(hertz):
-        raise MeasureError(f"{len(volts)} voltages and {len(hertz)} frequencies for the fit")
-    k2, k1, k0 = np.polyfit(volts - vmid, hertz, 2)
-    if k1 <= 0:
-        raise MeasureError(f"the oscillator gain at vmid is not positive ({k1:.3g} Hz/V)")
-    roots = np.roots([k2, k1, k0 - target]) if abs(k2) > 0 else np.array([(target - k0) / k1])
-    roots = roots[np.isreal(roots)].real
-    if len(roots) == 0:
-        raise MeasureError("the fitted band never reaches the channel")
-    dv = roots[np.argmin(np.abs(roots))]
-    if not volts.min() <= vmid + dv <= volts.max():
-        raise MeasureError(f"the channel lies {dv:+.3g} V from vmid, outside the fitted points")
-    return {"vlock": vmid + dv, "kvco": k1 + 2 * k2 * dv, "k2": k2}
-
-
-FIT_SPAN = 0.2
-
-
-def fit_points(readings, vmid):
-    """Control voltages and readings of the fit, in order, from the runs at vmid and either side.
-
-    readings maps each offset from vmid to one vco_fit.measure result of a single point.
-    """
-    volts, hertz, amplitude, common = [], [], [], []
-    for offset in sorted(readings):
-        reading = readings[offset]
-        try:
-            values = [reading[key][0] for key in ("frequency_hz", "amplitude_v", "common_mode_v")]
-        except (KeyError, IndexError, TypeError):
-            raise MeasureError(f"no oscillator reading at vmid {offset:+g} V") from None
-        if not all(np.isfinite(values)):
-            raise MeasureError(f"the oscillator reading at vmid {offset:+g} V is not finite")
-        volts.append(vmid + offset)
-        hertz.append(values[0])
-        amplitude.append(values[1])
-        common.append(values[2])
-    return volts, hertz, amplitude, common
-
-
-def fit_oscillator(header, netlist, vdd, band, target, folder, at_vmid, jobs=2):
-    """Oscillator fit at the lock point, and the vctrl load.
-
-    at_vmid is the band search's reading of the chosen band, whose deck is the fit's middle point.
-    A quadratic through vmid and 0.2 V either side reads kvco within 0.8 % of a five-point fit
-    at 0.1 V spacing (12.92 against 13.01 MHz/V from the same schematic runs at tt).
-    """
-    from . import vco_fit
-    vmid = 0.47 * vdd
-    sides = (-FIT_SPAN, FIT_SPAN)
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        jobs_by_side = {offset: pool.submit(vco_fit.measure, header, netlist, band, [vmid + offset],
-                                            Path(folder) / f"fit_{'low' if offset < 0 else 'high'}")
-                        for offset in sides}
-        readings = {offset: job.result() for offset, job in jobs_by_side.items()}
-    readings[0.0] = at_vmid
-    points, hertz, amplitudes, common = fit_points(readings, vmid)
-    curve = fit_curve(points, hertz, vmid, target)
-    vlock = curve["vlock"]
-    load = vco_fit.measure_load(header, netlist, band, vlock, Path(folder) / "load")
-    amplitude = float(np.mean(amplitudes))
-    return {"f0": target, "v0": vlock, "kvco": curve["kvco"], "k2": curve["k2"], "amp": amplitude / 2,
-            "amp_diff": amplitude, "vcm": float(np.mean(common)),
-            "rvar": max(load["resistance_ohm"], 1.0),
-            "cvar": load["capacitance_f"], "vlock": vlock, "band": band,
-            "fit_points": list(zip(points, hertz))}
-
-
-def trim_code(kvco):
-    """The pump code that the gain trim sets: nominal loop gain for the measured oscillator gain."""
-    return int(min(31, max(1, round(NOMINAL_CODE * NOMINAL_KVCO / kvco))))
+    table = oscillator["table"]
+    vlock = table.lock_voltage(band, target)
+    low, high = window
+    if not low <= vlock <= high:
+        raise MeasureError(f"band {band} reaches {target / 1e6:.2f} MHz at {vlock:.3f} V, outside "
+                           f"the window {low:.3f} to {high:.3f} V")
+    below, at, above = (float(table.frequency(band, vlock + offset))
+                        for offset in (-CURVE_STEP, 0.0, CURVE_STEP))
+    kvco = (above - below) / (2 * CURVE_STEP)
+    if kvco <= 0:
+        raise MeasureError(f"the oscillator gain of band {band} at {vlock:.3f} V is not positive")
+    amplitude = float(oscillator["amplitude"])
+    return {"f0": target, "v0": vlock, "kvco": kvco, "k2": (above - 2 * at + below) / (2 * CURVE_STEP ** 2),
+            "amp": amplitude / 2, "amp_diff": amplitude, "vcm": float(oscillator["vcm"]),
+            "rvar": max(float(oscillator["rvar"]), 1.0), "cvar": float(oscillator["cvar"]),
+            "vlock": vlock, "band": band}
 
 
 # SWAP LADDER
@@ -474,41 +413,39 @@ def ladder(folder, vdd=1.8):
 # CORNER RUN
 C1_NODE = "xlpf.c1t"
 
+# At reltol 3e-3 a settling run at tt took two thirds of the time, and vctrl moved by 0.3 mV and
+# the divider edges by 12 ps at most against the run at ngspice's 1e-3.
+SETTLE_RELTOL = 3e-3
 
-def corner_run(folder, header, netlist, vdd):
-    from . import divider_fit
+
+def corner_run(folder, header, netlist, vdd, corner="tt"):
     folder = Path(folder)
     target = decks.channel_hz(decks.CHANNEL)
 
-    # fits
-    band, bands = select_band(header, netlist, vdd, target, folder / "bands")
-    fit = fit_oscillator(header, netlist, vdd, band, target, folder / "oscillator", bands[band])
-    code = trim_code(fit["kvco"])
+    # model fits and the cold start's band and code
+    params_path, fits = model.measure_params(header, netlist, vdd, folder / "model", corner)
+    params = model.read_params(params_path)
+    band, code, cold = cold_start_choice(params_path, folder / "model" / "coldstart")
+    table = fits["oscillator"]["table"]
+    fit = table_fit(fits["oscillator"], band, target, (params["vwin_low"], params["vwin_high"]))
+    delay = fits["divider"]["osc_to_div_s"]
 
-    # divider fit beside the ten-cycle probe
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        divider_job = pool.submit(divider_fit.measure, header, netlist, target, fit["amp_diff"],
-                                  fit["vcm"], folder / "divider")
+    # settling run beside the ten-cycle probe
+    with ThreadPoolExecutor(max_workers=1) as pool:
         probe_job = pool.submit(ten_cycle_probe, folder / "ten", header, netlist, vdd, band,
                                 fit["vlock"], fit["amp_diff"], f"xtop.{C1_NODE}", code)
-        delay = divider_job.result()["osc_to_div_s"]
+        settle = settling_run(folder / "settle", header, netlist, vdd, fit, delay, {"pfd", "cp", "lpf"},
+                              C1_NODE, icp_code=code, reltol=SETTLE_RELTOL)
         probe = probe_job.result()
 
-    # settling run, with the model's block fits beside it
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        params_job = pool.submit(model.measure_params, header, netlist, vdd, folder / "model",
-                                 os.environ.get("SIGNOFF_CORNER", "tt"))
-        settle = settling_run(folder / "settle", header, netlist, vdd, fit, delay, {"pfd", "cp", "lpf"},
-                              C1_NODE, icp_code=code)
-        params_path = params_job.result()[0]
-
-    # the real-number loop on the same step, started at the same band, code and vctrl
+    # the real-number loop on the same step, at the same band and code, locked on its own channel
     # A failed comparison leaves model_error_pct unprinted, so only its own row fails.
     span = settle["stop"] - settle["step_at"]
     model_error = None
     try:
+        model_vlock = table.lock_voltage(band, model.channel_hz(model.CHANNEL))
         times_model, response_model = model.step_response(
-            params_path, band, code, fit["vlock"], PHASE_STEP * 1e9, MODEL_STEP_AT * 1e6,
+            params_path, band, code, model_vlock, PHASE_STEP * 1e9, MODEL_STEP_AT * 1e6,
             (MODEL_STEP_AT + span) * 1e6, folder / "model")
         model_error = model_error_pct(settle["times"] - settle["step_at"], settle["response"],
                                       np.asarray(times_model) - MODEL_STEP_AT, response_model)
@@ -522,10 +459,13 @@ def corner_run(folder, header, netlist, vdd):
     # fits and settling run
     emit("band", band)
     emit("icp_code", code)
+    emit("staircase_band", fits["oscillator"]["band"])
+    emit("cold_start_vctrl_v", cold["vctrl_v"])
     emit("vlock_v", fit["vlock"])
     emit("kvco_mhz_v", fit["kvco"] / 1e6)
     emit("cvar_pf", fit["cvar"] * 1e12)
     emit("divider_delay_ns", delay * 1e9)
+    emit("inverter_delay_ps", settle["inverter_s"] * 1e12)
     emit("settle_us", settle["settle_s"] * 1e6)
     emit("settle_linear_us", settle["predicted_s"] * 1e6)
     emit("settle_span_us", (settle["stop"] - settle["step_at"]) * 1e6)
@@ -552,8 +492,7 @@ def corner_run(folder, header, netlist, vdd):
     problems = lock_problems("early", ten["early"], -1) + lock_problems("late", ten["late"], 1)
     if problems:
         raise MeasureError("; ".join(problems))
-    return {"fit": fit, "settle": settle, "ten": ten, "bands": bands, "code": code, "delay": delay,
-            "t_div": t_div}
+    return {"fit": fit, "settle": settle, "ten": ten, "code": code, "delay": delay, "t_div": t_div}
 
 
 def main(argv=None):
@@ -570,7 +509,7 @@ def main(argv=None):
         netlist = os.environ.get("SIGNOFF_NETLIST")
         if not header or not netlist:
             raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's files")
-        corner_run(args.folder, header, netlist, vdd)
+        corner_run(args.folder, header, netlist, vdd, os.environ.get("SIGNOFF_CORNER", "tt"))
         return 0
     except (MeasureError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)

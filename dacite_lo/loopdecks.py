@@ -81,15 +81,39 @@ clpf2 vctrl 0 {c2:g}
 """
 
 
-def divider_behavioural(vdd, delay, channel=CHANNEL):
+def output_inverter(vdd, load=17e-15):
+    """The counter's div_out inverter on kit devices, driven by the bridge's fb_b."""
+    return f"""
+* COUNTER OUTPUT INVERTER
+* Devices and sizes of XM116 and XM117, the inverter that drives div_out in spice/pcounter.sp.
+* cfb is that cell's own 2 fF wire estimate and the top level's 15 fF to the PFD and modulator.
+vdd_divout vdd_divout 0 {vdd:g}
+xfb_p fb fb_b vdd_divout vdd_divout sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xfb_n fb fb_b 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+cfb fb 0 {load:.3g}
+"""
+
+
+def divider_behavioural(vdd, delay, channel=CHANNEL, inverter_delay=None):
     """Bit-true divider and modulator in d_cosim, clocked by the oscillator's edges on d_vco.
 
     delay runs from an oscillator edge to fb crossing vdd/2, so the bridge's half edge comes off it.
+    With inverter_delay, the bridge drives the counter's own output inverter, whose delay from
+    fb_b to fb comes off as well.
     """
     library = ROOT / "build" / "cosim" / "lo_divider_cosim.so"
     channel_bits = digital_word(channel, 4)
     sources = {f"div_ch{index}": bit for index, bit in enumerate(channel_bits)}
     sources["div_dither"] = 1
+    model_delay = delay - DAC_RISE / 2 - (inverter_delay or 0.0)
+    if inverter_delay is None:
+        divider_out, bridge_out, stage = "d_div", "fb", ""
+    else:
+        divider_out, bridge_out = "d_divb", "fb_b"
+        stage = ("* fb_b is the counter's dqb, so the digital output is inverted before the bridge.\n"
+                 "adiv_inv d_div d_divb div_inv\n"
+                 ".model div_inv d_inverter rise_delay=1e-12 fall_delay=1e-12\n"
+                 + output_inverter(vdd))
     return f"""
 * DIVIDER AND MODULATOR, D_COSIM
 {logic_sources(vdd, sources)}
@@ -99,10 +123,10 @@ rdiv_rst div_rst_src div_rst 1k
 .model div_adc adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p
 adiv_in [div_ch3 div_ch2 div_ch1 div_ch0 div_dither div_rst] [d_ch3 d_ch2 d_ch1 d_ch0 d_dither d_rst] div_adc
 adiv [d_ch3 d_ch2 d_ch1 d_ch0 d_dither d_rst d_vco] [d_ovl d_s d_p3 d_p2 d_p1 d_p0 d_div] div_model
-.model div_model d_cosim simulation="{library}" delay={max(delay - DAC_RISE / 2, 1e-12):.4e}
-adiv_out [d_div d_p3 d_p2 d_p1 d_p0 d_s d_ovl] [fb p3 p2 p1 p0 s overload] div_dac
+.model div_model d_cosim simulation="{library}" delay={max(model_delay, 1e-12):.4e}
+adiv_out [{divider_out} d_p3 d_p2 d_p1 d_p0 d_s d_ovl] [{bridge_out} p3 p2 p1 p0 s overload] div_dac
 .model div_dac dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} input_load=1f t_rise={DAC_RISE:g} t_fall={DAC_RISE:g}
-"""
+{stage}"""
 
 
 FREQUENCY_BASE = 200e6
@@ -169,8 +193,12 @@ def pfd_idle(instance, vdd):
 # loop decks keep that. With xtrtol=7 a settling run at tt left the PFD's dynamic pf node at 0.85 V
 # after a reset, so DN stayed asserted for a whole reference cycle.
 def settle_deck(header, netlist, vdd, fit, divider_delay, transistors, reference, vlock, tstop,
-                table, c1_node, filter_values, icp_code=ICP_CODE, max_step=100e-12):
-    """One phase-step run: fitted oscillator and divider, and the PFD, pump and filter as chosen."""
+                table, c1_node, filter_values, icp_code=ICP_CODE, max_step=100e-12, inverter_delay=0.0,
+                reltol=None):
+    """One phase-step run: fitted oscillator and divider, and the PFD, pump and filter as chosen.
+
+    With the kit's models (a header), fb comes from the counter's output inverter on transistors.
+    """
     parts = [f"dacite-lo settling run ({', '.join(sorted(transistors)) or 'behavioural'})"]
     if header:
         parts += [f".include {header}", f".include {netlist}"]
@@ -186,18 +214,21 @@ def settle_deck(header, netlist, vdd, fit, divider_delay, transistors, reference
     if "lpf" not in transistors:
         parts.append(lpf_behavioural(filter_values["r1"], filter_values["c1"], filter_values["c2"]))
     parts.append(oscillator_behavioural(fit))
-    parts.append(divider_behavioural(vdd, divider_delay))
+    parts.append(divider_behavioural(vdd, divider_delay, inverter_delay=inverter_delay if header else None))
     parts.append(f".ic v(vctrl)={vlock:.5g} v({c1_node})={vlock:.5g}")
     if "pfd" in transistors:
         parts.append(pfd_idle("xpfd", vdd))
     osdi = "" if header else f"pre_osdi {ROOT / 'build' / 'va' / 'lo_vco.osdi'}\n"
-    parts.append(f""".options method=trap
+    options = "method=trap" + (f" reltol={reltol:g}" if reltol else "")
+    probes = "v(ref) v(fb) v(vctrl)" + (" v(fb_b)" if header else "")
+    parts.append(f""".options {options}
 .control
 {osdi}set num_threads=1
 tran 20p {tstop:.4e} 0 {max_step:.3e}
+rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata {table} v(ref) v(fb) v(vctrl)
+wrdata {table} {probes}
 .endc
 .end
 """)

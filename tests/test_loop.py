@@ -178,122 +178,122 @@ def test_overload_fails():
         loop.ten_cycle_result(table, VDD, SEQUENCE, 2e-9)
 
 
-# BAND, FIT AND TRIM
-def falling_bank(band):
-    return 430e6 - 3.6e6 * band
+# BAND, CODE AND OSCILLATOR FIT
+def cold_run(band=7, code=17):
+    return {"cold_start_us": 48.0, "band": float(band), "code": float(code), "cal_fail": 0.0,
+            "locked": 1.0, "vctrl_v": 0.88, "phase_ns": 0.0}
 
 
-@pytest.mark.parametrize("target, band", [(403.65e6, 7), (401.5e6, 8), (429e6, 0), (371e6, 15)])
-def test_band_search_picks_the_nearer_band(target, band):
-    assert loop.search_band(falling_bank, target) == band
+@pytest.mark.parametrize("band, code", [(7, 17), (9, 15)])
+def test_band_and_code_come_from_the_cold_start(tmp_path, monkeypatch, band, code):
+    calls = []
+
+    def cold_start(params_path, phase_ns, folder):
+        calls.append((params_path, phase_ns))
+        return cold_run(band, code)
+
+    monkeypatch.setattr(loop.model, "cold_start", cold_start)
+    chosen_band, chosen_code, run = loop.cold_start_choice(tmp_path / "model.params", tmp_path)
+    assert (chosen_band, chosen_code) == (band, code)
+    assert calls == [(tmp_path / "model.params", 0.0)]
+    assert run["vctrl_v"] == 0.88
 
 
-@pytest.mark.parametrize("target", [403.65e6, 401.5e6])
-def test_band_search_refuses_a_rising_bank(target):
-    with pytest.raises(MeasureError, match="bank"):
-        loop.search_band(lambda band: 376e6 + 3.6e6 * band, target)
+@pytest.mark.parametrize("run", [cold_run(16, 17), cold_run(7, 0), cold_run(7, 32), cold_run(7.5, 17),
+                                 {"band": 7.0}, {"band": "x", "code": 17.0}])
+def test_cold_start_outside_the_codes_fails(tmp_path, monkeypatch, run):
+    monkeypatch.setattr(loop.model, "cold_start", lambda params_path, phase_ns, folder: run)
+    with pytest.raises(MeasureError, match="cold start"):
+        loop.cold_start_choice(tmp_path / "model.params", tmp_path)
 
 
-def test_band_search_out_of_range_fails():
-    with pytest.raises(MeasureError):
-        loop.search_band(falling_bank, 440e6)
+def test_failed_cold_start_fails(tmp_path, monkeypatch):
+    def cold_start(params_path, phase_ns, folder):
+        raise MeasureError("cold start at 0 ns: locked 0, cal_fail 1")
+
+    monkeypatch.setattr(loop.model, "cold_start", cold_start)
+    with pytest.raises(MeasureError, match="locked 0"):
+        loop.cold_start_choice(tmp_path / "model.params", tmp_path)
 
 
-def test_oscillator_fit_known_curve():
-    vmid = 0.846
-    volts = vmid + np.array([-0.2, -0.1, 0.0, 0.1, 0.2])
-    hertz = 401.8e6 + 12.5e6 * (volts - vmid) + 3e6 * (volts - vmid) ** 2
-    curve = loop.fit_curve(volts, hertz, vmid, 403.65e6)
-    dv = (-12.5e6 + np.sqrt(12.5e6 ** 2 + 4 * 3e6 * 1.85e6)) / (2 * 3e6)
-    assert curve["vlock"] == pytest.approx(vmid + dv, abs=1e-6)
-    assert curve["kvco"] == pytest.approx(12.5e6 + 6e6 * dv, rel=1e-6)
-    assert curve["k2"] == pytest.approx(3e6, rel=1e-6)
+GRID = [0.55, 0.7, 0.85, 1.0, 1.15]
 
 
-def test_oscillator_fit_falling_gain_fails():
-    volts = np.array([0.6, 0.7, 0.8, 0.9, 1.0])
-    with pytest.raises(MeasureError, match="gain"):
-        loop.fit_curve(volts, 410e6 - 12e6 * volts, 0.8, 400e6)
+def tuning(vctrl, measured_band=7):
+    """The staircase band's frequency: 12.5 MHz/V and 3 MHz/V^2 about 0.85 V."""
+    return 402e6 + 12.5e6 * (vctrl - 0.85) + 3e6 * (vctrl - 0.85) ** 2
 
 
-def test_oscillator_fit_out_of_reach_fails():
-    volts = np.array([0.6, 0.7, 0.8, 0.9, 1.0])
-    with pytest.raises(MeasureError):
-        loop.fit_curve(volts, 390e6 + 12e6 * volts, 0.8, 403.65e6)
-    with pytest.raises(MeasureError):
-        loop.fit_curve(volts[:2], 390e6 + 12e6 * volts[:2], 0.8, 400e6)
+def oscillator_fit(measured_band=7):
+    bands = [430e6 - 4e6 * band for band in range(16)]
+    bands[measured_band] = tuning(0.85)
+    table = loop.model.BandTable(0.85, bands, measured_band, GRID, [tuning(volts) for volts in GRID])
+    return {"table": table, "band": measured_band, "amplitude": 0.58, "vcm": 0.48, "cvar": 1.4e-12,
+            "rvar": 2e3}
 
 
-def test_oscillator_fit_three_points_is_exact():
-    vmid = 0.846
-    volts = vmid + np.array([-0.2, 0.0, 0.2])
-    hertz = 401.8e6 + 12.5e6 * (volts - vmid) + 3e6 * (volts - vmid) ** 2
-    curve = loop.fit_curve(volts, hertz, vmid, 403.65e6)
-    dv = (-12.5e6 + np.sqrt(12.5e6 ** 2 + 4 * 3e6 * 1.85e6)) / (2 * 3e6)
-    assert curve["vlock"] == pytest.approx(vmid + dv, abs=1e-9)
-    assert curve["kvco"] == pytest.approx(12.5e6 + 6e6 * dv, rel=1e-9)
+def test_table_fit_on_the_staircase_band():
+    target = 403.65e6
+    fit = loop.table_fit(oscillator_fit(), 7, target, (0.6, 1.1))
+    dv = (-12.5e6 + np.sqrt(12.5e6 ** 2 + 4 * 3e6 * 1.65e6)) / (2 * 3e6)
+    assert fit["vlock"] == pytest.approx(0.85 + dv, abs=1e-5)
+    assert fit["kvco"] == pytest.approx(12.5e6 + 6e6 * dv, rel=1e-4)
+    assert fit["k2"] == pytest.approx(3e6, rel=1e-2)
+    assert fit["f0"] == target and fit["v0"] == fit["vlock"] and fit["band"] == 7
+    assert fit["amp_diff"] == 0.58 and fit["amp"] == 0.29
+    assert (fit["cvar"], fit["rvar"], fit["vcm"]) == (1.4e-12, 2e3, 0.48)
 
 
-def reading(hertz, amplitude=0.58, common=0.477):
-    return {"frequency_hz": [hertz], "amplitude_v": [amplitude], "common_mode_v": [common]}
+@pytest.mark.parametrize("band, other", [(7, 8), (8, 7)])
+def test_table_fit_follows_the_band(band, other):
+    """A band of lower frequency locks higher on vctrl, whichever band is asked first."""
+    oscillator = oscillator_fit()
+    oscillator["table"].band_hz[8] = tuning(0.85) - 0.8e6
+    first = loop.table_fit(oscillator, band, 403.65e6, (0.6, 1.1))
+    second = loop.table_fit(oscillator, other, 403.65e6, (0.6, 1.1))
+    low, high = (first, second) if band == 7 else (second, first)
+    assert low["band"] == 7 and high["band"] == 8
+    assert high["vlock"] > low["vlock"] + 0.05
 
 
-@pytest.mark.parametrize("offsets", [(-0.2, 0.0, 0.2), (0.2, -0.2, 0.0)])
-def test_fit_points_in_voltage_order(offsets):
-    values = {-0.2: reading(399.8e6, 0.57, 0.478), 0.0: reading(402.2e6, 0.58, 0.477),
-              0.2: reading(404.7e6, 0.59, 0.476)}
-    volts, hertz, amplitude, common = loop.fit_points({offset: values[offset] for offset in offsets}, 0.846)
-    assert volts == pytest.approx([0.646, 0.846, 1.046])
-    assert hertz == [399.8e6, 402.2e6, 404.7e6]
-    assert amplitude == [0.57, 0.58, 0.59]
-    assert common == [0.478, 0.477, 0.476]
+def test_table_fit_outside_the_window_fails():
+    with pytest.raises(MeasureError, match="outside the window"):
+        loop.table_fit(oscillator_fit(), 7, 403.65e6, (0.6, 0.9))
+    with pytest.raises(MeasureError, match="does not reach"):
+        loop.table_fit(oscillator_fit(), 7, 420e6, (0.4, 1.3))
 
 
-@pytest.mark.parametrize("bad", [{}, {"frequency_hz": [], "amplitude_v": [0.58], "common_mode_v": [0.47]},
-                                 reading(float("nan")), None])
-def test_fit_points_missing_or_garbled_reading_fails(bad):
-    with pytest.raises(MeasureError, match="reading"):
-        loop.fit_points({-0.2: reading(399.8e6), 0.0: bad, 0.2: reading(404.7e6)}, 0.846)
+def test_table_fit_missing_reading_fails():
+    oscillator = oscillator_fit()
+    del oscillator["amplitude"]
+    with pytest.raises(KeyError):
+        loop.table_fit(oscillator, 7, 403.65e6, (0.6, 1.1))
 
 
-def bank_hertz(band, vctrl, vmid=0.846):
-    return 430e6 - 3.6e6 * band + 12.5e6 * (vctrl - vmid) + 3e6 * (vctrl - vmid) ** 2
+# OUTPUT INVERTER
+def inverter_table(delay, falls=(20e-9, 51.25e-9)):
+    time = np.arange(0, 80e-9, 5e-12)
+    fb_b = VDD - square(time, np.asarray(falls), 15e-9)
+    fb = square(time, np.asarray(falls) + delay, 15e-9)
+    return {"time": time, "v(fb_b)": fb_b, "v(fb)": fb}
 
 
-class FakeOscillator:
-    """vco_fit stand-in with a falling bank and a quadratic tuning curve; it logs every run."""
-
-    def __init__(self):
-        self.runs = []
-
-    def measure(self, header, netlist, band, vctrl_list, folder):
-        self.runs.append((band, tuple(round(vctrl, 6) for vctrl in vctrl_list)))
-        return {"frequency_hz": [bank_hertz(band, vctrl) for vctrl in vctrl_list],
-                "amplitude_v": [0.5 + vctrl / 10 for vctrl in vctrl_list],
-                "common_mode_v": [0.47] * len(vctrl_list)}
-
-    def measure_load(self, header, netlist, band, vctrl, folder):
-        return {"capacitance_f": 1.4e-12, "resistance_ohm": 2e3}
+@pytest.mark.parametrize("delay", [40e-12, 95e-12])
+def test_inverter_delay_known_answer(delay):
+    assert loop.inverter_delay(inverter_table(delay), VDD) == pytest.approx(delay, abs=1e-12)
 
 
-def test_band_and_fit_reuse_the_vmid_reading(tmp_path, monkeypatch):
-    from dacite_lo import vco_fit
-    fake = FakeOscillator()
-    monkeypatch.setattr(vco_fit, "measure", fake.measure)
-    monkeypatch.setattr(vco_fit, "measure_load", fake.measure_load)
-    target = bank_hertz(7, 0.846) + 1.5e6
-    band, readings = loop.select_band("h.sp", "n.sp", 1.8, target, tmp_path / "bands")
-    assert band == 7 and sorted(readings) == [4, 6, 7, 8]
-    assert readings[7]["frequency_hz"][0] == pytest.approx(bank_hertz(7, 0.846))
-    searched = len(fake.runs)
-
-    fit = loop.fit_oscillator("h.sp", "n.sp", 1.8, band, target, tmp_path / "oscillator", readings[band])
-    assert sorted(fake.runs[searched:]) == [(7, (0.646,)), (7, (1.046,))]
-    dv = (-12.5e6 + np.sqrt(12.5e6 ** 2 + 4 * 3e6 * 1.5e6)) / (2 * 3e6)
-    assert fit["vlock"] == pytest.approx(0.846 + dv, abs=1e-6)
-    assert fit["kvco"] == pytest.approx(12.5e6 + 6e6 * dv, rel=1e-6)
-    assert fit["amp_diff"] == pytest.approx(0.5846, abs=1e-6)
-    assert [volts for volts, _ in fit["fit_points"]] == pytest.approx([0.646, 0.846, 1.046])
+def test_inverter_with_no_edge_or_too_slow_fails():
+    table = inverter_table(50e-12)
+    table["v(fb)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError, match="no rising edge"):
+        loop.inverter_delay(table, VDD)
+    with pytest.raises(MeasureError, match="beyond 1 ns"):
+        loop.inverter_delay(inverter_table(2e-9), VDD)
+    table = inverter_table(50e-12)
+    table["v(fb_b)"] = np.full_like(table["time"], VDD)
+    with pytest.raises(MeasureError, match="no fall"):
+        loop.inverter_delay(table, VDD)
 
 
 # WHOLE-LOOP RUNS
@@ -340,12 +340,6 @@ def test_whole_loop_second_stall_fails(tmp_path):
     with pytest.raises(MeasureError, match="too small"):
         loop.run_whole_loop(tmp_path, "late", deck_text, runner)
     assert len(runner.decks) == 2
-
-
-@pytest.mark.parametrize("kvco, code", [(12e6, 16), (24e6, 8), (15e6, 13), (6.2e6, 31), (3e6, 31),
-                                        (400e6, 1)])
-def test_trim_code(kvco, code):
-    assert loop.trim_code(kvco) == code
 
 
 def test_sequence_program_missing_fails(tmp_path, monkeypatch):

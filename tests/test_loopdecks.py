@@ -90,6 +90,34 @@ def test_divider_delay_leaves_out_the_bridge_edge():
     assert re.search(r"delay=1\.2000e-09", text)
     assert "t_rise=1e-10" in text
     assert "d_vco] [d_ovl" in text
+    assert "[d_div d_p3" in text and "[fb p3" in text and "sky130" not in text
+
+
+@pytest.mark.parametrize("inverter, model_delay", [(60e-12, "2.1900e-09"), (90e-12, "2.1600e-09")])
+def test_divider_drives_fb_through_the_counter_inverter(inverter, model_delay):
+    text = decks.divider_behavioural(VDD, 2.3e-9, inverter_delay=inverter)
+    assert f"delay={model_delay}" in text
+    assert "adiv_inv d_div d_divb div_inv" in text
+    assert "[d_divb d_p3" in text and "[fb_b p3" in text
+    pcounter = (decks.ROOT / "spice" / "pcounter.sp").read_text()
+    for device in ("pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94",
+                   "nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26"):
+        assert "div_out dqb" in pcounter and device in pcounter
+    assert "xfb_p fb fb_b vdd_divout vdd_divout sky130_fd_pr__pfet_01v8 w=1.68 l=0.15" in text
+    assert "xfb_n fb fb_b 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15" in text
+    assert "cfb fb 0 1.7e-14" in text
+
+
+@pytest.mark.parametrize("header, inverted", [("h.sp", True), (None, False)])
+def test_settle_deck_inverter_with_the_kit(header, inverted):
+    deck = decks.settle_deck(header, "n.sp", VDD, FIT, 2.3e-9, {"pfd"} if header else set(), "dc 0", 0.95,
+                             1e-6, "run.txt", "lpf_c1", {"icp": 20e-6, "r1": 45.5e3, "c1": 102e-12,
+                             "c2": 7.9e-12}, inverter_delay=80e-12, reltol=3e-3)
+    assert ("xfb_n fb fb_b" in deck) == inverted
+    assert ("v(fb_b)" in deck.split("wrdata")[1]) == inverted
+    assert ("delay=2.1700e-09" if inverted else "delay=2.2500e-09") in deck
+    assert ".options method=trap reltol=0.003" in deck
+    assert "rusage all" in deck
 
 
 def test_oscillator_edges_come_from_its_frequency():
