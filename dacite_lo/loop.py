@@ -31,6 +31,7 @@ SPAN_MARGIN = 1.25
 # short steps from the breakpoints of the reference and the bridges, and from the PFD and pump
 # themselves. At 1 ns a fifth of the run's points were spent at the limit between edges.
 SETTLE_MAX_STEP = 4e-9
+SETTLE_RELTOL = 3e-3
 
 
 # MODULATOR SEQUENCE
@@ -212,6 +213,7 @@ PROBE_STOP = 50e-9                  # the first divider edge after reset comes w
 # 40 ps the run took a fifth fewer points but rejected more, and its Newton iterations and CPU
 # time stayed within 2 %, so the step stays at 25 ps.
 TEN_MAX_STEP = 25e-12
+TEN_RELTOL = None
 
 # The runs use ngspice's own charge tolerance. With 1e-15 C they took 45 % more points and three
 # times the rejected steps. A run that stops on a time step too small is repeated with it,
@@ -305,7 +307,7 @@ def ten_cycle_probe(folder, header, netlist, vdd, band, vlock, amplitude, c1_nod
     folder.mkdir(parents=True, exist_ok=True)
     run_whole_loop(folder, "probe", lambda tolerance: decks.transistor_deck(
         header, netlist, vdd, band, vlock, c1_node, amplitude, "dc 0", PROBE_STOP, "probe.txt",
-        icp_code=icp_code, max_step=TEN_MAX_STEP, charge_tolerance=tolerance))
+        icp_code=icp_code, max_step=TEN_MAX_STEP, charge_tolerance=tolerance, reltol=TEN_RELTOL))
     table = read_table(folder / "probe.txt", TEN_NAMES)
     t_div = first_divider_edge(table, vdd)
     return t_div, start_frequency(table, t_div)
@@ -329,7 +331,7 @@ def ten_cycle_runs(folder, header, netlist, vdd, band, vlock, amplitude, c1_node
         reference = decks.reference_pwl(vdd, runs[name][0] - decks.EDGE / 2, TEN_CYCLES + 1)
         run_whole_loop(folder, name, lambda tolerance: decks.transistor_deck(
             header, netlist, vdd, band, vlock, c1_node, amplitude, reference, tstop, f"{name}.txt",
-            icp_code=icp_code, max_step=TEN_MAX_STEP, charge_tolerance=tolerance))
+            icp_code=icp_code, max_step=TEN_MAX_STEP, charge_tolerance=tolerance, reltol=TEN_RELTOL))
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         list(pool.map(run, runs))
@@ -406,17 +408,13 @@ def ladder(folder, vdd=1.8):
             raise MeasureError("transistor steps need SIGNOFF_HEADER and SIGNOFF_NETLIST")
         name = "_".join(sorted(transistors)) or "behavioural"
         c1_node = "xlpf.c1t" if "lpf" in transistors else "lpf_c1"
-        result = settling_run(Path(folder) / name, header, netlist, vdd, fit, 0.5e-9, transistors, c1_node)
+        result = settling_run(Path(folder) / name, header, netlist, vdd, fit, 0.5e-9, transistors, c1_node,
+                              reltol=SETTLE_RELTOL)
         emit(f"settle_{name}_us", result["settle_s"] * 1e6)
 
 
 # CORNER RUN
 C1_NODE = "xlpf.c1t"
-
-# At reltol 3e-3 a settling run at tt took two thirds of the time, and vctrl moved by 0.3 mV and
-# the divider edges by 12 ps at most against the run at ngspice's 1e-3.
-SETTLE_RELTOL = 3e-3
-
 
 def corner_run(folder, header, netlist, vdd, corner="tt"):
     folder = Path(folder)

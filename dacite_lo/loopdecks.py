@@ -240,7 +240,8 @@ SUPPLIES = ["bias", "pfd", "cp", "lpf", "vwin", "vco", "lobuf", "divbuf", "pre",
 
 
 def transistor_deck(header, netlist, vdd, band, vlock, c1_node, amplitude, reference, tstop,
-                    table, channel=CHANNEL, icp_code=ICP_CODE, max_step=10e-12, charge_tolerance=None):
+                    table, channel=CHANNEL, icp_code=ICP_CODE, max_step=10e-12, charge_tolerance=None,
+                    reltol=None):
     """The whole loop on transistors, with lo_dsm in d_cosim, started in lock."""
     library = ROOT / "build" / "cosim" / "lo_dsm_cosim.so"
     nets = {f"icp{index}": bit for index, bit in enumerate(digital_word(icp_code, 5))}
@@ -253,7 +254,8 @@ def transistor_deck(header, netlist, vdd, band, vlock, c1_node, amplitude, refer
     probes = " ".join(f"i(vdd_{name})" for name in SUPPLIES)
     tank_farads = 1 / ((2 * math.pi * channel_hz(channel)) ** 2 * COIL_HENRY)
     kick = amplitude * tank_farads / 220e-12
-    options = "method=trap" + (f" chgtol={charge_tolerance:.0e}" if charge_tolerance else "") + " rshunt=1e12"
+    options = ("method=trap" + (f" reltol={reltol:g}" if reltol else "")
+               + (f" chgtol={charge_tolerance:.0e}" if charge_tolerance else "") + " rshunt=1e12")
     return f"""dacite-lo whole loop on transistors, band {band}, channel {channel}
 .include {header}
 .include {netlist}
@@ -312,6 +314,7 @@ ikick outp outn pulse(0 {kick:.4g} 0.5n 20p 20p 200p 1)
 .control
 set num_threads=1
 tran 5p {tstop:.4e} 0 {max_step:.3e}
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata {table} v(ref) v(div_out) v(outp) v(outn) v(vctrl) v(p0) v(p1) v(p2) v(p3) v(s) v(overload) {probes}

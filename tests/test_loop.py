@@ -352,3 +352,55 @@ def test_sequence_from_the_rtl(tmp_path):
     if not (decks.ROOT / "build" / "dsm" / "lo_dsm_sequence").is_file():
         pytest.fail("build/dsm/lo_dsm_sequence is not built (make build)")
     assert loop.dsm_sequence(tmp_path, 15) == SEQUENCE
+
+
+# CORNER RUN
+def test_corner_run_uses_the_cold_start_band_and_code(tmp_path, monkeypatch):
+    """Settling run, model step, probe and ten-cycle runs all get the cold start's band and code."""
+    oscillator = oscillator_fit(measured_band=7)
+    oscillator["table"].band_hz[8] = tuning(0.85) - 0.8e6
+    seen = {}
+    params_path = tmp_path / "model.params"
+
+    monkeypatch.setattr(loop.model, "measure_params", lambda header, netlist, vdd, folder, corner: (
+        params_path, {"oscillator": oscillator, "divider": {"osc_to_div_s": 2.2e-9}}))
+    monkeypatch.setattr(loop.model, "read_params", lambda path: {"vwin_low": 0.6, "vwin_high": 1.2})
+    monkeypatch.setattr(loop.model, "cold_start", lambda path, phase_ns, folder: cold_run(8, 19))
+
+    def settling_run(folder, header, netlist, vdd, fit, delay, transistors, c1_node, icp_code, reltol):
+        seen["settle"] = (fit["band"], icp_code, fit["vlock"], delay)
+        times = np.arange(200) * T_REF
+        return {"settle_s": 5e-6, "predicted_s": 4e-6, "times": times, "response": np.exp(-times / 1e-6),
+                "step_at": 0.0, "stop": times[-1], "inverter_s": 60e-12}
+
+    def step_response(path, band, code, vlock, step_ns, step_us, stop_us, folder):
+        seen["model"] = (band, code, vlock)
+        times = np.arange(200) * T_REF + 1e-6
+        return times, np.exp(-(times - 1e-6) / 1e-6)
+
+    def ten_cycle_probe(folder, header, netlist, vdd, band, vlock, amplitude, c1_node, icp_code):
+        seen["probe"] = (band, icp_code, vlock)
+        return 30e-9, F_VCO
+
+    def ten_cycle_runs(folder, header, netlist, vdd, band, vlock, amplitude, c1_node, icp_code, probe):
+        seen["ten"] = (band, icp_code, vlock)
+        results = {}
+        for name, offset, move in (("early", -2e-9, -0.01), ("late", 2e-9, 0.01)):
+            results[name] = loop.ten_cycle_result(ten_cycle_table(0.75 * offset, SEQUENCE[:12], move),
+                                                  VDD, SEQUENCE, offset)
+            results[name]["f_start"] = F_VCO
+            results[name]["power"] = {supply: 1e-4 for supply in decks.SUPPLIES}
+        return 30e-9, results
+
+    monkeypatch.setattr(loop, "settling_run", settling_run)
+    monkeypatch.setattr(loop.model, "step_response", step_response)
+    monkeypatch.setattr(loop, "ten_cycle_probe", ten_cycle_probe)
+    monkeypatch.setattr(loop, "ten_cycle_runs", ten_cycle_runs)
+    result = loop.corner_run(tmp_path, "h.sp", "n.sp", VDD, "tt")
+
+    vlock = oscillator["table"].lock_voltage(8, F_VCO)
+    assert seen["settle"] == (8, 19, pytest.approx(vlock), 2.2e-9)
+    assert seen["probe"] == seen["ten"] == (8, 19, pytest.approx(vlock))
+    assert seen["model"][:2] == (8, 19)
+    assert seen["model"][2] == pytest.approx(oscillator["table"].lock_voltage(8, loop.model.channel_hz(4)))
+    assert result["code"] == 19 and result["fit"]["band"] == 8
