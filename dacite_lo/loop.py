@@ -203,17 +203,16 @@ def settling_run(folder, header, netlist, vdd, fit, divider_delay, transistors, 
 
 
 # TEN-CYCLE TRANSISTOR RUN
-TEN_CYCLES = 11
+TEN_CYCLES = 10                     # the tenth divider period ends half a cycle before the stop
 OFFSET = 2e-9
 RESET_RELEASE = 8.2e-9
 PROBE_STOP = 50e-9                  # the first divider edge after reset comes within 16 cycles
 
-# Trap reads the tank 0.034 % slow at 25 ps, 99 steps a cycle, against 0.005 % in the oscillator
-# fit's 10 ps steps. The 120 kHz between them moves the divider by under 0.1 ns in the run. At
-# 40 ps the run took a fifth fewer points but rejected more, and its Newton iterations and CPU
-# time stayed within 2 %, so the step stays at 25 ps.
-TEN_MAX_STEP = 25e-12
-TEN_RELTOL = None
+# The runs hold the oscillator to 50 steps a cycle, enough for its frequency, and the probe reads
+# the start frequency at the same settings, so the phase bound includes trap's own frequency
+# error. Newton iterations take most of the time, and reltol 3e-3 cut them by a third.
+TEN_MAX_STEP = 50e-12
+TEN_RELTOL = 3e-3
 
 # The runs use ngspice's own charge tolerance. With 1e-15 C they took 45 % more points and three
 # times the rejected steps. A run that stops on a time step too small is repeated with it,
