@@ -135,6 +135,10 @@ def test_decks_keep_the_xspice_trtol():
     whole = decks.transistor_deck("h.sp", "n.sp", VDD, 6, 0.95, "xtop.xlpf.c1t", 0.5, "dc 0",
                                   100e-9, "run.txt")
     assert "trtol" not in settle and "trtol" not in whole
+    whole = decks.transistor_deck("h.sp", "n.sp", VDD, 6, 0.95, "xtop.xlpf.c1t", 0.5, "dc 0",
+                                  100e-9, "run.txt", reltol=3e-3, truncation=3)
+    assert ".options method=trap reltol=0.003 xtrtol=3 rshunt=1e12" in whole
+    assert "rusage all" in whole
 
 
 @pytest.mark.parametrize("tolerance, text", [(None, ".options method=trap rshunt=1e12"),
