@@ -210,10 +210,10 @@ PROBE_STOP = 50e-9                  # the first divider edge after reset comes w
 
 # The runs hold the oscillator to 50 steps a cycle, enough for its frequency, and the probe reads
 # the start frequency at the same settings, so the phase bound includes trap's own frequency
-# error. Newton iterations take most of the time, and reltol 3e-3 cut them by a third.
+# error. In probe runs at tt, reltol 3e-3 with 50 ps took a third fewer Newton iterations than
+# 1e-3 with 25 ps, and either change alone a sixth or less.
 TEN_MAX_STEP = 50e-12
 TEN_RELTOL = 3e-3
-TEN_TRUNCATION = 3
 
 # The runs use ngspice's own charge tolerance. With 1e-15 C they took 45 % more points and three
 # times the rejected steps. A run that stops on a time step too small is repeated with it,
@@ -307,8 +307,7 @@ def ten_cycle_probe(folder, header, netlist, vdd, band, vlock, amplitude, c1_nod
     folder.mkdir(parents=True, exist_ok=True)
     run_whole_loop(folder, "probe", lambda tolerance: decks.transistor_deck(
         header, netlist, vdd, band, vlock, c1_node, amplitude, "dc 0", PROBE_STOP, "probe.txt",
-        icp_code=icp_code, max_step=TEN_MAX_STEP, charge_tolerance=tolerance, reltol=TEN_RELTOL,
-        truncation=TEN_TRUNCATION))
+        icp_code=icp_code, max_step=TEN_MAX_STEP, charge_tolerance=tolerance, reltol=TEN_RELTOL))
     table = read_table(folder / "probe.txt", TEN_NAMES)
     t_div = first_divider_edge(table, vdd)
     return t_div, start_frequency(table, t_div)
@@ -332,8 +331,7 @@ def ten_cycle_runs(folder, header, netlist, vdd, band, vlock, amplitude, c1_node
         reference = decks.reference_pwl(vdd, runs[name][0] - decks.EDGE / 2, TEN_CYCLES + 1)
         run_whole_loop(folder, name, lambda tolerance: decks.transistor_deck(
             header, netlist, vdd, band, vlock, c1_node, amplitude, reference, tstop, f"{name}.txt",
-            icp_code=icp_code, max_step=TEN_MAX_STEP, charge_tolerance=tolerance, reltol=TEN_RELTOL,
-            truncation=TEN_TRUNCATION))
+            icp_code=icp_code, max_step=TEN_MAX_STEP, charge_tolerance=tolerance, reltol=TEN_RELTOL))
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         list(pool.map(run, runs))

@@ -190,8 +190,9 @@ def pfd_idle(instance, vdd):
 
 # SETTLING RUN
 # ngspice cuts trtol from 7 to 1 for the whole circuit once an XSPICE device is present, and the
-# settling run keeps that. With xtrtol=7 a settling run at tt left the PFD's dynamic pf node at
-# 0.85 V after a reset, so DN stayed asserted for a whole reference cycle.
+# loop decks keep that. With xtrtol=7 a settling run at tt left the PFD's dynamic pf node at 0.85 V
+# after a reset, so DN stayed asserted for a whole reference cycle. xtrtol=3 still moved vctrl by
+# 79 mV and fb by 0.66 ns against trtol 1 in a settling run at tt.
 def settle_deck(header, netlist, vdd, fit, divider_delay, transistors, reference, vlock, tstop,
                 table, c1_node, filter_values, icp_code=ICP_CODE, max_step=100e-12, inverter_delay=0.0,
                 reltol=None):
@@ -241,7 +242,7 @@ SUPPLIES = ["bias", "pfd", "cp", "lpf", "vwin", "vco", "lobuf", "divbuf", "pre",
 
 def transistor_deck(header, netlist, vdd, band, vlock, c1_node, amplitude, reference, tstop,
                     table, channel=CHANNEL, icp_code=ICP_CODE, max_step=10e-12, charge_tolerance=None,
-                    reltol=None, truncation=None):
+                    reltol=None):
     """The whole loop on transistors, with lo_dsm in d_cosim, started in lock."""
     library = ROOT / "build" / "cosim" / "lo_dsm_cosim.so"
     nets = {f"icp{index}": bit for index, bit in enumerate(digital_word(icp_code, 5))}
@@ -255,7 +256,6 @@ def transistor_deck(header, netlist, vdd, band, vlock, c1_node, amplitude, refer
     tank_farads = 1 / ((2 * math.pi * channel_hz(channel)) ** 2 * COIL_HENRY)
     kick = amplitude * tank_farads / 220e-12
     options = ("method=trap" + (f" reltol={reltol:g}" if reltol else "")
-               + (f" xtrtol={truncation:g}" if truncation else "")
                + (f" chgtol={charge_tolerance:.0e}" if charge_tolerance else "") + " rshunt=1e12")
     return f"""dacite-lo whole loop on transistors, band {band}, channel {channel}
 .include {header}

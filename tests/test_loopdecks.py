@@ -136,8 +136,8 @@ def test_decks_keep_the_xspice_trtol():
                                   100e-9, "run.txt")
     assert "trtol" not in settle and "trtol" not in whole
     whole = decks.transistor_deck("h.sp", "n.sp", VDD, 6, 0.95, "xtop.xlpf.c1t", 0.5, "dc 0",
-                                  100e-9, "run.txt", reltol=3e-3, truncation=3)
-    assert ".options method=trap reltol=0.003 xtrtol=3 rshunt=1e12" in whole
+                                  100e-9, "run.txt", reltol=3e-3)
+    assert ".options method=trap reltol=0.003 rshunt=1e12" in whole
     assert "rusage all" in whole
 
 
