@@ -416,6 +416,7 @@ def ladder(folder, vdd=1.8):
 # CORNER RUN
 C1_NODE = "xlpf.c1t"
 
+
 def corner_run(folder, header, netlist, vdd, corner="tt"):
     folder = Path(folder)
     target = decks.channel_hz(decks.CHANNEL)
