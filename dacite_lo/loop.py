@@ -31,6 +31,9 @@ SPAN_MARGIN = 1.25
 # short steps from the breakpoints of the reference and the bridges, and from the PFD and pump
 # themselves. At 1 ns a fifth of the run's points were spent at the limit between edges.
 SETTLE_MAX_STEP = 4e-9
+
+# At tt reltol 3e-3 took a third fewer Newton iterations than 1e-3, moved vctrl by 0.21 mV and the
+# fb edges by 20 ps at most, and left settle_us and model_error_pct unchanged to four digits.
 SETTLE_RELTOL = 3e-3
 
 
