@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from dacite_lo import loopmodel
+from dacite_lo.noise import STAGE_TIMES, timed, write_times
 from dacite_lo.waves import MeasureError, crossings, emit, read_table, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,19 +26,20 @@ EDGE = 200e-12
 KICK_AMPS = 37.5e-3
 
 # OSCILLATOR RUNS
-# A kicked run takes about 300 ns to settle within 20 kHz, because the varactor's bias network
-# (coupling caps through the offset ladder and vvar) moves as the swing builds. A 0.2 V step of
-# vctrl settles within 1 % of its frequency change in about 220 ns.
+# The frequency settles with a time constant of about 40 ns after a kick or a vctrl step, because
+# the varactor's bias network (coupling caps through the offset ladder and vvar) moves as the swing
+# changes. A 0.2 V step read over 130 to 160 ns after it is within about 30 kHz of its settled
+# value at tt, and the errors of neighbouring points are alike, so the gain moves by under 1 %.
 OSC_STEP = 100e-12                 # 25 steps a cycle; frequencies are corrected for trap's phase error
-FIRST_PLATEAU = 300e-9
-CAL_RUN = 200e-9                   # end bands only set the calibration's curvature
-PLATEAU = 220e-9
+FIRST_PLATEAU = 200e-9
+CAL_RUN = 150e-9                   # end bands only set the calibration's curvature
+PLATEAU = 160e-9
 RAMP = 5e-9
-WINDOW = 40e-9
+WINDOW = 30e-9
 GRID_POINTS = 5
 TABLE_POINTS = 17
 GRID_MARGIN = 0.04                 # the grid reaches this far beyond the vwin trip points
-AC_START, AC_STOP, AC_POINTS = 300e6, 560e6, 521
+AC_START, AC_STOP, AC_POINTS = 300e6, 560e6, 131
 
 
 def channel_hz(channel):
@@ -142,18 +144,18 @@ set vhi_cal = "$&tap"
 alter vcal dc=0
 
 * WINDOW TRIP POINTS, DC SWEEP OF VCTRL
-dc vvc 0.2 {vtop:g} 0.002
+dc vvc 0.2 {vtop:g} 0.005
 wrdata vwin_sweep.txt v(vctrl) v(vlow) v(vhigh)
 destroy all
 
 * COMPLIANCE AT CODE 16
 alter vvc dc=$vmid_run
 {alter_up}
-dc vvc 0.1 {vtop:g} 0.005
+dc vvc 0.1 {vtop:g} 0.01
 wrdata pump_up_sweep.txt v(vctrl) i(vvc)
 destroy all
 {alter_down}
-dc vvc 0.1 {vtop:g} 0.005
+dc vvc 0.1 {vtop:g} 0.01
 wrdata pump_down_sweep.txt v(vctrl) i(vvc)
 destroy all
 
@@ -184,8 +186,8 @@ wrdata lpf_ac.txt yr yi
 """
 
 
-PUMP_SLOT = 200e-9
-PUMP_READ = 50e-9
+PUMP_SLOT = 120e-9                 # every code settles within 0.1 % in 60 ns
+PUMP_READ = 40e-9
 PUMP_STATES = (("up", 1, 0), ("down", 0, 1), ("off", 0, 0))
 
 
@@ -269,7 +271,7 @@ def slot_currents(time, current, tolerance=0.005):
             end = (slot + 1) * PUMP_SLOT
             last = current[(time >= end - PUMP_READ) & (time <= end)]
             before = current[(time >= end - 2 * PUMP_READ) & (time < end - PUMP_READ)]
-            if last.size < 5 or before.size < 5:
+            if last.size < 4 or before.size < 4:
                 raise MeasureError(f"the pump run ends before code {code} {name}")
             values[name, code] = float(np.mean(last))
             if name != "off" and abs(np.mean(last) - np.mean(before)) > tolerance * abs(np.mean(last)):
@@ -465,7 +467,7 @@ cvtail vtail 0 0.2p $ oscillator tail gates
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p {stop:.6g} 0 50p
+tran 10p {stop:.6g} 0 100p
 wrdata pfd_reset.txt v(ref) v(up) v(dn)
 .endc
 .end
@@ -723,7 +725,8 @@ def measure_oscillator(header, netlist, vdd, vmid, vwin_low, vwin_high, target, 
     # small-signal resonances and the two end bands running
     deck = folder / "model_tank.sp"
     deck.write_text(tank_deck(header, netlist, vdd, middle, [0, BANDS - 1]))
-    run_ngspice(deck, folder)
+    with timed("tank"):
+        run_ngspice(deck, folder)
     small = []
     for band in range(BANDS):
         ac = read_table(folder / f"tank_ac_{band}.txt", ["frequency", "yr", "yi"])
@@ -746,7 +749,8 @@ def measure_oscillator(header, netlist, vdd, vmid, vwin_low, vwin_high, target, 
     # staircase on that band
     deck = folder / "model_staircase.sp"
     deck.write_text(staircase_deck(header, netlist, vdd, band, grid))
-    run_ngspice(deck, folder)
+    with timed("staircase"):
+        run_ngspice(deck, folder)
     starts, _ = staircase_times(len(grid))
     stair, amplitudes, common = [], [], []
     for start, level in zip(starts, grid):
@@ -760,7 +764,8 @@ def measure_oscillator(header, netlist, vdd, vmid, vwin_low, vwin_high, target, 
 
     # varactor load at the lock point
     vlock = table.lock_voltage(band, target)
-    load = vco_fit.measure_load(header, netlist, band, vlock, folder / "load")
+    with timed("varactor_load"):
+        load = vco_fit.measure_load(header, netlist, band, vlock, folder / "load")
     return {"table": table, "grid": grid, "small_hz": small, "running_hz": running, "band": band,
             "vlock": vlock, "amplitude": amplitudes[GRID_POINTS // 2], "vcm": common[GRID_POINTS // 2],
             "cvar": load["capacitance_f"], "rvar": load["resistance_ohm"]}
@@ -846,12 +851,15 @@ def measure_params(header, netlist, vdd, folder, corner="tt"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     target = channel_hz(CHANNEL)
-    blocks = measure_blocks(header, netlist, vdd, folder / "blocks")
+    with timed("blocks"):
+        blocks = measure_blocks(header, netlist, vdd, folder / "blocks")
     oscillator = measure_oscillator(header, netlist, vdd, blocks["vmid_cal"], blocks["vwin_low"],
                                     blocks["vwin_high"], target, folder / "oscillator")
-    pfd_reset = measure_pfd_reset(header, netlist, vdd, blocks["vmid_run"], folder / "blocks")
-    divider = divider_fit.measure(header, netlist, target, oscillator["amplitude"], oscillator["vcm"],
-                                  folder / "divider")
+    with timed("pfd_reset"):
+        pfd_reset = measure_pfd_reset(header, netlist, vdd, blocks["vmid_run"], folder / "blocks")
+    with timed("divider"):
+        divider = divider_fit.measure(header, netlist, target, oscillator["amplitude"], oscillator["vcm"],
+                                      folder / "divider")
     table = oscillator["table"]
     grid = np.linspace(oscillator["grid"][0], oscillator["grid"][-1], TABLE_POINTS)
     params = {"corner": corner, "vdd": vdd, "f_ref": F_REF, "vlo": blocks["vlo_cal"],
@@ -1005,7 +1013,8 @@ def corner_run(folder, header, netlist, vdd, corner):
     params = read_params(path)
     table = fits["oscillator"]["table"]
 
-    runs = [cold_start(path, phase, folder / "coldstart") for phase in PHASES_NS]
+    with timed("cold_starts"):
+        runs = [cold_start(path, phase, folder / "coldstart") for phase in PHASES_NS]
     worst = worst_cold_start(runs)
     loops = {}
     for run in runs:
@@ -1057,6 +1066,10 @@ def corner_run(folder, header, netlist, vdd, corner):
         if name not in budget:
             raise MeasureError(f"the noise budget gave no {name}")
         emit(name, budget[name])
+    emit("reference_floor_dbc_hz", budget["reference_floor_dbc_hz"])
+    for line in noise.budget_lines(budget):
+        print(line, flush=True)
+    write_times(folder / "run_times.txt")
 
 
 def main(argv=None):

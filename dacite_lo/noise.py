@@ -1,7 +1,10 @@
+import contextlib
 import json
 import math
+import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +24,12 @@ COIL_SUBSTRATE_FARAD = 100e-15
 # The reference is an assumed 32 MHz crystal oscillator with a flat phase-noise floor.
 REFERENCE_FLOOR_DBC_HZ = -150.0
 
+# No run of the budget simulates the timing noise of the divider's or the PFD's edges, so the
+# budget leaves it out and prints the in-band level that 1 ps rms of edge jitter would give.
+LEFT_OUT = ("divider and PFD timing noise left out: no run of this budget simulates the noise "
+            "of their edges")
+EDGE_JITTER_S = 1e-12
+
 OFFSETS = np.logspace(3.5, 7, 141)          # 3.2 kHz to 10 MHz, 40 points a decade
 JITTER_BAND = (1e4, 1e7)
 SPOT_OFFSET = 1e6
@@ -33,18 +42,28 @@ KICK_CHARGE = 60e-15                        # about 0.5 % of the node's charge s
 KICK_WIDTH = 20e-12
 KICK_EDGE = 10e-12
 SETTLE_TIME = 150e-9
-STEPS_PER_CYCLE = 100
+# At 50 steps a cycle the kicks' rms sensitivity reads about 13 % above that of 200 steps (1.6 % at
+# 100), which moves the oscillator's white noise by about 1 dB, 15 dB below the sum at 1 MHz.
+STEPS_PER_CYCLE = 50
 FIT_CROSSINGS = 4
 DRIFT_ORDER = 5
 ISF_HARMONICS = 5
 NOISE_PHASES = 16
 PUSH_CURRENT = 20e-6
-PUSH_STOP = 250e-9
-PUSH_WINDOW = 80e-9
+# The difference of the two push runs settles well before either frequency does. Read over 130 to
+# 170 ns at 50 steps a cycle it lies within 2 % of 250 ns at 100 steps. Below 50 steps a cycle it
+# does not: 25 steps read 20 % high.
+PUSH_STOP = 170e-9
+PUSH_WINDOW = 40e-9
 PUSH_STEPS_PER_CYCLE = 50
 
 # MODULATOR AND SPUR RUNS
+# The spectrum's segment puts its tenth bin at 2.4 kHz, below the lowest offset, because a Welch
+# estimate within a few bins of zero carries the window's leakage of the lowest bins.
 SEQUENCE_CYCLES = 1 << 17
+SPECTRUM_CYCLES = 1 << 19
+SPECTRUM_SEGMENT = 1 << 17
+LOWEST_BIN = 10
 SEQUENCE_SKIP = 512
 SPUR_WARMUP = 4096
 SPUR_CYCLES = 1 << 16
@@ -54,6 +73,29 @@ LOOP_KEYS = ("kvco_hz_per_v", "icp_a", "r1", "c1", "c2", "cvar", "rvar", "n_div"
              "channel", "params_path")
 PARAM_SCALARS = ("vdd", "f_ref", "vlo", "vmid", "vhi", "cvar", "rvar", "r1", "c1", "c2",
                  "pfd_reset")
+
+
+# RUN TIMES
+STAGE_TIMES = {}
+
+
+@contextlib.contextmanager
+def timed(name):
+    """Add the wall time and the CPU time of this process and its children to STAGE_TIMES[name]."""
+    wall, before = time.perf_counter(), os.times()
+    try:
+        yield
+    finally:
+        after = os.times()
+        cpu = sum(after[index] - before[index] for index in range(4))
+        entry = STAGE_TIMES.setdefault(name, [0.0, 0.0])
+        entry[0] += time.perf_counter() - wall
+        entry[1] += cpu
+
+
+def write_times(path):
+    lines = [f"{name:<20} {wall:8.1f} {cpu:8.1f}" for name, (wall, cpu) in STAGE_TIMES.items()]
+    Path(path).write_text("stage                wall_s    cpu_s\n" + "\n".join(lines) + "\n")
 
 
 # PARAMETER FILE
@@ -188,7 +230,7 @@ def modulator_ratios(folder, channel, cycles=SEQUENCE_CYCLES):
     program = ROOT / "build" / "dsm" / "lo_dsm_sequence"
     if not program.is_file():
         raise MeasureError(f"{program} is not built (make build)")
-    path = Path(folder) / f"sequence_ch{channel}.txt"
+    path = Path(folder) / f"sequence_ch{channel}_{cycles}.txt"
     path.parent.mkdir(parents=True, exist_ok=True)
     result = subprocess.run([str(program), str(channel), "1", str(cycles), str(path)],
                             capture_output=True, text=True)
@@ -208,11 +250,16 @@ def read_ratios(path, count):
     return ratios[:count]
 
 
-def modulator_count_psd(excess, f_ref, offsets, segment=32768):
-    """One-sided PSD (cycles^2/Hz) of the running sum of the ratio's excess over its mean."""
+def modulator_count_psd(excess, f_ref, offsets, segment=SPECTRUM_SEGMENT):
+    """One-sided PSD (cycles^2/Hz) of the running sum of the ratio's excess over its mean, at
+    offsets no lower than LOWEST_BIN bins of the segment."""
     excess = np.asarray(excess, dtype=float)
     if excess.ndim != 1 or len(excess) < 2 * segment or not np.all(np.isfinite(excess)):
         raise MeasureError(f"modulator sequence of {excess.size} values, {2 * segment} needed")
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.min() < LOWEST_BIN * f_ref / segment:
+        raise MeasureError(f"offset {offsets.min():g} Hz lies below bin {LOWEST_BIN} of the modulator "
+                           f"spectrum ({LOWEST_BIN * f_ref / segment:g} Hz)")
     count = np.cumsum(excess - excess.mean())
 
     # The count's spectrum rises as f^4, beyond the window's sidelobes, so it is integrated twice
@@ -226,9 +273,8 @@ def modulator_count_psd(excess, f_ref, offsets, segment=32768):
     frequency, psd = signal.welch(flat, fs=f_ref, window="blackmanharris", nperseg=segment,
                                   detrend=cubic, scaling="density")
     psd = psd * (2 * np.sin(np.pi * frequency / f_ref)) ** 4
-    offsets = np.asarray(offsets, dtype=float)
-    if offsets.max() > frequency[-1] or offsets.min() < 3 * frequency[1]:
-        raise MeasureError("offsets outside the modulator spectrum")
+    if offsets.max() > frequency[-1]:
+        raise MeasureError("offsets above the modulator spectrum")
 
     # Welch bins scatter by about 1 dB, so each offset takes the mean over +-10 % around it.
     smooth = np.exp(np.interp(np.log(offsets), np.log(frequency[1:]), np.log(psd[1:])))
@@ -240,10 +286,26 @@ def modulator_count_psd(excess, f_ref, offsets, segment=32768):
     return smooth
 
 
-def modulator_phase_noise(excess, f_ref, offsets, transfer):
+def modulator_phase_noise(excess, f_ref, offsets, transfer, segment=SPECTRUM_SEGMENT):
     """L (1/Hz) of the quantisation error, the divider's count error taken through the closed loop."""
-    count_psd = modulator_count_psd(excess, f_ref, offsets)
+    count_psd = modulator_count_psd(excess, f_ref, offsets, segment)
     return (2 * np.pi) ** 2 * count_psd * np.abs(transfer["closed"]) ** 2 / 2
+
+
+def edge_jitter_level(jitter, carrier, f_ref):
+    """In-band L (1/Hz) at the output of white timing jitter (s rms) on every reference-rate edge."""
+    if jitter <= 0 or carrier <= 0 or f_ref <= 0:
+        raise MeasureError("edge jitter, carrier and reference must be positive")
+    return (2 * np.pi * carrier * jitter) ** 2 / f_ref
+
+
+def budget_lines(result):
+    """The budget's plain-text statement of what it assumes and what it leaves out."""
+    return [f"reference floor assumed {result['reference_floor_dbc_hz']:.0f} dBc/Hz at "
+            f"{result['f_ref_hz'] / 1e6:g} MHz, {result['reference_in_band_dbc_hz']:.1f} dBc/Hz at the "
+            "output inside the loop bandwidth",
+            f"{result['left_out']}; 1 ps rms at every div_out edge would give "
+            f"{result['edge_jitter_1ps_dbc_hz']:.1f} dBc/Hz inside the loop bandwidth"]
 
 
 # JITTER AND SPOT
@@ -519,17 +581,27 @@ wrdata {table} v(outp) v(outn)
 """
 
 
-def oscillator_noise_deck(header, netlist, band, vlock, holds, frequency_range):
-    """.noise of the short-circuit current into outp with both tank nodes held at each cycle point.
+def tank_sense():
+    """Lines that turn the currents that the held tank nodes take from vhp and vhn into the
+    differential current (ip - in) / 2 at ndiff and the common-mode current (ip + in) / 2 at ncm."""
+    return ("hdiffp ndiffp 0 vhp 0.5\nhdiff ndiff ndiffp vhn -0.5\n"
+            "hcmp ncmp 0 vhp 0.5\nhcm ncm ncmp vhn 0.5")
+
+
+def oscillator_noise_deck(header, netlist, band, vlock, holds, carrier, flicker_range):
+    """.noise of the tank's differential and common-mode currents with both tank nodes held at each
+    cycle point, the first around the carrier and the second over the offsets.
 
     The coil is left out because it shorts the held nodes; its loss is added from its model.
     """
-    low, high = frequency_range
+    low, high = flicker_range
     runs = []
     for index, (positive, negative) in enumerate(holds):
         runs.append(f"alter vhp dc={positive:.6g}\nalter vhn dc={negative:.6g}\n"
-                    f"noise v(nout) vhp dec 8 {low:g} {high:g} 1\nsetplot noise1\n"
-                    f"write osc_noise_{index}.raw\ndestroy all")
+                    f"noise v(ndiff) vhp lin 5 {0.9 * carrier:.6g} {1.1 * carrier:.6g} 1\n"
+                    f"setplot noise1\nwrite osc_diff_{index}.raw\ndestroy all\n"
+                    f"noise v(ncm) vhp dec 8 {low:g} {high:g} 1\n"
+                    f"setplot noise1\nwrite osc_cm_{index}.raw\ndestroy all")
     body = "\n".join(runs)
     return f"""dacite-lo oscillator device noise at the cycle's bias points, band {band}
 {oscillator_fixture(header, netlist, band)}
@@ -538,7 +610,7 @@ vhp outp 0 dc 0 ac 1
 vhn outn 0 dc 0
 vvc vc_src 0 {vlock:.5g}
 rvc vc_src vctrl 1k
-hsense nout 0 vhp 1
+{tank_sense()}
 
 * KLU breaks .noise, so the deck asks for the sparse solver.
 .options sparse
@@ -667,53 +739,79 @@ def oscillator_push(folder, header, netlist, band, vlock, period):
 
 
 def coil_current_noise(temperature, carrier):
-    """Equivalent white current noise (A^2/Hz) of the coil's loss, injected at outp alone."""
+    """White noise (A^2/Hz) of the coil's loss as a differential tank current (ip - in) / 2.
+
+    The series loss sits across the tank and drives (ip - in) / 2 with its whole parallel-equivalent
+    current. Each end's substrate branch drives its own node alone, so each gives a quarter.
+    """
     kelvin = temperature + 273.15
     omega = 2 * np.pi * carrier
     parallel = (omega * COIL_HENRY) ** 2 / COIL_SERIES_OHM
     reactance = 1 / (omega * COIL_SUBSTRATE_FARAD)
     substrate = COIL_SUBSTRATE_OHM * (1 + (reactance / COIL_SUBSTRATE_OHM) ** 2)
-    # The series loss drives outp and outn in antiphase, so at outp alone it counts twice.
-    return 2 * 4 * BOLTZMANN * kelvin / parallel + 4 * BOLTZMANN * kelvin / substrate
+    return 4 * BOLTZMANN * kelvin / parallel + 2 * (4 * BOLTZMANN * kelvin / substrate) / 4
+
+
+def tank_sensitivities(isf_outp):
+    """Differential and common-mode sensitivities from the one to charge into outp at K even phases.
+
+    Charge q into outp and outn moves the phase by Gp q + Gn q, and outn's sensitivity is outp's half
+    a cycle later. Written with the tank currents d = (ip - in) / 2 and c = (ip + in) / 2 this is
+    (Gp - Gn) d + (Gp + Gn) c.
+    """
+    isf_outp = np.asarray(isf_outp, dtype=float)
+    if isf_outp.ndim != 1 or len(isf_outp) < 2 or len(isf_outp) % 2:
+        raise MeasureError("the ISF needs an even number of phases over one cycle")
+    other = np.roll(isf_outp, -len(isf_outp) // 2)
+    return isf_outp - other, isf_outp + other
+
+
+def tank_phase_noise(offsets, isf_outp, white_diff, flicker_common):
+    """Free-running L (1/Hz) from white differential and flicker common-mode tank currents.
+
+    White noise takes the differential sensitivity, whose DC term is nil by symmetry. Flicker takes
+    the common-mode one, whose DC term is twice the outp sensitivity's, because a slow current
+    into one node divides between the two through the coil.
+    """
+    differential, common = tank_sensitivities(isf_outp)
+    count = len(differential)
+    white_diff = np.asarray(white_diff, dtype=float)
+    flicker_common = np.asarray(flicker_common, dtype=float)
+    empty = np.zeros((0, count, len(np.atleast_1d(offsets))))
+    return (combine_isf(offsets, differential, 1.0, white_diff, empty)
+            + combine_isf(offsets, common, 1.0, np.zeros(count), flicker_common))
 
 
 def oscillator_noise(folder, header, netlist, band, vlock, isf, carrier, temperature):
     """Free-running L (1/Hz) of the oscillator and of its bias feed, from the ISF and .noise."""
     folder = Path(folder).resolve()
     deck = folder / "noise_osc.sp"
-    deck.write_text(oscillator_noise_deck(header, netlist, band, vlock, isf["holds"],
-                                          (100.0, 2e9)))
+    deck.write_text(oscillator_noise_deck(header, netlist, band, vlock, isf["holds"], carrier,
+                                          (1e3, 2e7)))
     run_ngspice(deck, folder)
     white = {"oscillator": np.zeros(NOISE_PHASES), "bias": np.zeros(NOISE_PHASES)}
     flicker = {"oscillator": [], "bias": []}
     for index in range(NOISE_PHASES):
-        raw = read_raw(folder / f"osc_noise_{index}.raw")
-        frequency = raw["frequency"]
-        devices = device_noise(raw, OSCILLATOR_GROUPS)
-        for name, device in devices.items():
-            group = device["group"]
-            if group not in white:
-                continue
-            thermal = device["total"] - device["flicker"]
-            white[group][index] += np.interp(carrier, frequency, thermal)
-            level = np.exp(np.interp(np.log(OFFSETS), np.log(frequency),
-                                     np.log(device["flicker"] + 1e-60)))
-            flicker[group].append((index, name, level))
+        raw = read_raw(folder / f"osc_diff_{index}.raw")
+        for device in device_noise(raw, OSCILLATOR_GROUPS).values():
+            if device["group"] in white:
+                thermal = device["total"] - device["flicker"]
+                white[device["group"]][index] += np.interp(carrier, raw["frequency"], thermal)
+        raw = read_raw(folder / f"osc_cm_{index}.raw")
+        for name, device in device_noise(raw, OSCILLATOR_GROUPS).items():
+            if device["group"] in flicker:
+                level = np.exp(np.interp(np.log(OFFSETS), np.log(raw["frequency"]),
+                                         np.log(device["flicker"] + 1e-60)))
+                flicker[device["group"]].append((index, name, level))
     white["oscillator"] += coil_current_noise(temperature, carrier)
 
-    # Each side's ISF is the other's shifted by half a cycle, so outn's sources give outp's white
-    # noise again. Flicker of the two sides is added as fully correlated, an upper bound that
-    # holds for the shared tail and bias.
     result = {}
     for group in white:
         names = sorted({name for _, name, _ in flicker[group]})
         table = np.zeros((len(names), NOISE_PHASES, len(OFFSETS)))
         for index, name, level in flicker[group]:
             table[names.index(name), index] = level
-        result[group] = (2 * combine_isf(OFFSETS, isf["sensitivity"], 1.0, white[group],
-                                         np.zeros((0, NOISE_PHASES, len(OFFSETS))))
-                         + 4 * combine_isf(OFFSETS, isf["sensitivity"], 1.0,
-                                           np.zeros(NOISE_PHASES), table))
+        result[group] = tank_phase_noise(OFFSETS, isf["sensitivity"], white[group], table)
     return result
 
 
@@ -839,8 +937,9 @@ def budget(folder, header, netlist, vdd, loop):
     transfer = loop_transfer(loop, OFFSETS)
 
     # MODULATOR
-    sequences = {index: modulator_ratios(folder, index) for index in range(CHANNELS)}
-    excess = sequences[channel][SEQUENCE_SKIP:] - 12.0
+    with timed("modulator"):
+        sequences = {index: modulator_ratios(folder, index) for index in range(CHANNELS)}
+        excess = modulator_ratios(folder, channel, SPECTRUM_CYCLES)[SEQUENCE_SKIP:] - 12.0
     sources = {"modulator": modulator_phase_noise(excess, f_ref, OFFSETS, transfer)}
 
     # PUMP, BIAS AND FILTER
@@ -848,18 +947,22 @@ def budget(folder, header, netlist, vdd, loop):
     # as well. White noise scales with that duty and flicker, slow against a cycle, with its square.
     delay = np.cumsum(excess - excess.mean()) / carrier
     duty = (params["pfd_reset"] + np.mean(np.abs(delay - delay.mean())) / 2) * f_ref
-    into_vctrl = pump_noise(folder, header, netlist, code, vlock)
+    with timed("pump_noise"):
+        into_vctrl = pump_noise(folder, header, netlist, code, vlock)
     for group, weight in (("pump", duty), ("bias", duty), ("r1", 1.0)):
         entry = into_vctrl[group]
         current = weight * entry["white"] + weight ** 2 * entry["flicker"]
         sources[group] = current_to_phase(OFFSETS, current, transfer, loop["kvco_hz_per_v"])
 
     # OSCILLATOR
-    isf = oscillator_isf(folder, header, netlist, band, vlock, carrier)
+    with timed("isf_kicks"):
+        isf = oscillator_isf(folder, header, netlist, band, vlock, carrier)
     kicked_dc = float(np.mean(isf["sensitivity"]))
-    push_dc = oscillator_push(folder, header, netlist, band, vlock, isf["period"])
+    with timed("isf_push"):
+        push_dc = oscillator_push(folder, header, netlist, band, vlock, isf["period"])
     isf["sensitivity"] = isf["sensitivity"] + push_dc - kicked_dc
-    free = oscillator_noise(folder, header, netlist, band, vlock, isf, carrier, temperature)
+    with timed("oscillator_noise"):
+        free = oscillator_noise(folder, header, netlist, band, vlock, isf, carrier, temperature)
     error = np.abs(transfer["error"]) ** 2
     sources["oscillator"] = free["oscillator"] * error
     sources["bias"] = sources["bias"] + free["bias"] * error
@@ -867,6 +970,7 @@ def budget(folder, header, netlist, vdd, loop):
     # REFERENCE
     sources["reference"] = (10 ** (REFERENCE_FLOOR_DBC_HZ / 10) * loop["n_div"] ** 2
                             * np.abs(transfer["closed"]) ** 2 * np.ones_like(OFFSETS))
+    edge_level = edge_jitter_level(EDGE_JITTER_S, carrier, f_ref)
 
     total = sum(sources.values())
     for name, values in sources.items():
@@ -875,7 +979,8 @@ def budget(folder, header, netlist, vdd, loop):
 
     # FRACTIONAL SPUR
     up, down = params["icp_up"][code], params["icp_dn"][code]
-    spurs = fractional_spurs(sequences, loop, up, down, params["pfd_reset"])
+    with timed("spur_runs"):
+        spurs = fractional_spurs(sequences, loop, up, down, params["pfd_reset"])
     worst = max(spurs, key=lambda key: spurs[key][0])
 
     charge_max = isf["amplitude"] / ((2 * np.pi * carrier) ** 2 * COIL_HENRY)
@@ -894,7 +999,11 @@ def budget(folder, header, netlist, vdd, loop):
         "isf_rms": float(np.sqrt(np.mean(gamma ** 2))), "isf_dc_kicks": kicked_dc * charge_max,
         "isf_dc": push_dc * charge_max,
         "corner": params["corner"], "channel": channel, "params_path": str(loop["params_path"]),
+        "f_ref_hz": f_ref,
         "reference_floor_dbc_hz": REFERENCE_FLOOR_DBC_HZ,
+        "reference_in_band_dbc_hz": float(dbc(10 ** (REFERENCE_FLOOR_DBC_HZ / 10) * loop["n_div"] ** 2)),
+        "left_out": LEFT_OUT,
+        "edge_jitter_1ps_dbc_hz": float(dbc(edge_level)),
         "basis": "estimate from simulated impulse sensitivity and device .noise of the schematic",
     }
     write_result(folder / "noise_budget.json", result, isf, spurs)
@@ -953,6 +1062,8 @@ def main():
         print(f"{name} = {result[name]:.6g}")
     for name, values in result["sources_dbc_hz"].items():
         print(f"{name}_1mhz_dbc_hz = {dbc(spot(OFFSETS, 10 ** (values / 10))):.4g}")
+    for line in budget_lines(result):
+        print(line)
     print("Estimate from simulated impulse sensitivity and device noise of the schematic at "
           f"{params['corner']}.")
 

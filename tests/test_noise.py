@@ -6,7 +6,7 @@ import pytest
 from scipy import optimize, signal
 
 from dacite_lo import noise, noise_plot
-from dacite_lo.waves import MeasureError
+from dacite_lo.waves import MeasureError, run_ngspice
 
 F_REF = 32e6
 CARRIER = 403e6
@@ -46,7 +46,7 @@ def ntf_with_gain(out_of_band):
     return np.array([1.0, -3.0, 3.0, -1.0]), denominator / denominator[0]
 
 
-def shaped_excess(numerator, denominator, count=1 << 17):
+def shaped_excess(numerator, denominator, count=noise.SPECTRUM_CYCLES):
     error = np.random.default_rng(7).uniform(-0.5, 0.5, count)
     return signal.lfilter(numerator, denominator, error)
 
@@ -73,7 +73,43 @@ def test_modulator_noise_matches_the_closed_form():
     # (2 pi)^2 / (12 f_ref) |2 sin(pi f / f_ref)|^4 |H|^2 for uniform error of one step
     expected = ((2 * np.pi) ** 2 / (12 * F_REF) * (2 * np.sin(np.pi * offsets / F_REF)) ** 4
                 * np.abs(transfer["closed"]) ** 2)
-    assert np.all(np.abs(10 * np.log10(measured / expected)) < 1.0)
+    # the lowest offsets average the fewest bins, which scatter by about 1.5 dB
+    assert np.all(np.abs(10 * np.log10(measured / expected)) < np.where(offsets < 2e4, 2.0, 1.0))
+
+
+def closed_form_count(offsets):
+    """One-sided PSD of the count of (1 - z^-1)^3 shaped uniform error of one step."""
+    return 2 / (12 * F_REF) * (2 * np.sin(np.pi * offsets / F_REF)) ** 4
+
+
+def excess_with_count_tone(amplitude, frequency):
+    excess = shaped_excess([1, -3, 3, -1], [1])
+    tone = amplitude * np.sin(2 * np.pi * frequency * np.arange(len(excess)) / F_REF)
+    return excess + np.diff(tone, prepend=0.0)
+
+
+def test_modulator_tone_leaks_into_the_lowest_bins_only(monkeypatch):
+    bin_width = F_REF / noise.SPECTRUM_SEGMENT
+    excess = excess_with_count_tone(1e-7, 1.5 * bin_width)
+    far = np.array([10, 14, 20, 40]) * bin_width
+    level = noise.modulator_count_psd(excess, F_REF, far)
+    assert np.all(np.abs(10 * np.log10(level / closed_form_count(far))) < 2.0)
+    # Three bins up, the window's main lobe carries the tone far above the shaped noise.
+    monkeypatch.setattr(noise, "LOWEST_BIN", 3)
+    near = np.array([3 * bin_width])
+    assert 10 * np.log10(noise.modulator_count_psd(excess, F_REF, near) / closed_form_count(near))[0] > 20
+
+
+def test_modulator_offset_below_the_tenth_bin_fails():
+    bin_width = F_REF / noise.SPECTRUM_SEGMENT
+    excess = shaped_excess([1, -3, 3, -1], [1])
+    noise.modulator_count_psd(excess, F_REF, np.array([10 * bin_width, 1e6]))
+    with pytest.raises(MeasureError):
+        noise.modulator_count_psd(excess, F_REF, np.array([9.5 * bin_width, 1e6]))
+
+
+def test_budget_offsets_start_at_the_tenth_bin():
+    assert noise.OFFSETS[0] >= noise.LOWEST_BIN * F_REF / noise.SPECTRUM_SEGMENT
 
 
 def test_modulator_rejects_a_short_sequence():
@@ -351,11 +387,93 @@ def test_loop_from_params_reads_the_gain_off_the_band(tmp_path):
         noise.loop_from_params(noise.read_params(path), 5, 17)
 
 
-def test_coil_noise_is_its_parallel_loss():
-    omega_l = 2 * np.pi * 403e6 * 16e-9
-    parallel = omega_l ** 2 / 4.05
-    expected = 2 * 4 * 1.380649e-23 * 300.15 / parallel
-    assert noise.coil_current_noise(27.0, 403e6) == pytest.approx(expected, rel=0.01)
+def test_coil_noise_is_its_parallel_loss_and_half_the_substrate():
+    kt4 = 4 * 1.380649e-23 * 300.15
+    omega = 2 * np.pi * 403e6
+    parallel = (omega * 16e-9) ** 2 / 4.05
+    substrate = 200 * (1 + (1 / (omega * 100e-15 * 200)) ** 2)
+    expected = kt4 / parallel + kt4 / substrate / 2
+    assert noise.coil_current_noise(27.0, 403e6) == pytest.approx(expected, rel=1e-6)
+
+
+# TANK CURRENTS
+TANK_DECK = """made-up tank noise, {title}
+vhp outp 0 dc 0 ac 1
+vhn outn 0 dc 0
+{sense}
+{source}
+.options sparse
+.control
+set num_threads=1
+set sqrnoise
+set filetype=ascii
+noise v(ndiff) vhp lin 3 1e8 2e8 1
+setplot noise1
+write diff.raw
+destroy all
+noise v(ncm) vhp lin 3 1e8 2e8 1
+setplot noise1
+write cm.raw
+.endc
+.end
+"""
+
+
+def tank_currents(folder, source):
+    folder.mkdir()
+    deck = folder / "tank.sp"
+    deck.write_text(TANK_DECK.format(title=folder.name, sense=noise.tank_sense(), source=source))
+    run_ngspice(deck, folder, timeout_s=60)
+    return (noise.read_raw(folder / "diff.raw")["onoise_spectrum"][0],
+            noise.read_raw(folder / "cm.raw")["onoise_spectrum"][0])
+
+
+def test_source_across_the_tank_against_one_side(tmp_path):
+    kt4 = 4 * 1.380649e-23 * 300.15
+    across = tank_currents(tmp_path / "across", "rnoise outp outn 1k")
+    side = tank_currents(tmp_path / "side", "rnoise outp 0 1k")
+    other = tank_currents(tmp_path / "other", "rnoise outn 0 1k")
+    assert across[0] == pytest.approx(kt4 / 1e3, rel=1e-3)
+    assert across[1] < 1e-6 * across[0]
+    assert side == pytest.approx((kt4 / 4e3, kt4 / 4e3), rel=1e-3)
+    assert other == pytest.approx(side, rel=1e-3)
+
+
+ODD_ISF = 0.6 * np.cos(PHASES) + 0.2 * np.sin(3 * PHASES)           # outn's is minus outp's
+
+
+def test_differential_sensitivity_of_an_odd_isf():
+    differential, common = noise.tank_sensitivities(ODD_ISF)
+    assert differential == pytest.approx(2 * ODD_ISF, abs=1e-12)
+    assert common == pytest.approx(np.zeros(32), abs=1e-12)
+    differential, common = noise.tank_sensitivities(ODD_ISF + 0.1)
+    assert np.mean(common) == pytest.approx(0.2)
+    assert np.mean(differential) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_white_tank_noise_across_the_tank_is_four_times_one_side():
+    offsets = np.array([1e6])
+    level = 1e-22
+    across = noise.tank_phase_noise(offsets, ODD_ISF, np.full(32, level), np.zeros((0, 32, 1)))
+    side = noise.tank_phase_noise(offsets, ODD_ISF, np.full(32, level / 4), np.zeros((0, 32, 1)))
+    mean_square = 0.6 ** 2 / 2 + 0.2 ** 2 / 2
+    # one side alone: the outp sensitivity on its own current, exactly
+    assert side == pytest.approx(mean_square * level / (2 * (2 * np.pi * offsets) ** 2), rel=1e-9)
+    assert across == pytest.approx(4 * side, rel=1e-9)
+
+
+def test_flicker_takes_the_common_mode_dc_term():
+    offsets = np.array([1e5])
+    flicker = np.full((1, 32, 1), 1e-20)
+    result = noise.tank_phase_noise(offsets, ODD_ISF + 0.1, np.zeros(32), flicker)
+    assert result == pytest.approx(0.2 ** 2 * 1e-20 / (2 * (2 * np.pi * offsets) ** 2), rel=1e-9)
+
+
+def test_tank_noise_needs_an_even_phase_count():
+    with pytest.raises(MeasureError):
+        noise.tank_sensitivities(np.ones(15))
+    with pytest.raises(MeasureError):
+        noise.tank_phase_noise([1e6], ODD_ISF, np.ones(31), np.zeros((0, 32, 1)))
 
 
 def test_header_gives_temperature_and_supply(tmp_path):
@@ -374,7 +492,8 @@ def budget_record(offsets):
     return {"offsets_hz": list(offsets), "total_dbc_hz": level,
             "sources_dbc_hz": {name: level for name in noise_plot.SOURCES},
             "pn_1mhz_dbc_hz": -140.0, "jitter_ps": 1.0, "corner": "slow", "channel": 5,
-            "params_path": "params.txt", "reference_floor_dbc_hz": -150.0}
+            "params_path": "params.txt", "reference_floor_dbc_hz": -150.0,
+            "reference_in_band_dbc_hz": -128.0, "f_ref_hz": 32e6, "left_out": noise.LEFT_OUT}
 
 
 def test_plot_is_written(tmp_path):
@@ -402,6 +521,35 @@ def test_budget_without_its_jitter_fails(tmp_path):
     (tmp_path / "noise_budget.json").write_text(json.dumps(record))
     with pytest.raises(MeasureError):
         noise_plot.read_budget(tmp_path)
+
+
+@pytest.mark.parametrize("key", ["reference_floor_dbc_hz", "reference_in_band_dbc_hz", "left_out"])
+def test_budget_without_its_reference_floor_or_left_out_note_fails(tmp_path, key):
+    record = budget_record(np.logspace(3.5, 7, 141))
+    del record[key]
+    (tmp_path / "noise_budget.json").write_text(json.dumps(record))
+    with pytest.raises(MeasureError):
+        noise_plot.read_budget(tmp_path)
+
+
+def test_edge_jitter_level_known():
+    # (2 pi 403 MHz 1 ps)^2 / 32 MHz
+    level = noise.edge_jitter_level(1e-12, 403e6, F_REF)
+    assert 10 * math.log10(level) == pytest.approx(-126.97, abs=0.02)
+    assert noise.edge_jitter_level(2e-12, 403e6, F_REF) == pytest.approx(4 * level)
+    with pytest.raises(MeasureError):
+        noise.edge_jitter_level(0.0, 403e6, F_REF)
+
+
+def test_budget_lines_state_the_floor_and_what_is_left_out():
+    record = budget_record(np.logspace(3.5, 7, 141))
+    record["edge_jitter_1ps_dbc_hz"] = -127.0
+    lines = noise.budget_lines(record)
+    assert "reference floor assumed -150 dBc/Hz at 32 MHz" in lines[0]
+    assert "-128.0 dBc/Hz at the output" in lines[0]
+    assert lines[1].startswith("divider and PFD timing noise left out")
+    with pytest.raises(KeyError):
+        noise.budget_lines({key: value for key, value in record.items() if key != "left_out"})
 
 
 def test_garbled_budget_fails(tmp_path):
