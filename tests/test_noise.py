@@ -1,5 +1,8 @@
 import json
 import math
+import subprocess
+import sys
+import time
 
 import numpy as np
 import pytest
@@ -556,3 +559,21 @@ def test_garbled_budget_fails(tmp_path):
     (tmp_path / "noise_budget.json").write_text('{"offsets_hz": [1, 2')
     with pytest.raises(MeasureError):
         noise_plot.read_budget(tmp_path)
+
+
+# RUN TIMES
+def test_stage_times_count_a_child_process(tmp_path, monkeypatch):
+    monkeypatch.setattr(noise, "STAGE_TIMES", {})
+    busy = "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass\n"
+    with noise.timed("child"):
+        subprocess.run([sys.executable, "-c", busy], check=True)
+    with noise.timed("idle"):
+        time.sleep(0.2)
+    wall, cpu = noise.STAGE_TIMES["child"]
+    assert 0.25 < cpu < wall + 0.05
+    wall, cpu = noise.STAGE_TIMES["idle"]
+    assert wall >= 0.2 and cpu < 0.05
+    noise.write_times(tmp_path / "run_times.txt")
+    lines = (tmp_path / "run_times.txt").read_text().splitlines()
+    assert lines[0].split() == ["stage", "wall_s", "cpu_s"]
+    assert [line.split()[0] for line in lines[1:]] == ["child", "idle"]
