@@ -583,14 +583,13 @@ wrdata {table} v(outp) v(outn)
 
 def tank_sense():
     """Lines that turn the currents that the held tank nodes take from vhp and vhn into the
-    differential current (ip - in) / 2 at ndiff and the common-mode current (ip + in) / 2 at ncm."""
-    return ("hdiffp ndiffp 0 vhp 0.5\nhdiff ndiff ndiffp vhn -0.5\n"
-            "hcmp ncmp 0 vhp 0.5\nhcm ncm ncmp vhn 0.5")
+    differential current (ip - in) / 2 at ndiff and the current into outp at noutp."""
+    return "hdiffp ndiffp 0 vhp 0.5\nhdiff ndiff ndiffp vhn -0.5\nhoutp noutp 0 vhp 1"
 
 
 def oscillator_noise_deck(header, netlist, band, vlock, holds, carrier, flicker_range):
-    """.noise of the tank's differential and common-mode currents with both tank nodes held at each
-    cycle point, the first around the carrier and the second over the offsets.
+    """.noise of the tank's differential current around the carrier and of the current into outp
+    over the offsets, with both tank nodes held at each cycle point.
 
     The coil is left out because it shorts the held nodes; its loss is added from its model.
     """
@@ -600,8 +599,8 @@ def oscillator_noise_deck(header, netlist, band, vlock, holds, carrier, flicker_
         runs.append(f"alter vhp dc={positive:.6g}\nalter vhn dc={negative:.6g}\n"
                     f"noise v(ndiff) vhp lin 5 {0.9 * carrier:.6g} {1.1 * carrier:.6g} 1\n"
                     f"setplot noise1\nwrite osc_diff_{index}.raw\ndestroy all\n"
-                    f"noise v(ncm) vhp dec 8 {low:g} {high:g} 1\n"
-                    f"setplot noise1\nwrite osc_cm_{index}.raw\ndestroy all")
+                    f"noise v(noutp) vhp dec 8 {low:g} {high:g} 1\n"
+                    f"setplot noise1\nwrite osc_outp_{index}.raw\ndestroy all")
     body = "\n".join(runs)
     return f"""dacite-lo oscillator device noise at the cycle's bias points, band {band}
 {oscillator_fixture(header, netlist, band)}
@@ -752,34 +751,33 @@ def coil_current_noise(temperature, carrier):
     return 4 * BOLTZMANN * kelvin / parallel + 2 * (4 * BOLTZMANN * kelvin / substrate) / 4
 
 
-def tank_sensitivities(isf_outp):
-    """Differential and common-mode sensitivities from the one to charge into outp at K even phases.
+def differential_isf(isf_outp):
+    """Sensitivity to the differential tank current from the one to charge into outp, at K even phases.
 
     Charge q into outp and outn moves the phase by Gp q + Gn q, and outn's sensitivity is outp's half
-    a cycle later. Written with the tank currents d = (ip - in) / 2 and c = (ip + in) / 2 this is
-    (Gp - Gn) d + (Gp + Gn) c.
+    a cycle later. Written with d = (ip - in) / 2 and c = (ip + in) / 2 this is (Gp - Gn) d + (Gp + Gn) c.
+    White noise takes the first term alone, because the second's sensitivity holds only the ISF's
+    even harmonics.
     """
     isf_outp = np.asarray(isf_outp, dtype=float)
     if isf_outp.ndim != 1 or len(isf_outp) < 2 or len(isf_outp) % 2:
         raise MeasureError("the ISF needs an even number of phases over one cycle")
-    other = np.roll(isf_outp, -len(isf_outp) // 2)
-    return isf_outp - other, isf_outp + other
+    return isf_outp - np.roll(isf_outp, -len(isf_outp) // 2)
 
 
-def tank_phase_noise(offsets, isf_outp, white_diff, flicker_common):
-    """Free-running L (1/Hz) from white differential and flicker common-mode tank currents.
+def tank_phase_noise(offsets, isf_outp, white_diff, flicker_outp):
+    """Free-running L (1/Hz) from the white differential tank current and the flicker into outp.
 
-    White noise takes the differential sensitivity, whose DC term is nil by symmetry. Flicker takes
-    the common-mode one, whose DC term is twice the outp sensitivity's, because a slow current
-    into one node divides between the two through the coil.
+    Flicker of the two sides is added as fully correlated. For the tail and the bias feed, which
+    drive both sides alike, that is exact by symmetry, and for a device on one side it is an upper
+    bound. A .noise run gives only the magnitude of each device's current, so the sign that would
+    sort the two cases is not known.
     """
-    differential, common = tank_sensitivities(isf_outp)
+    differential = differential_isf(isf_outp)
     count = len(differential)
-    white_diff = np.asarray(white_diff, dtype=float)
-    flicker_common = np.asarray(flicker_common, dtype=float)
     empty = np.zeros((0, count, len(np.atleast_1d(offsets))))
-    return (combine_isf(offsets, differential, 1.0, white_diff, empty)
-            + combine_isf(offsets, common, 1.0, np.zeros(count), flicker_common))
+    return (combine_isf(offsets, differential, 1.0, np.asarray(white_diff, dtype=float), empty)
+            + 4 * combine_isf(offsets, isf_outp, 1.0, np.zeros(count), np.asarray(flicker_outp, dtype=float)))
 
 
 def oscillator_noise(folder, header, netlist, band, vlock, isf, carrier, temperature):
@@ -797,7 +795,7 @@ def oscillator_noise(folder, header, netlist, band, vlock, isf, carrier, tempera
             if device["group"] in white:
                 thermal = device["total"] - device["flicker"]
                 white[device["group"]][index] += np.interp(carrier, raw["frequency"], thermal)
-        raw = read_raw(folder / f"osc_cm_{index}.raw")
+        raw = read_raw(folder / f"osc_outp_{index}.raw")
         for name, device in device_noise(raw, OSCILLATOR_GROUPS).items():
             if device["group"] in flicker:
                 level = np.exp(np.interp(np.log(OFFSETS), np.log(raw["frequency"]),

@@ -414,9 +414,9 @@ noise v(ndiff) vhp lin 3 1e8 2e8 1
 setplot noise1
 write diff.raw
 destroy all
-noise v(ncm) vhp lin 3 1e8 2e8 1
+noise v(noutp) vhp lin 3 1e8 2e8 1
 setplot noise1
-write cm.raw
+write outp.raw
 .endc
 .end
 """
@@ -428,7 +428,7 @@ def tank_currents(folder, source):
     deck.write_text(TANK_DECK.format(title=folder.name, sense=noise.tank_sense(), source=source))
     run_ngspice(deck, folder, timeout_s=60)
     return (noise.read_raw(folder / "diff.raw")["onoise_spectrum"][0],
-            noise.read_raw(folder / "cm.raw")["onoise_spectrum"][0])
+            noise.read_raw(folder / "outp.raw")["onoise_spectrum"][0])
 
 
 def test_source_across_the_tank_against_one_side(tmp_path):
@@ -436,22 +436,20 @@ def test_source_across_the_tank_against_one_side(tmp_path):
     across = tank_currents(tmp_path / "across", "rnoise outp outn 1k")
     side = tank_currents(tmp_path / "side", "rnoise outp 0 1k")
     other = tank_currents(tmp_path / "other", "rnoise outn 0 1k")
-    assert across[0] == pytest.approx(kt4 / 1e3, rel=1e-3)
-    assert across[1] < 1e-6 * across[0]
-    assert side == pytest.approx((kt4 / 4e3, kt4 / 4e3), rel=1e-3)
-    assert other == pytest.approx(side, rel=1e-3)
+    # across the tank the whole current is differential, one side gives half of it
+    assert across == pytest.approx((kt4 / 1e3, kt4 / 1e3), rel=1e-3)
+    assert side == pytest.approx((kt4 / 4e3, kt4 / 1e3), rel=1e-3)
+    assert other[0] == pytest.approx(side[0], rel=1e-3)
+    assert other[1] < 1e-6 * side[1]
 
 
 ODD_ISF = 0.6 * np.cos(PHASES) + 0.2 * np.sin(3 * PHASES)           # outn's is minus outp's
 
 
 def test_differential_sensitivity_of_an_odd_isf():
-    differential, common = noise.tank_sensitivities(ODD_ISF)
-    assert differential == pytest.approx(2 * ODD_ISF, abs=1e-12)
-    assert common == pytest.approx(np.zeros(32), abs=1e-12)
-    differential, common = noise.tank_sensitivities(ODD_ISF + 0.1)
-    assert np.mean(common) == pytest.approx(0.2)
-    assert np.mean(differential) == pytest.approx(0.0, abs=1e-12)
+    assert noise.differential_isf(ODD_ISF) == pytest.approx(2 * ODD_ISF, abs=1e-12)
+    even = 0.3 * np.cos(2 * PHASES) + 0.1
+    assert noise.differential_isf(ODD_ISF + even) == pytest.approx(2 * ODD_ISF, abs=1e-12)
 
 
 def test_white_tank_noise_across_the_tank_is_four_times_one_side():
@@ -465,16 +463,16 @@ def test_white_tank_noise_across_the_tank_is_four_times_one_side():
     assert across == pytest.approx(4 * side, rel=1e-9)
 
 
-def test_flicker_takes_the_common_mode_dc_term():
+def test_flicker_takes_both_sides_of_the_dc_term():
     offsets = np.array([1e5])
     flicker = np.full((1, 32, 1), 1e-20)
     result = noise.tank_phase_noise(offsets, ODD_ISF + 0.1, np.zeros(32), flicker)
-    assert result == pytest.approx(0.2 ** 2 * 1e-20 / (2 * (2 * np.pi * offsets) ** 2), rel=1e-9)
+    assert result == pytest.approx(4 * 0.1 ** 2 * 1e-20 / (2 * (2 * np.pi * offsets) ** 2), rel=1e-9)
 
 
 def test_tank_noise_needs_an_even_phase_count():
     with pytest.raises(MeasureError):
-        noise.tank_sensitivities(np.ones(15))
+        noise.differential_isf(np.ones(15))
     with pytest.raises(MeasureError):
         noise.tank_phase_noise([1e6], ODD_ISF, np.ones(31), np.zeros((0, 32, 1)))
 
