@@ -42,9 +42,9 @@ KICK_CHARGE = 60e-15                        # about 0.5 % of the node's charge s
 KICK_WIDTH = 20e-12
 KICK_EDGE = 10e-12
 SETTLE_TIME = 150e-9
-# At 50 steps a cycle the kicks' rms sensitivity reads about 13 % above that of 200 steps (1.6 % at
-# 100), which moves the oscillator's white noise by about 1 dB, 15 dB below the sum at 1 MHz.
-STEPS_PER_CYCLE = 50
+# The flicker term reads the ISF's harmonics against the phase of each device's noise, so it needs
+# the kicks at 100 steps a cycle: at 50 the jitter moved by 20 % at the fast corner.
+STEPS_PER_CYCLE = 100
 FIT_CROSSINGS = 4
 DRIFT_ORDER = 5
 ISF_HARMONICS = 5
