@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from dacite_lo import loopmodel
-from dacite_lo.noise import STAGE_TIMES, timed, write_times
+from dacite_lo.noise import timed, write_times
 from dacite_lo.waves import MeasureError, crossings, emit, read_table, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -28,7 +28,7 @@ KICK_AMPS = 37.5e-3
 # OSCILLATOR RUNS
 # The frequency settles with a time constant of about 40 ns after a kick or a vctrl step, because
 # the varactor's bias network (coupling caps through the offset ladder and vvar) moves as the swing
-# changes. A 0.2 V step read over 130 to 160 ns after it is within about 30 kHz of its settled
+# changes. A 0.2 V step read over 130 to 160 ns after it is within about 50 kHz of its settled
 # value at tt, and the errors of neighbouring points are alike, so the gain moves by under 1 %.
 OSC_STEP = 100e-12                 # 25 steps a cycle; frequencies are corrected for trap's phase error
 FIRST_PLATEAU = 200e-9

@@ -748,16 +748,16 @@ def coil_current_noise(temperature, carrier):
     parallel = (omega * COIL_HENRY) ** 2 / COIL_SERIES_OHM
     reactance = 1 / (omega * COIL_SUBSTRATE_FARAD)
     substrate = COIL_SUBSTRATE_OHM * (1 + (reactance / COIL_SUBSTRATE_OHM) ** 2)
-    return 4 * BOLTZMANN * kelvin / parallel + 2 * (4 * BOLTZMANN * kelvin / substrate) / 4
+    return 4 * BOLTZMANN * kelvin / parallel + 2 * BOLTZMANN * kelvin / substrate
 
 
 def differential_isf(isf_outp):
     """Sensitivity to the differential tank current from the one to charge into outp, at K even phases.
 
     Charge q into outp and outn moves the phase by Gp q + Gn q, and outn's sensitivity is outp's half
-    a cycle later. Written with d = (ip - in) / 2 and c = (ip + in) / 2 this is (Gp - Gn) d + (Gp + Gn) c.
-    White noise takes the first term alone, because the second's sensitivity holds only the ISF's
-    even harmonics.
+    a cycle later. Written with d = (ip - in) / 2 and c = (ip + in) / 2 this is
+    (Gp - Gn) d + (Gp + Gn) c. White noise takes the first term alone, because the second's
+    sensitivity holds only the ISF's even harmonics.
     """
     isf_outp = np.asarray(isf_outp, dtype=float)
     if isf_outp.ndim != 1 or len(isf_outp) < 2 or len(isf_outp) % 2:
@@ -775,9 +775,11 @@ def tank_phase_noise(offsets, isf_outp, white_diff, flicker_outp):
     """
     differential = differential_isf(isf_outp)
     count = len(differential)
+    white = np.asarray(white_diff, dtype=float)
+    flicker = np.asarray(flicker_outp, dtype=float)
     empty = np.zeros((0, count, len(np.atleast_1d(offsets))))
-    return (combine_isf(offsets, differential, 1.0, np.asarray(white_diff, dtype=float), empty)
-            + 4 * combine_isf(offsets, isf_outp, 1.0, np.zeros(count), np.asarray(flicker_outp, dtype=float)))
+    return (combine_isf(offsets, differential, 1.0, white, empty)
+            + 4 * combine_isf(offsets, isf_outp, 1.0, np.zeros(count), flicker))
 
 
 def oscillator_noise(folder, header, netlist, band, vlock, isf, carrier, temperature):

@@ -57,9 +57,10 @@ def plot(folder, output):
     axes.semilogx(offsets, total, color="black", linewidth=2.2, label="sum")
     axes.axhline(-108, color="grey", linestyle=":", linewidth=1)
     axes.text(1.5e6, -106.5, "limit at 1 MHz, slow corner", fontsize=7, color="grey")
-    floor = (f"reference floor {record['reference_floor_dbc_hz']:.0f} dBc/Hz at {record['f_ref_hz'] / 1e6:g} MHz, "
-             "times N squared")
-    axes.axhline(record["reference_in_band_dbc_hz"], color="grey", linestyle="--", linewidth=0.8, label=floor)
+    floor = (f"reference floor {record['reference_floor_dbc_hz']:.0f} dBc/Hz at "
+             f"{record['f_ref_hz'] / 1e6:g} MHz, times N squared")
+    axes.axhline(record["reference_in_band_dbc_hz"], color="grey", linestyle="--", linewidth=0.8,
+                 label=floor)
     axes.plot([1e6], [record["pn_1mhz_dbc_hz"]], "ko")
     axes.annotate(f"{record['pn_1mhz_dbc_hz']:.1f} dBc/Hz at 1 MHz", (1e6, record["pn_1mhz_dbc_hz"]),
                   xytext=(-150, -30), textcoords="offset points",
@@ -71,12 +72,12 @@ def plot(folder, output):
     axes.set_ylabel("phase noise (dBc/Hz)")
     axes.set_title(f"dacite-lo closed-loop phase noise, {record['corner']} corner, channel "
                    f"{record['channel']}, estimate", fontsize=11)
+    left_out = record["left_out"][:1].upper() + record["left_out"][1:]
     note = (f"Estimate from the schematic: impulse sensitivity from charge kicks in one transient "
             f"(its DC term from a constant current),\ndevice noise from .noise at the cycle's bias points, "
             f"the loop's linear transfer functions and the bit-true lo_dsm sequence.\nReference floor assumed "
             f"{record['reference_floor_dbc_hz']:.0f} dBc/Hz. Jitter 10 kHz to 10 MHz "
-            f"{record['jitter_ps']:.2f} ps rms.\n{record['left_out'][:1].upper()}{record['left_out'][1:]}.\n"
-            f"Run {run}, parameters {params}{origin}.")
+            f"{record['jitter_ps']:.2f} ps rms.\n{left_out}.\nRun {run}, parameters {params}{origin}.")
     figure.text(0.01, 0.01, note, fontsize=7.5, va="bottom")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8, loc="lower left", ncol=2)

@@ -100,7 +100,8 @@ def test_modulator_tone_leaks_into_the_lowest_bins_only(monkeypatch):
     # Three bins up, the window's main lobe carries the tone far above the shaped noise.
     monkeypatch.setattr(noise, "LOWEST_BIN", 3)
     near = np.array([3 * bin_width])
-    assert 10 * np.log10(noise.modulator_count_psd(excess, F_REF, near) / closed_form_count(near))[0] > 20
+    level = noise.modulator_count_psd(excess, F_REF, near)
+    assert 10 * np.log10(level / closed_form_count(near))[0] > 20
 
 
 def test_modulator_offset_below_the_tenth_bin_fails():
