@@ -354,7 +354,7 @@ def ten_cycle_runs(folder, header, netlist, vdd, band, vlock, amplitude, c1_node
 # FITS AT THE CORNER
 def cold_start_choice(params_path, folder):
     """Band and pump code that the logic sets in the model's cold start from the measured params."""
-    run = model.cold_start(params_path, 0.0, folder)
+    run = model.cold_start(params_path, 0.0, folder, channel=decks.CHANNEL)
     try:
         band, code = float(run["band"]), float(run["code"])
     except (KeyError, TypeError, ValueError):

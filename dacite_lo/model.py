@@ -926,11 +926,11 @@ def read_trace(path):
     return table
 
 
-def cold_start(params_path, phase_ns, folder, binary=LOOP_BINARY):
-    """One cold start at channel 4 from enable; its figures and a check that it holds lock."""
+def cold_start(params_path, phase_ns, folder, binary=LOOP_BINARY, channel=CHANNEL):
+    """One cold start from enable; its figures and a check that it holds lock."""
     folder = Path(folder)
     trace = folder / f"cold_{phase_ns:g}.txt"
-    text = run_loop_model({"params": Path(params_path).resolve(), "mode": "coldstart", "channel": CHANNEL,
+    text = run_loop_model({"params": Path(params_path).resolve(), "mode": "coldstart", "channel": channel,
                            "phase_ns": f"{phase_ns:g}", "out": trace.resolve(), "stop_us": 300},
                           folder, f"cold_{phase_ns:g}.log", binary)
     figures = parse_figures(text, ["cold_start_us", "band", "code", "cal_fail", "locked", "vctrl_v"])

@@ -202,7 +202,8 @@ vvar could not hold against the tank's common-mode step
    150 ns (slow, band 0), drifting for over 400 ns. vvar is a tap of a 360 kOhm ladder and cannot
    take the charge that the common-mode step pushes through the coupling capacitors. Adding 10 pF
    to each tap only slowed the recovery. The varactor's offset ladder now carries 100 uA, which
-   brings the error at 150 ns to 0.13 MHz and costs about 0.135 mW at tt. This is the likely cause
+   brings the error at 150 ns to 0.13 MHz and costs 0.18 mW at tt (100 uA from the operating
+   point). This is the likely cause
    of most of the 0.75 MHz lock-point offset that the first loop showed.
 
 The oscillator gain read 3 % low

@@ -188,27 +188,27 @@ def cold_run(band=7, code=17):
 def test_band_and_code_come_from_the_cold_start(tmp_path, monkeypatch, band, code):
     calls = []
 
-    def cold_start(params_path, phase_ns, folder):
-        calls.append((params_path, phase_ns))
+    def cold_start(params_path, phase_ns, folder, channel):
+        calls.append((params_path, phase_ns, channel))
         return cold_run(band, code)
 
     monkeypatch.setattr(loop.model, "cold_start", cold_start)
     chosen_band, chosen_code, run = loop.cold_start_choice(tmp_path / "model.params", tmp_path)
     assert (chosen_band, chosen_code) == (band, code)
-    assert calls == [(tmp_path / "model.params", 0.0)]
+    assert calls == [(tmp_path / "model.params", 0.0, loop.decks.CHANNEL)]
     assert run["vctrl_v"] == 0.88
 
 
 @pytest.mark.parametrize("run", [cold_run(16, 17), cold_run(7, 0), cold_run(7, 32), cold_run(7.5, 17),
                                  {"band": 7.0}, {"band": "x", "code": 17.0}])
 def test_cold_start_outside_the_codes_fails(tmp_path, monkeypatch, run):
-    monkeypatch.setattr(loop.model, "cold_start", lambda params_path, phase_ns, folder: run)
+    monkeypatch.setattr(loop.model, "cold_start", lambda params_path, phase_ns, folder, channel: run)
     with pytest.raises(MeasureError, match="cold start"):
         loop.cold_start_choice(tmp_path / "model.params", tmp_path)
 
 
 def test_failed_cold_start_fails(tmp_path, monkeypatch):
-    def cold_start(params_path, phase_ns, folder):
+    def cold_start(params_path, phase_ns, folder, channel):
         raise MeasureError("cold start at 0 ns: locked 0, cal_fail 1")
 
     monkeypatch.setattr(loop.model, "cold_start", cold_start)
@@ -365,7 +365,7 @@ def test_corner_run_uses_the_cold_start_band_and_code(tmp_path, monkeypatch):
     monkeypatch.setattr(loop.model, "measure_params", lambda header, netlist, vdd, folder, corner: (
         params_path, {"oscillator": oscillator, "divider": {"osc_to_div_s": 2.2e-9}}))
     monkeypatch.setattr(loop.model, "read_params", lambda path: {"vwin_low": 0.6, "vwin_high": 1.2})
-    monkeypatch.setattr(loop.model, "cold_start", lambda path, phase_ns, folder: cold_run(8, 19))
+    monkeypatch.setattr(loop.model, "cold_start", lambda path, phase_ns, folder, channel: cold_run(8, 19))
 
     def settling_run(folder, header, netlist, vdd, fit, delay, transistors, c1_node, icp_code, reltol):
         seen["settle"] = (fit["band"], icp_code, fit["vlock"], delay)
