@@ -12,14 +12,15 @@ REF_HZ = 32e6
 POINTS = {1: "vlo", 2: "vmid", 3: "vhi", 4: "vwin_low", 5: "vwin_high"}
 HELD = {1: (0.30, 0.0), 2: (0.47, 0.0), 3: (0.64, 0.0), 4: (0.30, -0.05), 5: (0.64, 0.05)}  # share of vdd, shift
 VMID_POINT = 2
-OFFSETS_PER_POINT = {1: 5, 2: 7, 3: 5, 4: 5, 5: 5}
+OFFSETS_PER_POINT = 3           # -0.5, 0 and +0.5 ns
 NEAR_S = 0.5e-9                 # charge gain near lock, from -0.5 to +0.5 ns
 WIDE_S = 5e-9                   # pump current, from -5 to +5 ns
-SAME_OFFSET_S = 1e-12           # a cycle is steady when the one before had the same offset
+SAME_OFFSET_S = 1e-12           # offsets within 1 ps are one offset
+STEADY_STEP_S = 0.5e-9          # a cycle is read when the one before was within 0.5 ns of its offset
 LEAD_S = 10e-9                  # a cycle is read from 10 ns before its reference edge
 RIPPLE_CYCLES = 4               # the last four cycles of the ripple run
 LOCK_TOLERANCE_S = 5e-12        # deck and post must agree on the lock offset
-OSC_WINDOW = 30e-9
+OSC_WINDOW = 25e-9
 OSC_STEP_V = 0.1
 OSC_MIN_SWING = 0.05
 FLAG_TOLERANCE = 1e-6
@@ -41,9 +42,10 @@ def cycle_charges(time, current, ref, fb, vdd):
     """Charge of every steady reference cycle against its phase offset.
 
     A cycle is read for one period from 10 ns before its reference edge, so its limits miss both
-    the pulses (within 6 ns of the edge) and the falling clock edges, which kick vctrl too. It counts
-    only if the cycle before it had the same offset, and cycles sharing an offset are averaged.
-    Returns offsets and charges, offsets rising.
+    the pulses (within 6 ns of the edge) and the falling clock edges, which kick vctrl too. The
+    first cycle of a run only warms the pump, and a later one counts only if the cycle before it
+    was within 0.5 ns of its offset. Cycles sharing an offset are averaged. Returns offsets and
+    charges, offsets rising.
     """
     ref_edges = rising_edges(time, ref, vdd)
     fb_edges = rising_edges(time, fb, vdd)
@@ -59,7 +61,7 @@ def cycle_charges(time, current, ref, fb, vdd):
         stop = start + 1 / REF_HZ
         if stop > time[-1]:
             break
-        if abs(offsets[index] - offsets[index - 1]) > SAME_OFFSET_S:
+        if abs(offsets[index] - offsets[index - 1]) > STEADY_STEP_S + SAME_OFFSET_S:
             continue
         key = round(offsets[index] / SAME_OFFSET_S)
         read.setdefault(key, []).append((offsets[index], window_integral(time, current, start, stop)))
@@ -100,6 +102,13 @@ def charge_at(offsets, charges, offset):
 def slope(offsets, charges, span):
     """Charge gain between -span and +span, in coulombs a second (amperes)."""
     return (charge_at(offsets, charges, span) - charge_at(offsets, charges, -span)) / (2 * span)
+
+
+def wide_currents(q_zero, offsets, charges):
+    """Charge gain from -5 to +5 ns, and the up and down currents from zero to either end, in amperes."""
+    q_late = charge_at(offsets, charges, WIDE_S)
+    q_early = charge_at(offsets, charges, -WIDE_S)
+    return (q_late - q_early) / (2 * WIDE_S), (q_late - q_zero) / WIDE_S, (q_zero - q_early) / WIDE_S
 
 
 def worst_offset(offsets):
@@ -149,6 +158,7 @@ def pulse_width(time, value, vdd, start, stop):
 
 # RUN FILES
 def bias_point(path):
+    """The operating point, as the first row of the vmid run."""
     names = ["vdd_v", "v(vlo)", "v(vmid)", "v(vhi)", "v(vvar)", "v(vtail)", "iref_a", "sample_flag"]
     table = read_table(path, names)
     return {name: float(table[name][0]) for name in names}
@@ -293,8 +303,8 @@ def lock_offsets(folder, vdd):
         share, shift = HELD[point]
         if abs(held - (share * vdd + shift)) > 1e-3:
             raise MeasureError(f"{name}: vctrl held at {held:.4f} V, not {share * vdd + shift:.4f} V")
-        if len(offsets) != OFFSETS_PER_POINT[point]:
-            raise MeasureError(f"{name}: {len(offsets)} offsets read, {OFFSETS_PER_POINT[point]} expected")
+        if len(offsets) != OFFSETS_PER_POINT:
+            raise MeasureError(f"{name}: {len(offsets)} offsets read, {OFFSETS_PER_POINT} expected")
         curves[point] = (offsets, charges)
         lock[point] = zero_crossing(offsets, charges)
     return lock, curves
@@ -302,10 +312,10 @@ def lock_offsets(folder, vdd):
 
 def main(folder):
     folder = Path(folder)
-    bias = bias_point(folder / "bias_op.txt")
+    bias = bias_point(folder / f"charge_{VMID_POINT}.txt")
     vdd = bias["vdd_v"]
     if not 1.5 < vdd < 2.1:
-        raise MeasureError(f"supply of {vdd:g} V read from bias_op.txt")
+        raise MeasureError(f"supply of {vdd:g} V read from the vmid run")
     sample = is_sample(bias["sample_flag"])
 
     # static phase error at the PFD pins
@@ -327,10 +337,11 @@ def main(folder):
     # charge gain and current at vmid
     offsets, charges = curves[VMID_POINT]
     gain_near = slope(offsets, charges, NEAR_S)
-    gain_wide = slope(offsets, charges, WIDE_S)
     q_zero = charge_at(offsets, charges, 0.0)
-    i_up = (charge_at(offsets, charges, WIDE_S) - q_zero) / WIDE_S
-    i_down = (q_zero - charge_at(offsets, charges, -WIDE_S)) / WIDE_S
+    wide_offsets, wide_charges, wide_held = point_charges(folder / "charge_wide.txt", vdd)
+    if abs(wide_held - HELD[VMID_POINT][0] * vdd) > 1e-3:
+        raise MeasureError(f"wide run: vctrl held at {wide_held:.4f} V, not at vmid")
+    gain_wide, i_up, i_down = wide_currents(q_zero, wide_offsets, wide_charges)
 
     # pump codes
     currents = {}
@@ -341,11 +352,9 @@ def main(folder):
     # reset pulse and power in the read cycle at zero offset
     edges = rising_edges(time, table["v(rs)"], vdd)
     fb_edges = rising_edges(time, vdd - table["v(fs)"], vdd)
-    at_zero = [edge for index, edge in enumerate(edges[1:], start=1)
-               if np.min(np.abs(fb_edges - edge)) < SAME_OFFSET_S
-               and np.min(np.abs(fb_edges - edges[index - 1])) < SAME_OFFSET_S]
+    at_zero = [edge for edge in edges[1:] if np.min(np.abs(fb_edges - edge)) < SAME_OFFSET_S]
     if not at_zero:
-        raise MeasureError("no steady cycle at zero offset in the vmid run")
+        raise MeasureError("no read cycle at zero offset in the vmid run")
     edge = at_zero[0]
     half = 0.5 / REF_HZ
     up_width = pulse_width(time, vdd - table["v(upb)"], vdd, edge - half, edge + half)

@@ -1,5 +1,4 @@
 import math
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -22,19 +21,20 @@ def clock(time, edges, high=15.625e-9, rise=0.2e-9):
     return value
 
 
-def pump_run(offsets, gain=20e-6, charge_zero=0.4e-15, step=10e-12):
-    """Two cycles per offset; each cycle carries gain * offset + charge_zero in one pulse.
+def pump_run(offsets, gain=20e-6, charge_zero=0.4e-15, step=10e-12, repeat=2, extra=None):
+    """repeat cycles per offset; each cycle carries gain * offset + charge_zero in one pulse.
 
-    The pulses are piecewise linear with corners on the time grid, so the trapezoidal rule is
-    exact for them.
+    extra adds charge to chosen cycles, by index. The pulses are piecewise linear with corners on
+    the time grid, so the trapezoidal rule is exact for them.
     """
-    cycles = 2 * len(offsets)
+    cycle_offsets = np.repeat(offsets, repeat)
+    cycles = len(cycle_offsets)
     time = step * np.arange(int(round((10e-9 + (cycles + 0.5) * PERIOD) / step)))
     ref_edges = 10e-9 + PERIOD * np.arange(cycles)
-    fb_edges = ref_edges + np.repeat(offsets, 2)
+    fb_edges = ref_edges + cycle_offsets
     current = np.zeros_like(time)
-    for edge, offset in zip(ref_edges, np.repeat(offsets, 2)):
-        height = (gain * offset + charge_zero) / 0.4e-9
+    for index, (edge, offset) in enumerate(zip(ref_edges, cycle_offsets)):
+        height = (gain * offset + charge_zero + (extra or {}).get(index, 0.0)) / 0.4e-9
         current += np.interp(time, edge + np.array([0, 0.1e-9, 0.4e-9, 0.5e-9]), [0, height, height, 0],
                              left=0, right=0)
     return time, current, clock(time, ref_edges), clock(time, fb_edges)
@@ -61,6 +61,22 @@ def test_cycle_charges_without_edges_fails():
     time = np.linspace(0, 100e-9, 1000)
     with pytest.raises(MeasureError):
         pfdcp_post.cycle_charges(time, np.zeros_like(time), np.zeros_like(time), np.zeros_like(time), VDD)
+
+
+def test_cycle_charges_skip_the_warm_cycle():
+    # the deck's phase runs: a warm cycle, then -0.5, 0 and +0.5 ns, each after a 0.5 ns step
+    time, current, ref, fb = pump_run([-0.5e-9, -0.5e-9, 0.0, 0.5e-9], repeat=1, extra={0: 1e-15})
+    offsets, charges = pfdcp_post.cycle_charges(time, current, ref, fb, VDD)
+    assert offsets == pytest.approx([-0.5e-9, 0.0, 0.5e-9], abs=2e-12)
+    assert charges == pytest.approx(20e-6 * offsets + 0.4e-15, abs=0.02e-15)
+
+
+def test_cycle_charges_skip_a_cycle_after_a_jump():
+    # the wide run: -5, -5, +5, +5 ns; the first +5 ns cycle follows a 10 ns jump
+    time, current, ref, fb = pump_run([-5e-9, -5e-9, 5e-9, 5e-9], repeat=1, extra={0: 1e-15, 2: 3e-15})
+    offsets, charges = pfdcp_post.cycle_charges(time, current, ref, fb, VDD)
+    assert offsets == pytest.approx([-5e-9, 5e-9], abs=2e-12)
+    assert charges == pytest.approx([-99.6e-15, 100.4e-15], abs=0.02e-15)
 
 
 # LOCK POINT
@@ -305,6 +321,21 @@ def test_code_error_catches_a_factor_of_two():
     assert pfdcp_post.code_error_pct(proportional(errors={("down", 24): -0.5})) == pytest.approx(50.0)
 
 
+def test_wide_currents_known_answer():
+    offsets = np.array([-5e-9, 5e-9])
+    up, down = 21e-6, 19e-6
+    gain, i_up, i_down = pfdcp_post.wide_currents(0.4e-15, offsets, np.array([0.4e-15 - down * 5e-9, 0.4e-15 + up * 5e-9]))
+    assert (gain, i_up, i_down) == pytest.approx((20e-6, 21e-6, 19e-6), rel=1e-9)
+    # ends swapped: each current takes the other's magnitude and the wrong sign
+    swapped = pfdcp_post.wide_currents(0.4e-15, offsets[::-1], np.array([0.4e-15 - down * 5e-9, 0.4e-15 + up * 5e-9]))
+    assert swapped == pytest.approx((-20e-6, -19e-6, -21e-6), rel=1e-9)
+
+
+def test_wide_currents_need_both_ends():
+    with pytest.raises(MeasureError, match="no single cycle read at 5 ns"):
+        pfdcp_post.wide_currents(0.0, np.array([-5e-9]), np.array([-1e-13]))
+
+
 # MISMATCH FLAG
 CASES = Path(__file__).parent / "cases"
 
@@ -325,30 +356,53 @@ def test_sample_flag_missing_or_garbled_fails():
 
 
 # WHOLE RUN FOLDERS
-DECK_OFFSETS = {point: [-2e-9, -0.5e-9, 0.0, 0.5e-9, 2e-9] for point in (1, 3, 4, 5)}
-DECK_OFFSETS[2] = [-5e-9, -2e-9, -0.5e-9, 0.0, 0.5e-9, 2e-9, 5e-9]
+DECK_OFFSETS = [-0.5e-9, -0.5e-9, 0.0, 0.5e-9]
 
 
-def charge_files(folder, charge_zero=0.4e-15, ref_lag=30e-12, fb_lag=100e-12):
-    """Charge files of every point, locked at -charge_zero / 20 uA, with the PFD pins lagging their sources."""
+def charge_files(folder, bias_case, charge_zero=0.4e-15, ref_lag=30e-12, fb_lag=100e-12):
+    """Charge files of every point, locked at -charge_zero / 20 uA, with the PFD pins lagging their sources.
+
+    The vmid run also carries the bias point of bias_case in its columns, as the deck writes it.
+    """
+    with open(bias_case) as handle:
+        bias = dict(zip(handle.readline().split(), (float(value) for value in handle.readline().split())))
     for point in pfdcp_post.POINTS:
-        offsets = np.array(DECK_OFFSETS[point])
-        count = len(offsets)
-        time, current, ref, fb = pump_run(offsets, charge_zero=charge_zero)
+        offsets = np.array(DECK_OFFSETS)
+        time, current, ref, fb = pump_run(offsets, charge_zero=charge_zero, repeat=1, extra={0: 1e-15})
         share, shift = pfdcp_post.HELD[point]
-        ref_edges = 10e-9 + PERIOD * np.arange(2 * count)
-        fb_edges = ref_edges + np.repeat(offsets, 2)
+        ref_edges = 10e-9 + PERIOD * np.arange(len(offsets))
+        fb_edges = ref_edges + offsets
         columns = {"time": time, "ipump": current, "held": np.full_like(time, share * VDD + shift), "v(rs)": ref,
                    "v(fs)": VDD - fb, "vd": np.zeros_like(time), "v(ref)": clock(time, ref_edges + ref_lag),
                    "v(fb)": clock(time, fb_edges + fb_lag, high=4.96e-9)}
         for name in ("i_pfd", "i_cp", "i_lpf", "i_bias", "i_vwin", "v(upb)", "v(dn)", "v(vlow)", "v(vhigh)"):
             columns[name] = np.zeros_like(time)
+        if point == pfdcp_post.VMID_POINT:
+            for name, value in bias.items():
+                if name != "vdd_pfd":
+                    columns[name] = np.full_like(time, value)
         write_table(folder / f"charge_{point}.txt", columns)
 
 
+def wide_file(folder, charge_zero=0.4e-15):
+    offsets = np.array([-5e-9, -5e-9, 5e-9, 5e-9])
+    time, current, ref, fb = pump_run(offsets, charge_zero=charge_zero, repeat=1, extra={0: 1e-15, 2: 3e-15})
+    columns = {"time": time, "ipump": current, "held": np.full_like(time, 0.47 * VDD), "v(rs)": ref,
+               "v(fs)": VDD - fb, "vd": np.zeros_like(time)}
+    write_table(folder / "charge_wide.txt", columns)
+
+
+def test_bias_point_is_the_first_row(tmp_path):
+    time = np.linspace(0, 1e-9, 11)
+    columns = {"time": time, "vdd_v": np.full_like(time, VDD), "v(vlo)": 0.54 + time * 1e6, "v(vmid)": 0.846 - time * 1e6,
+               "v(vhi)": np.full_like(time, 1.152), "v(vvar)": np.full_like(time, 1.5), "v(vtail)": np.full_like(time, 0.53),
+               "iref_a": np.full_like(time, 5e-6), "sample_flag": np.zeros_like(time)}
+    bias = pfdcp_post.bias_point(write_table(tmp_path / "charge_2.txt", columns))
+    assert bias["v(vlo)"] == pytest.approx(0.54, abs=1e-12) and bias["v(vmid)"] == pytest.approx(0.846, abs=1e-12)
+
+
 def test_sample_run_prints_phase_figures_only(tmp_path, capsys):
-    shutil.copy(CASES / "pfdcp_bias_sample.txt", tmp_path / "bias_op.txt")
-    charge_files(tmp_path)
+    charge_files(tmp_path, CASES / "pfdcp_bias_sample.txt")
     pfdcp_post.main(tmp_path)
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     # lock at -20 ps at the sources, and fb reaches its pin 70 ps later than ref
@@ -359,8 +413,7 @@ def test_sample_run_prints_phase_figures_only(tmp_path, capsys):
 
 
 def test_sample_run_sign_of_the_lock_offset(tmp_path, capsys):
-    shutil.copy(CASES / "pfdcp_bias_sample.txt", tmp_path / "bias_op.txt")
-    charge_files(tmp_path, charge_zero=-2e-15, ref_lag=100e-12, fb_lag=30e-12)
+    charge_files(tmp_path, CASES / "pfdcp_bias_sample.txt", charge_zero=-2e-15, ref_lag=100e-12, fb_lag=30e-12)
     pfdcp_post.main(tmp_path)
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     # lock at +100 ps at the sources, less 70 ps of skew
@@ -368,16 +421,18 @@ def test_sample_run_sign_of_the_lock_offset(tmp_path, capsys):
 
 
 def test_nominal_run_needs_every_file(tmp_path, capsys):
-    shutil.copy(CASES / "pfdcp_bias_nominal.txt", tmp_path / "bias_op.txt")
-    charge_files(tmp_path)
+    charge_files(tmp_path, CASES / "pfdcp_bias_nominal.txt")
+    with pytest.raises(MeasureError, match="charge_wide.txt: no such file"):
+        pfdcp_post.main(tmp_path)
+    wide_file(tmp_path)
     with pytest.raises(MeasureError, match="code_1.txt: no such file"):
         pfdcp_post.main(tmp_path)
     assert capsys.readouterr().out == ""
 
 
 def test_nominal_run_missing_one_code_fails(tmp_path, capsys):
-    shutil.copy(CASES / "pfdcp_bias_nominal.txt", tmp_path / "bias_op.txt")
-    charge_files(tmp_path)
+    charge_files(tmp_path, CASES / "pfdcp_bias_nominal.txt")
+    wide_file(tmp_path)
     for code in pfdcp_post.CODES_RUN:
         if code != 23:
             code_file(tmp_path, code)
@@ -387,8 +442,7 @@ def test_nominal_run_missing_one_code_fails(tmp_path, capsys):
 
 
 def test_run_without_flag_fails(tmp_path):
-    shutil.copy(CASES / "pfdcp_bias_noflag.txt", tmp_path / "bias_op.txt")
-    charge_files(tmp_path)
+    charge_files(tmp_path, CASES / "pfdcp_bias_noflag.txt")
     with pytest.raises(MeasureError, match="sample_flag"):
         pfdcp_post.main(tmp_path)
 
