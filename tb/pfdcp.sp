@@ -125,7 +125,7 @@ set wr_vecnames
 * own operating point. The first pulse after an operating point carries up to 1 fC more or less than
 * the steady ones, so cycle 0 only warms the pump, and cycles 1 to 3 are read at -0.5, 0 and +0.5 ns.
 * A step of 0.5 ns in offset changes the next cycle's charge by under 0.02 fC. Trap at a tolerance of
-* 1e-4 reads the lock about 4 ps later than at 1e-5, and 1e-3 moves it by 20 ps, so the tolerance
+* 1e-4 reads the lock 2 to 4 ps later than at 1e-5, and 1e-3 moves it by 20 ps, so the tolerance
 * stays; the 2 ns step only thins the quiet part of each cycle. vmid runs first, and its first point
 * is the bias point that the post reads.
 tran 2n 126n
