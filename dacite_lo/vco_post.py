@@ -278,6 +278,33 @@ def nearest_band(table, target=CHANNEL5_HZ):
     return min(table, key=lambda band: abs(table[band][1] - target))
 
 
+# TRIM CHORD
+def chord_gain(low_path, high_path, window=BENCH_WINDOW):
+    """Gain between the two tap runs, from each run's own vctrl, in Hz/V."""
+    volts, hertz = [], []
+    for path in (low_path, high_path):
+        volts.append(run_vctrl(path))
+        hertz.append(frequency_run(path, window)[0])
+    if volts[1] - volts[0] < 0.1:
+        raise MeasureError(f"{Path(high_path).name}: vctrl {volts[1]:.4f} V is not above "
+                           f"{volts[0]:.4f} V of {Path(low_path).name}")
+    gain = (hertz[1] - hertz[0]) / (volts[1] - volts[0])
+    if gain <= 0:
+        raise MeasureError(f"frequency falls from {hertz[0] / 1e6:.3f} to {hertz[1] / 1e6:.3f} MHz "
+                           "between the taps")
+    return gain
+
+
+def chord_runs(folder, band):
+    """Tap runs of the step run's band: vlo (vc_mode 4) and vhi (5)."""
+    runs = sorted(Path(folder).glob("chord*_*.txt"))
+    expected = [Path(folder) / f"chord{band}_{mode}.txt" for mode in (4, 5)]
+    if runs != sorted(expected):
+        names = ", ".join(path.name for path in runs) or "none"
+        raise MeasureError(f"expected the tap runs of band {band}, found {names}")
+    return expected
+
+
 # BENCH
 def main(folder):
     folder = Path(folder)
@@ -311,6 +338,11 @@ def main(folder):
     if stepped != chosen:
         raise MeasureError(f"step run on band {stepped}, but band {chosen} is nearest channel 5")
     gain, tau = step_response(steps[0])
+    tap_low, tap_high = chord_runs(folder, chosen)
+    for path, level in ((tap_low, window["vlo"]), (tap_high, window["vhi"])):
+        if abs(run_vctrl(path) - level) > VCTRL_TOLERANCE:
+            raise MeasureError(f"{path.name}: vctrl {run_vctrl(path):.4f} V, not {level:.4f} V")
+    chord = chord_gain(tap_low, tap_high)
     capacitance, resistance = vctrl_load(folder / "vctrl_ac.txt")
     power = run_power(runs[chosen, 1], vdd, BENCH_WINDOW)
     swing = min(clock_swing(path, vdd, BENCH_WINDOW) for path in runs.values())
@@ -333,6 +365,8 @@ def main(folder):
     emit("band_ch5", chosen)
     emit("kvco_mhz_v", gain / 1e6)
     emit("tau_var_ns", tau * 1e9)
+    emit("chord_mhz_v", chord / 1e6)
+    emit("chord_ratio", chord / gain, 4)
     emit("cvar_pf", capacitance * 1e12)
     emit("rvar_kohm", resistance / 1e3)
     for band in BANDS:

@@ -10,11 +10,12 @@ dacite-lo oscillator bench: core, bank, varactor and coil, fed by the bias cell,
 .include spice/vco.sp
 .include tb/coil.sp
 
-* vctrl: 0 is the low vwin threshold, 1 the bias cell's vmid, 2 the high vwin threshold and 3 the
-* step run from vmid - 50 mV. The deck sets the three levels from its own DC sweep.
+* vctrl: 0 is the low vwin threshold, 1 the bias cell's vmid, 2 the high vwin threshold, 3 the
+* step run from vmid - 50 mV, 4 the vlo tap and 5 the vhi tap. The deck sets the levels from its
+* own DC sweep.
 .param band=15 vc_mode=0 ikick=142.5u dvstep=0 tstep=250n
-.param vc_low=0.45 vc_mid=0.846 vc_high=1.25
-.param vc={vc_mode==0 ? vc_low : vc_mode==1 ? vc_mid : vc_mode==2 ? vc_high : vc_mid-0.05}
+.param vc_low=0.45 vc_mid=0.846 vc_high=1.25 vc_lo=0.54 vc_hi=1.152
+.param vc={vc_mode==0 ? vc_low : vc_mode==1 ? vc_mid : vc_mode==2 ? vc_high : vc_mode==3 ? vc_mid-0.05 : vc_mode==4 ? vc_lo : vc_hi}
 .include tb/vco_fixture.sp
 
 .options method=trap
@@ -34,6 +35,8 @@ let half = v(vdd_vco)[0] / 2
 meas dc coarse_low when v(vlow)=$&half fall=1 > /dev/null
 meas dc coarse_high when v(vhigh)=$&half rise=1 > /dev/null
 meas dc vmid_level find v(vmid) at=0.8 > /dev/null
+meas dc vlo_level find v(vlo) at=0.8 > /dev/null
+meas dc vhi_level find v(vhi) at=0.8 > /dev/null
 wrdata window.txt v(vctrl) v(vlow) v(vhigh) v(vlo) v(vmid) v(vhi) v(vvar) v(vtail) v(vdd_vco)
 let low_start = 0.25 + 2m * floor((coarse_low - 0.27) / 2m)
 let low_stop = low_start + 44m
@@ -45,6 +48,8 @@ set low_to = $&low_stop
 set high_from = $&high_start
 set high_to = $&high_stop
 set level_mid = $&vmid_level
+set level_lo = $&vlo_level
+set level_hi = $&vhi_level
 dc vvc $low_from $low_to 2m
 meas dc vwin_low when v(vlow)=$half_supply fall=1 > /dev/null
 wrdata window_low.txt v(vctrl) v(vlow) v(vhigh) v(vdd_vco)
@@ -57,6 +62,8 @@ destroy all
 alterparam vc_low = $threshold_low
 alterparam vc_high = $threshold_high
 alterparam vc_mid = $level_mid
+alterparam vc_lo = $level_lo
+alterparam vc_hi = $level_hi
 
 * START-UP
 * Band 15 closes every switch, so the bank's loss is highest, and the low threshold gives the
@@ -110,6 +117,20 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       destroy all
     end
   end
+end
+
+* CHORD OF THE GAIN TRIM
+* The trim counts the oscillator with vctrl forced to vlo and then to vhi, so the band nearest
+* channel 5 is also run at both taps, as the band runs are.
+foreach k 4 5
+  alterparam band=$&best_band
+  alterparam vc_mode=$k
+  alterparam ikick=37.5m
+  reset
+  tran 43p 120n 0 43p
+  let vd = v(outp) - v(outn)
+  wrdata chord{$&best_band}_{$k}.txt vd v(vctrl)
+  destroy all
 end
 
 * STEP OF VCTRL AT VMID

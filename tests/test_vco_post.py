@@ -264,6 +264,42 @@ def test_step_response_of_falling_frequency_fails(tmp_path):
         vco_post.step_response(path)
 
 
+# TRIM CHORD
+def tap_run(path, hertz, vctrl):
+    time, value = tone(hertz, constant(0.45), stop=120e-9, points=50)
+    return write_table(path, {"time": time, "vd": value, "v(vctrl)": np.full_like(time, vctrl)})
+
+
+def test_chord_gain_known_answer(tmp_path):
+    low = tap_run(tmp_path / "chord7_4.txt", 400.0e6, 0.540)
+    high = tap_run(tmp_path / "chord7_5.txt", 406.12e6, 1.152)
+    assert vco_post.chord_gain(low, high) == pytest.approx(10e6, rel=2e-3)
+
+
+def test_chord_gain_of_swapped_or_falling_runs_fails(tmp_path):
+    low = tap_run(tmp_path / "chord7_4.txt", 400.0e6, 0.540)
+    high = tap_run(tmp_path / "chord7_5.txt", 406.12e6, 1.152)
+    with pytest.raises(MeasureError, match="not above"):
+        vco_post.chord_gain(high, low)
+    falling = tap_run(tmp_path / "chord7_5.txt", 396.0e6, 1.152)
+    with pytest.raises(MeasureError, match="falls"):
+        vco_post.chord_gain(low, falling)
+
+
+def test_chord_runs_of_another_band_or_missing_fail(tmp_path):
+    tap_run(tmp_path / "chord7_4.txt", 400.0e6, 0.540)
+    with pytest.raises(MeasureError, match="band 7"):
+        vco_post.chord_runs(tmp_path, 7)
+    tap_run(tmp_path / "chord7_5.txt", 406.12e6, 1.152)
+    assert vco_post.chord_runs(tmp_path, 7) == [tmp_path / "chord7_4.txt",
+                                                 tmp_path / "chord7_5.txt"]
+    with pytest.raises(MeasureError, match="band 6"):
+        vco_post.chord_runs(tmp_path, 6)
+    (tmp_path / "chord7_5.txt").write_text(" time vd v(vctrl)\n 0 0.1 oops\n")
+    with pytest.raises(MeasureError):
+        vco_post.chord_gain(tmp_path / "chord7_4.txt", tmp_path / "chord7_5.txt")
+
+
 # VCTRL LOAD
 def test_vctrl_load_of_series_rc(tmp_path):
     hertz = 10 ** np.arange(4, 7.001, 0.05)
@@ -350,6 +386,9 @@ def bench_folder(folder, step_band, levels=(0.49, 0.846, 1.20)):
     startup_table(folder, logistic(1e-3, 0.4, 5e-9))
     time, value = stepped_tone(1.3e6, 25e-9)
     write_table(folder / f"step{step_band}.txt", {"time": time, "vd": value})
+    middle = 430e6 - 3.7e6 * step_band
+    tap_run(folder / f"chord{step_band}_4.txt", middle - 11e6 * 0.306, 0.540)
+    tap_run(folder / f"chord{step_band}_5.txt", middle + 11e6 * 0.306, 1.152)
     hertz = 10 ** np.arange(4, 7.001, 0.05)
     admittance = 1 / (13.4e3 + 1 / (2j * np.pi * hertz * 1.75e-12))
     write_table(folder / "vctrl_ac.txt", {"frequency": hertz, "yr": admittance.real,
@@ -365,6 +404,8 @@ def test_bench_figures(tmp_path, capsys):
     assert float(figures["overlap_min_pct"]) == pytest.approx(100 * (8 - 3.7) / 3.7, rel=1e-3)
     assert figures["band_ch5"] == "7"
     assert float(figures["kvco_mhz_v"]) == pytest.approx(13, rel=0.02)
+    assert float(figures["chord_mhz_v"]) == pytest.approx(11, rel=2e-3)
+    assert float(figures["chord_ratio"]) == pytest.approx(11 / 13, rel=0.02)
     assert float(figures["p_core_mw"]) == pytest.approx(0.85 * 1.8, rel=1e-3)
     assert float(figures["p_lobuf_mw"]) == pytest.approx(0.4 * 1.8, rel=1e-3)
     assert float(figures["f_band15_mhz"]) == pytest.approx(430 - 3.7 * 15, rel=1e-4)
@@ -389,6 +430,13 @@ def test_bench_fails_on_runs_outside_the_window(tmp_path):
 def test_bench_fails_on_a_step_run_of_the_wrong_band(tmp_path):
     bench_folder(tmp_path, 6)
     with pytest.raises(MeasureError, match="band 6"):
+        vco_post.main(tmp_path)
+
+
+def test_bench_fails_on_tap_runs_off_the_taps(tmp_path):
+    bench_folder(tmp_path, 7)
+    tap_run(tmp_path / "chord7_5.txt", 410e6, 1.20)
+    with pytest.raises(MeasureError, match="chord7_5"):
         vco_post.main(tmp_path)
 
 
