@@ -13,7 +13,8 @@ KICK_TIME = 1.0e-9
 KICK_END = 1.1e-9
 STARTUP_WINDOW = 40e-9
 RUN_WINDOW = 40e-9
-BENCH_WINDOW = 30e-9                        # band runs of tb/vco.sp, 120 ns long
+BENCH_WINDOW = 20e-9                        # band runs of tb/vco.sp, 80 ns long
+GROWTH_WINDOW = 20e-9
 STEP_TIME = 250e-9
 STEP_EDGE = 0.2e-9
 STEP_VOLTS = 0.1
@@ -23,6 +24,7 @@ CHANNEL5_HZ = 403.65e6
 LOAD_FREQUENCY_HZ = 100e3
 
 DECAY_TOLERANCE = 0.01
+CHANNEL5_TIE_HZ = 1e6
 SETTLE_SPAN = 160e-9
 SETTLE_TOLERANCE = 0.02
 VCTRL_TOLERANCE = 2e-3
@@ -43,8 +45,23 @@ def envelope(time, value):
         if cycle.size < 4:
             continue
         middles.append(0.5 * (t0 + t1))
-        amplitudes.append(0.5 * (cycle.max() - cycle.min()))
+        amplitudes.append(0.5 * (_peak(cycle, 1) - _peak(cycle, -1)))
     return np.array(middles), np.array(amplitudes)
+
+
+def _peak(cycle, sign):
+    """Highest (sign 1) or lowest (sign -1) value of a cycle, through a parabola at its extreme.
+
+    A run of 20 to 25 points a cycle samples a crest up to 1 % low, which the parabola removes.
+    """
+    index = int(np.argmax(sign * cycle))
+    if index == 0 or index == cycle.size - 1:
+        return float(cycle[index])
+    before, at, after = cycle[index - 1:index + 2]
+    bend = before - 2 * at + after
+    if bend * sign >= 0:
+        return float(at)
+    return float(at - 0.125 * (after - before) ** 2 / bend)
 
 
 def window_amplitude(middles, amplitudes, start, stop):
@@ -127,7 +144,87 @@ def run_vctrl(path):
     return float(np.median(read_table(path, ["v(vctrl)"])["v(vctrl)"]))
 
 
+# SETTLED FREQUENCY
+def fine_crossings(time, value, rising=True):
+    """Zero crossings through a cubic on the two points either side.
+
+    At 20 to 25 points a cycle a straight line between two points places a crossing of a sine
+    up to 0.3 ps off, 4e-5 of a 10 ns span, so the cubic is needed to see the drift.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if rising:
+        index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
+    else:
+        index = np.nonzero((value[:-1] > 0) & (value[1:] <= 0))[0]
+    index = index[(index >= 1) & (index + 2 < time.size)]
+    points = np.stack([index - 1, index, index + 1, index + 2], axis=1)
+    knots, values = time[points], value[points]
+    root = time[index] - value[index] * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+    for _ in range(4):
+        level = np.zeros_like(root)
+        slope = np.zeros_like(root)
+        for j in range(4):
+            others = [knots[:, k] for k in range(4) if k != j]
+            scale = values[:, j] / np.prod([knots[:, j] - other for other in others], axis=0)
+            a, b, c = (root - other for other in others)
+            level += scale * a * b * c
+            slope += scale * (a * b + b * c + a * c)
+        root = root - level / slope
+    if np.any((root < time[index]) | (root > time[index + 1])):
+        raise MeasureError("a zero crossing left its own step")
+    return root
+
+
+def trap_frequency(time, edges, spacing=0.5):
+    """Frequency from zero crossings spacing cycles apart, with trap integration's lag put back.
+
+    The period is the least-squares slope of the crossing times. Trap turns an LC's phase by
+    2 atan(omega h / 2) in a step of h, not by omega h, so it reads the frequency low by about
+    (omega h)^2 / 12. The lag is undone from the steps that the run took between the crossings.
+    """
+    if len(edges) < 5:
+        raise MeasureError(f"only {len(edges)} zero crossings in a span")
+    read = 1 / np.polyfit(spacing * np.arange(len(edges)), edges, 1)[0]
+    first = max(int(np.searchsorted(time, edges[0])) - 1, 0)
+    last = int(np.searchsorted(time, edges[-1]))
+    starts, ends = time[first:last], time[first + 1:last + 1]
+    steps = ends - starts
+    share = (np.minimum(ends, edges[-1]) - np.maximum(starts, edges[0])) / steps
+    omega = 2 * np.pi * read
+    for _ in range(4):
+        turned = np.sum(share * 2 * np.arctan(omega * steps / 2))
+        omega *= 2 * np.pi * read * (edges[-1] - edges[0]) / turned
+    return omega / (2 * np.pi)
+
+
+def late_frequency(time, value, window=BENCH_WINDOW):
+    """Frequency over the last window of a run, from both edges of every cycle."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    late = time >= time[-1] - window - 1e-9
+    time, value = time[late], value[late]
+    edges = np.sort(np.concatenate((fine_crossings(time, value),
+                                    fine_crossings(time, value, rising=False))))
+    return trap_frequency(time, edges[edges >= time[-1] - window])
+
+
 # RUNS
+def band_run(path, window=BENCH_WINDOW):
+    """Frequency and amplitude over the last window of a band run, after the envelope check."""
+    table = read_table(path, ["time", "vd"])
+    time, value = table["time"], table["vd"]
+    check_growing(time, value, GROWTH_WINDOW, Path(path).name)
+    middles, amplitudes = envelope(time, value)
+    end = float(time[-1])
+    amplitude = window_amplitude(middles, amplitudes, end - window, end)
+    try:
+        hertz = late_frequency(time, value, window)
+    except MeasureError as error:
+        raise MeasureError(f"{Path(path).name}: {error}") from None
+    return hertz, amplitude
+
+
 def frequency_run(path, window=RUN_WINDOW):
     """Frequency and amplitude over the last window of one run, after the envelope check."""
     table = read_table(path, ["time", "vd"])
@@ -213,7 +310,7 @@ def step_response(path):
     table = read_table(path, ["time", "vd"])
     time, value = table["time"], table["vd"]
     check_growing(time, value, RUN_WINDOW, Path(path).name)
-    edges = crossings(time, value, 0.0)
+    edges = fine_crossings(time, value)
     if len(edges) < 20:
         raise MeasureError(f"{path}: too few cycles")
     middles = 0.5 * (edges[:-1] + edges[1:])
@@ -223,11 +320,14 @@ def step_response(path):
     after = middles > time[-1] - 50e-9
     if before.sum() < 8 or after.sum() < 8:
         raise MeasureError(f"{path}: run too short around the step")
-    f_before, f_after = cycle[before].mean(), cycle[after].mean()
+    f_before = trap_frequency(time, edges[(edges > STEP_TIME - 50e-9) & (edges < STEP_TIME)], 1)
+    f_after = trap_frequency(time, edges[edges > time[-1] - 50e-9], 1)
     if f_after <= f_before:
         raise MeasureError(f"{path}: frequency did not rise with vctrl "
                            f"({f_before / 1e6:.3f} then {f_after / 1e6:.3f} MHz)")
-    target = f_before + (1 - math.exp(-1)) * (f_after - f_before)
+    # the cycles are read raw, so the 63 % level is set between raw readings too
+    raw_before, raw_after = cycle[before].mean(), cycle[after].mean()
+    target = raw_before + (1 - math.exp(-1)) * (raw_after - raw_before)
     late = (middles > STEP_TIME + STEP_EDGE) & (smooth >= target)
     late[[0, -1]] = False
     if not late.any():
@@ -278,13 +378,29 @@ def nearest_band(table, target=CHANNEL5_HZ):
     return min(table, key=lambda band: abs(table[band][1] - target))
 
 
+def check_stepped_band(table, stepped, target=CHANNEL5_HZ):
+    """The deck's band for the step and tap runs, against the band nearest channel 5.
+
+    The deck picks it from eight raw periods late in each vmid run, which trap integration and
+    the drains' drift move by a few hundred kHz, so a band whose distance from channel 5 is
+    within CHANNEL5_TIE_HZ of the nearest one's is accepted.
+    """
+    nearest = nearest_band(table, target)
+    if stepped not in table:
+        raise MeasureError(f"step run on band {stepped}, which has no band runs")
+    excess = abs(table[stepped][1] - target) - abs(table[nearest][1] - target)
+    if excess > CHANNEL5_TIE_HZ:
+        raise MeasureError(f"step run on band {stepped}, but band {nearest} is nearest channel 5")
+    return stepped
+
+
 # TRIM CHORD
 def chord_gain(low_path, high_path, window=BENCH_WINDOW):
     """Gain between the two tap runs, from each run's own vctrl, in Hz/V."""
     volts, hertz = [], []
     for path in (low_path, high_path):
         volts.append(run_vctrl(path))
-        hertz.append(frequency_run(path, window)[0])
+        hertz.append(band_run(path, window)[0])
     if volts[1] - volts[0] < 0.1:
         raise MeasureError(f"{Path(high_path).name}: vctrl {volts[1]:.4f} V is not above "
                            f"{volts[0]:.4f} V of {Path(low_path).name}")
@@ -323,20 +439,18 @@ def main(folder):
             used = run_vctrl(path)
             if abs(used - levels[point]) > VCTRL_TOLERANCE:
                 raise MeasureError(f"{path.name}: vctrl {used:.4f} V, not {levels[point]:.4f} V")
-            hertz, amplitude_run = frequency_run(path, BENCH_WINDOW)
+            hertz, amplitude_run = band_run(path)
             amplitudes.append(amplitude_run)
             row.append(hertz)
             runs[band, point] = path
         table[band] = row
     share, lower, higher = band_overlap(table)
-    chosen = nearest_band(table)
 
     steps = sorted(folder.glob("step*.txt"))
     if len(steps) != 1:
         raise MeasureError(f"{folder}: expected one step run, found {len(steps)}")
     stepped = int(re.fullmatch(r"step(-?\d+)\.txt", steps[0].name).group(1))
-    if stepped != chosen:
-        raise MeasureError(f"step run on band {stepped}, but band {chosen} is nearest channel 5")
+    chosen = check_stepped_band(table, stepped)
     gain, tau = step_response(steps[0])
     tap_low, tap_high = chord_runs(folder, chosen)
     for path, level in ((tap_low, window["vlo"]), (tap_high, window["vhi"])):

@@ -4,8 +4,9 @@ divider testbench, cycle count of every divider period at 434 and 460 MHz
 .include spice/divider.sp
 .include spice/divbuf.sp
 .include tb/divider_fixture.sp
+.include tb/drive_floor.sp
 
-.param fslow=434e6 ffast=460e6 vtank=0.5
+.param fslow=434e6 ffast=460e6
 
 * SUPPLIES
 * The 434 MHz divider is built from its two leaves so that each has its own supply.
@@ -15,7 +16,6 @@ vdiv vdd_div 0 {vdd}
 vdivbuf vdd_divbuf 0 {vdd}
 
 * CLOCKS THROUGH DIVBUF
-* vtank is the oscillator's differential peak amplitude in the typical corner's fit.
 xdrivea outpa outna clka vdd_divbuf 0 divider_drive freq={fslow} vtank={vtank} vcm={0.5*vdd}
 xdriveb outpb outnb clkb vdd_divbuf 0 divider_drive freq={ffast} vtank={vtank} vcm={0.5*vdd}
 
@@ -36,7 +36,8 @@ clogica prea 0 5f
 * A 4-bit period index, clocked by div_out, selects N from a 16-entry table. The table value is
 * registered on the next rising edge of div_out with a 1.5 ns clock-to-output delay, like the
 * modulator's output registers, and reaches the pins through 1 kOhm with 200 ps edges.
-* The registers start at N = 12, then N = 9 10 11 12 13 14 15 16 9 16 9 16 14 16 15 16.
+* The registers start at N = 12, then N = 9 16 9 10 11 12 13 14 15 16 12 16 14 16 15 16. The first
+* nine periods hold every ratio and both extreme steps in 109 clock cycles.
 .model sense adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 .model drive dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=200p t_fall=200p)
 .model high d_pullup(load=1f)
@@ -44,11 +45,11 @@ clogica prea 0 5f
 .model gate d_and(rise_delay=1p fall_delay=1p)
 .model modreg0 d_dff(clk_delay=1.499n rise_delay=1p fall_delay=1p ic=0)
 .model modreg1 d_dff(clk_delay=1.499n rise_delay=1p fall_delay=1p ic=1)
-.model table_p0 d_lut(table_values="0110011000001010" rise_delay=1p fall_delay=1p)
-.model table_p1 d_lut(table_values="0001111000001010" rise_delay=1p fall_delay=1p)
-.model table_p2 d_lut(table_values="1111111010101010" rise_delay=1p fall_delay=1p)
-.model table_p3 d_lut(table_values="0000000101010101" rise_delay=1p fall_delay=1p)
-.model table_s d_lut(table_values="1010101010100010" rise_delay=1p fall_delay=1p)
+.model table_p0 d_lut(table_values="0001100110001010" rise_delay=1p fall_delay=1p)
+.model table_p1 d_lut(table_values="0000011110101010" rise_delay=1p fall_delay=1p)
+.model table_p2 d_lut(table_values="1011111110101010" rise_delay=1p fall_delay=1p)
+.model table_p3 d_lut(table_values="0100000001010101" rise_delay=1p fall_delay=1p)
+.model table_s d_lut(table_values="1010101010000010" rise_delay=1p fall_delay=1p)
 ahigh one high
 
 asensea [diva] [da] sense
@@ -100,16 +101,17 @@ rpb3 pb3_src pb3 1k
 rsb sb_src sb 1k
 
 * RUN
-* 50 steps per cycle of the faster clock. 390 ns runs the table up to its second 16 to 9 step,
-* so every ratio and both extreme steps are counted.
-* The A devices make ngspice cut trtol to 1, which rejects a quarter of the time points at the
-* divider's edges and needs 1.45 times the Newton iterations of trtol = 3 for the same counts. At
-* trtol = 3 the mean clock to div_out delay reads 4 ps (slow) to 11 ps (fast) later.
+* 330 ns holds a start-up period of up to 16 cycles, the registers' first N = 12 and the nine
+* periods of the table's start at 434 MHz, with 5 ns to spare.
+* The A devices make ngspice cut trtol to 1 unless xtrtol is set, and every edge then takes about
+* 20 rejected steps. xtrtol = 7, the analog default, with steps of at most 75 ps (29 a cycle at
+* 460 MHz) counts as a run at 43 ps and trtol = 3 does, in 0.6 of its Newton iterations. At 200 ps
+* the divider miscounts 12 of 18 periods at slow and -20 C, which the circuit does not.
 .options method=trap
 .control
 set num_threads=1
-set xtrtol=3
-tran 43p 390n 0 43p
+set xtrtol=7
+tran 75p 330n 0 75p
 set wr_singlescale
 set wr_vecnames
 wrdata divider.txt v(clka) v(diva) v(pa0) v(pa1) v(pa2) v(pa3) v(sa) v(clkb) v(divb) v(pb0) v(pb1) v(pb2) v(pb3) v(sb) v(vdd_pre) v(vdd_cnt) i(vpre) i(vcnt)

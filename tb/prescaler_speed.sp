@@ -3,8 +3,9 @@ prescaler speed testbench, every period against mc from the counter, clock stepp
 .include spice/pcounter.sp
 .include spice/divbuf.sp
 .include tb/divider_fixture.sp
+.include tb/drive_floor.sp
 
-.param fclk_mhz=460 vtank=0.5
+.param fclk_mhz=460
 
 * SUPPLIES
 vpre vdd_pre 0 {vdd}
@@ -13,7 +14,6 @@ vdivbuf vdd_divbuf 0 {vdd}
 vword vdd_word 0 {vdd}
 
 * CLOCK THROUGH DIVBUF
-* vtank is the oscillator's differential peak amplitude in the typical corner's fit.
 xdrive outp outn clk vdd_divbuf 0 divider_drive freq={fclk_mhz*1e6} vtank={vtank} vcm={0.5*vdd}
 
 * PRESCALER AND ITS COUNTER

@@ -18,7 +18,11 @@ dacite-lo oscillator bench: core, bank, varactor and coil, fed by the bias cell,
 .param vc={vc_mode==0 ? vc_low : vc_mode==1 ? vc_mid : vc_mode==2 ? vc_high : vc_mode==3 ? vc_mid-0.05 : vc_mode==4 ? vc_lo : vc_hi}
 .include tb/vco_fixture.sp
 
-.options method=trap
+* Trap integration at 100 ps, 23 to 27 points a cycle. dacite_lo.vco_post puts back the phase
+* that trap loses in each step, which leaves the frequency within 0.01 % of a run at 43 ps.
+* trtol = 20 lets the 100 ps limit set nearly every step; at the default of 7 the truncation check
+* rejects about a fifth of them, and the uneven steps scatter the frequency by about 10 kHz.
+.options method=trap trtol=20
 
 .control
 set num_threads=1
@@ -27,10 +31,12 @@ set wr_vecnames
 
 * VWIN THRESHOLDS
 * vctrl is swept across both comparators. vlow falls as vctrl rises past vlo - 50 mV and vhigh
-* rises past vhi + 50 mV, so the loop can use vctrl only between the two crossings. Most points
-* need gmin stepping, so the whole range is swept in 10 mV steps and only 44 mV around each
-* coarse crossing in 2 mV steps, on the same 2 mV grid from 0.25 V as a single fine sweep.
-dc vvc 0.25 1.45 10m
+* rises past vhi + 50 mV, so the loop can use vctrl only between the two crossings. Every point
+* needs gmin stepping, about 0.3 s, so the whole range is swept in 50 mV steps and only 56 mV
+* around each coarse crossing in 4 mV steps, on the same 4 mV grid from 0.25 V as a single fine
+* sweep. A coarse crossing lies within half a step, 25 mV, of the flag's edge, and a fine one
+* within 0.5 mV for flags about 3 mV wide.
+dc vvc 0.25 1.45 50m
 let half = v(vdd_vco)[0] / 2
 meas dc coarse_low when v(vlow)=$&half fall=1 > /dev/null
 meas dc coarse_high when v(vhigh)=$&half rise=1 > /dev/null
@@ -38,10 +44,10 @@ meas dc vmid_level find v(vmid) at=0.8 > /dev/null
 meas dc vlo_level find v(vlo) at=0.8 > /dev/null
 meas dc vhi_level find v(vhi) at=0.8 > /dev/null
 wrdata window.txt v(vctrl) v(vlow) v(vhigh) v(vlo) v(vmid) v(vhi) v(vvar) v(vtail) v(vdd_vco)
-let low_start = 0.25 + 2m * floor((coarse_low - 0.27) / 2m)
-let low_stop = low_start + 44m
-let high_start = 0.25 + 2m * floor((coarse_high - 0.27) / 2m)
-let high_stop = high_start + 44m
+let low_start = 0.25 + 4m * floor((coarse_low - 0.276) / 4m)
+let low_stop = low_start + 56m
+let high_start = 0.25 + 4m * floor((coarse_high - 0.276) / 4m)
+let high_stop = high_start + 56m
 set half_supply = $&half
 set low_from = $&low_start
 set low_to = $&low_stop
@@ -50,11 +56,11 @@ set high_to = $&high_stop
 set level_mid = $&vmid_level
 set level_lo = $&vlo_level
 set level_hi = $&vhi_level
-dc vvc $low_from $low_to 2m
+dc vvc $low_from $low_to 4m
 meas dc vwin_low when v(vlow)=$half_supply fall=1 > /dev/null
 wrdata window_low.txt v(vctrl) v(vlow) v(vhigh) v(vdd_vco)
 set threshold_low = $&vwin_low
-dc vvc $high_from $high_to 2m
+dc vvc $high_from $high_to 4m
 meas dc vwin_high when v(vhigh)=$half_supply rise=1 > /dev/null
 wrdata window_high.txt v(vctrl) v(vlow) v(vhigh) v(vdd_vco)
 set threshold_high = $&vwin_high
@@ -75,19 +81,20 @@ alterparam band=15
 alterparam vc_mode=0
 alterparam ikick=142.5u
 reset
-tran 43p 400n 0 43p
+tran 100p 400n 0 100p
 let vd = v(outp) - v(outn)
 wrdata startup.txt vd v(clk) v(vctrl) v(vdd_vco) i(vcore) i(vlobuf) i(vdivbuf)
 wrdata freq15_0.txt vd v(clk) v(vctrl) v(vdd_vco) v(xvco.xvaractor.xp_high) i(vcore) i(vlobuf) i(vdivbuf) i(vbias) i(vvwin)
 destroy all
 
 * EVERY BAND AT BOTH THRESHOLDS AND VMID
-* Each run starts from a 37.5 mA kick, about 0.3 V, with 50 steps a cycle up to 465 MHz. The
-* tank's common mode drops by about 70 mV as the swing builds, and the varactor drains take
-* about 40 ns to recover, so each run lasts 120 ns and is read over its last 30 ns. That window
-* reads up to 0.03 % above the last 40 ns of a 150 ns run (tt), against the 0.12 % that trap
-* integration reads low at this step. Band 15 at the low threshold comes from the start-up run.
-* The vmid runs also find the band nearest channel 5 (403.65 MHz) for the step run.
+* Each run starts from a 37.5 mA kick, about 0.3 V, and is read over its last 20 ns. The tank's
+* common mode drops by about 70 mV as the swing builds, and the varactor drains recover with a
+* time constant of 30 to 100 ns, so at 80 ns the frequency still reads 0.2 to 1 MHz above where
+* it settles. That is a small share of the band step for the overlap, but the highest frequency
+* is a row, so band 0 at the high threshold runs for 200 ns. Band 15 at the low threshold comes
+* from the start-up run. The vmid runs also find the band nearest channel 5 (403.65 MHz) for the
+* tap and step runs, from eight periods with trap's lag of 0.5 % at 100 ps undone.
 let best_error = 1e12
 let best_band = -1
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -98,17 +105,23 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
         let fresh = 0
       end
     end
+    let stop = 80e-9
+    if $b = 0
+      if $k = 2
+        let stop = 200e-9
+      end
+    end
     if fresh = 1
       alterparam band=$b
       alterparam vc_mode=$k
       alterparam ikick=37.5m
       reset
-      tran 43p 120n 0 43p
+      tran 100p $&stop 0 100p
       let vd = v(outp) - v(outn)
       wrdata freq{$b}_{$k}.txt vd v(clk) v(vctrl) v(vdd_vco) v(xvco.xvaractor.xp_high) i(vcore) i(vlobuf) i(vdivbuf) i(vbias) i(vvwin)
       if $k = 1
-        meas tran period8 trig vd val=0 rise=1 td=90n targ vd val=0 rise=9 td=90n > /dev/null
-        let error = abs(8/period8 - 403.65e6)
+        meas tran period8 trig vd val=0 rise=1 td=55n targ vd val=0 rise=9 td=55n > /dev/null
+        let error = abs(tan(3.14159265e-10*8/period8)/3.14159265e-10 - 403.65e6)
         if error < best_error
           let best_error = error
           let best_band = $b
@@ -121,13 +134,14 @@ end
 
 * CHORD OF THE GAIN TRIM
 * The trim counts the oscillator with vctrl forced to vlo and then to vhi, so the band nearest
-* channel 5 is also run at both taps, as the band runs are.
+* channel 5 is also run at both taps. At 80 ns the drift would differ between the taps by up to
+* 0.2 MHz of the 7 MHz between them, so these runs last 200 ns.
 foreach k 4 5
   alterparam band=$&best_band
   alterparam vc_mode=$k
   alterparam ikick=37.5m
   reset
-  tran 43p 120n 0 43p
+  tran 100p 200n 0 100p
   let vd = v(outp) - v(outn)
   wrdata chord{$&best_band}_{$k}.txt vd v(vctrl)
   destroy all
@@ -135,14 +149,13 @@ end
 
 * STEP OF VCTRL AT VMID
 * vctrl steps from vmid - 50 mV to vmid + 50 mV at 250 ns. Before 200 ns the frequency still
-* drifts after the kick by several percent of the step, which would read as a lower gain. 30 ps
-* steps resolve the period of each cycle.
+* drifts after the kick by several percent of the step, which would read as a lower gain.
 alterparam band=$&best_band
 alterparam vc_mode=3
 alterparam dvstep=0.1
 alterparam ikick=37.5m
 reset
-tran 30p 450n 0 30p
+tran 100p 450n 0 100p
 let vd = v(outp) - v(outn)
 wrdata step{$&best_band}.txt vd
 destroy all

@@ -1,3 +1,6 @@
+import re
+import tomllib
+
 import numpy as np
 import pytest
 
@@ -248,3 +251,46 @@ def test_fit_runs_the_divider_at_typical(tmp_path):
     result = divider_fit.measure(header, netlist, 403e6, 0.5, 0.49, tmp_path / "run")
     assert 0.1e-9 < result["osc_to_div_s"] < 1 / 403e6
     assert 10e-6 < result["power_w"] < 250e-6
+
+
+# DRIVE FLOOR
+def test_both_divider_benches_drive_at_the_amplitude_row():
+    root = divider_fit.ROOT
+    floor = (root / "tb" / "drive_floor.sp").read_text()
+    volts = float(re.search(r"^\.param vtank=([0-9.]+)$", floor, re.M).group(1))
+    config = tomllib.loads((root / "signoff" / "dacite_lo.toml").read_text())
+    rows = [row for row in config["spec"] if row["name"] == "oscillator_amplitude"]
+    assert len(rows) == 1 and rows[0]["figure"] == "vco.amplitude_min_mv"
+    assert rows[0]["min"] == pytest.approx(1e3 * volts)
+    assert "corners" not in rows[0]
+    for bench in ("divider.sp", "prescaler_speed.sp"):
+        deck = (root / "tb" / bench).read_text()
+        assert ".include tb/drive_floor.sp" in deck
+        assert re.search(r"vtank\s*=\s*[0-9]", deck) is None
+
+
+# DECK TABLE
+def deck_table(deck):
+    bits = {name: re.search(rf'^\.model table_{name} d_lut\(table_values="([01]{{16}})"', deck,
+                            re.M).group(1) for name in ("p0", "p1", "p2", "p3", "s")}
+    return [2 * sum(int(bits[f"p{bit}"][index]) << bit for bit in range(4)) + int(bits["s"][index])
+            for index in range(16)]
+
+
+def test_deck_table_counts_every_ratio_and_extreme_step_within_the_run():
+    deck = (divider_fit.ROOT / "tb" / "divider.sp").read_text()
+    counted = deck_table(deck)[:9]
+    assert set(counted) == set(divider_post.RATIOS)
+    steps = set(zip(counted[:-1], counted[1:]))
+    assert (16, 9) in steps and (9, 16) in steps
+    # A start-up period of up to 16 cycles and the registers' first N = 12 come before the table.
+    stop = float(re.search(r"^tran \S+ (\d+)n ", deck, re.M).group(1)) * 1e-9
+    assert (16 + 12 + sum(counted)) / 434e6 + 5e-9 < stop
+
+
+def test_deck_table_decoding():
+    bits = {"p0": "0110011000001010", "p1": "0001111000001010", "p2": "1111111010101010",
+            "p3": "0000000101010101", "s": "1010101010100010"}
+    deck = "".join(f'.model table_{name} d_lut(table_values="{value}" rise_delay=1p)\n'
+                   for name, value in bits.items())
+    assert deck_table(deck) == [9, 10, 11, 12, 13, 14, 15, 16, 9, 16, 9, 16, 14, 16, 15, 16]

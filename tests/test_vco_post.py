@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from dacite_lo import vco_fit, vco_post
-from dacite_lo.waves import MeasureError
+from dacite_lo.waves import MeasureError, crossings
 from tables import write_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,6 +16,14 @@ ROOT = Path(__file__).resolve().parents[1]
 def tone(hertz, amplitude, stop=150e-9, points=60):
     time = np.arange(0, stop, 1 / (hertz * points))
     return time, amplitude(time) * np.sin(2 * np.pi * hertz * time)
+
+
+def trap_tone(hertz, amplitude, stop=90e-9, points=25):
+    """A tone as trap integration turns it: 2 atan(omega h / 2) a step, not omega h."""
+    step = 1 / (hertz * points)
+    time = np.arange(0, stop, step)
+    turn = 2 * np.arctan(np.pi * hertz * step)
+    return time, amplitude(time) * np.sin(turn * np.arange(time.size))
 
 
 def constant(value):
@@ -51,13 +59,55 @@ def test_growing_envelope_passes(tmp_path):
     assert vco_post.frequency_run(path)[1] == pytest.approx(0.4, rel=0.01)
 
 
-def test_bench_window_reads_the_last_30_ns(tmp_path):
-    # 400 MHz up to 90 ns and 404 MHz after, with the phase kept: only the last 30 ns are at 404.
-    time = np.arange(0, 120e-9, 1 / (404e6 * 60))
-    phase = 2 * np.pi * (400e6 * time + 4e6 * np.clip(time - 90e-9, 0, None))
+def test_band_run_reads_the_last_20_ns(tmp_path):
+    # Trap-turned tone at 400 MHz up to 60 ns and 404 MHz after: only the last 20 ns are at 404.
+    step = 1 / (404e6 * 25)
+    time = np.arange(0, 80e-9, step)
+    hertz = np.where(time < 60e-9, 400e6, 404e6)
+    phase = np.concatenate(([0.0], np.cumsum(2 * np.arctan(np.pi * hertz[:-1] * step))))
     path = write_table(tmp_path / "f.txt", {"time": time, "vd": 0.4 * np.sin(phase)})
-    assert vco_post.frequency_run(path, vco_post.BENCH_WINDOW)[0] == pytest.approx(404e6, rel=2e-4)
-    assert vco_post.frequency_run(path, 40e-9)[0] < 403.2e6
+    hertz_read, amplitude = vco_post.band_run(path)
+    assert hertz_read == pytest.approx(404e6, rel=2e-6)
+    assert amplitude == pytest.approx(0.4, rel=1e-3)
+    assert vco_post.late_frequency(time, 0.4 * np.sin(phase), 40e-9) < 403e6
+
+
+# TRAP CORRECTION
+def test_trap_frequency_undoes_the_lag_of_even_steps():
+    time, value = trap_tone(430e6, constant(0.4))
+    edges = np.sort(np.concatenate((vco_post.fine_crossings(time, value),
+                                    vco_post.fine_crossings(time, value, rising=False))))
+    assert vco_post.trap_frequency(time, edges) == pytest.approx(430e6, rel=1e-6)
+    # The lag at 25 points a cycle is (2 pi / 25)^2 / 12, 0.53 %.
+    read = 0.5 * (len(edges) - 1) / (edges[-1] - edges[0])
+    assert 1 - read / 430e6 == pytest.approx((2 * np.pi / 25) ** 2 / 12, rel=0.02)
+
+
+def test_trap_frequency_of_uneven_steps():
+    hertz = 400e6
+    steps = np.tile([60e-12, 100e-12], 500)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    turns = np.concatenate(([0.0], np.cumsum(2 * np.arctan(np.pi * hertz * steps))))
+    value = np.sin(turns + 0.3)
+    edges = vco_post.fine_crossings(time, value)
+    assert vco_post.trap_frequency(time, edges, 1) == pytest.approx(hertz, rel=2e-6)
+    with pytest.raises(MeasureError, match="zero crossings"):
+        vco_post.trap_frequency(time, edges[:3], 1)
+
+
+def test_fine_crossings_of_a_coarse_sine():
+    time = np.arange(0, 20e-9, 100e-12)
+    value = np.sin(2 * np.pi * 410e6 * time + 0.7) + 0.2 * np.sin(6 * np.pi * 410e6 * time + 2.1)
+    fine = np.linspace(0, 20e-9, 2_000_001)
+    exact = np.sin(2 * np.pi * 410e6 * fine + 0.7) + 0.2 * np.sin(6 * np.pi * 410e6 * fine + 2.1)
+    for rising in (True, False):
+        expected = crossings(fine, exact, 0.0, rising=rising)
+        found = vco_post.fine_crossings(time, value, rising=rising)
+        expected = expected[(expected > time[1]) & (expected < time[-3])]
+        found = found[(found > time[1]) & (found < time[-3])]
+        assert found == pytest.approx(expected, abs=0.05e-12)
+        linear = crossings(time, value, 0.0, rising=rising)
+        assert np.max(np.abs(linear[(linear > time[1]) & (linear < time[-3])] - expected)) > 0.2e-12
 
 
 def test_missing_and_garbled_runs_fail(tmp_path):
@@ -92,11 +142,11 @@ def window_table(folder, low=0.49, high=1.20, vdd=1.8, vlow_falls=True, levels=(
 
 
 def fine_tables(folder, low=0.49, high=1.20, vdd=1.8, vlow_falls=True, centres=None):
-    """Sweeps of 2 mV steps over 44 mV around each threshold, as tb/vco.sp writes them."""
+    """Sweeps of 4 mV steps over 56 mV around each threshold, as tb/vco.sp writes them."""
     paths = {}
     for flag, threshold, centre in (("v(vlow)", low, (centres or {}).get("v(vlow)", low)),
                                     ("v(vhigh)", high, (centres or {}).get("v(vhigh)", high))):
-        vctrl = 0.25 + 2e-3 * np.floor((centre - 0.27) / 2e-3) + np.arange(0, 44.001e-3, 2e-3)
+        vctrl = 0.25 + 4e-3 * np.floor((centre - 0.276) / 4e-3) + np.arange(0, 56.001e-3, 4e-3)
         vlow, vhigh = flags(vctrl, low, high, vdd, vlow_falls)
         name = "window_low.txt" if flag == "v(vlow)" else "window_high.txt"
         paths[flag] = write_table(folder / name, {"v-sweep": vctrl, "v(vctrl)": vctrl,
@@ -144,7 +194,7 @@ def test_window_without_a_crossing_fails(tmp_path):
 
 
 def test_fine_sweeps_give_the_thresholds(tmp_path):
-    # A 10 mV sweep of flags 3 mV wide reads these crossings 0.4 and 0.6 mV off; 2 mV sweeps do not.
+    # A 10 mV sweep of flags 3 mV wide reads these crossings 0.4 and 0.6 mV off; 4 mV sweeps do not.
     coarse = window_table(tmp_path, low=0.4837, high=1.2071, step=10e-3)
     fine = fine_tables(tmp_path, low=0.4837, high=1.2071)
     window = vco_post.window_thresholds(coarse, fine)
@@ -266,7 +316,7 @@ def test_step_response_of_falling_frequency_fails(tmp_path):
 
 # TRIM CHORD
 def tap_run(path, hertz, vctrl):
-    time, value = tone(hertz, constant(0.45), stop=120e-9, points=50)
+    time, value = trap_tone(hertz, constant(0.45))
     return write_table(path, {"time": time, "vd": value, "v(vctrl)": np.full_like(time, vctrl)})
 
 
@@ -359,6 +409,20 @@ def test_overlap_gap_is_negative_and_ties_fail():
         vco_post.band_overlap({0: (1, 2, 3)})
 
 
+def test_stepped_band_within_a_tie_of_the_nearest():
+    table = {6: (0, 405.4e6, 0), 7: (0, 401.6e6, 0), 8: (0, 398.0e6, 0)}
+    assert vco_post.check_stepped_band(table, 6) == 6
+    # Band 7 is 2.05 MHz off channel 5 and band 6 1.75 MHz: within 1 MHz either way.
+    assert vco_post.check_stepped_band(table, 7) == 7
+    with pytest.raises(MeasureError, match="band 6 is nearest"):
+        vco_post.check_stepped_band(table, 8)
+    swapped = {6: (0, 405.9e6, 0), 7: (0, 403.4e6, 0)}
+    with pytest.raises(MeasureError, match="band 7 is nearest"):
+        vco_post.check_stepped_band(swapped, 6)
+    with pytest.raises(MeasureError, match="no band runs"):
+        vco_post.check_stepped_band(table, 12)
+
+
 def test_nearest_band_to_channel_5():
     table = {5: (0, 409.2e6, 0), 6: (0, 405.4e6, 0), 7: (0, 401.6e6, 0)}
     assert vco_post.nearest_band(table) == 6
@@ -373,7 +437,7 @@ def bench_folder(folder, step_band, levels=(0.49, 0.846, 1.20)):
         for point in range(3):
             hertz = 430e6 - 3.7e6 * band + 4e6 * (point - 1)
             amplitude = 0.3 + 0.01 * band
-            time, value = tone(hertz, constant(amplitude), stop=120e-9, points=50)
+            time, value = trap_tone(hertz, constant(amplitude))
             ones = np.ones_like(time)
             drain = 1.55 + 0.02 * point + 0.4 * amplitude * np.sin(2 * np.pi * hertz * time)
             write_table(folder / f"freq{band}_{point}.txt",
