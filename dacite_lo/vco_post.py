@@ -144,12 +144,12 @@ def run_vctrl(path):
     return float(np.median(read_table(path, ["v(vctrl)"])["v(vctrl)"]))
 
 
-# SETTLED FREQUENCY
+# FREQUENCY WITH TRAP'S LAG UNDONE
 def fine_crossings(time, value, rising=True):
     """Zero crossings through a cubic on the two points either side.
 
-    At 20 to 25 points a cycle a straight line between two points places a crossing of a sine
-    up to 0.3 ps off, 4e-5 of a 10 ns span, so the cubic is needed to see the drift.
+    At 25 points a cycle a straight line between two points reads a sine's frequency over 20 ns
+    up to 2e-6 off, and the cubic under 1e-7.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -381,9 +381,9 @@ def nearest_band(table, target=CHANNEL5_HZ):
 def check_stepped_band(table, stepped, target=CHANNEL5_HZ):
     """The deck's band for the step and tap runs, against the band nearest channel 5.
 
-    The deck picks it from eight raw periods late in each vmid run, which trap integration and
-    the drains' drift move by a few hundred kHz, so a band whose distance from channel 5 is
-    within CHANNEL5_TIE_HZ of the nearest one's is accepted.
+    The deck picks it from eight periods from 55 ns on, a little earlier than this post reads,
+    while the drains still drift by a few hundred kHz. A band whose distance from channel 5 is
+    within CHANNEL5_TIE_HZ of the nearest one's is therefore accepted.
     """
     nearest = nearest_band(table, target)
     if stepped not in table:

@@ -91,10 +91,11 @@ destroy all
 * Each run starts from a 37.5 mA kick, about 0.3 V, and is read over its last 20 ns. The tank's
 * common mode drops by about 70 mV as the swing builds, and the varactor drains recover with a
 * time constant of 30 to 100 ns, so at 80 ns the frequency still reads 0.2 to 1 MHz above where
-* it settles. That is a small share of the band step for the overlap, but the highest frequency
-* is a row, so band 0 at the high threshold runs for 200 ns. Band 15 at the low threshold comes
-* from the start-up run. The vmid runs also find the band nearest channel 5 (403.65 MHz) for the
-* tap and step runs, from eight periods with trap's lag of 0.5 % at 100 ps undone.
+* it settles. That reads the overlap up to 5 points low (ss_cold), but the highest frequency is
+* a row of its own, so band 0 at the high threshold runs for 200 ns. Band 15 at the low
+* threshold comes from the start-up run. The vmid runs also find the band nearest channel 5
+* (403.65 MHz) for the tap and step runs, from eight periods with trap's lag of 0.5 % at 100 ps
+* undone.
 let best_error = 1e12
 let best_band = -1
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
