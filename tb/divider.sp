@@ -103,15 +103,16 @@ rsb sb_src sb 1k
 * RUN
 * 330 ns holds a start-up period of up to 16 cycles, the registers' first N = 12 and the nine
 * periods of the table's start at 434 MHz, with 5 ns to spare.
-* The A devices make ngspice cut trtol to 1 unless xtrtol is set, and every edge then takes about
-* 20 rejected steps. xtrtol = 7, the analog default, with steps of at most 75 ps (29 a cycle at
-* 460 MHz) counts as a run at 43 ps and trtol = 3 does, in 0.6 of its Newton iterations. At 200 ps
-* the divider miscounts 12 of 18 periods at slow and -20 C, which the circuit does not.
+* The A devices make ngspice cut trtol to 1 unless xtrtol is set. xtrtol = 7, the analog default,
+* with steps of at most 60 ps (36 a cycle at 460 MHz) counts as a run at 43 ps and xtrtol = 3
+* does, in 0.7 to 0.8 of its Newton iterations, and reads the clock to div_out delay up to 17 ps
+* later. Steps of 100 ps miscount at fast and -20 C, and steps of 75 ps double the delay's spread
+* from period to period, both of which the circuit does not do.
 .options method=trap
 .control
 set num_threads=1
 set xtrtol=7
-tran 75p 330n 0 75p
+tran 60p 330n 0 60p
 set wr_singlescale
 set wr_vecnames
 wrdata divider.txt v(clka) v(diva) v(pa0) v(pa1) v(pa2) v(pa3) v(sa) v(clkb) v(divb) v(pb0) v(pb1) v(pb2) v(pb3) v(sb) v(vdd_pre) v(vdd_cnt) i(vpre) i(vcnt)
