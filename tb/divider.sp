@@ -105,7 +105,7 @@ rsb sb_src sb 1k
 * periods of the table's start at 434 MHz, with 5 ns to spare.
 * The A devices make ngspice cut trtol to 1 unless xtrtol is set. xtrtol = 7, the analog default,
 * with steps of at most 60 ps (36 a cycle at 460 MHz) counts as a run at 43 ps and xtrtol = 3
-* does, in 0.7 to 0.8 of its Newton iterations, and reads the clock to div_out delay up to 17 ps
+* does, in about 0.8 of its Newton iterations, and reads the clock to div_out delay up to 17 ps
 * later. Steps of 100 ps miscount at fast and -20 C, and steps of 75 ps double the delay's spread
 * from period to period, both of which the circuit does not do.
 .options method=trap
