@@ -102,12 +102,12 @@ rsb sb_src sb 1k
 
 * RUN
 * 330 ns holds a start-up period of up to 16 cycles, the registers' first N = 12 and the nine
-* periods of the table's start at 434 MHz, with 5 ns to spare.
+* periods of the table's start at 434 MHz (316 ns), with 14 ns to spare.
 * The A devices make ngspice cut trtol to 1 unless xtrtol is set. xtrtol = 7, the analog default,
-* with steps of at most 60 ps (36 a cycle at 460 MHz) counts as a run at 43 ps and xtrtol = 3
-* does, in about 0.8 of its Newton iterations, and reads the clock to div_out delay up to 17 ps
-* later. Steps of 100 ps miscount at fast and -20 C, and steps of 75 ps double the delay's spread
-* from period to period, both of which the circuit does not do.
+* with steps of at most 60 ps (36 a cycle at 460 MHz) counts every period as a run at 43 ps and
+* xtrtol = 3 does, in about 0.8 of its Newton iterations, and reads the clock to div_out delay
+* up to 17 ps later. Steps of 100 ps miscount at fast and -20 C, and steps of 75 ps double the
+* delay's spread from period to period, neither of which the circuit does.
 .options method=trap
 .control
 set num_threads=1
