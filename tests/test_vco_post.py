@@ -46,6 +46,16 @@ def test_frequency_run_known_tone(tmp_path):
     assert amplitude == pytest.approx(0.4, rel=0.01)
 
 
+def test_envelope_crest_between_samples():
+    # 25 points a cycle with each crest midway between two samples, which read it 0.79 % low.
+    hertz = 400e6
+    time = np.arange(0, 40e-9, 1 / (hertz * 25))
+    value = 0.4 * np.sin(2 * np.pi * hertz * time + np.pi / 2 - np.pi / 25)
+    amplitudes = vco_post.envelope(time, value)[1]
+    assert amplitudes == pytest.approx(0.4, rel=1e-3)
+    assert np.max(value) < 0.4 * (1 - 0.007)
+
+
 def test_decaying_envelope_fails(tmp_path):
     time, value = tone(400e6, lambda t: 0.4 * np.exp(-t / 300e-9))
     path = write_table(tmp_path / "f.txt", {"time": time, "vd": value})
@@ -70,6 +80,20 @@ def test_band_run_reads_the_last_20_ns(tmp_path):
     assert hertz_read == pytest.approx(404e6, rel=2e-6)
     assert amplitude == pytest.approx(0.4, rel=1e-3)
     assert vco_post.late_frequency(time, 0.4 * np.sin(phase), 40e-9) < 403e6
+
+
+def test_band_run_of_missing_garbled_or_dead_runs_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        vco_post.band_run(tmp_path / "none.txt")
+    time, value = trap_tone(400e6, constant(0.4))
+    path = write_table(tmp_path / "f.txt", {"time": time, "vd": value})
+    path.write_text(path.read_text().replace("e-01", "e-0x", 1))
+    with pytest.raises(MeasureError):
+        vco_post.band_run(path)
+    dead = write_table(tmp_path / "dead.txt", {"time": time, "vd": 0.4 * np.exp(-time / 20e-9)
+                                                * np.sin(2 * np.pi * 400e6 * time)})
+    with pytest.raises(MeasureError, match="decaying"):
+        vco_post.band_run(dead)
 
 
 # TRAP CORRECTION
