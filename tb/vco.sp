@@ -121,7 +121,7 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let vd = v(outp) - v(outn)
       wrdata freq{$b}_{$k}.txt vd v(clk) v(vctrl) v(vdd_vco) v(xvco.xvaractor.xp_high) i(vcore) i(vlobuf) i(vdivbuf) i(vbias) i(vvwin)
       if $k = 1
-        meas tran period8 trig vd val=0 rise=1 td=55n targ vd val=0 rise=9 td=55n > /dev/null
+        meas tran period8 trig vd val=0 rise=1 td=60n targ vd val=0 rise=9 td=60n > /dev/null
         let error = abs(tan(3.14159265e-10*8/period8)/3.14159265e-10 - 403.65e6)
         if error < best_error
           let best_error = error
