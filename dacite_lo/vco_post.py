@@ -381,9 +381,9 @@ def nearest_band(table, target=CHANNEL5_HZ):
 def check_stepped_band(table, stepped, target=CHANNEL5_HZ):
     """The deck's band for the step and tap runs, against the band nearest channel 5.
 
-    The deck picks it from eight periods from 60 ns on, read with linear crossings and from
-    rising edges alone, and at 80 ns the drains still drift by a few hundred kHz. A band whose
-    distance from channel 5 is within CHANNEL5_TIE_HZ of the nearest one's is therefore accepted.
+    The deck picks it from four periods after 60 ns, read with linear crossings and from rising
+    edges alone, while the drains still drift by a few hundred kHz. A band whose distance from
+    channel 5 is within CHANNEL5_TIE_HZ of the nearest one's is therefore accepted.
     """
     nearest = nearest_band(table, target)
     if stepped not in table:

@@ -94,8 +94,8 @@ destroy all
 * it settles. That reads the overlap up to 5 points low (ss_cold), but the highest frequency is
 * a row of its own, so band 0 at the high threshold runs for 200 ns. Band 15 at the low
 * threshold comes from the start-up run. The vmid runs also find the band nearest channel 5
-* (403.65 MHz) for the tap and step runs, from eight periods with trap's lag of 0.5 % at 100 ps
-* undone.
+* (403.65 MHz) for the tap and step runs, from four periods after 60 ns with trap's lag of 0.5 %
+* at 100 ps undone. Four periods end by 75 ns down to 345 MHz.
 let best_error = 1e12
 let best_band = -1
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -121,8 +121,8 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let vd = v(outp) - v(outn)
       wrdata freq{$b}_{$k}.txt vd v(clk) v(vctrl) v(vdd_vco) v(xvco.xvaractor.xp_high) i(vcore) i(vlobuf) i(vdivbuf) i(vbias) i(vvwin)
       if $k = 1
-        meas tran period8 trig vd val=0 rise=1 td=60n targ vd val=0 rise=9 td=60n > /dev/null
-        let error = abs(tan(3.14159265e-10*8/period8)/3.14159265e-10 - 403.65e6)
+        meas tran period4 trig vd val=0 rise=1 td=60n targ vd val=0 rise=5 td=60n > /dev/null
+        let error = abs(tan(3.14159265e-10*4/period4)/3.14159265e-10 - 403.65e6)
         if error < best_error
           let best_error = error
           let best_band = $b
