@@ -55,10 +55,10 @@ EARLIER_FAILURES = """\
   200 ps, with three samples over and 155 ps without mismatch. This case is now the row
   static_phase_error_cold of signoff/dacite_lo.toml (the slow corner at -20 C), and
   doc/failures.rst gives its cause.
-- pfdcp at ff_hot_low: the reference spur reads about -86 dBc against about -120 dBc elsewhere,
-  because the ripple run starts from vctrl held through 1 GOhm, which leakage pulls to 1.41 V at
-  fast transistors and 85 C. The row is met, and the bench's start stands in signoff/pending
-  (pfdcp_ripple_start)."""
+- pfdcp at ff_hot_low: the reference spur read about -86 dBc against about -120 dBc elsewhere,
+  because the ripple run started from vctrl held through 1 GOhm, which leakage pulled to 1.41 V at
+  fast transistors and 85 C. The run now holds vctrl at its lock level through 1 MOhm, and a
+  single run of the pfdcp bench at this crossing reads -115.1 dBc with vctrl at 0.805 V."""
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]

@@ -17,11 +17,11 @@ SETTLE_NAMES = ["time", "v(ref)", "v(fb)", "v(vctrl)"]
 
 def tuning(folder, vdd, out, corner):
     """Frequency against vctrl for every band, from a vco bench run folder."""
-    volts = [0.45, 0.47 * vdd, 1.25]
     figure, axes = plt.subplots(figsize=(5.5, 4), dpi=90)
     for band in vco_post.BANDS:
-        hertz = [vco_post.frequency_run(Path(folder) / f"freq{band}_{point}.txt")[0]
-                 for point in vco_post.VCTRL_POINTS]
+        paths = [Path(folder) / f"freq{band}_{point}.txt" for point in vco_post.VCTRL_POINTS]
+        volts = [vco_post.run_vctrl(path) for path in paths]
+        hertz = [vco_post.band_run(path)[0] for path in paths]
         axes.plot(volts, np.array(hertz) / 1e6, marker=".", linewidth=1, label=f"{band}" if band % 5 == 0 else None)
     axes.axhspan(402.15, 404.85, color="0.85", zorder=0)
     axes.set_xlabel("vctrl (V)")

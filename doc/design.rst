@@ -141,7 +141,7 @@ SEARCH ends the search there.
    * - TRIM
      - 2120 to 2153 cycles, about 66 us
      - C1 held apart from R1, vctrl forced to vlo and then vhi, 32 cycles of wait and 1024 of count
-       at each. The code is round(1669 / count difference). A code that rounds to 1 or 31, or a
+       at each. The code is round(1676 / count difference). A code that rounds to 1 or 31, or a
        difference of 0 or less, sets cal_fail and keeps code 16.
    * - CLOSE
      - 32 cycles, 1 us
@@ -152,10 +152,10 @@ SEARCH ends the search there.
        vwin is quiet. Lock is lost when they differ by 2 or vwin flags.
 
 The trim constant is 1880, which gives code 16 (20 uA) on a linear 12 MHz/V oscillator, times
-0.888. The trim reads the oscillator's gain over the vlo-to-vhi chord, while the loop locks near
-vmid, where the LC oscillator's gain is higher. At tt the chord is 0.888 of the gain at vmid (vco
-bench, schematic), so without the factor the loop would trim about 13 % hot. The logic bench's
-curved_trim case runs an oscillator with that ratio (12.825 MHz/V at vmid) on the model and expects
+0.891. The trim reads the oscillator's gain over the vlo-to-vhi chord, while the loop locks near
+vmid, where the LC oscillator's gain is higher. At tt the chord is 0.891 of the gain at vmid (vco
+bench, chord_ratio, schematic), so without the factor the loop would trim about 12 % hot. The
+logic bench's curved_trim case runs an oscillator with a ratio of 0.888 (12.825 MHz/V at vmid) on the model and expects
 the code from the curve (code 15), not from the constant.
 
 With this constant the model bench (model around the schematic's block fits, one run a corner)

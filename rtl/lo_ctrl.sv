@@ -2,8 +2,8 @@
 module lo_ctrl #(
   // 1880 would give code 16 on a linear 12 MHz/V oscillator. The trim reads the gain over the
   // vlo-to-vhi chord while the loop locks near vmid, where the gain is higher, so K is scaled by
-  // the chord-to-vmid ratio that the vco bench measures at tt (0.888, schematic).
-  parameter int TRIM_K = 1669
+  // the chord-to-vmid ratio that the vco bench measures at tt (0.891, schematic).
+  parameter int TRIM_K = 1676
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,

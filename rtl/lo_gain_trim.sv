@@ -1,6 +1,6 @@
 // Sets the pump code from the oscillator's count difference between vlo and vhi.
 module lo_gain_trim #(
-  parameter int TRIM_K = 1669
+  parameter int TRIM_K = 1676
 ) (
   input  logic        clk,
   input  logic        rst_n,

@@ -248,7 +248,7 @@ module lo_ctrl_tb;
           $sformatf("%.2f us", (trim_start - search_start) / 1000.0));
     check("trim about 66 us", close_start - trim_start > 65000.0 && close_start - trim_start < 68000.0,
           $sformatf("%.2f us", (close_start - trim_start) / 1000.0));
-    // 12 MHz/V over vlo to vhi reads 117.5 counts, and K = 1669 gives code 14.
+    // 12 MHz/V over vlo to vhi reads 117.5 counts, and K = 1676 gives code 14.
     read_all();
     status = rd[4];
     check("band 7 and code 14", band == 4'd7 && icp == 5'd14 && !cal_fail && status[10:7] == 4'd7

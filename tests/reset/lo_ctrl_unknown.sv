@@ -1,6 +1,6 @@
 // Stand-in for lo_ctrl with 17 unknown output bits, to check the reset testbench.
 module lo_ctrl #(
-  parameter int TRIM_K = 1669
+  parameter int TRIM_K = 1676
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,
