@@ -260,3 +260,93 @@ A refused write keeps the old value and sets err.
    * - 15:11 code
      - The code in use: the override, or else the trimmed code or 16. The ``icp`` pins read 0 while
        vctrl is forced.
+
+Run settings
+------------
+
+Each bench run's step, tolerance and length is set by the accuracy that its row needs, so that the
+whole of CI fits a small machine. For every setting that changed we ran the old and the new deck
+once at one corner (schematic, prescaler extracted where the bench holds it). The table gives how
+far each row figure moved against its margin. Runs were made with ``signoff sim`` on a shared
+machine, with the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 28 22 26 14
+
+   * - Bench
+     - Setting, old to new
+     - Figure, old to new
+     - Margin to the limit after
+     - Corner
+   * - loop
+     - Band and code from a formula to the model's cold start
+     - icp_code 15 to 17, settle_us 9.70 to 8.70, model_error_pct 3.60 to 2.49
+     - 11.3 us, 17.5 %
+     - tt
+   * - loop
+     - Band search, oscillator fit and divider fit of its own to measure_params' fits
+     - divider_delay_ns 2.175 to 2.176
+     - no row
+     - tt
+   * - loop
+     - Settling runs at reltol 1e-3 to 3e-3
+     - settle_us and model_error_pct unchanged in the fourth digit, vctrl within 0.21 mV, fb
+       edges within 20 ps
+     - 11.3 us, 17.5 %
+     - tt
+   * - loop
+     - Ten-cycle runs at reltol 1e-3, 25 ps and 11 cycles to 3e-3, 50 ps and 10 cycles
+     - correction_mv 65.3 to 70.2, power_mw 3.027 to 3.032, phase error 6.61 to 6.54 ns against
+       bounds of 7.57 and 7.25 ns
+     - 69.2 mV, 0.97 mW, periods_checked at its limit of 10
+     - tt
+   * - model
+     - Staircase plateaus 300/220/40 ns to 200/160/30 ns, end-band runs 200 to 150 ns, tank AC
+       521 to 131 points, vwin sweep 2 to 5 mV, pump sweeps 5 to 10 mV, pump code slots 200 to
+       120 ns, PFD reset step 50 to 100 ps
+     - bandwidth 230.5 to 231.9 kHz, cold start 140.8 to 140.0 us, margin 59.92 to 59.91 deg,
+       fractional spur -70.7 to -70.0 dBc
+     - 28 kHz, 60 us, 9.9 deg, 20 dB
+     - tt
+   * - model
+     - Push runs 250 ns read over 80 ns to 170 ns over 40 ns
+     - phase noise at 1 MHz -119.67 to -119.65 dBc/Hz, jitter 3.154 to 3.174 ps
+     - 11.6 dB, 6.8 ps
+     - tt
+   * - pfdcp
+     - Phase runs of 10 to 14 cycles at 0.5 ns, reset at each point, to four cycles at 2 ns
+       moved by alter
+     - phase_error_ps, worst of 2 samples, 172.30 to 172.56
+     - 27.4 ps
+     - slow
+   * - pfdcp
+     - Code sweep at reltol 1e-4 to 1e-3
+     - code_error_pct 0.400 to 0.354
+     - 2.65 %
+     - slow
+   * - pfdcp
+     - Ripple run held through 1 GOhm to 1 MOhm at the lock level, 8 to 6 cycles, oscillator runs
+       120 ns to 40 ns
+     - ref_spur_dbc -122.9 to -127.2 (at fast transistors, 85 C and 1.71 V, -86.3 to -115.1)
+     - 87 dB
+     - slow
+   * - vco
+     - Band runs at 43 ps and 120 ns to 100 ps and 80 ns with trap's lag taken out in the post,
+       window sweeps of 167 to 55 points
+     - f_low_mhz 395.13 to 395.49, f_high_mhz 457.06 to 457.51, overlap 122.8 to 122.7 %
+     - 4.5 MHz, 50.5 MHz, 98 points
+     - fast
+   * - vco
+     - The same
+     - f_high_mhz 410.76 to 411.06, overlap 91.2 to 91.0 %, amplitude 297.0 to 297.2 mV
+     - 4.1 MHz, 66 points, 97 mV
+     - slow
+   * - divider
+     - 43 ps steps at xtrtol 3 to 60 ps at xtrtol 7, and a 330 ns run holding every ratio
+     - count_errors 0 to 0, f_max_ok_mhz 460 to 460
+     - none for a count, 0 MHz above 460
+     - slow, fast and tt
+
+The divider bench at 100 ps miscounted at fast and -20 C, and the ten-cycle runs at ``xtrtol=3``
+broke the PFD in the settling run, so neither is used (doc/failures.rst).

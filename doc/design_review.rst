@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it, working from the
 specification and the plan alone. Each finding below was shown with a concrete failing case, and the
 plan was changed before circuits were drawn. A second reading of the plan later added four cases
-(R1 to R4), and a review of the first loop added rows 13 to 23 below. The last column names the test or run that covers each finding, or says plainly why
+(R1 to R4), a review of the first loop added rows 13 to 23, and a review of the logic, the model
+and the drawn prescaler added rows 24 to 37 below. The last column names the test or run that covers each finding, or says plainly why
 nothing covers it yet. Items that are not covered stand in ``signoff/pending``. The figures in the
 failing cases are the reviewers' arithmetic on the plan, not results of this design.
 
@@ -242,3 +243,106 @@ failing cases come from those runs.
      - The PFD starts idle through initial conditions on its internal nodes, so vctrl holds until
        the first divider edge.
      - Loop bench, vctrl_early_mv and vctrl_late_mv from the start value.
+   * - 24
+     - The fractional spur run uses the schematic's nominal pump currents, so its only up/down
+       mismatch is 0.4 %. The spur search gives -63, -53.4 and -49.0 dBc at 1, 3 and 5 %
+       mismatch (channel 7, 120.6 kHz), and the -77.3 dBc printed at slow is a noise bin.
+     - Serious
+     - The spur run takes the pump's worst up/down mismatch and its charge curve around zero.
+     - Not covered yet. The spur run still takes the nominal currents, and the change waits for
+       the work on the oscillator's bias noise and the pump's matching (signoff/pending,
+       spur_pump_mismatch).
+   * - 25
+     - The frequency counter's 14-bit increment misses timing at slow: -0.86 ns of slack at
+       230 MHz on sky130hd at ss, 100 C and 1.60 V.
+     - Serious
+     - The count is split into a low counter that enables the upper one through a registered
+       carry, and done comes one pre_clk cycle later.
+     - tests/logic_unit/lo_freq_counter_tb.sv (counts of 1600 and 6400, whose last carry lands
+       after the gate). The flow's setup slack at slow stands in signoff/pending until the flow
+       script is built.
+   * - 26
+     - CI can't land on a 2-core machine. It took 277 to 330 CPU-minutes and 48 to 58 minutes on
+       8 cores.
+     - Serious
+     - Each run's step, tolerance and length set by the accuracy its row needs, the mismatch
+       samples reduced to the readings their rows use, and the loop bench's fits taken from one
+       block measurement (doc/design.rst, Run settings).
+     - .ci/run prints the CPU minutes and each bench run's wall time (ci_time in signoff/pending
+       until met).
+   * - 27
+     - The gain trim's constant assumes a linear oscillator, so every corner trims 10 to 14 %
+       hot (216 to 238 kHz).
+     - Minor
+     - The constant is scaled by the chord-to-vmid ratio that the vco bench measures at tt.
+     - Logic bench case curved_trim, whose expected code comes from the curve. The model bench's
+       bandwidth rows at every corner.
+   * - 28
+     - Under a band override the search reads one band's count at every step, ends at band 0
+       with cal_fail, and clearing the override in lock jumps to band 0.
+     - Minor
+     - No search under an override, and clearing it keeps the band in use.
+     - Logic bench case override (set before enable, lock, cleared in lock without a lock drop),
+       tests/logic_unit/lo_sequencer_tb.sv and lo_ctrl_tb.sv.
+   * - 29
+     - When no band fits, the band step can't move band 0 or 15 and the sequencer searches
+       again every 137.6 us without raising lost.
+     - Minor
+     - A step that can't move is not taken, and a failed search after a step holds with
+       cal_fail until restart.
+     - Logic bench case no_fit (oscillator 60 MHz low: one search, cal_fail held, no step), and
+       tests/logic_unit/lo_sequencer_tb.sv.
+   * - 30
+     - The model is compared with the settling run at a pump code from a formula, about 12 %
+       below the trimmed loop gain.
+     - Minor
+     - Both runs take the band and code of the model's cold start.
+     - Loop bench (icp_code, band, model_error_pct) at every corner, tests/test_loop.py.
+   * - 31
+     - The reference spur run holds vctrl through 1 GOhm, so leakage parks it at 1.41 V at ff,
+       85 C and 1.71 V.
+     - Minor
+     - The ripple run holds vctrl at its lock level through 1 MOhm.
+     - pfdcp bench, ref_spur_dbc at every corner. A run at that crossing reads -115.1 dBc.
+   * - 32
+     - The divider and speed benches drive divbuf at 0.5 V at every corner, above the
+       oscillator's own amplitude at slow.
+     - Minor
+     - Both benches drive divbuf at a floor of 200 mV differential peak (tb/drive_floor.sp),
+       below the lowest amplitude of any corner or crossing (271.9 mV at slow transistors and
+       -20 C), and the row oscillator_amplitude holds the oscillator above it.
+     - Divider bench and speed bench at every corner, vco bench (oscillator_amplitude).
+   * - 33
+     - The settling run feeds fb to the transistor PFD straight from a bridge.
+     - Minor
+     - fb passes an inverter of the counter's output size after the bridge.
+     - Loop bench, settle_us and model_error_pct at every corner.
+   * - 34
+     - The noise budget doubles the oscillator's white noise read at outp only, states neither
+       the divider's timing noise nor the reference floor, and overestimates the modulator below
+       10 kHz.
+     - Minor
+     - White noise from the differential tank current with the differential sensitivity, the
+       modulator's offsets from its tenth bin up, the reference floor printed and drawn, and the
+       divider's and PFD's timing noise stated as left out.
+     - tests/test_noise.py, the model bench's phase_noise and jitter rows.
+   * - 35
+     - A failure note gave the varactor ladder as 0.135 mW.
+     - Minor
+     - The note gives 0.18 mW (100 uA at tt).
+     - Reading of doc/failures.rst.
+   * - 36
+     - The bias cell's tail mirror sets the oscillator's noise from 10 kHz to about 1 MHz
+       (xnt at about 870 pA/rtHz of flicker at 10 kHz at slow, against 71 pA/rtHz from the
+       core). The rows are met.
+     - Minor
+     - Large-area devices in the tail's reference chain and an RC filter before the tail's gate.
+     - Not covered yet. The change to the bias cell waits for its own work (signoff/pending,
+       bias_tail_noise), and the phase-noise and jitter rows stay met meanwhile.
+   * - 37
+     - The divider fit wraps its delay at one oscillator period, so it reads 0.17 ns at slow
+       against 2.18 ns at tt.
+     - Minor
+     - The delay is taken from the oscillator crossing that clocked the edge.
+     - tests/test_divider_fit.py, with delays of 2.74 to 4.84 ns, more than one period. The loop
+       bench's divider_delay_ns at every corner.

@@ -101,6 +101,24 @@ Ladder taps off by 23 mV
    Short res_high_po resistors carry about 1 kOhm of head resistance, so vvar sourced 3.9 uA and
    the low tap sat 23 mV low. The resistor lengths were corrected for the heads.
 
+Band runs at 100 ps read 0.5 % low
+   To halve the vco bench's time its runs step at 100 ps, where trap reads the tank about 0.5 %
+   slow. A first correction read a synthetic trap tone 4e-5 low, because the partial steps at
+   each end of a period were counted as whole steps. The post now counts each step by the share
+   of it that lies between the crossings, and agrees with 43 ps runs within 15 to 45 kHz on band 7
+   at tt. The deck's own pick of the channel 5 band read raw periods and chose band 6 where the
+   post found band 7 nearer, so the deck undoes the lag too.
+
+Drift of the band runs was not one exponential
+   Extrapolating three spans of each band run to its settled frequency failed at band 2 at vmid
+   (tt), whose drift did not follow a single time constant. The 80 ns band runs are read as they
+   are, and the runs that set a row (band 0 at the high threshold and the two tap runs) last
+   200 ns.
+
+Too few periods for the band pick at the lowest bands
+   Eight periods from 60 ns did not fit in an 80 ns run at the lowest bands at fast, and the run
+   was voided. The pick uses four periods from 60 ns, which end by 75 ns down to 345 MHz.
+
 Divider
 -------
 
@@ -114,6 +132,12 @@ First divider period after power-up
    At slow with 500 ps clock edges the first period counted 8 instead of 12. The divider has no
    reset and its first edge came during power-up. Every later period is right from any of the 16
    counter states, so the benches skip the first period.
+
+Longer steps miscounted in the divider bench
+   At 200 ps with ``xtrtol=7`` the divider miscounted 12 of 18 periods at slow, and at 100 ps it
+   miscounted at fast and -20 C, where 43 ps counts every period. The steps were too long at the
+   prescaler's edges. The bench runs at 60 ps, and its time is then Newton iterations at every
+   step (4.5 to 5.8 a point), which neither trtol, gear nor reltol reduced.
 
 Calibration and control logic
 -----------------------------
@@ -135,6 +159,16 @@ A dead oscillator gave band 1
 
 Icarus 13 rejected enum ternaries
    It asked for an explicit cast. The affected selects are written as if and else.
+
+An override during SEARCH handed a partial count to the trim
+   The frequency counter's cancel was held low through both SEARCH and TRIM, so a direct step
+   from SEARCH to TRIM, which an override now takes, passed the search's count in progress to the
+   trim as its vlo count (code 16 and cal_fail in lo_ctrl_tb). The count is also cancelled when
+   TRIM starts.
+
+Icarus refused an enum from a ternary
+   ``state_next = band_override ? TRIM : SEARCH`` needed an explicit cast in Icarus, which
+   Verilator accepted. It is written as if and else.
 
 Real-number loop model
 ----------------------
@@ -188,6 +222,27 @@ The modulator spectrum leaked
 
 The coil shorted the held tank nodes in .noise
    The coil is left out of the .noise run and its loss is added from its model.
+
+Shorter kick runs moved the jitter at fast
+   At 50 steps a cycle the kicked impulse sensitivity read its rms 13 % above a 200-step run at
+   tt, and the budget at fast moved from 4.03 to 4.82 ps. The flicker term takes the ISF's
+   harmonics against each device's noise, and at fast the ISF's DC term is near zero, so their
+   error shows. The kicks stay at 100 steps a cycle (4.01 ps at 200).
+
+Push runs at 25 steps a cycle
+   The DC term of the impulse sensitivity read 22 % high at tt, because trap's error does not
+   cancel between the two runs at that step. The push runs stay at 50 steps a cycle and were only
+   shortened (250 to 170 ns, read over 40 ns).
+
+Flicker on the common-mode current
+   Taking flicker from the mean of the two tank currents dropped the commutated part of the
+   tail's flicker and moved the bias cell's term by about 1.3 dB. Flicker stays on the outp
+   current with both sides correlated, and white noise is taken from the differential current.
+
+A one-point band map
+   Calibrating the small-signal band table to the running oscillator at one band only, to save
+   the end-band runs, was off by up to 5.8 MHz at slow, about a band step. The three-point map
+   stays.
 
 Oscillator with the bias cell
 -----------------------------
@@ -402,6 +457,26 @@ The forcing error read as a missing unit prefix
    The filter timing bench prints microvolts of error in mV when the filter is right, which signoff
    took for a figure without its prefix, and the C1 hold fault then could not show a change. The
    bench's row figure is declared as printed.
+
+A looser time-step tolerance in the ten-cycle runs
+   ``xtrtol=3`` saved a quarter of the ten-cycle runs' Newton iterations, but in the settling run
+   at tt it moved vctrl by up to 79 mV and the fb edges by 0.66 ns, the same dynamic-node fault as
+   ``xtrtol=7``. The loop decks keep the default tolerance.
+
+The divider delay wrapped at one oscillator period
+   The fit took each div_out edge's delay from the last oscillator crossing before it, so a
+   delay longer than a period read short by a period (0.17 ns at slow against 2.18 ns at tt). The
+   fit now follows each div_out edge back through pre_out and clk to the crossing that clocked it,
+   and reads 2.65 ns at slow.
+
+The pfdcp bench's mismatch samples cost 98 CPU-seconds each
+   Every point of a sample was a reset of the deck, which parsed the netlist again, with its own
+   operating point and 10 to 14 pump cycles at 0.5 ns. The deck now moves between points with
+   ``alter``, takes the bias point from the first run, reads four cycles a point (one to warm up)
+   at 2 ns, and a sample stops after its phase runs. A sample takes about 39 CPU-seconds. The
+   new settings read the lock 2 to 4 ps later than a converged run, where the old ones were 1.5
+   to 4 ps off. The bias point cannot be shared across codes, because a code change settles over
+   more than 400 ns.
 
 Prescaler layout
 ----------------
