@@ -34,13 +34,14 @@ def read_budget(folder):
     return record, offsets, sources, total
 
 
-def plot(folder, output):
+def plot(folder, output, label=None):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     record, offsets, sources, total = read_budget(folder)
     run = Path(folder).resolve()
+    named = label
     if run.is_relative_to(ROOT):
         run = run.relative_to(ROOT)
     params = Path(record["params_path"]).resolve()
@@ -77,7 +78,8 @@ def plot(folder, output):
             f"(its DC term from a constant current),\ndevice noise from .noise at the cycle's bias points, "
             f"the loop's linear transfer functions and the bit-true lo_dsm sequence.\nReference floor assumed "
             f"{record['reference_floor_dbc_hz']:.0f} dBc/Hz. Jitter 10 kHz to 10 MHz "
-            f"{record['jitter_ps']:.2f} ps rms.\n{left_out}.\nRun {run}, parameters {params}{origin}.")
+            f"{record['jitter_ps']:.2f} ps rms.\n{left_out}.\n"
+            + (f"Run: {named}." if named else f"Run {run}, parameters {params}{origin}."))
     figure.text(0.01, 0.01, note, fontsize=7.5, va="bottom")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8, loc="lower left", ncol=2)
@@ -91,8 +93,9 @@ def main():
     parser = argparse.ArgumentParser(description="Plot a noise budget run.")
     parser.add_argument("run", help="folder holding noise_budget.json")
     parser.add_argument("--out", default=str(ROOT / "doc" / "img" / "phase_noise.png"))
+    parser.add_argument("--label", help="the run's name for the note, in place of its folder")
     arguments = parser.parse_args()
-    plot(arguments.run, arguments.out)
+    plot(arguments.run, arguments.out, arguments.label)
 
 
 if __name__ == "__main__":

@@ -158,12 +158,11 @@ bench, chord_ratio, schematic), so without the factor the loop would trim about 
 logic bench's curved_trim case runs an oscillator with a ratio of 0.888 (12.825 MHz/V at vmid) on the model and expects
 the code from the curve (code 15), not from the constant.
 
-With this constant the model bench (model around the schematic's block fits, one run a corner)
-trims to code 15 and reads 204.7 kHz at tt and 203.9 kHz at slow. At fast the channel falls near
-the middle of bands 13 and 14, and the loop locks 0.14 V either side of vmid, where the gain is
-9.8 or 12.2 MHz/V. The bench then reads 164.3 kHz on band 13, its worst cold start, while band 14
-comes to about 212 kHz by the loop equations on the same fits. The chord taken at vlo and vhi cannot tell where on the curve the loop
-will lock.
+With this constant the model bench trims to code 15 and reads 206.0 kHz at tt and 192.5 kHz at
+slow (clean-clone CI run of 0f84369, model around the schematic's block fits). At fast the channel
+falls near the middle of bands 13 and 14, and the loop locks 0.1 to 0.14 V either side of vmid,
+where the gain is 9.8 or 12.2 MHz/V. The bench then reads 165.5 kHz on band 13, its worst cold
+start. The chord taken at vlo and vhi cannot tell where on the curve the loop will lock.
 
 vwin is ignored for 320 cycles (10 us) after CLOSE and after each band step, and a flag counts
 only once it has lasted 64 cycles (2 us). A persisting vhigh in ACQUIRE or LOCKED steps the band

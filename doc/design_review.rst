@@ -276,7 +276,9 @@ failing cases come from those runs.
      - Minor
      - The constant is scaled by the chord-to-vmid ratio that the vco bench measures at tt.
      - Logic bench case curved_trim, whose expected code comes from the curve. The model bench's
-       bandwidth rows at every corner.
+       bandwidth rows at every corner (206.0, 192.5 and 165.5 kHz at tt, slow and fast in the
+       clean-clone CI run of 0f84369). At fast the loop locks away from vmid on band 13, where the
+       gain is below the chord's (doc/design.rst, Start-up sequence).
    * - 28
      - Under a band override the search reads one band's count at every step, ends at band 0
        with cal_fail, and clearing the override in lock jumps to band 0.

@@ -387,9 +387,10 @@ A looser time-step tolerance broke the PFD
    DN stayed on for a whole reference cycle and the run never settled. The tolerance stays at its
    default, and a test keeps it there.
 
-CI needed more than 180 CPU-minutes
-   A 2-core machine must land CI within 120 minutes, so the whole run must stay under 180
-   CPU-minutes. Three attempts are recorded, and the goal is not met.
+CI needed more than 150 CPU-minutes
+   A 2-core machine must land CI within 120 minutes, so the whole run must stay under 150
+   CPU-minutes (180 when the first three attempts were made) and under 30 minutes on 8 cores.
+   Four attempts are recorded, and the goal is not met.
 
    - Attempt 1, the settling run started in lock with d_osc oscillator edges and a span from the
      linear loop. The loop bench went from 52 to about 30 CPU-minutes a corner, and CI took 261
@@ -411,6 +412,22 @@ CI needed more than 180 CPU-minutes
    and -20 C added 8 more mismatch samples. CI took 209 CPU-minutes and 40 minutes for e4b3a3a,
    and 277 CPU-minutes and 48 minutes for 7ed5101, in which every bench ran about a third slower
    than in the run before it with the same netlists.
+
+   - Attempt 4, every run's step, tolerance and length set by its row's accuracy (doc/design.rst,
+     Run settings): the loop bench's fits taken from the model's block measurement and its band
+     and code from the model's cold start, settling runs at reltol 3e-3, ten-cycle runs of ten
+     cycles at 50 ps and reltol 3e-3, mismatch samples of four cycles a point moved by ``alter``
+     and stopped after their phase runs, vco band runs at 100 ps with trap's lag taken out, the
+     divider bench at 60 ps, and shorter block and push runs in the model bench. CI took 195
+     CPU-minutes and 40 minutes (clean clone of 0f84369).
+
+   In that run the loop bench's ngspice runs took 22 to 27 CPU-minutes a corner, the 32 pfdcp
+   samples about 33 and its three nominal runs 14, the divider bench 21, the vco and speed benches
+   13 each, and the model bench with the pump fault's reruns about 24. Under CI's own load every
+   run takes about 1.8 times its idle CPU (the tt settling pair took 916 CPU-seconds against about
+   500 near idle), so the same work on an idle machine comes to roughly 110 CPU-minutes. What is
+   left would need fewer runs rather than cheaper ones: a settling run with no unstepped twin, or
+   fewer mismatch points per sample.
 
 The ten-cycle runs were held to short steps by their charge tolerance
    ``chgtol=1e-15`` had been set to clear a stall where a reference edge met a bridge event. It

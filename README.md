@@ -30,55 +30,63 @@ the registers and the start-up sequence are in doc/design.rst.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 7ed5101 with an empty HOME
+Every figure below comes from one `.ci/run` on a clean clone of commit 0f84369 with an empty HOME
 (`signoff run signoff/prescaler.toml`, SIGNOFF PASS, then `signoff run signoff/dacite_lo.toml`,
-SIGNOFF OPEN, 48 minutes and 277 CPU-minutes on 8 cores). The run of e4b3a3a, which lacked only
-the row at slow and -20 C, gave the same figures in 40 minutes and 209 CPU-minutes. The prescaler is drawn, and every bench
+SIGNOFF OPEN, 40 minutes and 195 CPU-minutes on 8 cores). The prescaler is drawn, and every bench
 that holds it (divider, loop, model) simulates its extraction by Magic, capacitance only. The other
 blocks are schematics with junction areas and estimated wire loads. The model rows come from the
 real-number loop and the noise budget, whose parameters the model bench measures on those
 netlists at the same corner. settle_us comes from the settling run, with transistor PFD, pump,
-filter and bias cell around a Verilog-A oscillator and a d_cosim divider fitted at the corner.
+filter and bias cell around a Verilog-A oscillator and a d_cosim divider fitted at the corner, and
+fb driven through an inverter of the counter's output size. The settling run, the model's step
+and the ten-cycle runs all take the band and pump code of the model's cold start at that corner.
 Static phase error is the worst of 8 mismatch samples at each corner.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| Lowest frequency in the vwin window (MHz) | at most 400 | 372.3 | 350.5 | 395.1 | vco bench, schematic |
-| Highest frequency in the vwin window (MHz) | at least 407 | 434.7 | 410.8 | 457.1 | vco bench, schematic |
-| Band overlap (% of a step) | at least 25 | 109.6 | 91.2 | 122.7 | vco bench, schematic |
-| Cold start to within 10 kHz, channel 4, worst of 8 phases (us) | at most 200 | 140.8 | 139.6 | 136.2 | model bench, model, prescaler extracted |
-| Closed-loop bandwidth after trim (kHz) | 140 to 260 | 230.5 | 216.3 | 237.5 | model bench, model, prescaler extracted |
-| Phase margin after trim (deg) | at least 50 | 59.9 | 59.4 | 57.3 | model bench, model, prescaler extracted |
-| Phase noise at 1 MHz, estimate (dBc/Hz) | at most −108 at slow | −119.7 | −119.3 | −118.3 | model bench, model |
-| Jitter 10 kHz to 10 MHz, estimate (ps rms) | at most 10 at tt | 3.15 | 4.77 | 3.82 | model bench, model |
-| Worst fractional spur, stretch (dBc) | at most −50 | −70.7 | −77.3 | −65.6 | model bench, model |
-| Reference spur (dBc) | at most −40 | −122.4 | −122.9 | −117.2 | pfdcp bench, schematic |
-| Static phase error, worst of 8 samples (ps) | at most 200 | 101.9 | 172.3 | 67.0 | pfdcp bench, schematic |
-| Static phase error at slow and −20 °C, worst of 8 samples (ps) | at most 200 | | 140.5 | | pfdcp bench, schematic, a crossing kept as a row |
-| Pump current against proportion, codes 4 to 31 (%) | at most 3 | 0.95 | 0.40 | 1.40 | pfdcp bench, schematic |
+| Lowest frequency in the vwin window (MHz) | at most 400 | 372.6 | 350.7 | 395.5 | vco bench, schematic |
+| Highest frequency in the vwin window (MHz) | at least 407 | 435.1 | 411.1 | 457.5 | vco bench, schematic |
+| Band overlap (% of a step) | at least 25 | 109.7 | 91.0 | 122.7 | vco bench, schematic |
+| Lowest oscillator amplitude, differential peak (mV) | at least 200 | 477.7 | 297.2 | 678.9 | vco bench, schematic, a project row |
+| Cold start to within 10 kHz, channel 4, worst of 8 phases (us) | at most 200 | 139.6 | 146.1 | 135.3 | model bench, model, prescaler extracted |
+| Closed-loop bandwidth after trim (kHz) | 140 to 260 | 206.0 | 192.5 | 165.5 | model bench, model, prescaler extracted |
+| Phase margin after trim (deg) | at least 50 | 60.1 | 59.7 | 56.5 | model bench, model, prescaler extracted |
+| Phase noise at 1 MHz, estimate (dBc/Hz) | at most −108 at slow | −120.4 | −119.7 | −120.1 | model bench, model |
+| Jitter 10 kHz to 10 MHz, estimate (ps rms) | at most 10 at tt | 3.29 | 5.17 | 4.87 | model bench, model |
+| Worst fractional spur, stretch (dBc) | at most −50 | −66.0 | −73.5 | −63.9 | model bench, model, nominal pump currents |
+| Reference spur (dBc) | at most −40 | −121.3 | −127.2 | −116.1 | pfdcp bench, schematic |
+| Static phase error, worst of 8 samples (ps) | at most 200 | 104.3 | 172.6 | 67.7 | pfdcp bench, schematic |
+| Static phase error at slow and −20 °C, worst of 8 samples (ps) | at most 200 | | 155.9 | | pfdcp bench, schematic, a crossing kept as a row |
+| Pump current against proportion, codes 4 to 31 (%) | at most 3 | 0.85 | 0.35 | 1.50 | pfdcp bench, schematic |
 | Forcing error over the trim windows (mV) | at most 3 | 0.0000 | 0.0002 | 0.0000 | lpf_timing bench, schematic |
 | Divider periods miscounted | 0 | 0 | 0 | 0 | divider bench, prescaler extracted, at −20, 27 or 85 °C |
 | Divider clock, every count right (MHz) | at least 460 | 460 | 460 | 460 | divider bench, prescaler extracted, at −20 and 85 °C |
-| Prescaler clock, every period right (MHz) | at least 460 | 1648 | 1145 | 2373 | speed bench, prescaler extracted, worst of −20 and 85 °C |
+| Prescaler clock, every period right (MHz) | at least 460 | 1648 | 662 | 2373 | speed bench, prescaler extracted, worst of −20 and 85 °C |
 | Whole-loop periods miscounted against lo_dsm | 0 | 0 | 0 | 0 | loop bench, ten-cycle runs, prescaler extracted |
-| Periods checked | at least 10 | 11 | 11 | 11 | loop bench, ten-cycle runs, prescaler extracted |
-| Correction, late minus early (mV) | at least 1 | 65.3 | 51.2 | 94.0 | loop bench, ten-cycle runs, prescaler extracted |
-| Phase-step settling (us) | at most 20 | 9.70 | 11.05 | 8.55 | loop bench, settling run, divider fitted on the extracted prescaler |
-| Model against the settling run (% of the step) | at most 20 | 3.6 | 4.3 | 5.3 | loop bench, model and settling run |
-| Power (mW) | at most 4 at tt | 3.03 | 2.47 | 3.78 | loop bench, ten-cycle runs, prescaler extracted |
+| Periods checked | at least 10 | 10 | 10 | 10 | loop bench, ten-cycle runs, prescaler extracted |
+| Correction, late minus early (mV) | at least 1 | 62.3 | 51.4 | 71.8 | loop bench, ten-cycle runs, prescaler extracted |
+| Phase-step settling (us) | at most 20 | 9.33 | 10.11 | 9.80 | loop bench, settling run, divider fitted on the extracted prescaler |
+| Model against the settling run (% of the step) | at most 20 | 2.5 | 2.4 | 3.2 | loop bench, model and settling run |
+| Power (mW) | at most 4 at tt | 3.03 | 2.48 | 3.82 | loop bench, ten-cycle runs, prescaler extracted |
 | Power, stretch (mW) | at most 2.5 at tt | 3.03 | | | loop bench, ten-cycle runs, prescaler extracted |
-| Logic bench failures, cases | 0, at least 6 | 0, 17 | | | logic bench, model |
+| Logic bench failures, cases | 0, at least 6 | 0, 20 | | | logic bench, model |
 | Outputs unknown after reset | 0 | 0 | | | logic bench, Icarus |
+
+The divider and prescaler speed benches drive divbuf at a floor of 200 mV differential peak
+(`tb/drive_floor.sp`), below the lowest oscillator amplitude of any corner or crossing (271.9 mV
+with slow transistors at −20 °C, a single vco bench run outside CI). That is why the prescaler's
+slow figure at −20 °C fell from 1145 MHz (0.5 V drive) to 662 MHz. The fractional spur still takes
+the schematic's nominal pump currents (0.4 % up/down mismatch), which `signoff/pending` lists.
 
 The ten-cycle runs also show lock directly. Each run compares the count of every divider period
 with the bit-true `lo_dsm` sequence and holds the divider-minus-reference phase error within the
 modulator's own excursion plus the 2 ns offset and the start frequency's drift:
 
-| Corner | Distinct ratios | Phase error / bound (ns) | vctrl, early run / late run (mV) |
-|---|---|---|---|
-| tt | 5 | 6.61 / 7.57 | −55.0 / +10.4 |
-| slow | 5 | 6.61 / 7.44 | −42.7 / +8.5 |
-| fast | 5 | 6.60 / 7.09 | −78.5 / +15.4 |
+| Corner | Band, code | Distinct ratios | Phase error / bound (ns) | vctrl, early run / late run (mV) |
+|---|---|---|---|---|
+| tt | 7, 15 | 4 | 6.55 / 7.26 | −52.2 / +10.1 |
+| slow | 1, 15 | 4 | 6.56 / 7.19 | −43.1 / +8.3 |
+| fast | 13, 15 | 4 | 6.55 / 6.88 | −60.0 / +11.9 |
 
 The flow rows (route violations, setup and hold slack) are not built yet and stand in
 `signoff/pending`, with the other open items.
@@ -87,15 +95,22 @@ Other figures from the same run:
 
 | Figure | tt | slow | fast | Source |
 |---|---|---|---|---|
-| vwin window (V) | 0.485 to 1.203 | 0.455 to 1.151 | 0.521 to 1.255 | vco bench |
-| Oscillator gain at vmid, band nearest channel 5 (MHz/V) | 12.82 | 13.39 | 11.74 | vco bench |
-| Start-up from a 1 mV kick, lowest-Q band (ns) | 51 | 107 | 32 | vco bench |
-| Differential amplitude, lowest-Q band (mV) | 476 | 297 | 678 | vco bench |
+| vwin window (V) | 0.484 to 1.204 | 0.456 to 1.152 | 0.520 to 1.256 | vco bench |
+| Oscillator gain at vmid, band nearest channel 5 (MHz/V) | 12.89 | 13.34 | 11.53 | vco bench |
+| Trim chord (vlo to vhi) against the gain at vmid | 0.891 | 0.918 | 0.891 | vco bench |
+| Start-up from a 1 mV kick, lowest-Q band (ns) | 52 | 108 | 33 | vco bench |
 | Varactor load on vctrl at vmid | 1.77 pF, 13.5 kOhm | 1.71 pF, 15.3 kOhm | 1.89 pF, 11.8 kOhm | vco bench |
-| Band, pump code chosen by the logic, channel 4 | 7, 17 | 1, 16 | 14, 18 | model bench |
-| Clock to div_out through divbuf, prescaler and counter (ns) | 0.734 | 1.014 | 0.555 | divider bench, prescaler extracted |
+| Band, pump code chosen by the logic, channel 4 | 7, 15 | 1, 14 | 13, 15 | model bench |
+| Unity-gain frequency after trim (kHz) | 131.7 | 121.5 | 107.5 | model bench |
+| Clock to div_out through divbuf, prescaler and counter (ns) | 0.753 | 1.024 | 0.572 | divider bench, prescaler extracted, 200 mV drive |
+| Oscillator crossing to div_out, as fitted for the loop (ns) | 2.18 | 2.65 | 1.85 | loop bench, prescaler extracted |
 
-Power at tt by block, from one supply source a block in the ten-cycle runs (mW): oscillator core 1.958, LO buffer 0.737, bias 0.141, prescaler 0.054, divbuf 0.052, pump 0.049, counter 0.018, PFD 0.012, window comparator 0.006, filter 0.000, 3.027 in all.
+At fast the channel falls near the middle of bands 13 and 14, and the loop locks 0.1 to 0.14 V
+from vmid, where the gain differs from the trim's chord. The bandwidth there reads 165.5 kHz on
+band 13, inside the specification's 140 to 260 kHz but below the 200 kHz aim (doc/design.rst,
+Start-up sequence).
+
+Power at tt by block, from one supply source a block in the ten-cycle runs (mW): oscillator core 1.958, LO buffer 0.738, bias 0.141, prescaler 0.054, divbuf 0.052, pump 0.049, counter 0.018, PFD 0.012, window comparator 0.006, filter 0.000, 3.027 in all.
 The modulator and the rest of `lo_ctrl` run as logic models and have no power figure here.
 
 ### Prescaler layout
@@ -110,19 +125,21 @@ the divider bench's clock to div_out delay from 0.565 to 0.734 ns at tt, 0.777 t
 and 0.430 to 0.555 ns at fast, the loop's fitted divider delay at tt from 1.99 to 2.18 ns, and the
 prescaler's power at tt in the loop from 0.036 to 0.054 mW. The model rows moved by less than
 1 %. The speed bench drives the prescaler through divbuf, loads it with the counter and takes mc
-from the counter, and raises the clock from 460 MHz in 20 % steps to the first failure:
+from the counter, drives divbuf at the 200 mV floor, and raises the clock from 460 MHz in 20 %
+steps to the first failure (clean-clone CI run of 0f84369):
 
 | Corner | −20 °C (MHz) | 85 °C (MHz) |
 |---|---|---|
 | tt | 1648 | 1648 |
-| slow | 1145 | 1374 |
+| slow | 662 | 1145 |
 | fast | 2373 | 2373 |
 
 ![Prescaler layout](doc/img/prescaler_layout.png)
 
 The crossings of the corners that the specification's ranges allow (slow transistors cold, fast
 transistors hot at low supply, and passives against transistors) are run outside CI by
-`make crossings`, with their figures in doc/crossings.rst.
+`make crossings`, with their figures in doc/crossings.rst. Those runs predate the present bench
+settings and the 200 mV drive floor, and were not repeated with them.
 
 ![Tuning curves](doc/img/tuning.png)
 
@@ -130,9 +147,10 @@ transistors hot at low supply, and passives against transistors) are run outside
 
 ![Phase noise by source](doc/img/phase_noise.png)
 
-`make plots` makes the tuning and settling plots (`dacite_lo/plots.py`) from the vco and loop
-benches at tt, and `make noise-plot` makes the phase-noise plot (`dacite_lo/noise_plot.py`) from a
-noise run at slow. Each plot names its run.
+The three plots above were drawn from the run folders of the clean-clone CI run of 0f84369: the
+tuning and settling plots (`dacite_lo/plots.py`) from its vco and loop benches at tt, and the
+phase-noise plot (`dacite_lo/noise_plot.py --label`) from its model bench at slow. `make plots`
+and `make noise-plot` draw the same plots from runs of their own.
 
 ## Tools
 
@@ -148,13 +166,13 @@ with numpy, scipy, matplotlib and pytest, the SKY130 PDK under
 On a fresh machine with the tools above, these commands set everything up and run:
 
 ```
-python3 -m pip install numpy scipy matplotlib pytest && make loop    # the loop bench at tt, about 20 minutes
-python3 -m pip install numpy scipy matplotlib pytest && make check   # the tests, then both sign-off runs, about 50 minutes on 8 cores
+python3 -m pip install numpy scipy matplotlib pytest && make loop    # the loop bench at tt, about 15 minutes
+python3 -m pip install numpy scipy matplotlib pytest && make check   # the tests, then both sign-off runs, about 40 minutes on 8 cores
 ```
 
 | target | what it does |
 |---|---|
-| `make loop` | the loop bench at tt: band search, oscillator and divider fits, settling run, model comparison, ten-cycle transistor runs |
+| `make loop` | the loop bench at tt: the model's block fits and cold start, settling run, model comparison, ten-cycle transistor runs |
 | `make test` | the lo_dsm bench, lint, synthesis, reset test and unit benches of the logic, and the Python unit tests, some of which run ngspice |
 | `make check` | `make test`, then `signoff run signoff/prescaler.toml` and `signoff run signoff/dacite_lo.toml`; this is the test command that CI runs through `.ci/run` |
 | `make layout` | the prescaler's layout from `layout/prescaler.tcl` (Magic), in `build/layout` |
