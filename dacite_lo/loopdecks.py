@@ -1,6 +1,8 @@
 import math
 from pathlib import Path
 
+from .waves import MeasureError
+
 ROOT = Path(__file__).resolve().parent.parent
 
 F_REF = 32e6
@@ -81,15 +83,33 @@ clpf2 vctrl 0 {c2:g}
 """
 
 
+COUNTER_OUTPUT = {"XM116": "p", "XM117": "n"}     # the inverter that drives div_out
+
+
+def counter_output_devices(path=ROOT / "spice" / "pcounter.sp"):
+    """Model and size of each device of the counter's div_out inverter, as spice/pcounter.sp has them."""
+    devices = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0] in COUNTER_OUTPUT:
+            if len(words) < 6 or words[1:3] != ["div_out", "dqb"]:
+                raise MeasureError(f"{path}: {words[0]} is not the div_out inverter")
+            devices[COUNTER_OUTPUT[words[0]]] = " ".join(words[5:])
+    if sorted(devices) != ["n", "p"]:
+        raise MeasureError(f"{path}: no div_out inverter ({', '.join(COUNTER_OUTPUT)})")
+    return devices
+
+
 def output_inverter(vdd, load=17e-15):
     """The counter's div_out inverter on kit devices, driven by the bridge's fb_b."""
+    devices = counter_output_devices()
     return f"""
 * COUNTER OUTPUT INVERTER
-* Devices and sizes of XM116 and XM117, the inverter that drives div_out in spice/pcounter.sp.
-* cfb is that cell's own 2 fF wire estimate and the top level's 15 fF to the PFD and modulator.
+* The devices of spice/pcounter.sp's div_out inverter. cfb is that cell's own 2 fF wire estimate
+* and the top level's 15 fF to the PFD and modulator.
 vdd_divout vdd_divout 0 {vdd:g}
-xfb_p fb fb_b vdd_divout vdd_divout sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xfb_n fb fb_b 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xfb_p fb fb_b vdd_divout vdd_divout {devices["p"]}
+xfb_n fb fb_b 0 0 {devices["n"]}
 cfb fb 0 {load:.3g}
 """
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from dacite_lo import loopdecks as decks
-from dacite_lo.waves import crossings
+from dacite_lo.waves import MeasureError, crossings
 
 VDD = 1.8
 
@@ -106,6 +106,23 @@ def test_divider_drives_fb_through_the_counter_inverter(inverter, model_delay):
     assert "xfb_p fb fb_b vdd_divout vdd_divout sky130_fd_pr__pfet_01v8 w=1.68 l=0.15" in text
     assert "xfb_n fb fb_b 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15" in text
     assert "cfb fb 0 1.7e-14" in text
+
+
+def test_counter_output_devices_read_from_the_cell(tmp_path):
+    cell = tmp_path / "pcounter.sp"
+    cell.write_text("XM116 div_out dqb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 $ load\n"
+                    "XM117 div_out dqb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n")
+    devices = decks.counter_output_devices(cell)
+    assert devices == {"p": "sky130_fd_pr__pfet_01v8 w=2 l=0.15", "n": "sky130_fd_pr__nfet_01v8 w=1 l=0.15"}
+
+
+@pytest.mark.parametrize("text", ["XM116 div_out dqb vdd vdd sky130_fd_pr__pfet_01v8 w=2\n",
+                                  "XM116 q dqb vdd vdd p w=2\nXM117 div_out dqb vss vss n w=1\n", ""])
+def test_counter_output_devices_missing_or_moved_fails(tmp_path, text):
+    cell = tmp_path / "pcounter.sp"
+    cell.write_text(text)
+    with pytest.raises(MeasureError):
+        decks.counter_output_devices(cell)
 
 
 @pytest.mark.parametrize("header, inverted", [("h.sp", True), (None, False)])
