@@ -1067,6 +1067,8 @@ def corner_run(folder, header, netlist, vdd, corner):
             raise MeasureError(f"the noise budget gave no {name}")
         emit(name, budget[name])
     emit("reference_floor_dbc_hz", budget["reference_floor_dbc_hz"])
+    for name in ("pn_200khz_dbc_hz", "pn_300khz_dbc_hz"):
+        emit(name, budget[name])
     for line in noise.budget_lines(budget):
         print(line, flush=True)
     write_times(folder / "run_times.txt")

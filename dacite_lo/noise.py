@@ -33,6 +33,7 @@ EDGE_JITTER_S = 1e-12
 OFFSETS = np.logspace(3.5, 7, 141)          # 3.2 kHz to 10 MHz, 40 points a decade
 JITTER_BAND = (1e4, 1e7)
 SPOT_OFFSET = 1e6
+ADJACENT_OFFSETS = (200e3, 300e3)   # reciprocal mixing with an adjacent-channel blocker
 CHANNELS = 10
 
 # ISF RUN
@@ -987,6 +988,8 @@ def budget(folder, header, netlist, vdd, loop):
     gamma = isf["shifts"] * charge_max
     result = {
         "pn_1mhz_dbc_hz": float(dbc(spot(OFFSETS, total))),
+        "pn_200khz_dbc_hz": float(dbc(spot(OFFSETS, total, ADJACENT_OFFSETS[0]))),
+        "pn_300khz_dbc_hz": float(dbc(spot(OFFSETS, total, ADJACENT_OFFSETS[1]))),
         "jitter_ps": integrated_jitter(OFFSETS, total, carrier) * 1e12,
         "frac_spur_dbc": spurs[worst][0],
         "frac_spur_offset_hz": spurs[worst][1],
@@ -1057,7 +1060,8 @@ def main():
     loop["params_path"] = arguments.params
     result = budget(arguments.out, arguments.header, arguments.netlist,
                     header_supply(arguments.header), loop)
-    for name in ("pn_1mhz_dbc_hz", "jitter_ps", "frac_spur_dbc", "frac_spur_offset_hz",
+    for name in ("pn_1mhz_dbc_hz", "pn_200khz_dbc_hz", "pn_300khz_dbc_hz", "jitter_ps",
+                 "frac_spur_dbc", "frac_spur_offset_hz",
                  "frac_spur_channel", "isf_rms", "isf_dc", "isf_dc_kicks", "pump_duty"):
         print(f"{name} = {result[name]:.6g}")
     for name, values in result["sources_dbc_hz"].items():

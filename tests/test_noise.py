@@ -576,3 +576,12 @@ def test_stage_times_count_a_child_process(tmp_path, monkeypatch):
     lines = (tmp_path / "run_times.txt").read_text().splitlines()
     assert lines[0].split() == ["stage", "wall_s", "cpu_s"]
     assert [line.split()[0] for line in lines[1:]] == ["child", "idle"]
+
+
+def test_spot_reads_the_adjacent_channel_offsets():
+    offsets = np.logspace(3, 7, 161)
+    level = 1e-6 / offsets ** 2
+    readings = [10 * math.log10(noise.spot(offsets, level, offset)) for offset in noise.ADJACENT_OFFSETS]
+    assert readings == pytest.approx([-166.02, -169.54], abs=0.01)
+    with pytest.raises(MeasureError):
+        noise.spot(offsets[100:], level[100:], noise.ADJACENT_OFFSETS[0])
