@@ -930,8 +930,10 @@ def cold_start(params_path, phase_ns, folder, binary=LOOP_BINARY, channel=CHANNE
     """One cold start from enable; its figures and a check that it holds lock."""
     folder = Path(folder)
     trace = folder / f"cold_{phase_ns:g}.txt"
+    states = folder / f"cold_{phase_ns:g}_states.txt"
     text = run_loop_model({"params": Path(params_path).resolve(), "mode": "coldstart", "channel": channel,
-                           "phase_ns": f"{phase_ns:g}", "out": trace.resolve(), "stop_us": 300},
+                           "phase_ns": f"{phase_ns:g}", "out": trace.resolve(), "stop_us": 300,
+                           "states": states.resolve()},
                           folder, f"cold_{phase_ns:g}.log", binary)
     figures = parse_figures(text, ["cold_start_us", "band", "code", "cal_fail", "locked", "vctrl_v"])
     if figures["locked"] != 1 or figures["cal_fail"] != 0:

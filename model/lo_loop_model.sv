@@ -348,9 +348,37 @@ module lo_loop_model;
       finish_run();
   end
 
+  // SEQUENCER STATES
+  // A cold start given +states= logs the sequencer's state, band and code at enable and at every
+  // change. The first row carries the time of enable.
+  int          states_file = 0;
+  string       states_path;
+  logic [13:0] status;
+  logic [13:0] last_status = '1;
+  assign status = {4'(ctrl.sequencer.state), ctrl_band, ctrl_icp, locked};
+  initial begin
+    #0.003;
+    if (!step_mode && $value$plusargs("states=%s", states_path)) begin
+      states_file = $fopen(states_path, "w");
+      if (states_file == 0)
+        $fatal(1, "lo_loop_model: cannot write %s", states_path);
+      $fwrite(states_file, "time state band code locked\n");
+    end
+  end
+
+  always @(posedge ref_clk) begin
+    if (states_file != 0 && running && status != last_status) begin
+      $fwrite(states_file, "%.6e %s %0d %0d %0d\n", (last_status == '1 ? t_enable_ns : now_ns()) * 1.0e-9,
+              ctrl.sequencer.state.name(), ctrl_band, ctrl_icp, locked);
+      last_status = status;
+    end
+  end
+
   // FIGURES
   task automatic finish_run();
     $fclose(trace);
+    if (states_file != 0)
+      $fclose(states_file);
     if (step_mode) begin
       $display("vctrl_v = %.4f", vctrl);
       $display("worst_phase_error_ns = %.4f", worst_phase_ns);
