@@ -85,7 +85,7 @@ def plot(folder, output, label=None):
     axes.legend(fontsize=8, loc="lower left", ncol=2)
     figure.subplots_adjust(bottom=0.3)
     Path(output).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output, dpi=110)
+    figure.savefig(output, dpi=90)
     pyplot.close(figure)
 
 

@@ -1,5 +1,6 @@
 import argparse
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -9,28 +10,50 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import loop, vco_post  # noqa: E402
+from . import loop, model, noise_plot, vco_post  # noqa: E402
 from .waves import MeasureError, read_table  # noqa: E402
 
 SETTLE_NAMES = ["time", "v(ref)", "v(fb)", "v(vctrl)"]
+CHANNELS_MHZ = (402.15, 404.85)
+TUNING_CORNERS = ("tt", "slow", "fast")
+STATES_HEADER = ["time", "state", "band", "code", "locked"]
+DPI = 90
 
 
-def tuning(folder, vdd, out, corner):
-    """Frequency against vctrl for every band, from a vco bench run folder."""
-    figure, axes = plt.subplots(figsize=(5.5, 4), dpi=90)
+def tuning_curves(folder):
+    """Band to (vctrl points, frequencies in Hz) from a vco bench run folder."""
+    curves = {}
     for band in vco_post.BANDS:
         paths = [Path(folder) / f"freq{band}_{point}.txt" for point in vco_post.VCTRL_POINTS]
         volts = [vco_post.run_vctrl(path) for path in paths]
         hertz = [vco_post.band_run(path)[0] for path in paths]
-        axes.plot(volts, np.array(hertz) / 1e6, marker=".", linewidth=1, label=f"{band}" if band % 5 == 0 else None)
-    axes.axhspan(402.15, 404.85, color="0.85", zorder=0)
-    axes.set_xlabel("vctrl (V)")
-    axes.set_ylabel("frequency (MHz)")
-    axes.set_title(f"Tuning curves, 16 bands (vco bench, schematic, {corner})", fontsize=9)
-    axes.legend(title="band", fontsize=7, title_fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
+        curves[band] = (np.array(volts), np.array(hertz))
+    return curves
+
+
+def tuning(folders, out, label=None):
+    """Frequency against vctrl for every band, one panel for each vco run folder (corner to folder)."""
+    curves = {corner: tuning_curves(folder) for corner, folder in folders.items()}
+    figure, panels = plt.subplots(1, len(curves), figsize=(3.2 * len(curves) + 1.2, 4.2), dpi=DPI,
+                                  sharey=True, squeeze=False)
+    colours = plt.cm.viridis(np.linspace(0, 0.95, len(vco_post.BANDS)))
+    for axes, (corner, bands) in zip(panels[0], curves.items()):
+        for band, (volts, hertz) in bands.items():
+            axes.plot(volts, hertz / 1e6, marker=".", linewidth=1, color=colours[band],
+                      label=f"{band}" if band % 5 == 0 else None)
+        axes.axhspan(*CHANNELS_MHZ, color="0.8", zorder=0)
+        axes.set_title(corner, fontsize=9)
+        axes.set_xlabel("vctrl (V)")
+        axes.grid(alpha=0.3)
+    panels[0][0].set_ylabel("frequency (MHz)")
+    figure.legend(*panels[0][0].get_legend_handles_labels(), title="band", fontsize=7, title_fontsize=7,
+                  loc="center right")
+    source = f", {label}" if label else ""
+    figure.suptitle(f"Tuning curves of the 16 bands at the vwin thresholds and vmid (vco bench, schematic{source}). "
+                    "Shaded: channels 0 to 9.", fontsize=8)
+    figure.tight_layout(rect=(0, 0, 0.93, 1))
     figure.savefig(out)
+    plt.close(figure)
 
 
 def settle_label(transistors, corner):
@@ -40,7 +63,7 @@ def settle_label(transistors, corner):
     return f"{corner}\n({front}, Verilog-A oscillator, d_cosim divider)"
 
 
-def lock(folder, vdd, out, corner):
+def lock(folder, vdd, out, corner, label=None):
     """vctrl, the phase-step response and the unstepped phase error of a loop bench's settling run."""
     settle = Path(folder) / "settle"
     try:
@@ -74,26 +97,171 @@ def lock(folder, vdd, out, corner):
     lower.set_ylabel("div - ref (ns)")
     lower.legend(fontsize=7)
     lower.grid(alpha=0.3)
-    upper.set_title(f"Phase-step settling run, {settle_label(run['transistors'], corner)}", fontsize=8)
+    source = f"\n{label}" if label else ""
+    upper.set_title(f"Phase-step settling run, {settle_label(run['transistors'], corner)}{source}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
+    plt.close(figure)
+
+
+# COLD START
+def read_states(path):
+    """The sequencer log of a model cold start, as rows of time (s), state, band, code and locked."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != STATES_HEADER:
+        raise MeasureError(f"{path}: no sequencer state header")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        try:
+            if len(fields) != 5 or not re.fullmatch(r"[A-Z][A-Z0-9_]*", fields[1]):
+                raise ValueError
+            row = {"time": float(fields[0]), "state": fields[1], "band": int(fields[2]), "code": int(fields[3]),
+                   "locked": int(fields[4])}
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unreadable row {line!r}") from None
+        if rows and row["time"] <= rows[-1]["time"]:
+            raise MeasureError(f"{path}:{number}: time does not increase")
+        rows.append(row)
+    if not rows:
+        raise MeasureError(f"{path}: no rows")
+    return rows
+
+
+def cold_starts(folder):
+    """Every cold start of a model bench's run folders (spec/model), each corner in a folder of its own."""
+    runs = []
+    for log in sorted(Path(folder).glob("*/coldstart/cold_*.log")):
+        phase = log.stem.removeprefix("cold_")
+        try:
+            phase_ns = float(phase)
+            figures = model.parse_figures(log.read_text(), ["cold_start_us"])
+        except (ValueError, MeasureError) as error:
+            raise MeasureError(f"{log}: {error}") from None
+        runs.append({"corner": log.parent.parent.name, "phase_ns": phase_ns,
+                     "cold_start_us": figures["cold_start_us"], "trace": log.with_suffix(".txt"),
+                     "states": log.parent / f"cold_{phase}_states.txt",
+                     "params": log.parent.parent / model.PARAMS_NAME})
+    if not runs:
+        raise MeasureError(f"{folder}: no cold start logs under */coldstart")
+    # Phases in numeric order, so a tie goes to the earliest phase as in the model bench's own pick.
+    return sorted(runs, key=lambda run: (run["corner"], run["phase_ns"]))
+
+
+def state_changes(rows, merge_s=2e-6):
+    """(time, label) at each change of the sequencer's state. Changes closer than merge_s to the one
+    before share its label."""
+    marks = []
+    for index, row in enumerate(rows):
+        if index > 0 and row["state"] == rows[index - 1]["state"]:
+            continue
+        if marks and row["time"] - marks[-1][0] < merge_s:
+            marks[-1] = (marks[-1][0], f"{marks[-1][1]}, {row['state']}")
+        else:
+            marks.append((row["time"], row["state"]))
+    return marks
+
+
+def state_at(rows, times):
+    """The sequencer's state at each time, from its log."""
+    starts = np.array([row["time"] for row in rows])
+    index = np.searchsorted(starts, times, side="right") - 1
+    return np.array([rows[max(position, 0)]["state"] for position in index])
+
+
+def coldstart(folder, out, label=None):
+    """Frequency, vctrl and phase error of the longest cold start in a model bench's run folders."""
+    runs = cold_starts(folder)
+    run = model.worst_cold_start(runs)
+    table = model.read_trace(run["trace"])
+    rows = read_states(run["states"])
+    params = model.read_params(run["params"])
+    settled_us = run["cold_start_us"]
+    bound = 1 / model.F_REF / 2
+    model.held_phase_error(table, settled_us * 1e-6, bound)
+    enable = rows[0]["time"]
+    times = (table["time"] - enable) * 1e6
+    closed = np.isin(state_at(rows, table["time"]), ("CLOSE", "ACQUIRE", "LOCKED"))
+    target = model.channel_hz(model.CHANNEL)
+
+    figure, (upper, middle, lower) = plt.subplots(3, 1, figsize=(6.5, 7), dpi=DPI, sharex=True)
+    upper.plot(times, table["freq"] / 1e6, linewidth=0.6)
+    upper.axhline(target / 1e6, color="0.5", linewidth=0.6, linestyle="--")
+    upper.text(times[-1], target / 1e6, f"channel {model.CHANNEL}, {target / 1e6:.2f} MHz ", fontsize=6,
+               ha="right", va="bottom", color="0.3")
+    upper.set_ylabel("oscillator (MHz)")
+    middle.plot(times, table["vctrl"], linewidth=0.6)
+    for level in ("vwin_low", "vwin_high"):
+        middle.axhline(params[level], color="0.5", linewidth=0.6, linestyle="--")
+        middle.text(times[-1], params[level], f"{level} ", fontsize=6, ha="right", va="bottom", color="0.3")
+    middle.set_ylabel("vctrl (V)")
+    error = (table["div_edge"] - table["ref_edge"]) * 1e9
+    lower.plot(times[~closed], error[~closed], ".", markersize=1, color="0.7", label="loop open")
+    lower.plot(times[closed], error[closed], ".", markersize=1, label="loop closed")
+    for sign in (-1, 1):
+        lower.axhline(sign * bound * 1e9, color="0.5", linewidth=0.6)
+    lower.set_ylim(-1.2 * bound * 1e9, 1.2 * bound * 1e9)
+    lower.set_ylabel("div - ref (ns)")
+    lower.set_xlabel("time from enable (us)")
+    lower.legend(fontsize=7, loc="lower right", markerscale=5)
+
+    for at, name in state_changes(rows):
+        at = (at - enable) * 1e6
+        for axes in (upper, middle, lower):
+            axes.axvline(at, color="0.6", linewidth=0.5, linestyle=":")
+        upper.text(at, 1.02, name, rotation=90, fontsize=6, va="bottom", ha="center",
+                   transform=upper.get_xaxis_transform())
+    for axes in (upper, middle, lower):
+        axes.axvline(settled_us, color="tab:red", linewidth=0.8, linestyle="--")
+        axes.grid(alpha=0.3)
+    lower.text(settled_us, 0.04, f" within 10 kHz at {settled_us:.1f} us", fontsize=7, color="tab:red",
+               transform=lower.get_xaxis_transform())
+    last = rows[-1]
+    source = f", {label}" if label else ""
+    figure.suptitle(f"Cold start of the real-number model at {run['corner']}, reference phase {run['phase_ns']:g} ns, "
+                    f"the longest of {len(runs)} runs\nends {last['state']} on band {last['band']}, code "
+                    f"{last['code']}{source}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+# DATASHEET
+def datasheet(run, out, label, vdd=1.8):
+    """Every datasheet plot from the run folders of one signoff run of dacite_lo."""
+    spec = Path(run) / "spec"
+    if not spec.is_dir():
+        raise MeasureError(f"{spec}: no such folder")
+    tuning({corner: spec / "vco" / corner for corner in TUNING_CORNERS}, out / "tuning.png", f"{label}")
+    coldstart(spec / "model", out / "coldstart.png", f"{label}, model")
+    lock(spec / "loop" / "tt", vdd, out / "lock.png", "tt", f"{label}, schematic")
+    noise_plot.plot(spec / "model" / "slow" / "noise", out / "phase_noise.png", f"{label}, model bench at slow")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet plots from bench run folders")
+    parser.add_argument("--run", help="folder of a whole signoff run of dacite_lo, for every datasheet plot")
+    parser.add_argument("--label", help="the run's name, printed on every plot")
     parser.add_argument("--vco", help="vco bench run folder")
     parser.add_argument("--loop", help="loop bench run folder")
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--out", default="doc/img")
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args(argv)
+    if args.run and not args.label:
+        parser.error("--run needs --label")
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
+        if args.run:
+            datasheet(args.run, out, args.label, args.vdd)
         if args.vco:
-            tuning(args.vco, args.vdd, out / "tuning.png", args.corner)
+            tuning({args.corner: args.vco}, out / "tuning.png", args.label)
         if args.loop:
-            lock(args.loop, args.vdd, out / "lock.png", args.corner)
+            lock(args.loop, args.vdd, out / "lock.png", args.corner, args.label)
     except MeasureError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,5 @@
 # Generates doc/img/prescaler_layout.png from build/layout/prescaler.gds (run with $PYTHON_EXE).
+import argparse
 import sys
 from pathlib import Path
 
@@ -26,11 +27,16 @@ LABELS = [(68, 5), (69, 5)]
 
 
 def main():
-    if not GDS.is_file():
-        sys.exit(f"{GDS} is missing, run make layout first")
+    parser = argparse.ArgumentParser(description="plot of the prescaler's drawn layout")
+    parser.add_argument("--gds", type=Path, default=GDS)
+    parser.add_argument("--out", type=Path, default=PNG)
+    parser.add_argument("--label", help="the run's name for the caption, in place of the GDS path")
+    args = parser.parse_args()
+    if not args.gds.is_file():
+        sys.exit(f"{args.gds} is missing, run make layout first")
 
     view = lay.LayoutView()
-    view.load_layout(str(GDS), True)
+    view.load_layout(str(args.gds), True)
     view.max_hier()
     view.clear_layers()
     view.set_config("background-color", "#ffffff")
@@ -58,7 +64,8 @@ def main():
     cellview = view.active_cellview()
     box = cellview.cell.dbbox()
     title = cellview.layout().layer(1000, 0)
-    caption = f"prescaler, drawn layout from {GDS}, {box.width():.2f} x {box.height():.2f} um"
+    source = args.label or f"from {args.gds}"
+    caption = f"prescaler, drawn layout, {source}, {box.width():.2f} x {box.height():.2f} um"
     text = db.DText(caption, db.DTrans(box.right, box.bottom - 0.8))
     text.halign = db.HAlign.HAlignRight
     cellview.cell.shapes(title).insert(text)
@@ -76,9 +83,9 @@ def main():
     frame = box.enlarged(0.6, 0.6)
     frame.bottom -= 1.1
     height = int(WIDTH * frame.height() / frame.width())
-    PNG.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image_with_options(str(PNG), WIDTH, height, 0, 0, 0, frame, False)
-    print(f"wrote {PNG} ({PNG.stat().st_size} bytes)")
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image_with_options(str(args.out), WIDTH, height, 0, 0, 0, frame, False)
+    print(f"wrote {args.out} ({args.out.stat().st_size} bytes)")
 
 
 if __name__ == "__main__":
