@@ -5,6 +5,7 @@
 RUN ?= $(BUILD)/signoff/dacite_lo
 RUN_GDS ?= $(RUN)/../../layout/prescaler.gds
 DATASHEET_IMG ?= doc/img
+AREA_GDS ?= $(BUILD)/layout/prescaler.gds
 FLOW_REPORT ?= $(BUILD)/flow/logs/sky130hd/lo_ctrl/base/6_report.json
 AREA_FLAGS ?=
 
@@ -15,5 +16,5 @@ datasheet-plots:
 	$(PYTHON_EXE) layout/plot.py --gds $(RUN_GDS) --label "$(LABEL)" --out $(DATASHEET_IMG)/prescaler_layout.png
 
 # AREA_FLAGS=--no-flow prints the table before the flow has run, with lo_ctrl left empty.
-area: $(LAYOUT_GDS)
-	$(PYTHON) -m dacite_lo.area --gds $(LAYOUT_GDS) --flow-report $(FLOW_REPORT) $(AREA_FLAGS)
+area: $(AREA_GDS)
+	$(PYTHON) -m dacite_lo.area --gds $(AREA_GDS) --flow-report $(FLOW_REPORT) $(AREA_FLAGS)
