@@ -194,9 +194,9 @@ def coldstart(folder, out, label=None):
                ha="right", va="bottom", color="0.3")
     upper.set_ylabel("oscillator (MHz)")
     middle.plot(times, table["vctrl"], linewidth=0.6)
-    for level in ("vwin_low", "vwin_high"):
+    for level, side in (("vwin_low", "bottom"), ("vwin_high", "top")):
         middle.axhline(params[level], color="0.5", linewidth=0.6, linestyle="--")
-        middle.text(times[-1], params[level], f"{level} ", fontsize=6, ha="right", va="bottom", color="0.3")
+        middle.text(times[-1], params[level], f"{level} ", fontsize=6, ha="right", va=side, color="0.3")
     middle.set_ylabel("vctrl (V)")
     error = (table["div_edge"] - table["ref_edge"]) * 1e9
     lower.plot(times[~closed], error[~closed], ".", markersize=1, color="0.7", label="loop open")
