@@ -239,8 +239,8 @@ def rst_table(rows, notes):
         lines += [f"   * - {block}", f"     - {area:.0f}" if area is not None else "     - ", f"     - {source}"]
     measured = [area for _, area, _ in rows if area is not None]
     left_out = [block for block, area, _ in rows if area is None]
-    lines += ["   * - total" + (f" without {', '.join(left_out)}" if left_out else ""), f"     - {sum(measured):.0f}",
-              "     - "]
+    total = "total" + (f" without {', '.join(left_out)}" if left_out else "")
+    lines += [f"   * - {total}", f"     - {sum(measured):.0f}", "     - "]
     factors = ", ".join(f"{factor:g} for a {KINDS[kind]}" for kind, factor in FACTORS.items())
     lines += ["", f"An estimate is the devices' W x L x m times a layout factor ({factors}). "
               "Kit transistors, poly resistors and MIM capacitors are counted. Wire-load estimates and "

@@ -34,8 +34,8 @@ def tuning_curves(folder):
 def tuning(folders, out, label=None):
     """Frequency against vctrl for every band, one panel for each vco run folder (corner to folder)."""
     curves = {corner: tuning_curves(folder) for corner, folder in folders.items()}
-    figure, panels = plt.subplots(1, len(curves), figsize=(3.2 * len(curves) + 1.2, 4.2), dpi=DPI,
-                                  sharey=True, squeeze=False)
+    width = 3.2 * len(curves) + 1.2
+    figure, panels = plt.subplots(1, len(curves), figsize=(width, 4.4), dpi=DPI, sharey=True, squeeze=False)
     colours = plt.cm.viridis(np.linspace(0, 0.95, len(vco_post.BANDS)))
     for axes, (corner, bands) in zip(panels[0], curves.items()):
         for band, (volts, hertz) in bands.items():
@@ -49,9 +49,9 @@ def tuning(folders, out, label=None):
     figure.legend(*panels[0][0].get_legend_handles_labels(), title="band", fontsize=7, title_fontsize=7,
                   loc="center right")
     source = f", {label}" if label else ""
-    figure.suptitle(f"Tuning curves of the 16 bands at the vwin thresholds and vmid (vco bench, schematic{source}). "
-                    "Shaded: channels 0 to 9.", fontsize=8)
-    figure.tight_layout(rect=(0, 0, 0.93, 1))
+    figure.suptitle("Tuning curves of the 16 bands at the vwin thresholds and vmid\n"
+                    f"(vco bench, schematic{source}), shaded: channels 0 to 9", fontsize=8)
+    figure.tight_layout(rect=(0, 0, 1 - 0.8 / width, 1))
     figure.savefig(out)
     plt.close(figure)
 
@@ -221,8 +221,8 @@ def coldstart(folder, out, label=None):
                transform=lower.get_xaxis_transform())
     last = rows[-1]
     source = f", {label}" if label else ""
-    figure.suptitle(f"Cold start of the real-number model at {run['corner']}, reference phase {run['phase_ns']:g} ns, "
-                    f"the longest of {len(runs)} runs\nends {last['state']} on band {last['band']}, code "
+    figure.suptitle(f"Cold start of the real-number model at {run['corner']}, reference phase "
+                    f"{run['phase_ns']:g} ns, the longest of {len(runs)} runs\nends {last['state']} on band {last['band']}, code "
                     f"{last['code']}{source}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
