@@ -222,8 +222,8 @@ def coldstart(folder, out, label=None):
     last = rows[-1]
     source = f", {label}" if label else ""
     figure.suptitle(f"Cold start of the real-number model at {run['corner']}, reference phase "
-                    f"{run['phase_ns']:g} ns, the longest of {len(runs)} runs\nends {last['state']} on band {last['band']}, code "
-                    f"{last['code']}{source}", fontsize=8)
+                    f"{run['phase_ns']:g} ns, the longest of {len(runs)} runs\n"
+                    f"ends {last['state']} on band {last['band']}, code {last['code']}{source}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)
