@@ -18,6 +18,9 @@ NEAR_BAND_HZ = 3.0e6           # target this far from the vmid frequency of one 
 CLIP_BELOW_HZ = 150e3          # top of the cut band below channel 9
 NO_FIT_HZ = -60e6              # every band this far off, so none reaches the channels
 NO_FIT_STOP_US = 700.0         # room for five searches 137.6 us apart, so a repeating search shows
+DRIFT_HZ = -4.8e6              # every band after lock, enough to take vctrl past vwin_high on channel 4
+DRIFT_US = 40.0
+DRIFT_STOP_US = 450.0
 
 # The loop is designed for code 16 (20 uA) at 12 MHz/V. The curved oscillator has the vco
 # bench's gain at vmid and chord-to-vmid ratio at tt.
@@ -175,9 +178,11 @@ def cases(plan):
     above = shifted(plan, target4 + NEAR_BAND_HZ - vmid4)
     below = shifted(plan, target4 - NEAR_BAND_HZ - vmid4)
     band9 = nearest_band(plan, channel_hz(9))
-    cut = clipped(plan, band9, channel_hz(9) - CLIP_BELOW_HZ)
-    # channel 4 exactly at the vmid frequency of its band, so the loop locks at vmid
+    # The cut band is the curved oscillator's, so the code after the step can be checked against
+    # the curve's gain on the band below it.
     curve = curved(plan, CURVE_GAIN_HZ_PER_V, CURVE_CHORD_RATIO)
+    cut = clipped(curve, band9, channel_hz(9) - CLIP_BELOW_HZ)
+    # channel 4 exactly at the vmid frequency of its band, so the loop locks at vmid
     curve = shifted(curve, target4 - vco_frequency(curve, band4, vmid))
     low = shifted(plan, NO_FIT_HZ)
 
@@ -193,12 +198,15 @@ def cases(plan):
         ("dither_search", above,
          {"case": "coldstart", "channel": 4, "dither": 1, "expect_band": nearest_band(above, target4)}),
         ("clipped_ch9", cut,
-         {"case": "coldstart", "channel": 9, "expect_band": band9 - 1, "expect_band_steps": 1}),
+         {"case": "coldstart", "channel": 9, "expect_band": band9 - 1, "expect_band_steps": 1,
+          "expect_code": loop_code(cut, band9 - 1)}),
         ("curved_trim", curve,
          {"case": "coldstart", "channel": 4, "expect_band": band4, "expect_code": loop_code(curve, band4)}),
         ("override", plan, {"case": "override", "channel": 4, "expect_band": band4}),
         ("no_fit", low, {"case": "nofit", "channel": 4, "expect_band": nearest_band(low, target4),
                          "stop_us": NO_FIT_STOP_US}),
+        ("drift", plan, {"case": "drift", "channel": 4, "expect_band": band4, "drift_hz": DRIFT_HZ,
+                         "drift_us": DRIFT_US, "stop_us": DRIFT_STOP_US}),
         ("hop_0_9", plan, {"case": "hop"}),
         ("bad_writes", plan, {"case": "badwrites"}),
     ]

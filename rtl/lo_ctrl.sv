@@ -64,6 +64,7 @@ module lo_ctrl #(
   logic        search_count_start;
   logic        trim_start;
   logic        trimming;
+  logic        retrimming;
   logic        trim_done;
   logic        trim_fail;
   logic [4:0]  trim_code;
@@ -169,6 +170,7 @@ module lo_ctrl #(
     .search_band   (search_band),
     .trim_start    (trim_start),
     .trimming      (trimming),
+    .retrimming    (retrimming),
     .trim_done     (trim_done),
     .trim_fail     (trim_fail),
     .lock_enable   (lock_enable),
@@ -209,6 +211,7 @@ module lo_ctrl #(
     .rst_n       (ref_rst_n),
     .start       (trim_start),
     .cancel      (!trimming),
+    .short_count (retrimming),
     .force_lo    (force_lo),
     .force_hi    (force_hi),
     .count_start (trim_count_start),
@@ -228,7 +231,7 @@ module lo_ctrl #(
     .pre_rst_n (pre_rst_n),
     .start     (search_count_start | trim_count_start),
     .cancel    (trim_start || !(searching || trimming)),
-    .long_gate (trimming),
+    .long_gate (trimming && !retrimming),
     .valid     (count_valid),
     .count     (count)
   );

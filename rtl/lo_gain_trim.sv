@@ -6,6 +6,7 @@ module lo_gain_trim #(
   input  logic        rst_n,
   input  logic        start,
   input  logic        cancel,       // back to idle, forces off, unless start
+  input  logic        short_count,  // held through the trim: counts of 256 cycles, not 1024
   output logic        force_lo,
   output logic        force_hi,
   output logic        count_start,
@@ -21,6 +22,7 @@ module lo_gain_trim #(
   localparam logic [4:0]  SETTLE_CYCLES = 5'd31;
   localparam logic [4:0]  CODE_DEFAULT  = 5'd16;
   localparam logic [19:0] TWICE_K       = 20'(2 * TRIM_K);
+  localparam logic [19:0] TWICE_K_SHORT = 20'(TRIM_K / 2);    // a quarter of the difference
 
   phase_t      phase;
   logic [4:0]  settle_timer;
@@ -98,7 +100,7 @@ module lo_gain_trim #(
                 done  <= 1'b1;
                 phase <= IDLE;
               end else begin
-                remainder <= TWICE_K + 20'(difference);
+                remainder <= (short_count ? TWICE_K_SHORT : TWICE_K) + 20'(difference);
                 divisor   <= {4'd0, difference, 1'b0};
                 quotient  <= '0;
                 phase     <= DIVIDE;

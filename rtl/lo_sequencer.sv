@@ -13,6 +13,7 @@ module lo_sequencer (
   input  logic [3:0] search_band,
   output logic       trim_start,
   output logic       trimming,
+  output logic       retrimming,    // the trim after a band step, on short counts
   input  logic       trim_done,
   input  logic       trim_fail,
   output logic       lock_enable,
@@ -56,6 +57,7 @@ module lo_sequencer (
   logic       may_search;
   logic       retry;         // the search follows a step
   logic       holding;       // a search after a step failed
+  logic       retrim_next;
   logic [3:0] loop_band;
   logic       pump_next;
 
@@ -81,7 +83,8 @@ module lo_sequencer (
 
   // BAND MOVES
   // A step that cannot move the band is never taken, so a band at either end of the range, a
-  // band override or a hold after a failed search leaves the loop where it is.
+  // band override or a hold after a failed search leaves the loop where it is. A step trims the
+  // new band again on 256-cycle counts, which keeps the relock within the cold-start time.
   assign step_blocked = band_override || holding || (vhigh && loop_band == 4'd0)
                         || (vlow && loop_band == 4'd15);
   assign may_search   = !band_override && !holding;
@@ -104,8 +107,10 @@ module lo_sequencer (
       ACQUIRE: begin
         if (vwin_persists && step_spent && may_search)
           state_next = SEARCH;
-        else if (vwin_persists && !step_spent && !step_blocked)
-          step = 1'b1;
+        else if (vwin_persists && !step_spent && !step_blocked) begin
+          step       = 1'b1;
+          state_next = TRIM;
+        end
         else if (lock_seen)
           state_next = LOCKED;
       end
@@ -123,6 +128,8 @@ module lo_sequencer (
     end
   end
 
+  assign retrim_next = state_next == TRIM && (step || retrimming);
+
   // STATE AND TIMERS
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -132,6 +139,7 @@ module lo_sequencer (
       step_spent   <= 1'b0;
       retry        <= 1'b0;
       holding      <= 1'b0;
+      retrimming   <= 1'b0;
       loop_band    <= 4'd8;
       lost         <= 1'b0;
       cal_fail     <= 1'b0;
@@ -146,7 +154,7 @@ module lo_sequencer (
       else if (timer != '0)
         timer <= timer - 8'd1;
 
-      if ((state_next == ACQUIRE && state == CLOSE) || step)
+      if (state_next == ACQUIRE && state == CLOSE)
         holdoff <= HOLDOFF_CYCLES;
       else if (holdoff != '0)
         holdoff <= holdoff - 9'd1;
@@ -160,6 +168,8 @@ module lo_sequencer (
         retry <= 1'b0;
       else if (state_next == SEARCH && state != SEARCH)
         retry <= step_spent;
+
+      retrimming <= retrim_next;
 
       if (state_next == RESET)
         holding <= 1'b0;
@@ -188,7 +198,8 @@ module lo_sequencer (
 
   // CONTROL OUTPUTS
   // The pump is off while vctrl is forced, and comes on at the same edge as the forces are
-  // released.
+  // released. C1 is precharged to vmid during the trim after a step, because it still holds the
+  // railed voltage that caused the step.
   assign pump_next = state_next == CLOSE || state_next == ACQUIRE || state_next == LOCKED;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -209,13 +220,13 @@ module lo_sequencer (
       cal         <= state_next == BIAS || state_next == SEARCH || state_next == TRIM;
       force_mid   <= state_next == BIAS || state_next == SEARCH;
       c1_hold     <= state_next == TRIM;
-      c1_pre      <= state_next == BIAS || state_next == SEARCH;
+      c1_pre      <= state_next == BIAS || state_next == SEARCH || retrim_next;
       vwin_en     <= state_next != RESET;
       band        <= band_override ? band_value : (state == SEARCH ? search_band : loop_band);
       icp         <= pump_next ? code : 5'd0;
       dsm_hold    <= !pump_next;
       locked      <= state_next == LOCKED;
-      lock_enable <= (state_next == ACQUIRE || state_next == LOCKED) && !step;
+      lock_enable <= state_next == ACQUIRE || state_next == LOCKED;
     end
   end
 

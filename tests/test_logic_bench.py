@@ -125,6 +125,39 @@ def test_loop_code_known_answers():
     assert logic_bench.loop_code(logic_bench.curved(plan, 12.82e6, 0.88), 7) == 15
 
 
+def case(name):
+    plan = logic_bench.read_params(PLAN)
+    return next((entries, arguments) for label, entries, arguments in logic_bench.cases(plan) if label == name)
+
+
+def test_clipped_case_expects_the_lower_band_code():
+    entries, arguments = case("clipped_ch9")
+    vlo, vhi, top = (logic_bench.single(entries, key) for key in ("vlo", "vhi", "vwin_high"))
+    target = logic_bench.channel_hz(9)
+    assert arguments["expect_band"] == 6 and arguments["expect_band_steps"] == 1
+    assert arguments["expect_code"] == 15
+    assert max(logic_bench.bands(entries)[7]) == pytest.approx(target - 150e3)
+    assert logic_bench.vco_frequency(entries, 6, vlo) < target < logic_bench.vco_frequency(entries, 6, top)
+    # the cut band's chord is 0.71 of the band below it, so a code kept from band 7 runs 1.4 times hot
+    chord = [logic_bench.vco_frequency(entries, band, vhi) - logic_bench.vco_frequency(entries, band, vlo)
+             for band in (7, 6)]
+    assert chord[0] / chord[1] == pytest.approx(0.708, abs=0.01)
+
+
+def test_drift_case_leaves_the_window_one_way():
+    entries, arguments = case("drift")
+    low, high = (logic_bench.single(entries, key) for key in ("vwin_low", "vwin_high"))
+    target = logic_bench.channel_hz(arguments["channel"])
+    band = arguments["expect_band"]
+    assert arguments["drift_hz"] < 0
+    for name, drift, inside in (("before", 0.0, band), ("after", arguments["drift_hz"], band - 1)):
+        moved = logic_bench.shifted(entries, drift)
+        assert logic_bench.vco_frequency(moved, inside, low) < target < logic_bench.vco_frequency(moved, inside, high), name
+    moved = logic_bench.shifted(entries, arguments["drift_hz"])
+    assert logic_bench.vco_frequency(moved, band, high) < target
+    assert logic_bench.vco_frequency(logic_bench.shifted(entries, -arguments["drift_hz"]), band, low) > target
+
+
 def test_loop_code_refuses_reversed_gain():
     plan = logic_bench.read_params(PLAN)
     with pytest.raises(MeasureError):

@@ -6,6 +6,8 @@ module lo_logic_bench;
   localparam real SETTLED_HZ     = 10.0e3;
   localparam real COLD_START_US  = 200.0;
   localparam real HOP_SETTLE_US  = 60.0;
+  localparam real STEP_RELOCK_US = 60.0;  // band step to lock: trim, close, hold-off and lock count
+  localparam real SHORT_FORCE_US = 16.0;  // a vlo force shorter than this belongs to a short trim
   localparam int  WINDOW_EDGES   = 64;    // 2 us of reference edges
 
   localparam logic [2:0] CTRL = 3'd0, CHANNEL = 3'd1, BAND = 3'd2, ICP = 3'd3, STATUS = 3'd4;
@@ -14,6 +16,7 @@ module lo_logic_bench;
   string params_path, case_name;
   int    channel, expect_band, expect_steps, expect_cal_fail, expect_code, dither;
   real   phase_ns, stop_us;
+  real   drift_hz, drift_us;      // every band moves by drift_hz over drift_us, once locked
   real   close_shift_ns;          // reference phase step when the loop closes
   real   shift_ns = 0.0;
 
@@ -154,6 +157,8 @@ module lo_logic_bench;
     phase_ns        = real_arg("phase_ns", 7.8);
     stop_us         = real_arg("stop_us", 300.0);
     close_shift_ns  = real_arg("close_shift_ns", 0.0);
+    drift_hz        = real_arg("drift_hz", 0.0);
+    drift_us        = real_arg("drift_us", 40.0);
     expect_band     = int_arg("expect_band", lo_params::nearest_band(channel_hz(4'(channel))));
   end
 
@@ -191,12 +196,13 @@ module lo_logic_bench;
   endtask
 
   // MONITORS
-  // Closing time and band, band steps after closing, searches started again, lock and settling.
+  // First closing time and band, band steps after it, calibrations, trims, lock and settling.
   real    t_enable_us = -1.0;
   real    t_close_us = -1.0;
   int     band_at_close = -1;
   int     band_steps = 0;
-  int     searches = 0;
+  real    t_step_us = -1.0;
+  int     calibrations = 0;
   logic [3:0] target_channel;
   real    t_lock_us = -1.0;
   real    t_settled_us = -1.0;
@@ -206,7 +212,7 @@ module lo_logic_bench;
   real    worst_window_us = 0.0;    // vctrl outside the window while locked
 
   always @(negedge cal)
-    if (t_enable_us >= 0.0) begin
+    if (t_enable_us >= 0.0 && t_close_us < 0.0) begin
       t_close_us    = now_us();
       band_at_close = int'(band);
       close_pending = 2;
@@ -262,7 +268,24 @@ module lo_logic_bench;
 
   always @(posedge cal)
     if (t_enable_us >= 0.0)
-      searches++;
+      calibrations++;
+
+  // Trims told apart by the length of their vlo force: about 9 us on 256-cycle counts, 33 us on
+  // 1024-cycle counts
+  real t_force_lo_us = -1.0;
+  int  short_trims = 0;
+  int  long_trims = 0;
+
+  always @(posedge force_lo)
+    t_force_lo_us = now_us();
+
+  always @(negedge force_lo)
+    if (t_enable_us >= 0.0 && t_force_lo_us >= 0.0) begin
+      if (now_us() - t_force_lo_us < SHORT_FORCE_US)
+        short_trims++;
+      else
+        long_trims++;
+    end
 
   // Band searches proper, lock drops and falls of cal_fail since enable
   int search_states = 0;
@@ -281,9 +304,19 @@ module lo_logic_bench;
     if (t_enable_us >= 0.0)
       cal_fail_drops++;
 
-  always @(band)
-    if (t_close_us >= 0.0 && !cal)
+  // A band change after the first closing that no search made. Sampled on the falling edge, where
+  // the band and the state it came from have both settled.
+  logic [3:0] band_last = '0;
+  logic       searching_last = 1'b0;
+
+  always @(negedge ref_clk) begin
+    if (t_close_us >= 0.0 && band != band_last && !searching_last && !ctrl.searching) begin
       band_steps++;
+      t_step_us = now_us();
+    end
+    band_last      = band;
+    searching_last = ctrl.searching;
+  end
 
   always @(locked)
     t_lock_us = locked ? now_us() : -1.0;
@@ -341,6 +374,17 @@ module lo_logic_bench;
       @(posedge ref_clk);
   endtask
 
+  // Every band of the oscillator table moves by the same amount at each reference edge.
+  task automatic drift_bands(real total_hz, real span_us);
+    int edges_in_span = int'(span_us * 1.0e3 / T_REF_NS);
+    for (int k = 0; k < edges_in_span; k++) begin
+      @(posedge ref_clk);
+      for (int b = 0; b < lo_params::BANDS; b++)
+        for (int i = 0; i < lo_params::vco_points; i++)
+          lo_params::vco_f[b][i] += total_hz / real'(edges_in_span);
+    end
+  endtask
+
   task automatic check_cold_start(string prefix);
     int code_want;
     check({prefix, "_locked"}, locked && t_lock_us >= 0.0,
@@ -354,10 +398,14 @@ module lo_logic_bench;
     check({prefix, "_band_steps"}, band_steps == expect_steps,
           $sformatf("%0d band steps after closing, expected %0d (band %0d and divider %0.1f ns from the reference at closing)",
                     band_steps, expect_steps, band_at_close, close_phase_ns));
-    check({prefix, "_one_search"}, searches == 1, $sformatf("%0d searches", searches));
+    check({prefix, "_one_search"}, calibrations - short_trims == 1,
+          $sformatf("%0d calibrations, %0d of them trims after a band step", calibrations, short_trims));
+    check({prefix, "_trims"}, long_trims == 1 && short_trims == expect_steps,
+          $sformatf("%0d trims on 1024-cycle counts and %0d on 256-cycle counts, expected 1 and %0d",
+                    long_trims, short_trims, expect_steps));
     check({prefix, "_cal_fail"}, int'(cal_fail) == expect_cal_fail,
           $sformatf("cal_fail %0d, expected %0d", cal_fail, expect_cal_fail));
-    code_want = expect_cal_fail != 0 ? 16 : expected_code(4'(band_at_close));
+    code_want = expect_cal_fail != 0 ? 16 : expected_code(band);
     check({prefix, "_code"}, expect_cal_fail != 0 ? icp == 5'd16 : (int'(icp) - code_want) ** 2 <= 1,
           $sformatf("code %0d, expected %0d", icp, code_want));
     check({prefix, "_closed"}, en && !force_lo && !force_mid && !force_hi && !c1_hold && !c1_pre && !cal && icp != 0,
@@ -401,9 +449,9 @@ module lo_logic_bench;
         check("hop_phase_bounded", worst_count_gap <= 1 && worst_phase_ns ** 2 < (T_REF_NS / 2.0) ** 2,
               $sformatf("while locked, edge counts apart by at most %0d and divider %0.2f ns from the reference at worst",
                         worst_count_gap, worst_phase_ns));
-        check("hop_band", band_steps == steps_before && searches == 1,
-              $sformatf("%0d band steps and %0d searches after the hop", band_steps - steps_before,
-                        searches - 1));
+        check("hop_band", band_steps == steps_before && calibrations == 1,
+              $sformatf("%0d band steps and %0d calibrations after the hop", band_steps - steps_before,
+                        calibrations - 1));
       end
 
       // band override from enable, so no search, then cleared in lock with a band value of 0
@@ -438,8 +486,8 @@ module lo_logic_bench;
         read_register(STATUS, value);
         check("nofit_cal_fail", cal_fail && value[2] && cal_fail_drops == 0,
               $sformatf("cal_fail %0d, STATUS 0x%04h, %0d falls of cal_fail", cal_fail, value, cal_fail_drops));
-        check("nofit_one_search", searches == 1 && search_states == 1,
-              $sformatf("%0d calibrations and %0d band searches in %0.0f us", searches, search_states,
+        check("nofit_one_search", calibrations == 1 && search_states == 1,
+              $sformatf("%0d calibrations and %0d band searches in %0.0f us", calibrations, search_states,
                         now_us() - t_enable_us));
         check("nofit_band_held", int'(band) == expect_band && band_steps == 0,
               $sformatf("band %0d, expected %0d, %0d band steps after closing", band, expect_band, band_steps));
@@ -451,6 +499,46 @@ module lo_logic_bench;
         wait_until_us(now_us() + 20.0);
         check("nofit_restart", !cal_fail && cal && search_states == 2,
               $sformatf("20 us after a restart, cal_fail %0d, cal %0d, %0d band searches", cal_fail, cal, search_states));
+      end
+
+      // locked, then every band drifts until vctrl leaves the window, so the band steps from
+      // LOCKED and is trimmed again
+      "drift": begin
+        real t_drift_us;
+        int  drops_before;
+        int  band_want;
+        int  code_want;
+        start(4'(channel));
+        wait_until_us(200.0);
+        check_cold_start("drift_before");
+        drops_before = lock_drops;
+        t_drift_us   = now_us();
+        band_want    = drift_hz < 0.0 ? expect_band - 1 : expect_band + 1;
+        drift_bands(drift_hz, drift_us);
+        wait_until_us(stop_us);
+        read_register(STATUS, value);
+        check("drift_lost", lock_drops - drops_before == 1 && value[1],
+              $sformatf("%0d lock drops after the drift began, STATUS 0x%04h", lock_drops - drops_before, value));
+        check("drift_band", int'(band) == band_want && band_steps == 1 && search_states == 1,
+              $sformatf("band %0d, expected %0d, %0d band steps, %0d band searches", band, band_want,
+                        band_steps, search_states));
+        check("drift_trims", long_trims == 1 && short_trims == 1 && calibrations == 2,
+              $sformatf("%0d trims on 1024-cycle counts, %0d on 256-cycle counts, %0d calibrations",
+                        long_trims, short_trims, calibrations));
+        code_want = expected_code(band);
+        check("drift_code", (int'(icp) - code_want) ** 2 <= 1 && !cal_fail,
+              $sformatf("code %0d, expected %0d, cal_fail %0d", icp, code_want, cal_fail));
+        check("drift_relocked", locked && t_step_us > t_drift_us && t_lock_us >= t_step_us
+              && t_lock_us - t_step_us <= STEP_RELOCK_US,
+              $sformatf("locked %0d, %0.1f us after the drift began, relocked %0.1f us after the step, limit %0.0f",
+                        locked, t_step_us - t_drift_us, t_lock_us - t_step_us, STEP_RELOCK_US));
+        check("drift_settled", t_settled_us >= t_step_us && t_settled_us - t_step_us <= STEP_RELOCK_US,
+              $sformatf("within 10 kHz %0.1f us after the step", t_settled_us - t_step_us));
+        check("drift_phase_bounded", worst_count_gap <= 1 && worst_phase_ns ** 2 < (T_REF_NS / 2.0) ** 2,
+              $sformatf("while locked, edge counts apart by at most %0d and divider %0.2f ns from the reference at worst",
+                        worst_count_gap, worst_phase_ns));
+        check("drift_window", worst_window_us < 5.0,
+              $sformatf("vctrl %0.3f V, longest time locked outside the window %0.2f us", vctrl, worst_window_us));
       end
 
       // refused writes while locked at channel 3

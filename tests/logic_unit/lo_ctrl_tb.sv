@@ -312,20 +312,25 @@ module lo_ctrl_tb;
     check("relock after divider restarts", taken_us > 0.0 && band == band_locked,
           $sformatf("%.1f us", taken_us));
 
-    // A PERSISTING FLAG STEPS THE BAND ONCE
+    // A PERSISTING FLAG STEPS THE BAND ONCE AND TRIMS IT AGAIN
+    // The trim after a step counts 256 cycles at vlo and at vhi, 29.4 counts apart here, and
+    // divides a quarter of K, so 14.26 as before. One count less in the difference reads 15.
     inject_high = 1'b1;
     wait_us(3.0);
     inject_high = 1'b0;
     wait_lock(80.0, taken_us);
     check("vhigh steps down", band == band_locked - 4'd1 && taken_us > 0.0,
           $sformatf("band %0d, relocked after %.1f us", band, taken_us));
+    check("step trims again", (icp == 5'd14 || icp == 5'd15) && !cal_fail && close_start - trim_start > 18000.0
+          && close_start - trim_start < 21000.0 && close_start > bias_start,
+          $sformatf("icp %0d, cal_fail %0b, trim %.2f us", icp, cal_fail, (close_start - trim_start) / 1000.0));
 
     // THEN A LOSS RESTARTS THE SEARCH
     inject_low = 1'b1;
     wait_us(3.0);
     inject_low = 1'b0;
     wait_us(2.0);
-    check("second flag searches", cal && c1_pre && !locked, "");
+    check("second flag searches", dut.searching && cal && c1_pre && !locked, "");
     wait_lock(200.0, taken_us);
     check("search again", band == 4'd7 && taken_us > 0.0, $sformatf("band %0d relocked after %.1f us", band, taken_us));
 

@@ -6,6 +6,7 @@ module lo_gain_trim_tb;
   logic        rst_n;
   logic        start;
   logic        cancel;
+  logic        short_count;
   logic        force_lo;
   logic        force_hi;
   logic        count_start;
@@ -106,6 +107,7 @@ module lo_gain_trim_tb;
     rst_n    = 1'b0;
     start    = 1'b0;
     cancel   = 1'b0;
+    short_count = 1'b0;
     #100;
     rst_n = 1'b1;
     repeat (4) @(negedge clk);
@@ -130,6 +132,19 @@ module lo_gain_trim_tb;
     run_trim("difference 0", 6380, 6380, 16, 1'b1);
     run_trim("reversed", 6497, 6380, 16, 1'b1);
     run_trim("no oscillator", 0, 0, 16, 1'b1);
+
+    // SHORT COUNTS
+    // Counts over 256 cycles read a quarter of the difference, so the same gain gives the same code.
+    short_count = 1'b1;
+    run_trim("short nominal", 1595, 1624, 16, 1'b0);      // 16.2
+    run_trim("short rounds up", 1595, 1620, 19, 1'b0);    // 18.8
+    run_trim("short exact half", 1595, 1615, 24, 1'b0);   // 23.5 rounds up
+    run_trim("short rounds down", 1595, 1636, 11, 1'b0);  // 11.46
+    run_trim("short code 31", 1595, 1610, 16, 1'b1);      // 31.3
+    run_trim("short reversed", 1624, 1595, 16, 1'b1);
+    short_count = 1'b0;
+    run_trim("long after short", 6380, 6497, 16, 1'b0);
+    run_trim("long difference 29", 6380, 6409, 16, 1'b1);   // 64.8 clamps
 
     // A GOOD TRIM AFTER A FAILED ONE
     run_trim("nominal again", 6380, 6497, 16, 1'b0);

@@ -15,6 +15,7 @@ module lo_sequencer_tb;
   logic [3:0] search_band;
   logic       trim_start;
   logic       trimming;
+  logic       retrimming;
   logic       trim_done;
   logic       trim_fail;
   logic       lock_enable;
@@ -49,6 +50,8 @@ module lo_sequencer_tb;
   int search_timer;
   int trim_timer;
   int losses;
+  int short_trims;
+  int trim_output_errors;
 
   always @(negedge clk) begin
     search_done = 1'b0;
@@ -72,12 +75,20 @@ module lo_sequencer_tb;
       trims++;
       states_entered++;
       trim_timer = 40;
+      if (retrimming)
+        short_trims++;
     end else if (trimming && trim_timer == 0) begin
       trim_done  = 1'b1;
       trim_timer = -1;
     end else if (trim_timer > 0) begin
       trim_timer--;
     end
+
+    // Every trim holds C1 and keeps the pump off. Only the trim after a step precharges C1.
+    if (trimming && (c1_pre != retrimming || !c1_hold || icp != 5'd0 || !cal || lock_enable))
+      trim_output_errors++;
+    if (retrimming && !trimming)
+      trim_output_errors++;
 
     lock_seen      = lock_enable && !vlow && !vhigh;
     searching_last = searching;
@@ -109,9 +120,10 @@ module lo_sequencer_tb;
     @(negedge clk);
     restart = 1'b1;
     @(negedge clk);
-    restart  = 1'b0;
-    searches = 0;
-    trims    = 0;
+    restart     = 1'b0;
+    searches    = 0;
+    trims       = 0;
+    short_trims = 0;
   endtask
 
   function automatic string summary();
@@ -128,6 +140,8 @@ module lo_sequencer_tb;
     trimming_last  = 1'b0;
     trim_timer    = -1;
     losses        = 0;
+    short_trims   = 0;
+    trim_output_errors = 0;
     search_done   = 1'b0;
     search_fail   = 1'b0;
     search_band   = 4'd8;
@@ -169,7 +183,7 @@ module lo_sequencer_tb;
     cycles(300);
     check("persisting vhigh steps down", band == 4'd4 && searches == 1 && !cal_fail, summary());
     cycles(4000);
-    check("failed search after a step holds", band == 4'd6 && searches == 2 && trims == 2 && cal_fail
+    check("failed search after a step holds", band == 4'd6 && searches == 2 && trims == 3 && cal_fail
           && icp == code && !locked && losses == 1, $sformatf("%s, %0d losses", summary(), losses));
     vhigh = 1'b0;
     cycles(1200);
@@ -239,6 +253,55 @@ module lo_sequencer_tb;
           && !cal_fail && locked, summary());
     band_override = 1'b0;
 
+    // A STEP FROM LOCK TRIMS THE NEW BAND AGAIN
+    // A persisting vlow drops lock, steps the band up and trims it on short counts with C1
+    // precharged. The loop then closes, waits out the hold-off and relocks without a search.
+    result_band = 4'd5;
+    result_fail = 1'b0;
+    restart_sequence();
+    cycles(600);
+    check("locked before the step", band == 4'd5 && locked && trims == 1 && short_trims == 0, summary());
+    losses = 0;
+    vlow   = 1'b1;
+    for (int k = 0; k < 200 && !trimming; k++)
+      @(negedge clk);
+    vlow = 1'b0;
+    @(negedge clk);
+    check("a step goes straight to the trim", trimming && retrimming && band == 4'd6 && c1_pre
+          && c1_hold && cal && icp == 5'd0 && !lock_enable && searches == 1 && losses == 1,
+          $sformatf("%s, retrimming %0b, c1_pre %0b, %0d losses", summary(), retrimming, c1_pre, losses));
+    while (trimming)
+      @(negedge clk);
+    check("closed after the trim", dut.state == dut.CLOSE && !retrimming && !c1_pre && !c1_hold
+          && band == 4'd6 && trims == 2 && short_trims == 1, summary());
+    for (int k = 0; k < 1000 && !locked; k++)
+      @(negedge clk);
+    check("relocked on the new band", locked && band == 4'd6 && searches == 1 && dut.step_spent
+          && dut.holdoff != '0, $sformatf("%s, hold-off %0d", summary(), dut.holdoff));
+
+    // A LOSS OF LOCK AFTER THE STEP SEARCHES, AND A RESTART ENDS A SHORT TRIM
+    result_band = 4'd9;
+    cycles(400);
+    vhigh = 1'b1;
+    cycles(5);
+    vhigh = 1'b0;
+    check("a loss of lock after the step searches", searching && searches == 2 && trims == 2, summary());
+    cycles(700);
+    check("locked after the search", band == 4'd9 && locked && trims == 3 && short_trims == 1
+          && !dut.step_spent, summary());
+    vhigh = 1'b1;
+    for (int k = 0; k < 200 && !retrimming; k++)
+      @(negedge clk);
+    vhigh = 1'b0;
+    cycles(10);
+    check("stepped down again", retrimming && band == 4'd8 && short_trims == 2, summary());
+    restart_sequence();
+    cycles(600);
+    check("restart gives a full trim", band == 4'd9 && locked && trims == 1 && short_trims == 0
+          && !retrimming && !dut.step_spent, summary());
+
+    check("trim outputs", trim_output_errors == 0,
+          $sformatf("%0d cycles with the wrong hold, precharge, pump or lock enable", trim_output_errors));
     check("a start for every search and trim", starts_seen == states_entered && states_entered > 0,
           $sformatf("%0d starts, %0d searches and trims", starts_seen, states_entered));
 
