@@ -67,7 +67,7 @@ Levels are 0 to vdd unless the table says otherwise. Logic inputs are driven by 
      - in
      - logic
      - ``lo_ctrl``
-     - ``c1_pre`` in BIAS and SEARCH, ``c1_hold`` in TRIM
+     - ``c1_pre`` in BIAS, SEARCH and the TRIM after a band step, ``c1_hold`` in TRIM
    * - ``vwin_en``
      - in
      - logic
@@ -139,10 +139,11 @@ SEARCH ends the search there.
        The neighbour across the target is then counted and the nearer band kept. A tie goes to
        the faster band.
    * - TRIM
-     - 2120 to 2153 cycles, about 66 us
+     - 2120 to 2153 cycles, about 66 us, or 584 to 617 cycles, about 19 us, after a band step
      - C1 held apart from R1, vctrl forced to vlo and then vhi, 32 cycles of wait and 1024 of count
        at each. The code is round(1676 / count difference). A code that rounds to 1 or 31, or a
-       difference of 0 or less, sets cal_fail and keeps code 16.
+       difference of 0 or less, sets cal_fail and keeps code 16. After a band step the counts are
+       256 cycles long, the constant is a quarter of 1676, and C1 is precharged to vmid.
    * - CLOSE
      - 32 cycles, 1 us
      - Forces and the hold released, ``cal`` low, the pump switched to its code at the same edge.
@@ -164,11 +165,28 @@ falls near the middle of bands 13 and 14, and the loop locks 0.1 to 0.14 V eithe
 where the gain is 9.8 or 12.2 MHz/V. The bench then reads 165.5 kHz on band 13, its worst cold
 start. The chord taken at vlo and vhi cannot tell where on the curve the loop will lock.
 
-vwin is ignored for 320 cycles (10 us) after CLOSE and after each band step, and a flag counts
-only once it has lasted 64 cycles (2 us). A persisting vhigh in ACQUIRE or LOCKED steps the band
-down by one (a faster band), and vlow steps it up, once. A later loss of lock restarts SEARCH.
-The code trimmed on the first band is kept after such a step, so the loop gain can then be off
-its nominal value (1.4 times in the logic bench's clipped channel 9 case, on the model).
+vwin is ignored for 320 cycles (10 us) after CLOSE, and a flag counts only once it has lasted 64
+cycles (2 us). A persisting vhigh in ACQUIRE or LOCKED steps the band down by one (a faster band),
+and vlow steps it up, once. The step goes straight to TRIM on the new band and the loop closes
+again through CLOSE and the hold-off, so the loop gain is trimmed on the band that the loop ends
+on. C1 is precharged to vmid during that trim, because it still holds the railed voltage that
+caused the step. A later loss of lock restarts SEARCH.
+
+The trim after a step counts 256 cycles at each voltage, so it takes about 19 us instead of 66 us.
+The earliest step comes 12 us after the first CLOSE, about 133 us after enable, and a trim on
+1024-cycle counts would then relock the loop only 238 us after enable. A 256-cycle count reads the
+chord to one count in about 28, so the code after a step can be one away from the code of a full
+trim. We measured these times in the logic bench on the real-number model with the plan's
+parameters (``signoff sim`` of the logic bench, commit 6d89eaa):
+
+- A band step takes 52 us from the band change to ``locked``, which is 19 us of trim, 1 us of
+  CLOSE and the lock detector's 1024 cycles. The loop is within 10 kHz 37 us after the band change
+  (drift case, every band moved 4.8 MHz down after lock).
+- In the clipped channel 9 case the loop steps from band 7 to band 6, trims code 16 against 15 from
+  the curve's gain at vmid, and locks 189 us after enable (within 10 kHz at 173 us). The sequencer
+  that kept the first band's code gave code 21 in the same case, 1.4 times the loop gain.
+- The same case with 1024-cycle counts after the step locked at 238 us (trial build of the logic
+  bench, not kept).
 
 A step is taken only when it can move the band. Band 0 on vhigh, band 15 on vlow and any band
 under the override stay where they are, and the flag neither counts as a step nor starts a search.
