@@ -300,6 +300,23 @@ module lo_sequencer_tb;
     check("restart gives a full trim", band == 4'd9 && locked && trims == 1 && short_trims == 0
           && !retrimming && !dut.step_spent, summary());
 
+    // A FAILED TRIM AFTER A STEP
+    // cal_fail is set as after any failed trim, and the loop still closes on the new band.
+    trim_fail = 1'b1;
+    vhigh     = 1'b1;
+    for (int k = 0; k < 600 && !retrimming; k++)
+      @(negedge clk);
+    vhigh = 1'b0;
+    while (trimming)
+      @(negedge clk);
+    cycles(2);
+    check("failed trim after a step", cal_fail && band == 4'd8 && icp == code && searches == 1
+          && short_trims == 1, summary());
+    trim_fail = 1'b0;
+    restart_sequence();
+    cycles(700);
+    check("restart clears it", !cal_fail && band == 4'd9 && locked, summary());
+
     check("trim outputs", trim_output_errors == 0,
           $sformatf("%0d cycles with the wrong hold, precharge, pump or lock enable", trim_output_errors));
     check("a start for every search and trim", starts_seen == states_entered && states_entered > 0,
