@@ -22,7 +22,7 @@ module lo_gain_trim #(
   localparam logic [4:0]  SETTLE_CYCLES = 5'd31;
   localparam logic [4:0]  CODE_DEFAULT  = 5'd16;
   localparam logic [19:0] TWICE_K       = 20'(2 * TRIM_K);
-  localparam logic [19:0] TWICE_K_SHORT = 20'(TRIM_K / 2);    // a quarter of the difference
+  localparam logic [19:0] TWICE_K_SHORT = 20'(TRIM_K / 2);    // 2K / 4, for a quarter of the count
 
   phase_t      phase;
   logic [4:0]  settle_timer;

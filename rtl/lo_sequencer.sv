@@ -110,8 +110,7 @@ module lo_sequencer (
         else if (vwin_persists && !step_spent && !step_blocked) begin
           step       = 1'b1;
           state_next = TRIM;
-        end
-        else if (lock_seen)
+        end else if (lock_seen)
           state_next = LOCKED;
       end
       LOCKED: begin
