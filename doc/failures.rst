@@ -170,6 +170,16 @@ Icarus refused an enum from a ternary
    ``state_next = band_override ? TRIM : SEARCH`` needed an explicit cast in Icarus, which
    Verilator accepted. It is written as if and else.
 
+The band step kept the first band's code
+   A persisting vhigh or vlow stepped the band once and kept the pump code trimmed on the first
+   band. In the logic bench's clipped channel 9 case, on the curved oscillator, that was code 21
+   against 15 on the band the loop ends on, 1.4 times the loop gain. A step now goes to TRIM on the
+   new band, with C1 precharged to vmid, and closes again through CLOSE and the hold-off. A trim of
+   1024 cycles at each voltage after the earliest step (133 us) relocked only at 238 us, so the
+   trim after a step counts 256 cycles and divides a quarter of K. Its code can be one off a full
+   trim (16 against 15.03 in that case, about 7 % of the loop gain). The case now locks at 189 us,
+   and a step from lock (the drift case) relocks 52 us after the band change.
+
 Real-number loop model
 ----------------------
 
