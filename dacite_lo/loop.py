@@ -303,26 +303,27 @@ def run_whole_loop(folder, name, write_deck, runner=None):
     return runner(deck, folder)
 
 
-def ten_cycle_probe(folder, header, netlist, vdd, band, vlock, amplitude, c1_node,
+def ten_cycle_probe(folder, header, netlist, vdd, band, vlock, amplitude, c1_node, dsm_delay,
                     icp_code=decks.ICP_CODE):
     """First divider edge after reset, from a run with no reference edge yet."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     run_whole_loop(folder, "probe", lambda tolerance: decks.transistor_deck(
-        header, netlist, vdd, band, vlock, c1_node, amplitude, "dc 0", PROBE_STOP, "probe.txt",
+        header, netlist, vdd, band, vlock, c1_node, amplitude, "dc 0", PROBE_STOP, "probe.txt", dsm_delay,
         icp_code=icp_code, max_step=TEN_MAX_STEP, charge_tolerance=tolerance, reltol=TEN_RELTOL))
     table = read_table(folder / "probe.txt", TEN_NAMES)
     t_div = first_divider_edge(table, vdd)
     return t_div, start_frequency(table, t_div)
 
 
-def ten_cycle_runs(folder, header, netlist, vdd, band, vlock, amplitude, c1_node,
+def ten_cycle_runs(folder, header, netlist, vdd, band, vlock, amplitude, c1_node, dsm_delay,
                    icp_code=decks.ICP_CODE, jobs=2, probe=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     names = TEN_NAMES
     if probe is None:
-        probe = ten_cycle_probe(folder, header, netlist, vdd, band, vlock, amplitude, c1_node, icp_code)
+        probe = ten_cycle_probe(folder, header, netlist, vdd, band, vlock, amplitude, c1_node, dsm_delay,
+                                icp_code)
     t_div, f_start = probe
     sequence = dsm_sequence(folder, TEN_CYCLES + 2)
 
@@ -333,7 +334,7 @@ def ten_cycle_runs(folder, header, netlist, vdd, band, vlock, amplitude, c1_node
     def run(name):
         reference = decks.reference_pwl(vdd, runs[name][0] - decks.EDGE / 2, TEN_CYCLES + 1)
         run_whole_loop(folder, name, lambda tolerance: decks.transistor_deck(
-            header, netlist, vdd, band, vlock, c1_node, amplitude, reference, tstop, f"{name}.txt",
+            header, netlist, vdd, band, vlock, c1_node, amplitude, reference, tstop, f"{name}.txt", dsm_delay,
             icp_code=icp_code, max_step=TEN_MAX_STEP, charge_tolerance=tolerance, reltol=TEN_RELTOL))
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -423,6 +424,7 @@ C1_NODE = "xlpf.c1t"
 def corner_run(folder, header, netlist, vdd, corner="tt"):
     folder = Path(folder)
     target = decks.channel_hz(decks.CHANNEL)
+    dsm_delay = decks.dsm_output_delay(corner)
 
     # model fits and the cold start's band and code
     params_path, fits = model.measure_params(header, netlist, vdd, folder / "model", corner)
@@ -435,7 +437,7 @@ def corner_run(folder, header, netlist, vdd, corner="tt"):
     # settling run beside the ten-cycle probe
     with ThreadPoolExecutor(max_workers=1) as pool:
         probe_job = pool.submit(ten_cycle_probe, folder / "ten", header, netlist, vdd, band,
-                                fit["vlock"], fit["amp_diff"], f"xtop.{C1_NODE}", code)
+                                fit["vlock"], fit["amp_diff"], f"xtop.{C1_NODE}", dsm_delay, code)
         settle = settling_run(folder / "settle", header, netlist, vdd, fit, delay, {"pfd", "cp", "lpf"},
                               C1_NODE, icp_code=code, reltol=SETTLE_RELTOL)
         probe = probe_job.result()
@@ -456,7 +458,7 @@ def corner_run(folder, header, netlist, vdd, corner="tt"):
 
     # ten-cycle runs
     t_div, ten = ten_cycle_runs(folder / "ten", header, netlist, vdd, band, fit["vlock"],
-                                fit["amp_diff"], f"xtop.{C1_NODE}", icp_code=code, probe=probe)
+                                fit["amp_diff"], f"xtop.{C1_NODE}", dsm_delay, icp_code=code, probe=probe)
 
     # fits and settling run
     emit("band", band)
@@ -467,6 +469,7 @@ def corner_run(folder, header, netlist, vdd, corner="tt"):
     emit("kvco_mhz_v", fit["kvco"] / 1e6)
     emit("cvar_pf", fit["cvar"] * 1e12)
     emit("divider_delay_ns", delay * 1e9)
+    emit("dsm_delay_ns", dsm_delay * 1e9)
     emit("inverter_delay_ps", settle["inverter_s"] * 1e12)
     emit("settle_us", settle["settle_s"] * 1e6)
     emit("settle_linear_us", settle["predicted_s"] * 1e6)

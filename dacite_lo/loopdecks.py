@@ -1,6 +1,7 @@
 import math
 from pathlib import Path
 
+from . import flow_report
 from .waves import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -10,9 +11,8 @@ T_REF = 1 / F_REF
 EDGE = 200e-12
 CHANNEL = 5
 
-# Bridged p and s leave the modulator this long after div_out rises. It stands for a slow-corner
-# clock-to-output with routing until the flow gives routed delays.
-DSM_OUTPUT_DELAY = 2.5e-9
+# The routed lo_ctrl is timed at the standard-cell corner nearest each transistor corner.
+LIBERTY_CORNERS = {"tt": "typical", "slow": "slow", "fast": "fast"}
 ICP_CODE = 16
 DAC_RISE = 100e-12
 COIL_HENRY = 16e-9
@@ -33,6 +33,17 @@ def reference_pwl(vdd, t_first, cycles, step_at=None, step=0.0):
         points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
     body = " ".join(f"{time:.6e} {value:g}" for time, value in points)
     return f"pwl({body})"
+
+
+def dsm_output_delay(corner, path=None):
+    """Bridged p and s leave the modulator this long after div_out rises: the latest of the routed
+    clock-to-output delays from div_clk to p and s at the corner's Liberty (make flow)."""
+    path = Path(path) if path else flow_report.FLOW / flow_report.PS_DELAY
+    if corner not in LIBERTY_CORNERS:
+        raise MeasureError(f"no routed modulator delay for corner {corner}")
+    if not path.is_file():
+        raise MeasureError(f"{path}: no routed modulator delay report (make build runs the flow)")
+    return max(flow_report.read_delays(path)[LIBERTY_CORNERS[corner]].values())
 
 
 def digital_word(value, bits):
@@ -261,8 +272,8 @@ SUPPLIES = ["bias", "pfd", "cp", "lpf", "vwin", "vco", "lobuf", "divbuf", "pre",
 
 
 def transistor_deck(header, netlist, vdd, band, vlock, c1_node, amplitude, reference, tstop,
-                    table, channel=CHANNEL, icp_code=ICP_CODE, max_step=10e-12, charge_tolerance=None,
-                    reltol=None):
+                    table, dsm_delay, channel=CHANNEL, icp_code=ICP_CODE, max_step=10e-12,
+                    charge_tolerance=None, reltol=None):
     """The whole loop on transistors, with lo_dsm in d_cosim, started in lock."""
     library = ROOT / "build" / "cosim" / "lo_dsm_cosim.so"
     nets = {f"icp{index}": bit for index, bit in enumerate(digital_word(icp_code, 5))}
@@ -307,7 +318,7 @@ rdsm_rst dsm_rst_src dsm_rst 1k
 .model dsm_adc adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p
 adsm_in [dsm_ch3 dsm_ch2 dsm_ch1 dsm_ch0 dsm_dither dsm_rst div_out] [d_ch3 d_ch2 d_ch1 d_ch0 d_dither d_rst d_div] dsm_adc
 adsm [d_ch3 d_ch2 d_ch1 d_ch0 d_dither d_rst d_div] [d_ovl d_s d_p3 d_p2 d_p1 d_p0] dsm_model
-.model dsm_model d_cosim simulation="{library}" delay={DSM_OUTPUT_DELAY:.3e}
+.model dsm_model d_cosim simulation="{library}" delay={dsm_delay:.3e}
 adsm_out [d_p3 d_p2 d_p1 d_p0 d_s d_ovl] [p3_drv p2_drv p1_drv p0_drv s_drv overload] dsm_dac
 .model dsm_dac dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} input_load=1f t_rise=100p t_fall=100p
 * logic cell drive and route into the counter

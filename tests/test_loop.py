@@ -378,12 +378,12 @@ def test_corner_run_uses_the_cold_start_band_and_code(tmp_path, monkeypatch):
         times = np.arange(200) * T_REF + 1e-6
         return times, np.exp(-(times - 1e-6) / 1e-6)
 
-    def ten_cycle_probe(folder, header, netlist, vdd, band, vlock, amplitude, c1_node, icp_code):
-        seen["probe"] = (band, icp_code, vlock)
+    def ten_cycle_probe(folder, header, netlist, vdd, band, vlock, amplitude, c1_node, dsm_delay, icp_code):
+        seen["probe"] = (band, icp_code, vlock, dsm_delay)
         return 30e-9, F_VCO
 
-    def ten_cycle_runs(folder, header, netlist, vdd, band, vlock, amplitude, c1_node, icp_code, probe):
-        seen["ten"] = (band, icp_code, vlock)
+    def ten_cycle_runs(folder, header, netlist, vdd, band, vlock, amplitude, c1_node, dsm_delay, icp_code, probe):
+        seen["ten"] = (band, icp_code, vlock, dsm_delay)
         results = {}
         for name, offset, move in (("early", -2e-9, -0.01), ("late", 2e-9, 0.01)):
             results[name] = loop.ten_cycle_result(ten_cycle_table(0.75 * offset, SEQUENCE[:12], move),
@@ -396,11 +396,12 @@ def test_corner_run_uses_the_cold_start_band_and_code(tmp_path, monkeypatch):
     monkeypatch.setattr(loop.model, "step_response", step_response)
     monkeypatch.setattr(loop, "ten_cycle_probe", ten_cycle_probe)
     monkeypatch.setattr(loop, "ten_cycle_runs", ten_cycle_runs)
+    monkeypatch.setattr(loop.decks, "dsm_output_delay", lambda corner: {"tt": 1.7e-9}[corner])
     result = loop.corner_run(tmp_path, "h.sp", "n.sp", VDD, "tt")
 
     vlock = oscillator["table"].lock_voltage(8, F_VCO)
     assert seen["settle"] == (8, 19, pytest.approx(vlock), 2.2e-9)
-    assert seen["probe"] == seen["ten"] == (8, 19, pytest.approx(vlock))
+    assert seen["probe"] == seen["ten"] == (8, 19, pytest.approx(vlock), 1.7e-9)
     assert seen["model"][:2] == (8, 19)
     assert seen["model"][2] == pytest.approx(oscillator["table"].lock_voltage(8, loop.model.channel_hz(4)))
     assert result["code"] == 19 and result["fit"]["band"] == 8

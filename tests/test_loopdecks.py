@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -38,6 +39,25 @@ def test_reference_step_moves_later_edges_only(step):
     assert np.allclose(moved[5:] - base[5:], step, atol=2e-12)
 
 
+# ROUTED MODULATOR DELAY
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.mark.parametrize("corner, delay", [("tt", 1.42e-9), ("slow", 2.34e-9), ("fast", 0.87e-9)])
+def test_dsm_delay_is_the_latest_port_at_the_corner(corner, delay):
+    assert decks.dsm_output_delay(corner, CASES / "flow_ps_delay.txt") == pytest.approx(delay)
+
+
+def test_dsm_delay_missing_report_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no routed modulator delay report"):
+        decks.dsm_output_delay("tt", tmp_path / "ps_delay.txt")
+
+
+def test_dsm_delay_unknown_corner_fails():
+    with pytest.raises(MeasureError, match="corner slow_cold"):
+        decks.dsm_output_delay("slow_cold", CASES / "flow_ps_delay.txt")
+
+
 # CODES
 def test_digital_word_is_lsb_first():
     assert decks.digital_word(6, 4) == [0, 1, 1, 0]
@@ -54,7 +74,7 @@ def source_level(deck, net):
 @pytest.mark.parametrize("band, code", [(6, 16), (9, 3)])
 def test_transistor_deck_band_and_pump_bits(band, code):
     deck = decks.transistor_deck("h.sp", "n.sp", VDD, band, 0.9, "xtop.xlpf.c1t", 0.5, "dc 0",
-                                 100e-9, "run.txt", icp_code=code)
+                                 100e-9, "run.txt", 1.5e-9, icp_code=code)
     for bit in range(4):
         assert source_level(deck, f"band{bit}") == pytest.approx(VDD * ((band >> bit) & 1))
     for bit in range(5):
@@ -64,11 +84,12 @@ def test_transistor_deck_band_and_pump_bits(band, code):
 # START IN LOCK
 def test_transistor_deck_starts_the_pfd_idle():
     deck = decks.transistor_deck("h.sp", "n.sp", VDD, 6, 0.95, "xtop.xlpf.c1t", 0.5, "dc 0",
-                                 100e-9, "run.txt")
+                                 100e-9, "run.txt", 1.5e-9)
     assert "v(xtop.xpfd.qr)=1.8" in deck and "v(xtop.xpfd.qf)=1.8" in deck
     assert "v(xtop.xpfd.pf)=0" in deck
     assert ".ic v(vctrl)=0.95 v(xtop.xlpf.c1t)=0.95" in deck
     assert "set num_threads=1" in deck
+    assert 'd_cosim simulation="' in deck and "delay=1.500e-09" in deck
 
 
 FIT = {"f0": 403.65e6, "v0": 0.95, "kvco": 12e6, "k2": 1e5, "amp": 0.25, "vcm": 0.49, "rvar": 1e3,
@@ -150,10 +171,10 @@ def test_decks_keep_the_xspice_trtol():
                                1e-6, "run.txt", "xlpf.c1t", {"icp": 20e-6, "r1": 45.5e3,
                                "c1": 102e-12, "c2": 7.9e-12})
     whole = decks.transistor_deck("h.sp", "n.sp", VDD, 6, 0.95, "xtop.xlpf.c1t", 0.5, "dc 0",
-                                  100e-9, "run.txt")
+                                  100e-9, "run.txt", 1.5e-9)
     assert "trtol" not in settle and "trtol" not in whole
     whole = decks.transistor_deck("h.sp", "n.sp", VDD, 6, 0.95, "xtop.xlpf.c1t", 0.5, "dc 0",
-                                  100e-9, "run.txt", reltol=3e-3)
+                                  100e-9, "run.txt", 1.5e-9, reltol=3e-3)
     assert ".options method=trap reltol=0.003 rshunt=1e12" in whole
     assert "rusage all" in whole
 
@@ -162,6 +183,6 @@ def test_decks_keep_the_xspice_trtol():
                                              (1e-15, ".options method=trap chgtol=1e-15 rshunt=1e12")])
 def test_whole_loop_charge_tolerance(tolerance, text):
     deck = decks.transistor_deck("h.sp", "n.sp", VDD, 6, 0.95, "xtop.xlpf.c1t", 0.5, "dc 0",
-                                 100e-9, "run.txt", charge_tolerance=tolerance)
+                                 100e-9, "run.txt", 1.5e-9, charge_tolerance=tolerance)
     assert text in deck
     assert deck.count("chgtol") == (0 if tolerance is None else 1)

@@ -1,0 +1,40 @@
+export DESIGN_NAME = lo_ctrl
+export PLATFORM = sky130hd
+
+export PROJECT_DIR ?= $(abspath $(dir $(DESIGN_CONFIG))/../..)
+export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/rtl/,lo_channel_pkg.sv lo_dsm.sv lo_freq_counter.sv \
+  lo_band_search.sv lo_gain_trim.sv lo_lock_detect.sv lo_sequencer.sv lo_regs.sv lo_ctrl.sv)
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(PROJECT_DIR)/flow/lo_ctrl/constraint.sdc
+
+# SDC_FILE is unset once CTS starts, so the post-CTS step reads the constraints under this name.
+export LO_CTRL_SDC = $(SDC_FILE)
+
+# CORNERS
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# SYNTHESIS
+# abc maps against the pre_clk period, the shortest of the three clocks.
+export ABC_CLOCK_PERIOD_IN_PS = 4340
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.55
+
+# TIMING REPAIR
+# The tree's repair is redone after the SDC is read again with propagated clocks (post_cts.tcl).
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(PROJECT_DIR)/flow/lo_ctrl/post_cts.tcl
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# ROUTING
+# Global routing has already found the pin access points, so detailed routing reuses them.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -no_pin_access
+
+# REPORTS
+# No IR drop analysis, so the finishing step only writes the routed design and its extraction.
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =

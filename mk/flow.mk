@@ -1,0 +1,42 @@
+# LO_CTRL THROUGH THE OPENROAD FLOW
+# The stock flow for sky130hd, configured by flow/lo_ctrl/config.mk, then the routed design's
+# timing at the slow, fast and typical Liberty, one corner a session.
+FLOW_HOME ?= /opt/orfs/flow
+OPENROAD ?= openroad
+FLOW_CORES ?= 2
+
+FLOW_WORK := $(BUILD)/flow
+FLOW_CONFIG := flow/lo_ctrl/config.mk
+FLOW_INPUTS := $(FLOW_CONFIG) flow/lo_ctrl/constraint.sdc flow/lo_ctrl/post_cts.tcl \
+  $(addprefix rtl/,lo_channel_pkg.sv lo_dsm.sv lo_freq_counter.sv lo_band_search.sv lo_gain_trim.sv \
+  lo_lock_detect.sv lo_sequencer.sv lo_regs.sv lo_ctrl.sv)
+FLOW_LOGS := $(FLOW_WORK)/logs/sky130hd/lo_ctrl/base
+FLOW_ODB := $(FLOW_WORK)/results/sky130hd/lo_ctrl/base/6_final.odb
+FLOW_STA := $(FLOW_WORK)/sta
+FLOW_TIMING := $(addprefix $(FLOW_STA)/,slow.txt fast.txt typical.txt)
+PS_DELAY := $(FLOW_STA)/ps_delay.txt
+
+BUILD_TARGETS += $(PS_DELAY)
+
+.PHONY: flow
+flow: $(PS_DELAY)
+
+# Every run starts from an empty work folder, so no stage of an older netlist is reused.
+$(FLOW_ODB): $(FLOW_INPUTS)
+	rm -rf $(FLOW_WORK)
+	mkdir -p $(FLOW_WORK)
+	cd $(FLOW_WORK) && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
+	  DESIGN_CONFIG=$(abspath $(FLOW_CONFIG)) WORK_HOME=$(abspath $(FLOW_WORK)) NUM_CORES=$(FLOW_CORES) \
+	  $(abspath $(FLOW_LOGS))/6_report.log > flow.log 2>&1 || { tail -40 flow.log; exit 1; }
+	test -f $@
+
+$(FLOW_STA)/%.txt: $(FLOW_ODB) flow/lo_ctrl/sta.tcl flow/lo_ctrl/constraint.sdc
+	mkdir -p $(FLOW_STA)
+	rm -f $@
+	LO_CTRL_CORNER=$* LO_CTRL_ODB=$(abspath $(FLOW_ODB)) LO_CTRL_SDC=$(abspath flow/lo_ctrl/constraint.sdc) \
+	  LO_CTRL_REPORT=$(abspath $@) $(OPENROAD) -no_init -threads 1 -exit flow/lo_ctrl/sta.tcl \
+	  > $(FLOW_STA)/$*.log 2>&1 || { tail -20 $(FLOW_STA)/$*.log; exit 1; }
+	test -f $@
+
+$(PS_DELAY): $(FLOW_TIMING) dacite_lo/flow_report.py
+	$(PYTHON) -m dacite_lo.flow_report --write-delays $@
