@@ -35,6 +35,7 @@ export SETUP_SLACK_MARGIN = 0.1
 export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -no_pin_access
 
 # REPORTS
-# No IR drop analysis, so the finishing step only writes the routed design and its extraction.
+# No stage reports and no IR drop analysis. The timing that counts is flow/lo_ctrl/sta.tcl's.
+export SKIP_REPORT_METRICS = 1
 export PWR_NETS_VOLTAGES =
 export GND_NETS_VOLTAGES =
