@@ -260,6 +260,95 @@ A refused write keeps the old value and sets err.
      - The code in use: the override, or else the trimmed code or 16. The ``icp`` pins read 0 while
        vctrl is forced.
 
+Logic layout
+------------
+
+``lo_ctrl``, with ``lo_dsm`` and ``lo_freq_counter`` inside it, goes through the stock
+OpenROAD-flow-scripts flow for sky130hd. The design configuration, SDC and scripts are in
+flow/lo_ctrl/, and ``make build`` runs the flow into build/flow whenever the RTL, the configuration
+or the SDC changes. The routed design is then timed again at each Liberty corner in a session of
+its own (flow/lo_ctrl/sta.tcl), and the ``flow`` bench reads those reports and the detailed
+route's violation count.
+
+The three clocks are asynchronous to each other. Every crossing passes a synchroniser, a Gray count
+or a handshake with held data, so the SDC bounds each crossing's delay by the shorter period of the
+two clocks and checks no hold across it. ``vlow``, ``vhigh`` and ``rst_n`` are asynchronous and get
+a 4 ns bound to their first flops.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Clock
+     - Period
+     - Source of the period
+   * - ``ref_clk``
+     - 31.25 ns
+     - the 32 MHz reference
+   * - ``div_clk``
+     - 19.56 ns
+     - N = 9 at 460 MHz, the divider's rated clock (the vco bench reaches 457.5 MHz at fast)
+   * - ``pre_clk``
+     - 4.34 ns
+     - two oscillator cycles at 460 MHz, also abc's target period
+
+The counter samples ``p`` and ``s`` at the ``pre_out`` edge that raises ``div_out``, and
+``lo_dsm`` launches new values from that ``div_out`` edge. The values must be stable from 0.2 ns
+after ``div_out`` rises to the next reload less the counter's setup time. We constrain them against
+``div_clk`` with a minimum output delay of -0.2 ns and a maximum output delay of 5.43 ns, made of
+two bounds:
+
+- ``pre_out`` to ``div_out`` is below 1.08 ns. The divider bench's clock to ``div_out`` delay at
+  slow is 1.074 ns at -20 C and 1.024 ns at 85 C, and it includes the prescaler's own delay.
+- The counter's setup time is below one shortest ``pre_out`` period, 4.35 ns. The counter's own
+  count-down reaches the same load gate in less than one ``pre_out`` cycle, and the divider bench
+  counts right at 460 MHz at every corner.
+
+The flow repairs timing at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
+together, with 0.1 ns of setup and hold margin, from the platform's wire estimates. After clock
+tree synthesis the SDC is read again with propagated clocks and the repair is run then. The SDC
+carries a 5 % early and late derate on cells and nets. The routed design is extracted with the
+kit's maximum RC rules for the slow corner, its minimum rules for the fast corner and its nominal
+rules for typical (tt, 25 C, 1.80 V). Register inputs and control outputs are budgeted 10 ns
+against ``ref_clk``, inputs are driven by a ``buf_2`` and outputs carry 10 fF.
+
+Flow run of 17a24be (routed layout, OpenSTA in OpenROAD):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Slow
+     - Fast
+     - Typical
+   * - Setup slack
+     - 0.446 ns
+     - 3.190 ns
+     - 2.519 ns
+   * - Hold slack
+     - 0.322 ns
+     - 0.150 ns
+     - 0.208 ns
+   * - ``div_clk`` to ``p``, ``s``, latest
+     - 2.83 ns
+     - 0.97 ns
+     - 1.48 ns
+   * - ``div_clk`` to ``p``, ``s``, earliest
+     - 2.01 ns
+     - 0.72 ns
+     - 1.09 ns
+
+Detailed routing ends with no violation. The die is 293 um square with 39 % of its core in logic
+cells (3,171 cells with 423 flip-flops, without fill and taps). The worst setup path is the
+frequency counter's upper count at slow, and the worst hold path is the removal of the ``ref_clk``
+reset at fast. The flow took 9 min 52 s and 16.7 CPU-minutes on two cores of a shared machine, most
+of it in pin access and detailed routing.
+
+The loop bench's ten-cycle runs take the latest of the routed ``div_clk`` to ``p`` and ``s``
+delays at the corner's Liberty (build/flow/sta/ps_delay.txt) as the modulator's output delay, and
+fail when that report is missing.
+
 Run settings
 ------------
 
