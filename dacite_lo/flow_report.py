@@ -55,8 +55,8 @@ def read_route_violations(path):
 def read_timing(path, corner):
     """Slacks and counter-port delays of one corner's report, as flow/lo_ctrl/sta.tcl writes it."""
     report = {"outputs": {}}
-    for number_, line in enumerate(read_text(path).splitlines(), 1):
-        where = f"{path} line {number_}"
+    for line_number, line in enumerate(read_text(path).splitlines(), 1):
+        where = f"{path} line {line_number}"
         fields = line.split()
         if not fields:
             continue
@@ -105,8 +105,8 @@ def write_delays(folder, path):
 def read_delays(path):
     """Late clock-to-output delay (s) of each counter port, by corner."""
     delays, header = {}, False
-    for number_, line in enumerate(read_text(path).splitlines(), 1):
-        where = f"{path} line {number_}"
+    for line_number, line in enumerate(read_text(path).splitlines(), 1):
+        where = f"{path} line {line_number}"
         line = line.split("#", 1)[0].strip()
         if not line:
             continue

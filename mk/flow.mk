@@ -1,6 +1,4 @@
 # LO_CTRL THROUGH THE OPENROAD FLOW
-# The stock flow for sky130hd, configured by flow/lo_ctrl/config.mk, then the routed design's
-# timing at the slow, fast and typical Liberty, one corner a session.
 FLOW_HOME ?= /opt/orfs/flow
 OPENROAD ?= openroad
 FLOW_CORES ?= 2
@@ -30,6 +28,7 @@ $(FLOW_ODB): $(FLOW_INPUTS)
 	  $(abspath $(FLOW_LOGS))/6_report.log > flow.log 2>&1 || { tail -40 flow.log; exit 1; }
 	test -f $@
 
+# Routed timing at the slow, fast and typical Liberty, one corner a session
 $(FLOW_STA)/%.txt: $(FLOW_ODB) flow/lo_ctrl/sta.tcl flow/lo_ctrl/constraint.sdc
 	mkdir -p $(FLOW_STA)
 	rm -f $@
