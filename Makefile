@@ -5,7 +5,7 @@ CONFIG := signoff/dacite_lo.toml
 PRESCALER_CONFIG := signoff/prescaler.toml
 BUILD := build
 
-.PHONY: all build test signoff loop check clean
+.PHONY: all build test signoff signoff-prescaler signoff-lo loop check clean
 all: build
 
 include $(wildcard mk/*.mk)
@@ -15,17 +15,24 @@ build: $(BUILD_TARGETS)
 test: build $(TEST_TARGETS)
 	$(PYTHON) -m pytest -q tests
 
-loop: build
+loop: build flow
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
-# Both configurations run even when the first fails, so that each verdict is printed.
-signoff: build
-	status=0; \
-	$(SIGNOFF) run $(PRESCALER_CONFIG) || status=1; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
-	exit $$status
+# SIGN-OFF
+# Both configurations run even when the first fails, so that each verdict is printed. Only the
+# loop's configuration reads the routed lo_ctrl, so the flow runs beside the tests and the
+# prescaler's sign-off.
+signoff-prescaler: build
+	$(SIGNOFF) run $(PRESCALER_CONFIG)
 
-check: test signoff
+signoff-lo: build flow
+	$(SIGNOFF) run $(CONFIG)
+
+signoff:
+	$(MAKE) -k signoff-prescaler signoff-lo
+
+check:
+	$(MAKE) -k -j2 flow test signoff-prescaler signoff-lo
 
 clean:
 	rm -rf $(BUILD) spec
@@ -35,7 +42,7 @@ clean:
 ladder: build
 	$(SIGNOFF) sim $(CONFIG) ladder --corner tt --out $(BUILD)/ladder
 
-plots: build
+plots: build flow
 	$(SIGNOFF) sim $(CONFIG) vco --corner tt --out $(BUILD)/plots_vco
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(BUILD)/plots_loop
 	$(PYTHON) -m dacite_lo.plots --vco $(BUILD)/plots_vco/spec/vco/tt --loop $(BUILD)/plots_loop/spec/loop/tt --out doc/img

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = sorted((ROOT / "spice").glob("*.sp"))
 TOP = "lo_top"
 DRAWN = {"prescaler": ROOT / "build" / "layout" / "prescaler.gds"}
-FLOW_REPORT = ROOT / "build" / "flow" / "logs" / "sky130hd" / "lo_ctrl" / "base" / "6_report.json"
+FLOW_REPORT = ROOT / "build" / "flow" / "results" / "sky130hd" / "lo_ctrl" / "base" / "6_final.def"
 
 # LAYOUT FACTORS
 # Drawn area over the devices' own W x L. A transistor adds its diffusion, contacts, taps and local
@@ -181,14 +181,27 @@ def gds_box(path):
 
 
 # FLOW
+def def_die_area(path, text):
+    units = re.search(r"^\s*UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;", text, re.MULTILINE)
+    box = re.search(r"^\s*DIEAREA\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s*;",
+                    text, re.MULTILINE)
+    if not units or not box:
+        raise MeasureError(f"{path}: no UNITS or rectangular DIEAREA line")
+    x0, y0, x1, y1 = (int(value) / int(units.group(1)) for value in box.groups())
+    return (x1 - x0) * (y1 - y0)
+
+
 def flow_area(path):
-    """(area in um^2, what it is) from the flow's final report: the die area of its metrics file, or
-    the cell area of the 'Design area' line of its log."""
+    """(area in um^2, what it is) from the flow's results: the die area of its final DEF or of its
+    metrics file, or the cell area of the 'Design area' line of its log."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no flow report, run the flow first")
     text = path.read_text()
-    if path.suffix == ".json":
+    if path.suffix == ".def":
+        value = def_die_area(path, text)
+        kind = "die"
+    elif path.suffix == ".json":
         try:
             value = float(json.loads(text)[DIE_AREA_KEY])
         except (ValueError, KeyError, TypeError) as error:
@@ -253,7 +266,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="area of each dacite-lo block")
     parser.add_argument("--gds", type=Path, default=DRAWN["prescaler"], help="the prescaler's drawn layout")
     parser.add_argument("--flow-report", type=Path, default=FLOW_REPORT,
-                        help="the flow's 6_report.json (die area) or 6_report.log (cell area)")
+                        help="the flow's 6_final.def or 6_report.json (die area), or 6_report.log (cell area)")
     parser.add_argument("--no-flow", action="store_true", help="leave lo_ctrl unmeasured")
     args = parser.parse_args(argv)
     try:

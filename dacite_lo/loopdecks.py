@@ -42,7 +42,7 @@ def dsm_output_delay(corner, path=None):
     if corner not in LIBERTY_CORNERS:
         raise MeasureError(f"no routed modulator delay for corner {corner}")
     if not path.is_file():
-        raise MeasureError(f"{path}: no routed modulator delay report (make build runs the flow)")
+        raise MeasureError(f"{path}: no routed modulator delay report (make flow)")
     return max(flow_report.read_delays(path)[LIBERTY_CORNERS[corner]].values())
 
 

@@ -124,12 +124,113 @@ RESULTS_TABLE
 Start-up and timing
 -------------------
 
-STARTUP_TABLE
+``lo_ctrl`` runs the start-up sequence on ``ref_clk`` once CTRL.enable is set, and again on
+CTRL.restart. Times are counted in reference cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - State
+     - Length
+     - What it does
+   * - BIAS
+     - 256 cycles, 8 us
+     - ``en`` and ``cal`` high, vctrl forced to vmid, C1 precharged to vmid, pump code 0.
+   * - SEARCH
+     - 1460 cycles, 45.6 us
+     - ``lo_dsm`` held at P = 6, S = 0. A binary search from band 8 waits 32 cycles a step and
+       counts ``pre_out`` over 256, keeping a bit while the count is above 128 times the ratio.
+       The neighbour across the target is then counted and the nearer band kept. A tie goes to
+       the faster band.
+   * - TRIM
+     - 2120 to 2153 cycles, about 66 us, or 584 to 617 cycles, about 19 us, after a band step
+     - C1 held apart from R1, vctrl forced to vlo and then vhi, 32 cycles of wait and 1024 of count
+       at each. The code is round(1676 / count difference). A code that rounds to 1 or 31, or a
+       difference of 0 or less, sets cal_fail and keeps code 16. After a band step the counts are
+       256 cycles long, the constant is a quarter of 1676, and C1 is precharged to vmid.
+   * - CLOSE
+     - 32 cycles, 1 us
+     - Forces and the hold released, ``cal`` low, the pump switched to its code at the same edge.
+   * - ACQUIRE, LOCKED
+     - until disabled
+     - Locked after 1024 cycles in which the reference and divider edge counts stay within 1 and
+       vwin is quiet. Lock is lost when they differ by 2 or vwin flags.
+
+STARTUP_FIGURES
 
 Registers
 ---------
 
-REGISTER_TABLE
+The register port is written on ``ref_clk`` while ``reg_write`` is high. A refused write keeps
+the old value and sets STATUS.err.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 48 20 12
+
+   * - Addr.
+     - Name
+     - Write
+     - Read
+     - Reset
+   * - 0
+     - CTRL
+     - 0 enable, 1 dither_en, 2 restart (a one-cycle pulse)
+     - dither_en, enable
+     - 0x0002
+   * - 1
+     - CHANNEL
+     - 3:0 channel. 10 to 15 are refused
+     - channel
+     - 0x0000
+   * - 2
+     - BAND
+     - 4 override, 3:0 band. Clearing the override keeps the band in use, whatever band is written
+     - as written
+     - 0x0008
+   * - 3
+     - ICP
+     - 5 override, 4:0 code. Code 0 is refused, with or without the override
+     - as written
+     - 0x0010
+   * - 4
+     - STATUS
+     - bit 3 set clears err, bit 1 set clears lost, nothing else changes
+     - see below
+     - 0x8400
+   * - 5 to 7
+     - none
+     - refused
+     - 0
+     - 0
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - STATUS bit
+     - Meaning
+   * - 0 locked
+     - The lock detector's state.
+   * - 1 lost
+     - Sticky. Set when lock drops, not on disable or restart.
+   * - 2 cal_fail
+     - Set by a failed search (the target is not between the last two bands, or band 15 is still
+       above it) or a failed trim. Never set by the search under the band override, which skips
+       it. Cleared by disable or restart.
+   * - 3 err
+     - Sticky. Set by a refused write.
+   * - 4 overload
+     - The modulator's sticky overload flag.
+   * - 5, 6 vlow, vhigh
+     - The window flags after their synchronisers.
+   * - 10:7 band
+     - The band driven: the override, or else the searched or stepped band (the trial band during
+       SEARCH).
+   * - 15:11 code
+     - The code in use: the override, or else the trimmed code or 16. The ``icp`` pins read 0 while
+       vctrl is forced.
 
 Phase noise
 -----------

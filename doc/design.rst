@@ -283,7 +283,7 @@ Logic layout
 
 ``lo_ctrl``, with ``lo_dsm`` and ``lo_freq_counter`` inside it, goes through the stock
 OpenROAD-flow-scripts flow for sky130hd. The design configuration, SDC and scripts are in
-flow/lo_ctrl/, and ``make build`` runs the flow into build/flow whenever the RTL, the configuration
+flow/lo_ctrl/, and ``make flow`` runs the flow into build/flow whenever the RTL, the configuration
 or the SDC changes. The routed design is then timed again at each Liberty corner in a session of
 its own (flow/lo_ctrl/sta.tcl), and the ``flow`` bench reads those reports and the detailed
 route's violation count.

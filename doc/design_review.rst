@@ -76,8 +76,8 @@ failing cases are the reviewers' arithmetic on the plan, not results of this des
      - Nothing timed the modulator's update against the counter's reload.
      - Minor
      - p and s leave lo_dsm through registers on div_clk.
-     - The loop run bridges p and s with a 2.5 ns output delay. The flow constraint is not built
-       yet.
+     - The flow constrains p and s against div_clk (R3), and the loop's ten-cycle runs bridge them
+       with the routed div_clk to p and s delay at the corner's Liberty.
    * - 10
      - The trim clamped at code 31 before it flagged a failure.
      - Minor
@@ -120,7 +120,9 @@ failing cases are the reviewers' arithmetic on the plan, not results of this des
      - The reload instant is the pre_out edge that raises div_out. p and s are sampled only then,
        and must be stable from div_out rising plus 0.2 ns to the next reload less setup.
      - The divider bench changes p and s 1.5 ns after div_out at 460 MHz, and the loop run uses a
-       2.5 ns output delay. The flow's output-delay constraint is not built yet.
+       routed div_clk to p and s delay (1.48 ns at typical). The flow's SDC gives p and s output
+       delays of -0.2 ns (minimum) and 5.43 ns (maximum) against div_clk, and the flow bench's
+       setup_slack and hold_slack rows check them.
    * - R4
      - With slow transistors and MIM 11 % low the search starts near 424 MHz and ends near
        450 MHz, above a prescaler rated for 420 MHz at slow.
@@ -259,8 +261,7 @@ failing cases come from those runs.
      - The count is split into a low counter that enables the upper one through a registered
        carry, and done comes one pre_clk cycle later.
      - tests/logic_unit/lo_freq_counter_tb.sv (counts of 1600 and 6400, whose last carry lands
-       after the gate). The flow's setup slack at slow stands in signoff/pending until the flow
-       script is built.
+       after the gate), and the flow bench's setup_slack row at slow.
    * - 26
      - CI can't land on a 2-core machine. It took 277 to 330 CPU-minutes and 48 to 58 minutes on
        8 cores.

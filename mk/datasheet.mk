@@ -6,7 +6,7 @@ RUN ?= $(BUILD)/signoff/dacite_lo
 RUN_GDS ?= $(RUN)/../../layout/prescaler.gds
 DATASHEET_IMG ?= doc/img
 AREA_GDS ?= $(BUILD)/layout/prescaler.gds
-FLOW_REPORT ?= $(BUILD)/flow/logs/sky130hd/lo_ctrl/base/6_report.json
+FLOW_REPORT ?= $(BUILD)/flow/results/sky130hd/lo_ctrl/base/6_final.def
 AREA_FLAGS ?=
 
 .PHONY: datasheet-plots area

@@ -14,8 +14,6 @@ FLOW_STA := $(FLOW_WORK)/sta
 FLOW_TIMING := $(addprefix $(FLOW_STA)/,slow.txt fast.txt typical.txt)
 PS_DELAY := $(FLOW_STA)/ps_delay.txt
 
-BUILD_TARGETS += $(PS_DELAY)
-
 .PHONY: flow
 flow: $(PS_DELAY)
 

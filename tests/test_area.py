@@ -132,6 +132,11 @@ def test_flow_die_area_from_metrics():
     assert area.flow_area(CASES / "area_flow_report.json") == (pytest.approx(14062.5), "die")
 
 
+def test_flow_die_area_from_def():
+    # 150 by 93.75 um
+    assert area.flow_area(CASES / "area_flow_final.def") == (pytest.approx(14062.5), "die")
+
+
 def test_flow_cell_area_from_log():
     assert area.flow_area(CASES / "area_flow_report.log") == (pytest.approx(6841.0), "cells only")
 
@@ -143,6 +148,10 @@ def test_flow_cell_area_from_log():
     ("6_report.json", "{finish"),
     ("6_report.log", "Report metrics stage 6, finish...\n"),
     ("6_report.log", "Design area 12x um^2 60% utilization.\n"),
+    ("6_final.def", "UNITS DISTANCE MICRONS 1000 ;\nEND DESIGN\n"),
+    ("6_final.def", "DIEAREA ( 0 0 ) ( 150000 93750 ) ;\n"),
+    ("6_final.def", "UNITS DISTANCE MICRONS 1000 ;\nDIEAREA ( 0 0 ) ( 150000 ) ;\n"),
+    ("6_final.def", "UNITS DISTANCE MICRONS 1000 ;\nDIEAREA ( 0 0 ) ( 0 93750 ) ;\n"),
 ])
 def test_garbled_flow_report_fails(tmp_path, name, text):
     path = tmp_path / name

@@ -11,7 +11,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 def flow_folder(tmp_path, slow="flow_timing_slow.txt", fast="flow_timing_fast.txt",
                 metrics="flow_route_metrics.json"):
-    """A flow work folder laid out as make build leaves it, from the case files."""
+    """A flow work folder laid out as make flow leaves it, from the case files."""
     route = tmp_path / flow_report.ROUTE_METRICS
     timing = tmp_path / flow_report.TIMING
     route.parent.mkdir(parents=True)
