@@ -180,6 +180,29 @@ The band step kept the first band's code
    trim (16 against 15.03 in that case, about 7 % of the loop gain). The case now locks at 189 us,
    and a step from lock (the drift case) relocks 52 us after the band change.
 
+Logic layout
+------------
+
+The first flow run took 27 CPU-minutes
+   At 45 % utilization and a placement density of 0.65, OpenROAD's pin access ran twice (in global
+   and in detailed routing, about 7 CPU-minutes) and detailed routing started from 1229
+   violations. Detailed routing now reuses the global route's access points (``-no_pin_access``,
+   the same violation sequence on the same global route) and the core runs at 35 %, which starts
+   detailed routing from 887 violations. The flow takes 10 minutes and 17 CPU-minutes on two cores.
+   ``pin_access -min_access_points 1`` stopped with DRT-0085.
+
+The asynchronous inputs were left unconstrained
+   A ``set_max_delay -from`` on ``vlow``, ``vhigh`` and ``rst_n`` without an input delay left their
+   paths without a launching clock, and check_setup listed the first synchroniser flops. The
+   inputs now get a zero input delay against ``ref_clk`` and then the bound with
+   ``-ignore_clock_latency``.
+
+The modulator's integrator missed setup before repair
+   After the clock tree the path from the channel payload through the 26-bit adders into the first
+   integrator missed setup at slow by 0.33 ns, and by 1.48 ns after global routing. The flow's
+   repair after the tree, with the SDC read again with propagated clocks, closed it (1.24 ns of
+   routed slack at slow). The worst routed path is now the frequency counter's upper count.
+
 Real-number loop model
 ----------------------
 
