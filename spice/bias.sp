@@ -61,9 +61,9 @@ xpg pr en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 
 xpo iref pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1:1, drain near the master's level
 xpm nt pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1:1 into the tail sink
 xnt nt nt vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sink master
-* The V/R reference runs 17 % low at slow. Ten units give the tail about 0.66 mA there, the least
-* that still holds the lowest-Q band above 200 mV, and about 0.82 mA at typical.
-xns vtail nt vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=10 m=10 $ ten units, 50 uA
+* The V/R reference runs 17 % low at slow, so the sink has twelve units to give the tail about
+* 0.8 mA there. That costs about 1 mA at typical and 1.2 mA at fast.
+xns vtail nt vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=12 m=12 $ twelve units, 60 uA
 xpv vtail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ the oscillator tail's reference unit
 xpvo vtail en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ turns the oscillator tail off while en is low
 xcvt vtail vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF keeps tail noise off the oscillator
