@@ -66,7 +66,7 @@ xm4 pg pe pf vss sky130_fd_pr__nfet_01v8 w=20 l=1 mult=8 m=8 as=5.8 ad=5.8 ps=40
 xr2 pf vss vss sky130_fd_pr__res_high_po_0p35 l=30 $ 31 kOhm, 2.3 uA at typical
 xpgd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror master
 xpe pe pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1:1 into xm3
-xps pe pr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ start-up leak, about 0.5 uA
+xpk pe pr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ start-up leak, about 0.5 uA
 xpf pg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ shuts the mirror while en is low
 xnf pe enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ holds xm3 off while en is low
 
