@@ -56,28 +56,14 @@ xng og enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42
 xpr pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ mirror master for the outputs
 xpg pr en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ shuts the mirror while en is low
 
-* TAIL REFERENCE
-* The tail's reference is a beta multiplier in weak inversion, not the V/R loop. Its current rises
-* with temperature, so at slow (85 C) it runs only about 2 % low where the V/R reference runs 17 %
-* low, and the tail needs no margin at typical for the hot slow corner. A leak from the V/R mirror
-* into pe starts the loop and keeps it out of its zero-current state.
-xm3 pe pe vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ diode, weak inversion
-xm4 pg pe pf vss sky130_fd_pr__nfet_01v8 w=20 l=1 mult=8 m=8 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ 8 times xm3
-xr2 pf vss vss sky130_fd_pr__res_high_po_0p35 l=30 $ 31 kOhm, 2.3 uA at typical
-xpgd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror master
-xpe pe pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1:1 into xm3
-xpk pe pr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ start-up leak, about 0.5 uA
-xpf pg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ shuts the mirror while en is low
-xnf pe enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ holds xm3 off while en is low
-
 * OUTPUTS
 * iref leaves this cell as a 5 uA current sourced into the pump's nmos diode.
 xpo iref pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1:1, drain near the master's level
-xpm nt pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 mult=2 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 2:1 from the tail reference, 5 uA
+xpm nt pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1:1 into the tail sink
 xnt nt nt vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sink master
-* Slow transistors at -20 C now get the least tail current, 27 % under typical. Nine units hold
-* the lowest-Q band just above 200 mV there, with the tail at about 0.75 mA at typical.
-xns vtail nt vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=9 m=9 $ nine units, 45 uA
+* The V/R reference runs 17 % low at slow, so the sink has twelve units to give the tail about
+* 0.8 mA there. That costs about 1 mA at typical and 1.2 mA at fast.
+xns vtail nt vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=12 m=12 $ twelve units, 60 uA
 xpv vtail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ the oscillator tail's reference unit
 xpvo vtail en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ turns the oscillator tail off while en is low
 xcvt vtail vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF keeps tail noise off the oscillator
@@ -89,6 +75,4 @@ cw3 vlo vss 5f $ wire estimate, filter and comparators
 cw4 vmid vss 5f $ wire estimate, filter
 cw5 vhi vss 5f $ wire estimate, filter and comparators
 cw6 vvar vss 10f $ wire estimate, route to the oscillator
-cw7 pe vss 2f $ wire estimate
-cw8 pg vss 3f $ wire estimate
 .ends bias

@@ -9,7 +9,7 @@ xp1 outp outn tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=64 as=1.45 ad=1.
 xp2 outn outp tail vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=64 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ matches xp1
 
 * TAIL
-xtail tail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 m=18 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 18 units of the vtail reference, about 0.75 mA from 45 uA
+xtail tail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 m=18 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 18 units of the vtail reference, about 1 mA from 60 uA
 xctail tail vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.81 pF, shunts the tail's second-harmonic noise
 
 * WIRE LOADS

@@ -45,13 +45,12 @@ cwn_high xn_high vss 3f $ wire estimate
 * The ladder passes the same current above and below vvar, so vvar sees no load at its nominal
 * 5/6 of vdd. The bias cell's vvar is a tap of a 360 kOhm ladder, too weak to absorb the charge that
 * the tank's common-mode step at start-up pushes through the coupling caps, so this ladder carries
-* 50 uA and the taps recover in about 100 ns. At 150 ns after a kick the frequency is then within
-* 0.12 MHz of its settled value at slow. The wide resistor keeps the contact heads (about 0.28 kOhm)
-* a small share.
-xr1 vdd thigh vss sky130_fd_pr__res_high_po_1p41 l=7.473 $ 2 kohm, vvar + 0.2 V
-xr2 thigh vvar vss sky130_fd_pr__res_high_po_1p41 l=16.157 $ 4 kohm
-xr3 vvar tlow vss sky130_fd_pr__res_high_po_1p41 l=16.157 $ 4 kohm, vvar - 0.2 V
-xr4 tlow vss vss sky130_fd_pr__res_high_po_1p41 l=111.68 $ 26 kohm
+* 100 uA and the taps recover in about 50 ns. The wide resistor keeps the contact heads (about
+* 0.28 kOhm) a small share.
+xr1 vdd thigh vss sky130_fd_pr__res_high_po_1p41 l=3.13 $ 1 kohm, vvar + 0.2 V
+xr2 thigh vvar vss sky130_fd_pr__res_high_po_1p41 l=7.48 $ 2 kohm
+xr3 vvar tlow vss sky130_fd_pr__res_high_po_1p41 l=7.48 $ 2 kohm, vvar - 0.2 V
+xr4 tlow vss vss sky130_fd_pr__res_high_po_1p41 l=55.24 $ 13 kohm
 cwl tlow vss 3f $ wire estimate
 cwh thigh vss 3f $ wire estimate
 .ends vco_varactor
