@@ -328,6 +328,35 @@ The divider bench rejected a quarter of its time points
    and temperature, and the clock-to-output delay moved later by 4 to 11 ps (0.430 against
    0.419 ns at fast).
 
+Loop power above the 2.5 mW stretch row
+   The loop takes 3.03 mW at tt (oscillator core 1.96 mW, LO buffer 0.74 mW). Three attempts are
+   recorded, and the row is not met by the design as it stands. Each was committed and reverted,
+   and each figure comes from ``signoff sim`` at the corner named, on the schematic.
+
+   - Attempt 1, the tail sink cut from 12 to 10 units (about 0.83 mA at tt), because the slow
+     corner's lowest-Q band held 297 mV against the 200 mV floor. At tt the core fell from 1.97 to
+     1.67 mW, but at slow band 14's envelope at the low threshold was still decaying after 80 ns
+     (226 then 224 mV), so the vco bench gave no frequency rows. The loop would have read about
+     2.71 mW, from the block powers.
+   - Attempt 2, a leaner LO buffer (second stage 2/0.8 um, output stage 10/3.5 um, first stage at
+     minimum), because the taper's own capacitance is most of the buffer's 0.21 mW above the
+     0.52 mW of its two 200 fF loads. The loop read 2.968 mW with every loop row met. The
+     minimum first stage stopped switching rail to rail at 206 mV of tank swing at slow and -20 C.
+   - Attempt 3, the tail referenced to a weak-inversion beta multiplier with 9 sink units, the
+     buffer's taper at 2/0.8 and 10/4 um and the varactor's offset ladder at 50 uA. The beta
+     multiplier runs about 2 % low at slow, where the V/R reference runs 17 % low, so the tail at tt
+     fell from 0.95 to 0.75 mA. The loop read 2.494 mW at tt with every loop, vco and model row met.
+     It was not kept, because it met the row by 0.2 % and moved three figures to thin or untested
+     margins: the jitter at tt rose from 3.29 to 5.53 ps (model, with the bias term higher), band 0
+     at fast reached 461.7 MHz above the divider bench's 460 MHz clock, and the amplitude at slow
+     and -20 C fell to 206 mV against the divider's 200 mV drive floor. The trim's chord ratio also
+     moved from 0.891 to 0.922.
+
+   The two 200 fF loads alone take 0.52 mW at 403 MHz, so a rail-to-rail buffer cannot go much
+   under 0.55 mW. With the V/R reference the tail at tt must carry at least 0.84 mA to hold the slow
+   corner's lowest-Q band (about 0.70 mA there), which puts the loop near 2.6 mW. A tail trimmed at
+   start-up to about 0.70 mA at every corner would give about 2.36 mW, and is the route left open.
+
 Pump code proportion
 --------------------
 
