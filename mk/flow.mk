@@ -17,11 +17,13 @@ PS_DELAY := $(FLOW_STA)/ps_delay.txt
 .PHONY: flow
 flow: $(PS_DELAY)
 
-# Every run starts from an empty work folder, so no stage of an older netlist is reused.
+# Every run starts from an empty work folder, so no stage of an older netlist is reused. The flow's
+# own make runs with -j1, because under a parallel make check it lost the SDC that each stage
+# writes beside its database ("No rule to make target 2_1_floorplan.sdc").
 $(FLOW_ODB): $(FLOW_INPUTS)
 	rm -rf $(FLOW_WORK)
 	mkdir -p $(FLOW_WORK)
-	cd $(FLOW_WORK) && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
+	cd $(FLOW_WORK) && $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
 	  DESIGN_CONFIG=$(abspath $(FLOW_CONFIG)) WORK_HOME=$(abspath $(FLOW_WORK)) NUM_CORES=$(FLOW_CORES) \
 	  $(abspath $(FLOW_LOGS))/6_report.log > flow.log 2>&1 || { tail -40 flow.log; exit 1; }
 	test -f $@
