@@ -191,6 +191,12 @@ The first flow run took 27 CPU-minutes
    detailed routing from 887 violations. The flow takes 10 minutes and 17 CPU-minutes on two cores.
    ``pin_access -min_access_points 1`` stopped with DRT-0085.
 
+The flow lost its stage SDC under a parallel check
+   With the flow run beside the tests under ``make -j2 check``, the flow's own make inherited the
+   job server and stopped after the floorplan with "No rule to make target 2_1_floorplan.sdc",
+   because each stage writes its SDC beside its database as a side effect. The flow's make is now
+   called with ``-j1``.
+
 The asynchronous inputs were left unconstrained
    A ``set_max_delay -from`` on ``vlow``, ``vhigh`` and ``rst_n`` without an input delay left their
    paths without a launching clock, and check_setup listed the first synchroniser flops. The
