@@ -265,6 +265,36 @@ def clock_swing(path, vdd, window=RUN_WINDOW):
     return (clock.max() - clock.min()) / vdd
 
 
+def lo_swing(path, window=BENCH_WINDOW):
+    """Smaller swing of lo_p and lo_n over the last window, as a share of the run's supply.
+
+    Each output is cut into cycles at its rising crossings of its own midpoint. The swing runs
+    from the lowest crest to the highest trough of those cycles, each clipped to the rails, so a
+    single full cycle can't hide weak ones and an overshoot past one rail can't make up for a
+    level short of the other.
+    """
+    names = ["time", "v(vdd_vco)", "v(lo_p)", "v(lo_n)"]
+    table = read_table(path, names)
+    chosen = table["time"] >= table["time"][-1] - window
+    time = table["time"][chosen]
+    vdd = float(np.median(table["v(vdd_vco)"][chosen]))
+    if vdd <= 0:
+        raise MeasureError(f"{Path(path).name}: supply {vdd:.3f} V")
+    shares = []
+    for name in names[2:]:
+        value = table[name][chosen]
+        middle = 0.5 * (value.max() + value.min())
+        index = np.searchsorted(time, crossings(time, value, middle))
+        if index.size < 5:
+            raise MeasureError(f"{Path(path).name}: {name} switches fewer than 4 times "
+                               f"in the last {window * 1e9:.0f} ns")
+        cycles = [value[start:stop] for start, stop in zip(index[:-1], index[1:])]
+        crest = min(min(float(cycle.max()), vdd) for cycle in cycles)
+        trough = max(max(float(cycle.min()), 0.0) for cycle in cycles)
+        shares.append((crest - trough) / vdd)
+    return min(shares)
+
+
 def check_settled(middles, amplitudes, stop, span=SETTLE_SPAN):
     """Envelope over the last span of the run; its spread must stay within the tolerance.
 
@@ -460,6 +490,7 @@ def main(folder):
     capacitance, resistance = vctrl_load(folder / "vctrl_ac.txt")
     power = run_power(runs[chosen, 1], vdd, BENCH_WINDOW)
     swing = min(clock_swing(path, vdd, BENCH_WINDOW) for path in runs.values())
+    lo = min(lo_swing(path) for path in runs.values())
     drain = max(drain_over_supply(path, BENCH_WINDOW) for path in runs.values())
 
     emit("vwin_low_v", window["low"])
@@ -492,6 +523,7 @@ def main(folder):
     emit("p_vwin_mw", power["vwin"] * 1e3)
     emit("i_core_ma", power["core"] / vdd * 1e3)
     emit("clk_swing_pct", 100 * swing)
+    emit("lobuf_swing_min_pct", 100 * lo)
     emit("amplitude_min_mv", min(amplitudes) * 1e3)
     emit("amplitude_max_mv", max(amplitudes) * 1e3)
     emit("drain_over_vdd_mv", drain * 1e3)

@@ -84,7 +84,7 @@ reset
 tran 100p 400n 0 100p
 let vd = v(outp) - v(outn)
 wrdata startup.txt vd v(clk) v(vctrl) v(vdd_vco) i(vcore) i(vlobuf) i(vdivbuf)
-wrdata freq15_0.txt vd v(clk) v(vctrl) v(vdd_vco) v(xvco.xvaractor.xp_high) i(vcore) i(vlobuf) i(vdivbuf) i(vbias) i(vvwin)
+wrdata freq15_0.txt vd v(clk) v(vctrl) v(vdd_vco) v(xvco.xvaractor.xp_high) i(vcore) i(vlobuf) i(vdivbuf) i(vbias) i(vvwin) v(lo_p) v(lo_n)
 destroy all
 
 * EVERY BAND AT BOTH THRESHOLDS AND VMID
@@ -119,7 +119,7 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       reset
       tran 100p $&stop 0 100p
       let vd = v(outp) - v(outn)
-      wrdata freq{$b}_{$k}.txt vd v(clk) v(vctrl) v(vdd_vco) v(xvco.xvaractor.xp_high) i(vcore) i(vlobuf) i(vdivbuf) i(vbias) i(vvwin)
+      wrdata freq{$b}_{$k}.txt vd v(clk) v(vctrl) v(vdd_vco) v(xvco.xvaractor.xp_high) i(vcore) i(vlobuf) i(vdivbuf) i(vbias) i(vvwin) v(lo_p) v(lo_n)
       if $k = 1
         meas tran period4 trig vd val=0 rise=1 td=60n targ vd val=0 rise=5 td=60n > /dev/null
         let error = abs(tan(3.14159265e-10*4/period4)/3.14159265e-10 - 403.65e6)

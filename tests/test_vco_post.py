@@ -412,6 +412,72 @@ def test_drain_over_supply_known_answer(tmp_path):
         vco_post.drain_over_supply(tmp_path / "none.txt")
 
 
+# LO BUFFER SWING
+def lo_wave(time, hertz, low, high, inverted=False):
+    """Square wave between low and high with edges of about a tenth of a cycle."""
+    sign = -1 if inverted else 1
+    share = np.clip(0.5 + 1.6 * sign * np.sin(2 * np.pi * hertz * time), 0, 1)
+    return low + (high - low) * share
+
+
+def lo_table(path, lo_p, lo_n, vdd=1.8, stop=80e-9):
+    time = np.arange(0, stop, 100e-12)
+    return write_table(path, {"time": time, "v(vdd_vco)": np.full_like(time, vdd),
+                              "v(lo_p)": lo_p(time), "v(lo_n)": lo_n(time)})
+
+
+def test_lo_swing_known_answer(tmp_path):
+    full = lambda time: lo_wave(time, 400e6, 0.0, 1.8, inverted=True)
+    square = lo_table(tmp_path / "a.txt", lambda time: lo_wave(time, 400e6, 0.09, 1.71), full)
+    assert vco_post.lo_swing(square) == pytest.approx(0.90, abs=1e-6)
+    sine = lo_table(tmp_path / "b.txt", lambda time: 0.9 + 0.45 * np.sin(2 * np.pi * 420e6 * time),
+                    full)
+    assert vco_post.lo_swing(sine) == pytest.approx(0.5, abs=0.01)
+    assert vco_post.lo_swing(lo_table(tmp_path / "c.txt", full, full, vdd=3.6)) == pytest.approx(0.5)
+
+
+def test_lo_swing_takes_the_weaker_output_in_either_order(tmp_path):
+    weak = lambda time: lo_wave(time, 400e6, 0.3, 1.8)
+    strong = lambda time: lo_wave(time, 400e6, 0.0, 1.8, inverted=True)
+    assert vco_post.lo_swing(lo_table(tmp_path / "a.txt", weak, strong)) == pytest.approx(1.5 / 1.8)
+    assert vco_post.lo_swing(lo_table(tmp_path / "b.txt", strong, weak)) == pytest.approx(1.5 / 1.8)
+
+
+def test_lo_swing_clips_overshoot_and_reads_the_weakest_cycle(tmp_path):
+    full = lambda time: lo_wave(time, 400e6, 0.0, 1.8)
+    overshoot = lambda time: lo_wave(time, 400e6, -0.2, 1.5)
+    assert vco_post.lo_swing(lo_table(tmp_path / "a.txt", overshoot, full)) == pytest.approx(1.5 / 1.8)
+
+    # One cycle in the last 20 ns crests at 1.3 V; a weak cycle before the window does not count.
+    def dips(time, at):
+        value = lo_wave(time, 400e6, 0.0, 1.8)
+        return np.where((time > at) & (time < at + 2.5e-9), np.minimum(value, 1.3), value)
+    late = lo_table(tmp_path / "b.txt", lambda time: dips(time, 70e-9), full)
+    assert vco_post.lo_swing(late) == pytest.approx(1.3 / 1.8)
+    early = lo_table(tmp_path / "c.txt", lambda time: dips(time, 40e-9), full)
+    assert vco_post.lo_swing(early) == pytest.approx(1.0)
+
+
+def test_lo_swing_fails_on_bad_input(tmp_path):
+    full = lambda time: lo_wave(time, 400e6, 0.0, 1.8)
+    time = np.arange(0, 80e-9, 100e-12)
+    missing = write_table(tmp_path / "a.txt", {"time": time, "v(vdd_vco)": np.full_like(time, 1.8),
+                                               "v(lo_p)": full(time)})
+    with pytest.raises(MeasureError, match="no column v\\(lo_n\\)"):
+        vco_post.lo_swing(missing)
+    garbled = lo_table(tmp_path / "b.txt", full, full)
+    lines = garbled.read_text().splitlines()
+    lines[400] = lines[400][:20] + " x"
+    garbled.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="unreadable"):
+        vco_post.lo_swing(garbled)
+    stuck = lo_table(tmp_path / "c.txt", full, lambda time: np.full_like(time, 1.8))
+    with pytest.raises(MeasureError, match="lo_n"):
+        vco_post.lo_swing(stuck)
+    with pytest.raises(MeasureError):
+        vco_post.lo_swing(tmp_path / "none.txt")
+
+
 # BAND TABLE
 def test_overlap_picks_the_smallest_pair_in_either_order():
     # Pair (a, b): (408 - 403) / (407 - 404) = 166.7 %. Pair (b, c): (411 - 409) / (412 - 407) = 40 %.
@@ -454,7 +520,7 @@ def test_nearest_band_to_channel_5():
 
 
 # WHOLE BENCH
-def bench_folder(folder, step_band, levels=(0.49, 0.846, 1.20)):
+def bench_folder(folder, step_band, levels=(0.49, 0.846, 1.20), lo_levels=lambda band, point: (0.0, 1.8)):
     window_table(folder, low=0.49, high=1.20, step=10e-3)
     fine_tables(folder, low=0.49, high=1.20)
     for band in range(16):
@@ -470,7 +536,9 @@ def bench_folder(folder, step_band, levels=(0.49, 0.846, 1.20)):
                          "v(xvco.xvaractor.xp_high)": drain,
                          "i(vcore)": -0.85e-3 * ones, "i(vlobuf)": -0.4e-3 * ones,
                          "i(vdivbuf)": -0.02e-3 * ones, "i(vbias)": -0.06e-3 * ones,
-                         "i(vvwin)": -0.003e-3 * ones})
+                         "i(vvwin)": -0.003e-3 * ones,
+                         "v(lo_p)": lo_wave(time, hertz, *lo_levels(band, point)),
+                         "v(lo_n)": lo_wave(time, hertz, 0.0, 1.8, inverted=True)})
     startup_table(folder, logistic(1e-3, 0.4, 5e-9))
     time, value = stepped_tone(1.3e6, 25e-9)
     write_table(folder / f"step{step_band}.txt", {"time": time, "vd": value})
@@ -506,6 +574,29 @@ def test_bench_figures(tmp_path, capsys):
     assert float(figures["amplitude_max_mv"]) == pytest.approx(450, rel=0.01)
     # Band 15 at the high threshold: 1.59 V plus 0.4 of 0.45 V, 30 mV above 1.8 V.
     assert float(figures["drain_over_vdd_mv"]) == pytest.approx(-30, abs=1)
+    assert float(figures["lobuf_swing_min_pct"]) == pytest.approx(100, rel=1e-6)
+
+
+@pytest.mark.parametrize("weakest", [(2, 0), (13, 2)])
+def test_bench_lobuf_swing_is_the_lowest_run(tmp_path, capsys, weakest):
+    # Every run's lo_p falls to between 0.1 and 0.18 V but one, which stops at 0.3 V.
+    def levels(band, point):
+        return (0.3, 1.8) if (band, point) == weakest else (0.1 + 0.005 * band + 0.002 * point, 1.8)
+    bench_folder(tmp_path, 7, lo_levels=levels)
+    vco_post.main(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["lobuf_swing_min_pct"]) == pytest.approx(100 * 1.5 / 1.8, rel=1e-5)
+
+
+def test_bench_fails_on_a_run_without_the_lo_outputs(tmp_path):
+    bench_folder(tmp_path, 7)
+    path = tmp_path / "freq4_1.txt"
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    keep = [index for index, name in enumerate(names) if name != "v(lo_p)"]
+    path.write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines) + "\n")
+    with pytest.raises(MeasureError, match="freq4_1.*lo_p"):
+        vco_post.main(tmp_path)
 
 
 def test_bench_fails_on_runs_outside_the_window(tmp_path):
