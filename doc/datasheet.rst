@@ -119,13 +119,309 @@ two (band and pump codes, forces, ``p`` and ``s``) are internal and listed in th
 Electrical characteristics
 --------------------------
 
-RESULTS_TABLE
+Every row of the specification and of the project is listed with its limit and the worst figure
+at each corner that its bench runs. Where a bench runs a corner at both ends of the temperature
+range, the worse of the two is shown. The figures come from the clean-clone CI run of a76c274
+(``.ci/run`` with an empty HOME, 142.3 CPU-minutes), written into the table by ``make
+datasheet-results`` from that run's ``spec/values.csv``. A dash marks a corner that the row does not
+name. Stretch rows gate nothing.
+
+The sources are the schematics (simulated with junction areas and estimated wire loads, the
+prescaler extracted from its layout in every bench that holds it), the real-number model of the
+loop around the schematic's block fits, the self-checking bench of the logic around that model,
+and the routed ``lo_ctrl``. The settling rows (lock_settle, model_agreement) run the transistor
+PFD, pump and filter with a Verilog-A oscillator and the co-simulated divider fitted at the corner.
+Phase noise and jitter are estimates from .noise and the oscillator's impulse sensitivity, because
+ngspice has no periodic noise analysis.
+
+.. list-table:: clean-clone CI run of a76c274
+   :header-rows: 1
+   :widths: 24 16 10 10 10 18 12
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+     - Status
+   * - tuning_low
+     - ≤ 400 MHz
+     - 372.6
+     - 350.7
+     - 395.5
+     - schematic
+     - met
+   * - tuning_high
+     - ≥ 407 MHz
+     - 435.1
+     - 411.1
+     - 457.5
+     - schematic
+     - met
+   * - band_overlap
+     - ≥ 25 %
+     - 109.7
+     - 90.98
+     - 122.7
+     - schematic
+     - met
+   * - cold_start
+     - ≤ 200 us
+     - 139.6
+     - 146.1
+     - 135.2
+     - model
+     - met
+   * - bandwidth_low
+     - ≥ 140 kHz
+     - 206
+     - 192.5
+     - 165.5
+     - model
+     - met
+   * - bandwidth_high
+     - ≤ 260 kHz
+     - 206
+     - 192.5
+     - 165.5
+     - model
+     - met
+   * - phase_margin
+     - ≥ 50 deg
+     - 60.11
+     - 59.67
+     - 56.5
+     - model
+     - met
+   * - phase_noise
+     - ≤ -108 dBc/Hz
+     - —
+     - -119.7
+     - —
+     - model
+     - met
+   * - jitter
+     - ≤ 10 ps rms
+     - 3.29
+     - —
+     - —
+     - model
+     - met
+   * - fractional_spur (stretch)
+     - ≤ -50 dBc
+     - -66.01
+     - -73.5
+     - -63.89
+     - model
+     - met
+   * - reference_spur
+     - ≤ -40 dBc
+     - -121.3
+     - -127.2
+     - -116.1
+     - schematic
+     - met
+   * - static_phase_error
+     - ≤ 200 ps
+     - 104.3
+     - 172.6
+     - 67.74
+     - schematic
+     - met
+   * - power
+     - ≤ 4 mW
+     - 3.027
+     - —
+     - —
+     - schematic
+     - met
+   * - power_stretch (stretch)
+     - ≤ 2.5 mW
+     - 3.027
+     - —
+     - —
+     - schematic
+     - missed
+   * - lock_count_tt
+     - ≤ 0
+     - 0
+     - —
+     - —
+     - schematic
+     - met
+   * - lock_periods_tt
+     - ≥ 10
+     - 10
+     - —
+     - —
+     - schematic
+     - met
+   * - lock_correction_tt
+     - ≥ 1 mV
+     - 62.26
+     - —
+     - —
+     - schematic
+     - met
+   * - lock_settle_tt
+     - ≤ 20 us
+     - 9.328
+     - —
+     - —
+     - schematic
+     - met
+   * - lock_count
+     - ≤ 0
+     - 0
+     - 0
+     - 0
+     - schematic
+     - met
+   * - lock_periods
+     - ≥ 10
+     - 10
+     - 10
+     - 10
+     - schematic
+     - met
+   * - lock_correction
+     - ≥ 1 mV
+     - 62.26
+     - 51.47
+     - 71.89
+     - schematic
+     - met
+   * - lock_settle
+     - ≤ 20 us
+     - 9.328
+     - 10.11
+     - 9.797
+     - schematic
+     - met
+   * - model_agreement
+     - ≤ 20 %
+     - 2.491
+     - 2.396
+     - 3.168
+     - schematic
+     - met
+   * - logic_failures
+     - ≤ 0
+     - 0
+     - —
+     - —
+     - RTL bench
+     - met
+   * - logic_cases
+     - ≥ 6
+     - 21
+     - —
+     - —
+     - RTL bench
+     - met
+   * - reset_unknowns
+     - ≤ 0
+     - 0
+     - —
+     - —
+     - RTL bench
+     - met
+   * - route_violations
+     - ≤ 0
+     - 0
+     - —
+     - —
+     - routed logic
+     - met
+   * - setup_slack
+     - ≥ 0 ns
+     - 0.4388
+     - —
+     - —
+     - routed logic
+     - met
+   * - hold_slack
+     - ≥ 0 ns
+     - 0.1583
+     - —
+     - —
+     - routed logic
+     - met
+   * - oscillator_amplitude
+     - ≥ 200 mV
+     - 477.7
+     - 297.2
+     - 678.9
+     - schematic
+     - met
+   * - lobuf_swing
+     - ≥ 90 %
+     - 100
+     - 100
+     - 100
+     - schematic
+     - met
+   * - pump_proportion
+     - ≤ 3 %
+     - 0.8538
+     - 0.3542
+     - 1.502
+     - schematic
+     - met
+   * - static_phase_error_cold
+     - ≤ 200 ps
+     - —
+     - 155.9
+     - —
+     - schematic
+     - met
+   * - divider_count
+     - ≤ 0
+     - 0
+     - 0
+     - 0
+     - schematic
+     - met
+   * - divider_speed
+     - ≥ 460 MHz
+     - 460
+     - 460
+     - 460
+     - schematic
+     - met
+   * - forcing_error
+     - ≤ 3 mV
+     - 1.584e-05
+     - 0.0002344
+     - 3.04e-05
+     - schematic
+     - met
+
+The prescaler's own sign-off (``signoff/prescaler.toml``) runs its extracted layout at each corner
+at −20 and 85 °C. The highest clock at which it divides by 2 and 3 as ``mc`` asks, driven like
+``divbuf`` drives it and loaded like the counter, is 1648 MHz at tt, 662 MHz at slow and 2373 MHz
+at fast, the worst at −20 °C in each case, against at least 460 MHz (same CI run).
+
+.. figure:: img/tuning.png
+
+   Tuning curves of the 16 bands at tt, slow and fast (clean-clone CI run of a76c274, vco bench,
+   schematic).
+
+.. figure:: img/lock.png
+
+   Phase-step settling run at tt with the phase error of the unstepped run, which stays within the
+   bound drawn (clean-clone CI run of a76c274, transistor PFD, pump and filter with the fitted
+   oscillator and the co-simulated divider).
 
 Start-up and timing
 -------------------
 
 ``lo_ctrl`` runs the start-up sequence on ``ref_clk`` once CTRL.enable is set, and again on
-CTRL.restart. Times are counted in reference cycles.
+CTRL.restart or after a loss of lock that follows a band step. Times are counted in reference
+cycles. With the band override set, BIAS goes straight to TRIM on the override's band. In lock, a
+vhigh or vlow flag that lasts 2 us steps the band once toward the flag and trims again, and a later
+loss of lock starts SEARCH again.
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +453,51 @@ CTRL.restart. Times are counted in reference cycles.
      - Locked after 1024 cycles in which the reference and divider edge counts stay within 1 and
        vwin is quiet. Lock is lost when they differ by 2 or vwin flags.
 
-STARTUP_FIGURES
+The cold start below is the model bench's worst of 24 reference phases at each corner, on
+channel 4 (403.35 MHz), from CTRL.enable (clean-clone CI run of a76c274, model). The state times are
+those of the worst run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Event
+     - tt
+     - slow
+     - fast
+   * - SEARCH starts
+     - 8.4 us
+     - 8.4 us
+     - 8.4 us
+   * - TRIM starts (band found)
+     - 54.2 us (band 7)
+     - 54.2 us (band 1)
+     - 54.2 us (band 14)
+   * - CLOSE (code trimmed)
+     - 121.0 us (code 15)
+     - 121.0 us (code 14)
+     - 121.1 us (code 16)
+   * - Within 10 kHz of the channel
+     - 139.6 us
+     - 146.1 us
+     - 135.2 us
+   * - ``locked`` set
+     - 154.1 us
+     - 155.1 us
+     - 154.1 us
+
+The logic bench runs ``lo_ctrl`` around the model at tt (same CI run):
+
+- A channel hop from 0 to 9 while locked is within 10 kHz of channel 9 in 17.8 us, with no band
+  step and no loss of lock.
+- When every band moves 4.8 MHz down after lock, the loop steps one band, trims again on 256-cycle
+  counts and relocks 51.8 us after the step (within 10 kHz after 37.3 us).
+- Channel 9 on an oscillator whose band 7 clips steps to band 6 and locks 189 us after enable.
+
+.. figure:: img/coldstart.png
+
+   Cold start of the model at slow, the slowest of the three corners (clean-clone CI run of
+   a76c274, model).
 
 Registers
 ---------
@@ -235,17 +575,197 @@ the old value and sets STATUS.err.
 Phase noise
 -----------
 
-PHASE_NOISE
+The phase noise is an estimate. Each device's noise comes from .noise at the bias points of the
+oscillator cycle, or of the pump and filter in lock, and reaches the output through the
+oscillator's impulse sensitivity and the loop's linear transfer functions. The modulator term is
+the bit-true ``lo_dsm`` sequence through the same loop. The reference is assumed at −150 dBc/Hz at
+32 MHz. Divider and PFD timing noise is not simulated. Figures are for channel 4, model bench of
+the clean-clone CI run of a76c274.
+
+.. list-table:: Phase noise by source (dBc/Hz)
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Source
+     - tt 200 kHz
+     - tt 1 MHz
+     - slow 200 kHz
+     - slow 1 MHz
+     - fast 200 kHz
+     - fast 1 MHz
+   * - bias cell (oscillator tail)
+     - −104.8
+     - −125.9
+     - −100.3
+     - −121.9
+     - −101.6
+     - −122.8
+   * - charge pump
+     - −111.5
+     - −133.5
+     - −110.2
+     - −133.9
+     - −115.3
+     - −136.7
+   * - R1 and filter
+     - −117.8
+     - −139.3
+     - −115.9
+     - −139.2
+     - −121.6
+     - −142.4
+   * - oscillator core
+     - −120.0
+     - −135.3
+     - −117.3
+     - −133.1
+     - −121.4
+     - −137.3
+   * - modulator
+     - −128.3
+     - −122.5
+     - −128.9
+     - −124.8
+     - −130.3
+     - −124.0
+   * - reference
+     - −130.8
+     - −152.4
+     - −131.3
+     - −154.7
+     - −132.8
+     - −153.8
+   * - total
+     - −103.6
+     - −120.4
+     - −99.7
+     - −119.7
+     - −101.3
+     - −120.1
+
+At 300 kHz the total is −108.2 dBc/Hz at tt, −104.7 at slow and −106.4 at fast. Jitter from
+10 kHz to 10 MHz is 3.29 ps rms at tt, 5.17 at slow and 4.87 at fast. The bias cell's tail mirror
+leads from 10 kHz to about 1 MHz at every corner, and the modulator above that.
+
+.. figure:: img/phase_noise.png
+
+   Phase noise by source at slow (clean-clone CI run of a76c274, model bench, estimate).
 
 Power
 -----
 
-POWER_TABLE
+Supply power by block in lock, from the ten-cycle transistor runs of the loop bench on channel 5
+(clean-clone CI run of a76c274, schematic). Each block has a supply pin of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Block
+     - tt (mW)
+     - slow (mW)
+     - fast (mW)
+   * - oscillator core (``vdd_vco``)
+     - 1.958
+     - 1.540
+     - 2.525
+   * - LO buffer
+     - 0.738
+     - 0.659
+     - 0.831
+   * - bias cell
+     - 0.141
+     - 0.112
+     - 0.180
+   * - prescaler
+     - 0.054
+     - 0.049
+     - 0.059
+   * - divider buffer
+     - 0.052
+     - 0.043
+     - 0.067
+   * - charge pump
+     - 0.049
+     - 0.039
+     - 0.063
+   * - counter
+     - 0.018
+     - 0.017
+     - 0.020
+   * - PFD
+     - 0.012
+     - 0.011
+     - 0.013
+   * - window comparator
+     - 0.006
+     - 0.004
+     - 0.008
+   * - filter
+     - below 0.001
+     - below 0.001
+     - below 0.001
+   * - total
+     - 3.027
+     - 2.474
+     - 3.766
+
+The binding limit is 4 mW at tt. The 2.5 mW stretch row is missed at tt. The tail's twelve units
+are sized for the reference's shortfall at slow, so the core takes more than it needs at tt and
+fast. ``lo_ctrl`` is not in these figures. The two 200 fF mixer loads alone take about 0.52 mW of
+the buffer's power at 403 MHz.
 
 Area
 ----
 
-AREA_TABLE
+.. list-table:: Block areas
+   :header-rows: 1
+
+   * - Block
+     - Area (um²)
+     - Source
+   * - bias
+     - 4420
+     - estimate
+   * - vwin
+     - 849
+     - estimate
+   * - pfd
+     - 58
+     - estimate
+   * - cp
+     - 3987
+     - estimate
+   * - lpf
+     - 64956
+     - estimate
+   * - vco
+     - 23858
+     - estimate
+   * - lobuf
+     - 451
+     - estimate
+   * - divbuf
+     - 166
+     - estimate
+   * - prescaler
+     - 170
+     - drawn, 22.00 x 7.75 um
+   * - pcounter
+     - 87
+     - estimate
+   * - lo_ctrl
+     - 85966
+     - flow, die
+   * - total
+     - 184968
+     - 
+
+An estimate is the devices' W x L x m times a layout factor (10 for a transistor, 4 for a poly resistor, 1.2 for a MIM capacitor). Kit transistors, poly resistors and MIM capacitors are counted. Wire-load estimates and the 16 nH coil, which sits outside the block, are not. MIM plates are counted beside the devices, although they can sit over them.
+The same estimate gives the drawn prescaler 31 um² against 170 um² drawn, so blocks of minimum-size devices (pfd, pcounter, divbuf) read low by about that ratio.
+
+The table is printed by ``make area`` in the clean clone of a76c274 after its CI run. Area is
+reported and not bound by any row. The filter's 102 pF C1 is most of the analog area.
 
 Published MICS synthesizers
 ---------------------------
@@ -279,31 +799,54 @@ ours are schematic or model figures with the prescaler extracted.
      - 150 kHz
      - 300 kHz
    * - Loop bandwidth
-     - BW_FIGURE
+     - 206 kHz at tt, 165.5 to 206 kHz over corners (model)
      - about 15 kHz
      - not stated in the pages held
    * - Phase noise at 200 kHz
-     - PN200_FIGURE
+     - −103.6 dBc/Hz at tt, −99.7 at slow (model, estimate)
      - −114 dBc/Hz
      - not stated in the pages held
    * - Settling
-     - SETTLE_FIGURE
+     - 17.8 us for a hop from channel 0 to 9 within 10 kHz (logic bench on the model), 140 us cold start at tt (model)
      - 80 us from one lock state to another
      - not stated in the pages held
    * - Reference spur
-     - REFSPUR_FIGURE
+     - −121.3 dBc at 32 MHz at tt (schematic)
      - −52 dBc at 150 kHz
      - not stated in the pages held
    * - Power
-     - POWER_FIGURE
+     - 3.03 mW at tt (schematic)
      - 840 uW
      - below 260 uW
    * - Area
-     - AREA_FIGURE
+     - 0.185 mm², estimate with the coil outside
      - 0.64 mm² active
      - not stated in the pages held
 
 Known limits and open items
 ---------------------------
 
-PENDING
+These rows stand open in ``signoff/pending``, which CI prints:
+
+- power_stretch, a stretch row: 3.03 mW at tt against 2.5 mW. Three attempts are recorded in the
+  design failure notes, the best kept figure is 3.03 mW, and 2.494 mW was reached only by a tail
+  that cost jitter and range.
+- bias_tail_noise: the bias cell's tail mirror sets the phase noise from 10 kHz to about 1 MHz
+  (the table above). Its large-area devices and the filter before the tail's gate are not drawn.
+- spur_pump_mismatch: the fractional spur run takes the schematic's nominal pump currents, so the
+  −66.0 dBc at tt holds only 0.4 % of up/down mismatch. At slow the printed −73.5 dBc is the
+  largest noise bin of the spectrum, not a line.
+- loop_bench_time: the loop bench's ngspice runs take 15.8 to 17.6 CPU-minutes a corner against a
+  goal of 12.
+
+Other limits of these figures:
+
+- Only the prescaler is drawn. The other blocks are schematics with estimated wire loads, and
+  their areas are estimates.
+- Phase noise and jitter are estimates, and the divider's and PFD's own timing noise is left out.
+- The supply power leaves out ``lo_ctrl``, which the flow has placed and routed but no bench has
+  simulated for power.
+- The model's rows (cold start, bandwidth, phase margin, phase noise, spur) are taken from block
+  fits of the schematic. The settling run agrees with the model within 3.2 % at every corner.
+
+RELEASE_VERDICTS

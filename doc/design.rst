@@ -122,35 +122,8 @@ after a loss of lock that follows a band step. Times are counted in reference cy
 override set, BIAS goes straight to TRIM on the override's band, and setting the override during
 SEARCH ends the search there.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 12 14 74
-
-   * - State
-     - Length
-     - What it does
-   * - BIAS
-     - 256 cycles, 8 us
-     - ``en`` and ``cal`` high, vctrl forced to vmid, C1 precharged to vmid, pump code 0.
-   * - SEARCH
-     - 1460 cycles, 45.6 us
-     - ``lo_dsm`` held at P = 6, S = 0. A binary search from band 8 waits 32 cycles a step and
-       counts ``pre_out`` over 256, keeping a bit while the count is above 128 times the ratio.
-       The neighbour across the target is then counted and the nearer band kept. A tie goes to
-       the faster band.
-   * - TRIM
-     - 2120 to 2153 cycles, about 66 us, or 584 to 617 cycles, about 19 us, after a band step
-     - C1 held apart from R1, vctrl forced to vlo and then vhi, 32 cycles of wait and 1024 of count
-       at each. The code is round(1676 / count difference). A code that rounds to 1 or 31, or a
-       difference of 0 or less, sets cal_fail and keeps code 16. After a band step the counts are
-       256 cycles long, the constant is a quarter of 1676, and C1 is precharged to vmid.
-   * - CLOSE
-     - 32 cycles, 1 us
-     - Forces and the hold released, ``cal`` low, the pump switched to its code at the same edge.
-   * - ACQUIRE, LOCKED
-     - until disabled
-     - Locked after 1024 cycles in which the reference and divider edge counts stay within 1 and
-       vwin is quiet. Lock is lost when they differ by 2 or vwin flags.
+The states, their lengths and what each does are tabled in the datasheet (doc/datasheet.rst,
+Start-up and timing). The notes below give the reasons.
 
 The trim constant is 1880, which gives code 16 (20 uA) on a linear 12 MHz/V oscillator, times
 0.891. The trim reads the oscillator's gain over the vlo-to-vhi chord, while the loop locks near
@@ -209,74 +182,7 @@ channel changes reach ``lo_dsm`` by handshake.
 Registers
 ---------
 
-A refused write keeps the old value and sets err.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 12 48 20 12
-
-   * - Addr.
-     - Name
-     - Write
-     - Read
-     - Reset
-   * - 0
-     - CTRL
-     - 0 enable, 1 dither_en, 2 restart (a one-cycle pulse)
-     - dither_en, enable
-     - 0x0002
-   * - 1
-     - CHANNEL
-     - 3:0 channel. 10 to 15 are refused
-     - channel
-     - 0x0000
-   * - 2
-     - BAND
-     - 4 override, 3:0 band. Clearing the override keeps the band in use, whatever band is written
-     - as written
-     - 0x0008
-   * - 3
-     - ICP
-     - 5 override, 4:0 code. Code 0 is refused, with or without the override
-     - as written
-     - 0x0010
-   * - 4
-     - STATUS
-     - bit 3 set clears err, bit 1 set clears lost, nothing else changes
-     - see below
-     - 0x8400
-   * - 5 to 7
-     - none
-     - refused
-     - 0
-     - 0
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 84
-
-   * - STATUS bit
-     - Meaning
-   * - 0 locked
-     - The lock detector's state.
-   * - 1 lost
-     - Sticky. Set when lock drops, not on disable or restart.
-   * - 2 cal_fail
-     - Set by a failed search (the target is not between the last two bands, or band 15 is still
-       above it) or a failed trim. Never set by the search under the band override, which skips
-       it. Cleared by disable or restart.
-   * - 3 err
-     - Sticky. Set by a refused write.
-   * - 4 overload
-     - The modulator's sticky overload flag.
-   * - 5, 6 vlow, vhigh
-     - The window flags after their synchronisers.
-   * - 10:7 band
-     - The band driven: the override, or else the searched or stepped band (the trial band during
-       SEARCH).
-   * - 15:11 code
-     - The code in use: the override, or else the trimmed code or 16. The ``icp`` pins read 0 while
-       vctrl is forced.
+The register map and the STATUS bits are in the datasheet (doc/datasheet.rst, Registers).
 
 Logic layout
 ------------
@@ -330,7 +236,7 @@ kit's maximum RC rules for the slow corner, its minimum rules for the fast corne
 rules for typical (tt, 25 C, 1.80 V). Register inputs and control outputs are budgeted 10 ns
 against ``ref_clk``, inputs are driven by a ``buf_2`` and outputs carry 10 fF.
 
-Flow run of 17a24be (routed layout, OpenSTA in OpenROAD):
+Flow run of the clean-clone CI run of a76c274 (routed layout, OpenSTA in OpenROAD):
 
 .. list-table::
    :header-rows: 1
@@ -341,27 +247,28 @@ Flow run of 17a24be (routed layout, OpenSTA in OpenROAD):
      - Fast
      - Typical
    * - Setup slack
-     - 0.446 ns
-     - 3.190 ns
-     - 2.519 ns
+     - 0.439 ns
+     - 3.195 ns
+     - 2.518 ns
    * - Hold slack
-     - 0.322 ns
-     - 0.150 ns
-     - 0.208 ns
+     - 0.331 ns
+     - 0.158 ns
+     - 0.217 ns
    * - ``div_clk`` to ``p``, ``s``, latest
-     - 2.83 ns
-     - 0.97 ns
-     - 1.48 ns
+     - 2.73 ns
+     - 0.93 ns
+     - 1.42 ns
    * - ``div_clk`` to ``p``, ``s``, earliest
-     - 2.01 ns
+     - 2.02 ns
      - 0.72 ns
      - 1.09 ns
 
-Detailed routing ends with no violation. The die is 293 um square with 39 % of its core in logic
-cells (3,171 cells with 423 flip-flops, without fill and taps). The worst setup path is the
-frequency counter's upper count at slow, and the worst hold path is the removal of the ``ref_clk``
-reset at fast. The flow took 9 min 52 s and 16.7 CPU-minutes on two cores of a shared machine, most
-of it in pin access and detailed routing.
+Detailed routing ends with no violation. The die is 293 um square and holds 3,143 logic cells with
+425 flip-flops, without fill and taps. The worst setup path runs at slow from the ``pre_clk``
+reset synchroniser to the frequency counter's upper count, and the worst hold path is the removal
+of the ``ref_clk`` reset at fast. The flow's steps
+logged 5.8 minutes and 10.2 CPU-minutes in that CI run, beside the unit tests and the prescaler's
+sign-off, most of it in pin access and detailed routing.
 
 The loop bench's ten-cycle runs take the latest of the routed ``div_clk`` to ``p`` and ``s``
 delays at the corner's Liberty (build/flow/sta/ps_delay.txt) as the modulator's output delay, and

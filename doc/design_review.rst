@@ -235,8 +235,9 @@ failing cases come from those runs.
        and the oscillator fit reuses the band search's run. Mismatch samples of the pfdcp bench
        run only the charge readings, and the vco and divider benches take fewer points. The
        per-bit pump (row 17) costs the whole-loop runs about 1.8 times a time point. The loop
-       bench's time-out is 45 minutes, and loop_bench_time and ci_time stand in signoff/pending
-       with their figures.
+       bench's time-out is 45 minutes. The clean-clone CI run of a76c274 took 142.3 CPU-minutes
+       and 27.4 minutes, so ci_time left signoff/pending, while loop_bench_time stands there with
+       its figure.
      - .ci/run prints the CPU minutes of the whole run and the wall time of every bench run.
    * - 23
      - The whole-transistor runs did not start in lock. The PFD powers up with DN asserted and

@@ -497,6 +497,14 @@ CI needed more than 150 CPU-minutes
    left would need fewer runs rather than cheaper ones: a settling run with no unstepped twin, or
    fewer mismatch points per sample.
 
+   The clean-clone CI run of a76c274, with the flow added beside the tests, took 142.3 CPU-minutes
+   and 27.4 minutes (1643 s) on 8 cores, so the goal is met on that run and ci_time has left
+   ``signoff/pending``. The benches' runs are those of attempt 4, with the same steps and
+   tolerances. They took about two thirds of their CPU in the run of 0f84369 (the tt settling pair
+   622 CPU-seconds against 916), so most of the change is the machine and its load, which we did
+   not measure. The margin is 5 %, so a loaded machine can miss it again. The loop bench alone
+   still misses its own 12 CPU-minute goal (loop_bench_time).
+
 The ten-cycle runs were held to short steps by their charge tolerance
    ``chgtol=1e-15`` had been set to clear a stall where a reference edge met a bridge event. It
    gave the runs 45 % more time points and three times the rejected steps of the default. The runs

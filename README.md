@@ -33,11 +33,16 @@ the registers and the start-up sequence are in doc/design.rst.
 The results are in the datasheet, doc/datasheet.rst: every row of the specification with its limit
 and its figure at each corner, the start-up timing, the registers, phase noise by source, power and
 area by block, and the published figures of two MICS synthesizers beside ours. Its figures come from
-one `.ci/run` on a clean clone with an empty HOME, named there, in which CI_VERDICTS.
+the clean-clone CI run of a76c274 with an empty HOME, which ended SIGNOFF PASS for both
+configurations (`signoff/prescaler.toml` and `signoff/dacite_lo.toml`) in 142.3 CPU-minutes and
+27.4 minutes on 8 cores.
 
-The rows still open are listed in `signoff/pending`, and CI prints that list. They are the stretch
-power row, the CI time and the loop bench's time, each with its recorded attempts and best figure,
-PENDING_SUMMARY.
+RELEASE_VERDICTS
+
+The rows still open are listed in `signoff/pending`, and CI prints that list: the stretch power row
+and the loop bench's time, each with its recorded attempts and best figure, and two parts not
+built yet, a quieter bias for the oscillator's tail (bias_tail_noise) and the fractional spur with
+the pump's measured mismatch (spur_pump_mismatch).
 
 ## Tools
 
@@ -70,6 +75,7 @@ python3 -m pip install numpy scipy matplotlib pytest && make check   # the tests
 | `make ladder` | the settling run with the blocks swapped from behavioural to transistors one at a time |
 | `make plots` | the tuning and settling plots in `doc/img` from runs of its own |
 | `make datasheet-plots RUN=... LABEL=...` | every datasheet plot in `doc/img` from the run folders of one sign-off run, each naming that run |
+| `make datasheet-results RUN=... LABEL=...` | the datasheet's results table, an RST list-table of every row at each corner, from the run's `spec/values.csv` |
 | `make area` | the area table of the datasheet: the drawn prescaler, the routed `lo_ctrl` and estimates of the schematic blocks |
 | `make noise-run`, `make noise-plot` | a noise budget at a corner and its plot |
 
