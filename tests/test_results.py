@@ -12,7 +12,7 @@ HEADER = "row,where,value,unit,netlist\n"
 
 def case_table():
     rows = results.spec_rows(CASE / "signoff" / "design.toml")
-    return {line[0]: line for line in results.table_rows(rows, results.read_values(CASE / "run" / "spec" / "values.csv"))}
+    return {line[0]: line for line in results.table_rows(rows, results.read_values(CASE / "values.csv"))}
 
 
 def values_file(tmp_path, text):
