@@ -114,6 +114,53 @@ Levels are 0 to vdd unless the table says otherwise. Logic inputs are driven by 
      - one pin a block
      - never
 
+Oscillator tail bias
+--------------------
+
+The tail (18 units of 4/0.3 um, about 1 mA) copies vtail from the bias cell, so any noise on vtail
+reaches the tank multiplied by the tail's 8 mS. With the former mirror the tail current carried about
+1.5 nA/rtHz at 10 kHz at slow, most of it from the sink master, against 90 pA/rtHz from the tail
+device itself. The
+mirror devices now have large areas (the sink master and its twelve units 4/8 um, the pmos mirror
+4/2 um), and vtail reaches the tail's gate through an RC filter. The filter is a chain of sixteen
+long nmos devices in triode (about 4 MOhm at slow) into 27 pF of pmos gate capacitance with 19 pF
+of MIM above it, both returned to vdd, a corner near 900 Hz. A switch shorts the chain while
+``cal`` is high, so vtail settles within BIAS as before.
+
+The budget of the model bench (signoff sim of the model bench at slow and tt, schematic, with this
+bias cell) gives these sources at slow, in dBc/Hz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - 200 kHz
+     - 1 MHz
+   * - bias
+     - -138.6
+     - -149.6
+   * - pump
+     - -109.7
+     - -133.3
+   * - loop filter R1
+     - -115.9
+     - -139.2
+   * - oscillator
+     - -117.3
+     - -133.0
+   * - modulator
+     - -128.3
+     - -124.2
+   * - total
+     - -108.1
+     - -123.1
+
+At tt the totals are -110.0 dBc/Hz at 200 kHz and -122.1 dBc/Hz at 1 MHz. The jitter is 1.81 ps at
+tt and 1.88 ps at slow, against 3.29 ps and 5.17 ps with the former bias. The pump now leads at
+200 kHz, and most of it is the flicker of ``xn1`` in spice/cp.sp. The vco bench is unchanged within
+1 % (slow, 294.7 mV lowest amplitude, start-up in 110 ns from a 0.97 mV kick, and slow at -20 C,
+257.1 mV and 86 ns).
+
 Start-up sequence
 -----------------
 

@@ -363,6 +363,16 @@ Loop power above the 2.5 mW stretch row
    corner's lowest-Q band (about 0.70 mA there), which puts the loop near 2.6 mW. A tail trimmed at
    start-up to about 0.70 mA at every corner would give about 2.36 mW, and is the route left open.
 
+Oscillator tail bias
+--------------------
+
+A larger pump reference mirror changed the pump current
+   To cut the pump's flicker, ``xn1`` was drawn as 2/8 um units in place of 0.5/2 um. The up
+   current per unit rose from 1.03 to 1.87 uA at slow, because the narrow 0.5 um units of the
+   legs carry far less current per W/L than a 2 um device, and the loop model then never settled.
+   The pump was restored. A quieter pump reference must keep the legs' unit width, for example
+   by stacking 0.5 um units in series.
+
 Pump code proportion
 --------------------
 

@@ -53,20 +53,46 @@ xcc og vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF sets the dominant p
 xnr pr og rx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 mult=4 m=4 $ low threshold keeps og within the amplifier's swing
 xrr rx vss vss sky130_fd_pr__res_high_po_0p35 l=107.58 $ 108 kOhm, same length as xre
 xng og enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ holds the loop off while en is low
-xpr pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ mirror master for the outputs
+xpr pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror master, 8 um2 for low flicker
 xpg pr en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ shuts the mirror while en is low
 
 * OUTPUTS
 * iref leaves this cell as a 5 uA current sourced into the pump's nmos diode.
-xpo iref pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1:1, drain near the master's level
-xpm nt pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1:1 into the tail sink
-xnt nt nt vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sink master
+xpo iref pr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 1:1, same shape as the master
+xpm nt pr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 1:1 into the tail sink, same shape as the master
+xnt nt nt vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ sink master, 32 um2 because its flicker is multiplied by 216 into the tail
 * The V/R reference runs 17 % low at slow, so the sink has twelve units to give the tail about
 * 0.8 mA there. That costs about 1 mA at typical and 1.2 mA at fast.
-xns vtail nt vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=12 m=12 $ twelve units, 60 uA
-xpv vtail vtail vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ the oscillator tail's reference unit
-xpvo vtail en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ turns the oscillator tail off while en is low
-xcvt vtail vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF keeps tail noise off the oscillator
+xns vtd nt vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 mult=12 m=12 $ twelve units of the master, 60 uA
+xpv vtd vtd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ the oscillator tail's reference unit, kept short for the tail's headroom
+
+* TAIL FILTER
+* The tail multiplies the voltage noise of vtd by its 8 mS, so vtail reaches the tail's gate through
+* about 4 MOhm and 46 pF, a corner near 900 Hz. The resistor is a chain of long nmos devices in
+* triode, gates at vdd. Poly of that value would be 3.6 mm of res_high_po, and the 2 kOhm/sq poly
+* is modelled without thermal noise, so its figures would be optimistic.
+* cal bypasses the chain, so vtail settles within BIAS in well under 1 us. The chain alone would
+* take about 1 ms.
+xrt1 vtd vdd vr1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ 0.24 MOhm at slow, the longest binned nmos
+xrt2 vr1 vdd vr2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ as xrt1
+xrt3 vr2 vdd vr3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ as xrt1
+xrt4 vr3 vdd vr4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ as xrt1
+xrt5 vr4 vdd vr5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ as xrt1
+xrt6 vr5 vdd vr6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ as xrt1
+xrt7 vr6 vdd vr7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ as xrt1
+xrt8 vr7 vdd vr8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ as xrt1
+xrt9 vr8 vdd vr9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ as xrt1
+xrt10 vr9 vdd vr10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ as xrt1
+xrt11 vr10 vdd vr11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ as xrt1
+xrt12 vr11 vdd vr12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ as xrt1
+xrt13 vr12 vdd vr13 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ as xrt1
+xrt14 vr13 vdd vr14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ as xrt1
+xrt15 vr14 vdd vr15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ as xrt1
+xrt16 vr15 vdd vtail vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ as xrt1
+xst vtd calp vtail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ bypass while cal is high, under 2 kOhm
+xct vtail vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=8 as=1.45 ad=1.45 ps=10.58 pd=10.58 mult=240 m=240 $ 27 pF of inverted gate, 9600 um2
+xctm vtail vdd sky130_fd_pr__cap_mim_m3_1 w=98 l=98 $ 19 pF of MIM above the gate capacitor
+xpvo vtail en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ turns the oscillator tail off at once while en is low
 
 * WIRES
 cw1 iref vss 3f $ wire estimate, route to the pump
