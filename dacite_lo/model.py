@@ -11,7 +11,7 @@ import numpy as np
 
 from dacite_lo import loopmodel
 from dacite_lo.noise import timed, write_times
-from dacite_lo.waves import MeasureError, crossings, emit, read_table, run_ngspice
+from dacite_lo.waves import MeasureError, crossings, emit, read_table, run_ngspice, window_integral
 
 ROOT = Path(__file__).resolve().parents[1]
 LOOP_BINARY = ROOT / "build" / "model" / "lo_loop_model"
@@ -514,6 +514,111 @@ def measure_pfd_reset(header, netlist, vdd, vmid, folder):
     return reset_pulse(table["time"], table["v(ref)"], table["v(up)"], table["v(dn)"], vdd)
 
 
+# PUMP CHARGE AGAINST PHASE OFFSET
+# The same PFD and pump at vmid, with fb moved against ref over the delays that the modulator makes
+# (about 4.9 ns either way). Each offset is held for two cycles and the second is read from 8 ns
+# before its reference edge, so the window holds the pulses and both falling clock edges of its cycle.
+CHARGE_OFFSETS_NS = (-7, -5, -3, -2, -1, -0.5, -0.25, 0, 0.25, 0.5, 1, 2, 3, 5, 7)
+CHARGE_LEAD = 8e-9
+CHARGE_EDGE_TOLERANCE = 1e-12
+CHARGE_NAME = "pump_charge.txt"
+
+CHARGE_DECK = """dacite-lo model fit: pump charge against the phase offset of fb
+.include {header}
+.include {netlist}
+
+vbias vdd_bias 0 {vdd:g}
+vpfd vdd_pfd 0 {vdd:g}
+vcp vdd_cp 0 {vdd:g}
+{logic}
+
+* REF, AND FB AT EACH OFFSET FOR TWO CYCLES, THROUGH 1 KOHM WITH 200 PS EDGES
+vref ref_src 0 pulse(0 {vdd:g} {first:.6g} 200p 200p {high:.6g} {period:.6g})
+rref ref_src ref 1k
+vfb fb_src 0 pwl({fb_points})
+rfb fb_src fb 1k
+
+* PFD INTO THE PUMP, VCTRL HELD AT VMID
+xbias en cal iref vtail vvar vlo vmid vhi vdd_bias 0 bias
+xpfd ref fb up upb dn dnb vdd_pfd 0 pfd
+xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 iref vctrl vdd_cp 0 cp
+cw_up up 0 3f $ wire estimate, PFD beside the pump
+cw_dn dn 0 3f $ wire estimate
+vvc vctrl 0 dc {vmid:.5g}
+cvtail vtail 0 0.2p $ oscillator tail gates
+* At the default tolerance the charge of a cycle moves by about 0.4 fC, a tenth of the charge
+* that a 0.25 ns step of offset adds, so the tolerance is tightened.
+.options method=gear rshunt=1e12 reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 20p {stop:.6g} 0 100p
+wrdata pump_charge_run.txt v(ref) v(fb) i(vvc)
+.endc
+.end
+"""
+
+
+def charge_edges(period=1 / F_REF, first=15e-9):
+    """Reference edges and fb edges of the charge deck: two cycles at each offset."""
+    offsets = np.repeat(np.array(CHARGE_OFFSETS_NS) * 1e-9, 2)
+    ref = first + period * np.arange(len(offsets))
+    return ref, ref + offsets
+
+
+def charge_deck(header, netlist, vdd, vmid):
+    levels = {"en": 1, "cal": 0}
+    levels.update(code_bits(16))
+    period = 1 / F_REF
+    ref, fb = charge_edges(period)
+    points = ["0 0"]
+    for edge in fb:
+        points.append(f"{edge:.6g} 0 {edge + EDGE:.6g} {vdd:g} {edge + period / 2 - EDGE:.6g} {vdd:g} "
+                      f"{edge + period / 2:.6g} 0")
+    return CHARGE_DECK.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(), vdd=vdd,
+                              logic=logic_sources(levels, vdd), first=ref[0], high=period / 2 - EDGE,
+                              period=period, fb_points=" ".join(points), vmid=vmid,
+                              stop=ref[-1] + period - CHARGE_LEAD + 1e-9)
+
+
+def charge_curve(time, ref, fb, current, vdd):
+    """Pump charge into vctrl (C) of the second cycle at each offset, against the delay of fb's
+    edge after ref's (s). Up pushes current into vvc, which is positive in ngspice."""
+    period = 1 / F_REF
+    ref_edges = crossings(time, ref, vdd / 2)
+    fb_edges = crossings(time, fb, vdd / 2)
+    expected = 2 * len(CHARGE_OFFSETS_NS)
+    if len(ref_edges) != expected or len(fb_edges) != expected:
+        raise MeasureError(f"{len(ref_edges)} ref and {len(fb_edges)} fb edges in the charge run, "
+                           f"{expected} expected")
+    offsets = np.array(CHARGE_OFFSETS_NS) * 1e-9
+    charges = []
+    for offset, index in zip(offsets, range(1, expected, 2)):
+        if abs(fb_edges[index] - ref_edges[index] - offset) > CHARGE_EDGE_TOLERANCE:
+            raise MeasureError(f"fb arrives {(fb_edges[index] - ref_edges[index]) * 1e9:.3f} ns after ref, "
+                               f"not {offset * 1e9:g} ns")
+        start = ref_edges[index] - CHARGE_LEAD
+        charges.append(window_integral(time, current, start, start + period))
+    charges = np.array(charges)
+    if np.any(np.diff(charges) <= 0):
+        raise MeasureError("the pump charge does not rise with the offset of fb")
+    return offsets, charges
+
+
+def measure_charge_curve(header, netlist, vdd, vmid, folder):
+    folder = Path(folder)
+    deck = folder / "model_charge.sp"
+    deck.write_text(charge_deck(header, netlist, vdd, vmid))
+    run_ngspice(deck, folder)
+    table = read_table(folder / "pump_charge_run.txt", ["time", "v(ref)", "v(fb)", "i(vvc)"])
+    offsets, charges = charge_curve(table["time"], table["v(ref)"], table["v(fb)"], table["i(vvc)"], vdd)
+    path = folder / CHARGE_NAME
+    path.write_text("offset_s charge_c\n" + "".join(f"{offset:.6e} {charge:.6e}\n"
+                                                    for offset, charge in zip(offsets, charges)))
+    return path
+
+
 # OSCILLATOR
 # The table is made in three steps, because 16 bands times 5 control voltages of oscillating
 # transients would take about ten CPU-minutes:
@@ -857,6 +962,8 @@ def measure_params(header, netlist, vdd, folder, corner="tt"):
                                     blocks["vwin_high"], target, folder / "oscillator")
     with timed("pfd_reset"):
         pfd_reset = measure_pfd_reset(header, netlist, vdd, blocks["vmid_run"], folder / "blocks")
+    with timed("pump_charge"):
+        pump_charge = measure_charge_curve(header, netlist, vdd, blocks["vmid_run"], folder / "blocks")
     with timed("divider"):
         divider = divider_fit.measure(header, netlist, target, oscillator["amplitude"], oscillator["vcm"],
                                       folder / "divider")
@@ -884,7 +991,8 @@ def measure_params(header, netlist, vdd, folder, corner="tt"):
     }
     path = write_params(folder / PARAMS_NAME, params, comments)
     read_params(path)
-    return path, {"blocks": blocks, "oscillator": oscillator, "pfd_reset": pfd_reset, "divider": divider}
+    return path, {"blocks": blocks, "oscillator": oscillator, "pfd_reset": pfd_reset, "divider": divider,
+                  "pump_charge": pump_charge}
 
 
 # REAL-NUMBER LOOP
@@ -1032,7 +1140,7 @@ def corner_run(folder, header, netlist, vdd, corner):
     budget = noise.budget(folder / "noise", header, netlist, vdd, {
         "kvco_hz_per_v": loop.kvco, "icp_a": loop.icp, "r1": loop.r1, "c1": loop.c1, "c2": loop.c2,
         "cvar": loop.cvar, "rvar": loop.rvar, "n_div": loop.n_div, "f_ref": F_REF, "channel": CHANNEL,
-        "params_path": str(path)})
+        "params_path": str(path), "pump_charge": str(fits["pump_charge"])})
 
     # fits that explain the rows
     run = next(run for run in runs if (int(run["band"]), int(run["code"])) == chosen)
@@ -1071,6 +1179,11 @@ def corner_run(folder, header, netlist, vdd, corner):
     emit("reference_floor_dbc_hz", budget["reference_floor_dbc_hz"])
     for name in ("pn_200khz_dbc_hz", "pn_300khz_dbc_hz"):
         emit(name, budget[name])
+    emit("frac_spur_floor_dbc", budget["frac_spur_floor_dbc"])
+    emit("frac_spur_offset_khz", budget["frac_spur_offset_hz"] / 1e3)
+    emit("frac_spur_channel", budget["frac_spur_channel"])
+    emit("frac_spur_mismatch_pct", 100 * budget["frac_spur_mismatch"])
+    print(noise.spur_line(budget), flush=True)
     for line in noise.budget_lines(budget):
         print(line, flush=True)
     write_times(folder / "run_times.txt")

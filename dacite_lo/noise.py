@@ -1,3 +1,4 @@
+import bisect
 import contextlib
 import json
 import math
@@ -69,9 +70,21 @@ SEQUENCE_SKIP = 512
 SPUR_WARMUP = 4096
 SPUR_CYCLES = 1 << 16
 SPUR_LOW = 3e3
+# The floor is read from 256 bins either side of the worst bin, outside its window's main lobe.
+FLOOR_BINS = 256
+MAIN_LOBE_BINS = 8
+FLATTOP_NOISE_BINS = 3.77                   # equivalent noise bandwidth of the flattop window
+LINE_MARGIN_DB = 6.0
+
+# PUMP MISMATCH
+# The spur runs take the pump's up/down mismatch at this budget, up stronger and down stronger.
+# The row pump_updown_mismatch of signoff/dacite_lo.toml holds the pfdcp bench's mismatch samples
+# to it, on the same measure: the charge slopes within 0.5 ns of zero offset.
+PUMP_MISMATCH_PCT = 10.0
+SLOPE_SPAN = 0.5e-9
 
 LOOP_KEYS = ("kvco_hz_per_v", "icp_a", "r1", "c1", "c2", "cvar", "rvar", "n_div", "f_ref",
-             "channel", "params_path")
+             "channel", "params_path", "pump_charge")
 PARAM_SCALARS = ("vdd", "f_ref", "vlo", "vmid", "vhi", "cvar", "rvar", "r1", "c1", "c2",
                  "pfd_reset")
 
@@ -841,7 +854,13 @@ def pump_noise(folder, header, netlist, code, vlock):
 
 # FRACTIONAL SPUR
 def spur_search(phase, sample_rate, low=SPUR_LOW, high=None):
-    """Largest sideband (dBc) and its offset (Hz) of a phase sequence (rad) sampled at sample_rate."""
+    """Largest sideband (dBc), its offset (Hz) and the noise floor there (dBc), of a phase
+    sequence (rad) sampled at sample_rate.
+
+    The floor is the level that the tallest bin of noise alone would reach among the bins around
+    the worst one: their median power over ln 2 is the mean noise power of a bin, and the largest
+    of n independent bins of that noise stands about ln n + 0.58 times above it.
+    """
     phase = np.asarray(phase, dtype=float)
     if phase.ndim != 1 or len(phase) < 1024 or not np.all(np.isfinite(phase)):
         raise MeasureError("phase sequence too short or not finite")
@@ -854,7 +873,87 @@ def spur_search(phase, sample_rate, low=SPUR_LOW, high=None):
         raise MeasureError("no spectrum line inside the spur band")
     index = np.nonzero(band)[0][np.argmax(spectrum[band])]
     # A phase tone of amplitude beta puts a sideband of beta / 2 on each side of the carrier.
-    return float(20 * np.log10(spectrum[index] / 2 + 1e-300)), float(frequency[index])
+    sideband = (spectrum / 2) ** 2
+    lowest = np.searchsorted(frequency, SPUR_LOW)
+    around = np.arange(max(index - FLOOR_BINS, lowest), min(index + FLOOR_BINS + 1, len(frequency)))
+    around = around[np.abs(around - index) > MAIN_LOBE_BINS]
+    if len(around) < FLOOR_BINS // 2:
+        raise MeasureError(f"only {len(around)} bins around the worst line to read the floor from")
+    independent = len(around) / FLATTOP_NOISE_BINS
+    floor = np.median(sideband[around]) / math.log(2) * (math.log(independent) + 0.5772)
+    return (float(10 * np.log10(sideband[index] + 1e-300)), float(frequency[index]),
+            float(10 * np.log10(floor + 1e-300)))
+
+
+def below_floor(level, floor):
+    return level < floor + LINE_MARGIN_DB
+
+
+# PUMP CHARGE CURVE
+class PumpCurve:
+    """Charge into vctrl in one reference cycle against the delay of fb's edge after ref's:
+    straight between the measured points and, beyond them, at the up or down current."""
+
+    def __init__(self, offsets, charges, up, down):
+        offsets = np.asarray(offsets, dtype=float)
+        charges = np.asarray(charges, dtype=float)
+        if (offsets.ndim != 1 or offsets.shape != charges.shape or len(offsets) < 3
+                or not np.all(np.isfinite(offsets)) or not np.all(np.isfinite(charges))):
+            raise MeasureError("the pump curve needs at least three finite points")
+        if np.any(np.diff(offsets) <= 0) or not np.any(offsets == 0):
+            raise MeasureError("the pump curve's offsets must ascend and hold zero")
+        if offsets[0] > -SLOPE_SPAN or offsets[-1] < SLOPE_SPAN:
+            raise MeasureError(f"the pump curve must reach {SLOPE_SPAN * 1e9:g} ns either side of zero")
+        if np.any(np.diff(charges) <= 0) or not (up > 0 and down > 0):
+            raise MeasureError("the pump charge must rise with the offset")
+        self.offsets, self.charges, self.up, self.down = offsets, charges, float(up), float(down)
+        self._offsets, self._charges = offsets.tolist(), charges.tolist()
+
+    def __call__(self, delay):
+        offsets, charges = self._offsets, self._charges
+        if delay >= offsets[-1]:
+            return charges[-1] + self.up * (delay - offsets[-1])
+        if delay <= offsets[0]:
+            return charges[0] + self.down * (delay - offsets[0])
+        index = bisect.bisect_right(offsets, delay)
+        d0, d1, q0, q1 = offsets[index - 1], offsets[index], charges[index - 1], charges[index]
+        return q0 + (q1 - q0) * (delay - d0) / (d1 - d0)
+
+    def slopes(self):
+        """Up and down charge slopes (A) within SLOPE_SPAN of zero offset."""
+        zero = self(0.0)
+        return (self(SLOPE_SPAN) - zero) / SLOPE_SPAN, (zero - self(-SLOPE_SPAN)) / SLOPE_SPAN
+
+    def scaled(self, factor):
+        return PumpCurve(self.offsets, self.charges * factor, self.up * factor, self.down * factor)
+
+    def mismatched(self, mismatch, reset):
+        """The curve with its up and down sides scaled to a slope mismatch, (up - down) / mean.
+
+        Each side keeps its measured shape. The reset pulse, where both legs conduct, then carries
+        the change of mismatch times the mean current as well.
+        """
+        up, down = self.slopes()
+        mean = (up + down) / 2
+        change = mismatch - (up - down) / mean
+        zero = self(0.0)
+        gain = np.where(self.offsets > 0, mean * (1 + mismatch / 2) / up, mean * (1 - mismatch / 2) / down)
+        charges = zero + (self.charges - zero) * gain + change * mean * reset
+        return PumpCurve(self.offsets, charges, self.up * mean * (1 + mismatch / 2) / up,
+                         self.down * mean * (1 - mismatch / 2) / down)
+
+
+def linear_pump(up, down, reset):
+    """A pump of constant up and down currents whose legs both conduct for the reset pulse."""
+    offset = (up - down) * reset
+    return PumpCurve([-SLOPE_SPAN, 0.0, SLOPE_SPAN], [offset - down * SLOPE_SPAN, offset, offset + up * SLOPE_SPAN],
+                     up, down)
+
+
+def read_pump_curve(path, up, down):
+    """The model bench's charge curve (offset_s charge_c), with the DC currents beyond its ends."""
+    table = read_table(path, ["offset_s", "charge_c"])
+    return PumpCurve(table["offset_s"], table["charge_c"], up, down)
 
 
 def filter_matrices(loop, period):
@@ -870,9 +969,9 @@ def filter_matrices(loop, period):
     return exponential[:3, :3], exponential[:3, 3:]
 
 
-def spur_run(ratios, frac, loop, up, down, reset, warmup=SPUR_WARMUP, cycles=SPUR_CYCLES):
-    """Output phase (rad) at each reference edge of a loop whose pump is up for ref-to-fb delays
-    and down for the reverse, each at its own current, with both legs on for the reset pulse."""
+def spur_run(ratios, frac, loop, pump, warmup=SPUR_WARMUP, cycles=SPUR_CYCLES):
+    """Output phase (rad) at each reference edge of a loop whose pump puts pump(delay) into the
+    filter each cycle, delay being the time of fb's edge after ref's."""
     period = 1 / loop["f_ref"]
     carrier = (12 + frac) * loop["f_ref"]
     transition, integral = filter_matrices(loop, period)
@@ -880,7 +979,6 @@ def spur_run(ratios, frac, loop, up, down, reset, warmup=SPUR_WARMUP, cycles=SPU
     g0, g1, g2 = integral[0].tolist()
     kvco = loop["kvco_hz_per_v"]
     inject = 1 / loop["c2"]
-    offset = (up - down) * reset
     excess = np.asarray(ratios[:warmup + cycles], dtype=float) - 12 - frac
     if len(excess) < warmup + cycles:
         raise MeasureError(f"{len(excess)} ratios, {warmup + cycles} needed for the spur run")
@@ -889,9 +987,7 @@ def spur_run(ratios, frac, loop, up, down, reset, warmup=SPUR_WARMUP, cycles=SPU
     trace = np.empty(cycles)
     for index, step in enumerate(excess.tolist()):
         count += step
-        delay = (count - phase) / carrier
-        charge = (up * delay if delay > 0 else down * delay) + offset
-        v0 += charge * inject
+        v0 += pump((count - phase) / carrier) * inject
         phase += kvco * (g0 * v0 + g1 * v1 + g2 * v2)
         v0, v1, v2 = (t00 * v0 + t01 * v1 + t02 * v2, t10 * v0 + t11 * v1 + t12 * v2,
                       t20 * v0 + t21 * v1 + t22 * v2)
@@ -902,14 +998,36 @@ def spur_run(ratios, frac, loop, up, down, reset, warmup=SPUR_WARMUP, cycles=SPU
     return trace
 
 
-def fractional_spurs(sequences, loop, up, down, reset):
-    """Worst spur of each channel: (level dBc, offset Hz)."""
+def fractional_spurs(sequences, loop, pump):
+    """Worst spur of each channel: (level dBc, offset Hz, floor dBc)."""
     result = {}
     for channel, ratios in sequences.items():
         frac = round((0.5671875 + 0.009375 * channel) * (1 << 20)) / (1 << 20)
-        trace = spur_run(ratios[SEQUENCE_SKIP:], frac, loop, up, down, reset)
+        trace = spur_run(ratios[SEQUENCE_SKIP:], frac, loop, pump)
         result[channel] = spur_search(trace, loop["f_ref"])
     return result
+
+
+def mismatched_spurs(sequences, loop, curve, reset, mismatch=PUMP_MISMATCH_PCT / 100):
+    """Worst spur of each channel over the mismatch at both signs: (level, offset, floor, mismatch)."""
+    result = {}
+    for signed in (mismatch, -mismatch):
+        spurs = fractional_spurs(sequences, loop, curve.mismatched(signed, reset))
+        for channel, entry in spurs.items():
+            if channel not in result or entry[0] > result[channel][0]:
+                result[channel] = entry + (signed,)
+    return result
+
+
+def spur_line(result):
+    """The spur search's verdict on the worst bin, for the bench's output."""
+    level, floor = result["frac_spur_dbc"], result["frac_spur_floor_dbc"]
+    where = (f"{level:.1f} dBc at {result['frac_spur_offset_hz'] / 1e3:.1f} kHz on channel "
+             f"{result['frac_spur_channel']}, pump mismatch {100 * result['frac_spur_mismatch']:+.1f} %")
+    if below_floor(level, floor):
+        return (f"fractional spur below the noise floor: the worst bin, {where}, lies within "
+                f"{LINE_MARGIN_DB:g} dB of the floor at {floor:.1f} dBc")
+    return f"fractional spur {where}, {level - floor:.1f} dB above the noise floor at {floor:.1f} dBc"
 
 
 # BUDGET
@@ -979,9 +1097,12 @@ def budget(folder, header, netlist, vdd, loop):
             raise MeasureError(f"source {name} is not finite or is negative")
 
     # FRACTIONAL SPUR
-    up, down = params["icp_up"][code], params["icp_dn"][code]
+    # The charge curve is measured at code 16 and scaled to the loop's code by the DC currents.
+    curve = read_pump_curve(loop["pump_charge"], params["icp_up"][16], params["icp_dn"][16])
+    curve = curve.scaled((params["icp_up"][code] + params["icp_dn"][code])
+                         / (params["icp_up"][16] + params["icp_dn"][16]))
     with timed("spur_runs"):
-        spurs = fractional_spurs(sequences, loop, up, down, params["pfd_reset"])
+        spurs = mismatched_spurs(sequences, loop, curve, params["pfd_reset"])
     worst = max(spurs, key=lambda key: spurs[key][0])
 
     charge_max = isf["amplitude"] / ((2 * np.pi * carrier) ** 2 * COIL_HENRY)
@@ -994,6 +1115,8 @@ def budget(folder, header, netlist, vdd, loop):
         "frac_spur_dbc": spurs[worst][0],
         "frac_spur_offset_hz": spurs[worst][1],
         "frac_spur_channel": worst,
+        "frac_spur_floor_dbc": spurs[worst][2],
+        "frac_spur_mismatch": spurs[worst][3],
         "offsets_hz": OFFSETS.copy(),
         "sources_dbc_hz": {name: dbc(values) for name, values in sources.items()},
         "total_dbc_hz": dbc(total),
@@ -1053,17 +1176,22 @@ def main():
     parser.add_argument("--params", required=True, help="the model parameter file of the corner")
     parser.add_argument("--channel", type=int, default=5)
     parser.add_argument("--code", type=int, default=16, help="pump code")
+    parser.add_argument("--charge", required=True,
+                        help="the pump's charge against phase offset at code 16 (blocks/pump_charge.txt)")
     parser.add_argument("--out", required=True, help="run folder")
     arguments = parser.parse_args()
     params = read_params(arguments.params)
     loop = loop_from_params(params, arguments.channel, arguments.code)
     loop["params_path"] = arguments.params
+    loop["pump_charge"] = arguments.charge
     result = budget(arguments.out, arguments.header, arguments.netlist,
                     header_supply(arguments.header), loop)
     for name in ("pn_1mhz_dbc_hz", "pn_200khz_dbc_hz", "pn_300khz_dbc_hz", "jitter_ps",
                  "frac_spur_dbc", "frac_spur_offset_hz",
-                 "frac_spur_channel", "isf_rms", "isf_dc", "isf_dc_kicks", "pump_duty"):
+                 "frac_spur_channel", "frac_spur_floor_dbc", "frac_spur_mismatch", "isf_rms", "isf_dc",
+                 "isf_dc_kicks", "pump_duty"):
         print(f"{name} = {result[name]:.6g}")
+    print(spur_line(result))
     for name, values in result["sources_dbc_hz"].items():
         print(f"{name}_1mhz_dbc_hz = {dbc(spot(OFFSETS, 10 ** (values / 10))):.4g}")
     for line in budget_lines(result):

@@ -111,12 +111,35 @@ def wide_currents(q_zero, offsets, charges):
     return (q_late - q_early) / (2 * WIDE_S), (q_late - q_zero) / WIDE_S, (q_zero - q_early) / WIDE_S
 
 
+def slope_mismatch_pct(offsets, charges):
+    """Up against down charge slope within 0.5 ns of zero offset, in % of their mean, sign kept.
+
+    fb late by 0.5 ns lengthens the up pulse alone and fb early the down pulse alone, so the two
+    slopes are the currents that the modulator's small phase steps see, switching included.
+    """
+    q_zero = charge_at(offsets, charges, 0.0)
+    up = (charge_at(offsets, charges, NEAR_S) - q_zero) / NEAR_S
+    down = (q_zero - charge_at(offsets, charges, -NEAR_S)) / NEAR_S
+    if up <= 0 or down <= 0:
+        raise MeasureError(f"charge slopes of {up * 1e6:.3g} and {down * 1e6:.3g} fC/ns around zero: "
+                           "charge must rise with offset on both sides")
+    return 200 * (up - down) / (up + down)
+
+
 def worst_offset(offsets):
     """The offset of largest magnitude, sign kept."""
     offsets = list(offsets)
     if not offsets:
         raise MeasureError("no lock offset to judge")
     return max(offsets, key=abs)
+
+
+def worst_mismatch(values):
+    """The largest magnitude of signed mismatches."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise MeasureError("no finite up/down mismatch to judge")
+    return max(abs(value) for value in values)
 
 
 # RIPPLE AND SPUR
@@ -329,6 +352,10 @@ def main(folder):
     for point, name in POINTS.items():
         phase[f"offset_{name}_ps"] = (lock[point] + skew) * 1e12
     phase["fb_skew_ps"] = skew * 1e12
+    mismatch = {name: slope_mismatch_pct(*curves[point]) for point, name in POINTS.items()}
+    phase["updown_mismatch_pct"] = worst_mismatch(mismatch.values())
+    for name, value in mismatch.items():
+        phase[f"updown_{name}_pct"] = value
     if sample:
         for name, value in phase.items():
             emit(name, value)
@@ -395,7 +422,7 @@ def main(folder):
     for code in (1, 31):
         emit(f"icp_code{code}_ua", 0.5 * (currents[("up", code)] - currents[("down", code)]) * 1e6)
     emit("code_error_pct", code_error)
-    emit("updown_mismatch_pct", 200 * (i_up - i_down) / (i_up + i_down))
+    emit("updown_wide_pct", 200 * (i_up - i_down) / (i_up + i_down))
     emit("reset_pulse_ps", 0.5 * (up_width + down_width) * 1e12)
     emit("ripple_uv", ripple * 1e6)
     emit("kvco_mhz_v", kvco / 1e6)

@@ -185,6 +185,57 @@ def test_missing_down_pulse_fails():
         model.reset_pulse(time, ref, up, np.zeros_like(up), 1.8)
 
 
+# PUMP CHARGE CURVE
+def charge_run(up=21e-6, down=19e-6, zero=0.5e-15, skip=None, step=20e-12):
+    """ref and fb edges as the charge deck places them, and a 0.4 ns current pulse after each
+    reference edge carrying up * offset or down * offset, plus zero. The first cycle of each
+    offset carries 1 fC more, which the reading must skip."""
+    ref_edges, fb_edges = model.charge_edges()
+    period = 1 / model.F_REF
+    time = np.arange(0, ref_edges[-1] + period, step)
+    ref = np.zeros_like(time)
+    fb = np.zeros_like(time)
+    current = np.zeros_like(time)
+    for index, (edge, late) in enumerate(zip(ref_edges, fb_edges)):
+        ref += 1.8 * np.clip((time - edge) / 0.2e-9 + 0.5, 0, 1) * (time < edge + period / 2)
+        if index != skip:
+            fb += 1.8 * np.clip((time - late) / 0.2e-9 + 0.5, 0, 1) * (time < late + period / 2)
+        offset = late - edge
+        charge = (up if offset > 0 else down) * offset + zero + (1e-15 if index % 2 == 0 else 0)
+        start = edge + 1e-9
+        current += np.interp(time, start + np.array([0, 0.1e-9, 0.3e-9, 0.4e-9]),
+                             [0, 1, 1, 0], left=0, right=0) * charge / 0.3e-9
+    return time, ref, fb, current
+
+
+def test_charge_curve_known_answer():
+    time, ref, fb, current = charge_run()
+    offsets, charges = model.charge_curve(time, ref, fb, current, 1.8)
+    assert offsets == pytest.approx(np.array(model.CHARGE_OFFSETS_NS) * 1e-9)
+    expected = np.where(offsets > 0, 21e-6, 19e-6) * offsets + 0.5e-15
+    assert charges == pytest.approx(expected, abs=0.01e-15)
+
+
+def test_charge_curve_swapped_or_missing_edge_fails():
+    time, ref, fb, current = charge_run()
+    with pytest.raises(MeasureError, match="rise with the offset"):
+        model.charge_curve(time, ref, fb, -current, 1.8)
+    with pytest.raises(MeasureError, match="not -0.5 ns|after ref"):
+        model.charge_curve(time, fb, ref, current, 1.8)
+    time, ref, fb, current = charge_run(skip=5)
+    with pytest.raises(MeasureError, match="edges in the charge run"):
+        model.charge_curve(time, ref, fb, current, 1.8)
+
+
+def test_charge_deck_holds_each_offset_twice(tmp_path):
+    deck = model.charge_deck(tmp_path / "header.spice", tmp_path / "cells.spice", 1.8, 0.846)
+    ref_edges, fb_edges = model.charge_edges()
+    assert len(ref_edges) == 2 * len(model.CHARGE_OFFSETS_NS)
+    assert fb_edges[1] - ref_edges[1] == pytest.approx(-7e-9)
+    assert fb_edges[-1] - ref_edges[-1] == pytest.approx(7e-9)
+    assert f"{fb_edges[3]:.6g} 0 " in deck and "reltol=1e-4" in deck and "vvc vctrl 0 dc 0.846" in deck
+
+
 # OSCILLATOR
 def test_resonance_of_a_parallel_tank():
     freq = np.linspace(300e6, 500e6, 401)

@@ -227,7 +227,7 @@ def tone(level_dbc, frequency, count=1 << 15):
 
 
 def test_spur_search_finds_a_tone_at_its_level_and_offset():
-    level, offset = noise.spur_search(tone(-50.0, 1.2345e6), F_REF)
+    level, offset, _ = noise.spur_search(tone(-50.0, 1.2345e6), F_REF)
     assert level == pytest.approx(-50.0, abs=0.1)
     assert offset == pytest.approx(1.2345e6, abs=2e3)
 
@@ -235,7 +235,7 @@ def test_spur_search_finds_a_tone_at_its_level_and_offset():
 @pytest.mark.parametrize("first, second", [(-55.0, -62.0), (-62.0, -55.0)])
 def test_spur_search_keeps_the_larger_tone_in_both_orders(first, second):
     phase = tone(first, 150e3) + tone(second, 3.1e6)
-    level, offset = noise.spur_search(phase, F_REF)
+    level, offset, _ = noise.spur_search(phase, F_REF)
     assert level == pytest.approx(max(first, second), abs=0.1)
     assert offset == pytest.approx(150e3 if first > second else 3.1e6, abs=2e3)
 
@@ -249,14 +249,157 @@ def test_spur_search_rejects_a_garbled_sequence():
         noise.spur_search(phase[:100], F_REF)
 
 
+def white_phase(level_dbc_per_bin, count=1 << 16, seed=0):
+    """White phase noise whose mean sideband power in one bin of the flattop spectrum is
+    level_dbc_per_bin: a bin holds the window's noise bandwidth of 3.77 bins."""
+    sigma = math.sqrt(10 ** (level_dbc_per_bin / 10) * count / noise.FLATTOP_NOISE_BINS)
+    return np.random.default_rng(seed).normal(0, sigma, count)
+
+
+def test_spur_floor_of_white_noise():
+    # 496 bins around the worst give 132 independent ones, whose largest stands ln 132 + 0.58 =
+    # 5.46 times (7.4 dB) above the mean
+    level, _, floor = noise.spur_search(white_phase(-90.0), F_REF)
+    assert floor == pytest.approx(-90.0 + 7.4, abs=1.0)
+    assert noise.below_floor(level, floor)
+
+
+@pytest.mark.parametrize("line, below", [(-80.0, True), (-70.0, False)])
+def test_spur_line_against_the_floor(line, below):
+    phase = white_phase(-90.0) + tone(line, 1.5e6, 1 << 16)
+    level, offset, floor = noise.spur_search(phase, F_REF)
+    assert noise.below_floor(level, floor) is below
+    if not below:
+        assert level == pytest.approx(line, abs=1.0)
+        assert offset == pytest.approx(1.5e6, abs=2e3)
+
+
+def spur_record(level, floor):
+    return {"frac_spur_dbc": level, "frac_spur_floor_dbc": floor, "frac_spur_offset_hz": 120.6e3,
+            "frac_spur_channel": 7, "frac_spur_mismatch": -0.02}
+
+
+def test_spur_line_says_below_the_noise_floor():
+    assert "below the noise floor" in noise.spur_line(spur_record(-70.0, -74.0))
+    line = noise.spur_line(spur_record(-60.0, -74.0))
+    assert "below" not in line and "14.0 dB above the noise floor" in line and "-2.0 %" in line
+
+
+# PUMP CURVE
+def test_linear_pump_known_charges():
+    pump = noise.linear_pump(21e-6, 19e-6, 4e-10)
+    # both legs conduct for the reset pulse, so 2 uA for 0.4 ns leaves 0.8 fC at zero offset
+    assert pump(0.0) == pytest.approx(0.8e-15)
+    assert pump(2e-9) == pytest.approx(0.8e-15 + 42e-15)
+    assert pump(-0.25e-9) == pytest.approx(0.8e-15 - 4.75e-15)
+    assert pump(-3e-9) == pytest.approx(0.8e-15 - 57e-15)
+    assert pump.slopes() == pytest.approx((21e-6, 19e-6))
+
+
+def test_pump_curve_reads_the_model_file(tmp_path):
+    path = tmp_path / "pump_charge.txt"
+    path.write_text("offset_s charge_c\n-1e-9 -18e-15\n-0.5e-9 -8e-15\n0 2e-15\n0.5e-9 12.5e-15\n1e-9 22e-15\n")
+    pump = noise.read_pump_curve(path, 20e-6, 20e-6)
+    assert pump.slopes() == pytest.approx((21e-6, 20e-6))
+    assert pump(0.75e-9) == pytest.approx(17.25e-15)
+    assert pump(3e-9) == pytest.approx(22e-15 + 40e-15)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "offset_s charge_c\n-1e-9 -18e-15\n0 2e-15\n",
+    "offset_s charge_c\n-1e-9 -18e-15\n-0.5e-9 -8e-15\n0.5e-9 12.5e-15\n1e-9 22e-15\n",
+    "offset_s charge_c\n-1e-9 -18e-15\n0 2e-15\n0.5e-9 -12.5e-15\n",
+    "offset_s charge_c\n-1e-9 -18e-15\n0 2e-15\n0.5e-9 1x.5e-15\n",
+    "offset_s charge\n-1e-9 -18e-15\n0 2e-15\n0.5e-9 12.5e-15\n",
+])
+def test_garbled_pump_curve_fails(tmp_path, text):
+    path = tmp_path / "pump_charge.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        noise.read_pump_curve(path, 20e-6, 20e-6)
+    with pytest.raises(MeasureError):
+        noise.read_pump_curve(tmp_path / "absent.txt", 20e-6, 20e-6)
+
+
+@pytest.mark.parametrize("mismatch", [0.04, -0.04])
+def test_mismatched_curve_takes_the_budget(mismatch):
+    # measured: up 21 uA and down 19 uA near zero, bending to 20 uA either way beyond 1 ns
+    pump = noise.PumpCurve([-3e-9, -1e-9, -0.5e-9, 0, 0.5e-9, 1e-9, 3e-9],
+                           [-58.5e-15, -18.5e-15, -9e-15, 0.5e-15, 11e-15, 21.5e-15, 61.5e-15], 20e-6, 20e-6)
+    changed = pump.mismatched(mismatch, 4e-10)
+    up, down = changed.slopes()
+    assert up == pytest.approx(20e-6 * (1 + mismatch / 2))
+    assert down == pytest.approx(20e-6 * (1 - mismatch / 2))
+    # from +10 % to the budget, the reset pulse's 0.4 ns carries (mismatch - 0.1) * 20 uA
+    assert changed(0.0) == pytest.approx(0.5e-15 + (mismatch - 0.1) * 20e-6 * 4e-10)
+    # each side keeps its shape: beyond 1 ns the slope is 20/21 or 20/19 of that near zero
+    assert (changed(3e-9) - changed(1e-9)) / 2e-9 == pytest.approx(up * 20 / 21)
+    assert (changed(-1e-9) - changed(-3e-9)) / 2e-9 == pytest.approx(down * 20 / 19)
+
+
+def periodic_ratios(steps, count=noise.SPUR_WARMUP + noise.SPUR_CYCLES):
+    return 12 + np.tile(steps, count // len(steps) + 1)[:count]
+
+
+@pytest.mark.parametrize("mismatch", [0.02, -0.05])
+def test_mismatch_spur_of_a_periodic_pattern_matches_the_closed_form(mismatch):
+    # The divider steps 12 +1 +1 +1 +1 -1 ... so the count of extra oscillator cycles runs the
+    # triangle 0 1 2 3 4 3 2 1 0 -1 .. -4 .. -1 over 16 reference cycles, and fb's delay is
+    # d(n) = count(n) T with T = 1 / (12 f_ref). A pump of i0 (1 + m/2) up and i0 (1 - m/2) down
+    # gives i0 d + (m/2) i0 |d|. The first term holds odd harmonics of f_ref / 16 only, while |d|
+    # repeats every 8 cycles, so its fundamental at f_ref / 8 (4 MHz) is the mismatch's line alone.
+    # For the 8-cycle triangle 0 1 2 3 4 3 2 1 that fundamental is 2 / (8 sin^2(pi / 8)) = 1.707
+    # (the DFT of a triangle), so the charge a cycle carries a tone of q = (|m|/2) i0 1.707 T. At
+    # 4 MHz, twenty times the loop bandwidth, the loop no longer acts: the mean current q f_ref
+    # drives the filter's impedance Z (C2 beside R1 + C1 and Rvar + Cvar), the oscillator turns the
+    # voltage into frequency, and the phase tone is beta = Kvco |Z| q f_ref / f. Each sideband is
+    # beta / 2. The sampled loop puts an image from 28 MHz on top, under 1 dB.
+    i0, frequency = 20e-6, F_REF / 8
+    steps = [1, 1, 1, 1, -1, -1, -1, -1, -1, -1, -1, -1, 1, 1, 1, 1]
+    loop = dict(LOOP, n_div=12.0)
+    pump = noise.linear_pump(i0 * (1 + mismatch / 2), i0 * (1 - mismatch / 2), 4e-10)
+    trace = noise.spur_run(periodic_ratios(steps), 0.0, loop, pump)
+    level, offset, _ = noise.spur_search(trace, F_REF, low=0.9 * frequency, high=1.1 * frequency)
+
+    charge = abs(mismatch) / 2 * i0 * 2 / (8 * math.sin(math.pi / 8) ** 2) / (12 * F_REF)
+    s = 2j * math.pi * frequency
+    impedance = 1 / (s * LOOP["c2"] + 1 / (LOOP["r1"] + 1 / (s * LOOP["c1"]))
+                     + 1 / (LOOP["rvar"] + 1 / (s * LOOP["cvar"])))
+    beta = LOOP["kvco_hz_per_v"] * abs(impedance) * charge * F_REF / frequency
+    assert offset == pytest.approx(frequency, abs=1e3)
+    assert level == pytest.approx(20 * math.log10(beta / 2), abs=2.0)
+
+
+def test_matched_pump_leaves_no_line_in_the_periodic_pattern():
+    steps = [1, 1, 1, 1, -1, -1, -1, -1, -1, -1, -1, -1, 1, 1, 1, 1]
+    trace = noise.spur_run(periodic_ratios(steps), 0.0, dict(LOOP, n_div=12.0),
+                           noise.linear_pump(20e-6, 20e-6, 4e-10))
+    level, _, _ = noise.spur_search(trace, F_REF, low=3.6e6, high=4.4e6)
+    assert level < -150
+
+
 def test_pump_mismatch_raises_the_fractional_spur():
     frac = 0.6140625
     excess = shaped_excess([1, -3, 3, -1], [1], noise.SPUR_WARMUP + noise.SPUR_CYCLES)
     ratios = 12 + frac + excess
     loop = dict(LOOP, n_div=12 + frac)
-    matched = noise.spur_search(noise.spur_run(ratios, frac, loop, 20e-6, 20e-6, 4e-10), F_REF)
-    mismatched = noise.spur_search(noise.spur_run(ratios, frac, loop, 22e-6, 18e-6, 4e-10), F_REF)
+    matched = noise.spur_search(noise.spur_run(ratios, frac, loop, noise.linear_pump(20e-6, 20e-6, 4e-10)), F_REF)
+    mismatched = noise.spur_search(noise.spur_run(ratios, frac, loop, noise.linear_pump(22e-6, 18e-6, 4e-10)),
+                                   F_REF)
     assert mismatched[0] > matched[0] + 6
+
+
+@pytest.mark.parametrize("stronger", [0.03, -0.03])
+def test_mismatched_spurs_keep_the_worse_sign(monkeypatch, stronger):
+    def spurs(sequences, loop, pump):
+        up, down = pump.slopes()
+        worse = (up > down) == (stronger > 0)
+        return {0: (-55.0 if worse else -60.0, 1e5, -70.0), 1: (-65.0 if worse else -58.0, 2e5, -70.0)}
+    monkeypatch.setattr(noise, "fractional_spurs", spurs)
+    result = noise.mismatched_spurs({}, LOOP, noise.linear_pump(20e-6, 20e-6, 4e-10), 4e-10, 0.03)
+    assert result[0] == (-55.0, 1e5, -70.0, pytest.approx(stronger))
+    assert result[1] == (-58.0, 2e5, -70.0, pytest.approx(-stronger))
 
 
 # LOOP
@@ -279,7 +422,7 @@ def test_spur_run_with_a_reversed_gain_fails():
     excess = shaped_excess([1, -3, 3, -1], [1], noise.SPUR_WARMUP + noise.SPUR_CYCLES)
     loop = dict(LOOP, n_div=12 + frac, kvco_hz_per_v=-LOOP["kvco_hz_per_v"])
     with pytest.raises(MeasureError):
-        noise.spur_run(12 + frac + excess, frac, loop, 20e-6, 20e-6, 4e-10)
+        noise.spur_run(12 + frac + excess, frac, loop, noise.linear_pump(20e-6, 20e-6, 4e-10))
 
 
 # PARAMETER FILE

@@ -21,8 +21,9 @@ def clock(time, edges, high=15.625e-9, rise=0.2e-9):
     return value
 
 
-def pump_run(offsets, gain=20e-6, charge_zero=0.4e-15, step=10e-12, repeat=2, extra=None):
-    """repeat cycles per offset; each cycle carries gain * offset + charge_zero in one pulse.
+def pump_run(offsets, gain=20e-6, charge_zero=0.4e-15, step=10e-12, repeat=2, extra=None, down_gain=None):
+    """repeat cycles per offset; each cycle carries gain * offset + charge_zero in one pulse, or
+    down_gain * offset for a negative offset when down_gain is given.
 
     extra adds charge to chosen cycles, by index. The pulses are piecewise linear with corners on
     the time grid, so the trapezoidal rule is exact for them.
@@ -34,7 +35,8 @@ def pump_run(offsets, gain=20e-6, charge_zero=0.4e-15, step=10e-12, repeat=2, ex
     fb_edges = ref_edges + cycle_offsets
     current = np.zeros_like(time)
     for index, (edge, offset) in enumerate(zip(ref_edges, cycle_offsets)):
-        height = (gain * offset + charge_zero + (extra or {}).get(index, 0.0)) / 0.4e-9
+        slope = down_gain if down_gain is not None and offset < 0 else gain
+        height = (slope * offset + charge_zero + (extra or {}).get(index, 0.0)) / 0.4e-9
         current += np.interp(time, edge + np.array([0, 0.1e-9, 0.4e-9, 0.5e-9]), [0, height, height, 0],
                              left=0, right=0)
     return time, current, clock(time, ref_edges), clock(time, fb_edges)
@@ -113,6 +115,38 @@ def test_worst_offset_either_order():
     assert pfdcp_post.worst_offset([60e-12, -50e-12]) == 60e-12
     with pytest.raises(MeasureError):
         pfdcp_post.worst_offset([])
+
+
+# UP/DOWN MISMATCH
+def test_slope_mismatch_known_answer():
+    offsets = np.array([-0.5e-9, 0.0, 0.5e-9])
+    # up 20.4 uA and down 19.6 uA: 0.8 uA over their 20 uA mean
+    charges = np.where(offsets > 0, 20.4e-6, 19.6e-6) * offsets + 0.4e-15
+    assert pfdcp_post.slope_mismatch_pct(offsets, charges) == pytest.approx(4.0)
+    charges = np.where(offsets > 0, 19.6e-6, 20.4e-6) * offsets + 0.4e-15
+    assert pfdcp_post.slope_mismatch_pct(offsets, charges) == pytest.approx(-4.0)
+    # twice the current one way: 20 uA over a 30 uA mean
+    charges = np.where(offsets > 0, 40e-6, 20e-6) * offsets
+    assert pfdcp_post.slope_mismatch_pct(offsets, charges) == pytest.approx(200 / 3)
+
+
+def test_slope_mismatch_swapped_or_missing_fails():
+    offsets = np.array([-0.5e-9, 0.0, 0.5e-9])
+    with pytest.raises(MeasureError, match="rise with offset"):
+        pfdcp_post.slope_mismatch_pct(offsets, -20e-6 * offsets)
+    with pytest.raises(MeasureError, match="no single cycle"):
+        pfdcp_post.slope_mismatch_pct(offsets[1:], 20e-6 * offsets[1:])
+
+
+def test_worst_mismatch_either_order():
+    assert pfdcp_post.worst_mismatch([1.5, -3.0]) == 3.0
+    assert pfdcp_post.worst_mismatch([-3.0, 1.5]) == 3.0
+    assert pfdcp_post.worst_mismatch([3.5, -3.0]) == 3.5
+    assert pfdcp_post.worst_mismatch([-3.0, 3.5]) == 3.5
+    with pytest.raises(MeasureError):
+        pfdcp_post.worst_mismatch([])
+    with pytest.raises(MeasureError):
+        pfdcp_post.worst_mismatch([1.0, math.nan])
 
 
 # RIPPLE AND SPUR
@@ -359,7 +393,7 @@ def test_sample_flag_missing_or_garbled_fails():
 DECK_OFFSETS = [-0.5e-9, -0.5e-9, 0.0, 0.5e-9]
 
 
-def charge_files(folder, bias_case, charge_zero=0.4e-15, ref_lag=30e-12, fb_lag=100e-12):
+def charge_files(folder, bias_case, charge_zero=0.4e-15, ref_lag=30e-12, fb_lag=100e-12, down_gains=None):
     """Charge files of every point, locked at -charge_zero / 20 uA, with the PFD pins lagging their sources.
 
     The vmid run also carries the bias point of bias_case in its columns, as the deck writes it.
@@ -368,7 +402,8 @@ def charge_files(folder, bias_case, charge_zero=0.4e-15, ref_lag=30e-12, fb_lag=
         bias = dict(zip(handle.readline().split(), (float(value) for value in handle.readline().split())))
     for point in pfdcp_post.POINTS:
         offsets = np.array(DECK_OFFSETS)
-        time, current, ref, fb = pump_run(offsets, charge_zero=charge_zero, repeat=1, extra={0: 1e-15})
+        time, current, ref, fb = pump_run(offsets, charge_zero=charge_zero, repeat=1, extra={0: 1e-15},
+                                          down_gain=(down_gains or {}).get(point))
         share, shift = pfdcp_post.HELD[point]
         ref_edges = 10e-9 + PERIOD * np.arange(len(offsets))
         fb_edges = ref_edges + offsets
@@ -410,6 +445,17 @@ def test_sample_run_prints_phase_figures_only(tmp_path, capsys):
     assert float(figures["fb_skew_ps"]) == pytest.approx(70, abs=1)
     assert float(figures["offset_vmid_ps"]) == pytest.approx(50, abs=1)
     assert "code_error_pct" not in figures and "ref_spur_dbc" not in figures
+
+
+def test_sample_run_prints_the_worst_mismatch(tmp_path, capsys):
+    # down at 19.2 uA at vhi and 21 uA at vwin_low against up at 20 uA: -4.08 % and +4.88 %
+    charge_files(tmp_path, CASES / "pfdcp_bias_sample.txt", down_gains={3: 19.2e-6, 4: 21e-6})
+    pfdcp_post.main(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(figures["updown_vhi_pct"]) == pytest.approx(200 * 0.8 / 39.2, abs=0.01)
+    assert float(figures["updown_vwin_low_pct"]) == pytest.approx(-200 / 41, abs=0.01)
+    assert float(figures["updown_vmid_pct"]) == pytest.approx(0, abs=0.01)
+    assert float(figures["updown_mismatch_pct"]) == pytest.approx(200 / 41, abs=0.01)
 
 
 def test_sample_run_sign_of_the_lock_offset(tmp_path, capsys):
