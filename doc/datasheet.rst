@@ -833,9 +833,10 @@ These rows stand open in ``signoff/pending``, which CI prints:
   that cost jitter and range.
 - bias_tail_noise: the bias cell's tail mirror sets the phase noise from 10 kHz to about 1 MHz
   (the table above). Its large-area devices and the filter before the tail's gate are not drawn.
-- spur_pump_mismatch: the fractional spur run takes the schematic's nominal pump currents, so the
-  −66.0 dBc at tt holds only 0.4 % of up/down mismatch. At slow the printed −73.5 dBc is the
-  largest noise bin of the spectrum, not a line.
+- fractional_spur, a stretch row: the figures in the table above take the schematic's nominal pump
+  currents (0.4 % of up/down mismatch). With the mismatch budget of 10 % that the pfdcp samples
+  are held to, the model bench reads −43.0 dBc at tt and −44.0 dBc at fast (design notes,
+  Fractional spur).
 - loop_bench_time: the loop bench's ngspice runs take 15.8 to 17.6 CPU-minutes a corner against a
   goal of 12.
 

@@ -274,6 +274,63 @@ The loop bench's ten-cycle runs take the latest of the routed ``div_clk`` to ``p
 delays at the corner's Liberty (build/flow/sta/ps_delay.txt) as the modulator's output delay, and
 fail when that report is missing.
 
+Fractional spur
+---------------
+
+The model bench estimates the fractional spur with a sampled loop, one step a reference cycle,
+driven by ``lo_dsm``'s ratios on each of the ten channels (65536 cycles after 4096 of warm-up).
+Each cycle the pump puts into the filter the charge that a measured curve gives at the delay of
+fb's edge after ref's. The model bench measures that curve on the PFD and pump at vmid and code
+16, with fb held at 15 offsets from -7 to +7 ns for two cycles each and the second cycle read. The
+modulator moves fb by up to 4.9 ns either way, so the curve covers its span, and the pump's DC
+currents continue it beyond. At tt the slope runs from 19.8 uA at 7 ns to 19.2 uA near zero on
+both sides.
+
+The up and down sides of the curve are then scaled so that their charge slopes within 0.5 ns of
+zero differ by the design budget of 10 %, once with up stronger and once with down stronger, and
+the reset pulse, where both legs conduct, carries the change as well. The pfdcp bench reads the
+same two slopes in every mismatch sample at the five control voltages of its phase runs, and the
+row pump_updown_mismatch holds the largest magnitude (``pfdcp.updown_mismatch_pct``) to the
+budget. The budget is set once, as PUMP_MISMATCH_PCT in dacite_lo/noise.py.
+
+The spur search takes a flattop spectrum of the output phase from 3 kHz up and prints its largest
+bin as ``frac_spur_dbc``. The floor around that bin is the level that the tallest bin of noise
+alone would reach there: the median power of the 512 bins around it, outside its main lobe, over
+ln 2, times ln n + 0.58 for the n = 132 independent bins among them (7.4 dB above the mean noise of
+a bin). When the largest bin lies within 6 dB of that floor, the bench prints "fractional spur
+below the noise floor", and ``frac_spur_dbc`` is then the largest noise bin, an upper bound of any
+line that the run holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 18 18 20
+
+   * - Figure
+     - tt
+     - fast
+     - Source
+   * - Worst up/down slope mismatch of 8 samples
+     - 7.91 %
+     - not run
+     - pfdcp bench, schematic
+   * - Fractional spur at 10 % mismatch
+     - -43.0 dBc
+     - -44.0 dBc
+     - model bench
+   * - Its offset, channel and side
+     - 120.6 kHz, channel 7, up stronger
+     - 120.6 kHz, channel 7, up stronger
+     - model bench
+   * - Noise floor there
+     - -52.2 dBc
+     - -53.5 dBc
+     - model bench
+
+The spur comes from ``signoff sim`` of the model bench at tt and at fast on commit 8512b90, and
+the mismatch from ``signoff sim`` of the pfdcp bench at tt with its samples on the same deck and
+post. The samples at slow and fast were not run. Both spurs are lines, 9.2 and 9.5 dB above their
+floors, and miss the stretch row, so it stays open. The attempts are in the failure notes.
+
 Run settings
 ------------
 

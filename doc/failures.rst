@@ -283,6 +283,32 @@ A one-point band map
    the end-band runs, was off by up to 5.8 MHz at slow, about a band step. The three-point map
    stays.
 
+The pump's charge curve wiggled at the default tolerance
+   The model bench's charge run at ngspice's default tolerance read the slope between offsets
+   0.25 ns apart anywhere from 17.6 to 20.1 uA at tt, because each cycle's charge moved by about
+   0.4 fC. Spur runs on that curve gave -55.7 dBc with the up and down slopes matched. At a
+   tolerance of 1e-4 the slopes run smoothly from 19.8 uA at 7 ns to 19.2 uA near zero, and the
+   deck keeps that tolerance.
+
+The fractional spur missed its stretch row with the pump's mismatch
+   The pfdcp bench's 8 mismatch samples at tt put the up and down charge slopes up to 7.9 % apart
+   (sample 5), so the spur run takes a budget of 10 %, and there the worst spur is a line of
+   -43.0 dBc at tt and -44.0 dBc at fast, at 120.6 kHz on channel 7, against -50 dBc (model
+   bench, runs named in the design notes). The
+   reference mirrors of four units (xn1 and xp1 in spice/cp.sp) set most of that mismatch, since
+   the output legs have sixteen units at code 16. The line falls as 20 dB a decade of mismatch
+   and meets the row at about 4.4 %.
+
+   - Attempt 1, a constant bleed out of vctrl that locks fb 6 ns late, so that the modulator's
+     steps (4.9 ns at most) only lengthen and shorten up pulses. In the spur run at tt with the
+     10 % budget the worst bin fell to -76.5 dBc, below the noise floor (model estimate on the
+     measured charge curve, not simulated in the pump). It was not kept, because the static phase
+     error would then read about 6 ns against its 200 ps row.
+
+   Attempts 2 and 3 were not made. The route left open is a better-matched pump. By area scaling,
+   reference mirrors of sixteen units would take about a third off the spread, so the units
+   themselves must grow as well before the worst of the 8 samples comes under 4.4 %.
+
 Oscillator with the bias cell
 -----------------------------
 

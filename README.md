@@ -39,10 +39,9 @@ configurations (`signoff/prescaler.toml` and `signoff/dacite_lo.toml`) in 142.3 
 
 RELEASE_VERDICTS
 
-The rows still open are listed in `signoff/pending`, and CI prints that list: the stretch power row
-and the loop bench's time, each with its recorded attempts and best figure, and two parts not
-built yet, a quieter bias for the oscillator's tail (bias_tail_noise) and the fractional spur with
-the pump's measured mismatch (spur_pump_mismatch).
+The rows still open are listed in `signoff/pending`, and CI prints that list: the stretch power and
+fractional spur rows and the loop bench's time, each with its recorded attempts and best figure, and
+one part not built yet, a quieter bias for the oscillator's tail (bias_tail_noise).
 
 ## Tools
 
