@@ -39,9 +39,8 @@ configurations (`signoff/prescaler.toml` and `signoff/dacite_lo.toml`) in 142.3 
 
 RELEASE_VERDICTS
 
-The rows still open are listed in `signoff/pending`, and CI prints that list: the stretch power row
-and the loop bench's time, each with its recorded attempts and best figure, and one part not
-built yet, the fractional spur with the pump's measured mismatch (spur_pump_mismatch).
+The rows still open are listed in `signoff/pending`, and CI prints that list: the stretch power and
+fractional spur rows and the loop bench's time, each with its recorded attempts and best figure.
 
 ## Tools
 
