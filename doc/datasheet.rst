@@ -850,4 +850,6 @@ Other limits of these figures:
 - The model's rows (cold start, bandwidth, phase margin, phase noise, spur) are taken from block
   fits of the schematic. The settling run agrees with the model within 3.2 % at every corner.
 
-RELEASE_VERDICTS
+``signoff run --release`` on the clean clone of a76c274 ended SIGNOFF PASS for both
+configurations, the loop (``signoff/dacite_lo.toml``) and the drawn prescaler
+(``signoff/prescaler.toml``). Stretch rows gate nothing at a release.

@@ -37,7 +37,9 @@ the clean-clone CI run of a76c274 with an empty HOME, which ended SIGNOFF PASS f
 configurations (`signoff/prescaler.toml` and `signoff/dacite_lo.toml`) in 142.3 CPU-minutes and
 27.4 minutes on 8 cores.
 
-RELEASE_VERDICTS
+`signoff run --release` on the same clean clone ended SIGNOFF PASS for both configurations. The
+stretch rows gate nothing and are printed as missed. The lock comparison read N/A in that clone,
+because it sat outside the folder that holds the locked limits, and CI's own run compares them.
 
 The rows still open are listed in `signoff/pending`, and CI prints that list: the stretch power and
 fractional spur rows and the loop bench's time, each with its recorded attempts and best figure.
