@@ -4,9 +4,9 @@ VVP ?= vvp
 YOSYS ?= yosys
 
 LOGIC_DIR := $(BUILD)/logic
-LOGIC_MODULES := lo_freq_counter lo_band_search lo_gain_trim lo_lock_detect lo_sequencer lo_regs lo_ctrl
+LOGIC_MODULES := lo_freq_counter lo_band_search lo_gain_trim lo_tail_trim lo_lock_detect lo_sequencer lo_regs lo_ctrl
 LOGIC_RTL := rtl/lo_channel_pkg.sv rtl/lo_dsm.sv $(addprefix rtl/,$(addsuffix .sv,$(LOGIC_MODULES)))
-LOGIC_UNITS := lo_freq_counter lo_band_search lo_gain_trim lo_sequencer
+LOGIC_UNITS := lo_freq_counter lo_band_search lo_gain_trim lo_tail_trim lo_sequencer
 
 TEST_TARGETS += logic-lint logic-synth reset-test logic-unit
 

@@ -15,10 +15,12 @@ module lo_ctrl #(
   output logic [15:0] reg_rdata,
   input  logic        vlow,
   input  logic        vhigh,
+  input  logic        amp_ok,
   output logic        en,
   output logic        cal,
   output logic [3:0]  band,
   output logic [4:0]  icp,
+  output logic [3:0]  tail,
   output logic        force_lo,
   output logic        force_mid,
   output logic        force_hi,
@@ -44,6 +46,8 @@ module lo_ctrl #(
   logic [1:0]  vhigh_sync;
   logic        vlow_s;
   logic        vhigh_s;
+  logic [1:0]  amp_ok_sync;
+  logic        amp_ok_s;
   logic [1:0]  overload_sync;
 
   logic        enable;
@@ -54,8 +58,15 @@ module lo_ctrl #(
   logic [3:0]  band_value;
   logic        code_override;
   logic [4:0]  code_value;
+  logic        tail_override;
+  logic [3:0]  tail_value;
   logic [19:0] frac;
 
+  logic        tail_clear;
+  logic        tail_start;
+  logic        tailing;
+  logic        tail_done;
+  logic        tail_fail;
   logic        search_start;
   logic        searching;
   logic        search_done;
@@ -113,11 +124,13 @@ module lo_ctrl #(
     if (!ref_rst_n) begin
       vlow_sync     <= '0;
       vhigh_sync    <= '0;
+      amp_ok_sync   <= '0;
       overload_sync <= '0;
       div_gray_sync <= '0;
     end else begin
       vlow_sync     <= {vlow_sync[0], vlow};
       vhigh_sync    <= {vhigh_sync[0], vhigh};
+      amp_ok_sync   <= {amp_ok_sync[0], amp_ok};
       overload_sync <= {overload_sync[0], overload};
       div_gray_sync <= {div_gray_sync[2:0], div_gray};
     end
@@ -125,6 +138,7 @@ module lo_ctrl #(
 
   assign vlow_s     = vlow_sync[1];
   assign vhigh_s    = vhigh_sync[1];
+  assign amp_ok_s   = amp_ok_sync[1];
   assign div_gray_s = div_gray_sync[5:3];
 
   // REGISTERS
@@ -143,6 +157,8 @@ module lo_ctrl #(
     .band_value    (band_value),
     .code_override (code_override),
     .code_value    (code_value),
+    .tail_override (tail_override),
+    .tail_value    (tail_value),
     .locked        (locked),
     .lost_event    (lost_event),
     .cal_fail      (cal_fail),
@@ -150,7 +166,9 @@ module lo_ctrl #(
     .vlow          (vlow_s),
     .vhigh         (vhigh_s),
     .band          (band),
-    .code          (code)
+    .code          (code),
+    .tail          (tail),
+    .amp_ok        (amp_ok_s)
   );
 
   assign frac = lo_channel_pkg::channel_frac(channel);
@@ -163,6 +181,12 @@ module lo_ctrl #(
     .restart       (restart),
     .vlow          (vlow_s),
     .vhigh         (vhigh_s),
+    .tail_clear    (tail_clear),
+    .tail_start    (tail_start),
+    .tailing       (tailing),
+    .tail_done     (tail_done),
+    .tail_fail     (tail_fail),
+    .tail_override (tail_override),
     .search_start  (search_start),
     .searching     (searching),
     .search_done   (search_done),
@@ -190,6 +214,20 @@ module lo_ctrl #(
     .locked        (locked),
     .lost          (lost_event),
     .cal_fail      (cal_fail)
+  );
+
+  lo_tail_trim tail_trim (
+    .clk           (ref_clk),
+    .rst_n         (ref_rst_n),
+    .clear         (tail_clear),
+    .start         (tail_start),
+    .cancel        (!tailing),
+    .amp_ok        (amp_ok_s),
+    .tail_override (tail_override),
+    .tail_value    (tail_value),
+    .tail          (tail),
+    .done          (tail_done),
+    .fail          (tail_fail)
   );
 
   lo_band_search band_search (

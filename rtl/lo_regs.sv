@@ -16,6 +16,8 @@ module lo_regs (
   output logic [3:0]  band_value,
   output logic        code_override,
   output logic [4:0]  code_value,
+  output logic        tail_override,
+  output logic [3:0]  tail_value,
   input  logic        locked,
   input  logic        lost_event,
   input  logic        cal_fail,
@@ -23,7 +25,9 @@ module lo_regs (
   input  logic        vlow,
   input  logic        vhigh,
   input  logic [3:0]  band,
-  input  logic [4:0]  code
+  input  logic [4:0]  code,
+  input  logic [3:0]  tail,
+  input  logic        amp_ok
 );
 
   localparam logic [2:0] CTRL    = 3'd0;
@@ -31,6 +35,7 @@ module lo_regs (
   localparam logic [2:0] BAND    = 3'd2;
   localparam logic [2:0] ICP     = 3'd3;
   localparam logic [2:0] STATUS  = 3'd4;
+  localparam logic [2:0] TAIL    = 3'd5;
 
   logic lost;
   logic err;
@@ -44,10 +49,10 @@ module lo_regs (
 
   always_comb begin
     case (reg_addr)
-      CTRL, BAND, STATUS: refused = 1'b0;
-      CHANNEL:            refused = bad_channel;
-      ICP:                refused = bad_code;
-      default:            refused = 1'b1;
+      CTRL, BAND, STATUS, TAIL: refused = 1'b0;
+      CHANNEL:                  refused = bad_channel;
+      ICP:                      refused = bad_code;
+      default:                  refused = 1'b1;
     endcase
   end
 
@@ -62,6 +67,8 @@ module lo_regs (
       band_value    <= 4'd8;
       code_override <= 1'b0;
       code_value    <= 5'd16;
+      tail_override <= 1'b0;
+      tail_value    <= 4'd15;
       lost          <= 1'b0;
       err           <= 1'b0;
     end else begin
@@ -82,6 +89,10 @@ module lo_regs (
           ICP: begin
             code_override <= reg_wdata[5];
             code_value    <= reg_wdata[4:0];
+          end
+          TAIL: begin
+            tail_override <= reg_wdata[4];
+            tail_value    <= reg_wdata[3:0];
           end
           default: ;
         endcase
@@ -108,6 +119,7 @@ module lo_regs (
       BAND:    reg_rdata = {11'd0, band_override, band_value};
       ICP:     reg_rdata = {10'd0, code_override, code_value};
       STATUS:  reg_rdata = {code, band, vhigh, vlow, overload, err, cal_fail, lost, locked};
+      TAIL:    reg_rdata = {3'd0, amp_ok, tail, 3'd0, tail_override, tail_value};
       default: reg_rdata = 16'd0;
     endcase
   end

@@ -6,6 +6,12 @@ module lo_sequencer (
   input  logic       restart,
   input  logic       vlow,          // synchronised
   input  logic       vhigh,         // synchronised
+  output logic       tail_clear,    // the tail code returns to 15
+  output logic       tail_start,
+  output logic       tailing,
+  input  logic       tail_done,
+  input  logic       tail_fail,
+  input  logic       tail_override,
   output logic       search_start,
   output logic       searching,
   input  logic       search_done,
@@ -35,7 +41,7 @@ module lo_sequencer (
   output logic       cal_fail
 );
 
-  typedef enum logic [2:0] {RESET, BIAS, SEARCH, TRIM, CLOSE, ACQUIRE, LOCKED} state_t;
+  typedef enum logic [2:0] {RESET, BIAS, TAIL, SEARCH, TRIM, CLOSE, ACQUIRE, LOCKED} state_t;
 
   // Times in reference cycles at 32 MHz
   localparam logic [7:0] BIAS_CYCLES    = 8'd255;    // 8 us
@@ -95,10 +101,11 @@ module lo_sequencer (
     step       = 1'b0;
     case (state)
       RESET:   if (enable) state_next = BIAS;
-      BIAS: begin
-        if (timer == '0 && band_override)
+      BIAS:    if (timer == '0) state_next = TAIL;
+      TAIL: begin
+        if ((tail_done || tail_override) && band_override)
           state_next = TRIM;
-        else if (timer == '0)
+        else if (tail_done || tail_override)
           state_next = SEARCH;
       end
       SEARCH:  if (search_done || band_override) state_next = TRIM;
@@ -189,7 +196,8 @@ module lo_sequencer (
 
       if (state_next == RESET)
         cal_fail <= 1'b0;
-      else if ((state == SEARCH && search_done && search_fail && !band_override)
+      else if ((state == TAIL && tail_done && tail_fail)
+               || (state == SEARCH && search_done && search_fail && !band_override)
                || (state == TRIM && trim_done && trim_fail))
         cal_fail <= 1'b1;
     end
@@ -216,12 +224,13 @@ module lo_sequencer (
       lock_enable <= 1'b0;
     end else begin
       en          <= state_next != RESET;
-      cal         <= state_next == BIAS || state_next == SEARCH || state_next == TRIM;
-      force_mid   <= state_next == BIAS || state_next == SEARCH;
+      cal         <= state_next == BIAS || state_next == TAIL || state_next == SEARCH || state_next == TRIM;
+      force_mid   <= state_next == BIAS || state_next == TAIL || state_next == SEARCH;
       c1_hold     <= state_next == TRIM;
-      c1_pre      <= state_next == BIAS || state_next == SEARCH || retrim_next;
+      c1_pre      <= state_next == BIAS || state_next == TAIL || state_next == SEARCH || retrim_next;
       vwin_en     <= state_next != RESET;
-      band        <= band_override ? band_value : (state == SEARCH ? search_band : loop_band);
+      band        <= band_override ? band_value
+                     : state_next == TAIL ? 4'd8 : state == SEARCH ? search_band : loop_band;
       icp         <= pump_next ? code : 5'd0;
       dsm_hold    <= !pump_next;
       locked      <= state_next == LOCKED;
@@ -229,9 +238,12 @@ module lo_sequencer (
     end
   end
 
-  // SEARCH AND TRIM
+  // TAIL, SEARCH AND TRIM
   // The starts come from the next state, so the trim forces vlo at the same edge as force_mid
   // is released and vctrl never floats.
+  assign tail_clear   = state_next == RESET;
+  assign tail_start   = state_next == TAIL && state != TAIL;
+  assign tailing      = state == TAIL;
   assign search_start = state_next == SEARCH && state != SEARCH;
   assign trim_start   = state_next == TRIM && state != TRIM;
   assign searching    = state == SEARCH;

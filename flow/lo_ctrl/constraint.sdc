@@ -42,9 +42,10 @@ set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks pre_clk]
 set_false_path -hold -from [get_clocks pre_clk] -to [get_clocks ref_clk]
 
 # ASYNCHRONOUS INPUTS
-# vlow and vhigh enter two-flop synchronisers, and rst_n only clears the reset synchronisers. The
-# input delay only gives the paths a launching clock, and the bound replaces their check.
-set asynchronous_inputs [get_ports {vlow vhigh rst_n}]
+# vlow, vhigh and amp_ok enter two-flop synchronisers, and rst_n only clears the reset
+# synchronisers. The input delay only gives the paths a launching clock, and the bound replaces
+# their check.
+set asynchronous_inputs [get_ports {vlow vhigh amp_ok rst_n}]
 set_input_delay -clock ref_clk 0.0 $asynchronous_inputs
 set_max_delay 4.0 -ignore_clock_latency -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs
@@ -54,8 +55,8 @@ set register_inputs [get_ports {reg_write reg_addr[*] reg_wdata[*]}]
 set_input_delay -clock ref_clk -max 10.0 $register_inputs
 set_input_delay -clock ref_clk -min 0.0 $register_inputs
 
-set control_outputs [get_ports {reg_rdata[*] en cal band[*] icp[*] force_lo force_mid force_hi
-  c1_hold c1_pre vwin_en locked cal_fail}]
+set control_outputs [get_ports {reg_rdata[*] en cal band[*] icp[*] tail[*] force_lo force_mid
+  force_hi c1_hold c1_pre vwin_en locked cal_fail}]
 set_output_delay -clock ref_clk -max 10.0 $control_outputs
 set_output_delay -clock ref_clk -min 0.0 $control_outputs
 

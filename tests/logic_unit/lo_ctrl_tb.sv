@@ -4,8 +4,8 @@ module lo_ctrl_tb;
 
   // The oscillator follows the plan (403.2 MHz in band 7 at vmid, 3.6 MHz a band, 12 MHz/V).
   // Closed, vctrl moves toward the voltage that puts the oscillator on the channel with a 3 us
-  // time constant and stays between the pump's rails. This is a check of the sequence, not of
-  // loop dynamics.
+  // time constant and stays between the pump's rails. The amplitude detector reads high while the
+  // tail code is at amp_limit or above. This is a check of the sequence, not of loop dynamics.
   localparam real VLO       = 0.540;
   localparam real VMID      = 0.846;
   localparam real VHI       = 1.152;
@@ -25,6 +25,8 @@ module lo_ctrl_tb;
   logic [15:0] reg_rdata;
   logic        vlow;
   logic        vhigh;
+  logic        amp_ok;
+  logic [3:0]  tail;
   logic        en, cal, force_lo, force_mid, force_hi, c1_hold, c1_pre, vwin_en, s, locked, cal_fail;
   logic [3:0]  band, p;
   logic [4:0]  icp;
@@ -38,6 +40,7 @@ module lo_ctrl_tb;
   logic        div_running;
   logic        inject_low;
   logic        inject_high;
+  int          amp_limit;
   int          failures;
   int          checks;
 
@@ -96,6 +99,7 @@ module lo_ctrl_tb;
 
   assign vlow  = (vwin_en && vctrl < VWIN_LOW) || inject_low;
   assign vhigh = (vwin_en && vctrl > VWIN_HIGH) || inject_high;
+  assign amp_ok = en && int'(tail) >= amp_limit;
 
   // BENCH TASKS
   task automatic check(input string name, input logic ok, input string detail);
@@ -141,13 +145,15 @@ module lo_ctrl_tb;
   endtask
 
   // PHASE TIMES
-  realtime bias_start, search_start, trim_start, close_start;
-  logic    searching_last, trimming_last, cal_last, pump_last;
+  realtime bias_start, tail_start, search_start, trim_start, close_start;
+  logic    tailing_last, searching_last, trimming_last, cal_last, pump_last;
   int      searches;
 
   always @(posedge ref_clk) begin
     if (cal && !cal_last)
       bias_start = $realtime;
+    if (dut.tailing && !tailing_last)
+      tail_start = $realtime;
     if (dut.searching && !searching_last) begin
       search_start = $realtime;
       searches++;
@@ -157,6 +163,7 @@ module lo_ctrl_tb;
     if (icp != 5'd0 && !pump_last)
       close_start = $realtime;
     cal_last       <= cal;
+    tailing_last   <= dut.tailing;
     searching_last <= dut.searching;
     trimming_last  <= dut.trimming;
     pump_last      <= icp != 5'd0;
@@ -190,6 +197,7 @@ module lo_ctrl_tb;
     inject_low  = 1'b0;
     inject_high = 1'b0;
     gain        = 12.0e6;
+    amp_limit   = 6;
     offset      = 0.0;
     searches    = 0;
     div_scale   = 1.0;
@@ -203,12 +211,12 @@ module lo_ctrl_tb;
     read_all();
     check("reset values", rd[0] == 16'h0002 && rd[1] == 16'h0000
           && rd[2] == 16'h0008 && rd[3] == 16'h0010
-          && rd[4] == 16'h8400 && rd[5] == 16'h0000,
-          $sformatf("CTRL %h CHANNEL %h BAND %h ICP %h STATUS %h", rd[0],
-                    rd[1], rd[2], rd[3], rd[4]));
+          && rd[4] == 16'h8400 && rd[5] == 16'h0f0f && rd[6] == 16'h0000 && rd[7] == 16'h0000,
+          $sformatf("CTRL %h CHANNEL %h BAND %h ICP %h STATUS %h TAIL %h", rd[0],
+                    rd[1], rd[2], rd[3], rd[4], rd[5]));
     check("idle outputs", !en && !cal && icp == 5'd0 && !force_lo && !force_mid && !force_hi
-          && !c1_hold && !c1_pre && !vwin_en && p == 4'd6 && !s && !locked && !cal_fail,
-          "everything off, p 6, s 0");
+          && !c1_hold && !c1_pre && !vwin_en && p == 4'd6 && !s && !locked && !cal_fail && tail == 4'd15,
+          "everything off, p 6, s 0, tail 15");
 
     // REFUSED WRITES
     write_register(3'd1, 16'd10);
@@ -233,6 +241,22 @@ module lo_ctrl_tb;
     read_all();
     check("status write changes nothing else", rd[4][3] && rd[0] == 16'h0002, "");
     write_register(3'd4, 16'h0008);
+
+    // TAIL WRITES
+    // Bits 15:5 are ignored and every code is taken. The override's code is driven at once.
+    write_register(3'd5, 16'hffea);
+    read_all();
+    check("tail bits 15:5 ignored", rd[5] == 16'h0f0a && !rd[4][3] && tail == 4'd15,
+          $sformatf("TAIL %h STATUS %h tail %0d", rd[5], rd[4], tail));
+    write_register(3'd5, 16'h0010);
+    @(negedge ref_clk);
+    read_all();
+    check("tail override code 0", rd[5] == 16'h0010 && tail == 4'd0 && !rd[4][3],
+          $sformatf("TAIL %h tail %0d", rd[5], tail));
+    write_register(3'd5, 16'h000f);
+    @(negedge ref_clk);
+    read_all();
+    check("tail override cleared", rd[5] == 16'h0f0f && tail == 4'd15, $sformatf("TAIL %h", rd[5]));
     write_register(3'd1, 16'd9);
     read_all();
     check("channel 9 taken", rd[1] == 16'd9 && !rd[4][3], "");
@@ -242,8 +266,11 @@ module lo_ctrl_tb;
     write_register(3'd0, 16'h0003);
     wait_lock(300.0, taken_us);
     check("cold start locks", taken_us > 0.0, $sformatf("locked %.1f us after enable", taken_us));
-    check("bias 8 us", search_start - bias_start > 7900.0 && search_start - bias_start < 8100.0,
-          $sformatf("%.2f us", (search_start - bias_start) / 1000.0));
+    check("bias 8 us", tail_start - bias_start > 7900.0 && tail_start - bias_start < 8100.0,
+          $sformatf("%.2f us", (tail_start - bias_start) / 1000.0));
+    // codes 15 to 5 read, 11 steps of 32 cycles
+    check("tail ramp 11 us", search_start - tail_start > 10950.0 && search_start - tail_start < 11050.0,
+          $sformatf("%.2f us", (search_start - tail_start) / 1000.0));
     check("search about 45 us", trim_start - search_start > 44000.0 && trim_start - search_start < 47000.0,
           $sformatf("%.2f us", (trim_start - search_start) / 1000.0));
     check("trim about 66 us", close_start - trim_start > 65000.0 && close_start - trim_start < 68000.0,
@@ -254,6 +281,8 @@ module lo_ctrl_tb;
     check("band 7 and code 14", band == 4'd7 && icp == 5'd14 && !cal_fail && status[10:7] == 4'd7
           && status[15:11] == 5'd14 && status[0],
           $sformatf("band %0d icp %0d cal_fail %0b STATUS %h", band, icp, cal_fail, status));
+    check("tail code 7", tail == 4'd7 && rd[5] == 16'h170f,
+          $sformatf("tail %0d TAIL %h", tail, rd[5]));
     check("modulator running", !dut.payload_div[20] && dut.payload_div[19:0] == 20'd634061 && dut.payload_div[21],
           $sformatf("payload %h", dut.payload_div));
 
@@ -417,11 +446,51 @@ module lo_ctrl_tb;
           $sformatf("%0d searches, band %0d, cal_fail %0b, STATUS %h", searches, band, cal_fail, rd[4]));
     offset = 0.0;
 
+    // AMPLITUDE TOO LOW AT CODE 15
+    // cal_fail is set at the first read, code 15 is kept and the sequence goes on to lock.
+    amp_limit = 16;
+    write_register(3'd0, 16'h0007);
+    while (!dut.searching)
+      @(negedge ref_clk);
+    repeat (2) @(negedge ref_clk);
+    read_all();
+    check("no amplitude", cal_fail && rd[4][2] && tail == 4'd15 && search_start - tail_start > 950.0
+          && search_start - tail_start < 1050.0,
+          $sformatf("cal_fail %0b tail %0d, TAIL %.2f us", cal_fail, tail, (search_start - tail_start) / 1000.0));
+    wait_lock(200.0, taken_us);
+    check("no amplitude locks", taken_us > 0.0 && cal_fail && tail == 4'd15 && band == 4'd7,
+          $sformatf("locked after %.1f us, band %0d", taken_us, band));
+
+    // TAIL OVERRIDE AND RESTART
+    amp_limit = 6;
+    write_register(3'd5, 16'h0013);
+    write_register(3'd0, 16'h0007);
+    while (!cal)
+      @(negedge ref_clk);
+    wait_lock(200.0, taken_us);
+    read_all();
+    check("tail override skips the ramp", taken_us > 0.0 && !cal_fail && tail == 4'd3
+          && search_start - tail_start < 100.0 && rd[5] == 16'h0313,
+          $sformatf("tail %0d, TAIL %.2f us, TAIL %h", tail, (search_start - tail_start) / 1000.0, rd[5]));
+    write_register(3'd5, 16'h000f);
+    repeat (2) @(negedge ref_clk);
+    check("tail override cleared after a skip", tail == 4'd15, $sformatf("tail %0d", tail));
+    write_register(3'd0, 16'h0007);
+    repeat (3) @(negedge ref_clk);
+    check("restart at code 15", tail == 4'd15 && cal, $sformatf("tail %0d", tail));
+    while (!cal)
+      @(negedge ref_clk);
+    wait_lock(200.0, taken_us);
+    check("restart ramps again", taken_us > 0.0 && tail == 4'd7 && search_start - tail_start > 10950.0
+          && search_start - tail_start < 11050.0,
+          $sformatf("tail %0d, TAIL %.2f us", tail, (search_start - tail_start) / 1000.0));
+
     // DISABLE
     write_register(3'd0, 16'h0000);
     repeat (3) @(negedge ref_clk);
+    read_all();
     check("disable", !en && !cal && icp == 5'd0 && !locked && !cal_fail && !force_lo && !force_mid
-          && !force_hi && !c1_hold && !c1_pre, "");
+          && !force_hi && !c1_hold && !c1_pre && tail == 4'd15 && rd[5] == 16'h0f0f, "");
 
     $display("lo_ctrl: %0d checks, %0d failures", checks, failures);
     if (failures != 0)

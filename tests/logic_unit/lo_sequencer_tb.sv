@@ -8,6 +8,12 @@ module lo_sequencer_tb;
   logic       restart;
   logic       vlow;
   logic       vhigh;
+  logic       tail_clear;
+  logic       tail_start;
+  logic       tailing;
+  logic       tail_done;
+  logic       tail_fail;
+  logic       tail_override;
   logic       search_start;
   logic       searching;
   logic       search_done;
@@ -29,6 +35,9 @@ module lo_sequencer_tb;
 
   logic [3:0] result_band;             // what the next search returns
   logic       result_fail;
+  logic       tail_result_fail;        // what the next tail ramp returns
+  int         tails;
+  int         tail_output_errors;
   int         searches;
   int         trims;
   int         failures;
@@ -38,9 +47,9 @@ module lo_sequencer_tb;
 
   always #15.625 clk = ~clk;
 
-  // SEARCH AND TRIM STAND-INS
-  // Each answers 40 cycles after its state is entered, and the search gives up when it is
-  // cancelled. They change on the falling edge, where the starts from the next state have already
+  // TAIL, SEARCH AND TRIM STAND-INS
+  // The tail ramp answers 20 cycles after its state is entered, the others 40, and the search
+  // gives up when it is cancelled. They change on the falling edge, where the starts from the next state have already
   // passed, so the states are watched instead. The lock detector sees lock whenever the loop is
   // closed and vwin is quiet.
   logic searching_last;
@@ -48,6 +57,8 @@ module lo_sequencer_tb;
   int   states_entered;
   int   starts_seen;
   int search_timer;
+  int tail_timer;
+  logic tailing_last;
   int trim_timer;
   int losses;
   int short_trims;
@@ -56,6 +67,25 @@ module lo_sequencer_tb;
   always @(negedge clk) begin
     search_done = 1'b0;
     trim_done   = 1'b0;
+    tail_done   = 1'b0;
+    if (tailing && !tailing_last) begin
+      tails++;
+      states_entered++;
+      tail_timer = 20;
+    end else if (!tailing) begin
+      tail_timer = -1;
+    end else if (tail_timer == 0) begin
+      tail_fail  = tail_result_fail;
+      tail_done  = 1'b1;
+      tail_timer = -1;
+    end else if (tail_timer > 0) begin
+      tail_timer--;
+    end
+
+    // vctrl stays at vmid through the ramp, on band 8 or the override's band, with the pump off.
+    if (tailing && (!cal || !force_mid || !c1_pre || c1_hold || icp != 5'd0 || lock_enable || !en
+                    || band != (band_override ? band_value : 4'd8)))
+      tail_output_errors++;
     if (searching && !searching_last) begin
       searches++;
       states_entered++;
@@ -93,12 +123,13 @@ module lo_sequencer_tb;
     lock_seen      = lock_enable && !vlow && !vhigh;
     searching_last = searching;
     trimming_last  = trimming;
+    tailing_last   = tailing;
     if (lost)
       losses++;
   end
 
   always @(posedge clk)
-    if (search_start || trim_start)
+    if (search_start || trim_start || tail_start)
       starts_seen++;
 
   // BENCH TASKS
@@ -124,16 +155,25 @@ module lo_sequencer_tb;
     searches    = 0;
     trims       = 0;
     short_trims = 0;
+    tails       = 0;
   endtask
 
   function automatic string summary();
-    return $sformatf("band %0d, %0d searches, %0d trims, cal_fail %0b, locked %0b, state %s", band,
-                     searches, trims, cal_fail, locked, dut.state.name());
+    return $sformatf("band %0d, %0d tail ramps, %0d searches, %0d trims, cal_fail %0b, locked %0b, state %s",
+                     band, tails, searches, trims, cal_fail, locked, dut.state.name());
   endfunction
 
   initial begin
     clk           = 1'b0;
     search_timer  = -1;
+    tail_timer    = -1;
+    tailing_last  = 1'b0;
+    tails         = 0;
+    tail_output_errors = 0;
+    tail_done     = 1'b0;
+    tail_fail     = 1'b0;
+    tail_result_fail = 1'b0;
+    tail_override = 1'b0;
     states_entered = 0;
     starts_seen    = 0;
     searching_last = 1'b0;
@@ -169,8 +209,8 @@ module lo_sequencer_tb;
     // NORMAL START
     enable = 1'b1;
     cycles(600);
-    check("start locks on the searched band", band == 4'd5 && locked && searches == 1 && trims == 1
-          && !cal_fail, summary());
+    check("start locks on the searched band", band == 4'd5 && locked && tails == 1 && searches == 1
+          && trims == 1 && !cal_fail, summary());
     check("closed outputs", en && !cal && !force_mid && !c1_hold && !c1_pre && vwin_en && !dsm_hold
           && icp == code, "");
 
@@ -194,7 +234,8 @@ module lo_sequencer_tb;
     result_fail = 1'b0;
     restart_sequence();
     cycles(600);
-    check("restart ends the hold", band == 4'd6 && searches == 1 && !cal_fail && locked, summary());
+    check("restart ends the hold", band == 4'd6 && tails == 1 && searches == 1 && !cal_fail && locked,
+          summary());
 
     // END BANDS
     // A step that cannot move the band is not taken and starts no search.
@@ -317,10 +358,62 @@ module lo_sequencer_tb;
     cycles(700);
     check("restart clears it", !cal_fail && band == 4'd9 && locked, summary());
 
+    // TAIL RAMP
+    // A low read at code 15 sets cal_fail and the sequence goes on to lock. A band step does not
+    // ramp again, and a restart does.
+    tail_result_fail = 1'b1;
+    result_band      = 4'd5;
+    restart_sequence();
+    for (int k = 0; k < 20 && !tail_clear; k++)
+      @(negedge clk);
+    cycles(600);
+    check("failed tail ramp goes on", cal_fail && locked && tails == 1 && searches == 1 && trims == 1
+          && band == 4'd5, summary());
+    tail_result_fail = 1'b0;
+    vlow = 1'b1;
+    for (int k = 0; k < 200 && !retrimming; k++)
+      @(negedge clk);
+    vlow = 1'b0;
+    cycles(600);
+    check("a band step does not ramp", locked && band == 4'd6 && tails == 1 && short_trims == 1, summary());
+    restart_sequence();
+    check("restart clears the tail code", tail_clear, summary());
+    cycles(600);
+    check("restart ramps again", locked && !cal_fail && tails == 1 && band == 4'd5, summary());
+    @(negedge clk);
+    enable = 1'b0;
+    @(negedge clk);
+    check("disable clears the tail code", tail_clear && dut.state == dut.RESET, summary());
+    enable = 1'b1;
+
+    // TAIL OVERRIDE
+    // The ramp is skipped and TAIL lasts one cycle, on to TRIM under the band override.
+    tail_override = 1'b1;
+    restart_sequence();
+    while (!tailing)
+      @(negedge clk);
+    @(negedge clk);
+    check("tail override skips the ramp", searching && !tailing, summary());
+    cycles(600);
+    check("locked under the tail override", locked && !cal_fail && searches == 1, summary());
+    band_override = 1'b1;
+    band_value    = 4'd12;
+    restart_sequence();
+    while (!tailing)
+      @(negedge clk);
+    @(negedge clk);
+    check("both overrides go to the trim", trimming && !tailing && band == 4'd12, summary());
+    cycles(600);
+    check("locked under both overrides", locked && searches == 0 && band == 4'd12, summary());
+    tail_override = 1'b0;
+    band_override = 1'b0;
+
+    check("tail outputs", tail_output_errors == 0,
+          $sformatf("%0d cycles of TAIL with the wrong forces, band, pump or lock enable", tail_output_errors));
     check("trim outputs", trim_output_errors == 0,
           $sformatf("%0d cycles with the wrong hold, precharge, pump or lock enable", trim_output_errors));
     check("a start for every search and trim", starts_seen == states_entered && states_entered > 0,
-          $sformatf("%0d starts, %0d searches and trims", starts_seen, states_entered));
+          $sformatf("%0d starts, %0d tail ramps, searches and trims", starts_seen, states_entered));
 
     $display("lo_sequencer: %0d checks, %0d failures", checks, failures);
     if (failures != 0)

@@ -13,13 +13,14 @@ module lo_ctrl_reset_tb;
   logic [15:0] reg_wdata = 16'd0;
   logic        vlow = 1'b0;
   logic        vhigh = 1'b0;
+  logic        amp_ok = 1'b0;
 
   logic [15:0] reg_rdata;
   logic        en, cal, force_lo, force_mid, force_hi, c1_hold, c1_pre, vwin_en, s, locked, cal_fail;
-  logic [3:0]  band, p;
+  logic [3:0]  band, tail, p;
   logic [4:0]  icp;
 
-  logic [23:0]  port_bad;                 // ever unknown, port bits other than reg_rdata
+  logic [27:0]  port_bad;                 // ever unknown, port bits other than reg_rdata
   logic [127:0] read_bad;                 // ever unknown, reg_rdata at each address
   int           unknown;
   int           samples;
@@ -36,10 +37,10 @@ module lo_ctrl_reset_tb;
   end
 
   task automatic sample;
-    logic [23:0] ports;
-    ports = {en, cal, band, icp, force_lo, force_mid, force_hi, c1_hold, c1_pre, vwin_en, p, s,
+    logic [27:0] ports;
+    ports = {en, cal, band, icp, tail, force_lo, force_mid, force_hi, c1_hold, c1_pre, vwin_en, p, s,
              locked, cal_fail};
-    for (int i = 0; i < 24; i++)
+    for (int i = 0; i < 28; i++)
       if (ports[i] === 1'bx || ports[i] === 1'bz)
         port_bad[i] = 1'b1;
     for (int address = 0; address < 8; address++) begin
@@ -79,6 +80,8 @@ module lo_ctrl_reset_tb;
     sample();
 
     // CHANNEL, ENABLE AND A RUN
+    // The detector stays high, so the tail ramp runs all 16 codes before the search.
+    amp_ok = 1'b1;
     write_register(3'd1, 16'd4);
     write_register(3'd0, 16'h0003);
     for (int cycle = 0; cycle < RUN_CYCLES; cycle += 250) begin
@@ -97,7 +100,7 @@ module lo_ctrl_reset_tb;
     sample();
 
     unknown = 0;
-    for (int i = 0; i < 24; i++)
+    for (int i = 0; i < 28; i++)
       unknown += int'(port_bad[i]);
     for (int i = 0; i < 128; i++)
       unknown += int'(read_bad[i]);

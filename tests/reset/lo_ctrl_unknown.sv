@@ -12,10 +12,12 @@ module lo_ctrl #(
   output logic [15:0] reg_rdata,
   input  logic        vlow,
   input  logic        vhigh,
+  input  logic        amp_ok,
   output logic        en,
   output logic        cal,
   output logic [3:0]  band,
   output logic [4:0]  icp,
+  output logic [3:0]  tail,
   output logic        force_lo,
   output logic        force_mid,
   output logic        force_hi,
@@ -35,7 +37,7 @@ module lo_ctrl #(
     never_reset <= never_reset;
 
   assign reg_rdata = (reg_addr == 3'd5) ? 16'hzzzz : {13'd0, reg_addr};
-  assign {en, cal, band, icp, force_lo, force_mid, force_hi, c1_hold, c1_pre, vwin_en, p, s} = '0;
+  assign {en, cal, band, icp, tail, force_lo, force_mid, force_hi, c1_hold, c1_pre, vwin_en, p, s} = '0;
   assign locked    = never_reset;
   assign cal_fail  = 1'b0;
 
