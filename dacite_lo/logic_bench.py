@@ -29,6 +29,8 @@ CURVE_GAIN_HZ_PER_V = 12.825e6
 CURVE_CHORD_RATIO = 0.888
 CURVE_POINTS_PER_SIDE = 6      # grid steps between vmid and each of vlo and vhi
 CLOSE_SHIFTS_NS = (0.0, 4.0, 8.0, 12.0, 16.0, 20.0, 24.0, 28.0)   # reference steps at closing, over one period
+TAIL_FULL = 15
+TAIL_OVERRIDE_CODE = 9
 
 CHECK_LINE = re.compile(r"^check (\w+) = (pass|FAIL) \((.*)\)$")
 SUMMARY_LINE = re.compile(r"^case (\w+) (checks|failures) = (\d+)$")
@@ -55,7 +57,7 @@ def read_params(path):
                 raise MeasureError(f"{path} line {number}: '{line}' holds a value that is not a number") from None
         entries.append((key, values))
     keys = {key for key, _ in entries}
-    for key in ("vmid", "vlo", "vhi", "vco_v", "vco_f"):
+    for key in ("vmid", "vlo", "vhi", "vco_v", "vco_f", "amplitude", "tail_step", "detector_threshold"):
         if key not in keys:
             raise MeasureError(f"{path}: no {key} entry")
     return entries
@@ -103,6 +105,42 @@ def channel_hz(channel):
 def nearest_band(entries, frequency):
     vmid = single(entries, "vmid")
     return min(bands(entries), key=lambda band: abs(vco_frequency(entries, band, vmid) - frequency))
+
+
+def replaced(entries, key, value):
+    return [(name, [value] if name == key else values) for name, values in entries]
+
+
+# TAIL RAMP
+def tail_amplitude(entries, code):
+    """Differential peak at a tail code, proportional to the tail current."""
+    amplitude, step = single(entries, "amplitude"), single(entries, "tail_step")
+    if not (amplitude > 0.0 and 0.0 < step and TAIL_FULL * step < 1.0) or not 0 <= code <= TAIL_FULL:
+        raise MeasureError(f"tail code {code}, amplitude {amplitude} or tail_step {step} out of range")
+    return amplitude * (1.0 - step * (TAIL_FULL - code))
+
+
+def tail_ramp(entries):
+    """The ramp that the amplitude law gives, as (final code, reads, lowest code driven, fail). Reads run
+    from code 15 down to the first one below the detector's threshold, and the ramp ends one code above
+    the lowest code that read high."""
+    threshold = single(entries, "detector_threshold")
+    for reads, code in enumerate(range(TAIL_FULL, -1, -1), 1):
+        if tail_amplitude(entries, code) <= threshold:
+            if code == TAIL_FULL:
+                return TAIL_FULL, reads, TAIL_FULL, True
+            return min(TAIL_FULL, code + 2), reads, code, False
+    return 1, TAIL_FULL + 1, 0, False
+
+
+def tail_arguments(entries, override=None):
+    if override is not None:
+        return {"expect_tail": override, "expect_tail_reads": 0, "expect_tail_lowest": override,
+                "tail_override": override,
+                "expect_amp_ok": int(tail_amplitude(entries, override) > single(entries, "detector_threshold"))}
+    code, reads, lowest, fail = tail_ramp(entries)
+    return {"expect_tail": code, "expect_tail_reads": reads, "expect_tail_lowest": lowest,
+            "expect_tail_fail": int(fail)}
 
 
 def replace_bands(entries, table):
@@ -185,6 +223,10 @@ def cases(plan):
     # channel 4 exactly at the vmid frequency of its band, so the loop locks at vmid
     curve = shifted(curve, target4 - vco_frequency(curve, band4, vmid))
     low = shifted(plan, NO_FIT_HZ)
+    # the detector's threshold above the code-15 amplitude, so amp_ok never rises
+    quiet = replaced(plan, "detector_threshold", 2.0 * single(plan, "amplitude"))
+    # and below the code-0 amplitude, so the ramp runs all 16 codes, its longest
+    deep = replaced(plan, "detector_threshold", 0.5 * tail_amplitude(plan, 0))
 
     runs = [
         ("cold_ch0", plan, {"case": "coldstart", "channel": 0, "expect_band": nearest_band(plan, channel_hz(0))}),
@@ -209,11 +251,16 @@ def cases(plan):
                          "drift_us": DRIFT_US, "stop_us": DRIFT_STOP_US}),
         ("hop_0_9", plan, {"case": "hop"}),
         ("bad_writes", plan, {"case": "badwrites"}),
+        ("tail_fail", quiet, {"case": "coldstart", "channel": 4, "expect_band": band4}),
+        ("tail_override", plan, {"case": "tailoverride", "channel": 4, "expect_band": band4,
+                                 **tail_arguments(plan, TAIL_OVERRIDE_CODE)}),
+        ("tail_restart", plan, {"case": "tailrestart", "channel": 4, "expect_band": band4}),
+        ("tail_long_ch9", deep, {"case": "coldstart", "channel": 9, "expect_band": band9}),
     ]
     for shift in CLOSE_SHIFTS_NS:
         runs.append((f"close_shift_{shift:g}ns", plan,
                      {"case": "coldstart", "channel": 9, "close_shift_ns": shift, "expect_band": band9}))
-    return runs
+    return [(name, entries, {**tail_arguments(entries), **arguments}) for name, entries, arguments in runs]
 
 
 # OUTPUT PARSING

@@ -41,6 +41,12 @@ TABLE_POINTS = 17
 GRID_MARGIN = 0.04                 # the grid reaches this far beyond the vwin trip points
 AC_START, AC_STOP, AC_POINTS = 300e6, 560e6, 131
 
+# TAIL RAMP
+# Plan values until the segmented tail and the peak detector are measured. The staircase runs at
+# today's tail, which is code 15.
+TAIL_STEP = 0.04                   # share of the code-15 tail current a code
+DETECTOR_THRESHOLD = 0.25          # V, differential peak
+
 
 def channel_hz(channel):
     return 402.15e6 + 0.3e6 * channel
@@ -773,7 +779,8 @@ def measure_oscillator(header, netlist, vdd, vmid, vwin_low, vwin_high, target, 
 
 # PARAMETER FILE
 SCALARS = ["vdd", "f_ref", "vlo", "vmid", "vhi", "vwin_low", "vwin_high", "cvar", "rvar", "cp_low",
-           "cp_high", "r1", "c1", "c2", "force_r", "pfd_reset", "div_delay"]
+           "cp_high", "r1", "c1", "c2", "force_r", "pfd_reset", "div_delay", "amplitude", "tail_step",
+           "detector_threshold"]
 
 
 def write_params(path, params, comments=None):
@@ -869,7 +876,8 @@ def measure_params(header, netlist, vdd, folder, corner="tt"):
               "cvar": oscillator["cvar"], "rvar": oscillator["rvar"], "icp_up": blocks["icp_up"],
               "icp_dn": blocks["icp_dn"], "cp_low": blocks["cp_low"], "cp_high": blocks["cp_high"],
               "r1": blocks["r1"], "c1": blocks["c1"], "c2": blocks["c2"], "force_r": blocks["force_r"],
-              "pfd_reset": pfd_reset, "div_delay": divider["osc_to_div_s"]}
+              "pfd_reset": pfd_reset, "div_delay": divider["osc_to_div_s"],
+              "amplitude": oscillator["amplitude"], "tail_step": TAIL_STEP, "detector_threshold": DETECTOR_THRESHOLD}
     comments = {
         "vlo": "taps with cal high, as the forces see them",
         "vwin_low": "DC sweep of vctrl through vwin with the bias cell",
@@ -881,6 +889,9 @@ def measure_params(header, netlist, vdd, folder, corner="tt"):
         "force_r": "largest of the three force paths, cal high",
         "pfd_reset": "up and down width with ref and fb together",
         "div_delay": "oscillator crossing through divbuf to div_out",
+        "amplitude": f"staircase on band {oscillator['band']} at vmid, tail code 15",
+        "tail_step": "plan value",
+        "detector_threshold": "plan value",
     }
     path = write_params(folder / PARAMS_NAME, params, comments)
     read_params(path)

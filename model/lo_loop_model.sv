@@ -19,19 +19,19 @@ module lo_loop_model;
   logic [2:0]  reg_addr = '0;
   logic [15:0] reg_wdata = '0;
   logic [15:0] reg_rdata;
-  logic        pre_clk, div_clk, vlow, vhigh;
+  logic        pre_clk, div_clk, vlow, vhigh, amp_ok;
   real         vctrl, freq, cycles, edge_time;
   logic        preset = 1'b0;
   real         preset_v = 0.0;
 
   logic        en, cal, force_lo, force_mid, force_hi, c1_hold, c1_pre, vwin_en, locked, cal_fail;
-  logic [3:0]  ctrl_band, ctrl_p;
+  logic [3:0]  ctrl_band, ctrl_p, ctrl_tail;
   logic [4:0]  ctrl_icp;
   logic        ctrl_s;
   logic [3:0]  dsm_p;
   logic        dsm_s;
 
-  logic [3:0]  band, p;
+  logic [3:0]  band, p, tail;
   logic [4:0]  icp;
   logic        s;
 
@@ -47,10 +47,12 @@ module lo_loop_model;
     .reg_rdata (reg_rdata),
     .vlow      (vlow),
     .vhigh     (vhigh),
+    .amp_ok    (amp_ok),
     .en        (en),
     .cal       (cal),
     .band      (ctrl_band),
     .icp       (ctrl_icp),
+    .tail      (ctrl_tail),
     .force_lo  (force_lo),
     .force_mid (force_mid),
     .force_hi  (force_hi),
@@ -78,6 +80,7 @@ module lo_loop_model;
 
   assign band = step_mode ? 4'(band_arg) : ctrl_band;
   assign icp  = step_mode ? 5'(code_arg) : ctrl_icp;
+  assign tail = step_mode ? 4'd15 : ctrl_tail;
   assign p    = step_mode ? dsm_p : ctrl_p;
   assign s    = step_mode ? dsm_s : ctrl_s;
 
@@ -86,6 +89,7 @@ module lo_loop_model;
     .rst_n     (rst_n),
     .band      (band),
     .icp       (icp),
+    .tail      (tail),
     .force_lo  (!step_mode && force_lo),
     .force_mid (!step_mode && force_mid),
     .force_hi  (!step_mode && force_hi),
@@ -101,6 +105,8 @@ module lo_loop_model;
     .div_clk   (div_clk),
     .vlow      (vlow),
     .vhigh     (vhigh),
+    .amp_ok    (amp_ok),
+    .amplitude (),
     .vctrl     (vctrl),
     .v_c1      (),
     .freq      (freq),
@@ -248,8 +254,8 @@ module lo_loop_model;
   real outside_since_ns = -1.0;
   always @(posedge ref_clk) begin
     if (out_of_reset) begin
-      assert (!$isunknown({reg_rdata, en, cal, ctrl_band, ctrl_icp, force_lo, force_mid, force_hi,
-                           c1_hold, c1_pre, vwin_en, ctrl_p, ctrl_s, locked, cal_fail}))
+      assert (!$isunknown({reg_rdata, en, cal, ctrl_band, ctrl_icp, ctrl_tail, force_lo, force_mid,
+                           force_hi, c1_hold, c1_pre, vwin_en, ctrl_p, ctrl_s, locked, cal_fail}))
         else $fatal(1, "lo_ctrl output unknown at %0.3f us", now_ns() / 1.0e3);
       assert (!(en && !force_lo && !force_mid && !force_hi && !c1_hold && ctrl_icp == 5'd0))
         else $fatal(1, "pump code 0 with the loop closed at %0.3f us", now_ns() / 1.0e3);
@@ -389,6 +395,7 @@ module lo_loop_model;
         $display("cold_start_us = %.3f", (settled_since_ns - t_enable_ns) / 1.0e3);
       $display("band = %0d", ctrl_band);
       $display("code = %0d", ctrl_icp);
+      $display("tail = %0d", ctrl_tail);
       $display("cal_fail = %0d", cal_fail);
       $display("locked = %0d", locked);
       $display("vctrl_v = %.4f", vctrl);

@@ -22,6 +22,9 @@ package lo_params;
   real   force_r;
   real   pfd_reset;
   real   div_delay;
+  real   amplitude;            // V, differential peak at tail code 15
+  real   tail_step;            // share of the code-15 tail current that one code removes
+  real   detector_threshold;   // V, differential peak at which amp_ok rises
 
   string source;
   int    line_number;
@@ -89,7 +92,8 @@ package lo_params;
     int    seen [string];
     string required[$] = '{"corner", "vdd", "f_ref", "vlo", "vmid", "vhi", "vwin_low", "vwin_high",
                            "vco_v", "cvar", "rvar", "cp_low", "cp_high", "r1", "c1", "c2",
-                           "force_r", "pfd_reset", "div_delay"};
+                           "force_r", "pfd_reset", "div_delay", "amplitude", "tail_step",
+                           "detector_threshold"};
 
     source      = path;
     line_number = 0;
@@ -129,6 +133,9 @@ package lo_params;
         "force_r":   force_r   = single(tokens);
         "pfd_reset": pfd_reset = single(tokens);
         "div_delay": div_delay = single(tokens);
+        "amplitude": amplitude = single(tokens);
+        "tail_step": tail_step = single(tokens);
+        "detector_threshold": detector_threshold = single(tokens);
         "vco_v": begin
           if (tokens.size() < 2)
             fail("vco_v needs a count");
@@ -197,6 +204,9 @@ package lo_params;
       fail("a value that must be positive is not");
     if (!(vlo < vmid && vmid < vhi && vwin_low < vwin_high && cp_low < cp_high))
       fail("voltages out of order");
+    // code 0 must still carry current
+    if (!(amplitude > 0.0 && detector_threshold > 0.0 && tail_step > 0.0 && 15.0 * tail_step < 1.0))
+      fail("amplitude, tail_step or detector_threshold out of range");
     icp_up[0] = 0.0;
     icp_dn[0] = 0.0;
     loaded    = 1'b1;
@@ -212,6 +222,13 @@ package lo_params;
         return vco_f[band][i - 1]
                + (vco_f[band][i] - vco_f[band][i - 1]) * (v - vco_v[i - 1]) / (vco_v[i] - vco_v[i - 1]);
     return vco_f[band][vco_points - 1];
+  endfunction
+
+  // TAIL CURRENT
+  // The swing is taken as proportional to the tail current, which falls by tail_step of its
+  // code-15 value a code.
+  function automatic real tail_amplitude(logic [3:0] code);
+    return amplitude * (1.0 - tail_step * real'(4'd15 - code));
   endfunction
 
   // Band whose frequency at vmid is nearest to f

@@ -5,6 +5,9 @@ module lo_vco_model (
   input  real        vctrl,
   input  real        vctrl_slope,  // V/s, from the filter's last solution
   input  real        vctrl_time,   // s, time of that solution
+  input  logic [3:0] tail,
+  output real        amplitude,    // V, differential peak
+  output logic       amp_ok,
   output logic       clk,
   output real        freq,         // Hz
   output real        cycles,       // accumulated phase in cycles at the last edge
@@ -30,6 +33,22 @@ module lo_vco_model (
   function automatic real frequency_at(real t);
     return lo_params::vco_frequency(band, vctrl + vctrl_slope * (t - vctrl_time));
   endfunction
+
+  // AMPLITUDE
+  // The detector follows the tail code at once. The frequency does not depend on the code.
+  initial begin
+    amplitude = 0.0;
+    amp_ok    = 1'b0;
+    wait (lo_params::loaded);
+    amplitude = lo_params::tail_amplitude(tail);
+    amp_ok    = amplitude > lo_params::detector_threshold;
+  end
+
+  always @(tail)
+    if (lo_params::loaded) begin
+      amplitude = lo_params::tail_amplitude(tail);
+      amp_ok    = amplitude > lo_params::detector_threshold;
+    end
 
   // PHASE ACCUMULATOR
   // Every half cycle adds half a cycle of phase at the frequency of the middle of that half cycle,

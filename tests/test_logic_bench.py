@@ -158,6 +158,53 @@ def test_drift_case_leaves_the_window_one_way():
     assert logic_bench.vco_frequency(logic_bench.shifted(entries, -arguments["drift_hz"]), band, low) > target
 
 
+# TAIL RAMP
+def test_tail_amplitude_known_answers():
+    plan = logic_bench.read_params(PLAN)
+    assert logic_bench.tail_amplitude(plan, 15) == pytest.approx(0.48)
+    assert logic_bench.tail_amplitude(plan, 10) == pytest.approx(0.384)
+    assert logic_bench.tail_amplitude(plan, 0) == pytest.approx(0.192)
+    with pytest.raises(MeasureError):
+        logic_bench.tail_amplitude(plan, 16)
+    with pytest.raises(MeasureError):
+        logic_bench.tail_amplitude(logic_bench.replaced(plan, "tail_step", 0.07), 15)
+
+
+def test_tail_ramp_known_answers():
+    plan = logic_bench.read_params(PLAN)
+    # 0.2688 V at code 4 holds 0.25 V and 0.2496 V at code 3 does not
+    assert logic_bench.tail_ramp(plan) == (5, 13, 3, False)
+    # half the step holds to code 0, one and a half times drops below at code 7
+    assert logic_bench.tail_ramp(logic_bench.replaced(plan, "tail_step", 0.02)) == (1, 16, 0, False)
+    assert logic_bench.tail_ramp(logic_bench.replaced(plan, "tail_step", 0.06)) == (9, 9, 7, False)
+    assert logic_bench.tail_ramp(logic_bench.replaced(plan, "detector_threshold", 0.5)) == (15, 1, 15, True)
+    assert logic_bench.tail_ramp(logic_bench.replaced(plan, "detector_threshold", 0.1)) == (1, 16, 0, False)
+    # a first low read at 14 or 13 ends at 15, one at 12 at 14
+    assert logic_bench.tail_ramp(logic_bench.replaced(plan, "detector_threshold", 0.47)) == (15, 2, 14, False)
+    assert logic_bench.tail_ramp(logic_bench.replaced(plan, "detector_threshold", 0.45)) == (15, 3, 13, False)
+    assert logic_bench.tail_ramp(logic_bench.replaced(plan, "detector_threshold", 0.44)) == (14, 4, 12, False)
+
+
+def test_tail_cases():
+    entries, arguments = case("tail_fail")
+    assert arguments["expect_tail_fail"] == 1 and arguments["expect_tail"] == 15
+    entries, arguments = case("tail_long_ch9")
+    assert arguments["expect_tail_reads"] == 16 and arguments["expect_tail"] == 1 and arguments["channel"] == 9
+    entries, arguments = case("tail_override")
+    assert arguments["tail_override"] == 9 and arguments["expect_tail"] == 9 and arguments["expect_amp_ok"] == 1
+    assert arguments["expect_tail_reads"] == 0
+    entries, arguments = case("cold_ch0")
+    assert (arguments["expect_tail"], arguments["expect_tail_reads"], arguments["expect_tail_fail"]) == (5, 13, 0)
+
+
+def test_params_without_tail_entries_fail(tmp_path):
+    for key in ("amplitude", "tail_step", "detector_threshold"):
+        short = tmp_path / f"no_{key}.params"
+        short.write_text("".join(line for line in PLAN.read_text().splitlines(True) if not line.startswith(key)))
+        with pytest.raises(MeasureError):
+            logic_bench.read_params(short)
+
+
 def test_loop_code_refuses_reversed_gain():
     plan = logic_bench.read_params(PLAN)
     with pytest.raises(MeasureError):
@@ -215,6 +262,9 @@ def test_model_reads_curved_grid(tmp_path):
     ("vco_f 15 ", "vco_f 16 "),                 # band out of range, so band 15 missing
     ("icp_dn 31 ", "icp_up 31 "),               # code given twice
     ("div_delay 1.2e-9", "div_dly 1.2e-9"),     # unknown entry, so div_delay missing
+    ("tail_step 0.04", "tail_step 0.07"),       # code 0 would carry no current
+    ("amplitude 0.48", "amplitude -0.48"),      # negative amplitude
+    ("detector_threshold 0.25", "detector_threshold"),
 ])
 def test_model_refuses_bad_params(tmp_path, change):
     bad = tmp_path / "bad.params"

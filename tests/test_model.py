@@ -292,7 +292,8 @@ def params(corner="tt"):
             "cvar": 1.6e-12, "rvar": 5e3, "icp_up": {code: 1.25e-6 * code for code in model.CODES},
             "icp_dn": {code: 1.26e-6 * code for code in model.CODES}, "cp_low": 0.45, "cp_high": 1.35,
             "r1": 45.5e3, "c1": 102e-12, "c2": 6.3e-12, "force_r": 4e3, "pfd_reset": 4e-10,
-            "div_delay": 1.2e-9}
+            "div_delay": 1.2e-9, "amplitude": 0.478, "tail_step": model.TAIL_STEP,
+            "detector_threshold": model.DETECTOR_THRESHOLD}
 
 
 def test_params_round_trip(tmp_path):
@@ -302,6 +303,8 @@ def test_params_round_trip(tmp_path):
     assert back["icp_dn"][16] == pytest.approx(1.26e-6 * 16)
     assert back["vco_f"][15][4] == pytest.approx(params()["vco_f"][15][4], rel=1e-7)
     assert "# cal high" in path.read_text()
+    assert back["amplitude"] == pytest.approx(0.478) and back["tail_step"] == pytest.approx(0.04)
+    assert back["detector_threshold"] == pytest.approx(0.25)
 
 
 def test_plan_params_read():
@@ -320,6 +323,8 @@ def test_missing_params_file_fails(tmp_path):
     lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("icp_up 7 ")),
     lambda text: text + "c2 1e-12\n",
     lambda text: text.replace("force_r", "force_ohms"),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("tail_step")),
+    lambda text: text.replace("detector_threshold 0.25", "detector_threshold 0.25 V"),
 ])
 def test_garbled_params_fail(tmp_path, change):
     path = model.write_params(tmp_path / "model.params", params())

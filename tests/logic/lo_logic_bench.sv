@@ -5,16 +5,23 @@ module lo_logic_bench;
   localparam real T_REF_NS       = 31.25;
   localparam real SETTLED_HZ     = 10.0e3;
   localparam real COLD_START_US  = 200.0;
+  localparam real BIAS_US        = 8.0;
+  localparam real TAIL_MAX_US    = 16.0;  // the longest tail ramp, 16 reads
+  // The frequency must be within 10 kHz by COLD_START_US, and locked may follow up to one whole
+  // tail ramp later, because a start with a band step sets it 16 us after settling.
+  localparam real LOCK_US        = COLD_START_US + TAIL_MAX_US;
   localparam real HOP_SETTLE_US  = 60.0;
   localparam real STEP_RELOCK_US = 60.0;  // band step to lock: trim, close, hold-off and lock count
   localparam real SHORT_FORCE_US = 16.0;  // a vlo force shorter than this belongs to a short trim
   localparam int  WINDOW_EDGES   = 64;    // 2 us of reference edges
 
-  localparam logic [2:0] CTRL = 3'd0, CHANNEL = 3'd1, BAND = 3'd2, ICP = 3'd3, STATUS = 3'd4;
+  localparam logic [2:0] CTRL = 3'd0, CHANNEL = 3'd1, BAND = 3'd2, ICP = 3'd3, STATUS = 3'd4, TAIL = 3'd5;
 
   // ARGUMENTS
   string params_path, case_name;
   int    channel, expect_band, expect_steps, expect_cal_fail, expect_code, dither;
+  int    expect_tail, expect_tail_reads, expect_tail_lowest, expect_tail_fail;   // from the amplitude law
+  int    tail_override_code, expect_amp_ok;
   real   phase_ns, stop_us;
   real   drift_hz, drift_us;      // every band moves by drift_hz over drift_us, once locked
   real   close_shift_ns;          // reference phase step when the loop closes
@@ -27,10 +34,10 @@ module lo_logic_bench;
   logic [2:0]  reg_addr = '0;
   logic [15:0] reg_wdata = '0;
   logic [15:0] reg_rdata;
-  logic        pre_clk, div_clk, vlow, vhigh;
-  real         vctrl, freq, cycles, edge_time;
+  logic        pre_clk, div_clk, vlow, vhigh, amp_ok;
+  real         vctrl, freq, cycles, edge_time, amplitude;
   logic        en, cal, force_lo, force_mid, force_hi, c1_hold, c1_pre, vwin_en, locked, cal_fail;
-  logic [3:0]  band, p;
+  logic [3:0]  band, p, tail;
   logic [4:0]  icp;
   logic        s;
 
@@ -45,10 +52,12 @@ module lo_logic_bench;
     .reg_rdata (reg_rdata),
     .vlow      (vlow),
     .vhigh     (vhigh),
+    .amp_ok    (amp_ok),
     .en        (en),
     .cal       (cal),
     .band      (band),
     .icp       (icp),
+    .tail      (tail),
     .force_lo  (force_lo),
     .force_mid (force_mid),
     .force_hi  (force_hi),
@@ -66,6 +75,7 @@ module lo_logic_bench;
     .rst_n     (rst_n),
     .band      (band),
     .icp       (icp),
+    .tail      (tail),
     .force_lo  (force_lo),
     .force_mid (force_mid),
     .force_hi  (force_hi),
@@ -81,6 +91,8 @@ module lo_logic_bench;
     .div_clk   (div_clk),
     .vlow      (vlow),
     .vhigh     (vhigh),
+    .amp_ok    (amp_ok),
+    .amplitude (amplitude),
     .vctrl     (vctrl),
     .v_c1      (),
     .freq      (freq),
@@ -153,6 +165,15 @@ module lo_logic_bench;
     expect_steps    = int_arg("expect_band_steps", 0);
     expect_cal_fail = int_arg("expect_cal_fail", 0);
     expect_code     = int_arg("expect_code", 0);
+    expect_tail        = int_arg("expect_tail", -1);
+    expect_tail_reads  = int_arg("expect_tail_reads", -1);
+    expect_tail_lowest = int_arg("expect_tail_lowest", -1);
+    expect_tail_fail   = int_arg("expect_tail_fail", 0);
+    tail_override_code = int_arg("tail_override", -1);
+    expect_amp_ok      = int_arg("expect_amp_ok", -1);
+    if (expect_tail < 0 || expect_tail > 15 || expect_tail_reads < 0 || expect_tail_reads > 16
+        || expect_tail_lowest < 0 || expect_tail_lowest > 15)
+      $fatal(1, "lo_logic_bench: +expect_tail=, +expect_tail_reads= and +expect_tail_lowest= are needed");
     dither          = int_arg("dither", 1);
     phase_ns        = real_arg("phase_ns", 7.8);
     stop_us         = real_arg("stop_us", 300.0);
@@ -270,6 +291,34 @@ module lo_logic_bench;
     if (t_enable_us >= 0.0)
       calibrations++;
 
+  // Tail ramps since enable, the length of the last one in reference cycles, the lowest code
+  // driven during it, and tail code changes outside TAIL once the loop has closed
+  int  tail_ramps = 0;
+  real t_tail_ns = -1.0;
+  int  tail_cycles = -1;
+  int  tail_lowest = 15;
+  int  tail_moves = 0;
+  logic [3:0] tail_last = 4'd15;
+
+  always @(posedge ctrl.tailing)
+    if (t_enable_us >= 0.0) begin
+      tail_ramps++;
+      t_tail_ns   = now_ns();
+      tail_lowest = int'(tail);
+    end
+
+  always @(negedge ctrl.tailing)
+    if (t_tail_ns >= 0.0)
+      tail_cycles = int'((now_ns() - t_tail_ns) / T_REF_NS);
+
+  always @(negedge ref_clk) begin
+    if (ctrl.tailing && int'(tail) < tail_lowest)
+      tail_lowest = int'(tail);
+    if (t_close_us >= 0.0 && !ctrl.tailing && !cal && tail != tail_last)
+      tail_moves++;
+    tail_last = tail;
+  end
+
   // Trims told apart by the length of their vlo force: about 9 us on 256-cycle counts, 33 us on
   // 1024-cycle counts
   real t_force_lo_us = -1.0;
@@ -353,7 +402,7 @@ module lo_logic_bench;
   end
 
   // SEQUENCES
-  // A band override, when given, is written before enable.
+  // A band or tail override, when given, is written before enable.
   task automatic start(logic [3:0] k, int override_band = -1);
     #0.0005;
     rst_n = 1'b0;
@@ -365,6 +414,8 @@ module lo_logic_bench;
     write_register(CHANNEL, 16'(k));
     if (override_band >= 0)
       write_register(BAND, 16'h0010 | 16'(override_band));
+    if (tail_override_code >= 0)
+      write_register(TAIL, 16'h0010 | 16'(tail_override_code));
     write_register(CTRL, dither != 0 ? 16'h0003 : 16'h0001);
     t_enable_us = now_us() - T_REF_NS / 1.0e3;
   endtask
@@ -385,12 +436,23 @@ module lo_logic_bench;
     end
   endtask
 
+  task automatic check_tail(string prefix);
+    // The ramp reads once every 32 cycles, and TAIL ends at most two cycles after the last read.
+    check({prefix, "_tail"}, int'(tail) == expect_tail,
+          $sformatf("tail code %0d, expected %0d from the amplitude law", tail, expect_tail));
+    check({prefix, "_tail_ramp"}, tail_cycles >= 32 * expect_tail_reads && tail_cycles <= 32 * expect_tail_reads + 2
+          && tail_lowest == expect_tail_lowest,
+          $sformatf("TAIL %0d cycles, lowest code %0d, expected %0d reads and code %0d", tail_cycles,
+                    tail_lowest, expect_tail_reads, expect_tail_lowest));
+    check({prefix, "_tail_held"}, tail_moves == 0, $sformatf("%0d tail code changes after closing", tail_moves));
+  endtask
+
   task automatic check_cold_start(string prefix);
     int code_want;
     check({prefix, "_locked"}, locked && t_lock_us >= 0.0,
           $sformatf("locked %0d since %0.1f us", locked, t_lock_us));
-    check({prefix, "_lock_time"}, t_lock_us >= 0.0 && t_lock_us - t_enable_us <= COLD_START_US,
-          $sformatf("%0.1f us after enable, limit %0.0f", t_lock_us - t_enable_us, COLD_START_US));
+    check({prefix, "_lock_time"}, t_lock_us >= 0.0 && t_lock_us - t_enable_us <= LOCK_US,
+          $sformatf("%0.1f us after enable, limit %0.0f", t_lock_us - t_enable_us, LOCK_US));
     check({prefix, "_settled"}, t_settled_us >= 0.0 && t_settled_us - t_enable_us <= COLD_START_US,
           $sformatf("within 10 kHz %0.1f us after enable", t_settled_us - t_enable_us));
     check({prefix, "_band"}, int'(band) == expect_band,
@@ -403,8 +465,10 @@ module lo_logic_bench;
     check({prefix, "_trims"}, long_trims == 1 && short_trims == expect_steps,
           $sformatf("%0d trims on 1024-cycle counts and %0d on 256-cycle counts, expected 1 and %0d",
                     long_trims, short_trims, expect_steps));
-    check({prefix, "_cal_fail"}, int'(cal_fail) == expect_cal_fail,
-          $sformatf("cal_fail %0d, expected %0d", cal_fail, expect_cal_fail));
+    check({prefix, "_cal_fail"}, int'(cal_fail) == (expect_cal_fail | expect_tail_fail),
+          $sformatf("cal_fail %0d, expected %0d", cal_fail, expect_cal_fail | expect_tail_fail));
+    check({prefix, "_tail_ramps"}, tail_ramps == 1, $sformatf("%0d tail ramps since enable", tail_ramps));
+    check_tail(prefix);
     code_want = expect_cal_fail != 0 ? 16 : expected_code(band);
     check({prefix, "_code"}, expect_cal_fail != 0 ? icp == 5'd16 : (int'(icp) - code_want) ** 2 <= 1,
           $sformatf("code %0d, expected %0d", icp, code_want));
@@ -495,10 +559,11 @@ module lo_logic_bench;
               $sformatf("STATUS 0x%04h, expected unlocked, never lost, vhigh and the band", value));
         check("nofit_loop_closed", en && !force_lo && !force_mid && !force_hi && !c1_hold && !c1_pre && !cal && icp != 0,
               "bias on, forces and hold released, pump on");
+        check_tail("nofit");
         write_register(CTRL, dither != 0 ? 16'h0007 : 16'h0005);
-        wait_until_us(now_us() + 20.0);
+        wait_until_us(now_us() + BIAS_US + TAIL_MAX_US + 6.0);
         check("nofit_restart", !cal_fail && cal && search_states == 2,
-              $sformatf("20 us after a restart, cal_fail %0d, cal %0d, %0d band searches", cal_fail, cal, search_states));
+              $sformatf("30 us after a restart, cal_fail %0d, cal %0d, %0d band searches", cal_fail, cal, search_states));
       end
 
       // locked, then every band drifts until vctrl leaves the window, so the band steps from
@@ -539,6 +604,46 @@ module lo_logic_bench;
                         worst_count_gap, worst_phase_ns));
         check("drift_window", worst_window_us < 5.0,
               $sformatf("vctrl %0.3f V, longest time locked outside the window %0.2f us", vctrl, worst_window_us));
+        check("drift_no_tail_ramp", tail_ramps == 1 && int'(tail) == expect_tail && tail_moves == 0,
+              $sformatf("%0d tail ramps, tail code %0d, expected %0d", tail_ramps, tail, expect_tail));
+      end
+
+      // tail override written before enable, so no ramp, then cleared in lock
+      "tailoverride": begin
+        start(4'(channel));
+        wait_until_us(stop_us);
+        check_cold_start("tail_override");
+        read_register(TAIL, value);
+        check("tail_override_register", value == {3'd0, expect_amp_ok == 1, 4'(tail_override_code), 3'd0, 1'b1,
+                                                  4'(tail_override_code)} && amp_ok == (expect_amp_ok == 1),
+              $sformatf("TAIL 0x%04h, amp_ok %0d, amplitude %0.1f mV", value, amp_ok, amplitude * 1.0e3));
+        write_register(TAIL, 16'h000f);
+        repeat (2) @(posedge ref_clk);
+        check("tail_override_cleared", tail == 4'd15, $sformatf("tail code %0d, the skipped ramp's 15", tail));
+        wait_until_us(now_us() + 20.0);
+        check("tail_override_cleared_locked", locked && lock_drops == 0,
+              $sformatf("locked %0d, %0d lock drops", locked, lock_drops));
+      end
+
+      // locked, then a restart runs the tail ramp again from code 15
+      "tailrestart": begin
+        real t_restart_us;
+        start(4'(channel));
+        wait_until_us(200.0);
+        check_cold_start("tail_first");
+        t_restart_us = now_us();
+        write_register(CTRL, dither != 0 ? 16'h0007 : 16'h0005);
+        t_settled_us = -1.0;
+        repeat (3) @(posedge ref_clk);
+        check("tail_restart_full", tail == 4'd15 && cal, $sformatf("tail code %0d, cal %0d after the restart", tail, cal));
+        tail_moves = 0;
+        wait_until_us(t_restart_us + stop_us);
+        check("tail_restart_ramps", tail_ramps == 2, $sformatf("%0d tail ramps since enable", tail_ramps));
+        check_tail("tail_restart");
+        check("tail_restart_locked", locked && t_lock_us - t_restart_us <= LOCK_US,
+              $sformatf("locked %0d, %0.1f us after the restart", locked, t_lock_us - t_restart_us));
+        check("tail_restart_settled", t_settled_us >= 0.0 && t_settled_us - t_restart_us <= COLD_START_US,
+              $sformatf("within 10 kHz %0.1f us after the restart", t_settled_us - t_restart_us));
       end
 
       // refused writes while locked at channel 3
@@ -566,7 +671,18 @@ module lo_logic_bench;
         check("code0_pump_on", icp != 5'd0, $sformatf("icp %0d", icp));
         write_register(STATUS, 16'h0008);
 
-        for (int address = 5; address <= 7; address++) begin
+        // bits 15:5 of a TAIL write are ignored, and no TAIL write is refused
+        read_register(TAIL, previous);
+        write_register(TAIL, 16'hffe0 | previous);
+        read_register(TAIL, value);
+        check("tail_high_bits_ignored", value == previous && value[15:13] == 3'd0 && value[7:5] == 3'd0,
+              $sformatf("TAIL 0x%04h, previous 0x%04h", value, previous));
+        check("tail_code_kept", int'(tail) == expect_tail && value[11:8] == tail,
+              $sformatf("tail code %0d, expected %0d", tail, expect_tail));
+        read_register(STATUS, value);
+        check("tail_write_taken", !value[3], $sformatf("STATUS 0x%04h", value));
+
+        for (int address = 6; address <= 7; address++) begin
           write_register(3'(address), 16'hffff);
           read_register(3'(address), value);
           check($sformatf("address%0d_reads_0", address), value == 16'd0, $sformatf("reads 0x%04h", value));

@@ -46,9 +46,13 @@ module lo_model_checks;
   logic       rst_n = 1'b1;
   logic       vco_clk, pre_clk, div_clk;
   real        freq, cycles, edge_time, load_r, load_c;
+  logic [3:0] tail = 4'd15;
+  real        amplitude;
+  logic       amp_ok;
 
   lo_vco_model vco (
-    .band (band), .vctrl (vctrl_fixed), .vctrl_slope (0.0), .vctrl_time (0.0), .clk (vco_clk),
+    .band (band), .vctrl (vctrl_fixed), .vctrl_slope (0.0), .vctrl_time (0.0), .tail (tail),
+    .amplitude (amplitude), .amp_ok (amp_ok), .clk (vco_clk),
     .freq (freq), .cycles (cycles), .edge_time (edge_time), .load_r (load_r), .load_c (load_c)
   );
 
@@ -80,6 +84,7 @@ module lo_model_checks;
   initial begin
     string path;
     real   c_total, v0, f_want, cycles0, t0;
+    int    wrong;
 
     if (!$value$plusargs("params=%s", path))
       $fatal(1, "lo_model_checks: +params= is missing");
@@ -154,6 +159,23 @@ module lo_model_checks;
     vctrl_fixed = 5.0;
     #10;
     check("vco_flat_beyond_grid_hz", freq, lo_params::vco_f[8][lo_params::vco_points - 1], 1.0);
+
+    // amplitude proportional to the tail current, and the detector against its threshold
+    check("vco_amplitude_code15_v", amplitude, lo_params::amplitude, 1.0e-9);
+    tail = 4'd10;
+    #1 check("vco_amplitude_code10_v", amplitude, lo_params::amplitude * (1.0 - 5.0 * lo_params::tail_step), 1.0e-9);
+    tail = 4'd0;
+    #1 check("vco_amplitude_code0_v", amplitude, lo_params::amplitude * (1.0 - 15.0 * lo_params::tail_step), 1.0e-9);
+    wrong = 0;
+    for (int level = 15; level >= 0; level--) begin
+      tail = 4'(level);
+      #1;
+      if (amp_ok != (lo_params::amplitude * (1.0 - real'(15 - level) * lo_params::tail_step)
+                     > lo_params::detector_threshold))
+        wrong++;
+    end
+    check("vco_amp_ok_codes_wrong", real'(wrong), 0.0, 0.0);
+    tail = 4'd15;
 
     // divider: N = 2P + S oscillator cycles, P prescaler edges a period, div_out after div_delay
     vctrl_fixed = lo_params::vmid;
