@@ -6,8 +6,9 @@ implantable device, on SKY130 at 1.8 V. It makes the ten 300 kHz channels from 4
 404.85 MHz from a 32 MHz reference. A third-order feedforward delta-sigma modulator with a 3-bit
 quantizer, clocked by the divider output, dithers a pulse-swallow divider between 9 and 16. The
 oscillator is a complementary LC core with a PMOS tail, a 4-bit MIM bank and a pfet inversion-mode
-varactor, and a CMOS buffer drives the mixer. At start-up the logic biases the loop, finds the band
-by a binary search, trims the pump current from the measured oscillator gain and closes the loop.
+varactor, and a CMOS buffer drives the mixer. At start-up the logic biases the loop, lowers the
+oscillator's tail current to what its amplitude needs, finds the band by a binary search, trims the
+pump current from the measured oscillator gain and closes the loop.
 
 ::
 
@@ -419,7 +420,7 @@ Start-up and timing
 
 ``lo_ctrl`` runs the start-up sequence on ``ref_clk`` once CTRL.enable is set, and again on
 CTRL.restart or after a loss of lock that follows a band step. Times are counted in reference
-cycles. With the band override set, BIAS goes straight to TRIM on the override's band. In lock, a
+cycles. With the band override set, TAIL goes straight to TRIM on the override's band. In lock, a
 vhigh or vlow flag that lasts 2 us steps the band once toward the flag and trims again, and a later
 loss of lock starts SEARCH again.
 
@@ -432,7 +433,14 @@ loss of lock starts SEARCH again.
      - What it does
    * - BIAS
      - 256 cycles, 8 us
-     - ``en`` and ``cal`` high, vctrl forced to vmid, C1 precharged to vmid, pump code 0.
+     - ``en`` and ``cal`` high, vctrl forced to vmid, C1 precharged to vmid, pump code 0, tail
+       code 15.
+   * - TAIL
+     - 33 to 513 cycles, 1 to 16 us, or 1 cycle under the tail override
+     - As BIAS, on band 8 or the override's band. The tail code steps down from 15 by one every 32
+       cycles, and the synchronised ``amp_ok`` is read at the end of each step. The ramp stops at
+       the first low read or once code 0 reads high, and the code is then one above the lowest code
+       that read high, at most 15. A low read at code 15 sets cal_fail, keeps code 15 and goes on.
    * - SEARCH
      - 1460 cycles, 45.6 us
      - ``lo_dsm`` held at P = 6, S = 0. A binary search from band 8 waits 32 cycles a step and
@@ -455,7 +463,11 @@ loss of lock starts SEARCH again.
 
 The cold start below is the model bench's worst of 24 reference phases at each corner, on
 channel 4 (403.35 MHz), from CTRL.enable (clean-clone CI run of a76c274, model). The state times are
-those of the worst run.
+those of the worst run. That run predates TAIL, which delays SEARCH and every later event by its
+ramp. With TAIL the model bench at tt reads a code-15 amplitude of 579.6 mV, ramps 16 codes to tail
+code 2, starts SEARCH at 24.4 us and is within 10 kHz of the channel at 156.9 us (``signoff sim`` of
+the model bench at tt, commit MODELRUN, model, plan values for the tail step and the detector
+threshold). Slow and fast have not been run with TAIL.
 
 .. list-table::
    :header-rows: 1
@@ -486,13 +498,16 @@ those of the worst run.
      - 155.1 us
      - 154.1 us
 
-The logic bench runs ``lo_ctrl`` around the model at tt (same CI run):
+The logic bench runs ``lo_ctrl`` around the model with the plan's parameters (``signoff sim`` of
+the logic bench, commit LOGICRUN):
 
 - A channel hop from 0 to 9 while locked is within 10 kHz of channel 9 in 17.8 us, with no band
   step and no loss of lock.
 - When every band moves 4.8 MHz down after lock, the loop steps one band, trims again on 256-cycle
-  counts and relocks 51.8 us after the step (within 10 kHz after 37.3 us).
-- Channel 9 on an oscillator whose band 7 clips steps to band 6 and locks 189 us after enable.
+  counts and relocks 51.8 us after the step (within 10 kHz after 37.5 us), with no new tail ramp.
+- Channel 9 on an oscillator whose band 7 clips steps to band 6, is within 10 kHz 185.4 us after
+  enable and locks at 201.4 us.
+- The tail ramp ends on code 5 after 13 reads, 417 cycles. A restart runs it again from code 15.
 
 .. figure:: img/coldstart.png
 
@@ -539,7 +554,13 @@ the old value and sets STATUS.err.
      - bit 3 set clears err, bit 1 set clears lost, nothing else changes
      - see below
      - 0x8400
-   * - 5 to 7
+   * - 5
+     - TAIL
+     - 4 override, 3:0 tail code. Bits 15:5 are ignored and no write is refused. Clearing the
+       override drives the ramp's code, which is 15 when the override skipped the ramp
+     - 12 ``amp_ok`` after its synchroniser, 11:8 the tail code driven, 4:0 as written
+     - 0x0F0F
+   * - 6 to 7
      - none
      - refused
      - 0
@@ -556,9 +577,9 @@ the old value and sets STATUS.err.
    * - 1 lost
      - Sticky. Set when lock drops, not on disable or restart.
    * - 2 cal_fail
-     - Set by a failed search (the target is not between the last two bands, or band 15 is still
-       above it) or a failed trim. Never set by the search under the band override, which skips
-       it. Cleared by disable or restart.
+     - Set by ``amp_ok`` low at tail code 15, a failed search (the target is not between the last
+       two bands, or band 15 is still above it) or a failed trim. Never set by the search under the
+       band override, which skips it. Cleared by disable or restart.
    * - 3 err
      - Sticky. Set by a refused write.
    * - 4 overload

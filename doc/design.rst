@@ -53,6 +53,11 @@ Levels are 0 to vdd unless the table says otherwise. Logic inputs are driven by 
      - logic
      - ``lo_ctrl``
      - each SEARCH step, and once on a persisting window flag
+   * - ``tail0`` .. ``tail3``
+     - in
+     - logic
+     - ``lo_ctrl``
+     - each TAIL step, back to 15 on disable or restart, and on a write of the tail override
    * - ``p0`` .. ``p3``, ``s``
      - in
      - logic
@@ -108,6 +113,12 @@ Levels are 0 to vdd unless the table says otherwise. Logic inputs are driven by 
      - logic
      - ``lo_ctrl`` synchronisers
      - when vctrl leaves the window, asynchronously
+   * - ``amp_ok``
+     - out
+     - logic
+     - ``lo_ctrl`` synchroniser
+     - when the tank's differential peak crosses the detector's threshold, asynchronously, and only
+       meaningful while ``en`` is high
    * - ``vdd_*``, ``vss``
      - supply
      - 1.71 to 1.89 V
@@ -119,11 +130,34 @@ Start-up sequence
 
 ``lo_ctrl`` runs the sequence on ``ref_clk`` once CTRL.enable is set, and again on CTRL.restart or
 after a loss of lock that follows a band step. Times are counted in reference cycles. With the band
-override set, BIAS goes straight to TRIM on the override's band, and setting the override during
+override set, TAIL goes straight to TRIM on the override's band, and setting the override during
 SEARCH ends the search there.
 
 The states, their lengths and what each does are tabled in the datasheet (doc/datasheet.rst,
 Start-up and timing). The notes below give the reasons.
+
+The tail is sized for start-up at the slow corner, so at tt and fast the oscillator draws more
+current than its swing needs. TAIL lowers the tail current to what this die needs:
+
+- The ramp starts at code 15, the current the oscillator starts with in BIAS, and steps down. Each
+  lower code only has to sustain an oscillation that is already running. A ramp up from a low code
+  would instead wait at each step for a start-up that slows as the loop gain nears one.
+- The code kept is one above the lowest code that read high, one step of current (about 4 % of the
+  code-15 current) above what the threshold needs. The code is not visited again until restart, so
+  that step is the margin against temperature and supply drift after calibration.
+- The ramp runs on band 8 at vmid before the band is known, and a band step does not run it again.
+  The same margin must cover the change of amplitude from band 8 to the band in use.
+- ``amp_ok`` low already at code 15 means that the tank misses the threshold at full current.
+  cal_fail is set, the code stays at 15, the most current there is, and the sequence goes on,
+  because the loop may still lock with less swing. cal_fail then tells the host that the swing has
+  no margin.
+
+``tail`` is registered and ``amp_ok`` passes two flops, so the read at the end of a step sees the
+detector 29 cycles (0.9 us) after the code changed. The detector must settle within that time.
+In the real-number model the amplitude is proportional to the tail current of the code, and the
+detector compares it with a threshold at once. Until the segmented tail and the detector are
+measured, the model parameters carry plan values for the step (4 % of the code-15 current a code)
+and the threshold (0.25 V differential peak). The code-15 amplitude is the staircase's at vmid.
 
 The trim constant is 1880, which gives code 16 (20 uA) on a linear 12 MHz/V oscillator, times
 0.891. The trim reads the oscillator's gain over the vlo-to-vhi chord, while the loop locks near
@@ -161,6 +195,42 @@ parameters (``signoff sim`` of the logic bench, commit 6d89eaa):
 - The same case with 1024-cycle counts after the step locked at 238 us (trial build of the logic
   bench, not kept).
 
+TAIL adds its ramp to every cold start. With the plan's amplitude law the ramp reads 13 codes and
+ends on code 5, and the logic bench then reads (``signoff sim`` of the logic bench, commit
+LOGICRUN):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Case
+     - Tail code
+     - Within 10 kHz
+     - ``locked``
+   * - Channel 0
+     - 5
+     - 149.6 us
+     - 166.7 us
+   * - Channel 9
+     - 5
+     - 153.6 us
+     - 167.3 us
+   * - Channel 9, ramp to code 0 (16 reads)
+     - 1
+     - 156.3 us
+     - 170.1 us
+   * - Channel 4, ``amp_ok`` never high
+     - 15
+     - 138.7 us
+     - 154.7 us
+   * - Clipped channel 9, one band step
+     - 5
+     - 185.4 us
+     - 201.4 us
+
+The clipped case sets ``locked`` after 200 us, so the bench allows ``locked`` until 216 us (the
+200 us plus the longest ramp) and keeps 200 us for the frequency (doc/failures.rst).
+
 A step is taken only when it can move the band. Band 0 on vhigh, band 15 on vlow and any band
 under the override stay where they are, and the flag neither counts as a step nor starts a search.
 When no band reaches the channel, the search fails and sets cal_fail, and the loop stays closed on
@@ -176,8 +246,8 @@ read 260 reference cycles after its start (``lo_freq_counter`` unit testbench), 
 keep their lengths.
 
 Divider edges cross into the ``ref_clk`` domain as a 3-bit Gray count, because in lock two divider
-edges can fall within one reference cycle. ``vlow`` and ``vhigh`` pass two-flop synchronisers, and
-channel changes reach ``lo_dsm`` by handshake.
+edges can fall within one reference cycle. ``vlow``, ``vhigh`` and ``amp_ok`` pass two-flop
+synchronisers, and channel changes reach ``lo_dsm`` by handshake.
 
 Registers
 ---------
@@ -196,8 +266,8 @@ route's violation count.
 
 The three clocks are asynchronous to each other. Every crossing passes a synchroniser, a Gray count
 or a handshake with held data, so the SDC bounds each crossing's delay by the shorter period of the
-two clocks and checks no hold across it. ``vlow``, ``vhigh`` and ``rst_n`` are asynchronous and get
-a 4 ns bound to their first flops.
+two clocks and checks no hold across it. ``vlow``, ``vhigh``, ``amp_ok`` and ``rst_n`` are
+asynchronous and get a 4 ns bound to their first flops.
 
 .. list-table::
    :header-rows: 1

@@ -206,7 +206,8 @@ module lo_sequencer (
   // CONTROL OUTPUTS
   // The pump is off while vctrl is forced, and comes on at the same edge as the forces are
   // released. C1 is precharged to vmid during the trim after a step, because it still holds the
-  // railed voltage that caused the step.
+  // railed voltage that caused the step. The tail ramp runs on band 8, where the search starts, whatever band
+  // a restart left.
   assign pump_next = state_next == CLOSE || state_next == ACQUIRE || state_next == LOCKED;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -224,7 +225,8 @@ module lo_sequencer (
       lock_enable <= 1'b0;
     end else begin
       en          <= state_next != RESET;
-      cal         <= state_next == BIAS || state_next == TAIL || state_next == SEARCH || state_next == TRIM;
+      cal         <= state_next == BIAS || state_next == TAIL || state_next == SEARCH
+                     || state_next == TRIM;
       force_mid   <= state_next == BIAS || state_next == TAIL || state_next == SEARCH;
       c1_hold     <= state_next == TRIM;
       c1_pre      <= state_next == BIAS || state_next == TAIL || state_next == SEARCH || retrim_next;

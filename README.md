@@ -6,8 +6,8 @@ reference, from 1.8 V ±5 % between −20 and 85 °C. A third-order feedforward 
 with a 3-bit quantizer dithers a pulse-swallow divider between 9 and 16, so the average ratio is
 12.567 to 12.652. The oscillator is a complementary LC core with a 4-bit MIM bank and a pfet
 inversion-mode varactor, tuned over 372 to 435 MHz at the typical corner. At start-up the logic
-picks the band by a binary search, trims the pump current from the measured oscillator gain and
-closes the loop.
+lowers the oscillator's tail current to what its amplitude needs, picks the band by a binary search,
+trims the pump current from the measured oscillator gain and closes the loop.
 
 ```
  ref ─►┌─────┐ up,upb,dn,dnb ┌────┐ vctrl ┌─────┐ vctrl ┌─────────────────────┐ outp,outn ┌───────┐
@@ -24,9 +24,9 @@ div_out│          ├── mc ──►│           │       └───�
 ```
 
 The analog top level is `lo_top` (spice/top.sp). The logic top level is `lo_ctrl` (rtl/lo_ctrl.sv),
-which contains `lo_dsm`. It takes `ref`, `pre_out`, `div_out`, `vlow` and `vhigh`, and drives `en`,
-`cal`, the band and pump codes, the filter's forces and gates, `vwin_en`, `p` and `s`. The pins,
-the registers and the start-up sequence are in doc/design.rst.
+which contains `lo_dsm`. It takes `ref`, `pre_out`, `div_out`, `vlow`, `vhigh` and `amp_ok`, and
+drives `en`, `cal`, the band, pump and tail codes, the filter's forces and gates, `vwin_en`, `p` and
+`s`. The pins, the registers and the start-up sequence are in doc/design.rst.
 
 ## Results
 
