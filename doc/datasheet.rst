@@ -466,7 +466,7 @@ channel 4 (403.35 MHz), from CTRL.enable (clean-clone CI run of a76c274, model).
 those of the worst run. That run predates TAIL, which delays SEARCH and every later event by its
 ramp. With TAIL the model bench at tt reads a code-15 amplitude of 579.6 mV, ramps 16 codes to tail
 code 2, starts SEARCH at 24.4 us and is within 10 kHz of the channel at 156.9 us (``signoff sim`` of
-the model bench at tt, commit MODELRUN, model, plan values for the tail step and the detector
+the model bench at tt, commit c3a5749, model, plan values for the tail step and the detector
 threshold). Slow and fast have not been run with TAIL.
 
 .. list-table::
@@ -499,7 +499,7 @@ threshold). Slow and fast have not been run with TAIL.
      - 154.1 us
 
 The logic bench runs ``lo_ctrl`` around the model with the plan's parameters (``signoff sim`` of
-the logic bench, commit LOGICRUN):
+the logic bench, commit d3edd03):
 
 - A channel hop from 0 to 9 while locked is within 10 kHz of channel 9 in 17.8 us, with no band
   step and no loss of lock.
