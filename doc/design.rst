@@ -197,7 +197,7 @@ parameters (``signoff sim`` of the logic bench, commit 6d89eaa):
 
 TAIL adds its ramp to every cold start. With the plan's amplitude law the ramp reads 13 codes and
 ends on code 5, and the logic bench then reads (``signoff sim`` of the logic bench, commit
-LOGICRUN):
+d3edd03):
 
 .. list-table::
    :header-rows: 1
