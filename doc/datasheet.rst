@@ -59,7 +59,8 @@ Pins
 ----
 
 These are the pins of the whole IP, ``lo_top`` and ``lo_ctrl`` together. The nets between the
-two (band and pump codes, forces, ``p`` and ``s``) are internal and listed in the design notes.
+two (band, pump and tail codes, forces, ``amp_ok``, ``p`` and ``s``) are internal and listed in the
+design notes.
 
 .. list-table::
    :header-rows: 1
