@@ -217,6 +217,12 @@ The modulator's integrator missed setup before repair
    repair after the tree, with the SDC read again with propagated clocks, closed it (1.24 ns of
    routed slack at slow). The worst routed path is now the frequency counter's upper count.
 
+Met3 pins against the power grid at the right edge
+   With the tail ramp's logic the die grew from 293 to 301.3 um and the core ended 1.4 um from the
+   right edge. Detailed routing then stopped improving at 14 met3 spacing violations, each between
+   a right-edge pin (``tail[2]``, ``vhigh``, ``reg_rdata[0]`` and others) and VDD
+   (5_route_drc.rpt of a six-iteration route). The core margin is now 2 um.
+
 Real-number loop model
 ----------------------
 

@@ -21,6 +21,9 @@ export ABC_CLOCK_PERIOD_IN_PS = 4340
 
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 35
+# The right edge's met3 pins came within spacing of the power shapes at the core edge when the core
+# ended 1.4 um from the die edge, so the margin is 2 um.
+export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.55
 
 # TIMING REPAIR
