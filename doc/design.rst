@@ -306,7 +306,8 @@ kit's maximum RC rules for the slow corner, its minimum rules for the fast corne
 rules for typical (tt, 25 C, 1.80 V). Register inputs and control outputs are budgeted 10 ns
 against ``ref_clk``, inputs are driven by a ``buf_2`` and outputs carry 10 fF.
 
-Flow run of the clean-clone CI run of a76c274 (routed layout, OpenSTA in OpenROAD):
+Flow run of commit 80b733f with the tail ramp (``make flow`` on two cores, routed layout, OpenSTA
+in OpenROAD, read by ``signoff sim`` of the flow bench):
 
 .. list-table::
    :header-rows: 1
@@ -317,24 +318,25 @@ Flow run of the clean-clone CI run of a76c274 (routed layout, OpenSTA in OpenROA
      - Fast
      - Typical
    * - Setup slack
-     - 0.439 ns
-     - 3.195 ns
-     - 2.518 ns
+     - 0.491 ns
+     - 3.207 ns
+     - 2.538 ns
    * - Hold slack
-     - 0.331 ns
-     - 0.158 ns
-     - 0.217 ns
+     - 0.314 ns
+     - 0.139 ns
+     - 0.196 ns
    * - ``div_clk`` to ``p``, ``s``, latest
-     - 2.73 ns
+     - 2.74 ns
      - 0.93 ns
-     - 1.42 ns
+     - 1.43 ns
    * - ``div_clk`` to ``p``, ``s``, earliest
-     - 2.02 ns
-     - 0.72 ns
-     - 1.09 ns
+     - 2.06 ns
+     - 0.74 ns
+     - 1.11 ns
 
-Detailed routing ends with no violation. The die is 293 um square and holds 3,143 logic cells with
-425 flip-flops, without fill and taps. The worst setup path runs at slow from the ``pre_clk``
+Detailed routing ends with no violation. The die is 303 um square with a 2 um core margin. The
+figures of the clean-clone CI run of a76c274, before the tail ramp, were a 293 um die with 3,143
+logic cells and 425 flip-flops, without fill and taps. The worst setup path runs at slow from the ``pre_clk``
 reset synchroniser to the frequency counter's upper count, and the worst hold path is the removal
 of the ``ref_clk`` reset at fast. The flow's steps
 logged 5.8 minutes and 10.2 CPU-minutes in that CI run, beside the unit tests and the prescaler's
