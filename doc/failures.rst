@@ -180,6 +180,14 @@ The band step kept the first band's code
    trim (16 against 15.03 in that case, about 7 % of the loop gain). The case now locks at 189 us,
    and a step from lock (the drift case) relocks 52 us after the band change.
 
+The clipped channel 9 case locked after 200 us
+   TAIL, between BIAS and SEARCH, delays every cold start by its ramp, 13 us with the plan's
+   amplitude and threshold. The clipped channel 9 case, which steps a band after the first closing,
+   then set ``locked`` 201.4 us after enable against the logic bench's 200 us, while it was within
+   10 kHz at 185.4 us (logic bench on the plan parameters). The cold-start row counts to within
+   10 kHz, which still holds. The bench keeps 200 us for the frequency and now allows ``locked``
+   until 216 us, the 200 us plus the longest ramp.
+
 Logic layout
 ------------
 
@@ -208,6 +216,12 @@ The modulator's integrator missed setup before repair
    integrator missed setup at slow by 0.33 ns, and by 1.48 ns after global routing. The flow's
    repair after the tree, with the SDC read again with propagated clocks, closed it (1.24 ns of
    routed slack at slow). The worst routed path is now the frequency counter's upper count.
+
+Met3 pins against the power grid at the right edge
+   With the tail ramp's logic the die grew from 293 to 301.3 um and the core ended 1.4 um from the
+   right edge. Detailed routing then stopped improving at 14 met3 spacing violations, each between
+   a right-edge pin (``tail[2]``, ``vhigh``, ``reg_rdata[0]`` and others) and VDD
+   (5_route_drc.rpt of a six-iteration route). The core margin is now 2 um.
 
 Real-number loop model
 ----------------------

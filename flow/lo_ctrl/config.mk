@@ -3,7 +3,7 @@ export PLATFORM = sky130hd
 
 export PROJECT_DIR ?= $(abspath $(dir $(DESIGN_CONFIG))/../..)
 export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/rtl/,lo_channel_pkg.sv lo_dsm.sv lo_freq_counter.sv \
-  lo_band_search.sv lo_gain_trim.sv lo_lock_detect.sv lo_sequencer.sv lo_regs.sv lo_ctrl.sv)
+  lo_band_search.sv lo_gain_trim.sv lo_tail_trim.sv lo_lock_detect.sv lo_sequencer.sv lo_regs.sv lo_ctrl.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(PROJECT_DIR)/flow/lo_ctrl/constraint.sdc
 
@@ -21,6 +21,9 @@ export ABC_CLOCK_PERIOD_IN_PS = 4340
 
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 35
+# The right edge's met3 pins came within spacing of the power shapes at the core edge when the core
+# ended 1.4 um from the die edge, so the margin is 2 um.
+export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.55
 
 # TIMING REPAIR
