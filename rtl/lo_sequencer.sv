@@ -44,7 +44,9 @@ module lo_sequencer (
   typedef enum logic [2:0] {RESET, BIAS, TAIL, SEARCH, TRIM, CLOSE, ACQUIRE, LOCKED} state_t;
 
   // Times in reference cycles at 32 MHz
-  localparam logic [7:0] BIAS_CYCLES    = 8'd255;    // 8 us
+  // C1's precharge and vctrl's force go on through TAIL and SEARCH, so BIAS needs only the V/R
+  // loop's 3 us and the oscillator's start.
+  localparam logic [7:0] BIAS_CYCLES    = 8'd127;    // 4 us
   localparam logic [7:0] CLOSE_CYCLES   = 8'd31;     // 1 us
   localparam logic [8:0] HOLDOFF_CYCLES = 9'd319;    // 10 us
   localparam logic [5:0] PERSIST_CYCLES = 6'd63;     // 2 us

@@ -5,11 +5,8 @@ module lo_logic_bench;
   localparam real T_REF_NS       = 31.25;
   localparam real SETTLED_HZ     = 10.0e3;
   localparam real COLD_START_US  = 200.0;
-  localparam real BIAS_US        = 8.0;
+  localparam real BIAS_US        = 4.0;
   localparam real TAIL_MAX_US    = 16.0;  // the longest tail ramp, 16 reads
-  // The frequency must be within 10 kHz by COLD_START_US, and locked may follow up to one whole
-  // tail ramp later, because a start with a band step sets it 16 us after settling.
-  localparam real LOCK_US        = COLD_START_US + TAIL_MAX_US;
   localparam real HOP_SETTLE_US  = 60.0;
   localparam real STEP_RELOCK_US = 60.0;  // band step to lock: trim, close, hold-off and lock count
   localparam real SHORT_FORCE_US = 16.0;  // a vlo force shorter than this belongs to a short trim
@@ -451,8 +448,8 @@ module lo_logic_bench;
     int code_want;
     check({prefix, "_locked"}, locked && t_lock_us >= 0.0,
           $sformatf("locked %0d since %0.1f us", locked, t_lock_us));
-    check({prefix, "_lock_time"}, t_lock_us >= 0.0 && t_lock_us - t_enable_us <= LOCK_US,
-          $sformatf("%0.1f us after enable, limit %0.0f", t_lock_us - t_enable_us, LOCK_US));
+    check({prefix, "_lock_time"}, t_lock_us >= 0.0 && t_lock_us - t_enable_us <= COLD_START_US,
+          $sformatf("%0.1f us after enable, limit %0.0f", t_lock_us - t_enable_us, COLD_START_US));
     check({prefix, "_settled"}, t_settled_us >= 0.0 && t_settled_us - t_enable_us <= COLD_START_US,
           $sformatf("within 10 kHz %0.1f us after enable", t_settled_us - t_enable_us));
     check({prefix, "_band"}, int'(band) == expect_band,
@@ -640,7 +637,7 @@ module lo_logic_bench;
         wait_until_us(t_restart_us + stop_us);
         check("tail_restart_ramps", tail_ramps == 2, $sformatf("%0d tail ramps since enable", tail_ramps));
         check_tail("tail_restart");
-        check("tail_restart_locked", locked && t_lock_us - t_restart_us <= LOCK_US,
+        check("tail_restart_locked", locked && t_lock_us - t_restart_us <= COLD_START_US,
               $sformatf("locked %0d, %0.1f us after the restart", locked, t_lock_us - t_restart_us));
         check("tail_restart_settled", t_settled_us >= 0.0 && t_settled_us - t_restart_us <= COLD_START_US,
               $sformatf("within 10 kHz %0.1f us after the restart", t_settled_us - t_restart_us));

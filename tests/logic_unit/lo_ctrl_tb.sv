@@ -266,7 +266,7 @@ module lo_ctrl_tb;
     write_register(3'd0, 16'h0003);
     wait_lock(300.0, taken_us);
     check("cold start locks", taken_us > 0.0, $sformatf("locked %.1f us after enable", taken_us));
-    check("bias 8 us", tail_start - bias_start > 7900.0 && tail_start - bias_start < 8100.0,
+    check("bias 4 us", tail_start - bias_start > 3900.0 && tail_start - bias_start < 4100.0,
           $sformatf("%.2f us", (tail_start - bias_start) / 1000.0));
     // codes 15 to 5 read, 11 steps of 32 cycles
     check("tail ramp 11 us", search_start - tail_start > 10950.0 && search_start - tail_start < 11050.0,
