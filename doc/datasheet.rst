@@ -433,7 +433,7 @@ loss of lock starts SEARCH again.
      - Length
      - What it does
    * - BIAS
-     - 256 cycles, 8 us
+     - 128 cycles, 4 us
      - ``en`` and ``cal`` high, vctrl forced to vmid, C1 precharged to vmid, pump code 0, tail
        code 15.
    * - TAIL
@@ -500,14 +500,14 @@ threshold). Slow and fast have not been run with TAIL.
      - 154.1 us
 
 The logic bench runs ``lo_ctrl`` around the model with the plan's parameters (``signoff sim`` of
-the logic bench, commit d3edd03):
+the logic bench, commit ab59b5a):
 
-- A channel hop from 0 to 9 while locked is within 10 kHz of channel 9 in 17.8 us, with no band
+- A channel hop from 0 to 9 while locked is within 10 kHz of channel 9 in 17.9 us, with no band
   step and no loss of lock.
 - When every band moves 4.8 MHz down after lock, the loop steps one band, trims again on 256-cycle
-  counts and relocks 51.8 us after the step (within 10 kHz after 37.5 us), with no new tail ramp.
-- Channel 9 on an oscillator whose band 7 clips steps to band 6, is within 10 kHz 185.4 us after
-  enable and locks at 201.4 us.
+  counts and relocks 51.8 us after the step (within 10 kHz after 37.3 us), with no new tail ramp.
+- Channel 9 on an oscillator whose band 7 clips steps to band 6, is within 10 kHz 181.6 us after
+  enable and locks at 197.6 us.
 - The tail ramp ends on code 5 after 13 reads, 417 cycles. A restart runs it again from code 15.
 
 .. figure:: img/coldstart.png

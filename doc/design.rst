@@ -244,7 +244,7 @@ parameters (``signoff sim`` of the logic bench, commit 6d89eaa):
 
 TAIL adds its ramp to every cold start. With the plan's amplitude law the ramp reads 13 codes and
 ends on code 5, and the logic bench then reads (``signoff sim`` of the logic bench, commit
-d3edd03):
+ab59b5a):
 
 .. list-table::
    :header-rows: 1
@@ -256,27 +256,28 @@ d3edd03):
      - ``locked``
    * - Channel 0
      - 5
-     - 149.6 us
-     - 166.7 us
+     - 142.3 us
+     - 162.7 us
    * - Channel 9
      - 5
-     - 153.6 us
-     - 167.3 us
+     - 149.1 us
+     - 162.9 us
    * - Channel 9, ramp to code 0 (16 reads)
      - 1
-     - 156.3 us
-     - 170.1 us
+     - 151.8 us
+     - 165.7 us
    * - Channel 4, ``amp_ok`` never high
      - 15
-     - 138.7 us
-     - 154.7 us
+     - 130.5 us
+     - 150.7 us
    * - Clipped channel 9, one band step
      - 5
-     - 185.4 us
-     - 201.4 us
+     - 181.6 us
+     - 197.6 us
 
-The clipped case sets ``locked`` after 200 us, so the bench allows ``locked`` until 216 us (the
-200 us plus the longest ramp) and keeps 200 us for the frequency (doc/failures.rst).
+BIAS lasts 4 us, since C1's precharge and vctrl's force continue through TAIL and SEARCH, so the
+ramp costs a cold start at most 12 us more than before it was added. The clipped case, which steps
+a band after its first closing, still sets ``locked`` within 200 us.
 
 A step is taken only when it can move the band. Band 0 on vhigh, band 15 on vlow and any band
 under the override stay where they are, and the flag neither counts as a step nor starts a search.

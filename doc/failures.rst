@@ -184,9 +184,10 @@ The clipped channel 9 case locked after 200 us
    TAIL, between BIAS and SEARCH, delays every cold start by its ramp, 13 us with the plan's
    amplitude and threshold. The clipped channel 9 case, which steps a band after the first closing,
    then set ``locked`` 201.4 us after enable against the logic bench's 200 us, while it was within
-   10 kHz at 185.4 us (logic bench on the plan parameters). The cold-start row counts to within
-   10 kHz, which still holds. The bench keeps 200 us for the frequency and now allows ``locked``
-   until 216 us, the 200 us plus the longest ramp.
+   10 kHz at 185.4 us (logic bench on the plan parameters). BIAS now lasts 4 us instead of 8 us,
+   because C1's precharge and vctrl's force go on through TAIL and SEARCH and the V/R loop settles
+   within 3 us. The case locks at 197.6 us (within 10 kHz at 181.6 us), and the bench keeps its
+   200 us for ``locked`` (logic bench at commit ab59b5a).
 
 Logic layout
 ------------
