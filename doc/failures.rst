@@ -292,22 +292,43 @@ The pump's charge curve wiggled at the default tolerance
 
 The fractional spur missed its stretch row with the pump's mismatch
    The pfdcp bench's 8 mismatch samples at tt put the up and down charge slopes up to 7.9 % apart
-   (sample 5), so the spur run takes a budget of 10 %, and there the worst spur is a line of
-   -43.0 dBc at tt and -44.0 dBc at fast, at 120.6 kHz on channel 7, against -50 dBc (model
-   bench, runs named in the design notes). The
-   reference mirrors of four units (xn1 and xp1 in spice/cp.sp) set most of that mismatch, since
-   the output legs have sixteen units at code 16. The line falls as 20 dB a decade of mismatch
-   and meets the row at about 4.4 %.
+   (sample 5), so the spur run takes a budget of 10 %, and there the worst spur is a line of -43.0
+   dBc at tt and -44.0 dBc at fast, at 120.6 kHz on channel 7, against -50 dBc (model bench, runs
+   named in the design notes). The reference mirrors of four units (xn1 and xp1 in spice/cp.sp) were
+   taken to set most of that mismatch, since the output legs have sixteen units at code 16, but
+   attempt 2 showed the output cascodes to weigh as much. The line falls as 20 dB a decade of
+   mismatch and meets the row at about 4.4 %.
 
-   - Attempt 1, a constant bleed out of vctrl that locks fb 6 ns late, so that the modulator's
-     steps (4.9 ns at most) only lengthen and shorten up pulses. In the spur run at tt with the
-     10 % budget the worst bin fell to -76.5 dBc, below the noise floor (model estimate on the
-     measured charge curve, not simulated in the pump). It was not kept, because the static phase
-     error would then read about 6 ns against its 200 ps row.
+   - Attempt 1, a constant bleed out of vctrl that locks fb 6 ns late, so that the modulator's steps
+     (4.9 ns at most) only lengthen and shorten up pulses. In the spur run at tt with the 10 %
+     budget the worst bin fell to -76.5 dBc, below the noise floor (model estimate on the measured
+     charge curve, not simulated in the pump). It was not kept, because the static phase error would
+     then read about 6 ns against its 200 ps row.
+   - Attempt 2, every mirror unit four times the area at the same W/L (nmos 1/4 um, pmos 2/2 um) in
+     the references and the legs alike, so that they still match. The worst of the 8 samples at tt
+     rose to 9.24 % (sample 5 again), and to 12.3 % at tt and -20 C (signoff sim of the pfdcp bench
+     at tt with its samples, schematic). It was not kept. Re-running sample 5's deck in ngspice with
+     the mismatch of every other device scaled away (mult raised) showed that the output cascodes
+     (xpco4 and xnco4) gave about as much of its 6.1 % at vmid as all the mirror units together (1.8
+     and 1.9 points), with 0.3 from the replicas, 0.2 from the steering pairs and 1.0 from outside
+     the pump. The nmos legs sit at 0.21 V, at the edge of saturation for their 0.2 V overdrive, so
+     a cascode's threshold moves its leg's current. The same knee doubled the spread of the nominal
+     mismatch over the control window (2.5 % at vlo to -1.5 % at vhi).
+   - Attempt 3, attempt 2 with sixteen-unit references for the pmos side (xn1 and xp1 at 20 uA,
+     their replicas at bit 4's size) and every cascode four times the area at the same W/L (1.68/0.6
+     um for 5 uA). At tt the worst sample fell to 3.36 % (sample 7), with the code error at 1.20 %,
+     the static phase error at 85.4 ps and the reference spur at -111.1 dBc. At tt and -20 C the
+     samples reach 11.43 % (sample 7), above the 10 % budget, likely because the legs' knee is
+     nearer at cold. The former pump was not run cold at tt. The pump takes 76.5 uW against 50.4 uW
+     in attempt 2, which keeps the former currents (pfdcp bench at tt). The model bench at tt with
+     the 10 % budget gives -42.5 dBc, 201.3 kHz of bandwidth, 60.1 degrees of phase margin, a cold
+     start of 139.1 us and -112.4 dBc/Hz at 200 kHz (pump term -115.6). It is kept, for the lower
+     flicker and the matching at 27 C.
 
-   Attempts 2 and 3 were not made. The route left open is a better-matched pump. By area scaling,
-   reference mirrors of sixteen units would take about a third off the spread, so the units
-   themselves must grow as well before the worst of the 8 samples comes under 4.4 %.
+   The budget stays at 10 %, since the cold samples exceed it, and the spur stays near -43 dBc. The
+   row pump_updown_mismatch reads the samples at 27 C only, so it does not see this. The route left
+   open is more drain headroom for the legs (vcn and vcp set further from the rails, at the cost of
+   control range), after which the budget can follow the samples at every temperature.
 
 Oscillator with the bias cell
 -----------------------------
