@@ -390,7 +390,9 @@ four times the former area at the same W/L. A cascode's threshold moves its leg'
 legs sit at the edge of saturation, so in the former pump the output cascodes set as much of the
 up/down mismatch as the mirror units did.
 
-At tt the worst of 8 samples fell from 7.91 to 3.36 % at 27 C, and the pump takes 76.5 uW. The
+At tt the worst of 8 samples fell from 7.91 to 3.36 % at 27 C, and the pump takes 76.5 uW.
+Without mismatch the slopes differ by 1.97 % at slow and 4.99 % at fast, where the legs' knee
+alone moves them apart (pfdcp bench with --samples 0, schematic). The
 phase noise at 200 kHz is -112.4 dBc/Hz at tt (model bench, schematic), with the pump term at
 -115.6 dBc/Hz, against -110.0 dBc/Hz before. The published controller-based ADPLL for the MICS band
 measured -114 dBc/Hz at 200 kHz. The model bench was not rerun at slow.

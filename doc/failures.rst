@@ -325,8 +325,12 @@ The fractional spur missed its stretch row with the pump's mismatch
      start of 139.1 us and -112.4 dBc/Hz at 200 kHz (pump term -115.6). It is kept, for the lower
      flicker and the matching at 27 C.
 
-   The budget stays at 10 %, since the cold samples exceed it, and the spur stays near -43 dBc. The
-   row pump_updown_mismatch reads the samples at 27 C only, so it does not see this. The route left
+   Without mismatch the pfdcp bench reads for attempt 3 a code error of 1.64 % at slow and 0.24 % at
+   fast, reference spurs of -115.8 and -111.3 dBc, and an up/down mismatch of 1.97 % at slow but
+   4.99 % at fast, where the knee alone moves the slopes apart (signoff sim with --samples 0). The
+   samples at slow and fast were not run. The budget stays at 10 %, since the cold samples at tt
+   exceed it, and the spur stays near -43 dBc. The row pump_updown_mismatch reads the samples at
+   27 C only, so it does not see this. The route left
    open is more drain headroom for the legs (vcn and vcp set further from the rails, at the cost of
    control range), after which the budget can follow the samples at every temperature.
 
