@@ -523,7 +523,7 @@ rpre c1pre 0 1k
 * BIAS CELL AND FILTER
 * xiref stands for the pump's input, a four-unit nmos diode of the same size, with its hold capacitor.
 xbias en cal iref vtail vvar vlo vmid vhi vdd_bias 0 bias
-xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 mult=4 m=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2 mult=4 m=4 as=0.15 ad=0.15 ps=1.58 pd=1.58
 xciref iref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xlpf vctrl vlo vmid vhi flo fmid fhi c1hold c1pre vdd_lpf 0 lpf
 

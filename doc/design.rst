@@ -427,14 +427,14 @@ line that the run holds.
 
    * - Figure
      - tt
-     - fast, former pump
+     - fast
      - Source
    * - Worst up/down slope mismatch of 8 samples
-     - 3.36 % (11.43 % at -20 C)
+     - 7.91 %
      - not run
      - pfdcp bench, schematic
    * - Fractional spur at 10 % mismatch
-     - -42.5 dBc
+     - -43.0 dBc
      - -44.0 dBc
      - model bench
    * - Its offset, channel and side
@@ -442,33 +442,14 @@ line that the run holds.
      - 120.6 kHz, channel 7, up stronger
      - model bench
    * - Noise floor there
-     - -50.9 dBc
+     - -52.2 dBc
      - -53.5 dBc
      - model bench
 
-The tt figures come from ``signoff sim`` of the model bench and of the pfdcp bench with its samples
-at tt on the pump described below (schematic), and the fast column from the model bench at fast on
-commit 8512b90 with the former pump. The samples at slow and fast were not run. The tt spur is a
-line 8.5 dB above its floor and misses the stretch row, so it stays open. The budget stays at 10 %,
-because the samples at tt and -20 C reach 11.43 %. The attempts are in the failure notes.
-
-Charge pump matching
---------------------
-
-Every mirror unit of the pump has one shape, nmos 1/4 um and pmos 2/2 um, in the references and
-the legs alike, so a unit carries the same current wherever it sits. The units were 0.5/2 and 1/1
-um. The nmos side mirrors iref into the pmos reference through sixteen units at 20 uA (xn1 into
-xp1), the size of bit 4, in place of four units at 5 uA. The cascodes are 1.68/0.6 um for 5 uA,
-four times the former area at the same W/L. A cascode's threshold moves its leg's drain, and the
-legs sit at the edge of saturation, so in the former pump the output cascodes set as much of the
-up/down mismatch as the mirror units did.
-
-At tt the worst of 8 samples fell from 7.91 to 3.36 % at 27 C, and the pump takes 76.5 uW.
-Without mismatch the slopes differ by 1.97 % at slow and 4.99 % at fast, where the legs' knee
-alone moves them apart (pfdcp bench with --samples 0, schematic). The
-phase noise at 200 kHz is -112.4 dBc/Hz at tt (model bench, schematic), with the pump term at
--115.6 dBc/Hz, against -110.0 dBc/Hz before. The published controller-based ADPLL for the MICS band
-measured -114 dBc/Hz at 200 kHz. The model bench was not rerun at slow.
+The spur comes from ``signoff sim`` of the model bench at tt and at fast on commit 8512b90, and
+the mismatch from ``signoff sim`` of the pfdcp bench at tt with its samples on the same deck and
+post. The samples at slow and fast were not run. Both spurs are lines, 9.2 and 9.5 dB above their
+floors, and miss the stretch row, so it stays open. The attempts are in the failure notes.
 
 Run settings
 ------------

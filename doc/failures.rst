@@ -337,15 +337,18 @@ The fractional spur missed its stretch row with the pump's mismatch
      nearer at cold. The former pump was not run cold at tt. The pump takes 76.5 uW against 50.4 uW
      in attempt 2, which keeps the former currents (pfdcp bench at tt). The model bench at tt with
      the 10 % budget gives -42.5 dBc, 201.3 kHz of bandwidth, 60.1 degrees of phase margin, a cold
-     start of 139.1 us and -112.4 dBc/Hz at 200 kHz (pump term -115.6). It is kept, for the lower
-     flicker and the matching at 27 C.
+     start of 139.1 us and -112.4 dBc/Hz at 200 kHz (pump term -115.6). It was not kept. With its
+     samples at slow the static phase error at -20 C reached 266.1 ps (sample 7, three of eight
+     above the 200 ps of static_phase_error_cold), and the up/down mismatch at slow and -20 C
+     reached 17.3 % (signoff sim of the pfdcp bench at slow with its samples, commit 76e0dd8). The
+     former pump reads 155.9 ps there (clean-clone CI run of a76c274).
 
    Without mismatch the pfdcp bench reads for attempt 3 a code error of 1.64 % at slow and 0.24 % at
    fast, reference spurs of -115.8 and -111.3 dBc, and an up/down mismatch of 1.97 % at slow but
    4.99 % at fast, where the knee alone moves the slopes apart (signoff sim with --samples 0). The
-   samples at slow and fast were not run. The budget stays at 10 %, since the cold samples at tt
-   exceed it, and the spur stays near -43 dBc. The row pump_updown_mismatch reads the samples at
-   27 C only, so it does not see this. The route left
+   samples at fast reach 6.32 % and those at slow 3.79 % at 85 C. The pump of spice/cp.sp is the
+   former one, with the 10 % budget and -43.0 dBc at tt. The row pump_updown_mismatch reads the
+   samples at the corners' own temperatures only, so it does not see the cold spread. The route left
    open is more drain headroom for the legs (vcn and vcp set further from the rails, at the cost of
    control range), after which the budget can follow the samples at every temperature.
 
