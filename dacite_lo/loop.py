@@ -304,26 +304,27 @@ def run_whole_loop(folder, name, write_deck, runner=None):
 
 
 def ten_cycle_probe(folder, header, netlist, vdd, band, vlock, amplitude, c1_node, dsm_delay,
-                    icp_code=decks.ICP_CODE):
+                    icp_code=decks.ICP_CODE, tail_code=15):
     """First divider edge after reset, from a run with no reference edge yet."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     run_whole_loop(folder, "probe", lambda tolerance: decks.transistor_deck(
         header, netlist, vdd, band, vlock, c1_node, amplitude, "dc 0", PROBE_STOP, "probe.txt", dsm_delay,
-        icp_code=icp_code, max_step=TEN_MAX_STEP, charge_tolerance=tolerance, reltol=TEN_RELTOL))
+        icp_code=icp_code, max_step=TEN_MAX_STEP, charge_tolerance=tolerance, reltol=TEN_RELTOL,
+        tail_code=tail_code))
     table = read_table(folder / "probe.txt", TEN_NAMES)
     t_div = first_divider_edge(table, vdd)
     return t_div, start_frequency(table, t_div)
 
 
 def ten_cycle_runs(folder, header, netlist, vdd, band, vlock, amplitude, c1_node, dsm_delay,
-                   icp_code=decks.ICP_CODE, jobs=2, probe=None):
+                   icp_code=decks.ICP_CODE, jobs=2, probe=None, tail_code=15):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     names = TEN_NAMES
     if probe is None:
         probe = ten_cycle_probe(folder, header, netlist, vdd, band, vlock, amplitude, c1_node, dsm_delay,
-                                icp_code)
+                                icp_code, tail_code)
     t_div, f_start = probe
     sequence = dsm_sequence(folder, TEN_CYCLES + 2)
 
@@ -335,7 +336,8 @@ def ten_cycle_runs(folder, header, netlist, vdd, band, vlock, amplitude, c1_node
         reference = decks.reference_pwl(vdd, runs[name][0] - decks.EDGE / 2, TEN_CYCLES + 1)
         run_whole_loop(folder, name, lambda tolerance: decks.transistor_deck(
             header, netlist, vdd, band, vlock, c1_node, amplitude, reference, tstop, f"{name}.txt", dsm_delay,
-            icp_code=icp_code, max_step=TEN_MAX_STEP, charge_tolerance=tolerance, reltol=TEN_RELTOL))
+            icp_code=icp_code, max_step=TEN_MAX_STEP, charge_tolerance=tolerance, reltol=TEN_RELTOL,
+            tail_code=tail_code))
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         list(pool.map(run, runs))
@@ -433,11 +435,12 @@ def corner_run(folder, header, netlist, vdd, corner="tt"):
     table = fits["oscillator"]["table"]
     fit = table_fit(fits["oscillator"], band, target, (params["vwin_low"], params["vwin_high"]))
     delay = fits["divider"]["osc_to_div_s"]
+    tail_code = fits["tail_code"]
 
     # settling run beside the ten-cycle probe
     with ThreadPoolExecutor(max_workers=1) as pool:
         probe_job = pool.submit(ten_cycle_probe, folder / "ten", header, netlist, vdd, band,
-                                fit["vlock"], fit["amp_diff"], f"xtop.{C1_NODE}", dsm_delay, code)
+                                fit["vlock"], fit["amp_diff"], f"xtop.{C1_NODE}", dsm_delay, code, tail_code)
         settle = settling_run(folder / "settle", header, netlist, vdd, fit, delay, {"pfd", "cp", "lpf"},
                               C1_NODE, icp_code=code, reltol=SETTLE_RELTOL)
         probe = probe_job.result()
@@ -458,11 +461,14 @@ def corner_run(folder, header, netlist, vdd, corner="tt"):
 
     # ten-cycle runs
     t_div, ten = ten_cycle_runs(folder / "ten", header, netlist, vdd, band, fit["vlock"],
-                                fit["amp_diff"], f"xtop.{C1_NODE}", dsm_delay, icp_code=code, probe=probe)
+                                fit["amp_diff"], f"xtop.{C1_NODE}", dsm_delay, icp_code=code, probe=probe,
+                                tail_code=tail_code)
 
     # fits and settling run
     emit("band", band)
     emit("icp_code", code)
+    emit("tail_code", tail_code)
+    emit("tail_cal_fail", int(fits["tail_cal_fail"]))
     emit("staircase_band", fits["oscillator"]["band"])
     emit("cold_start_vctrl_v", cold["vctrl_v"])
     emit("vlock_v", fit["vlock"])

@@ -190,7 +190,7 @@ def analog_front(vdd, transistors, icp_code=ICP_CODE):
     chosen = [name for name in ("pfd", "cp", "lpf") if name in transistors]
     if {"cp", "lpf"} & transistors:
         chosen.insert(0, "bias")
-        blocks["bias"] = "xbias en cal iref vtail vvar vlo vmid vhi vdd_bias 0 bias"
+        blocks["bias"] = "xbias en cal iref vtail vvar vlo vmid vhi vamp vdd_bias 0 bias"
     nets = {}
     if "cp" in transistors:
         nets.update({f"icp{index}": bit for index, bit in enumerate(digital_word(icp_code, 5))})
@@ -273,11 +273,12 @@ SUPPLIES = ["bias", "pfd", "cp", "lpf", "vwin", "vco", "lobuf", "divbuf", "pre",
 
 def transistor_deck(header, netlist, vdd, band, vlock, c1_node, amplitude, reference, tstop,
                     table, dsm_delay, channel=CHANNEL, icp_code=ICP_CODE, max_step=10e-12,
-                    charge_tolerance=None, reltol=None):
+                    charge_tolerance=None, reltol=None, tail_code=15):
     """The whole loop on transistors, with lo_dsm in d_cosim, started in lock."""
     library = ROOT / "build" / "cosim" / "lo_dsm_cosim.so"
     nets = {f"icp{index}": bit for index, bit in enumerate(digital_word(icp_code, 5))}
     nets.update({f"band{index}": bit for index, bit in enumerate(digital_word(band, 4))})
+    nets.update({f"tail{index}": bit for index, bit in enumerate(digital_word(tail_code, 4))})
     nets.update(en=1, cal=0, force_lo=0, force_mid=0, force_hi=0, c1_hold=0, c1_pre=0, vwin_en=1)
     digital = {f"dsm_ch{index}": bit for index, bit in enumerate(digital_word(channel, 4))}
     digital["dsm_dither"] = 1
@@ -303,9 +304,10 @@ rref ref_src ref 1k
 cref ref 0 5f
 
 * SYNTHESIZER AND COIL
-xtop ref en cal icp0 icp1 icp2 icp3 icp4 band0 band1 band2 band3 p0 p1 p2 p3 s
+xtop ref en cal icp0 icp1 icp2 icp3 icp4 band0 band1 band2 band3 tail0 tail1 tail2 tail3 p0 p1 p2 p3 s
 + force_lo force_mid force_hi c1_hold c1_pre vwin_en outp outn lo_p lo_n clk pre_out div_out vctrl vlow vhigh
-+ {ports} 0 lo_top
++ amp_ok {ports} 0 lo_top
+camp amp_ok 0 2f
 xcoil outp outn coil
 clo_p lo_p 0 200f
 clo_n lo_n 0 200f

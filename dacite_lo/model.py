@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dacite_lo import loopmodel
+from dacite_lo import loopmodel, tailramp
 from dacite_lo.noise import timed, write_times
 from dacite_lo.waves import MeasureError, crossings, emit, read_table, run_ngspice
 
@@ -96,7 +96,7 @@ vosc vdd_vco 0 {vdd:g}
 * The varactor is here for its DC loads on vvar and vctrl. Its coupling caps block the tank's DC
 * level, so the tank ends are held at ground through 1 MOhm, and the core's tail gates are a
 * capacitance on vtail. The core itself would only make each operating point slow to find.
-xbias en cal iref vtail vvar vlo vmid vhi vdd_bias 0 bias
+xbias en cal iref vtail vvar vlo vmid vhi vamp vdd_bias 0 bias
 xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 iref vctrl vdd_cp 0 cp
 xlpf vfilt vlo vmid vhi force_lo force_mid force_hi c1_hold c1_pre vdd_lpf 0 lpf
 xvwin vctrl vlo vhi en vlow vhigh vdd_vwin 0 vwin
@@ -454,7 +454,7 @@ vfb fb_src 0 pulse(0 {vdd:g} 5n 200p 200p {high:.6g} {period:.6g})
 rfb fb_src fb 1k
 
 * PFD INTO THE PUMP, VCTRL HELD AT VMID
-xbias en cal iref vtail vvar vlo vmid vhi vdd_bias 0 bias
+xbias en cal iref vtail vvar vlo vmid vhi vamp vdd_bias 0 bias
 xpfd ref fb up upb dn dnb vdd_pfd 0 pfd
 xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 iref vctrl vdd_cp 0 cp
 cw_up up 0 3f $ wire estimate, PFD beside the pump
@@ -526,10 +526,10 @@ def measure_pfd_reset(header, netlist, vdd, vmid, folder):
 #     from the middle voltage is added to every band (the varactor's capacitance adds too).
 # The channel's band and its neighbours, which the search and the loop use, are thus measured or
 # one band step from a measured band.
-def oscillator_head(title, header, netlist, band, vctrl):
+def oscillator_head(title, header, netlist, band, vctrl, tail_code):
     return (f"{title}\n.include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n"
             f".include {ROOT / 'spice' / 'vco.sp'}\n.include {ROOT / 'tb' / 'coil.sp'}\n"
-            f".param band={band} vc={vctrl:.6g} ikick={KICK_AMPS:g} dvstep=0 tstep=1\n"
+            f".param band={band} tcode={tail_code} vc={vctrl:.6g} ikick={KICK_AMPS:g} dvstep=0 tstep=1\n"
             f".include {ROOT / 'tb' / 'vco_fixture.sp'}\n"
             "* test current for the tank's admittance, zero in the transients\n"
             "itank outp outn dc 0 ac 1\n"
@@ -543,9 +543,9 @@ def alter_band(band, vdd):
     return "\n".join(f"alter vb{bit} dc={vdd * ((band >> bit) & 1):g}" for bit in range(4))
 
 
-def tank_deck(header, netlist, vdd, vctrl, run_bands):
+def tank_deck(header, netlist, vdd, vctrl, run_bands, tail_code=15):
     lines = [oscillator_head("dacite-lo model fit: tank resonance of every band, running frequency of a few",
-                             header, netlist, 0, vctrl), "alter @vvc[acmag] = 0"]
+                             header, netlist, 0, vctrl, tail_code), "alter @vvc[acmag] = 0"]
     for band in range(BANDS):
         lines += [alter_band(band, vdd), f"ac lin {AC_POINTS} {AC_START:g} {AC_STOP:g}",
                   "let ydiff = 1 / (v(outp) - v(outn))", "let yr = real(ydiff)", "let yi = imag(ydiff)",
@@ -563,7 +563,7 @@ def staircase_times(count):
     return [end - WINDOW for end in ends], ends[-1]
 
 
-def staircase_deck(header, netlist, vdd, band, grid):
+def staircase_deck(header, netlist, vdd, band, grid, tail_code=15):
     points = [(0.0, grid[0])]
     t = FIRST_PLATEAU
     for previous, level in zip(grid[:-1], grid[1:]):
@@ -572,7 +572,7 @@ def staircase_deck(header, netlist, vdd, band, grid):
     pwl = " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
     _, stop = staircase_times(len(grid))
     return (oscillator_head(f"dacite-lo model fit: vctrl staircase on band {band}", header, netlist, band,
-                            grid[0])
+                            grid[0], tail_code)
             + f"alter @vvc[acmag] = 0\n{alter_band(band, vdd)}\nalter @vvc[pwl] = [ {pwl} ]\n"
             f"tran {OSC_STEP:g} {stop:.6g} 0 {OSC_STEP:g}\n"
             "let vd = v(outp) - v(outn)\nlet vcm = (v(outp) + v(outn)) / 2\n"
@@ -715,7 +715,7 @@ def vctrl_grid(vmid, vwin_low, vwin_high, count=GRID_POINTS):
     return [round(vmid + half * (2 * index / (count - 1) - 1), 4) for index in range(count)]
 
 
-def measure_oscillator(header, netlist, vdd, vmid, vwin_low, vwin_high, target, folder):
+def measure_oscillator(header, netlist, vdd, vmid, vwin_low, vwin_high, target, folder, tail_code=15):
     from dacite_lo import vco_fit
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -724,7 +724,7 @@ def measure_oscillator(header, netlist, vdd, vmid, vwin_low, vwin_high, target, 
 
     # small-signal resonances and the two end bands running
     deck = folder / "model_tank.sp"
-    deck.write_text(tank_deck(header, netlist, vdd, middle, [0, BANDS - 1]))
+    deck.write_text(tank_deck(header, netlist, vdd, middle, [0, BANDS - 1], tail_code))
     with timed("tank"):
         run_ngspice(deck, folder)
     small = []
@@ -748,7 +748,7 @@ def measure_oscillator(header, netlist, vdd, vmid, vwin_low, vwin_high, target, 
 
     # staircase on that band
     deck = folder / "model_staircase.sp"
-    deck.write_text(staircase_deck(header, netlist, vdd, band, grid))
+    deck.write_text(staircase_deck(header, netlist, vdd, band, grid, tail_code))
     with timed("staircase"):
         run_ngspice(deck, folder)
     starts, _ = staircase_times(len(grid))
@@ -765,7 +765,7 @@ def measure_oscillator(header, netlist, vdd, vmid, vwin_low, vwin_high, target, 
     # varactor load at the lock point
     vlock = table.lock_voltage(band, target)
     with timed("varactor_load"):
-        load = vco_fit.measure_load(header, netlist, band, vlock, folder / "load")
+        load = vco_fit.measure_load(header, netlist, band, vlock, folder / "load", tail_code)
     return {"table": table, "grid": grid, "small_hz": small, "running_hz": running, "band": band,
             "vlock": vlock, "amplitude": amplitudes[GRID_POINTS // 2], "vcm": common[GRID_POINTS // 2],
             "cvar": load["capacitance_f"], "rvar": load["resistance_ohm"]}
@@ -853,8 +853,13 @@ def measure_params(header, netlist, vdd, folder, corner="tt"):
     target = channel_hz(CHANNEL)
     with timed("blocks"):
         blocks = measure_blocks(header, netlist, vdd, folder / "blocks")
+
+    # The oscillator is fitted at the tail code that lo_ctrl's TAIL ramp would keep at this corner.
+    with timed("tail_ramp"):
+        tail_code, tail_cal_fail, _ = tailramp.measure(header, netlist, vdd, blocks["vmid_cal"],
+                                                       folder / "tail")
     oscillator = measure_oscillator(header, netlist, vdd, blocks["vmid_cal"], blocks["vwin_low"],
-                                    blocks["vwin_high"], target, folder / "oscillator")
+                                    blocks["vwin_high"], target, folder / "oscillator", tail_code)
     with timed("pfd_reset"):
         pfd_reset = measure_pfd_reset(header, netlist, vdd, blocks["vmid_run"], folder / "blocks")
     with timed("divider"):
@@ -884,7 +889,8 @@ def measure_params(header, netlist, vdd, folder, corner="tt"):
     }
     path = write_params(folder / PARAMS_NAME, params, comments)
     read_params(path)
-    return path, {"blocks": blocks, "oscillator": oscillator, "pfd_reset": pfd_reset, "divider": divider}
+    return path, {"blocks": blocks, "oscillator": oscillator, "pfd_reset": pfd_reset, "divider": divider,
+                  "tail_code": tail_code, "tail_cal_fail": tail_cal_fail}
 
 
 # REAL-NUMBER LOOP

@@ -462,6 +462,8 @@ def _band_sources(band):
     for bit in range(4):
         level = "{vdd}" if (band >> bit) & 1 else "0"
         lines += [f"vb{bit} bs{bit} 0 {level}", f"rb{bit} bs{bit} band{bit} 1k"]
+    # The budget runs the tail at code 15, the most current and so the most tail noise.
+    lines += ["vtcode tcode_src 0 {vdd}"] + [f"rtail{bit} tcode_src tail{bit} 1k" for bit in range(4)]
     return "\n".join(lines)
 
 
@@ -509,13 +511,13 @@ rpre c1pre 0 1k
 
 * BIAS CELL AND FILTER
 * xiref stands for the pump's input, a four-unit nmos diode of the same size, with its hold capacitor.
-xbias en cal iref vtail vvar vlo vmid vhi vdd_bias 0 bias
+xbias en cal iref vtail vvar vlo vmid vhi vamp vdd_bias 0 bias
 xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2 mult=4 m=4 as=0.15 ad=0.15 ps=1.58 pd=1.58
 xciref iref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xlpf vctrl vlo vmid vhi flo fmid fhi c1hold c1pre vdd_lpf 0 lpf
 
 * OSCILLATOR, BUFFERS AND LOADS
-xvco outp outn vctrl vvar vtail band0 band1 band2 band3 vdd_vco 0 vco
+xvco outp outn vctrl vvar vtail tail0 tail1 tail2 tail3 band0 band1 band2 band3 vdd_vco 0 vco
 xlobuf outp outn lo_p lo_n vdd_lobuf 0 lobuf
 xdivbuf outp outn clk vdd_divbuf 0 divbuf
 clo_p lo_p 0 200f
@@ -651,7 +653,7 @@ rpre c1pre 0 1k
 
 * BLOCKS
 * vtail and vvar carry the gate loads of the oscillator's tail and varactor taps.
-xbias en cal iref vtail vvar vlo vmid vhi vdd_bias 0 bias
+xbias en cal iref vtail vvar vlo vmid vhi vamp vdd_bias 0 bias
 cvtail vtail 0 200f
 cvvar vvar 0 100f
 xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 iref vctrl vdd_cp 0 cp

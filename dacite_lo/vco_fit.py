@@ -18,16 +18,22 @@ def _check_band(band):
         raise MeasureError(f"band {band} is outside 0..15")
 
 
-def _head(title, header, netlist, band, vctrl, kick):
+def _check_tail(tail_code):
+    if tail_code not in range(16):
+        raise MeasureError(f"tail code {tail_code!r} is outside 0..15")
+
+
+def _head(title, header, netlist, band, vctrl, kick, tail_code):
     """Models, cells and the oscillator bench's own fixture: bias cell, loads and supplies."""
     _check_band(band)
+    _check_tail(tail_code)
     return (f"{title}\n.include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n"
             f".include {ROOT / 'spice' / 'vco.sp'}\n.include {ROOT / 'tb' / 'coil.sp'}\n"
-            f".param band={band} vc={vctrl:.6g} ikick={kick:g} dvstep=0 tstep=200n\n"
+            f".param band={band} tcode={tail_code} vc={vctrl:.6g} ikick={kick:g} dvstep=0 tstep=200n\n"
             f".include {FIXTURE}\n.options method=trap\n")
 
 
-def fit_deck(header, netlist, band, vctrl_list, step=FIT_STEP, stop=FIT_STOP):
+def fit_deck(header, netlist, band, vctrl_list, step=FIT_STEP, stop=FIT_STOP, tail_code=15):
     """Deck with one kicked transient for each vctrl, each written to fit_<index>.txt."""
     if not vctrl_list:
         raise MeasureError("no vctrl points")
@@ -37,14 +43,14 @@ def fit_deck(header, netlist, band, vctrl_list, step=FIT_STEP, stop=FIT_STOP):
                     f"let vd = v(outp) - v(outn)\nlet vcm = (v(outp) + v(outn)) / 2\n"
                     f"wrdata fit_{index}.txt vd vcm\ndestroy all")
     control = "\n".join(runs)
-    return (_head(f"oscillator fit, band {band}", header, netlist, band, vctrl_list[0], KICK_AMPS)
+    return (_head(f"oscillator fit, band {band}", header, netlist, band, vctrl_list[0], KICK_AMPS, tail_code)
             + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
             + control + "\n.endc\n.end\n")
 
 
-def load_deck(header, netlist, band, vctrl):
+def load_deck(header, netlist, band, vctrl, tail_code=15):
     """Deck of the small-signal admittance into the oscillator's vctrl pin, written to vctrl_ac.txt."""
-    return (_head(f"oscillator vctrl load, band {band}", header, netlist, band, vctrl, 0)
+    return (_head(f"oscillator vctrl load, band {band}", header, netlist, band, vctrl, 0, tail_code)
             + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
             "ac dec 20 10k 10meg\nlet yr = real(i(vosc))\nlet yi = imag(i(vosc))\n"
             "wrdata vctrl_ac.txt yr yi\n.endc\n.end\n")
@@ -66,24 +72,24 @@ def read_points(folder, vctrl_list):
 
 
 # MEASUREMENTS
-def measure(header, netlist, band, vctrl_list, folder):
+def measure(header, netlist, band, vctrl_list, folder, tail_code=15):
     """Frequency (Hz) and differential amplitude (V) of one band at each vctrl."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"vco_fit_band{band}.sp"
-    deck.write_text(fit_deck(header, netlist, band, list(vctrl_list)))
+    deck.write_text(fit_deck(header, netlist, band, list(vctrl_list), tail_code=tail_code))
     run_ngspice(deck, folder)
     frequencies, amplitudes, common = read_points(folder, list(vctrl_list))
     return {"band": band, "vctrl": list(vctrl_list), "frequency_hz": frequencies,
             "amplitude_v": amplitudes, "common_mode_v": common}
 
 
-def measure_load(header, netlist, band, vctrl, folder):
+def measure_load(header, netlist, band, vctrl, folder, tail_code=15):
     """Capacitance (F) and series resistance (ohm) into vctrl at 100 kHz."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"vco_load_band{band}.sp"
-    deck.write_text(load_deck(header, netlist, band, vctrl))
+    deck.write_text(load_deck(header, netlist, band, vctrl, tail_code))
     run_ngspice(deck, folder)
     capacitance, resistance = vctrl_load(folder / "vctrl_ac.txt")
     return {"band": band, "vctrl": vctrl, "capacitance_f": capacitance, "resistance_ohm": resistance}

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from dacite_lo.tailramp import RampError, pick_tail_code, ramp_runs
 from dacite_lo.waves import MeasureError, crossings, emit, frequency, read_table
 
 # BENCH TIMING, AS IN tb/vco.sp
@@ -452,6 +453,26 @@ def chord_runs(folder, band):
 
 
 # BENCH
+# TAIL RAMP
+def ramp_trip(folder, vdd):
+    """Band 8 amplitudes either side of the detector's threshold: the lowest that read high and the
+    one that read low, each only if the ramp has it."""
+    try:
+        reads = ramp_runs(folder, vdd)
+    except RampError as error:
+        raise MeasureError(str(error)) from None
+    trip = {}
+    highs = [code for code, ok in reads if ok]
+    lows = [code for code, ok in reads if not ok]
+    if highs:
+        trip["high"] = frequency_run(Path(folder) / f"ramp{highs[-1]}.txt")[1]
+    if lows:
+        trip["low"] = frequency_run(Path(folder) / f"ramp{lows[0]}.txt")[1]
+    if "high" in trip and "low" in trip and trip["low"] >= trip["high"]:
+        raise MeasureError(f"amp_ok read low at {trip['low'] * 1e3:.1f} mV and high at {trip['high'] * 1e3:.1f} mV")
+    return trip
+
+
 def main(folder):
     folder = Path(folder)
     window = window_thresholds(folder / "window.txt", {"v(vlow)": folder / "window_low.txt",
@@ -460,6 +481,15 @@ def main(folder):
     startup_s, amplitude, kick, vdd = startup(folder / "startup.txt")
     if abs(run_vctrl(folder / "startup.txt") - window["low"]) > VCTRL_TOLERANCE:
         raise MeasureError("start-up run is not at the low threshold")
+
+    try:
+        tail_code, cal_fail = pick_tail_code(ramp_runs(folder, vdd))
+    except RampError as error:
+        raise MeasureError(str(error)) from None
+    kept = read_table(folder / "tail_code.txt", ["tail_code"])["tail_code"]
+    if len(kept) != 1 or kept[0] != tail_code:
+        raise MeasureError(f"the deck ran at tail code {kept}, the ramp's rule gives {tail_code}")
+    trip = ramp_trip(folder, vdd)
 
     table, runs, amplitudes = {}, {}, []
     for band in BANDS:
@@ -527,6 +557,10 @@ def main(folder):
     emit("amplitude_min_mv", min(amplitudes) * 1e3)
     emit("amplitude_max_mv", max(amplitudes) * 1e3)
     emit("drain_over_vdd_mv", drain * 1e3)
+    emit("tail_code", tail_code)
+    emit("tail_cal_fail", int(cal_fail))
+    for name, amplitude in trip.items():
+        emit(f"amp_ok_{name}_mv", amplitude * 1e3)
 
 
 if __name__ == "__main__":

@@ -72,7 +72,7 @@ xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 iref_cp vout vdd_cp 0 cp
 vmeas vout vctrl 0
 xlpf vctrl vlo vmid vhi flo fmid fhi c1hold c1pre vdd_lpf 0 lpf
 xvwin vctrl vlo vhi en vlow vhigh vdd_vwin 0 vwin
-xbias en cal iref_bias vtail vvar vlo vmid vhi vdd_bias 0 bias
+xbias en cal iref_bias vtail vvar vlo vmid vhi vamp vdd_bias 0 bias
 vmi iref_bias iref_cp 0
 clow vlow 0 2f
 chigh vhigh 0 2f
@@ -102,7 +102,13 @@ rb0 bs0 band0 1k
 rb1 bs1 band1 1k
 rb2 bs2 band2 1k
 rb3 bs3 band3 1k
-xvco outp outn vcosc vvar vtail band0 band1 band2 band3 vdd_osc 0 vco
+* Tail code 15, the code that TAIL keeps when the ramp is skipped, from the logic through 1 kOhm.
+vtcode tcode_src 0 {vdd}
+rtail0 tcode_src tail0 1k
+rtail1 tcode_src tail1 1k
+rtail2 tcode_src tail2 1k
+rtail3 tcode_src tail3 1k
+xvco outp outn vcosc vvar vtail tail0 tail1 tail2 tail3 band0 band1 band2 band3 vdd_osc 0 vco
 xcoil outp outn coil
 rspoil outp outn 10
 xlobuf outp outn lo_p lo_n vdd_osc 0 lobuf

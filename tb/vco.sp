@@ -7,13 +7,14 @@ dacite-lo oscillator bench: core, bank, varactor and coil, fed by the bias cell,
 .include spice/vco_varactor.sp
 .include spice/lobuf.sp
 .include spice/divbuf.sp
+.include spice/ampdet.sp
 .include spice/vco.sp
 .include tb/coil.sp
 
 * vctrl: 0 is the low vwin threshold, 1 the bias cell's vmid, 2 the high vwin threshold, 3 the
 * step run from vmid - 50 mV, 4 the vlo tap and 5 the vhi tap. The deck sets the levels from its
 * own DC sweep.
-.param band=15 vc_mode=0 ikick=142.5u dvstep=0 tstep=250n
+.param band=15 tcode=15 vc_mode=0 ikick=142.5u dvstep=0 tstep=250n
 .param vc_low=0.45 vc_mid=0.846 vc_high=1.25 vc_lo=0.54 vc_hi=1.152
 .param vc={vc_mode==0 ? vc_low : vc_mode==1 ? vc_mid : vc_mode==2 ? vc_high : vc_mode==3 ? vc_mid-0.05 : vc_mode==4 ? vc_lo : vc_hi}
 .include tb/vco_fixture.sp
@@ -85,6 +86,43 @@ tran 100p 400n 0 100p
 let vd = v(outp) - v(outn)
 wrdata startup.txt vd v(clk) v(vctrl) v(vdd_vco) i(vcore) i(vlobuf) i(vdivbuf)
 wrdata freq15_0.txt vd v(clk) v(vctrl) v(vdd_vco) v(xvco.xvaractor.xp_high) i(vcore) i(vlobuf) i(vdivbuf) i(vbias) i(vvwin) v(lo_p) v(lo_n)
+destroy all
+
+* TAIL RAMP
+* The deck follows lo_ctrl's TAIL state at band 8 and vmid: from code 15 down, one run a code, with
+* amp_ok read at 400 ns, and a stop at the first low read. The kept code is one above the lowest
+* code that read high, or 15 if code 15 reads low. Every run below uses it, and
+* dacite_lo.vco_post repeats the rule on the ramp files. A 37.5 mA kick settles the swing within
+* 150 ns, and the detector follows it within another 200 ns, so 400 ns stands for the 1 us step.
+set lowest = -1
+foreach c 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
+  alterparam band=8
+  alterparam vc_mode=1
+  alterparam ikick=37.5m
+  alterparam tcode=$c
+  reset
+  tran 100p 400n 0 100p
+  let vd = v(outp) - v(outn)
+  wrdata ramp{$c}.txt v(amp_ok) vd i(vcore)
+  meas tran ok_level find v(amp_ok) at=399n > /dev/null
+  if ok_level < $half_supply
+    destroy all
+    break
+  end
+  set lowest = $c
+  destroy all
+end
+let kept = $lowest + 1
+if kept = 0
+  let kept = 15
+end
+if kept = 16
+  let kept = 15
+end
+set tail_kept = $&kept
+alterparam tcode = $tail_kept
+let tail_code = kept
+wrdata tail_code.txt tail_code
 destroy all
 
 * EVERY BAND AT BOTH THRESHOLDS AND VMID

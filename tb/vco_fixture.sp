@@ -24,11 +24,13 @@ ccal cal 0 2f
 
 * BIAS CELL AND ITS LOADS
 * xiref stands for the pump's input, a four-unit nmos diode of the same size, with its hold capacitor.
-xbias en cal iref vtail vvar vlo vmid vhi vdd_bias 0 bias
+xbias en cal iref vtail vvar vlo vmid vhi vamp vdd_bias 0 bias
 xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2 mult=4 m=4 as=0.15 ad=0.15 ps=1.58 pd=1.58
 xciref iref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xlpf vctrl vlo vmid vhi flo fmid fhi c1hold c1pre vdd_lpf 0 lpf
 xvwin vctrl vlo vhi en vlow vhigh vdd_vwin 0 vwin
+xampdet outp outn vmid vamp en amp_ok vdd_vwin 0 ampdet
+camp amp_ok 0 2f
 clow vlow 0 2f
 chigh vhigh 0 2f
 
@@ -47,8 +49,18 @@ rb1 bs1 band1 1k
 rb2 bs2 band2 1k
 rb3 bs3 band3 1k
 
+* TAIL CODE, STATIC, THROUGH 1 KOHM
+vt0 ts0 0 {vdd*(tcode%2)}
+vt1 ts1 0 {vdd*(floor(tcode/2)%2)}
+vt2 ts2 0 {vdd*(floor(tcode/4)%2)}
+vt3 ts3 0 {vdd*(floor(tcode/8)%2)}
+rt0 ts0 tail0 1k
+rt1 ts1 tail1 1k
+rt2 ts2 tail2 1k
+rt3 ts3 tail3 1k
+
 * OSCILLATOR AND COIL
-xvco outp outn vctrl_osc vvar vtail band0 band1 band2 band3 vdd_vco 0 vco
+xvco outp outn vctrl_osc vvar vtail tail0 tail1 tail2 tail3 band0 band1 band2 band3 vdd_vco 0 vco
 xcoil outp outn coil
 
 * BUFFERS AND THEIR LOADS

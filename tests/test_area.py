@@ -172,7 +172,7 @@ def test_project_table(tmp_path, capsys):
     write_gds(gds, 22.0, 7.745)
     rows, notes = area.area_rows(drawn={"prescaler": gds}, flow_report=CASES / "area_flow_report.json")
     areas = {block: (value, source) for block, value, source in rows}
-    assert set(areas) == {"bias", "vwin", "pfd", "cp", "lpf", "vco", "lobuf", "divbuf", "prescaler", "pcounter",
+    assert set(areas) == {"bias", "vwin", "ampdet", "pfd", "cp", "lpf", "vco", "lobuf", "divbuf", "prescaler", "pcounter",
                           "lo_ctrl"}
     assert areas["prescaler"][0] == pytest.approx(170.39)
     assert areas["prescaler"][1].startswith("drawn")

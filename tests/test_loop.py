@@ -355,15 +355,17 @@ def test_sequence_from_the_rtl(tmp_path):
 
 
 # CORNER RUN
-def test_corner_run_uses_the_cold_start_band_and_code(tmp_path, monkeypatch):
-    """Settling run, model step, probe and ten-cycle runs all get the cold start's band and code."""
+def test_corner_run_uses_the_cold_start_band_and_code(tmp_path, monkeypatch, capsys):
+    """Settling run, model step, probe and ten-cycle runs all get the cold start's band and code, and
+    the transistor runs the fit stage's tail code."""
     oscillator = oscillator_fit(measured_band=7)
     oscillator["table"].band_hz[8] = tuning(0.85) - 0.8e6
     seen = {}
     params_path = tmp_path / "model.params"
 
     monkeypatch.setattr(loop.model, "measure_params", lambda header, netlist, vdd, folder, corner: (
-        params_path, {"oscillator": oscillator, "divider": {"osc_to_div_s": 2.2e-9}}))
+        params_path, {"oscillator": oscillator, "divider": {"osc_to_div_s": 2.2e-9}, "tail_code": 11,
+                      "tail_cal_fail": False}))
     monkeypatch.setattr(loop.model, "read_params", lambda path: {"vwin_low": 0.6, "vwin_high": 1.2})
     monkeypatch.setattr(loop.model, "cold_start", lambda path, phase_ns, folder, channel: cold_run(8, 19))
 
@@ -378,12 +380,14 @@ def test_corner_run_uses_the_cold_start_band_and_code(tmp_path, monkeypatch):
         times = np.arange(200) * T_REF + 1e-6
         return times, np.exp(-(times - 1e-6) / 1e-6)
 
-    def ten_cycle_probe(folder, header, netlist, vdd, band, vlock, amplitude, c1_node, dsm_delay, icp_code):
-        seen["probe"] = (band, icp_code, vlock, dsm_delay)
+    def ten_cycle_probe(folder, header, netlist, vdd, band, vlock, amplitude, c1_node, dsm_delay, icp_code,
+                        tail_code):
+        seen["probe"] = (band, icp_code, vlock, dsm_delay, tail_code)
         return 30e-9, F_VCO
 
-    def ten_cycle_runs(folder, header, netlist, vdd, band, vlock, amplitude, c1_node, dsm_delay, icp_code, probe):
-        seen["ten"] = (band, icp_code, vlock, dsm_delay)
+    def ten_cycle_runs(folder, header, netlist, vdd, band, vlock, amplitude, c1_node, dsm_delay, icp_code, probe,
+                       tail_code):
+        seen["ten"] = (band, icp_code, vlock, dsm_delay, tail_code)
         results = {}
         for name, offset, move in (("early", -2e-9, -0.01), ("late", 2e-9, 0.01)):
             results[name] = loop.ten_cycle_result(ten_cycle_table(0.75 * offset, SEQUENCE[:12], move),
@@ -401,7 +405,9 @@ def test_corner_run_uses_the_cold_start_band_and_code(tmp_path, monkeypatch):
 
     vlock = oscillator["table"].lock_voltage(8, F_VCO)
     assert seen["settle"] == (8, 19, pytest.approx(vlock), 2.2e-9)
-    assert seen["probe"] == seen["ten"] == (8, 19, pytest.approx(vlock), 1.7e-9)
+    assert seen["probe"] == seen["ten"] == (8, 19, pytest.approx(vlock), 1.7e-9, 11)
     assert seen["model"][:2] == (8, 19)
     assert seen["model"][2] == pytest.approx(oscillator["table"].lock_voltage(8, loop.model.channel_hz(4)))
     assert result["code"] == 19 and result["fit"]["band"] == 8
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert (figures["tail_code"], figures["tail_cal_fail"]) == ("11", "0")

@@ -549,6 +549,17 @@ def bench_folder(folder, step_band, levels=(0.49, 0.846, 1.20), lo_levels=lambda
     admittance = 1 / (13.4e3 + 1 / (2j * np.pi * hertz * 1.75e-12))
     write_table(folder / "vctrl_ac.txt", {"frequency": hertz, "yr": admittance.real,
                                           "yi": admittance.imag})
+    ramp_files(folder, first_low=11)
+
+
+def ramp_files(folder, first_low, kept=None):
+    """Ramp runs at 400 MHz from code 15 to first_low, 0.2 V plus 25 mV a code."""
+    for code in range(15, first_low - 1, -1):
+        level = 0.0 if code == first_low else 1.8
+        time, value = tone(400e6, constant(0.2 + 0.025 * code), stop=400.5e-9, points=25)
+        write_table(folder / f"ramp{code}.txt", {"time": time, "v(amp_ok)": np.full_like(time, level),
+                                                 "vd": value})
+    (folder / "tail_code.txt").write_text(f"tail_code\n {kept if kept is not None else first_low + 2}\n")
 
 
 def test_bench_figures(tmp_path, capsys):
@@ -575,6 +586,54 @@ def test_bench_figures(tmp_path, capsys):
     # Band 15 at the high threshold: 1.59 V plus 0.4 of 0.45 V, 30 mV above 1.8 V.
     assert float(figures["drain_over_vdd_mv"]) == pytest.approx(-30, abs=1)
     assert float(figures["lobuf_swing_min_pct"]) == pytest.approx(100, rel=1e-6)
+    assert figures["tail_code"] == "13"
+    assert figures["tail_cal_fail"] == "0"
+    assert float(figures["amp_ok_high_mv"]) == pytest.approx(500, rel=0.01)
+    assert float(figures["amp_ok_low_mv"]) == pytest.approx(475, rel=0.01)
+
+
+def test_bench_tail_code_follows_the_ramp(tmp_path, capsys):
+    bench_folder(tmp_path, 7)
+    for path in tmp_path.glob("ramp*.txt"):
+        path.unlink()
+    ramp_files(tmp_path, first_low=15, kept=15)
+    vco_post.main(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert (figures["tail_code"], figures["tail_cal_fail"]) == ("15", "1")
+    assert float(figures["amp_ok_low_mv"]) == pytest.approx(575, rel=0.01)
+    assert "amp_ok_high_mv" not in figures
+
+
+def test_ramp_trip_refuses_a_low_read_above_a_high_one(tmp_path):
+    ramp_files(tmp_path, first_low=11)
+    time, value = tone(400e6, constant(0.7), stop=400.5e-9, points=25)
+    write_table(tmp_path / "ramp11.txt", {"time": time, "v(amp_ok)": np.zeros_like(time), "vd": value})
+    with pytest.raises(MeasureError, match="read low at 700"):
+        vco_post.ramp_trip(tmp_path, 1.8)
+
+
+def test_bench_fails_when_the_deck_kept_another_code(tmp_path):
+    bench_folder(tmp_path, 7)
+    ramp_files(tmp_path, first_low=11, kept=12)
+    with pytest.raises(MeasureError, match="tail code"):
+        vco_post.main(tmp_path)
+
+
+def test_bench_fails_on_a_missing_or_mid_level_ramp(tmp_path):
+    bench_folder(tmp_path, 7)
+    (tmp_path / "tail_code.txt").unlink()
+    with pytest.raises(MeasureError, match="tail_code"):
+        vco_post.main(tmp_path)
+    bench_folder(tmp_path, 7)
+    time = np.arange(0, 400.5e-9, 1e-9)
+    write_table(tmp_path / "ramp13.txt", {"time": time, "v(amp_ok)": np.full_like(time, 0.9)})
+    with pytest.raises(MeasureError, match="ramp13"):
+        vco_post.main(tmp_path)
+    bench_folder(tmp_path, 7)
+    for path in tmp_path.glob("ramp*.txt"):
+        path.unlink()
+    with pytest.raises(MeasureError, match="amp_ok"):
+        vco_post.main(tmp_path)
 
 
 @pytest.mark.parametrize("weakest", [(2, 0), (13, 2)])
@@ -632,7 +691,7 @@ def test_fit_deck_sets_band_bits_and_one_run_a_point():
     assert ".include /x/header.sp" in text and ".include /x/cells.sp" in text
     assert f".include {ROOT / 'spice' / 'vco.sp'}" in text
     assert f".include {ROOT / 'tb' / 'vco_fixture.sp'}" in text
-    assert ".param band=6 vc=0.45 " in text
+    assert ".param band=6 tcode=15 vc=0.45 " in text
     assert text.count("tran 1e-11 1.5e-07 0 1e-11") == 3
     assert "alterparam vc=0.846" in text and "wrdata fit_2.txt vd" in text
     assert "spice/vco_core.sp" not in text
@@ -642,13 +701,13 @@ def test_fixture_is_shared_by_bench_and_fit():
     bench = (ROOT / "tb" / "vco.sp").read_text()
     assert ".include tb/vco_fixture.sp" in bench
     fixture = (ROOT / "tb" / "vco_fixture.sp").read_text()
-    assert "xbias en cal iref vtail vvar vlo vmid vhi vdd_bias 0 bias" in fixture
+    assert "xbias en cal iref vtail vvar vlo vmid vhi vamp vdd_bias 0 bias" in fixture
     assert "ibias" not in fixture and "\nvvar " not in fixture
 
 
 def test_load_deck_reads_the_oscillator_pin():
     text = vco_fit.load_deck("/x/header.sp", "/x/cells.sp", 9, 0.846)
-    assert ".param band=9 vc=0.846 ikick=0 " in text
+    assert ".param band=9 tcode=15 vc=0.846 ikick=0 " in text
     assert "real(i(vosc))" in text and "ac dec 20 10k 10meg" in text
 
 
@@ -688,7 +747,7 @@ def test_fit_runs_ngspice_on_band_8(tmp_path):
                       + ".temp 27\n.param vdd=1.8\n")
     netlist = tmp_path / "cells.sp"
     netlist.write_text("".join((ROOT / "spice" / f"{leaf}.sp").read_text() for leaf in
-                               ["bias", "vwin", "lpf", "vco_core", "vco_bank", "vco_varactor",
+                               ["bias", "vwin", "ampdet", "lpf", "vco_core", "vco_bank", "vco_varactor",
                                 "lobuf", "divbuf"]))
     result = vco_fit.measure(header, netlist, 8, [0.846], tmp_path / "run")
     assert 390e6 < result["frequency_hz"][0] < 410e6
