@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy import linalg, signal
 
-from dacite_lo import loopmodel
+from dacite_lo import loopmodel, tailramp
 from dacite_lo.waves import MeasureError, crossings, read_table, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -84,7 +84,7 @@ PUMP_MISMATCH_PCT = 10.0
 SLOPE_SPAN = 0.5e-9
 
 LOOP_KEYS = ("kvco_hz_per_v", "icp_a", "r1", "c1", "c2", "cvar", "rvar", "n_div", "f_ref",
-             "channel", "params_path", "pump_charge")
+             "channel", "params_path", "pump_charge", "tail_code")
 PARAM_SCALARS = ("vdd", "f_ref", "vlo", "vmid", "vhi", "cvar", "rvar", "r1", "c1", "c2",
                  "pfd_reset")
 
@@ -470,13 +470,14 @@ def device_noise(raw, groups):
 
 
 # DECKS
-def _band_sources(band):
+def _band_sources(band, tail_code):
     lines = []
     for bit in range(4):
         level = "{vdd}" if (band >> bit) & 1 else "0"
         lines += [f"vb{bit} bs{bit} 0 {level}", f"rb{bit} bs{bit} band{bit} 1k"]
-    # The budget runs the tail at code 15, the most current and so the most tail noise.
-    lines += ["vtcode tcode_src 0 {vdd}"] + [f"rtail{bit} tcode_src tail{bit} 1k" for bit in range(4)]
+    for bit in range(4):
+        level = "{vdd}" if (tail_code >> bit) & 1 else "0"
+        lines += [f"vt{bit} ts{bit} 0 {level}", f"rt{bit} ts{bit} tail{bit} 1k"]
     return "\n".join(lines)
 
 
@@ -496,7 +497,7 @@ def _pump_controls(on):
                      for net, level in levels.items())
 
 
-def oscillator_fixture(header, netlist, band):
+def oscillator_fixture(header, netlist, band, tail_code):
     """Oscillator without its coil, with buffers and loads, fed by the bias cell."""
     return f""".include {Path(header).resolve()}
 .include {Path(netlist).resolve()}
@@ -515,7 +516,7 @@ ven en_src 0 {{vdd}}
 ren en_src en 1k
 vcal cal_src 0 0
 rcal cal_src cal 1k
-{_band_sources(band)}
+{_band_sources(band, tail_code)}
 rflo flo 0 1k
 rfmid fmid 0 1k
 rfhi fhi 0 1k
@@ -541,7 +542,7 @@ cpre pre 0 5f
 """
 
 
-def isf_deck(header, netlist, band, vlock, kick_times, period, stop, table):
+def isf_deck(header, netlist, band, vlock, kick_times, period, stop, table, tail_code):
     """One transient: start-up, then a train of small charge kicks into outp."""
     amplitude = KICK_CHARGE / (KICK_WIDTH + KICK_EDGE)
     points = ["0 0"]
@@ -552,7 +553,7 @@ def isf_deck(header, netlist, band, vlock, kick_times, period, stop, table):
                    f"{start + 2 * KICK_EDGE + KICK_WIDTH:.6e} 0"]
     step = period / STEPS_PER_CYCLE
     return f"""dacite-lo oscillator impulse sensitivity, band {band}
-{oscillator_fixture(header, netlist, band)}
+{oscillator_fixture(header, netlist, band, tail_code)}
 .include {ROOT / 'tb' / 'coil.sp'}
 xcoil outp outn coil
 
@@ -574,11 +575,11 @@ wrdata {table} v(outp) v(outn)
 """
 
 
-def push_deck(header, netlist, band, vlock, current, period, table):
+def push_deck(header, netlist, band, vlock, current, period, table, tail_code):
     """A steady run with a constant current into outp, for the ISF's DC term."""
     step = period / PUSH_STEPS_PER_CYCLE
     return f"""dacite-lo oscillator frequency with {current:g} A into outp, band {band}
-{oscillator_fixture(header, netlist, band)}
+{oscillator_fixture(header, netlist, band, tail_code)}
 .include {ROOT / 'tb' / 'coil.sp'}
 xcoil outp outn coil
 istart outp outn pulse(0 37.5m 1n 20p 20p 60p 1)
@@ -603,7 +604,7 @@ def tank_sense():
     return "hdiffp ndiffp 0 vhp 0.5\nhdiff ndiff ndiffp vhn -0.5\nhoutp noutp 0 vhp 1"
 
 
-def oscillator_noise_deck(header, netlist, band, vlock, holds, carrier, flicker_range):
+def oscillator_noise_deck(header, netlist, band, vlock, holds, carrier, flicker_range, tail_code):
     """.noise of the tank's differential current around the carrier and of the current into outp
     over the offsets, with both tank nodes held at each cycle point.
 
@@ -619,7 +620,7 @@ def oscillator_noise_deck(header, netlist, band, vlock, holds, carrier, flicker_
                     f"setplot noise1\nwrite osc_outp_{index}.raw\ndestroy all")
     body = "\n".join(runs)
     return f"""dacite-lo oscillator device noise at the cycle's bias points, band {band}
-{oscillator_fixture(header, netlist, band)}
+{oscillator_fixture(header, netlist, band, tail_code)}
 * BIAS POINT
 vhp outp 0 dc 0 ac 1
 vhn outn 0 dc 0
@@ -696,7 +697,7 @@ OSCILLATOR_GROUPS = {"xvco": "oscillator", "xlobuf": "oscillator", "xdivbuf": "o
 PUMP_GROUPS = {"xcp": "pump", "xbias": "bias", "xlpf": "r1"}
 
 
-def oscillator_isf(folder, header, netlist, band, vlock, carrier):
+def oscillator_isf(folder, header, netlist, band, vlock, carrier, tail_code):
     period = 1 / carrier
     spacing = (KICK_SPACING + 1 / KICKS) * period
     kick_times = SETTLE_TIME + spacing * np.arange(KICKS)
@@ -704,7 +705,7 @@ def oscillator_isf(folder, header, netlist, band, vlock, carrier):
     folder = Path(folder).resolve()
     deck = folder / "noise_isf.sp"
     deck.write_text(isf_deck(header, netlist, band, vlock, kick_times, period, stop,
-                             "noise_isf.txt"))
+                             "noise_isf.txt", tail_code))
     run_ngspice(deck, folder)
     table = read_table(folder / "noise_isf.txt", ["time", "v(outp)", "v(outn)"])
     time, positive, negative = table["time"], table["v(outp)"], table["v(outn)"]
@@ -729,7 +730,7 @@ def oscillator_isf(folder, header, netlist, band, vlock, carrier):
             "noise_phases": noise_phases, "sensitivity": sensitivity, "holds": holds}
 
 
-def oscillator_push(folder, header, netlist, band, vlock, period):
+def oscillator_push(folder, header, netlist, band, vlock, period, tail_code):
     """Quasi-static phase sensitivity (rad/C) to a constant current into outp, from two runs.
 
     The kicks see only the first cycles after each kick, while the varactor drains and the tank's
@@ -741,7 +742,7 @@ def oscillator_push(folder, header, netlist, band, vlock, period):
     for name, current in (("plus", PUSH_CURRENT), ("minus", -PUSH_CURRENT)):
         deck = folder / f"noise_push_{name}.sp"
         deck.write_text(push_deck(header, netlist, band, vlock, current, period,
-                                  f"noise_push_{name}.txt"))
+                                  f"noise_push_{name}.txt", tail_code))
         run_ngspice(deck, folder)
         table = read_table(folder / f"noise_push_{name}.txt", ["time", "v(outp)", "v(outn)"])
         rising = crossings(table["time"], table["v(outp)"] - table["v(outn)"], 0.0)
@@ -798,12 +799,12 @@ def tank_phase_noise(offsets, isf_outp, white_diff, flicker_outp):
             + 4 * combine_isf(offsets, isf_outp, 1.0, np.zeros(count), flicker))
 
 
-def oscillator_noise(folder, header, netlist, band, vlock, isf, carrier, temperature):
+def oscillator_noise(folder, header, netlist, band, vlock, isf, carrier, temperature, tail_code):
     """Free-running L (1/Hz) of the oscillator and of its bias feed, from the ISF and .noise."""
     folder = Path(folder).resolve()
     deck = folder / "noise_osc.sp"
     deck.write_text(oscillator_noise_deck(header, netlist, band, vlock, isf["holds"], carrier,
-                                          (1e3, 2e7)))
+                                          (1e3, 2e7), tail_code))
     run_ngspice(deck, folder)
     white = {"oscillator": np.zeros(NOISE_PHASES), "bias": np.zeros(NOISE_PHASES)}
     flicker = {"oscillator": [], "bias": []}
@@ -1052,6 +1053,9 @@ def budget(folder, header, netlist, vdd, loop):
         raise MeasureError(f"channel {channel} is outside 0..9")
     band, vlock = lock_point(params, carrier)
     code = pump_code(params, loop["icp_a"])
+    tail = int(loop["tail_code"])
+    if not 0 <= tail <= 15:
+        raise MeasureError(f"tail code {tail} is outside 0..15")
     temperature = header_temperature(header)
     if abs(header_supply(header) - vdd) > 1e-3:
         raise MeasureError(f"{header}: vdd differs from the corner's {vdd:g} V")
@@ -1077,13 +1081,13 @@ def budget(folder, header, netlist, vdd, loop):
 
     # OSCILLATOR
     with timed("isf_kicks"):
-        isf = oscillator_isf(folder, header, netlist, band, vlock, carrier)
+        isf = oscillator_isf(folder, header, netlist, band, vlock, carrier, tail)
     kicked_dc = float(np.mean(isf["sensitivity"]))
     with timed("isf_push"):
-        push_dc = oscillator_push(folder, header, netlist, band, vlock, isf["period"])
+        push_dc = oscillator_push(folder, header, netlist, band, vlock, isf["period"], tail)
     isf["sensitivity"] = isf["sensitivity"] + push_dc - kicked_dc
     with timed("oscillator_noise"):
-        free = oscillator_noise(folder, header, netlist, band, vlock, isf, carrier, temperature)
+        free = oscillator_noise(folder, header, netlist, band, vlock, isf, carrier, temperature, tail)
     error = np.abs(transfer["error"]) ** 2
     sources["oscillator"] = free["oscillator"] * error
     sources["bias"] = sources["bias"] + free["bias"] * error
@@ -1126,7 +1130,7 @@ def budget(folder, header, netlist, vdd, loop):
         "oscillator_amplitude_v": isf["amplitude"],
         "isf_rms": float(np.sqrt(np.mean(gamma ** 2))), "isf_dc_kicks": kicked_dc * charge_max,
         "isf_dc": push_dc * charge_max,
-        "corner": params["corner"], "channel": channel, "params_path": str(loop["params_path"]),
+        "corner": params["corner"], "channel": channel, "tail_code": tail, "params_path": str(loop["params_path"]),
         "f_ref_hz": f_ref,
         "reference_floor_dbc_hz": REFERENCE_FLOOR_DBC_HZ,
         "reference_in_band_dbc_hz": float(dbc(10 ** (REFERENCE_FLOOR_DBC_HZ / 10) * loop["n_div"] ** 2)),
@@ -1180,12 +1184,14 @@ def main():
     parser.add_argument("--code", type=int, default=16, help="pump code")
     parser.add_argument("--charge", required=True,
                         help="the pump's charge against phase offset at code 16 (blocks/pump_charge.txt)")
+    parser.add_argument("--tail", required=True, help="the tail ramp's code (tail/tail_code.txt of the model bench)")
     parser.add_argument("--out", required=True, help="run folder")
     arguments = parser.parse_args()
     params = read_params(arguments.params)
     loop = loop_from_params(params, arguments.channel, arguments.code)
     loop["params_path"] = arguments.params
     loop["pump_charge"] = arguments.charge
+    loop["tail_code"] = tailramp.read_code(arguments.tail)
     result = budget(arguments.out, arguments.header, arguments.netlist,
                     header_supply(arguments.header), loop)
     for name in ("pn_1mhz_dbc_hz", "pn_200khz_dbc_hz", "pn_300khz_dbc_hz", "jitter_ps",

@@ -125,4 +125,16 @@ def measure(header, netlist, vdd, vmid, folder):
         code, cal_fail = pick_tail_code(reads)
     except RampError as error:
         raise MeasureError(str(error)) from None
+    (folder / "tail_code.txt").write_text(f"{code}\n")
     return code, cal_fail, reads
+
+
+def read_code(path):
+    """The code in a tail_code.txt that measure wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    text = path.read_text().strip()
+    if not text.isdigit() or int(text) > TOP_CODE:
+        raise MeasureError(f"{path}: {text!r} is no tail code")
+    return int(text)

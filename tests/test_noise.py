@@ -466,6 +466,19 @@ def test_out_of_range_frequency_finds_no_band(tmp_path):
 def test_budget_refuses_an_incomplete_loop(tmp_path):
     with pytest.raises(MeasureError):
         noise.budget(tmp_path, tmp_path / "h", tmp_path / "n", 1.8, dict(LOOP))
+    complete = dict(LOOP, params_path="p", pump_charge="c")
+    with pytest.raises(MeasureError, match="tail_code"):
+        noise.budget(tmp_path, tmp_path / "h", tmp_path / "n", 1.8, complete)
+
+
+def test_oscillator_fixture_drives_the_tail_code():
+    text = noise.oscillator_fixture("h", "n", 8, 6)
+    assert "vt0 ts0 0 0\n" in text and "vt3 ts3 0 0\n" in text
+    assert "vt1 ts1 0 {vdd}\n" in text and "vt2 ts2 0 {vdd}\n" in text
+    assert "rt2 ts2 tail2 1k" in text
+    assert "vb3 bs3 0 {vdd}" in text and "vb0 bs0 0 0\n" in text
+    text = noise.oscillator_fixture("h", "n", 8, 9)
+    assert "vt0 ts0 0 {vdd}\n" in text and "vt1 ts1 0 0\n" in text and "vt3 ts3 0 {vdd}\n" in text
 
 
 # NGSPICE OUTPUT

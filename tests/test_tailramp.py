@@ -99,3 +99,18 @@ def test_measure_fails_without_runs_or_on_a_mid_level(tmp_path, monkeypatch):
     monkeypatch.setattr(tailramp, "run_ngspice", lambda deck, folder: write_ramp_runs(folder, 12, 0.9))
     with pytest.raises(MeasureError, match="ramp12"):
         tailramp.measure("h", "n", 1.8, 0.846, tmp_path)
+
+
+def test_measure_writes_the_code_for_the_noise_budget(tmp_path, monkeypatch):
+    monkeypatch.setattr(tailramp, "run_ngspice", lambda deck, folder: write_ramp_runs(folder, 4))
+    tailramp.measure("h", "n", 1.8, 0.846, tmp_path)
+    assert tailramp.read_code(tmp_path / "tail_code.txt") == 6
+
+
+def test_read_code_refuses_bad_files(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        tailramp.read_code(tmp_path / "tail_code.txt")
+    for text in ("", "seven\n", "16\n", "-1\n", "6 7\n"):
+        (tmp_path / "tail_code.txt").write_text(text)
+        with pytest.raises(MeasureError):
+            tailramp.read_code(tmp_path / "tail_code.txt")
