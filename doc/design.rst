@@ -73,6 +73,11 @@ Levels are 0 to vdd unless the table says otherwise. Logic inputs are driven by 
      - logic
      - ``lo_ctrl``
      - high while the loop is closed
+   * - ``tail0`` .. ``tail3``
+     - in
+     - logic
+     - ``lo_ctrl``
+     - 15 from reset and through BIAS, one step down every 32 cycles in TAIL, then held
    * - ``outp``, ``outn``
      - inout
      - tank, about 0.9 V common mode
@@ -108,6 +113,11 @@ Levels are 0 to vdd unless the table says otherwise. Logic inputs are driven by 
      - logic
      - ``lo_ctrl`` synchronisers
      - when vctrl leaves the window, asynchronously
+   * - ``amp_ok``
+     - out
+     - logic
+     - ``lo_ctrl`` synchroniser
+     - when the tank's amplitude crosses the detector's threshold, asynchronously, low while en is low
    * - ``vdd_*``, ``vss``
      - supply
      - 1.71 to 1.89 V
@@ -117,7 +127,7 @@ Levels are 0 to vdd unless the table says otherwise. Logic inputs are driven by 
 Oscillator tail bias
 --------------------
 
-The tail (18 units of 4/0.3 um, about 1 mA) copies vtail from the bias cell, so any noise on vtail
+The tail (at code 15 the width of 18 units of 4/0.3 um, about 1 mA) copies vtail from the bias cell, so any noise on vtail
 reaches the tank multiplied by the tail's 8 mS. With the former mirror the tail current carried about
 1.5 nA/rtHz at 10 kHz at slow, most of it from the sink master, against 90 pA/rtHz from the tail
 device itself. The
@@ -161,8 +171,38 @@ tt and 1.88 ps at slow, against 3.29 ps and 5.17 ps with the former bias. The pu
 1 % (slow, 294.7 mV lowest amplitude, start-up in 110 ns from a 0.97 mV kick, and slow at -20 C,
 257.1 mV and 86 ns).
 
-Start-up sequence
------------------
+Oscillator tail trim
+--------------------
+
+The tail is cut into 24 units of 3/0.3 um. Nine are always on, and ``tail0`` to ``tail3`` switch
+1, 2, 4 and 8 more, so code 15 has the 72 um of the former 18 units and each step removes one unit,
+4.2 % of the width. Code 0 keeps 37.5 %. A code switches only the segments' gates, each through a
+5/0.15 um nfet pass from vtail, with a minimum pfet that holds an off segment's gate at vdd. The
+drain path never carries a switch, so the tail keeps its headroom.
+
+With 3 um units in place of 4 um the tail no longer has its reference's unit shape (xpv in
+spice/bias.sp is 4/0.3 um). At tt, code 15 draws 1.118 mA in the start-up run (band 15 at the
+low threshold) against 1.098 mA in the clean-clone CI run of a76c274, and the amplitude there is
+484.2 against 477.6 mV, so the shape costs about 2 % of current. One step is about 44 uA at band
+8 and vmid, 3.9 % of code 15.
+
+The amplitude detector (spice/ampdet.sp) runs on ``vdd_vwin``. The tank drives the gates of two
+nmos source followers through 0.13 pF, with the gates held at vmid through 110 kOhm, so the
+detector does not see the tank's common mode. The followers share a 0.5 uA sink and 0.3 pF, so
+their source follows the higher gate's peaks. A replica follower on ``vamp``, a new tap of the bias
+ladder 0.04 vdd above vmid, sets the level to beat, and a pmos comparator drives ``amp_ok`` high
+while the peak node is above the replica. ``amp_ok`` is the nor of the comparator and the inverse
+of en, so it is low while en is low.
+
+In TAIL the code steps down from 15 and the ramp keeps two codes above the first low read
+(doc/datasheet.rst gives the state's timing). The vco bench and the model fits, which the model and
+loop benches share, follow that rule on their own detector runs. Each code is run from a fresh
+37.5 mA kick at band 8 and vmid for 400 ns, and ``amp_ok`` is read at 399 ns. The swing settles
+within about 150 ns and the detector within another 200 ns, so the run stands for the 1 us step.
+The bench then runs every band at the code it kept, and ``dacite_lo.vco_post`` repeats the rule on
+the ramp's files and fails if the deck ran at another code.
+
+TAIL_TABLE
 
 ``lo_ctrl`` runs the sequence on ``ref_clk`` once CTRL.enable is set, and again on CTRL.restart or
 after a loss of lock that follows a band step. Times are counted in reference cycles. With the band

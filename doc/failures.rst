@@ -361,9 +361,9 @@ The divider bench rejected a quarter of its time points
    0.419 ns at fast).
 
 Loop power above the 2.5 mW stretch row
-   The loop takes 3.03 mW at tt (oscillator core 1.96 mW, LO buffer 0.74 mW). Three attempts are
-   recorded, and the row is not met by the design as it stands. Each was committed and reverted,
-   and each figure comes from ``signoff sim`` at the corner named, on the schematic.
+   The loop took 3.03 mW at tt (oscillator core 1.96 mW, LO buffer 0.74 mW). Four attempts are
+   recorded. The first three were committed and reverted, and the fourth meets the row. Each figure
+   comes from ``signoff sim`` at the corner named, on the schematic.
 
    - Attempt 1, the tail sink cut from 12 to 10 units (about 0.83 mA at tt), because the slow
      corner's lowest-Q band held 297 mV against the 200 mV floor. At tt the core fell from 1.97 to
@@ -384,10 +384,15 @@ Loop power above the 2.5 mW stretch row
      and -20 C fell to 206 mV against the divider's 200 mV drive floor. The trim's chord ratio also
      moved from 0.891 to 0.922.
 
+   - Attempt 4, a tail trimmed at start-up (doc/design.rst, Oscillator tail trim). The tail is cut
+     into 24 switched units, and lo_ctrl's TAIL state steps the code down until an amplitude
+     detector on the tank reads low. At tt the ramp keeps code 7 and the loop reads 2.451 mW, with
+     the oscillator core at 1.374 mW and every lock row met (``signoff sim`` of the loop bench at tt,
+     commit 94b45bf). Slow keeps code 15 and runs as before. This attempt is kept.
+
    The two 200 fF loads alone take 0.52 mW at 403 MHz, so a rail-to-rail buffer cannot go much
    under 0.55 mW. With the V/R reference the tail at tt must carry at least 0.84 mA to hold the slow
-   corner's lowest-Q band (about 0.70 mA there), which puts the loop near 2.6 mW. A tail trimmed at
-   start-up to about 0.70 mA at every corner would give about 2.36 mW, and is the route left open.
+   corner's lowest-Q band (about 0.70 mA there), which puts the loop near 2.6 mW without a trim.
 
 Oscillator tail bias
 --------------------

@@ -457,7 +457,36 @@ def test_decks_carry_the_bias_cell_and_one_thread():
     for text in decks[:2]:
         assert "xbias en cal iref" in text and "xcp up upb dn dnb" in text
     for text in decks[2:]:
-        assert "vco_fixture.sp" in text
+        assert "vco_fixture.sp" in text and " tcode=15 " in text
+
+
+def test_oscillator_decks_run_at_the_given_tail_code():
+    assert " tcode=7 " in model.tank_deck("h.spice", "c.spice", 1.8, 0.846, [0, 15], 7)
+    assert " tcode=4 " in model.staircase_deck("h.spice", "c.spice", 1.8, 7, [0.45, 0.85, 1.25], 4)
+
+
+def test_measure_params_fits_at_the_ramp_code(tmp_path, monkeypatch):
+    seen = {}
+
+    class Stop(Exception):
+        pass
+
+    monkeypatch.setattr(model, "measure_blocks", lambda header, netlist, vdd, folder: {
+        "vmid_cal": 0.846, "vwin_low": 0.48, "vwin_high": 1.2})
+    def ramp(header, netlist, vdd, vmid, folder):
+        seen["vmid"] = vmid
+        return 9, False, []
+
+    monkeypatch.setattr(model.tailramp, "measure", ramp)
+
+    def oscillator(header, netlist, vdd, vmid, low, high, target, folder, tail_code):
+        seen["tail_code"] = tail_code
+        raise Stop
+
+    monkeypatch.setattr(model, "measure_oscillator", oscillator)
+    with pytest.raises(Stop):
+        model.measure_params("h", "n", 1.8, tmp_path)
+    assert seen == {"vmid": 0.846, "tail_code": 9}
 
 
 def test_band_out_of_range_fails():

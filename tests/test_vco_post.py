@@ -752,3 +752,11 @@ def test_fit_runs_ngspice_on_band_8(tmp_path):
     result = vco_fit.measure(header, netlist, 8, [0.846], tmp_path / "run")
     assert 390e6 < result["frequency_hz"][0] < 410e6
     assert 0.2 < result["amplitude_v"][0] < 0.8
+
+
+def test_fit_decks_carry_the_tail_code():
+    assert ".param band=6 tcode=7 vc=0.45 " in vco_fit.fit_deck("h", "n", 6, [0.45], tail_code=7)
+    assert " tcode=9 " in vco_fit.load_deck("h", "n", 6, 0.8, tail_code=9)
+    for code in (16, -1, 7.5):
+        with pytest.raises(MeasureError, match="tail code"):
+            vco_fit.fit_deck("h", "n", 6, [0.45], tail_code=code)

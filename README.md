@@ -41,8 +41,10 @@ configurations (`signoff/prescaler.toml` and `signoff/dacite_lo.toml`) in 142.3 
 stretch rows gate nothing and are printed as missed. The lock comparison read N/A in that clone,
 because it sat outside the folder that holds the locked limits, and CI's own run compares them.
 
-The rows still open are listed in `signoff/pending`, and CI prints that list: the stretch power and
-fractional spur rows and the loop bench's time, each with its recorded attempts and best figure.
+The rows still open are listed in `signoff/pending`, and CI prints that list: the fractional spur
+stretch row and the loop bench's time, each with its recorded attempts and best figure. The stretch
+power row was met after that run by the oscillator's tail trim, at 2.451 mW at tt in a `signoff sim`
+of the loop bench (doc/design.rst, Oscillator tail trim).
 
 ## Tools
 
