@@ -181,9 +181,9 @@ The tail is cut into 24 units of 3/0.3 um. Nine are always on, and ``tail0`` to 
 drain path never carries a switch, so the tail keeps its headroom.
 
 With 3 um units in place of 4 um the tail no longer has its reference's unit shape (xpv in
-spice/bias.sp is 4/0.3 um). At tt, code 15 draws 1.118 mA in the start-up run (band 15 at the
-low threshold) against 1.098 mA in the clean-clone CI run of a76c274, and the amplitude there is
-484.2 against 477.6 mV, so the shape costs about 2 % of current. One step is about 44 uA at band
+spice/bias.sp is 4/0.3 um). At tt, code 15 draws 1.118 mA over the last 40 ns of the start-up run
+(band 15 at the low threshold) against 1.098 mA in the clean-clone CI run of a76c274, and the
+amplitude there is 484.2 against 477.6 mV, so the shape costs about 2 % of current. One step is about 44 uA at band
 8 and vmid, 3.9 % of code 15.
 
 The amplitude detector (spice/ampdet.sp) runs on ``vdd_vwin``. The tank drives the gates of two
@@ -194,15 +194,85 @@ ladder 0.04 vdd above vmid, sets the level to beat, and a pmos comparator drives
 while the peak node is above the replica. ``amp_ok`` is the nor of the comparator and the inverse
 of en, so it is low while en is low.
 
-In TAIL the code steps down from 15 and the ramp keeps two codes above the first low read
-(doc/datasheet.rst gives the state's timing). The vco bench and the model fits, which the model and
+In TAIL the code steps down from 15, one code a microsecond, and the ramp keeps two codes above
+the first low read. The vco bench and the model fits, which the model and
 loop benches share, follow that rule on their own detector runs. Each code is run from a fresh
 37.5 mA kick at band 8 and vmid for 400 ns, and ``amp_ok`` is read at 399 ns. The swing settles
 within about 150 ns and the detector within another 200 ns, so the run stands for the 1 us step.
 The bench then runs every band at the code it kept, and ``dacite_lo.vco_post`` repeats the rule on
 the ramp's files and fails if the deck ran at another code.
 
-TAIL_TABLE
+The vco bench at each corner (``signoff sim`` of the vco bench, schematic; tt and fast at commit
+94b45bf, slow at 81f946e, slow at -20 C at 8713240) gives these figures at the code it kept. The
+threshold lies between the two band 8 amplitudes of the ramp, the lowest that read high and the
+one that read low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code kept
+     - Threshold bracket at band 8
+     - Core current
+     - Lowest amplitude, every band
+     - LO buffer swing
+   * - tt
+     - 7
+     - 292.0 to 322.6 mV
+     - 0.765 mA
+     - 290.2 mV
+     - 100 %
+   * - slow
+     - 15
+     - 333.7 to 356.0 mV
+     - 0.909 mA
+     - 297.7 mV
+     - 100 %
+   * - fast
+     - 3
+     - 309.4 to 349.8 mV
+     - 0.743 mA
+     - 334.6 mV
+     - 100 %
+   * - slow, -20 C
+     - 15
+     - 306.3 to 324.9 mV
+     - 0.781 mA
+     - 277.7 mV
+     - 100 %
+
+The threshold sits between about 290 and 360 mV of differential peak at band 8 and vmid, so the
+lowest band at its worst threshold keeps at least 77 mV above the 200 mV floor. At slow the ramp
+keeps code 15, and the trim only saves power where the corner has swing to spare. The core's current at
+tt falls from 1.118 to 0.765 mA, and the loop bench at tt reads 2.451 mW (oscillator core 1.374 mW)
+at code 7, which its own fit stage picked, with every lock row met (``signoff sim`` of the loop
+bench at tt, commit 94b45bf). The detector takes about 6 uW.
+
+Three effects of the trim are left as they are:
+
+- At fast the kept code 3 raises band 0 at the high window threshold from 457.5 to 461.7 MHz, above
+  the divider bench's 460 MHz. The loop never runs there, and SEARCH visits band 0 only at vmid,
+  455.4 MHz.
+- The chord ratio at tt rises from 0.891 at code 15 to 0.909 at code 7, so the gain trim, whose
+  constant assumes 0.891, runs about 2 % cold.
+- At slow and -20 C code 15 reads high by about one step (342.3 mV against a read low at 305.4 mV
+  for code 13, scratch run of the ramp deck), so a detector offset of that size would set cal_fail
+  there. The sequence then keeps code 15 and goes on, which is the tail of today.
+
+Start-up runs at code 15, because BIAS holds it there. The vco bench's start-up run (band 15 at
+the low threshold, from a kick of about 1 mV) reaches its swing in 107.9 ns at slow and in 78.6 ns
+at slow and -20 C, with 297.7 and 277.7 mV.
+
+The noise budget runs at the code that the fit stage's ramp keeps. At tt, with code 7, the model
+bench gives -110.0 dBc/Hz at 200 kHz, -123.2 dBc/Hz at 1 MHz and 1.75 ps of jitter (``signoff
+sim`` of the model bench at tt, commit 8713240), against -110.0, -122.1 and 1.81 ps at code 15.
+At slow the ramp keeps code 15, and the bench gives -108.1 dBc/Hz at 200 kHz, -123.1 dBc/Hz at
+1 MHz and 1.88 ps, as before (``signoff sim`` of the model bench at slow, commit 8713240).
+The ramp adds 274 CPU-seconds to the model bench's fit stage at tt (11 detector runs) and 63 s at
+slow (3 runs), and 233 s of wall time to the loop bench's at tt.
+
+Start-up sequence
+-----------------
 
 ``lo_ctrl`` runs the sequence on ``ref_clk`` once CTRL.enable is set, and again on CTRL.restart or
 after a loss of lock that follows a band step. Times are counted in reference cycles. With the band
@@ -298,7 +368,8 @@ a 4 ns bound to their first flops.
      - the 32 MHz reference
    * - ``div_clk``
      - 19.56 ns
-     - N = 9 at 460 MHz, the divider's rated clock (the vco bench reaches 457.5 MHz at fast)
+     - N = 9 at 460 MHz, the divider's rated clock (the vco bench reaches 461.7 MHz at fast on band
+       0 at the high threshold, where the loop never runs, Oscillator tail trim)
    * - ``pre_clk``
      - 4.34 ns
      - two oscillator cycles at 460 MHz, also abc's target period

@@ -394,6 +394,21 @@ Loop power above the 2.5 mW stretch row
    under 0.55 mW. With the V/R reference the tail at tt must carry at least 0.84 mA to hold the slow
    corner's lowest-Q band (about 0.70 mA there), which puts the loop near 2.6 mW without a trim.
 
+Oscillator tail trim
+--------------------
+
+Splitting a ladder resistor moved the bias taps
+   The vamp tap first split the vhi-to-vmid resistor at lengths that summed to the old one. Each
+   res_high_po segment carries its own contact heads, so the ladder grew by one head and vmid fell
+   from 0.846 to 0.843 V at tt. The two parts now sum to one head less than the old resistor, and the
+   cell's operating point gives vmid at 0.846 V again.
+
+The trimmed tail took band 0 above the divider's clock at fast
+   At fast the ramp keeps code 3, and the smaller swing raises band 0 at the high window threshold
+   from 457.5 to 461.7 MHz, above the 460 MHz at which the divider bench counts (vco bench at fast,
+   commit 94b45bf). The loop never runs band 0 near the high threshold, and SEARCH visits it only
+   at vmid (455.4 MHz), so the design was left as it is and the case is noted in the design notes.
+
 Oscillator tail bias
 --------------------
 

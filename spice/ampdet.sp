@@ -19,7 +19,7 @@ xrn gn vmid vss sky130_fd_pr__res_high_po_0p35 l=100 $ 110 kOhm, as xrp
 * RECTIFIER AND REPLICA
 * The rectifier's source follows the higher gate's peaks less the weak-inversion loss of its short
 * conduction, about 70 mV. The replica sits on vamp, 0.04 vdd above vmid, so the two sources
-* cross at about 290 mV of differential peak amplitude.
+* cross at 290 to 360 mV of differential peak amplitude over the corners.
 xr1 vdd gp pk vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ weak inversion at 0.5 uA
 xr2 vdd gn pk vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matches xr1
 xr3 vdd vamp rp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 mult=2 m=2 $ two units, the rectifier's density at rest
