@@ -404,9 +404,9 @@ The divider bench rejected a quarter of its time points
    0.419 ns at fast).
 
 Loop power above the 2.5 mW stretch row
-   The loop takes 3.03 mW at tt (oscillator core 1.96 mW, LO buffer 0.74 mW). Three attempts are
-   recorded, and the row is not met by the design as it stands. Each was committed and reverted,
-   and each figure comes from ``signoff sim`` at the corner named, on the schematic.
+   The loop took 3.03 mW at tt (oscillator core 1.96 mW, LO buffer 0.74 mW). Four attempts are
+   recorded. The first three were committed and reverted, and the fourth meets the row. Each figure
+   comes from ``signoff sim`` at the corner named, on the schematic.
 
    - Attempt 1, the tail sink cut from 12 to 10 units (about 0.83 mA at tt), because the slow
      corner's lowest-Q band held 297 mV against the 200 mV floor. At tt the core fell from 1.97 to
@@ -427,10 +427,30 @@ Loop power above the 2.5 mW stretch row
      and -20 C fell to 206 mV against the divider's 200 mV drive floor. The trim's chord ratio also
      moved from 0.891 to 0.922.
 
+   - Attempt 4, a tail trimmed at start-up (doc/design.rst, Oscillator tail trim). The tail is cut
+     into 24 switched units, and lo_ctrl's TAIL state steps the code down until an amplitude
+     detector on the tank reads low. At tt the ramp keeps code 7 and the loop reads 2.451 mW, with
+     the oscillator core at 1.374 mW and every lock row met (``signoff sim`` of the loop bench at tt,
+     commit 94b45bf). Slow keeps code 15 and runs as before. This attempt is kept.
+
    The two 200 fF loads alone take 0.52 mW at 403 MHz, so a rail-to-rail buffer cannot go much
    under 0.55 mW. With the V/R reference the tail at tt must carry at least 0.84 mA to hold the slow
-   corner's lowest-Q band (about 0.70 mA there), which puts the loop near 2.6 mW. A tail trimmed at
-   start-up to about 0.70 mA at every corner would give about 2.36 mW, and is the route left open.
+   corner's lowest-Q band (about 0.70 mA there), which puts the loop near 2.6 mW without a trim.
+
+Oscillator tail trim
+--------------------
+
+Splitting a ladder resistor moved the bias taps
+   The vamp tap first split the vhi-to-vmid resistor at lengths that summed to the old one. Each
+   res_high_po segment carries its own contact heads, so the ladder grew by one head and vmid fell
+   from 0.846 to 0.843 V at tt. The two parts now sum to one head less than the old resistor, and the
+   cell's operating point gives vmid at 0.846 V again.
+
+The trimmed tail took band 0 above the divider's clock at fast
+   At fast the ramp keeps code 3, and the smaller swing raises band 0 at the high window threshold
+   from 457.5 to 461.7 MHz, above the 460 MHz at which the divider bench counts (vco bench at fast,
+   commit 94b45bf). The loop never runs band 0 near the high threshold, and SEARCH visits it only
+   at vmid (455.4 MHz), so the design was left as it is and the case is noted in the design notes.
 
 Oscillator tail bias
 --------------------
