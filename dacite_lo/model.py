@@ -42,10 +42,26 @@ GRID_MARGIN = 0.04                 # the grid reaches this far beyond the vwin t
 AC_START, AC_STOP, AC_POINTS = 300e6, 560e6, 131
 
 # TAIL RAMP
-# Plan values until the segmented tail and the peak detector are measured. The staircase runs at
-# today's tail, which is code 15.
-TAIL_STEP = 0.04                   # share of the code-15 tail current a code
-DETECTOR_THRESHOLD = 0.25          # V, differential peak
+# The model's oscillator takes its amplitude as proportional to the tail current. Its detector
+# threshold is placed between the amplitudes of the last code that the transistor ramp read high
+# and the first it read low, so the model's ramp keeps the measured code and takes as long.
+TAIL_STEP = 1 / 24                 # one switched unit of the 24 in spice/vco_core.sp
+TAIL_TOP = 15
+
+
+def tail_share(code):
+    """Tail current of a code over that of code 15, on the amplitude law of the model."""
+    return 1.0 - TAIL_STEP * (TAIL_TOP - code)
+
+
+def ramp_amplitudes(amplitude, code, cal_fail):
+    """(amplitude at code 15, detector threshold) from the amplitude at the kept code."""
+    if not 1 <= code <= TAIL_TOP or amplitude <= 0:
+        raise MeasureError(f"tail code {code} or amplitude {amplitude} out of range")
+    full = amplitude / tail_share(code)
+    if cal_fail:
+        return full, 1.05 * full
+    return full, full * tail_share(code - 1.5)
 
 
 def channel_hz(channel):
@@ -979,6 +995,7 @@ def measure_params(header, netlist, vdd, folder, corner="tt"):
     with timed("divider"):
         divider = divider_fit.measure(header, netlist, target, oscillator["amplitude"], oscillator["vcm"],
                                       folder / "divider")
+    full_amplitude, threshold = ramp_amplitudes(oscillator["amplitude"], tail_code, tail_cal_fail)
     table = oscillator["table"]
     grid = np.linspace(oscillator["grid"][0], oscillator["grid"][-1], TABLE_POINTS)
     params = {"corner": corner, "vdd": vdd, "f_ref": F_REF, "vlo": blocks["vlo_cal"],
@@ -989,7 +1006,7 @@ def measure_params(header, netlist, vdd, folder, corner="tt"):
               "icp_dn": blocks["icp_dn"], "cp_low": blocks["cp_low"], "cp_high": blocks["cp_high"],
               "r1": blocks["r1"], "c1": blocks["c1"], "c2": blocks["c2"], "force_r": blocks["force_r"],
               "pfd_reset": pfd_reset, "div_delay": divider["osc_to_div_s"],
-              "amplitude": oscillator["amplitude"], "tail_step": TAIL_STEP, "detector_threshold": DETECTOR_THRESHOLD}
+              "amplitude": full_amplitude, "tail_step": TAIL_STEP, "detector_threshold": threshold}
     comments = {
         "vlo": "taps with cal high, as the forces see them",
         "vwin_low": "DC sweep of vctrl through vwin with the bias cell",
@@ -1001,9 +1018,10 @@ def measure_params(header, netlist, vdd, folder, corner="tt"):
         "force_r": "largest of the three force paths, cal high",
         "pfd_reset": "up and down width with ref and fb together",
         "div_delay": "oscillator crossing through divbuf to div_out",
-        "amplitude": f"staircase on band {oscillator['band']} at vmid, tail code 15",
-        "tail_step": "plan value",
-        "detector_threshold": "plan value",
+        "amplitude": (f"staircase on band {oscillator['band']} at vmid and tail code {tail_code}, "
+                      "scaled to code 15"),
+        "tail_step": "one switched unit of 24 in the oscillator's tail",
+        "detector_threshold": f"between the amplitudes of codes {tail_code - 1} and {tail_code - 2}",
     }
     path = write_params(folder / PARAMS_NAME, params, comments)
     read_params(path)

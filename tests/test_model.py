@@ -344,7 +344,7 @@ def params(corner="tt"):
             "icp_dn": {code: 1.26e-6 * code for code in model.CODES}, "cp_low": 0.45, "cp_high": 1.35,
             "r1": 45.5e3, "c1": 102e-12, "c2": 6.3e-12, "force_r": 4e3, "pfd_reset": 4e-10,
             "div_delay": 1.2e-9, "amplitude": 0.478, "tail_step": model.TAIL_STEP,
-            "detector_threshold": model.DETECTOR_THRESHOLD}
+            "detector_threshold": 0.25}
 
 
 def test_params_round_trip(tmp_path):
@@ -354,7 +354,7 @@ def test_params_round_trip(tmp_path):
     assert back["icp_dn"][16] == pytest.approx(1.26e-6 * 16)
     assert back["vco_f"][15][4] == pytest.approx(params()["vco_f"][15][4], rel=1e-7)
     assert "# cal high" in path.read_text()
-    assert back["amplitude"] == pytest.approx(0.478) and back["tail_step"] == pytest.approx(0.04)
+    assert back["amplitude"] == pytest.approx(0.478) and back["tail_step"] == pytest.approx(1 / 24, rel=1e-5)
     assert back["detector_threshold"] == pytest.approx(0.25)
 
 
@@ -497,3 +497,39 @@ def test_measure_params_fits_at_the_ramp_code(tmp_path, monkeypatch):
 def test_band_out_of_range_fails():
     with pytest.raises(MeasureError):
         model.alter_band(16, 1.8)
+
+
+# TAIL RAMP IN THE MODEL
+def ramp_code(full, threshold):
+    """The code that the ramp rule of lo_ctrl keeps on the model's amplitude law."""
+    code = model.TAIL_TOP
+    if full * model.tail_share(code) < threshold:
+        return code, True
+    while code > 0 and full * model.tail_share(code - 1) >= threshold:
+        code -= 1
+    return min(model.TAIL_TOP, code + 1), False
+
+
+@pytest.mark.parametrize("kept", [1, 2, 7, 14, 15])
+def test_model_ramp_keeps_the_measured_code(kept):
+    full, threshold = model.ramp_amplitudes(0.3, kept, False)
+    assert full == pytest.approx(0.3 / model.tail_share(kept))
+    assert ramp_code(full, threshold) == (kept, False)
+
+
+def test_model_ramp_code_7_known_answer():
+    full, threshold = model.ramp_amplitudes(0.3, 7, False)
+    assert full == pytest.approx(0.3 / (1 - 8 / 24))
+    assert threshold == pytest.approx(full * (1 - 9.5 / 24))
+
+
+def test_model_ramp_failed_detector_reads_low_at_15():
+    full, threshold = model.ramp_amplitudes(0.3, 15, True)
+    assert threshold > full
+    assert ramp_code(full, threshold) == (15, True)
+
+
+@pytest.mark.parametrize("code, amplitude", [(0, 0.3), (16, 0.3), (7, 0.0), (7, -0.1)])
+def test_model_ramp_rejects_bad_input(code, amplitude):
+    with pytest.raises(MeasureError):
+        model.ramp_amplitudes(amplitude, code, False)
