@@ -460,6 +460,16 @@ def measure_blocks(header, netlist, vdd, folder):
 
 
 # PFD RESET PULSE
+PUMP_AT_VMID = """* PFD INTO THE PUMP, VCTRL HELD AT VMID
+xbias en cal iref vtail vvar vlo vmid vhi vamp vdd_bias 0 bias
+xpfd ref fb up upb dn dnb vdd_pfd 0 pfd
+xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 iref vctrl vdd_cp 0 cp
+cw_up up 0 3f $ wire estimate, PFD beside the pump
+cw_dn dn 0 3f $ wire estimate
+vvc vctrl 0 dc {vmid:.5g}
+cvtail vtail 0 0.2p $ oscillator tail gates
+"""
+
 PFD_DECK = """dacite-lo model fit: PFD reset pulse with ref and fb together
 .include {header}
 .include {netlist}
@@ -475,15 +485,7 @@ rref ref_src ref 1k
 vfb fb_src 0 pulse(0 {vdd:g} 5n 200p 200p {high:.6g} {period:.6g})
 rfb fb_src fb 1k
 
-* PFD INTO THE PUMP, VCTRL HELD AT VMID
-xbias en cal iref vtail vvar vlo vmid vhi vamp vdd_bias 0 bias
-xpfd ref fb up upb dn dnb vdd_pfd 0 pfd
-xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 iref vctrl vdd_cp 0 cp
-cw_up up 0 3f $ wire estimate, PFD beside the pump
-cw_dn dn 0 3f $ wire estimate
-vvc vctrl 0 dc {vmid:.5g}
-cvtail vtail 0 0.2p $ oscillator tail gates
-* Gear and the 1 TOhm shunts carry the TSPC flops' dynamic nodes through the coincident edges.
+{pump_at_vmid}* Gear and the 1 TOhm shunts carry the TSPC flops' dynamic nodes through the coincident edges.
 .options method=gear rshunt=1e12
 .control
 set num_threads=1
@@ -501,7 +503,8 @@ def pfd_deck(header, netlist, vdd, vmid):
     levels = {"en": 1, "cal": 0}
     levels.update(code_bits(16))
     period = 1 / F_REF
-    return PFD_DECK.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(), vdd=vdd,
+    return PFD_DECK.format(pump_at_vmid=PUMP_AT_VMID.format(vmid=vmid), header=Path(header).resolve(),
+                           netlist=Path(netlist).resolve(), vdd=vdd,
                            logic=logic_sources(levels, vdd), high=period / 2 - EDGE, period=period,
                            vmid=vmid, stop=5e-9 + PFD_CYCLES * period)
 
@@ -560,15 +563,7 @@ rref ref_src ref 1k
 vfb fb_src 0 pwl({fb_points})
 rfb fb_src fb 1k
 
-* PFD INTO THE PUMP, VCTRL HELD AT VMID
-xbias en cal iref vtail vvar vlo vmid vhi vamp vdd_bias 0 bias
-xpfd ref fb up upb dn dnb vdd_pfd 0 pfd
-xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 iref vctrl vdd_cp 0 cp
-cw_up up 0 3f $ wire estimate, PFD beside the pump
-cw_dn dn 0 3f $ wire estimate
-vvc vctrl 0 dc {vmid:.5g}
-cvtail vtail 0 0.2p $ oscillator tail gates
-* At the default tolerance the charge of a cycle moves by about 0.4 fC, a tenth of the charge
+{pump_at_vmid}* At the default tolerance the charge of a cycle moves by about 0.4 fC, a tenth of the charge
 * that a 0.25 ns step of offset adds, so the tolerance is tightened.
 .options method=gear rshunt=1e12 reltol=1e-4
 .control
@@ -598,7 +593,8 @@ def charge_deck(header, netlist, vdd, vmid):
     for edge in fb:
         points.append(f"{edge:.6g} 0 {edge + EDGE:.6g} {vdd:g} {edge + period / 2 - EDGE:.6g} {vdd:g} "
                       f"{edge + period / 2:.6g} 0")
-    return CHARGE_DECK.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(), vdd=vdd,
+    return CHARGE_DECK.format(pump_at_vmid=PUMP_AT_VMID.format(vmid=vmid), header=Path(header).resolve(),
+                              netlist=Path(netlist).resolve(), vdd=vdd,
                               logic=logic_sources(levels, vdd), first=ref[0], high=period / 2 - EDGE,
                               period=period, fb_points=" ".join(points), vmid=vmid,
                               stop=ref[-1] + period - CHARGE_LEAD + 1e-9)

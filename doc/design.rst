@@ -305,10 +305,13 @@ current than its swing needs. TAIL lowers the tail current to what this die need
 
 ``tail`` is registered and ``amp_ok`` passes two flops, so the read at the end of a step sees the
 detector 29 cycles (0.9 us) after the code changed. The detector must settle within that time.
-In the real-number model the amplitude is proportional to the tail current of the code, and the
-detector compares it with a threshold at once. Until the segmented tail and the detector are
-measured, the model parameters carry plan values for the step (4 % of the code-15 current a code)
-and the threshold (0.25 V differential peak). The code-15 amplitude is the staircase's at vmid.
+In the real-number model the amplitude is proportional to the tail current of the code, one
+switched unit of 24 a code, and the detector compares it with a threshold at once. The model bench
+first runs the transistor ramp (dacite_lo/tailramp.py) and fits the oscillator at the code it
+keeps. It then scales the staircase's amplitude at vmid to code 15 and places the model's threshold
+halfway between the amplitudes of the last code read high and the first read low, so the model's
+ramp keeps the same code and takes as many reads as the transistor ramp. The logic bench keeps its
+own plan values (4 % a code, 0.25 V), which make its ramp read 13 codes.
 
 The trim constant is 1880, which gives code 16 (20 uA) on a linear 12 MHz/V oscillator, times
 0.891. The trim reads the oscillator's gain over the vlo-to-vhi chord, while the loop locks near
