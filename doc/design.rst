@@ -251,7 +251,9 @@ lowest band at its worst threshold keeps at least 77 mV above the 200 mV floor. 
 keeps code 15, and the trim only saves power where the corner has swing to spare. The core's current at
 tt falls from 1.118 to 0.765 mA, and the loop bench at tt reads 2.451 mW (oscillator core 1.374 mW)
 at code 7, which its own fit stage picked, with every lock row met (``signoff sim`` of the loop
-bench at tt, commit 94b45bf). The detector takes about 6 uW.
+bench at tt, commit 94b45bf). The detector takes about 6 uW. The varactor's offset ladder keeps its
+100 uA (0.18 mW at tt). That current was set by the ladder's recovery from the tank's common-mode
+step after a kick (doc/failures.rst), which a smaller current would slow, so it was not cut.
 
 Three effects of the trim are left as they are:
 
