@@ -787,7 +787,7 @@ class BandTable:
     """Frequency of every band against vctrl: bands at the middle voltage, plus the measured
     band's change of 1/f^2 along vctrl from a quartic through its staircase."""
 
-    def __init__(self, middle, band_hz, measured_band, grid, measured_hz):
+    def __init__(self, middle, band_hz, measured_band, grid, measured_hz, window=None):
         self.middle = float(middle)
         self.band_hz = np.asarray(band_hz, dtype=float)
         check_bank(self.band_hz)
@@ -802,13 +802,34 @@ class BandTable:
             raise MeasureError("the frequency does not rise with vctrl")
         self.shift = self.grid.mean()
         self.curve = np.polyfit(self.grid - self.shift, measured_hz, len(self.grid) - 1)
-        dense = np.linspace(self.grid[0], self.grid[-1], 201)
-        if np.any(np.polyval(np.polyder(self.curve), dense - self.shift) <= 0):
-            raise MeasureError("the fitted oscillator gain is not positive over the whole grid")
+        self.low, self.high = self.rising_span()
+        window = (self.grid[0], self.grid[-1]) if window is None else window
+        if self.low > window[0] or self.high < window[1]:
+            raise MeasureError(f"the fitted oscillator gain is not positive from {window[0]:.3f} to "
+                               f"{window[1]:.3f} V")
         self.anchor = float(np.polyval(self.curve, self.middle - self.shift)) ** -2.0
 
+    def rising_span(self, points=201):
+        """Ends of the run of the grid, around the middle, where the fitted gain is positive.
+
+        The quartic may flatten and turn at a grid end beyond the vwin window, where the varactor
+        saturates. The table holds its frequency there, so it never falls as vctrl rises.
+        """
+        dense = np.linspace(self.grid[0], self.grid[-1], points)
+        rising = np.polyval(np.polyder(self.curve), dense - self.shift) > 0
+        centre = int(np.argmin(np.abs(dense - self.middle)))
+        if not rising[centre]:
+            raise MeasureError("the fitted oscillator gain is not positive at the middle of the grid")
+        low = centre
+        while low > 0 and rising[low - 1]:
+            low -= 1
+        high = centre
+        while high < points - 1 and rising[high + 1]:
+            high += 1
+        return dense[low], dense[high]
+
     def frequency(self, band, vctrl):
-        vctrl = np.clip(vctrl, self.grid[0], self.grid[-1])
+        vctrl = np.clip(vctrl, self.low, self.high)
         delta = np.polyval(self.curve, vctrl - self.shift) ** -2.0 - self.anchor
         return (self.band_hz[band] ** -2.0 + delta) ** -0.5
 
@@ -883,7 +904,7 @@ def measure_oscillator(header, netlist, vdd, vmid, vwin_low, vwin_high, target, 
         amplitudes.append(amplitude)
         common.append(vcm)
     running[band] = stair[GRID_POINTS // 2]
-    table = BandTable(middle, calibrate(small, running), band, grid, stair)
+    table = BandTable(middle, calibrate(small, running), band, grid, stair, (vwin_low, vwin_high))
 
     # varactor load at the lock point
     vlock = table.lock_voltage(band, target)

@@ -533,3 +533,33 @@ def test_model_ramp_failed_detector_reads_low_at_15():
 def test_model_ramp_rejects_bad_input(code, amplitude):
     with pytest.raises(MeasureError):
         model.ramp_amplitudes(amplitude, code, False)
+
+
+# GAIN AT THE GRID'S ENDS
+# The fast corner's staircase at tail code 3 (clean-clone CI run of 86f6a36): its quartic turns
+# by -7 kHz/V at the lowest grid point, 0.0125 V below the window.
+FAST_GRID = [0.4775, 0.6824, 0.8874, 1.0923, 1.2973]
+FAST_STAIR = [400.5830e6, 401.7040e6, 404.1211e6, 406.7973e6, 409.2218e6]
+
+
+def fast_table(window):
+    return model.BandTable(0.8874, bank(top=427.2e6), 7, FAST_GRID, FAST_STAIR, window)
+
+
+def test_gain_turning_beyond_the_window_is_held_flat():
+    table = fast_table((0.49, 1.2025))
+    assert FAST_GRID[0] < table.low < 0.49 and table.high == pytest.approx(FAST_GRID[-1])
+    assert table.frequency(7, FAST_GRID[0]) == pytest.approx(table.frequency(7, table.low))
+    assert table.gain(7, 0.8874) > 10e6
+    levels = np.linspace(FAST_GRID[0], FAST_GRID[-1], 400)
+    assert np.all(np.diff([table.frequency(7, level) for level in levels]) >= 0)
+
+
+def test_gain_turning_inside_the_window_fails():
+    with pytest.raises(MeasureError):
+        fast_table((0.478, 1.2025))
+
+
+def test_gain_turning_fails_without_a_window():
+    with pytest.raises(MeasureError):
+        fast_table(None)
