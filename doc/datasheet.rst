@@ -123,10 +123,10 @@ Electrical characteristics
 
 Every row of the specification and of the project is listed with its limit and the worst figure
 at each corner that its bench runs. Where a bench runs a corner at both ends of the temperature
-range, the worse of the two is shown. The figures come from the clean-clone CI run of a76c274
-(``.ci/run`` with an empty HOME, 142.3 CPU-minutes), written into the table by ``make
-datasheet-results`` from that run's ``spec/values.csv``. A dash marks a corner that the row does not
-name. Stretch rows gate nothing.
+range, or with mismatch samples, the worst of them is shown. The figures come from the clean-clone
+CI run of 9539193 (``.ci/run`` with an empty HOME, 260.5 CPU-minutes), written into the table by
+``make datasheet-results`` from that run's ``spec/values.csv``. A dash marks a corner that the row
+does not name. Stretch rows gate nothing.
 
 The sources are the schematics (simulated with junction areas and estimated wire loads, the
 prescaler extracted from its layout in every bench that holds it), the real-number model of the
@@ -134,9 +134,10 @@ loop around the schematic's block fits, the self-checking bench of the logic aro
 and the routed ``lo_ctrl``. The settling rows (lock_settle, model_agreement) run the transistor
 PFD, pump and filter with a Verilog-A oscillator and the co-simulated divider fitted at the corner.
 Phase noise and jitter are estimates from .noise and the oscillator's impulse sensitivity, because
-ngspice has no periodic noise analysis.
+ngspice has no periodic noise analysis. Every bench runs the oscillator at the tail code that its
+own run of the TAIL ramp keeps at the corner.
 
-.. list-table:: clean-clone CI run of a76c274
+.. list-table:: clean-clone CI run of 9539193
    :header-rows: 1
    :widths: 24 16 10 10 10 18 12
 
@@ -151,100 +152,100 @@ ngspice has no periodic noise analysis.
      - ≤ 400 MHz
      - 372.6
      - 350.7
-     - 395.5
+     - 395.3
      - schematic
      - met
    * - tuning_high
      - ≥ 407 MHz
-     - 435.1
-     - 411.1
-     - 457.5
+     - 435
+     - 411
+     - 461.7
      - schematic
      - met
    * - band_overlap
      - ≥ 25 %
-     - 109.7
-     - 90.98
-     - 122.7
+     - 118.4
+     - 90.92
+     - 139.4
      - schematic
      - met
    * - cold_start
      - ≤ 200 us
-     - 139.6
-     - 146.1
-     - 135.2
+     - 141.3
+     - 145.2
+     - 148.4
      - model
      - met
    * - bandwidth_low
      - ≥ 140 kHz
-     - 206
-     - 192.5
-     - 165.5
+     - 182.1
+     - 204.9
+     - 187.9
      - model
      - met
    * - bandwidth_high
      - ≤ 260 kHz
-     - 206
-     - 192.5
-     - 165.5
+     - 182.1
+     - 204.9
+     - 187.9
      - model
      - met
    * - phase_margin
      - ≥ 50 deg
-     - 60.11
-     - 59.67
-     - 56.5
+     - 59.14
+     - 59.71
+     - 57.81
      - model
      - met
    * - phase_noise
      - ≤ -108 dBc/Hz
      - —
-     - -119.7
+     - -123.1
      - —
      - model
      - met
    * - jitter
      - ≤ 10 ps rms
-     - 3.29
+     - 1.751
      - —
      - —
      - model
      - met
    * - fractional_spur (stretch)
      - ≤ -50 dBc
-     - -66.01
-     - -73.5
-     - -63.89
+     - -43.27
+     - -42.14
+     - -43.15
      - model
-     - met
+     - missed
    * - reference_spur
      - ≤ -40 dBc
-     - -121.3
+     - -121.8
      - -127.2
-     - -116.1
+     - -115.8
      - schematic
      - met
    * - static_phase_error
      - ≤ 200 ps
      - 104.3
      - 172.6
-     - 67.74
+     - 67.41
      - schematic
      - met
    * - power
      - ≤ 4 mW
-     - 3.027
+     - 2.451
      - —
      - —
      - schematic
      - met
    * - power_stretch (stretch)
      - ≤ 2.5 mW
-     - 3.027
+     - 2.451
      - —
      - —
      - schematic
-     - missed
+     - met
    * - lock_count_tt
      - ≤ 0
      - 0
@@ -261,14 +262,14 @@ ngspice has no periodic noise analysis.
      - met
    * - lock_correction_tt
      - ≥ 1 mV
-     - 62.26
+     - 54.84
      - —
      - —
      - schematic
      - met
    * - lock_settle_tt
      - ≤ 20 us
-     - 9.328
+     - 10.11
      - —
      - —
      - schematic
@@ -289,23 +290,23 @@ ngspice has no periodic noise analysis.
      - met
    * - lock_correction
      - ≥ 1 mV
-     - 62.26
-     - 51.47
-     - 71.89
+     - 54.84
+     - 51.48
+     - 65.69
      - schematic
      - met
    * - lock_settle
      - ≤ 20 us
-     - 9.328
      - 10.11
-     - 9.797
+     - 10.14
+     - 9.078
      - schematic
      - met
    * - model_agreement
      - ≤ 20 %
-     - 2.491
+     - 2.494
      - 2.396
-     - 3.168
+     - 2.567
      - schematic
      - met
    * - logic_failures
@@ -317,7 +318,7 @@ ngspice has no periodic noise analysis.
      - met
    * - logic_cases
      - ≥ 6
-     - 21
+     - 25
      - —
      - —
      - RTL bench
@@ -338,23 +339,23 @@ ngspice has no periodic noise analysis.
      - met
    * - setup_slack
      - ≥ 0 ns
-     - 0.4388
+     - 0.4638
      - —
      - —
      - routed logic
      - met
    * - hold_slack
      - ≥ 0 ns
-     - 0.1583
+     - 0.1588
      - —
      - —
      - routed logic
      - met
    * - oscillator_amplitude
      - ≥ 200 mV
-     - 477.7
-     - 297.2
-     - 678.9
+     - 290.2
+     - 297.7
+     - 334.6
      - schematic
      - met
    * - lobuf_swing
@@ -366,15 +367,22 @@ ngspice has no periodic noise analysis.
      - met
    * - pump_proportion
      - ≤ 3 %
-     - 0.8538
-     - 0.3542
-     - 1.502
+     - 0.8777
+     - 0.3548
+     - 1.553
+     - schematic
+     - met
+   * - pump_updown_mismatch
+     - ≤ 10 %
+     - 7.824
+     - 5.903
+     - 7.85
      - schematic
      - met
    * - static_phase_error_cold
      - ≤ 200 ps
      - —
-     - 155.9
+     - 148.3
      - —
      - schematic
      - met
@@ -394,9 +402,9 @@ ngspice has no periodic noise analysis.
      - met
    * - forcing_error
      - ≤ 3 mV
-     - 1.584e-05
-     - 0.0002344
-     - 3.04e-05
+     - 2.658e-05
+     - 0.0002605
+     - 3.521e-05
      - schematic
      - met
 
@@ -407,13 +415,13 @@ at fast, the worst at −20 °C in each case, against at least 460 MHz (same CI 
 
 .. figure:: img/tuning.png
 
-   Tuning curves of the 16 bands at tt, slow and fast (clean-clone CI run of a76c274, vco bench,
+   Tuning curves of the 16 bands at tt, slow and fast (clean-clone CI run of 9539193, vco bench,
    schematic).
 
 .. figure:: img/lock.png
 
    Phase-step settling run at tt with the phase error of the unstepped run, which stays within the
-   bound drawn (clean-clone CI run of a76c274, transistor PFD, pump and filter with the fitted
+   bound drawn (clean-clone CI run of 9539193, transistor PFD, pump and filter with the fitted
    oscillator and the co-simulated divider).
 
 Start-up and timing
@@ -463,12 +471,8 @@ loss of lock starts SEARCH again.
        vwin is quiet. Lock is lost when they differ by 2 or vwin flags.
 
 The cold start below is the model bench's worst of 24 reference phases at each corner, on
-channel 4 (403.35 MHz), from CTRL.enable (clean-clone CI run of a76c274, model). The state times are
-those of the worst run. That run predates TAIL, which delays SEARCH and every later event by its
-ramp. With TAIL the model bench at tt reads a code-15 amplitude of 579.6 mV, ramps 16 codes to tail
-code 2, starts SEARCH at 24.4 us and is within 10 kHz of the channel at 156.9 us (``signoff sim`` of
-the model bench at tt, commit c3a5749, model, plan values for the tail step and the detector
-threshold). Slow and fast have not been run with TAIL.
+channel 4 (403.35 MHz), from CTRL.enable (clean-clone CI run of 9539193, model). The state times
+are those of the worst run.
 
 .. list-table::
    :header-rows: 1
@@ -478,26 +482,30 @@ threshold). Slow and fast have not been run with TAIL.
      - tt
      - slow
      - fast
-   * - SEARCH starts
-     - 8.4 us
-     - 8.4 us
-     - 8.4 us
+   * - TAIL starts
+     - 4.4 us
+     - 4.4 us
+     - 4.4 us
+   * - SEARCH starts (tail code kept)
+     - 15.4 us (code 7)
+     - 7.4 us (code 15)
+     - 19.4 us (code 3)
    * - TRIM starts (band found)
-     - 54.2 us (band 7)
-     - 54.2 us (band 1)
-     - 54.2 us (band 14)
-   * - CLOSE (code trimmed)
-     - 121.0 us (code 15)
-     - 121.0 us (code 14)
-     - 121.1 us (code 16)
+     - 61.2 us (band 6)
+     - 53.2 us (band 1)
+     - 65.2 us (band 13)
+   * - CLOSE (pump code trimmed)
+     - 128.1 us (code 14)
+     - 120.1 us (code 15)
+     - 132.0 us (code 14)
    * - Within 10 kHz of the channel
-     - 139.6 us
-     - 146.1 us
-     - 135.2 us
+     - 141.3 us
+     - 145.2 us
+     - 148.4 us
    * - ``locked`` set
-     - 154.1 us
-     - 155.1 us
-     - 154.1 us
+     - 161.1 us
+     - 154.2 us
+     - 167.1 us
 
 The logic bench runs ``lo_ctrl`` around the model with the plan's parameters (``signoff sim`` of
 the logic bench, commit ab59b5a):
@@ -512,8 +520,8 @@ the logic bench, commit ab59b5a):
 
 .. figure:: img/coldstart.png
 
-   Cold start of the model at slow, the slowest of the three corners (clean-clone CI run of
-   a76c274, model).
+   Cold start of the model at fast, the slowest of the three corners (clean-clone CI run of
+   9539193, model).
 
 Registers
 ---------
@@ -602,7 +610,7 @@ oscillator cycle, or of the pump and filter in lock, and reaches the output thro
 oscillator's impulse sensitivity and the loop's linear transfer functions. The modulator term is
 the bit-true ``lo_dsm`` sequence through the same loop. The reference is assumed at −150 dBc/Hz at
 32 MHz. Divider and PFD timing noise is not simulated. Figures are for channel 4, model bench of
-the clean-clone CI run of a76c274.
+the clean-clone CI run of 9539193, at the tail code that the corner's ramp keeps.
 
 .. list-table:: Phase noise by source (dBc/Hz)
    :header-rows: 1
@@ -616,68 +624,72 @@ the clean-clone CI run of a76c274.
      - fast 200 kHz
      - fast 1 MHz
    * - bias cell (oscillator tail)
-     - −104.8
-     - −125.9
-     - −100.3
-     - −121.9
-     - −101.6
-     - −122.8
+     - −141.9
+     - −154.3
+     - −138.6
+     - −149.6
+     - −139.8
+     - −156.6
    * - charge pump
-     - −111.5
-     - −133.5
-     - −110.2
-     - −133.9
-     - −115.3
-     - −136.7
+     - −112.4
+     - −135.0
+     - −109.7
+     - −133.3
+     - −113.9
+     - −135.0
    * - R1 and filter
-     - −117.8
-     - −139.3
-     - −115.9
+     - −118.0
+     - −140.1
+     - −116.0
      - −139.2
-     - −121.6
-     - −142.4
+     - −119.5
+     - −140.1
    * - oscillator core
-     - −120.0
-     - −135.3
+     - −116.2
+     - −131.9
      - −117.3
-     - −133.1
-     - −121.4
-     - −137.3
+     - −133.0
+     - −116.6
+     - −132.2
    * - modulator
+     - −129.4
+     - −124.3
      - −128.3
+     - −124.2
+     - −129.1
      - −122.5
-     - −128.9
-     - −124.8
-     - −130.3
-     - −124.0
    * - reference
+     - −131.9
+     - −154.1
      - −130.8
-     - −152.4
-     - −131.3
-     - −154.7
-     - −132.8
-     - −153.8
+     - −154.1
+     - −131.6
+     - −152.3
    * - total
-     - −103.6
-     - −120.4
-     - −99.7
-     - −119.7
-     - −101.3
-     - −120.1
+     - −110.1
+     - −123.2
+     - −108.1
+     - −123.1
+     - −111.2
+     - −121.7
 
-At 300 kHz the total is −108.2 dBc/Hz at tt, −104.7 at slow and −106.4 at fast. Jitter from
-10 kHz to 10 MHz is 3.29 ps rms at tt, 5.17 at slow and 4.87 at fast. The bias cell's tail mirror
-leads from 10 kHz to about 1 MHz at every corner, and the modulator above that.
+At 300 kHz the total is −114.1 dBc/Hz at tt, −112.3 at slow and −115.0 at fast. Jitter from
+10 kHz to 10 MHz is 1.75 ps rms at tt, 1.88 at slow and 1.84 at fast. The pump's own devices lead
+at 200 kHz, with the oscillator core next, and the modulator leads at 1 MHz. The bias cell's tail
+mirror, which led from 10 kHz to 1 MHz before its devices were enlarged and filtered, is now far
+below both. At 200 kHz the total stays 3.9 dB above the −114 dBc/Hz that the controller-based
+ADPLL for MICS measured (its Section 4, Experimental Results and Comparison).
 
 .. figure:: img/phase_noise.png
 
-   Phase noise by source at slow (clean-clone CI run of a76c274, model bench, estimate).
+   Phase noise by source at slow (clean-clone CI run of 9539193, model bench, estimate).
 
 Power
 -----
 
 Supply power by block in lock, from the ten-cycle transistor runs of the loop bench on channel 5
-(clean-clone CI run of a76c274, schematic). Each block has a supply pin of its own.
+(clean-clone CI run of 9539193, schematic), at the tail code that the bench's own ramp keeps. Each block has a supply pin
+of its own.
 
 .. list-table::
    :header-rows: 1
@@ -688,29 +700,29 @@ Supply power by block in lock, from the ten-cycle transistor runs of the loop be
      - slow (mW)
      - fast (mW)
    * - oscillator core (``vdd_vco``)
-     - 1.958
-     - 1.540
-     - 2.525
+     - 1.374
+     - 1.543
+     - 1.405
    * - LO buffer
-     - 0.738
+     - 0.742
      - 0.659
-     - 0.831
+     - 0.853
    * - bias cell
-     - 0.141
-     - 0.112
-     - 0.180
+     - 0.139
+     - 0.113
+     - 0.177
    * - prescaler
      - 0.054
      - 0.049
      - 0.059
    * - divider buffer
-     - 0.052
+     - 0.054
      - 0.043
-     - 0.067
+     - 0.076
    * - charge pump
-     - 0.049
+     - 0.046
      - 0.039
-     - 0.063
+     - 0.058
    * - counter
      - 0.018
      - 0.017
@@ -719,23 +731,26 @@ Supply power by block in lock, from the ten-cycle transistor runs of the loop be
      - 0.012
      - 0.011
      - 0.013
-   * - window comparator
-     - 0.006
-     - 0.004
+   * - window comparator and amplitude detector
+     - 0.012
      - 0.008
+     - 0.017
    * - filter
      - below 0.001
      - below 0.001
      - below 0.001
    * - total
-     - 3.027
-     - 2.474
-     - 3.766
+     - 2.451
+     - 2.482
+     - 2.679
+   * - tail code
+     - 7
+     - 15
+     - 3
 
-The binding limit is 4 mW at tt. The 2.5 mW stretch row is missed at tt. The tail's twelve units
-are sized for the reference's shortfall at slow, so the core takes more than it needs at tt and
-fast. ``lo_ctrl`` is not in these figures. The two 200 fF mixer loads alone take about 0.52 mW of
-the buffer's power at 403 MHz.
+The binding limit is 4 mW at tt, and the 2.5 mW stretch row is met at tt. ``lo_ctrl`` is not in
+these figures. The two 200 fF mixer loads alone take about 0.52 mW of the buffer's power at
+403 MHz.
 
 Area
 ----
@@ -747,10 +762,13 @@ Area
      - Area (um²)
      - Source
    * - bias
-     - 4420
+     - 115372
      - estimate
    * - vwin
      - 849
+     - estimate
+   * - ampdet
+     - 1411
      - estimate
    * - pfd
      - 58
@@ -762,7 +780,7 @@ Area
      - 64956
      - estimate
    * - vco
-     - 23858
+     - 23890
      - estimate
    * - lobuf
      - 451
@@ -777,17 +795,20 @@ Area
      - 87
      - estimate
    * - lo_ctrl
-     - 85966
+     - 92285
      - flow, die
    * - total
-     - 184968
+     - 303682
      - 
 
 An estimate is the devices' W x L x m times a layout factor (10 for a transistor, 4 for a poly resistor, 1.2 for a MIM capacitor). Kit transistors, poly resistors and MIM capacitors are counted. Wire-load estimates and the 16 nH coil, which sits outside the block, are not. MIM plates are counted beside the devices, although they can sit over them.
 The same estimate gives the drawn prescaler 31 um² against 170 um² drawn, so blocks of minimum-size devices (pfd, pcounter, divbuf) read low by about that ratio.
 
-The table is printed by ``make area`` in the clean clone of a76c274 after its CI run. Area is
-reported and not bound by any row. The filter's 102 pF C1 is most of the analog area.
+The table is printed by ``make area`` in the clean clone of 9539193 after its CI run. Area is
+reported and not bound by any row. The bias cell reads high, because the estimate gives its
+27 pF gate capacitor (240 pfets of 5/8 um under the tail filter's MIM plate) the transistor factor
+of 10, where an array of gates needs little more than its own area. The filter's 102 pF C1 is the
+next largest block.
 
 Published MICS synthesizers
 ---------------------------
@@ -821,27 +842,27 @@ ours are schematic or model figures with the prescaler extracted.
      - 150 kHz
      - 300 kHz
    * - Loop bandwidth
-     - 206 kHz at tt, 165.5 to 206 kHz over corners (model)
+     - 182 kHz at tt, 182 to 205 kHz over corners (model)
      - about 15 kHz
      - not stated in the pages held
    * - Phase noise at 200 kHz
-     - −103.6 dBc/Hz at tt, −99.7 at slow (model, estimate)
+     - −110.1 dBc/Hz at tt, −108.1 at slow (model, estimate)
      - −114 dBc/Hz
      - not stated in the pages held
    * - Settling
-     - 17.8 us for a hop from channel 0 to 9 within 10 kHz (logic bench on the model), 140 us cold start at tt (model)
+     - 17.9 us for a hop from channel 0 to 9 within 10 kHz (logic bench on the model), 141 us cold start at tt (model)
      - 80 us from one lock state to another
      - not stated in the pages held
    * - Reference spur
-     - −121.3 dBc at 32 MHz at tt (schematic)
+     - −121.8 dBc at 32 MHz at tt (schematic)
      - −52 dBc at 150 kHz
      - not stated in the pages held
    * - Power
-     - 3.03 mW at tt (schematic)
+     - 2.45 mW at tt (schematic)
      - 840 uW
      - below 260 uW
    * - Area
-     - 0.185 mm², estimate with the coil outside
+     - 0.30 mm², estimate with the coil outside
      - 0.64 mm² active
      - not stated in the pages held
 
@@ -850,17 +871,12 @@ Known limits and open items
 
 These rows stand open in ``signoff/pending``, which CI prints:
 
-- power_stretch, a stretch row: 3.03 mW at tt against 2.5 mW. Three attempts are recorded in the
-  design failure notes, the best kept figure is 3.03 mW, and 2.494 mW was reached only by a tail
-  that cost jitter and range.
-- bias_tail_noise: the bias cell's tail mirror sets the phase noise from 10 kHz to about 1 MHz
-  (the table above). Its large-area devices and the filter before the tail's gate are not drawn.
-- fractional_spur, a stretch row: the figures in the table above take the schematic's nominal pump
-  currents (0.4 % of up/down mismatch). With the mismatch budget of 10 % that the pfdcp samples
-  are held to, the model bench reads −43.0 dBc at tt and −44.0 dBc at fast (design notes,
-  Fractional spur).
-- loop_bench_time: the loop bench's ngspice runs take 15.8 to 17.6 CPU-minutes a corner against a
-  goal of 12.
+- fractional_spur, a stretch row. With the pump's up/down mismatch at the 10 % budget that the
+  row pump_updown_mismatch holds, the worst spur is a line near −43 dBc at 120.6 kHz on channel 7
+  (table above) against −50 dBc. Three attempts are recorded in the design failure notes, and none
+  was kept.
+- loop_bench_time and ci_time: the loop bench's ngspice runs take more than their 12 CPU-minute
+  goal a corner, and the whole CI run took 260.5 CPU-minutes against 150.
 
 Other limits of these figures:
 
@@ -870,8 +886,18 @@ Other limits of these figures:
 - The supply power leaves out ``lo_ctrl``, which the flow has placed and routed but no bench has
   simulated for power.
 - The model's rows (cold start, bandwidth, phase margin, phase noise, spur) are taken from block
-  fits of the schematic. The settling run agrees with the model within 3.2 % at every corner.
+  fits of the schematic, and the settling run agrees with the model within the model_agreement
+  row at every corner.
+- At slow and −20 °C the tank clears the amplitude detector at code 15 by about one code, so a
+  detector offset of that size would set cal_fail. The sequence then keeps code 15 and goes on.
+  No mismatch samples were run on the detector.
+- At fast the kept tail code raises band 0 at the high window threshold to 461.7 MHz, above the
+  460 MHz at which the divider rows are run. The loop never runs there, and SEARCH visits band 0
+  only at vmid (455.4 MHz).
+- The pump's mismatch samples are judged at each corner's own temperature. The cold samples at tt
+  were not run on the pump in use.
 
-``signoff run --release`` on the clean clone of a76c274 ended SIGNOFF PASS for both
-configurations, the loop (``signoff/dacite_lo.toml``) and the drawn prescaler
-(``signoff/prescaler.toml``). Stretch rows gate nothing at a release.
+``signoff run --release`` on the clean clone of a76c274, before the quieter bias and the tail trim,
+ended SIGNOFF PASS for both configurations, the loop (``signoff/dacite_lo.toml``) and the drawn
+prescaler (``signoff/prescaler.toml``). It was not repeated on 9539193. Stretch rows gate nothing
+at a release.

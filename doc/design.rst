@@ -464,8 +464,8 @@ kit's maximum RC rules for the slow corner, its minimum rules for the fast corne
 rules for typical (tt, 25 C, 1.80 V). Register inputs and control outputs are budgeted 10 ns
 against ``ref_clk``, inputs are driven by a ``buf_2`` and outputs carry 10 fF.
 
-Flow run of commit 80b733f with the tail ramp (``make flow`` on two cores, routed layout, OpenSTA
-in OpenROAD, read by ``signoff sim`` of the flow bench):
+Flow run of the clean-clone CI run of 9539193, with the tail ramp (routed layout, OpenSTA in
+OpenROAD, read by the flow bench):
 
 .. list-table::
    :header-rows: 1
@@ -476,29 +476,28 @@ in OpenROAD, read by ``signoff sim`` of the flow bench):
      - Fast
      - Typical
    * - Setup slack
-     - 0.491 ns
-     - 3.207 ns
-     - 2.538 ns
+     - 0.464 ns
+     - 3.204 ns
+     - 2.525 ns
    * - Hold slack
-     - 0.314 ns
-     - 0.139 ns
-     - 0.196 ns
+     - 0.319 ns
+     - 0.159 ns
+     - 0.216 ns
    * - ``div_clk`` to ``p``, ``s``, latest
-     - 2.74 ns
+     - 2.75 ns
      - 0.93 ns
      - 1.43 ns
    * - ``div_clk`` to ``p``, ``s``, earliest
-     - 2.06 ns
+     - 2.07 ns
      - 0.74 ns
-     - 1.11 ns
+     - 1.12 ns
 
-Detailed routing ends with no violation. The die is 303 um square with a 2 um core margin. The
-figures of the clean-clone CI run of a76c274, before the tail ramp, were a 293 um die with 3,143
-logic cells and 425 flip-flops, without fill and taps. The worst setup path runs at slow from the ``pre_clk``
-reset synchroniser to the frequency counter's upper count, and the worst hold path is the removal
-of the ``ref_clk`` reset at fast. The flow's steps
-logged 5.8 minutes and 10.2 CPU-minutes in that CI run, beside the unit tests and the prescaler's
-sign-off, most of it in pin access and detailed routing.
+Detailed routing ends with no violation. The die is 303 um square with a 2 um core margin, and it
+holds 3,338 logic cells with 449 flip-flops, without fill and taps. The worst setup path runs at
+slow from the ``pre_clk`` reset synchroniser to the frequency counter's upper count, and the worst
+hold path is the removal of the ``ref_clk`` reset at fast. The flow's steps logged 9.2 minutes and
+15.6 CPU-minutes in that CI run, beside the unit tests and the prescaler's sign-off, most of it in
+pin access and detailed routing.
 
 The loop bench's ten-cycle runs take the latest of the routed ``div_clk`` to ``p`` and ``s``
 delays at the corner's Liberty (build/flow/sta/ps_delay.txt) as the modulator's output delay, and

@@ -604,6 +604,16 @@ CI needed more than 150 CPU-minutes
    not measure. The margin is 5 %, so a loaded machine can miss it again. The loop bench alone
    still misses its own 12 CPU-minute goal (loop_bench_time).
 
+   The clean-clone CI run of 9539193, after the tail trim and the spur's pump curve were added,
+   took 260.5 CPU-minutes and 62.3 minutes, so ci_time is back in ``signoff/pending``. A model and
+   a loop bench run at fast ran beside it for about 25 minutes, so part of the rise is load. The
+   rest is new work: the vco bench runs the tail ramp's detector at each code before its bands
+   (481 to 978 s a corner against 181 to 208 s), the model and loop fit stages run the ramp too,
+   and the model bench measures the pump's charge curve at reltol 1e-4. The vco and model benches
+   took up to 16.3 and 16.8 minutes, so their time-outs were raised to 40 minutes, twice their
+   longest run. Fewer ramp runs (a ramp that starts near the code of the corner's last run is not
+   possible, because benches share no results) or a shorter detector run are the routes left.
+
 The ten-cycle runs were held to short steps by their charge tolerance
    ``chgtol=1e-15`` had been set to clear a stall where a reference edge met a bridge event. It
    gave the runs 45 % more time points and three times the rejected steps of the default. The runs

@@ -33,18 +33,20 @@ drives `en`, `cal`, the band, pump and tail codes, the filter's forces and gates
 The results are in the datasheet, doc/datasheet.rst: every row of the specification with its limit
 and its figure at each corner, the start-up timing, the registers, phase noise by source, power and
 area by block, and the published figures of two MICS synthesizers beside ours. Its figures come from
-the clean-clone CI run of a76c274 with an empty HOME, which ended SIGNOFF PASS for both
-configurations (`signoff/prescaler.toml` and `signoff/dacite_lo.toml`) in 142.3 CPU-minutes and
-27.4 minutes on 8 cores.
+the clean-clone CI run of 9539193 with an empty HOME, which ended SIGNOFF PASS for both
+configurations (`signoff/prescaler.toml` and `signoff/dacite_lo.toml`), in 260.5 CPU-minutes and
+62.3 minutes on 8 cores with two other bench runs beside it for part of that time. In that run the loop takes 2.451 mW at tt, the phase noise at
+slow is -123.1 dBc/Hz at 1 MHz, the jitter at tt is 1.75 ps, and the phase noise at 200 kHz is
+-110.1 dBc/Hz at tt against the -114 dBc/Hz that the controller-based ADPLL for MICS measured.
 
-`signoff run --release` on the same clean clone ended SIGNOFF PASS for both configurations. The
-stretch rows gate nothing and are printed as missed. The lock comparison read N/A in that clone,
-because it sat outside the folder that holds the locked limits, and CI's own run compares them.
+`signoff run --release` on the clean clone of a76c274, before the quieter bias and the tail trim,
+ended SIGNOFF PASS for both configurations, and it was not repeated on 9539193. The stretch rows
+gate nothing. The lock comparison read N/A in that clone, because it sat outside the folder that
+holds the locked limits, and CI's own run compares them.
 
 The rows still open are listed in `signoff/pending`, and CI prints that list: the fractional spur
-stretch row and the loop bench's time, each with its recorded attempts and best figure. The stretch
-power row was met after that run by the oscillator's tail trim, at 2.451 mW at tt in a `signoff sim`
-of the loop bench (doc/design.rst, Oscillator tail trim).
+stretch row, the whole CI's time and the loop bench's time, each with its recorded attempts and
+best figure.
 
 ## Tools
 
