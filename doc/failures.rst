@@ -355,6 +355,14 @@ The fractional spur missed its stretch row with the pump's mismatch
 Oscillator with the bias cell
 -----------------------------
 
+The model's oscillator fit failed at fast with the tail trimmed
+   In the clean-clone CI run of 86f6a36 the model and loop benches stopped at fast with "the fitted
+   oscillator gain is not positive over the whole grid". At tail code 3 the staircase flattens at
+   its lowest point, 12 mV below vwin_low, where the varactor saturates, and the quartic through the
+   five points turns there by -7 kHz/V. The table is now held flat where the quartic turns outside
+   the vwin window and must still rise across the window. Both benches then met every row at fast
+   (signoff sim of the model and loop benches at fast, commit 9539193, and the CI run of 9539193).
+
 The tail starved at slow
    With the bias cell in place of the bench's ideal 50 uA, the ten-unit tail sink gave 0.69 mA at
    slow and the lowest-Q band settled at only 213 mV. The V/R reference runs 17 % low at slow. The
