@@ -127,18 +127,47 @@ def list_table(table, caption):
     return "\n".join(lines) + "\n"
 
 
+# SUMMARY OVER CORNERS
+def summary_rows(rows, values):
+    """(name, limit, worst value, its corner, source, status) for every row, worst over every corner."""
+    summary = []
+    for row in rows:
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        entries = [entry for corner in CORNERS for entry in values.get(row["name"], {}).get(corner, [])]
+        if not entries:
+            summary.append((name, limit_text(row), "—", "—", "—", "no value"))
+            continue
+        where, value, _ = worst(row, entries)
+        status = "met" if all(holds(row, entry[1]) for entry in entries) else "missed"
+        summary.append((name, limit_text(row), f"{value:.4g}", where, source(row, entries), status))
+    return summary
+
+
+def markdown_table(summary, caption):
+    header = ("Row", "Limit", "Worst", "Where", "Source", "Status")
+    lines = [f"Worst figure over the corners, {caption}.", "", "| " + " | ".join(header) + " |",
+             "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(cells) + " |" for cells in summary]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Results table of a signoff run, as an RST list-table.")
     parser.add_argument("--config", required=True, help="signoff configuration, as signoff/dacite_lo.toml")
     parser.add_argument("--run", required=True, help="the run's folder, as build/signoff/dacite_lo")
     parser.add_argument("--caption", required=True, help="names the run")
+    parser.add_argument("--summary", action="store_true", help="a Markdown table of the worst figure over corners")
     args = parser.parse_args(argv)
     try:
-        table = table_rows(spec_rows(args.config), read_values(Path(args.run) / "spec" / "values.csv"))
+        rows = spec_rows(args.config)
+        values = read_values(Path(args.run) / "spec" / "values.csv")
     except MeasureError as error:
         print(f"results: {error}", file=sys.stderr)
         return 1
-    print(list_table(table, args.caption), end="")
+    if args.summary:
+        print(markdown_table(summary_rows(rows, values), args.caption), end="")
+    else:
+        print(list_table(table_rows(rows, values), args.caption), end="")
     return 0
 
 

@@ -9,7 +9,7 @@ AREA_GDS ?= $(BUILD)/layout/prescaler.gds
 FLOW_REPORT ?= $(BUILD)/flow/results/sky130hd/lo_ctrl/base/6_final.def
 AREA_FLAGS ?=
 
-.PHONY: datasheet-plots datasheet-results area
+.PHONY: datasheet-plots datasheet-results readme-results area
 datasheet-plots:
 	$(if $(LABEL),,$(error LABEL must name the run of $(RUN)))
 	$(PYTHON) -m dacite_lo.plots --run $(RUN) --label "$(LABEL)" --out $(DATASHEET_IMG)
@@ -19,6 +19,11 @@ datasheet-plots:
 datasheet-results:
 	$(if $(LABEL),,$(error LABEL must name the run of $(RUN)))
 	$(PYTHON) -m dacite_lo.results --config signoff/dacite_lo.toml --run $(RUN) --caption "$(LABEL)"
+
+# readme-results prints the worst figure of every row over the corners, a Markdown table for README.md.
+readme-results:
+	$(if $(LABEL),,$(error LABEL must name the run of $(RUN)))
+	$(PYTHON) -m dacite_lo.results --config signoff/dacite_lo.toml --run $(RUN) --caption "$(LABEL)" --summary
 
 # AREA_FLAGS=--no-flow prints the table before the flow has run, with lo_ctrl left empty.
 area: $(AREA_GDS)

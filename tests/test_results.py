@@ -105,3 +105,41 @@ def test_main_fails_without_a_run(tmp_path, capsys):
     assert results.main(["--config", str(CASE / "signoff" / "design.toml"), "--run", str(tmp_path),
                          "--caption", "x"]) == 1
     assert "results:" in capsys.readouterr().err
+
+
+# SUMMARY OVER CORNERS
+def case_summary():
+    rows = results.spec_rows(CASE / "signoff" / "design.toml")
+    return {line[0]: line for line in results.summary_rows(rows, results.read_values(CASE / "values.csv"))}
+
+
+def test_summary_takes_the_worst_corner_under_a_max():
+    assert case_summary()["tuning_low"] == ("tuning_low", "≤ 400 MHz", "401.2", "fast", "schematic", "missed")
+
+
+def test_summary_takes_the_worst_corner_under_a_min():
+    line = case_summary()["bandwidth_low"]
+    assert line[2:4] == ("150", "slow")
+    assert line[5] == "met"
+
+
+@pytest.mark.parametrize("order", [("tt", "slow"), ("slow", "tt")])
+def test_summary_worst_in_both_orders(order, tmp_path):
+    numbers = {"tt": "410", "slow": "395"}
+    text = "".join(f"tuning_low,{corner},{numbers[corner]},MHz,schematic\n" for corner in order)
+    values = results.read_values(values_file(tmp_path, text))
+    summary = results.summary_rows([{"name": "tuning_low", "figure": "vco.f_low_mhz", "max": 400}], values)
+    assert summary[0][2:4] == ("410", "tt")
+
+
+def test_summary_row_without_values_says_so(tmp_path):
+    values = results.read_values(values_file(tmp_path, ""))
+    summary = results.summary_rows([{"name": "fsk_error", "figure": "model.fsk_error_pct", "max": 5}], values)
+    assert summary[0][2] == "—" and summary[0][5] == "no value"
+
+
+def test_summary_markdown_has_every_row():
+    text = results.markdown_table(results.summary_rows(
+        results.spec_rows(CASE / "signoff" / "design.toml"), results.read_values(CASE / "values.csv")), "a run")
+    assert text.count("\n| ") == 3 + 1
+    assert "| tuning_low | ≤ 400 MHz | 401.2 | fast | schematic | missed |" in text
