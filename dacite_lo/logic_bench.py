@@ -31,6 +31,7 @@ CURVE_POINTS_PER_SIDE = 6      # grid steps between vmid and each of vlo and vhi
 CLOSE_SHIFTS_NS = (0.0, 4.0, 8.0, 12.0, 16.0, 20.0, 24.0, 28.0)   # reference steps at closing, over one period
 TAIL_FULL = 15
 TAIL_OVERRIDE_CODE = 9
+TX_DEVIATION_LSB = 1638        # peak deviation of the 20-bit fraction, 49.988 kHz
 
 CHECK_LINE = re.compile(r"^check (\w+) = (pass|FAIL) \((.*)\)$")
 SUMMARY_LINE = re.compile(r"^case (\w+) (checks|failures) = (\d+)$")
@@ -260,6 +261,21 @@ def cases(plan):
     for shift in CLOSE_SHIFTS_NS:
         runs.append((f"close_shift_{shift:g}ns", plan,
                      {"case": "coldstart", "channel": 9, "close_shift_ns": shift, "expect_band": band9}))
+
+    # TRANSMIT
+    transmit = {"channel": 4, "expect_band": band4, "tx_deviation": TX_DEVIATION_LSB}
+    runs += [
+        ("tx_refused_unlocked", plan, {"case": "txrefused", "refusal": "unlocked", **transmit}),
+        ("tx_refused_cal_fail", low_gain(plan, LOW_GAIN_HZ_PER_V),
+         {"case": "txrefused", "refusal": "cal_fail", "expect_cal_fail": 1, **transmit}),
+        ("tx_refused_override", plan, {"case": "txrefused", "refusal": "override", **transmit}),
+        ("tx_one", plan, {"case": "txone", "tx_pattern": "one", **transmit}),
+        ("tx_flag", plan, {"case": "txflag", "tx_pattern": "pn9", "drift_hz": DRIFT_HZ, "drift_us": DRIFT_US,
+                           "stop_us": DRIFT_STOP_US, **transmit}),
+        ("tx_toggle", plan, {"case": "txtoggle", "tx_pattern": "pn9", **transmit}),
+        ("tx_writes_ch0", plan, {"case": "txwrites", "tx_pattern": "one", **transmit, "channel": 0,
+                                 "expect_band": nearest_band(plan, channel_hz(0))}),
+    ]
     return [(name, entries, {**tail_arguments(entries), **arguments}) for name, entries, arguments in runs]
 
 

@@ -4,7 +4,7 @@ VVP ?= vvp
 YOSYS ?= yosys
 
 LOGIC_DIR := $(BUILD)/logic
-LOGIC_MODULES := lo_freq_counter lo_band_search lo_gain_trim lo_tail_trim lo_lock_detect lo_sequencer lo_regs lo_ctrl
+LOGIC_MODULES := lo_freq_counter lo_band_search lo_gain_trim lo_tail_trim lo_lock_detect lo_sequencer lo_regs lo_preemph lo_tx lo_ctrl
 LOGIC_RTL := rtl/lo_channel_pkg.sv rtl/lo_dsm.sv $(addprefix rtl/,$(addsuffix .sv,$(LOGIC_MODULES)))
 LOGIC_UNITS := lo_freq_counter lo_band_search lo_gain_trim lo_tail_trim lo_sequencer
 
@@ -30,13 +30,13 @@ logic-synth: $(LOGIC_RTL)
 	! grep -E "^Warning:|[Ll]atch inferred|: warning:" $(LOGIC_DIR)/synth.log
 	@echo "logic-synth: lo_ctrl synthesised with no latch"
 
-# The stand-in with 17 unknown bits proves the count before lo_ctrl is judged.
+# The stand-in with 18 unknown bits proves the count before lo_ctrl is judged.
 reset-test: $(LOGIC_RTL) tests/reset/lo_ctrl_reset_tb.sv tests/reset/lo_ctrl_unknown.sv
 	mkdir -p $(LOGIC_DIR)/reset
 	$(IVERILOG) -g2012 -o $(LOGIC_DIR)/reset/unknown.vvp -s lo_ctrl_reset_tb \
 	  tests/reset/lo_ctrl_unknown.sv tests/reset/lo_ctrl_reset_tb.sv
 	$(VVP) -n $(LOGIC_DIR)/reset/unknown.vvp > $(LOGIC_DIR)/reset/unknown.log
-	grep -qx 'reset_unknown_outputs = 17' $(LOGIC_DIR)/reset/unknown.log
+	grep -qx 'reset_unknown_outputs = 18' $(LOGIC_DIR)/reset/unknown.log
 	$(IVERILOG) -g2012 -o $(LOGIC_DIR)/reset/lo_ctrl.vvp -s lo_ctrl_reset_tb \
 	  $(LOGIC_RTL) tests/reset/lo_ctrl_reset_tb.sv
 	$(VVP) -n $(LOGIC_DIR)/reset/lo_ctrl.vvp > $(LOGIC_DIR)/reset/lo_ctrl.log

@@ -62,7 +62,10 @@ module lo_loop_model;
     .p         (ctrl_p),
     .s         (ctrl_s),
     .locked    (locked),
-    .cal_fail  (cal_fail)
+    .cal_fail  (cal_fail),
+    .tx_data   (1'b0),
+    .tx_strobe (),
+    .tx_valid  ()
   );
 
   // The phase step runs the loop closed from the start with the modulator alone, as the settling

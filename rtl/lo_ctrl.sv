@@ -30,7 +30,10 @@ module lo_ctrl #(
   output logic [3:0]  p,
   output logic        s,
   output logic        locked,
-  output logic        cal_fail
+  output logic        cal_fail,
+  input  logic        tx_data,
+  output logic        tx_strobe,
+  output logic        tx_valid
 );
 
   localparam int PAYLOAD_BITS = 22;   // dither_en, hold, frac
@@ -61,6 +64,11 @@ module lo_ctrl #(
   logic        tail_override;
   logic [3:0]  tail_value;
   logic [19:0] frac;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic        tx_sample;                     // for benches
+  logic signed [12:0] tx_shaped;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic signed [12:0] tx_offset;
 
   logic        tail_clear;
   logic        tail_start;
@@ -90,6 +98,10 @@ module lo_ctrl #(
 
   logic [PAYLOAD_BITS-1:0] payload_want;
   logic [PAYLOAD_BITS-1:0] payload_sent;
+  logic [5:0]              setting_want;      // dither_en, hold, channel
+  logic [5:0]              setting_sent;
+  logic                    setting_moving;    // a new setting is on its way to div_clk
+  logic                    channel_pending;
   logic                    request;
   logic [1:0]              acknowledge_sync;
   logic [1:0]              request_sync;
@@ -159,6 +171,8 @@ module lo_ctrl #(
     .code_value    (code_value),
     .tail_override (tail_override),
     .tail_value    (tail_value),
+    .tx_valid      (tx_valid),
+    .channel_pending (channel_pending),
     .locked        (locked),
     .lost_event    (lost_event),
     .cal_fail      (cal_fail),
@@ -285,21 +299,45 @@ module lo_ctrl #(
 
   assign code = code_override ? code_value : trim_code;
 
+  // TRANSMIT
+  // tx_valid already holds tx_en and every condition on it, so lo_tx stops in the cycle that
+  // tx_valid falls.
+  lo_tx tx (
+    .clk       (ref_clk),
+    .rst_n     (ref_rst_n),
+    .run       (tx_valid),
+    .tx_data   (tx_data),
+    .tx_strobe (tx_strobe),
+    .sample    (tx_sample),
+    .shaped    (tx_shaped),
+    .offset    (tx_offset)
+  );
+
   // MODULATOR SETTINGS INTO DIV_CLK
   // A new setting waits until the previous one is acknowledged, and payload_sent does not
-  // change until then.
-  assign payload_want = {dither_en, dsm_hold, frac};
+  // change until then. Each transmit sample changes only the fraction, one round trip of about
+  // 7 cycles in the 20 between samples. The channel counts as pending from a change of channel,
+  // dither or hold until lo_dsm has acknowledged it, so a transmit sample never does.
+  assign payload_want = {dither_en, dsm_hold, frac + {{7{tx_offset[12]}}, tx_offset}};
+  assign setting_want = {dither_en, dsm_hold, channel};
+  assign channel_pending = setting_want != setting_sent || setting_moving;
 
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
       payload_sent     <= {1'b1, 1'b1, lo_channel_pkg::channel_frac(4'd0)};
+      setting_sent     <= {1'b1, 1'b1, 4'd0};
+      setting_moving   <= 1'b0;
       request          <= 1'b0;
       acknowledge_sync <= '0;
     end else begin
       acknowledge_sync <= {acknowledge_sync[0], request_seen};
       if (request == acknowledge_sync[1] && payload_want != payload_sent) begin
-        payload_sent <= payload_want;
-        request      <= ~request;
+        payload_sent   <= payload_want;
+        setting_sent   <= setting_want;
+        setting_moving <= setting_want != setting_sent;
+        request        <= ~request;
+      end else if (request == acknowledge_sync[1]) begin
+        setting_moving <= 1'b0;
       end
     end
   end

@@ -18,6 +18,8 @@ module lo_regs (
   output logic [4:0]  code_value,
   output logic        tail_override,
   output logic [3:0]  tail_value,
+  output logic        tx_valid,
+  input  logic        channel_pending,  // channel or dither not yet in lo_dsm
   input  logic        locked,
   input  logic        lost_event,
   input  logic        cal_fail,
@@ -42,17 +44,35 @@ module lo_regs (
   logic bad_channel;
   logic bad_code;
   logic refused;
+  logic tx_flag;
+  logic tx_en;
+  logic tx_allowed;
+  logic tx_abort;
+  logic bad_ctrl;
+
+  // TRANSMIT GATING
+  // tx_flag is the stored tx_en. An exit from LOCKED or a vwin flag takes tx_en and tx_valid low
+  // and err high through logic in the same cycle, and the registers follow at the next edge.
+  assign tx_allowed = locked && !cal_fail && !code_override && !vlow && !vhigh;
+  assign tx_abort   = tx_flag && !tx_allowed;
+  assign tx_en      = tx_flag && tx_allowed;
+  assign tx_valid   = tx_en && !channel_pending;
 
   // WRITE CHECKS
   assign bad_channel = reg_wdata[3:0] > 4'd9;
   assign bad_code    = reg_wdata[4:0] == 5'd0;
+  assign bad_ctrl    = (reg_wdata[3] && (!tx_allowed || !reg_wdata[0] || reg_wdata[2]))
+                       || (tx_flag && reg_wdata[1] != dither_en);
 
   always_comb begin
     case (reg_addr)
-      CTRL, BAND, STATUS, TAIL: refused = 1'b0;
-      CHANNEL:                  refused = bad_channel;
-      ICP:                      refused = bad_code;
-      default:                  refused = 1'b1;
+      STATUS:  refused = 1'b0;
+      CTRL:    refused = bad_ctrl;
+      CHANNEL: refused = bad_channel || tx_flag;
+      ICP:     refused = bad_code || tx_flag;
+      BAND,
+      TAIL:    refused = tx_flag;
+      default: refused = 1'b1;
     endcase
   end
 
@@ -69,6 +89,7 @@ module lo_regs (
       code_value    <= 5'd16;
       tail_override <= 1'b0;
       tail_value    <= 4'd15;
+      tx_flag       <= 1'b0;
       lost          <= 1'b0;
       err           <= 1'b0;
     end else begin
@@ -80,6 +101,7 @@ module lo_regs (
             enable    <= reg_wdata[0];
             dither_en <= reg_wdata[1];
             restart   <= reg_wdata[2];
+            tx_flag   <= reg_wdata[3];
           end
           CHANNEL: channel <= reg_wdata[3:0];
           BAND: begin
@@ -98,13 +120,16 @@ module lo_regs (
         endcase
       end
 
+      if (tx_abort)
+        tx_flag <= 1'b0;
+
       // A new loss wins over a clear in the same cycle.
       if (lost_event)
         lost <= 1'b1;
       else if (reg_write && reg_addr == STATUS && reg_wdata[1])
         lost <= 1'b0;
 
-      if (reg_write && refused)
+      if ((reg_write && refused) || tx_abort)
         err <= 1'b1;
       else if (reg_write && reg_addr == STATUS && reg_wdata[3])
         err <= 1'b0;
@@ -114,11 +139,11 @@ module lo_regs (
   // READ
   always_comb begin
     case (reg_addr)
-      CTRL:    reg_rdata = {14'd0, dither_en, enable};
+      CTRL:    reg_rdata = {11'd0, tx_valid, tx_en, 1'b0, dither_en, enable};
       CHANNEL: reg_rdata = {12'd0, channel};
       BAND:    reg_rdata = {11'd0, band_override, band_value};
       ICP:     reg_rdata = {10'd0, code_override, code_value};
-      STATUS:  reg_rdata = {code, band, vhigh, vlow, overload, err, cal_fail, lost, locked};
+      STATUS:  reg_rdata = {code, band, vhigh, vlow, overload, err || tx_abort, cal_fail, lost, locked};
       TAIL:    reg_rdata = {3'd0, amp_ok, tail, 3'd0, tail_override, tail_value};
       default: reg_rdata = 16'd0;
     endcase

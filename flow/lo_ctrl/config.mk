@@ -3,7 +3,8 @@ export PLATFORM = sky130hd
 
 export PROJECT_DIR ?= $(abspath $(dir $(DESIGN_CONFIG))/../..)
 export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/rtl/,lo_channel_pkg.sv lo_dsm.sv lo_freq_counter.sv \
-  lo_band_search.sv lo_gain_trim.sv lo_tail_trim.sv lo_lock_detect.sv lo_sequencer.sv lo_regs.sv lo_ctrl.sv)
+  lo_band_search.sv lo_gain_trim.sv lo_tail_trim.sv lo_lock_detect.sv lo_sequencer.sv lo_regs.sv \
+  lo_preemph.sv lo_tx.sv lo_ctrl.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(PROJECT_DIR)/flow/lo_ctrl/constraint.sdc
 

@@ -51,12 +51,12 @@ set_max_delay 4.0 -ignore_clock_latency -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs
 
 # REGISTER INTERFACE AND CONTROL OUTPUTS
-set register_inputs [get_ports {reg_write reg_addr[*] reg_wdata[*]}]
+set register_inputs [get_ports {reg_write reg_addr[*] reg_wdata[*] tx_data}]
 set_input_delay -clock ref_clk -max 10.0 $register_inputs
 set_input_delay -clock ref_clk -min 0.0 $register_inputs
 
 set control_outputs [get_ports {reg_rdata[*] en cal band[*] icp[*] tail[*] force_lo force_mid
-  force_hi c1_hold c1_pre vwin_en locked cal_fail}]
+  force_hi c1_hold c1_pre vwin_en locked cal_fail tx_strobe tx_valid}]
 set_output_delay -clock ref_clk -max 10.0 $control_outputs
 set_output_delay -clock ref_clk -min 0.0 $control_outputs
 

@@ -23,6 +23,8 @@ module lo_logic_bench;
   real   drift_hz, drift_us;      // every band moves by drift_hz over drift_us, once locked
   real   close_shift_ns;          // reference phase step when the loop closes
   real   shift_ns = 0.0;
+  string refusal, tx_pattern;     // transmit cases
+  int    tx_deviation;            // LSB of the fraction for a constant one
 
   // LOOP SIGNALS
   logic        ref_clk = 1'b0;
@@ -37,6 +39,8 @@ module lo_logic_bench;
   logic [3:0]  band, p, tail;
   logic [4:0]  icp;
   logic        s;
+  logic        tx_data = 1'b0;
+  logic        tx_strobe, tx_valid;
 
   lo_ctrl ctrl (
     .ref_clk   (ref_clk),
@@ -64,7 +68,10 @@ module lo_logic_bench;
     .p         (p),
     .s         (s),
     .locked    (locked),
-    .cal_fail  (cal_fail)
+    .cal_fail  (cal_fail),
+    .tx_data   (tx_data),
+    .tx_strobe (tx_strobe),
+    .tx_valid  (tx_valid)
   );
 
   lo_loop loop (
@@ -178,6 +185,11 @@ module lo_logic_bench;
     drift_hz        = real_arg("drift_hz", 0.0);
     drift_us        = real_arg("drift_us", 40.0);
     expect_band     = int_arg("expect_band", lo_params::nearest_band(channel_hz(4'(channel))));
+    tx_deviation    = int_arg("tx_deviation", 0);
+    if (!$value$plusargs("refusal=%s", refusal))
+      refusal = "";
+    if (!$value$plusargs("tx_pattern=%s", tx_pattern))
+      tx_pattern = "one";
   end
 
   // REFERENCE
@@ -228,6 +240,7 @@ module lo_logic_bench;
   real    ring_time [WINDOW_EDGES];
   int     edges = 0;
   real    worst_window_us = 0.0;    // vctrl outside the window while locked
+  real    carrier_offset_hz = 0.0;  // expected carrier against the channel, for the settling check
 
   always @(negedge cal)
     if (t_enable_us >= 0.0 && t_close_us < 0.0) begin
@@ -382,7 +395,7 @@ module lo_logic_bench;
     oldest = 6'(edges % WINDOW_EDGES);
     if (t_enable_us >= 0.0 && edges > WINDOW_EDGES && ring_time[oldest] >= t_enable_us * 1.0e3) begin
       f_mean = (phase - ring_phase[oldest]) / ((t_now - ring_time[oldest]) * 1.0e-9);
-      if (f_mean - channel_hz(target_channel) > SETTLED_HZ || channel_hz(target_channel) - f_mean > SETTLED_HZ)
+      if ((f_mean - channel_hz(target_channel) - carrier_offset_hz) ** 2 > SETTLED_HZ ** 2)
         t_settled_us = -1.0;
       else if (t_settled_us < 0.0)
         t_settled_us = t_now / 1.0e3;
@@ -395,6 +408,45 @@ module lo_logic_bench;
         worst_window_us = t_now / 1.0e3 - outside_since_us;
     end else begin
       outside_since_us = -1.0;
+    end
+  end
+
+  // TRANSMIT MONITORS
+  // tx_data changes one cycle after each strobe, so it is steady at the sampling edge. tx_valid
+  // must never be high in a cycle out of lock or with a synchronised vwin flag.
+  logic [8:0]  pn9 = 9'h1ff;
+  logic        strobe_last = 1'b0;
+  int          tx_overlaps = 0;
+  int          tx_offset_low = 0;
+  int          tx_offset_high = 0;
+  logic        tx_track = 1'b0;
+
+  // Offset of the fraction in lo_dsm from the channel's
+  function automatic int fraction_offset();
+    return int'(ctrl.payload_div[19:0]) - int'(lo_channel_pkg::channel_frac(target_channel));
+  endfunction
+
+  function automatic real deviation_hz();
+    return lo_params::f_ref * real'(tx_deviation) / 1048576.0;
+  endfunction
+
+  always @(negedge ref_clk) begin
+    if (strobe_last) begin
+      if (tx_pattern == "pn9") begin
+        tx_data = pn9[0];
+        pn9     = {pn9[4] ^ pn9[0], pn9[8:1]};
+      end else begin
+        tx_data = tx_pattern == "one";
+      end
+    end
+    strobe_last = tx_strobe;
+    if (tx_valid && (!locked || ctrl.vlow_s || ctrl.vhigh_s || cal_fail))
+      tx_overlaps++;
+    if (tx_track) begin
+      if (fraction_offset() < tx_offset_low)
+        tx_offset_low = fraction_offset();
+      if (fraction_offset() > tx_offset_high)
+        tx_offset_high = fraction_offset();
     end
   end
 
@@ -691,6 +743,228 @@ module lo_logic_bench;
         wait_until_us(now_us() + 20.0);
         check("badwrites_still_locked", locked && t_settled_us >= 0.0,
               $sformatf("locked %0d, within 10 kHz of channel 3 since %0.1f us", locked, t_settled_us));
+      end
+
+      // TRANSMIT CASES
+
+      // tx_en written while unlocked, after cal_fail or under the ICP override, and refused
+      "txrefused": begin
+        start(4'(channel));
+        if (refusal == "unlocked") begin
+          while (!ctrl.searching)
+            @(posedge ref_clk);
+          write_register(CTRL, 16'h000b);
+          read_register(CTRL, value);
+          read_register(STATUS, previous);
+          check("tx_refused_unlocked", value == 16'h0003 && previous[3] && !tx_valid,
+                $sformatf("CTRL 0x%04h, STATUS 0x%04h during SEARCH", value, previous));
+          write_register(STATUS, 16'h0008);
+        end
+        wait_until_us(stop_us);
+        check_cold_start($sformatf("ch%0d", channel));
+        if (refusal == "override") begin
+          write_register(ICP, 16'h0020 | 16'(icp));
+          write_register(CTRL, 16'h000b);
+          read_register(CTRL, value);
+          read_register(STATUS, previous);
+          check("tx_refused_override", value == 16'h0003 && previous[3] && !tx_valid,
+                $sformatf("CTRL 0x%04h, STATUS 0x%04h with the ICP override set", value, previous));
+          write_register(ICP, 16'h0010);
+          write_register(STATUS, 16'h0008);
+        end else if (refusal == "cal_fail") begin
+          write_register(CTRL, 16'h000b);
+          read_register(CTRL, value);
+          read_register(STATUS, previous);
+          check("tx_refused_cal_fail", value == 16'h0003 && previous[3] && previous[2] && !tx_valid,
+                $sformatf("CTRL 0x%04h, STATUS 0x%04h", value, previous));
+          write_register(STATUS, 16'h0008);
+        end else if (refusal != "unlocked") begin
+          $fatal(1, "lo_logic_bench: +refusal=%s is not unlocked, cal_fail or override", refusal);
+        end
+        if (refusal != "cal_fail") begin
+          write_register(CTRL, 16'h000b);
+          repeat (2) @(negedge ref_clk);
+          read_register(CTRL, value);
+          check("tx_taken_after", value == 16'h001b && tx_valid,
+                $sformatf("CTRL 0x%04h once locked, trimmed and free of the override", value));
+        end
+      end
+
+      // a constant one, then tx_en cleared
+      "txone": begin
+        real t_tx_us, t_off_us;
+        int  drops_before;
+        int  samples_back;
+        start(4'(channel));
+        wait_until_us(200.0);
+        check_cold_start($sformatf("ch%0d", channel));
+        drops_before = lock_drops;
+        write_register(CTRL, dither != 0 ? 16'h000b : 16'h0009);
+        t_tx_us           = now_us();
+        carrier_offset_hz = tx_pattern == "one" ? deviation_hz() : -deviation_hz();
+        t_settled_us      = -1.0;
+        wait_until_us(t_tx_us + 40.0);
+        tx_offset_low  = fraction_offset();
+        tx_offset_high = fraction_offset();
+        tx_track       = 1'b1;
+        wait_until_us(t_tx_us + 60.0);
+        tx_track = 1'b0;
+        check("tx_one_offset", (tx_offset_low - tx_deviation) ** 2 <= 1 && (tx_offset_high - tx_deviation) ** 2 <= 1,
+              $sformatf("fraction offset %0d to %0d LSB from 40 to 60 us, expected %0d +- 1", tx_offset_low,
+                        tx_offset_high, tx_deviation));
+        check("tx_one_carrier", t_settled_us >= 0.0 && t_settled_us - t_tx_us <= HOP_SETTLE_US,
+              $sformatf("within 10 kHz of the channel + %0.3f kHz %0.1f us after tx_en", deviation_hz() / 1.0e3,
+                        t_settled_us - t_tx_us));
+        check("tx_one_locked", locked && tx_valid && lock_drops == drops_before,
+              $sformatf("locked %0d, tx_valid %0d, %0d lock drops", locked, tx_valid, lock_drops - drops_before));
+        check("tx_one_phase_bounded", worst_count_gap <= 1 && worst_phase_ns ** 2 < (T_REF_NS / 2.0) ** 2,
+              $sformatf("while locked, edge counts apart by at most %0d and divider %0.2f ns from the reference at worst",
+                        worst_count_gap, worst_phase_ns));
+        write_register(CTRL, dither != 0 ? 16'h0003 : 16'h0001);
+        t_off_us          = now_us();
+        carrier_offset_hz = 0.0;
+        t_settled_us      = -1.0;
+        samples_back      = 0;
+        while (fraction_offset() != 0 && samples_back < 40) begin
+          @(negedge ref_clk);
+          samples_back++;
+        end
+        check("tx_one_cleared", fraction_offset() == 0 && samples_back <= 20 + 8 && !tx_valid,
+              $sformatf("channel's fraction %0d cycles after the write, tx_valid %0d", samples_back, tx_valid));
+        wait_until_us(t_off_us + HOP_SETTLE_US);
+        read_register(STATUS, value);
+        check("tx_one_back", t_settled_us >= 0.0 && locked && lock_drops == drops_before && !value[3] && !value[1],
+              $sformatf("within 10 kHz of the channel %0.1f us after tx_en cleared, STATUS 0x%04h",
+                        t_settled_us - t_off_us, value));
+      end
+
+      // transmitting when the bands drift until a vwin flag
+      "txflag": begin
+        real  t_flag_us;
+        logic valid_before;
+        logic flag_seen;
+        logic [15:0] ctrl_read;
+        int   drift_edges;
+        int   drifted;
+        start(4'(channel));
+        wait_until_us(200.0);
+        check_cold_start($sformatf("ch%0d", channel));
+        write_register(CTRL, dither != 0 ? 16'h000b : 16'h0009);
+        wait_until_us(now_us() + 20.0);
+        check("tx_flag_before", tx_valid && tx_overlaps == 0, $sformatf("tx_valid %0d", tx_valid));
+        // The drift goes on edge by edge here, so the cycle in which the flag arrives is read.
+        drift_edges = int'(drift_us * 1.0e3 / T_REF_NS);
+        drifted     = 0;
+        flag_seen   = 1'b0;
+        while (!flag_seen && now_us() < stop_us) begin
+          valid_before = tx_valid;
+          @(posedge ref_clk);
+          if (drifted < drift_edges) begin
+            for (int b = 0; b < lo_params::BANDS; b++)
+              for (int i = 0; i < lo_params::vco_points; i++)
+                lo_params::vco_f[b][i] += drift_hz / real'(drift_edges);
+            drifted++;
+          end
+          @(negedge ref_clk);
+          flag_seen = ctrl.vlow_s || ctrl.vhigh_s;
+        end
+        t_flag_us = now_us();
+        reg_addr  = CTRL;
+        #1;
+        ctrl_read = reg_rdata;
+        reg_addr  = STATUS;
+        #1;
+        value = reg_rdata;
+        check("tx_flag_same_cycle", valid_before && !tx_valid && !ctrl_read[3] && !ctrl_read[4] && value[3]
+              && (value[6] || value[5]),
+              $sformatf("at %0.3f us, tx_valid %0d the cycle before and %0d with the flag, CTRL 0x%04h, STATUS 0x%04h",
+                        t_flag_us, valid_before, tx_valid, ctrl_read, value));
+        if (drifted < drift_edges)
+          drift_bands(drift_hz * real'(drift_edges - drifted) / real'(drift_edges),
+                      real'(drift_edges - drifted) * T_REF_NS / 1.0e3);
+        wait_until_us(stop_us);
+        read_register(CTRL, ctrl_read);
+        read_register(STATUS, value);
+        check("tx_flag_stays_off", ctrl_read == 16'h0003 && value[3] && !tx_valid && tx_overlaps == 0,
+              $sformatf("CTRL 0x%04h, STATUS 0x%04h, %0d cycles of tx_valid out of lock or under a flag",
+                        ctrl_read, value, tx_overlaps));
+        check("tx_flag_relocked", locked && band_steps == 1,
+              $sformatf("locked %0d, %0d band steps", locked, band_steps));
+      end
+
+      // tx_en set and cleared over and over in lock
+      "txtoggle": begin
+        int drops_before;
+        start(4'(channel));
+        wait_until_us(200.0);
+        check_cold_start($sformatf("ch%0d", channel));
+        drops_before = lock_drops;
+        for (int k = 0; k < 8; k++) begin
+          write_register(CTRL, dither != 0 ? 16'h000b : 16'h0009);
+          wait_until_us(now_us() + 15.0 + 2.0 * real'(k));
+          write_register(CTRL, dither != 0 ? 16'h0003 : 16'h0001);
+          wait_until_us(now_us() + 7.0);
+        end
+        t_settled_us = -1.0;
+        wait_until_us(now_us() + HOP_SETTLE_US);
+        read_register(STATUS, value);
+        check("tx_toggle_locked", locked && lock_drops == drops_before && !value[1] && !value[3],
+              $sformatf("locked %0d, %0d lock drops, STATUS 0x%04h", locked, lock_drops - drops_before, value));
+        check("tx_toggle_phase_bounded", worst_count_gap <= 1 && worst_phase_ns ** 2 < (T_REF_NS / 2.0) ** 2,
+              $sformatf("while locked, edge counts apart by at most %0d and divider %0.2f ns from the reference at worst",
+                        worst_count_gap, worst_phase_ns));
+        check("tx_toggle_band", band_steps == 0 && calibrations == 1 && worst_window_us < 5.0,
+              $sformatf("%0d band steps, %0d calibrations, %0.2f us outside the window", band_steps,
+                        calibrations, worst_window_us));
+        check("tx_toggle_back", t_settled_us >= 0.0 && fraction_offset() == 0,
+              $sformatf("within 10 kHz of the channel since %0.1f us", t_settled_us));
+      end
+
+      // writes that move the carrier or the loop gain, refused during transmit
+      "txwrites": begin
+        logic [15:0] writes [5][2];
+        string       write_names [5];
+        logic [3:0]  band_before;
+        logic [4:0]  icp_before;
+        logic [3:0]  tail_before;
+        real         t_writes_us;
+        start(4'(channel));
+        wait_until_us(200.0);
+        check_cold_start($sformatf("ch%0d", channel));
+        write_register(CTRL, dither != 0 ? 16'h000b : 16'h0009);
+        carrier_offset_hz = tx_pattern == "one" ? deviation_hz() : -deviation_hz();
+        t_settled_us      = -1.0;
+        wait_until_us(now_us() + HOP_SETTLE_US);
+        band_before = band;
+        icp_before  = icp;
+        tail_before = tail;
+        t_writes_us = now_us();
+        write_names = '{"channel", "band", "icp", "tail", "dither"};
+        writes[0] = '{16'(CHANNEL), 16'(channel == 9 ? 0 : 9)};
+        writes[1] = '{16'(BAND), {12'd1, band == 4'd15 ? 4'd14 : 4'(band + 4'd1)}};
+        writes[2] = '{16'(ICP), 16'h0028};
+        writes[3] = '{16'(TAIL), {12'd1, tail == 4'd0 ? 4'd1 : 4'(tail - 4'd1)}};
+        writes[4] = '{16'(CTRL), dither != 0 ? 16'h0009 : 16'h000b};
+        for (int k = 0; k < 5; k++) begin
+          read_register(3'(writes[k][0]), previous);
+          write_register(3'(writes[k][0]), writes[k][1]);
+          read_register(3'(writes[k][0]), value);
+          check({"tx_write_", write_names[k], "_kept"}, value == previous && tx_valid,
+                $sformatf("address %0d reads 0x%04h after 0x%04h, previous 0x%04h, tx_valid %0d", writes[k][0],
+                          value, writes[k][1], previous, tx_valid));
+          read_register(STATUS, value);
+          check({"tx_write_", write_names[k], "_err"}, value[3], $sformatf("STATUS 0x%04h", value));
+          write_register(STATUS, 16'h0008);
+          wait_until_us(now_us() + 5.0);
+        end
+        wait_until_us(now_us() + 20.0);
+        check("tx_writes_carrier", t_settled_us >= 0.0 && t_settled_us <= t_writes_us && locked && tx_valid
+              && fraction_offset() - tx_deviation <= 1 && tx_deviation - fraction_offset() <= 1,
+              $sformatf("within 10 kHz of the channel + %0.3f kHz since %0.1f us, writes from %0.1f us, offset %0d",
+                        carrier_offset_hz / 1.0e3, t_settled_us, t_writes_us, fraction_offset()));
+        check("tx_writes_outputs", band == band_before && icp == icp_before && tail == tail_before
+              && band_steps == 0 && ctrl.channel == 4'(channel) && ctrl.payload_div[21] == (dither != 0),
+              $sformatf("band %0d, icp %0d, tail %0d, channel %0d", band, icp, tail, ctrl.channel));
       end
 
       default: $fatal(1, "lo_logic_bench: no case %s", case_name);

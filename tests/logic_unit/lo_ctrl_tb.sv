@@ -5,7 +5,9 @@ module lo_ctrl_tb;
   // The oscillator follows the plan (403.2 MHz in band 7 at vmid, 3.6 MHz a band, 12 MHz/V).
   // Closed, vctrl moves toward the voltage that puts the oscillator on the channel with a 3 us
   // time constant and stays between the pump's rails. The amplitude detector reads high while the
-  // tail code is at amp_limit or above. This is a check of the sequence, not of loop dynamics.
+  // tail code is at amp_limit or above. The channel's frequency follows the fraction that lo_dsm
+  // holds, so a transmit offset keeps the divider in step. This is a check of the sequence, not of
+  // loop dynamics.
   localparam real VLO       = 0.540;
   localparam real VMID      = 0.846;
   localparam real VHI       = 1.152;
@@ -30,6 +32,9 @@ module lo_ctrl_tb;
   logic        en, cal, force_lo, force_mid, force_hi, c1_hold, c1_pre, vwin_en, s, locked, cal_fail;
   logic [3:0]  band, p;
   logic [4:0]  icp;
+  logic        tx_data;
+  logic        tx_strobe;
+  logic        tx_valid;
 
   real         gain;                   // Hz/V
   real         offset;                 // Hz, every band
@@ -43,6 +48,7 @@ module lo_ctrl_tb;
   int          amp_limit;
   int          failures;
   int          checks;
+  int          tx_overlaps;            // cycles with tx_valid high out of lock or under a flag
 
   lo_ctrl dut (.*);
 
@@ -80,7 +86,7 @@ module lo_ctrl_tb;
 
   always @(posedge ref_clk) begin
     real v_lock;
-    f_target = F_REF * (12.0 + real'(dut.frac) / 1048576.0);
+    f_target = F_REF * (12.0 + real'(dut.payload_div[19:0]) / 1048576.0);
     if (force_lo)
       vctrl = VLO;
     else if (force_mid)
@@ -169,6 +175,18 @@ module lo_ctrl_tb;
     pump_last      <= icp != 5'd0;
   end
 
+  // TRANSMIT ONLY IN LOCK AND WITH VWIN QUIET
+  realtime strobe_last, strobe_period;
+
+  always @(negedge ref_clk) begin
+    if (tx_valid && (!locked || dut.vlow_s || dut.vhigh_s || cal_fail))
+      tx_overlaps++;
+    if (tx_strobe) begin
+      strobe_period = $realtime - strobe_last;
+      strobe_last   = $realtime;
+    end
+  end
+
   // FORCES NEVER OVERLAP
   always @(negedge ref_clk) begin
     if (en && (int'(force_lo) + int'(force_mid) + int'(force_hi) > 1 || (icp != 5'd0 && (force_lo || force_mid || force_hi || c1_hold || cal)))) begin
@@ -189,6 +207,8 @@ module lo_ctrl_tb;
 
     failures    = 0;
     checks      = 0;
+    tx_overlaps = 0;
+    tx_data     = 1'b0;
     ref_clk     = 1'b0;
     rst_n       = 1'b0;
     reg_write   = 1'b0;
@@ -460,6 +480,11 @@ module lo_ctrl_tb;
     wait_lock(200.0, taken_us);
     check("no amplitude locks", taken_us > 0.0 && cal_fail && tail == 4'd15 && band == 4'd7,
           $sformatf("locked after %.1f us, band %0d", taken_us, band));
+    write_register(3'd0, 16'h000b);
+    read_all();
+    check("tx_en refused after cal_fail", rd[0] == 16'h0003 && rd[4][3] && !tx_valid,
+          $sformatf("CTRL %h STATUS %h", rd[0], rd[4]));
+    write_register(3'd4, 16'h0008);
 
     // TAIL OVERRIDE AND RESTART
     amp_limit = 6;
@@ -484,6 +509,120 @@ module lo_ctrl_tb;
     check("restart ramps again", taken_us > 0.0 && tail == 4'd7 && search_start - tail_start > 10950.0
           && search_start - tail_start < 11050.0,
           $sformatf("tail %0d, TAIL %.2f us", tail, (search_start - tail_start) / 1000.0));
+
+    // TRANSMIT
+    // The loop is locked on channel 5. A constant one settles to +1638 LSB on the fraction.
+    write_register(3'd4, 16'h000a);
+    wait_lock(60.0, taken_us);
+    write_register(3'd3, 16'h0030);
+    write_register(3'd0, 16'h000b);
+    read_all();
+    check("tx_en refused under the ICP override", rd[0] == 16'h0003 && rd[4][3] && !tx_valid,
+          $sformatf("CTRL %h STATUS %h", rd[0], rd[4]));
+    write_register(3'd3, 16'h0010);
+    write_register(3'd4, 16'h0008);
+    write_register(3'd0, 16'h000f);
+    read_all();
+    check("tx_en refused with restart", rd[0] == 16'h0003 && rd[4][3] && locked, $sformatf("CTRL %h", rd[0]));
+    write_register(3'd4, 16'h0008);
+    repeat (8) @(negedge ref_clk);
+
+    tx_data = 1'b1;
+    write_register(3'd0, 16'h000b);
+    repeat (2) @(negedge ref_clk);
+    read_all();
+    check("tx_en taken in lock", rd[0] == 16'h001b && tx_valid && !rd[4][3],
+          $sformatf("CTRL %h STATUS %h", rd[0], rd[4]));
+    wait_us(40.0);
+    read_all();
+    check("constant one", locked && tx_valid && (int'(dut.payload_div[19:0]) - 643891 - 1638) ** 2 <= 1
+          && dut.payload_div[21:20] == 2'b10,
+          $sformatf("fraction offset %0d LSB", int'(dut.payload_div[19:0]) - 643891));
+    check("bit clock", strobe_period == 5000.0, $sformatf("%.2f ns between strobes", strobe_period));
+
+    // WRITES REFUSED DURING TRANSMIT
+    write_register(3'd1, 16'd6);
+    read_all();
+    check("channel write refused in transmit", rd[1] == 16'd5 && rd[4][3] && tx_valid, $sformatf("CHANNEL %h", rd[1]));
+    write_register(3'd4, 16'h0008);
+    write_register(3'd2, 16'h0013);
+    @(negedge ref_clk);
+    read_all();
+    check("band write refused in transmit", rd[2] == 16'h0000 && band == 4'd7 && rd[4][3] && tx_valid,
+          $sformatf("BAND %h band %0d", rd[2], band));
+    write_register(3'd4, 16'h0008);
+    write_register(3'd3, 16'h0034);
+    @(negedge ref_clk);
+    read_all();
+    check("ICP write refused in transmit", rd[3] == 16'h0010 && icp == 5'd14 && rd[4][3] && tx_valid,
+          $sformatf("ICP %h icp %0d", rd[3], icp));
+    write_register(3'd4, 16'h0008);
+    write_register(3'd5, 16'h0013);
+    @(negedge ref_clk);
+    read_all();
+    check("TAIL write refused in transmit", rd[5] == 16'h170f && tail == 4'd7 && rd[4][3] && tx_valid,
+          $sformatf("TAIL %h tail %0d", rd[5], tail));
+    write_register(3'd4, 16'h0008);
+    write_register(3'd0, 16'h0009);
+    read_all();
+    check("dither write refused in transmit", rd[0] == 16'h001b && rd[4][3] && tx_valid
+          && dut.payload_div[21], $sformatf("CTRL %h", rd[0]));
+    write_register(3'd4, 16'h0008);
+    write_register(3'd0, 16'h000b);
+    read_all();
+    check("same CTRL write taken in transmit", rd[0] == 16'h001b && !rd[4][3], $sformatf("CTRL %h", rd[0]));
+
+    // CLEARED, THE FRACTION RETURNS TO THE CHANNEL
+    write_register(3'd0, 16'h0003);
+    repeat (30) @(negedge ref_clk);
+    read_all();
+    check("tx_en cleared", rd[0] == 16'h0003 && !tx_valid && !rd[4][3] && dut.payload_div[19:0] == 20'd643891,
+          $sformatf("CTRL %h payload %h", rd[0], dut.payload_div));
+    for (int k = 0; k < 4; k++) begin
+      write_register(3'd0, 16'h000b);
+      wait_us(3.0);
+      write_register(3'd0, 16'h0003);
+      wait_us(1.0);
+    end
+    wait_us(20.0);
+    read_all();
+    check("toggling keeps lock", locked && !rd[4][1] && !rd[4][3], $sformatf("STATUS %h", rd[4]));
+
+    // A FLAG DURING TRANSMIT
+    write_register(3'd0, 16'h000b);
+    repeat (4) @(negedge ref_clk);
+    inject_high = 1'b1;
+    while (!dut.vhigh_s)
+      @(negedge ref_clk);
+    read_all();
+    check("flag ends transmit at once", !tx_valid && rd[0] == 16'h0003 && rd[4][3],
+          $sformatf("tx_valid %0b CTRL %h STATUS %h", tx_valid, rd[0], rd[4]));
+    wait_us(0.5);
+    inject_high = 1'b0;
+    wait_lock(60.0, taken_us);
+    read_all();
+    check("flag leaves tx_en clear", taken_us > 0.0 && rd[0] == 16'h0003 && rd[4][3] && !tx_valid
+          && dut.payload_div[19:0] == 20'd643891, $sformatf("CTRL %h STATUS %h", rd[0], rd[4]));
+    write_register(3'd4, 16'h000a);
+
+    // A LOSS OF LOCK DURING TRANSMIT
+    write_register(3'd0, 16'h000b);
+    wait_us(2.0);
+    div_running = 1'b0;
+    while (locked)
+      @(negedge ref_clk);
+    read_all();
+    check("loss ends transmit at once", !tx_valid && rd[0] == 16'h0003 && rd[4][3],
+          $sformatf("tx_valid %0b CTRL %h STATUS %h", tx_valid, rd[0], rd[4]));
+    write_register(3'd4, 16'h0008);
+    write_register(3'd0, 16'h000b);
+    read_all();
+    check("tx_en refused unlocked", rd[0] == 16'h0003 && rd[4][3], $sformatf("CTRL %h", rd[0]));
+    div_running = 1'b1;
+    wait_lock(60.0, taken_us);
+    write_register(3'd4, 16'h000a);
+    check("transmit only in lock", tx_overlaps == 0, $sformatf("%0d cycles", tx_overlaps));
+    tx_data = 1'b0;
 
     // DISABLE
     write_register(3'd0, 16'h0000);

@@ -14,13 +14,15 @@ module lo_ctrl_reset_tb;
   logic        vlow = 1'b0;
   logic        vhigh = 1'b0;
   logic        amp_ok = 1'b0;
+  logic        tx_data = 1'b0;
 
   logic [15:0] reg_rdata;
   logic        en, cal, force_lo, force_mid, force_hi, c1_hold, c1_pre, vwin_en, s, locked, cal_fail;
+  logic        tx_strobe, tx_valid;
   logic [3:0]  band, tail, p;
   logic [4:0]  icp;
 
-  logic [27:0]  port_bad;                 // ever unknown, port bits other than reg_rdata
+  logic [29:0]  port_bad;                 // ever unknown, port bits other than reg_rdata
   logic [127:0] read_bad;                 // ever unknown, reg_rdata at each address
   int           unknown;
   int           samples;
@@ -37,10 +39,10 @@ module lo_ctrl_reset_tb;
   end
 
   task automatic sample;
-    logic [27:0] ports;
+    logic [29:0] ports;
     ports = {en, cal, band, icp, tail, force_lo, force_mid, force_hi, c1_hold, c1_pre, vwin_en, p, s,
-             locked, cal_fail};
-    for (int i = 0; i < 28; i++)
+             locked, cal_fail, tx_strobe, tx_valid};
+    for (int i = 0; i < 30; i++)
       if (ports[i] === 1'bx || ports[i] === 1'bz)
         port_bad[i] = 1'b1;
     for (int address = 0; address < 8; address++) begin
@@ -100,7 +102,7 @@ module lo_ctrl_reset_tb;
     sample();
 
     unknown = 0;
-    for (int i = 0; i < 28; i++)
+    for (int i = 0; i < 30; i++)
       unknown += int'(port_bad[i]);
     for (int i = 0; i < 128; i++)
       unknown += int'(read_bad[i]);

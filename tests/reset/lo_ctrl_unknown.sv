@@ -1,4 +1,4 @@
-// Stand-in for lo_ctrl with 17 unknown output bits, to check the reset testbench.
+// Stand-in for lo_ctrl with 18 unknown output bits, to check the reset testbench.
 module lo_ctrl #(
   parameter int TRIM_K = 1676
 ) (
@@ -27,12 +27,15 @@ module lo_ctrl #(
   output logic [3:0]  p,
   output logic        s,
   output logic        locked,
-  output logic        cal_fail
+  output logic        cal_fail,
+  input  logic        tx_data,
+  output logic        tx_strobe,
+  output logic        tx_valid
 );
 
   logic never_reset;
 
-  // locked comes from a flop with no reset, and address 5 reads all Z
+  // locked and tx_valid come from a flop with no reset, and address 5 reads all Z
   always_ff @(posedge ref_clk)
     never_reset <= never_reset;
 
@@ -40,5 +43,7 @@ module lo_ctrl #(
   assign {en, cal, band, icp, tail, force_lo, force_mid, force_hi, c1_hold, c1_pre, vwin_en, p, s} = '0;
   assign locked    = never_reset;
   assign cal_fail  = 1'b0;
+  assign tx_strobe = tx_data;
+  assign tx_valid  = never_reset;
 
 endmodule
