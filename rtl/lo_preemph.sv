@@ -17,11 +17,11 @@ module lo_preemph (
   localparam int STATE_BITS     = 16 + STATE_FRACTION;
   localparam int PRODUCT_BITS   = COEF_BITS + STATE_BITS;
 
-  localparam logic signed [COEF_BITS-1:0] P1 = 20'sd14155;   // pole of each section
+  localparam logic signed [COEF_BITS-1:0] P1 = 20'sd14162;   // pole of each section
   localparam logic signed [COEF_BITS-1:0] P2 = 20'sd0;
-  localparam logic signed [COEF_BITS-1:0] Q1 = -20'sd3691;   // r p, the weight of each old state
+  localparam logic signed [COEF_BITS-1:0] Q1 = -20'sd4584;   // r p, the weight of each old state
   localparam logic signed [COEF_BITS-1:0] Q2 = 20'sd0;
-  localparam logic signed [COEF_BITS-1:0] C0 = 20'sd12145;   // r1 + r2, the weight of the new difference
+  localparam logic signed [COEF_BITS-1:0] C0 = 20'sd18379;   // r1 + r2, the weight of the new difference
 
   localparam logic signed [PRODUCT_BITS-1:0] TRUNCATE = PRODUCT_BITS'((1 << COEF_FRACTION) - 1);
   localparam logic signed [PRODUCT_BITS-1:0] HALF     = PRODUCT_BITS'(1) <<< (COEF_FRACTION + STATE_FRACTION - 1);
