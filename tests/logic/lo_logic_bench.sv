@@ -11,6 +11,9 @@ module lo_logic_bench;
   localparam real STEP_RELOCK_US = 60.0;  // band step to lock: trim, close, hold-off and lock count
   localparam real SHORT_FORCE_US = 16.0;  // a vlo force shorter than this belongs to a short trim
   localparam int  WINDOW_EDGES   = 64;    // 2 us of reference edges
+  // A constant one reaches lo_dsm after three bits of history, and the pre-emphasis's tail is
+  // within 1 LSB some 30 us later.
+  localparam real TX_SETTLE_US   = 60.0;
 
   localparam logic [2:0] CTRL = 3'd0, CHANNEL = 3'd1, BAND = 3'd2, ICP = 3'd3, STATUS = 3'd4, TAIL = 3'd5;
 
@@ -803,15 +806,15 @@ module lo_logic_bench;
         t_tx_us           = now_us();
         carrier_offset_hz = tx_pattern == "one" ? deviation_hz() : -deviation_hz();
         t_settled_us      = -1.0;
-        wait_until_us(t_tx_us + 40.0);
+        wait_until_us(t_tx_us + TX_SETTLE_US);
         tx_offset_low  = fraction_offset();
         tx_offset_high = fraction_offset();
         tx_track       = 1'b1;
-        wait_until_us(t_tx_us + 60.0);
+        wait_until_us(t_tx_us + TX_SETTLE_US + 20.0);
         tx_track = 1'b0;
         check("tx_one_offset", (tx_offset_low - tx_deviation) ** 2 <= 1 && (tx_offset_high - tx_deviation) ** 2 <= 1,
-              $sformatf("fraction offset %0d to %0d LSB from 40 to 60 us, expected %0d +- 1", tx_offset_low,
-                        tx_offset_high, tx_deviation));
+              $sformatf("fraction offset %0d to %0d LSB over 20 us from %0.0f us after tx_en, expected %0d +- 1",
+                        tx_offset_low, tx_offset_high, TX_SETTLE_US, tx_deviation));
         check("tx_one_carrier", t_settled_us >= 0.0 && t_settled_us - t_tx_us <= HOP_SETTLE_US,
               $sformatf("within 10 kHz of the channel + %0.3f kHz %0.1f us after tx_en", deviation_hz() / 1.0e3,
                         t_settled_us - t_tx_us));
@@ -934,7 +937,7 @@ module lo_logic_bench;
         write_register(CTRL, dither != 0 ? 16'h000b : 16'h0009);
         carrier_offset_hz = tx_pattern == "one" ? deviation_hz() : -deviation_hz();
         t_settled_us      = -1.0;
-        wait_until_us(now_us() + HOP_SETTLE_US);
+        wait_until_us(now_us() + TX_SETTLE_US);
         band_before = band;
         icp_before  = icp;
         tail_before = tail;

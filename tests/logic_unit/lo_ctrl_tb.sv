@@ -511,7 +511,8 @@ module lo_ctrl_tb;
           $sformatf("tail %0d, TAIL %.2f us", tail, (search_start - tail_start) / 1000.0));
 
     // TRANSMIT
-    // The loop is locked on channel 5. A constant one settles to +1638 LSB on the fraction.
+    // The loop is locked on channel 5. A constant one settles to +1638 LSB on the fraction within
+    // about 50 us of tx_en, three bits of history and the pre-emphasis's slow tail.
     write_register(3'd4, 16'h000a);
     wait_lock(60.0, taken_us);
     write_register(3'd3, 16'h0030);
@@ -533,7 +534,7 @@ module lo_ctrl_tb;
     read_all();
     check("tx_en taken in lock", rd[0] == 16'h001b && tx_valid && !rd[4][3],
           $sformatf("CTRL %h STATUS %h", rd[0], rd[4]));
-    wait_us(40.0);
+    wait_us(60.0);
     read_all();
     check("constant one", locked && tx_valid && (int'(dut.payload_div[19:0]) - 643891 - 1638) ** 2 <= 1
           && dut.payload_div[21:20] == 2'b10,
