@@ -96,6 +96,21 @@ design notes.
      - logic
      - the STATUS bits of the same names
      - on ``ref_clk``
+   * - ``tx_data``
+     - in
+     - logic
+     - transmit bit, sampled on the ``ref_clk`` edge at which ``tx_strobe`` is high
+     - by the host, once a bit
+   * - ``tx_strobe``
+     - out
+     - logic
+     - bit clock, one ``ref_clk`` cycle in 160 (200 kb/s) while ``tx_valid`` is high
+     - on ``ref_clk``
+   * - ``tx_valid``
+     - out
+     - logic
+     - CTRL bit 4, high while the carrier is modulated
+     - on ``ref_clk``, low in the cycle that lock or vwin is lost
    * - ``outp``, ``outn``
      - inout
      - RF
@@ -540,8 +555,8 @@ the old value and sets STATUS.err.
      - Reset
    * - 0
      - CTRL
-     - 0 enable, 1 dither_en, 2 restart (a one-cycle pulse)
-     - dither_en, enable
+     - 0 enable, 1 dither_en, 2 restart (a one-cycle pulse), 3 tx_en
+     - 4 tx_valid, 3 tx_en, 1 dither_en, 0 enable
      - 0x0002
    * - 1
      - CHANNEL
@@ -590,7 +605,7 @@ the old value and sets STATUS.err.
        two bands, or band 15 is still above it) or a failed trim. Never set by the search under the
        band override, which skips it. Cleared by disable or restart.
    * - 3 err
-     - Sticky. Set by a refused write.
+     - Sticky. Set by a refused write, and by the end of transmit on a loss of lock or a vwin flag.
    * - 4 overload
      - The modulator's sticky overload flag.
    * - 5, 6 vlow, vhigh
@@ -601,6 +616,20 @@ the old value and sets STATUS.err.
    * - 15:11 code
      - The code in use: the override, or else the trimmed code or 16. The ``icp`` pins read 0 while
        vctrl is forced.
+
+While CTRL.tx_en is set, the fraction sent to ``lo_dsm`` is the channel's plus the pre-emphasised
+GFSK offset of ``lo_tx`` (a constant one gives +1638 LSB, 49.988 kHz). The transmit rules are:
+
+- A write that sets tx_en is refused unless the loop is locked with cal_fail clear, no ICP
+  override and both vwin flags low. It is also refused when the same write clears enable or sets
+  restart.
+- While tx_en is set, every write of CHANNEL, BAND, ICP or TAIL is refused, and so is a CTRL write
+  that changes dither_en.
+- tx_valid is tx_en while no change of channel, dither or hold is still on its way to ``lo_dsm``.
+- A loss of lock or a vwin flag clears tx_en and sets err. CTRL and STATUS read the new values, and
+  ``tx_valid`` is low, in the first cycle in which ``locked`` is low or the synchronised flag is high.
+- Clearing tx_en returns the fraction in ``lo_dsm`` to the channel's within 20 cycles, one sample
+  period.
 
 Phase noise
 -----------

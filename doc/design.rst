@@ -406,6 +406,14 @@ Divider edges cross into the ``ref_clk`` domain as a 3-bit Gray count, because i
 edges can fall within one reference cycle. ``vlow``, ``vhigh`` and ``amp_ok`` pass two-flop
 synchronisers, and channel changes reach ``lo_dsm`` by handshake.
 
+Each transmit sample crosses by the same handshake. The round trip is about 7 reference cycles
+against the 20 between samples, so a sample never waits for the one before it. Only a change of
+channel, dither or hold counts as pending for ``tx_valid``, because the offset changes at every
+sample. ``tx_valid`` and the transmit bits that CTRL and STATUS read are logic on the registered
+``locked`` and the synchronised flags, so transmit ends in the cycle in which either changes, one
+edge before the registers clear tx_en and set err. ``lo_tx`` runs from ``tx_valid``, so its
+offset is zero from that same cycle.
+
 Registers
 ---------
 
@@ -414,7 +422,7 @@ The register map and the STATUS bits are in the datasheet (doc/datasheet.rst, Re
 Logic layout
 ------------
 
-``lo_ctrl``, with ``lo_dsm`` and ``lo_freq_counter`` inside it, goes through the stock
+``lo_ctrl``, with ``lo_dsm``, ``lo_freq_counter`` and ``lo_tx`` inside it, goes through the stock
 OpenROAD-flow-scripts flow for sky130hd. The design configuration, SDC and scripts are in
 flow/lo_ctrl/, and ``make flow`` runs the flow into build/flow whenever the RTL, the configuration
 or the SDC changes. The routed design is then timed again at each Liberty corner in a session of

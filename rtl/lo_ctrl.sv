@@ -65,7 +65,7 @@ module lo_ctrl #(
   logic [3:0]  tail_value;
   logic [19:0] frac;
   /* verilator lint_off UNUSEDSIGNAL */
-  logic        tx_sample;                     // for benches
+  logic        tx_sample;                     // lo_tx's outputs for benches
   logic signed [12:0] tx_shaped;
   /* verilator lint_on UNUSEDSIGNAL */
   logic signed [12:0] tx_offset;
@@ -315,9 +315,9 @@ module lo_ctrl #(
 
   // MODULATOR SETTINGS INTO DIV_CLK
   // A new setting waits until the previous one is acknowledged, and payload_sent does not
-  // change until then. Each transmit sample changes only the fraction, one round trip of about
-  // 7 cycles in the 20 between samples. The channel counts as pending from a change of channel,
-  // dither or hold until lo_dsm has acknowledged it, so a transmit sample never does.
+  // change until then. A transmit sample changes only the fraction, and its round trip of about
+  // 7 cycles fits in the 20 between samples. Only a change of channel, dither or hold counts as
+  // pending for tx_valid, until lo_dsm has acknowledged it.
   assign payload_want = {dither_en, dsm_hold, frac + {{7{tx_offset[12]}}, tx_offset}};
   assign setting_want = {dither_en, dsm_hold, channel};
   assign channel_pending = setting_want != setting_sent || setting_moving;

@@ -19,7 +19,7 @@ module lo_regs (
   output logic        tail_override,
   output logic [3:0]  tail_value,
   output logic        tx_valid,
-  input  logic        channel_pending,  // channel or dither not yet in lo_dsm
+  input  logic        channel_pending,  // channel, dither or hold not yet in lo_dsm
   input  logic        locked,
   input  logic        lost_event,
   input  logic        cal_fail,

@@ -286,3 +286,21 @@ def test_block_models_known_answers():
     assert result.returncode == 0, result.stdout + result.stderr
     count, failed = logic_bench.parse_run(result.stdout)
     assert count >= 20 and failed == 0, result.stdout
+
+
+# TRANSMIT
+def test_transmit_cases():
+    plan = logic_bench.read_params(PLAN)
+    names = [label for label, _, _ in logic_bench.cases(plan)]
+    transmit = [name for name in names if name.startswith("tx_")]
+    assert len(transmit) == 7 and names[-len(transmit):] == transmit
+    # 1638 LSB of the 20-bit fraction at 32 MHz is 49.988 kHz, not 50 kHz
+    assert 32e6 * logic_bench.TX_DEVIATION_LSB / 2 ** 20 == pytest.approx(49988.0, abs=1.0)
+    refusals = {case(name)[1]["refusal"] for name in transmit if name.startswith("tx_refused_")}
+    assert refusals == {"unlocked", "cal_fail", "override"}
+    entries, arguments = case("tx_refused_cal_fail")
+    assert arguments["expect_cal_fail"] == 1 and arguments["tx_deviation"] == 1638
+    entries, arguments = case("tx_flag")
+    assert arguments["drift_hz"] < 0 and arguments["tx_pattern"] == "pn9"
+    entries, arguments = case("tx_writes_ch0")
+    assert arguments["channel"] == 0 and arguments["expect_band"] == case("cold_ch0")[1]["expect_band"]

@@ -832,7 +832,7 @@ module lo_logic_bench;
           @(negedge ref_clk);
           samples_back++;
         end
-        check("tx_one_cleared", fraction_offset() == 0 && samples_back <= 20 + 8 && !tx_valid,
+        check("tx_one_cleared", fraction_offset() == 0 && samples_back <= 20 && !tx_valid,
               $sformatf("channel's fraction %0d cycles after the write, tx_valid %0d", samples_back, tx_valid));
         wait_until_us(t_off_us + HOP_SETTLE_US);
         read_register(STATUS, value);
