@@ -110,7 +110,7 @@ def receive_filter(freq, step_s, bt=BT):
     """The receiver's Gaussian of the given BT over a frequency trace; returns the filtered trace and
     the number of points at each end that the kernel does not cover."""
     sigma = sigma_bits(bt) * BIT_S / step_s
-    reach = int(math.ceil(4 * sigma))
+    reach = int(math.ceil(6 * sigma))
     kernel = np.exp(-0.5 * (np.arange(-reach, reach + 1) / sigma) ** 2)
     return np.convolve(freq, kernel / kernel.sum(), mode="same"), reach
 

@@ -13,6 +13,7 @@ from dacite_lo.waves import MeasureError  # noqa: E402
 
 SAMPLE_RATE = 1 / fsk.SAMPLE_S
 COEF_FRACTION = 14                  # fractional bits of the biquad's coefficients
+STATE_FRACTION = 10                 # fractional bits of its state
 FIT_POINTS = 400
 LOOP_PARAMS = Path(__file__).resolve().parent / "lo_tx_loop.txt"
 LOOP_NAMES = ("icp_ua", "kvco_mhz_v", "n_div", "r1_kohm", "c1_pf", "c2_pf", "cvar_pf", "rvar_kohm")
@@ -133,6 +134,24 @@ def quantised_response(coefficients, freq):
     # w = Q s[n-1] + C0 d with s[n] = p s[n-1] + d
     inner = coefficients["C0"] / scale + sum(qi * inverse_z / (1 - p * inverse_z) for p, qi in zip(poles, q))
     return 1 + (1 - inverse_z) * inner
+
+
+def emphasise(values, coefficients):
+    """lo_preemph bit for bit on a sequence of samples from a cleared state."""
+    poles = (coefficients["P1"], coefficients["P2"])
+    weights = (coefficients["Q1"], coefficients["Q2"])
+    shift = COEF_FRACTION + STATE_FRACTION
+    states = [0, 0]
+    last = 0
+    result = []
+    for x in values:
+        step = (int(x) - last) << STATE_FRACTION
+        total = weights[0] * states[0] + weights[1] * states[1] + coefficients["C0"] * step
+        result.append(min(4095, max(-4096, int(x) + ((total + (1 << (shift - 1))) >> shift))))
+        decays = [pole * state for pole, state in zip(poles, states)]
+        states = [(-(-decay >> COEF_FRACTION) if decay < 0 else decay >> COEF_FRACTION) + step for decay in decays]
+        last = int(x)
+    return np.array(result, dtype=int)
 
 
 def main(argv=None):
