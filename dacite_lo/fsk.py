@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 from scipy import optimize, signal, special
@@ -211,3 +212,87 @@ def apply_response(freq, step_s, response):
     gain = np.ones(len(bins), dtype=complex)
     gain[1:] = response(bins[1:])
     return np.fft.irfft(np.fft.rfft(padded) * gain, len(padded))[:count]
+
+
+# TRANSMIT RUN
+def read_tx_run(folder, name):
+    """The three files of one lo_loop_model transmit run: the phase at every reference edge, the
+    bits as lo_tx took them and lo_tx's values at every sample."""
+    from dacite_lo.waves import read_table
+    folder = Path(folder)
+    trace = read_table(folder / f"{name}_phase.txt", ["time_ns", "phase"])
+    bits = read_table(folder / f"{name}_bits.txt", ["time_ns", "bit"])
+    samples = read_table(folder / f"{name}_samples.txt", ["time_ns", "shaped", "offset"])
+    if not np.all((bits["bit"] == 0) | (bits["bit"] == 1)):
+        raise MeasureError(f"{name}: a bit is neither 0 nor 1")
+    return {"time": trace["time_ns"] * 1e-9, "phase": trace["phase"], "bit_time": bits["time_ns"] * 1e-9,
+            "bits": bits["bit"].astype(int), "sample_time": samples["time_ns"] * 1e-9,
+            "shaped": samples["shaped"], "offset": samples["offset"]}
+
+
+def check_clocks(run, lead_bits, pattern):
+    """Bits every 5 us holding the lead-in, the pattern and its tail; samples every 625 ns."""
+    bit_steps = np.diff(run["bit_time"])
+    if len(bit_steps) == 0 or np.max(np.abs(bit_steps - BIT_S)) > 1e-9:
+        raise MeasureError("the bits are not 5 us apart")
+    sample_steps = np.diff(run["sample_time"])
+    if len(sample_steps) == 0 or np.max(np.abs(sample_steps - SAMPLE_S)) > 1e-9:
+        raise MeasureError("lo_tx's samples are not 625 ns apart")
+    sent = run["bits"]
+    if len(sent) < lead_bits + len(pattern) + EDGE_BITS or \
+            not np.array_equal(sent[lead_bits:lead_bits + len(pattern)], pattern):
+        raise MeasureError("the bits sent do not hold the pattern after the lead-in")
+
+
+def held(sample_time, values, time):
+    """lo_tx's values held from each sample to the next, on the trace's grid (zero before the first)."""
+    index = np.searchsorted(sample_time, time, side="right") - 1
+    return np.where(index >= 0, np.asarray(values, dtype=float)[np.maximum(index, 0)], 0.0)
+
+
+def analyse_tx(run, carrier_hz, response, lead_bits, pattern=None):
+    """FSK error with and without the pre-emphasis, and the 20 dB bandwidth, of one transmit run.
+
+    The run's frequency is read from its phase against the carrier. The figure without
+    pre-emphasis is the linear loop, response(f), applied to lo_tx's shaped values of the same run.
+    Returns the figures and a table at every sample for plots."""
+    pattern = pn9() if pattern is None else np.asarray(pattern)
+    check_clocks(run, lead_bits, pattern)
+    time, phase = run["time"], run["phase"] - carrier_hz * run["time"]
+    step = uniform_step(time)
+    middle, freq = frequency_from_phase(time, phase)
+    symbols = np.arange(lead_bits, lead_bits + len(pattern))
+    first = run["bit_time"][0]
+    search = (0.5 * BIT_S, 3 * BIT_S)         # lo_tx reads each bit one bit late
+    emphasised = fsk_error(middle, freq, run["bits"], first, symbols, search_s=search)
+    shaped = held(run["sample_time"], run["shaped"], middle) * FRACTION_LSB_HZ
+    plain = apply_response(shaped, step, response)
+    unemphasised = fsk_error(middle, plain, run["bits"], first, symbols, search_s=search)
+
+    pattern_span = (first + lead_bits * BIT_S, first + (lead_bits + len(pattern)) * BIT_S)
+    inside = (time >= pattern_span[0]) & (time <= pattern_span[1])
+    bandwidth = bandwidth_20db(time[inside], phase[inside])
+
+    received, _ = receive_filter(freq, step)
+    received_plain, _ = receive_filter(plain, step)
+    ticks = run["sample_time"]
+    table = {
+        "time_us": ticks * 1e6,
+        "shaped": run["shaped"],
+        "offset": run["offset"],
+        "ideal_khz": ideal_frequency(run["bits"], ticks, first, received=True) / 1e3,
+        "received_khz": (np.interp(ticks + emphasised["delay_s"], middle, received)
+                         - emphasised["offset_hz"]) / 1e3,
+        "received_nopre_khz": (np.interp(ticks + unemphasised["delay_s"], middle, received_plain)
+                               - unemphasised["offset_hz"]) / 1e3,
+    }
+    return {"fsk_error_pct": emphasised["error_pct"], "fsk_error_nopre_pct": unemphasised["error_pct"],
+            "delay_us": emphasised["delay_s"] * 1e6, "offset_hz": emphasised["offset_hz"],
+            "bandwidth_khz": bandwidth / 1e3}, table
+
+
+def write_tx_table(path, table):
+    names = list(table)
+    rows = np.column_stack([table[name] for name in names])
+    np.savetxt(path, rows, fmt="%.6g", header=" ".join(names), comments="")
+    return Path(path)

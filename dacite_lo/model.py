@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dacite_lo import loopmodel, tailramp
+from dacite_lo import fsk, loopmodel, tailramp
 from dacite_lo.noise import timed, write_times
 from dacite_lo.waves import MeasureError, crossings, emit, read_table, run_ngspice, window_integral
 
@@ -1159,6 +1159,50 @@ def normalised_response(base, stepped, step, step_at):
     return ref_base, response
 
 
+# TRANSMIT
+TX_LEAD_BITS = 32                   # lo_loop_model's lead-in before the PN9
+TX_FIGURES = ["cold_start_us", "band", "code", "cal_fail", "locked", "vctrl_v", "tx_bits", "tx_drops",
+              "tx_worst_phase_error_ns"]
+
+
+def transmit(params_path, params, table, channel, folder, binary=LOOP_BINARY):
+    """A cold start on the channel, then the PN9 through lo_tx; its figures. The phase traces are
+    large and are removed once read, so the folder keeps the bits, lo_tx's samples and the table
+    of received frequencies."""
+    folder = Path(folder)
+    name = f"ch{channel}"
+    files = {key: (folder / f"{name}_{key}.txt").resolve() for key in ("trace", "phase", "samples", "bits")}
+    text = run_loop_model({"params": Path(params_path).resolve(), "mode": "tx", "channel": channel,
+                           "out": files["trace"], "tx": files["phase"], "samples": files["samples"],
+                           "bits": files["bits"]}, folder, f"{name}.log", binary)
+    figures = parse_figures(text, TX_FIGURES)
+    if figures["locked"] != 1 or figures["cal_fail"] != 0 or figures["tx_drops"] != 0:
+        raise MeasureError(f"transmit on channel {channel}: locked {figures['locked']:g}, cal_fail "
+                           f"{figures['cal_fail']:g}, {figures['tx_drops']:g} cycles without tx_valid")
+    held_phase_error(read_trace(files["trace"]), figures["cold_start_us"] * 1e-6)
+    band, code = int(figures["band"]), int(figures["code"])
+    loop = loopmodel.Loop(icp=0.5 * (params["icp_up"][code] + params["icp_dn"][code]),
+                          kvco=table.gain(band, figures["vctrl_v"]), n_div=ratio(channel), r1=params["r1"],
+                          c1=params["c1"], c2=params["c2"], cvar=params["cvar"], rvar=params["rvar"])
+    run = fsk.read_tx_run(folder, name)
+    result, rows = fsk.analyse_tx(run, channel_hz(channel), lambda freq: loopmodel.closed_loop(loop, freq),
+                                  TX_LEAD_BITS)
+    fsk.write_tx_table(folder / f"tx_{channel}.txt", rows)
+    files["trace"].unlink()
+    files["phase"].unlink()
+    result["worst_phase_error_ns"] = figures["tx_worst_phase_error_ns"]
+    return result
+
+
+def transmit_figures(results):
+    """Worst channel of each transmit figure, from a mapping of channel to transmit's result."""
+    error_channel, error = fsk.worst({key: value["fsk_error_pct"] for key, value in results.items()})
+    _, plain = fsk.worst({key: value["fsk_error_nopre_pct"] for key, value in results.items()})
+    width_channel, width = fsk.worst({key: value["bandwidth_khz"] for key, value in results.items()})
+    return {"fsk_error_pct": error, "fsk_error_nopre_pct": plain, "fsk_error_channel": error_channel,
+            "tx_bandwidth_khz": width, "tx_bandwidth_channel": width_channel}
+
+
 # LOOP FIGURES
 def loop_at_lock(params, table, band, code, vctrl):
     """The linear loop with the trimmed code, the gain at the lock point and the measured pump."""
@@ -1187,6 +1231,10 @@ def corner_run(folder, header, netlist, vdd, corner):
     loop = loops[chosen]
     band, code = chosen
     margin = min(value[1] for value in figures.values())
+
+    with timed("transmit"):
+        transmits = {channel: transmit(path, params, table, channel, folder / "tx") for channel in range(10)}
+    tx = transmit_figures(transmits)
 
     budget = noise.budget(folder / "noise", header, netlist, vdd, {
         "kvco_hz_per_v": loop.kvco, "icp_a": loop.icp, "r1": loop.r1, "c1": loop.c1, "c2": loop.c2,
@@ -1236,6 +1284,14 @@ def corner_run(folder, header, netlist, vdd, corner):
     emit("frac_spur_offset_khz", budget["frac_spur_offset_hz"] / 1e3)
     emit("frac_spur_channel", budget["frac_spur_channel"])
     emit("frac_spur_mismatch_pct", 100 * budget["frac_spur_mismatch"])
+    for name in ("fsk_error_pct", "fsk_error_nopre_pct", "fsk_error_channel", "tx_bandwidth_khz",
+                 "tx_bandwidth_channel"):
+        emit(name, tx[name])
+    for channel, result in transmits.items():
+        print(f"transmit channel {channel}: FSK error {result['fsk_error_pct']:.3f} %, "
+              f"{result['fsk_error_nopre_pct']:.2f} % without pre-emphasis, 20 dB bandwidth "
+              f"{result['bandwidth_khz']:.1f} kHz, delay {result['delay_us']:.3f} us, phase error within "
+              f"{abs(result['worst_phase_error_ns']):.2f} ns", flush=True)
     print(noise.spur_line(budget), flush=True)
     for line in noise.budget_lines(budget):
         print(line, flush=True)

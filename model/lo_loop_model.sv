@@ -11,6 +11,8 @@ module lo_loop_model;
   int    channel, band_arg, code_arg;
   real   phase_ns, stop_us, vctrl_arg, step_ns, step_us;
   bit    step_mode;
+  bit    tx_mode;
+  string tx_path, samples_path, bits_path;
 
   // LOOP SIGNALS
   logic        ref_clk = 1'b0;
@@ -30,6 +32,8 @@ module lo_loop_model;
   logic        ctrl_s;
   logic [3:0]  dsm_p;
   logic        dsm_s;
+  logic        tx_data = 1'b0;
+  logic        tx_strobe, tx_valid;
 
   logic [3:0]  band, p, tail;
   logic [4:0]  icp;
@@ -62,7 +66,10 @@ module lo_loop_model;
     .p         (ctrl_p),
     .s         (ctrl_s),
     .locked    (locked),
-    .cal_fail  (cal_fail)
+    .cal_fail  (cal_fail),
+    .tx_data   (tx_data),
+    .tx_strobe (tx_strobe),
+    .tx_valid  (tx_valid)
   );
 
   // The phase step runs the loop closed from the start with the modulator alone, as the settling
@@ -153,11 +160,23 @@ module lo_loop_model;
     if ((lo_params::f_ref * T_REF_NS * 1.0e-9 - 1.0) ** 2 > 1.0e-12)
       $fatal(1, "lo_loop_model: f_ref %g Hz is not the 32 MHz reference", lo_params::f_ref);
     stop_us = $test$plusargs("stop_us=") ? need_real("stop_us") : 300.0;
+    tx_mode = 1'b0;
     case (mode)
       "coldstart": begin
         step_mode = 1'b0;
         channel   = need_int("channel");
         phase_ns  = need_real("phase_ns");
+      end
+      "tx": begin
+        step_mode    = 1'b0;
+        tx_mode      = 1'b1;
+        channel      = need_int("channel");
+        phase_ns     = $test$plusargs("phase_ns=") ? need_real("phase_ns") : 0.0;
+        tx_path      = need_string("tx");
+        samples_path = need_string("samples");
+        bits_path    = need_string("bits");
+        if (!$test$plusargs("stop_us="))
+          stop_us = 1.0e6;
       end
       "step": begin
         step_mode = 1'b1;
@@ -168,7 +187,7 @@ module lo_loop_model;
         step_ns   = need_real("step_ns");
         step_us   = need_real("step_us");
       end
-      default: $fatal(1, "lo_loop_model: +mode=%s is neither coldstart nor step", mode);
+      default: $fatal(1, "lo_loop_model: +mode=%s is not coldstart, step or tx", mode);
     endcase
     if (channel < 0 || channel > 9)
       $fatal(1, "lo_loop_model: channel %0d is not 0 to 9", channel);
@@ -380,18 +399,123 @@ module lo_loop_model;
     end
   end
 
+  // TRANSMIT
+  // Once the cold start has held within 10 kHz for TX_SETTLE_US, tx_en is written and a PN9 goes
+  // out on tx_data, changed just after each tx_strobe. The lead-in is the pattern's own last bits,
+  // so the spectrum is that of a repeating PN9, and the tail lets the receive filter see the end.
+  localparam int  PN9_BITS     = 511;
+  localparam int  TX_LEAD_BITS = 32;
+  localparam int  TX_TAIL_BITS = 8;
+  localparam int  TX_BITS      = TX_LEAD_BITS + PN9_BITS + TX_TAIL_BITS;
+  localparam real TX_SETTLE_US = 50.0;
+
+  bit  tx_pattern [PN9_BITS];
+  int  tx_file = 0, samples_file = 0, bits_file = 0;
+  bit  transmitting = 1'b0;
+  int  tx_sent = 0;
+  int  tx_drops = 0;
+  real tx_worst_phase_ns = 0.0;
+  real tx_last_edge_ns = -1.0;
+  real t_tx_ns = -1.0;
+  real tx_cold_us = -1.0;
+  int  offset_min = 0, offset_max = 0;
+
+  function automatic bit tx_bit(int index);
+    return tx_pattern[(index - TX_LEAD_BITS + PN9_BITS) % PN9_BITS];
+  endfunction
+
+  initial begin
+    logic [8:0] lfsr;
+    #0.003;
+    if (tx_mode) begin
+      lfsr = 9'h1FF;
+      foreach (tx_pattern[i]) begin
+        tx_pattern[i] = lfsr[0];
+        lfsr = {lfsr[4] ^ lfsr[0], lfsr[8:1]};
+      end
+      tx_file      = $fopen(tx_path, "w");
+      samples_file = $fopen(samples_path, "w");
+      bits_file    = $fopen(bits_path, "w");
+      if (tx_file == 0 || samples_file == 0 || bits_file == 0)
+        $fatal(1, "lo_loop_model: cannot write the transmit files");
+      $fwrite(tx_file, "time_ns phase\n");
+      $fwrite(samples_file, "time_ns shaped offset\n");
+      $fwrite(bits_file, "time_ns bit\n");
+
+      wait (running);
+      do
+        @(posedge ref_clk);
+      while (!(locked && settled_since_ns >= 0.0 && now_ns() - settled_since_ns >= TX_SETTLE_US * 1.0e3));
+      tx_cold_us = (settled_since_ns - t_enable_ns) / 1.0e3;
+      tx_data    = tx_bit(0);
+      write_register(3'd0, 16'h000B);  // enable, dither on, tx_en
+      repeat (4) @(posedge ref_clk);
+      if (!tx_valid)
+        $fatal(1, "lo_loop_model: tx_valid did not rise after tx_en at %0.3f us", now_ns() / 1.0e3);
+      t_tx_ns      = now_ns();
+      transmitting = 1'b1;
+    end
+  end
+
+  always @(posedge ref_clk) begin
+    real t_now;
+    real div_ns;
+    t_now = now_ns();
+    if (transmitting) begin
+      $fwrite(tx_file, "%.6f %.6f\n", t_now, cycles + freq * (t_now * 1.0e-9 - edge_time));
+      if (tx_last_edge_ns >= 0.0) begin
+        div_ns = nearest_divider_edge(tx_last_edge_ns);
+        if (div_ns >= 0.0 && (div_ns - tx_last_edge_ns) ** 2 > tx_worst_phase_ns ** 2)
+          tx_worst_phase_ns = div_ns - tx_last_edge_ns;
+      end
+      tx_last_edge_ns = t_now;
+    end
+  end
+
+  // lo_tx's strobe and sample are read mid-cycle, clear of the edge that moves them.
+  always @(negedge ref_clk) begin
+    if (transmitting) begin
+      if (!tx_valid || !locked)
+        tx_drops++;
+      if (ctrl.tx.sample) begin
+        $fwrite(samples_file, "%.6f %0d %0d\n", now_ns(), ctrl.tx.shaped, ctrl.tx.offset);
+        if (int'(ctrl.tx.offset) < offset_min)
+          offset_min = int'(ctrl.tx.offset);
+        if (int'(ctrl.tx.offset) > offset_max)
+          offset_max = int'(ctrl.tx.offset);
+      end
+      if (tx_strobe) begin
+        @(posedge ref_clk);
+        $fwrite(bits_file, "%.6f %0d\n", now_ns(), tx_data);
+        tx_sent++;
+        #1.0;
+        if (tx_sent < TX_BITS)
+          tx_data = tx_bit(tx_sent);
+        else
+          finish_run();
+      end
+    end
+  end
+
   // FIGURES
   task automatic finish_run();
     $fclose(trace);
     if (states_file != 0)
       $fclose(states_file);
+    if (tx_mode) begin
+      $fclose(tx_file);
+      $fclose(samples_file);
+      $fclose(bits_file);
+    end
     if (step_mode) begin
       $display("vctrl_v = %.4f", vctrl);
       $display("worst_phase_error_ns = %.4f", worst_phase_ns);
       if (worst_phase_ns ** 2 > (T_REF_NS / 2.0) ** 2)
         $fatal(1, "lo_loop_model: phase error passed half a reference period, the loop is not locked");
     end else begin
-      if (settled_since_ns >= 0.0)
+      if (tx_mode)
+        $display("cold_start_us = %.3f", tx_cold_us);
+      else if (settled_since_ns >= 0.0)
         $display("cold_start_us = %.3f", (settled_since_ns - t_enable_ns) / 1.0e3);
       $display("band = %0d", ctrl_band);
       $display("code = %0d", ctrl_icp);
@@ -401,7 +525,20 @@ module lo_loop_model;
       $display("vctrl_v = %.4f", vctrl);
       if (!ever_locked)
         $fatal(1, "lo_loop_model: the loop never locked");
-      if (settled_since_ns < 0.0)
+      if (tx_mode) begin
+        $display("tx_start_us = %.3f", t_tx_ns / 1.0e3);
+        $display("tx_bits = %0d", tx_sent);
+        $display("tx_drops = %0d", tx_drops);
+        $display("tx_worst_phase_error_ns = %.4f", tx_worst_phase_ns);
+        $display("tx_offset_min = %0d", offset_min);
+        $display("tx_offset_max = %0d", offset_max);
+        if (tx_sent != TX_BITS)
+          $fatal(1, "lo_loop_model: %0d of %0d bits went out before the run stopped", tx_sent, TX_BITS);
+        if (tx_drops != 0)
+          $fatal(1, "lo_loop_model: tx_valid or lock fell in %0d cycles of the transmission", tx_drops);
+        if (tx_worst_phase_ns ** 2 > (T_REF_NS / 2.0) ** 2)
+          $fatal(1, "lo_loop_model: phase error passed half a reference period during the transmission");
+      end else if (settled_since_ns < 0.0)
         $fatal(1, "lo_loop_model: the frequency never settled within %0.0f Hz of %0.1f Hz", SETTLED_HZ,
                f_target);
     end
