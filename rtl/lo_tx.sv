@@ -14,17 +14,75 @@ module lo_tx (
   localparam int PHASES        = 8;
 
   // Index {older bit, current bit, newer bit, phase}, BT 0.5, peak deviation 1638 LSB (49.988 kHz).
-  // Printed by rtl/lo_tx_fit.py.
-  localparam logic signed [12:0] GAUSSIAN [64] = '{
-    -13'sd1638, -13'sd1638, -13'sd1638, -13'sd1638, -13'sd1638, -13'sd1638, -13'sd1638, -13'sd1638,
-    -13'sd1637, -13'sd1634, -13'sd1622, -13'sd1583, -13'sd1476, -13'sd1248,  -13'sd853,  -13'sd305,
-      13'sd305,   13'sd849,  13'sd1232,  13'sd1421,  13'sd1421,  13'sd1232,   13'sd849,   13'sd305,
-      13'sd305,   13'sd853,  13'sd1248,  13'sd1476,  13'sd1583,  13'sd1622,  13'sd1634,  13'sd1637,
-     -13'sd305,  -13'sd853, -13'sd1248, -13'sd1476, -13'sd1583, -13'sd1622, -13'sd1634, -13'sd1637,
-     -13'sd305,  -13'sd849, -13'sd1232, -13'sd1421, -13'sd1421, -13'sd1232,  -13'sd849,  -13'sd305,
-     13'sd1637,  13'sd1634,  13'sd1622,  13'sd1583,  13'sd1476,  13'sd1248,   13'sd853,   13'sd305,
-     13'sd1638,  13'sd1638,  13'sd1638,  13'sd1638,  13'sd1638,  13'sd1638,  13'sd1638,  13'sd1638
-  };
+  // Printed by rtl/lo_tx_fit.py. A case rather than an unpacked parameter, which Icarus can't read.
+  function automatic logic signed [12:0] gaussian(input logic [5:0] index);
+    case (index)
+      6'd0:   gaussian = -13'sd1638;
+      6'd1:   gaussian = -13'sd1638;
+      6'd2:   gaussian = -13'sd1638;
+      6'd3:   gaussian = -13'sd1638;
+      6'd4:   gaussian = -13'sd1638;
+      6'd5:   gaussian = -13'sd1638;
+      6'd6:   gaussian = -13'sd1638;
+      6'd7:   gaussian = -13'sd1638;
+      6'd8:   gaussian = -13'sd1637;
+      6'd9:   gaussian = -13'sd1634;
+      6'd10:  gaussian = -13'sd1622;
+      6'd11:  gaussian = -13'sd1583;
+      6'd12:  gaussian = -13'sd1476;
+      6'd13:  gaussian = -13'sd1248;
+      6'd14:  gaussian = -13'sd853;
+      6'd15:  gaussian = -13'sd305;
+      6'd16:  gaussian = 13'sd305;
+      6'd17:  gaussian = 13'sd849;
+      6'd18:  gaussian = 13'sd1232;
+      6'd19:  gaussian = 13'sd1421;
+      6'd20:  gaussian = 13'sd1421;
+      6'd21:  gaussian = 13'sd1232;
+      6'd22:  gaussian = 13'sd849;
+      6'd23:  gaussian = 13'sd305;
+      6'd24:  gaussian = 13'sd305;
+      6'd25:  gaussian = 13'sd853;
+      6'd26:  gaussian = 13'sd1248;
+      6'd27:  gaussian = 13'sd1476;
+      6'd28:  gaussian = 13'sd1583;
+      6'd29:  gaussian = 13'sd1622;
+      6'd30:  gaussian = 13'sd1634;
+      6'd31:  gaussian = 13'sd1637;
+      6'd32:  gaussian = -13'sd305;
+      6'd33:  gaussian = -13'sd853;
+      6'd34:  gaussian = -13'sd1248;
+      6'd35:  gaussian = -13'sd1476;
+      6'd36:  gaussian = -13'sd1583;
+      6'd37:  gaussian = -13'sd1622;
+      6'd38:  gaussian = -13'sd1634;
+      6'd39:  gaussian = -13'sd1637;
+      6'd40:  gaussian = -13'sd305;
+      6'd41:  gaussian = -13'sd849;
+      6'd42:  gaussian = -13'sd1232;
+      6'd43:  gaussian = -13'sd1421;
+      6'd44:  gaussian = -13'sd1421;
+      6'd45:  gaussian = -13'sd1232;
+      6'd46:  gaussian = -13'sd849;
+      6'd47:  gaussian = -13'sd305;
+      6'd48:  gaussian = 13'sd1637;
+      6'd49:  gaussian = 13'sd1634;
+      6'd50:  gaussian = 13'sd1622;
+      6'd51:  gaussian = 13'sd1583;
+      6'd52:  gaussian = 13'sd1476;
+      6'd53:  gaussian = 13'sd1248;
+      6'd54:  gaussian = 13'sd853;
+      6'd55:  gaussian = 13'sd305;
+      6'd56:  gaussian = 13'sd1638;
+      6'd57:  gaussian = 13'sd1638;
+      6'd58:  gaussian = 13'sd1638;
+      6'd59:  gaussian = 13'sd1638;
+      6'd60:  gaussian = 13'sd1638;
+      6'd61:  gaussian = 13'sd1638;
+      6'd62:  gaussian = 13'sd1638;
+      6'd63:  gaussian = 13'sd1638;
+    endcase
+  endfunction
 
   logic [4:0]         tick;        // ref_clk cycles within a sample
   logic [2:0]         phase;       // sample within a bit
@@ -77,7 +135,7 @@ module lo_tx (
       if (!run)
         table_value <= '0;
       else if (tick == 5'd0 && filled == 2'd3)
-        table_value <= GAUSSIAN[{history, phase}];
+        table_value <= gaussian({history, phase});
     end
   end
 

@@ -47,9 +47,10 @@ def test_preemph_coefficients_match_the_fit(printed):
 
 def test_gaussian_table_matches_the_fit(printed):
     text = (ROOT / "rtl" / "lo_tx.sv").read_text()
-    body = re.search(r"GAUSSIAN\s*\[64\]\s*=\s*'\{([^}]*)\}", text).group(1)
-    values = [sv_number(item) for item in body.split(",")]
-    assert values == printed["table"]
+    body = re.search(r"function automatic logic signed \[12:0\] gaussian.*?endfunction", text, re.S).group(0)
+    items = dict(re.findall(r"6'd(\d+):\s*gaussian\s*=\s*([^;]+);", body))
+    assert sorted(int(index) for index in items) == list(range(64))
+    assert [sv_number(items[str(index)]) for index in range(64)] == printed["table"]
 
 
 def test_loop_file_names_its_run():
