@@ -255,7 +255,7 @@ def analyse_tx(run, carrier_hz, response, lead_bits, pattern=None):
 
     The run's frequency is read from its phase against the carrier. The figure without
     pre-emphasis is the linear loop, response(f), applied to lo_tx's shaped values of the same run.
-    Returns the figures and a table at every sample for plots."""
+    Returns the figures and a table at every sample for plots, timed from the pattern's first bit."""
     pattern = pn9() if pattern is None else np.asarray(pattern)
     check_clocks(run, lead_bits, pattern)
     time, phase = run["time"], run["phase"] - carrier_hz * run["time"]
@@ -273,13 +273,16 @@ def analyse_tx(run, carrier_hz, response, lead_bits, pattern=None):
     inside = (time >= pattern_span[0]) & (time <= pattern_span[1])
     bandwidth = bandwidth_20db(time[inside], phase[inside])
 
-    received, _ = receive_filter(freq, step)
+    received, reach = receive_filter(freq, step)
     received_plain, _ = receive_filter(plain, step)
-    ticks = run["sample_time"]
+    late = max(emphasised["delay_s"], unemphasised["delay_s"])
+    early = min(emphasised["delay_s"], unemphasised["delay_s"])
+    kept = (run["sample_time"] + early >= middle[reach]) & (run["sample_time"] + late <= middle[-1 - reach])
+    ticks = run["sample_time"][kept]
     table = {
-        "time_us": ticks * 1e6,
-        "shaped": run["shaped"],
-        "offset": run["offset"],
+        "time_us": (ticks - pattern_span[0]) * 1e6,
+        "shaped": run["shaped"][kept],
+        "offset": run["offset"][kept],
         "ideal_khz": ideal_frequency(run["bits"], ticks, first, received=True) / 1e3,
         "received_khz": (np.interp(ticks + emphasised["delay_s"], middle, received)
                          - emphasised["offset_hz"]) / 1e3,

@@ -10,13 +10,15 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import loop, model, noise_plot, vco_post  # noqa: E402
+from . import fsk, loop, model, noise_plot, vco_post  # noqa: E402
 from .waves import MeasureError, read_table  # noqa: E402
 
 SETTLE_NAMES = ["time", "v(ref)", "v(fb)", "v(vctrl)"]
 CHANNELS_MHZ = (402.15, 404.85)
 TUNING_CORNERS = ("tt", "slow", "fast")
 STATES_HEADER = ["time", "state", "band", "code", "locked"]
+TX_HEADER = ["time_us", "shaped", "offset", "ideal_khz", "received_khz", "received_nopre_khz"]
+TX_WINDOW_BITS = 40
 DPI = 90
 
 
@@ -229,6 +231,56 @@ def coldstart(folder, out, label=None):
     plt.close(figure)
 
 
+# TRANSMIT
+def transmit_tables(folder):
+    """Channel to the received-frequency table of each transmit run in a model bench's tx folder."""
+    paths = sorted(Path(folder).glob("tx_*.txt"))
+    if not paths:
+        raise MeasureError(f"{folder}: no transmit tables")
+    tables = {}
+    for path in paths:
+        channel = path.stem.split("_", 1)[1]
+        if not channel.isdigit():
+            raise MeasureError(f"{path}: not a channel's table")
+        tables[int(channel)] = read_table(path, TX_HEADER)
+    return tables
+
+
+def transmit(folder, out, corner, label=None):
+    """Received frequency of the channel that strays most from ideal GFSK, with and without the
+    pre-emphasis, and lo_tx's values, over the first bits of the PN9."""
+    tables = transmit_tables(folder)
+    spread = {channel: float(np.sqrt(np.mean((table["received_khz"] - table["ideal_khz"]) ** 2)))
+              for channel, table in tables.items()}
+    channel, _ = fsk.worst(spread)
+    table = tables[channel]
+    shown = (table["time_us"] >= 0) & (table["time_us"] < TX_WINDOW_BITS * fsk.BIT_S * 1e6)
+    if np.count_nonzero(shown) < TX_WINDOW_BITS * fsk.PHASES // 2:
+        raise MeasureError(f"channel {channel}'s table does not reach {TX_WINDOW_BITS} bits into the pattern")
+    times = table["time_us"][shown]
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.5, 5.5), dpi=DPI, sharex=True)
+    upper.plot(times, table["ideal_khz"][shown], color="0.5", linewidth=1.5, label="ideal GFSK")
+    upper.plot(times, table["received_khz"][shown], linewidth=0.8, label="with pre-emphasis")
+    upper.plot(times, table["received_nopre_khz"][shown], linewidth=0.8, label="without pre-emphasis")
+    upper.set_ylabel("received frequency (kHz)")
+    upper.legend(fontsize=7, loc="lower right")
+    lower.step(times, table["shaped"][shown], where="post", linewidth=0.8, label="shaped")
+    lower.step(times, table["offset"][shown], where="post", linewidth=0.8, label="offset")
+    lower.set_ylabel("fraction offset (LSB)")
+    lower.set_xlabel("time from the first PN9 bit (us)")
+    lower.legend(fontsize=7, loc="lower right")
+    for axes in (upper, lower):
+        axes.grid(alpha=0.3)
+    source = f", {label}" if label else ""
+    figure.suptitle(f"PN9 through the real-number model at {corner}, channel {channel}, the farthest "
+                    f"from ideal of {len(tables)}\nthrough the BT 0.5 receive filter, delay and offset "
+                    f"removed{source}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
 # DATASHEET
 def datasheet(run, out, label, vdd=1.8):
     """Every datasheet plot from the run folders of one signoff run of dacite_lo."""
@@ -239,6 +291,7 @@ def datasheet(run, out, label, vdd=1.8):
     coldstart(spec / "model", out / "coldstart.png", f"{label}, model")
     lock(spec / "loop" / "tt", vdd, out / "lock.png", "tt", f"{label}, schematic")
     noise_plot.plot(spec / "model" / "slow" / "noise", out / "phase_noise.png", f"{label}, model bench at slow")
+    transmit(spec / "model" / "tt" / "tx", out / "transmit.png", "tt", f"{label}, model")
 
 
 def main(argv=None):
@@ -247,6 +300,7 @@ def main(argv=None):
     parser.add_argument("--label", help="the run's name, printed on every plot")
     parser.add_argument("--vco", help="vco bench run folder")
     parser.add_argument("--loop", help="loop bench run folder")
+    parser.add_argument("--model", help="model bench run folder, for the transmit plot")
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--out", default="doc/img")
     parser.add_argument("--corner", default="tt")
@@ -262,6 +316,8 @@ def main(argv=None):
             tuning({args.corner: args.vco}, out / "tuning.png", args.label)
         if args.loop:
             lock(args.loop, args.vdd, out / "lock.png", args.corner, args.label)
+        if args.model:
+            transmit(Path(args.model) / "tx", out / "transmit.png", args.corner, args.label)
     except MeasureError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

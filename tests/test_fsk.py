@@ -211,3 +211,73 @@ def test_worst_channel_in_both_orders():
     assert fsk.worst({7: 1.5, 2: 3.0}) == (2, 3.0)
     with pytest.raises(MeasureError):
         fsk.worst({})
+
+
+# TRANSMIT RUN
+CARRIER = 403.35e6
+
+
+def write_run(folder, name="ch4", deviation=fsk.DEVIATION_HZ, delay=fsk.BIT_S + 0.6e-6, lead=32, drop=None):
+    """A transmit run's three files as lo_loop_model writes them, from ideal GFSK late by delay."""
+    pattern = fsk.pn9()
+    bits = np.concatenate([pattern[-lead:], pattern, pattern[:8]])
+    start = 200e-6
+    bit_time = start + fsk.BIT_S * np.arange(len(bits))
+    time = np.arange(start, bit_time[-1], STEP)
+    freq = fsk.ideal_frequency(bits, time - delay, start, deviation=deviation)
+    phase = CARRIER * time + np.concatenate([[0], np.cumsum(freq[:-1]) * STEP])
+    rows = [f"{t * 1e9:.6f} {value:.6f}" for t, value in zip(time, phase)]
+    if drop is not None:
+        rows[drop] = rows[drop].split()[0]
+    (folder / f"{name}_phase.txt").write_text("time_ns phase\n" + "\n".join(rows) + "\n")
+    (folder / f"{name}_bits.txt").write_text(
+        "time_ns bit\n" + "".join(f"{t * 1e9:.6f} {bit}\n" for t, bit in zip(bit_time, bits)))
+    table = fit.gaussian_table()
+    ticks, values = [], []
+    for j in range(3, len(bits)):
+        pattern_index = 4 * bits[j - 3] + 2 * bits[j - 2] + bits[j - 1]
+        for phase_index in range(fsk.PHASES):
+            ticks.append(bit_time[j - 1] + fsk.SAMPLE_S * phase_index + 2 * STEP)
+            values.append(table[8 * pattern_index + phase_index])
+    (folder / f"{name}_samples.txt").write_text(
+        "time_ns shaped offset\n" + "".join(f"{t * 1e9:.6f} {v} {v}\n" for t, v in zip(ticks, values)))
+    return folder
+
+
+def test_transmit_run_of_ideal_gfsk(tmp_path):
+    run = fsk.read_tx_run(write_run(tmp_path), "ch4")
+    result, table = fsk.analyse_tx(run, CARRIER, lambda f: np.ones_like(f, dtype=complex), 32)
+    assert result["fsk_error_pct"] < 0.05
+    assert result["delay_us"] == pytest.approx(5.6, abs=0.02)
+    assert 0.15 < result["fsk_error_nopre_pct"] < 0.4
+    assert 230 < result["bandwidth_khz"] < 242
+    assert np.max(np.abs(table["received_khz"] - table["ideal_khz"])[table["time_us"] > 0]) < 0.2
+    assert table["time_us"][0] < 0 < table["time_us"][-1]
+
+
+def test_transmit_run_with_a_wrong_deviation_is_caught(tmp_path):
+    for deviation in (2 * fsk.DEVIATION_HZ, -fsk.DEVIATION_HZ):
+        run = fsk.read_tx_run(write_run(tmp_path, deviation=deviation), "ch4")
+        result, _ = fsk.analyse_tx(run, CARRIER, lambda f: np.ones_like(f, dtype=complex), 32)
+        assert result["fsk_error_pct"] > 50
+
+
+def test_transmit_run_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        fsk.read_tx_run(tmp_path, "ch4")
+    write_run(tmp_path, drop=500)
+    with pytest.raises(MeasureError):
+        fsk.read_tx_run(tmp_path, "ch4")
+    write_run(tmp_path)
+    (tmp_path / "ch4_bits.txt").write_text("time_ns bit\n0 1\n5000 2\n")
+    with pytest.raises(MeasureError):
+        fsk.read_tx_run(tmp_path, "ch4")
+
+
+def test_transmit_run_without_the_pattern_fails(tmp_path):
+    run = fsk.read_tx_run(write_run(tmp_path), "ch4")
+    with pytest.raises(MeasureError):
+        fsk.analyse_tx(run, CARRIER, lambda f: np.ones_like(f, dtype=complex), 31)
+    run["bits"] = 1 - run["bits"]
+    with pytest.raises(MeasureError):
+        fsk.analyse_tx(run, CARRIER, lambda f: np.ones_like(f, dtype=complex), 32)

@@ -563,3 +563,26 @@ def test_gain_turning_inside_the_window_fails():
 def test_gain_turning_fails_without_a_window():
     with pytest.raises(MeasureError):
         fast_table(None)
+
+
+# TRANSMIT
+def transmit_result(error, plain, width):
+    return {"fsk_error_pct": error, "fsk_error_nopre_pct": plain, "bandwidth_khz": width}
+
+
+def test_transmit_figures_take_the_worst_channel_in_both_orders():
+    first = model.transmit_figures({3: transmit_result(1.2, 9.0, 231.0), 8: transmit_result(0.7, 11.0, 233.0)})
+    assert (first["fsk_error_pct"], first["fsk_error_channel"]) == (1.2, 3)
+    assert first["fsk_error_nopre_pct"] == 11.0
+    assert (first["tx_bandwidth_khz"], first["tx_bandwidth_channel"]) == (233.0, 8)
+    second = model.transmit_figures({3: transmit_result(0.7, 11.0, 233.0), 8: transmit_result(1.2, 9.0, 231.0)})
+    assert (second["fsk_error_pct"], second["fsk_error_channel"]) == (1.2, 8)
+    assert (second["tx_bandwidth_khz"], second["tx_bandwidth_channel"]) == (233.0, 3)
+    with pytest.raises(MeasureError):
+        model.transmit_figures({})
+
+
+def test_transmit_without_the_loop_binary_fails(tmp_path):
+    params = model.read_params(CASES / "model_plan.params")
+    with pytest.raises(MeasureError):
+        model.transmit(CASES / "model_plan.params", params, None, 4, tmp_path, binary=tmp_path / "none")

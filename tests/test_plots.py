@@ -145,3 +145,29 @@ def test_missing_run_folder_fails(tmp_path):
 def test_run_with_a_missing_bench_fails(tmp_path):
     (tmp_path / "spec" / "vco" / "tt").mkdir(parents=True)
     assert plots.main(["--run", str(tmp_path), "--label", "test", "--out", str(tmp_path / "img")]) == 1
+
+
+# TRANSMIT
+def transmit_table(folder, channel, spread):
+    times = np.arange(-20.0, 300.0, 0.625)
+    ideal = 50 * np.sin(2 * np.pi * times / 40)
+    rows = [f"{t:.4f} 1638 1700 {i:.4f} {i + spread * np.cos(t):.4f} {1.1 * i:.4f}" for t, i in zip(times, ideal)]
+    (folder / f"tx_{channel}.txt").write_text(" ".join(plots.TX_HEADER) + "\n" + "\n".join(rows) + "\n")
+
+
+def test_transmit_plot_draws_the_farthest_channel(tmp_path):
+    for channel, spread in ((2, 0.1), (5, 0.4)):
+        transmit_table(tmp_path, channel, spread)
+    out = tmp_path / "transmit.png"
+    plots.transmit(tmp_path, out, "tt", "test")
+    assert out.stat().st_size > 1000
+    assert sorted(plots.transmit_tables(tmp_path)) == [2, 5]
+
+
+def test_transmit_plot_without_tables_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        plots.transmit(tmp_path, tmp_path / "transmit.png", "tt")
+    transmit_table(tmp_path, 4, 0.1)
+    (tmp_path / "tx_4.txt").write_text(" ".join(plots.TX_HEADER) + "\n1 2 3\n")
+    with pytest.raises(MeasureError):
+        plots.transmit(tmp_path, tmp_path / "transmit.png", "tt")
