@@ -122,8 +122,8 @@ module lo_tx (
   end
 
   // TABLE
-  // The offset stays at zero until three bits have been taken, so the first shaped sample is a
-  // full pattern rather than one padded with zeros.
+  // The offset stays at zero until three bits have been taken, so the table never reads a
+  // history that was cleared rather than sent.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       table_value <= '0;

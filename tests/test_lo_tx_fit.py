@@ -41,6 +41,7 @@ def printed():
 def test_preemph_coefficients_match_the_fit(printed):
     text = (ROOT / "rtl" / "lo_preemph.sv").read_text()
     assert localparam(text, "COEF_FRACTION") == fit.COEF_FRACTION
+    assert localparam(text, "STATE_FRACTION") == fit.STATE_FRACTION
     for name, value in printed["coefficients"].items():
         assert localparam(text, name) == value, name
 
