@@ -11,6 +11,9 @@ FLOW = ROOT / "build" / "flow"
 ROUTE_METRICS = Path("logs/sky130hd/lo_ctrl/base/5_2_route.json")
 TIMING = Path("sta")
 PS_DELAY = TIMING / "ps_delay.txt"
+POWER = TIMING / "power.txt"
+POWER_GROUPS = ("total", "sequential", "combinational", "clock")
+POWER_PARTS = ("internal_w", "switching_w", "leakage_w", "total_w")
 
 SIGNOFF_CORNERS = ("slow", "fast")
 DELAY_CORNERS = ("slow", "typical", "fast")
@@ -89,6 +92,46 @@ def worst_slacks(reports):
             min(report["hold_slack_ns"] for report in reports))
 
 
+# ROUTED POWER
+def read_power(path):
+    """Power by group of the routed lo_ctrl at the typical Liberty, as flow/lo_ctrl/sta.tcl writes it."""
+    report = {"groups": {}}
+    for line_number, line in enumerate(read_text(path).splitlines(), 1):
+        where = f"{path} line {line_number}"
+        fields = line.split()
+        if not fields:
+            continue
+        key = fields[0]
+        if key in ("liberty", "activity") and len(fields) == 2 and key not in report:
+            report[key] = fields[1]
+        elif key == "clock_periods_ns" and len(fields) == 7 and key not in report:
+            report[key] = {fields[k]: number(fields[k + 1], where) for k in (1, 3, 5)}
+        elif key == "signals" and len(fields) == 4 and fields[2] == "annotated" and key not in report:
+            report["signals"] = int(number(fields[1], where))
+            report["annotated"] = int(number(fields[3], where))
+        elif key in POWER_GROUPS and len(fields) == 9 and tuple(fields[1::2]) == POWER_PARTS \
+                and key not in report["groups"]:
+            parts = {part: number(value, where) for part, value in zip(POWER_PARTS, fields[2::2])}
+            if min(parts.values()) < 0:
+                raise MeasureError(f"{where}: negative power")
+            report["groups"][key] = parts
+        else:
+            raise MeasureError(f"{where}: unparsed '{line}'")
+    for key in ("liberty", "activity", "clock_periods_ns", "signals"):
+        if key not in report:
+            raise MeasureError(f"{path}: no {key}")
+    missing = [group for group in POWER_GROUPS if group not in report["groups"]]
+    if missing:
+        raise MeasureError(f"{path}: no power of {', '.join(missing)}")
+    if not 0 < report["annotated"] <= report["signals"]:
+        raise MeasureError(f"{path}: {report['annotated']} of {report['signals']} signals annotated")
+    total = report["groups"]["total"]
+    if total["total_w"] <= 0 or abs(sum(total[part] for part in POWER_PARTS[:3]) - total["total_w"]) \
+            > 1e-3 * total["total_w"]:
+        raise MeasureError(f"{path}: total power {total['total_w']} W is not the sum of its parts")
+    return report
+
+
 # COUNTER-PORT DELAYS
 def write_delays(folder, path):
     lines = ["# Clock-to-output delays from div_clk to p and s on the routed lo_ctrl, written by",
@@ -130,7 +173,7 @@ def read_delays(path):
 
 # BENCH
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Route violations and routed slack of lo_ctrl")
+    parser = argparse.ArgumentParser(description="Route violations, routed slack and power of lo_ctrl")
     parser.add_argument("--flow", default=str(FLOW), help="the flow's work folder")
     parser.add_argument("--write-delays", metavar="FILE", help="collect the counter-port delays and stop")
     options = parser.parse_args(argv)
@@ -142,6 +185,7 @@ def main(argv=None):
         violations = read_route_violations(flow / ROUTE_METRICS)
         reports = [read_timing(flow / TIMING / f"{corner}.txt", corner) for corner in SIGNOFF_CORNERS]
         setup, hold = worst_slacks(reports)
+        power = read_power(flow / POWER)
     except (MeasureError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
@@ -149,9 +193,17 @@ def main(argv=None):
     for report in reports:
         print(f"{report['corner']}: setup slack {report['setup_slack_ns']:.4f} ns, hold slack "
               f"{report['hold_slack_ns']:.4f} ns ({report['liberty']}, {report['extraction']})")
+    periods = ", ".join(f"{clock} {period:.3f} ns" for clock, period in power["clock_periods_ns"].items())
+    print(f"power: {power['liberty']}, activity of {power['annotated']} of {power['signals']} signals "
+          f"from {power['activity']}, clocks {periods}")
     emit("route_violations", violations)
     emit("setup_slack_ns", setup, 4)
     emit("hold_slack_ns", hold, 4)
+    groups = power["groups"]
+    emit("logic_power_uw", groups["total"]["total_w"] * 1e6, 4)
+    for group in POWER_GROUPS[1:]:
+        emit(f"logic_power_{group}_uw", groups[group]["total_w"] * 1e6, 4)
+    emit("logic_leakage_uw", groups["total"]["leakage_w"] * 1e6, 4)
     return 0
 
 

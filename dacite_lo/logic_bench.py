@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from dacite_lo import activity
 from dacite_lo.waves import MeasureError, emit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,6 +22,8 @@ NO_FIT_STOP_US = 700.0         # room for five searches 137.6 us apart, so a rep
 DRIFT_HZ = -4.8e6              # every band after lock, enough to take vctrl past vwin_high on channel 4
 DRIFT_US = 40.0
 DRIFT_STOP_US = 450.0
+ACTIVITY_FROM_US = 200.0       # locked on channel 4 by then with the plan's oscillator
+ACTIVITY_STOP_US = 240.0
 
 # The loop is designed for code 16 (20 uA) at 12 MHz/V. The curved oscillator has the vco
 # bench's gain at vmid and chord-to-vmid ratio at tt.
@@ -30,7 +33,16 @@ CURVE_CHORD_RATIO = 0.888
 CURVE_POINTS_PER_SIDE = 6      # grid steps between vmid and each of vlo and vhi
 CLOSE_SHIFTS_NS = (0.0, 4.0, 8.0, 12.0, 16.0, 20.0, 24.0, 28.0)   # reference steps at closing, over one period
 TAIL_FULL = 15
+TAIL_MARGIN = 2                # codes kept above the first low read
+RAMP_BAND = 8
 TAIL_OVERRIDE_CODE = 9
+
+# A die whose detector leaves the ramp one code and about 7 % above its threshold on band 8, with the
+# table moved up six bands so channel 4 sits on band 13, which swings 10 % less (2 % a band).
+SWING_THRESHOLD = 0.287
+SWING_SHIFT_HZ = 6 * 3.6e6
+SWING_PER_BAND = 0.02
+LOW_AT_FULL_SHARE = 1.02       # detector threshold just above the code-15 swing
 
 CHECK_LINE = re.compile(r"^check (\w+) = (pass|FAIL) \((.*)\)$")
 SUMMARY_LINE = re.compile(r"^case (\w+) (checks|failures) = (\d+)$")
@@ -67,7 +79,7 @@ def write_params(entries, path, origin):
     lines = [f"# {origin}"]
     for key, values in entries:
         text = " ".join(value if isinstance(value, str) else repr(value) for value in values)
-        if key in ("vco_v", "vco_f", "icp_up", "icp_dn"):
+        if key in ("vco_v", "vco_f", "icp_up", "icp_dn", "amplitude_band"):
             text = " ".join([str(int(values[0]))] + [repr(value) for value in values[1:]])
         lines.append(f"{key} {text}")
     Path(path).write_text("\n".join(lines) + "\n")
@@ -112,35 +124,57 @@ def replaced(entries, key, value):
 
 
 # TAIL RAMP
-def tail_amplitude(entries, code):
-    """Differential peak at a tail code, proportional to the tail current."""
+def band_share(entries, band):
+    """Swing of a band against band 8's, 1 unless the parameters give it."""
+    shares = [values[1] for key, values in entries if key == "amplitude_band" and int(values[0]) == band]
+    return shares[0] if shares else 1.0
+
+
+def tail_amplitude(entries, code, band=RAMP_BAND):
+    """Differential peak at a tail code, proportional to the tail current, on a band."""
     amplitude, step = single(entries, "amplitude"), single(entries, "tail_step")
     if not (amplitude > 0.0 and 0.0 < step and TAIL_FULL * step < 1.0) or not 0 <= code <= TAIL_FULL:
         raise MeasureError(f"tail code {code}, amplitude {amplitude} or tail_step {step} out of range")
-    return amplitude * (1.0 - step * (TAIL_FULL - code))
+    return amplitude * band_share(entries, band) * (1.0 - step * (TAIL_FULL - code))
 
 
 def tail_ramp(entries):
-    """The ramp that the amplitude law gives, as (final code, reads, lowest code driven, fail). Reads run
-    from code 15 down to the first one below the detector's threshold, and the ramp ends one code above
-    the lowest code that read high."""
+    """The ramp that the amplitude law gives on band 8, as (final code, reads, lowest code driven, low at
+    code 15). Reads run from code 15 down to the first one below the detector's threshold, and the ramp
+    ends one code above the lowest code that read high."""
     threshold = single(entries, "detector_threshold")
     for reads, code in enumerate(range(TAIL_FULL, -1, -1), 1):
         if tail_amplitude(entries, code) <= threshold:
             if code == TAIL_FULL:
                 return TAIL_FULL, reads, TAIL_FULL, True
-            return min(TAIL_FULL, code + 2), reads, code, False
+            return min(TAIL_FULL, code + TAIL_MARGIN), reads, code, False
     return 1, TAIL_FULL + 1, 0, False
 
 
-def tail_arguments(entries, override=None):
+def band_read(entries, code, band):
+    """Tail code after the read on the band in use: a low read adds the ramp's margin, up to 15."""
+    if tail_amplitude(entries, code, band) <= single(entries, "detector_threshold"):
+        return min(TAIL_FULL, code + TAIL_MARGIN)
+    return code
+
+
+def tail_arguments(entries, band, override=None):
+    threshold = single(entries, "detector_threshold")
     if override is not None:
         return {"expect_tail": override, "expect_tail_reads": 0, "expect_tail_lowest": override,
                 "tail_override": override,
-                "expect_amp_ok": int(tail_amplitude(entries, override) > single(entries, "detector_threshold"))}
-    code, reads, lowest, fail = tail_ramp(entries)
-    return {"expect_tail": code, "expect_tail_reads": reads, "expect_tail_lowest": lowest,
-            "expect_tail_fail": int(fail)}
+                "expect_amp_ok": int(tail_amplitude(entries, override, band) > threshold)}
+    code, reads, lowest, low = tail_ramp(entries)
+    kept = band_read(entries, code, band)
+    return {"expect_tail": kept, "expect_tail_reads": reads, "expect_tail_lowest": lowest,
+            "expect_amp_low": int(low), "expect_amp_raised": int(kept != code),
+            "expect_amp_ok": int(tail_amplitude(entries, kept, band) > threshold)}
+
+
+def band_swing(entries, per_band):
+    """Every band's swing against band 8's, falling by per_band a band toward the slower bands."""
+    return entries + [("amplitude_band", [float(band), 1.0 - per_band * (band - RAMP_BAND)])
+                      for band in sorted(bands(entries))]
 
 
 def replace_bands(entries, table):
@@ -253,14 +287,30 @@ def cases(plan):
         ("bad_writes", plan, {"case": "badwrites"}),
         ("tail_fail", quiet, {"case": "coldstart", "channel": 4, "expect_band": band4}),
         ("tail_override", plan, {"case": "tailoverride", "channel": 4, "expect_band": band4,
-                                 **tail_arguments(plan, TAIL_OVERRIDE_CODE)}),
+                                 **tail_arguments(plan, band4, TAIL_OVERRIDE_CODE)}),
         ("tail_restart", plan, {"case": "tailrestart", "channel": 4, "expect_band": band4}),
         ("tail_long_ch9", deep, {"case": "coldstart", "channel": 9, "expect_band": band9}),
     ]
     for shift in CLOSE_SHIFTS_NS:
         runs.append((f"close_shift_{shift:g}ns", plan,
                      {"case": "coldstart", "channel": 9, "close_shift_ns": shift, "expect_band": band9}))
-    return [(name, entries, {**tail_arguments(entries), **arguments}) for name, entries, arguments in runs]
+
+    # AMPLITUDE MONITOR
+    low_at_full = replaced(plan, "detector_threshold", LOW_AT_FULL_SHARE * single(plan, "amplitude"))
+    swing = band_swing(replaced(shifted(plan, SWING_SHIFT_HZ), "detector_threshold", SWING_THRESHOLD),
+                       SWING_PER_BAND)
+    runs += [
+        ("amp_low_ch9", low_at_full, {"case": "amplow", "channel": 9, "expect_band": band9}),
+        ("amp_band_swing", swing, {"case": "ampswing", "channel": 4, "expect_band": nearest_band(swing, target4)}),
+        ("amp_lost", plan, {"case": "amplost", "channel": 4, "expect_band": band4}),
+        ("tail_code0", plan, {"case": "tailzero", "channel": 4, "expect_band": band4}),
+    ]
+    # The read after the trim is on the band that the case locks on, the channel's own unless given.
+    result = []
+    for name, entries, arguments in runs:
+        band = arguments.get("expect_band", nearest_band(entries, channel_hz(arguments.get("channel", 4))))
+        result.append((name, entries, {**tail_arguments(entries, band), **arguments}))
+    return result
 
 
 # OUTPUT PARSING
@@ -324,15 +374,43 @@ def run_reset_test(folder):
     return count, result.returncode == 0 and count is not None
 
 
+def locked_activity(path):
+    """lo_ctrl's toggle densities over a locked interval of a cold start on channel 4, for the power
+    of the routed netlist."""
+    path = Path(path).resolve()
+    folder = path.parent
+    folder.mkdir(parents=True, exist_ok=True)
+    plan = read_params(PLAN)
+    band = nearest_band(plan, channel_hz(4))
+    arguments = {**tail_arguments(plan, band), "case": "coldstart", "channel": 4, "expect_band": band,
+                 "stop_us": ACTIVITY_STOP_US, "vcd_from_us": ACTIVITY_FROM_US, "vcd": folder / "locked.vcd"}
+    checks, failed = run_case("activity_ch4", plan, arguments, folder)
+    if failed:
+        raise MeasureError(f"the locked run failed {failed} of {checks} checks ({folder / 'activity_ch4.log'})")
+    count, span = activity.write_activity(folder / "locked.vcd", "lo_logic_bench.ctrl", path,
+                                          "Written by dacite_lo.logic_bench from the logic bench's locked run "
+                                          f"on channel 4, {ACTIVITY_FROM_US:g} to {ACTIVITY_STOP_US:g} us")
+    (folder / "locked.vcd").unlink()
+    print(f"activity: {count} signals of lo_ctrl over {span * 1e6:.1f} us locked")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Logic bench around the real-number loop model")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build/model/logic_bench")))
+    parser.add_argument("--activity", metavar="FILE", help="write lo_ctrl's activity in lock and stop")
     options = parser.parse_args(argv)
-    folder = Path(options.out).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
     if not BENCH.is_file():
         print(f"logic bench: {BENCH} is not built (make build)", file=sys.stderr)
         return 1
+    if options.activity:
+        try:
+            locked_activity(options.activity)
+        except (MeasureError, OSError) as error:
+            print(f"activity: {error}", file=sys.stderr)
+            return 1
+        return 0
+    folder = Path(options.out).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
 
     print(f"logic bench: lo_ctrl around the real-number loop model, parameters from {PLAN.relative_to(ROOT)}")
     failures, completed = 0, 0

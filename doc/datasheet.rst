@@ -449,7 +449,8 @@ loss of lock starts SEARCH again.
      - As BIAS, on band 8 or the override's band. The tail code steps down from 15 by one every 32
        cycles, and the synchronised ``amp_ok`` is read at the end of each step. The ramp stops at
        the first low read or once code 0 reads high, and the code is then one above the lowest code
-       that read high, at most 15. A low read at code 15 sets cal_fail, keeps code 15 and goes on.
+       that read high, at most 15. A low read at code 15 sets STATUS2.amp_low, keeps code 15 and
+       goes on.
    * - SEARCH
      - 1460 cycles, 45.6 us
      - ``lo_dsm`` held at P = 6, S = 0. A binary search from band 8 waits 32 cycles a step and
@@ -461,7 +462,9 @@ loss of lock starts SEARCH again.
      - C1 held apart from R1, vctrl forced to vlo and then vhi, 32 cycles of wait and 1024 of count
        at each. The code is round(1676 / count difference). A code that rounds to 1 or 31, or a
        difference of 0 or less, sets cal_fail and keeps code 16. After a band step the counts are
-       256 cycles long, the constant is a quarter of 1676, and C1 is precharged to vmid.
+       256 cycles long, the constant is a quarter of 1676, and C1 is precharged to vmid. At the end
+       of every trim ``amp_ok`` is read once on the band in use. A low read raises the tail code by
+       two, at most to 15, and sets STATUS2.amp_raised, except under the tail override.
    * - CLOSE
      - 32 cycles, 1 us
      - Forces and the hold released, ``cal`` low, the pump switched to its code at the same edge.
@@ -565,11 +568,16 @@ the old value and sets STATUS.err.
      - 0x8400
    * - 5
      - TAIL
-     - 4 override, 3:0 tail code. Bits 15:5 are ignored and no write is refused. Clearing the
-       override drives the ramp's code, which is 15 when the override skipped the ramp
+     - 4 override, 3:0 tail code. Bits 15:5 are ignored. The override with code 0 is refused.
+       Clearing the override drives the ramp's code, which is 15 when the override skipped the ramp
      - 12 ``amp_ok`` after its synchroniser, 11:8 the tail code driven, 4:0 as written
      - 0x0F0F
-   * - 6 to 7
+   * - 6
+     - STATUS2
+     - bit 1 set clears amp_lost, nothing else changes
+     - see below
+     - 0x0000
+   * - 7
      - none
      - refused
      - 0
@@ -586,8 +594,8 @@ the old value and sets STATUS.err.
    * - 1 lost
      - Sticky. Set when lock drops, not on disable or restart.
    * - 2 cal_fail
-     - Set by ``amp_ok`` low at tail code 15, a failed search (the target is not between the last
-       two bands, or band 15 is still above it) or a failed trim. Never set by the search under the
+     - Set by a failed search (the target is not between the last two bands, or band 15 is still
+       above it) or a failed trim. Never set by the search under the
        band override, which skips it. Cleared by disable or restart.
    * - 3 err
      - Sticky. Set by a refused write.
@@ -601,6 +609,24 @@ the old value and sets STATUS.err.
    * - 15:11 code
      - The code in use: the override, or else the trimmed code or 16. The ``icp`` pins read 0 while
        vctrl is forced.
+
+STATUS2 bits 15:3 read 0. amp_low and amp_raised are cleared by disable or restart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - STATUS2 bit
+     - Meaning
+   * - 0 amp_low
+     - The TAIL ramp read ``amp_ok`` low at code 15. The oscillator may still run well, because a
+       detector offset alone can cause it, so the sequence goes on and cal_fail is not set.
+   * - 1 amp_lost
+     - Sticky. Set by ``amp_ok`` low in LOCKED after the read at the end of the trim. Never set
+       while amp_low is set, because the detector then reads low at any code.
+   * - 2 amp_raised
+     - The read at the end of the trim found ``amp_ok`` low on the band in use and raised the tail
+       code. The channel's band can swing less than band 8, where the ramp runs.
 
 Phase noise
 -----------
@@ -889,8 +915,8 @@ Other limits of these figures:
   fits of the schematic, and the settling run agrees with the model within the model_agreement
   row at every corner.
 - At slow and −20 °C the tank clears the amplitude detector at code 15 by about one code, so a
-  detector offset of that size would set cal_fail. The sequence then keeps code 15 and goes on.
-  No mismatch samples were run on the detector.
+  detector offset of that size would set STATUS2.amp_low. The sequence then keeps code 15 and goes
+  on. No mismatch samples were run on the detector.
 - At fast the kept tail code raises band 0 at the high window threshold to 461.7 MHz, above the
   460 MHz at which the divider rows are run. The loop never runs there, and SEARCH visits band 0
   only at vmid (455.4 MHz).

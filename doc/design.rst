@@ -263,8 +263,8 @@ Three effects of the trim are left as they are:
 - The chord ratio at tt rises from 0.891 at code 15 to 0.909 at code 7, so the gain trim, whose
   constant assumes 0.891, runs about 2 % cold.
 - At slow and -20 C code 15 reads high by about one step (342.3 mV against a read low at 305.4 mV
-  for code 13, scratch run of the ramp deck), so a detector offset of that size would set cal_fail
-  there. The sequence then keeps code 15 and goes on, which is the tail of today.
+  for code 13, scratch run of the ramp deck), so a detector offset of that size would read low at
+  code 15 there. The sequence then sets STATUS2.amp_low, keeps code 15 and goes on.
 
 Start-up runs at code 15, because BIAS holds it there. The vco bench's start-up run (band 15 at
 the low threshold, from a kick of about 1 mV) reaches its swing in 107.9 ns at slow and in 78.6 ns
@@ -299,11 +299,17 @@ current than its swing needs. TAIL lowers the tail current to what this die need
   code-15 current) above what the threshold needs. The code is not visited again until restart, so
   that step is the margin against temperature and supply drift after calibration.
 - The ramp runs on band 8 at vmid before the band is known, and a band step does not run it again.
-  The same margin must cover the change of amplitude from band 8 to the band in use.
-- ``amp_ok`` low already at code 15 means that the tank misses the threshold at full current.
-  cal_fail is set, the code stays at 15, the most current there is, and the sequence goes on,
-  because the loop may still lock with less swing. cal_fail then tells the host that the swing has
-  no margin.
+  A slower band swings less (band 13 about 10 % less than band 8 at fast, against a margin of 8 to
+  17 % at code 3), so ``amp_ok`` is read once more at the end of every trim, on the band in use. A
+  low read raises the code by the ramp's two codes, at most to 15, and sets STATUS2.amp_raised.
+  Under the tail override the code is left alone.
+- ``amp_ok`` low already at code 15 means that the tank misses the threshold at full current, or
+  that the detector's offset puts its threshold above a good swing. The code stays at 15, the most
+  current there is, STATUS2.amp_low is set and the sequence goes on without cal_fail, because the
+  oscillator may well run. cal_fail is left to a failed search or trim, which the host can act on.
+- After that read, ``amp_ok`` low in LOCKED sets the sticky STATUS2.amp_lost. It is not set while
+  amp_low is set, since the detector then reads low at any code and says nothing of the swing in
+  lock.
 
 ``tail`` is registered and ``amp_ok`` passes two flops, so the read at the end of a step sees the
 detector 29 cycles (0.9 us) after the code changed. The detector must settle within that time.
@@ -402,6 +408,16 @@ carry chain short enough for 230 MHz at the slow corner, so the count is handed 
 read 260 reference cycles after its start (``lo_freq_counter`` unit testbench), so SEARCH and TRIM
 keep their lengths.
 
+The counter's ``pre_out`` side counts only in SEARCH and TRIM, and in lock ``pre_out`` runs near
+200 MHz. Its 20 flops therefore take their clock through the kit's integrated clock gate
+(sky130_fd_sc_hd__dlclkp_1, wrapped in ``lo_clock_gate``), whose latch holds the enable while the
+clock is high, so the gated clock has no glitch. The enable leaves the ``ref_clk`` side as a flop
+(SEARCH or TRIM, or a count still open) and passes a two-flop synchroniser on the free ``pre_out``.
+It falls one reference cycle after a cancelled count, so the ``pre_out`` side sees the count end
+before its clock stops. Only the synchroniser, the reset synchroniser and the gate itself stay on
+the free clock. In simulation the wrapper models the latch, and synthesis (``logic-synth`` and the
+flow) instantiates the cell, which yosys reads from the typical Liberty as a black box.
+
 Divider edges cross into the ``ref_clk`` domain as a 3-bit Gray count, because in lock two divider
 edges can fall within one reference cycle. ``vlow``, ``vhigh`` and ``amp_ok`` pass two-flop
 synchronisers, and channel changes reach ``lo_dsm`` by handshake.
@@ -420,6 +436,13 @@ flow/lo_ctrl/, and ``make flow`` runs the flow into build/flow whenever the RTL,
 or the SDC changes. The routed design is then timed again at each Liberty corner in a session of
 its own (flow/lo_ctrl/sta.tcl), and the ``flow`` bench reads those reports and the detailed
 route's violation count.
+
+The typical session also reports the routed design's power with the activity of a locked run. The
+logic bench runs a cold start on channel 4 and dumps ``lo_ctrl`` from 200 to 240 us, when the loop
+has been locked for about 40 us (``dacite_lo.logic_bench --activity``). Each RTL signal's toggle
+density and duty is set on the driver of the routed net of the same name, OpenSTA propagates them
+through the nets that synthesis renamed, and the clocks take the run's periods. The gated
+``pre_out`` clock is then idle, because its enable is held low in lock.
 
 The three clocks are asynchronous to each other. Every crossing passes a synchroniser, a Gray count
 or a handshake with held data, so the SDC bounds each crossing's delay by the shorter period of the

@@ -6,7 +6,7 @@ FLOW_CORES ?= 2
 FLOW_WORK := $(BUILD)/flow
 FLOW_CONFIG := flow/lo_ctrl/config.mk
 FLOW_INPUTS := $(FLOW_CONFIG) flow/lo_ctrl/constraint.sdc flow/lo_ctrl/post_cts.tcl \
-  $(addprefix rtl/,lo_channel_pkg.sv lo_dsm.sv lo_freq_counter.sv lo_band_search.sv lo_gain_trim.sv \
+  $(addprefix rtl/,lo_channel_pkg.sv lo_dsm.sv lo_clock_gate.sv lo_freq_counter.sv lo_band_search.sv lo_gain_trim.sv \
   lo_tail_trim.sv lo_lock_detect.sv lo_sequencer.sv lo_regs.sv lo_ctrl.sv)
 FLOW_LOGS := $(FLOW_WORK)/logs/sky130hd/lo_ctrl/base
 FLOW_ODB := $(FLOW_WORK)/results/sky130hd/lo_ctrl/base/6_final.odb
@@ -36,6 +36,16 @@ $(FLOW_STA)/%.txt: $(FLOW_ODB) flow/lo_ctrl/sta.tcl flow/lo_ctrl/constraint.sdc
 	  LO_CTRL_REPORT=$(abspath $@) $(OPENROAD) -no_init -threads 1 -exit flow/lo_ctrl/sta.tcl \
 	  > $(FLOW_STA)/$*.log 2>&1 || { tail -20 $(FLOW_STA)/$*.log; exit 1; }
 	test -f $@
+
+# The typical session also reports the power with the activity of a locked logic bench run. The
+# activity sits outside the work folder, which a new flow run empties.
+FLOW_ACTIVITY := $(BUILD)/power/activity.txt
+
+$(FLOW_ACTIVITY): $(BUILD)/model/lo_logic_bench dacite_lo/logic_bench.py dacite_lo/activity.py
+	$(PYTHON) -m dacite_lo.logic_bench --activity $@
+
+$(FLOW_STA)/typical.txt: $(FLOW_ACTIVITY)
+$(FLOW_STA)/typical.txt: export LO_CTRL_ACTIVITY = $(abspath $(FLOW_ACTIVITY))
 
 $(PS_DELAY): $(FLOW_TIMING) dacite_lo/flow_report.py
 	$(PYTHON) -m dacite_lo.flow_report --write-delays $@

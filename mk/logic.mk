@@ -4,7 +4,7 @@ VVP ?= vvp
 YOSYS ?= yosys
 
 LOGIC_DIR := $(BUILD)/logic
-LOGIC_MODULES := lo_freq_counter lo_band_search lo_gain_trim lo_tail_trim lo_lock_detect lo_sequencer lo_regs lo_ctrl
+LOGIC_MODULES := lo_clock_gate lo_freq_counter lo_band_search lo_gain_trim lo_tail_trim lo_lock_detect lo_sequencer lo_regs lo_ctrl
 LOGIC_RTL := rtl/lo_channel_pkg.sv rtl/lo_dsm.sv $(addprefix rtl/,$(addsuffix .sv,$(LOGIC_MODULES)))
 LOGIC_UNITS := lo_freq_counter lo_band_search lo_gain_trim lo_tail_trim lo_sequencer
 
@@ -20,11 +20,15 @@ logic-lint: $(LOGIC_RTL)
 	done
 	@echo "logic-lint: $(words $(LOGIC_MODULES)) modules clean"
 
-# abc hangs with a long TMPDIR or no terminal type
+# abc hangs with a long TMPDIR or no terminal type. The kit's clock gate is read from its Liberty as a
+# black box, as the flow reads it.
+LOGIC_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
 logic-synth: $(LOGIC_RTL)
 	mkdir -p $(LOGIC_DIR)
 	cd $(LOGIC_DIR) && TMPDIR=/tmp TERM=xterm $(YOSYS) -l synth.log -q -p \
-	  "read_slang $(abspath $(LOGIC_RTL)); synth -top lo_ctrl; check -assert; \
+	  "read_liberty -lib $(LOGIC_LIBERTY); read_slang -D SYNTHESIS $(abspath $(LOGIC_RTL)); \
+	   synth -top lo_ctrl; check -assert; \
 	   select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH_* t:\$$_DLATCHSR_*; \
 	   tee -o stat.txt stat"
 	! grep -E "^Warning:|[Ll]atch inferred|: warning:" $(LOGIC_DIR)/synth.log
@@ -50,6 +54,8 @@ LOGIC_UNIT_BINS := $(foreach unit,$(LOGIC_UNITS) lo_ctrl,$(LOGIC_DIR)/unit/$(uni
 logic-unit: $(LOGIC_UNIT_BINS)
 	for bench in $(LOGIC_UNIT_BINS); do $$bench > $$bench.log || { cat $$bench.log; exit 1; }; \
 	  grep -E '^(pass|FAIL)|checks' $$bench.log; done
+
+$(LOGIC_DIR)/unit/lo_freq_counter_tb: rtl/lo_clock_gate.sv
 
 $(LOGIC_DIR)/unit/%_tb: rtl/%.sv tests/logic_unit/%_tb.sv
 	rm -rf $(LOGIC_DIR)/unit/$*_obj

@@ -25,6 +25,7 @@ package lo_params;
   real   amplitude;            // V, differential peak at tail code 15
   real   tail_step;            // share of the code-15 tail current that one code removes
   real   detector_threshold;   // V, differential peak at which amp_ok rises
+  real   amplitude_band [BANDS];   // swing of a band against band 8's, 1 unless given
 
   string source;
   int    line_number;
@@ -89,6 +90,7 @@ package lo_params;
     bit    seen_band [BANDS];
     bit    seen_up [CODES];
     bit    seen_dn [CODES];
+    bit    seen_scale [BANDS];
     int    seen [string];
     string required[$] = '{"corner", "vdd", "f_ref", "vlo", "vmid", "vhi", "vwin_low", "vwin_high",
                            "vco_v", "cvar", "rvar", "cp_low", "cp_high", "r1", "c1", "c2",
@@ -98,6 +100,8 @@ package lo_params;
     source      = path;
     line_number = 0;
     vco_points  = 0;
+    for (int band = 0; band < BANDS; band++)
+      amplitude_band[band] = 1.0;
     fd = $fopen(path, "r");
     if (fd == 0)
       fail("cannot open the file");
@@ -107,7 +111,7 @@ package lo_params;
       if (split(line, tokens) == 0)
         continue;
       key = tokens[0];
-      if (key != "vco_f" && key != "icp_up" && key != "icp_dn" && seen.exists(key))
+      if (key != "vco_f" && key != "icp_up" && key != "icp_dn" && key != "amplitude_band" && seen.exists(key))
         fail($sformatf("%s given twice", key));
       seen[key] = 1;
       case (key)
@@ -163,6 +167,18 @@ package lo_params;
             if (vco_f[band][i] <= 0.0)
               fail("vco_f frequency not positive");
           end
+        end
+        "amplitude_band": begin
+          int band;
+          if (tokens.size() != 3)
+            fail("amplitude_band takes a band and a share");
+          band = whole(tokens[1]);
+          if (band < 0 || band >= BANDS || seen_scale[band])
+            fail($sformatf("amplitude_band band %0d out of range or repeated", band));
+          seen_scale[band]     = 1;
+          amplitude_band[band] = number(tokens[2]);
+          if (!(amplitude_band[band] > 0.0))
+            fail("amplitude_band share not positive");
         end
         "icp_up", "icp_dn": begin
           int code;
@@ -229,6 +245,10 @@ package lo_params;
   // code-15 value a code.
   function automatic real tail_amplitude(logic [3:0] code);
     return amplitude * (1.0 - tail_step * real'(4'd15 - code));
+  endfunction
+
+  function automatic real band_amplitude(logic [3:0] band, logic [3:0] code);
+    return tail_amplitude(code) * amplitude_band[band];
   endfunction
 
   // Band whose frequency at vmid is nearest to f

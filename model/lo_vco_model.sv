@@ -35,18 +35,18 @@ module lo_vco_model (
   endfunction
 
   // AMPLITUDE
-  // The detector follows the tail code at once. The frequency does not depend on the code.
+  // The detector follows the tail code and the band at once. The frequency does not depend on the code.
   initial begin
     amplitude = 0.0;
     amp_ok    = 1'b0;
     wait (lo_params::loaded);
-    amplitude = lo_params::tail_amplitude(tail);
+    amplitude = lo_params::band_amplitude(band, tail);
     amp_ok    = amplitude > lo_params::detector_threshold;
   end
 
-  always @(tail)
+  always @(tail or band)
     if (lo_params::loaded) begin
-      amplitude = lo_params::tail_amplitude(tail);
+      amplitude = lo_params::band_amplitude(band, tail);
       amp_ok    = amplitude > lo_params::detector_threshold;
     end
 

@@ -66,7 +66,11 @@ module lo_ctrl #(
   logic        tail_start;
   logic        tailing;
   logic        tail_done;
-  logic        tail_fail;
+  logic        amp_check;
+  logic        amp_low;
+  logic        amp_raised;
+  logic        amp_checked;
+  logic        amp_lost_event;
   logic        search_start;
   logic        searching;
   logic        search_done;
@@ -168,8 +172,14 @@ module lo_ctrl #(
     .band          (band),
     .code          (code),
     .tail          (tail),
-    .amp_ok        (amp_ok_s)
+    .amp_ok        (amp_ok_s),
+    .amp_low       (amp_low),
+    .amp_raised    (amp_raised),
+    .amp_lost_event(amp_lost_event)
   );
+
+  // A detector that read low at code 15 says nothing about the swing in lock, so it raises no amp_lost.
+  assign amp_lost_event = locked && amp_checked && !amp_low && !amp_ok_s;
 
   assign frac = lo_channel_pkg::channel_frac(channel);
 
@@ -185,7 +195,6 @@ module lo_ctrl #(
     .tail_start    (tail_start),
     .tailing       (tailing),
     .tail_done     (tail_done),
-    .tail_fail     (tail_fail),
     .tail_override (tail_override),
     .search_start  (search_start),
     .searching     (searching),
@@ -197,6 +206,7 @@ module lo_ctrl #(
     .retrimming    (retrimming),
     .trim_done     (trim_done),
     .trim_fail     (trim_fail),
+    .amp_check     (amp_check),
     .lock_enable   (lock_enable),
     .lock_seen     (lock_seen),
     .band_override (band_override),
@@ -222,12 +232,15 @@ module lo_ctrl #(
     .clear         (tail_clear),
     .start         (tail_start),
     .cancel        (!tailing),
+    .band_check    (amp_check),
     .amp_ok        (amp_ok_s),
     .tail_override (tail_override),
     .tail_value    (tail_value),
     .tail          (tail),
     .done          (tail_done),
-    .fail          (tail_fail)
+    .amp_low       (amp_low),
+    .amp_raised    (amp_raised),
+    .amp_checked   (amp_checked)
   );
 
   lo_band_search band_search (
@@ -267,6 +280,7 @@ module lo_ctrl #(
     .ref_rst_n (ref_rst_n),
     .pre_clk   (pre_clk),
     .pre_rst_n (pre_rst_n),
+    .run       (searching || trimming),
     .start     (search_count_start | trim_count_start),
     .cancel    (trim_start || !(searching || trimming)),
     .long_gate (trimming && !retrimming),

@@ -4,6 +4,7 @@ module lo_freq_counter (
   input  logic        ref_rst_n,
   input  logic        pre_clk,
   input  logic        pre_rst_n,
+  input  logic        run,          // SEARCH or TRIM, else the pre_clk side is stopped
   input  logic        start,        // ignored while counting
   input  logic        cancel,
   input  logic        long_gate,    // 1024 cycles, else 256
@@ -21,12 +22,15 @@ module lo_freq_counter (
   logic [4:0]  wait_timer;
   logic [2:0]  done_sync;
   logic        done_seen;
+  logic        awake;
 
   // The count is split to shorten its carry chain for 230 MHz at the slow corner. The high part
   // takes each carry of the low part through a register, one cycle late, so done waits one
   // pre_clk cycle more.
   localparam int LOW_BITS = 6;
 
+  logic [1:0]           awake_sync;
+  logic                 pre_gated;
   logic [1:0]           gate_sync;
   logic                 gate_last;
   logic                 stopping;
@@ -48,9 +52,11 @@ module lo_freq_counter (
       done_sync  <= '0;
       valid      <= 1'b0;
       count      <= '0;
+      awake      <= 1'b0;
     end else begin
       done_sync <= {done_sync[1:0], done_toggle};
       valid     <= 1'b0;
+      awake     <= run || gate || waiting;
 
       if (cancel) begin
         gate    <= 1'b0;
@@ -83,10 +89,23 @@ module lo_freq_counter (
     end
   end
 
+  // PRESCALER CLOCK GATE
+  // awake falls a reference cycle after a cancelled gate, so the pre_clk side sees the gate fall
+  // before its clock stops.
+  always_ff @(posedge pre_clk or negedge pre_rst_n)
+    if (!pre_rst_n) awake_sync <= '0;
+    else            awake_sync <= {awake_sync[0], awake};
+
+  lo_clock_gate pre_gate (
+    .clk    (pre_clk),
+    .enable (awake_sync[1]),
+    .gated  (pre_gated)
+  );
+
   // PRESCALER SIDE
   assign pre_count = {count_high, count_low};
 
-  always_ff @(posedge pre_clk or negedge pre_rst_n) begin
+  always_ff @(posedge pre_gated or negedge pre_rst_n) begin
     if (!pre_rst_n) begin
       gate_sync   <= '0;
       gate_last   <= 1'b0;

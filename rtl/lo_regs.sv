@@ -27,7 +27,10 @@ module lo_regs (
   input  logic [3:0]  band,
   input  logic [4:0]  code,
   input  logic [3:0]  tail,
-  input  logic        amp_ok
+  input  logic        amp_ok,
+  input  logic        amp_low,
+  input  logic        amp_raised,
+  input  logic        amp_lost_event
 );
 
   localparam logic [2:0] CTRL    = 3'd0;
@@ -36,22 +39,28 @@ module lo_regs (
   localparam logic [2:0] ICP     = 3'd3;
   localparam logic [2:0] STATUS  = 3'd4;
   localparam logic [2:0] TAIL    = 3'd5;
+  localparam logic [2:0] STATUS2 = 3'd6;
 
   logic lost;
+  logic amp_lost;
   logic err;
   logic bad_channel;
   logic bad_code;
+  logic bad_tail;
   logic refused;
 
   // WRITE CHECKS
   assign bad_channel = reg_wdata[3:0] > 4'd9;
   assign bad_code    = reg_wdata[4:0] == 5'd0;
+  assign bad_tail    = reg_wdata[4] && reg_wdata[3:0] == 4'd0;    // no swing at code 0
 
   always_comb begin
     case (reg_addr)
-      CTRL, BAND, STATUS, TAIL: refused = 1'b0;
+      CTRL, BAND, STATUS:       refused = 1'b0;
       CHANNEL:                  refused = bad_channel;
       ICP:                      refused = bad_code;
+      TAIL:                     refused = bad_tail;
+      STATUS2:                  refused = 1'b0;
       default:                  refused = 1'b1;
     endcase
   end
@@ -70,6 +79,7 @@ module lo_regs (
       tail_override <= 1'b0;
       tail_value    <= 4'd15;
       lost          <= 1'b0;
+      amp_lost      <= 1'b0;
       err           <= 1'b0;
     end else begin
       restart <= 1'b0;
@@ -104,6 +114,11 @@ module lo_regs (
       else if (reg_write && reg_addr == STATUS && reg_wdata[1])
         lost <= 1'b0;
 
+      if (amp_lost_event)
+        amp_lost <= 1'b1;
+      else if (reg_write && reg_addr == STATUS2 && reg_wdata[1])
+        amp_lost <= 1'b0;
+
       if (reg_write && refused)
         err <= 1'b1;
       else if (reg_write && reg_addr == STATUS && reg_wdata[3])
@@ -120,6 +135,7 @@ module lo_regs (
       ICP:     reg_rdata = {10'd0, code_override, code_value};
       STATUS:  reg_rdata = {code, band, vhigh, vlow, overload, err, cal_fail, lost, locked};
       TAIL:    reg_rdata = {3'd0, amp_ok, tail, 3'd0, tail_override, tail_value};
+      STATUS2: reg_rdata = {13'd0, amp_raised, amp_lost, amp_low};
       default: reg_rdata = 16'd0;
     endcase
   end

@@ -10,7 +10,6 @@ module lo_sequencer (
   output logic       tail_start,
   output logic       tailing,
   input  logic       tail_done,
-  input  logic       tail_fail,
   input  logic       tail_override,
   output logic       search_start,
   output logic       searching,
@@ -22,6 +21,7 @@ module lo_sequencer (
   output logic       retrimming,    // the trim after a band step, on short counts
   input  logic       trim_done,
   input  logic       trim_fail,
+  output logic       amp_check,     // one cycle at the end of TRIM
   output logic       lock_enable,
   input  logic       lock_seen,
   input  logic       band_override,
@@ -198,8 +198,7 @@ module lo_sequencer (
 
       if (state_next == RESET)
         cal_fail <= 1'b0;
-      else if ((state == TAIL && tail_done && tail_fail)
-               || (state == SEARCH && search_done && search_fail && !band_override)
+      else if ((state == SEARCH && search_done && search_fail && !band_override)
                || (state == TRIM && trim_done && trim_fail))
         cal_fail <= 1'b1;
     end
@@ -209,7 +208,7 @@ module lo_sequencer (
   // The pump is off while vctrl is forced, and comes on at the same edge as the forces are
   // released. C1 is precharged to vmid during the trim after a step, because it still holds the
   // railed voltage that caused the step. The tail ramp runs on band 8, where the search starts, whatever band
-  // a restart left.
+  // a restart left, and the band goes to 8 at the edge where a search starts rather than a cycle late.
   assign pump_next = state_next == CLOSE || state_next == ACQUIRE || state_next == LOCKED;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -234,7 +233,7 @@ module lo_sequencer (
       c1_pre      <= state_next == BIAS || state_next == TAIL || state_next == SEARCH || retrim_next;
       vwin_en     <= state_next != RESET;
       band        <= band_override ? band_value
-                     : state_next == TAIL ? 4'd8 : state == SEARCH ? search_band : loop_band;
+                     : state_next == TAIL || search_start ? 4'd8 : state == SEARCH ? search_band : loop_band;
       icp         <= pump_next ? code : 5'd0;
       dsm_hold    <= !pump_next;
       locked      <= state_next == LOCKED;
@@ -252,5 +251,6 @@ module lo_sequencer (
   assign trim_start   = state_next == TRIM && state != TRIM;
   assign searching    = state == SEARCH;
   assign trimming     = state == TRIM;
+  assign amp_check    = state == TRIM && trim_done;
 
 endmodule

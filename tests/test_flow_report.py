@@ -10,14 +10,14 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def flow_folder(tmp_path, slow="flow_timing_slow.txt", fast="flow_timing_fast.txt",
-                metrics="flow_route_metrics.json"):
+                metrics="flow_route_metrics.json", power="flow_power.txt"):
     """A flow work folder laid out as make flow leaves it, from the case files."""
     route = tmp_path / flow_report.ROUTE_METRICS
     timing = tmp_path / flow_report.TIMING
     route.parent.mkdir(parents=True)
     timing.mkdir(parents=True)
     for name, target in ((metrics, route), (slow, timing / "slow.txt"), (fast, timing / "fast.txt"),
-                         ("flow_timing_typical.txt", timing / "typical.txt")):
+                         ("flow_timing_typical.txt", timing / "typical.txt"), (power, tmp_path / flow_report.POWER)):
         if name:
             shutil.copy(CASES / name, target)
     return tmp_path
@@ -110,11 +110,56 @@ def test_worst_slacks_need_a_report():
         flow_report.worst_slacks([])
 
 
+# ROUTED POWER
+def test_power_known_answer():
+    report = flow_report.read_power(CASES / "flow_power.txt")
+    assert report["groups"]["total"]["total_w"] == pytest.approx(90.2e-6)
+    assert report["groups"]["clock"]["switching_w"] == pytest.approx(19e-6)
+    assert report["groups"]["sequential"]["leakage_w"] == pytest.approx(80e-9)
+    assert report["clock_periods_ns"]["pre_clk"] == 4.96
+    assert (report["signals"], report["annotated"]) == (812, 640)
+
+
+def test_power_garbled_fails():
+    with pytest.raises(MeasureError, match="unparsed"):
+        flow_report.read_power(CASES / "flow_power_garbled.txt")
+
+
+def test_power_missing_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        flow_report.read_power(tmp_path / "power.txt")
+
+
+@pytest.mark.parametrize("drop, message", [("clock ", "no power of clock"), ("signals ", "no signals"),
+                                           ("liberty ", "no liberty")])
+def test_power_missing_line_fails(tmp_path, drop, message):
+    path = tmp_path / "power.txt"
+    path.write_text("".join(line for line in (CASES / "flow_power.txt").read_text().splitlines(True)
+                            if not line.startswith(drop)))
+    with pytest.raises(MeasureError, match=message):
+        flow_report.read_power(path)
+
+
+@pytest.mark.parametrize("old, new, message", [("total_w 9.020000e-05", "total_w 1.804000e-04", "sum of its parts"),
+                                               ("annotated 640", "annotated 0", "signals annotated"),
+                                               ("switching_w 4.000000e-06", "switching_w -4.000000e-06",
+                                                "negative power")])
+def test_power_inconsistent_fails(tmp_path, old, new, message):
+    path = tmp_path / "power.txt"
+    path.write_text((CASES / "flow_power.txt").read_text().replace(old, new))
+    with pytest.raises(MeasureError, match=message):
+        flow_report.read_power(path)
+
+
 # BENCH
-def test_bench_prints_the_three_figures(tmp_path, capsys):
+POWER_FIGURES = {"logic_power_uw": 90.2, "logic_power_sequential_uw": 25.08, "logic_power_combinational_uw": 11.1,
+                 "logic_power_clock_uw": 54.02, "logic_leakage_uw": 0.2}
+
+
+def test_bench_prints_the_figures(tmp_path, capsys):
     assert flow_report.main(["--flow", str(flow_folder(tmp_path))]) == 0
     assert figures(capsys.readouterr().out) == {"route_violations": 2, "setup_slack_ns": 1.25,
-                                                "hold_slack_ns": 0.14}
+                                                "hold_slack_ns": 0.14, **POWER_FIGURES}
 
 
 def test_bench_takes_the_worst_corner_whichever_it_is(tmp_path, capsys):
@@ -126,10 +171,10 @@ def test_bench_takes_the_worst_corner_whichever_it_is(tmp_path, capsys):
         path.write_text("\n".join(text) + "\n")
     assert flow_report.main(["--flow", str(folder)]) == 0
     assert figures(capsys.readouterr().out) == {"route_violations": 2, "setup_slack_ns": 0.5,
-                                                "hold_slack_ns": 0.02}
+                                                "hold_slack_ns": 0.02, **POWER_FIGURES}
 
 
-@pytest.mark.parametrize("missing", ["slow", "fast", "metrics"])
+@pytest.mark.parametrize("missing", ["slow", "fast", "metrics", "power"])
 def test_bench_fails_on_a_missing_report(tmp_path, capsys, missing):
     folder = flow_folder(tmp_path, **{missing: None})
     assert flow_report.main(["--flow", str(folder)]) == 1
@@ -138,10 +183,13 @@ def test_bench_fails_on_a_missing_report(tmp_path, capsys, missing):
     assert " = " not in output.out
 
 
-def test_bench_fails_on_a_garbled_report(tmp_path, capsys):
-    folder = flow_folder(tmp_path, slow="flow_timing_garbled.txt")
+@pytest.mark.parametrize("garbled", [{"slow": "flow_timing_garbled.txt"}, {"power": "flow_power_garbled.txt"}])
+def test_bench_fails_on_a_garbled_report(tmp_path, capsys, garbled):
+    folder = flow_folder(tmp_path, **garbled)
     assert flow_report.main(["--flow", str(folder)]) == 1
-    assert "unparsed" in capsys.readouterr().err
+    output = capsys.readouterr()
+    assert "unparsed" in output.err
+    assert " = " not in output.out
 
 
 # COUNTER-PORT DELAYS

@@ -2,7 +2,7 @@ export DESIGN_NAME = lo_ctrl
 export PLATFORM = sky130hd
 
 export PROJECT_DIR ?= $(abspath $(dir $(DESIGN_CONFIG))/../..)
-export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/rtl/,lo_channel_pkg.sv lo_dsm.sv lo_freq_counter.sv \
+export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/rtl/,lo_channel_pkg.sv lo_dsm.sv lo_clock_gate.sv lo_freq_counter.sv \
   lo_band_search.sv lo_gain_trim.sv lo_tail_trim.sv lo_lock_detect.sv lo_sequencer.sv lo_regs.sv lo_ctrl.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(PROJECT_DIR)/flow/lo_ctrl/constraint.sdc
@@ -34,8 +34,9 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # ROUTING
-# Global routing has already found the pin access points, so detailed routing reuses them.
-export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -no_pin_access
+# Detailed routing finds its own pin access, because a diode that the antenna repair inserts after
+# the first pass has none from global routing, and the pass after the repair stops on it.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1
 
 # REPORTS
 # No stage reports and no IR drop analysis. The timing that counts is flow/lo_ctrl/sta.tcl's.

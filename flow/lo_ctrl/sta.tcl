@@ -52,3 +52,79 @@ foreach port {p[0] p[1] p[2] p[3] s} {
 }
 close $report
 file rename -force $::env(LO_CTRL_REPORT).tmp $::env(LO_CTRL_REPORT)
+
+# POWER
+# Only the typical session is given an activity file. It holds the toggle density and duty of every
+# lo_ctrl signal in the logic bench's locked run (dacite_lo.logic_bench --activity), which are set on
+# the driver of the routed net of the same name; OpenSTA propagates them through the nets that
+# synthesis renamed. The clocks take the run's own periods, so pre_clk runs at the locked
+# oscillator's rate and the gated counter clock follows its enable.
+if {[info exists ::env(LO_CTRL_ACTIVITY)]} {
+  set signals {}
+  set source [open $::env(LO_CTRL_ACTIVITY)]
+  while {[gets $source line] >= 0} {
+    if {[string match "#*" $line] || [lindex $line 0] eq "net"} {
+      continue
+    }
+    if {[llength $line] != 3 || ![string is double [lindex $line 1]] || ![string is double [lindex $line 2]]} {
+      error "activity: unparsed line '$line'"
+    }
+    dict set signals [lindex $line 0] [lrange $line 1 2]
+  }
+  close $source
+
+  set clock_names {ref_clk div_clk pre_clk}
+  foreach clock $clock_names {
+    if {![dict exists $signals $clock] || [lindex [dict get $signals $clock] 0] <= 0.0} {
+      error "activity: no toggles of $clock"
+    }
+    set period [expr {2.0e9 / [lindex [dict get $signals $clock] 0]}]
+    create_clock -name $clock -period $period [get_ports $clock]
+    lappend clock_periods $clock [format %.4f $period]
+  }
+
+  set annotated 0
+  dict for {name values} $signals {
+    lassign $values density duty
+    set density [expr {$density * 1.0e-9}]
+    if {$name in $clock_names} {
+      continue
+    }
+    set port [get_ports -quiet $name]
+    if {[llength $port] == 1 && [get_property $port direction] eq "input"} {
+      set_power_activity -input_ports $port -density $density -duty $duty
+      incr annotated
+      continue
+    }
+    set net [get_nets -quiet $name]
+    if {[llength $net] != 1} {
+      continue
+    }
+    set drivers {}
+    foreach pin [get_pins -quiet -of_objects $net] {
+      if {[get_property $pin direction] eq "output"} {
+        lappend drivers $pin
+      }
+    }
+    if {[llength $drivers] == 1} {
+      set_power_activity -pins $drivers -density $density -duty $duty
+      incr annotated
+    }
+  }
+  report_activity_annotation
+
+  set power [sta::design_power [sta::cmd_scene]]
+  set report [open $folder/power.txt.tmp w]
+  puts $report "liberty $liberty"
+  puts $report "activity [file tail $::env(LO_CTRL_ACTIVITY)]"
+  puts $report "clock_periods_ns $clock_periods"
+  puts $report "signals [dict size $signals] annotated $annotated"
+  foreach group {total sequential combinational clock} offset {0 4 8 12} {
+    lassign [lrange $power $offset [expr {$offset + 3}]] internal switching leakage total
+    puts $report [format "%s internal_w %.6e switching_w %.6e leakage_w %.6e total_w %.6e" \
+                    $group $internal $switching $leakage $total]
+  }
+  close $report
+  report_power
+  file rename -force $folder/power.txt.tmp $folder/power.txt
+}

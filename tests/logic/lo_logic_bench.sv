@@ -12,16 +12,20 @@ module lo_logic_bench;
   localparam real SHORT_FORCE_US = 16.0;  // a vlo force shorter than this belongs to a short trim
   localparam int  WINDOW_EDGES   = 64;    // 2 us of reference edges
 
-  localparam logic [2:0] CTRL = 3'd0, CHANNEL = 3'd1, BAND = 3'd2, ICP = 3'd3, STATUS = 3'd4, TAIL = 3'd5;
+  localparam logic [2:0] CTRL = 3'd0, CHANNEL = 3'd1, BAND = 3'd2, ICP = 3'd3, STATUS = 3'd4, TAIL = 3'd5,
+                         STATUS2 = 3'd6;
 
   // ARGUMENTS
   string params_path, case_name;
   int    channel, expect_band, expect_steps, expect_cal_fail, expect_code, dither;
-  int    expect_tail, expect_tail_reads, expect_tail_lowest, expect_tail_fail;   // from the amplitude law
+  int    expect_tail, expect_tail_reads, expect_tail_lowest;   // from the amplitude law
+  int    expect_amp_low, expect_amp_raised;
   int    tail_override_code, expect_amp_ok;
   real   phase_ns, stop_us;
   real   drift_hz, drift_us;      // every band moves by drift_hz over drift_us, once locked
   real   close_shift_ns;          // reference phase step when the loop closes
+  string vcd_path = "";           // lo_ctrl's signals dumped from vcd_from_us to the end
+  real   vcd_from_us;
   real   shift_ns = 0.0;
 
   // LOOP SIGNALS
@@ -32,6 +36,7 @@ module lo_logic_bench;
   logic [15:0] reg_wdata = '0;
   logic [15:0] reg_rdata;
   logic        pre_clk, div_clk, vlow, vhigh, amp_ok;
+  logic        amp_drop = 1'b0;   // the detector's output pulled low, as when the swing collapses
   real         vctrl, freq, cycles, edge_time, amplitude;
   logic        en, cal, force_lo, force_mid, force_hi, c1_hold, c1_pre, vwin_en, locked, cal_fail;
   logic [3:0]  band, p, tail;
@@ -49,7 +54,7 @@ module lo_logic_bench;
     .reg_rdata (reg_rdata),
     .vlow      (vlow),
     .vhigh     (vhigh),
-    .amp_ok    (amp_ok),
+    .amp_ok    (amp_ok && !amp_drop),
     .en        (en),
     .cal       (cal),
     .band      (band),
@@ -165,7 +170,8 @@ module lo_logic_bench;
     expect_tail        = int_arg("expect_tail", -1);
     expect_tail_reads  = int_arg("expect_tail_reads", -1);
     expect_tail_lowest = int_arg("expect_tail_lowest", -1);
-    expect_tail_fail   = int_arg("expect_tail_fail", 0);
+    expect_amp_low     = int_arg("expect_amp_low", 0);
+    expect_amp_raised  = int_arg("expect_amp_raised", 0);
     tail_override_code = int_arg("tail_override", -1);
     expect_amp_ok      = int_arg("expect_amp_ok", -1);
     if (expect_tail < 0 || expect_tail > 15 || expect_tail_reads < 0 || expect_tail_reads > 16
@@ -177,6 +183,8 @@ module lo_logic_bench;
     close_shift_ns  = real_arg("close_shift_ns", 0.0);
     drift_hz        = real_arg("drift_hz", 0.0);
     drift_us        = real_arg("drift_us", 40.0);
+    vcd_from_us     = real_arg("vcd_from_us", 0.0);
+    void'($value$plusargs("vcd=%s", vcd_path));
     expect_band     = int_arg("expect_band", lo_params::nearest_band(channel_hz(4'(channel))));
   end
 
@@ -398,6 +406,21 @@ module lo_logic_bench;
     end
   end
 
+  // ACTIVITY DUMP
+  int   vcd_lock_drops = -1;
+  logic vcd_start_locked = 1'b0;
+
+  initial begin
+    #0.003;
+    if (vcd_path != "") begin
+      wait_until_us(vcd_from_us);
+      vcd_lock_drops   = lock_drops;
+      vcd_start_locked = locked;
+      $dumpfile(vcd_path);
+      $dumpvars(0, ctrl);
+    end
+  end
+
   // SEQUENCES
   // A band or tail override, when given, is written before enable.
   task automatic start(logic [3:0] k, int override_band = -1);
@@ -441,11 +464,13 @@ module lo_logic_bench;
           && tail_lowest == expect_tail_lowest,
           $sformatf("TAIL %0d cycles, lowest code %0d, expected %0d reads and code %0d", tail_cycles,
                     tail_lowest, expect_tail_reads, expect_tail_lowest));
-    check({prefix, "_tail_held"}, tail_moves == 0, $sformatf("%0d tail code changes after closing", tail_moves));
+    check({prefix, "_tail_held"}, tail_moves == expect_amp_raised,
+          $sformatf("%0d tail code changes after closing, expected %0d", tail_moves, expect_amp_raised));
   endtask
 
   task automatic check_cold_start(string prefix);
     int code_want;
+    logic [15:0] status2;
     check({prefix, "_locked"}, locked && t_lock_us >= 0.0,
           $sformatf("locked %0d since %0.1f us", locked, t_lock_us));
     check({prefix, "_lock_time"}, t_lock_us >= 0.0 && t_lock_us - t_enable_us <= COLD_START_US,
@@ -462,8 +487,12 @@ module lo_logic_bench;
     check({prefix, "_trims"}, long_trims == 1 && short_trims == expect_steps,
           $sformatf("%0d trims on 1024-cycle counts and %0d on 256-cycle counts, expected 1 and %0d",
                     long_trims, short_trims, expect_steps));
-    check({prefix, "_cal_fail"}, int'(cal_fail) == (expect_cal_fail | expect_tail_fail),
-          $sformatf("cal_fail %0d, expected %0d", cal_fail, expect_cal_fail | expect_tail_fail));
+    check({prefix, "_cal_fail"}, int'(cal_fail) == expect_cal_fail,
+          $sformatf("cal_fail %0d, expected %0d", cal_fail, expect_cal_fail));
+    read_register(STATUS2, status2);
+    check({prefix, "_status2"}, status2 == {13'd0, expect_amp_raised == 1, 1'b0, expect_amp_low == 1},
+          $sformatf("STATUS2 0x%04h, expected amp_low %0d and amp_raised %0d", status2, expect_amp_low,
+                    expect_amp_raised));
     check({prefix, "_tail_ramps"}, tail_ramps == 1, $sformatf("%0d tail ramps since enable", tail_ramps));
     check_tail(prefix);
     code_want = expect_cal_fail != 0 ? 16 : expected_code(band);
@@ -489,6 +518,10 @@ module lo_logic_bench;
         start(4'(channel));
         wait_until_us(stop_us);
         check_cold_start($sformatf("ch%0d", channel));
+        if (vcd_path != "")
+          check("dump_locked", vcd_start_locked && lock_drops == vcd_lock_drops && locked,
+                $sformatf("locked %0d at %0.1f us and %0d lock drops since", vcd_start_locked, vcd_from_us,
+                          lock_drops - vcd_lock_drops));
       end
 
       // locked at channel 0, then a write of channel 9
@@ -668,7 +701,7 @@ module lo_logic_bench;
         check("code0_pump_on", icp != 5'd0, $sformatf("icp %0d", icp));
         write_register(STATUS, 16'h0008);
 
-        // bits 15:5 of a TAIL write are ignored, and no TAIL write is refused
+        // bits 15:5 of a TAIL write are ignored, and a TAIL write without the override is never refused
         read_register(TAIL, previous);
         write_register(TAIL, 16'hffe0 | previous);
         read_register(TAIL, value);
@@ -679,18 +712,111 @@ module lo_logic_bench;
         read_register(STATUS, value);
         check("tail_write_taken", !value[3], $sformatf("STATUS 0x%04h", value));
 
-        for (int address = 6; address <= 7; address++) begin
-          write_register(3'(address), 16'hffff);
-          read_register(3'(address), value);
-          check($sformatf("address%0d_reads_0", address), value == 16'd0, $sformatf("reads 0x%04h", value));
-          read_register(STATUS, value);
-          check($sformatf("address%0d_err", address), value[3], $sformatf("STATUS 0x%04h", value));
-          write_register(STATUS, 16'h0008);
-        end
+        write_register(STATUS2, 16'hffff);
+        read_register(STATUS2, value);
+        check("status2_write_reads_0", value == 16'd0, $sformatf("STATUS2 0x%04h", value));
+        read_register(STATUS, value);
+        check("status2_write_taken", !value[3], $sformatf("STATUS 0x%04h", value));
+        write_register(3'd7, 16'hffff);
+        read_register(3'd7, value);
+        check("address7_reads_0", value == 16'd0, $sformatf("reads 0x%04h", value));
+        read_register(STATUS, value);
+        check("address7_err", value[3], $sformatf("STATUS 0x%04h", value));
+        write_register(STATUS, 16'h0008);
 
         wait_until_us(now_us() + 20.0);
         check("badwrites_still_locked", locked && t_settled_us >= 0.0,
               $sformatf("locked %0d, within 10 kHz of channel 3 since %0.1f us", locked, t_settled_us));
+      end
+
+      // AMPLITUDE MONITOR
+      // the detector reads low at code 15, so amp_low is set in place of cal_fail and the loop locks
+      "amplow": begin
+        start(4'(channel));
+        wait_until_us(stop_us);
+        check_cold_start("amp_low");
+        read_register(STATUS, value);
+        check("amp_low_status", !value[2] && value[0], $sformatf("STATUS 0x%04h", value));
+        wait_until_us(now_us() + 50.0);
+        read_register(STATUS2, value);
+        check("amp_low_no_amp_lost", value == 16'h0001 && locked,
+              $sformatf("STATUS2 0x%04h, locked %0d, 50 us later", value, locked));
+        read_register(TAIL, value);
+        check("amp_low_detector_low", !value[12] && value[11:8] == 4'd15, $sformatf("TAIL 0x%04h", value));
+      end
+
+      // the channel's band swings less than band 8, and the read after the trim gives it the margin
+      "ampswing": begin
+        start(4'(channel));
+        wait_until_us(stop_us);
+        check_cold_start("amp_swing");
+        wait_until_us(now_us() + 50.0);
+        read_register(STATUS2, value);
+        check("amp_swing_never_lost", !value[1] && lo_params::amplitude_band[band] < 1.0,
+              $sformatf("STATUS2 0x%04h 50 us later, band %0d at %0.2f of band 8's swing", value, band,
+                        lo_params::amplitude_band[band]));
+        read_register(TAIL, value);
+        check("amp_swing_detector_high", value[12] == (expect_amp_ok == 1) && amp_ok,
+              $sformatf("TAIL 0x%04h, %0.1f mV", value, amplitude * 1.0e3));
+      end
+
+      // the detector drops during the search, which is ignored, and again in lock, which sets amp_lost
+      "amplost": begin
+        real t_drop_us;
+        start(4'(channel));
+        while (!ctrl.searching)
+          @(posedge ref_clk);
+        amp_drop = 1'b1;
+        wait_until_us(now_us() + 10.0);
+        amp_drop = 1'b0;
+        wait_until_us(stop_us);
+        check_cold_start("amp_lost_before");
+        amp_drop  = 1'b1;
+        t_drop_us = now_us();
+        wait_until_us(t_drop_us + 3.0);
+        amp_drop = 1'b0;
+        wait_until_us(now_us() + 5.0);
+        read_register(STATUS2, value);
+        check("amp_lost_set", value == 16'h0002 && locked, $sformatf("STATUS2 0x%04h, locked %0d", value, locked));
+        write_register(STATUS2, 16'h0005);
+        read_register(STATUS2, value);
+        check("amp_lost_sticky", value == 16'h0002, $sformatf("STATUS2 0x%04h after a write of 0x0005", value));
+        write_register(STATUS2, 16'h0002);
+        read_register(STATUS2, value);
+        check("amp_lost_cleared", value == 16'h0000, $sformatf("STATUS2 0x%04h after a write of 0x0002", value));
+        read_register(STATUS, value);
+        wait_until_us(now_us() + 20.0);
+        check("amp_lost_still_locked", locked && lock_drops == 0 && !value[3] && int'(tail) == expect_tail,
+              $sformatf("locked %0d, %0d lock drops, STATUS 0x%04h, tail code %0d", locked, lock_drops, value, tail));
+      end
+
+      // a tail override of code 0 is refused, one of code 4 is taken
+      "tailzero": begin
+        start(4'(channel));
+        wait_until_us(stop_us);
+        check_cold_start("tail_code0");
+        read_register(TAIL, previous);
+        write_register(TAIL, 16'h0010);
+        read_register(TAIL, value);
+        check("tail_code0_kept", value == previous && int'(tail) == expect_tail,
+              $sformatf("TAIL 0x%04h, previous 0x%04h, tail code %0d", value, previous, tail));
+        read_register(STATUS, value);
+        check("tail_code0_err", value[3], $sformatf("STATUS 0x%04h", value));
+        write_register(STATUS, 16'h0008);
+        write_register(TAIL, 16'h0014);
+        repeat (2) @(posedge ref_clk);
+        read_register(TAIL, previous);
+        check("tail_code4_taken", previous[4:0] == 5'h14 && tail == 4'd4, $sformatf("TAIL 0x%04h", previous));
+        write_register(TAIL, 16'h0010);
+        read_register(TAIL, value);
+        check("tail_code0_kept_under_override", value == previous && tail == 4'd4,
+              $sformatf("TAIL 0x%04h, previous 0x%04h", value, previous));
+        write_register(STATUS, 16'h0008);
+        write_register(TAIL, 16'h000f);
+        wait_until_us(now_us() + 20.0);
+        read_register(STATUS, value);
+        check("tail_code0_still_locked", locked && lock_drops == 0 && int'(tail) == expect_tail && !value[3],
+              $sformatf("locked %0d, %0d lock drops, tail code %0d, STATUS 0x%04h", locked, lock_drops, tail, value));
       end
 
       default: $fatal(1, "lo_logic_bench: no case %s", case_name);

@@ -233,17 +233,24 @@ module lo_ctrl_tb;
     read_all();
     check("lost write leaves err", rd[4][3], "");
     write_register(3'd4, 16'h0008);
-    write_register(3'd6, 16'h0001);
+    write_register(3'd7, 16'h0001);
     read_all();
-    check("address 6 refused", rd[4][3] && rd[6] == 16'd0
+    check("address 7 refused", rd[4][3] && rd[7] == 16'd0
           && rd[0] == 16'h0002, "");
+    write_register(3'd4, 16'h0008);
+    write_register(3'd6, 16'hffff);
+    read_all();
+    check("STATUS2 write taken", !rd[4][3] && rd[6] == 16'd0 && rd[0] == 16'h0002,
+          $sformatf("STATUS %h STATUS2 %h", rd[4], rd[6]));
+    write_register(3'd7, 16'h0001);
     write_register(3'd4, 16'hfff7);
     read_all();
     check("status write changes nothing else", rd[4][3] && rd[0] == 16'h0002, "");
     write_register(3'd4, 16'h0008);
 
     // TAIL WRITES
-    // Bits 15:5 are ignored and every code is taken. The override's code is driven at once.
+    // Bits 15:5 are ignored and every code but an override of code 0 is taken. The override's code
+    // is driven at once.
     write_register(3'd5, 16'hffea);
     read_all();
     check("tail bits 15:5 ignored", rd[5] == 16'h0f0a && !rd[4][3] && tail == 4'd15,
@@ -251,7 +258,17 @@ module lo_ctrl_tb;
     write_register(3'd5, 16'h0010);
     @(negedge ref_clk);
     read_all();
-    check("tail override code 0", rd[5] == 16'h0010 && tail == 4'd0 && !rd[4][3],
+    check("tail override code 0 refused", rd[5] == 16'h0f0a && tail == 4'd15 && rd[4][3],
+          $sformatf("TAIL %h tail %0d STATUS %h", rd[5], tail, rd[4]));
+    write_register(3'd4, 16'h0008);
+    write_register(3'd5, 16'h0000);
+    read_all();
+    check("tail code 0 without the override taken", rd[5] == 16'h0f00 && tail == 4'd15 && !rd[4][3],
+          $sformatf("TAIL %h tail %0d STATUS %h", rd[5], tail, rd[4]));
+    write_register(3'd5, 16'h0011);
+    @(negedge ref_clk);
+    read_all();
+    check("tail override code 1", rd[5] == 16'h0111 && tail == 4'd1 && !rd[4][3],
           $sformatf("TAIL %h tail %0d", rd[5], tail));
     write_register(3'd5, 16'h000f);
     @(negedge ref_clk);
@@ -447,19 +464,24 @@ module lo_ctrl_tb;
     offset = 0.0;
 
     // AMPLITUDE TOO LOW AT CODE 15
-    // cal_fail is set at the first read, code 15 is kept and the sequence goes on to lock.
+    // amp_low is set at the first read, code 15 is kept and the sequence goes on to lock. The
+    // detector's low reads in lock raise no amp_lost.
     amp_limit = 16;
     write_register(3'd0, 16'h0007);
     while (!dut.searching)
       @(negedge ref_clk);
     repeat (2) @(negedge ref_clk);
     read_all();
-    check("no amplitude", cal_fail && rd[4][2] && tail == 4'd15 && search_start - tail_start > 950.0
-          && search_start - tail_start < 1050.0,
-          $sformatf("cal_fail %0b tail %0d, TAIL %.2f us", cal_fail, tail, (search_start - tail_start) / 1000.0));
+    check("no amplitude", !cal_fail && !rd[4][2] && rd[6] == 16'h0001 && tail == 4'd15
+          && search_start - tail_start > 950.0 && search_start - tail_start < 1050.0,
+          $sformatf("cal_fail %0b STATUS2 %h tail %0d, TAIL %.2f us", cal_fail, rd[6], tail,
+                    (search_start - tail_start) / 1000.0));
     wait_lock(200.0, taken_us);
-    check("no amplitude locks", taken_us > 0.0 && cal_fail && tail == 4'd15 && band == 4'd7,
-          $sformatf("locked after %.1f us, band %0d", taken_us, band));
+    wait_us(20.0);
+    read_all();
+    check("no amplitude locks", taken_us > 0.0 && !cal_fail && locked && tail == 4'd15 && band == 4'd7
+          && rd[6] == 16'h0001,
+          $sformatf("locked after %.1f us, band %0d, STATUS2 %h", taken_us, band, rd[6]));
 
     // TAIL OVERRIDE AND RESTART
     amp_limit = 6;
@@ -475,6 +497,10 @@ module lo_ctrl_tb;
     write_register(3'd5, 16'h000f);
     repeat (2) @(negedge ref_clk);
     check("tail override cleared after a skip", tail == 4'd15, $sformatf("tail %0d", tail));
+    repeat (4) @(negedge ref_clk);
+    read_all();
+    check("override below the detector sets amp_lost", rd[6] == 16'h0002, $sformatf("STATUS2 %h", rd[6]));
+    write_register(3'd6, 16'h0002);
     write_register(3'd0, 16'h0007);
     repeat (3) @(negedge ref_clk);
     check("restart at code 15", tail == 4'd15 && cal, $sformatf("tail %0d", tail));
@@ -484,6 +510,31 @@ module lo_ctrl_tb;
     check("restart ramps again", taken_us > 0.0 && tail == 4'd7 && search_start - tail_start > 10950.0
           && search_start - tail_start < 11050.0,
           $sformatf("tail %0d, TAIL %.2f us", tail, (search_start - tail_start) / 1000.0));
+
+    // READ ON THE BAND IN USE AND LOSS IN LOCK
+    // The detector needs code 8 from the search on, so the read after the trim raises the ramp's 7
+    // to 9. A later drop in lock sets the sticky amp_lost, and a write of bit 1 clears it.
+    write_register(3'd0, 16'h0007);
+    while (!dut.searching)
+      @(negedge ref_clk);
+    amp_limit = 8;
+    wait_lock(200.0, taken_us);
+    wait_us(20.0);
+    read_all();
+    check("band read raises the code", taken_us > 0.0 && tail == 4'd9 && rd[6] == 16'h0004 && rd[5] == 16'h190f,
+          $sformatf("tail %0d, STATUS2 %h, TAIL %h", tail, rd[6], rd[5]));
+    amp_limit = 10;
+    repeat (4) @(negedge ref_clk);
+    amp_limit = 8;
+    read_all();
+    check("amplitude lost in lock", rd[6] == 16'h0006 && locked, $sformatf("STATUS2 %h", rd[6]));
+    write_register(3'd6, 16'h0005);
+    read_all();
+    check("amp_lost kept by other bits", rd[6] == 16'h0006, $sformatf("STATUS2 %h", rd[6]));
+    write_register(3'd6, 16'h0002);
+    read_all();
+    check("amp_lost cleared", rd[6] == 16'h0004 && !rd[4][3], $sformatf("STATUS2 %h STATUS %h", rd[6], rd[4]));
+    amp_limit = 6;
 
     // DISABLE
     write_register(3'd0, 16'h0000);

@@ -8,6 +8,7 @@ module lo_freq_counter_tb;
   logic        pre_rst_n;
   logic        start;
   logic        cancel;
+  logic        run;
   logic        long_gate;
   logic        valid;
   logic [13:0] count;
@@ -18,6 +19,21 @@ module lo_freq_counter_tb;
   int          checks = 0;
 
   lo_freq_counter dut (.*);
+
+  // GATED CLOCK
+  // Every high pulse of the gated clock must be a whole high phase of pre_clk.
+  realtime gated_rise;
+  realtime narrowest;
+  int      gated_edges;
+
+  always @(posedge dut.pre_gated) begin
+    gated_rise = $realtime;
+    gated_edges++;
+  end
+
+  always @(negedge dut.pre_gated)
+    if ($realtime - gated_rise < narrowest)
+      narrowest = $realtime - gated_rise;
 
   always #15.625 ref_clk = ~ref_clk;
 
@@ -67,10 +83,13 @@ module lo_freq_counter_tb;
   initial begin
     int result, cycles;
 
+    narrowest   = 1.0e9;
+    gated_edges = 0;
     ref_rst_n = 1'b0;
     pre_rst_n = 1'b0;
     start     = 1'b0;
     cancel    = 1'b0;
+    run       = 1'b1;
     long_gate = 1'b0;
     #100;
     ref_rst_n = 1'b1;
@@ -130,6 +149,48 @@ module lo_freq_counter_tb;
       $display("pass cancel: no count");
     end
     check_count("201 MHz after cancel", 1'b0, 4.975, 256.0 * 31.25 / 4.975);
+
+    // STOPPED OUTSIDE SEARCH AND TRIM
+    // run falls with a cancel in the middle of a count, as a restart does, and the next count after
+    // run rises again is still right.
+    pre_half = 4.975 / 2.0;
+    @(negedge ref_clk);
+    start = 1'b1;
+    @(negedge ref_clk);
+    start = 1'b0;
+    repeat (50) @(negedge ref_clk);
+    cancel = 1'b1;
+    run    = 1'b0;
+    @(negedge ref_clk);
+    cancel = 1'b0;
+    repeat (10) @(negedge ref_clk);
+    gated_edges = 0;
+    repeat (200) @(negedge ref_clk);
+    checks++;
+    if (gated_edges != 0 || valid) begin
+      failures++;
+      $display("FAIL clock gate: %0d gated edges in 200 cycles with run low", gated_edges);
+    end else begin
+      $display("pass clock gate: no gated edge in 200 cycles with run low");
+    end
+    run = 1'b1;
+    repeat (32) @(negedge ref_clk);
+    check_count("201 MHz after the gate opens", 1'b0, 4.975, 256.0 * 31.25 / 4.975);
+    for (int k = 0; k < 3; k++) begin
+      pre_half = 4.348 / 2.0 + 0.1 * real'(k);
+      run = 1'b0;
+      repeat (20 + k) @(negedge ref_clk);
+      run = 1'b1;
+      repeat (32) @(negedge ref_clk);
+      check_count($sformatf("count after gate cycle %0d", k), 1'b1, 2.0 * pre_half, 1024.0 * 31.25 / (2.0 * pre_half));
+    end
+    checks++;
+    if (narrowest < 4.348 / 2.0 - 1.0e-3) begin
+      failures++;
+      $display("FAIL clock gate: a gated pulse of %.3f ns", narrowest);
+    end else begin
+      $display("pass clock gate: narrowest gated pulse %.3f ns", narrowest);
+    end
 
     // NO PRESCALER CLOCK
     pre_running = 1'b0;

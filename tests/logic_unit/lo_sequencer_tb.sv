@@ -12,7 +12,6 @@ module lo_sequencer_tb;
   logic       tail_start;
   logic       tailing;
   logic       tail_done;
-  logic       tail_fail;
   logic       tail_override;
   logic       search_start;
   logic       searching;
@@ -24,6 +23,7 @@ module lo_sequencer_tb;
   logic       retrimming;
   logic       trim_done;
   logic       trim_fail;
+  logic       amp_check;
   logic       lock_enable;
   logic       lock_seen;
   logic       band_override;
@@ -35,7 +35,6 @@ module lo_sequencer_tb;
 
   logic [3:0] result_band;             // what the next search returns
   logic       result_fail;
-  logic       tail_result_fail;        // what the next tail ramp returns
   int         tails;
   int         tail_output_errors;
   int         searches;
@@ -63,6 +62,9 @@ module lo_sequencer_tb;
   int losses;
   int short_trims;
   int trim_output_errors;
+  int amp_checks;
+  int amp_check_errors;
+  int search_band_errors;
 
   always @(negedge clk) begin
     search_done = 1'b0;
@@ -75,7 +77,6 @@ module lo_sequencer_tb;
     end else if (!tailing) begin
       tail_timer = -1;
     end else if (tail_timer == 0) begin
-      tail_fail  = tail_result_fail;
       tail_done  = 1'b1;
       tail_timer = -1;
     end else if (tail_timer > 0) begin
@@ -86,6 +87,9 @@ module lo_sequencer_tb;
     if (tailing && (!cal || !force_mid || !c1_pre || c1_hold || icp != 5'd0 || lock_enable || !en
                     || band != (band_override ? band_value : 4'd8)))
       tail_output_errors++;
+    // A search drives its first band, 8, from the edge where it starts.
+    if (searching && !searching_last && band != (band_override ? band_value : 4'd8))
+      search_band_errors++;
     if (searching && !searching_last) begin
       searches++;
       states_entered++;
@@ -110,6 +114,7 @@ module lo_sequencer_tb;
     end else if (trimming && trim_timer == 0) begin
       trim_done  = 1'b1;
       trim_timer = -1;
+      amp_checks++;
     end else if (trim_timer > 0) begin
       trim_timer--;
     end
@@ -131,6 +136,13 @@ module lo_sequencer_tb;
   always @(posedge clk)
     if (search_start || trim_start || tail_start)
       starts_seen++;
+
+  // The stand-ins have settled 1 ns after the falling edge.
+  always @(negedge clk) begin
+    #1;
+    if (amp_check != (trimming && trim_done))
+      amp_check_errors++;
+  end
 
   // BENCH TASKS
   task automatic check(input string name, input logic ok, input string detail);
@@ -171,8 +183,9 @@ module lo_sequencer_tb;
     tails         = 0;
     tail_output_errors = 0;
     tail_done     = 1'b0;
-    tail_fail     = 1'b0;
-    tail_result_fail = 1'b0;
+    amp_checks         = 0;
+    amp_check_errors   = 0;
+    search_band_errors = 0;
     tail_override = 1'b0;
     states_entered = 0;
     starts_seen    = 0;
@@ -359,17 +372,14 @@ module lo_sequencer_tb;
     check("restart clears it", !cal_fail && band == 4'd9 && locked, summary());
 
     // TAIL RAMP
-    // A low read at code 15 sets cal_fail and the sequence goes on to lock. A band step does not
-    // ramp again, and a restart does.
-    tail_result_fail = 1'b1;
+    // The ramp's result never sets cal_fail. A band step does not ramp again, and a restart does.
     result_band      = 4'd5;
     restart_sequence();
     for (int k = 0; k < 20 && !tail_clear; k++)
       @(negedge clk);
     cycles(600);
-    check("failed tail ramp goes on", cal_fail && locked && tails == 1 && searches == 1 && trims == 1
+    check("tail ramp goes on", !cal_fail && locked && tails == 1 && searches == 1 && trims == 1
           && band == 4'd5, summary());
-    tail_result_fail = 1'b0;
     vlow = 1'b1;
     for (int k = 0; k < 200 && !retrimming; k++)
       @(negedge clk);
@@ -412,6 +422,10 @@ module lo_sequencer_tb;
           $sformatf("%0d cycles of TAIL with the wrong forces, band, pump or lock enable", tail_output_errors));
     check("trim outputs", trim_output_errors == 0,
           $sformatf("%0d cycles with the wrong hold, precharge, pump or lock enable", trim_output_errors));
+    check("a band check at every trim's end", amp_check_errors == 0 && amp_checks > 0,
+          $sformatf("%0d trims ended, %0d cycles with the band check wrong", amp_checks, amp_check_errors));
+    check("a search starts on band 8", search_band_errors == 0,
+          $sformatf("%0d searches began on another band", search_band_errors));
     check("a start for every search and trim", starts_seen == states_entered && states_entered > 0,
           $sformatf("%0d starts, %0d tail ramps, searches and trims", starts_seen, states_entered));
 

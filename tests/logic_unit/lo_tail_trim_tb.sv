@@ -7,12 +7,15 @@ module lo_tail_trim_tb;
   logic       clear;
   logic       start;
   logic       cancel;
+  logic       band_check;
   logic       amp_ok;
   logic       tail_override;
   logic [3:0] tail_value;
   logic [3:0] tail;
   logic       done;
-  logic       fail;
+  logic       amp_low;
+  logic       amp_raised;
+  logic       amp_checked;
 
   int  lowest_high;                    // the detector reads high from this code up, 16 for never
   logic dip;                           // the detector reads low regardless
@@ -58,6 +61,16 @@ module lo_tail_trim_tb;
     end
   endtask
 
+  // One read on the band in use, the detector's threshold moved to lowest_high three cycles before
+  task automatic read_band(input int threshold);
+    lowest_high = threshold;
+    repeat (3) @(negedge clk);
+    band_check = 1'b1;
+    @(negedge clk);
+    band_check = 1'b0;
+    repeat (2) @(negedge clk);
+  endtask
+
   initial begin
     int taken;
     int reads;
@@ -70,6 +83,7 @@ module lo_tail_trim_tb;
     clear         = 1'b0;
     start         = 1'b0;
     cancel        = 1'b0;
+    band_check    = 1'b0;
     tail_override = 1'b0;
     tail_value    = 4'd15;
     lowest_high   = 5;
@@ -80,7 +94,8 @@ module lo_tail_trim_tb;
     #100;
     rst_n = 1'b1;
     repeat (4) @(negedge clk);
-    check("reset code", tail == 4'd15 && !done && !fail, $sformatf("tail %0d", tail));
+    check("reset code", tail == 4'd15 && !done && !amp_low && !amp_raised && !amp_checked,
+          $sformatf("tail %0d", tail));
 
     // EVERY THRESHOLD
     // Reads run from code 15 down to the first low one, 32 cycles each. The last high read is the
@@ -92,9 +107,9 @@ module lo_tail_trim_tb;
       want  = limit == 16 ? 15 : limit == 0 ? 1 : (limit + 1 > 15 ? 15 : limit + 1);
       @(negedge clk);
       check($sformatf("detector high from code %0d", limit),
-            tail == 4'(want) && fail == (limit == 16) && taken == 32 * reads,
-            $sformatf("tail %0d, expected %0d, fail %0b, done after %0d cycles, expected %0d reads", tail,
-                      want, fail, taken, reads));
+            tail == 4'(want) && amp_low == (limit == 16) && taken == 32 * reads,
+            $sformatf("tail %0d, expected %0d, amp_low %0b, done after %0d cycles, expected %0d reads", tail,
+                      want, amp_low, taken, reads));
     end
 
     // ONLY THE END OF A STEP IS READ
@@ -124,8 +139,8 @@ module lo_tail_trim_tb;
       end
     join
     @(negedge clk);
-    check("mid-step dips ignored", tail == 4'd7 && !fail && taken == 32 * 11,
-          $sformatf("tail %0d, fail %0b, %0d cycles", tail, fail, taken));
+    check("mid-step dips ignored", tail == 4'd7 && !amp_low && taken == 32 * 11,
+          $sformatf("tail %0d, amp_low %0b, %0d cycles", tail, amp_low, taken));
     check("lowest code driven", lowest_seen == 5, $sformatf("lowest %0d", lowest_seen));
 
     // CANCEL AND CLEAR
@@ -145,7 +160,7 @@ module lo_tail_trim_tb;
     lowest_high = 9;
     ramp(taken);
     @(negedge clk);
-    check("ramp after cancel", tail == 4'd10 && !fail, $sformatf("tail %0d", tail));
+    check("ramp after cancel", tail == 4'd10 && !amp_low, $sformatf("tail %0d", tail));
     cancel = 1'b1;
     repeat (2) @(negedge clk);
     check("cancel after done keeps the code", tail == 4'd10, $sformatf("tail %0d", tail));
@@ -160,7 +175,50 @@ module lo_tail_trim_tb;
     @(negedge clk);
     clear = 1'b0;
     @(negedge clk);
-    check("clear ends a failed ramp's flag", !fail && tail == 4'd15, $sformatf("fail %0b", fail));
+    check("clear ends amp_low", !amp_low && tail == 4'd15, $sformatf("amp_low %0b", amp_low));
+
+    // READ ON THE BAND IN USE
+    // A low read adds the ramp's margin of two codes, up to 15, and a high one leaves the code.
+    lowest_high = 6;
+    ramp(taken);
+    read_band(6);
+    check("band read high", tail == 4'd7 && amp_checked && !amp_raised,
+          $sformatf("tail %0d, checked %0b, raised %0b", tail, amp_checked, amp_raised));
+    read_band(8);
+    check("band read low", tail == 4'd9 && amp_checked && amp_raised,
+          $sformatf("tail %0d, checked %0b, raised %0b", tail, amp_checked, amp_raised));
+    read_band(16);
+    check("band read low again", tail == 4'd11 && amp_raised, $sformatf("tail %0d", tail));
+    repeat (100) @(negedge clk);
+    check("no read without check", tail == 4'd11, $sformatf("tail %0d", tail));
+    lowest_high = 13;
+    ramp(taken);
+    @(negedge clk);
+    check("start clears the band read", tail == 4'd14 && !amp_checked && !amp_raised,
+          $sformatf("tail %0d, checked %0b, raised %0b", tail, amp_checked, amp_raised));
+    read_band(16);
+    check("band read capped at 15", tail == 4'd15 && amp_raised, $sformatf("tail %0d", tail));
+    lowest_high = 16;
+    ramp(taken);
+    read_band(16);
+    check("band read at 15", tail == 4'd15 && amp_low && amp_checked && !amp_raised,
+          $sformatf("tail %0d, amp_low %0b, raised %0b", tail, amp_low, amp_raised));
+    lowest_high = 4;
+    ramp(taken);
+    tail_override = 1'b1;
+    tail_value    = 4'd2;
+    read_band(16);
+    check("band read under override", tail == 4'd2 && amp_checked && !amp_raised,
+          $sformatf("tail %0d, raised %0b", tail, amp_raised));
+    tail_override = 1'b0;
+    @(negedge clk);
+    check("override leaves the ramp's code", tail == 4'd5, $sformatf("tail %0d", tail));
+    clear = 1'b1;
+    @(negedge clk);
+    clear = 1'b0;
+    @(negedge clk);
+    check("clear ends the band read", !amp_checked && !amp_raised && tail == 4'd15,
+          $sformatf("checked %0b, raised %0b", amp_checked, amp_raised));
 
     // OVERRIDE
     // The override's code is driven at the next edge, and clearing it drives the ramp's code.
