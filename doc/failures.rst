@@ -224,6 +224,13 @@ Met3 pins against the power grid at the right edge
    a right-edge pin (``tail[2]``, ``vhigh``, ``reg_rdata[0]`` and others) and VDD
    (5_route_drc.rpt of a six-iteration route). The core margin is now 2 um.
 
+The route stopped on an antenna diode with no pin access
+   With the amplitude monitor and the clock gate, detailed routing reached 0 violations and the
+   antenna check after it found one violation and inserted a diode. The pass after the repair
+   warned "Pin ANTENNA_1/DIODE not covered by guide" and stopped with DRT-0218 on net _0051_,
+   because ``-no_pin_access`` left the new diode without access points. Detailed routing now finds
+   its own pin access.
+
 Real-number loop model
 ----------------------
 

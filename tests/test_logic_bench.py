@@ -187,14 +187,60 @@ def test_tail_ramp_known_answers():
 
 def test_tail_cases():
     entries, arguments = case("tail_fail")
-    assert arguments["expect_tail_fail"] == 1 and arguments["expect_tail"] == 15
+    assert arguments["expect_amp_low"] == 1 and arguments["expect_tail"] == 15
+    assert "expect_cal_fail" not in arguments
     entries, arguments = case("tail_long_ch9")
     assert arguments["expect_tail_reads"] == 16 and arguments["expect_tail"] == 1 and arguments["channel"] == 9
     entries, arguments = case("tail_override")
     assert arguments["tail_override"] == 9 and arguments["expect_tail"] == 9 and arguments["expect_amp_ok"] == 1
     assert arguments["expect_tail_reads"] == 0
     entries, arguments = case("cold_ch0")
-    assert (arguments["expect_tail"], arguments["expect_tail_reads"], arguments["expect_tail_fail"]) == (5, 13, 0)
+    assert (arguments["expect_tail"], arguments["expect_tail_reads"], arguments["expect_amp_low"]) == (5, 13, 0)
+    assert arguments["expect_amp_raised"] == 0
+
+
+# READ ON THE BAND IN USE
+def test_band_swing_known_answers():
+    plan = logic_bench.read_params(PLAN)
+    swing = logic_bench.band_swing(plan, 0.02)
+    assert logic_bench.band_share(plan, 13) == 1.0
+    assert logic_bench.band_share(swing, 13) == pytest.approx(0.9)
+    assert logic_bench.band_share(swing, 8) == 1.0
+    assert logic_bench.band_share(swing, 3) == pytest.approx(1.1)
+    assert logic_bench.tail_amplitude(swing, 15, 13) == pytest.approx(0.432)
+    assert logic_bench.tail_amplitude(swing, 15) == pytest.approx(0.48)
+
+
+def test_band_read_known_answers():
+    plan = logic_bench.read_params(logic_bench.PLAN)
+    swing = logic_bench.band_swing(logic_bench.replaced(plan, "detector_threshold", 0.287), 0.02)
+    # 0.3072 V at code 6 is 0.2765 V on band 13, under 0.287 V, and code 8 gives 0.311 V
+    assert logic_bench.band_read(swing, 6, 13) == 8
+    assert logic_bench.band_read(swing, 6, 8) == 6
+    assert logic_bench.band_read(swing, 14, 13) == 14
+    # 0.4608 V at code 14 is 0.4147 V on band 13, and the raise stops at 15
+    high = logic_bench.band_swing(logic_bench.replaced(plan, "detector_threshold", 0.44), 0.02)
+    assert logic_bench.band_read(high, 14, 13) == 15
+    assert logic_bench.band_read(logic_bench.replaced(plan, "detector_threshold", 0.5), 15, 8) == 15
+
+
+def test_amplitude_cases():
+    entries, arguments = case("amp_band_swing")
+    assert arguments["expect_band"] == 13 and logic_bench.band_share(entries, 13) == pytest.approx(0.9)
+    assert (arguments["expect_tail_lowest"], arguments["expect_tail"], arguments["expect_amp_raised"]) == (4, 8, 1)
+    entries, arguments = case("amp_low_ch9")
+    assert (arguments["expect_amp_low"], arguments["expect_tail"], arguments["expect_amp_raised"]) == (1, 15, 0)
+    assert logic_bench.tail_amplitude(entries, 15) < logic_bench.single(entries, "detector_threshold")
+    for name in ("amp_lost", "tail_code0"):
+        entries, arguments = case(name)
+        assert (arguments["expect_amp_low"], arguments["expect_amp_raised"], arguments["expect_tail"]) == (0, 0, 5)
+
+
+def test_swing_params_round_trip(tmp_path):
+    entries, _ = case("amp_band_swing")
+    path = tmp_path / "swing.params"
+    logic_bench.write_params(entries, path, "bands that swing less for a test")
+    assert logic_bench.read_params(path) == entries
 
 
 def test_params_without_tail_entries_fail(tmp_path):
@@ -245,6 +291,16 @@ def test_model_reads_plan(tmp_path):
     rows = (tmp_path / "trace.txt").read_text().splitlines()
     assert rows[0].split() == ["time", "ref_edge", "div_edge", "vctrl", "freq"]
     assert len(rows) > 50
+
+
+@pytest.mark.parametrize("extra, good", [("", True), ("amplitude_band 13 0.8\n", False),
+                                          ("amplitude_band 16 0.9\n", False), ("amplitude_band 3 -0.9\n", False)])
+def test_model_reads_band_swing(tmp_path, extra, good):
+    entries = logic_bench.band_swing(logic_bench.read_params(PLAN), 0.02)
+    path = tmp_path / "swing.params"
+    logic_bench.write_params(entries, path, "bands that swing less for a test")
+    path.write_text(path.read_text() + extra)
+    assert (_run_model(path, tmp_path).returncode == 0) == good
 
 
 def test_model_reads_curved_grid(tmp_path):
