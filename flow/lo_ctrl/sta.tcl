@@ -30,6 +30,14 @@ check_setup -verbose
 report_checks -path_delay max -group_path_count 5 -digits 4
 report_checks -path_delay min -group_path_count 5 -digits 4
 
+# The counter's clock gate needs no SDC of its own. Its enable is timed by the cell's setup and hold
+# against pre_clk, and its output carries pre_clk to the gated flops.
+set gate_enable [get_pins -quiet {freq_counter.pre_gate.gate/GATE}]
+if {[llength $gate_enable] != 1} {
+  error "no clock gate enable freq_counter.pre_gate.gate/GATE"
+}
+report_checks -to $gate_enable -path_delay min_max -digits 4
+
 # REPORT
 # Clock-to-output delays of p and s are arrivals at the ports counted from the div_clk edge at
 # its port, so they hold the clock tree's latency and the 5 % derate.
@@ -111,6 +119,28 @@ if {[info exists ::env(LO_CTRL_ACTIVITY)]} {
       incr annotated
     }
   }
+  # OpenSTA adds the toggle densities of a gate's inputs, which in the modulator's adder chains gives
+  # nets up to 85 times the 32 MHz that launches them. In lock every toggling net is launched by
+  # ref_clk or div_clk, and a glitch-free net toggles at most once a cycle, so each propagated
+  # density is capped at the slower clock's rate, three passes deep. Glitches are left out.
+  set cap [expr {1.0 / max([dict get $clock_periods ref_clk], [dict get $clock_periods div_clk])}]
+  set capped 0
+  for {set pass 0} {$pass < 3} {incr pass} {
+    set over {}
+    foreach pin [get_pins -quiet -hierarchical *] {
+      if {[get_property $pin direction] ne "output"} {
+        continue
+      }
+      lassign [get_property $pin activity] density duty origin
+      if {$origin eq "propagated" && $density * 1.0e-9 > $cap} {
+        lappend over $pin $duty
+      }
+    }
+    foreach {pin duty} $over {
+      set_power_activity -pins $pin -density $cap -duty $duty
+    }
+    incr capped [expr {[llength $over] / 2}]
+  }
   report_activity_annotation
 
   set power [sta::design_power [sta::cmd_scene]]
@@ -119,6 +149,7 @@ if {[info exists ::env(LO_CTRL_ACTIVITY)]} {
   puts $report "activity [file tail $::env(LO_CTRL_ACTIVITY)]"
   puts $report "clock_periods_ns $clock_periods"
   puts $report "signals [dict size $signals] annotated $annotated"
+  puts $report "capped $capped"
   foreach group {total sequential combinational clock} offset {0 4 8 12} {
     lassign [lrange $power $offset [expr {$offset + 3}]] internal switching leakage total
     puts $report [format "%s internal_w %.6e switching_w %.6e leakage_w %.6e total_w %.6e" \
