@@ -423,10 +423,10 @@ def ladder(folder, vdd=1.8):
 C1_NODE = "xlpf.c1t"
 
 
-def corner_run(folder, header, netlist, vdd, corner="tt"):
+def corner_run(folder, header, netlist, vdd, corner="tt", process="tt"):
     folder = Path(folder)
     target = decks.channel_hz(decks.CHANNEL)
-    dsm_delay = decks.dsm_output_delay(corner)
+    dsm_delay = decks.dsm_output_delay(process)
 
     # model fits and the cold start's band and code
     params_path, fits = model.measure_params(header, netlist, vdd, folder / "model", corner)
@@ -518,9 +518,12 @@ def main(argv=None):
             return 0
         header = os.environ.get("SIGNOFF_HEADER")
         netlist = os.environ.get("SIGNOFF_NETLIST")
+        process = os.environ.get("SIGNOFF_PROCESS")
         if not header or not netlist:
             raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's files")
-        corner_run(args.folder, header, netlist, vdd, os.environ.get("SIGNOFF_CORNER", "tt"))
+        if not process:
+            raise MeasureError("SIGNOFF_PROCESS must name the corner's process")
+        corner_run(args.folder, header, netlist, vdd, os.environ.get("SIGNOFF_CORNER", "tt"), process)
         return 0
     except (MeasureError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)

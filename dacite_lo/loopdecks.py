@@ -11,8 +11,9 @@ T_REF = 1 / F_REF
 EDGE = 200e-12
 CHANNEL = 5
 
-# The routed lo_ctrl is timed at the standard-cell corner nearest each transistor corner.
-LIBERTY_CORNERS = {"tt": "typical", "slow": "slow", "fast": "fast"}
+# The routed lo_ctrl is timed at the Liberty corner of the transistors' process, so a crossing
+# such as ss_cold takes the slow delays.
+LIBERTY_CORNERS = {"tt": "typical", "ss": "slow", "ff": "fast"}
 ICP_CODE = 16
 DAC_RISE = 100e-12
 COIL_HENRY = 16e-9
@@ -35,15 +36,15 @@ def reference_pwl(vdd, t_first, cycles, step_at=None, step=0.0):
     return f"pwl({body})"
 
 
-def dsm_output_delay(corner, path=None):
+def dsm_output_delay(process, path=None):
     """Bridged p and s leave the modulator this long after div_out rises: the latest of the routed
-    clock-to-output delays from div_clk to p and s at the corner's Liberty (make flow)."""
+    clock-to-output delays from div_clk to p and s at the Liberty corner of the process (make flow)."""
     path = Path(path) if path else flow_report.FLOW / flow_report.PS_DELAY
-    if corner not in LIBERTY_CORNERS:
-        raise MeasureError(f"no routed modulator delay for corner {corner}")
+    if process not in LIBERTY_CORNERS:
+        raise MeasureError(f"no routed modulator delay for process {process}")
     if not path.is_file():
         raise MeasureError(f"{path}: no routed modulator delay report (make flow)")
-    return max(flow_report.read_delays(path)[LIBERTY_CORNERS[corner]].values())
+    return max(flow_report.read_delays(path)[LIBERTY_CORNERS[process]].values())
 
 
 def digital_word(value, bits):

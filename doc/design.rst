@@ -500,8 +500,9 @@ hold path is the removal of the ``ref_clk`` reset at fast. The flow's steps logg
 pin access and detailed routing.
 
 The loop bench's ten-cycle runs take the latest of the routed ``div_clk`` to ``p`` and ``s``
-delays at the corner's Liberty (build/flow/sta/ps_delay.txt) as the modulator's output delay, and
-fail when that report is missing.
+delays (build/flow/sta/ps_delay.txt) as the modulator's output delay, and fail when that report is
+missing. The Liberty corner follows the process of the transistors (ss to slow, tt to typical, ff
+to fast), so the loop also runs at a crossing such as ss_cold or ff_hot_low.
 
 Fractional spur
 ---------------

@@ -400,7 +400,7 @@ def test_corner_run_uses_the_cold_start_band_and_code(tmp_path, monkeypatch, cap
     monkeypatch.setattr(loop.model, "step_response", step_response)
     monkeypatch.setattr(loop, "ten_cycle_probe", ten_cycle_probe)
     monkeypatch.setattr(loop, "ten_cycle_runs", ten_cycle_runs)
-    monkeypatch.setattr(loop.decks, "dsm_output_delay", lambda corner: {"tt": 1.7e-9}[corner])
+    monkeypatch.setattr(loop.decks, "dsm_output_delay", lambda process: {"tt": 1.7e-9}[process])
     result = loop.corner_run(tmp_path, "h.sp", "n.sp", VDD, "tt")
 
     vlock = oscillator["table"].lock_voltage(8, F_VCO)
@@ -411,3 +411,26 @@ def test_corner_run_uses_the_cold_start_band_and_code(tmp_path, monkeypatch, cap
     assert result["code"] == 19 and result["fit"]["band"] == 8
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert (figures["tail_code"], figures["tail_cal_fail"]) == ("11", "0")
+
+
+# CORNER FROM THE ENVIRONMENT
+@pytest.mark.parametrize("corner, process", [("ss_cold", "ss"), ("ff_hot_low", "ff"), ("tt", "tt")])
+def test_main_passes_the_corner_and_its_process(monkeypatch, tmp_path, corner, process):
+    seen = {}
+    monkeypatch.setattr(loop, "corner_run", lambda folder, header, netlist, vdd, name, kind:
+                        seen.update(corner=name, process=kind, vdd=vdd))
+    for key, value in (("SIGNOFF_HEADER", "h.sp"), ("SIGNOFF_NETLIST", "n.sp"), ("SIGNOFF_VDD", "1.71"),
+                       ("SIGNOFF_CORNER", corner), ("SIGNOFF_PROCESS", process)):
+        monkeypatch.setenv(key, value)
+    assert loop.main(["--folder", str(tmp_path)]) == 0
+    assert seen == {"corner": corner, "process": process, "vdd": 1.71}
+
+
+def test_main_without_a_process_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(loop, "corner_run", lambda *args: pytest.fail("ran without a process"))
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.sp")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.sp")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    assert loop.main(["--folder", str(tmp_path)]) == 1
+    assert "SIGNOFF_PROCESS" in capsys.readouterr().err

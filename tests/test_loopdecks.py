@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from dacite_lo import loopdecks as decks
+from dacite_lo.crossings import crossing_corners
 from dacite_lo.waves import MeasureError, crossings
 
 VDD = 1.8
@@ -41,11 +42,18 @@ def test_reference_step_moves_later_edges_only(step):
 
 # ROUTED MODULATOR DELAY
 CASES = Path(__file__).resolve().parent / "cases"
+CROSSINGS = Path(__file__).resolve().parent.parent / "signoff" / "crossings.toml"
 
 
-@pytest.mark.parametrize("corner, delay", [("tt", 1.42e-9), ("slow", 2.34e-9), ("fast", 0.87e-9)])
-def test_dsm_delay_is_the_latest_port_at_the_corner(corner, delay):
-    assert decks.dsm_output_delay(corner, CASES / "flow_ps_delay.txt") == pytest.approx(delay)
+@pytest.mark.parametrize("process, delay", [("tt", 1.42e-9), ("ss", 2.34e-9), ("ff", 0.87e-9)])
+def test_dsm_delay_is_the_latest_port_at_the_process(process, delay):
+    assert decks.dsm_output_delay(process, CASES / "flow_ps_delay.txt") == pytest.approx(delay)
+
+
+def test_crossings_take_their_transistors_liberty():
+    processes = {corner["name"]: corner["process"] for corner in crossing_corners(CROSSINGS)}
+    assert decks.dsm_output_delay(processes["ss_cold"], CASES / "flow_ps_delay.txt") == pytest.approx(2.34e-9)
+    assert decks.dsm_output_delay(processes["ff_hot_low"], CASES / "flow_ps_delay.txt") == pytest.approx(0.87e-9)
 
 
 def test_dsm_delay_missing_report_fails(tmp_path):
@@ -53,9 +61,10 @@ def test_dsm_delay_missing_report_fails(tmp_path):
         decks.dsm_output_delay("tt", tmp_path / "ps_delay.txt")
 
 
-def test_dsm_delay_unknown_corner_fails():
-    with pytest.raises(MeasureError, match="corner slow_cold"):
-        decks.dsm_output_delay("slow_cold", CASES / "flow_ps_delay.txt")
+@pytest.mark.parametrize("process", ["sf", "slow", "ss_cold", ""])
+def test_dsm_delay_unknown_process_fails(process):
+    with pytest.raises(MeasureError, match=f"process {process}"):
+        decks.dsm_output_delay(process, CASES / "flow_ps_delay.txt")
 
 
 # CODES
