@@ -52,8 +52,27 @@ def dsm_sequence(folder, cycles, channel=decks.CHANNEL, dither=1):
     return read_sequence(path, cycles + 1)
 
 
+def dsm_tx_sequence(folder, cycles, step_edge, offset, channel=decks.CHANNEL, dither=1):
+    """The same with the fraction offset through lo_preemph from divider edge step_edge on."""
+    program = decks.ROOT / "build" / "dsm" / "lo_dsm_tx_sequence"
+    if not program.is_file():
+        raise MeasureError(f"{program} is not built (make build)")
+    path = Path(folder) / f"sequence_tx_ch{channel}.txt"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    result = subprocess.run([str(program), str(channel), str(dither), str(cycles), str(path), str(offset),
+                             str(step_edge)], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasureError(f"lo_dsm_tx_sequence failed: {result.stderr.strip()}")
+    return read_sequence(path, cycles + 1)
+
+
 def mean_ratio(channel=decks.CHANNEL):
     return decks.channel_hz(channel) / decks.F_REF
+
+
+def channel_fraction(channel=decks.CHANNEL):
+    """lo_channel_pkg's fraction of 2^20 for the channel."""
+    return round((decks.channel_hz(channel) / decks.F_REF - 12) * FRACTION_SCALE)
 
 
 # SETTLING RUN
@@ -145,8 +164,20 @@ def inverter_delay(table, vdd):
     return float(np.mean(delays))
 
 
+def phase_span(fit, transistors, filter_values=PLAN_FILTER, icp_code=decks.ICP_CODE):
+    """Reference cycles of the phase-step run from its start in lock, and the linear loop's settling."""
+    c2 = filter_values["c2"] if "lpf" not in transistors else C2_DRAWN
+    after, predicted = settle_cycles(filter_values["icp"] * icp_code / decks.ICP_CODE,
+                                     filter_values["r1"], filter_values["c1"], c2 + fit["cvar"],
+                                     fit["kvco"], fit["f0"])
+    return STEP_CYCLES + after, predicted
+
+
 def settling_run(folder, header, netlist, vdd, fit, divider_delay, transistors, c1_node,
-                 filter_values=PLAN_FILTER, icp_code=decks.ICP_CODE, jobs=2, reltol=None):
+                 filter_values=PLAN_FILTER, icp_code=decks.ICP_CODE, jobs=2, reltol=None, tx=None):
+    """The phase-step run pair. With tx (edge, cycles), the unstepped run goes on past the stepped
+    run's end with a fraction step of TX_STEP_LSB through the pre-emphasis from divider edge edge,
+    for cycles more reference cycles."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -168,41 +199,200 @@ def settling_run(folder, header, netlist, vdd, fit, divider_delay, transistors, 
     t_first = edges[0] - inverter
 
     # span from the linear loop with the fitted gain
-    c2 = filter_values["c2"] if "lpf" not in transistors else C2_DRAWN
-    after, predicted = settle_cycles(filter_values["icp"] * icp_code / decks.ICP_CODE,
-                                     filter_values["r1"], filter_values["c1"], c2 + fit["cvar"],
-                                     fit["kvco"], fit["f0"])
-    cycles = STEP_CYCLES + after
+    cycles, predicted = phase_span(fit, transistors, filter_values, icp_code)
     step_at = t_first + (STEP_CYCLES - 0.5) * decks.T_REF
     tstop = t_first + (cycles - 0.5) * decks.T_REF
-    sequence = dsm_sequence(folder, cycles)
+    base_cycles, offset = cycles, None
+    if tx is None:
+        sequence = dsm_sequence(folder, cycles)
+    else:
+        tx_edge, tx_cycles = tx
+        if tx_edge < cycles:
+            raise MeasureError(f"the fraction step at divider edge {tx_edge} comes before the phase "
+                               f"step's span of {cycles} cycles ends")
+        base_cycles = tx_edge + tx_cycles
+        offset = (t_first + (tx_edge - 0.5) * decks.T_REF, TX_STEP_LSB)
+        sequence = dsm_tx_sequence(folder, base_cycles, tx_edge, TX_STEP_LSB)
     bound = phase_bound(sequence[:STEP_CYCLES], mean_ratio(), 1 / fit["f0"], OFFSET)
 
     # base and stepped runs, the reference crossing vdd/2 at the first divider edge
     runs = {}
-    for name, step in (("base", 0.0), ("step", PHASE_STEP)):
-        reference = decks.reference_pwl(vdd, t_first - decks.EDGE / 2, cycles, step_at, step)
+    plans = (("base", 0.0, base_cycles, offset), ("step", PHASE_STEP, cycles, None))
+    for name, step, run_cycles, run_offset in plans:
+        reference = decks.reference_pwl(vdd, t_first - decks.EDGE / 2, run_cycles, step_at, step)
         text = decks.settle_deck(header, netlist, vdd, fit, divider_delay, transistors, reference,
-                                 fit["vlock"], tstop, f"settle_{name}.txt", c1_node, filter_values,
-                                 icp_code, max_step=SETTLE_MAX_STEP, inverter_delay=inverter,
-                                 reltol=reltol)
+                                 fit["vlock"], t_first + (run_cycles - 0.5) * decks.T_REF,
+                                 f"settle_{name}.txt", c1_node, filter_values, icp_code,
+                                 max_step=SETTLE_MAX_STEP, inverter_delay=inverter, reltol=reltol,
+                                 offset=run_offset)
         deck = folder / f"settle_{name}.sp"
         deck.write_text(text)
         runs[name] = deck
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         list(pool.map(lambda deck: run_ngspice(deck, folder), runs.values()))
-    tables = {name: read_table(folder / f"settle_{name}.txt", ["time", "v(ref)", "v(fb)", "v(vctrl)"])
-              for name in runs}
+    names = ["time", "v(ref)", "v(fb)", "v(vctrl)"]
+    tables = {name: read_table(folder / f"settle_{name}.txt", names + (["v(fout)"] if run_offset else []))
+              for name, _, _, run_offset in plans}
     times, response, base_error = settle_response(tables["base"], tables["step"], vdd, step_at,
                                                   PHASE_STEP, bound)
     settle = settle_time(times, response, step_at, SETTLE_WINDOW, tail_min=SETTLE_TAIL)
+    result = {"settle_s": settle, "predicted_s": predicted, "times": times, "response": response,
+              "inverter_s": inverter,
+              "base_error": base_error, "step_at": step_at, "stop": tstop, "bound": bound,
+              "vctrl": tables["base"]["v(vctrl)"], "time": tables["base"]["time"]}
+    if offset is not None:
+        try:
+            result["tx"] = settled_tx_response(tables["base"], vdd, sequence, offset[0], tx_edge)
+            result["tx"]["stop"] = t_first + (base_cycles - 0.5) * decks.T_REF
+        except MeasureError as error:
+            print(f"loop: settling run's frequency step: {error}", file=sys.stderr)
     (folder / "settle.json").write_text(json.dumps(
         {"step_at": step_at, "step": PHASE_STEP, "bound": bound, "stop": tstop, "settle_s": settle,
-         "inverter_s": inverter, "transistors": sorted(transistors)}, indent=1))
-    return {"settle_s": settle, "predicted_s": predicted, "times": times, "response": response,
-            "inverter_s": inverter,
-            "base_error": base_error, "step_at": step_at, "stop": tstop, "bound": bound,
-            "vctrl": tables["base"]["v(vctrl)"], "time": tables["base"]["time"]}
+         "inverter_s": inverter, "transistors": sorted(transistors),
+         "tx_step_at": None if offset is None else offset[0], "tx_stop": result.get("tx", {}).get("stop")},
+        indent=1))
+    return result
+
+
+# TRANSMIT STEP
+TX_STEP_LSB = 1638                  # 49.988 kHz, the GFSK peak deviation
+TX_SAMPLE_CYCLES = 20               # lo_tx's 1.6 MS/s, and the frequency window
+TX_LEAD = 2 * TX_SAMPLE_CYCLES      # compared windows that end before the step
+TX_LEVEL = 0.1                      # baseline and settled level, of the step
+TX_LONGEST = 1280                   # model cycles after the step
+TX_CORNERS = ("tt",)
+PERIOD_TOLERANCE = 0.25             # oscillator cycles
+FRACTION_SCALE = 2 ** 20
+
+
+def tx_step_edge(cycles):
+    """The first divider edge from cycles on at which the modulator's harness takes a sample."""
+    return cycles + (-(cycles + 1)) % TX_SAMPLE_CYCLES
+
+
+def check_periods(cycles, ratios, what):
+    """Oscillator cycles in each divider period, measured, against the modulator's ratios."""
+    cycles = np.asarray(cycles, dtype=float)
+    if len(cycles) == 0 or len(ratios) < len(cycles):
+        raise MeasureError(f"{what}: {len(cycles)} divider periods and {len(ratios)} ratios")
+    if not np.all(np.isfinite(cycles)):
+        raise MeasureError(f"{what}: a divider period is not finite")
+    worst = np.argmax(np.abs(cycles - np.asarray(ratios[:len(cycles)])))
+    if abs(cycles[worst] - ratios[worst]) > PERIOD_TOLERANCE:
+        raise MeasureError(f"{what}: divider period {worst} holds {cycles[worst]:.3f} oscillator cycles, "
+                           f"not the modulator's {ratios[worst]}")
+
+
+def window_frequency(div_edges, cycles, window=TX_SAMPLE_CYCLES):
+    """Mean oscillator frequency over each run of window whole divider periods, with the run's
+    first and last edge; cycles is the oscillator's phase in cycles at each divider edge."""
+    edges = np.asarray(div_edges, dtype=float)
+    cycles = np.asarray(cycles, dtype=float)
+    if edges.ndim != 1 or edges.shape != cycles.shape:
+        raise MeasureError("divider edges and oscillator cycles differ in shape")
+    if len(edges) < window + 1:
+        raise MeasureError(f"{len(edges)} divider edges, fewer than a window of {window} periods")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(cycles))) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("divider edges are not increasing")
+    start, end = edges[:-window], edges[window:]
+    return start, end, (cycles[window:] - cycles[:-window]) / (end - start)
+
+
+def counted_cycles(ratios, edges):
+    """Oscillator cycles from the first divider edge to each edge, from the modulator's ratios."""
+    periods = len(edges) - 1
+    if periods < 1 or len(ratios) < periods:
+        raise MeasureError(f"{periods} divider periods but only {len(ratios)} ratios")
+    return np.concatenate([[0.0], np.cumsum(np.asarray(ratios[:periods], dtype=float))])
+
+
+def tx_step_response(div_edges, cycles, t_step, f_channel, f_step, window=TX_SAMPLE_CYCLES):
+    """Oscillator frequency over whole samples around a fraction step, 0 before it and 1 for the step.
+
+    The windows start TX_LEAD cycles before the step, at times of their middle less t_step. A run is
+    refused when the windows that end before the step are more than TX_LEVEL of the step from 0 on
+    average, or the last SETTLE_TAIL windows more than TX_LEVEL from 1.
+    """
+    if f_step == 0:
+        raise MeasureError("the transmit run has no frequency step")
+    start, end, frequency = window_frequency(div_edges, cycles, window)
+    response = (frequency - f_channel) / f_step
+    lead = end >= t_step - TX_LEAD * decks.T_REF
+    before = lead & (end < t_step)
+    after = start >= t_step
+    if np.count_nonzero(before) < window or np.count_nonzero(after) < SETTLE_TAIL:
+        raise MeasureError(f"{np.count_nonzero(before)} frequency windows before the step and "
+                           f"{np.count_nonzero(after)} after it")
+    baseline = float(np.mean(response[before]))
+    level = float(np.mean(response[after][-SETTLE_TAIL:]))
+    if abs(baseline) > TX_LEVEL:
+        raise MeasureError(f"the frequency before the step reads {baseline:+.3g} of the step")
+    if abs(level - 1) > TX_LEVEL:
+        raise MeasureError(f"the frequency settles at {level:.3g} of the step, not 1")
+    return (start[lead] + end[lead]) / 2 - t_step, response[lead]
+
+
+def tx_step_error_pct(times_a, response_a, times_b, response_b):
+    """Largest difference of two frequency-step responses over whole samples, in % of the step."""
+    return model_error_pct(times_a, response_a, times_b, response_b, window=1)
+
+
+def tx_frequencies(channel=decks.CHANNEL):
+    channel_hz = decks.F_REF * (12 + channel_fraction(channel) / FRACTION_SCALE)
+    return channel_hz, decks.F_REF * TX_STEP_LSB / FRACTION_SCALE
+
+
+def settled_tx_response(table, vdd, sequence, t_step, step_edge):
+    """The settling run's frequency step: the oscillator's phase integrated from fout, read at the
+    fb edges, whose periods must hold the modulator's ratios.
+
+    fb's crossings come from the solver's points and stray by up to about 150 ps, which over a
+    sample would read as 20 % of the step, so the windows take the phase at each edge rather than
+    the counted cycles.
+    """
+    edges = crossings(table["time"], table["v(fb)"], vdd / 2)
+    frequency = decks.FREQUENCY_BASE + decks.FREQUENCY_SCALE * np.asarray(table["v(fout)"], dtype=float)
+    phase = np.concatenate([[0.0], np.cumsum(np.diff(table["time"]) * (frequency[1:] + frequency[:-1]) / 2)])
+    cycles = np.interp(edges, table["time"], phase)
+    check_periods(np.diff(cycles), sequence, "settling run")
+    if len(edges) <= step_edge or not edges[step_edge - 1] < t_step < edges[step_edge]:
+        raise MeasureError(f"the fraction step at {t_step * 1e6:.3f} us is not just before divider edge "
+                           f"{step_edge}")
+    f_channel, f_step = tx_frequencies()
+    times, response = tx_step_response(edges, cycles - cycles[0], t_step, f_channel, f_step)
+    return {"times": times, "response": response, "step_at": t_step}
+
+
+def model_tx_step(params_path, band, code, vlock, step_edge, folder, binary=None):
+    """The real-number loop's frequency step at the same divider edge, on the settling run's channel."""
+    folder = Path(folder)
+    params = model.read_params(params_path)
+    t_first = 1e-9 + params["div_delay"]
+    t_step = t_first + (step_edge - 0.5) * decks.T_REF
+    cycles = step_edge + TX_LONGEST
+    trace = folder / "tx_step.txt"
+    model.run_loop_model({"params": Path(params_path).resolve(), "mode": "step", "channel": decks.CHANNEL,
+                          "band": band, "code": code, "vctrl": f"{vlock:.5g}", "step_ns": "0",
+                          "step_us": f"{t_step * 1e6:.6f}", "fstep_lsb": TX_STEP_LSB,
+                          "fstep_us": f"{t_step * 1e6:.6f}",
+                          "stop_us": f"{(t_first + cycles * decks.T_REF) * 1e6:.6f}", "out": trace.resolve()},
+                         folder, "tx_step.log", binary or model.LOOP_BINARY)
+    table = model.read_trace(trace)
+    if abs(table["ref_edge"][0] - t_first) > 1e-12:
+        raise MeasureError(f"the model's first reference edge is at {table['ref_edge'][0] * 1e9:.4g} ns, "
+                           f"not {t_first * 1e9:.4g} ns")
+    sequence = dsm_tx_sequence(folder, cycles, step_edge, TX_STEP_LSB)
+    edges = np.asarray(table["div_edge"], dtype=float)
+    check_periods(np.asarray(table["freq"][:-1]) * np.diff(edges), sequence, "model")
+    f_channel, f_step = tx_frequencies()
+    times, response = tx_step_response(edges, counted_cycles(sequence, edges), t_step, f_channel, f_step)
+    settle = settle_time(times, response - 1, 0.0, SETTLE_WINDOW, tail_min=SETTLE_TAIL)
+    return {"times": times, "response": response, "settle_s": settle, "step_at": t_step}
+
+
+def tx_span_cycles(settle):
+    """Reference cycles that the settling run goes on for after the fraction step."""
+    return int(math.ceil(SPAN_MARGIN * settle / decks.T_REF)) + SETTLE_WINDOW + SETTLE_TAIL + TX_SAMPLE_CYCLES
 
 
 # TEN-CYCLE TRANSISTOR RUN
@@ -437,13 +627,33 @@ def corner_run(folder, header, netlist, vdd, corner="tt", process="tt"):
     delay = fits["divider"]["osc_to_div_s"]
     tail_code = fits["tail_code"]
 
+    # the model's fraction step, which sets how long the settling run goes on after its own
+    # A failed model run leaves the settling run without the step and tx_step_error_pct unprinted.
+    transistors = {"pfd", "cp", "lpf"}
+    tx_model, tx = None, None
+    if corner in TX_CORNERS:
+        tx_edge = tx_step_edge(phase_span(fit, transistors, icp_code=code)[0])
+        try:
+            tx_model = model_tx_step(params_path, band, code, fit["vlock"], tx_edge, folder / "model" / "tx")
+            tx = (tx_edge, tx_span_cycles(tx_model["settle_s"]))
+        except MeasureError as error:
+            print(f"loop: model frequency step: {error}", file=sys.stderr)
+
     # settling run beside the ten-cycle probe
     with ThreadPoolExecutor(max_workers=1) as pool:
         probe_job = pool.submit(ten_cycle_probe, folder / "ten", header, netlist, vdd, band,
                                 fit["vlock"], fit["amp_diff"], f"xtop.{C1_NODE}", dsm_delay, code, tail_code)
-        settle = settling_run(folder / "settle", header, netlist, vdd, fit, delay, {"pfd", "cp", "lpf"},
-                              C1_NODE, icp_code=code, reltol=SETTLE_RELTOL)
+        settle = settling_run(folder / "settle", header, netlist, vdd, fit, delay, transistors,
+                              C1_NODE, icp_code=code, reltol=SETTLE_RELTOL, tx=tx)
         probe = probe_job.result()
+
+    tx_error = None
+    if "tx" in settle:
+        try:
+            tx_error = tx_step_error_pct(settle["tx"]["times"], settle["tx"]["response"], tx_model["times"],
+                                         tx_model["response"])
+        except MeasureError as error:
+            print(f"loop: frequency step comparison: {error}", file=sys.stderr)
 
     # the real-number loop on the same step, at the same band and code, locked on its own channel
     # A failed comparison leaves model_error_pct unprinted, so only its own row fails.
@@ -482,6 +692,11 @@ def corner_run(folder, header, netlist, vdd, corner="tt", process="tt"):
     emit("settle_span_us", (settle["stop"] - settle["step_at"]) * 1e6)
     if model_error is not None:
         emit("model_error_pct", model_error)
+    if tx_error is not None:
+        emit("tx_step_edge", tx[0])
+        emit("tx_settle_model_us", tx_model["settle_s"] * 1e6)
+        emit("tx_span_us", (settle["tx"]["stop"] - settle["tx"]["step_at"]) * 1e6)
+        emit("tx_step_error_pct", tx_error)
 
     # ten-cycle runs
     emit("count_errors", sum(run["errors"] for run in ten.values()))

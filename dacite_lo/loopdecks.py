@@ -126,17 +126,39 @@ cfb fb 0 {load:.3g}
 """
 
 
-def divider_behavioural(vdd, delay, channel=CHANNEL, inverter_delay=None):
+OFFSET_BITS = 13
+
+
+def offset_sources(vdd, at, lsb):
+    """The fraction offset's bits, each from 0 to its level of lsb with a 200 ps edge at time at."""
+    lines = []
+    for index, bit in enumerate(digital_word(lsb & (2 ** OFFSET_BITS - 1), OFFSET_BITS)):
+        level = vdd * bit
+        lines.append(f"vdiv_off{index} div_off{index}_src 0 pwl(0 0 {at:.6e} 0 {at + EDGE:.6e} {level:g})")
+        lines.append(f"rdiv_off{index} div_off{index}_src div_off{index} 1k")
+    return "\n".join(lines)
+
+
+def divider_behavioural(vdd, delay, channel=CHANNEL, inverter_delay=None, offset=None):
     """Bit-true divider and modulator in d_cosim, clocked by the oscillator's edges on d_vco.
 
     delay runs from an oscillator edge to fb crossing vdd/2, so the bridge's half edge comes off it.
     With inverter_delay, the bridge drives the counter's own output inverter, whose delay from
-    fb_b to fb comes off as well.
+    fb_b to fb comes off as well. offset (time, LSB) steps the fraction through the pre-emphasis.
     """
-    library = ROOT / "build" / "cosim" / "lo_divider_cosim.so"
     channel_bits = digital_word(channel, 4)
     sources = {f"div_ch{index}": bit for index, bit in enumerate(channel_bits)}
     sources["div_dither"] = 1
+    inputs = ["ch3", "ch2", "ch1", "ch0", "dither", "rst"]
+    if offset is None:
+        library = ROOT / "build" / "cosim" / "lo_divider_cosim.so"
+        offset_lines = ""
+    else:
+        library = ROOT / "build" / "cosim" / "lo_divider_tx_cosim.so"
+        inputs = [f"off{index}" for index in reversed(range(OFFSET_BITS))] + inputs
+        offset_lines = offset_sources(vdd, *offset) + "\n"
+    analog_in = " ".join(f"div_{name}" for name in inputs)
+    digital_in = " ".join(f"d_{name}" for name in inputs)
     model_delay = delay - DAC_RISE / 2 - (inverter_delay or 0.0)
     if inverter_delay is None:
         divider_out, bridge_out, stage = "d_div", "fb", ""
@@ -149,12 +171,12 @@ def divider_behavioural(vdd, delay, channel=CHANNEL, inverter_delay=None):
     return f"""
 * DIVIDER AND MODULATOR, D_COSIM
 {logic_sources(vdd, sources)}
-* rst_n starts high and falls at 1 ns, because a two-state model needs a falling edge to reset.
+{offset_lines}* rst_n starts high and falls at 1 ns, because a two-state model needs a falling edge to reset.
 vdiv_rst div_rst_src 0 pwl(0 {vdd:g} 1n {vdd:g} 1.2n 0 10n 0 10.2n {vdd:g})
 rdiv_rst div_rst_src div_rst 1k
 .model div_adc adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p
-adiv_in [div_ch3 div_ch2 div_ch1 div_ch0 div_dither div_rst] [d_ch3 d_ch2 d_ch1 d_ch0 d_dither d_rst] div_adc
-adiv [d_ch3 d_ch2 d_ch1 d_ch0 d_dither d_rst d_vco] [d_ovl d_s d_p3 d_p2 d_p1 d_p0 d_div] div_model
+adiv_in [{analog_in}] [{digital_in}] div_adc
+adiv [{digital_in} d_vco] [d_ovl d_s d_p3 d_p2 d_p1 d_p0 d_div] div_model
 .model div_model d_cosim simulation="{library}" delay={max(model_delay, 1e-12):.4e}
 adiv_out [{divider_out} d_p3 d_p2 d_p1 d_p0 d_s d_ovl] [{bridge_out} p3 p2 p1 p0 s overload] div_dac
 .model div_dac dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} input_load=1f t_rise={DAC_RISE:g} t_fall={DAC_RISE:g}
@@ -227,10 +249,11 @@ def pfd_idle(instance, vdd):
 # 79 mV and fb by 0.66 ns against trtol 1 in a settling run at tt.
 def settle_deck(header, netlist, vdd, fit, divider_delay, transistors, reference, vlock, tstop,
                 table, c1_node, filter_values, icp_code=ICP_CODE, max_step=100e-12, inverter_delay=0.0,
-                reltol=None):
+                reltol=None, offset=None):
     """One phase-step run: fitted oscillator and divider, and the PFD, pump and filter as chosen.
 
     With the kit's models (a header), fb comes from the counter's output inverter on transistors.
+    With offset (time, LSB), the fraction steps through the pre-emphasis and fout is written too.
     """
     parts = [f"dacite-lo settling run ({', '.join(sorted(transistors)) or 'behavioural'})"]
     if header:
@@ -247,13 +270,14 @@ def settle_deck(header, netlist, vdd, fit, divider_delay, transistors, reference
     if "lpf" not in transistors:
         parts.append(lpf_behavioural(filter_values["r1"], filter_values["c1"], filter_values["c2"]))
     parts.append(oscillator_behavioural(fit))
-    parts.append(divider_behavioural(vdd, divider_delay, inverter_delay=inverter_delay if header else None))
+    parts.append(divider_behavioural(vdd, divider_delay, inverter_delay=inverter_delay if header else None,
+                                     offset=offset))
     parts.append(f".ic v(vctrl)={vlock:.5g} v({c1_node})={vlock:.5g}")
     if "pfd" in transistors:
         parts.append(pfd_idle("xpfd", vdd))
     osdi = "" if header else f"pre_osdi {ROOT / 'build' / 'va' / 'lo_vco.osdi'}\n"
     options = "method=trap" + (f" reltol={reltol:g}" if reltol else "")
-    probes = "v(ref) v(fb) v(vctrl)" + (" v(fb_b)" if header else "")
+    probes = "v(ref) v(fb) v(vctrl)" + (" v(fb_b)" if header else "") + (" v(fout)" if offset else "")
     parts.append(f""".options {options}
 .control
 {osdi}set num_threads=1

@@ -9,7 +9,8 @@ module lo_loop_model;
   // ARGUMENTS
   string params_path, mode, out_path;
   int    channel, band_arg, code_arg;
-  real   phase_ns, stop_us, vctrl_arg, step_ns, step_us;
+  real   phase_ns, stop_us, vctrl_arg, step_ns, step_us, fstep_us;
+  int    fstep_lsb;
   bit    step_mode;
 
   // LOOP SIGNALS
@@ -67,10 +68,33 @@ module lo_loop_model;
 
   // The phase step runs the loop closed from the start with the modulator alone, as the settling
   // run does, because lo_ctrl always starts with BIAS, SEARCH and TRIM.
+  // Its fraction step goes through lo_preemph with a sample every 20 div_clk edges from reset, as
+  // tests/dsm/lo_dsm_tx.sv has it, so the settling run's ratio sequence is repeated exactly.
+  localparam int FSTEP_SAMPLE_CYCLES = 20;
+  logic [4:0]         fstep_phase;
+  logic signed [12:0] fstep_x = '0;
+  logic signed [12:0] fstep_y;
+
+  always_ff @(posedge div_clk or negedge rst_n) begin
+    if (!rst_n)
+      fstep_phase <= '0;
+    else
+      fstep_phase <= (fstep_phase == 5'(FSTEP_SAMPLE_CYCLES - 1)) ? '0 : fstep_phase + 5'd1;
+  end
+
+  lo_preemph step_preemph (
+    .clk    (div_clk),
+    .rst_n  (rst_n),
+    .clear  (1'b0),
+    .sample (fstep_phase == 5'(FSTEP_SAMPLE_CYCLES - 1)),
+    .x      (fstep_x),
+    .y      (fstep_y)
+  );
+
   lo_dsm step_dsm (
     .clk       (div_clk),
     .rst_n     (rst_n),
-    .frac      (lo_channel_pkg::channel_frac(4'(channel))),
+    .frac      (lo_channel_pkg::channel_frac(4'(channel)) + 20'(fstep_y)),
     .dither_en (1'b1),
     .hold      (1'b0),
     .p         (dsm_p),
@@ -167,6 +191,8 @@ module lo_loop_model;
         vctrl_arg = need_real("vctrl");
         step_ns   = need_real("step_ns");
         step_us   = need_real("step_us");
+        fstep_lsb = $test$plusargs("fstep_lsb=") ? need_int("fstep_lsb") : 0;
+        fstep_us  = $test$plusargs("fstep_us=") ? need_real("fstep_us") : 0.0;
       end
       default: $fatal(1, "lo_loop_model: +mode=%s is neither coldstart nor step", mode);
     endcase
@@ -180,6 +206,8 @@ module lo_loop_model;
       $fatal(1, "lo_loop_model: +phase_ns must be from 0 to 1000");
     if (step_mode && (step_ns <= -T_REF_NS / 2.0 || step_ns >= T_REF_NS / 2.0 || step_us <= 0.0))
       $fatal(1, "lo_loop_model: +step_ns must be within half a reference period and +step_us positive");
+    if (step_mode && (fstep_lsb < -4096 || fstep_lsb > 4095 || (fstep_lsb != 0 && fstep_us <= 0.0)))
+      $fatal(1, "lo_loop_model: +fstep_lsb must be -4096 to 4095 and +fstep_us positive");
   end
 
   // REFERENCE
@@ -198,6 +226,15 @@ module lo_loop_model;
       ref_clk = 1'b1;
       #(T_REF_NS / 2.0);
       ref_clk = 1'b0;
+    end
+  end
+
+  // FRACTION STEP
+  initial begin
+    #0.003;
+    if (step_mode && fstep_lsb != 0) begin
+      #(fstep_us * 1.0e3 - now_ns());
+      fstep_x = 13'(fstep_lsb);
     end
   end
 

@@ -355,7 +355,8 @@ def test_sequence_from_the_rtl(tmp_path):
 
 
 # CORNER RUN
-def test_corner_run_uses_the_cold_start_band_and_code(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("corner", ["tt", "ss_cold"])
+def test_corner_run_uses_the_cold_start_band_and_code(tmp_path, monkeypatch, capsys, corner):
     """Settling run, model step, probe and ten-cycle runs all get the cold start's band and code, and
     the transistor runs the fit stage's tail code."""
     oscillator = oscillator_fit(measured_band=7)
@@ -369,11 +370,21 @@ def test_corner_run_uses_the_cold_start_band_and_code(tmp_path, monkeypatch, cap
     monkeypatch.setattr(loop.model, "read_params", lambda path: {"vwin_low": 0.6, "vwin_high": 1.2})
     monkeypatch.setattr(loop.model, "cold_start", lambda path, phase_ns, folder, channel: cold_run(8, 19))
 
-    def settling_run(folder, header, netlist, vdd, fit, delay, transistors, c1_node, icp_code, reltol):
+    def settling_run(folder, header, netlist, vdd, fit, delay, transistors, c1_node, icp_code, reltol, tx):
         seen["settle"] = (fit["band"], icp_code, fit["vlock"], delay)
+        seen["tx"] = tx
         times = np.arange(200) * T_REF
-        return {"settle_s": 5e-6, "predicted_s": 4e-6, "times": times, "response": np.exp(-times / 1e-6),
-                "step_at": 0.0, "stop": times[-1], "inverter_s": 60e-12}
+        result = {"settle_s": 5e-6, "predicted_s": 4e-6, "times": times, "response": np.exp(-times / 1e-6),
+                  "step_at": 0.0, "stop": times[-1], "inverter_s": 60e-12}
+        if tx is not None:
+            result["tx"] = {"times": times, "response": 1 - np.exp(-times / 1e-6) + 0.03, "step_at": 8e-6,
+                            "stop": 14e-6}
+        return result
+
+    def model_tx_step(path, band, code, vlock, edge, folder):
+        seen["model_tx"] = (band, code, vlock, edge)
+        times = np.arange(300) * T_REF
+        return {"times": times, "response": 1 - np.exp(-times / 1e-6), "settle_s": 2e-6, "step_at": 9e-6}
 
     def step_response(path, band, code, vlock, step_ns, step_us, stop_us, folder):
         seen["model"] = (band, code, vlock)
@@ -397,20 +408,32 @@ def test_corner_run_uses_the_cold_start_band_and_code(tmp_path, monkeypatch, cap
         return 30e-9, results
 
     monkeypatch.setattr(loop, "settling_run", settling_run)
+    monkeypatch.setattr(loop, "model_tx_step", model_tx_step)
     monkeypatch.setattr(loop.model, "step_response", step_response)
     monkeypatch.setattr(loop, "ten_cycle_probe", ten_cycle_probe)
     monkeypatch.setattr(loop, "ten_cycle_runs", ten_cycle_runs)
-    monkeypatch.setattr(loop.decks, "dsm_output_delay", lambda process: {"tt": 1.7e-9}[process])
-    result = loop.corner_run(tmp_path, "h.sp", "n.sp", VDD, "tt")
+    monkeypatch.setattr(loop.decks, "dsm_output_delay", lambda process: {"tt": 1.7e-9, "ss": 2.3e-9}[process])
+    process = {"tt": "tt", "ss_cold": "ss"}[corner]
+    delay = {"tt": 1.7e-9, "ss_cold": 2.3e-9}[corner]
+    result = loop.corner_run(tmp_path, "h.sp", "n.sp", VDD, corner, process)
 
     vlock = oscillator["table"].lock_voltage(8, F_VCO)
     assert seen["settle"] == (8, 19, pytest.approx(vlock), 2.2e-9)
-    assert seen["probe"] == seen["ten"] == (8, 19, pytest.approx(vlock), 1.7e-9, 11)
+    assert seen["probe"] == seen["ten"] == (8, 19, pytest.approx(vlock), delay, 11)
     assert seen["model"][:2] == (8, 19)
     assert seen["model"][2] == pytest.approx(oscillator["table"].lock_voltage(8, loop.model.channel_hz(4)))
     assert result["code"] == 19 and result["fit"]["band"] == 8
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert (figures["tail_code"], figures["tail_cal_fail"]) == ("11", "0")
+    if corner == "tt":
+        edge = seen["model_tx"][3]
+        assert seen["model_tx"][:2] == (8, 19) and seen["model_tx"][2] == pytest.approx(vlock)
+        assert (edge + 1) % 20 == 0 and seen["tx"][0] == edge
+        assert seen["tx"][1] == loop.tx_span_cycles(2e-6)
+        assert float(figures["tx_step_error_pct"]) == pytest.approx(3.0)
+    else:
+        assert "model_tx" not in seen and seen["tx"] is None
+        assert "tx_step_error_pct" not in figures
 
 
 # CORNER FROM THE ENVIRONMENT
