@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -457,3 +459,240 @@ def test_main_without_a_process_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
     assert loop.main(["--folder", str(tmp_path)]) == 1
     assert "SIGNOFF_PROCESS" in capsys.readouterr().err
+
+
+# TRANSMIT STEP
+F_CHANNEL, F_STEP = loop.tx_frequencies()
+T_TX = 20e-6
+
+
+def stepped_phase(size=1.0, tau=None):
+    """Oscillator phase in cycles of a frequency that steps by size times the step at T_TX."""
+    def phase(t):
+        t = np.asarray(t, dtype=float)
+        after = np.clip(t - T_TX, 0, None)
+        rise = after if tau is None else after - tau * (1 - np.exp(-after / tau))
+        return F_CHANNEL * t + size * F_STEP * rise
+    return phase
+
+
+def edges_around_step(cycles=1200, jitter=1e-9):
+    index = np.arange(cycles)
+    return 10e-6 + index * T_REF + jitter * np.sin(index * 0.7)
+
+
+def test_tx_frequency_step_known_answer():
+    edges = edges_around_step()
+    phase = stepped_phase()
+    times, response = loop.tx_step_response(edges, phase(edges), T_TX, F_CHANNEL, F_STEP)
+    start, end = edges[:-20], edges[20:]
+    kept = end >= T_TX - loop.TX_LEAD * T_REF
+    start, end = start[kept], end[kept]
+    expected = np.clip((end - np.maximum(start, T_TX)) / (end - start), 0, 1)
+    assert np.allclose(times, (start + end) / 2 - T_TX)
+    assert np.allclose(response, expected, atol=1e-6)
+    assert abs(np.count_nonzero(end < T_TX) - loop.TX_LEAD) <= 1
+    assert np.min(np.abs(response - 0.5)) < 0.03
+
+
+def test_tx_window_frequency_over_whole_periods():
+    edges = np.array([0.0, 1e-6, 3e-6, 4e-6])
+    start, end, frequency = loop.window_frequency(edges, [0, 5, 25, 30], window=2)
+    assert np.allclose(start, [0, 1e-6]) and np.allclose(end, [3e-6, 4e-6])
+    assert np.allclose(frequency, [25 / 3e-6, 25 / 3e-6])
+
+
+@pytest.mark.parametrize("size", [-1.0, 2.0, 0.0])
+def test_tx_step_of_wrong_sign_or_size_or_missing_fails(size):
+    edges = edges_around_step()
+    with pytest.raises(MeasureError, match="settles at"):
+        loop.tx_step_response(edges, stepped_phase(size)(edges), T_TX, F_CHANNEL, F_STEP)
+
+
+def test_tx_frequency_off_before_the_step_fails():
+    edges = edges_around_step()
+    cycles = stepped_phase()(edges) + 0.3 * F_STEP * (edges - edges[0])
+    with pytest.raises(MeasureError, match="before the step"):
+        loop.tx_step_response(edges, cycles, T_TX, F_CHANNEL, F_STEP)
+
+
+def test_tx_error_between_responses_known_answer_and_both_orders():
+    edges = edges_around_step()
+    times, settled = loop.tx_step_response(edges, stepped_phase(tau=1e-6)(edges), T_TX, F_CHANNEL, F_STEP)
+    other = settled + 0.07 * np.exp(-((times - 2e-6) / 0.5e-6) ** 2)
+    assert loop.tx_step_error_pct(times, settled, times + 3e-9, other) == pytest.approx(7.0, abs=0.05)
+    assert loop.tx_step_error_pct(times + 3e-9, other, times, settled) == pytest.approx(7.0, abs=0.05)
+    assert loop.tx_step_error_pct(times, settled, times, settled) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_tx_error_catches_a_double_step_against_the_model():
+    edges = edges_around_step()
+    times, single = loop.tx_step_response(edges, stepped_phase(tau=1e-6)(edges), T_TX, F_CHANNEL, F_STEP)
+    double = 2 * single
+    assert loop.tx_step_error_pct(times, double, times, single) == pytest.approx(100.0, abs=1.0)
+    assert loop.tx_step_error_pct(times, -single, times, single) == pytest.approx(200.0, abs=2.0)
+
+
+@pytest.mark.parametrize("garble", ["nan", "decreasing", "short", "shape", "no_step", "late"])
+def test_tx_garbled_edges_fail(garble):
+    edges = edges_around_step()
+    cycles = stepped_phase()(edges)
+    t_step, f_step = T_TX, F_STEP
+    if garble == "nan":
+        cycles[500] = np.nan
+    elif garble == "decreasing":
+        edges[600], edges[601] = edges[601], edges[600]
+    elif garble == "short":
+        edges, cycles = edges[:15], cycles[:15]
+    elif garble == "shape":
+        cycles = cycles[:-1]
+    elif garble == "no_step":
+        f_step = 0.0
+    else:
+        t_step = edges[-30]
+    with pytest.raises(MeasureError):
+        loop.tx_step_response(edges, cycles, t_step, F_CHANNEL, f_step)
+
+
+def test_tx_step_edge_is_the_next_sample():
+    assert loop.tx_step_edge(496) == 499
+    assert loop.tx_step_edge(499) == 499
+    assert loop.tx_step_edge(500) == 519
+
+
+def test_periods_against_the_sequence():
+    loop.check_periods([12.1, 12.9, 11.0], [12, 13, 11, 15], "run")
+    with pytest.raises(MeasureError, match="period 1 holds 14.000"):
+        loop.check_periods([12.0, 14.0, 11.0], [12, 13, 11], "run")
+    with pytest.raises(MeasureError, match="ratios"):
+        loop.check_periods([12.0, 13.0], [12], "run")
+    with pytest.raises(MeasureError, match="not finite"):
+        loop.check_periods([12.0, np.nan], [12, 13], "run")
+
+
+def test_channel_fraction_is_the_rtl_table():
+    assert loop.channel_fraction(5) == 643891
+    assert loop.channel_fraction(0) == 594739
+    assert F_STEP == pytest.approx(49987.8, abs=0.1)
+
+
+def settle_table_with_fout(phase, edges, vdd=VDD, fb_width=5e-9):
+    time = np.arange(edges[0] - 20e-9, edges[-1] + 20e-9, 0.05e-9)
+    frequency = np.gradient(phase(time), time)
+    fout = (frequency - decks.FREQUENCY_BASE) / decks.FREQUENCY_SCALE
+    return {"time": time, "v(fb)": square(time, edges, fb_width), "v(fout)": fout}
+
+
+def sequence_edges(ratios, phase, t0=10e-6):
+    """Divider edges where the phase reaches each counted cycle, the first at t0."""
+    from scipy.optimize import brentq
+    counted = phase(t0) + np.concatenate([[0.0], np.cumsum(ratios)])
+    return np.array([brentq(lambda t: phase(t) - target, t0 - T_REF, t0 + (len(ratios) + 2) * T_REF)
+                     for target in counted])
+
+
+def test_settled_tx_response_reads_fout_at_the_fb_edges(tmp_path):
+    if not (decks.ROOT / "build" / "dsm" / "lo_dsm_tx_sequence").is_file():
+        pytest.fail("build/dsm/lo_dsm_tx_sequence is not built (make build)")
+    edge = 319
+    sequence = loop.dsm_tx_sequence(tmp_path, 700, edge, loop.TX_STEP_LSB)
+    phase = stepped_phase(tau=0.5e-6)
+    edges = sequence_edges(sequence[:700], phase)
+    t_step = (edges[edge - 1] + edges[edge]) / 2
+    shifted = lambda t: phase(t + T_TX - t_step)
+    edges = sequence_edges(sequence[:700], shifted)
+    table = settle_table_with_fout(shifted, edges)
+    result = loop.settled_tx_response(table, VDD, sequence, t_step, edge)
+    assert np.mean(result["response"][-64:]) == pytest.approx(1.0, abs=0.02)
+    assert np.all(np.abs(result["response"][result["times"] < -10 * T_REF]) < 0.02)
+
+    with pytest.raises(MeasureError, match="not the modulator's"):
+        loop.settled_tx_response(table, VDD, sequence[1:], t_step, edge)
+    with pytest.raises(MeasureError, match="not just before divider edge"):
+        loop.settled_tx_response(table, VDD, sequence, t_step + T_REF, edge)
+
+
+def test_tx_sequence_steps_the_mean_ratio(tmp_path):
+    if not (decks.ROOT / "build" / "dsm" / "lo_dsm_tx_sequence").is_file():
+        pytest.fail("build/dsm/lo_dsm_tx_sequence is not built (make build)")
+    plain = np.array(loop.dsm_sequence(tmp_path, 20000))
+    assert loop.dsm_tx_sequence(tmp_path, 20000, 399, 0) == plain.tolist()
+    stepped = np.array(loop.dsm_tx_sequence(tmp_path, 20000, 399, loop.TX_STEP_LSB))
+    assert np.array_equal(stepped[:401], plain[:401])
+    gained = np.sum(stepped - plain)
+    assert gained == pytest.approx((20000 - 400) * loop.TX_STEP_LSB / 2 ** 20, abs=5)
+
+
+def test_tx_sequence_program_refuses_a_bad_offset(tmp_path):
+    if not (decks.ROOT / "build" / "dsm" / "lo_dsm_tx_sequence").is_file():
+        pytest.fail("build/dsm/lo_dsm_tx_sequence is not built (make build)")
+    with pytest.raises(MeasureError, match="lo_dsm_tx_sequence failed"):
+        loop.dsm_tx_sequence(tmp_path, 100, 19, 5000)
+
+
+# MODEL FREQUENCY STEP
+PLAN_PARAMS = Path(__file__).resolve().parent / "cases" / "model_plan.params"
+PLAN_VLOCK = 0.8835                 # band 7 of the plan's table at channel 5
+
+
+def model_binary():
+    if not loop.model.LOOP_BINARY.is_file():
+        pytest.fail("build/model/lo_loop_model is not built (make build)")
+    return loop.model.LOOP_BINARY
+
+
+def test_model_tx_step_on_the_plan_loop(tmp_path):
+    result = loop.model_tx_step(PLAN_PARAMS, 7, 16, PLAN_VLOCK, 499, tmp_path, model_binary())
+    assert np.mean(result["response"][-64:]) == pytest.approx(1.0, abs=0.05)
+    assert 0.3e-6 < result["settle_s"] < 8e-6
+    first = result["times"][np.argmax(result["response"] > 0.5)]
+    assert 0 < first < 1.5e-6
+    log = (tmp_path / "tx_step.log").read_text()
+    assert "+fstep_lsb=1638" in log and "+channel=5" in log
+
+
+def test_model_tx_step_of_the_wrong_sign_fails(tmp_path):
+    binary = model_binary()
+    t_step = 1e-9 + 1.2e-9 + 498.5 * T_REF
+    trace = tmp_path / "wrong.txt"
+    loop.model.run_loop_model({"params": PLAN_PARAMS, "mode": "step", "channel": 5, "band": 7, "code": 16,
+                               "vctrl": PLAN_VLOCK, "step_ns": 0, "step_us": 1, "fstep_lsb": -1638,
+                               "fstep_us": f"{t_step * 1e6:.6f}", "stop_us": 40, "out": trace},
+                              tmp_path, "wrong.log", binary)
+    table = loop.model.read_trace(trace)
+    sequence = loop.dsm_tx_sequence(tmp_path, len(table["div_edge"]), 499, -1638)
+    edges = table["div_edge"]
+    with pytest.raises(MeasureError, match="settles at -0.99"):
+        loop.tx_step_response(edges, loop.counted_cycles(sequence, edges), t_step, F_CHANNEL, F_STEP)
+
+
+def test_model_refuses_an_offset_beyond_the_preemphasis(tmp_path):
+    with pytest.raises(MeasureError, match="fstep_lsb"):
+        loop.model.run_loop_model({"params": PLAN_PARAMS, "mode": "step", "band": 7, "code": 16,
+                                   "vctrl": PLAN_VLOCK, "step_ns": 0, "step_us": 1, "fstep_lsb": 5000,
+                                   "fstep_us": 10, "stop_us": 20, "out": tmp_path / "t.txt"},
+                                  tmp_path, "bad.log", model_binary())
+
+
+def test_model_tx_trace_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop.model, "run_loop_model", lambda *args: "")
+    with pytest.raises(MeasureError):
+        loop.model_tx_step(PLAN_PARAMS, 7, 16, PLAN_VLOCK, 499, tmp_path, model_binary())
+
+
+def test_behavioural_settling_run_carries_the_frequency_step(tmp_path):
+    for built in ("build/cosim/lo_divider_tx_cosim.so", "build/va/lo_vco.osdi", "build/dsm/lo_dsm_tx_sequence"):
+        if not (decks.ROOT / built).is_file():
+            pytest.fail(f"{built} is not built (make build)")
+    fit = loop.plan_fit(VDD)
+    cycles, _ = loop.phase_span(fit, set())
+    edge = loop.tx_step_edge(cycles)
+    result = loop.settling_run(tmp_path, None, None, VDD, fit, 0.5e-9, set(), "lpf_c1",
+                               reltol=loop.SETTLE_RELTOL, tx=(edge, 240))
+    tx = result["tx"]
+    assert result["stop"] < tx["step_at"] < tx["stop"]
+    assert tx["stop"] - tx["step_at"] == pytest.approx(240 * T_REF, abs=T_REF)
+    assert np.mean(tx["response"][-64:]) == pytest.approx(1.0, abs=0.05)
+    assert 0.2 < tx["response"][np.argmin(np.abs(tx["times"] - 0.5e-6))] < 0.9
+    with pytest.raises(MeasureError, match="comes before"):
+        loop.settling_run(tmp_path, None, None, VDD, fit, 0.5e-9, set(), "lpf_c1", tx=(cycles - 20, 240))

@@ -195,3 +195,32 @@ def test_whole_loop_charge_tolerance(tolerance, text):
                                  100e-9, "run.txt", 1.5e-9, charge_tolerance=tolerance)
     assert text in deck
     assert deck.count("chgtol") == (0 if tolerance is None else 1)
+
+
+# TRANSMIT STEP
+@pytest.mark.parametrize("lsb", [1638, -1638])
+def test_divider_offset_bits_step_at_their_time(lsb):
+    text = decks.divider_behavioural(VDD, 1.25e-9, offset=(15e-6, lsb))
+    assert "lo_divider_tx_cosim.so" in text
+    word = decks.digital_word(lsb & 0x1FFF, 13)
+    for index, bit in enumerate(word):
+        match = re.search(rf"^vdiv_off{index} div_off{index}_src 0 (pwl\(.*\))$", text, re.M)
+        assert match, f"no source for offset bit {index}"
+        knots, levels = pwl_points(match.group(1))
+        assert np.allclose(knots, [0, 15e-6, 15e-6 + decks.EDGE])
+        assert levels[0] == levels[1] == 0 and levels[2] == pytest.approx(VDD * bit)
+    order = " ".join(f"d_off{index}" for index in reversed(range(13)))
+    assert f"adiv [{order} d_ch3 d_ch2 d_ch1 d_ch0 d_dither d_rst d_vco]" in text
+
+
+def test_divider_without_offset_keeps_the_plain_modulator():
+    text = decks.divider_behavioural(VDD, 1.25e-9)
+    assert "lo_divider_cosim.so" in text and "div_off" not in text
+
+
+def test_settle_deck_with_offset_writes_fout():
+    deck = decks.settle_deck("h.sp", "n.sp", VDD, FIT, 1.2e-9, {"pfd", "cp", "lpf"}, "dc 0", 0.95,
+                             1e-6, "run.txt", "xlpf.c1t", {"icp": 20e-6, "r1": 45.5e3, "c1": 102e-12,
+                             "c2": 7.9e-12}, offset=(0.5e-6, 1638))
+    assert deck.split("wrdata")[1].splitlines()[0].split()[-1] == "v(fout)"
+    assert "lo_divider_tx_cosim.so" in deck
