@@ -346,9 +346,9 @@ def settled_tx_response(table, vdd, sequence, t_step, step_edge):
     """The settling run's frequency step: the oscillator's phase integrated from fout, read at the
     fb edges, whose periods must hold the modulator's ratios.
 
-    fb's crossings come from the solver's points and stray by up to about 150 ps, which over a
-    sample would read as 20 % of the step, so the windows take the phase at each edge rather than
-    the counted cycles.
+    fb's crossings come from the solver's points and some land up to 150 ps late, which over a
+    sample reads as twice the step, so the windows take the phase at each edge rather than the
+    counted cycles.
     """
     edges = crossings(table["time"], table["v(fb)"], vdd / 2)
     frequency = decks.FREQUENCY_BASE + decks.FREQUENCY_SCALE * np.asarray(table["v(fout)"], dtype=float)
@@ -371,23 +371,44 @@ def model_tx_step(params_path, band, code, vlock, step_edge, folder, binary=None
     t_step = t_first + (step_edge - 0.5) * decks.T_REF
     cycles = step_edge + TX_LONGEST
     trace = folder / "tx_step.txt"
+    edges_path = folder / "tx_step_edges.txt"
+    folder.mkdir(parents=True, exist_ok=True)
+    edges_path.unlink(missing_ok=True)
     model.run_loop_model({"params": Path(params_path).resolve(), "mode": "step", "channel": decks.CHANNEL,
                           "band": band, "code": code, "vctrl": f"{vlock:.5g}", "step_ns": "0",
                           "step_us": f"{t_step * 1e6:.6f}", "fstep_lsb": TX_STEP_LSB,
                           "fstep_us": f"{t_step * 1e6:.6f}",
-                          "stop_us": f"{(t_first + cycles * decks.T_REF) * 1e6:.6f}", "out": trace.resolve()},
+                          "stop_us": f"{(t_first + cycles * decks.T_REF) * 1e6:.6f}", "out": trace.resolve(),
+                          "edges": edges_path.resolve()},
                          folder, "tx_step.log", binary or model.LOOP_BINARY)
     table = model.read_trace(trace)
     if abs(table["ref_edge"][0] - t_first) > 1e-12:
         raise MeasureError(f"the model's first reference edge is at {table['ref_edge'][0] * 1e9:.4g} ns, "
                            f"not {t_first * 1e9:.4g} ns")
+    edges = read_edges(edges_path, table["div_edge"])
     sequence = dsm_tx_sequence(folder, cycles, step_edge, TX_STEP_LSB)
-    edges = np.asarray(table["div_edge"], dtype=float)
-    check_periods(np.asarray(table["freq"][:-1]) * np.diff(edges), sequence, "model")
+    check_periods(np.asarray(table["freq"][:len(edges) - 1]) * np.diff(edges), sequence, "model")
     f_channel, f_step = tx_frequencies()
     times, response = tx_step_response(edges, counted_cycles(sequence, edges), t_step, f_channel, f_step)
     settle = settle_time(times, response - 1, 0.0, SETTLE_WINDOW, tail_min=SETTLE_TAIL)
     return {"times": times, "response": response, "settle_s": settle, "step_at": t_step}
+
+
+def read_edges(path, traced, tolerance=20e-12):
+    """The model's divider edges (ns in the file), which must agree with its trace's to its 10 ps."""
+    try:
+        edges = np.array([float(line) for line in Path(path).read_text().split()]) * 1e-9
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    except ValueError:
+        raise MeasureError(f"{path}: a line is not a number") from None
+    traced = np.asarray(traced, dtype=float)
+    count = min(len(edges), len(traced))
+    if count < TX_SAMPLE_CYCLES + 1 or not np.all(np.isfinite(edges)):
+        raise MeasureError(f"{path}: {len(edges)} divider edges")
+    if np.max(np.abs(edges[:count] - traced[:count])) > tolerance:
+        raise MeasureError(f"{path}: the divider edges differ from the trace's")
+    return edges[:count]
 
 
 def tx_span_cycles(settle):

@@ -49,6 +49,22 @@ The settling run started away from lock
    modulator's first periods after reset add their own phase error. A short probe run now finds
    the first divider edge, the reference is aligned to it, and the step comes at 6 us.
 
+The transmit step read on fb's crossings was lost in noise
+   The first reading of the 50 kHz step counted the modulator's ratios over 20 divider periods
+   between fb's crossings. A behavioural settling run with the plan's loop read it within about
+   100 % of the step from one window to the next, against about 8 % in the model. Most fb
+   crossings sat at one phase of the oscillator, but some came up to 0.06 of a cycle (150 ps)
+   late, because they are interpolated between the solver's points, and over 625 ns that is about
+   100 kHz. The settling run now integrates fout to the oscillator's phase, reads it at the fb
+   edges, and checks every period against the modulator's ratio.
+
+The model's frequency step was read to 10 ps
+   The first comparison of the 50 kHz step at tt read 14.9 %, and the model's windows jumped by
+   steps of about 4 % of the step while the settling run's stayed within about 3 % of each other
+   once settled. The model's trace prints each divider edge to six digits, 10 ps at 16 us. The
+   step run now writes its divider edges to the femtosecond in a file of its own, and the same
+   model run against the same settling run read 7.4 %.
+
 Whole transistor loop stalled on trap at a reference edge
    The ten-cycle run stopped with "Timestep too small" at 79 ns, exactly on a reference edge, where
    a bridge event from the modulator also fell. A charge tolerance of 1e-15 C removes the stall

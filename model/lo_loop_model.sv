@@ -238,6 +238,26 @@ module lo_loop_model;
     end
   end
 
+  // A step run given +edges= logs every divider edge in ns to the femtosecond, because the trace
+  // holds an edge only to 10 ps, which over a 625 ns sample is a tenth of a 50 kHz step.
+  int    edges_file = 0;
+  string edges_path;
+  initial begin
+    #0.003;
+    if (step_mode && $value$plusargs("edges=%s", edges_path)) begin
+      edges_file = $fopen(edges_path, "w");
+      if (edges_file == 0)
+        $fatal(1, "lo_loop_model: cannot write %s", edges_path);
+    end
+  end
+
+  always @(posedge div_clk) begin
+    if (edges_file != 0) begin
+      $fwrite(edges_file, "%.6f\n", now_ns());
+      $fflush(edges_file);
+    end
+  end
+
   // REGISTER PORT
   task automatic write_register(logic [2:0] address, logic [15:0] data);
     @(negedge ref_clk);

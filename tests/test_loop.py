@@ -696,3 +696,18 @@ def test_behavioural_settling_run_carries_the_frequency_step(tmp_path):
     assert 0.2 < tx["response"][np.argmin(np.abs(tx["times"] - 0.5e-6))] < 0.9
     with pytest.raises(MeasureError, match="comes before"):
         loop.settling_run(tmp_path, None, None, VDD, fit, 0.5e-9, set(), "lpf_c1", tx=(cycles - 20, 240))
+
+
+def test_model_edges_against_its_trace(tmp_path):
+    traced = 10e-9 + np.arange(40) * T_REF
+    path = tmp_path / "edges.txt"
+    path.write_text("".join(f"{edge * 1e9:.6f}\n" for edge in traced + 3e-12))
+    assert np.allclose(loop.read_edges(path, np.round(traced, 11)), traced + 3e-12, atol=1e-15)
+    path.write_text("".join(f"{edge * 1e9:.6f}\n" for edge in traced + 50e-12))
+    with pytest.raises(MeasureError, match="differ"):
+        loop.read_edges(path, traced)
+    path.write_text("12.5\nedge\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        loop.read_edges(path, traced)
+    with pytest.raises(MeasureError):
+        loop.read_edges(tmp_path / "missing.txt", traced)
