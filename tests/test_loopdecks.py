@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from dacite_lo import loopdecks as decks
+from dacite_lo.crossings import crossing_corners
 from dacite_lo.waves import MeasureError, crossings
 
 VDD = 1.8
@@ -41,11 +42,18 @@ def test_reference_step_moves_later_edges_only(step):
 
 # ROUTED MODULATOR DELAY
 CASES = Path(__file__).resolve().parent / "cases"
+CROSSINGS = Path(__file__).resolve().parent.parent / "signoff" / "crossings.toml"
 
 
-@pytest.mark.parametrize("corner, delay", [("tt", 1.42e-9), ("slow", 2.34e-9), ("fast", 0.87e-9)])
-def test_dsm_delay_is_the_latest_port_at_the_corner(corner, delay):
-    assert decks.dsm_output_delay(corner, CASES / "flow_ps_delay.txt") == pytest.approx(delay)
+@pytest.mark.parametrize("process, delay", [("tt", 1.42e-9), ("ss", 2.34e-9), ("ff", 0.87e-9)])
+def test_dsm_delay_is_the_latest_port_at_the_process(process, delay):
+    assert decks.dsm_output_delay(process, CASES / "flow_ps_delay.txt") == pytest.approx(delay)
+
+
+def test_crossings_take_their_transistors_liberty():
+    processes = {corner["name"]: corner["process"] for corner in crossing_corners(CROSSINGS)}
+    assert decks.dsm_output_delay(processes["ss_cold"], CASES / "flow_ps_delay.txt") == pytest.approx(2.34e-9)
+    assert decks.dsm_output_delay(processes["ff_hot_low"], CASES / "flow_ps_delay.txt") == pytest.approx(0.87e-9)
 
 
 def test_dsm_delay_missing_report_fails(tmp_path):
@@ -53,9 +61,10 @@ def test_dsm_delay_missing_report_fails(tmp_path):
         decks.dsm_output_delay("tt", tmp_path / "ps_delay.txt")
 
 
-def test_dsm_delay_unknown_corner_fails():
-    with pytest.raises(MeasureError, match="corner slow_cold"):
-        decks.dsm_output_delay("slow_cold", CASES / "flow_ps_delay.txt")
+@pytest.mark.parametrize("process", ["sf", "slow", "ss_cold", ""])
+def test_dsm_delay_unknown_process_fails(process):
+    with pytest.raises(MeasureError, match=f"process {process}"):
+        decks.dsm_output_delay(process, CASES / "flow_ps_delay.txt")
 
 
 # CODES
@@ -186,3 +195,32 @@ def test_whole_loop_charge_tolerance(tolerance, text):
                                  100e-9, "run.txt", 1.5e-9, charge_tolerance=tolerance)
     assert text in deck
     assert deck.count("chgtol") == (0 if tolerance is None else 1)
+
+
+# TRANSMIT STEP
+@pytest.mark.parametrize("lsb", [1638, -1638])
+def test_divider_offset_bits_step_at_their_time(lsb):
+    text = decks.divider_behavioural(VDD, 1.25e-9, offset=(15e-6, lsb))
+    assert "lo_divider_tx_cosim.so" in text
+    word = decks.digital_word(lsb & 0x1FFF, 13)
+    for index, bit in enumerate(word):
+        match = re.search(rf"^vdiv_off{index} div_off{index}_src 0 (pwl\(.*\))$", text, re.M)
+        assert match, f"no source for offset bit {index}"
+        knots, levels = pwl_points(match.group(1))
+        assert np.allclose(knots, [0, 15e-6, 15e-6 + decks.EDGE])
+        assert levels[0] == levels[1] == 0 and levels[2] == pytest.approx(VDD * bit)
+    order = " ".join(f"d_off{index}" for index in reversed(range(13)))
+    assert f"adiv [{order} d_ch3 d_ch2 d_ch1 d_ch0 d_dither d_rst d_vco]" in text
+
+
+def test_divider_without_offset_keeps_the_plain_modulator():
+    text = decks.divider_behavioural(VDD, 1.25e-9)
+    assert "lo_divider_cosim.so" in text and "div_off" not in text
+
+
+def test_settle_deck_with_offset_writes_fout():
+    deck = decks.settle_deck("h.sp", "n.sp", VDD, FIT, 1.2e-9, {"pfd", "cp", "lpf"}, "dc 0", 0.95,
+                             1e-6, "run.txt", "xlpf.c1t", {"icp": 20e-6, "r1": 45.5e3, "c1": 102e-12,
+                             "c2": 7.9e-12}, offset=(0.5e-6, 1638))
+    assert deck.split("wrdata")[1].splitlines()[0].split()[-1] == "v(fout)"
+    assert "lo_divider_tx_cosim.so" in deck
