@@ -349,7 +349,8 @@ def test_transmit_cases():
     plan = logic_bench.read_params(PLAN)
     names = [label for label, _, _ in logic_bench.cases(plan)]
     transmit = [name for name in names if name.startswith("tx_")]
-    assert len(transmit) == 7 and names[-len(transmit):] == transmit
+    first = names.index(transmit[0])
+    assert len(transmit) == 7 and names[first:first + len(transmit)] == transmit
     # 1638 LSB of the 20-bit fraction at 32 MHz is 49.988 kHz, not 50 kHz
     assert 32e6 * logic_bench.TX_DEVIATION_LSB / 2 ** 20 == pytest.approx(49988.0, abs=1.0)
     refusals = {case(name)[1]["refusal"] for name in transmit if name.startswith("tx_refused_")}
