@@ -20,7 +20,7 @@ pump current from the measured oscillator gain and closes the loop.
        └───┤ pcounter │◄────────┤ prescaler │◄─────┤ divbuf │◄──────────────┘
     div_out│          ├── mc ──►│  2/3      │      └────────┘
            └────▲─────┘         └───────────┘
-                └── p[3:0], s ◄── lo_ctrl (lo_dsm, sequencer, search, trim, lock detect, registers)
+                └── p[3:0], s ◄── lo_ctrl (lo_dsm, sequencer, search, trim, lock detect, registers, lo_tx)
 
 The analog part is ``lo_top`` (spice/top.sp) and the logic is ``lo_ctrl`` (rtl/lo_ctrl.sv). The
 prescaler and its retiming flop are drawn and extracted. The other analog blocks are schematics,

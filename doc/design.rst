@@ -507,6 +507,14 @@ hold path is the removal of the ``ref_clk`` reset at fast. The flow's steps logg
 15.6 CPU-minutes in that CI run, beside the unit tests and the prescaler's sign-off, most of it in
 pin access and detailed routing.
 
+With ``lo_tx`` inside ``lo_ctrl`` (``make flow`` at commit d6049e5 with FLOW_CORES=2, read by
+``signoff sim`` of the flow bench) detailed routing again ends with no violation. The setup and
+hold slack are 0.455 and 0.326 ns at slow, 3.191 and 0.158 ns at fast and 2.518 and 0.220 ns at
+typical. The die grows to 398 um square and holds 5,827 logic cells with 546 flip-flops. The worst
+setup path is still the frequency counter's reset recovery at slow. The flow's steps logged 19.7
+minutes and 32.5 CPU-minutes with nothing beside them, 17.5 minutes of it in global and detailed
+routing.
+
 The loop bench's ten-cycle runs take the latest of the routed ``div_clk`` to ``p`` and ``s``
 delays at the corner's Liberty (build/flow/sta/ps_delay.txt) as the modulator's output delay, and
 fail when that report is missing.

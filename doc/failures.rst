@@ -189,6 +189,18 @@ The clipped channel 9 case locked after 200 us
    within 3 us. The case locks at 197.6 us (within 10 kHz at 181.6 us), and the bench keeps its
    200 us for ``locked`` (logic bench at commit ab59b5a).
 
+Icarus refused lo_tx's Gaussian table
+   With ``lo_tx`` inside ``lo_ctrl`` the reset test stopped at "sorry: unpacked array parameters
+   are not supported yet", and Icarus 13 takes no packed array parameter either. The table is now
+   read through a case function, which Icarus and Verilator both read.
+
+A constant one read 1636 LSB
+   The first ``lo_ctrl_tb`` check of a constant one read the fraction 40 us after tx_en and found
+   1636 LSB against 1638. The offset starts only after three bits of history (15 us), and the
+   pre-emphasis's step response closes its last few LSB slowly. The unit testbench and the logic
+   bench now read it from 60 us on, where both find 1638 (``lo_ctrl_tb`` and the logic bench's
+   tx_one case).
+
 Logic layout
 ------------
 
