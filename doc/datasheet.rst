@@ -580,8 +580,8 @@ the old value and sets STATUS.err.
      - 0x8400
    * - 5
      - TAIL
-     - 4 override, 3:0 tail code. Bits 15:5 are ignored and no write is refused. Clearing the
-       override drives the ramp's code, which is 15 when the override skipped the ramp
+     - 4 override, 3:0 tail code. Bits 15:5 are ignored, and only transmit refuses a write.
+       Clearing the override drives the ramp's code, which is 15 when the override skipped the ramp
      - 12 ``amp_ok`` after its synchroniser, 11:8 the tail code driven, 4:0 as written
      - 0x0F0F
    * - 6 to 7

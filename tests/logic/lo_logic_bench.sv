@@ -723,7 +723,7 @@ module lo_logic_bench;
         check("code0_pump_on", icp != 5'd0, $sformatf("icp %0d", icp));
         write_register(STATUS, 16'h0008);
 
-        // bits 15:5 of a TAIL write are ignored, and no TAIL write is refused
+        // bits 15:5 of a TAIL write are ignored, and outside transmit no TAIL write is refused
         read_register(TAIL, previous);
         write_register(TAIL, 16'hffe0 | previous);
         read_register(TAIL, value);
