@@ -20,7 +20,7 @@ pump current from the measured oscillator gain and closes the loop.
        └───┤ pcounter │◄────────┤ prescaler │◄─────┤ divbuf │◄──────────────┘
     div_out│          ├── mc ──►│  2/3      │      └────────┘
            └────▲─────┘         └───────────┘
-                └── p[3:0], s ◄── lo_ctrl (lo_dsm, sequencer, search, trim, lock detect, registers)
+                └── p[3:0], s ◄── lo_ctrl (lo_dsm, sequencer, search, trim, lock detect, registers, lo_tx)
 
 The analog part is ``lo_top`` (spice/top.sp) and the logic is ``lo_ctrl`` (rtl/lo_ctrl.sv). The
 prescaler and its retiming flop are drawn and extracted. The other analog blocks are schematics,
@@ -583,7 +583,8 @@ the old value and sets STATUS.err.
      - 0x8400
    * - 5
      - TAIL
-     - 4 override, 3:0 tail code. Bits 15:5 are ignored. The override with code 0 is refused.
+     - 4 override, 3:0 tail code. Bits 15:5 are ignored. The override with code 0 is refused, and
+       so is every write while tx_en is set.
        Clearing the override drives the ramp's code, which is 15 when the override skipped the ramp
      - 12 ``amp_ok`` after its synchroniser, 11:8 the tail code driven, 4:0 as written
      - 0x0F0F
