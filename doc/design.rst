@@ -560,6 +560,137 @@ the mismatch from ``signoff sim`` of the pfdcp bench at tt with its samples on t
 post. The samples at slow and fast were not run. Both spurs are lines, 9.2 and 9.5 dB above their
 floors, and miss the stretch row, so it stays open. The attempts are in the failure notes.
 
+Transmit datapath
+-----------------
+
+We transmit GFSK (BT 0.5, modulation index 0.5, 200 kb/s) through ``lo_dsm`` alone, with no
+analog path added. ``lo_tx`` (rtl/lo_tx.sv) takes ``tx_data`` at every ``tx_strobe``, one
+ref_clk cycle in 160, and every 20 cycles (1.6 MS/s) reads a table indexed by the last three bits
+and the sample's phase within the bit. The table holds the Gaussian pulse sum at the centre of
+each sample, scaled so that three equal bits give exactly +1638 or -1638 LSB of the 20-bit
+fraction (49.988 kHz). It reads each bit one bit period after taking it, and it gives 0 until
+three bits have been taken. ``lo_preemph`` then raises the high frequencies that the loop loses,
+and lo_ctrl adds the result to the channel's fraction through the payload handshake.
+
+Counting the cycle in which ``tx_strobe`` is asserted as 0, the table value of the new bit's first
+sample (``shaped``) appears in cycle 2, and ``offset`` takes its new value in cycle 3, where
+``sample`` is asserted. Later samples follow every 20 cycles.
+
+The pre-emphasis is
+
+    y = x + (1 - z^-1) (r1 / (1 - p1 z^-1) + r2 / (1 - p2 z^-1)) x
+
+in two real first-order sections. The difference comes first, so a constant input drives the
+sections with zero. Each state's decay product is truncated toward zero, so the states then shrink
+to exactly zero, and no rounding can hold a limit cycle or an offset. The DC gain is exactly 1
+whatever the coefficients. The output is rounded and saturated to 13 bits, and the state carries 10
+fractional bits and 16 integer bits, which covers any 13-bit input.
+
+The coefficients are fitted by rtl/lo_tx_fit.py to the inverse of the trimmed loop at tt, that is
+the closed loop of ``dacite_lo.loopmodel`` at the model bench's lock point times the hold of each
+sample. The error is weighted by the spectrum of the GFSK pulse through the receive filter, and a
+pure delay is left free because the receiver removes it. A flat fit cannot follow the loop's
+zero-pole doublet and its fall at 300 kHz together, so the weighting matters. Both poles are kept
+at or above zero, because a negative pole would raise the images near 800 kHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fit figure (model bench run of a9128f9 at tt)
+     - Value
+   * - Pole p1
+     - 37.1 kHz
+   * - Second section
+     - unused (p2 = 0)
+   * - Gain at 300 kHz
+     - +6.1 dB
+   * - Weighted error with and without pre-emphasis
+     - 0.44 % and 25.0 %
+
+The loop's figures sit in rtl/lo_tx_loop.txt, which the script writes from a model bench run's
+command.log. tests/test_lo_tx_fit.py fails when the coefficients or the table in the RTL differ
+from the script's output on that file, so a change of tank, pump or filter must refit them:
+
+    python3 rtl/lo_tx_fit.py --from-log RUN/spec/model/tt/command.log --source "COMMIT (signoff sim of the model bench at tt, schematic)"
+
+Note that the offset reaches 3475 LSB once, at the first sample after ``run`` rises, where the
+table steps from 0 to a full deviation and the pre-emphasis gives that step its high-frequency
+gain of 2.12. Within the PN9 it stays within +-1638 LSB, because the emphasis is near 0 dB below
+100 kHz where the GFSK power lies.
+
+FSK error and bandwidth
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench runs ``lo_loop_model +mode=tx`` on each of the ten channels. Each run makes a cold
+start, waits until the frequency has held within 10 kHz for 50 us, writes CTRL with ``tx_en``
+(0x000B), and sends 32 lead-in bits (the end of the pattern), the 511-bit PN9 (x^9 + x^5 + 1,
+seeded with ones) and 8 more bits. The bench changes ``tx_data`` 1 ns after each strobe's edge and
+fails if ``tx_valid`` or lock falls, or if the divider's phase error passes half a reference period.
+
+``dacite_lo.fsk`` reads the FSK error as a receiver would. The frequency comes from the oscillator
+phase at every reference edge and passes a Gaussian filter of BT 0.5. The delay and offset that fit
+best are removed, and the error is taken at the centre of each PN9 bit against ideal GFSK through the
+same filter, as rms % of 49.988 kHz. The figure without pre-emphasis applies the channel's linear
+loop to the same run's ``shaped`` values. The 20 dB bandwidth is read from the spectrum of the
+phase over the PN9, averaged over 512 us Hann segments (about 2.9 kHz of resolution bandwidth).
+The run folder keeps each channel's bits, ``lo_tx`` samples and a table of the received frequency
+with and without pre-emphasis (tx/tx_CHANNEL.txt), which ``dacite_lo.plots`` draws.
+
+The measurement's known answers (tests/test_fsk.py) are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - FSK error
+   * - Ideal GFSK
+     - 0.006 %
+   * - Table and hold, no loop
+     - 0.25 %
+   * - ``lo_dsm`` alone against its own input, no loop
+     - 0.03 %
+   * - Deviation doubled, or its sign swapped
+     - above 50 %
+
+Ideal GFSK reads a 20 dB bandwidth of 236 kHz.
+
+The model bench (``signoff sim signoff/dacite_lo.toml model``, schematic, real-number loop) gives
+these figures, each the worst of the ten channels. The tt run is of commit 5bd70a8, and the slow
+and fast runs of 589f07e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - FSK error (``fsk_error_pct``), channel
+     - 1.11 %, 9
+     - 3.41 %, 8
+     - 2.73 %, 0
+     - 5 %, stretch 2 %
+   * - Without pre-emphasis (``fsk_error_nopre_pct``)
+     - 12.0 %
+     - 10.7 %
+     - 13.3 %
+     - none
+   * - 20 dB bandwidth (``tx_bandwidth_khz``), channel
+     - 232.3 kHz, 9
+     - 231.4 kHz, 5
+     - 237.5 kHz, 0
+     - 300 kHz
+   * - Divider phase error during the PN9
+     - 5.11 ns
+     - 4.99 ns
+     - 5.02 ns
+     - 15.6 ns
+
+The stretch row is missed at slow and fast, because the pre-emphasis is fitted to the tt loop and
+the corners move the filter's zero (see the failure notes). The ten transmit runs take 52 to 68
+CPU-seconds a corner.
+
 Run settings
 ------------
 

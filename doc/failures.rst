@@ -688,6 +688,34 @@ The pfdcp bench's mismatch samples cost 98 CPU-seconds each
    to 4 ps off. The bias point cannot be shared across codes, because a code change settles over
    more than 400 ns.
 
+Transmit datapath
+-----------------
+
+The table of sample means read 0.49 % of FSK error
+   The first table held the mean of the Gaussian pulse over each 625 ns sample. Held for the
+   sample, that smooths the waveform twice, and through the receive filter the table alone read
+   0.49 % against the expected 0.3 %. The table now holds the pulse at each
+   sample's centre and reads 0.25 % (tests/test_fsk.py).
+
+The first pre-emphasis fit put its second pole at -0.95
+   With both poles free, the weighted fit to the plan's filter (21.25 uA, 12.8 MHz/V) gave 0.19 %
+   with the second pole on its bound at z = -0.95, a peak near 800 kHz where the weight is small
+   and the hold's images lie. Both poles are now held at or above zero, and the second section ends
+   unused (weighted error 0.34 % on that loop and 0.44 % on the trimmed tt loop, from
+   rtl/lo_tx_fit.py).
+
+The FSK error misses its 2 % stretch row at slow and fast
+   The model bench (``signoff sim signoff/dacite_lo.toml model`` at slow and fast on commit
+   589f07e) reads 3.41 % at slow (channel 8) and 2.73 % at fast (channel 0) at worst, against
+   1.11 % at tt. The other slow channels read 2.02 to 2.42 % and the other fast ones 1.87 to
+   2.40 %. The pre-emphasis is fitted to the tt loop, and the corners' R1 and C1 move the zero of
+   R1 C1 to 26.9 kHz at slow and 45.0 kHz at fast against 34.4 kHz, so the fitted pole at 37.1 kHz
+   no longer cancels the doublet. Slow channel 8 also locks on band 0 at 0.652 V, where the
+   oscillator gain is 11.7 MHz/V and the loop about 160 kHz wide against 205 kHz on band 1. The
+   slow corner's linear loop alone gives the same figures (2.13 % on channel 4 and 3.46 % on
+   channel 8), so the loss is in the fit and not in the model. The 5 % row is met at every corner.
+   No fix is taken yet.
+
 Prescaler layout
 ----------------
 
