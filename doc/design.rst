@@ -576,7 +576,7 @@ Counting the cycle in which ``tx_strobe`` is asserted as 0, the table value of t
 sample (``shaped``) appears in cycle 2, and ``offset`` takes its new value in cycle 3, where
 ``sample`` is asserted. Later samples follow every 20 cycles.
 
-The pre-emphasis is
+The pre-emphasis is::
 
     y = x + (1 - z^-1) (r1 / (1 - p1 z^-1) + r2 / (1 - p2 z^-1)) x
 
@@ -609,9 +609,12 @@ at or above zero, because a negative pole would raise the images near 800 kHz.
 
 The loop's figures sit in rtl/lo_tx_loop.txt, which the script writes from a model bench run's
 command.log. tests/test_lo_tx_fit.py fails when the coefficients or the table in the RTL differ
-from the script's output on that file, so a change of tank, pump or filter must refit them:
+from the script's output on that file, so a change of tank, pump or filter must refit them::
 
     python3 rtl/lo_tx_fit.py --from-log RUN/spec/model/tt/command.log --source "COMMIT (signoff sim of the model bench at tt, schematic)"
+
+The printed P1, P2, Q1, Q2 and C0 then go into rtl/lo_preemph.sv and the table into the case of
+rtl/lo_tx.sv.
 
 Note that the offset reaches 3475 LSB once, at the first sample after ``run`` rises, where the
 table steps from 0 to a full deviation and the pre-emphasis gives that step its high-frequency
@@ -655,8 +658,8 @@ The measurement's known answers (tests/test_fsk.py) are these.
 Ideal GFSK reads a 20 dB bandwidth of 236 kHz.
 
 The model bench (``signoff sim signoff/dacite_lo.toml model``, schematic, real-number loop) gives
-these figures, each the worst of the ten channels. The tt run is of commit 5bd70a8, and the slow
-and fast runs of 589f07e.
+these figures, each the worst of the ten channels. The tt run is of commit ca325af (a run of
+5bd70a8 gave the same figures), and the slow and fast runs of 589f07e.
 
 .. list-table::
    :header-rows: 1
