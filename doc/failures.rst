@@ -714,7 +714,10 @@ The FSK error misses its 2 % stretch row at slow and fast
    oscillator gain is 11.7 MHz/V and the loop about 160 kHz wide against 205 kHz on band 1. The
    slow corner's linear loop alone gives the same figures (2.13 % on channel 4 and 3.46 % on
    channel 8), so the loss is in the fit and not in the model. The 5 % row is met at every corner.
-   No fix is taken yet.
+   A scratch fit to four loops together (tt channel 4, slow channels 4 and 8, fast channel 0),
+   run through the same linear chain, gives 0.45 %, 1.56 %, 3.34 % and 2.50 %, so no single
+   fixed filter reaches 2 % on every channel. The spread of the trimmed loop gain between lock
+   points sets the figure, and no fix is taken yet.
 
 Prescaler layout
 ----------------
