@@ -648,7 +648,7 @@ def corner_run(folder, header, netlist, vdd, corner="tt", process="tt"):
     delay = fits["divider"]["osc_to_div_s"]
     tail_code = fits["tail_code"]
 
-    # the model's fraction step, which sets how long the settling run goes on after its own
+    # the model's fraction step first, because its settling sets the settling run's extra span
     # A failed model run leaves the settling run without the step and tx_step_error_pct unprinted.
     transistors = {"pfd", "cp", "lpf"}
     tx_model, tx = None, None
