@@ -109,6 +109,8 @@ def read_power(path):
         elif key == "signals" and len(fields) == 4 and fields[2] == "annotated" and key not in report:
             report["signals"] = int(number(fields[1], where))
             report["annotated"] = int(number(fields[3], where))
+        elif key == "capped" and len(fields) == 2 and key not in report:
+            report["capped"] = int(number(fields[1], where))
         elif key in POWER_GROUPS and len(fields) == 9 and tuple(fields[1::2]) == POWER_PARTS \
                 and key not in report["groups"]:
             parts = {part: number(value, where) for part, value in zip(POWER_PARTS, fields[2::2])}
@@ -117,7 +119,7 @@ def read_power(path):
             report["groups"][key] = parts
         else:
             raise MeasureError(f"{where}: unparsed '{line}'")
-    for key in ("liberty", "activity", "clock_periods_ns", "signals"):
+    for key in ("liberty", "activity", "clock_periods_ns", "signals", "capped"):
         if key not in report:
             raise MeasureError(f"{path}: no {key}")
     missing = [group for group in POWER_GROUPS if group not in report["groups"]]
@@ -195,7 +197,7 @@ def main(argv=None):
               f"{report['hold_slack_ns']:.4f} ns ({report['liberty']}, {report['extraction']})")
     periods = ", ".join(f"{clock} {period:.3f} ns" for clock, period in power["clock_periods_ns"].items())
     print(f"power: {power['liberty']}, activity of {power['annotated']} of {power['signals']} signals "
-          f"from {power['activity']}, clocks {periods}")
+          f"from {power['activity']}, {power['capped']} propagated densities capped, clocks {periods}")
     emit("route_violations", violations)
     emit("setup_slack_ns", setup, 4)
     emit("hold_slack_ns", hold, 4)

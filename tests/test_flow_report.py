@@ -117,7 +117,7 @@ def test_power_known_answer():
     assert report["groups"]["clock"]["switching_w"] == pytest.approx(19e-6)
     assert report["groups"]["sequential"]["leakage_w"] == pytest.approx(80e-9)
     assert report["clock_periods_ns"]["pre_clk"] == 4.96
-    assert (report["signals"], report["annotated"]) == (812, 640)
+    assert (report["signals"], report["annotated"], report["capped"]) == (812, 640, 590)
 
 
 def test_power_garbled_fails():
@@ -131,7 +131,7 @@ def test_power_missing_fails(tmp_path):
 
 
 @pytest.mark.parametrize("drop, message", [("clock ", "no power of clock"), ("signals ", "no signals"),
-                                           ("liberty ", "no liberty")])
+                                           ("liberty ", "no liberty"), ("capped ", "no capped")])
 def test_power_missing_line_fails(tmp_path, drop, message):
     path = tmp_path / "power.txt"
     path.write_text("".join(line for line in (CASES / "flow_power.txt").read_text().splitlines(True)
