@@ -442,7 +442,39 @@ logic bench runs a cold start on channel 4 and dumps ``lo_ctrl`` from 200 to 240
 has been locked for about 40 us (``dacite_lo.logic_bench --activity``). Each RTL signal's toggle
 density and duty is set on the driver of the routed net of the same name, OpenSTA propagates them
 through the nets that synthesis renamed, and the clocks take the run's periods. The gated
-``pre_out`` clock is then idle, because its enable is held low in lock.
+``pre_out`` clock is then idle, because its enable is held low in lock. OpenSTA adds the densities
+of a gate's inputs, which in the modulator's adder chains reaches 85 times the 32 MHz that launches
+them, so each propagated density is capped at one toggle a reference cycle. That is the most a
+glitch-free net can toggle, and glitches are left out.
+
+The routed ``lo_ctrl`` takes 2.262 mW in lock at the typical Liberty with nominal extraction
+(``make flow`` and ``signoff sim`` of the flow bench on the committed RTL of this change, extracted
+layout). 509 of the 1588 RTL signals found a routed net of their name, and 867 propagated densities
+were capped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Group
+     - Power
+   * - clock tree
+     - 976.4 uW
+   * - flops
+     - 695.8 uW
+   * - combinational
+     - 589.6 uW
+   * - leakage
+     - 0.017 uW
+
+That is far above the plan's 0.15 mW, and with the transistor loop's 2.451 mW the IP would take
+about 4.7 mW. Most of it is clocking the flops in lock. The 458 flops take their clocks at 32 MHz,
+and the tree is built from clkbuf_16 alone. The part of the ``pre_out`` tree ahead of the gate
+still runs at 194 MHz through nine such buffers, several of them delay buffers that balance the
+gate's branch. A scratch run of the same flow with clkbuf_2, 4 and 8 for the tree gave 609 uW for
+the clock tree against 857 uW from the same stage of this run (after global routing, no
+extraction). Gating the reference-domain blocks that sit idle in lock (search, trim, tail ramp and
+the sequencer's timers) would take most of the rest.
 
 The three clocks are asynchronous to each other. Every crossing passes a synchroniser, a Gray count
 or a handshake with held data, so the SDC bounds each crossing's delay by the shorter period of the
