@@ -472,8 +472,7 @@ about 4.7 mW. Most of it is clocking the flops in lock. The 458 flops take their
 and the tree is built from clkbuf_16 alone. The part of the ``pre_out`` tree ahead of the gate
 still runs at 194 MHz through nine such buffers, several of them delay buffers that balance the
 gate's branch. A scratch run of the same flow with clkbuf_2, 4 and 8 for the tree gave 609 uW for
-the clock tree against 857 uW from the same stage of this run (after global routing, no
-extraction). Gating the reference-domain blocks that sit idle in lock (search, trim, tail ramp and
+the clock tree against 857 uW with clkbuf_16, both read after global routing without extraction. Gating the reference-domain blocks that sit idle in lock (search, trim, tail ramp and
 the sequencer's timers) would take most of the rest.
 
 The three clocks are asynchronous to each other. Every crossing passes a synchroniser, a Gray count

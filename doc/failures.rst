@@ -229,7 +229,8 @@ The route stopped on an antenna diode with no pin access
    antenna check after it found one violation and inserted a diode. The pass after the repair
    warned "Pin ANTENNA_1/DIODE not covered by guide" and stopped with DRT-0218 on net _0051_,
    because ``-no_pin_access`` left the new diode without access points. Detailed routing now finds
-   its own pin access.
+   its own pin access, before the first pass and again after the repair, which cost 5.9 and 6.4
+   CPU-minutes in the ``make flow`` run of this change (5_2_route.log, one core).
 
 Real-number loop model
 ----------------------
