@@ -470,6 +470,7 @@ def ramp_trip(folder, vdd):
         trip["low"] = frequency_run(Path(folder) / f"ramp{lows[0]}.txt")[1]
     if "high" in trip and "low" in trip and trip["low"] >= trip["high"]:
         raise MeasureError(f"amp_ok read low at {trip['low'] * 1e3:.1f} mV and high at {trip['high'] * 1e3:.1f} mV")
+    trip["code15"] = frequency_run(Path(folder) / "ramp15.txt")[1]
     return trip
 
 
@@ -491,7 +492,7 @@ def main(folder):
         raise MeasureError(f"the deck ran at tail code {kept}, the ramp's rule gives {tail_code}")
     trip = ramp_trip(folder, vdd)
 
-    table, runs, amplitudes = {}, {}, []
+    table, runs, amplitudes, swings = {}, {}, [], {}
     for band in BANDS:
         row = []
         for point in VCTRL_POINTS:
@@ -501,6 +502,7 @@ def main(folder):
                 raise MeasureError(f"{path.name}: vctrl {used:.4f} V, not {levels[point]:.4f} V")
             hertz, amplitude_run = band_run(path)
             amplitudes.append(amplitude_run)
+            swings[band, point] = amplitude_run
             row.append(hertz)
             runs[band, point] = path
         table[band] = row
@@ -556,11 +558,14 @@ def main(folder):
     emit("lobuf_swing_min_pct", 100 * lo)
     emit("amplitude_min_mv", min(amplitudes) * 1e3)
     emit("amplitude_max_mv", max(amplitudes) * 1e3)
+    emit("amplitude_band15_low_mv", swings[15, 0] * 1e3)
     emit("drain_over_vdd_mv", drain * 1e3)
     emit("tail_code", tail_code)
     emit("tail_cal_fail", int(cal_fail))
-    for name, amplitude in trip.items():
-        emit(f"amp_ok_{name}_mv", amplitude * 1e3)
+    for name in ("high", "low"):
+        if name in trip:
+            emit(f"amp_ok_{name}_mv", trip[name] * 1e3)
+    emit("amplitude_code15_band8_mv", trip["code15"] * 1e3)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-dacite-lo filter forcing bench: vctrl against the ladder taps through BIAS, SEARCH, TRIM and CLOSE
+dacite-lo filter forcing bench: vctrl against the ladder taps through BIAS, TAIL, SEARCH, TRIM and CLOSE
 .include spice/pfd.sp
 .include spice/cp.sp
 .include spice/lpf.sp
@@ -11,11 +11,13 @@ dacite-lo filter forcing bench: vctrl against the ladder taps through BIAS, SEAR
 .include tb/coil.sp
 
 * SEQUENCE
-* Times in seconds. BIAS starts at t_bias and lasts 8 us. Nothing in the filter or the bias cell
-* changes during SEARCH, so 2 us of its 45 us are run. TRIM forces vlo, then vhi, each for 32 + 1024
-* reference cycles of 31.25 ns, and CLOSE releases every force for 1 us.
-.param t_bias=0.1u t_search={t_bias+8u} t_trim={t_search+2u}
-.param t_hi={t_trim+1056*31.25n} t_close={t_hi+1056*31.25n}
+* Times in seconds. BIAS starts at t_bias and lasts 128 reference cycles of 31.25 ns (4 us). TAIL
+* runs the shortest ramp that keeps a code without cal_fail, 65 cycles: code 15 reads high, code 14
+* reads low and code 15 is kept. That ramp leaves the least time before TRIM. Nothing in the filter
+* or the bias cell changes during SEARCH, so 2 us of its 45.6 us are run. TRIM forces vlo, then vhi,
+* each for 32 + 1024 cycles, and CLOSE releases every force for 1 us.
+.param t_bias=0.1u t_tail={t_bias+128*31.25n} t_step={t_tail+33*31.25n} t_search={t_tail+65*31.25n}
+.param t_trim={t_search+2u} t_hi={t_trim+1056*31.25n} t_close={t_hi+1056*31.25n}
 .param edge=150p
 
 * SUPPLIES, ONE A BLOCK
@@ -73,9 +75,11 @@ rb1 band1 0 1k
 rb2 band2 0 1k
 vb3 bs3 0 {vdd}
 rb3 bs3 band3 1k
-* Tail code 15, the code that TAIL keeps when the ramp is skipped, from the logic through 1 kOhm.
+* The tail code from the logic through 1 kOhm, as TAIL steps it: 15, then 14 for one step, then
+* 15 kept. Only tail0 moves.
 vtcode tcode_src 0 {vdd}
-rtail0 tcode_src tail0 1k
+vtcode0 tcode0_src 0 pwl(0 {vdd} {t_step} {vdd} {t_step+edge} 0 {t_search} 0 {t_search+edge} {vdd})
+rtail0 tcode0_src tail0 1k
 rtail1 tcode_src tail1 1k
 rtail2 tcode_src tail2 1k
 rtail3 tcode_src tail3 1k
@@ -91,7 +95,7 @@ set wr_singlescale
 set wr_vecnames
 
 * The run ends 1 us after t_close.
-tran 10n 77.1u 0 50n
+tran 10n 75.13125u 0 50n
 let vdd_v = v(vdd_lpf)
 let vd = v(outp) - v(outn)
 wrdata timing.txt vdd_v v(vctrl) v(vlo) v(vmid) v(vhi) v(flo) v(fhi) v(c1hold) vd

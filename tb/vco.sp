@@ -75,9 +75,9 @@ alterparam vc_hi = $level_hi
 * START-UP
 * Band 15 closes every switch, so the bank's loss is highest, and the low threshold gives the
 * lowest frequency, where the coil's parallel resistance (omega L Q) is lowest. That is the
-* lowest-Q setting, and it starts from a kick of 142.5 uA for 80 ps, about 1 mV. The run lasts
-* 400 ns, so the envelope is seen flat over its last 160 ns. Band 15 at the low threshold is
-* thus settled here for longer than in any run below, so this run is also written as its band run.
+* lowest-Q setting, and it starts from a kick of 142.5 uA for 80 ps, about 1 mV. BIAS holds tail
+* code 15 while the oscillator starts, so this run is at code 15. It lasts 400 ns, so the envelope
+* is seen flat over its last 160 ns. The band run of that setting comes later, at the kept code.
 alterparam band=15
 alterparam vc_mode=0
 alterparam ikick=142.5u
@@ -85,7 +85,6 @@ reset
 tran 100p 400n 0 100p
 let vd = v(outp) - v(outn)
 wrdata startup.txt vd v(clk) v(vctrl) v(vdd_vco) i(vcore) i(vlobuf) i(vdivbuf)
-wrdata freq15_0.txt vd v(clk) v(vctrl) v(vdd_vco) v(xvco.xvaractor.xp_high) i(vcore) i(vlobuf) i(vdivbuf) i(vbias) i(vvwin) v(lo_p) v(lo_n)
 destroy all
 
 * TAIL RAMP
@@ -130,44 +129,36 @@ destroy all
 * common mode drops by about 70 mV as the swing builds, and the varactor drains recover with a
 * time constant of 30 to 100 ns, so at 80 ns the frequency still reads 0.2 to 1 MHz above where
 * it settles. That reads the overlap up to 5 points low (ss_cold), but the highest frequency is
-* a row of its own, so band 0 at the high threshold runs for 200 ns. Band 15 at the low
-* threshold comes from the start-up run. The vmid runs also find the band nearest channel 5
+* a row of its own, so band 0 at the high threshold runs for 200 ns. Band 15 at the low threshold,
+* the lowest-Q setting, runs here at the kept code like every other point. The vmid runs also find the band nearest channel 5
 * (403.65 MHz) for the tap and step runs, from four periods after 60 ns with trap's lag of 0.5 %
 * at 100 ps undone. Four periods end by 75 ns down to 345 MHz.
 let best_error = 1e12
 let best_band = -1
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach k 0 1 2
-    let fresh = 1
-    if $b = 15
-      if $k = 0
-        let fresh = 0
-      end
-    end
     let stop = 80e-9
     if $b = 0
       if $k = 2
         let stop = 200e-9
       end
     end
-    if fresh = 1
-      alterparam band=$b
-      alterparam vc_mode=$k
-      alterparam ikick=37.5m
-      reset
-      tran 100p $&stop 0 100p
-      let vd = v(outp) - v(outn)
-      wrdata freq{$b}_{$k}.txt vd v(clk) v(vctrl) v(vdd_vco) v(xvco.xvaractor.xp_high) i(vcore) i(vlobuf) i(vdivbuf) i(vbias) i(vvwin) v(lo_p) v(lo_n)
-      if $k = 1
-        meas tran period4 trig vd val=0 rise=1 td=60n targ vd val=0 rise=5 td=60n > /dev/null
-        let error = abs(tan(3.14159265e-10*4/period4)/3.14159265e-10 - 403.65e6)
-        if error < best_error
-          let best_error = error
-          let best_band = $b
-        end
+    alterparam band=$b
+    alterparam vc_mode=$k
+    alterparam ikick=37.5m
+    reset
+    tran 100p $&stop 0 100p
+    let vd = v(outp) - v(outn)
+    wrdata freq{$b}_{$k}.txt vd v(clk) v(vctrl) v(vdd_vco) v(xvco.xvaractor.xp_high) i(vcore) i(vlobuf) i(vdivbuf) i(vbias) i(vvwin) v(lo_p) v(lo_n)
+    if $k = 1
+      meas tran period4 trig vd val=0 rise=1 td=60n targ vd val=0 rise=5 td=60n > /dev/null
+      let error = abs(tan(3.14159265e-10*4/period4)/3.14159265e-10 - 403.65e6)
+      if error < best_error
+        let best_error = error
+        let best_band = $b
       end
-      destroy all
     end
+    destroy all
   end
 end
 

@@ -590,6 +590,8 @@ def test_bench_figures(tmp_path, capsys):
     assert figures["tail_cal_fail"] == "0"
     assert float(figures["amp_ok_high_mv"]) == pytest.approx(500, rel=0.01)
     assert float(figures["amp_ok_low_mv"]) == pytest.approx(475, rel=0.01)
+    assert float(figures["amplitude_code15_band8_mv"]) == pytest.approx(575, rel=0.01)
+    assert float(figures["amplitude_band15_low_mv"]) == pytest.approx(450, rel=0.01)
 
 
 def test_bench_tail_code_follows_the_ramp(tmp_path, capsys):
