@@ -888,9 +888,12 @@ Other limits of these figures:
 - The model's rows (cold start, bandwidth, phase margin, phase noise, spur) are taken from block
   fits of the schematic, and the settling run agrees with the model within the model_agreement
   row at every corner.
-- At slow and −20 °C the tank clears the amplitude detector at code 15 by about one code, so a
-  detector offset of that size would set cal_fail. The sequence then keeps code 15 and goes on.
-  No mismatch samples were run on the detector.
+- The amplitude detector's trip is judged on a sine through the coil's resistance, which reads
+  it 21 to 25 mV below the oscillator's own threshold. The rows amplitude_trip and
+  amplitude_trip_cold allow for that offset (design notes, Amplitude detector matching).
+- The vco, model and loop benches read ``amp_ok`` 399 ns after a fresh start of each code, so a
+  code within about half a code of the threshold can read low where the chip reads high, and
+  their ramps can keep one code more than the chip's.
 - At fast the kept tail code raises band 0 at the high window threshold to 461.7 MHz, above the
   460 MHz at which the divider rows are run. The loop never runs there, and SEARCH visits band 0
   only at vmid (455.4 MHz).

@@ -192,25 +192,31 @@ amplitude there is 484.2 against 477.6 mV, so the shape costs about 2 % of curre
 8 and vmid, 3.9 % of code 15.
 
 The amplitude detector (spice/ampdet.sp) runs on ``vdd_vwin``. The tank drives the gates of two
-nmos source followers through 0.13 pF, with the gates held at vmid through 110 kOhm, so the
-detector does not see the tank's common mode. The followers share a 0.5 uA sink and 0.3 pF, so
-their source follows the higher gate's peaks. A replica follower on ``vamp``, a new tap of the bias
-ladder 0.04 vdd above vmid, sets the level to beat, and a pmos comparator drives ``amp_ok`` high
-while the peak node is above the replica. ``amp_ok`` is the nor of the comparator and the inverse
-of en, so it is low while en is low.
+nmos source followers (8/1 um) through 0.29 pF, with the gates held at vmid through 110 kOhm, so
+the detector does not see the tank's common mode. The followers share a 1 uA sink and 0.58 pF, so
+their source follows the higher gate's peaks. A replica follower of four such units on ``vamp``, a
+tap of the bias ladder 0.04 vdd above vmid, sets the level to beat, and a pmos comparator drives
+``amp_ok`` high while the peak node is above the replica. ``amp_ok`` is the nor of the comparator
+and the inverse of en, so it is low while en is low. Each side of the tank sees about 25 fF, the
+coupling cap in series with a follower's gate, which is about 0.1 % of the tank's capacitance.
 
 In TAIL the code steps down from 15, one code a microsecond, and the ramp keeps two codes above
 the first low read. The vco bench and the model fits, which the model and
 loop benches share, follow that rule on their own detector runs. Each code is run from a fresh
 37.5 mA kick at band 8 and vmid for 400 ns, and ``amp_ok`` is read at 399 ns. The swing settles
-within about 150 ns and the detector within another 200 ns, so the run stands for the 1 us step.
-The bench then runs every band at the code it kept, and ``dacite_lo.vco_post`` repeats the rule on
-the ramp's files and fails if the deck ran at another code.
+within about 150 ns. The detector then has about 250 ns to settle from rest, which is enough while
+the swing is half a code or more from its threshold. Closer than that the read can still be low
+where the chip's read, 0.9 us after a step down from a settled detector, would be high, so the
+bench's ramp can keep one code more than the chip's. At slow, code 13 (333.2 mV) reads low at
+399 ns and high from 562 ns on (scratch run of the ramp's fixture, 1.5 us). The bench then runs
+every band at the code it kept, band 15 at the low window threshold included, and
+``dacite_lo.vco_post`` repeats the rule on the ramp's files and fails if the deck ran at another
+code.
 
-The vco bench at each corner (``signoff sim`` of the vco bench, schematic; tt and fast at commit
-94b45bf, slow at 81f946e, slow at -20 C at 8713240) gives these figures at the code it kept. The
-threshold lies between the two band 8 amplitudes of the ramp, the lowest that read high and the
-one that read low.
+The vco bench at each corner (``signoff sim`` of the vco bench, schematic, with the detector of
+the next section, outside CI) gives these figures at the code it kept. The threshold lies between
+the two band 8 amplitudes of the ramp, the lowest that read high and the one that read low. The
+lowest amplitude is that of band 15 at the low window threshold at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -218,40 +224,52 @@ one that read low.
    * - Corner
      - Code kept
      - Threshold bracket at band 8
+     - Code 15 at band 8
      - Core current
      - Lowest amplitude, every band
      - LO buffer swing
    * - tt
-     - 7
-     - 292.0 to 322.6 mV
-     - 0.765 mA
-     - 290.2 mV
+     - 8
+     - 322.2 to 351.9 mV
+     - 568.9 mV
+     - 0.808 mA
+     - 313.1 mV
      - 100 %
    * - slow
      - 15
-     - 333.7 to 356.0 mV
+     - 333.3 to 355.7 mV
+     - 377.1 mV
      - 0.909 mA
-     - 297.7 mV
+     - 298.6 mV
      - 100 %
    * - fast
      - 3
-     - 309.4 to 349.8 mV
-     - 0.743 mA
-     - 334.6 mV
+     - 309.1 to 349.4 mV
+     - 756.4 mV
+     - 0.744 mA
+     - 330.9 mV
      - 100 %
    * - slow, -20 C
      - 15
-     - 306.3 to 324.9 mV
-     - 0.781 mA
-     - 277.7 mV
+     - 306.0 to 324.6 mV
+     - 342.9 mV
+     - 0.783 mA
+     - 278.6 mV
      - 100 %
 
-The threshold sits between about 290 and 360 mV of differential peak at band 8 and vmid, so the
-lowest band at its worst threshold keeps at least 77 mV above the 200 mV floor. At slow the ramp
-keeps code 15, and the trim only saves power where the corner has swing to spare. The core's current at
-tt falls from 1.118 to 0.765 mA, and the loop bench at tt reads 2.451 mW (oscillator core 1.374 mW)
-at code 7, which its own fit stage picked, with every lock row met (``signoff sim`` of the loop
-bench at tt, commit 94b45bf). The detector takes about 6 uW. The varactor's offset ladder keeps its
+With the former detector the tt ramp kept code 7, and band 15 at the low threshold read 286.5 mV
+at that code (same bench, former detector), against 290.2 mV when the start-up run at code 15 stood
+for that point. The former detector kept codes 15, 3 and 15 at slow, fast and slow at -20 C
+(commits 81f946e, 94b45bf and 8713240).
+
+The threshold sits between about 306 and 356 mV of differential peak at band 8 and vmid in the
+ramp's reads, so the lowest band at its worst threshold keeps at least 78 mV above the 200 mV
+floor. At slow the ramp keeps code 15, and the trim only saves power where the corner has swing to
+spare. The core's current at tt falls from 1.118 mA at code 15 to 0.808 mA at code 8. The loop
+bench at tt read 2.451 mW (oscillator core 1.374 mW) at code 7 with the former detector, with every
+lock row met (``signoff sim`` of the loop bench at tt, commit 94b45bf). It was not run at code 8,
+which adds about 0.08 mW of core current. The detector draws about 9 uA by its sizes (1 uA of bias,
+3 uA in the peak and replica loads, 4.5 uA in the comparator). The varactor's offset ladder keeps its
 100 uA (0.18 mW at tt). That current was set by the ladder's recovery from the tank's common-mode
 step after a kick (doc/failures.rst), which a smaller current would slow, so it was not cut.
 
@@ -277,6 +295,120 @@ At slow the ramp keeps code 15, and the bench gives -108.1 dBc/Hz at 200 kHz, -1
 1 MHz and 1.88 ps, as before (``signoff sim`` of the model bench at slow, commit 8713240).
 The ramp adds 274 CPU-seconds to the model bench's fit stage at tt (11 detector runs) and 63 s at
 slow (3 runs), and 233 s of wall time to the loop bench's at tt.
+
+Amplitude detector matching
+---------------------------
+
+With its first sizes the detector's trip spread with a sigma of 20.7 mV of differential peak at
+slow (20 samples), about one tail code, so a die whose threshold sat above the swing of code 15
+would set cal_fail on every start. The matched devices are now sized for area:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Former
+     - Now
+     - Note
+   * - rectifier ``xr1``, ``xr2``
+     - 2/0.5 um
+     - 8/1 um
+     - on the tank through the coupling cap, so kept to 8 um2
+   * - replica ``xr3``
+     - 2 of 2/0.5 um
+     - 4 of 8/1 um
+     - off the tank, at the rectifier's current density
+   * - loads ``xsk``, ``xsr``
+     - 1/4 um each
+     - 2 and 4 of 2/8 um
+     - 1 and 2 uA
+   * - hold caps ``xck``, ``xcr``
+     - 0.3 pF
+     - 0.58 pF
+     - 4 mV of droop a cycle at 1 uA
+   * - coupling caps ``xcp``, ``xcn``
+     - 0.13 pF
+     - 0.29 pF
+     - pass 88 % of the swing into the larger gate
+   * - pair ``xpa``, ``xpb``
+     - 6/0.5 um
+     - 20/4 um
+     - 80 um2
+   * - mirror ``xna``, ``xnb``
+     - 1/4 um
+     - 4 of 2/8 um
+     - 64 um2
+   * - gain stage ``xnc``
+     - 1/4 um
+     - 1/1 um
+     - small so that its gate node slews fast
+   * - tail ``xpt``
+     - 2/4 um, 1 uA
+     - 8/4 um, 4 uA
+     - speed of the larger comparator
+
+A DC estimate at tt (the operating point and a sweep of the comparator's inputs in each sample,
+scratch runs) puts the offset at the peak node at 7.1 mV sigma for the former sizes (30 samples)
+and 1.8 mV for the new ones (20 samples).
+
+The trip bench (tb/ampdet.sp) drives the detector from a 410 MHz differential sine through 200 Ohm
+a side, the coil's parallel resistance, with the bias cell's vmid and vamp as in TAIL (en and cal
+high, vctrl forced to vmid). The swing decays from 340 to 240 mV over 8 us, and
+``dacite_lo.ampdet_post`` reads the envelope of the tank's swing at the fall of ``amp_ok``. The row
+amplitude_trip takes 8 mismatch samples at tt, slow and fast, and amplitude_trip_cold 8 at slow and
+-20 C. Each run takes about a minute.
+
+The trip bench gives these figures (``signoff sim`` of the ampdet bench with 8 samples at each
+corner, schematic, outside CI). The former sizes gave a sigma of 17.3 mV at slow on the same bench
+and samples (254.3 to 304.2 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Nominal
+     - Mean of 8 samples
+     - Sigma
+     - Range
+   * - tt
+     - not run
+     - 298.9 mV
+     - 5.99 mV
+     - 292.8 to 310.3 mV
+   * - slow
+     - 295.6 mV
+     - 293.9 mV
+     - 5.97 mV
+     - 287.8 to 304.9 mV
+   * - fast
+     - not run
+     - 308.5 mV
+     - 6.07 mV
+     - 302.5 to 320.4 mV
+   * - slow, -20 C
+     - 273.8 mV
+     - 272.1 mV
+     - 5.81 mV
+     - 266.4 to 283.0 mV
+
+The sigma is about 0.27 of a tail code at every corner. One fast sample misses the limit below,
+and the row is pending (doc/failures.rst).
+
+The sine reads the threshold lower than the oscillator does. The oscillator's common mode dips by
+about 27 mV at each peak of the differential swing, so each side's upper crest is about 4 % below
+half the differential peak, and the rectifier only sees upper crests. amp_ok also falls a few
+tenths of a microsecond late in the sweep. At slow, code 13 of the real oscillator (333.2 mV at
+band 8) settles with the peak node 5.8 mV above the replica. With the peak node moving 0.44 mV
+for each mV of swing (half the swing, 88 % of it through the coupling caps), that puts its
+threshold near 320.0 mV, 24.4 mV above the bench's nominal. At slow and -20 C code 13 (305.1 mV)
+settles 4.3 mV above, which puts the threshold near 295.3 mV, 21.5 mV above the bench's nominal
+(scratch runs of the ramp's fixture, 1.5 and 1.2 us).
+
+The limit of both rows is 320 mV. Code 15 swings 342.9 mV at band 8 and vmid at slow and -20 C
+(``signoff sim`` of the vco bench at slow with ``--at temp=-20``, amplitude_code15_band8_mv), the
+lowest code-15 swing of every corner. Less the 21.5 mV between the bench and the oscillator there,
+that leaves 321.4 mV, and the limit is rounded down from it. A sample under the limit therefore
+reads code 15 high at slow and -20 C.
 
 Start-up sequence
 -----------------

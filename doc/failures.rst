@@ -460,6 +460,43 @@ The trimmed tail took band 0 above the divider's clock at fast
    commit 94b45bf). The loop never runs band 0 near the high threshold, and SEARCH visits it only
    at vmid (455.4 MHz), so the design was left as it is and the case is noted in the design notes.
 
+The amplitude detector's offset was larger than a tail code
+   The trip point spread with a sigma of 20.7 mV of differential peak at slow (20 samples, 279.5
+   to 344.7 mV), against about 22 mV a code, so a die whose offset raised the threshold above the
+   swing of code 15 would read amp_ok low there and set cal_fail. Every matched device was small
+   (rectifier 2/0.5 um, pmos pair 6/0.5 um, mirror and sinks 1/4 um). The rectifier, replica,
+   sinks, pair and mirror are now sized for matching (doc/design.rst, Amplitude detector).
+
+A fast amplitude sweep read the detector's trip tens of mV low
+   The first trip bench swept the swing at about 42 mV/us and read 273.0 mV at slow for the former
+   sizes, where the tail ramp had read low at 333.7 mV and high at 356.0 mV. With the former sizes
+   the comparator's output node swings rail to rail at about 3 V/us, and amp_ok rose 250 ns after
+   a fixed 377 mV swing was applied, though the peak node then stood 27 mV above the replica. In a
+   falling sweep amp_ok therefore falls late, at a lower swing. The gain stage's input device is
+   now small, and the bench sweeps at about 12 mV/us. At slow the new sizes still read 5.3 mV
+   lower at twice that rate, so the bench's trip stays a few mV low.
+
+The larger detector kept one code more in the bench's ramp
+   With the new sizes the vco bench's ramp kept code 8 at tt, where the former sizes kept 7
+   (threshold bracket 322.2 to 351.9 mV against 292.0 to 322.6 mV), though the trip bench reads
+   both near 280 mV at tt. Each ramp code starts the detector from rest and reads it at 399 ns,
+   and the larger hold caps and comparator settle more slowly. At slow, code 13 (333.2 mV) read
+   low at 399 ns and high from 562 ns on. Hold caps of 0.29 pF made it high from 532 ns, and a
+   16 uA comparator tail from 409 ns (scratch runs of the ramp's fixture at slow). Neither reached
+   399 ns, so neither was kept, and the bench's ramp stays pessimistic by up to one code.
+
+The trip row missed its limit at fast
+   Sample 3 of 8 read 320.4 mV at fast against the limit of 320 mV (``signoff sim`` of the ampdet
+   bench at fast, 8 samples, 302.5 to 320.4 mV). The threshold runs about 13 mV higher at fast
+   than at slow, while the limit is set by code 15 at slow and -20 C, where the worst sample reads
+   283.0 mV. Code 15 swings 756.4 mV at fast, so the read there is harmless. A lower threshold
+   (the replica at a higher current density) would meet the row at every corner at the cost of a
+   lower kept code at tt and fast. The row is listed as pending.
+
+The trip bench first took a gigabyte of memory
+   ngspice kept every node of a 24 us run at 100 ps steps. The deck now saves only the tank, the
+   supply and amp_ok, and runs at 200 ps, which read the same trip as 100 ps within 0.1 mV.
+
 Oscillator tail bias
 --------------------
 
