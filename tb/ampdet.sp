@@ -5,11 +5,12 @@ dacite-lo amplitude detector bench: the trip point under a slowly falling tank s
 
 * SWING
 * The tank is a 410 MHz sine, inside band 8's 376 to 422 MHz at vmid over the corners, from
-* 200 Ohm a side, the coil's own parallel resistance (Q omega L, 405 Ohm across the tank). The detector's gates load it through their
-* coupling caps, so the bench reads the swing at outp and outn, never the source's setting. The
-* envelope decays from 340 mV of differential peak to 240 mV over the 8 us run, about 12 mV/us
-* near the threshold. amp_ok falls a few tenths of a microsecond after the crossing, which reads
-* the trip a few mV low (5.3 mV less at twice the rate, slow corner).
+* 200 Ohm a side, the coil's own parallel resistance (Q omega L, 405 Ohm across the tank). The
+* detector's gates load it through their coupling caps, so the bench reads the swing at outp and
+* outn, never the source's setting. The envelope decays from 340 mV of differential peak to 240 mV
+* over the 8 us run, about 12 mV/us near the threshold. amp_ok falls a few tenths of a microsecond
+* after the crossing, which reads the trip a few mV low (5.3 mV less at twice the rate, slow
+* corner).
 .param f_tank=410meg swing_start=0.34 decay={ln(0.34/0.24)/8u} vcm={vdd/2}
 
 * SUPPLIES, ONE A BLOCK
