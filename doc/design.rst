@@ -573,7 +573,7 @@ three bits have been taken. ``lo_preemph`` then raises the high frequencies that
 and lo_ctrl adds the result to the channel's fraction through the payload handshake.
 
 Counting the cycle in which ``tx_strobe`` is asserted as 0, the table value of the new bit's first
-sample (``shaped``) appears in cycle 2, and ``offset`` takes its new value in cycle 3, where
+sample (``shaped``) appears in cycle 2, and ``offset`` takes its new value in cycle 16, where
 ``sample`` is asserted. Later samples follow every 20 cycles.
 
 The pre-emphasis is
@@ -585,6 +585,45 @@ sections with zero. Each state's decay product is truncated toward zero, so the 
 to exactly zero, and no rounding can hold a limit cycle or an offset. The DC gain is exactly 1
 whatever the coefficients. The output is rounded and saturated to 13 bits, and the state carries 10
 fractional bits and 16 integer bits, which covers any 13-bit input.
+
+The arithmetic is serial. At each sample ``lo_preemph`` takes x and its difference from the last
+input, and over the next 13 cycles it reads the state and the difference as radix-4 Booth digits,
+one digit a cycle and the low digit first. The decay and the output sum each have an accumulator
+sized to the coefficients (17 and 18 bits for the present ones), and the decay's low bits shift
+into the state register as the state's own digits leave it. The truncation toward zero enters as a
+carry into the new state's LSB, once the decay's bits below it are known. The rounding
+adds the bit just below the output's LSB. A section whose output weight is zero is not built.
+
+The new y appears 13 cycles after the sample and is held until the next one. Samples must
+therefore be at least 14 cycles apart, and a sample that comes sooner is ignored. ``clear`` and
+reset set y and the state to zero at once. ``lo_tx`` raises ``sample`` 14 cycles after its table
+value changes, in the cycle that ``offset`` changes.
+
+The serial datapath gives the same sequence of y as the former single-cycle one, 13 cycles later.
+``make preemph-bench`` keeps the former datapath as its reference (tests/tx/lo_preemph_reference.sv)
+and compares the two in every cycle on random input and on a PN9 through ``lo_tx``. The random input
+holds uniform values, full-scale square waves and steps, small noise on a level, long decays and
+full-scale extremes, with clears at random, mostly while the products are being formed. Some blocks
+space the samples by anything from 14 to 40 cycles. ``lo_tx``'s own ``offset`` is checked against
+the reference in each cycle where its ``sample`` is asserted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``make preemph-bench``
+     - Count
+   * - Samples compared
+     - 207,618
+   * - Cycles compared
+     - 4,537,560
+   * - Saturated outputs among them
+     - 53,412
+   * - Clears while the products were being formed
+     - 486
+   * - ``lo_tx`` samples compared
+     - 8,104
+   * - Mismatches
+     - 0
 
 The coefficients are fitted by rtl/lo_tx_fit.py to the inverse of the trimmed loop at tt, that is
 the closed loop of ``dacite_lo.loopmodel`` at the model bench's lock point times the hold of each

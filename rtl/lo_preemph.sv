@@ -23,60 +23,205 @@ module lo_preemph (
   localparam logic signed [COEF_BITS-1:0] Q2 = 20'sd0;
   localparam logic signed [COEF_BITS-1:0] C0 = 20'sd18379;   // r1 + r2, the weight of the new difference
 
-  localparam logic signed [PRODUCT_BITS-1:0] TRUNCATE = PRODUCT_BITS'((1 << COEF_FRACTION) - 1);
-  localparam logic signed [PRODUCT_BITS-1:0] HALF     = PRODUCT_BITS'(1) <<< (COEF_FRACTION + STATE_FRACTION - 1);
-  localparam logic signed [PRODUCT_BITS-1:0] Y_MAX    = PRODUCT_BITS'(4095);
-  localparam logic signed [PRODUCT_BITS-1:0] Y_MIN    = -PRODUCT_BITS'(4096);
+  // SCHEDULE
+  // The products are formed over DIGITS cycles after each sample, one radix-4 Booth digit of the
+  // state and of the input difference a cycle, low digit first. y therefore takes its new value
+  // DIGITS cycles after the sample, and the next sample must not come sooner. A sample that
+  // arrives while the products are being formed is ignored.
+  localparam int DIGITS        = STATE_BITS / 2;
+  localparam int LAST          = DIGITS - 1;
+  localparam int DIFF_BITS     = 14;
+  localparam int DIFF_FIRST    = STATE_FRACTION / 2;                    // digit of weight 2^STATE_FRACTION
+  localparam int CARRY_DIGIT   = COEF_FRACTION / 2;                     // digit of weight 2^COEF_FRACTION
+  localparam int ROUND_DIGIT   = (COEF_FRACTION + STATE_FRACTION) / 2 - 1;
+  localparam int MULTIPLE_BITS = COEF_BITS + 2;
+  localparam int COUNT_BITS    = $clog2(DIGITS);
 
-  logic signed [12:0]             x_last;
-  logic signed [STATE_BITS-1:0]   state1, state2;
-  logic signed [STATE_BITS-1:0]   state1_next, state2_next;
-  logic signed [STATE_BITS-1:0]   step;
-  logic signed [PRODUCT_BITS-1:0] decay1, decay2;
-  logic signed [PRODUCT_BITS-1:0] sum;
-  logic signed [PRODUCT_BITS-1:0] total;
-  logic signed [12:0]             y_next;
+  function automatic int span(input int largest);
+    return $clog2(largest + 1) + 3;
+  endfunction
+
+  function automatic int magnitude(input logic signed [COEF_BITS-1:0] coefficient);
+    return (coefficient < 0) ? -int'(coefficient) : int'(coefficient);
+  endfunction
+
+  // The accumulators are sized to hold every partial sum exactly, so they give the same bits as
+  // the full-width products did as long as those never wrapped.
+  localparam int SUM_BITS   = span(magnitude(Q1) + magnitude(Q2) + magnitude(C0));
+  localparam int TOTAL_BITS = SUM_BITS + 2;
+
+  if (STATE_BITS % 2 != 0 || COEF_FRACTION % 2 != 0 || STATE_FRACTION % 2 != 0
+      || ROUND_DIGIT + 1 != LAST || DIFF_FIRST + DIFF_BITS / 2 > LAST
+      || SUM_BITS + 2 * LAST > PRODUCT_BITS) begin : schedule_check
+    $error("lo_preemph: the fractions and widths do not fit the serial schedule");
+  end
+
+  // Booth digit {b(2k+1), b(2k), b(2k-1)} times a coefficient
+  function automatic logic signed [MULTIPLE_BITS-1:0] multiple(input logic signed [COEF_BITS-1:0] coefficient,
+                                                               input logic [2:0] digit);
+    logic signed [MULTIPLE_BITS-1:0] single;
+    single = MULTIPLE_BITS'(coefficient);
+    case (digit)
+      3'b001, 3'b010: multiple = single;
+      3'b011:         multiple = single <<< 1;
+      3'b100:         multiple = -(single <<< 1);
+      3'b101, 3'b110: multiple = -single;
+      default:        multiple = '0;
+    endcase
+  endfunction
+
+  logic                          busy;
+  logic [COUNT_BITS-1:0]         count;
+  logic                          start;
+  logic                          finish;
+  logic signed [12:0]            x_last;
+  logic signed [DIFF_BITS-1:0]   diff;          // rotates back to its value by the last digit
+  logic                          diff_low;
+  logic                          diff_window;
+  logic [2:0]                    diff_digit;
+  logic signed [MULTIPLE_BITS-1:0] weighted [2];
+  logic signed [SUM_BITS-1:0]    sum, sum_next;
+  logic                          round_up;
+  logic signed [TOTAL_BITS-1:0]  total;
+
+  // CONTROL
+  assign start  = sample && !busy;
+  assign finish = busy && count == COUNT_BITS'(LAST);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      busy  <= 1'b0;
+      count <= '0;
+    end else if (clear || finish) begin
+      busy  <= 1'b0;
+      count <= '0;
+    end else if (start) begin
+      busy  <= 1'b1;
+      count <= '0;
+    end else if (busy) begin
+      count <= count + 1'b1;
+    end
+  end
 
   // DIFFERENCE
-  assign step = STATE_BITS'(x - x_last) <<< STATE_FRACTION;
+  assign diff_window = busy && count >= COUNT_BITS'(DIFF_FIRST) && count < COUNT_BITS'(DIFF_FIRST + DIFF_BITS / 2);
+  assign diff_digit  = diff_window ? {diff[1:0], diff_low} : 3'b000;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      x_last   <= '0;
+      diff     <= '0;
+      diff_low <= 1'b0;
+    end else if (clear) begin
+      x_last   <= '0;
+      diff     <= '0;
+      diff_low <= 1'b0;
+    end else if (start) begin
+      x_last   <= x;
+      diff     <= DIFF_BITS'(x) - DIFF_BITS'(x_last);
+      diff_low <= 1'b0;
+    end else if (diff_window) begin
+      diff     <= {diff[1:0], diff[DIFF_BITS-1:2]};
+      diff_low <= diff[1];
+    end
+  end
 
   // SECTIONS
-  // Each product is truncated toward zero, so with no input the states shrink to exactly zero and
-  // no rounding can hold a limit cycle or a DC offset.
-  assign decay1 = PRODUCT_BITS'(P1) * PRODUCT_BITS'(state1);
-  assign decay2 = PRODUCT_BITS'(P2) * PRODUCT_BITS'(state2);
-  assign state1_next = STATE_BITS'(((decay1 < 0) ? decay1 + TRUNCATE : decay1) >>> COEF_FRACTION) + step;
-  assign state2_next = STATE_BITS'(((decay2 < 0) ? decay2 + TRUNCATE : decay2) >>> COEF_FRACTION) + step;
+  // The state register shifts its own digits out and the decay's low bits in, so at the last digit
+  // it holds the decay's bits from 2^COEF_FRACTION up. The truncation toward zero is a carry into
+  // that bit, added once the bits below it are known, and the step is added at the last digit.
+  for (genvar section = 0; section < 2; section++) begin : sections
+    localparam logic signed [COEF_BITS-1:0] POLE   = (section == 0) ? P1 : P2;
+    localparam logic signed [COEF_BITS-1:0] WEIGHT = (section == 0) ? Q1 : Q2;
+    localparam int KEPT_BITS   = STATE_BITS - STATE_FRACTION;                // from the last partial sum
+    localparam int DECAY_BITS  = (span(magnitude(POLE)) > KEPT_BITS) ? span(magnitude(POLE)) : KEPT_BITS;
+
+    if (WEIGHT == 0) begin : unused
+      // the state never reaches y
+      assign weighted[section] = '0;
+    end else begin : used
+      logic signed [STATE_BITS-1:0] state;
+      logic                         state_low;
+      logic [2:0]                   digit;
+      logic signed [DECAY_BITS-1:0] decay, decay_next;
+      logic                         negative;    // the decay is below zero
+      logic                         sticky;      // a decay bit below 2^COEF_FRACTION is set
+      logic                         carry;
+
+      assign digit = {state[1:0], state_low};
+      assign weighted[section] = multiple(WEIGHT, digit);
+      assign carry = count == COUNT_BITS'(CARRY_DIGIT) && negative && sticky;
+
+      always_comb begin
+        decay_next = decay + DECAY_BITS'(multiple(POLE, digit)) + DECAY_BITS'({1'b0, carry});
+        if (count == COUNT_BITS'(LAST))
+          decay_next = decay_next + DECAY_BITS'(diff);
+      end
+
+      always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+          state     <= '0;
+          state_low <= 1'b0;
+          decay     <= '0;
+          negative  <= 1'b0;
+          sticky    <= 1'b0;
+        end else if (clear) begin
+          state     <= '0;
+          state_low <= 1'b0;
+          decay     <= '0;
+          negative  <= 1'b0;
+          sticky    <= 1'b0;
+        end else if (start) begin
+          state_low <= 1'b0;
+          decay     <= '0;
+          negative  <= state[STATE_BITS-1] ^ (POLE < 0);
+          sticky    <= 1'b0;
+        end else if (finish) begin
+          state     <= {decay_next[KEPT_BITS-1:0], state[STATE_BITS-1 -: STATE_FRACTION]};
+          state_low <= 1'b0;
+          decay     <= '0;
+        end else if (busy) begin
+          state     <= {decay_next[1:0], state[STATE_BITS-1:2]};
+          state_low <= state[1];
+          decay     <= decay_next >>> 2;
+          if (count < COUNT_BITS'(CARRY_DIGIT))
+            sticky <= sticky | (|decay_next[1:0]);
+        end
+      end
+    end
+  end
 
   // OUTPUT
+  // Adding half an LSB and truncating is the same as adding the bit just below the LSB.
+  assign sum_next = sum + SUM_BITS'(weighted[0]) + SUM_BITS'(weighted[1]) + SUM_BITS'(multiple(C0, diff_digit));
+
   always_comb begin
-    sum   = PRODUCT_BITS'(Q1) * PRODUCT_BITS'(state1) + PRODUCT_BITS'(Q2) * PRODUCT_BITS'(state2)
-          + PRODUCT_BITS'(C0) * PRODUCT_BITS'(step);
-    total = PRODUCT_BITS'(x) + ((sum + HALF) >>> (COEF_FRACTION + STATE_FRACTION));
-    if (total > Y_MAX)
-      y_next = 13'sd4095;
-    else if (total < Y_MIN)
-      y_next = -13'sd4096;
-    else
-      y_next = 13'(total);
+    total = TOTAL_BITS'(x_last) + TOTAL_BITS'(sum_next) + TOTAL_BITS'({1'b0, round_up});
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      x_last <= '0;
-      state1 <= '0;
-      state2 <= '0;
-      y      <= '0;
+      sum      <= '0;
+      round_up <= 1'b0;
+      y        <= '0;
     end else if (clear) begin
-      x_last <= '0;
-      state1 <= '0;
-      state2 <= '0;
-      y      <= '0;
-    end else if (sample) begin
-      x_last <= x;
-      state1 <= state1_next;
-      state2 <= state2_next;
-      y      <= y_next;
+      sum      <= '0;
+      round_up <= 1'b0;
+      y        <= '0;
+    end else if (start) begin
+      sum      <= '0;
+      round_up <= 1'b0;
+    end else if (finish) begin
+      if (total > TOTAL_BITS'(4095))
+        y <= 13'sd4095;
+      else if (total < -TOTAL_BITS'(4096))
+        y <= -13'sd4096;
+      else
+        y <= 13'(total);
+    end else if (busy) begin
+      sum <= sum_next >>> 2;
+      if (count == COUNT_BITS'(ROUND_DIGIT))
+        round_up <= sum_next[1];
     end
   end
 

@@ -10,8 +10,9 @@ module lo_tx (
   output logic signed [12:0] offset      // pre-emphasised fraction offset, LSB of the 20-bit fraction
 );
 
-  localparam int SAMPLE_CYCLES = 20;
-  localparam int PHASES        = 8;
+  localparam int SAMPLE_CYCLES   = 20;
+  localparam int PHASES          = 8;
+  localparam int EMPHASIS_CYCLES = 13;   // lo_preemph's y follows its sample by this many cycles
 
   // Index {older bit, current bit, newer bit, phase}, BT 0.5, peak deviation 1638 LSB (49.988 kHz).
   // Printed by rtl/lo_tx_fit.py. A case rather than an unpacked parameter, which Icarus can't read.
@@ -123,7 +124,8 @@ module lo_tx (
 
   // TABLE
   // The offset stays at zero until three bits have been taken, so the table never reads a
-  // history that was cleared rather than sent.
+  // history that was cleared rather than sent. sample is raised in the cycle that the offset
+  // changes, after the table's cycle and the pre-emphasis.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       table_value <= '0;
@@ -131,7 +133,7 @@ module lo_tx (
       sample      <= 1'b0;
     end else begin
       table_ready <= run && tick == 5'd0 && filled == 2'd3;
-      sample      <= run && table_ready;
+      sample      <= run && tick == 5'(EMPHASIS_CYCLES + 1) && filled == 2'd3;
       if (!run)
         table_value <= '0;
       else if (tick == 5'd0 && filled == 2'd3)
