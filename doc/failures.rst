@@ -716,6 +716,17 @@ The FSK error misses its 2 % stretch row at slow and fast
    channel 8), so the loss is in the fit and not in the model. The 5 % row is met at every corner.
    No fix is taken yet.
 
+The single-cycle pre-emphasis grew lo_ctrl and its routing time
+   ``lo_preemph`` first formed its three constant products, up to 46 bits wide, in the cycle of
+   each sample. lo_ctrl synthesised to 5,565 cells in the flow (54,303 um^2, a die of 398 um), and
+   ``make flow FLOW_CORES=2`` on commit ca325af took 19.4 minutes, of which global routing took 6.0
+   and detailed routing 9.7. The products are now formed serially over 13 of the 20 cycles between
+   samples, and y follows with the same values 13 cycles later (``make preemph-bench``). The same
+   flow on the serial datapath gave 4,369 cells (42,782 um^2, a die of 354 um) and took 16.7
+   minutes, 5.7 in global and 8.4 in detailed routing, with no routing violation and positive
+   setup and hold slack at slow and fast. Both flows ran beside other jobs on the machine, so their
+   times are only a rough comparison.
+
 Prescaler layout
 ----------------
 

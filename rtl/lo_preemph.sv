@@ -127,9 +127,10 @@ module lo_preemph (
   end
 
   // SECTIONS
-  // The state register shifts its own digits out and the decay's low bits in, so at the last digit
-  // it holds the decay's bits from 2^COEF_FRACTION up. The truncation toward zero is a carry into
-  // that bit, added once the bits below it are known, and the step is added at the last digit.
+  // The state register shifts its own digits out and the decay's low bits in, and the new state is
+  // its upper bits under the last partial sum. The truncation toward zero is a carry into the new
+  // state's LSB, added once the decay bits below it are known, and the step is added at the last
+  // digit, when the difference has rotated back into place.
   for (genvar section = 0; section < 2; section++) begin : sections
     localparam logic signed [COEF_BITS-1:0] POLE   = (section == 0) ? P1 : P2;
     localparam logic signed [COEF_BITS-1:0] WEIGHT = (section == 0) ? Q1 : Q2;
