@@ -350,3 +350,153 @@ failing cases come from those runs.
      - The delay is taken from the oscillator crossing that clocked the edge.
      - tests/test_divider_fit.py, with delays of 2.74 to 4.84 ns, more than one period. The loop
        bench's divider_delay_ns at every corner.
+   * - 38
+     - The FSK error named no receive filter. Read once a reference cycle, lo_dsm's own noise is
+       41 % of the deviation, 2.5 % averaged over a sample.
+     - Serious
+     - The frequency is read through a Gaussian filter of BT 0.5, delay and offset removed, at
+       symbol centres, against ideal GFSK through the same filter.
+     - tests/test_fsk.py: ideal GFSK 0.006 %, the table and hold alone 0.25 %, lo_dsm alone
+       0.03 %, a doubled deviation or a swapped sign above 50 %, garbled and missing traces fail.
+       The model bench's fsk_error at every corner.
+   * - 39
+     - A flat inverse fit to 300 kHz fails within the trim's residual (4.2 % at nominal gain,
+       6.4 % at 0.8 times).
+     - Serious
+     - A fit weighted by the GFSK spectrum, with the DC gain exactly 1 by the filter's structure
+       (rtl/lo_tx_fit.py).
+     - tests/test_lo_tx_fit.py holds the RTL's coefficients and table equal to the script's output.
+       The model bench's fsk_error at every corner.
+   * - 40
+     - tx_en accepted a locked loop whose trim had clamped, or an ICP override (13 to 14 % FSK error).
+     - Serious
+     - tx_en is refused with err unless LOCKED without cal_fail and without the ICP override.
+     - Logic bench cases tx_refused_unlocked, tx_refused_cal_fail (a clamped trim that locks) and
+       tx_refused_override. The lo_ctrl unit bench.
+   * - 41
+     - Transmit carried on through a vwin flag or a loss of lock, with nothing to tell the power
+       amplifier.
+     - Serious
+     - Any exit from LOCKED or any vwin flag clears tx_en, raises err and drops tx_valid in the
+       same cycle.
+     - Logic bench case tx_flag. Both logic benches count every cycle in which tx_valid is high out
+       of lock or with a flag.
+   * - 42
+     - A constant one can't give exactly +50 kHz.
+     - Minor
+     - The deviation is 1638 LSB (49.988 kHz), checked to 1 LSB.
+     - Logic bench case tx_one.
+   * - 43
+     - A transistor transmit run of its own and a second PN9 run would add CPU.
+     - Minor
+     - The frequency step rides at the end of the tt settling run, and the figure without
+       pre-emphasis comes from the same run's fraction sequence.
+     - Loop bench, tx_step_agreement at tt. The model bench prints fsk_error_nopre_pct.
+   * - 44
+     - The amplitude detector's offset (sigma 20.7 mV of differential peak at slow against about
+       22 mV a tail code) sets cal_fail on a share of good slow dies.
+     - Serious
+     - Larger rectifier, replica and comparator devices. A low read at code 15 sets STATUS2.amp_low
+       in place of cal_fail, and the loop goes on and locks.
+     - ampdet bench, rows amplitude_trip (tt, slow, fast) and amplitude_trip_cold (slow, -20 C),
+       8 samples each. One fast sample misses by 0.4 mV (``signoff/pending``). Logic bench case
+       amp_low_ch9 and the lo_ctrl unit bench.
+   * - 45
+     - The power rows read the transistor loop alone, and the pre_clk counter runs at about
+       200 MHz in lock for nothing.
+     - Minor
+     - The routed lo_ctrl's power from the flow with the activity of a locked logic bench run, the
+       sum in the datasheet, and the pre_clk counter behind the kit's clock gate outside SEARCH and
+       TRIM.
+     - Flow bench, logic_power_uw. The datasheet's power table.
+   * - 46
+     - The vco bench read band 15 at the low window threshold at code 15, not at the kept code.
+     - Minor
+     - That point runs at the kept tail code.
+     - vco bench, amplitude_band15_low_mv and the rows oscillator_amplitude and lobuf_swing at
+       every corner.
+   * - 47
+     - tb/lpf_timing.sp still ran the former 8 us BIAS straight into SEARCH.
+     - Minor
+     - The bench follows the 4 us BIAS, a TAIL ramp and SEARCH.
+     - lpf_timing bench, forcing_error at every corner, and the fault c1_hold_inverted.
+   * - 48
+     - Register 5 accepted tail code 0 under the override, and nothing watched amp_ok after TAIL.
+     - Minor
+     - Code 0 under the override is refused with err. A low amp_ok in LOCKED, after the read on
+       the band in use, sets the sticky STATUS2.amp_lost.
+     - Logic bench cases tail_code0 and amp_lost. The lo_ctrl unit bench.
+   * - 49
+     - The band pins showed the stale loop band for one cycle on the TAIL to SEARCH edge.
+     - Minor
+     - The search's first band is driven from the edge where it starts.
+     - lo_sequencer unit bench, "a search starts on band 8".
+   * - 50
+     - The loop bench ran only at the three sign-off corners, because the modulator's routed delay
+       was looked up by corner name.
+     - Minor
+     - A crossing takes the Liberty corner of its transistors' process.
+     - tests/test_loop.py.
+   * - 51
+     - CI's time was read as CPU minutes on eight loaded cores.
+     - Minor
+     - The measure is the wall time of a clean clone's ``.ci/run`` pinned to two cores, within
+       100 minutes. The pump fault reruns the model bench at tt alone (row bandwidth_typical).
+     - The clean-clone CI run pinned to two cores that the README names.
+   * - 52
+     - tx_valid stayed high through writes that move the carrier or the loop gain (a channel
+       write slews the carrier through eight channels with no vwin flag).
+     - Serious
+     - While tx_en is set, writes of CHANNEL, BAND, ICP, TAIL and CTRL.dither_en are refused with
+       err, and tx_valid is evaluated every cycle.
+     - Logic bench case tx_writes_ch0, with the carrier unmoved. The lo_ctrl unit bench.
+   * - 53
+     - A DC servo can't reach the fractional spur, because the pump's charge slopes near zero
+       differ by 6 % at ss and -20 C while the DC currents differ by 0.75 %.
+     - Serious
+     - Split the slope mismatch into its DC and transient parts and aim the pump's design at the
+       transient part.
+     - Not covered yet. It belongs to the later work on the matched pump, and the fractional_spur
+       stretch row stays missed in ``signoff/pending``.
+   * - 54
+     - No single amplifier input of a servo follows vctrl over the slow corner's window.
+     - Serious
+     - Name the servo's input and include both pairs' offsets in the mismatch samples.
+     - Not covered yet. It belongs to the later work on the matched pump.
+   * - 55
+     - The pre-emphasis was fitted to the plan's loop, and the landed loop sits at 0.77 to 0.85
+       times its gain.
+     - Serious
+     - The fit takes the model bench's measured trimmed tt loop, a test holds the RTL to the
+       script, and the FSK row runs all ten channels.
+     - tests/test_lo_tx_fit.py. The model bench's fsk_error, the worst of ten channels at every
+       corner.
+   * - 56
+     - The whole IP misses the 2.5 mW stretch row once the logic is counted.
+     - Minor
+     - The datasheet gives the loop's and the logic's power and their sum.
+     - The datasheet's power table, from the loop bench and the flow bench.
+   * - 57
+     - With C1 at 408 pF, the trim after a band step moves the vlo tap by up to 28 mV.
+     - Minor
+     - A band-step trim case in lpf_timing and a harder precharge.
+     - Not covered yet. It belongs to the later work on the matched pump, which changes C1.
+   * - 58
+     - One band step sets the overlap at every corner, so the range is set by the slow corner's
+       overlap.
+     - Minor
+     - Set the step by the slow corner's overlap, about 40 %.
+     - Not covered yet. It belongs to the later work on the drawn oscillator.
+   * - 59
+     - A sticky amp_lost could flag good dies, because the ramp sets its margin on band 8 and the
+       channel's band swings about 10 % less.
+     - Minor
+     - amp_ok is read once on the band in use after TRIM, and a low read raises the code there
+       before any flag.
+     - Logic bench case amp_band_swing. The lo_ctrl unit bench, "band read raises the code".
+   * - 60
+     - The pre-emphasis raises the fraction's excursion to about ±2876 LSB.
+     - Minor
+     - lo_tx's offset is 13 bits and saturates.
+     - The pre-emphasis bench (make preemph-bench), with full-scale steps and saturation. The model
+       run read its largest offset, 3475 LSB, on the first sample of a transmission.
