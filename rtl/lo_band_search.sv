@@ -15,7 +15,8 @@ module lo_band_search (
 
   typedef enum logic [1:0] {IDLE, SETTLE, MEASURE, NEIGHBOUR} phase_t;
 
-  localparam logic [4:0] SETTLE_CYCLES = 5'd31;
+  localparam logic [4:0]  SETTLE_CYCLES = 5'd31;
+  localparam logic [26:0] CLOSE_ENOUGH  = 27'd2 << 13;   // 2 counts, about 0.5 MHz of the oscillator
 
   phase_t      phase;
   logic        neighbour_next;      // the next count is the neighbour
@@ -32,6 +33,7 @@ module lo_band_search (
   logic [26:0] distance;
   logic [26:0] first_distance;
   logic        bracketed;
+  logic        near;
 
   // COMPARE
   // A set band bit adds capacitance and lowers the frequency, so a bit is kept while the count
@@ -46,6 +48,11 @@ module lo_band_search (
 
   // The band with the lower index runs faster, so it must be the one above the target.
   assign bracketed = (first_band < band) ? (first_above && !above) : (above && !first_above);
+
+  // A band whose count sits within a count of the target can read on either side of it from one
+  // count to the next, so a pair that fails to bracket it still passes when the nearer band is
+  // this close.
+  assign near = first_distance <= CLOSE_ENOUGH || distance <= CLOSE_ENOUGH;
 
   // SEARCH
   always_ff @(posedge clk or negedge rst_n) begin
@@ -119,7 +126,7 @@ module lo_band_search (
               // a tie goes to the faster band
               if (first_distance < distance || (first_distance == distance && first_band < band))
                 band <= first_band;
-              fail  <= !bracketed;
+              fail  <= !bracketed && !near;
               done  <= 1'b1;
               phase <= IDLE;
             end

@@ -21,16 +21,26 @@ module lo_band_search_tb;
   int          failures;
   int          model_failures;
   int          checks;
+  int          revisit_shift = 0;      // added to a band's count when it is counted again
 
   lo_band_search dut (.*);
 
   always #15.625 clk = ~clk;
+
+  // true when the band was counted earlier in this search; the newest trial is the count starting now
+  function automatic logic counted_before(input logic [3:0] b);
+    for (int i = 0; i + 1 < trials.size(); i++)
+      if (trials[i] == int'(b))
+        return 1'b1;
+    return 1'b0;
+  endfunction
 
   // COUNTER MODEL
   // Answers 258 cycles after a start with the table count of the band seen at the start, and
   // complains if the band moves while it counts or was not left 32 cycles to settle.
   int         remaining;
   logic [3:0] counted;
+  logic       revisit;
 
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -48,6 +58,7 @@ module lo_band_search_tb;
           $display("FAIL settle: count started %0d cycles after the band moved", cycle - moved_at);
         end
         counted   <= band;
+        revisit   <= counted_before(band);
         remaining <= 258;
       end else if (remaining > 0) begin
         if (band != counted) begin
@@ -56,7 +67,7 @@ module lo_band_search_tb;
         end
         remaining <= remaining - 1;
         if (remaining == 1) begin
-          count       <= 14'(table_count[counted]);
+          count       <= 14'(table_count[counted] + (revisit ? revisit_shift : 0));
           count_valid <= 1'b1;
         end
       end
@@ -154,6 +165,17 @@ module lo_band_search_tb;
     // A target of 1613.5 counts leaves bands 5 and 6 each 7.5 away.
     fill_table(1696, 15);
     run_search("equal distances", 20'd634880, 5, 1'b0, '{8, 4, 6, 5, 6});
+
+    // A BAND AT THE TARGET READS EITHER SIDE OF IT
+    // Band 6 reads 1614 and then 1613 against 1613.40, so the pair 7 and 6 does not bracket the
+    // target, but band 6 is within 2 counts of it. At 1617 and then 1610 it is 3.4 away.
+    fill_table(1704, 15);
+    revisit_shift = -1;
+    run_search("band at the target", 20'd634061, 6, 1'b0, '{8, 4, 6, 7, 6});
+    fill_table(1707, 15);
+    revisit_shift = -7;
+    run_search("band 3.4 counts off", 20'd634061, 6, 1'b1, '{8, 4, 6, 7, 6});
+    revisit_shift = 0;
 
     // TARGET OUT OF RANGE
     fill_table(1500, 15);
