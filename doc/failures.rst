@@ -205,6 +205,16 @@ The clipped channel 9 case locked after 200 us
    within 3 us. The case locks at 197.6 us (within 10 kHz at 181.6 us), and the bench keeps its
    200 us for ``locked`` (logic bench at commit ab59b5a).
 
+A band at the target set cal_fail
+   With the larger amplitude detector the tt ramp kept tail code 8, and the model bench's cold start
+   on channel 8 then locked on band 6 with cal_fail set, so its transmit run was refused. Band 6
+   sits within a count of that channel's target at vmid. The search read it above the target from
+   band 4 and below it again as the neighbour of band 7, and a pair that does not bracket the target
+   was counted as a failed search. The search now fails such a pair only when the nearer band is
+   more than 2 counts (about 0.5 MHz) from the target, and the lo_band_search unit testbench reads a
+   band at the target on both sides (signoff sim of the model bench at tt on the merged transmit and
+   detector work, and a rerun of that cold start).
+
 Icarus refused lo_tx's Gaussian table
    With ``lo_tx`` inside ``lo_ctrl`` the reset test stopped at "sorry: unpacked array parameters
    are not supported yet", and Icarus 13 takes no packed array parameter either. The table is now
