@@ -561,6 +561,70 @@ the mismatch from ``signoff sim`` of the pfdcp bench at tt with its samples on t
 post. The samples at slow and fast were not run. Both spurs are lines, 9.2 and 9.5 dB above their
 floors, and miss the stretch row, so it stays open. The attempts are in the failure notes.
 
+Transmit step
+-------------
+
+At tt the settling run also carries a step of the transmit fraction. Its unstepped run goes on
+after the stepped run ends, and at the next divider edge where a sample falls (edge 519 at tt) the
+fraction offset steps by 1638 LSB (49.988 kHz) through ``lo_preemph``. The offset enters the
+co-simulated divider (tests/dsm/lo_divider_tx_cosim.sv) on 13 bench sources that switch half a
+reference cycle before that edge. The real-number model runs the same step in its step mode, with
+``+fstep_lsb`` and ``+fstep_us``, on the same channel (5), band and pump code, and
+build/dsm/lo_dsm_tx_sequence gives the ratio sequence of both.
+
+The harness tests/dsm/lo_dsm_tx.sv takes a sample every 20 ``div_clk`` edges from reset, which in
+lock is the 1.6 MS/s of ``lo_tx``. We count the samples on ``div_clk`` rather than ``ref_clk``
+because then the settling run, the model and the sequence program give exactly one ratio sequence,
+whatever the order of the reference and divider edges. The model's step mode repeats the harness's
+sample counter, and every divider period of both runs is checked against that sequence.
+
+Both runs are read as the oscillator's mean frequency over 20 whole divider periods, a window
+starting at every divider edge, with 0 before the step and 1 for the step. The settling run
+integrates the Verilog-A oscillator's ``fout`` to its phase and reads it at fb's edges. The model
+counts the modulator's ratios between its divider edges, which the step run logs to the
+femtosecond. A run is refused when its windows before the step average more than 0.1 of the step
+from 0, or its last 64 windows more than 0.1 from 1. ``loop.tx_step_error_pct`` is the largest
+difference between the two responses from 40 cycles before the step to the end of the run. Both
+runs carry the same ratio sequence, so most of the modulator's noise (about 8 % of the step from
+one window to the next) cancels.
+
+The model runs first, and the settling run goes on after the step for 1.25 times the model's
+settling time (within 5 % over 16 windows) and 100 cycles more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - tt
+     - Source
+   * - tx_step_error_pct
+     - 7.35 %
+     - loop bench against the model
+   * - Model's settling after the step
+     - 4.80 us
+     - model
+   * - Extra span of the unstepped run
+     - 9.13 us (292 cycles)
+     - settling run
+   * - Newton iterations, unstepped and stepped run
+     - 330,809 and 205,398
+     - settling run
+   * - Wall time, unstepped and stepped run
+     - 967 and 784 s
+     - settling run
+
+The figures come from ``signoff sim`` of the loop bench at tt on commit 6aea514 (transistor PFD,
+pump and filter, Verilog-A oscillator and co-simulated divider fitted at the corner, schematic),
+on a shared and loaded machine. The step costs the unstepped run 61 % more iterations. In an
+earlier run of the same bench, with the model's edges read from its trace, the two runs took 854
+and 522 s, so the step adds about 5 CPU-minutes. The settling stage waits for the longer of its
+two runs, so the step adds as much to the tt loop bench's wall time. The bench's other figures
+equal those of the clean-clone CI run of 9539193 (settle_us 10.11, model_error_pct 2.49,
+correction_mv 54.84). The model's response overshoots by about 4 % from 2 to 6 us, since
+``lo_preemph``'s coefficients come from a fit to the plan's loop rather than the trimmed tt loop,
+and that tail sets most of the extra span.
+
 Run settings
 ------------
 
