@@ -1,6 +1,6 @@
 # TRANSMIT DATAPATH BENCH
 FSK_BENCH := $(BUILD)/fsk/lo_fsk_bench
-FSK_RTL := rtl/lo_channel_pkg.sv rtl/lo_dsm.sv rtl/lo_preemph.sv rtl/lo_tx.sv
+FSK_RTL := rtl/lo_channel_pkg.sv rtl/lo_dsm.sv rtl/lo_clock_gate.sv rtl/lo_preemph.sv rtl/lo_tx.sv
 
 BUILD_TARGETS += $(FSK_BENCH)
 

@@ -55,7 +55,7 @@ logic-unit: $(LOGIC_UNIT_BINS)
 	for bench in $(LOGIC_UNIT_BINS); do $$bench > $$bench.log || { cat $$bench.log; exit 1; }; \
 	  grep -E '^(pass|FAIL)|checks' $$bench.log; done
 
-$(LOGIC_DIR)/unit/lo_freq_counter_tb: rtl/lo_clock_gate.sv
+$(foreach unit,$(LOGIC_UNITS),$(LOGIC_DIR)/unit/$(unit)_tb): rtl/lo_clock_gate.sv
 
 $(LOGIC_DIR)/unit/%_tb: rtl/%.sv tests/logic_unit/%_tb.sv
 	rm -rf $(LOGIC_DIR)/unit/$*_obj

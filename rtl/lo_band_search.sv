@@ -24,6 +24,8 @@ module lo_band_search (
   logic [3:0]  first_band;
   logic [13:0] first_count;
   logic        first_above;
+  logic        awake;
+  logic        search_clk;
 
   logic [26:0] target;
   logic [26:0] scaled;
@@ -47,8 +49,19 @@ module lo_band_search (
   // The band with the lower index runs faster, so it must be the one above the target.
   assign bracketed = (first_band < band) ? (first_above && !above) : (above && !first_above);
 
+  // CLOCK GATE
+  // Every register holds while the search is idle, so its clock stops from the cycle after done
+  // until the next start.
+  assign awake = !rst_n || start || phase != IDLE || count_start || done;
+
+  lo_clock_gate clock_gate (
+    .clk    (clk),
+    .enable (awake),
+    .gated  (search_clk)
+  );
+
   // SEARCH
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge search_clk or negedge rst_n) begin
     if (!rst_n) begin
       phase          <= IDLE;
       neighbour_next <= 1'b0;

@@ -105,6 +105,10 @@ module lo_ctrl #(
   logic [5:0]              setting_want;      // dither_en, hold, channel
   logic [5:0]              setting_sent;
   logic                    setting_moving;    // a new setting is on its way to div_clk
+  logic                    send;
+  logic                    send_clk;
+  logic                    take;
+  logic                    take_clk;
   logic                    channel_pending;
   logic                    request;
   logic [1:0]              acknowledge_sync;
@@ -336,18 +340,30 @@ module lo_ctrl #(
   assign setting_want = {dither_en, dsm_hold, channel};
   assign channel_pending = setting_want != setting_sent || setting_moving;
 
+  // The two payload registers take a clock only in the cycle that loads them.
+  assign send = request == acknowledge_sync[1] && payload_want != payload_sent;
+  assign take = request_sync[1] != request_seen;
+
+  lo_clock_gate send_gate (
+    .clk    (ref_clk),
+    .enable (!ref_rst_n || send),
+    .gated  (send_clk)
+  );
+
+  lo_clock_gate take_gate (
+    .clk    (div_clk),
+    .enable (!div_rst_n || take),
+    .gated  (take_clk)
+  );
+
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      payload_sent     <= {1'b1, 1'b1, lo_channel_pkg::channel_frac(4'd0)};
-      setting_sent     <= {1'b1, 1'b1, 4'd0};
       setting_moving   <= 1'b0;
       request          <= 1'b0;
       acknowledge_sync <= '0;
     end else begin
       acknowledge_sync <= {acknowledge_sync[0], request_seen};
-      if (request == acknowledge_sync[1] && payload_want != payload_sent) begin
-        payload_sent   <= payload_want;
-        setting_sent   <= setting_want;
+      if (send) begin
         setting_moving <= setting_want != setting_sent;
         request        <= ~request;
       end else if (request == acknowledge_sync[1]) begin
@@ -356,18 +372,28 @@ module lo_ctrl #(
     end
   end
 
+  always_ff @(posedge send_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      payload_sent <= {1'b1, 1'b1, lo_channel_pkg::channel_frac(4'd0)};
+      setting_sent <= {1'b1, 1'b1, 4'd0};
+    end else begin
+      payload_sent <= payload_want;
+      setting_sent <= setting_want;
+    end
+
   always_ff @(posedge div_clk or negedge div_rst_n) begin
     if (!div_rst_n) begin
       request_sync <= '0;
       request_seen <= 1'b0;
-      payload_div  <= {1'b1, 1'b1, lo_channel_pkg::channel_frac(4'd0)};
     end else begin
       request_sync <= {request_sync[0], request};
       request_seen <= request_sync[1];
-      if (request_sync[1] != request_seen)
-        payload_div <= payload_sent;
     end
   end
+
+  always_ff @(posedge take_clk or negedge div_rst_n)
+    if (!div_rst_n) payload_div <= {1'b1, 1'b1, lo_channel_pkg::channel_frac(4'd0)};
+    else            payload_div <= payload_sent;
 
   // DIVIDER EDGE COUNT
   // Each divider edge advances a Gray count, so a synchroniser sampling mid-change still

@@ -23,6 +23,8 @@ module lo_freq_counter (
   logic [2:0]  done_sync;
   logic        done_seen;
   logic        awake;
+  logic        ref_awake;
+  logic        ref_gated;
 
   // The count is split to shorten its carry chain for 230 MHz at the slow corner. The high part
   // takes each carry of the low part through a register, one cycle late, so done waits one
@@ -41,20 +43,31 @@ module lo_freq_counter (
   logic                 done_toggle;
 
   // REFERENCE SIDE
+  // The timers, the count and awake hold between counts, so their clock stops then. done_sync
+  // stays on ref_clk, because the pre_clk side can still toggle done after a cancel.
   assign done_seen = done_sync[2] ^ done_sync[1];
+  assign ref_awake = !ref_rst_n || run || start || gate || waiting || valid || awake;
 
-  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+  lo_clock_gate ref_gate (
+    .clk    (ref_clk),
+    .enable (ref_awake),
+    .gated  (ref_gated)
+  );
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) done_sync <= '0;
+    else            done_sync <= {done_sync[1:0], done_toggle};
+
+  always_ff @(posedge ref_gated or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
       gate       <= 1'b0;
       gate_timer <= '0;
       waiting    <= 1'b0;
       wait_timer <= '0;
-      done_sync  <= '0;
       valid      <= 1'b0;
       count      <= '0;
       awake      <= 1'b0;
     end else begin
-      done_sync <= {done_sync[1:0], done_toggle};
       valid     <= 1'b0;
       awake     <= run || gate || waiting;
 

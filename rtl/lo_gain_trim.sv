@@ -31,12 +31,26 @@ module lo_gain_trim #(
   logic [19:0] remainder;
   logic [19:0] divisor;
   logic [5:0]  quotient;
+  logic        awake;
+  logic        trim_clk;
 
   // code = round(K / difference) = floor((2K + difference) / (2 difference)), by repeated
   // subtraction that stops at 32
   assign difference = {1'b0, count} - {1'b0, count_low};
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  // CLOCK GATE
+  // Idle with both forces off and done low, every register holds, so the clock stops until the
+  // next start.
+  assign awake = !rst_n || start || phase != IDLE || count_start || done || force_lo || force_hi;
+
+  lo_clock_gate clock_gate (
+    .clk    (clk),
+    .enable (awake),
+    .gated  (trim_clk)
+  );
+
+  // TRIM
+  always_ff @(posedge trim_clk or negedge rst_n) begin
     if (!rst_n) begin
       phase        <= IDLE;
       settle_timer <= '0;

@@ -55,6 +55,8 @@ module lo_regs (
   logic tx_allowed;
   logic tx_abort;
   logic bad_ctrl;
+  logic awake;
+  logic register_clk;
 
   // TRANSMIT GATING
   // tx_flag is the stored tx_en. An exit from LOCKED or a vwin flag takes tx_en and tx_valid low
@@ -84,8 +86,19 @@ module lo_regs (
     endcase
   end
 
+  // CLOCK GATE
+  // Outside a write, a restart pulse, a transmit abort and the two loss events, every register
+  // holds.
+  assign awake = !rst_n || reg_write || restart || tx_abort || lost_event || amp_lost_event;
+
+  lo_clock_gate clock_gate (
+    .clk    (clk),
+    .enable (awake),
+    .gated  (register_clk)
+  );
+
   // REGISTERS
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge register_clk or negedge rst_n) begin
     if (!rst_n) begin
       enable        <= 1'b0;
       dither_en     <= 1'b1;

@@ -55,6 +55,8 @@ module lo_sequencer (
   state_t     state_next;
   logic [7:0] timer;
   logic [8:0] holdoff;
+  logic       timers_awake;
+  logic       timer_clk;
   logic [5:0] persist;
   logic [1:0] vwin_last;
   logic       watching;
@@ -138,23 +140,22 @@ module lo_sequencer (
 
   assign retrim_next = state_next == TRIM && (step || retrimming);
 
-  // STATE AND TIMERS
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      state        <= RESET;
-      timer        <= '0;
-      holdoff      <= '0;
-      step_spent   <= 1'b0;
-      retry        <= 1'b0;
-      holding      <= 1'b0;
-      retrimming   <= 1'b0;
-      loop_band    <= 4'd8;
-      lost         <= 1'b0;
-      cal_fail     <= 1'b0;
-    end else begin
-      state        <= state_next;
-      lost         <= state == LOCKED && state_next != LOCKED && enable && !restart;
+  // TIMERS
+  // Both timers load only as the state changes and then count down to zero, so their clock stops
+  // while the state holds and both are at zero.
+  assign timers_awake = !rst_n || state_next != state || timer != '0 || holdoff != '0;
 
+  lo_clock_gate timer_gate (
+    .clk    (clk),
+    .enable (timers_awake),
+    .gated  (timer_clk)
+  );
+
+  always_ff @(posedge timer_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      timer   <= '0;
+      holdoff <= '0;
+    end else begin
       if (state_next == BIAS && state != BIAS)
         timer <= BIAS_CYCLES;
       else if (state_next == CLOSE && state != CLOSE)
@@ -166,6 +167,23 @@ module lo_sequencer (
         holdoff <= HOLDOFF_CYCLES;
       else if (holdoff != '0)
         holdoff <= holdoff - 9'd1;
+    end
+  end
+
+  // STATE
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state        <= RESET;
+      step_spent   <= 1'b0;
+      retry        <= 1'b0;
+      holding      <= 1'b0;
+      retrimming   <= 1'b0;
+      loop_band    <= 4'd8;
+      lost         <= 1'b0;
+      cal_fail     <= 1'b0;
+    end else begin
+      state        <= state_next;
+      lost         <= state == LOCKED && state_next != LOCKED && enable && !restart;
 
       if (state_next == RESET || state_next == SEARCH)
         step_spent <= 1'b0;

@@ -24,6 +24,8 @@ module lo_tail_trim (
   logic       ramping;
   logic [4:0] timer;
   logic       read_now;
+  logic       awake;
+  logic       ramp_clk;
 
   assign read_now = ramping && timer == '0;
 
@@ -31,13 +33,24 @@ module lo_tail_trim (
     return low_code > CODE_FULL - MARGIN ? CODE_FULL : low_code + MARGIN;
   endfunction
 
+  // CLOCK GATE
+  // Outside a ramp, a clear and the check after TRIM, the ramp's registers hold. The tail output
+  // stays on clk because it follows the override registers at any time.
+  assign awake = !rst_n || clear || start || band_check || ramping || done;
+
+  lo_clock_gate clock_gate (
+    .clk    (clk),
+    .enable (awake),
+    .gated  (ramp_clk)
+  );
+
   // RAMP
   // The detector is read at the end of each step. The first low read at code c means c + 1 was the
   // lowest code that held the threshold, and the ramp ends one code above that, at c + 2. A low read
   // at code 15 keeps 15 and the sequence goes on, because a detector offset alone can cause it.
   // The check after TRIM reads the detector on the channel's band, which can swing less than band 8,
   // and adds the same margin to the code in use.
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge ramp_clk or negedge rst_n) begin
     if (!rst_n) begin
       ramping     <= 1'b0;
       timer       <= '0;

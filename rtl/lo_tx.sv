@@ -91,11 +91,26 @@ module lo_tx (
   logic               table_ready;
   logic signed [12:0] table_value;
   logic signed [12:0] emphasised;
+  logic               run_last;
+  logic               tx_clk;
+
+  // CLOCK GATE
+  // The edge after run falls clears every register here and in lo_preemph, and they stay clear
+  // until run rises again, so the clock runs only for run and one cycle after it.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) run_last <= 1'b0;
+    else        run_last <= run;
+
+  lo_clock_gate clock_gate (
+    .clk    (clk),
+    .enable (!rst_n || run || run_last),
+    .gated  (tx_clk)
+  );
 
   // BIT AND SAMPLE CLOCKS
   assign tx_strobe = run && tick == 5'(SAMPLE_CYCLES - 1) && phase == 3'(PHASES - 1);
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge tx_clk or negedge rst_n) begin
     if (!rst_n) begin
       tick    <= '0;
       phase   <= '0;
@@ -124,7 +139,7 @@ module lo_tx (
   // TABLE
   // The offset stays at zero until three bits have been taken, so the table never reads a
   // history that was cleared rather than sent.
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge tx_clk or negedge rst_n) begin
     if (!rst_n) begin
       table_value <= '0;
       table_ready <= 1'b0;
@@ -141,7 +156,7 @@ module lo_tx (
 
   // PRE-EMPHASIS
   lo_preemph preemph (
-    .clk    (clk),
+    .clk    (tx_clk),
     .rst_n  (rst_n),
     .clear  (!run),
     .sample (table_ready),

@@ -27,6 +27,14 @@ export CORE_UTILIZATION = 35
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.55
 
+# CLOCK TREE
+# The tree is built from clkbuf_2, 4 and 8 rather than clkbuf_16 alone, and with no dummy loads.
+# The clock gates' latency is not balanced, because the delay buffers that balanced the pre_clk gate
+# ran at the prescaler's rate in lock. The repair after the tree fixes the hold paths that the skew
+# leaves.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -no_insertion_delay \
+  -buf_list "sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8"
+
 # TIMING REPAIR
 # The tree's repair is redone after the SDC is read again with propagated clocks (post_cts.tcl).
 export SKIP_CTS_REPAIR_TIMING = 1
@@ -35,9 +43,11 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # ROUTING
-# Detailed routing finds its own pin access, because a diode that the antenna repair inserts after
-# the first pass has none from global routing, and the pass after the repair stops on it.
-export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1
+# Detailed routing reuses the pin access points that global routing stored. A diode that the
+# antenna repair inserts after the first pass has none, so pre_detail_route.tcl drops
+# -no_pin_access from any pass that would meet such a pin.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -no_pin_access
+export PRE_DETAIL_ROUTE_TCL = $(PROJECT_DIR)/flow/lo_ctrl/pre_detail_route.tcl
 
 # REPORTS
 # No stage reports and no IR drop analysis. The timing that counts is flow/lo_ctrl/sta.tcl's.
