@@ -939,9 +939,9 @@ Other limits of these figures:
 - Only the prescaler is drawn. The other blocks are schematics with estimated wire loads, and
   their areas are estimates.
 - Phase noise and jitter are estimates, and the divider's and PFD's own timing noise is left out.
-- The supply power leaves out ``lo_ctrl``. The flow bench reads the routed ``lo_ctrl`` at 2.262 mW
+- The supply power leaves out ``lo_ctrl``. The flow bench reads the routed ``lo_ctrl`` at 1.241 mW
   in lock at the typical Liberty, with the activity of a locked logic bench run (extracted layout,
-  doc/design.rst, Logic layout), so the whole IP takes about 4.7 mW.
+  doc/design.rst, Logic layout), so the whole IP takes about 3.7 mW.
 - The model's rows (cold start, bandwidth, phase margin, phase noise, spur) are taken from block
   fits of the schematic, and the settling run agrees with the model within the model_agreement
   row at every corner.

@@ -418,6 +418,56 @@ before its clock stops. Only the synchroniser, the reset synchroniser and the ga
 the free clock. In simulation the wrapper models the latch, and synthesis (``logic-synth`` and the
 flow) instantiates the cell, which yosys reads from the typical Liberty as a black box.
 
+The other blocks that hold still in lock take their clock through the same wrapper. Each enable is
+logic on the block's own registers and its start or load inputs, all in the domain of the clock it
+gates, and it is high in every cycle whose edge can change a register, so each register, state and
+output follows the same cycles as with a free clock. We compared both versions of ``lo_ctrl``
+side by side in ``lo_ctrl_tb`` (all outputs and the payload, count and trim results every 0.5 ns
+over its 76 checks, scratch Verilator run) and found no difference. Every ``ref_clk`` and
+``div_clk`` enable is also high during reset, so the gated registers take their reset values in a
+two-state simulator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 62
+
+   * - Gate
+     - Clock
+     - Enabled while
+   * - ``band_search``
+     - ``ref_clk``
+     - a start, a search in progress, or ``done`` or ``count_start`` still high
+   * - ``gain_trim``
+     - ``ref_clk``
+     - a start, a trim in progress, or ``done``, ``count_start`` or a force still high
+   * - ``tail_trim``
+     - ``ref_clk``
+     - a clear, a start, the band check after TRIM, a ramp, or ``done`` still high. The ``tail``
+       output register stays on the free clock, since it follows the TAIL register at any time.
+   * - ``freq_counter`` reference side
+     - ``ref_clk``
+     - SEARCH or TRIM, a start, an open count, ``valid`` or ``awake``. ``done_sync`` stays on the
+       free clock, because the ``pre_out`` side can toggle ``done`` after a cancel.
+   * - ``sequencer`` timers
+     - ``ref_clk``
+     - a change of state, or the BIAS and CLOSE timer or the hold-off above zero
+   * - ``regs``
+     - ``ref_clk``
+     - a write, a restart pulse, a transmit abort or a loss event
+   * - ``tx``, with ``lo_preemph``
+     - ``ref_clk``
+     - ``tx_valid`` and the cycle after it, whose edge clears every register
+   * - ``payload_sent``
+     - ``ref_clk``
+     - a new payload leaves for ``div_clk``
+   * - ``payload_div``
+     - ``div_clk``
+     - a new request is taken
+
+In lock the free ``ref_clk`` reaches only the sequencer's state and output registers, the lock
+detector, the synchronisers, the ``tail`` register and the handshake's control flops, and the free
+``div_clk`` reaches the modulator.
+
 Divider edges cross into the ``ref_clk`` domain as a 3-bit Gray count, because in lock two divider
 edges can fall within one reference cycle. ``vlow``, ``vhigh`` and ``amp_ok`` pass two-flop
 synchronisers, and channel changes reach ``lo_dsm`` by handshake.
@@ -455,9 +505,9 @@ of a gate's inputs, which in the modulator's adder chains reaches 85 times the 3
 them, so each propagated density is capped at one toggle a reference cycle. That is the most a
 glitch-free net can toggle, and glitches are left out.
 
-The routed ``lo_ctrl`` takes 2.262 mW in lock at the typical Liberty with nominal extraction
+The routed ``lo_ctrl`` takes 1.241 mW in lock at the typical Liberty with nominal extraction
 (``make flow`` and ``signoff sim`` of the flow bench on the committed RTL of this change, extracted
-layout). 509 of the 1588 RTL signals found a routed net of their name, and 867 propagated densities
+layout). 645 of the 2643 RTL signals found a routed net of their name, and 832 propagated densities
 were capped.
 
 .. list-table::
@@ -467,21 +517,21 @@ were capped.
    * - Group
      - Power
    * - clock tree
-     - 976.4 uW
+     - 266.5 uW
    * - flops
-     - 695.8 uW
+     - 395.1 uW
    * - combinational
-     - 589.6 uW
+     - 579.7 uW
    * - leakage
-     - 0.017 uW
+     - 0.030 uW
 
-That is far above the plan's 0.15 mW, and with the transistor loop's 2.451 mW the IP would take
-about 4.7 mW. Most of it is clocking the flops in lock. The 458 flops take their clocks at 32 MHz,
-and the tree is built from clkbuf_16 alone. The part of the ``pre_out`` tree ahead of the gate
-still runs at 194 MHz through nine such buffers, several of them delay buffers that balance the
-gate's branch. A scratch run of the same flow with clkbuf_2, 4 and 8 for the tree gave 609 uW for
-the clock tree against 857 uW with clkbuf_16, both read after global routing without extraction. Gating the reference-domain blocks that sit idle in lock (search, trim, tail ramp and
-the sequencer's timers) would take most of the rest.
+The clock gates of the idle blocks and a tree of clkbuf_2, 4 and 8 with no dummy loads took the
+clock tree from 976 to 267 uW and the flops from 696 to 395 uW. The tree does not balance the
+gates' latency, so the free part of the ``pre_out`` tree has five sinks (the two flops of each
+synchroniser and the gate). That is still far above the plan's 0.15 mW, and with the transistor
+loop's 2.451 mW the IP would take about 3.7 mW. Most of what is left is the modulator's adders on
+``div_clk``, whose capped densities assume a toggle every cycle, and the flops that still run in
+lock.
 
 The three clocks are asynchronous to each other. Every crossing passes a synchroniser, a Gray count
 or a handshake with held data, so the SDC bounds each crossing's delay by the shorter period of the
@@ -568,6 +618,16 @@ typical. The die grows to 398 um square and holds 5,827 logic cells with 546 fli
 setup path is still the frequency counter's reset recovery at slow. The flow's steps logged 19.7
 minutes and 32.5 CPU-minutes with nothing beside them, 17.5 minutes of it in global and detailed
 routing.
+
+With the clock gates and the smaller tree (``make flow`` on the committed RTL of this change with
+FLOW_CORES=2, read by ``signoff sim`` of the flow bench) detailed routing ends with no violation
+and the antenna check after it finds none. The setup and hold slack are 0.726 and 0.260 ns at slow,
+3.271 and 0.102 ns at fast and 2.621 and 0.147 ns at typical. The die stays 399 um square and holds
+5,854 logic cells with 545 flip-flops, 10 clock gates and 75 clock buffers. The worst setup path is
+the ``pre_clk`` reset synchroniser's recovery at slow. Detailed routing again reuses the access
+points of global routing. The run took 35.4 minutes and 30.5 CPU-minutes on two cores that it
+shared with a second flow run, 13.0 minutes in global routing (most of it pin access) and 9.5
+minutes in detailed routing, so it does not show the time on two free cores.
 
 The loop bench's ten-cycle runs take the latest of the routed ``div_clk`` to ``p`` and ``s``
 delays (build/flow/sta/ps_delay.txt) as the modulator's output delay, and fail when that report is

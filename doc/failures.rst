@@ -217,6 +217,12 @@ A constant one read 1636 LSB
    bench now read it from 60 us on, where both find 1638 (``lo_ctrl_tb`` and the logic bench's
    tx_one case).
 
+Gated registers kept zero after reset
+   With the idle blocks behind clock gates, ``lo_ctrl_tb`` read 0000 from BAND, ICP and TAIL after
+   reset and failed 5 of its 76 checks. Verilator starts rst_n low with no falling edge, so a
+   register clears only at a clock edge inside reset, and the gates held those edges back. Every
+   ``ref_clk`` and ``div_clk`` gate is now enabled while its reset is asserted.
+
 Logic layout
 ------------
 
@@ -259,6 +265,26 @@ The route stopped on an antenna diode with no pin access
    because ``-no_pin_access`` left the new diode without access points. Detailed routing now finds
    its own pin access, before the first pass and again after the repair, which cost 5.9 and 6.4
    CPU-minutes in the ``make flow`` run of this change (5_2_route.log, one core).
+
+The logic took 2.26 mW in lock
+   The routed ``lo_ctrl`` read 2262 uW at typical in lock (clock tree 976, flops 696, combinational
+   590 uW) against the plan's 0.15 mW. The calibration blocks, the register file, ``lo_tx`` and
+   the payload registers took every ``ref_clk`` edge although they held in lock, the tree was
+   built from clkbuf_16 with dummy loads, and the delay buffers that balanced the ``pre_clk`` gate
+   ran at 194 MHz. Those blocks now take their clock through the kit's clock gate, and the tree is
+   built from clkbuf_2, 4 and 8 with no dummy loads and no latency balancing. The routed
+   ``lo_ctrl`` now takes 1241 uW (clock tree 267, flops 395, combinational 580 uW, ``make flow``
+   and ``signoff sim`` of the flow bench on the RTL of this change), which is still over the plan.
+
+The flow took 20 to 49 minutes
+   With detailed routing finding its own pin access, pin access ran once in global routing and
+   again before the first detailed pass. Detailed routing again reuses the stored access points
+   (``-no_pin_access``), and flow/lo_ctrl/pre_detail_route.tcl drops the option from any pass that
+   would meet a connected pin with none, such as a diode from the repair after the first pass. In
+   the run of this change the diode that global routing inserted had its access points, detailed
+   routing ended with no violation and the antenna check after it found none, so no second pass
+   ran. That run shared its two cores with a second flow run and took 35.4 minutes, so the time on
+   two free cores is not measured yet.
 
 Real-number loop model
 ----------------------

@@ -71,7 +71,7 @@ python3 -m pip install numpy scipy matplotlib pytest && make check   # the tests
 | `make loop` | the loop bench at tt: the model's block fits and cold start, settling run, model comparison, ten-cycle transistor runs |
 | `make test` | the lo_dsm bench, lint, synthesis, reset test and unit benches of the logic, and the Python unit tests, some of which run ngspice |
 | `make check` | `make test` and `signoff run signoff/prescaler.toml` beside `make flow`, then `signoff run signoff/dacite_lo.toml`; this is the test command that CI runs through `.ci/run` |
-| `make flow` | `lo_ctrl` through the stock OpenROAD flow for sky130hd, its routed timing at the slow, typical and fast Liberty and its power in lock at the typical Liberty, in `build/flow`; about 10 minutes on 2 cores before detailed routing found its own pin access, 49 minutes on one loaded core since |
+| `make flow` | `lo_ctrl` through the stock OpenROAD flow for sky130hd, its routed timing at the slow, typical and fast Liberty and its power in lock at the typical Liberty, in `build/flow`; 35 minutes on 2 cores shared with a second flow run, where detailed routing reuses the stored pin access |
 | `make layout` | the prescaler's layout from `layout/prescaler.tcl` (Magic), in `build/layout` |
 | `make layout-plot` | the layout plot in `doc/img` (`layout/plot.py`, KLayout's Python module) |
 | `make crossings` | each block's shortest bench at the four corner crossings, and `doc/crossings.rst`; outside CI, about 45 minutes on 4 cores with the pfdcp mismatch samples |
