@@ -268,7 +268,8 @@ The route stopped on an antenna diode with no pin access
 
 The logic took 2.26 mW in lock
    The routed ``lo_ctrl`` read 2262 uW at typical in lock (clock tree 976, flops 696, combinational
-   590 uW) against the plan's 0.15 mW. The calibration blocks, the register file, ``lo_tx`` and
+   590 uW) against the plan's 0.15 mW, and 2597 uW (1159, 821 and 617 uW) once ``lo_tx`` was in
+   (``make flow`` at commit 4b6d7a0). The calibration blocks, the register file, ``lo_tx`` and
    the payload registers took every ``ref_clk`` edge although they held in lock, the tree was
    built from clkbuf_16 with dummy loads, and the delay buffers that balanced the ``pre_clk`` gate
    ran at 194 MHz. Those blocks now take their clock through the kit's clock gate, and the tree is
