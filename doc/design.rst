@@ -528,10 +528,10 @@ were capped.
 The same flow on the previous commit (4b6d7a0, with ``lo_tx``, run beside this one) read 2.597 mW:
 1159 uW in the clock tree, 821 uW in the flops and 617 uW of combinational logic. The clock gates of
 the idle blocks and a tree of clkbuf_2, 4 and 8 with no dummy loads took the clock tree to 267 uW
-and the flops to 395 uW. The tree does not balance the
-gates' latency, so the free part of the ``pre_out`` tree has five sinks (the two flops of each
-synchroniser and the gate). That is still far above the plan's 0.15 mW, and with the transistor
-loop's 2.451 mW the IP would take about 3.7 mW. Most of what is left is the modulator's adders on
+and the flops to 395 uW. The tree does not balance the gates' latency, so the free part of the
+``pre_out`` tree has five sinks (the two flops of each synchroniser and the gate). The 1.241 mW
+is still far above the plan's 0.15 mW, and with the transistor loop's 2.451 mW the IP would take
+about 3.7 mW. Most of what is left is the modulator's adders on
 ``div_clk``, whose capped densities assume a toggle every cycle, and the flops that still run in
 lock.
 
