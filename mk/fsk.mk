@@ -12,7 +12,7 @@ $(FSK_BENCH): $(FSK_RTL) tests/fsk/lo_fsk_bench.sv tests/fsk/fsk_bench.cpp
 
 # PRE-EMPHASIS AGAINST ITS SINGLE-CYCLE REFERENCE
 PREEMPH_BENCH := $(BUILD)/fsk/lo_preemph_bench
-PREEMPH_SOURCES := rtl/lo_preemph.sv rtl/lo_tx.sv tests/tx/lo_preemph_reference.sv \
+PREEMPH_SOURCES := rtl/lo_clock_gate.sv rtl/lo_preemph.sv rtl/lo_tx.sv tests/tx/lo_preemph_reference.sv \
   tests/tx/lo_preemph_bench.sv
 
 TEST_TARGETS += preemph-bench
