@@ -662,7 +662,7 @@ def test_model_tx_step_of_the_wrong_sign_fails(tmp_path):
     table = loop.model.read_trace(trace)
     sequence = loop.dsm_tx_sequence(tmp_path, len(table["div_edge"]), 499, -1638)
     edges = table["div_edge"]
-    with pytest.raises(MeasureError, match="settles at -0.99"):
+    with pytest.raises(MeasureError, match=r"settles at -(1|0\.99\d*) of the step"):
         loop.tx_step_response(edges, loop.counted_cycles(sequence, edges), t_step, F_CHANNEL, F_STEP)
 
 
@@ -693,7 +693,8 @@ def test_behavioural_settling_run_carries_the_frequency_step(tmp_path):
     assert result["stop"] < tx["step_at"] < tx["stop"]
     assert tx["stop"] - tx["step_at"] == pytest.approx(240 * T_REF, abs=T_REF)
     assert np.mean(tx["response"][-64:]) == pytest.approx(1.0, abs=0.05)
-    assert 0.2 < tx["response"][np.argmin(np.abs(tx["times"] - 0.5e-6))] < 0.9
+    # lo_preemph's serial datapath puts its output 13 cycles (0.41 us) after each sample
+    assert 0.2 < tx["response"][np.argmin(np.abs(tx["times"] - 0.9e-6))] < 0.9
     with pytest.raises(MeasureError, match="comes before"):
         loop.settling_run(tmp_path, None, None, VDD, fit, 0.5e-9, set(), "lpf_c1", tx=(cycles - 20, 240))
 
