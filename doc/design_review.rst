@@ -5,7 +5,9 @@ The plan was reviewed before any design work by reviewers who had no part in it,
 specification and the plan alone. Each finding below was shown with a concrete failing case, and the
 plan was changed before circuits were drawn. A second reading of the plan later added four cases
 (R1 to R4), a review of the first loop added rows 13 to 23, and a review of the logic, the model
-and the drawn prescaler added rows 24 to 37 below. The last column names the test or run that covers each finding, or says plainly why
+and the drawn prescaler added rows 24 to 37, a review of the transmit plan added rows 38 to 43, a
+review of the quiet bias, the tail trim and the flow added rows 44 to 51, and a review of the plan
+for transmit, the drawn tank and the matched pump added rows 52 to 60 below. The last column names the test or run that covers each finding, or says plainly why
 nothing covers it yet. Items that are not covered stand in ``signoff/pending``. The figures in the
 failing cases are the reviewers' arithmetic on the plan, not results of this design.
 
