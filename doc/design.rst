@@ -900,7 +900,7 @@ at or above zero, because a negative pole would raise the images near 800 kHz.
 .. list-table::
    :header-rows: 1
 
-   * - Fit figure (model bench run of a9128f9 at tt)
+   * - Fit figure (model bench run of 2ecbe86 at tt)
      - Value
    * - Pole p1
      - 37.1 kHz
@@ -910,6 +910,10 @@ at or above zero, because a negative pole would raise the images near 800 kHz.
      - +6.1 dB
    * - Weighted error with and without pre-emphasis
      - 0.44 % and 25.0 %
+
+The kept tail code at tt moved from 7 to 8 after this fit, with the larger amplitude detector. The
+model bench at tt on the merged design reads 12.873 MHz/V on the same band 6 and code 14 against the
+fit's 12.910 MHz/V, 0.3 % apart, so the fit was not repeated.
 
 The loop's figures sit in rtl/lo_tx_loop.txt, which the script writes from a model bench run's
 command.log. tests/test_lo_tx_fit.py fails when the coefficients or the table in the RTL differ
