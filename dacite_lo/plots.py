@@ -291,7 +291,7 @@ def datasheet(run, out, label, vdd=1.8):
     coldstart(spec / "model", out / "coldstart.png", f"{label}, model")
     lock(spec / "loop" / "tt", vdd, out / "lock.png", "tt", f"{label}, schematic")
     noise_plot.plot(spec / "model" / "slow" / "noise", out / "phase_noise.png", f"{label}, model bench at slow")
-    transmit(spec / "model" / "tt" / "tx", out / "transmit.png", "tt", f"{label}, model")
+    transmit(spec / "model" / "slow" / "tx", out / "transmit.png", "slow", f"{label}, model")
 
 
 def main(argv=None):
