@@ -658,6 +658,43 @@ GFSK offset of ``lo_tx`` (a constant one gives +1638 LSB, 49.988 kHz). The trans
 - Clearing tx_en returns the fraction in ``lo_dsm`` to the channel's within 20 cycles, one sample
   period.
 
+Transmit
+--------
+
+The transmitter is GFSK (BT 0.5, modulation index 0.5, 200 kb/s) made through ``lo_dsm`` alone,
+with no analog path added. ``lo_tx`` shapes each bit with a Gaussian table, 8 samples a bit, and
+a fixed pre-emphasis filter at 1.6 MS/s undoes the trimmed loop's low-pass response. Its DC gain
+is exactly 1, and its coefficients are fitted to the model's trimmed loop at tt. The offset is
+added to the channel's fraction and crosses to ``div_clk`` through the handshake that carries the
+channel's fraction. The host sets CTRL.tx_en once the loop is locked, then presents a bit after
+each ``tx_strobe`` while ``tx_valid`` is high.
+
+.. list-table:: Transmit timing, in ``ref_clk`` cycles (31.25 ns)
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Event
+     - Time
+   * - ``tx_strobe`` period
+     - 160 (5 us)
+   * - Sample period of the fraction offset
+     - 20 (625 ns)
+   * - ``tx_data`` sampled
+     - the edge at which ``tx_strobe`` is high
+   * - Offset of a bit's first sample, after its strobe
+     - 16, and the bit is read one bit period after it is taken
+   * - First offset after tx_en
+     - three bits (15 us), before which the offset is 0
+   * - Offset to ``lo_dsm``
+     - about 7 for the handshake's round trip
+   * - tx_en cleared, or lost by lock or vwin
+     - ``tx_valid`` low in the same cycle, the fraction back to the channel's within 20
+
+@TX_FIGURES@
+
+.. image:: img/transmit.png
+   :alt: PN9 received frequency at slow, with and without pre-emphasis
+
 Phase noise
 -----------
 

@@ -965,9 +965,9 @@ The measurement's known answers (tests/test_fsk.py) are these.
 
 Ideal GFSK reads a 20 dB bandwidth of 236 kHz.
 
-The model bench (``signoff sim signoff/dacite_lo.toml model``, schematic, real-number loop) gives
-these figures, each the worst of the ten channels. The tt run is of commit ca325af (a run of
-5bd70a8 gave the same figures), and the slow and fast runs of 589f07e.
+The model bench of the clean-clone CI run of 19ca738, pinned to two cores (schematic, real-number
+loop), gives these figures, each the worst of the ten channels. The tt figures of that run are the
+ones of its logic with the serial pre-emphasis and the larger amplitude detector (tail code 8 at tt).
 
 .. list-table::
    :header-rows: 1
@@ -978,25 +978,20 @@ these figures, each the worst of the ten channels. The tt run is of commit ca325
      - fast
      - Limit
    * - FSK error (``fsk_error_pct``), channel
-     - 1.11 %, 9
-     - 3.41 %, 8
-     - 2.73 %, 0
+     - 1.06 %, 9
+     - 3.39 %, 7
+     - 2.40 %, 9
      - 5 %, stretch 2 %
    * - Without pre-emphasis (``fsk_error_nopre_pct``)
-     - 12.0 %
+     - 12.1 %
      - 10.7 %
-     - 13.3 %
+     - 13.4 %
      - none
    * - 20 dB bandwidth (``tx_bandwidth_khz``), channel
      - 232.3 kHz, 9
-     - 231.4 kHz, 5
-     - 237.5 kHz, 0
+     - 231.4 kHz, 0
+     - 237.3 kHz, 7
      - 300 kHz
-   * - Divider phase error during the PN9
-     - 5.11 ns
-     - 4.99 ns
-     - 5.02 ns
-     - 15.6 ns
 
 The stretch row is missed at slow and fast, because the pre-emphasis is fitted to the tt loop and
 the corners move the filter's zero (see the failure notes). The ten transmit runs take 52 to 68

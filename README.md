@@ -5,48 +5,38 @@ an implantable device. It makes the ten 300 kHz channels from 402.15 to 404.85 M
 reference, from 1.8 V ±5 % between −20 and 85 °C. A third-order feedforward delta-sigma modulator
 with a 3-bit quantizer dithers a pulse-swallow divider between 9 and 16, so the average ratio is
 12.567 to 12.652. The oscillator is a complementary LC core with a 4-bit MIM bank and a pfet
-inversion-mode varactor, tuned over 372 to 435 MHz at the typical corner. At start-up the logic
+inversion-mode varactor, tuned over 371 to 435 MHz at the typical corner. At start-up the logic
 lowers the oscillator's tail current to what its amplitude needs, picks the band by a binary search,
-trims the pump current from the measured oscillator gain and closes the loop.
+trims the pump current from the measured oscillator gain and closes the loop. In lock it can
+transmit GFSK at 200 kb/s by direct modulation through the modulator, with a pre-emphasis filter
+that undoes the loop's low-pass response.
 
 ```
  ref ─►┌─────┐ up,upb,dn,dnb ┌────┐ vctrl ┌─────┐ vctrl ┌─────────────────────┐ outp,outn ┌───────┐
        │ pfd ├──────────────►│ cp ├──────►│ lpf ├──────►│ vco_core, vco_bank, ├─────┬────►│ lobuf ├─► lo_p, lo_n
    ┌──►│     │               └────┘       └─────┘   │   │ vco_varactor        │     │     └───────┘  200 fF each
-   │   └─────┘                                      │   └─────────────────────┘     │  coil outside the block
-   │                                                └─► vwin ─► vlow, vhigh         │
+   │   └─────┘                                      │   └──────────┬──────────┘     │  coil outside the block
+   │                                                └─► vwin ─► vlow, vhigh  ampdet ─► amp_ok
    │   ┌──────────┐ pre_out ┌───────────┐  clk  ┌────────┐                          │
    └───┤ pcounter │◄────────┤ prescaler │◄──────┤ divbuf │◄─────────────────────────┘
 div_out│          ├── mc ──►│           │       └────────┘
        └────▲─────┘         └───────────┘
             └─ p[3:0], s from lo_dsm, clocked by div_out
- bias (en, cal): iref to cp, vtail and vvar to the oscillator, vlo, vmid and vhi to lpf and vwin
+ bias (en, cal): iref to cp, vtail and vvar to the oscillator, vlo, vmid, vhi and vamp to lpf, vwin and ampdet
+
+ lo_ctrl: registers, sequencer, tail ramp, band search, gain trim, lock detect, lo_dsm, and lo_tx
+          (tx_data, tx_strobe, tx_valid) whose pre-emphasised GFSK offset is added to the fraction
 ```
 
 The analog top level is `lo_top` (spice/top.sp). The logic top level is `lo_ctrl` (rtl/lo_ctrl.sv),
-which contains `lo_dsm`. It takes `ref`, `pre_out`, `div_out`, `vlow`, `vhigh` and `amp_ok`, and
-drives `en`, `cal`, the band, pump and tail codes, the filter's forces and gates, `vwin_en`, `p` and
-`s`. The pins, the registers and the start-up sequence are in doc/design.rst.
+which contains `lo_dsm` and `lo_tx`. It takes `ref`, `pre_out`, `div_out`, `vlow`, `vhigh`,
+`amp_ok` and `tx_data`, and drives `en`, `cal`, the band, pump and tail codes, the filter's forces
+and gates, `vwin_en`, `p`, `s`, `tx_strobe` and `tx_valid`. The pins, the registers, the start-up
+sequence and the transmit timing are in doc/datasheet.rst.
 
 ## Results
 
-The results are in the datasheet, doc/datasheet.rst: every row of the specification with its limit
-and its figure at each corner, the start-up timing, the registers, phase noise by source, power and
-area by block, and the published figures of two MICS synthesizers beside ours. Its figures come from
-the clean-clone CI run of 9539193 with an empty HOME, which ended SIGNOFF PASS for both
-configurations (`signoff/prescaler.toml` and `signoff/dacite_lo.toml`), in 260.5 CPU-minutes and
-62.3 minutes on 8 cores with two other bench runs beside it for part of that time. In that run the loop takes 2.451 mW at tt, the phase noise at
-slow is -123.1 dBc/Hz at 1 MHz, the jitter at tt is 1.75 ps, and the phase noise at 200 kHz is
--110.1 dBc/Hz at tt against the -114 dBc/Hz that the controller-based ADPLL for MICS measured.
-
-`signoff run --release` on the clean clone of a76c274, before the quieter bias and the tail trim,
-ended SIGNOFF PASS for both configurations, and it was not repeated on 9539193. The stretch rows
-gate nothing. The lock comparison read N/A in that clone, because it sat outside the folder that
-holds the locked limits, and CI's own run compares them.
-
-The rows still open are listed in `signoff/pending`, and CI prints that list: the fractional spur
-stretch row, the whole CI's time and the loop bench's time, each with its recorded attempts and
-best figure.
+@README_RESULTS@
 
 ## Tools
 
