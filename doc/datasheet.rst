@@ -138,8 +138,9 @@ Electrical characteristics
 
 Every row of the specification and of the project is listed with its limit and the worst figure
 at each corner that its bench runs. Where a bench runs a corner at both ends of the temperature
-range, or with mismatch samples, the worst of them is shown. The figures come from the clean-clone
-CI run of 9539193 (``.ci/run`` with an empty HOME, 260.5 CPU-minutes), written into the table by
+range, or with mismatch samples, the worst of them is shown. The figures come from ``signoff run
+signoff/dacite_lo.toml`` on six cores in a copy of the clean clone of 19ca738 with the files that its
+``.ci/run`` had built (the same benches and seeds as CI), written into the table by
 ``make datasheet-results`` from that run's ``spec/values.csv``. A dash marks a corner that the row
 does not name. Stretch rows gate nothing.
 
@@ -152,7 +153,7 @@ Phase noise and jitter are estimates from .noise and the oscillator's impulse se
 ngspice has no periodic noise analysis. Every bench runs the oscillator at the tail code that its
 own run of the TAIL ramp keeps at the corner.
 
-.. list-table:: clean-clone CI run of 9539193
+.. list-table:: signoff run of 19ca738 on six cores
    :header-rows: 1
    :widths: 24 16 10 10 10 18 12
 
@@ -165,51 +166,51 @@ own run of the TAIL ramp keeps at the corner.
      - Status
    * - tuning_low
      - ≤ 400 MHz
-     - 372.6
-     - 350.7
-     - 395.3
+     - 371.2
+     - 350.6
+     - 394.1
      - schematic
      - met
    * - tuning_high
      - ≥ 407 MHz
-     - 435
-     - 411
-     - 461.7
+     - 434.8
+     - 410.7
+     - 461.3
      - schematic
      - met
    * - band_overlap
      - ≥ 25 %
-     - 118.4
-     - 90.92
-     - 139.4
+     - 117.2
+     - 90.95
+     - 138.7
      - schematic
      - met
    * - cold_start
      - ≤ 200 us
-     - 141.3
-     - 145.2
-     - 148.4
+     - 147.3
+     - 144.1
+     - 148.2
      - model
      - met
    * - bandwidth_low
      - ≥ 140 kHz
-     - 182.1
-     - 204.9
-     - 187.9
+     - 181.6
+     - 203.5
+     - 190.9
      - model
      - met
    * - bandwidth_high
      - ≤ 260 kHz
-     - 182.1
-     - 204.9
-     - 187.9
+     - 181.6
+     - 203.5
+     - 190.9
      - model
      - met
    * - phase_margin
      - ≥ 50 deg
-     - 59.14
-     - 59.71
-     - 57.81
+     - 59.15
+     - 59.83
+     - 58
      - model
      - met
    * - phase_noise
@@ -221,16 +222,16 @@ own run of the TAIL ramp keeps at the corner.
      - met
    * - jitter
      - ≤ 10 ps rms
-     - 1.751
+     - 1.738
      - —
      - —
      - model
      - met
    * - fractional_spur (stretch)
      - ≤ -50 dBc
-     - -43.27
-     - -42.14
-     - -43.15
+     - -43.28
+     - -42.18
+     - -43.09
      - model
      - missed
    * - reference_spur
@@ -249,18 +250,18 @@ own run of the TAIL ramp keeps at the corner.
      - met
    * - power
      - ≤ 4 mW
-     - 2.451
+     - 2.535
      - —
      - —
      - schematic
      - met
    * - power_stretch (stretch)
      - ≤ 2.5 mW
-     - 2.451
+     - 2.535
      - —
      - —
      - schematic
-     - met
+     - missed
    * - lock_count_tt
      - ≤ 0
      - 0
@@ -277,14 +278,14 @@ own run of the TAIL ramp keeps at the corner.
      - met
    * - lock_correction_tt
      - ≥ 1 mV
-     - 54.84
+     - 54.95
      - —
      - —
      - schematic
      - met
    * - lock_settle_tt
      - ≤ 20 us
-     - 10.11
+     - 10.14
      - —
      - —
      - schematic
@@ -305,21 +306,21 @@ own run of the TAIL ramp keeps at the corner.
      - met
    * - lock_correction
      - ≥ 1 mV
-     - 54.84
-     - 51.48
-     - 65.69
+     - 54.95
+     - 51.73
+     - 65.88
      - schematic
      - met
    * - lock_settle
      - ≤ 20 us
-     - 10.11
      - 10.14
-     - 9.078
+     - 10.17
+     - 8.984
      - schematic
      - met
    * - model_agreement
      - ≤ 20 %
-     - 2.494
+     - 2.493
      - 2.396
      - 2.567
      - schematic
@@ -333,7 +334,7 @@ own run of the TAIL ramp keeps at the corner.
      - met
    * - logic_cases
      - ≥ 6
-     - 25
+     - 36
      - —
      - —
      - RTL bench
@@ -354,23 +355,58 @@ own run of the TAIL ramp keeps at the corner.
      - met
    * - setup_slack
      - ≥ 0 ns
-     - 0.4638
+     - 0.4427
      - —
      - —
      - routed logic
      - met
    * - hold_slack
      - ≥ 0 ns
-     - 0.1588
+     - 0.1093
      - —
      - —
      - routed logic
      - met
+   * - phase_noise_200k (stretch)
+     - ≤ -114 dBc/Hz
+     - -110.2
+     - -108.2
+     - -111.1
+     - model
+     - missed
+   * - fsk_error
+     - ≤ 5 %
+     - 1.058
+     - 3.391
+     - 2.396
+     - model
+     - met
+   * - fsk_error_stretch (stretch)
+     - ≤ 2 %
+     - 1.058
+     - 3.391
+     - 2.396
+     - model
+     - missed
+   * - tx_bandwidth
+     - ≤ 300 kHz
+     - 232.3
+     - 231.4
+     - 237.3
+     - model
+     - met
+   * - tx_step_agreement
+     - ≤ 20 %
+     - 9.806
+     - —
+     - —
+     - schematic
+     - met
    * - oscillator_amplitude
      - ≥ 200 mV
-     - 290.2
-     - 297.7
-     - 334.6
+     - 313.1
+     - 298.6
+     - 330.9
      - schematic
      - met
    * - lobuf_swing
@@ -401,6 +437,20 @@ own run of the TAIL ramp keeps at the corner.
      - —
      - schematic
      - met
+   * - amplitude_trip
+     - ≤ 320 mV
+     - 310.3
+     - 304.9
+     - 320.4
+     - schematic
+     - missed
+   * - amplitude_trip_cold
+     - ≤ 320 mV
+     - —
+     - 283
+     - —
+     - schematic
+     - met
    * - divider_count
      - ≤ 0
      - 0
@@ -418,9 +468,16 @@ own run of the TAIL ramp keeps at the corner.
    * - forcing_error
      - ≤ 3 mV
      - 2.658e-05
-     - 0.0002605
+     - 0.0002604
      - 3.521e-05
      - schematic
+     - met
+   * - bandwidth_typical
+     - ≥ 140 kHz, ≤ 260 kHz
+     - 181.6
+     - —
+     - —
+     - model
      - met
 
 The prescaler's own sign-off (``signoff/prescaler.toml``) runs its extracted layout at each corner
@@ -430,13 +487,13 @@ at fast, the worst at −20 °C in each case, against at least 460 MHz (same CI 
 
 .. figure:: img/tuning.png
 
-   Tuning curves of the 16 bands at tt, slow and fast (clean-clone CI run of 9539193, vco bench,
+   Tuning curves of the 16 bands at tt, slow and fast (signoff run of 19ca738 on six cores, vco bench,
    schematic).
 
 .. figure:: img/lock.png
 
    Phase-step settling run at tt with the phase error of the unstepped run, which stays within the
-   bound drawn (clean-clone CI run of 9539193, transistor PFD, pump and filter with the fitted
+   bound drawn (signoff run of 19ca738 on six cores, transistor PFD, pump and filter with the fitted
    oscillator and the co-simulated divider).
 
 Start-up and timing
@@ -538,8 +595,8 @@ the logic bench, commit ab59b5a):
 
 .. figure:: img/coldstart.png
 
-   Cold start of the model at fast, the slowest of the three corners (clean-clone CI run of
-   9539193, model).
+   Cold start of the model at fast, the slowest of the three corners (signoff run of 19ca738 on six
+   cores, model).
 
 Registers
 ---------
@@ -690,10 +747,41 @@ each ``tx_strobe`` while ``tx_valid`` is high.
    * - tx_en cleared, or lost by lock or vwin
      - ``tx_valid`` low in the same cycle, the fraction back to the channel's within 20
 
-@TX_FIGURES@
+.. list-table:: Transmit figures, the worst of the ten channels (signoff run of 19ca738 on six cores, model bench; the step from its loop bench)
+   :header-rows: 1
+   :widths: 40 15 15 15 15
 
-.. image:: img/transmit.png
-   :alt: PN9 received frequency at slow, with and without pre-emphasis
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - FSK error, PN9 through the BT 0.5 receive filter (channel)
+     - 1.06 % (9)
+     - 3.39 % (7)
+     - 2.40 % (9)
+     - 5 %, stretch 2 %
+   * - The same without pre-emphasis
+     - 12.1 %
+     - 10.7 %
+     - 13.4 %
+     - none
+   * - 20 dB bandwidth (channel)
+     - 232.3 kHz (9)
+     - 231.4 kHz (0)
+     - 237.3 kHz (7)
+     - 300 kHz
+   * - 50 kHz step through the pre-emphasis, model against the settling run
+     - 9.81 %
+     - not run
+     - not run
+     - 20 %
+
+
+.. figure:: img/transmit.png
+
+   PN9 received frequency at slow on the channel farthest from ideal, with and without
+   pre-emphasis (signoff run of 19ca738 on six cores, model bench).
 
 Phase noise
 -----------
@@ -775,13 +863,13 @@ ADPLL for MICS measured (its Section 4, Experimental Results and Comparison).
 
 .. figure:: img/phase_noise.png
 
-   Phase noise by source at slow (clean-clone CI run of 9539193, model bench, estimate).
+   Phase noise by source at slow (signoff run of 19ca738 on six cores, model bench, estimate).
 
 Power
 -----
 
 Supply power by block in lock, from the ten-cycle transistor runs of the loop bench on channel 5
-(clean-clone CI run of 9539193, schematic), at the tail code that the bench's own ramp keeps. Each block has a supply pin
+(signoff run of 19ca738 on six cores, schematic), at the tail code that the bench's own ramp keeps. Each block has a supply pin
 of its own.
 
 .. list-table::
@@ -793,17 +881,17 @@ of its own.
      - slow (mW)
      - fast (mW)
    * - oscillator core (``vdd_vco``)
-     - 1.374
+     - 1.451
      - 1.543
      - 1.405
    * - LO buffer
-     - 0.742
+     - 0.741
      - 0.659
      - 0.853
    * - bias cell
      - 0.139
      - 0.113
-     - 0.177
+     - 0.178
    * - prescaler
      - 0.054
      - 0.049
@@ -825,24 +913,28 @@ of its own.
      - 0.011
      - 0.013
    * - window comparator and amplitude detector
-     - 0.012
-     - 0.008
-     - 0.017
+     - 0.020
+     - 0.014
+     - 0.029
    * - filter
      - below 0.001
      - below 0.001
      - below 0.001
    * - total
-     - 2.451
-     - 2.482
-     - 2.679
+     - 2.535
+     - 2.489
+     - 2.691
    * - tail code
-     - 7
+     - 8
      - 15
      - 3
 
-The binding limit is 4 mW at tt, and the 2.5 mW stretch row is met at tt. ``lo_ctrl`` is not in
-these figures. The two 200 fF mixer loads alone take about 0.52 mW of the buffer's power at
+The routed ``lo_ctrl`` takes 1.280 mW in lock at the typical Liberty, from the flow bench of
+the same run (OpenROAD's report_power on the routed design, with the toggle densities of a locked
+logic bench run on the nets it could match and every clock at its own rate). With it the whole IP
+takes 3.81 mW at tt, against the 4 mW limit and the 2.5 mW stretch row. The locked power
+rows read the transistor loop alone, which meets 4 mW at tt and misses the stretch row at
+2.535 mW. The two 200 fF mixer loads alone take about 0.52 mW of the buffer's power at
 403 MHz.
 
 Area
@@ -968,17 +1060,24 @@ These rows stand open in ``signoff/pending``, which CI prints:
   row pump_updown_mismatch holds, the worst spur is a line near −43 dBc at 120.6 kHz on channel 7
   (table above) against −50 dBc. Three attempts are recorded in the design failure notes, and none
   was kept.
-- loop_bench_time and ci_time: the loop bench's ngspice runs take more than their 12 CPU-minute
-  goal a corner, and the whole CI run took 260.5 CPU-minutes against 150.
+- fsk_error_stretch, power_stretch and phase_noise_200k, stretch rows. The FSK error reaches
+  3.39 % at slow against 2 %, because the pre-emphasis is fitted to the tt loop. The loop takes
+  2.535 mW at tt against 2.5 mW, since the benches' ramp keeps tail code 8 there. The phase noise at
+  200 kHz is −110.2 dBc/Hz at tt against the published ADPLL's −114 dBc/Hz.
+- amplitude_trip: one of 8 fast samples trips at 320.4 mV against 320 mV, where code 15 swings
+  756.4 mV, so ``amp_ok`` still reads high on that die.
+- ci_time and loop_bench_time: the clean clone's ``.ci/run`` pinned to two cores had not finished
+  after 100 minutes, and the loop bench is its longest bench.
+- vco: the drawn oscillator's configuration is not built yet.
 
 Other limits of these figures:
 
 - Only the prescaler is drawn. The other blocks are schematics with estimated wire loads, and
   their areas are estimates.
 - Phase noise and jitter are estimates, and the divider's and PFD's own timing noise is left out.
-- The supply power leaves out ``lo_ctrl``. The flow bench reads the routed ``lo_ctrl`` at 1.241 mW
-  in lock at the typical Liberty, with the activity of a locked logic bench run (extracted layout,
-  doc/design.rst, Logic layout), so the whole IP takes about 3.7 mW.
+- The supply power leaves out ``lo_ctrl``. The flow bench reads the routed ``lo_ctrl`` at 1.280 mW
+  in lock at the typical Liberty, with the activity of a locked logic bench run (routed logic,
+  doc/design.rst, Logic layout), so the whole IP takes about 3.81 mW at tt.
 - The model's rows (cold start, bandwidth, phase margin, phase noise, spur) are taken from block
   fits of the schematic, and the settling run agrees with the model within the model_agreement
   row at every corner.
