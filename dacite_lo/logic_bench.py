@@ -303,6 +303,8 @@ def cases(plan):
         ("tx_refused_cal_fail", low_gain(plan, LOW_GAIN_HZ_PER_V),
          {"case": "txrefused", "refusal": "cal_fail", "expect_cal_fail": 1, **transmit}),
         ("tx_refused_override", plan, {"case": "txrefused", "refusal": "override", **transmit}),
+        ("tx_refused_band_override", plan, {"case": "txrefused", "refusal": "band_override", **transmit}),
+        ("tx_refused_tail_override", plan, {"case": "txrefused", "refusal": "tail_override", **transmit}),
         ("tx_one", plan, {"case": "txone", "tx_pattern": "one", **transmit}),
         ("tx_flag", plan, {"case": "txflag", "tx_pattern": "pn9", "drift_hz": DRIFT_HZ, "drift_us": DRIFT_US,
                            "stop_us": DRIFT_STOP_US, **transmit}),

@@ -61,7 +61,8 @@ module lo_regs (
   // TRANSMIT GATING
   // tx_flag is the stored tx_en. An exit from LOCKED or a vwin flag takes tx_en and tx_valid low
   // and err high through logic in the same cycle, and the registers follow at the next edge.
-  assign tx_allowed = locked && !cal_fail && !code_override && !vlow && !vhigh;
+  assign tx_allowed = locked && !cal_fail && !code_override && !band_override && !tail_override
+                      && !vlow && !vhigh;
   assign tx_abort   = tx_flag && !tx_allowed;
   assign tx_en      = tx_flag && tx_allowed;
   assign tx_valid   = tx_en && !channel_pending;

@@ -350,11 +350,11 @@ def test_transmit_cases():
     names = [label for label, _, _ in logic_bench.cases(plan)]
     transmit = [name for name in names if name.startswith("tx_")]
     first = names.index(transmit[0])
-    assert len(transmit) == 7 and names[first:first + len(transmit)] == transmit
+    assert len(transmit) == 9 and names[first:first + len(transmit)] == transmit
     # 1638 LSB of the 20-bit fraction at 32 MHz is 49.988 kHz, not 50 kHz
     assert 32e6 * logic_bench.TX_DEVIATION_LSB / 2 ** 20 == pytest.approx(49988.0, abs=1.0)
     refusals = {case(name)[1]["refusal"] for name in transmit if name.startswith("tx_refused_")}
-    assert refusals == {"unlocked", "cal_fail", "override"}
+    assert refusals == {"unlocked", "cal_fail", "override", "band_override", "tail_override"}
     entries, arguments = case("tx_refused_cal_fail")
     assert arguments["expect_cal_fail"] == 1 and arguments["tx_deviation"] == 1638
     entries, arguments = case("tx_flag")

@@ -810,6 +810,24 @@ module lo_logic_bench;
                 $sformatf("CTRL 0x%04h, STATUS 0x%04h with the ICP override set", value, previous));
           write_register(ICP, 16'h0010);
           write_register(STATUS, 16'h0008);
+        end else if (refusal == "band_override") begin
+          write_register(BAND, 16'h0010 | 16'(band));
+          write_register(CTRL, 16'h000b);
+          read_register(CTRL, value);
+          read_register(STATUS, previous);
+          check("tx_refused_band_override", value == 16'h0003 && previous[3] && !tx_valid,
+                $sformatf("CTRL 0x%04h, STATUS 0x%04h with the band override on band %0d", value, previous, band));
+          write_register(BAND, 16'(band));
+          write_register(STATUS, 16'h0008);
+        end else if (refusal == "tail_override") begin
+          write_register(TAIL, 16'h0010 | 16'(tail));
+          write_register(CTRL, 16'h000b);
+          read_register(CTRL, value);
+          read_register(STATUS, previous);
+          check("tx_refused_tail_override", value == 16'h0003 && previous[3] && !tx_valid,
+                $sformatf("CTRL 0x%04h, STATUS 0x%04h with the tail override at code %0d", value, previous, tail));
+          write_register(TAIL, 16'(tail));
+          write_register(STATUS, 16'h0008);
         end else if (refusal == "cal_fail") begin
           write_register(CTRL, 16'h000b);
           read_register(CTRL, value);
@@ -818,7 +836,8 @@ module lo_logic_bench;
                 $sformatf("CTRL 0x%04h, STATUS 0x%04h", value, previous));
           write_register(STATUS, 16'h0008);
         end else if (refusal != "unlocked") begin
-          $fatal(1, "lo_logic_bench: +refusal=%s is not unlocked, cal_fail or override", refusal);
+          $fatal(1, "lo_logic_bench: +refusal=%s is not unlocked, cal_fail, override, band_override or tail_override",
+                 refusal);
         end
         if (refusal != "cal_fail") begin
           write_register(CTRL, 16'h000b);
