@@ -1211,6 +1211,81 @@ def loop_at_lock(params, table, band, code, vctrl):
                           c1=params["c1"], c2=params["c2"], cvar=params["cvar"], rvar=params["rvar"])
 
 
+# PRE-EMPHASIS LOOP
+FIT_LOOP = ROOT / "rtl" / "lo_tx_loop.txt"
+FIT_NAMES = ("icp_ua", "kvco_mhz_v", "n_div", "r1_kohm", "c1_pf", "c2_pf", "cvar_pf", "rvar_kohm")
+FIT_CORNER = "tt"
+
+
+def read_fit_loop(path=FIT_LOOP):
+    """The 'name = value' lines of the pre-emphasis fit's loop file, every fit input present."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    values = {}
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        name, equals, value = line.partition("=")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unreadable line {raw.strip()!r}") from None
+        if not equals or not math.isfinite(values[name.strip()]):
+            raise MeasureError(f"{path}:{number}: unreadable line {raw.strip()!r}")
+    missing = [name for name in FIT_NAMES if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
+def fit_inputs(loop):
+    """The fit's inputs from a linear loop, in the units of the loop file."""
+    return {"icp_ua": loop.icp * 1e6, "kvco_mhz_v": loop.kvco / 1e6, "n_div": loop.n_div,
+            "r1_kohm": loop.r1 / 1e3, "c1_pf": loop.c1 * 1e12, "c2_pf": loop.c2 * 1e12,
+            "cvar_pf": loop.cvar * 1e12, "rvar_kohm": loop.rvar / 1e3}
+
+
+def loop_differences(measured, fitted, names=FIT_NAMES):
+    """Each input's difference from the fitted loop, in percent of the fitted value."""
+    differences = {}
+    for name in names:
+        if name not in measured or name not in fitted:
+            raise MeasureError(f"no {name} to compare with the fitted loop")
+        reference, value = fitted[name], measured[name]
+        if not (math.isfinite(reference) and math.isfinite(value)) or reference == 0:
+            raise MeasureError(f"{name}: cannot compare {value} with the fitted {reference}")
+        differences[name] = 100 * abs(value - reference) / abs(reference)
+    return differences
+
+
+def worst_difference(differences):
+    if not differences:
+        raise MeasureError("no loop figures compared")
+    name = max(differences, key=differences.get)
+    return name, differences[name]
+
+
+def check_fit_loop(loop, path=FIT_LOOP):
+    """Prints the measured loop against the fit's file, one input a line, and the worst difference.
+    A missing or unreadable file prints no figure, so the row on it fails."""
+    try:
+        fitted = read_fit_loop(path)
+        measured = fit_inputs(loop)
+        differences = loop_differences(measured, fitted)
+        name, worst = worst_difference(differences)
+    except MeasureError as error:
+        print(f"model: pre-emphasis loop not compared: {error}", file=sys.stderr, flush=True)
+        return None
+    for key, difference in differences.items():
+        print(f"pre-emphasis loop {key}: {measured[key]:.6g} measured, {fitted[key]:.6g} fitted, "
+              f"{difference:.3f} % apart", flush=True)
+    print(f"pre-emphasis loop worst: {name}", flush=True)
+    emit("preemph_loop_error_pct", worst)
+    return worst
+
+
 def corner_run(folder, header, netlist, vdd, corner):
     from dacite_lo import noise
     folder = Path(folder)
@@ -1268,6 +1343,8 @@ def corner_run(folder, header, netlist, vdd, corner):
     emit("rvar_kohm", loop.rvar / 1e3)
     emit("unity_gain_khz", loopmodel.unity_gain_hz(loop) / 1e3)
     emit("cold_start_phase_ns", worst["phase_ns"])
+    if corner == FIT_CORNER:
+        check_fit_loop(loop)
 
     # rows
     emit("cold_start_us", worst["cold_start_us"])
