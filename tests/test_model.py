@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dacite_lo import model
+from dacite_lo import loopmodel, model
 from dacite_lo.waves import MeasureError
 from tables import write_table
 
@@ -586,3 +586,107 @@ def test_transmit_without_the_loop_binary_fails(tmp_path):
     params = model.read_params(CASES / "model_plan.params")
     with pytest.raises(MeasureError):
         model.transmit(CASES / "model_plan.params", params, None, 4, tmp_path, binary=tmp_path / "none")
+
+
+# PRE-EMPHASIS LOOP
+FIT_LOOP = CASES / "model_fit_loop.txt"
+
+
+def fitted_loop(scale=None):
+    """The loop of the round-valued case file, one input scaled by a factor."""
+    values = model.read_fit_loop(FIT_LOOP)
+    name, factor = scale if scale else (None, 1.0)
+    if name:
+        values[name] *= factor
+    return loopmodel.Loop(icp=values["icp_ua"] * 1e-6, kvco=values["kvco_mhz_v"] * 1e6,
+                          n_div=values["n_div"], r1=values["r1_kohm"] * 1e3, c1=values["c1_pf"] * 1e-12,
+                          c2=values["c2_pf"] * 1e-12, cvar=values["cvar_pf"] * 1e-12,
+                          rvar=values["rvar_kohm"] * 1e3)
+
+
+def test_fit_loop_file_read():
+    values = model.read_fit_loop(FIT_LOOP)
+    assert values["icp_ua"] == 20
+    assert values["kvco_mhz_v"] == 12.5
+    assert values["c1_pf"] == 100
+    assert set(model.FIT_NAMES) <= set(values)
+
+
+def test_committed_fit_loop_file_reads():
+    assert set(model.FIT_NAMES) <= set(model.read_fit_loop())
+
+
+def test_equal_loops_differ_by_nothing():
+    fitted = model.read_fit_loop(FIT_LOOP)
+    differences = model.loop_differences(model.fit_inputs(fitted_loop()), fitted)
+    assert set(differences) == set(model.FIT_NAMES)
+    assert max(differences.values()) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("factor", [1.1, 0.9])
+def test_ten_percent_either_way_reads_ten(factor):
+    fitted = model.read_fit_loop(FIT_LOOP)
+    differences = model.loop_differences(model.fit_inputs(fitted_loop(("kvco_mhz_v", factor))), fitted)
+    assert differences["kvco_mhz_v"] == pytest.approx(10, rel=1e-9)
+    assert differences["icp_ua"] == pytest.approx(0, abs=1e-9)
+
+
+def test_difference_is_taken_from_the_fitted_value():
+    # 25 against 20 is 25 % of the fit, while 20 against 25 is 20 %
+    assert model.loop_differences({"icp_ua": 25}, {"icp_ua": 20}, ["icp_ua"])["icp_ua"] == pytest.approx(25)
+    assert model.loop_differences({"icp_ua": 20}, {"icp_ua": 25}, ["icp_ua"])["icp_ua"] == pytest.approx(20)
+
+
+@pytest.mark.parametrize("first, second", [(("icp_ua", 1.03), ("c1_pf", 0.93)),
+                                           (("c1_pf", 0.93), ("icp_ua", 1.03)),
+                                           (("icp_ua", 0.93), ("c1_pf", 1.03))])
+def test_worst_input_picked_in_both_orders(first, second):
+    fitted = model.read_fit_loop(FIT_LOOP)
+    measured = model.fit_inputs(fitted_loop())
+    for name, factor in (first, second):
+        measured[name] = fitted[name] * factor
+    name, worst = model.worst_difference(model.loop_differences(measured, fitted))
+    expected = first if abs(first[1] - 1) > abs(second[1] - 1) else second
+    assert name == expected[0]
+    assert worst == pytest.approx(7, rel=1e-9)
+
+
+def test_bench_prints_each_input_and_the_worst(capsys):
+    worst = model.check_fit_loop(fitted_loop(("c2_pf", 1.2)), FIT_LOOP)
+    assert worst == pytest.approx(20, rel=1e-9)
+    out = capsys.readouterr().out
+    for name in model.FIT_NAMES:
+        assert f"pre-emphasis loop {name}:" in out
+    assert "pre-emphasis loop worst: c2_pf" in out
+    assert model.parse_figures(out, ["preemph_loop_error_pct"])["preemph_loop_error_pct"] == pytest.approx(20)
+
+
+@pytest.mark.parametrize("path", [CASES / "model_fit_loop_garbled.txt", CASES / "model_fit_loop_missing.txt"])
+def test_garbled_or_missing_fit_loop_prints_no_figure(path, capsys):
+    with pytest.raises(MeasureError):
+        model.read_fit_loop(path)
+    assert model.check_fit_loop(fitted_loop(), path) is None
+    captured = capsys.readouterr()
+    assert "preemph_loop_error_pct" not in captured.out
+    assert path.name in captured.err
+
+
+def test_fit_loop_without_an_input_fails(tmp_path):
+    short = tmp_path / "short.txt"
+    short.write_text("".join(line for line in FIT_LOOP.read_text().splitlines(True)
+                             if not line.startswith("rvar_kohm")))
+    with pytest.raises(MeasureError):
+        model.read_fit_loop(short)
+    infinite = tmp_path / "infinite.txt"
+    infinite.write_text(FIT_LOOP.read_text().replace("icp_ua = 20", "icp_ua = inf"))
+    with pytest.raises(MeasureError):
+        model.read_fit_loop(infinite)
+
+
+def test_zero_fitted_value_fails():
+    with pytest.raises(MeasureError):
+        model.loop_differences({"icp_ua": 20}, {"icp_ua": 0}, ["icp_ua"])
+    with pytest.raises(MeasureError):
+        model.loop_differences({}, {"icp_ua": 20}, ["icp_ua"])
+    with pytest.raises(MeasureError):
+        model.worst_difference({})
