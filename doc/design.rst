@@ -912,8 +912,7 @@ at or above zero, because a negative pole would raise the images near 800 kHz.
      - 0.44 % and 25.0 %
 
 The kept tail code at tt moved from 7 to 8 after this fit, with the larger amplitude detector. The
-model bench at tt on the merged design reads 12.873 MHz/V on the same band 6 and code 14 against the
-fit's 12.910 MHz/V, 0.3 % apart, so the fit was not repeated.
+loop stayed within the tolerance below, so the fit was not repeated.
 
 The loop's figures sit in rtl/lo_tx_loop.txt, which the script writes from a model bench run's
 command.log. tests/test_lo_tx_fit.py fails when the coefficients or the table in the RTL differ
@@ -923,6 +922,83 @@ from the script's output on that file, so a change of tank, pump or filter must 
 
 The printed P1, P2, Q1, Q2 and C0 then go into rtl/lo_preemph.sv and the table into the case of
 rtl/lo_tx.sv.
+
+At tt the model bench also compares the trimmed loop it measured with rtl/lo_tx_loop.txt. It prints
+each of the fit's inputs on its own line with its difference in % of the fitted value, and the
+largest difference as ``preemph_loop_error_pct``, which the project row ``preemph_loop`` holds to
+5 %. A missing or unreadable loop file prints no figure, so the row fails. A change of tank, pump
+or filter that moves any input by more than 5 % therefore fails sign-off at tt until the fit is
+repeated.
+
+The tolerance comes from the fit's sensitivity to loop gain. The review of the transmit plan gives
+the FSK error with the fit held and the loop's gain scaled (Design review, row 55).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop gain, relative to the fitted loop
+     - 1.0
+     - 0.85
+     - 0.80
+     - 0.75
+   * - FSK error
+     - 0.69 %
+     - 2.16 %
+     - 3.05 %
+     - 4.13 %
+
+That is about 0.1 point of FSK error for each percent of gain near the fitted loop, so an input
+5 % off costs at most about half a point. The slow corner has 1.6 points left to the 5 % limit
+(3.39 % on channel 7 in the clean-clone CI run of 19ca738), and tt stays under the 2 % stretch. We
+apply the same tolerance to every input. Each moves the loop's gain, its zero or a pole by about its
+own proportion, though only the gain's effect on the FSK error was measured.
+
+The check on the present design, from ``signoff sim`` of the model bench at tt on 3c0c5ba
+(schematic, real-number loop), is below. The varactor's capacitance is the worst input, and the
+fit was not repeated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Measured
+     - Fitted (2ecbe86)
+     - Difference
+   * - ``icp_ua``
+     - 16.9084
+     - 16.9084
+     - 0.000 %
+   * - ``kvco_mhz_v``
+     - 12.8729
+     - 12.9097
+     - 0.285 %
+   * - ``n_div``
+     - 12.6047
+     - 12.6047
+     - 0.000 %
+   * - ``r1_kohm``
+     - 45.381
+     - 45.381
+     - 0.000 %
+   * - ``c1_pf``
+     - 102.054
+     - 102.054
+     - 0.000 %
+   * - ``c2_pf``
+     - 6.34879
+     - 6.34879
+     - 0.000 %
+   * - ``cvar_pf``
+     - 2.04654
+     - 2.05383
+     - 0.355 %
+   * - ``rvar_kohm``
+     - 13.7056
+     - 13.7084
+     - 0.020 %
+
+The same run reads an FSK error of 1.06 % at worst (channel 9, 0.42 to 1.06 % over the ten
+channels) and 12.1 % without pre-emphasis.
 
 Note that the offset reaches 3475 LSB once, at the first sample after ``run`` rises, where the
 table steps from 0 to a full deviation and the pre-emphasis gives that step its high-frequency
