@@ -5,7 +5,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-from dacite_lo import activity
 from dacite_lo.waves import MeasureError, emit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,8 +21,6 @@ NO_FIT_STOP_US = 700.0         # room for five searches 137.6 us apart, so a rep
 DRIFT_HZ = -4.8e6              # every band after lock, enough to take vctrl past vwin_high on channel 4
 DRIFT_US = 40.0
 DRIFT_STOP_US = 450.0
-ACTIVITY_FROM_US = 200.0       # locked on channel 4 by then with the plan's oscillator
-ACTIVITY_STOP_US = 240.0
 
 # The loop is designed for code 16 (20 uA) at 12 MHz/V. The curved oscillator has the vco
 # bench's gain at vmid and chord-to-vmid ratio at tt.
@@ -392,41 +389,13 @@ def run_reset_test(folder):
     return count, result.returncode == 0 and count is not None
 
 
-def locked_activity(path):
-    """lo_ctrl's toggle densities over a locked interval of a cold start on channel 4, for the power
-    of the routed netlist."""
-    path = Path(path).resolve()
-    folder = path.parent
-    folder.mkdir(parents=True, exist_ok=True)
-    plan = read_params(PLAN)
-    band = nearest_band(plan, channel_hz(4))
-    arguments = {**tail_arguments(plan, band), "case": "coldstart", "channel": 4, "expect_band": band,
-                 "stop_us": ACTIVITY_STOP_US, "vcd_from_us": ACTIVITY_FROM_US, "vcd": folder / "locked.vcd"}
-    checks, failed = run_case("activity_ch4", plan, arguments, folder)
-    if failed:
-        raise MeasureError(f"the locked run failed {failed} of {checks} checks ({folder / 'activity_ch4.log'})")
-    count, span = activity.write_activity(folder / "locked.vcd", "lo_logic_bench.ctrl", path,
-                                          "Written by dacite_lo.logic_bench from the logic bench's locked run "
-                                          f"on channel 4, {ACTIVITY_FROM_US:g} to {ACTIVITY_STOP_US:g} us")
-    (folder / "locked.vcd").unlink()
-    print(f"activity: {count} signals of lo_ctrl over {span * 1e6:.1f} us locked")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Logic bench around the real-number loop model")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build/model/logic_bench")))
-    parser.add_argument("--activity", metavar="FILE", help="write lo_ctrl's activity in lock and stop")
     options = parser.parse_args(argv)
     if not BENCH.is_file():
         print(f"logic bench: {BENCH} is not built (make build)", file=sys.stderr)
         return 1
-    if options.activity:
-        try:
-            locked_activity(options.activity)
-        except (MeasureError, OSError) as error:
-            print(f"activity: {error}", file=sys.stderr)
-            return 1
-        return 0
     folder = Path(options.out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 

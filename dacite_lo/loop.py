@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import flow_report
 from . import loopdecks as decks
 from . import model
 from .lockcheck import (counted_ratios, mean_power, model_error_pct, paired_phase_errors, phase_bound,
@@ -638,6 +639,9 @@ def corner_run(folder, header, netlist, vdd, corner="tt", process="tt"):
     folder = Path(folder)
     target = decks.channel_hz(decks.CHANNEL)
     dsm_delay = decks.dsm_output_delay(process)
+    # The routed logic's power is read at the typical Liberty alone, so the whole IP's figure is made
+    # at tt only, and a missing or broken report stops the bench before its runs.
+    logic = flow_report.logic_power() if process == "tt" else None
 
     # model fits and the cold start's band and code
     params_path, fits = model.measure_params(header, netlist, vdd, folder / "model", corner)
@@ -733,6 +737,13 @@ def corner_run(folder, header, netlist, vdd, corner="tt", process="tt"):
     for supply, watts in powers.items():
         emit(f"power_{supply}_mw", watts * 1e3)
     emit("power_mw", sum(powers.values()) * 1e3)
+    if logic is not None:
+        total, parts = flow_report.ip_power(sum(powers.values()), logic, flow_report.GLITCH_SHARE)
+        for name, watts in parts.items():
+            emit(name.replace("_w", "_mw"), watts * 1e3)
+        emit("glitch_share", flow_report.GLITCH_SHARE)
+        emit("glitch_measured", int(flow_report.GLITCH_MEASURED))
+        emit("ip_power_mw", total * 1e3)
 
     # A run that leaves its phase bound or corrects the wrong way has not shown lock, whatever its
     # counts, so the bench fails after printing what it measured.

@@ -37,15 +37,17 @@ $(FLOW_STA)/%.txt: $(FLOW_ODB) flow/lo_ctrl/sta.tcl flow/lo_ctrl/constraint.sdc
 	  > $(FLOW_STA)/$*.log 2>&1 || { tail -20 $(FLOW_STA)/$*.log; exit 1; }
 	test -f $@
 
-# The typical session also reports the power with the activity of a locked logic bench run. The
-# activity sits outside the work folder, which a new flow run empties.
-FLOW_ACTIVITY := $(BUILD)/power/activity.txt
+# POWER
+# The routed netlist is replayed in Icarus from the logic bench's port record, and each window's
+# activity is read into OpenSTA with the typical session's extraction (dacite_lo.replay).
+FLOW_POWER := $(FLOW_WORK)/power
+POWER_REPORTS := $(FLOW_POWER)/lock.txt $(FLOW_POWER)/transmit.txt
 
-$(FLOW_ACTIVITY): $(BUILD)/model/lo_logic_bench dacite_lo/logic_bench.py dacite_lo/activity.py
-	$(PYTHON) -m dacite_lo.logic_bench --activity $@
+flow: $(POWER_REPORTS)
 
-$(FLOW_STA)/typical.txt: $(FLOW_ACTIVITY)
-$(FLOW_STA)/typical.txt: export LO_CTRL_ACTIVITY = $(abspath $(FLOW_ACTIVITY))
+$(POWER_REPORTS) &: $(FLOW_ODB) $(FLOW_STA)/typical.txt $(BUILD)/model/lo_logic_bench dacite_lo/replay.py \
+  dacite_lo/logic_bench.py dacite_lo/flow_report.py flow/lo_ctrl/replay.v flow/lo_ctrl/power.tcl flow/lo_ctrl/constraint.sdc
+	$(PYTHON) -m dacite_lo.replay --out $(FLOW_POWER)
 
 $(PS_DELAY): $(FLOW_TIMING) dacite_lo/flow_report.py
 	$(PYTHON) -m dacite_lo.flow_report --write-delays $@

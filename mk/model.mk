@@ -19,7 +19,7 @@ $(MODEL_DIR)/lo_loop_model: $(MODEL_LOGIC) $(MODEL_BLOCKS) model/lo_loop_model.s
 $(MODEL_DIR)/lo_logic_bench: $(MODEL_LOGIC) $(MODEL_BLOCKS) tests/logic/lo_logic_bench.sv
 	rm -rf $(MODEL_DIR)/bench_obj
 	mkdir -p $(MODEL_DIR)/bench_obj
-	$(VERILATOR) $(MODEL_FLAGS) --trace --top-module lo_logic_bench --Mdir $(MODEL_DIR)/bench_obj \
+	$(VERILATOR) $(MODEL_FLAGS) --top-module lo_logic_bench --Mdir $(MODEL_DIR)/bench_obj \
 	  -o ../lo_logic_bench $^ > $(MODEL_DIR)/bench_build.log 2>&1 || { tail -40 $(MODEL_DIR)/bench_build.log; exit 1; }
 
 $(MODEL_DIR)/lo_model_checks: $(MODEL_BLOCKS) tests/logic/lo_model_checks.sv

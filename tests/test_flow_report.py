@@ -10,14 +10,16 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def flow_folder(tmp_path, slow="flow_timing_slow.txt", fast="flow_timing_fast.txt",
-                metrics="flow_route_metrics.json", power="flow_power.txt"):
+                metrics="flow_route_metrics.json", lock="flow/power/lock.txt", transmit="flow/power/transmit.txt"):
     """A flow work folder laid out as make flow leaves it, from the case files."""
     route = tmp_path / flow_report.ROUTE_METRICS
     timing = tmp_path / flow_report.TIMING
-    route.parent.mkdir(parents=True)
-    timing.mkdir(parents=True)
+    power = tmp_path / flow_report.POWER
+    for folder in (route.parent, timing, power):
+        folder.mkdir(parents=True)
     for name, target in ((metrics, route), (slow, timing / "slow.txt"), (fast, timing / "fast.txt"),
-                         ("flow_timing_typical.txt", timing / "typical.txt"), (power, tmp_path / flow_report.POWER)):
+                         ("flow_timing_typical.txt", timing / "typical.txt"), (lock, power / "lock.txt"),
+                         (transmit, power / "transmit.txt")):
         if name:
             shutil.copy(CASES / name, target)
     return tmp_path
@@ -111,49 +113,130 @@ def test_worst_slacks_need_a_report():
 
 
 # ROUTED POWER
+def power_case(tmp_path, window="lock", old=None, new=None, drop=None):
+    text = (CASES / "flow" / "power" / f"{window}.txt").read_text()
+    if old is not None:
+        assert old in text
+        text = text.replace(old, new)
+    if drop is not None:
+        text = "".join(line for line in text.splitlines(True) if not line.startswith(drop))
+    path = tmp_path / f"{window}.txt"
+    path.write_text(text)
+    return path
+
+
 def test_power_known_answer():
-    report = flow_report.read_power(CASES / "flow_power.txt")
-    assert report["groups"]["total"]["total_w"] == pytest.approx(90.2e-6)
-    assert report["groups"]["clock"]["switching_w"] == pytest.approx(19e-6)
-    assert report["groups"]["sequential"]["leakage_w"] == pytest.approx(80e-9)
-    assert report["clock_periods_ns"]["pre_clk"] == 4.96
-    assert (report["signals"], report["annotated"], report["capped"]) == (812, 640, 590)
+    report = flow_report.read_power(CASES / "flow" / "power" / "lock.txt", "lock")
+    assert report["groups"]["total"]["total_w"] == pytest.approx(1.0e-3)
+    assert report["groups"]["clock"]["switching_w"] == pytest.approx(200e-6)
+    assert report["groups"]["combinational"]["total_w"] == pytest.approx(300e-6)
+    assert report["blocks"]["dsm"]["total_w"] == pytest.approx(300e-6) and report["blocks"]["dsm"]["cells"] == 107
+    assert (report["nets"], report["annotated"], report["constant"]) == (5258, 5256, 2)
+    assert report["span_us"] == (204.0, 254.0)
+    transmit = flow_report.read_power(CASES / "flow" / "power" / "transmit.txt", "transmit")
+    assert transmit["groups"]["total"]["total_w"] == pytest.approx(1.4e-3)
+    assert transmit["strobes"] == 10
 
 
-def test_power_garbled_fails():
-    with pytest.raises(MeasureError, match="unparsed"):
-        flow_report.read_power(CASES / "flow_power_garbled.txt")
+def test_power_other_window_fails():
+    with pytest.raises(MeasureError, match="expected transmit"):
+        flow_report.read_power(CASES / "flow" / "power" / "lock.txt", "transmit")
 
 
 def test_power_missing_fails(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
-        flow_report.read_power(tmp_path / "power.txt")
+        flow_report.read_power(tmp_path / "lock.txt", "lock")
 
 
-@pytest.mark.parametrize("drop, message", [("clock ", "no power of clock"), ("signals ", "no signals"),
-                                           ("liberty ", "no liberty"), ("capped ", "no capped")])
+@pytest.mark.parametrize("old, new, message", [
+    ("group clock internal_w", "group clock internal", "unparsed"),
+    ("cells 107", "cells 10.7", "not a count"),
+    ("switching_w 5.000000e-05 leakage", "switching_w fifty leakage", "not a number"),
+    ("window lock", "window lock later", "unparsed")])
+def test_power_garbled_fails(tmp_path, old, new, message):
+    with pytest.raises(MeasureError, match=message):
+        flow_report.read_power(power_case(tmp_path, old=old, new=new), "lock")
+
+
+def test_power_cut_short_fails(tmp_path):
+    path = tmp_path / "lock.txt"
+    path.write_text("".join((CASES / "flow" / "power" / "lock.txt").read_text().splitlines(True)[:9]))
+    with pytest.raises(MeasureError, match="cut short"):
+        flow_report.read_power(path, "lock")
+
+
+@pytest.mark.parametrize("drop, message", [("group clock", "no power of clock"), ("nets ", "no nets"),
+                                           ("replay ", "no replay"), ("cycles ", "no cycles"),
+                                           ("block", "any block")])
 def test_power_missing_line_fails(tmp_path, drop, message):
-    path = tmp_path / "power.txt"
-    path.write_text("".join(line for line in (CASES / "flow_power.txt").read_text().splitlines(True)
-                            if not line.startswith(drop)))
     with pytest.raises(MeasureError, match=message):
-        flow_report.read_power(path)
+        flow_report.read_power(power_case(tmp_path, drop=drop), "lock")
 
 
-@pytest.mark.parametrize("old, new, message", [("total_w 9.020000e-05", "total_w 1.804000e-04", "sum of its parts"),
-                                               ("annotated 640", "annotated 0", "signals annotated"),
-                                               ("switching_w 4.000000e-06", "switching_w -4.000000e-06",
-                                                "negative power")])
-def test_power_inconsistent_fails(tmp_path, old, new, message):
-    path = tmp_path / "power.txt"
-    path.write_text((CASES / "flow_power.txt").read_text().replace(old, new))
+@pytest.mark.parametrize("window, old, new, message", [
+    ("lock", "mismatches 0", "mismatches 3", "differ from the RTL"),
+    ("lock", "annotated 5256", "annotated 700", "nets annotated"),
+    ("lock", "locked_low 0", "locked_low 12", "locked low"),
+    ("lock", "tx_valid 0", "tx_valid 5", "tx_valid high"),
+    ("lock", "total_w 1.000000e-03", "total_w 2.000000e-03", "sum of its parts"),
+    ("lock", "switching_w 5.000000e-05 leakage_w 0.000000e+00 total_w 3.000000e-04 cells",
+     "switching_w 1.050000e-04 leakage_w 0.000000e+00 total_w 3.550000e-04 cells", "blocks add up"),
+    ("lock", "switching_w 1.500000e-04 leakage_w 0.000000e+00 total_w 2.500000e-04",
+     "switching_w -1.500000e-04 leakage_w 0.000000e+00 total_w -5.000000e-05", "negative"),
+    ("lock", "tt_025C_1v80", "ss_100C_1v60", "Liberty"),
+    ("transmit", "tx_valid 1600", "tx_valid 1590", "tx_valid high in 1590"),
+    ("transmit", "strobes 10 strobe_gaps_bad 0", "strobes 10 strobe_gaps_bad 1", "off the 160-cycle bit"),
+    ("transmit", "strobes 10", "strobes 0", "0 strobes"),
+    ("transmit", "cycles 1600", "cycles 800", "800 ref_clk cycles")])
+def test_power_inconsistent_fails(tmp_path, window, old, new, message):
     with pytest.raises(MeasureError, match=message):
-        flow_report.read_power(path)
+        flow_report.read_power(power_case(tmp_path, window, old, new), window)
+
+
+# WHOLE IP
+def reports():
+    return {window: flow_report.read_power(CASES / "flow" / "power" / f"{window}.txt", window)
+            for window in flow_report.POWER_WINDOWS}
+
+
+def test_ip_power_known_sum():
+    total, parts = flow_report.ip_power(2.5e-3, reports())
+    assert total == pytest.approx(3.9e-3)
+    assert parts == pytest.approx({"logic_lock_w": 1.0e-3, "logic_tx_w": 1.4e-3, "logic_w": 1.4e-3})
+
+
+def test_ip_power_scales_the_combinational_part():
+    total, parts = flow_report.ip_power(2.5e-3, reports(), 0.2)
+    assert parts["logic_lock_w"] == pytest.approx(1.0e-3 + 0.2 * 0.3e-3)
+    assert parts["logic_tx_w"] == pytest.approx(1.4e-3 + 0.2 * 0.45e-3)
+    assert total == pytest.approx(2.5e-3 + 1.49e-3)
+
+
+@pytest.mark.parametrize("order", [("lock", "transmit"), ("transmit", "lock")])
+def test_ip_power_takes_the_larger_window_whichever_it_is(order):
+    cases = reports()
+    swapped = {order[0]: cases["lock"], order[1]: cases["transmit"]}
+    total, parts = flow_report.ip_power(2.0e-3, swapped)
+    assert total == pytest.approx(3.4e-3) and parts["logic_w"] == pytest.approx(1.4e-3)
+
+
+@pytest.mark.parametrize("loop, glitch", [(0.0, 0.0), (2.5e-3, -0.1), (2.5e-3, 1.5)])
+def test_ip_power_out_of_range_fails(loop, glitch):
+    with pytest.raises(MeasureError):
+        flow_report.ip_power(loop, reports(), glitch)
+
+
+def test_logic_power_missing_window_fails(tmp_path):
+    shutil.copy(CASES / "flow" / "power" / "lock.txt", tmp_path / "lock.txt")
+    with pytest.raises(MeasureError, match="transmit.txt: no such file"):
+        flow_report.logic_power(tmp_path)
 
 
 # BENCH
-POWER_FIGURES = {"logic_power_uw": 90.2, "logic_power_sequential_uw": 25.08, "logic_power_combinational_uw": 11.1,
-                 "logic_power_clock_uw": 54.02, "logic_leakage_uw": 0.2}
+POWER_FIGURES = {"logic_lock_uw": 1000.0, "logic_lock_sequential_uw": 400.0, "logic_lock_combinational_uw": 300.0,
+                 "logic_lock_clock_uw": 300.0, "logic_lock_leakage_uw": 0.1,
+                 "logic_tx_uw": 1400.0, "logic_tx_sequential_uw": 550.0, "logic_tx_combinational_uw": 450.0,
+                 "logic_tx_clock_uw": 400.0, "logic_tx_leakage_uw": 0.0}
 
 
 def test_bench_prints_the_figures(tmp_path, capsys):
@@ -174,7 +257,7 @@ def test_bench_takes_the_worst_corner_whichever_it_is(tmp_path, capsys):
                                                 "hold_slack_ns": 0.02, **POWER_FIGURES}
 
 
-@pytest.mark.parametrize("missing", ["slow", "fast", "metrics", "power"])
+@pytest.mark.parametrize("missing", ["slow", "fast", "metrics", "lock", "transmit"])
 def test_bench_fails_on_a_missing_report(tmp_path, capsys, missing):
     folder = flow_folder(tmp_path, **{missing: None})
     assert flow_report.main(["--flow", str(folder)]) == 1
@@ -183,12 +266,12 @@ def test_bench_fails_on_a_missing_report(tmp_path, capsys, missing):
     assert " = " not in output.out
 
 
-@pytest.mark.parametrize("garbled", [{"slow": "flow_timing_garbled.txt"}, {"power": "flow_power_garbled.txt"}])
+@pytest.mark.parametrize("garbled", [{"slow": "flow_timing_garbled.txt"}, {"transmit": "flow_timing_slow.txt"}])
 def test_bench_fails_on_a_garbled_report(tmp_path, capsys, garbled):
     folder = flow_folder(tmp_path, **garbled)
     assert flow_report.main(["--flow", str(folder)]) == 1
     output = capsys.readouterr()
-    assert "unparsed" in output.err
+    assert "unparsed" in output.err or "cut short" in output.err
     assert " = " not in output.out
 
 

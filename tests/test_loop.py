@@ -7,6 +7,8 @@ from dacite_lo import loop
 from dacite_lo import loopdecks as decks
 from dacite_lo.waves import MeasureError
 
+CASES = Path(__file__).resolve().parent / "cases"
+
 VDD = 1.8
 T_REF = decks.T_REF
 F_VCO = decks.channel_hz(decks.CHANNEL)
@@ -415,6 +417,7 @@ def test_corner_run_uses_the_cold_start_band_and_code(tmp_path, monkeypatch, cap
     monkeypatch.setattr(loop, "ten_cycle_probe", ten_cycle_probe)
     monkeypatch.setattr(loop, "ten_cycle_runs", ten_cycle_runs)
     monkeypatch.setattr(loop.decks, "dsm_output_delay", lambda process: {"tt": 1.7e-9, "ss": 2.3e-9}[process])
+    monkeypatch.setattr(loop.flow_report, "FLOW", CASES / "flow")
     process = {"tt": "tt", "ss_cold": "ss"}[corner]
     delay = {"tt": 1.7e-9, "ss_cold": 2.3e-9}[corner]
     result = loop.corner_run(tmp_path, "h.sp", "n.sp", VDD, corner, process)
@@ -433,9 +436,32 @@ def test_corner_run_uses_the_cold_start_band_and_code(tmp_path, monkeypatch, cap
         assert (edge + 1) % 20 == 0 and seen["tx"][0] == edge
         assert seen["tx"][1] == loop.tx_span_cycles(2e-6)
         assert float(figures["tx_step_error_pct"]) == pytest.approx(3.0)
+        loop_mw = 0.1 * len(decks.SUPPLIES)
+        assert float(figures["power_mw"]) == pytest.approx(loop_mw)
+        assert float(figures["ip_power_mw"]) == pytest.approx(loop_mw + 1.4)
+        assert (float(figures["logic_lock_mw"]), float(figures["logic_tx_mw"]), float(figures["logic_mw"])) \
+            == pytest.approx((1.0, 1.4, 1.4))
+        assert (figures["glitch_share"], figures["glitch_measured"]) == ("0", "0")
     else:
         assert "model_tx" not in seen and seen["tx"] is None
-        assert "tx_step_error_pct" not in figures
+        assert "tx_step_error_pct" not in figures and "ip_power_mw" not in figures
+
+
+@pytest.mark.parametrize("broken", [None, "garbled", "half"])
+def test_corner_run_at_tt_stops_on_a_broken_power_report(tmp_path, monkeypatch, broken):
+    folder = tmp_path / "flow"
+    (folder / "power").mkdir(parents=True)
+    text = (CASES / "flow" / "power" / "transmit.txt").read_text()
+    (folder / "power" / "lock.txt").write_text((CASES / "flow" / "power" / "lock.txt").read_text())
+    if broken == "garbled":
+        (folder / "power" / "transmit.txt").write_text(text.replace("group clock internal_w", "group clock"))
+    elif broken == "half":
+        (folder / "power" / "transmit.txt").write_text(text[:len(text) // 2])
+    monkeypatch.setattr(loop.decks, "dsm_output_delay", lambda process: 1.7e-9)
+    monkeypatch.setattr(loop.flow_report, "FLOW", folder)
+    monkeypatch.setattr(loop.model, "measure_params", lambda *args: pytest.fail("ran without the logic's power"))
+    with pytest.raises(MeasureError, match="transmit.txt"):
+        loop.corner_run(tmp_path, "h.sp", "n.sp", VDD, "tt", "tt")
 
 
 # CORNER FROM THE ENVIRONMENT

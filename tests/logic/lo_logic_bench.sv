@@ -27,8 +27,8 @@ module lo_logic_bench;
   real   phase_ns, stop_us;
   real   drift_hz, drift_us;      // every band moves by drift_hz over drift_us, once locked
   real   close_shift_ns;          // reference phase step when the loop closes
-  string vcd_path = "";           // lo_ctrl's signals dumped from vcd_from_us to the end
-  real   vcd_from_us;
+  string ports_path = "";         // every change of lo_ctrl's ports, from reset
+  real   tx_on_us;                // replay case: tx_en written at this time
   real   shift_ns = 0.0;
   string refusal, tx_pattern;     // transmit cases
   int    tx_deviation;            // LSB of the fraction for a constant one
@@ -42,6 +42,7 @@ module lo_logic_bench;
   logic [15:0] reg_rdata;
   logic        pre_clk, div_clk, vlow, vhigh, amp_ok;
   logic        amp_drop = 1'b0;   // the detector's output pulled low, as when the swing collapses
+  logic        amp_ok_port;
   real         vctrl, freq, cycles, edge_time, amplitude;
   logic        en, cal, force_lo, force_mid, force_hi, c1_hold, c1_pre, vwin_en, locked, cal_fail;
   logic [3:0]  band, p, tail;
@@ -61,7 +62,7 @@ module lo_logic_bench;
     .reg_rdata (reg_rdata),
     .vlow      (vlow),
     .vhigh     (vhigh),
-    .amp_ok    (amp_ok && !amp_drop),
+    .amp_ok    (amp_ok_port),
     .en        (en),
     .cal       (cal),
     .band      (band),
@@ -81,6 +82,8 @@ module lo_logic_bench;
     .tx_strobe (tx_strobe),
     .tx_valid  (tx_valid)
   );
+
+  assign amp_ok_port = amp_ok && !amp_drop;
 
   lo_loop loop (
     .ref_clk   (ref_clk),
@@ -193,8 +196,7 @@ module lo_logic_bench;
     close_shift_ns  = real_arg("close_shift_ns", 0.0);
     drift_hz        = real_arg("drift_hz", 0.0);
     drift_us        = real_arg("drift_us", 40.0);
-    vcd_from_us     = real_arg("vcd_from_us", 0.0);
-    void'($value$plusargs("vcd=%s", vcd_path));
+    tx_on_us        = real_arg("tx_on_us", 250.0);
     expect_band     = int_arg("expect_band", lo_params::nearest_band(channel_hz(4'(channel))));
     tx_deviation    = int_arg("tx_deviation", 0);
     if (!$value$plusargs("refusal=%s", refusal))
@@ -461,20 +463,69 @@ module lo_logic_bench;
     end
   end
 
-  // ACTIVITY DUMP
-  int   vcd_lock_drops = -1;
-  logic vcd_start_locked = 1'b0;
+  // PORT RECORD
+  // One line at every change of a port: time in fs, then the inputs and the outputs in hex, in the
+  // order of the header. Several lines can share a time, and the last of them holds the settled
+  // values.
+  int          ports_file = 0;
+  logic [27:0] port_inputs;
+  logic [45:0] port_outputs;
+
+  assign port_inputs  = {ref_clk, rst_n, pre_clk, div_clk, reg_write, reg_addr, reg_wdata, vlow, vhigh,
+                         amp_ok_port, tx_data};
+  assign port_outputs = {reg_rdata, en, cal, band, icp, tail, force_lo, force_mid, force_hi, c1_hold, c1_pre,
+                         vwin_en, p, s, locked, cal_fail, tx_strobe, tx_valid};
+
+  function automatic longint now_fs();
+    return longint'(now_ns() * 1.0e6);
+  endfunction
 
   initial begin
-    #0.003;
-    if (vcd_path != "") begin
-      wait_until_us(vcd_from_us);
-      vcd_lock_drops   = lock_drops;
-      vcd_start_locked = locked;
-      $dumpfile(vcd_path);
-      $dumpvars(0, ctrl);
+    if ($value$plusargs("ports=%s", ports_path)) begin
+      ports_file = $fopen(ports_path, "w");
+      if (ports_file == 0)
+        $fatal(1, "lo_logic_bench: can't write %s", ports_path);
+      $fwrite(ports_file, "# inputs ref_clk rst_n pre_clk div_clk reg_write reg_addr[3] reg_wdata[16] vlow vhigh");
+      $fwrite(ports_file, " amp_ok tx_data\n");
+      $fwrite(ports_file, "# outputs reg_rdata[16] en cal band[4] icp[5] tail[4] force_lo force_mid force_hi");
+      $fwrite(ports_file, " c1_hold c1_pre vwin_en p[4] s locked cal_fail tx_strobe tx_valid\n");
+      #0.001;
+      $fwrite(ports_file, "%0d %h %h\n", now_fs(), port_inputs, port_outputs);
     end
   end
+
+  always @(port_inputs or port_outputs)
+    if (ports_file != 0)
+      $fwrite(ports_file, "%0d %h %h\n", now_fs(), port_inputs, port_outputs);
+
+  // Samples of lo_tx and ref_clk cycles between strobes while transmitting, counted for the bits
+  // after the first sample, since the offset stays at zero for the first three bits
+  logic tx_count = 1'b0;
+  logic tx_sampled = 1'b0;
+  logic tx_full = 1'b0;
+  int   tx_bits = 0;
+  int   tx_samples = 0;
+  int   tx_bad_bits = 0;
+  int   tx_cycles = 0;
+
+  always @(negedge ref_clk)
+    if (tx_count) begin
+      tx_cycles++;
+      if (ctrl.tx_sample) begin
+        tx_samples++;
+        tx_sampled = 1'b1;
+      end
+      if (tx_strobe) begin
+        if (tx_full) begin
+          tx_bits++;
+          if (tx_samples != 8 || tx_cycles != 160)
+            tx_bad_bits++;
+        end
+        tx_full    = tx_sampled;
+        tx_samples = 0;
+        tx_cycles  = 0;
+      end
+    end
 
   // SEQUENCES
   // A band or tail override, when given, is written before enable.
@@ -573,10 +624,25 @@ module lo_logic_bench;
         start(4'(channel));
         wait_until_us(stop_us);
         check_cold_start($sformatf("ch%0d", channel));
-        if (vcd_path != "")
-          check("dump_locked", vcd_start_locked && lock_drops == vcd_lock_drops && locked,
-                $sformatf("locked %0d at %0.1f us and %0d lock drops since", vcd_start_locked, vcd_from_us,
-                          lock_drops - vcd_lock_drops));
+      end
+
+      // cold start, lock, then PN9 from tx_on_us to stop_us, for the netlist replay
+      "replay": begin
+        int drops_before;
+        start(4'(channel));
+        wait_until_us(200.0);
+        check_cold_start($sformatf("ch%0d", channel));
+        drops_before = lock_drops;
+        wait_until_us(tx_on_us);
+        write_register(CTRL, dither != 0 ? 16'h000b : 16'h0009);
+        tx_count = 1'b1;
+        wait_until_us(stop_us);
+        tx_count = 1'b0;
+        check("replay_locked", locked && lock_drops == drops_before && tx_overlaps == 0,
+              $sformatf("locked %0d, %0d lock drops since 200 us", locked, lock_drops - drops_before));
+        check("replay_bits", tx_valid && tx_bits >= 8 && tx_bad_bits == 0,
+              $sformatf("tx_valid %0d, %0d whole bits, %0d of them without 160 cycles and 8 samples", tx_valid,
+                        tx_bits, tx_bad_bits));
       end
 
       // locked at channel 0, then a write of channel 9
