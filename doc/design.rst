@@ -627,46 +627,6 @@ or the SDC changes. The routed design is then timed again at each Liberty corner
 its own (flow/lo_ctrl/sta.tcl), and the ``flow`` bench reads those reports and the detailed
 route's violation count.
 
-The typical session also reports the routed design's power with the activity of a locked run. The
-logic bench runs a cold start on channel 4 and dumps ``lo_ctrl`` from 200 to 240 us, when the loop
-has been locked for about 40 us (``dacite_lo.logic_bench --activity``). Each RTL signal's toggle
-density and duty is set on the driver of the routed net of the same name, OpenSTA propagates them
-through the nets that synthesis renamed, and the clocks take the run's periods. The gated
-``pre_out`` clock is then idle, because its enable is held low in lock. OpenSTA adds the densities
-of a gate's inputs, which in the modulator's adder chains reaches 85 times the 32 MHz that launches
-them, so each propagated density is capped at one toggle a reference cycle. That is the most a
-glitch-free net can toggle, and glitches are left out.
-
-The routed ``lo_ctrl`` takes 1.241 mW in lock at the typical Liberty with nominal extraction
-(``make flow`` and ``signoff sim`` of the flow bench on the committed RTL of this change, extracted
-layout). 645 of the 2643 RTL signals found a routed net of their name, and 832 propagated densities
-were capped.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20
-
-   * - Group
-     - Power
-   * - clock tree
-     - 266.5 uW
-   * - flops
-     - 395.1 uW
-   * - combinational
-     - 579.7 uW
-   * - leakage
-     - 0.030 uW
-
-The same flow on the previous commit (4b6d7a0, with ``lo_tx``, run beside this one) read 2.597 mW:
-1159 uW in the clock tree, 821 uW in the flops and 617 uW of combinational logic. The clock gates of
-the idle blocks and a tree of clkbuf_2, 4 and 8 with no dummy loads took the clock tree to 267 uW
-and the flops to 395 uW. The tree does not balance the gates' latency, so the free part of the
-``pre_out`` tree has five sinks (the two flops of each synchroniser and the gate). The 1.241 mW
-is still far above the plan's 0.15 mW, and with the transistor loop's 2.451 mW the IP would take
-about 3.7 mW. Most of what is left is the modulator's adders on
-``div_clk``, whose capped densities assume a toggle every cycle, and the flops that still run in
-lock.
-
 The three clocks are asynchronous to each other. Every crossing passes a synchroniser, a Gray count
 or a handshake with held data, so the SDC bounds each crossing's delay by the shorter period of the
 two clocks and checks no hold across it. ``vlow``, ``vhigh``, ``amp_ok`` and ``rst_n`` are
@@ -767,6 +727,118 @@ The loop bench's ten-cycle runs take the latest of the routed ``div_clk`` to ``p
 delays (build/flow/sta/ps_delay.txt) as the modulator's output delay, and fail when that report is
 missing. The Liberty corner follows the process of the transistors (ss to slow, tt to typical, ff
 to fast), so the loop also runs at a crossing such as ss_cold or ff_hot_low.
+
+Logic power
+-----------
+
+The routed ``lo_ctrl`` is simulated as a netlist. The logic bench's replay case runs a cold start on
+channel 4 around the real-number loop, holds lock, and sets CTRL.tx_en at 255 us with PN9 on
+``tx_data``. Every change of every port of ``lo_ctrl`` is written to a text file with its time in
+fs. ``dacite_lo.replay`` then drives the routed netlist (6_final.v) in Icarus with the kit's
+functional cell models and zero delay, from reset, with the recorded inputs at their times
+(flow/lo_ctrl/replay.v). Icarus is four-state, so the integrators and the generator of
+``lo_dsm``, which have no reset, would show as unknown if reset left them so.
+
+The replay fails unless all of these hold:
+
+- every output of the netlist equals the RTL run's just before each recorded input event, which
+  takes in every edge of ``ref_clk``, ``div_clk`` and ``pre_clk``, from the first edge of all
+  three after ``rst_n`` is released;
+- ``locked`` is high and ``tx_valid`` low at every ``ref_clk`` edge of the lock window;
+- ``locked`` and ``tx_valid`` are high at every edge of the transmit window, with a ``tx_strobe``
+  every 160 cycles, and the RTL run counts eight samples of ``lo_tx`` in each whole bit;
+- no net of the netlist is unknown in either window.
+
+Comparison starts only after each clock has risen once, because the two-state RTL run holds its
+initial values until then (doc/failures.rst, Logic layout).
+
+.. list-table:: Power windows
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - Window
+     - Time
+     - State
+   * - lock
+     - 204 to 254 us
+     - locked on channel 4 since about 150 us, no transmit
+   * - transmit
+     - 275 to 325 us
+     - tx_en since 255 us, offset running since 270 us, PN9
+
+Each window is replayed from reset to its end with the netlist's own nets dumped over the window
+alone (about 7 MB of VCD, deleted after use). Each net's toggle rate and duty are set on every pin
+of the net in OpenSTA (flow/lo_ctrl/power.tcl), with the routed database, the typical Liberty
+(sky130_fd_sc_hd__tt_025C_1v80) and the nominal extraction of the typical timing session. The
+clocks take their replayed periods. Every net but the two supply nets must be annotated, so no
+activity is propagated or guessed. The reports go to build/flow/power/lock.txt and transmit.txt,
+and the power by block sums the instances by the first component of their name. Synthesis left
+the combinational gates at the top level unnamed, so they fall in "rest" with the flow's buffers
+and the top level's own registers. The whole run takes about 25 s on one core and is part of
+``make flow``.
+
+The figures leave out glitches, because every gate switches at once, and leave out the clock
+tree's and the wires' delay on the activity. They also leave out the supply's own decoupling and
+the power of any state other than lock and transmit, such as the start-up.
+
+.. list-table:: Routed ``lo_ctrl`` at the typical Liberty (``make flow`` on the routed netlist of
+   a3798e1, zero-delay replay, routed logic), uW
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Group or block
+     - Lock
+     - Transmit
+   * - total
+     - 977.3
+     - 1355.2
+   * - sequential
+     - 387.6
+     - 583.9
+   * - combinational
+     - 322.9
+     - 393.5
+   * - clock
+     - 266.9
+     - 377.8
+   * - leakage
+     - 0.02
+     - 0.02
+   * - dsm (registers)
+     - 230.1
+     - 228.6
+   * - tx (registers, with lo_preemph)
+     - 2.1
+     - 198.6
+   * - clock tree
+     - 254.5
+     - 364.1
+   * - sequencer
+     - 50.0
+     - 50.0
+   * - freq_counter
+     - 25.5
+     - 25.5
+   * - lock_detect
+     - 23.2
+     - 23.3
+   * - other blocks
+     - 11.2
+     - 11.3
+   * - rest
+     - 381.8
+     - 455.0
+
+5256 of the 5258 nets were annotated in each window (the two others are VDD and VSS). The lock
+figure replaces the 1.280 mW of the former estimate, which took an RTL run's activity for the 700
+of 2914 nets that kept an RTL name and propagated the rest with a cap of one toggle a cycle.
+
+The whole IP's power is made by the loop bench at tt (``loop.ip_power_mw``): the transistor loop's
+supply power in lock (``power_mw``) plus the routed ``lo_ctrl`` in the larger of its two windows,
+with the combinational part scaled by 1 plus the glitch share. The bench prints the parts beside it
+(``logic_lock_mw``, ``logic_tx_mw``, ``logic_mw``, ``glitch_share`` and ``glitch_measured``) and
+stops before its runs when a report is missing or fails its checks. The glitch share is not measured
+yet and is taken as 0.
 
 Fractional spur
 ---------------

@@ -297,6 +297,31 @@ The flow took 20 to 49 minutes
    ran. That run shared its two cores with a second flow run and took 35.4 minutes, so the time on
    two free cores is not measured yet.
 
+The logic's power estimate was neither lock nor transmit
+   The typical timing session set the toggle densities of a locked RTL run on the routed nets that
+   kept an RTL name (700 of 2914) and let OpenSTA propagate the rest, capped at one toggle a
+   cycle. It read 1.243 mW on the routed netlist of a3798e1, against 0.977 mW in lock and 1.355 mW
+   in transmit from a zero-delay replay of the same netlist (``make flow``). The estimate is
+   replaced by the replay, in which every net but the supplies carries its own activity (Design
+   notes, Logic power).
+
+read_vcd annotated only the ports
+   OpenSTA's read_vcd, given Icarus's dump of the whole netlist with the cells' scopes, annotated
+   74 of 15829 pins, the port bits alone, and the power fell back on propagated activity. It looks
+   for pins only among the variables of the named scope, and the cell ports sit one scope below.
+   The replay now dumps the netlist's own nets, a reader of ours turns them into toggle rates and
+   duties, and flow/lo_ctrl/power.tcl sets them on every pin of each net. The dump per window fell
+   from 18.7 to 7.2 MB.
+
+The replay differed from the RTL before the first divider edge
+   The first replay found ``p`` at 6 in the netlist and 0 in the RTL run at 119.4 ns, just after
+   ``rst_n`` was released and before ``div_clk`` had risen. In the two-state RTL run the
+   ``div_clk`` reset synchroniser starts at 0 and never falls, so the asynchronous reset of
+   ``lo_dsm``'s outputs never acts until the first ``div_clk`` edge, while the four-state netlist
+   resets them at once. This is the simulator's initial value and not the design's, so the
+   comparison now starts once each of the three clocks has risen after the release. It then found
+   no difference in 8123 ``ref_clk``, 8334 ``div_clk`` and 50216 ``pre_clk`` compares up to 254 us.
+
 Real-number loop model
 ----------------------
 
