@@ -22,9 +22,11 @@ TYPICAL_LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80"
 REF_PERIOD_NS = 31.25
 STROBE_CYCLES = 160
 
-# The combinational power's glitch share, 0 until a back-annotated replay has measured it
-GLITCH_SHARE = 0.0
-GLITCH_MEASURED = False
+# The combinational power's glitch share, the larger of the two windows in the replay with the
+# typical SDF (make glitch on the routed netlist of a3798e1): 0.656 in lock with every domain equal
+# to the RTL run, 0.691 in transmit with the div_clk domain a cycle apart from 273.8 us.
+GLITCH_SHARE = 0.691
+GLITCH_MEASURED = True
 
 SIGNOFF_CORNERS = ("slow", "fast")
 DELAY_CORNERS = ("slow", "typical", "fast")

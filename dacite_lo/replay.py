@@ -69,18 +69,27 @@ def check_record_header(path):
 REPLAY_LINE = re.compile(r"^replay events (\d+) end_fs (\d+)$")
 COMPARE_LINE = re.compile(r"^replay compares ref_clk (\d+) div_clk (\d+) pre_clk (\d+)$")
 MISMATCH_LINE = re.compile(r"^replay mismatches (\d+) first_fs (\d+) expected (\S+) seen (\S+)$")
+DOMAIN_LINE = re.compile(r"^replay domains ref_clk (\d+) (\d+) (\d+) div_clk (\d+) (\d+) (\d+) pre_clk (\d+) (\d+) (\d+)$")
+DELAY_LINE = re.compile(r"^replay p_after_div_clk_ps changes (\d+) min (-?\d+) max (-?\d+)$")
 WINDOW_LINE = re.compile(r"^window (lock|transmit) cycles (\d+) locked_low (\d+) tx_valid (\d+) strobes (\d+) "
                          r"strobe_gaps_bad (\d+)$")
 FINISH_LINE = re.compile(r"^\S+: \$finish called at \d+ \(1fs\)$")
 DUMP_LINE = re.compile(r"^VCD info: dumpfile \S+ opened for output\.$")
 
 
-def parse_replay(text):
-    """The replay's closing counts; a line that is not one of them, or one missing, fails."""
+SDF_LINE = re.compile(r"^(SDF (ERROR|WARNING): |ERROR: NULL handle passed to vpi_scan\.$)")
+
+
+def parse_replay(text, sdf=False):
+    """The replay's closing counts; a line that is not one of them, or one missing, fails. A run with
+    an SDF counts the reader's messages instead."""
     result = {"windows": {}}
     for line in text.splitlines():
         line = line.strip()
         if not line or FINISH_LINE.match(line) or DUMP_LINE.match(line):
+            continue
+        if sdf and SDF_LINE.match(line):
+            result["sdf_messages"] = result.get("sdf_messages", 0) + 1
             continue
         match = REPLAY_LINE.match(line)
         if match and "events" not in result:
@@ -95,13 +104,24 @@ def parse_replay(text):
             result["mismatches"], result["first_mismatch_fs"] = int(match.group(1)), int(match.group(2))
             result["first_expected"], result["first_seen"] = match.group(3), match.group(4)
             continue
+        match = DOMAIN_LINE.match(line)
+        if match and "domains" not in result:
+            values = list(map(int, match.groups()))
+            result["domains"] = {clock: dict(zip(("compares", "mismatches", "first_fs"), values[3 * k:3 * k + 3]))
+                                 for k, clock in enumerate(("ref_clk", "div_clk", "pre_clk"))}
+            continue
+        match = DELAY_LINE.match(line)
+        if match and "p_delay_ps" not in result:
+            result["p_changes"] = int(match.group(1))
+            result["p_delay_ps"] = (int(match.group(2)), int(match.group(3)))
+            continue
         match = WINDOW_LINE.match(line)
         if match and match.group(1) not in result["windows"]:
             keys = ("cycles", "locked_low", "tx_valid", "strobes", "strobe_gaps_bad")
             result["windows"][match.group(1)] = dict(zip(keys, map(int, match.groups()[1:])))
             continue
         raise MeasureError(f"unparsed replay line: {line}")
-    for key in ("events", "compares", "mismatches"):
+    for key in ("events", "compares", "mismatches", "domains", "p_delay_ps"):
         if key not in result:
             raise MeasureError(f"replay output has no {key} line")
     for window in WINDOWS:
@@ -174,7 +194,7 @@ def run_replay(program, events, stop_us, vcd=None, window=None, log=None, extra=
         Path(log).write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise MeasureError(f"vvp exited with {result.returncode}: {result.stderr.strip()[-400:]}")
-    return parse_replay(result.stdout)
+    return parse_replay(result.stdout, sdf=any(argument.startswith("+sdf=") for argument in extra))
 
 
 # VCD
@@ -435,15 +455,155 @@ def window_power(window, program, events, folder):
     return flow_report.read_power(folder / f"{window}.txt", window)
 
 
+# BACK-ANNOTATED RUN
+# Icarus's SDF reader splits escaped names at their dots, so the netlist and the SDF both get plain
+# names for it, and the activity takes the original names back.
+OUTPUT_BITS = 46
+CLOCK_BITS = {"ref_clk": 27, "div_clk": 24, "pre_clk": 25}
+SDF_PATH = re.compile(r"(?:\\.|[^.\\])+")
+
+
+def plain_name(name):
+    return "e_" + re.sub(r"[^A-Za-z0-9_]", lambda match: f"_{ord(match.group()):02x}_", name)
+
+
+def plain_netlist(text):
+    """The netlist with every escaped name made plain, and the plain names' originals."""
+    originals = {}
+
+    def replace(match):
+        name = plain_name(match.group(1))
+        if originals.setdefault(name, match.group(1)) != match.group(1):
+            raise MeasureError(f"plain names: {match.group(1)} and {originals[name]} meet")
+        return name + " "
+    return re.sub(r"\\(\S+)\s", replace, text), originals
+
+
+def plain_sdf_path(token):
+    parts = SDF_PATH.findall(token)
+    return ".".join(plain_name(re.sub(r"\\(.)", r"\1", part)) if "\\" in part else part for part in parts)
+
+
+def plain_sdf(text):
+    text = re.sub(r"\(INSTANCE ([^)]+)\)", lambda match: f"(INSTANCE {plain_sdf_path(match.group(1))})", text)
+    return re.sub(r"\(INTERCONNECT (\S+) (\S+) ",
+                  lambda match: f"(INTERCONNECT {plain_sdf_path(match.group(1))} {plain_sdf_path(match.group(2))} ",
+                  text)
+
+
+def domain_masks(events):
+    """The outputs of each clock's domain, from the port record: a bit belongs to the clock at whose
+    edge it changes. A bit that never changes belongs to every domain, and a bit that changes with
+    two clocks or with none fails."""
+    owners, settled = {}, []
+    for line in Path(events).read_text().splitlines():
+        if line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != 3:
+            raise MeasureError(f"{events}: unparsed '{line}'")
+        time, inputs, outputs = int(fields[0]), int(fields[1], 16), int(fields[2], 16)
+        if settled and settled[-1][0] == time:
+            settled[-1] = (time, inputs, outputs)
+        else:
+            settled.append((time, inputs, outputs))
+    released = False
+    for (_, inputs_before, outputs_before), (_, inputs, outputs) in zip(settled, settled[1:]):
+        released = released or (inputs >> 26) & 1 == 1 and (inputs_before >> 26) & 1 == 0
+        changed = outputs_before ^ outputs
+        if not released or not changed:
+            continue
+        clocks = [clock for clock, bit in CLOCK_BITS.items() if ((inputs_before ^ inputs) >> bit) & 1]
+        for bit in range(OUTPUT_BITS):
+            if (changed >> bit) & 1:
+                owners.setdefault(bit, set()).update(clocks or {"none"})
+    masks = {clock: 0 for clock in CLOCK_BITS}
+    for bit in range(OUTPUT_BITS):
+        clocks = owners.get(bit, set(CLOCK_BITS))
+        if len(clocks) != 1 and clocks != set(CLOCK_BITS) or "none" in clocks:
+            raise MeasureError(f"output bit {bit} changes with {', '.join(sorted(clocks))}")
+        for clock in clocks:
+            masks[clock] |= 1 << bit
+    return masks
+
+
+def glitch_run(folder, events):
+    """Both windows replayed with the typical SDF, their combinational power against the zero-delay
+    reports beside them, and the glitch share of each."""
+    folder.mkdir(parents=True, exist_ok=True)
+    sdf = folder / "typical.sdf"
+    environment = {**os.environ, "LO_CTRL_ODB": str(ODB), "LO_CTRL_SDC": str(SDC), "LO_CTRL_SPEF": str(SPEF),
+                   "LO_CTRL_SDF": str(sdf)}
+    result = subprocess.run(["openroad", "-no_init", "-threads", "1", "-exit", str(ROOT / "flow/lo_ctrl/sdf.tcl")],
+                            capture_output=True, text=True, env=environment)
+    (folder / "sdf.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not sdf.is_file():
+        raise MeasureError(f"write_sdf failed ({folder / 'sdf.log'})")
+    text, originals = plain_netlist(NETLIST.read_text())
+    (folder / "netlist.v").write_text(text)
+    (folder / "plain.sdf").write_text(plain_sdf(sdf.read_text()))
+    program = folder / "replay.vvp"
+    command = ["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-DUNIT_DELAY=", "-o", str(program),
+               "-s", "lo_ctrl_replay", str(TESTBENCH), str(CELL_MODELS / "primitives.v"),
+               str(CELL_MODELS / "sky130_fd_sc_hd.v"), str(folder / "netlist.v")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasureError(f"iverilog exited with {result.returncode}: {result.stderr.strip()[-400:]}")
+    masks = domain_masks(events)
+    extra = [f"+sdf={folder / 'plain.sdf'}"] + [f"+mask_{clock}={mask:012x}" for clock, mask in masks.items()]
+    lines = []
+    for window, span in WINDOWS.items():
+        zero = flow_report.read_power(POWER / f"{window}.txt", window)
+        vcd = folder / f"{window}.vcd"
+        log = folder / f"{window}_replay.log"
+        try:
+            replay = run_replay(program, events, span[1], vcd=vcd, window=span, log=log, extra=extra)
+            activity, _, unknown = read_vcd(vcd)
+        finally:
+            vcd.unlink(missing_ok=True)
+        errors = sum("SDF ERROR" in line for line in log.read_text().splitlines())
+        if replay["p_delay_ps"][0] <= 0:
+            raise MeasureError(f"{window}: p moves {replay['p_delay_ps'][0]} ps after div_clk, the delays did not take")
+        counts = replay["windows"][window]
+        if counts["locked_low"] or (window == "transmit") != (counts["tx_valid"] == counts["cycles"]):
+            raise MeasureError(f"{window}: the delayed run left the window's mode ({counts})")
+        activity = {originals.get(name, name): value for name, value in activity.items()}
+        activity_path = folder / f"{window}_activity.txt"
+        write_activity(activity, activity_path, f"Written by dacite_lo.replay from the back-annotated replay, "
+                                                f"{span[0]:g} to {span[1]:g} us")
+        raw_path = folder / f"{window}_power.raw"
+        run_power(activity_path, raw_path, folder / f"{window}_power.log")
+        raw = read_raw_power(raw_path)
+        if raw["unannotated"]:
+            raise MeasureError(f"{window}: {len(raw['unannotated'])} nets unannotated, such as {raw['unannotated'][0]}")
+        combinational = raw["groups"]["combinational"]["total_w"]
+        zero_combinational = zero["groups"]["combinational"]["total_w"]
+        share = combinational / zero_combinational - 1.0
+        domains = " ".join(f"{clock} {value['compares']} {value['mismatches']} {value['first_fs'] / 1e9:.3f}"
+                           for clock, value in replay["domains"].items())
+        lines.append(f"{window} sdf_errors {errors} unknown_nets {len(unknown)} p_after_div_clk_ps "
+                     f"{replay['p_delay_ps'][0]} {replay['p_delay_ps'][1]} domains {domains} "
+                     f"total_w {raw['groups']['total']['total_w']:.6e} zero_total_w "
+                     f"{zero['groups']['total']['total_w']:.6e} combinational_w {combinational:.6e} "
+                     f"zero_combinational_w {zero_combinational:.6e} share {share:.4f}")
+        print(lines[-1])
+    (folder / "glitch.txt").write_text("\n".join(lines) + "\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Zero-delay replay of the routed lo_ctrl and its power")
     parser.add_argument("--netlist", default=str(NETLIST))
     parser.add_argument("--out", default=str(POWER))
+    parser.add_argument("--glitch", action="store_true",
+                        help="replay both windows with the typical SDF and measure the glitch share")
     options = parser.parse_args(argv)
     folder = Path(options.out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
         events = folder / "ports.txt"
+        if options.glitch:
+            glitch_run(folder / "glitch", events)
+            return 0
         for window in WINDOWS:
             (folder / f"{window}.txt").unlink(missing_ok=True)
         record_ports(events, folder)

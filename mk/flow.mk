@@ -49,5 +49,11 @@ $(POWER_REPORTS) &: $(FLOW_ODB) $(FLOW_STA)/typical.txt $(BUILD)/model/lo_logic_
   dacite_lo/logic_bench.py dacite_lo/flow_report.py flow/lo_ctrl/replay.v flow/lo_ctrl/power.tcl flow/lo_ctrl/constraint.sdc
 	$(PYTHON) -m dacite_lo.replay --out $(FLOW_POWER)
 
+# Both windows again with the typical SDF, for the glitch share that dacite_lo/flow_report.py carries.
+# Outside make flow: the delays can move a handshake a cycle, so the run is judged by hand.
+.PHONY: glitch
+glitch: $(POWER_REPORTS) flow/lo_ctrl/sdf.tcl
+	$(PYTHON) -m dacite_lo.replay --glitch --out $(FLOW_POWER)
+
 $(PS_DELAY): $(FLOW_TIMING) dacite_lo/flow_report.py
 	$(PYTHON) -m dacite_lo.flow_report --write-delays $@

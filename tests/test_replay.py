@@ -179,3 +179,56 @@ def test_compile_without_the_cell_models_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(replay, "CELL_MODELS", tmp_path / "nokit")
     with pytest.raises(MeasureError, match="no sky130_fd_sc_hd cell models"):
         replay.compile_replay(tmp_path / "6_final.v", tmp_path)
+
+
+# BACK-ANNOTATED RUN
+def test_plain_names_known_answer():
+    text, originals = replay.plain_netlist(" sky130_fd_sc_hd__dfrtp_1 \\dsm.q[3]$_DFF_PN0_  (.D(\\tx.y[0] ), .Q(_12_));\n")
+    assert text == " sky130_fd_sc_hd__dfrtp_1 e_dsm_2e_q_5b_3_5d__24__DFF_PN0_  (.D(e_tx_2e_y_5b_0_5d_ ), .Q(_12_));\n"
+    assert originals == {"e_dsm_2e_q_5b_3_5d__24__DFF_PN0_": "dsm.q[3]$_DFF_PN0_", "e_tx_2e_y_5b_0_5d_": "tx.y[0]"}
+
+
+def test_plain_sdf_known_answer():
+    text = ("  (INSTANCE dsm\\.q\\[3\\]\\$_DFF_PN0_)\n"
+            "    (INTERCONNECT place191.X tx\\.run_last\\$_DFF_PN0_.D (0.009:0.009:0.009) (0.009:0.009:0.009))\n"
+            "    (INTERCONNECT reg_wdata[0] hold293.A (0.012:0.012:0.012) (0.011:0.011:0.011))\n")
+    assert replay.plain_sdf(text) == (
+        "  (INSTANCE e_dsm_2e_q_5b_3_5d__24__DFF_PN0_)\n"
+        "    (INTERCONNECT place191.X e_tx_2e_run_last_24__DFF_PN0_.D (0.009:0.009:0.009) (0.009:0.009:0.009))\n"
+        "    (INTERCONNECT reg_wdata[0] hold293.A (0.012:0.012:0.012) (0.011:0.011:0.011))\n")
+
+
+def record(lines):
+    return f"# inputs {replay.INPUTS}\n# outputs {replay.OUTPUTS}\n" + "".join(f"{line}\n" for line in lines)
+
+
+def test_domain_masks_known_answer(tmp_path):
+    # reset released at 10, then p[0] (bit 5) with div_clk and locked (bit 3) with ref_clk
+    path = tmp_path / "ports.txt"
+    path.write_text(record(["0 0000000 000000000000", "10 4000000 000000000000", "20 5000000 000000000000",
+                            "20 5000000 000000000020", "30 d000000 000000000020", "30 d000000 000000000028"]))
+    masks = replay.domain_masks(path)
+    static = ((1 << 46) - 1) & ~0x28
+    assert masks == {"ref_clk": 0x08 | static, "div_clk": 0x20 | static, "pre_clk": static}
+
+
+def test_domain_masks_bit_of_two_clocks_fails(tmp_path):
+    path = tmp_path / "ports.txt"
+    path.write_text(record(["0 0000000 000000000000", "10 4000000 000000000000", "20 5000000 000000000020",
+                            "30 c000000 000000000000"]))
+    with pytest.raises(MeasureError, match="bit 5 changes with div_clk, ref_clk"):
+        replay.domain_masks(path)
+
+
+def test_domain_masks_garbled_fails(tmp_path):
+    path = tmp_path / "ports.txt"
+    path.write_text(record(["0 0000000 000000000000", "10 4000000"]))
+    with pytest.raises(MeasureError, match="unparsed"):
+        replay.domain_masks(path)
+
+
+def test_sdf_messages_are_counted_only_with_an_sdf():
+    text = output().replace("replay events", "SDF ERROR: plain.sdf:8: Chosen value not defined.\nreplay events")
+    assert replay.parse_replay(text, sdf=True)["sdf_messages"] == 1
+    with pytest.raises(MeasureError, match="unparsed"):
+        replay.parse_replay(text)

@@ -57,6 +57,50 @@ module lo_ctrl_replay;
   reg [63:0]  first_mismatch_fs;
   reg [45:0]  first_expected, first_seen;
 
+  // CLOCK TO P
+  // Time from the last rising div_clk to each change of p, which is zero unless delays took
+  realtime div_rise = -1.0;
+  realtime p_delay_min = 1.0e9;
+  realtime p_delay_max = -1.0;
+  integer  p_changes = 0;
+
+  always @(posedge inputs[DIV_CLK])
+    div_rise = $realtime;
+
+  always @(outputs[8:5])
+    if (clocked == 3'b111 && div_rise >= 0.0) begin
+      p_changes = p_changes + 1;
+      if ($realtime - div_rise < p_delay_min)
+        p_delay_min = $realtime - div_rise;
+      if ($realtime - div_rise > p_delay_max)
+        p_delay_max = $realtime - div_rise;
+    end
+
+  // DOMAINS
+  // Each clock's edges compare only the outputs of its own domain (all outputs unless given), so a
+  // run with delays is judged domain by domain.
+  reg [45:0]  masks [0:2];
+  integer     domain_compares [0:2];
+  integer     domain_mismatches [0:2];
+  reg [63:0]  domain_first_fs [0:2];
+  integer     d, masks_given;
+  reg [45:0]  mask_ref, mask_div, mask_pre;
+
+  task compare_domains;
+    begin
+      for (d = 0; d < 3; d = d + 1)
+        if (next_inputs[d == 0 ? REF_CLK : d == 1 ? DIV_CLK : PRE_CLK]
+            !== inputs[d == 0 ? REF_CLK : d == 1 ? DIV_CLK : PRE_CLK]) begin
+          domain_compares[d] = domain_compares[d] + 1;
+          if ((outputs & masks[d]) !== (expected & masks[d])) begin
+            if (domain_mismatches[d] == 0)
+              domain_first_fs[d] = now_fs;
+            domain_mismatches[d] = domain_mismatches[d] + 1;
+          end
+        end
+    end
+  endtask
+
   // WINDOW COUNTS
   // Sampled just before each rising ref_clk edge inside a window
   integer     cycles [0:1];
@@ -89,6 +133,7 @@ module lo_ctrl_replay;
 
   task compare;
     begin
+      compare_domains;
       if (outputs !== expected) begin
         if (mismatches == 0) begin
           first_mismatch_fs = now_fs;
@@ -118,6 +163,21 @@ module lo_ctrl_replay;
     events_file = $fopen(events_path, "r");
     if (events_file == 0)
       $fatal(1, "lo_ctrl_replay: can't read %0s", events_path);
+    for (d = 0; d < 3; d = d + 1) begin
+      masks[d] = {46{1'b1}};
+      domain_compares[d] = 0;
+      domain_mismatches[d] = 0;
+      domain_first_fs[d] = 0;
+    end
+    masks_given = $value$plusargs("mask_ref_clk=%h", mask_ref) + $value$plusargs("mask_div_clk=%h", mask_div)
+                  + $value$plusargs("mask_pre_clk=%h", mask_pre);
+    if (masks_given != 0 && masks_given != 3)
+      $fatal(1, "lo_ctrl_replay: give all three domain masks or none");
+    if (masks_given == 3) begin
+      masks[0] = mask_ref;
+      masks[1] = mask_div;
+      masks[2] = mask_pre;
+    end
     for (w = 0; w < 2; w = w + 1) begin
       cycles[w] = 0;
       locked_low[w] = 0;
@@ -181,12 +241,24 @@ module lo_ctrl_replay;
     $display("replay compares ref_clk %0d div_clk %0d pre_clk %0d", compares_ref, compares_div, compares_pre);
     $display("replay mismatches %0d first_fs %0d expected %h seen %h", mismatches, first_mismatch_fs,
              first_expected, first_seen);
+    $display("replay domains ref_clk %0d %0d %0d div_clk %0d %0d %0d pre_clk %0d %0d %0d", domain_compares[0],
+             domain_mismatches[0], domain_first_fs[0], domain_compares[1], domain_mismatches[1], domain_first_fs[1],
+             domain_compares[2], domain_mismatches[2], domain_first_fs[2]);
+    $display("replay p_after_div_clk_ps changes %0d min %0.0f max %0.0f", p_changes, p_delay_min * 1.0e3,
+             p_delay_max * 1.0e3);
     $display("window lock cycles %0d locked_low %0d tx_valid %0d strobes %0d strobe_gaps_bad %0d",
              cycles[0], locked_low[0], valid_cycles[0], strobes[0], strobe_gaps_bad[0]);
     $display("window transmit cycles %0d locked_low %0d tx_valid %0d strobes %0d strobe_gaps_bad %0d",
              cycles[1], locked_low[1], valid_cycles[1], strobes[1], strobe_gaps_bad[1]);
     $finish;
   end
+
+  // BACK-ANNOTATION
+  reg [8*1024-1:0] sdf_path;
+
+  initial
+    if ($value$plusargs("sdf=%s", sdf_path))
+      $sdf_annotate(sdf_path, dut);
 
   // ACTIVITY DUMP
   initial begin
