@@ -833,12 +833,59 @@ the power of any state other than lock and transmit, such as the start-up.
 figure replaces the 1.280 mW of the former estimate, which took an RTL run's activity for the 700
 of 2914 nets that kept an RTL name and propagated the rest with a cap of one toggle a cycle.
 
+Glitches are bounded once by the same replay with delays (``make glitch``, outside ``make flow``).
+OpenSTA writes an SDF of the routed design at the typical Liberty with the nominal extraction, and
+Icarus reads it into the kit's timing cell models (``-gspecify -ginterconnect``). Icarus's path
+delays are inertial, so a pulse shorter than a gate's delay does not pass it. An SDF that annotates
+nothing runs as zero delay without a word, so the run measures the time from each ``div_clk`` edge
+to each change of ``p``, and fails if it is zero. With delays an output moves after the edge that
+launches it, so the outputs are compared domain by domain: each output bit belongs to the clock at
+whose edges it changes in the RTL run, and is compared just before each edge of that clock.
+
+.. list-table:: Replay with the typical SDF (``make glitch`` on the routed netlist of a3798e1,
+   routed logic with extracted delays)
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - Lock
+     - Transmit
+   * - ``div_clk`` to ``p``, in the run
+     - 1.186 to 1.464 ns
+     - 1.186 to 1.464 ns
+   * - differing compares, ``ref_clk`` domain
+     - 0 of 16247
+     - 0 of 20791
+   * - differing compares, ``div_clk`` domain
+     - 0 of 16669
+     - 1915 of 21213, from 273.8 us
+   * - differing compares, ``pre_clk`` domain
+     - 0 of 100432
+     - 0 of 127917
+   * - total power
+     - 1193.8 uW
+     - 1633.5 uW
+   * - combinational power
+     - 534.7 uW
+     - 665.4 uW
+   * - glitch share of the combinational power
+     - 65.6 %
+     - 69.1 %
+
+The clock-to-``p`` delays agree with the routed timing at typical (1.13 to 1.54 ns). In the lock
+window every domain equals the RTL run. In transmit a ``div_clk`` edge fell within the added delay
+of a payload handshake at 273.8 us, the handshake took one cycle more, and the modulator's
+integrators never met the RTL run's again. ``locked``, ``tx_valid`` and the strobes held through
+the window, so the run is the same mode with a different modulator sequence. The glitch share
+carried into the whole IP's figure is the larger one, 69.1 %. The SDF reader reported six errors,
+all on the header's voltage and temperature and the two antenna diodes, which have no timing.
+
 The whole IP's power is made by the loop bench at tt (``loop.ip_power_mw``): the transistor loop's
 supply power in lock (``power_mw``) plus the routed ``lo_ctrl`` in the larger of its two windows,
 with the combinational part scaled by 1 plus the glitch share. The bench prints the parts beside it
 (``logic_lock_mw``, ``logic_tx_mw``, ``logic_mw``, ``glitch_share`` and ``glitch_measured``) and
-stops before its runs when a report is missing or fails its checks. The glitch share is not measured
-yet and is taken as 0.
+stops before its runs when a report is missing or fails its checks. The logic then counts
+1.355 + 0.691 x 0.394 = 1.627 mW in transmit, against 0.977 + 0.691 x 0.323 = 1.200 mW in lock.
 
 Fractional spur
 ---------------

@@ -322,6 +322,21 @@ The replay differed from the RTL before the first divider edge
    comparison now starts once each of the three clocks has risen after the release. It then found
    no difference in 8123 ``ref_clk``, 8334 ``div_clk`` and 50216 ``pre_clk`` compares up to 254 us.
 
+The SDF replay ran at zero delay without a word
+   OpenSTA's SDF carried each delay as (min::max) with no typical value, which Icarus reads by
+   default, and the replay with it measured 0 ps from ``div_clk`` to ``p``. Escaped names such as
+   ``dsm\.integrator1\[0\]...`` also failed in the reader (10636 interconnect entries and 3530 null
+   handles), because it splits a name at every dot. The SDF is now written with all three values,
+   the netlist and the SDF get plain names for Icarus and the activity takes the original names
+   back, and the run fails unless ``p`` moves after ``div_clk`` (1.186 to 1.464 ns).
+
+The transmit window left the RTL's modulator sequence with delays
+   With the typical SDF the ``div_clk`` domain differed from the RTL run from 273.8 us on, in
+   1915 of 21213 compares. A ``div_clk`` edge fell within the added delay of a payload handshake,
+   which then took a cycle more, and the integrators never met again. The lock window matched in
+   every domain. The glitch share is taken from both windows, the larger of the two, and the
+   replay for power stays zero delay.
+
 Real-number loop model
 ----------------------
 
