@@ -356,7 +356,7 @@ def read_raw_power(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
-    raw = {"unannotated": [], "constants": [], "groups": {}, "instances": {}}
+    raw = {"unannotated": [], "constants": [], "groups": {}, "instances": {}, "registers": set(), "fanout": {}}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         where = f"{path} line {number}"
         fields = line.split()
@@ -367,6 +367,10 @@ def read_raw_power(path):
             raw["unannotated"].append(fields[1])
         elif len(fields) == 3 and fields[0] == "constant" and fields[2] == "supply":
             raw["constants"].append(fields[1])
+        elif len(fields) == 2 and fields[0] == "register":
+            raw["registers"].add(fields[1])
+        elif len(fields) >= 3 and fields[0] == "fanout" and fields[1] not in raw["fanout"]:
+            raw["fanout"][fields[1]] = fields[2:]
         elif len(fields) == 8 and fields[0] == "group" and fields[1] in POWER_GROUPS \
                 and fields[1] not in raw["groups"]:
             raw["groups"][fields[1]] = parse_parts(fields[2:], where)
@@ -381,27 +385,78 @@ def read_raw_power(path):
                            f"{len(raw['unannotated']) + len(raw['constants'])} named")
     if raw["groups"]["total"]["total_w"] <= 0.0:
         raise MeasureError(f"{path}: no power")
+    unknown = sorted(set(raw["fanout"]) - set(raw["instances"]) | raw["registers"] - set(raw["instances"]))
+    if unknown:
+        raise MeasureError(f"{path}: fanout or register of no instance, such as {unknown[0]}")
     return raw
 
 
-def block_of(instance):
-    """The block that an instance of the flattened netlist belongs to: its first name component.
-    Cells that the clock tree synthesis named are the clock tree, and cells at the top level
-    (synthesis's unnamed gates, the flow's buffers and lo_ctrl's own registers) are the rest."""
+def anchor_of(instance, registers):
+    """The block that an instance names: the clock tree for the cells that clock tree synthesis
+    named, the first name component for the instances of a block, "top" for lo_ctrl's own
+    registers, and None for a gate that synthesis or the flow left unnamed at the top level."""
     if CLOCK_TREE.match(instance):
         return "clock_tree"
     if "." in instance:
         return instance.split(".", 1)[0]
-    return "rest"
+    if instance in registers:
+        return "top"
+    return None
 
 
-def blocks(instances):
-    totals = {}
-    for name, parts in instances.items():
-        block = totals.setdefault(block_of(name), {part: 0.0 for part in POWER_PARTS} | {"cells": 0})
+def block_of(instance, registers, fanout, reached):
+    """An instance's block. An unnamed gate takes the block of every named instance that its output
+    reaches through other unnamed gates, "shared" when it reaches several and "rest" when it drives
+    nothing (fill, taps and decaps)."""
+    anchor = anchor_of(instance, registers)
+    if anchor is not None:
+        return anchor
+    blocks = reach(instance, registers, fanout, reached)
+    if not blocks:
+        return "rest"
+    return next(iter(blocks)) if len(blocks) == 1 else "shared"
+
+
+def reach(instance, registers, fanout, reached):
+    """Named blocks (and "ports") reached from an unnamed gate's output, memoised in reached. The
+    walk keeps its own stack, because adder chains run deeper than Python's recursion."""
+    if instance in reached:
+        return reached[instance]
+    path = {instance}
+    frames = [(instance, iter(fanout.get(instance, ())), set())]
+    while frames:
+        current, loads, found = frames[-1]
+        for load in loads:
+            anchor = None if load.startswith("port:") else anchor_of(load, registers)
+            if load.startswith("port:"):
+                found.add("ports")
+            elif anchor is not None:
+                found.add(anchor)
+            elif load in reached:
+                found |= reached[load]
+            elif load in path:
+                raise MeasureError(f"a loop of unnamed gates through {load}")
+            else:
+                path.add(load)
+                frames.append((load, iter(fanout.get(load, ())), set()))
+                break
+        else:
+            reached[current] = found
+            path.discard(current)
+            frames.pop()
+            if frames:
+                frames[-1][2].update(found)
+    return reached[instance]
+
+
+def blocks(raw):
+    totals, reached = {}, {}
+    for name, parts in raw["instances"].items():
+        block = block_of(name, raw["registers"], raw["fanout"], reached)
+        entry = totals.setdefault(block, {part: 0.0 for part in POWER_PARTS} | {"cells": 0})
         for part in POWER_PARTS:
-            block[part] += parts[part]
-        block["cells"] += 1
+            entry[part] += parts[part]
+        entry["cells"] += 1
     return totals
 
 
@@ -420,7 +475,7 @@ def write_report(path, window, span_us, replay, counts, raw):
              "strobe_gaps_bad {strobe_gaps_bad}".format(**counts),
              f"nets {raw['nets']} annotated {raw['annotated']} constant {len(raw['constants'])}"]
     lines += [f"group {group} {format_parts(raw['groups'][group])}" for group in POWER_GROUPS]
-    for block, parts in sorted(blocks(raw["instances"]).items(), key=lambda item: -item[1]["total_w"]):
+    for block, parts in sorted(blocks(raw).items(), key=lambda item: -item[1]["total_w"]):
         lines.append(f"block {block} {format_parts(parts)} cells {parts['cells']}")
     lines.append("end")
     temporary = Path(f"{path}.tmp")

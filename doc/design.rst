@@ -804,30 +804,36 @@ the power of any state other than lock and transmit, such as the start-up.
    * - leakage
      - 0.02
      - 0.02
-   * - dsm (registers)
-     - 230.1
-     - 228.6
-   * - tx (registers, with lo_preemph)
+   * - ``lo_dsm`` (dsm)
+     - 537.7
+     - 532.1
+   * - ``lo_tx`` with ``lo_preemph`` (tx)
      - 2.1
-     - 198.6
+     - 271.5
    * - clock tree
      - 254.5
      - 364.1
+   * - ``lo_ctrl``'s own registers and their logic (top)
+     - 60.4
+     - 63.0
    * - sequencer
      - 50.0
      - 50.0
+   * - lock_detect
+     - 34.6
+     - 34.7
    * - freq_counter
      - 25.5
      - 25.5
-   * - lock_detect
-     - 23.2
-     - 23.3
-   * - other blocks
-     - 11.2
-     - 11.3
-   * - rest
-     - 381.8
-     - 455.0
+   * - tail_trim
+     - 5.9
+     - 5.9
+   * - gates that reach only output ports (ports)
+     - 2.5
+     - 2.5
+   * - band_search, gain_trim, regs, the handshake's clock gates, shared gates, fill and taps
+     - 4.1
+     - 5.9
 
 5256 of the 5258 nets were annotated in each window (the two others are VDD and VSS). The lock
 figure replaces the 1.280 mW of the former estimate, which took an RTL run's activity for the 700

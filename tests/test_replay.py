@@ -122,10 +122,11 @@ def test_raw_power_known_answer():
     assert (raw["nets"], raw["annotated"], raw["constants"], raw["unannotated"]) == (6, 4, ["VDD", "VSS"], [])
     assert raw["groups"]["total"]["total_w"] == pytest.approx(1.0e-3)
     assert raw["instances"]["_6682_"]["total_w"] == pytest.approx(-1.0e-5)
-    blocks = replay.blocks(raw["instances"])
-    assert set(blocks) == {"dsm", "tx", "clock_tree", "rest"}
-    assert blocks["dsm"]["total_w"] == pytest.approx(2.5e-4)
-    assert blocks["rest"]["total_w"] == pytest.approx(4.0e-4) and blocks["rest"]["cells"] == 2
+    assert raw["fanout"]["_6682_"] == ["_4391_", "port:p[0]"]
+    blocks = replay.blocks(raw)
+    assert set(blocks) == {"dsm", "tx", "clock_tree", "shared"}
+    assert blocks["dsm"]["total_w"] == pytest.approx(6.6e-4) and blocks["dsm"]["cells"] == 2
+    assert blocks["shared"]["total_w"] == pytest.approx(-1.0e-5)
     assert blocks["clock_tree"]["switching_w"] == pytest.approx(1.0e-4)
 
 
@@ -134,7 +135,9 @@ def test_raw_power_known_answer():
     ("leakage_w 0.000000e+00\ngroup sequential", "leakage_w -1.000000e-09\ngroup sequential", "out of range"),
     ("group clock internal_w", "group clock internal", "unparsed"),
     ("instance _4391_ internal_w 2.100000e-04", "instance _4391_ internal_w 2.1e-4e", "not a number"),
-    ("constant VSS supply", "constant VSS", "unparsed")])
+    ("constant VSS supply", "constant VSS", "unparsed"),
+    ("fanout _4391_ dsm", "fanout _4392_ dsm", "fanout or register of no instance"),
+    ("fanout _4391_ dsm.integrator1[3]$_DFF_PN0_\n", "fanout _4391_\n", "unparsed")])
 def test_raw_power_garbled_fails(tmp_path, old, new, message):
     path = tmp_path / "lock_power.raw"
     text = (CASES / "replay_power_raw.txt").read_text()
@@ -149,13 +152,29 @@ def test_raw_power_missing_fails(tmp_path):
         replay.read_raw_power(tmp_path / "lock_power.raw")
 
 
+REGISTERS = {"payload_div[3]$_DFF_PN0_", "dsm.q[0]$_DFF_PN0_"}
+FANOUT = {"_1_": ["_2_"], "_2_": ["dsm.q[0]$_DFF_PN0_"], "_3_": ["_2_", "port:p[0]"], "_4_": ["payload_div[3]$_DFF_PN0_"],
+          "place9": ["_4_"], "_5_": ["_1_", "tx.q$_DFF_PN0_"]}
+
+
 @pytest.mark.parametrize("name, block", [("dsm.integrator1[3]$_DFF_PN0_", "dsm"),
                                          ("tx.preemph.count[0]$_DFF_PN0_", "tx"),
                                          ("clkbuf_4_0_0_tx.clock_gate", "clock_tree"),
-                                         ("clkbuf_0_div_clk", "clock_tree"), ("_4391_", "rest"),
-                                         ("payload_div[3]$_DFF_PN0_", "rest"), ("send_gate.gate", "send_gate")])
+                                         ("clkbuf_0_div_clk", "clock_tree"), ("payload_div[3]$_DFF_PN0_", "top"),
+                                         ("send_gate.gate", "send_gate"), ("_1_", "dsm"), ("_3_", "shared"),
+                                         ("place9", "top"), ("_5_", "shared"), ("TAP_7", "rest")])
 def test_block_of(name, block):
-    assert replay.block_of(name) == block
+    assert replay.block_of(name, REGISTERS, FANOUT, {}) == block
+
+
+def test_block_of_a_loop_of_unnamed_gates_fails():
+    with pytest.raises(MeasureError, match="loop"):
+        replay.block_of("_1_", REGISTERS, {"_1_": ["_2_"], "_2_": ["_1_"]}, {})
+
+
+def test_block_of_a_deep_chain():
+    chain = {f"_{k}_": [f"_{k + 1}_"] for k in range(5000)} | {"_5000_": ["dsm.q[0]$_DFF_PN0_"]}
+    assert replay.block_of("_0_", REGISTERS, chain, {}) == "dsm"
 
 
 # WHOLE RUN
@@ -167,7 +186,7 @@ def test_report_round_trip(tmp_path):
     replay.write_report(path, "transmit", (275.0, 325.0), result, result["windows"]["transmit"], raw)
     report = replay.flow_report.read_power(path, "transmit")
     assert report["groups"]["combinational"]["total_w"] == pytest.approx(4.0e-4)
-    assert report["blocks"]["dsm"]["cells"] == 1 and report["constant"] == 2
+    assert report["blocks"]["dsm"]["cells"] == 2 and report["constant"] == 2
 
 
 def test_compile_without_the_netlist_fails(tmp_path):

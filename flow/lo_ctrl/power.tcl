@@ -87,6 +87,34 @@ foreach instance [get_cells *] {
   puts $report [format "instance %s internal_w %.6e switching_w %.6e leakage_w %.6e" \
                   [get_full_name $instance] $internal $switching $leakage]
 }
+
+# Registers and each instance's loads, from which the script gives the unnamed gates a block
+foreach register [all_registers -cells] {
+  puts $report "register [get_full_name $register]"
+}
+foreach instance [get_cells *] {
+  set loads {}
+  foreach pin [get_pins -of_objects $instance] {
+    if {[get_property $pin direction] ne "output"} {
+      continue
+    }
+    set net [get_nets -quiet -of_objects $pin]
+    if {$net eq ""} {
+      continue
+    }
+    foreach load [get_pins -quiet -of_objects $net] {
+      if {[get_property $load direction] eq "input"} {
+        lappend loads [get_full_name [get_cells -of_objects $load]]
+      }
+    }
+    foreach port [get_ports -quiet -of_objects $net] {
+      lappend loads "port:[get_full_name $port]"
+    }
+  }
+  if {[llength $loads] > 0} {
+    puts $report "fanout [get_full_name $instance] [join [lsort -unique $loads] " "]"
+  }
+}
 close $report
 file rename -force $::env(LO_CTRL_POWER).tmp $::env(LO_CTRL_POWER)
 report_power
