@@ -750,7 +750,7 @@ The replay fails unless all of these hold:
 - no net of the netlist is unknown in either window.
 
 Comparison starts only after each clock has risen once, because the two-state RTL run holds its
-initial values until then (doc/failures.rst, Logic layout).
+initial values until then (Design failures, Logic layout).
 
 .. list-table:: Power windows
    :header-rows: 1
@@ -771,11 +771,12 @@ alone (about 7 MB of VCD, deleted after use). Each net's toggle rate and duty ar
 of the net in OpenSTA (flow/lo_ctrl/power.tcl), with the routed database, the typical Liberty
 (sky130_fd_sc_hd__tt_025C_1v80) and the nominal extraction of the typical timing session. The
 clocks take their replayed periods. Every net but the two supply nets must be annotated, so no
-activity is propagated or guessed. The reports go to build/flow/power/lock.txt and transmit.txt,
-and the power by block sums the instances by the first component of their name. Synthesis left
-the combinational gates at the top level unnamed, so they fall in "rest" with the flow's buffers
-and the top level's own registers. The whole run takes about 25 s on one core and is part of
-``make flow``.
+activity is propagated or guessed. The reports go to build/flow/power/lock.txt and transmit.txt.
+The power by block sums the instances by the first component of their name (``dsm.integrator1...``
+is in ``lo_dsm``). Synthesis left the combinational gates at the top level unnamed, so each unnamed
+gate or buffer takes the block of the named cells that its output reaches through other unnamed
+gates, and is "shared" when it reaches more than one. The whole run takes about 30 s on one core
+and is part of ``make flow``.
 
 The figures leave out glitches, because every gate switches at once, and leave out the clock
 tree's and the wires' delay on the activity. They also leave out the supply's own decoupling and
