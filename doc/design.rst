@@ -836,7 +836,9 @@ the power of any state other than lock and transmit, such as the start-up.
      - 4.1
      - 5.9
 
-5256 of the 5258 nets were annotated in each window (the two others are VDD and VSS). The lock
+Of the 271.5 uW of ``lo_tx`` in transmit, ``lo_preemph`` takes 228.4 uW (its registers and the
+gates that reach them, the same reports grouped by ``tx.preemph``). 5256 of the 5258 nets were
+annotated in each window (the two others are VDD and VSS). The lock
 figure replaces the 1.280 mW of the former estimate, which took an RTL run's activity for the 700
 of 2914 nets that kept an RTL name and propagated the rest with a cap of one toggle a cycle.
 
