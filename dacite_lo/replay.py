@@ -17,7 +17,7 @@ POWER = FLOW / "power"
 TESTBENCH = ROOT / "flow/lo_ctrl/replay.v"
 POWER_SCRIPT = ROOT / "flow/lo_ctrl/power.tcl"
 SDC = ROOT / "flow/lo_ctrl/constraint.sdc"
-CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/nokit")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+CELL_MODELS = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 SCOPE = ("lo_ctrl_replay", "dut")
 
 # RUN
@@ -150,24 +150,34 @@ def check_replay(result, stop_us, windows=WINDOWS):
             if counts["cycles"] and start >= stop_us:
                 problems.append(f"{name} window counted {counts['cycles']} cycles beyond the replay's end")
             continue
-        expected = round((stop - start) * 1e3 / REF_PERIOD_NS)
-        if abs(counts["cycles"] - expected) > 1:
-            problems.append(f"{name} window: {counts['cycles']} ref_clk cycles, expected {expected}")
-        if counts["locked_low"]:
-            problems.append(f"{name} window: locked low in {counts['locked_low']} cycles")
-        if name == "lock" and counts["tx_valid"]:
-            problems.append(f"lock window: tx_valid high in {counts['tx_valid']} cycles")
-        if name == "transmit":
-            if counts["tx_valid"] != counts["cycles"]:
-                problems.append(f"transmit window: tx_valid high in {counts['tx_valid']} of {counts['cycles']} cycles")
-            if counts["strobe_gaps_bad"] or counts["strobes"] < counts["cycles"] // STROBE_CYCLES:
-                problems.append(f"transmit window: {counts['strobes']} strobes, {counts['strobe_gaps_bad']} of them "
-                                f"not {STROBE_CYCLES} cycles after the last")
+        problems += mode_problems(name, (start, stop), counts)
     if problems:
         raise MeasureError("; ".join(problems))
 
 
+def mode_problems(name, span, counts):
+    """What a window's counts show against its mode: lock throughout, and in transmit tx_valid
+    throughout with a strobe every 160 cycles."""
+    problems = []
+    expected = round((span[1] - span[0]) * 1e3 / REF_PERIOD_NS)
+    if abs(counts["cycles"] - expected) > 1:
+        problems.append(f"{name} window: {counts['cycles']} ref_clk cycles, expected {expected}")
+    if counts["locked_low"]:
+        problems.append(f"{name} window: locked low in {counts['locked_low']} cycles")
+    if name == "lock" and counts["tx_valid"]:
+        problems.append(f"lock window: tx_valid high in {counts['tx_valid']} cycles")
+    if name == "transmit":
+        if counts["tx_valid"] != counts["cycles"]:
+            problems.append(f"transmit window: tx_valid high in {counts['tx_valid']} of {counts['cycles']} cycles")
+        if counts["strobe_gaps_bad"] or counts["strobes"] < counts["cycles"] // STROBE_CYCLES:
+            problems.append(f"transmit window: {counts['strobes']} strobes, {counts['strobe_gaps_bad']} of them "
+                            f"not {STROBE_CYCLES} cycles after the last")
+    return problems
+
+
 def compile_replay(netlist, folder, defines=()):
+    if not os.environ.get("PDK_ROOT"):
+        raise MeasureError("PDK_ROOT is not set")
     if not (CELL_MODELS / "sky130_fd_sc_hd.v").is_file():
         raise MeasureError(f"{CELL_MODELS}: no sky130_fd_sc_hd cell models")
     if not Path(netlist).is_file():
@@ -619,9 +629,9 @@ def glitch_run(folder, events):
         errors = sum("SDF ERROR" in line for line in log.read_text().splitlines())
         if replay["p_delay_ps"][0] <= 0:
             raise MeasureError(f"{window}: p moves {replay['p_delay_ps'][0]} ps after div_clk, the delays did not take")
-        counts = replay["windows"][window]
-        if counts["locked_low"] or (window == "transmit") != (counts["tx_valid"] == counts["cycles"]):
-            raise MeasureError(f"{window}: the delayed run left the window's mode ({counts})")
+        problems = mode_problems(window, span, replay["windows"][window])
+        if problems:
+            raise MeasureError("; ".join(problems))
         activity = {originals.get(name, name): value for name, value in activity.items()}
         activity_path = folder / f"{window}_activity.txt"
         write_activity(activity, activity_path, f"Written by dacite_lo.replay from the back-annotated replay, "
