@@ -895,6 +895,9 @@ with the combinational part scaled by 1 plus the glitch share. The bench prints 
 (``logic_lock_mw``, ``logic_tx_mw``, ``logic_mw``, ``glitch_share`` and ``glitch_measured``) and
 stops before its runs when a report is missing or fails its checks. The logic then counts
 1.355 + 0.691 x 0.394 = 1.627 mW in transmit, against 0.977 + 0.691 x 0.323 = 1.200 mW in lock.
+With the loop's 2.535 mW the whole IP takes 4.162 mW at tt, over the 4 mW of ip_power (``signoff
+sim`` of the loop bench at tt on commit a187c36, schematic and routed logic). Without the glitch
+share it would take 3.890 mW.
 
 Fractional spur
 ---------------

@@ -337,6 +337,14 @@ The transmit window left the RTL's modulator sequence with delays
    every domain. The glitch share is taken from both windows, the larger of the two, and the
    replay for power stays zero delay.
 
+The whole IP took 4.16 mW at tt
+   The loop bench at tt read 4.162 mW for the whole IP against the 4 mW of ip_power: 2.535 mW in
+   the transistor loop and 1.627 mW of routed logic in transmit, of which 0.272 mW is the 69 %
+   glitch share of the combinational power (``signoff sim`` of the loop bench at tt on commit
+   a187c36). ``lo_dsm`` (0.54 mW), the clock tree (0.36 mW in transmit) and ``lo_tx`` with
+   ``lo_preemph`` (0.27 mW in transmit) take most of the logic's power. Open: the row stands
+   until the logic is cut.
+
 Real-number loop model
 ----------------------
 
