@@ -886,7 +886,9 @@ window every domain equals the RTL run. In transmit a ``div_clk`` edge fell with
 of a payload handshake at 273.8 us, the handshake took one cycle more, and the modulator's
 integrators never met the RTL run's again. ``locked``, ``tx_valid`` and the strobes held through
 the window, so the run is the same mode with a different modulator sequence. The glitch share
-carried into the whole IP's figure is the larger one, 69.1 %. The SDF reader reported six errors,
+carried into the whole IP's figure is the larger one, 69.1 %. It is kept as a constant in
+``dacite_lo.flow_report`` with the run that measured it, so a changed netlist needs ``make glitch``
+again and the constant updated by hand after its domains are read. The SDF reader reported six errors,
 all on the header's voltage and temperature and the two antenna diodes, which have no timing.
 
 The whole IP's power is made by the loop bench at tt (``loop.ip_power_mw``): the transistor loop's
