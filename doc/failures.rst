@@ -297,6 +297,54 @@ The flow took 20 to 49 minutes
    ran. That run shared its two cores with a second flow run and took 35.4 minutes, so the time on
    two free cores is not measured yet.
 
+The logic's power estimate was neither lock nor transmit
+   The typical timing session set the toggle densities of a locked RTL run on the routed nets that
+   kept an RTL name (700 of 2914) and let OpenSTA propagate the rest, capped at one toggle a
+   cycle. It read 1.243 mW on the routed netlist of a3798e1, against 0.977 mW in lock and 1.355 mW
+   in transmit from a zero-delay replay of the same netlist (``make flow``). The estimate is
+   replaced by the replay, in which every net but the supplies carries its own activity (Design
+   notes, Logic power).
+
+read_vcd annotated only the ports
+   OpenSTA's read_vcd, given Icarus's dump of the whole netlist with the cells' scopes, annotated
+   74 of 15829 pins, the port bits alone, and the power fell back on propagated activity. It looks
+   for pins only among the variables of the named scope, and the cell ports sit one scope below.
+   The replay now dumps the netlist's own nets, a reader of ours turns them into toggle rates and
+   duties, and flow/lo_ctrl/power.tcl sets them on every pin of each net. The dump per window fell
+   from 18.7 to 7.2 MB.
+
+The replay differed from the RTL before the first divider edge
+   The first replay found ``p`` at 6 in the netlist and 0 in the RTL run at 119.4 ns, just after
+   ``rst_n`` was released and before ``div_clk`` had risen. In the two-state RTL run the
+   ``div_clk`` reset synchroniser starts at 0 and never falls, so the asynchronous reset of
+   ``lo_dsm``'s outputs never acts until the first ``div_clk`` edge, while the four-state netlist
+   resets them at once. This is the simulator's initial value and not the design's, so the
+   comparison now starts once each of the three clocks has risen after the release. It then found
+   no difference in 8123 ``ref_clk``, 8334 ``div_clk`` and 50216 ``pre_clk`` compares up to 254 us.
+
+The SDF replay ran at zero delay without a word
+   OpenSTA's SDF carried each delay as (min::max) with no typical value, which Icarus reads by
+   default, and the replay with it measured 0 ps from ``div_clk`` to ``p``. Escaped names such as
+   ``dsm\.integrator1\[0\]...`` also failed in the reader (10636 interconnect entries and 3530 null
+   handles), because it splits a name at every dot. The SDF is now written with all three values,
+   the netlist and the SDF get plain names for Icarus and the activity takes the original names
+   back, and the run fails unless ``p`` moves after ``div_clk`` (1.186 to 1.464 ns).
+
+The transmit window left the RTL's modulator sequence with delays
+   With the typical SDF the ``div_clk`` domain differed from the RTL run from 273.8 us on, in
+   1915 of 21213 compares. A ``div_clk`` edge fell within the added delay of a payload handshake,
+   which then took a cycle more, and the integrators never met again. The lock window matched in
+   every domain. The glitch share is taken from both windows, the larger of the two, and the
+   replay for power stays zero delay.
+
+The whole IP took 4.16 mW at tt
+   The loop bench at tt read 4.162 mW for the whole IP against the 4 mW of ip_power: 2.535 mW in
+   the transistor loop and 1.627 mW of routed logic in transmit, of which 0.272 mW is the 69 %
+   glitch share of the combinational power (``signoff sim`` of the loop bench at tt on commit
+   a187c36). ``lo_dsm`` (0.54 mW), the clock tree (0.36 mW in transmit) and ``lo_tx`` with
+   ``lo_preemph`` (0.27 mW in transmit) take most of the logic's power. Open: the row stands
+   until the logic is cut.
+
 Real-number loop model
 ----------------------
 
