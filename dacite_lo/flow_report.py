@@ -22,11 +22,10 @@ TYPICAL_LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80"
 REF_PERIOD_NS = 31.25
 STROBE_CYCLES = 160
 
-# The combinational power's glitch share, the larger of the two windows in the replay with the
-# typical SDF (make glitch on the routed netlist of a3798e1): 0.656 in lock with every domain equal
-# to the RTL run, 0.691 in transmit with the div_clk domain a cycle apart from 273.8 us.
-GLITCH_SHARE = 0.691
-GLITCH_MEASURED = True
+GLITCH = POWER / "glitch" / "glitch.txt"
+GLITCH_DOMAINS = ("ref_clk", "div_clk", "pre_clk")
+GLITCH_EXACT_DOMAINS = ("ref_clk", "pre_clk")
+GLITCH_MAX = 4.0
 
 SIGNOFF_CORNERS = ("slow", "fast")
 DELAY_CORNERS = ("slow", "typical", "fast")
@@ -211,9 +210,63 @@ def logic_power(folder=None):
     return {window: read_power(folder / f"{window}.txt", window) for window in POWER_WINDOWS}
 
 
+# GLITCH SHARE
+def read_glitch(path):
+    """Each window's glitch share of the combinational power from the replay with the typical SDF,
+    as dacite_lo.replay --glitch writes it. A window whose delays did not take, whose ref_clk or
+    pre_clk outputs left the RTL run, or whose share disagrees with its powers fails."""
+    windows = {}
+    for line_number, line in enumerate(read_text(path).splitlines(), 1):
+        where = f"{path} line {line_number}"
+        fields = line.split()
+        if not fields:
+            continue
+        keys = {1: "sdf_errors", 3: "unknown_nets", 5: "p_after_div_clk_ps", 8: "domains", 9: "ref_clk",
+                13: "div_clk", 17: "pre_clk", 21: "total_w", 23: "zero_total_w", 25: "combinational_w",
+                27: "zero_combinational_w", 29: "share"}
+        if len(fields) != 31 or fields[0] not in POWER_WINDOWS or fields[0] in windows \
+                or any(fields[k] != key for k, key in keys.items()):
+            raise MeasureError(f"{where}: unparsed '{line}'")
+        p_early, p_late = number(fields[6], where), number(fields[7], where)
+        domains = {clock: (int(number(fields[k + 1], where)), int(number(fields[k + 2], where)))
+                   for k, clock in ((9, "ref_clk"), (13, "div_clk"), (17, "pre_clk"))}
+        powers = {keys[k]: number(fields[k + 1], where) for k in (21, 23, 25, 27)}
+        share = number(fields[30], where)
+        unknown = number(fields[4], where)
+        problems = []
+        if unknown:
+            problems.append(f"{fields[4]} nets unknown")
+        if not 0 < p_early <= p_late:
+            problems.append(f"p moves {p_early} to {p_late} ps after div_clk, so the delays did not take")
+        for clock in GLITCH_EXACT_DOMAINS:
+            compares, mismatches = domains[clock]
+            if compares <= 0 or mismatches:
+                problems.append(f"{mismatches} of {compares} {clock} compares differ from the RTL run")
+        if min(powers.values()) <= 0:
+            problems.append("a power is not positive")
+        elif abs(powers["combinational_w"] / powers["zero_combinational_w"] - 1.0 - share) > 1e-3:
+            problems.append(f"share {share} against combinational {powers['combinational_w']} W and "
+                            f"{powers['zero_combinational_w']} W at zero delay")
+        if not 0.0 <= share < GLITCH_MAX:
+            problems.append(f"share {share} out of range")
+        if problems:
+            raise MeasureError(f"{where}: " + "; ".join(problems))
+        windows[fields[0]] = {"share": share, "p_after_div_clk_ps": (p_early, p_late), "domains": domains, **powers}
+    missing = [window for window in POWER_WINDOWS if window not in windows]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)} window")
+    return windows
+
+
+def glitch_share(path=None):
+    """The larger of the two windows' glitch shares, with both windows."""
+    windows = read_glitch(Path(path) if path else FLOW / GLITCH)
+    return max(window["share"] for window in windows.values()), windows
+
+
 def logic_share(report, glitch_share):
     """A window's power (W) with the combinational part scaled by 1 + the glitch share."""
-    if not 0.0 <= glitch_share < 1.0:
+    if not 0.0 <= glitch_share < GLITCH_MAX:
         raise MeasureError(f"glitch share {glitch_share} out of range")
     groups = report["groups"]
     return groups["total"]["total_w"] + glitch_share * groups["combinational"]["total_w"]
@@ -283,6 +336,7 @@ def main(argv=None):
         reports = [read_timing(flow / TIMING / f"{corner}.txt", corner) for corner in SIGNOFF_CORNERS]
         setup, hold = worst_slacks(reports)
         power = logic_power(flow / POWER)
+        share, glitches = glitch_share(flow / GLITCH)
     except (MeasureError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
@@ -304,6 +358,8 @@ def main(argv=None):
         for group in POWER_GROUPS[1:]:
             emit(f"logic_{name}_{group}_uw", groups[group]["total_w"] * 1e6, 4)
         emit(f"logic_{name}_leakage_uw", groups["total"]["leakage_w"] * 1e6, 4)
+        emit(f"glitch_share_{name}", glitches[window]["share"], 4)
+    emit("glitch_share", share, 4)
     return 0
 
 

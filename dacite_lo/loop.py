@@ -642,6 +642,7 @@ def corner_run(folder, header, netlist, vdd, corner="tt", process="tt"):
     # The routed logic's power is read at the typical Liberty alone, so the whole IP's figure is made
     # at tt only, and a missing or broken report stops the bench before its runs.
     logic = flow_report.logic_power() if process == "tt" else None
+    glitch = flow_report.glitch_share()[0] if process == "tt" else None
 
     # model fits and the cold start's band and code
     params_path, fits = model.measure_params(header, netlist, vdd, folder / "model", corner)
@@ -738,11 +739,10 @@ def corner_run(folder, header, netlist, vdd, corner="tt", process="tt"):
         emit(f"power_{supply}_mw", watts * 1e3)
     emit("power_mw", sum(powers.values()) * 1e3)
     if logic is not None:
-        total, parts = flow_report.ip_power(sum(powers.values()), logic, flow_report.GLITCH_SHARE)
+        total, parts = flow_report.ip_power(sum(powers.values()), logic, glitch)
         for name, watts in parts.items():
             emit(name.replace("_w", "_mw"), watts * 1e3)
-        emit("glitch_share", flow_report.GLITCH_SHARE)
-        emit("glitch_measured", int(flow_report.GLITCH_MEASURED))
+        emit("glitch_share", glitch)
         emit("ip_power_mw", total * 1e3)
 
     # A run that leaves its phase bound or corrects the wrong way has not shown lock, whatever its

@@ -592,6 +592,9 @@ def domain_masks(events):
     return masks
 
 
+GLITCH_EXACT_DOMAINS = ("ref_clk", "pre_clk")
+
+
 def glitch_run(folder, events):
     """Both windows replayed with the typical SDF, their combinational power against the zero-delay
     reports beside them, and the glitch share of each."""
@@ -630,6 +633,10 @@ def glitch_run(folder, events):
         if replay["p_delay_ps"][0] <= 0:
             raise MeasureError(f"{window}: p moves {replay['p_delay_ps'][0]} ps after div_clk, the delays did not take")
         problems = mode_problems(window, span, replay["windows"][window])
+        # A div_clk edge within the added delay of a ref_clk edge can take the handshake a cycle late,
+        # which moves lo_dsm's sequence, so only the ref_clk and pre_clk domains must equal the RTL run.
+        problems += [f"{window}: {replay['domains'][clock]['mismatches']} {clock} outputs differ from the RTL run"
+                     for clock in GLITCH_EXACT_DOMAINS if replay["domains"][clock]["mismatches"]]
         if problems:
             raise MeasureError("; ".join(problems))
         activity = {originals.get(name, name): value for name, value in activity.items()}

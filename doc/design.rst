@@ -842,7 +842,8 @@ annotated in each window (the two others are VDD and VSS). The lock
 figure replaces the 1.280 mW of the former estimate, which took an RTL run's activity for the 700
 of 2914 nets that kept an RTL name and propagated the rest with a cap of one toggle a cycle.
 
-Glitches are bounded once by the same replay with delays (``make glitch``, outside ``make flow``).
+Glitches are bounded by the same replay with delays, which ``make flow`` runs after the zero-delay
+replay (``make glitch`` runs it alone).
 OpenSTA writes an SDF of the routed design at the typical Liberty with the nominal extraction, and
 Icarus reads it into the kit's timing cell models (``-gspecify -ginterconnect``). Icarus's path
 delays are inertial, so a pulse shorter than a gate's delay does not pass it. An SDF that annotates
@@ -885,16 +886,17 @@ The clock-to-``p`` delays agree with the routed timing at typical (1.13 to 1.54 
 window every domain equals the RTL run. In transmit a ``div_clk`` edge fell within the added delay
 of a payload handshake at 273.8 us, the handshake took one cycle more, and the modulator's
 integrators never met the RTL run's again. ``locked``, ``tx_valid`` and the strobes held through
-the window, so the run is the same mode with a different modulator sequence. The glitch share
-carried into the whole IP's figure is the larger one, 69.1 %. It is kept as a constant in
-``dacite_lo.flow_report`` with the run that measured it, so a changed netlist needs ``make glitch``
-again and the constant updated by hand after its domains are read. The SDF reader reported six errors,
+the window, so the run is the same mode with a different modulator sequence. The run therefore
+fails unless the ``ref_clk`` and ``pre_clk`` domains equal the RTL run in both windows, the delays
+took, no net is unknown and the mode held, and it prints the ``div_clk`` domain's differences. The
+glitch share carried into the whole IP's figure is the larger of the two windows', 69.1 % here,
+read from build/flow/power/glitch/glitch.txt, so every flow run measures its own netlist. The SDF reader reported six errors,
 all on the header's voltage and temperature and the two antenna diodes, which have no timing.
 
 The whole IP's power is made by the loop bench at tt (``loop.ip_power_mw``): the transistor loop's
 supply power in lock (``power_mw``) plus the routed ``lo_ctrl`` in the larger of its two windows,
 with the combinational part scaled by 1 plus the glitch share. The bench prints the parts beside it
-(``logic_lock_mw``, ``logic_tx_mw``, ``logic_mw``, ``glitch_share`` and ``glitch_measured``) and
+(``logic_lock_mw``, ``logic_tx_mw``, ``logic_mw`` and ``glitch_share``) and
 stops before its runs when a report is missing or fails its checks. The logic then counts
 1.355 + 0.691 x 0.394 = 1.627 mW in transmit, against 0.977 + 0.691 x 0.323 = 1.200 mW in lock.
 With the loop's 2.535 mW the whole IP takes 4.162 mW at tt, over the 4 mW of ip_power (``signoff

@@ -49,11 +49,17 @@ $(POWER_REPORTS) &: $(FLOW_ODB) $(FLOW_STA)/typical.txt $(BUILD)/model/lo_logic_
   dacite_lo/logic_bench.py dacite_lo/flow_report.py flow/lo_ctrl/replay.v flow/lo_ctrl/power.tcl flow/lo_ctrl/constraint.sdc
 	$(PYTHON) -m dacite_lo.replay --out $(FLOW_POWER)
 
-# Both windows again with the typical SDF, for the glitch share that dacite_lo/flow_report.py carries.
-# Outside make flow: the delays can move a handshake a cycle, so the run is judged by hand.
+# Both windows again with the typical SDF, for the glitch share of the combinational power. The
+# delays can move a handshake a cycle, so only the ref_clk and pre_clk domains must equal the RTL run.
+GLITCH_REPORT := $(FLOW_POWER)/glitch/glitch.txt
+
 .PHONY: glitch
-glitch: $(POWER_REPORTS) flow/lo_ctrl/sdf.tcl
+flow glitch: $(GLITCH_REPORT)
+
+$(GLITCH_REPORT): $(POWER_REPORTS) flow/lo_ctrl/sdf.tcl
+	rm -f $@
 	$(PYTHON) -m dacite_lo.replay --glitch --out $(FLOW_POWER)
+	test -f $@
 
 $(PS_DELAY): $(FLOW_TIMING) dacite_lo/flow_report.py
 	$(PYTHON) -m dacite_lo.flow_report --write-delays $@

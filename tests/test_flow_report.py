@@ -10,16 +10,17 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def flow_folder(tmp_path, slow="flow_timing_slow.txt", fast="flow_timing_fast.txt",
-                metrics="flow_route_metrics.json", lock="flow/power/lock.txt", transmit="flow/power/transmit.txt"):
+                metrics="flow_route_metrics.json", lock="flow/power/lock.txt", transmit="flow/power/transmit.txt",
+                glitch="flow/power/glitch/glitch.txt"):
     """A flow work folder laid out as make flow leaves it, from the case files."""
     route = tmp_path / flow_report.ROUTE_METRICS
     timing = tmp_path / flow_report.TIMING
     power = tmp_path / flow_report.POWER
-    for folder in (route.parent, timing, power):
+    for folder in (route.parent, timing, power / "glitch"):
         folder.mkdir(parents=True)
     for name, target in ((metrics, route), (slow, timing / "slow.txt"), (fast, timing / "fast.txt"),
                          ("flow_timing_typical.txt", timing / "typical.txt"), (lock, power / "lock.txt"),
-                         (transmit, power / "transmit.txt")):
+                         (transmit, power / "transmit.txt"), (glitch, tmp_path / flow_report.GLITCH)):
         if name:
             shutil.copy(CASES / name, target)
     return tmp_path
@@ -220,10 +221,78 @@ def test_ip_power_takes_the_larger_window_whichever_it_is(order):
     assert total == pytest.approx(3.4e-3) and parts["logic_w"] == pytest.approx(1.4e-3)
 
 
-@pytest.mark.parametrize("loop, glitch", [(0.0, 0.0), (2.5e-3, -0.1), (2.5e-3, 1.5)])
+@pytest.mark.parametrize("loop, glitch", [(0.0, 0.0), (2.5e-3, -0.1), (2.5e-3, 5.0)])
 def test_ip_power_out_of_range_fails(loop, glitch):
     with pytest.raises(MeasureError):
         flow_report.ip_power(loop, reports(), glitch)
+
+
+# GLITCH SHARE
+GLITCH_CASE = CASES / "flow" / "power" / "glitch" / "glitch.txt"
+
+
+def glitch_case(tmp_path, old=None, new=None, keep=None):
+    lines = GLITCH_CASE.read_text().splitlines(True)
+    if keep:
+        lines = [line for line in lines if line.startswith(keep)]
+    text = "".join(lines)
+    if old:
+        assert old in text
+        text = text.replace(old, new, 1)
+    path = tmp_path / "glitch.txt"
+    path.write_text(text)
+    return path
+
+
+def test_glitch_known_answer():
+    share, windows = flow_report.glitch_share(GLITCH_CASE)
+    assert share == 0.3
+    assert windows["lock"]["share"] == 0.2 and windows["transmit"]["domains"]["div_clk"] == (21213, 1915)
+    assert windows["lock"]["p_after_div_clk_ps"] == (1186, 1464)
+
+
+def test_glitch_takes_the_larger_window_whichever_it_is(tmp_path):
+    text = GLITCH_CASE.read_text().splitlines(True)
+    path = tmp_path / "glitch.txt"
+    path.write_text(text[1] + text[0])
+    assert flow_report.glitch_share(path)[0] == 0.3
+    swapped = "".join(text).replace("3.600000e-04 zero_combinational_w 3.000000e-04 share 0.2000",
+                                    "4.200000e-04 zero_combinational_w 3.000000e-04 share 0.4000")
+    path.write_text(swapped)
+    assert flow_report.glitch_share(path)[0] == 0.4
+
+
+def test_glitch_missing_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        flow_report.glitch_share(tmp_path / "glitch.txt")
+
+
+@pytest.mark.parametrize("keep, message", [("lock", "no transmit window"), ("transmit", "no lock window")])
+def test_glitch_half_written_fails(tmp_path, keep, message):
+    with pytest.raises(MeasureError, match=message):
+        flow_report.glitch_share(glitch_case(tmp_path, keep=keep))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("share 0.2000", "share", "unparsed"),
+    ("pre_clk 100432", "pre 100432", "unparsed"),
+    ("share 0.2000", "share 0.1000", "share 0.1 against"),
+    ("p_after_div_clk_ps 1186 1464", "p_after_div_clk_ps 0 0", "delays did not take"),
+    ("ref_clk 16247 0", "ref_clk 16247 3", "3 of 16247 ref_clk compares differ"),
+    ("pre_clk 127917 0", "pre_clk 127917 1", "1 of 127917 pre_clk compares differ"),
+    ("unknown_nets 0", "unknown_nets 4", "4 nets unknown"),
+    ("total_w 1.060000e-03", "total_w nan", "not finite"),
+])
+def test_glitch_garbled_fails(tmp_path, old, new, message):
+    with pytest.raises(MeasureError, match=message):
+        flow_report.glitch_share(glitch_case(tmp_path, old, new))
+
+
+def test_glitch_negative_share_fails(tmp_path):
+    path = glitch_case(tmp_path, "3.600000e-04 zero_combinational_w 3.000000e-04 share 0.2000",
+                       "2.400000e-04 zero_combinational_w 3.000000e-04 share -0.2000")
+    with pytest.raises(MeasureError, match="out of range"):
+        flow_report.glitch_share(path)
 
 
 def test_logic_power_missing_window_fails(tmp_path):
@@ -236,7 +305,8 @@ def test_logic_power_missing_window_fails(tmp_path):
 POWER_FIGURES = {"logic_lock_uw": 1000.0, "logic_lock_sequential_uw": 400.0, "logic_lock_combinational_uw": 300.0,
                  "logic_lock_clock_uw": 300.0, "logic_lock_leakage_uw": 0.1,
                  "logic_tx_uw": 1400.0, "logic_tx_sequential_uw": 550.0, "logic_tx_combinational_uw": 450.0,
-                 "logic_tx_clock_uw": 400.0, "logic_tx_leakage_uw": 0.0}
+                 "logic_tx_clock_uw": 400.0, "logic_tx_leakage_uw": 0.0,
+                 "glitch_share_lock": 0.2, "glitch_share_tx": 0.3, "glitch_share": 0.3}
 
 
 def test_bench_prints_the_figures(tmp_path, capsys):
@@ -257,7 +327,7 @@ def test_bench_takes_the_worst_corner_whichever_it_is(tmp_path, capsys):
                                                 "hold_slack_ns": 0.02, **POWER_FIGURES}
 
 
-@pytest.mark.parametrize("missing", ["slow", "fast", "metrics", "lock", "transmit"])
+@pytest.mark.parametrize("missing", ["slow", "fast", "metrics", "lock", "transmit", "glitch"])
 def test_bench_fails_on_a_missing_report(tmp_path, capsys, missing):
     folder = flow_folder(tmp_path, **{missing: None})
     assert flow_report.main(["--flow", str(folder)]) == 1
@@ -266,7 +336,8 @@ def test_bench_fails_on_a_missing_report(tmp_path, capsys, missing):
     assert " = " not in output.out
 
 
-@pytest.mark.parametrize("garbled", [{"slow": "flow_timing_garbled.txt"}, {"transmit": "flow_timing_slow.txt"}])
+@pytest.mark.parametrize("garbled", [{"slow": "flow_timing_garbled.txt"}, {"transmit": "flow_timing_slow.txt"},
+                                     {"glitch": "flow_timing_slow.txt"}])
 def test_bench_fails_on_a_garbled_report(tmp_path, capsys, garbled):
     folder = flow_folder(tmp_path, **garbled)
     assert flow_report.main(["--flow", str(folder)]) == 1

@@ -418,8 +418,6 @@ def test_corner_run_uses_the_cold_start_band_and_code(tmp_path, monkeypatch, cap
     monkeypatch.setattr(loop, "ten_cycle_runs", ten_cycle_runs)
     monkeypatch.setattr(loop.decks, "dsm_output_delay", lambda process: {"tt": 1.7e-9, "ss": 2.3e-9}[process])
     monkeypatch.setattr(loop.flow_report, "FLOW", CASES / "flow")
-    monkeypatch.setattr(loop.flow_report, "GLITCH_SHARE", 0.2)
-    monkeypatch.setattr(loop.flow_report, "GLITCH_MEASURED", True)
     process = {"tt": "tt", "ss_cold": "ss"}[corner]
     delay = {"tt": 1.7e-9, "ss_cold": 2.3e-9}[corner]
     result = loop.corner_run(tmp_path, "h.sp", "n.sp", VDD, corner, process)
@@ -440,10 +438,10 @@ def test_corner_run_uses_the_cold_start_band_and_code(tmp_path, monkeypatch, cap
         assert float(figures["tx_step_error_pct"]) == pytest.approx(3.0)
         loop_mw = 0.1 * len(decks.SUPPLIES)
         assert float(figures["power_mw"]) == pytest.approx(loop_mw)
-        assert float(figures["ip_power_mw"]) == pytest.approx(loop_mw + 1.49)
+        assert float(figures["ip_power_mw"]) == pytest.approx(loop_mw + 1.535)
         assert (float(figures["logic_lock_mw"]), float(figures["logic_tx_mw"]), float(figures["logic_mw"])) \
-            == pytest.approx((1.06, 1.49, 1.49))
-        assert (figures["glitch_share"], figures["glitch_measured"]) == ("0.2", "1")
+            == pytest.approx((1.09, 1.535, 1.535))
+        assert figures["glitch_share"] == "0.3"
     else:
         assert "model_tx" not in seen and seen["tx"] is None
         assert "tx_step_error_pct" not in figures and "ip_power_mw" not in figures
@@ -463,6 +461,22 @@ def test_corner_run_at_tt_stops_on_a_broken_power_report(tmp_path, monkeypatch, 
     monkeypatch.setattr(loop.flow_report, "FLOW", folder)
     monkeypatch.setattr(loop.model, "measure_params", lambda *args: pytest.fail("ran without the logic's power"))
     with pytest.raises(MeasureError, match="transmit.txt"):
+        loop.corner_run(tmp_path, "h.sp", "n.sp", VDD, "tt", "tt")
+
+
+@pytest.mark.parametrize("broken", [None, "half"])
+def test_corner_run_at_tt_stops_on_a_broken_glitch_report(tmp_path, monkeypatch, broken):
+    folder = tmp_path / "flow"
+    (folder / "power" / "glitch").mkdir(parents=True)
+    for window in ("lock", "transmit"):
+        (folder / "power" / f"{window}.txt").write_text((CASES / "flow" / "power" / f"{window}.txt").read_text())
+    if broken == "half":
+        text = (CASES / "flow" / "power" / "glitch" / "glitch.txt").read_text()
+        (folder / "power" / "glitch" / "glitch.txt").write_text(text.splitlines(True)[0])
+    monkeypatch.setattr(loop.decks, "dsm_output_delay", lambda process: 1.7e-9)
+    monkeypatch.setattr(loop.flow_report, "FLOW", folder)
+    monkeypatch.setattr(loop.model, "measure_params", lambda *args: pytest.fail("ran without the glitch share"))
+    with pytest.raises(MeasureError, match="glitch.txt"):
         loop.corner_run(tmp_path, "h.sp", "n.sp", VDD, "tt", "tt")
 
 
