@@ -3,7 +3,7 @@ VERILATOR ?= verilator
 NGSPICE ?= ngspice
 
 DSM_RTL := rtl/lo_channel_pkg.sv rtl/lo_dsm.sv
-DSM_TX_RTL := $(DSM_RTL) rtl/lo_preemph.sv tests/dsm/lo_dsm_tx.sv
+DSM_TX_RTL := $(DSM_RTL) rtl/lo_clock_gate.sv rtl/lo_preemph.sv tests/dsm/lo_dsm_tx.sv
 DSM_BENCH := $(BUILD)/dsm/lo_dsm_bench
 DSM_SEQUENCE := $(BUILD)/dsm/lo_dsm_sequence
 DSM_TX_SEQUENCE := $(BUILD)/dsm/lo_dsm_tx_sequence

@@ -44,6 +44,7 @@ module lo_ctrl #(
   logic        ref_rst_n;
   logic        pre_rst_n;
   logic        div_rst_n;
+  logic        pre_reset_clk;
 
   logic [1:0]  vlow_sync;
   logic [1:0]  vhigh_sync;
@@ -127,7 +128,15 @@ module lo_ctrl #(
     if (!rst_n) ref_reset_sync <= '0;
     else        ref_reset_sync <= {ref_reset_sync[0], 1'b1};
 
-  always_ff @(posedge pre_clk or negedge rst_n)
+  // The pre_clk synchroniser stops once it is released, because pre_clk runs at the prescaler's
+  // rate in lock. rst_n reopens its gate at once, and the flops clear whatever edge gets through.
+  lo_clock_gate pre_reset_gate (
+    .clk    (pre_clk),
+    .enable (!rst_n || !pre_reset_sync[1]),
+    .gated  (pre_reset_clk)
+  );
+
+  always_ff @(posedge pre_reset_clk or negedge rst_n)
     if (!rst_n) pre_reset_sync <= '0;
     else        pre_reset_sync <= {pre_reset_sync[0], 1'b1};
 

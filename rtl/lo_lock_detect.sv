@@ -17,6 +17,9 @@ module lo_lock_detect (
   logic signed [4:0] difference_next;
   logic [9:0]        window;
   logic              slipped;
+  logic              clear;
+  logic              window_wake;
+  logic              window_clk;
 
   // EDGES THIS CYCLE
   assign div_count[2] = div_gray[2];
@@ -32,27 +35,38 @@ module lo_lock_detect (
     if (!rst_n) begin
       div_count_last <= '0;
       difference     <= '0;
-      window         <= '0;
-      locked         <= 1'b0;
     end else begin
       div_count_last <= div_count;
-
-      if (!enable) begin
+      if (clear)
         difference <= '0;
-        window     <= '0;
-        locked     <= 1'b0;
-      end else if (slipped || vwin_flag) begin
-        difference <= '0;
-        window     <= '0;
-        locked     <= 1'b0;
-      end else begin
+      else
         difference <= difference_next;
-        if (!locked) begin
-          window <= window + 10'd1;
-          if (window == 10'd1023)
-            locked <= 1'b1;
-        end
-      end
+    end
+  end
+
+  // WINDOW
+  // Once locked, the window and the flag hold until a slip, a flag or the enable clears them, so
+  // their clock stops in lock. Before the loop is enabled they are already clear and stop as well.
+  assign clear       = !enable || slipped || vwin_flag;
+  assign window_wake = !rst_n || (clear ? window != '0 || locked : !locked);
+
+  lo_clock_gate window_gate (
+    .clk    (clk),
+    .enable (window_wake),
+    .gated  (window_clk)
+  );
+
+  always_ff @(posedge window_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      window <= '0;
+      locked <= 1'b0;
+    end else if (clear) begin
+      window <= '0;
+      locked <= 1'b0;
+    end else if (!locked) begin
+      window <= window + 10'd1;
+      if (window == 10'd1023)
+        locked <= 1'b1;
     end
   end
 

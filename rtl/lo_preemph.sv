@@ -83,12 +83,37 @@ module lo_preemph (
   logic signed [SUM_BITS-1:0]    sum, sum_next;
   logic                          round_up;
   logic signed [TOTAL_BITS-1:0]  total;
+  logic                          busy_clk;      // datapath and control
+  logic                          diff_clk;
+  logic                          edge_clk;      // x_last and y
 
   // CONTROL
   assign start  = sample && !busy;
   assign finish = busy && count == COUNT_BITS'(LAST);
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  // CLOCK GATES
+  // Each bank takes a clock only in the cycles that can change it: the serial datapath while busy,
+  // the difference through its window, and x_last and y at a sample and at the last digit. Every
+  // register holds outside those cycles, so the gates change no value.
+  lo_clock_gate busy_gate (
+    .clk    (clk),
+    .enable (!rst_n || clear || sample || busy),
+    .gated  (busy_clk)
+  );
+
+  lo_clock_gate diff_gate (
+    .clk    (clk),
+    .enable (!rst_n || clear || start || diff_window),
+    .gated  (diff_clk)
+  );
+
+  lo_clock_gate edge_gate (
+    .clk    (clk),
+    .enable (!rst_n || clear || start || finish),
+    .gated  (edge_clk)
+  );
+
+  always_ff @(posedge busy_clk or negedge rst_n) begin
     if (!rst_n) begin
       busy  <= 1'b0;
       count <= '0;
@@ -107,17 +132,19 @@ module lo_preemph (
   assign diff_window = busy && count >= COUNT_BITS'(DIFF_FIRST) && count < COUNT_BITS'(DIFF_FIRST + DIFF_BITS / 2);
   assign diff_digit  = diff_window ? {diff[1:0], diff_low} : 3'b000;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge edge_clk or negedge rst_n)
+    if (!rst_n)     x_last <= '0;
+    else if (clear) x_last <= '0;
+    else if (start) x_last <= x;
+
+  always_ff @(posedge diff_clk or negedge rst_n) begin
     if (!rst_n) begin
-      x_last   <= '0;
       diff     <= '0;
       diff_low <= 1'b0;
     end else if (clear) begin
-      x_last   <= '0;
       diff     <= '0;
       diff_low <= 1'b0;
     end else if (start) begin
-      x_last   <= x;
       diff     <= DIFF_BITS'(x) - DIFF_BITS'(x_last);
       diff_low <= 1'b0;
     end else if (diff_window) begin
@@ -159,7 +186,7 @@ module lo_preemph (
           decay_next = decay_next + DECAY_BITS'(diff);
       end
 
-      always_ff @(posedge clk or negedge rst_n) begin
+      always_ff @(posedge busy_clk or negedge rst_n) begin
         if (!rst_n) begin
           state     <= '0;
           state_low <= 1'b0;
@@ -200,29 +227,32 @@ module lo_preemph (
     total = TOTAL_BITS'(x_last) + TOTAL_BITS'(sum_next) + TOTAL_BITS'({1'b0, round_up});
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge busy_clk or negedge rst_n) begin
     if (!rst_n) begin
       sum      <= '0;
       round_up <= 1'b0;
-      y        <= '0;
-    end else if (clear) begin
+    end else if (clear || start) begin
       sum      <= '0;
       round_up <= 1'b0;
-      y        <= '0;
-    end else if (start) begin
-      sum      <= '0;
-      round_up <= 1'b0;
-    end else if (finish) begin
+    end else if (busy && !finish) begin
+      sum <= sum_next >>> 2;
+      if (count == COUNT_BITS'(ROUND_DIGIT))
+        round_up <= sum_next[1];
+    end
+  end
+
+  always_ff @(posedge edge_clk or negedge rst_n) begin
+    if (!rst_n)
+      y <= '0;
+    else if (clear)
+      y <= '0;
+    else if (finish && !start) begin
       if (total > TOTAL_BITS'(4095))
         y <= 13'sd4095;
       else if (total < -TOTAL_BITS'(4096))
         y <= -13'sd4096;
       else
         y <= 13'(total);
-    end else if (busy) begin
-      sum <= sum_next >>> 2;
-      if (count == COUNT_BITS'(ROUND_DIGIT))
-        round_up <= sum_next[1];
     end
   end
 

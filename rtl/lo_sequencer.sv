@@ -70,6 +70,29 @@ module lo_sequencer (
   logic       retrim_next;
   logic [3:0] loop_band;
   logic       pump_next;
+  logic [1:0] vwin_last_d;
+  logic [5:0] persist_d;
+  logic       step_spent_d;
+  logic       retry_d;
+  logic       holding_d;
+  logic       retrimming_d;
+  logic [3:0] loop_band_d;
+  logic       lost_d;
+  logic       cal_fail_d;
+  logic       en_d;
+  logic       cal_d;
+  logic       force_mid_d;
+  logic       c1_hold_d;
+  logic       c1_pre_d;
+  logic       vwin_en_d;
+  logic [3:0] band_d;
+  logic [4:0] icp_d;
+  logic       dsm_hold_d;
+  logic       locked_d;
+  logic       lock_enable_d;
+  logic [38:0] registers;
+  logic [38:0] registers_d;
+  logic        register_clk;
 
   // VWIN PERSISTENCE
   // vctrl swings through the window after the loop closes or the band moves, so the flags
@@ -78,17 +101,13 @@ module lo_sequencer (
   assign vwin_persists = watching && (vlow ^ vhigh) && {vhigh, vlow} == vwin_last
                          && persist == PERSIST_CYCLES;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      vwin_last <= '0;
-      persist   <= '0;
-    end else begin
-      vwin_last <= {vhigh, vlow};
-      if (!watching || !(vlow ^ vhigh) || {vhigh, vlow} != vwin_last || step)
-        persist <= '0;
-      else if (persist != PERSIST_CYCLES)
-        persist <= persist + 6'd1;
-    end
+  always_comb begin
+    vwin_last_d = {vhigh, vlow};
+    persist_d   = persist;
+    if (!watching || !(vlow ^ vhigh) || {vhigh, vlow} != vwin_last || step)
+      persist_d = '0;
+    else if (persist != PERSIST_CYCLES)
+      persist_d = persist + 6'd1;
   end
 
   // BAND MOVES
@@ -171,55 +190,47 @@ module lo_sequencer (
   end
 
   // STATE
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      state        <= RESET;
-      step_spent   <= 1'b0;
-      retry        <= 1'b0;
-      holding      <= 1'b0;
-      retrimming   <= 1'b0;
-      loop_band    <= 4'd8;
-      lost         <= 1'b0;
-      cal_fail     <= 1'b0;
-    end else begin
-      state        <= state_next;
-      lost         <= state == LOCKED && state_next != LOCKED && enable && !restart;
+  always_comb begin
+    lost_d       = state == LOCKED && state_next != LOCKED && enable && !restart;
+    retrimming_d = retrim_next;
 
-      if (state_next == RESET || state_next == SEARCH)
-        step_spent <= 1'b0;
-      else if (step)
-        step_spent <= 1'b1;
+    step_spent_d = step_spent;
+    if (state_next == RESET || state_next == SEARCH)
+      step_spent_d = 1'b0;
+    else if (step)
+      step_spent_d = 1'b1;
 
-      if (state_next == RESET)
-        retry <= 1'b0;
-      else if (state_next == SEARCH && state != SEARCH)
-        retry <= step_spent;
+    retry_d = retry;
+    if (state_next == RESET)
+      retry_d = 1'b0;
+    else if (state_next == SEARCH && state != SEARCH)
+      retry_d = step_spent;
 
-      retrimming <= retrim_next;
+    holding_d = holding;
+    if (state_next == RESET)
+      holding_d = 1'b0;
+    else if (state == SEARCH && search_done && search_fail && retry)
+      holding_d = 1'b1;
 
-      if (state_next == RESET)
-        holding <= 1'b0;
-      else if (state == SEARCH && search_done && search_fail && retry)
-        holding <= 1'b1;
+    // The band follows an override, so clearing the override keeps the band in use. vhigh
+    // means vctrl is high and the oscillator slow, so the band with less capacitance (one
+    // lower) is taken.
+    loop_band_d = loop_band;
+    if (band_override)
+      loop_band_d = band_value;
+    else if (state == SEARCH && search_done)
+      loop_band_d = search_band;
+    else if (step && vhigh && loop_band != 4'd0)
+      loop_band_d = loop_band - 4'd1;
+    else if (step && vlow && loop_band != 4'd15)
+      loop_band_d = loop_band + 4'd1;
 
-      // The band follows an override, so clearing the override keeps the band in use. vhigh
-      // means vctrl is high and the oscillator slow, so the band with less capacitance (one
-      // lower) is taken.
-      if (band_override)
-        loop_band <= band_value;
-      else if (state == SEARCH && search_done)
-        loop_band <= search_band;
-      else if (step && vhigh && loop_band != 4'd0)
-        loop_band <= loop_band - 4'd1;
-      else if (step && vlow && loop_band != 4'd15)
-        loop_band <= loop_band + 4'd1;
-
-      if (state_next == RESET)
-        cal_fail <= 1'b0;
-      else if ((state == SEARCH && search_done && search_fail && !band_override)
-               || (state == TRIM && trim_done && trim_fail))
-        cal_fail <= 1'b1;
-    end
+    cal_fail_d = cal_fail;
+    if (state_next == RESET)
+      cal_fail_d = 1'b0;
+    else if ((state == SEARCH && search_done && search_fail && !band_override)
+             || (state == TRIM && trim_done && trim_fail))
+      cal_fail_d = 1'b1;
   end
 
   // CONTROL OUTPUTS
@@ -229,8 +240,49 @@ module lo_sequencer (
   // a restart left, and the band goes to 8 at the edge where a search starts rather than a cycle late.
   assign pump_next = state_next == CLOSE || state_next == ACQUIRE || state_next == LOCKED;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_comb begin
+    en_d          = state_next != RESET;
+    cal_d         = state_next == BIAS || state_next == TAIL || state_next == SEARCH || state_next == TRIM;
+    force_mid_d   = state_next == BIAS || state_next == TAIL || state_next == SEARCH;
+    c1_hold_d     = state_next == TRIM;
+    c1_pre_d      = state_next == BIAS || state_next == TAIL || state_next == SEARCH || retrim_next;
+    vwin_en_d     = state_next != RESET;
+    band_d        = band_override ? band_value
+                    : state_next == TAIL || search_start ? 4'd8 : state == SEARCH ? search_band : loop_band;
+    icp_d         = pump_next ? code : 5'd0;
+    dsm_hold_d    = !pump_next;
+    locked_d      = state_next == LOCKED;
+    lock_enable_d = state_next == ACQUIRE || state_next == LOCKED;
+  end
+
+  // REGISTERS
+  // Every register here takes its clock only in a cycle where some next value differs from the
+  // present one, so the sequencer is still while LOCKED and its inputs hold.
+  assign registers   = {state, vwin_last, persist, step_spent, retry, holding, retrimming, loop_band, lost,
+                        cal_fail, en, cal, force_mid, c1_hold, c1_pre, vwin_en, band, icp, dsm_hold, locked,
+                        lock_enable};
+  assign registers_d = {state_next, vwin_last_d, persist_d, step_spent_d, retry_d, holding_d, retrimming_d,
+                        loop_band_d, lost_d, cal_fail_d, en_d, cal_d, force_mid_d, c1_hold_d, c1_pre_d,
+                        vwin_en_d, band_d, icp_d, dsm_hold_d, locked_d, lock_enable_d};
+
+  lo_clock_gate register_gate (
+    .clk    (clk),
+    .enable (!rst_n || registers_d != registers),
+    .gated  (register_clk)
+  );
+
+  always_ff @(posedge register_clk or negedge rst_n) begin
     if (!rst_n) begin
+      state       <= RESET;
+      vwin_last   <= '0;
+      persist     <= '0;
+      step_spent  <= 1'b0;
+      retry       <= 1'b0;
+      holding     <= 1'b0;
+      retrimming  <= 1'b0;
+      loop_band   <= 4'd8;
+      lost        <= 1'b0;
+      cal_fail    <= 1'b0;
       en          <= 1'b0;
       cal         <= 1'b0;
       force_mid   <= 1'b0;
@@ -243,19 +295,27 @@ module lo_sequencer (
       locked      <= 1'b0;
       lock_enable <= 1'b0;
     end else begin
-      en          <= state_next != RESET;
-      cal         <= state_next == BIAS || state_next == TAIL || state_next == SEARCH
-                     || state_next == TRIM;
-      force_mid   <= state_next == BIAS || state_next == TAIL || state_next == SEARCH;
-      c1_hold     <= state_next == TRIM;
-      c1_pre      <= state_next == BIAS || state_next == TAIL || state_next == SEARCH || retrim_next;
-      vwin_en     <= state_next != RESET;
-      band        <= band_override ? band_value
-                     : state_next == TAIL || search_start ? 4'd8 : state == SEARCH ? search_band : loop_band;
-      icp         <= pump_next ? code : 5'd0;
-      dsm_hold    <= !pump_next;
-      locked      <= state_next == LOCKED;
-      lock_enable <= state_next == ACQUIRE || state_next == LOCKED;
+      state       <= state_next;
+      vwin_last   <= vwin_last_d;
+      persist     <= persist_d;
+      step_spent  <= step_spent_d;
+      retry       <= retry_d;
+      holding     <= holding_d;
+      retrimming  <= retrimming_d;
+      loop_band   <= loop_band_d;
+      lost        <= lost_d;
+      cal_fail    <= cal_fail_d;
+      en          <= en_d;
+      cal         <= cal_d;
+      force_mid   <= force_mid_d;
+      c1_hold     <= c1_hold_d;
+      c1_pre      <= c1_pre_d;
+      vwin_en     <= vwin_en_d;
+      band        <= band_d;
+      icp         <= icp_d;
+      dsm_hold    <= dsm_hold_d;
+      locked      <= locked_d;
+      lock_enable <= lock_enable_d;
     end
   end
 

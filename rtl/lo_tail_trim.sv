@@ -26,6 +26,8 @@ module lo_tail_trim (
   logic       read_now;
   logic       awake;
   logic       ramp_clk;
+  logic [3:0] tail_next;
+  logic       output_clk;
 
   assign read_now = ramping && timer == '0;
 
@@ -35,7 +37,7 @@ module lo_tail_trim (
 
   // CLOCK GATE
   // Outside a ramp, a clear and the check after TRIM, the ramp's registers hold. The tail output
-  // stays on clk because it follows the override registers at any time.
+  // follows the override registers at any time, so its own gate opens whenever its value moves.
   assign awake = !rst_n || clear || start || band_check || ramping || done;
 
   lo_clock_gate clock_gate (
@@ -100,8 +102,16 @@ module lo_tail_trim (
   end
 
   // OUTPUT
-  always_ff @(posedge clk or negedge rst_n)
+  assign tail_next = tail_override ? tail_value : code;
+
+  lo_clock_gate output_gate (
+    .clk    (clk),
+    .enable (!rst_n || tail_next != tail),
+    .gated  (output_clk)
+  );
+
+  always_ff @(posedge output_clk or negedge rst_n)
     if (!rst_n) tail <= CODE_FULL;
-    else        tail <= tail_override ? tail_value : code;
+    else        tail <= tail_next;
 
 endmodule

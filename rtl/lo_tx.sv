@@ -94,6 +94,8 @@ module lo_tx (
   logic signed [12:0] emphasised;
   logic               run_last;
   logic               tx_clk;
+  logic               table_clk;
+  logic               table_load;
 
   // CLOCK GATE
   // The edge after run falls clears every register here and in lo_preemph, and they stay clear
@@ -141,20 +143,29 @@ module lo_tx (
   // The offset stays at zero until three bits have been taken, so the table never reads a
   // history that was cleared rather than sent. sample is raised in the cycle that the offset
   // changes, after the table's cycle and the pre-emphasis.
+  assign table_load = tick == 5'd0 && filled == 2'd3;
+
   always_ff @(posedge tx_clk or negedge rst_n) begin
     if (!rst_n) begin
-      table_value <= '0;
       table_ready <= 1'b0;
       sample      <= 1'b0;
     end else begin
-      table_ready <= run && tick == 5'd0 && filled == 2'd3;
+      table_ready <= run && table_load;
       sample      <= run && tick == 5'(EMPHASIS_CYCLES + 1) && filled == 2'd3;
-      if (!run)
-        table_value <= '0;
-      else if (tick == 5'd0 && filled == 2'd3)
-        table_value <= gaussian({history, phase});
     end
   end
+
+  // The table register loads once a sample, so it takes only that clock and the clear.
+  lo_clock_gate table_gate (
+    .clk    (tx_clk),
+    .enable (!rst_n || !run || table_load),
+    .gated  (table_clk)
+  );
+
+  always_ff @(posedge table_clk or negedge rst_n)
+    if (!rst_n)          table_value <= '0;
+    else if (!run)       table_value <= '0;
+    else if (table_load) table_value <= gaussian({history, phase});
 
   // PRE-EMPHASIS
   lo_preemph preemph (
