@@ -5,7 +5,7 @@ FLOW_CORES ?= 2
 
 FLOW_WORK := $(BUILD)/flow
 FLOW_CONFIG := flow/lo_ctrl/config.mk
-FLOW_INPUTS := $(FLOW_CONFIG) flow/lo_ctrl/constraint.sdc flow/lo_ctrl/post_cts.tcl flow/lo_ctrl/pre_detail_route.tcl \
+FLOW_INPUTS := $(FLOW_CONFIG) flow/lo_ctrl/constraint.sdc flow/lo_ctrl/pre_cts.tcl flow/lo_ctrl/post_cts.tcl flow/lo_ctrl/pre_detail_route.tcl \
   $(addprefix rtl/,lo_channel_pkg.sv lo_dsm.sv lo_clock_gate.sv lo_freq_counter.sv lo_band_search.sv lo_gain_trim.sv \
   lo_tail_trim.sv lo_lock_detect.sv lo_sequencer.sv lo_regs.sv lo_preemph.sv lo_tx.sv lo_ctrl.sv)
 FLOW_LOGS := $(FLOW_WORK)/logs/sky130hd/lo_ctrl/base

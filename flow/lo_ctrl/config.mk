@@ -28,12 +28,15 @@ export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.55
 
 # CLOCK TREE
-# The tree is built from clkbuf_2, 4 and 8 rather than clkbuf_16 alone, and with no dummy loads.
-# The clock gates' latency is not balanced, because the delay buffers that balanced the pre_clk gate
-# ran at the prescaler's rate in lock. The repair after the tree fixes the hold paths that the skew
-# leaves.
+# The tree is built from clkbuf_1, 2 and 4 under a clkbuf_2 root, with no dummy loads, because
+# clkbuf_8 roots and leaves took a fifth of the logic's power in lock. The clock gates' latency is
+# not balanced, because the delay buffers that balanced the pre_clk gate ran at the prescaler's rate
+# in lock. pre_cts.tcl names the roots, which leaves pre_clk ahead of its gates without a tree. The
+# repair after the tree fixes the hold paths that the skew leaves.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -no_insertion_delay \
-  -buf_list "sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8"
+  -root_buf sky130_fd_sc_hd__clkbuf_2 \
+  -buf_list "sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4"
+export PRE_CTS_TCL = $(PROJECT_DIR)/flow/lo_ctrl/pre_cts.tcl
 
 # TIMING REPAIR
 # The tree's repair is redone after the SDC is read again with propagated clocks (post_cts.tcl).
