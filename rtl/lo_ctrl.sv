@@ -39,12 +39,10 @@ module lo_ctrl #(
   localparam int PAYLOAD_BITS = 22;   // dither_en, hold, frac
 
   logic [1:0]  ref_reset_sync;
-  logic [1:0]  pre_reset_sync;
   logic [1:0]  div_reset_sync;
   logic        ref_rst_n;
   logic        pre_rst_n;
   logic        div_rst_n;
-  logic        pre_reset_clk;
 
   logic [1:0]  vlow_sync;
   logic [1:0]  vhigh_sync;
@@ -110,6 +108,7 @@ module lo_ctrl #(
   logic                    send_clk;
   logic                    take;
   logic                    take_clk;
+  logic                    handshake_clk;
   logic                    channel_pending;
   logic                    request;
   logic [1:0]              acknowledge_sync;
@@ -128,25 +127,17 @@ module lo_ctrl #(
     if (!rst_n) ref_reset_sync <= '0;
     else        ref_reset_sync <= {ref_reset_sync[0], 1'b1};
 
-  // The pre_clk synchroniser stops once it is released, because pre_clk runs at the prescaler's
-  // rate in lock. rst_n reopens its gate at once, and the flops clear whatever edge gets through.
-  lo_clock_gate pre_reset_gate (
-    .clk    (pre_clk),
-    .enable (!rst_n || !pre_reset_sync[1]),
-    .gated  (pre_reset_clk)
-  );
-
-  always_ff @(posedge pre_reset_clk or negedge rst_n)
-    if (!rst_n) pre_reset_sync <= '0;
-    else        pre_reset_sync <= {pre_reset_sync[0], 1'b1};
-
   always_ff @(posedge div_clk or negedge rst_n)
     if (!rst_n) div_reset_sync <= '0;
     else        div_reset_sync <= {div_reset_sync[0], 1'b1};
 
   assign ref_rst_n = ref_reset_sync[1];
-  assign pre_rst_n = pre_reset_sync[1];
   assign div_rst_n = div_reset_sync[1];
+
+  // The pre_clk side is released without a synchroniser. Its gated flops have no clock until a count
+  // starts, long after the release, and the enable synchroniser's flops hold zero across it, so no
+  // flop can see the release near an edge that changes it.
+  assign pre_rst_n = rst_n;
 
   // FLAG SYNCHRONISERS
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
@@ -365,7 +356,15 @@ module lo_ctrl #(
     .gated  (take_clk)
   );
 
-  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+  // Once lo_dsm has acknowledged and nothing waits to be sent, the handshake's flops hold, and
+  // request_seen cannot move again until request does.
+  lo_clock_gate handshake_gate (
+    .clk    (ref_clk),
+    .enable (!ref_rst_n || send || setting_moving || request != acknowledge_sync[1]),
+    .gated  (handshake_clk)
+  );
+
+  always_ff @(posedge handshake_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
       setting_moving   <= 1'b0;
       request          <= 1'b0;

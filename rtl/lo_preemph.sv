@@ -83,6 +83,8 @@ module lo_preemph (
   logic signed [SUM_BITS-1:0]    sum, sum_next;
   logic                          round_up;
   logic signed [TOTAL_BITS-1:0]  total;
+  logic signed [DIFF_BITS-1:0]   step;
+  logic signed [SUM_BITS-1:0]    sum_last;
   logic                          busy_clk;      // datapath and control
   logic                          diff_clk;
   logic                          edge_clk;      // x_last and y
@@ -127,6 +129,13 @@ module lo_preemph (
       count <= count + 1'b1;
     end
   end
+
+  // OPERAND ISOLATION
+  // The step reaches the decay adders only at the last digit and the running sum reaches the output
+  // adder only at finish, so neither adder follows the rotating difference or the partial sums in
+  // the cycles between.
+  assign step     = count == COUNT_BITS'(LAST) ? diff : '0;
+  assign sum_last = finish ? sum_next : '0;
 
   // DIFFERENCE
   assign diff_window = busy && count >= COUNT_BITS'(DIFF_FIRST) && count < COUNT_BITS'(DIFF_FIRST + DIFF_BITS / 2);
@@ -181,9 +190,7 @@ module lo_preemph (
       assign carry = count == COUNT_BITS'(CARRY_DIGIT) && negative && sticky;
 
       always_comb begin
-        decay_next = decay + DECAY_BITS'(multiple(POLE, digit)) + DECAY_BITS'({1'b0, carry});
-        if (count == COUNT_BITS'(LAST))
-          decay_next = decay_next + DECAY_BITS'(diff);
+        decay_next = decay + DECAY_BITS'(multiple(POLE, digit)) + DECAY_BITS'({1'b0, carry}) + DECAY_BITS'(step);
       end
 
       always_ff @(posedge busy_clk or negedge rst_n) begin
@@ -224,7 +231,7 @@ module lo_preemph (
   assign sum_next = sum + SUM_BITS'(weighted[0]) + SUM_BITS'(weighted[1]) + SUM_BITS'(multiple(C0, diff_digit));
 
   always_comb begin
-    total = TOTAL_BITS'(x_last) + TOTAL_BITS'(sum_next) + TOTAL_BITS'({1'b0, round_up});
+    total = TOTAL_BITS'(x_last) + TOTAL_BITS'(sum_last) + TOTAL_BITS'({1'b0, round_up});
   end
 
   always_ff @(posedge busy_clk or negedge rst_n) begin

@@ -95,6 +95,7 @@ module lo_tx (
   logic               run_last;
   logic               tx_clk;
   logic               table_clk;
+  logic               sample_clk;
   logic               table_load;
 
   // CLOCK GATE
@@ -113,24 +114,31 @@ module lo_tx (
   // BIT AND SAMPLE CLOCKS
   assign tx_strobe = run && tick == 5'(SAMPLE_CYCLES - 1) && phase == 3'(PHASES - 1);
 
-  always_ff @(posedge tx_clk or negedge rst_n) begin
+  always_ff @(posedge tx_clk or negedge rst_n)
+    if (!rst_n)                                tick <= '0;
+    else if (!run)                             tick <= '0;
+    else if (tick == 5'(SAMPLE_CYCLES - 1))    tick <= '0;
+    else                                       tick <= tick + 5'd1;
+
+  // The phase and the bit history move once a sample, so they take only that clock and the clear.
+  lo_clock_gate sample_gate (
+    .clk    (tx_clk),
+    .enable (!rst_n || !run || tick == 5'(SAMPLE_CYCLES - 1)),
+    .gated  (sample_clk)
+  );
+
+  always_ff @(posedge sample_clk or negedge rst_n) begin
     if (!rst_n) begin
-      tick    <= '0;
       phase   <= '0;
       history <= '0;
       filled  <= '0;
     end else if (!run) begin
-      tick    <= '0;
       phase   <= '0;
       history <= '0;
       filled  <= '0;
     end else begin
-      if (tick == 5'(SAMPLE_CYCLES - 1)) begin
-        tick  <= '0;
+      if (tick == 5'(SAMPLE_CYCLES - 1))
         phase <= phase + 3'd1;
-      end else begin
-        tick <= tick + 5'd1;
-      end
       if (tx_strobe) begin
         history <= {history[1:0], tx_data};
         if (filled != 2'd3)

@@ -25,17 +25,19 @@ export CORE_UTILIZATION = 35
 # The right edge's met3 pins came within spacing of the power shapes at the core edge when the core
 # ended 1.4 um from the die edge, so the margin is 2 um.
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.55
+# The cells are placed at 0.70 rather than spread over the core, which shortens the clock and
+# modulator nets.
+export PLACE_DENSITY = 0.70
 
 # CLOCK TREE
-# The tree is built from clkbuf_1, 2 and 4 under a clkbuf_2 root, with no dummy loads, because
+# The tree is built from clkbuf_1 and 2 under a clkbuf_1 root, with no dummy loads, because
 # clkbuf_8 roots and leaves took a fifth of the logic's power in lock. The clock gates' latency is
 # not balanced, because the delay buffers that balanced the pre_clk gate ran at the prescaler's rate
 # in lock. pre_cts.tcl names the roots, which leaves pre_clk ahead of its gates without a tree. The
 # repair after the tree fixes the hold paths that the skew leaves.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -no_insertion_delay \
-  -root_buf sky130_fd_sc_hd__clkbuf_2 \
-  -buf_list "sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4"
+  -root_buf sky130_fd_sc_hd__clkbuf_1 \
+  -buf_list "sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2"
 export PRE_CTS_TCL = $(PROJECT_DIR)/flow/lo_ctrl/pre_cts.tcl
 
 # TIMING REPAIR
