@@ -546,14 +546,18 @@ The counter's ``pre_out`` side counts only in SEARCH and TRIM, and in lock ``pre
 clock is high, so the gated clock has no glitch. The enable leaves the ``ref_clk`` side as a flop
 (SEARCH or TRIM, or a count still open) and passes a two-flop synchroniser on the free ``pre_out``.
 It falls one reference cycle after a cancelled count, so the ``pre_out`` side sees the count end
-before its clock stops. Only the synchroniser, the reset synchroniser and the gate itself stay on
-the free clock. In simulation the wrapper models the latch, and synthesis (``logic-synth`` and the
+before its clock stops. Only the synchroniser and the gate itself stay on the free clock. The
+``pre_out`` side is released from reset without a synchroniser of its own, because its gated flops
+have no clock until a count starts and the enable synchroniser holds zero across the release, so
+no flop can see the release near an edge that changes it. In simulation the wrapper models the latch, and synthesis (``logic-synth`` and the
 flow) instantiates the cell, which yosys reads from the typical Liberty as a black box.
 
 The other blocks that hold still in lock take their clock through the same wrapper. Each enable is
 logic on the block's own registers and its start or load inputs, all in the domain of the clock it
 gates, and it is high in every cycle whose edge can change a register, so each register, state and
-output follows the same cycles as with a free clock. We compared both versions of ``lo_ctrl``
+output follows the same cycles as with a free clock. The sequencer's registers, the lock
+detector's window and the ``tail`` register take a simpler enable: some next value differs from
+the present one, which holds them exactly as a free clock would. We compared both versions of ``lo_ctrl``
 side by side in ``lo_ctrl_tb`` (all outputs and the payload, count and trim results every 0.5 ns
 over its 76 checks, scratch Verilator run) and found no difference. Every ``ref_clk`` and
 ``div_clk`` enable is also high during reset, so the gated registers take their reset values in a
@@ -575,7 +579,7 @@ two-state simulator.
    * - ``tail_trim``
      - ``ref_clk``
      - a clear, a start, the band check after TRIM, a ramp, or ``done`` still high. The ``tail``
-       output register stays on the free clock, since it follows the TAIL register at any time.
+       output register has a gate of its own, open when the override or the ramp's code moves it.
    * - ``freq_counter`` reference side
      - ``ref_clk``
      - SEARCH or TRIM, a start, an open count, ``valid`` or ``awake``. ``done_sync`` stays on the
@@ -583,12 +587,24 @@ two-state simulator.
    * - ``sequencer`` timers
      - ``ref_clk``
      - a change of state, or the BIAS and CLOSE timer or the hold-off above zero
+   * - ``sequencer`` state, persistence and outputs
+     - ``ref_clk``
+     - any of their next values differs from the present one
+   * - ``lock_detect`` window and flag
+     - ``ref_clk``
+     - a slip, a vwin flag or a low enable with the window or flag still set, or not yet locked
    * - ``regs``
      - ``ref_clk``
      - a write, a restart pulse, a transmit abort or a loss event
    * - ``tx``, with ``lo_preemph``
      - ``ref_clk``
-     - ``tx_valid`` and the cycle after it, whose edge clears every register
+     - ``tx_valid`` and the cycle after it, whose edge clears every register. Within it the
+       phase and bit history take the last cycle of each sample, the table register its load, and
+       ``lo_preemph``'s datapath its busy cycles (13 of 20), its difference the cycles of its
+       window and ``x_last`` and ``y`` the sample and the last digit
+   * - handshake control
+     - ``ref_clk``
+     - a send, a setting on its way, or a request not yet acknowledged
    * - ``payload_sent``
      - ``ref_clk``
      - a new payload leaves for ``div_clk``
@@ -596,9 +612,9 @@ two-state simulator.
      - ``div_clk``
      - a new request is taken
 
-In lock the free ``ref_clk`` reaches only the sequencer's state and output registers, the lock
-detector, the synchronisers, the ``tail`` register and the handshake's control flops, and the free
-``div_clk`` reaches the modulator.
+In lock the free ``ref_clk`` reaches only the synchronisers, the lock detector's edge count and
+running difference, the reset synchroniser, ``lo_tx``'s ``run_last`` and the clock gates, and the
+free ``div_clk`` reaches the modulator, the divider edge count and the request synchroniser.
 
 Divider edges cross into the ``ref_clk`` domain as a 3-bit Gray count, because in lock two divider
 edges can fall within one reference cycle. ``vlow``, ``vhigh`` and ``amp_ok`` pass two-flop
@@ -722,6 +738,15 @@ the ``pre_clk`` reset synchroniser's recovery at slow. Detailed routing again re
 points of global routing. The run took 35.4 minutes and 30.5 CPU-minutes on two cores that it
 shared with a second flow run, 13.0 minutes in global routing (most of it pin access) and 9.5
 minutes in detailed routing, so it does not show the time on two free cores.
+
+With the power changes below (``make flow`` on f8e8f04 with FLOW_CORES=2, read by
+``dacite_lo.flow_report``) detailed routing again ends with no violation. The setup and hold slack
+are 0.595 and 0.234 ns at slow, 3.232 and 0.117 ns at fast and 2.573 and 0.147 ns at typical. The
+worst setup path is now the frequency counter's low count at slow. The die is 356 um square and
+holds 19 clock gates and 97 clock buffers (81 clkbuf_1, 16 clkbuf_2), against 10 gates and 83
+clkbuf_8 on a3798e1, and 96 hold delay cells against 40, because the gated clocks reach their
+flops later than the free ones. The flow's steps logged 8.0 minutes, 5.3 of them in detailed
+routing, beside a logic bench run on the same two cores.
 
 The loop bench's ten-cycle runs take the latest of the routed ``div_clk`` to ``p`` and ``s``
 delays (build/flow/sta/ps_delay.txt) as the modulator's output delay, and fail when that report is

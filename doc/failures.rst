@@ -337,6 +337,63 @@ The transmit window left the RTL's modulator sequence with delays
    every domain. The glitch share is taken from both windows, the larger of the two, and the
    replay for power stays zero delay.
 
+Logic power
+-----------
+
+The logic was over its power budget
+   The routed ``lo_ctrl`` of a3798e1 took 977.3 uW in lock and 1355.2 uW in transmit (zero-delay
+   replay in ``make flow``) against budgets of 0.75 and 1.0 mW, which leave ``lo_dsm`` as it is.
+   Apart from the modulator most of it was clock. The tree had clkbuf_8 roots and leaves
+   (254.5 uW in lock), the free part of ``pre_clk`` had three clkbuf_8 for five sinks at 194 MHz,
+   the sequencer's 38 registers and the lock detector's window took every ``ref_clk`` edge in lock,
+   and every register of ``lo_preemph`` took every edge while transmitting, though it is busy 13
+   cycles of 20. We tried two designs, and the second meets both budgets.
+
+   .. list-table:: Routed ``lo_ctrl`` at the typical Liberty, zero-delay replay, uW
+      :header-rows: 1
+      :widths: 12 30 38 10 10
+
+      * - Design
+        - Run
+        - Change
+        - Lock
+        - Transmit
+      * - a3798e1
+        - ``make flow``
+        - none
+        - 977.3
+        - 1355.2
+      * - 1
+        - ``make flow`` on 0797024, its routed netlist replayed by the replay of f8e8f04 in a
+          scratch copy with the RTL of 0797024
+        - clock gates on the banks of ``lo_preemph``, the table of ``lo_tx``, the sequencer's
+          registers, the lock window, the ``tail`` register and the ``pre_clk`` reset synchroniser;
+          a tree of clkbuf_1, 2 and 4 under a clkbuf_2 root, with none on ``pre_clk`` ahead of its
+          gates
+        - 762.0
+        - 999.6
+      * - 2
+        - ``make flow`` on f8e8f04 (the RTL of 1b0be85)
+        - design 1 with gates on the handshake and on ``lo_tx``'s phase and bit history, operand
+          isolation in ``lo_preemph``, the ``pre_clk`` side released without a synchroniser, a
+          tree of clkbuf_1 and 2 under a clkbuf_1 root, and a placement density of 0.70
+        - 749.6
+        - 962.0
+
+   The first design missed the lock budget by 12 uW. Its clock tree still took 118.1 uW in lock,
+   most of it in the wires and sink pins of the ``div_clk`` tree, and the counter's enable
+   synchroniser and gate on the free ``pre_clk`` 25.4 uW. The second design took the tree to
+   102.7 uW and the top level's own flops and gates from 44.8 to 39.6 uW. The modulator rose from 537.9 to
+   548.6 uW in the new placement with the same RTL, so the denser placement gave less than its
+   share of the tree. Both designs route with no violation and keep positive slack at slow and
+   fast, and every replayed output equals the RTL run at each clock edge.
+
+   The tree settings were first tried by clock tree synthesis alone on the placed database of
+   a3798e1 (scratch OpenROAD runs, with the former activity estimate). Cluster size and diameter
+   changed no tree, and below clkbuf_2 the leaves' size hardly mattered, because the wires and
+   sink pins carry most of the tree's power. Naming the roots (``-clk_nets``) was the only way
+   found to keep a tree off ``pre_clk`` ahead of its gates.
+
 Real-number loop model
 ----------------------
 
