@@ -921,6 +921,109 @@ with the combinational part scaled by 1 plus the glitch share. The bench prints 
 stops before its runs when a report is missing or fails its checks. The logic then counts
 1.355 + 0.691 x 0.394 = 1.627 mW in transmit, against 0.977 + 0.691 x 0.323 = 1.200 mW in lock.
 
+Power changes
+~~~~~~~~~~~~~
+
+The figures above are those of a3798e1. The logic has since been cut to the budgets of 0.75 mW in
+lock and 1.0 mW in transmit that ``lo_dsm`` allows as it is, with its sequence unchanged:
+
+- the tree is built from clkbuf_1 and 2 under a clkbuf_1 root, and only from ``ref_clk``,
+  ``div_clk`` and the clock gates' outputs (flow/lo_ctrl/pre_cts.tcl names them), so ``pre_clk``
+  ahead of its gates has no buffer;
+- the sequencer's state, persistence and output registers, the lock detector's window, the
+  ``tail`` register and the handshake's control flops take their clock only when they can change,
+  so in lock they are still;
+- the ``pre_clk`` side has no reset synchroniser, which leaves the enable synchroniser and one
+  gate on the free ``pre_clk``;
+- ``lo_preemph`` clocks its datapath only in its 13 busy cycles of 20, its difference in its
+  window, and ``x_last`` and ``y`` at a sample and at the last digit, and its output adder and the
+  difference's adder see their operands only in the cycle that uses them;
+- ``lo_tx`` clocks its phase and bit history once a sample and its table register at its load;
+- the placement density is 0.70 rather than 0.55.
+
+.. list-table:: Routed ``lo_ctrl`` at the typical Liberty, zero-delay replay, uW (``make flow`` on
+   f8e8f04, and the routed netlist of a3798e1 replayed by the same replay, routed logic)
+   :header-rows: 1
+   :widths: 30 15 15 15 15
+
+   * - Group or block
+     - Lock, a3798e1
+     - Lock
+     - Transmit, a3798e1
+     - Transmit
+   * - total
+     - 977.3
+     - 749.6
+     - 1355.2
+     - 962.0
+   * - sequential
+     - 387.6
+     - 297.7
+     - 583.9
+     - 404.6
+   * - combinational
+     - 322.9
+     - 333.4
+     - 393.5
+     - 393.8
+   * - clock
+     - 266.9
+     - 118.5
+     - 377.8
+     - 163.6
+   * - dsm
+     - 537.7
+     - 548.6
+     - 532.1
+     - 543.3
+   * - clock tree
+     - 254.5
+     - 102.7
+     - 364.1
+     - 140.7
+   * - tx, with lo_preemph
+     - 2.1
+     - 2.1
+     - 271.5
+     - 175.8
+   * - top level
+     - 60.4
+     - 39.6
+     - 63.0
+     - 43.1
+   * - sequencer
+     - 50.0
+     - 1.7
+     - 50.0
+     - 1.7
+   * - lock_detect
+     - 34.6
+     - 20.8
+     - 34.7
+     - 20.9
+   * - freq_counter
+     - 25.5
+     - 25.4
+     - 25.5
+     - 25.4
+   * - other blocks and ports
+     - 12.5
+     - 8.7
+     - 14.3
+     - 11.1
+
+The lock figure sits 0.4 uW under its budget, so a change to any free-running part of the logic
+must be measured again. The modulator is now three quarters of the lock figure, and the rest of
+the tree is mostly the wires and sink pins of ``div_clk``. The smaller tree is slower, so
+``div_clk`` to ``p`` and ``s`` is 2.16 to 2.32 ns at typical and 4.20 to 4.57 ns at slow (latest),
+against 1.28 to 1.54 and 2.43 to 2.97 ns before, still far inside the counter's window.
+
+``make glitch`` on the same routed netlist reads glitch shares of 71.9 % in lock and 72.9 % in
+transmit (995.0 and 1256.2 uW with delays), with ``div_clk`` to ``p`` at 2.03 to 2.21 ns in the
+run. The transmit window again leaves the RTL's modulator sequence at 273.8 us, as on a3798e1. By
+the loop bench's rule the logic counts 0.962 + 0.729 x 0.394 = 1.249 mW in transmit, against the
+1.627 mW above.
+
 Fractional spur
 ---------------
 

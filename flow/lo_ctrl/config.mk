@@ -31,7 +31,7 @@ export PLACE_DENSITY = 0.70
 
 # CLOCK TREE
 # The tree is built from clkbuf_1 and 2 under a clkbuf_1 root, with no dummy loads, because
-# clkbuf_8 roots and leaves took a fifth of the logic's power in lock. The clock gates' latency is
+# clkbuf_8 roots and leaves took a quarter of the logic's power in lock. The clock gates' latency is
 # not balanced, because the delay buffers that balanced the pre_clk gate ran at the prescaler's rate
 # in lock. pre_cts.tcl names the roots, which leaves pre_clk ahead of its gates without a tree. The
 # repair after the tree fixes the hold paths that the skew leaves.
