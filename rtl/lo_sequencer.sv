@@ -70,29 +70,28 @@ module lo_sequencer (
   logic       retrim_next;
   logic [3:0] loop_band;
   logic       pump_next;
-  logic [1:0] vwin_last_d;
-  logic [5:0] persist_d;
-  logic       step_spent_d;
-  logic       retry_d;
-  logic       holding_d;
-  logic       retrimming_d;
-  logic [3:0] loop_band_d;
-  logic       lost_d;
-  logic       cal_fail_d;
-  logic       en_d;
-  logic       cal_d;
-  logic       force_mid_d;
-  logic       c1_hold_d;
-  logic       c1_pre_d;
-  logic       vwin_en_d;
-  logic [3:0] band_d;
-  logic [4:0] icp_d;
-  logic       dsm_hold_d;
-  logic       locked_d;
-  logic       lock_enable_d;
+  logic [1:0] vwin_last_next;
+  logic [5:0] persist_next;
+  logic       step_spent_next;
+  logic       retry_next;
+  logic       holding_next;
+  logic [3:0] loop_band_next;
+  logic       lost_next;
+  logic       cal_fail_next;
+  logic       en_next;
+  logic       cal_next;
+  logic       force_mid_next;
+  logic       c1_hold_next;
+  logic       c1_pre_next;
+  logic       vwin_en_next;
+  logic [3:0] band_next;
+  logic [4:0] icp_next;
+  logic       dsm_hold_next;
+  logic       locked_next;
+  logic       lock_enable_next;
   logic [38:0] registers;
-  logic [38:0] registers_d;
-  logic        register_clk;
+  logic [38:0] registers_next;
+  logic       register_clk;
 
   // VWIN PERSISTENCE
   // vctrl swings through the window after the loop closes or the band moves, so the flags
@@ -102,12 +101,12 @@ module lo_sequencer (
                          && persist == PERSIST_CYCLES;
 
   always_comb begin
-    vwin_last_d = {vhigh, vlow};
-    persist_d   = persist;
+    vwin_last_next = {vhigh, vlow};
+    persist_next   = persist;
     if (!watching || !(vlow ^ vhigh) || {vhigh, vlow} != vwin_last || step)
-      persist_d = '0;
+      persist_next = '0;
     else if (persist != PERSIST_CYCLES)
-      persist_d = persist + 6'd1;
+      persist_next = persist + 6'd1;
   end
 
   // BAND MOVES
@@ -191,46 +190,45 @@ module lo_sequencer (
 
   // STATE
   always_comb begin
-    lost_d       = state == LOCKED && state_next != LOCKED && enable && !restart;
-    retrimming_d = retrim_next;
+    lost_next = state == LOCKED && state_next != LOCKED && enable && !restart;
 
-    step_spent_d = step_spent;
+    step_spent_next = step_spent;
     if (state_next == RESET || state_next == SEARCH)
-      step_spent_d = 1'b0;
+      step_spent_next = 1'b0;
     else if (step)
-      step_spent_d = 1'b1;
+      step_spent_next = 1'b1;
 
-    retry_d = retry;
+    retry_next = retry;
     if (state_next == RESET)
-      retry_d = 1'b0;
+      retry_next = 1'b0;
     else if (state_next == SEARCH && state != SEARCH)
-      retry_d = step_spent;
+      retry_next = step_spent;
 
-    holding_d = holding;
+    holding_next = holding;
     if (state_next == RESET)
-      holding_d = 1'b0;
+      holding_next = 1'b0;
     else if (state == SEARCH && search_done && search_fail && retry)
-      holding_d = 1'b1;
+      holding_next = 1'b1;
 
     // The band follows an override, so clearing the override keeps the band in use. vhigh
     // means vctrl is high and the oscillator slow, so the band with less capacitance (one
     // lower) is taken.
-    loop_band_d = loop_band;
+    loop_band_next = loop_band;
     if (band_override)
-      loop_band_d = band_value;
+      loop_band_next = band_value;
     else if (state == SEARCH && search_done)
-      loop_band_d = search_band;
+      loop_band_next = search_band;
     else if (step && vhigh && loop_band != 4'd0)
-      loop_band_d = loop_band - 4'd1;
+      loop_band_next = loop_band - 4'd1;
     else if (step && vlow && loop_band != 4'd15)
-      loop_band_d = loop_band + 4'd1;
+      loop_band_next = loop_band + 4'd1;
 
-    cal_fail_d = cal_fail;
+    cal_fail_next = cal_fail;
     if (state_next == RESET)
-      cal_fail_d = 1'b0;
+      cal_fail_next = 1'b0;
     else if ((state == SEARCH && search_done && search_fail && !band_override)
              || (state == TRIM && trim_done && trim_fail))
-      cal_fail_d = 1'b1;
+      cal_fail_next = 1'b1;
   end
 
   // CONTROL OUTPUTS
@@ -241,33 +239,34 @@ module lo_sequencer (
   assign pump_next = state_next == CLOSE || state_next == ACQUIRE || state_next == LOCKED;
 
   always_comb begin
-    en_d          = state_next != RESET;
-    cal_d         = state_next == BIAS || state_next == TAIL || state_next == SEARCH || state_next == TRIM;
-    force_mid_d   = state_next == BIAS || state_next == TAIL || state_next == SEARCH;
-    c1_hold_d     = state_next == TRIM;
-    c1_pre_d      = state_next == BIAS || state_next == TAIL || state_next == SEARCH || retrim_next;
-    vwin_en_d     = state_next != RESET;
-    band_d        = band_override ? band_value
-                    : state_next == TAIL || search_start ? 4'd8 : state == SEARCH ? search_band : loop_band;
-    icp_d         = pump_next ? code : 5'd0;
-    dsm_hold_d    = !pump_next;
-    locked_d      = state_next == LOCKED;
-    lock_enable_d = state_next == ACQUIRE || state_next == LOCKED;
+    en_next          = state_next != RESET;
+    cal_next         = state_next == BIAS || state_next == TAIL || state_next == SEARCH || state_next == TRIM;
+    force_mid_next   = state_next == BIAS || state_next == TAIL || state_next == SEARCH;
+    c1_hold_next     = state_next == TRIM;
+    c1_pre_next      = state_next == BIAS || state_next == TAIL || state_next == SEARCH || retrim_next;
+    vwin_en_next     = state_next != RESET;
+    band_next        = band_override ? band_value
+                       : state_next == TAIL || search_start ? 4'd8 : state == SEARCH ? search_band : loop_band;
+    icp_next         = pump_next ? code : 5'd0;
+    dsm_hold_next    = !pump_next;
+    locked_next      = state_next == LOCKED;
+    lock_enable_next = state_next == ACQUIRE || state_next == LOCKED;
   end
 
   // REGISTERS
   // Every register here takes its clock only in a cycle where some next value differs from the
   // present one, so the sequencer is still while LOCKED and its inputs hold.
-  assign registers   = {state, vwin_last, persist, step_spent, retry, holding, retrimming, loop_band, lost,
-                        cal_fail, en, cal, force_mid, c1_hold, c1_pre, vwin_en, band, icp, dsm_hold, locked,
-                        lock_enable};
-  assign registers_d = {state_next, vwin_last_d, persist_d, step_spent_d, retry_d, holding_d, retrimming_d,
-                        loop_band_d, lost_d, cal_fail_d, en_d, cal_d, force_mid_d, c1_hold_d, c1_pre_d,
-                        vwin_en_d, band_d, icp_d, dsm_hold_d, locked_d, lock_enable_d};
+  assign registers      = {state, vwin_last, persist, step_spent, retry, holding, retrimming, loop_band,
+                           lost, cal_fail, en, cal, force_mid, c1_hold, c1_pre, vwin_en, band, icp, dsm_hold,
+                           locked, lock_enable};
+  assign registers_next = {state_next, vwin_last_next, persist_next, step_spent_next, retry_next,
+                           holding_next, retrim_next, loop_band_next, lost_next, cal_fail_next, en_next,
+                           cal_next, force_mid_next, c1_hold_next, c1_pre_next, vwin_en_next, band_next,
+                           icp_next, dsm_hold_next, locked_next, lock_enable_next};
 
   lo_clock_gate register_gate (
     .clk    (clk),
-    .enable (!rst_n || registers_d != registers),
+    .enable (!rst_n || registers_next != registers),
     .gated  (register_clk)
   );
 
@@ -296,26 +295,26 @@ module lo_sequencer (
       lock_enable <= 1'b0;
     end else begin
       state       <= state_next;
-      vwin_last   <= vwin_last_d;
-      persist     <= persist_d;
-      step_spent  <= step_spent_d;
-      retry       <= retry_d;
-      holding     <= holding_d;
-      retrimming  <= retrimming_d;
-      loop_band   <= loop_band_d;
-      lost        <= lost_d;
-      cal_fail    <= cal_fail_d;
-      en          <= en_d;
-      cal         <= cal_d;
-      force_mid   <= force_mid_d;
-      c1_hold     <= c1_hold_d;
-      c1_pre      <= c1_pre_d;
-      vwin_en     <= vwin_en_d;
-      band        <= band_d;
-      icp         <= icp_d;
-      dsm_hold    <= dsm_hold_d;
-      locked      <= locked_d;
-      lock_enable <= lock_enable_d;
+      vwin_last   <= vwin_last_next;
+      persist     <= persist_next;
+      step_spent  <= step_spent_next;
+      retry       <= retry_next;
+      holding     <= holding_next;
+      retrimming  <= retrim_next;
+      loop_band   <= loop_band_next;
+      lost        <= lost_next;
+      cal_fail    <= cal_fail_next;
+      en          <= en_next;
+      cal         <= cal_next;
+      force_mid   <= force_mid_next;
+      c1_hold     <= c1_hold_next;
+      c1_pre      <= c1_pre_next;
+      vwin_en     <= vwin_en_next;
+      band        <= band_next;
+      icp         <= icp_next;
+      dsm_hold    <= dsm_hold_next;
+      locked      <= locked_next;
+      lock_enable <= lock_enable_next;
     end
   end
 
