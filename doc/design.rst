@@ -739,14 +739,14 @@ points of global routing. The run took 35.4 minutes and 30.5 CPU-minutes on two 
 shared with a second flow run, 13.0 minutes in global routing (most of it pin access) and 9.5
 minutes in detailed routing, so it does not show the time on two free cores.
 
-With the power changes below (``make flow`` on f8e8f04 with FLOW_CORES=2, read by
+With the power changes below (``make flow`` on ffb2b13 with FLOW_CORES=2, read by
 ``dacite_lo.flow_report``) detailed routing again ends with no violation. The setup and hold slack
-are 0.595 and 0.234 ns at slow, 3.232 and 0.117 ns at fast and 2.573 and 0.147 ns at typical. The
+are 0.593 and 0.236 ns at slow, 3.231 and 0.106 ns at fast and 2.571 and 0.148 ns at typical. The
 worst setup path is now the frequency counter's low count at slow. The die is 356 um square and
 holds 19 clock gates and 97 clock buffers (81 clkbuf_1, 16 clkbuf_2), against 10 gates and 83
 clkbuf_8 on a3798e1, and 96 hold delay cells against 40, because the gated clocks reach their
-flops later than the free ones. The flow's steps logged 8.0 minutes, 5.3 of them in detailed
-routing, beside a logic bench run on the same two cores.
+flops later than the free ones. The flow's steps logged 7.9 minutes, 5.2 of them in detailed
+routing.
 
 The loop bench's ten-cycle runs take the latest of the routed ``div_clk`` to ``p`` and ``s``
 delays (build/flow/sta/ps_delay.txt) as the modulator's output delay, and fail when that report is
@@ -942,7 +942,7 @@ lock and 1.0 mW in transmit that ``lo_dsm`` allows as it is, with its sequence u
 - the placement density is 0.70 rather than 0.55.
 
 .. list-table:: Routed ``lo_ctrl`` at the typical Liberty, zero-delay replay, uW (``make flow`` on
-   f8e8f04, and the routed netlist of a3798e1 replayed by the same replay, routed logic)
+   ffb2b13, and the routed netlist of a3798e1 replayed by the same replay, routed logic)
    :header-rows: 1
    :widths: 30 15 15 15 15
 
@@ -953,7 +953,7 @@ lock and 1.0 mW in transmit that ``lo_dsm`` allows as it is, with its sequence u
      - Transmit
    * - total
      - 977.3
-     - 749.6
+     - 749.5
      - 1355.2
      - 962.0
    * - sequential
@@ -965,12 +965,12 @@ lock and 1.0 mW in transmit that ``lo_dsm`` allows as it is, with its sequence u
      - 322.9
      - 333.4
      - 393.5
-     - 393.8
+     - 393.7
    * - clock
      - 266.9
-     - 118.5
+     - 118.4
      - 377.8
-     - 163.6
+     - 163.7
    * - dsm
      - 537.7
      - 548.6
@@ -978,14 +978,14 @@ lock and 1.0 mW in transmit that ``lo_dsm`` allows as it is, with its sequence u
      - 543.3
    * - clock tree
      - 254.5
-     - 102.7
+     - 102.6
      - 364.1
-     - 140.7
+     - 140.8
    * - tx, with lo_preemph
      - 2.1
      - 2.1
      - 271.5
-     - 175.8
+     - 175.7
    * - top level
      - 60.4
      - 39.6
@@ -1012,14 +1012,14 @@ lock and 1.0 mW in transmit that ``lo_dsm`` allows as it is, with its sequence u
      - 14.3
      - 11.1
 
-The lock figure sits 0.4 uW under its budget, so a change to any free-running part of the logic
+The lock figure sits 0.5 uW under its budget, so a change to any free-running part of the logic
 must be measured again. The modulator is now three quarters of the lock figure, and the rest of
 the tree is mostly the wires and sink pins of ``div_clk``. The smaller tree is slower, so
 ``div_clk`` to ``p`` and ``s`` is 2.16 to 2.32 ns at typical and 4.20 to 4.57 ns at slow (latest),
 against 1.28 to 1.54 and 2.43 to 2.97 ns before, still far inside the counter's window.
 
-``make glitch`` on the same routed netlist reads glitch shares of 71.9 % in lock and 72.9 % in
-transmit (995.0 and 1256.2 uW with delays), with ``div_clk`` to ``p`` at 2.03 to 2.21 ns in the
+``make glitch`` on the same routed netlist reads glitch shares of 72.0 % in lock and 72.9 % in
+transmit (995.0 and 1256.0 uW with delays), with ``div_clk`` to ``p`` at 2.03 to 2.21 ns in the
 run. The transmit window again leaves the RTL's modulator sequence at 273.8 us, as on a3798e1. By
 the loop bench's rule the logic counts 0.962 + 0.729 x 0.394 = 1.249 mW in transmit, against the
 1.627 mW above.

@@ -386,7 +386,9 @@ The logic was over its power budget
    102.7 uW and the top level's own flops and gates from 44.8 to 39.6 uW. The modulator rose from 537.9 to
    548.6 uW in the new placement with the same RTL, so the denser placement gave less than its
    share of the tree. Both designs route with no violation and keep positive slack at slow and
-   fast, and every replayed output equals the RTL run at each clock edge.
+   fast, and every replayed output equals the RTL run at each clock edge. The second design, with
+   the sequencer's next values renamed, read 749.5 and 962.0 uW again in ``make flow`` on
+   ffb2b13.
 
    The tree settings were first tried by clock tree synthesis alone on the placed database of
    a3798e1 (scratch OpenROAD runs, with the former activity estimate). Cluster size and diameter
