@@ -911,7 +911,9 @@ window every domain equals the RTL run. In transmit a ``div_clk`` edge fell with
 of a payload handshake at 273.8 us, the handshake took one cycle more, and the modulator's
 integrators never met the RTL run's again. ``locked``, ``tx_valid`` and the strobes held through
 the window, so the run is the same mode with a different modulator sequence. The glitch share
-carried into the whole IP's figure is the larger one, 69.1 %. The SDF reader reported six errors,
+carried into the whole IP's figure is the larger one, 69.1 %. It is kept as a constant in
+``dacite_lo.flow_report`` with the run that measured it, so a changed netlist needs ``make glitch``
+again and the constant updated by hand after its domains are read. The SDF reader reported six errors,
 all on the header's voltage and temperature and the two antenna diodes, which have no timing.
 
 The whole IP's power is made by the loop bench at tt (``loop.ip_power_mw``): the transistor loop's
@@ -920,6 +922,9 @@ with the combinational part scaled by 1 plus the glitch share. The bench prints 
 (``logic_lock_mw``, ``logic_tx_mw``, ``logic_mw``, ``glitch_share`` and ``glitch_measured``) and
 stops before its runs when a report is missing or fails its checks. The logic then counts
 1.355 + 0.691 x 0.394 = 1.627 mW in transmit, against 0.977 + 0.691 x 0.323 = 1.200 mW in lock.
+With the loop's 2.535 mW the whole IP takes 4.162 mW at tt, over the 4 mW of ip_power (``signoff
+sim`` of the loop bench at tt on commit a187c36, schematic and routed logic). Without the glitch
+share it would take 3.890 mW.
 
 Power changes
 ~~~~~~~~~~~~~

@@ -337,6 +337,14 @@ The transmit window left the RTL's modulator sequence with delays
    every domain. The glitch share is taken from both windows, the larger of the two, and the
    replay for power stays zero delay.
 
+The whole IP took 4.16 mW at tt
+   The loop bench at tt read 4.162 mW for the whole IP against the 4 mW of ip_power: 2.535 mW in
+   the transistor loop and 1.627 mW of routed logic in transmit, of which 0.272 mW is the 69 %
+   glitch share of the combinational power (``signoff sim`` of the loop bench at tt on commit
+   a187c36). ``lo_dsm`` (0.54 mW), the clock tree (0.36 mW in transmit) and ``lo_tx`` with
+   ``lo_preemph`` (0.27 mW in transmit) take most of the logic's power. Open: the row stands
+   until the logic is cut.
+
 Logic power
 -----------
 
@@ -395,6 +403,10 @@ The logic was over its power budget
    changed no tree, and below clkbuf_2 the leaves' size hardly mattered, because the wires and
    sink pins carry most of the tree's power. Naming the roots (``-clk_nets``) was the only way
    found to keep a tree off ``pre_clk`` ahead of its gates.
+
+   With the second design and its glitch share (72.9 % in transmit, ``make glitch`` on ffb2b13) the
+   loop bench's rule gives 0.962 + 0.729 x 0.394 = 1.249 mW of logic and 3.784 mW for the whole IP
+   with the loop's 2.535 mW. That is arithmetic on the reports; the loop bench was not run on it.
 
 Real-number loop model
 ----------------------
