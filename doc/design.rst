@@ -1025,9 +1025,10 @@ against 1.28 to 1.54 and 2.43 to 2.97 ns before, still far inside the counter's 
 
 ``make glitch`` on the same routed netlist reads glitch shares of 72.0 % in lock and 72.9 % in
 transmit (995.0 and 1256.0 uW with delays), with ``div_clk`` to ``p`` at 2.03 to 2.21 ns in the
-run. The transmit window again leaves the RTL's modulator sequence at 273.8 us, as on a3798e1. By
-the loop bench's rule the logic counts 0.962 + 0.729 x 0.394 = 1.249 mW in transmit, against the
-1.627 mW above.
+run. The transmit window again leaves the RTL's modulator sequence at 273.8 us, as on a3798e1, and
+every other domain of both windows equals the RTL run, so ``dacite_lo.flow_report`` now carries
+0.729. By the loop bench's rule the logic counts 0.962 + 0.729 x 0.394 = 1.249 mW in transmit,
+against the 1.627 mW above.
 
 Fractional spur
 ---------------
