@@ -43,6 +43,8 @@ module lo_ctrl #(
   logic        ref_rst_n;
   logic        pre_rst_n;
   logic        div_rst_n;
+  logic        ref_reset_clk;
+  logic        div_reset_clk;
 
   logic [1:0]  vlow_sync;
   logic [1:0]  vhigh_sync;
@@ -123,11 +125,25 @@ module lo_ctrl #(
   logic                    overload;
 
   // RESET SYNCHRONISERS
-  always_ff @(posedge ref_clk or negedge rst_n)
+  // Each synchroniser stops once it has released its domain, and rst_n opens its gate again at
+  // once. An edge that gets through as rst_n falls meets flops that are already cleared.
+  lo_clock_gate ref_reset_gate (
+    .clk    (ref_clk),
+    .enable (!rst_n || !ref_reset_sync[1]),
+    .gated  (ref_reset_clk)
+  );
+
+  lo_clock_gate div_reset_gate (
+    .clk    (div_clk),
+    .enable (!rst_n || !div_reset_sync[1]),
+    .gated  (div_reset_clk)
+  );
+
+  always_ff @(posedge ref_reset_clk or negedge rst_n)
     if (!rst_n) ref_reset_sync <= '0;
     else        ref_reset_sync <= {ref_reset_sync[0], 1'b1};
 
-  always_ff @(posedge div_clk or negedge rst_n)
+  always_ff @(posedge div_reset_clk or negedge rst_n)
     if (!rst_n) div_reset_sync <= '0;
     else        div_reset_sync <= {div_reset_sync[0], 1'b1};
 

@@ -100,16 +100,17 @@ module lo_tx (
 
   // CLOCK GATE
   // The edge after run falls clears every register here and in lo_preemph, and they stay clear
-  // until run rises again, so the clock runs only for run and one cycle after it.
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) run_last <= 1'b0;
-    else        run_last <= run;
-
+  // until run rises again, so the clock runs only for run and one cycle after it. run_last takes
+  // the gated clock as well, because it can change only at an edge that the gate passes.
   lo_clock_gate clock_gate (
     .clk    (clk),
     .enable (!rst_n || run || run_last),
     .gated  (tx_clk)
   );
+
+  always_ff @(posedge tx_clk or negedge rst_n)
+    if (!rst_n) run_last <= 1'b0;
+    else        run_last <= run;
 
   // BIT AND SAMPLE CLOCKS
   assign tx_strobe = run && tick == 5'(SAMPLE_CYCLES - 1) && phase == 3'(PHASES - 1);
