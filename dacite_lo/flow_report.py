@@ -23,9 +23,9 @@ REF_PERIOD_NS = 31.25
 STROBE_CYCLES = 160
 
 # The combinational power's glitch share, the larger of the two windows in the replay with the
-# typical SDF (make glitch on the routed netlist of ffb2b13): 0.720 in lock with every domain equal
-# to the RTL run, 0.729 in transmit with the div_clk domain a cycle apart from 273.8 us.
-GLITCH_SHARE = 0.729
+# typical SDF (make glitch on the routed netlist of c451f03): 0.769 in lock with every domain equal
+# to the RTL run, 0.763 in transmit with the div_clk domain a cycle apart from 273.8 us.
+GLITCH_SHARE = 0.769
 GLITCH_MEASURED = True
 
 SIGNOFF_CORNERS = ("slow", "fast")

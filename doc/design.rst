@@ -613,8 +613,9 @@ two-state simulator.
      - a new request is taken
 
 In lock the free ``ref_clk`` reaches only the synchronisers, the lock detector's edge count and
-running difference, the reset synchroniser, ``lo_tx``'s ``run_last`` and the clock gates, and the
-free ``div_clk`` reaches the modulator, the divider edge count and the request synchroniser.
+running difference and the clock gates, and the free ``div_clk`` reaches the modulator, the
+divider edge count and the request synchroniser. The reset synchronisers of both stop once they
+have released their domain, and ``rst_n`` opens their gates again at once.
 
 Divider edges cross into the ``ref_clk`` domain as a 3-bit Gray count, because in lock two divider
 edges can fall within one reference cycle. ``vlow``, ``vhigh`` and ``amp_ok`` pass two-flop
@@ -739,13 +740,13 @@ points of global routing. The run took 35.4 minutes and 30.5 CPU-minutes on two 
 shared with a second flow run, 13.0 minutes in global routing (most of it pin access) and 9.5
 minutes in detailed routing, so it does not show the time on two free cores.
 
-With the power changes below (``make flow`` on ffb2b13 with FLOW_CORES=2, read by
+With the power changes below (``make flow`` on c451f03 with FLOW_CORES=2, read by
 ``dacite_lo.flow_report``) detailed routing again ends with no violation. The setup and hold slack
-are 0.593 and 0.236 ns at slow, 3.231 and 0.106 ns at fast and 2.571 and 0.148 ns at typical. The
+are 0.710 and 0.411 ns at slow, 3.271 and 0.107 ns at fast and 2.633 and 0.156 ns at typical. The
 worst setup path is now the frequency counter's low count at slow. The die is 356 um square and
-holds 19 clock gates and 97 clock buffers (81 clkbuf_1, 16 clkbuf_2), against 10 gates and 83
-clkbuf_8 on a3798e1, and 96 hold delay cells against 40, because the gated clocks reach their
-flops later than the free ones. The flow's steps logged 7.9 minutes, 5.2 of them in detailed
+holds 21 clock gates and 103 clock buffers (87 clkbuf_1, 16 clkbuf_2), against 10 gates and 83
+clkbuf_8 on a3798e1, and 83 hold delay cells against 40, because the gated clocks reach their
+flops later than the free ones. The flow's steps logged 11.8 minutes, 8.9 of them in detailed
 routing.
 
 The loop bench's ten-cycle runs take the latest of the routed ``div_clk`` to ``p`` and ``s``
@@ -939,15 +940,17 @@ lock and 1.0 mW in transmit that ``lo_dsm`` allows as it is, with its sequence u
   ``tail`` register and the handshake's control flops take their clock only when they can change,
   so in lock they are still;
 - the ``pre_clk`` side has no reset synchroniser, which leaves the enable synchroniser and one
-  gate on the free ``pre_clk``;
+  gate on the free ``pre_clk``, and the ``ref_clk`` and ``div_clk`` reset synchronisers stop once
+  they have released their domain;
 - ``lo_preemph`` clocks its datapath only in its 13 busy cycles of 20, its difference in its
   window, and ``x_last`` and ``y`` at a sample and at the last digit, and its output adder and the
   difference's adder see their operands only in the cycle that uses them;
-- ``lo_tx`` clocks its phase and bit history once a sample and its table register at its load;
+- ``lo_tx`` clocks its phase and bit history once a sample and its table register at its load,
+  and ``run_last`` takes the transmit clock;
 - the placement density is 0.70 rather than 0.55.
 
 .. list-table:: Routed ``lo_ctrl`` at the typical Liberty, zero-delay replay, uW (``make flow`` on
-   ffb2b13, and the routed netlist of a3798e1 replayed by the same replay, routed logic)
+   c451f03, and the routed netlist of a3798e1 replayed by the same replay, routed logic)
    :header-rows: 1
    :widths: 30 15 15 15 15
 
@@ -958,44 +961,44 @@ lock and 1.0 mW in transmit that ``lo_dsm`` allows as it is, with its sequence u
      - Transmit
    * - total
      - 977.3
-     - 749.5
+     - 744.2
      - 1355.2
-     - 962.0
+     - 961.2
    * - sequential
      - 387.6
-     - 297.7
+     - 288.9
      - 583.9
-     - 404.6
+     - 396.6
    * - combinational
      - 322.9
-     - 333.4
+     - 337.6
      - 393.5
-     - 393.7
+     - 400.7
    * - clock
      - 266.9
-     - 118.4
+     - 117.7
      - 377.8
-     - 163.7
+     - 163.9
    * - dsm
      - 537.7
-     - 548.6
+     - 551.4
      - 532.1
-     - 543.3
+     - 547.8
    * - clock tree
      - 254.5
-     - 102.6
+     - 100.3
      - 364.1
-     - 140.8
+     - 139.4
    * - tx, with lo_preemph
      - 2.1
-     - 2.1
+     - 0.8
      - 271.5
-     - 175.7
+     - 176.3
    * - top level
      - 60.4
-     - 39.6
+     - 34.6
      - 63.0
-     - 43.1
+     - 38.1
    * - sequencer
      - 50.0
      - 1.7
@@ -1003,9 +1006,9 @@ lock and 1.0 mW in transmit that ``lo_dsm`` allows as it is, with its sequence u
      - 1.7
    * - lock_detect
      - 34.6
-     - 20.8
+     - 20.0
      - 34.7
-     - 20.9
+     - 20.1
    * - freq_counter
      - 25.5
      - 25.4
@@ -1013,22 +1016,24 @@ lock and 1.0 mW in transmit that ``lo_dsm`` allows as it is, with its sequence u
      - 25.4
    * - other blocks and ports
      - 12.5
-     - 8.7
+     - 10.0
      - 14.3
-     - 11.1
+     - 12.4
 
-The lock figure sits 0.5 uW under its budget, so a change to any free-running part of the logic
+The lock figure sits 5.8 uW under its budget, so a change to any free-running part of the logic
 must be measured again. The modulator is now three quarters of the lock figure, and the rest of
 the tree is mostly the wires and sink pins of ``div_clk``. The smaller tree is slower, so
-``div_clk`` to ``p`` and ``s`` is 2.16 to 2.32 ns at typical and 4.20 to 4.57 ns at slow (latest),
+``div_clk`` to ``p`` and ``s`` is 2.38 to 2.65 ns at typical and 4.63 to 5.18 ns at slow (latest),
 against 1.28 to 1.54 and 2.43 to 2.97 ns before, still far inside the counter's window.
 
-``make glitch`` on the same routed netlist reads glitch shares of 72.0 % in lock and 72.9 % in
-transmit (995.0 and 1256.0 uW with delays), with ``div_clk`` to ``p`` at 2.03 to 2.21 ns in the
+``make glitch`` on the same routed netlist reads glitch shares of 76.9 % in lock and 76.3 % in
+transmit (1009.3 and 1274.1 uW with delays), with ``div_clk`` to ``p`` at 2.24 to 2.52 ns in the
 run. The transmit window again leaves the RTL's modulator sequence at 273.8 us, as on a3798e1, and
 every other domain of both windows equals the RTL run, so ``dacite_lo.flow_report`` now carries
-0.729. By the loop bench's rule the logic counts 0.962 + 0.729 x 0.394 = 1.249 mW in transmit,
-against the 1.627 mW above.
+0.769. The SDF reader's 14 errors are the header's two and the six antenna diodes. By the loop
+bench's rule the logic counts 0.961 + 0.769 x 0.401 = 1.269 mW in transmit, against the 1.627 mW
+above, and the whole IP about 3.80 mW with the loop's 2.535 mW (arithmetic on these reports, the
+loop bench not run).
 
 Fractional spur
 ---------------

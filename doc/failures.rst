@@ -355,7 +355,8 @@ The logic was over its power budget
    (254.5 uW in lock), the free part of ``pre_clk`` had three clkbuf_8 for five sinks at 194 MHz,
    the sequencer's 38 registers and the lock detector's window took every ``ref_clk`` edge in lock,
    and every register of ``lo_preemph`` took every edge while transmitting, though it is busy 13
-   cycles of 20. We tried two designs, and the second meets both budgets.
+   cycles of 20. We tried three designs. The second met both budgets with 0.5 uW to spare in lock,
+   and the third, which is kept, with 5.8 uW.
 
    .. list-table:: Routed ``lo_ctrl`` at the typical Liberty, zero-delay replay, uW
       :header-rows: 1
@@ -387,16 +388,22 @@ The logic was over its power budget
           tree of clkbuf_1 and 2 under a clkbuf_1 root, and a placement density of 0.70
         - 749.6
         - 962.0
+      * - 3
+        - ``make flow`` on c451f03
+        - design 2 with the ``ref_clk`` and ``div_clk`` reset synchronisers stopped once released,
+          and ``lo_tx``'s ``run_last`` on the transmit clock
+        - 744.2
+        - 961.2
 
    The first design missed the lock budget by 12 uW. Its clock tree still took 118.1 uW in lock,
    most of it in the wires and sink pins of the ``div_clk`` tree, and the counter's enable
    synchroniser and gate on the free ``pre_clk`` 25.4 uW. The second design took the tree to
-   102.7 uW and the top level's own flops and gates from 44.8 to 39.6 uW. The modulator rose from 537.9 to
-   548.6 uW in the new placement with the same RTL, so the denser placement gave less than its
-   share of the tree. Both designs route with no violation and keep positive slack at slow and
-   fast, and every replayed output equals the RTL run at each clock edge. The second design, with
-   the sequencer's next values renamed, read 749.5 and 962.0 uW again in ``make flow`` on
-   ffb2b13.
+   102.7 uW and the top level's own flops and gates from 44.8 to 39.6 uW. The modulator rose from
+   537.9 to 548.6 uW in the new placement with the same RTL, so the denser placement gave less
+   than its share of the tree. The second design, with the sequencer's next values renamed, read
+   749.5 and 962.0 uW again in ``make flow`` on ffb2b13, and the third took the top level's flops
+   to 34.6 uW. Every design routes with no violation and keeps positive slack at slow and fast, and
+   every replayed output equals the RTL run at each clock edge.
 
    The tree settings were first tried by clock tree synthesis alone on the placed database of
    a3798e1 (scratch OpenROAD runs, with the former activity estimate). Cluster size and diameter
@@ -404,9 +411,10 @@ The logic was over its power budget
    sink pins carry most of the tree's power. Naming the roots (``-clk_nets``) was the only way
    found to keep a tree off ``pre_clk`` ahead of its gates.
 
-   With the second design and its glitch share (72.9 % in transmit, ``make glitch`` on ffb2b13) the
-   loop bench's rule gives 0.962 + 0.729 x 0.394 = 1.249 mW of logic and 3.784 mW for the whole IP
-   with the loop's 2.535 mW. That is arithmetic on the reports; the loop bench was not run on it.
+   With the third design and its glitch share (76.9 % in lock, ``make glitch`` on c451f03) the loop
+   bench's rule gives 0.961 + 0.769 x 0.401 = 1.269 mW of logic in transmit and about 3.80 mW for
+   the whole IP with the loop's 2.535 mW. That is arithmetic on the reports, and the loop bench was
+   not run on it. The glitch share rose from 69.1 % on a3798e1, and we have not traced why.
 
 Real-number loop model
 ----------------------
