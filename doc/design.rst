@@ -546,14 +546,18 @@ The counter's ``pre_out`` side counts only in SEARCH and TRIM, and in lock ``pre
 clock is high, so the gated clock has no glitch. The enable leaves the ``ref_clk`` side as a flop
 (SEARCH or TRIM, or a count still open) and passes a two-flop synchroniser on the free ``pre_out``.
 It falls one reference cycle after a cancelled count, so the ``pre_out`` side sees the count end
-before its clock stops. Only the synchroniser, the reset synchroniser and the gate itself stay on
-the free clock. In simulation the wrapper models the latch, and synthesis (``logic-synth`` and the
+before its clock stops. Only the synchroniser and the gate itself stay on the free clock. The
+``pre_out`` side is released from reset without a synchroniser of its own, because its gated flops
+have no clock until a count starts and the enable synchroniser holds zero across the release, so
+no flop can see the release near an edge that changes it. In simulation the wrapper models the latch, and synthesis (``logic-synth`` and the
 flow) instantiates the cell, which yosys reads from the typical Liberty as a black box.
 
 The other blocks that hold still in lock take their clock through the same wrapper. Each enable is
 logic on the block's own registers and its start or load inputs, all in the domain of the clock it
 gates, and it is high in every cycle whose edge can change a register, so each register, state and
-output follows the same cycles as with a free clock. We compared both versions of ``lo_ctrl``
+output follows the same cycles as with a free clock. The sequencer's registers, the lock
+detector's window and the ``tail`` register take a simpler enable: some next value differs from
+the present one, which holds them exactly as a free clock would. We compared both versions of ``lo_ctrl``
 side by side in ``lo_ctrl_tb`` (all outputs and the payload, count and trim results every 0.5 ns
 over its 76 checks, scratch Verilator run) and found no difference. Every ``ref_clk`` and
 ``div_clk`` enable is also high during reset, so the gated registers take their reset values in a
@@ -575,7 +579,7 @@ two-state simulator.
    * - ``tail_trim``
      - ``ref_clk``
      - a clear, a start, the band check after TRIM, a ramp, or ``done`` still high. The ``tail``
-       output register stays on the free clock, since it follows the TAIL register at any time.
+       output register has a gate of its own, open when the override or the ramp's code moves it.
    * - ``freq_counter`` reference side
      - ``ref_clk``
      - SEARCH or TRIM, a start, an open count, ``valid`` or ``awake``. ``done_sync`` stays on the
@@ -583,12 +587,24 @@ two-state simulator.
    * - ``sequencer`` timers
      - ``ref_clk``
      - a change of state, or the BIAS and CLOSE timer or the hold-off above zero
+   * - ``sequencer`` state, persistence and outputs
+     - ``ref_clk``
+     - any of their next values differs from the present one
+   * - ``lock_detect`` window and flag
+     - ``ref_clk``
+     - a slip, a vwin flag or a low enable with the window or flag still set, or not yet locked
    * - ``regs``
      - ``ref_clk``
      - a write, a restart pulse, a transmit abort or a loss event
    * - ``tx``, with ``lo_preemph``
      - ``ref_clk``
-     - ``tx_valid`` and the cycle after it, whose edge clears every register
+     - ``tx_valid`` and the cycle after it, whose edge clears every register. Within it the
+       phase and bit history take the last cycle of each sample, the table register its load, and
+       ``lo_preemph``'s datapath its busy cycles (13 of 20), its difference the cycles of its
+       window and ``x_last`` and ``y`` the sample and the last digit
+   * - handshake control
+     - ``ref_clk``
+     - a send, a setting on its way, or a request not yet acknowledged
    * - ``payload_sent``
      - ``ref_clk``
      - a new payload leaves for ``div_clk``
@@ -596,9 +612,10 @@ two-state simulator.
      - ``div_clk``
      - a new request is taken
 
-In lock the free ``ref_clk`` reaches only the sequencer's state and output registers, the lock
-detector, the synchronisers, the ``tail`` register and the handshake's control flops, and the free
-``div_clk`` reaches the modulator.
+In lock the free ``ref_clk`` reaches only the synchronisers, the lock detector's edge count and
+running difference and the clock gates, and the free ``div_clk`` reaches the modulator, the
+divider edge count and the request synchroniser. The reset synchronisers of both stop once they
+have released their domain, and ``rst_n`` opens their gates again at once.
 
 Divider edges cross into the ``ref_clk`` domain as a 3-bit Gray count, because in lock two divider
 edges can fall within one reference cycle. ``vlow``, ``vhigh`` and ``amp_ok`` pass two-flop
@@ -722,6 +739,15 @@ the ``pre_clk`` reset synchroniser's recovery at slow. Detailed routing again re
 points of global routing. The run took 35.4 minutes and 30.5 CPU-minutes on two cores that it
 shared with a second flow run, 13.0 minutes in global routing (most of it pin access) and 9.5
 minutes in detailed routing, so it does not show the time on two free cores.
+
+With the power changes below (``make flow`` on c451f03 with FLOW_CORES=2, read by
+``dacite_lo.flow_report``) detailed routing again ends with no violation. The setup and hold slack
+are 0.710 and 0.411 ns at slow, 3.271 and 0.107 ns at fast and 2.633 and 0.156 ns at typical. The
+worst setup path is now the frequency counter's low count at slow. The die is 356 um square and
+holds 21 clock gates and 103 clock buffers (87 clkbuf_1, 16 clkbuf_2), against 10 gates and 83
+clkbuf_8 on a3798e1, and 83 hold delay cells against 40, because the gated clocks reach their
+flops later than the free ones. The flow's steps logged 11.8 minutes, 8.9 of them in detailed
+routing.
 
 The loop bench's ten-cycle runs take the latest of the routed ``div_clk`` to ``p`` and ``s``
 delays (build/flow/sta/ps_delay.txt) as the modulator's output delay, and fail when that report is
@@ -902,6 +928,113 @@ stops before its runs when a report is missing or fails its checks. The logic th
 With the loop's 2.535 mW the whole IP takes 4.162 mW at tt, over the 4 mW of ip_power (``signoff
 sim`` of the loop bench at tt on commit a187c36, schematic and routed logic). Without the glitch
 share it would take 3.890 mW.
+
+Power changes
+~~~~~~~~~~~~~
+
+The figures above are those of a3798e1. The logic has since been cut to the budgets of 0.75 mW in
+lock and 1.0 mW in transmit that ``lo_dsm`` allows as it is, with its sequence unchanged:
+
+- the tree is built from clkbuf_1 and 2 under a clkbuf_1 root, and only from ``ref_clk``,
+  ``div_clk`` and the clock gates' outputs (flow/lo_ctrl/pre_cts.tcl names them), so ``pre_clk``
+  ahead of its gates has no buffer;
+- the sequencer's state, persistence and output registers, the lock detector's window, the
+  ``tail`` register and the handshake's control flops take their clock only when they can change,
+  so in lock they are still;
+- the ``pre_clk`` side has no reset synchroniser, which leaves the enable synchroniser and one
+  gate on the free ``pre_clk``, and the ``ref_clk`` and ``div_clk`` reset synchronisers stop once
+  they have released their domain;
+- ``lo_preemph`` clocks its datapath only in its 13 busy cycles of 20, its difference in its
+  window, and ``x_last`` and ``y`` at a sample and at the last digit, and its output adder and the
+  difference's adder see their operands only in the cycle that uses them;
+- ``lo_tx`` clocks its phase and bit history once a sample and its table register at its load,
+  and ``run_last`` takes the transmit clock;
+- the placement density is 0.70 rather than 0.55.
+
+.. list-table:: Routed ``lo_ctrl`` at the typical Liberty, zero-delay replay, uW (``make flow`` on
+   c451f03, and the routed netlist of a3798e1 replayed by the same replay, routed logic)
+   :header-rows: 1
+   :widths: 30 15 15 15 15
+
+   * - Group or block
+     - Lock, a3798e1
+     - Lock
+     - Transmit, a3798e1
+     - Transmit
+   * - total
+     - 977.3
+     - 744.2
+     - 1355.2
+     - 961.2
+   * - sequential
+     - 387.6
+     - 288.9
+     - 583.9
+     - 396.6
+   * - combinational
+     - 322.9
+     - 337.6
+     - 393.5
+     - 400.7
+   * - clock
+     - 266.9
+     - 117.7
+     - 377.8
+     - 163.9
+   * - dsm
+     - 537.7
+     - 551.4
+     - 532.1
+     - 547.8
+   * - clock tree
+     - 254.5
+     - 100.3
+     - 364.1
+     - 139.4
+   * - tx, with lo_preemph
+     - 2.1
+     - 0.8
+     - 271.5
+     - 176.3
+   * - top level
+     - 60.4
+     - 34.6
+     - 63.0
+     - 38.1
+   * - sequencer
+     - 50.0
+     - 1.7
+     - 50.0
+     - 1.7
+   * - lock_detect
+     - 34.6
+     - 20.0
+     - 34.7
+     - 20.1
+   * - freq_counter
+     - 25.5
+     - 25.4
+     - 25.5
+     - 25.4
+   * - other blocks and ports
+     - 12.5
+     - 10.0
+     - 14.3
+     - 12.4
+
+The lock figure sits 5.8 uW under its budget, so a change to any free-running part of the logic
+must be measured again. The modulator is now three quarters of the lock figure, and the rest of
+the tree is mostly the wires and sink pins of ``div_clk``. The smaller tree is slower, so
+``div_clk`` to ``p`` and ``s`` is 2.38 to 2.65 ns at typical and 4.63 to 5.18 ns at slow (latest),
+against 1.28 to 1.54 and 2.43 to 2.97 ns before, still far inside the counter's window.
+
+``make glitch`` on the same routed netlist reads glitch shares of 76.9 % in lock and 76.3 % in
+transmit (1009.3 and 1274.1 uW with delays), with ``div_clk`` to ``p`` at 2.24 to 2.52 ns in the
+run. The transmit window again leaves the RTL's modulator sequence at 273.8 us, as on a3798e1, and
+every other domain of both windows equals the RTL run, so the share carried is 0.769. The SDF reader's 14 errors are the header's two and the six antenna diodes. By the loop
+bench's rule the logic counts 0.961 + 0.769 x 0.401 = 1.269 mW in transmit, against the 1.627 mW
+above, and the whole IP about 3.80 mW with the loop's 2.535 mW (arithmetic on these reports, the
+loop bench not run).
 
 Fractional spur
 ---------------

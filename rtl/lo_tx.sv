@@ -94,41 +94,52 @@ module lo_tx (
   logic signed [12:0] emphasised;
   logic               run_last;
   logic               tx_clk;
+  logic               table_clk;
+  logic               sample_clk;
+  logic               table_load;
 
   // CLOCK GATE
   // The edge after run falls clears every register here and in lo_preemph, and they stay clear
-  // until run rises again, so the clock runs only for run and one cycle after it.
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) run_last <= 1'b0;
-    else        run_last <= run;
-
+  // until run rises again, so the clock runs only for run and one cycle after it. run_last takes
+  // the gated clock as well, because it can change only at an edge that the gate passes.
   lo_clock_gate clock_gate (
     .clk    (clk),
     .enable (!rst_n || run || run_last),
     .gated  (tx_clk)
   );
 
+  always_ff @(posedge tx_clk or negedge rst_n)
+    if (!rst_n) run_last <= 1'b0;
+    else        run_last <= run;
+
   // BIT AND SAMPLE CLOCKS
   assign tx_strobe = run && tick == 5'(SAMPLE_CYCLES - 1) && phase == 3'(PHASES - 1);
 
-  always_ff @(posedge tx_clk or negedge rst_n) begin
+  always_ff @(posedge tx_clk or negedge rst_n)
+    if (!rst_n)                                tick <= '0;
+    else if (!run)                             tick <= '0;
+    else if (tick == 5'(SAMPLE_CYCLES - 1))    tick <= '0;
+    else                                       tick <= tick + 5'd1;
+
+  // The phase and the bit history move once a sample, so they take only that clock and the clear.
+  lo_clock_gate sample_gate (
+    .clk    (tx_clk),
+    .enable (!rst_n || !run || tick == 5'(SAMPLE_CYCLES - 1)),
+    .gated  (sample_clk)
+  );
+
+  always_ff @(posedge sample_clk or negedge rst_n) begin
     if (!rst_n) begin
-      tick    <= '0;
       phase   <= '0;
       history <= '0;
       filled  <= '0;
     end else if (!run) begin
-      tick    <= '0;
       phase   <= '0;
       history <= '0;
       filled  <= '0;
     end else begin
-      if (tick == 5'(SAMPLE_CYCLES - 1)) begin
-        tick  <= '0;
+      if (tick == 5'(SAMPLE_CYCLES - 1))
         phase <= phase + 3'd1;
-      end else begin
-        tick <= tick + 5'd1;
-      end
       if (tx_strobe) begin
         history <= {history[1:0], tx_data};
         if (filled != 2'd3)
@@ -141,20 +152,29 @@ module lo_tx (
   // The offset stays at zero until three bits have been taken, so the table never reads a
   // history that was cleared rather than sent. sample is raised in the cycle that the offset
   // changes, after the table's cycle and the pre-emphasis.
+  assign table_load = tick == 5'd0 && filled == 2'd3;
+
   always_ff @(posedge tx_clk or negedge rst_n) begin
     if (!rst_n) begin
-      table_value <= '0;
       table_ready <= 1'b0;
       sample      <= 1'b0;
     end else begin
-      table_ready <= run && tick == 5'd0 && filled == 2'd3;
+      table_ready <= run && table_load;
       sample      <= run && tick == 5'(EMPHASIS_CYCLES + 1) && filled == 2'd3;
-      if (!run)
-        table_value <= '0;
-      else if (tick == 5'd0 && filled == 2'd3)
-        table_value <= gaussian({history, phase});
     end
   end
+
+  // The table register loads once a sample, so it takes only that clock and the clear.
+  lo_clock_gate table_gate (
+    .clk    (tx_clk),
+    .enable (!rst_n || !run || table_load),
+    .gated  (table_clk)
+  );
+
+  always_ff @(posedge table_clk or negedge rst_n)
+    if (!rst_n)          table_value <= '0;
+    else if (!run)       table_value <= '0;
+    else if (table_load) table_value <= gaussian({history, phase});
 
   // PRE-EMPHASIS
   lo_preemph preemph (
