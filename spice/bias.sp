@@ -11,15 +11,15 @@ xpc3 calp caln vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=
 xnc3 calp caln vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ static, minimum size
 
 * MAIN LADDER
-* 360 kOhm from vdd, 5 uA at typical. Taps at 0.30, 0.47, 0.51, 0.64 and 5/6 of vdd. The lengths include
+* 360 kOhm from vdd, 5 uA at typical. Taps at 0.30, 0.47, 0.506, 0.64 and 5/6 of vdd. The lengths include
 * the contact heads of res_high_po, and the top segment is short by the on resistance of xpl.
 * vvar sits at 5/6 of vdd because the varactor's own offset ladder rests there. At any other level
 * that ladder would pull current through this one and move vlo, vmid and vhi.
 xpl lt enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ en switch, about 0.9 kOhm
 xra lt vvar vss sky130_fd_pr__res_high_po_0p35 l=58.47 $ 1/6 of the ladder less the switch
 xrb vvar vhi vss sky130_fd_pr__res_high_po_0p35 l=68.99 $ 0.1933 of the ladder
-xrc vhi vamp vss sky130_fd_pr__res_high_po_0p35 l=46.07 $ 0.13 of the ladder
-xrca vamp vmid vss sky130_fd_pr__res_high_po_0p35 l=13.50 $ 0.04 of the ladder, the amplitude detector's threshold above vmid
+xrc vhi vamp vss sky130_fd_pr__res_high_po_0p35 l=47.52 $ 0.134 of the ladder, longer by what xrca gave up
+xrca vamp vmid vss sky130_fd_pr__res_high_po_0p35 l=12.05 $ 0.036 of the ladder, the amplitude detector's threshold above vmid; cut from 0.04, whose trip rose with the supply past 320 mV at fast
 xrd vmid vlo vss sky130_fd_pr__res_high_po_0p35 l=60.54 $ 0.17 of the ladder
 xre vlo vss vss sky130_fd_pr__res_high_po_0p35 l=107.58 $ 0.30 of the ladder
 xcvl vlo vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF filters the reference of the V/R loop
