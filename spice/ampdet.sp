@@ -18,9 +18,9 @@ xrn gn vmid vss sky130_fd_pr__res_high_po_0p35 l=100 $ 110 kOhm, as xrp
 
 * RECTIFIER AND REPLICA
 * The rectifier's source follows the higher gate's peaks less the weak-inversion loss of its short
-* conduction. The replica sits on vamp, 0.04 vdd above vmid, so the two sources cross near 300 mV
-* of differential peak amplitude. Matching sets every size below. One tail code is about 22 mV of
-* swing, and the devices are sized for a trip-point sigma under a third of that.
+* conduction. The replica sits on vamp, 0.036 vdd above vmid, so the two sources cross near 280 mV
+* of differential peak amplitude at tt. Matching sets every size below. One tail code is about
+* 22 mV of swing, and the devices are sized for a trip-point sigma under a third of that.
 xr1 vdd gp pk vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 8 um2 for matching, about 30 fF of gate on the tank side, weak inversion at 1 uA
 xr2 vdd gn pk vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ matches xr1
 xr3 vdd vamp rp vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 mult=4 m=4 $ four rectifier units on twice the current, the rectifier's density at rest, off the tank

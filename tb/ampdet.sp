@@ -7,11 +7,11 @@ dacite-lo amplitude detector bench: the trip point under a slowly falling tank s
 * The tank is a 410 MHz sine, inside band 8's 376 to 422 MHz at vmid over the corners, from
 * 200 Ohm a side, the coil's own parallel resistance (Q omega L, 405 Ohm across the tank). The
 * detector's gates load it through their coupling caps, so the bench reads the swing at outp and
-* outn, never the source's setting. The envelope decays from 340 mV of differential peak to 240 mV
-* over the 8 us run, about 12 mV/us near the threshold. amp_ok falls a few tenths of a microsecond
+* outn, never the source's setting. The envelope decays from 340 mV of differential peak to 220 mV
+* over the 10 us run, about 12 mV/us near the threshold. amp_ok falls a few tenths of a microsecond
 * after the crossing, which reads the trip a few mV low (5.3 mV less at twice the rate, slow
 * corner).
-.param f_tank=410meg swing_start=0.34 decay={ln(0.34/0.24)/8u} vcm={vdd/2}
+.param f_tank=410meg swing_start=0.34 decay={ln(0.34/0.22)/10u} vcm={vdd/2}
 
 * SUPPLIES, ONE A BLOCK
 vbias vdd_bias 0 {vdd}
@@ -61,7 +61,7 @@ set wr_singlescale
 set wr_vecnames
 * 200 ps steps, 12 a cycle, read the same trip as 100 ps within 0.1 mV at half the time.
 save outp outn amp_ok vdd_vwin
-tran 200p 8u 0 200p
+tran 200p 10u 0 200p
 let vd = v(outp) - v(outn)
 let vdd_v = v(vdd_vwin)
 wrdata trip.txt vd v(amp_ok) vdd_v
