@@ -560,11 +560,29 @@ The larger detector kept one code more in the bench's ramp
 
 The trip row missed its limit at fast
    Sample 3 of 8 read 320.4 mV at fast against the limit of 320 mV (``signoff sim`` of the ampdet
-   bench at fast, 8 samples, 302.5 to 320.4 mV). The threshold runs about 13 mV higher at fast
-   than at slow, while the limit is set by code 15 at slow and -20 C, where the worst sample reads
-   283.0 mV. Code 15 swings 756.4 mV at fast, so the read there is harmless. A lower threshold
-   (the replica at a higher current density) would meet the row at every corner at the cost of a
-   lower kept code at tt and fast. The row is listed as pending.
+   bench at fast, 8 samples, 302.5 to 320.4 mV, commit a3798e1). The limit is set by code 15 at
+   slow and -20 C, where the worst sample read 283.0 mV. The replica sat on a tap 0.04 vdd above
+   vmid, so its level rose with the supply, and the detector's own bias rose with it. The bench's
+   nominal read 310.3 mV at fast, 283.7 mV with fast transistors at -20 C and 1.71 V, and 273.8 mV
+   at slow and -20 C (scratch runs of the ampdet bench without mismatch). Of the 36.5 mV between
+   fast and slow at -20 C, 26.6 mV came from the supply and 9.9 mV from the transistors, and a
+   sample 10 mV above the nominal then passed the limit.
+
+   The vamp tap is now 0.036 vdd above vmid (xrca 12.05 um, and xrc longer by the same amount, so
+   vlo, vmid, vhi and vvar stay within 1 uV at tt and no other block moves). Taps of 0.035 and
+   0.036 read 284.5 and 289.8 mV nominal at fast (scratch runs). We kept 0.036, the smaller cut
+   that clears the limit at fast by over three sigma, so the kept codes fall as little as
+   possible. With it the worst of
+   8 samples reads 299.4 mV at fast and 290.7 mV at tt (``signoff sim`` of the ampdet bench, commit
+   360ce04), the vco bench keeps code 7 at tt in place of 8 and code 3 at fast as before, and every
+   amplitude and LO swing row stays met (doc/design.rst, Amplitude detector matching).
+
+The lower threshold fell past the end of the trip bench's sweep
+   With the 0.036 tap two of 8 samples at slow and -20 C tripped at 7.15 and 7.20 us, inside the
+   last microsecond of the 8 us run, where ``dacite_lo.ampdet_post`` refuses a fall, and the others
+   read 251.6 to 264.9 mV (``signoff sim`` of the ampdet bench, commit 360ce04). The sweep now runs
+   10 us and decays from 340 to 220 mV at the same rate, so a trip reads the same as before and the
+   bench reaches about 230 mV.
 
 The trip bench first took a gigabyte of memory
    ngspice kept every node of a 24 us run at 100 ps steps. The deck now saves only the tank, the
