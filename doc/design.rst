@@ -195,7 +195,7 @@ The amplitude detector (spice/ampdet.sp) runs on ``vdd_vwin``. The tank drives t
 nmos source followers (8/1 um) through 0.29 pF, with the gates held at vmid through 110 kOhm, so
 the detector does not see the tank's common mode. The followers share a 1 uA sink and 0.58 pF, so
 their source follows the higher gate's peaks. A replica follower of four such units on ``vamp``, a
-tap of the bias ladder 0.04 vdd above vmid, sets the level to beat, and a pmos comparator drives
+tap of the bias ladder 0.036 vdd above vmid, sets the level to beat, and a pmos comparator drives
 ``amp_ok`` high while the peak node is above the replica. ``amp_ok`` is the nor of the comparator
 and the inverse of en, so it is low while en is low. Each side of the tank sees about 25 fF, the
 coupling cap in series with a follower's gate, which is about 0.1 % of the tank's capacitance.
@@ -214,7 +214,8 @@ every band at the code it kept, band 15 at the low window threshold included, an
 code.
 
 The vco bench at each corner (``signoff sim`` of the vco bench, schematic, with the detector of
-the next section, outside CI) gives these figures at the code it kept. The threshold lies between
+the next section and its 0.036 tap, commit 360ce04, outside CI) gives these figures at the code it
+kept. The threshold lies between
 the two band 8 amplitudes of the ramp, the lowest that read high and the one that read low. The
 lowest amplitude is that of band 15 at the low window threshold at every corner.
 
@@ -229,11 +230,11 @@ lowest amplitude is that of band 15 at the low window threshold at every corner.
      - Lowest amplitude, every band
      - LO buffer swing
    * - tt
-     - 8
-     - 322.2 to 351.9 mV
+     - 7
+     - 291.6 to 322.2 mV
      - 568.9 mV
-     - 0.808 mA
-     - 313.1 mV
+     - 0.765 mA
+     - 286.3 mV
      - 100 %
    * - slow
      - 15
@@ -353,14 +354,23 @@ and 1.8 mV for the new ones (20 samples).
 
 The trip bench (tb/ampdet.sp) drives the detector from a 410 MHz differential sine through 200 Ohm
 a side, the coil's parallel resistance, with the bias cell's vmid and vamp as in TAIL (en and cal
-high, vctrl forced to vmid). The swing decays from 340 to 240 mV over 8 us, and
+high, vctrl forced to vmid). The swing decays from 340 to 220 mV over 10 us, and
 ``dacite_lo.ampdet_post`` reads the envelope of the tank's swing at the fall of ``amp_ok``. The row
 amplitude_trip takes 8 mismatch samples at tt, slow and fast, and amplitude_trip_cold 8 at slow and
 -20 C. Each run takes about a minute.
 
-The trip bench gives these figures (``signoff sim`` of the ampdet bench with 8 samples at each
-corner, schematic, outside CI). The former sizes gave a sigma of 17.3 mV at slow on the same bench
-and samples (254.3 to 304.2 mV).
+The replica's tap sets the threshold. The trip follows the tap's 0.036 vdd, and the detector's own
+bias rises with the supply as well, so the fast corner (1.89 V) reads highest. With the former tap
+of 0.04 vdd the bench's nominal read 310.3 mV at fast, 283.7 mV with fast transistors at -20 C and
+1.71 V, and 273.8 mV at slow and -20 C (scratch runs of the ampdet bench without mismatch). Of the
+36.5 mV between fast and slow at -20 C, 26.6 mV came from the supply and 9.9 mV from the
+transistors, and the worst fast sample read 320.4 mV. Each 0.001 vdd of tap moves the trip at fast
+by about 5.3 mV (284.5 mV at 0.035, 289.8 mV at 0.036, scratch runs).
+
+The trip bench gives these figures with the 0.036 tap (``signoff sim`` of the ampdet bench with
+8 samples at each corner, schematic, outside CI). The nominal is the same bench without mismatch.
+The fast samples and the nominals were run at commit bbe0402 and the others at 720883c, whose
+netlists are the same.
 
 .. list-table::
    :header-rows: 1
@@ -370,29 +380,35 @@ and samples (254.3 to 304.2 mV).
      - Mean of 8 samples
      - Sigma
      - Range
+     - Range with the 0.04 tap
    * - tt
-     - not run
-     - 298.9 mV
-     - 5.99 mV
+     - 281.2 mV
+     - 279.1 mV
+     - 6.11 mV
+     - 272.9 to 290.7 mV
      - 292.8 to 310.3 mV
    * - slow
-     - 295.6 mV
-     - 293.9 mV
-     - 5.97 mV
+     - 277.1 mV
+     - 275.0 mV
+     - 6.02 mV
+     - 268.8 to 286.1 mV
      - 287.8 to 304.9 mV
    * - fast
-     - not run
-     - 308.5 mV
-     - 6.07 mV
+     - 289.7 mV
+     - 287.9 mV
+     - 6.09 mV
+     - 281.8 to 299.5 mV
      - 302.5 to 320.4 mV
    * - slow, -20 C
-     - 273.8 mV
-     - 272.1 mV
-     - 5.81 mV
+     - 255.6 mV
+     - 254.0 mV
+     - 5.94 mV
+     - 247.8 to 264.9 mV
      - 266.4 to 283.0 mV
 
-The sigma is about 0.27 of a tail code at every corner. One fast sample misses the limit below,
-and the row is pending (doc/failures.rst).
+The sigma is about 0.27 of a tail code at every corner, and sample 3 is the worst at each. Both
+rows are met, amplitude_trip by 20.5 mV at fast. The former sizes gave a sigma of 17.3 mV at slow
+on the same bench and samples (254.3 to 304.2 mV, 0.04 tap).
 
 The sine reads the threshold lower than the oscillator does. The oscillator's common mode dips by
 about 27 mV at each peak of the differential swing, so each side's upper crest is about 4 % below
@@ -402,7 +418,7 @@ band 8) settles with the peak node 5.8 mV above the replica. With the peak node 
 for each mV of swing (half the swing, 88 % of it through the coupling caps), that puts its
 threshold near 320.0 mV, 24.4 mV above the bench's nominal. At slow and -20 C code 13 (305.1 mV)
 settles 4.3 mV above, which puts the threshold near 295.3 mV, 21.5 mV above the bench's nominal
-(scratch runs of the ramp's fixture, 1.5 and 1.2 us).
+(scratch runs of the ramp's fixture, 1.5 and 1.2 us, with the 0.04 tap).
 
 The limit of both rows is 320 mV. Code 15 swings 342.9 mV at band 8 and vmid at slow and -20 C
 (``signoff sim`` of the vco bench at slow with ``--at temp=-20``, amplitude_code15_band8_mv), the

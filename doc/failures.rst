@@ -572,10 +572,10 @@ The trip row missed its limit at fast
    vlo, vmid, vhi and vvar stay within 1 uV at tt and no other block moves). Taps of 0.035 and
    0.036 read 284.5 and 289.8 mV nominal at fast (scratch runs). We kept 0.036, the smaller cut
    that clears the limit at fast by over three sigma, so the kept codes fall as little as
-   possible. With it the worst of
-   8 samples reads 299.4 mV at fast and 290.7 mV at tt (``signoff sim`` of the ampdet bench, commit
-   360ce04), the vco bench keeps code 7 at tt in place of 8 and code 3 at fast as before, and every
-   amplitude and LO swing row stays met (doc/design.rst, Amplitude detector matching).
+   possible. With it the worst of 8 samples reads 299.5 mV at fast, 290.7 mV at tt, 286.1 mV at
+   slow and 264.9 mV at slow and -20 C (``signoff sim`` of the ampdet bench, commits 720883c and
+   bbe0402), the vco bench keeps code 7 at tt in place of 8 and code 3 at fast as before, and
+   every amplitude and LO swing row stays met (doc/design.rst, Amplitude detector matching).
 
 The lower threshold fell past the end of the trip bench's sweep
    With the 0.036 tap two of 8 samples at slow and -20 C tripped at 7.15 and 7.20 us, inside the
