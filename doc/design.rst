@@ -237,36 +237,42 @@ lowest amplitude is that of band 15 at the low window threshold at every corner.
      - 286.3 mV
      - 100 %
    * - slow
-     - 15
-     - 333.3 to 355.7 mV
+     - 14
+     - 310.8 to 333.3 mV
      - 377.1 mV
-     - 0.909 mA
-     - 298.6 mV
+     - 0.875 mA
+     - 278.4 mV
      - 100 %
    * - fast
      - 3
-     - 309.1 to 349.4 mV
+     - 308.9 to 349.4 mV
      - 756.4 mV
-     - 0.744 mA
+     - 0.743 mA
      - 330.9 mV
      - 100 %
    * - slow, -20 C
-     - 15
-     - 306.0 to 324.6 mV
+     - 14
+     - 287.0 to 306.0 mV
      - 342.9 mV
-     - 0.783 mA
-     - 278.6 mV
+     - 0.752 mA
+     - 262.1 mV
      - 100 %
+
+With the tap at 0.04 vdd the ramp kept codes 8, 15, 3 and 15 at tt, slow, fast and slow at -20 C,
+with thresholds between 322.2 and 351.9 mV, 333.3 and 355.7 mV, 309.1 and 349.4 mV, and 306.0 and
+324.6 mV, and the lowest amplitude read 313.1, 298.6, 330.9 and 278.6 mV (same bench, the runs
+this table held before the tap was cut). The fast corner keeps its code because its steps near
+code 3 are about 40 mV.
 
 With the former detector the tt ramp kept code 7, and band 15 at the low threshold read 286.5 mV
 at that code (same bench, former detector), against 290.2 mV when the start-up run at code 15 stood
 for that point. The former detector kept codes 15, 3 and 15 at slow, fast and slow at -20 C
 (commits 81f946e, 94b45bf and 8713240).
 
-The threshold sits between about 306 and 356 mV of differential peak at band 8 and vmid in the
-ramp's reads, so the lowest band at its worst threshold keeps at least 78 mV above the 200 mV
-floor. At slow the ramp keeps code 15, and the trim only saves power where the corner has swing to
-spare. The core's current at tt falls from 1.118 mA at code 15 to 0.808 mA at code 8. The loop
+The threshold sits between about 287 and 350 mV of differential peak at band 8 and vmid in the
+ramp's reads, so the lowest band at its worst threshold keeps at least 62 mV above the 200 mV
+floor. At slow the ramp keeps code 14, one code under full current. The core's current at tt falls
+from 1.118 mA at code 15 to 0.765 mA at code 7, 43 uA less than at code 8. The loop
 bench at tt read 2.451 mW (oscillator core 1.374 mW) at code 7 with the former detector, with every
 lock row met (``signoff sim`` of the loop bench at tt, commit 94b45bf). It was not run at code 8,
 which adds about 0.08 mW of core current. The detector draws about 9 uA by its sizes (1 uA of bias,
@@ -281,9 +287,9 @@ Three effects of the trim are left as they are:
   455.4 MHz.
 - The chord ratio at tt rises from 0.891 at code 15 to 0.909 at code 7, so the gain trim, whose
   constant assumes 0.891, runs about 2 % cold.
-- At slow and -20 C code 15 reads high by about one step (342.3 mV against a read low at 305.4 mV
-  for code 13, scratch run of the ramp deck), so a detector offset of that size would read low at
-  code 15 there. The sequence then sets STATUS2.amp_low, keeps code 15 and goes on.
+- At slow and -20 C code 13 reads high and code 12 low (306.0 and 287.0 mV), so code 15 clears the
+  threshold by about two steps. A detector offset that large would read low at code 15 there. The
+  sequence then sets STATUS2.amp_low, keeps code 15 and goes on.
 
 Start-up runs at code 15, because BIAS holds it there. The vco bench's start-up run (band 15 at
 the low threshold, from a kick of about 1 mV) reaches its swing in 107.9 ns at slow and in 78.6 ns
