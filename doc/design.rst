@@ -298,8 +298,10 @@ at slow and -20 C, with 297.7 and 277.7 mV.
 The noise budget runs at the code that the fit stage's ramp keeps. At tt, with code 7, the model
 bench gives -110.0 dBc/Hz at 200 kHz, -123.2 dBc/Hz at 1 MHz and 1.75 ps of jitter (``signoff
 sim`` of the model bench at tt, commit 8713240), against -110.0, -122.1 and 1.81 ps at code 15.
-At slow the ramp keeps code 15, and the bench gives -108.1 dBc/Hz at 200 kHz, -123.1 dBc/Hz at
-1 MHz and 1.88 ps, as before (``signoff sim`` of the model bench at slow, commit 8713240).
+At slow the ramp kept code 15, and the bench gave -108.1 dBc/Hz at 200 kHz, -123.1 dBc/Hz at
+1 MHz and 1.88 ps, as before (``signoff sim`` of the model bench at slow, commit 8713240). With
+the detector's 0.036 tap the vco bench keeps code 14 at slow, and the model bench was not rerun
+there.
 The ramp adds 274 CPU-seconds to the model bench's fit stage at tt (11 detector runs) and 63 s at
 slow (3 runs), and 233 s of wall time to the loop bench's at tt.
 
@@ -430,7 +432,8 @@ The limit of both rows is 320 mV. Code 15 swings 342.9 mV at band 8 and vmid at 
 (``signoff sim`` of the vco bench at slow with ``--at temp=-20``, amplitude_code15_band8_mv), the
 lowest code-15 swing of every corner. Less the 21.5 mV between the bench and the oscillator there,
 that leaves 321.4 mV, and the limit is rounded down from it. A sample under the limit therefore
-reads code 15 high at slow and -20 C.
+reads code 15 high at slow and -20 C. With the 0.036 tap the worst sample there reads 264.9 mV,
+56.5 mV under that bound, about two and a half codes.
 
 Start-up sequence
 -----------------
