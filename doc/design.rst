@@ -215,9 +215,9 @@ code.
 
 The vco bench at each corner (``signoff sim`` of the vco bench, schematic, with the detector of
 the next section and its 0.036 tap, commit 360ce04, outside CI) gives these figures at the code it
-kept. The threshold lies between
-the two band 8 amplitudes of the ramp, the lowest that read high and the one that read low. The
-lowest amplitude is that of band 15 at the low window threshold at every corner.
+kept. The threshold lies between the two band 8 amplitudes of the ramp, the lowest that read high
+and the one that read low. The lowest amplitude is that of band 15 at the low window threshold at
+every corner.
 
 .. list-table::
    :header-rows: 1
@@ -373,7 +373,7 @@ of 0.04 vdd the bench's nominal read 310.3 mV at fast, 283.7 mV with fast transi
 1.71 V, and 273.8 mV at slow and -20 C (scratch runs of the ampdet bench without mismatch). Of the
 36.5 mV between fast and slow at -20 C, 26.6 mV came from the supply and 9.9 mV from the
 transistors, and the worst fast sample read 320.4 mV. Each 0.001 vdd of tap moves the trip at fast
-by about 5.3 mV (284.5 mV at 0.035, 289.8 mV at 0.036, scratch runs).
+by about 5 mV (284.5 mV at 0.035 and 289.8 mV at 0.036, scratch runs).
 
 The trip bench gives these figures with the 0.036 tap (``signoff sim`` of the ampdet bench with
 8 samples at each corner, schematic, outside CI). The nominal is the same bench without mismatch.
