@@ -214,10 +214,10 @@ every band at the code it kept, band 15 at the low window threshold included, an
 code.
 
 The vco bench at each corner (``signoff sim`` of the vco bench, schematic, with the detector of
-the next section and its 0.036 tap, commit 360ce04, outside CI) gives these figures at the code it
-kept. The threshold lies between the two band 8 amplitudes of the ramp, the lowest that read high
-and the one that read low. The lowest amplitude is that of band 15 at the low window threshold at
-every corner.
+the next section and its 0.036 tap, commit 360ce04 at tt and fast and a287611 at slow, whose
+netlists are the same, outside CI) gives these figures at the code it kept. The threshold lies
+between the two band 8 amplitudes of the ramp, the lowest that read high and the one that read low.
+The lowest amplitude is that of band 15 at the low window threshold at every corner.
 
 .. list-table::
    :header-rows: 1
