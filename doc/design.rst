@@ -272,10 +272,10 @@ for that point. The former detector kept codes 15, 3 and 15 at slow, fast and sl
 The threshold sits between about 287 and 350 mV of differential peak at band 8 and vmid in the
 ramp's reads, so the lowest band at its worst threshold keeps at least 62 mV above the 200 mV
 floor. At slow the ramp keeps code 14, one code under full current. The core's current at tt falls
-from 1.118 mA at code 15 to 0.765 mA at code 7, 43 uA less than at code 8. The loop
-bench at tt read 2.451 mW (oscillator core 1.374 mW) at code 7 with the former detector, with every
-lock row met (``signoff sim`` of the loop bench at tt, commit 94b45bf). It was not run at code 8,
-which adds about 0.08 mW of core current. The detector draws about 9 uA by its sizes (1 uA of bias,
+from 1.118 mA at code 15 to 0.765 mA at code 7, 43 uA less than at code 8. The loop bench at tt
+reads 2.460 mW (oscillator core 1.375 mW) at code 7 with the 0.036 tap, with every lock row met
+(``signoff sim`` of the loop bench at tt, commit bb998d6, schematic), against 2.535 mW at code 8
+with the 0.04 tap and 2.451 mW at code 7 with the former detector (commit 94b45bf). The detector draws about 9 uA by its sizes (1 uA of bias,
 3 uA in the peak and replica loads, 4.5 uA in the comparator). The varactor's offset ladder keeps its
 100 uA (0.18 mW at tt). That current was set by the ladder's recovery from the tank's common-mode
 step after a kick (doc/failures.rst), which a smaller current would slow, so it was not cut.
