@@ -560,7 +560,7 @@ The larger detector kept one code more in the bench's ramp
 
 The trip row missed its limit at fast
    Sample 3 of 8 read 320.4 mV at fast against the limit of 320 mV (``signoff sim`` of the ampdet
-   bench at fast, 8 samples, 302.5 to 320.4 mV, commit a3798e1). The limit is set by code 15 at
+   bench at fast, 8 samples, 302.5 to 320.4 mV). The limit is set by code 15 at
    slow and -20 C, where the worst sample read 283.0 mV. The replica sat on a tap 0.04 vdd above
    vmid, so its level rose with the supply, and the detector's own bias rose with it. The bench's
    nominal read 310.3 mV at fast, 283.7 mV with fast transistors at -20 C and 1.71 V, and 273.8 mV
@@ -574,8 +574,9 @@ The trip row missed its limit at fast
    that clears the limit at fast by over three sigma, so the kept codes fall as little as
    possible. With it the worst of 8 samples reads 299.5 mV at fast, 290.7 mV at tt, 286.1 mV at
    slow and 264.9 mV at slow and -20 C (``signoff sim`` of the ampdet bench, commits 720883c and
-   bbe0402), the vco bench keeps code 7 at tt in place of 8 and code 3 at fast as before, and
-   every amplitude and LO swing row stays met (doc/design.rst, Amplitude detector matching).
+   bbe0402). The vco bench keeps code 7 at tt in place of 8, 14 at slow and at slow and -20 C in
+   place of 15, and 3 at fast as before, every amplitude and LO swing row stays met, and the loop
+   at tt reads 2.460 mW against 2.535 mW (doc/design.rst, Amplitude detector matching).
 
 The lower threshold fell past the end of the trip bench's sweep
    With the 0.036 tap two of 8 samples at slow and -20 C tripped at 7.15 and 7.20 us, inside the
