@@ -938,7 +938,8 @@ at or above zero, because a negative pole would raise the images near 800 kHz.
 
 The kept tail code at tt moved from 7 to 8 after this fit, with the larger amplitude detector. The
 model bench at tt on the merged design reads 12.873 MHz/V on the same band 6 and code 14 against the
-fit's 12.910 MHz/V, 0.3 % apart, so the fit was not repeated.
+fit's 12.910 MHz/V, 0.3 % apart, so the fit was not repeated. With the detector's tap at
+0.036 vdd the vco and loop benches keep code 7 at tt again (Amplitude detector matching).
 
 The loop's figures sit in rtl/lo_tx_loop.txt, which the script writes from a model bench run's
 command.log. tests/test_lo_tx_fit.py fails when the coefficients or the table in the RTL differ
