@@ -298,6 +298,8 @@ at slow and -20 C, with 297.7 and 277.7 mV.
 The noise budget runs at the code that the fit stage's ramp keeps. At tt, with code 7, the model
 bench gives -110.0 dBc/Hz at 200 kHz, -123.2 dBc/Hz at 1 MHz and 1.75 ps of jitter (``signoff
 sim`` of the model bench at tt, commit 8713240), against -110.0, -122.1 and 1.81 ps at code 15.
+With the detector's 0.036 tap it keeps code 7 and gives -109.9 dBc/Hz, -123.0 dBc/Hz and 1.77 ps
+(``signoff sim`` of the model bench at tt, commit d72352b).
 At slow the ramp kept code 15, and the bench gave -108.1 dBc/Hz at 200 kHz, -123.1 dBc/Hz at
 1 MHz and 1.88 ps, as before (``signoff sim`` of the model bench at slow, commit 8713240). With
 the detector's 0.036 tap its ramp keeps code 14 at slow, and the bench gives -108.5 dBc/Hz at
