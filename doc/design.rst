@@ -303,10 +303,10 @@ With the detector's 0.036 tap it keeps code 7 and gives -109.9 dBc/Hz, -123.0 dB
 At slow the ramp kept code 15, and the bench gave -108.1 dBc/Hz at 200 kHz, -123.1 dBc/Hz at
 1 MHz and 1.88 ps, as before (``signoff sim`` of the model bench at slow, commit 8713240). With
 the detector's 0.036 tap its ramp keeps code 14 at slow, and the bench gives -108.5 dBc/Hz at
-200 kHz, -123.6 dBc/Hz at 1 MHz and 1.84 ps, with every lock and bandwidth row met (``signoff sim``
-of the model bench at slow, commit 3f9d7b2).
+200 kHz, -123.6 dBc/Hz at 1 MHz and 1.84 ps, with its cold start, bandwidth and phase margin rows
+met (``signoff sim`` of the model bench at slow, commit 3f9d7b2).
 The ramp adds 274 CPU-seconds to the model bench's fit stage at tt (11 detector runs) and 63 s at
-slow (3 runs), and 233 s of wall time to the loop bench's at tt.
+slow (3 runs, now 4 with code 14 kept), and 233 s of wall time to the loop bench's at tt.
 
 Amplitude detector matching
 ---------------------------
