@@ -195,7 +195,7 @@ The amplitude detector (spice/ampdet.sp) runs on ``vdd_vwin``. The tank drives t
 nmos source followers (8/1 um) through 0.29 pF, with the gates held at vmid through 110 kOhm, so
 the detector does not see the tank's common mode. The followers share a 1 uA sink and 0.58 pF, so
 their source follows the higher gate's peaks. A replica follower of four such units on ``vamp``, a
-tap of the bias ladder 0.04 vdd above vmid, sets the level to beat, and a pmos comparator drives
+tap of the bias ladder 0.036 vdd above vmid, sets the level to beat, and a pmos comparator drives
 ``amp_ok`` high while the peak node is above the replica. ``amp_ok`` is the nor of the comparator
 and the inverse of en, so it is low while en is low. Each side of the tank sees about 25 fF, the
 coupling cap in series with a follower's gate, which is about 0.1 % of the tank's capacitance.
@@ -214,9 +214,10 @@ every band at the code it kept, band 15 at the low window threshold included, an
 code.
 
 The vco bench at each corner (``signoff sim`` of the vco bench, schematic, with the detector of
-the next section, outside CI) gives these figures at the code it kept. The threshold lies between
-the two band 8 amplitudes of the ramp, the lowest that read high and the one that read low. The
-lowest amplitude is that of band 15 at the low window threshold at every corner.
+the next section and its 0.036 tap, commit 360ce04 at tt and fast and a287611 at slow, whose
+netlists are the same, outside CI) gives these figures at the code it kept. The threshold lies
+between the two band 8 amplitudes of the ramp, the lowest that read high and the one that read low.
+The lowest amplitude is that of band 15 at the low window threshold at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -229,46 +230,52 @@ lowest amplitude is that of band 15 at the low window threshold at every corner.
      - Lowest amplitude, every band
      - LO buffer swing
    * - tt
-     - 8
-     - 322.2 to 351.9 mV
+     - 7
+     - 291.6 to 322.2 mV
      - 568.9 mV
-     - 0.808 mA
-     - 313.1 mV
+     - 0.765 mA
+     - 286.3 mV
      - 100 %
    * - slow
-     - 15
-     - 333.3 to 355.7 mV
+     - 14
+     - 310.8 to 333.3 mV
      - 377.1 mV
-     - 0.909 mA
-     - 298.6 mV
+     - 0.875 mA
+     - 278.4 mV
      - 100 %
    * - fast
      - 3
-     - 309.1 to 349.4 mV
+     - 308.9 to 349.4 mV
      - 756.4 mV
-     - 0.744 mA
+     - 0.743 mA
      - 330.9 mV
      - 100 %
    * - slow, -20 C
-     - 15
-     - 306.0 to 324.6 mV
+     - 14
+     - 287.0 to 306.0 mV
      - 342.9 mV
-     - 0.783 mA
-     - 278.6 mV
+     - 0.752 mA
+     - 262.1 mV
      - 100 %
+
+With the tap at 0.04 vdd the ramp kept codes 8, 15, 3 and 15 at tt, slow, fast and slow at -20 C,
+with thresholds between 322.2 and 351.9 mV, 333.3 and 355.7 mV, 309.1 and 349.4 mV, and 306.0 and
+324.6 mV, and the lowest amplitude read 313.1, 298.6, 330.9 and 278.6 mV (same bench, the runs
+this table held before the tap was cut). The fast corner keeps its code because its steps near
+code 3 are about 40 mV.
 
 With the former detector the tt ramp kept code 7, and band 15 at the low threshold read 286.5 mV
 at that code (same bench, former detector), against 290.2 mV when the start-up run at code 15 stood
 for that point. The former detector kept codes 15, 3 and 15 at slow, fast and slow at -20 C
 (commits 81f946e, 94b45bf and 8713240).
 
-The threshold sits between about 306 and 356 mV of differential peak at band 8 and vmid in the
-ramp's reads, so the lowest band at its worst threshold keeps at least 78 mV above the 200 mV
-floor. At slow the ramp keeps code 15, and the trim only saves power where the corner has swing to
-spare. The core's current at tt falls from 1.118 mA at code 15 to 0.808 mA at code 8. The loop
-bench at tt read 2.451 mW (oscillator core 1.374 mW) at code 7 with the former detector, with every
-lock row met (``signoff sim`` of the loop bench at tt, commit 94b45bf). It was not run at code 8,
-which adds about 0.08 mW of core current. The detector draws about 9 uA by its sizes (1 uA of bias,
+The threshold sits between about 287 and 350 mV of differential peak at band 8 and vmid in the
+ramp's reads, so the lowest band at its worst threshold keeps at least 62 mV above the 200 mV
+floor. At slow the ramp keeps code 14, one code under full current. The core's current at tt falls
+from 1.118 mA at code 15 to 0.765 mA at code 7, 43 uA less than at code 8. The loop bench at tt
+reads 2.460 mW (oscillator core 1.375 mW) at code 7 with the 0.036 tap, with every lock row met
+(``signoff sim`` of the loop bench at tt, commit bb998d6, schematic), against 2.535 mW at code 8
+with the 0.04 tap and 2.451 mW at code 7 with the former detector (commit 94b45bf). The detector draws about 9 uA by its sizes (1 uA of bias,
 3 uA in the peak and replica loads, 4.5 uA in the comparator). The varactor's offset ladder keeps its
 100 uA (0.18 mW at tt). That current was set by the ladder's recovery from the tank's common-mode
 step after a kick (doc/failures.rst), which a smaller current would slow, so it was not cut.
@@ -280,9 +287,9 @@ Three effects of the trim are left as they are:
   455.4 MHz.
 - The chord ratio at tt rises from 0.891 at code 15 to 0.909 at code 7, so the gain trim, whose
   constant assumes 0.891, runs about 2 % cold.
-- At slow and -20 C code 15 reads high by about one step (342.3 mV against a read low at 305.4 mV
-  for code 13, scratch run of the ramp deck), so a detector offset of that size would read low at
-  code 15 there. The sequence then sets STATUS2.amp_low, keeps code 15 and goes on.
+- At slow and -20 C code 13 reads high and code 12 low (306.0 and 287.0 mV), so code 15 clears the
+  threshold by about two steps. A detector offset that large would read low at code 15 there. The
+  sequence then sets STATUS2.amp_low, keeps code 15 and goes on.
 
 Start-up runs at code 15, because BIAS holds it there. The vco bench's start-up run (band 15 at
 the low threshold, from a kick of about 1 mV) reaches its swing in 107.9 ns at slow and in 78.6 ns
@@ -291,10 +298,15 @@ at slow and -20 C, with 297.7 and 277.7 mV.
 The noise budget runs at the code that the fit stage's ramp keeps. At tt, with code 7, the model
 bench gives -110.0 dBc/Hz at 200 kHz, -123.2 dBc/Hz at 1 MHz and 1.75 ps of jitter (``signoff
 sim`` of the model bench at tt, commit 8713240), against -110.0, -122.1 and 1.81 ps at code 15.
-At slow the ramp keeps code 15, and the bench gives -108.1 dBc/Hz at 200 kHz, -123.1 dBc/Hz at
-1 MHz and 1.88 ps, as before (``signoff sim`` of the model bench at slow, commit 8713240).
+With the detector's 0.036 tap it keeps code 7 and gives -109.9 dBc/Hz, -123.0 dBc/Hz and 1.77 ps
+(``signoff sim`` of the model bench at tt, commit d72352b).
+At slow the ramp kept code 15, and the bench gave -108.1 dBc/Hz at 200 kHz, -123.1 dBc/Hz at
+1 MHz and 1.88 ps, as before (``signoff sim`` of the model bench at slow, commit 8713240). With
+the detector's 0.036 tap its ramp keeps code 14 at slow, and the bench gives -108.5 dBc/Hz at
+200 kHz, -123.6 dBc/Hz at 1 MHz and 1.84 ps, with its cold start, bandwidth and phase margin rows
+met (``signoff sim`` of the model bench at slow, commit 3f9d7b2).
 The ramp adds 274 CPU-seconds to the model bench's fit stage at tt (11 detector runs) and 63 s at
-slow (3 runs), and 233 s of wall time to the loop bench's at tt.
+slow (3 runs, now 4 with code 14 kept), and 233 s of wall time to the loop bench's at tt.
 
 Amplitude detector matching
 ---------------------------
@@ -353,14 +365,23 @@ and 1.8 mV for the new ones (20 samples).
 
 The trip bench (tb/ampdet.sp) drives the detector from a 410 MHz differential sine through 200 Ohm
 a side, the coil's parallel resistance, with the bias cell's vmid and vamp as in TAIL (en and cal
-high, vctrl forced to vmid). The swing decays from 340 to 240 mV over 8 us, and
+high, vctrl forced to vmid). The swing decays from 340 to 220 mV over 10 us, and
 ``dacite_lo.ampdet_post`` reads the envelope of the tank's swing at the fall of ``amp_ok``. The row
 amplitude_trip takes 8 mismatch samples at tt, slow and fast, and amplitude_trip_cold 8 at slow and
 -20 C. Each run takes about a minute.
 
-The trip bench gives these figures (``signoff sim`` of the ampdet bench with 8 samples at each
-corner, schematic, outside CI). The former sizes gave a sigma of 17.3 mV at slow on the same bench
-and samples (254.3 to 304.2 mV).
+The replica's tap sets the threshold. The trip follows the tap's 0.036 vdd, and the detector's own
+bias rises with the supply as well, so the fast corner (1.89 V) reads highest. With the former tap
+of 0.04 vdd the bench's nominal read 310.3 mV at fast, 283.7 mV with fast transistors at -20 C and
+1.71 V, and 273.8 mV at slow and -20 C (scratch runs of the ampdet bench without mismatch). Of the
+36.5 mV between fast and slow at -20 C, 26.6 mV came from the supply and 9.9 mV from the
+transistors, and the worst fast sample read 320.4 mV. Each 0.001 vdd of tap moves the trip at fast
+by about 5 mV (284.5 mV at 0.035 and 289.8 mV at 0.036, scratch runs).
+
+The trip bench gives these figures with the 0.036 tap (``signoff sim`` of the ampdet bench with
+8 samples at each corner, schematic, outside CI). The nominal is the same bench without mismatch.
+The fast samples and the nominals were run at commit bbe0402 and the others at 720883c, whose
+netlists are the same.
 
 .. list-table::
    :header-rows: 1
@@ -370,29 +391,35 @@ and samples (254.3 to 304.2 mV).
      - Mean of 8 samples
      - Sigma
      - Range
+     - Range with the 0.04 tap
    * - tt
-     - not run
-     - 298.9 mV
-     - 5.99 mV
+     - 281.2 mV
+     - 279.1 mV
+     - 6.11 mV
+     - 272.9 to 290.7 mV
      - 292.8 to 310.3 mV
    * - slow
-     - 295.6 mV
-     - 293.9 mV
-     - 5.97 mV
+     - 277.1 mV
+     - 275.0 mV
+     - 6.02 mV
+     - 268.8 to 286.1 mV
      - 287.8 to 304.9 mV
    * - fast
-     - not run
-     - 308.5 mV
-     - 6.07 mV
+     - 289.7 mV
+     - 287.9 mV
+     - 6.09 mV
+     - 281.8 to 299.5 mV
      - 302.5 to 320.4 mV
    * - slow, -20 C
-     - 273.8 mV
-     - 272.1 mV
-     - 5.81 mV
+     - 255.6 mV
+     - 254.0 mV
+     - 5.94 mV
+     - 247.8 to 264.9 mV
      - 266.4 to 283.0 mV
 
-The sigma is about 0.27 of a tail code at every corner. One fast sample misses the limit below,
-and the row is pending (doc/failures.rst).
+The sigma is about 0.27 of a tail code at every corner, and sample 3 is the worst at each. Both
+rows are met, amplitude_trip by 20.5 mV at fast. The former sizes gave a sigma of 17.3 mV at slow
+on the same bench and samples (254.3 to 304.2 mV, 0.04 tap).
 
 The sine reads the threshold lower than the oscillator does. The oscillator's common mode dips by
 about 27 mV at each peak of the differential swing, so each side's upper crest is about 4 % below
@@ -402,13 +429,14 @@ band 8) settles with the peak node 5.8 mV above the replica. With the peak node 
 for each mV of swing (half the swing, 88 % of it through the coupling caps), that puts its
 threshold near 320.0 mV, 24.4 mV above the bench's nominal. At slow and -20 C code 13 (305.1 mV)
 settles 4.3 mV above, which puts the threshold near 295.3 mV, 21.5 mV above the bench's nominal
-(scratch runs of the ramp's fixture, 1.5 and 1.2 us).
+(scratch runs of the ramp's fixture, 1.5 and 1.2 us, with the 0.04 tap).
 
 The limit of both rows is 320 mV. Code 15 swings 342.9 mV at band 8 and vmid at slow and -20 C
 (``signoff sim`` of the vco bench at slow with ``--at temp=-20``, amplitude_code15_band8_mv), the
 lowest code-15 swing of every corner. Less the 21.5 mV between the bench and the oscillator there,
 that leaves 321.4 mV, and the limit is rounded down from it. A sample under the limit therefore
-reads code 15 high at slow and -20 C.
+reads code 15 high at slow and -20 C. With the 0.036 tap the worst sample there reads 264.9 mV,
+56.5 mV under that bound, about two and a half codes.
 
 Start-up sequence
 -----------------
@@ -1180,7 +1208,8 @@ at or above zero, because a negative pole would raise the images near 800 kHz.
      - 0.44 % and 25.0 %
 
 The kept tail code at tt moved from 7 to 8 after this fit, with the larger amplitude detector. The
-loop stayed within the tolerance below, so the fit was not repeated.
+loop stayed within the tolerance below, so the fit was not repeated. With the detector's tap at
+0.036 vdd the vco and loop benches keep code 7 at tt again (Amplitude detector matching).
 
 The loop's figures sit in rtl/lo_tx_loop.txt, which the script writes from a model bench run's
 command.log. tests/test_lo_tx_fit.py fails when the coefficients or the table in the RTL differ
