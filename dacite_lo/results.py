@@ -11,6 +11,8 @@ CORNERS = ("tt", "slow", "fast")
 VALUE_HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLIST_SOURCES = {"layout": "extracted", "schematic": "schematic"}
 BENCH_SOURCES = {"model": "model", "flow": "routed logic", "logic": "RTL bench"}
+# The whole IP's power adds the routed lo_ctrl to the loop bench's transistor supplies.
+FIGURE_SOURCES = {"loop.ip_power_mw": "routed logic"}
 
 
 # CONFIGURATION
@@ -89,6 +91,8 @@ def source(row, entries):
     if bench in BENCH_SOURCES:
         return BENCH_SOURCES[bench]
     netlists = sorted({NETLIST_SOURCES.get(entry[2], entry[2]) for entry in entries})
+    if row["figure"] in FIGURE_SOURCES:
+        netlists.append(FIGURE_SOURCES[row["figure"]])
     return ", ".join(netlists)
 
 

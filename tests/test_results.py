@@ -31,6 +31,13 @@ def test_max_row_corners_and_status():
     assert case_table()["tuning_low"] == ("tuning_low", "≤ 400 MHz", "390.5", "396", "401.2", "schematic", "missed")
 
 
+@pytest.mark.parametrize("figure, expected", [("loop.ip_power_mw", "schematic, routed logic"),
+                                              ("loop.power_mw", "schematic"), ("flow.setup_slack_ns", "routed logic")])
+def test_source_names_the_routed_logic_of_the_whole_ip(figure, expected):
+    entries = [("tt", 1.0, "schematic"), ("slow", 1.0, "schematic")]
+    assert results.source({"figure": figure}, entries) == expected
+
+
 def test_min_row_with_a_corner_not_run():
     line = case_table()["bandwidth_low"]
     assert line[2:5] == ("180", "150", "—")
