@@ -138,10 +138,10 @@ Electrical characteristics
 
 Every row of the specification and of the project is listed with its limit and the worst figure
 at each corner that its bench runs. Where a bench runs a corner at both ends of the temperature
-range, or with mismatch samples, the worst of them is shown. The figures come from ``signoff run
-signoff/dacite_lo.toml`` on six cores in a copy of the clean clone of 19ca738 with the files that its
-``.ci/run`` had built (the same benches and seeds as CI), written into the table by
-``make datasheet-results`` from that run's ``spec/values.csv``. A dash marks a corner that the row
+range, or with mismatch samples, the worst of them is shown. The figures come from the ``.ci/run`` of a
+clean clone of e5d8e43 with an empty HOME, pinned to six cores (``taskset -c 2-7``), which ended
+SIGNOFF PASS for both configurations, written into the table by ``make datasheet-results`` from
+that run's ``spec/values.csv``. It runs the same benches with the same seeds as the two-core CI run. A dash marks a corner that the row
 does not name. Stretch rows gate nothing.
 
 The sources are the schematics (simulated with junction areas and estimated wire loads, the
@@ -153,7 +153,7 @@ Phase noise and jitter are estimates from .noise and the oscillator's impulse se
 ngspice has no periodic noise analysis. Every bench runs the oscillator at the tail code that its
 own run of the TAIL ramp keeps at the corner.
 
-.. list-table:: signoff run of 19ca738 on six cores
+.. list-table:: clean-clone CI run of e5d8e43 on six cores
    :header-rows: 1
    :widths: 24 16 10 10 10 18 12
 
@@ -166,72 +166,72 @@ own run of the TAIL ramp keeps at the corner.
      - Status
    * - tuning_low
      - ≤ 400 MHz
-     - 371.2
-     - 350.6
+     - 370.9
+     - 350.4
      - 394.1
      - schematic
      - met
    * - tuning_high
      - ≥ 407 MHz
-     - 434.8
-     - 410.7
+     - 434.7
+     - 410.6
      - 461.3
      - schematic
      - met
    * - band_overlap
      - ≥ 25 %
-     - 117.2
-     - 90.95
-     - 138.7
+     - 118.6
+     - 91.81
+     - 139.3
      - schematic
      - met
    * - cold_start
      - ≤ 200 us
-     - 147.3
-     - 144.1
-     - 148.2
+     - 145.5
+     - 144.5
+     - 148.3
      - model
      - met
    * - bandwidth_low
      - ≥ 140 kHz
-     - 181.6
-     - 203.5
-     - 190.9
+     - 185.7
+     - 190.7
+     - 191
      - model
      - met
    * - bandwidth_high
      - ≤ 260 kHz
-     - 181.6
-     - 203.5
-     - 190.9
+     - 185.7
+     - 190.7
+     - 191
      - model
      - met
    * - phase_margin
      - ≥ 50 deg
-     - 59.15
-     - 59.83
+     - 59.26
+     - 59.85
      - 58
      - model
      - met
    * - phase_noise
      - ≤ -108 dBc/Hz
      - —
-     - -123.1
+     - -123.6
      - —
      - model
      - met
    * - jitter
      - ≤ 10 ps rms
-     - 1.738
+     - 1.774
      - —
      - —
      - model
      - met
    * - fractional_spur (stretch)
      - ≤ -50 dBc
-     - -43.28
-     - -42.18
-     - -43.09
+     - -43.18
+     - -42.47
+     - -43.08
      - model
      - missed
    * - reference_spur
@@ -250,17 +250,31 @@ own run of the TAIL ramp keeps at the corner.
      - met
    * - power
      - ≤ 4 mW
-     - 2.535
+     - 2.459
      - —
      - —
      - schematic
      - met
    * - power_stretch (stretch)
      - ≤ 2.5 mW
-     - 2.535
+     - 2.459
      - —
      - —
      - schematic
+     - met
+   * - ip_power
+     - ≤ 4 mW
+     - 3.729
+     - —
+     - —
+     - schematic, routed logic
+     - met
+   * - ip_power_stretch (stretch)
+     - ≤ 2.5 mW
+     - 3.729
+     - —
+     - —
+     - schematic, routed logic
      - missed
    * - lock_count_tt
      - ≤ 0
@@ -278,14 +292,14 @@ own run of the TAIL ramp keeps at the corner.
      - met
    * - lock_correction_tt
      - ≥ 1 mV
-     - 54.95
+     - 55.03
      - —
      - —
      - schematic
      - met
    * - lock_settle_tt
      - ≤ 20 us
-     - 10.14
+     - 9.984
      - —
      - —
      - schematic
@@ -306,22 +320,22 @@ own run of the TAIL ramp keeps at the corner.
      - met
    * - lock_correction
      - ≥ 1 mV
-     - 54.95
-     - 51.73
+     - 55.03
+     - 48.84
      - 65.88
      - schematic
      - met
    * - lock_settle
      - ≤ 20 us
-     - 10.14
-     - 10.17
-     - 8.984
+     - 9.984
+     - 10.61
+     - 9.016
      - schematic
      - met
    * - model_agreement
      - ≤ 20 %
-     - 2.493
-     - 2.396
+     - 2.494
+     - 2.395
      - 2.567
      - schematic
      - met
@@ -334,7 +348,7 @@ own run of the TAIL ramp keeps at the corner.
      - met
    * - logic_cases
      - ≥ 6
-     - 36
+     - 38
      - —
      - —
      - RTL bench
@@ -355,57 +369,57 @@ own run of the TAIL ramp keeps at the corner.
      - met
    * - setup_slack
      - ≥ 0 ns
-     - 0.4427
+     - 0.7096
      - —
      - —
      - routed logic
      - met
    * - hold_slack
      - ≥ 0 ns
-     - 0.1093
+     - 0.107
      - —
      - —
      - routed logic
      - met
    * - phase_noise_200k (stretch)
      - ≤ -114 dBc/Hz
-     - -110.2
-     - -108.2
+     - -109.9
+     - -108.5
      - -111.1
      - model
      - missed
    * - fsk_error
      - ≤ 5 %
-     - 1.058
-     - 3.391
-     - 2.396
+     - 1.081
+     - 3.26
+     - 2.393
      - model
      - met
    * - fsk_error_stretch (stretch)
      - ≤ 2 %
-     - 1.058
-     - 3.391
-     - 2.396
+     - 1.081
+     - 3.26
+     - 2.393
      - model
      - missed
    * - tx_bandwidth
      - ≤ 300 kHz
-     - 232.3
-     - 231.4
+     - 232.4
+     - 230.9
      - 237.3
      - model
      - met
    * - tx_step_agreement
      - ≤ 20 %
-     - 9.806
+     - 7.125
      - —
      - —
      - schematic
      - met
    * - oscillator_amplitude
      - ≥ 200 mV
-     - 313.1
-     - 298.6
+     - 286.3
+     - 278.4
      - 330.9
      - schematic
      - met
@@ -415,6 +429,13 @@ own run of the TAIL ramp keeps at the corner.
      - 100
      - 100
      - schematic
+     - met
+   * - preemph_loop
+     - ≤ 5 %
+     - 2.681
+     - —
+     - —
+     - model
      - met
    * - pump_proportion
      - ≤ 3 %
@@ -426,7 +447,7 @@ own run of the TAIL ramp keeps at the corner.
    * - pump_updown_mismatch
      - ≤ 10 %
      - 7.824
-     - 5.903
+     - 5.904
      - 7.85
      - schematic
      - met
@@ -439,15 +460,15 @@ own run of the TAIL ramp keeps at the corner.
      - met
    * - amplitude_trip
      - ≤ 320 mV
-     - 310.3
-     - 304.9
-     - 320.4
+     - 290.7
+     - 286.1
+     - 299.5
      - schematic
-     - missed
+     - met
    * - amplitude_trip_cold
      - ≤ 320 mV
      - —
-     - 283
+     - 264.9
      - —
      - schematic
      - met
@@ -469,12 +490,12 @@ own run of the TAIL ramp keeps at the corner.
      - ≤ 3 mV
      - 2.658e-05
      - 0.0002604
-     - 3.521e-05
+     - 3.517e-05
      - schematic
      - met
    * - bandwidth_typical
      - ≥ 140 kHz, ≤ 260 kHz
-     - 181.6
+     - 185.7
      - —
      - —
      - model
@@ -487,13 +508,13 @@ at fast, the worst at −20 °C in each case, against at least 460 MHz (same CI 
 
 .. figure:: img/tuning.png
 
-   Tuning curves of the 16 bands at tt, slow and fast (signoff run of 19ca738 on six cores, vco bench,
+   Tuning curves of the 16 bands at tt, slow and fast (clean-clone CI run of e5d8e43 on six cores, vco bench,
    schematic).
 
 .. figure:: img/lock.png
 
    Phase-step settling run at tt with the phase error of the unstepped run, which stays within the
-   bound drawn (signoff run of 19ca738 on six cores, transistor PFD, pump and filter with the fitted
+   bound drawn (clean-clone CI run of e5d8e43 on six cores, transistor PFD, pump and filter with the fitted
    oscillator and the co-simulated divider).
 
 Start-up and timing
@@ -595,7 +616,7 @@ the logic bench, commit ab59b5a):
 
 .. figure:: img/coldstart.png
 
-   Cold start of the model at fast, the slowest of the three corners (signoff run of 19ca738 on six
+   Cold start of the model at fast, the slowest of the three corners (clean-clone CI run of e5d8e43 cores on six
    cores, model).
 
 Registers
@@ -704,8 +725,8 @@ STATUS2 bits 15:3 read 0. amp_low and amp_raised are cleared by disable or resta
 While CTRL.tx_en is set, the fraction sent to ``lo_dsm`` is the channel's plus the pre-emphasised
 GFSK offset of ``lo_tx`` (a constant one gives +1638 LSB, 49.988 kHz). The transmit rules are:
 
-- A write that sets tx_en is refused unless the loop is locked with cal_fail clear, no ICP
-  override and both vwin flags low. It is also refused when the same write clears enable or sets
+- A write that sets tx_en is refused unless the loop is locked with cal_fail clear, no ICP, band
+  or tail override and both vwin flags low. It is also refused when the same write clears enable or sets
   restart.
 - While tx_en is set, every write of CHANNEL, BAND, ICP or TAIL is refused, and so is a CTRL write
   that changes dither_en.
@@ -747,7 +768,7 @@ each ``tx_strobe`` while ``tx_valid`` is high.
    * - tx_en cleared, or lost by lock or vwin
      - ``tx_valid`` low in the same cycle, the fraction back to the channel's within 20
 
-.. list-table:: Transmit figures, the worst of the ten channels (signoff run of 19ca738 on six cores, model bench; the step from its loop bench)
+.. list-table:: Transmit figures, the worst of the ten channels (clean-clone CI run of e5d8e43 on six cores, model bench; the step from its loop bench)
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -757,22 +778,22 @@ each ``tx_strobe`` while ``tx_valid`` is high.
      - fast
      - Limit
    * - FSK error, PN9 through the BT 0.5 receive filter (channel)
-     - 1.06 % (9)
-     - 3.39 % (7)
-     - 2.40 % (9)
+     - 1.08 % (8)
+     - 3.26 % (7)
+     - 2.39 % (9)
      - 5 %, stretch 2 %
    * - The same without pre-emphasis
-     - 12.1 %
-     - 10.7 %
+     - 11.7 %
+     - 10.6 %
      - 13.4 %
      - none
    * - 20 dB bandwidth (channel)
-     - 232.3 kHz (9)
-     - 231.4 kHz (0)
-     - 237.3 kHz (7)
+     - 232.4 kHz (9)
+     - 230.9 kHz (2)
+     - 237.3 kHz (5)
      - 300 kHz
    * - 50 kHz step through the pre-emphasis, model against the settling run
-     - 9.81 %
+     - 7.13 %
      - not run
      - not run
      - 20 %
@@ -781,7 +802,7 @@ each ``tx_strobe`` while ``tx_valid`` is high.
 .. figure:: img/transmit.png
 
    PN9 received frequency at slow on the channel farthest from ideal, with and without
-   pre-emphasis (signoff run of 19ca738 on six cores, model bench).
+   pre-emphasis (clean-clone CI run of e5d8e43 on six cores, model bench).
 
 Phase noise
 -----------
@@ -863,14 +884,18 @@ ADPLL for MICS measured (its Section 4, Experimental Results and Comparison).
 
 .. figure:: img/phase_noise.png
 
-   Phase noise by source at slow (signoff run of 19ca738 on six cores, model bench, estimate).
+   Phase noise by source at slow (clean-clone CI run of e5d8e43 on six cores, model bench, estimate).
 
 Power
 -----
 
+The whole IP takes 3.729 mW at tt (ip_power, against 4 mW): the transistor loop's 2.460 mW in
+lock and the routed ``lo_ctrl`` at the larger of its locked and transmitting power, 1.269 mW in
+transmit. The figures below come from the clean-clone CI run of e5d8e43 on six cores.
+
 Supply power by block in lock, from the ten-cycle transistor runs of the loop bench on channel 5
-(signoff run of 19ca738 on six cores, schematic), at the tail code that the bench's own ramp keeps. Each block has a supply pin
-of its own.
+(schematic), at the tail code that the bench's own ramp keeps. Each block has a supply pin of its
+own.
 
 .. list-table::
    :header-rows: 1
@@ -881,11 +906,11 @@ of its own.
      - slow (mW)
      - fast (mW)
    * - oscillator core (``vdd_vco``)
-     - 1.451
-     - 1.543
+     - 1.375
+     - 1.484
      - 1.405
    * - LO buffer
-     - 0.741
+     - 0.742
      - 0.659
      - 0.853
    * - bias cell
@@ -902,7 +927,7 @@ of its own.
      - 0.076
    * - charge pump
      - 0.046
-     - 0.039
+     - 0.037
      - 0.058
    * - counter
      - 0.018
@@ -921,21 +946,71 @@ of its own.
      - below 0.001
      - below 0.001
    * - total
-     - 2.535
-     - 2.489
+     - 2.460
+     - 2.428
      - 2.691
    * - tail code
-     - 8
-     - 15
+     - 7
+     - 14
      - 3
 
-The routed ``lo_ctrl`` takes 1.280 mW in lock at the typical Liberty, from the flow bench of
-the same run (OpenROAD's report_power on the routed design, with the toggle densities of a locked
-logic bench run on the nets it could match and every clock at its own rate). With it the whole IP
-takes 3.81 mW at tt, against the 4 mW limit and the 2.5 mW stretch row. The locked power
-rows read the transistor loop alone, which meets 4 mW at tt and misses the stretch row at
-2.535 mW. The two 200 fF mixer loads alone take about 0.52 mW of the buffer's power at
-403 MHz.
+The routed ``lo_ctrl`` is measured at the typical Liberty with the nominal extraction. Its routed
+netlist is replayed in Icarus with the PDK's functional cell models, from reset, with the ports
+that a closed-loop logic bench run recorded (a cold start on channel 4, lock, then PN9 through
+tx_en). The replay must equal the RTL run at every edge of every clock, and ``locked``,
+``tx_valid`` and the strobes must hold through each window. Each 50 us window's activity is then
+set on all 5472 nets that are not supply nets, and OpenSTA reports the power. The replay is at zero
+delay, so glitches are added by scaling the combinational power with the glitch share that a
+second replay with the typical SDF measures (76.9 %, the larger of the two windows).
+
+.. list-table:: Routed ``lo_ctrl`` (uW)
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Group or block
+     - Lock
+     - Transmit
+   * - total at zero delay
+     - 744.2
+     - 961.2
+   * - sequential
+     - 288.9
+     - 396.6
+   * - combinational
+     - 337.6
+     - 400.7
+   * - clock
+     - 117.7
+     - 163.9
+   * - modulator (``lo_dsm``)
+     - 551.4
+     - 547.8
+   * - transmit path (``lo_tx`` with ``lo_preemph``)
+     - 0.8
+     - 176.3
+   * - clock tree
+     - 100.3
+     - 139.4
+   * - registers, synchronisers and handshake at the top level
+     - 34.6
+     - 38.1
+   * - frequency counter
+     - 25.4
+     - 25.4
+   * - lock detector
+     - 20.0
+     - 20.1
+   * - the rest
+     - 11.7
+     - 14.1
+   * - total with the glitch share
+     - 1003.9
+     - 1269.4
+
+The figure leaves out the start-up states (a whole cold start averages close to the locked
+figure), the wires' and the clock tree's delays on the zero-delay activity, and any glitch shorter
+than a gate's delay, which the delayed replay swallows. The two 200 fF mixer loads alone take about
+0.52 mW of the buffer's power at 403 MHz.
 
 Area
 ----
@@ -1057,17 +1132,13 @@ Known limits and open items
 These rows stand open in ``signoff/pending``, which CI prints:
 
 - fractional_spur, a stretch row. With the pump's up/down mismatch at the 10 % budget that the
-  row pump_updown_mismatch holds, the worst spur is a line near −43 dBc at 120.6 kHz on channel 7
+  row pump_updown_mismatch holds, the worst spur is a line near −42.5 dBc on channel 7
   (table above) against −50 dBc. Three attempts are recorded in the design failure notes, and none
   was kept.
-- fsk_error_stretch, power_stretch and phase_noise_200k, stretch rows. The FSK error reaches
-  3.39 % at slow against 2 %, because the pre-emphasis is fitted to the tt loop. The loop takes
-  2.535 mW at tt against 2.5 mW, since the benches' ramp keeps tail code 8 there. The phase noise at
-  200 kHz is −110.2 dBc/Hz at tt against the published ADPLL's −114 dBc/Hz.
-- amplitude_trip: one of 8 fast samples trips at 320.4 mV against 320 mV, where code 15 swings
-  756.4 mV, so ``amp_ok`` still reads high on that die.
-- ci_time and loop_bench_time: the clean clone's ``.ci/run`` pinned to two cores had not finished
-  after 100 minutes, and the loop bench is its longest bench.
+- fsk_error_stretch, phase_noise_200k and ip_power_stretch, stretch rows. The FSK error reaches
+  3.26 % at slow against 2 %, because the pre-emphasis is fitted to the tt loop. The phase noise at
+  200 kHz is −109.9 dBc/Hz at tt against the published ADPLL's −114 dBc/Hz. The whole IP takes
+  3.729 mW at tt against 2.5 mW, of which the loop alone takes 2.460 mW.
 - vco: the drawn oscillator's configuration is not built yet.
 
 Other limits of these figures:
@@ -1075,9 +1146,9 @@ Other limits of these figures:
 - Only the prescaler is drawn. The other blocks are schematics with estimated wire loads, and
   their areas are estimates.
 - Phase noise and jitter are estimates, and the divider's and PFD's own timing noise is left out.
-- The supply power leaves out ``lo_ctrl``. The flow bench reads the routed ``lo_ctrl`` at 1.280 mW
-  in lock at the typical Liberty, with the activity of a locked logic bench run (routed logic,
-  doc/design.rst, Logic layout), so the whole IP takes about 3.81 mW at tt.
+- The logic's power is a zero-delay replay with its combinational part scaled by a glitch share
+  from a replay with the typical SDF. Glitches shorter than a gate's delay are swallowed there, and
+  the start-up states are not replayed.
 - The model's rows (cold start, bandwidth, phase margin, phase noise, spur) are taken from block
   fits of the schematic, and the settling run agrees with the model within the model_agreement
   row at every corner.

@@ -1061,8 +1061,10 @@ transmit (1009.3 and 1274.1 uW with delays), with ``div_clk`` to ``p`` at 2.24 t
 run. The transmit window again leaves the RTL's modulator sequence at 273.8 us, as on a3798e1, and
 every other domain of both windows equals the RTL run, so the share carried is 0.769. The SDF reader's 14 errors are the header's two and the six antenna diodes. By the loop
 bench's rule the logic counts 0.961 + 0.769 x 0.401 = 1.269 mW in transmit, against the 1.627 mW
-above, and the whole IP about 3.80 mW with the loop's 2.535 mW (arithmetic on these reports, the
-loop bench not run).
+above. With the detector's lower tap the loop keeps tail code 7 at tt and takes 2.460 mW, and the
+loop bench reads ip_power at 3.729 mW, 0.271 mW under the 4 mW limit (clean-clone CI run of
+e5d8e43 on six cores, schematic and routed logic). ip_power_stretch stays missed, because the loop
+alone takes 98 % of its 2.5 mW.
 
 Fractional spur
 ---------------

@@ -6,8 +6,10 @@ specification and the plan alone. Each finding below was shown with a concrete f
 plan was changed before circuits were drawn. A second reading of the plan later added four cases
 (R1 to R4), a review of the first loop added rows 13 to 23, and a review of the logic, the model
 and the drawn prescaler added rows 24 to 37, a review of the transmit plan added rows 38 to 43, a
-review of the quiet bias, the tail trim and the flow added rows 44 to 51, and a review of the plan
-for transmit, the drawn tank and the matched pump added rows 52 to 60 below. The last column names the test or run that covers each finding, or says plainly why
+review of the quiet bias, the tail trim and the flow added rows 44 to 51, a review of the plan
+for transmit, the drawn tank and the matched pump added rows 52 to 60, and a review of the
+transmit mode, the matched detector, the gated logic and the plan for the whole IP's power added
+rows 61 to 72 below. The last column names the test or run that covers each finding, or says plainly why
 nothing covers it yet. Items that are not covered stand in ``signoff/pending``. The figures in the
 failing cases are the reviewers' arithmetic on the plan, not results of this design.
 
@@ -502,3 +504,85 @@ failing cases come from those runs.
      - lo_tx's offset is 13 bits and saturates.
      - The pre-emphasis bench (make preemph-bench), with full-scale steps and saturation. The model
        run read its largest offset, 3475 LSB, on the first sample of a transmission.
+   * - 61
+     - No row holds the whole IP's power. The power rows read the transistor loop alone, so a logic
+       change that doubled ``lo_ctrl`` would still pass, and the logic's figure came from a locked run
+       with no transmit activity and only about a quarter of the nets annotated.
+     - Serious
+     - Rows ip_power and ip_power_stretch on the loop's supplies plus the routed ``lo_ctrl`` at the
+       larger of its locked and transmitting power, from a replay of the routed netlist.
+     - ip_power and ip_power_stretch at tt (loop bench). tests/test_flow_report.py and tests/test_loop.py: the sum, the larger window in both orders, and a
+       missing, garbled or half-written report.
+   * - 62
+     - The two-core CI time was read with other runs on the pinned cores, and some runs last longer
+       than their readings need.
+     - Minor
+     - Take the measure with every other run pinned off cores 0 and 1, and remove the rows it meets.
+     - The clean-clone ``.ci/run`` of e5d8e43 with an empty HOME pinned to cores 0 and 1, with
+       every other run on cores 2 to 7: 4330 s (72.2 minutes, 137.4 CPU-minutes), the loop bench's
+       longest run 685 s. ci_time and loop_bench_time were removed from ``signoff/pending``.
+   * - 63
+     - A band override did not refuse tx_en, so a channel forced one band off transmitted with
+       the loop at about two thirds of its trimmed gain.
+     - Minor
+     - tx_en is refused under the band and tail overrides, as under the ICP override.
+     - Logic bench cases tx_refused_band_override and tx_refused_tail_override.
+   * - 64
+     - Nothing held the pre-emphasis to the loop in hand, so a change of tank or pump could leave a
+       stale fit that only the FSK row would notice.
+     - Minor
+     - The model bench compares the trimmed tt loop with the fit's loop file.
+     - Row preemph_loop (model.preemph_loop_error_pct at tt, 5 %). tests/test_model.py.
+   * - 65
+     - The FSK error follows the loop gain at the lock point, which the chord trim leaves up to about
+       10 % off, and the corners move the loop's zero.
+     - Minor
+     - A transmit path that follows the loop in hand.
+     - Not covered yet. fsk_error_stretch stays open in ``signoff/pending``.
+   * - 66
+     - A logic budget of 0.4 mW can't be met with ``lo_dsm`` bit-true, because the clocks alone take
+       0.555 mW with every gate closed and ``lo_dsm`` about 0.65 mW in lock.
+     - Serious
+     - Budgets from the blocks' floors, 0.75 mW in lock and 1.0 mW in transmit with ``lo_dsm`` as
+       it is.
+     - The replay's power in lock and transmit (``make flow``), 744.2 and 961.2 uW on c451f03. The
+       three designs in the failure notes (Logic power).
+   * - 67
+     - Glitch power and a cycle-exact replay can't both hold, and a back-annotated run can silently
+       run at zero delay.
+     - Serious
+     - The row's activity is zero delay. The glitch share is bounded once by a back-annotated run
+       that shows its delays took, compared domain by domain.
+     - The replay with the typical SDF in ``make flow``, which fails unless ``p`` moves after
+       ``div_clk`` and the ``ref_clk`` and ``pre_clk`` domains equal the RTL run.
+       tests/test_flow_report.py.
+   * - 68
+     - The row's margin in transmit was smaller than the combinational power that zero delay leaves
+       out.
+     - Serious
+     - The row scales the combinational power by the measured glitch share, and the logic is cut
+       before the matched pump lands.
+     - ip_power at tt with the glitch share that every flow run measures.
+   * - 69
+     - Nothing checked that the transmit window transmitted, and a replay that starts after reset
+       leaves ``lo_dsm``'s integrators unknown.
+     - Serious
+     - The replay starts at reset and fails unless locked is high through the lock window and
+       tx_valid through the transmit window, with a strobe every 160 cycles and eight samples a bit.
+     - The replay's checks in ``make flow``. tests/test_replay.py and tests/test_flow_report.py.
+   * - 70
+     - A whole PN9 dumped net by net is about 1.2 GB of VCD.
+     - Minor
+     - Dump windows of about 50 us.
+     - The replay dumps two windows of 50 us, about 7 MB each, and deletes them after use.
+   * - 71
+     - The window inside lock matters little, since a whole cold start averages 1.01 mW against
+       0.987 mW locked.
+     - Minor
+     - None needed.
+     - Nothing, by design.
+   * - 72
+     - Only a four-state simulator can show unknowns after reset, and Verilator is two-state.
+     - Minor
+     - The replay runs in Icarus with the kit's functional cell models.
+     - The replay in ``make flow``. tests/test_replay.py, a window with an unknown net.

@@ -44,72 +44,77 @@ The datasheet, doc/datasheet.rst, has every corner, the registers, the start-up 
 phase noise by source, power and area by block, and the published figures of two MICS synthesizers
 beside ours.
 
-Worst figure over the corners, signoff run of 19ca738 on six cores.
+Worst figure over the corners, clean-clone CI run of e5d8e43 on six cores.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | tuning_low | ≤ 400 MHz | 394.1 | fast | schematic | met |
-| tuning_high | ≥ 407 MHz | 410.7 | slow | schematic | met |
-| band_overlap | ≥ 25 % | 90.95 | slow | schematic | met |
-| cold_start | ≤ 200 us | 148.2 | fast | model | met |
-| bandwidth_low | ≥ 140 kHz | 181.6 | tt | model | met |
-| bandwidth_high | ≤ 260 kHz | 203.5 | slow | model | met |
+| tuning_high | ≥ 407 MHz | 410.6 | slow | schematic | met |
+| band_overlap | ≥ 25 % | 91.81 | slow | schematic | met |
+| cold_start | ≤ 200 us | 148.3 | fast | model | met |
+| bandwidth_low | ≥ 140 kHz | 185.7 | tt | model | met |
+| bandwidth_high | ≤ 260 kHz | 191 | fast | model | met |
 | phase_margin | ≥ 50 deg | 58 | fast | model | met |
-| phase_noise | ≤ -108 dBc/Hz | -123.1 | slow | model | met |
-| jitter | ≤ 10 ps rms | 1.738 | tt | model | met |
-| fractional_spur (stretch) | ≤ -50 dBc | -42.18 | slow | model | missed |
+| phase_noise | ≤ -108 dBc/Hz | -123.6 | slow | model | met |
+| jitter | ≤ 10 ps rms | 1.774 | tt | model | met |
+| fractional_spur (stretch) | ≤ -50 dBc | -42.47 | slow | model | missed |
 | reference_spur | ≤ -40 dBc | -115.8 | fast | schematic | met |
 | static_phase_error | ≤ 200 ps | 172.6 | slow sample 2 | schematic | met |
-| power | ≤ 4 mW | 2.535 | tt | schematic | met |
-| power_stretch (stretch) | ≤ 2.5 mW | 2.535 | tt | schematic | missed |
+| power | ≤ 4 mW | 2.459 | tt | schematic | met |
+| power_stretch (stretch) | ≤ 2.5 mW | 2.459 | tt | schematic | met |
+| ip_power | ≤ 4 mW | 3.729 | tt | schematic, routed logic | met |
+| ip_power_stretch (stretch) | ≤ 2.5 mW | 3.729 | tt | schematic, routed logic | missed |
 | lock_count_tt | ≤ 0 | 0 | tt | schematic | met |
 | lock_periods_tt | ≥ 10 | 10 | tt | schematic | met |
-| lock_correction_tt | ≥ 1 mV | 54.95 | tt | schematic | met |
-| lock_settle_tt | ≤ 20 us | 10.14 | tt | schematic | met |
+| lock_correction_tt | ≥ 1 mV | 55.03 | tt | schematic | met |
+| lock_settle_tt | ≤ 20 us | 9.984 | tt | schematic | met |
 | lock_count | ≤ 0 | 0 | tt | schematic | met |
 | lock_periods | ≥ 10 | 10 | tt | schematic | met |
-| lock_correction | ≥ 1 mV | 51.73 | slow | schematic | met |
-| lock_settle | ≤ 20 us | 10.17 | slow | schematic | met |
+| lock_correction | ≥ 1 mV | 48.84 | slow | schematic | met |
+| lock_settle | ≤ 20 us | 10.61 | slow | schematic | met |
 | model_agreement | ≤ 20 % | 2.567 | fast | schematic | met |
 | logic_failures | ≤ 0 | 0 | tt | RTL bench | met |
-| logic_cases | ≥ 6 | 36 | tt | RTL bench | met |
+| logic_cases | ≥ 6 | 38 | tt | RTL bench | met |
 | reset_unknowns | ≤ 0 | 0 | tt | RTL bench | met |
 | route_violations | ≤ 0 | 0 | tt | routed logic | met |
-| setup_slack | ≥ 0 ns | 0.4427 | tt | routed logic | met |
-| hold_slack | ≥ 0 ns | 0.1093 | tt | routed logic | met |
-| phase_noise_200k (stretch) | ≤ -114 dBc/Hz | -108.2 | slow | model | missed |
-| fsk_error | ≤ 5 % | 3.391 | slow | model | met |
-| fsk_error_stretch (stretch) | ≤ 2 % | 3.391 | slow | model | missed |
+| setup_slack | ≥ 0 ns | 0.7096 | tt | routed logic | met |
+| hold_slack | ≥ 0 ns | 0.107 | tt | routed logic | met |
+| phase_noise_200k (stretch) | ≤ -114 dBc/Hz | -108.5 | slow | model | missed |
+| fsk_error | ≤ 5 % | 3.26 | slow | model | met |
+| fsk_error_stretch (stretch) | ≤ 2 % | 3.26 | slow | model | missed |
 | tx_bandwidth | ≤ 300 kHz | 237.3 | fast | model | met |
-| tx_step_agreement | ≤ 20 % | 9.806 | tt | schematic | met |
-| oscillator_amplitude | ≥ 200 mV | 298.6 | slow | schematic | met |
+| tx_step_agreement | ≤ 20 % | 7.125 | tt | schematic | met |
+| oscillator_amplitude | ≥ 200 mV | 278.4 | slow | schematic | met |
 | lobuf_swing | ≥ 90 % | 100 | tt | schematic | met |
+| preemph_loop | ≤ 5 % | 2.681 | tt | model | met |
 | pump_proportion | ≤ 3 % | 1.553 | fast | schematic | met |
 | pump_updown_mismatch | ≤ 10 % | 7.85 | fast sample 2 | schematic | met |
 | static_phase_error_cold | ≤ 200 ps | 148.3 | slow temp=-20 sample 7 | schematic | met |
-| amplitude_trip | ≤ 320 mV | 320.4 | fast sample 3 | schematic | missed |
-| amplitude_trip_cold | ≤ 320 mV | 283 | slow temp=-20 sample 3 | schematic | met |
+| amplitude_trip | ≤ 320 mV | 299.5 | fast sample 3 | schematic | met |
+| amplitude_trip_cold | ≤ 320 mV | 264.9 | slow temp=-20 sample 3 | schematic | met |
 | divider_count | ≤ 0 | 0 | tt | schematic | met |
 | divider_speed | ≥ 460 MHz | 460 | tt temp=-20 | schematic | met |
 | forcing_error | ≤ 3 mV | 0.0002604 | slow | schematic | met |
-| bandwidth_typical | ≥ 140 kHz, ≤ 260 kHz | 181.6 | tt | model | met |
+| bandwidth_typical | ≥ 140 kHz, ≤ 260 kHz | 185.7 | tt | model | met |
 
 The rows still open are listed in `signoff/pending`, and CI prints that list. The stretch rows gate
 nothing.
 
-The figures come from `signoff run signoff/dacite_lo.toml` on six cores (taskset -c 2-7), run in a
-copy of the clean clone of 19ca738 with the files its `.ci/run` had built, which ended
-SIGNOFF OPEN with only amplitude_trip open (listed in `signoff/pending`) and the four faults caught. It runs the same benches with the same seeds as CI. In that run the loop takes
-2.535 mW at tt and the routed `lo_ctrl` 1.280 mW in lock, the FSK error is at worst 3.39 % at
-slow (channel 7, 1.06 % at tt), the phase noise at slow is −123.1 dBc/Hz at 1 MHz, and the phase
-noise at 200 kHz is −110.2 dBc/Hz at tt against the −114 dBc/Hz that the controller-based ADPLL
-for MICS measured.
+The figures come from the `.ci/run` of a clean clone of e5d8e43 with an empty HOME, pinned to six
+cores (`taskset -c 2-7`), which ended SIGNOFF PASS for both configurations with the four faults
+caught. It runs the same benches with the same seeds as the two-core CI run. In that run the whole
+IP takes 3.729 mW at tt: the loop 2.460 mW in lock at tail code 7, and the routed `lo_ctrl`
+1.269 mW in transmit (0.961 mW at zero delay with its combinational power scaled by the measured
+glitch share of 76.9 %; 0.744 mW in lock at zero delay). The FSK error is at worst 3.26 % at slow
+(channel 7, 1.08 % at tt), the phase noise at slow is −123.6 dBc/Hz at 1 MHz, and the phase noise at
+200 kHz is −109.9 dBc/Hz at tt against the −114 dBc/Hz that the controller-based ADPLL for MICS
+measured.
 
 CI's time is measured as the wall time of a clean clone's `.ci/run` with an empty HOME pinned to
-two cores (`taskset -c 0,1 bash .ci/run`), against 100 minutes. For 19ca738 that run had not
-finished after 100 minutes (it had passed the tests, the prescaler's sign-off with SIGNOFF PASS, the
-flow and the vco, model, pfdcp and loop benches, and had just started the ampdet bench), so CI's
-time stands open as ci_time in `signoff/pending`. On eight cores the same checks take about an hour.
+two cores (`taskset -c 0,1 bash .ci/run`), with every other run kept off those cores, against
+100 minutes. For e5d8e43 that run took 4330 s (72.2 minutes, 137.4 CPU-minutes) and ended
+SIGNOFF PASS for both configurations with the same figures as the six-core run. Its longest bench
+runs were the loop bench at 685 s (tt), the model bench at 324 s and the vco bench at 293 s.
 
 ## Tools
 
@@ -134,7 +139,8 @@ python3 -m pip install numpy scipy matplotlib pytest && make check   # the tests
 | `make loop` | the loop bench at tt: the model's block fits and cold start, settling run, model comparison, ten-cycle transistor runs |
 | `make test` | the lo_dsm bench, lint, synthesis, reset test and unit benches of the logic, and the Python unit tests, some of which run ngspice |
 | `make check` | `make test` and `signoff run signoff/prescaler.toml` beside `make flow`, then `signoff run signoff/dacite_lo.toml`; this is the test command that CI runs through `.ci/run` |
-| `make flow` | `lo_ctrl` through the stock OpenROAD flow for sky130hd, its routed timing at the slow, typical and fast Liberty and its power in lock at the typical Liberty, in `build/flow`; 22 minutes beside the tests in the two-core CI run of 19ca738 |
+| `make flow` | `lo_ctrl` through the stock OpenROAD flow for sky130hd, its routed timing at the slow, typical and fast Liberty, then its power in lock and in transmit at the typical Liberty from a replay of the routed netlist in Icarus, at zero delay and again with the typical SDF for the glitch share, in `build/flow` |
+| `make glitch` | the replay with the typical SDF alone, after `make flow` |
 | `make layout` | the prescaler's layout from `layout/prescaler.tcl` (Magic), in `build/layout` |
 | `make layout-plot` | the layout plot in `doc/img` (`layout/plot.py`, KLayout's Python module) |
 | `make crossings` | each block's shortest bench at the four corner crossings, and `doc/crossings.rst`; outside CI, about 45 minutes on 4 cores with the pfdcp mismatch samples |
