@@ -208,6 +208,16 @@ def run_replay(program, events, stop_us, vcd=None, window=None, log=None, extra=
 
 
 # VCD
+def words_to_end(tokens):
+    """The words of a VCD declaration up to its $end."""
+    words = []
+    for word in tokens:
+        if word == "$end":
+            return words
+        words.append(word)
+    return words
+
+
 def read_vcd(path, scope=SCOPE):
     """Toggle rate (1/s) and duty of every net dumped in scope, over the dump's span. Vectors are split
     into bits and an escaped name loses its backslash. A net that is unknown or floating at any time
@@ -222,11 +232,7 @@ def read_vcd(path, scope=SCOPE):
         tokens = (token for line in source for token in line.split())
         for token in tokens:
             if token == "$timescale":
-                words = []
-                for word in tokens:
-                    if word == "$end":
-                        break
-                    words.append(word)
+                words = words_to_end(tokens)
                 match = re.fullmatch(r"(1|10|100)\s*(fs|ps|ns)", " ".join(words))
                 if not match:
                     raise MeasureError(f"{path}: timescale '{' '.join(words)}' not read")
@@ -239,11 +245,7 @@ def read_vcd(path, scope=SCOPE):
                 stack.pop()
                 next(tokens)
             elif token == "$var":
-                words = []
-                for word in tokens:
-                    if word == "$end":
-                        break
-                    words.append(word)
+                words = words_to_end(tokens)
                 if len(words) not in (4, 5) or not words[1].isdigit():
                     raise MeasureError(f"{path}: variable '{' '.join(words)}' not read")
                 if tuple(stack) != tuple(scope):

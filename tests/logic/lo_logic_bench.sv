@@ -613,6 +613,20 @@ module lo_logic_bench;
           $sformatf("vctrl %0.3f V, longest time locked outside the window %0.2f us", vctrl, worst_window_us));
   endtask
 
+  // tx_en written under an override, refused, and the override cleared again
+  task automatic check_tx_refused_under(string name, logic [2:0] address, logic [15:0] set_value,
+                                        logic [15:0] clear_value, string what);
+    logic [15:0] ctrl_read, status_read;
+    write_register(address, set_value);
+    write_register(CTRL, 16'h000b);
+    read_register(CTRL, ctrl_read);
+    read_register(STATUS, status_read);
+    check(name, ctrl_read == 16'h0003 && status_read[3] && !tx_valid,
+          $sformatf("CTRL 0x%04h, STATUS 0x%04h with %s", ctrl_read, status_read, what));
+    write_register(address, clear_value);
+    write_register(STATUS, 16'h0008);
+  endtask
+
   logic [15:0] value, previous;
 
   initial begin
@@ -868,32 +882,13 @@ module lo_logic_bench;
         wait_until_us(stop_us);
         check_cold_start($sformatf("ch%0d", channel));
         if (refusal == "override") begin
-          write_register(ICP, 16'h0020 | 16'(icp));
-          write_register(CTRL, 16'h000b);
-          read_register(CTRL, value);
-          read_register(STATUS, previous);
-          check("tx_refused_override", value == 16'h0003 && previous[3] && !tx_valid,
-                $sformatf("CTRL 0x%04h, STATUS 0x%04h with the ICP override set", value, previous));
-          write_register(ICP, 16'h0010);
-          write_register(STATUS, 16'h0008);
+          check_tx_refused_under("tx_refused_override", ICP, 16'h0020 | 16'(icp), 16'h0010, "the ICP override set");
         end else if (refusal == "band_override") begin
-          write_register(BAND, 16'h0010 | 16'(band));
-          write_register(CTRL, 16'h000b);
-          read_register(CTRL, value);
-          read_register(STATUS, previous);
-          check("tx_refused_band_override", value == 16'h0003 && previous[3] && !tx_valid,
-                $sformatf("CTRL 0x%04h, STATUS 0x%04h with the band override on band %0d", value, previous, band));
-          write_register(BAND, 16'(band));
-          write_register(STATUS, 16'h0008);
+          check_tx_refused_under("tx_refused_band_override", BAND, 16'h0010 | 16'(band), 16'(band),
+                                 $sformatf("the band override on band %0d", band));
         end else if (refusal == "tail_override") begin
-          write_register(TAIL, 16'h0010 | 16'(tail));
-          write_register(CTRL, 16'h000b);
-          read_register(CTRL, value);
-          read_register(STATUS, previous);
-          check("tx_refused_tail_override", value == 16'h0003 && previous[3] && !tx_valid,
-                $sformatf("CTRL 0x%04h, STATUS 0x%04h with the tail override at code %0d", value, previous, tail));
-          write_register(TAIL, 16'(tail));
-          write_register(STATUS, 16'h0008);
+          check_tx_refused_under("tx_refused_tail_override", TAIL, 16'h0010 | 16'(tail), 16'(tail),
+                                 $sformatf("the tail override at code %0d", tail));
         end else if (refusal == "cal_fail") begin
           write_register(CTRL, 16'h000b);
           read_register(CTRL, value);
