@@ -114,7 +114,7 @@ design notes.
    * - ``outp``, ``outn``
      - inout
      - RF
-     - coil, about 0.9 V common mode
+     - coil, common mode set by the core
      - every oscillator cycle
    * - ``lo_p``, ``lo_n``
      - out
@@ -717,7 +717,9 @@ STATUS2 bits 15:3 read 0. amp_low and amp_raised are cleared by disable or resta
        detector offset alone can cause it, so the sequence goes on and cal_fail is not set.
    * - 1 amp_lost
      - Sticky. Set by ``amp_ok`` low in LOCKED after the read at the end of the trim. Never set
-       while amp_low is set, because the detector then reads low at any code.
+       while amp_low is set, because the detector then reads low at any code. Also set by
+       temperature and supply drift after calibration, with the loop still locked. A restart runs
+       the ramp again.
    * - 2 amp_raised
      - The read at the end of the trim found ``amp_ok`` low on the band in use and raised the tail
        code. The channel's band can swing less than band 8, where the ramp runs.
@@ -1110,7 +1112,8 @@ ours are schematic or model figures with the prescaler extracted.
      - −114 dBc/Hz
      - not stated in the pages held
    * - Settling
-     - 17.9 us for a hop from channel 0 to 9 within 10 kHz (logic bench on the model), 141 us cold start at tt (model)
+     - 17.9 us for a hop from channel 0 to 9 within 10 kHz on one band (logic bench, plan's
+       parameters); a hop that needs a band step takes longer. 141 us cold start at tt (model)
      - 80 us from one lock state to another
      - not stated in the pages held
    * - Reference spur
@@ -1155,6 +1158,9 @@ Other limits of these figures:
 - The amplitude detector's trip is judged on a sine through the coil's resistance, which reads
   it 21 to 25 mV below the oscillator's own threshold. The rows amplitude_trip and
   amplitude_trip_cold allow for that offset (design notes, Amplitude detector matching).
+- The amplitude rows (oscillator_amplitude, lobuf_swing) hold at the tail code that the ramp keeps
+  at the same corner. No bench ramps at one corner and runs at another; a die calibrated cold at
+  high supply and run hot at low supply can swing less, and sets STATUS2.amp_lost (Registers).
 - The vco, model and loop benches read ``amp_ok`` 399 ns after a fresh start of each code, so a
   code within about half a code of the threshold can read low where the chip reads high, and
   their ramps can keep one code more than the chip's.

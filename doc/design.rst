@@ -85,7 +85,7 @@ Levels are 0 to vdd unless the table says otherwise. Logic inputs are driven by 
      - 15 from reset and through BIAS, one step down every 32 cycles in TAIL, then held
    * - ``outp``, ``outn``
      - inout
-     - tank, about 0.9 V common mode
+     - tank, common mode set by the core
      - coil outside the block
      - 372 to 435 MHz at tt
    * - ``lo_p``, ``lo_n``
@@ -456,8 +456,11 @@ current than its swing needs. TAIL lowers the tail current to what this die need
   lower code only has to sustain an oscillation that is already running. A ramp up from a low code
   would instead wait at each step for a start-up that slows as the loop gain nears one.
 - The code kept is one above the lowest code that read high, one step of current (about 4 % of the
-  code-15 current) above what the threshold needs. The code is not visited again until restart, so
-  that step is the margin against temperature and supply drift after calibration.
+  code-15 current) above what the threshold needs. The code is not visited again until restart. One
+  step covers small drift only. A die that ramps at −20 °C and 1.89 V and then runs at 85 °C and
+  1.71 V can swing below the detector's trip on the bands that the fast corner's channels use, so
+  ``amp_ok`` reads low in lock and STATUS2.amp_lost is set while the loop stays locked. A restart
+  runs the ramp again.
 - The ramp runs on band 8 at vmid before the band is known, and a band step does not run it again.
   A slower band swings less (band 13 about 10 % less than band 8 at fast, against a margin of 8 to
   17 % at code 3), so ``amp_ok`` is read once more at the end of every trim, on the band in use. A

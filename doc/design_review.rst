@@ -9,9 +9,10 @@ and the drawn prescaler added rows 24 to 37, a review of the transmit plan added
 review of the quiet bias, the tail trim and the flow added rows 44 to 51, a review of the plan
 for transmit, the drawn tank and the matched pump added rows 52 to 60, and a review of the
 transmit mode, the matched detector, the gated logic and the plan for the whole IP's power added
-rows 61 to 72 below. The last column names the test or run that covers each finding, or says plainly why
-nothing covers it yet. Items that are not covered stand in ``signoff/pending``. The figures in the
-failing cases are the reviewers' arithmetic on the plan, not results of this design.
+rows 61 to 72, and a reading of the documents added row 73 below. The last column names the test
+or run that covers each finding, or says plainly why nothing covers it yet. Items that are not
+covered stand in ``signoff/pending``. The figures in the failing cases are the reviewers'
+arithmetic on the plan, not results of this design.
 
 .. list-table::
    :header-rows: 1
@@ -586,3 +587,9 @@ failing cases come from those runs.
      - Minor
      - The replay runs in Icarus with the kit's functional cell models.
      - The replay in ``make flow``. tests/test_replay.py, a window with an unknown net.
+   * - 73
+     - The notes called the spare tail code a drift margin; a die ramped cold at high supply and
+       run hot at low supply can set amp_lost in lock.
+     - Minor
+     - The documents say so.
+     - Nothing, by design: the flag reports it.
