@@ -1112,8 +1112,9 @@ ours are schematic or model figures with the prescaler extracted.
      - −114 dBc/Hz
      - not stated in the pages held
    * - Settling
-     - 17.9 us for a hop from channel 0 to 9 within 10 kHz on one band (logic bench, plan's
-       parameters); a hop that needs a band step takes longer. 141 us cold start at tt (model)
+     - 17.9 us for a hop from channel 0 to 9 within 10 kHz on one band (logic bench on the model
+       with the plan's parameters, commit ab59b5a); a hop that needs a band step takes longer.
+       141 us cold start at tt (model)
      - 80 us from one lock state to another
      - not stated in the pages held
    * - Reference spur
@@ -1159,8 +1160,8 @@ Other limits of these figures:
   it 21 to 25 mV below the oscillator's own threshold. The rows amplitude_trip and
   amplitude_trip_cold allow for that offset (design notes, Amplitude detector matching).
 - The amplitude rows (oscillator_amplitude, lobuf_swing) hold at the tail code that the ramp keeps
-  at the same corner. No bench ramps at one corner and runs at another; a die calibrated cold at
-  high supply and run hot at low supply can swing less, and sets STATUS2.amp_lost (Registers).
+  at the same corner. No bench ramps at one corner and runs at another; drift after calibration
+  sets STATUS2.amp_lost (Registers).
 - The vco, model and loop benches read ``amp_ok`` 399 ns after a fresh start of each code, so a
   code within about half a code of the threshold can read low where the chip reads high, and
   their ramps can keep one code more than the chip's.
