@@ -114,7 +114,9 @@ CI's time is measured as the wall time of a clean clone's `.ci/run` with an empt
 two cores (`taskset -c 0,1 bash .ci/run`), with every other run kept off those cores, against
 100 minutes. For e5d8e43 that run took 4330 s (72.2 minutes, 137.4 CPU-minutes) and ended
 SIGNOFF PASS for both configurations with the same figures as the six-core run. Its longest bench
-runs were the loop bench at 685 s (tt), the model bench at 324 s and the vco bench at 293 s.
+runs were the loop bench at 685 s (tt), the model bench at 324 s and the vco bench at 293 s. The same
+run of ab36c89 on a slower machine took 9869 s (164.5 minutes, 314.0 CPU-minutes), each bench
+2.3 to 2.6 times as long, so `ci_time` stands in `signoff/pending` as not met.
 
 ## Tools
 
